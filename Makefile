@@ -51,3 +51,5 @@ logic-test: build/logic/tb_loop_logic.vvp
 
 behavioural: cosim
 	$(PYTHON) -m pytest -q -s tests/test_behavioural_loop.py
+
+include $(wildcard mk/*.mk)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed against the specification and the locked limits before any circuit was drawn, by reading it and by short discrete-time loop calculations. A second reading of the plan added the case S1. Every fault below was shown with a failing case and the plan was changed to fix it. No limit was eased. Where the part that carries the covering test is not built yet, the test is named with that part and the part stands in the pending list.
+The architecture was reviewed against the specification and the locked limits before any circuit was drawn, by reading it and by short discrete-time loop calculations. A second reading of the plan added the case S1, and a review of the calibration plan, made with the figures of the first loop on transistors, added T1 to T5. Every fault below was shown with a failing case and the plan was changed to fix it. No limit was eased. Where the part that carries the covering test is not built yet, the test is named with that part and the part stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,28 @@ The architecture was reviewed against the specification and the locked limits be
      - high
      - In lock, when fine nears either end, the band steps by one and fine moves by 64 codes the other way in the same cycle. A model case ramps supply and temperature over their ranges.
      - A model case ramping supply and temperature over their whole ranges with lock held throughout. It comes with lock detection and the block models, which are pending.
+   * - T1
+     - In lock the divider edge sits within a few ps of the reference edge, so the synchronised Gray count of div_clk changes at the very ref_clk edge that samples it and reads one low whenever e goes negative. A band hop with H one code off gives e = -3.3 at g = 0.61, a slip is declared and the band search restarts under a live link.
+     - high
+     - The synchronised count is captured on the falling edge of ref_clk, 2 ns from its change, as the retiming flops capture the TDC word.
+     - A logic bench case holding the divider edge at every offset from -3 to +3 LSB around the reference edge for 200 cycles with no slip declared, and one real slip that is declared.
+   * - T2
+     - At ff and N = 16 one count of the 128-cycle comparison is 0.78% of frequency against a band step of 2.6%, so the target can lie 59 fine codes from fine 64. The detector saturates and the integrator crawls, and lock takes about 6.7 µs.
+     - high
+     - The integrator is preset from the two final counts to 64 plus H times the target's fraction of the way to the slower band, which leaves at most about 22 codes for pull-in.
+     - The logic bench sweep of every N from 16 to 24 at 8 start phases on the ss, tt and ff fits, with each lock time printed and the worst held to 5 µs.
+   * - T3
+     - With the integrator held the rounded fine code can be half a code off, a drift of up to 0.31 TDC codes a cycle at ss and N = 24. Later ramp pairs run out of the TDC range and read g as 0.14, which closes the loop near 60 MHz with 10 dB of peaking.
+     - high
+     - The loop closes between ramp pairs until abs(e) ≤ 1 before the next pair is taken.
+     - Logic bench cases with g forced to 0.12, 0.25 and 0.5 and to 0.27 and 0.61, each ±10%, at integrator fractions spanning a whole code, with the bandwidth after trim printed.
+   * - T4
+     - A band step drifts the phase by g·H TDC codes a cycle, 20 to 44 codes at the measured g, so every sample saturates and H cannot be read. An error of ΔH codes peaks e at about 5.4·g·ΔH.
+     - medium
+     - The band steps by one and fine by 64 the other way in the same cycle, and H comes from the residual slope g·(H - 64), read as the trim reads g.
+     - The logic bench case ramping supply and temperature over their whole ranges, with every hop's peak e printed and lock held.
+   * - T5
+     - The agreement bench's 56 compared cycles, presets and TDC run take 35 to 40 minutes a corner as one job, which sets the floor of CI's wall time.
+     - medium
+     - The agree bench finds its presets and TDC thresholds once, then runs the phase step and the frequency step as two transistor runs side by side, each in its own folder with one thread.
+     - The agree bench's wall time, printed by CI, and the wall time of the whole sign-off run in the README. The agree bench is not built yet and stands in the pending list.
