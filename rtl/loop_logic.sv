@@ -44,6 +44,8 @@ module loop_logic (
         .rst_n      (rst_n),
         .load       (load),
         .run        (run),
+        .hold       (1'b0),
+        .shift      (9'sd0),
         .preset     (integrator_preset),
         .code       (code_now),
         .kp         (kp),

@@ -5,6 +5,8 @@ module pi_filter (
     input  logic              rst_n,
     input  logic              load,
     input  logic              run,
+    input  logic              hold,
+    input  logic signed [8:0] shift,
     input  logic [22:0]       preset,
     input  logic signed [4:0] code,
     input  logic [11:0]       kp,
@@ -19,10 +21,13 @@ module pi_filter (
 
     logic signed [17:0] proportional;
     logic signed [17:0] step;
+    logic signed [25:0] base;
     logic signed [25:0] sum;
     logic signed [25:0] rounded;
     logic signed [25:0] accumulated;
+    logic signed [25:0] held;
     logic [6:0]         fine_next;
+    logic [6:0]         fine_held;
     logic [6:0]         preset_fine;
     logic [22:0]        integrator_next;
 
@@ -30,13 +35,20 @@ module pi_filter (
     assign proportional = $signed({1'b0, kp}) * code;
     assign step = $signed({1'b0, ki}) * code;
 
-    assign sum = $signed({3'b000, integrator}) + (26'(proportional) <<< (FRACTION - 10));
+    // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
+    assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
+    assign sum = base + (26'(proportional) <<< (FRACTION - 10));
     assign rounded = (sum + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION;
-    assign accumulated = $signed({3'b000, integrator}) + 26'(step);
+    assign accumulated = base + 26'(step);
+    assign held = (base + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION;
 
     assign fine_next = (rounded < 0) ? 7'd0
                      : (rounded > 26'sd127) ? 7'd127
                      : 7'(rounded);
+
+    assign fine_held = (held < 0) ? 7'd0
+                     : (held > 26'sd127) ? 7'd127
+                     : 7'(held);
 
     assign integrator_next = (accumulated < 0) ? '0
                            : (accumulated > $signed({3'b000, INTEGRATOR_MAX})) ? INTEGRATOR_MAX
@@ -53,6 +65,8 @@ module pi_filter (
         end else if (load) begin
             fine <= preset_fine;
             integrator <= (preset > INTEGRATOR_MAX) ? INTEGRATOR_MAX : preset;
+        end else if (run && hold) begin
+            fine <= fine_held;
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;

@@ -5,8 +5,14 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ["tdc_decode.sv", "pi_filter.sv", "loop_logic.sv"]
-BENCH = ROOT / "tests" / "logic" / "tb_loop_logic.sv"
+FIRST_LOOP = ["tdc_decode.sv", "pi_filter.sv", "loop_logic.sv"]
+PRODUCT = ["tdc_decode.sv", "pi_filter.sv", "edge_counter.sv", "phase_detector.sv", "band_search.sv", "divider.sv",
+           "loop_trim.sv", "band_step_meter.sv", "lock_detect.sv", "akita_logic.sv"]
+BENCHES = {
+    "tb_loop_logic": FIRST_LOOP,
+    "tb_akita_override": PRODUCT,
+    "tb_akita_sequence": PRODUCT,
+}
 
 
 def require(tool):
@@ -14,12 +20,13 @@ def require(tool):
         pytest.fail(f"{tool} is missing")
 
 
-def run_bench(sources, folder):
+def run_bench(top, sources, folder):
     require("iverilog")
     require("vvp")
-    image = folder / "tb_loop_logic.vvp"
+    image = folder / f"{top}.vvp"
+    bench = ROOT / "tests" / "logic" / f"{top}.sv"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "tb_loop_logic", "-o", str(image), str(BENCH), *map(str, sources)],
+        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(bench), *map(str, sources)],
         capture_output=True, text=True, timeout=120,
     )
     if build.returncode != 0:
@@ -33,10 +40,10 @@ def passed(output):
     return "PASS" in lines and "FAIL" not in lines and any(line.endswith(" 0 failures") for line in lines)
 
 
-def mutant(folder, name, old, new):
+def mutant(folder, files, name, old, new):
     """A copy of the RTL with one planted bug in file name."""
     sources = []
-    for file in RTL:
+    for file in files:
         text = (ROOT / "rtl" / file).read_text()
         if file == name:
             assert old in text, f"{old!r} not found in {file}"
@@ -47,33 +54,76 @@ def mutant(folder, name, old, new):
     return sources
 
 
-def test_bench_passes(tmp_path):
-    code, output = run_bench([ROOT / "rtl" / file for file in RTL], tmp_path)
+@pytest.mark.parametrize("top", sorted(BENCHES))
+def test_bench_passes(tmp_path, top):
+    code, output = run_bench(top, [ROOT / "rtl" / file for file in BENCHES[top]], tmp_path)
     assert code == 0, output
     assert passed(output), output
 
 
-def test_make_target_passes():
+@pytest.mark.parametrize("target", ["logic-test", "logic-override", "logic-sequence"])
+def test_make_target_passes(target):
     require("iverilog")
-    result = subprocess.run(["make", "-C", str(ROOT), "logic-test"], capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["make", "-C", str(ROOT), target], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+SHARED_BUGS = [
+    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * code;",
+     "assign proportional = -($signed({1'b0, kp}) * code);"),
+    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * code;", "assign step = $signed({1'b0, ki}) * code * 2;"),
+    ("tdc_decode.sv", "code = early ? 5'sd8 : -5'sd8;", "code = 5'sd8;"),
+    ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
+]
+SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "unknown-reset"]
+
+
+@pytest.mark.parametrize(
+    "name, old, new",
+    SHARED_BUGS + [
+        ("loop_logic.sv", "end else if (status == START) begin\n            status <= TRACK;",
+         "end else if (status == START) begin\n            status <= TRACK;\n            dco_en <= 1'b0;"),
+        ("loop_logic.sv", "assign run = status == TRACK;", "assign run = status != IDLE;"),
+    ],
+    ids=SHARED_IDS + ["enable-dropped", "held-edge-missing"],
+)
+def test_first_loop_bench_catches_planted_bug(tmp_path, name, old, new):
+    code, output = run_bench("tb_loop_logic", mutant(tmp_path, FIRST_LOOP, name, old, new), tmp_path)
+    assert not passed(output), output
+
+
+@pytest.mark.parametrize(
+    "name, old, new",
+    SHARED_BUGS + [
+        ("akita_logic.sv", "                        timer <= '0;\n                        quiet <= '0;\n                        if (presets)",
+         "                        timer <= '0;\n                        quiet <= '0;\n                        dco_en <= 1'b0;\n"
+         "                        if (presets)"),
+        ("akita_logic.sv", "assign run = !load && (state == PULLIN",
+         "assign run = !load && (state == START || state == PULLIN"),
+        ("akita_logic.sv", "kp = gain_override ? kp_value : kp_trim;", "kp = KP_ACQUIRE;"),
+        ("akita_logic.sv", "p <= ratio_p;", "p <= 3'd5;"),
+    ],
+    ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored"],
+)
+def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
+    code, output = run_bench("tb_akita_override", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)
+    assert not passed(output), output
 
 
 @pytest.mark.parametrize(
     "name, old, new",
     [
-        ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * code;",
-         "assign proportional = -($signed({1'b0, kp}) * code);"),
-        ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * code;", "assign step = $signed({1'b0, ki}) * code * 2;"),
-        ("tdc_decode.sv", "code = early ? 5'sd8 : -5'sd8;", "code = 5'sd8;"),
-        ("loop_logic.sv", "end else if (status == START) begin\n            status <= TRACK;",
-         "end else if (status == START) begin\n            status <= TRACK;\n            dco_en <= 1'b0;"),
-        ("loop_logic.sv", "assign run = status == TRACK;", "assign run = status != IDLE;"),
-        ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
+        ("phase_detector.sv", "error = ahead ? 5'sd8 : -5'sd8;", "error = ahead ? -5'sd8 : 5'sd8;"),
+        ("akita_logic.sv", "else if (hop_down)\n                    shift = $signed({1'b0, band_step});",
+         "else if (hop_down)\n                    shift = -$signed({1'b0, band_step});"),
+        ("akita_logic.sv", "numerator = 40'(slope_steps) * 40'd120 << 12;", "numerator = 40'(slope_steps) * 40'd60 << 12;"),
+        ("band_step_meter.sv", "assign result = 11'(coarse) + (up ? -correction : correction);",
+         "assign result = 11'(coarse) + (up ? correction : -correction);"),
+        ("band_search.sv", "too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);", "too_slow <= 1'b0;"),
+        ("lock_detect.sv", "if (quiet != 6'(SETTLED - 1))", "if (quiet != 6'(SETTLED - 17))"),
     ],
-    ids=["proportional-sign", "integral-gain-doubled", "saturation-sign", "enable-dropped", "held-edge-missing",
-         "unknown-reset"],
+    ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early"],
 )
-def test_bench_catches_planted_bug(tmp_path, name, old, new):
-    code, output = run_bench(mutant(tmp_path, name, old, new), tmp_path)
+def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
+    code, output = run_bench("tb_akita_sequence", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)
     assert not passed(output), output

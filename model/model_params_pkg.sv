@@ -1,0 +1,276 @@
+`timescale 1ps / 1fs
+
+package model_params_pkg;
+
+    localparam int BANDS = 32;
+    localparam int STAGES = 16;
+    localparam int KEYS = 16;
+    localparam int MAX_WORDS = 40;
+
+    string corner;
+    real   vdd_fit;
+    real   temp_fit;
+    real   dco_period_fine0_ps [BANDS];
+    real   dco_period_fine127_ps [BANDS];
+    real   dco_supply_slope;
+    real   dco_temp_slope;
+    real   dco_start_cycles;
+    real   divider_delay_ps;
+    real   refbuf_delay_ps;
+    real   tdc_thresholds_ps [STAGES];
+    real   tdc_early_ps;
+    real   retime_delay_ps;
+    real   outdrv_delay_ps;
+    real   fit_fmin_hz;
+    real   fit_fmax_hz;
+
+    string params_path;
+    bit    loaded = 1'b0;
+    int    errors = 0;
+
+    // every model reports through here, so one count covers the whole top
+    task automatic model_error(input string message);
+        errors++;
+        $error("%s", message);
+    endtask
+
+    function automatic int key_index(input string key);
+        if (key == "corner") return 0;
+        if (key == "vdd") return 1;
+        if (key == "temp") return 2;
+        if (key == "dco_period_fine0_ps") return 3;
+        if (key == "dco_period_fine127_ps") return 4;
+        if (key == "dco_supply_slope") return 5;
+        if (key == "dco_temp_slope") return 6;
+        if (key == "dco_start_cycles") return 7;
+        if (key == "divider_delay_ps") return 8;
+        if (key == "refbuf_delay_ps") return 9;
+        if (key == "tdc_thresholds_ps") return 10;
+        if (key == "tdc_early_ps") return 11;
+        if (key == "retime_delay_ps") return 12;
+        if (key == "outdrv_delay_ps") return 13;
+        if (key == "fit_fmin_hz") return 14;
+        if (key == "fit_fmax_hz") return 15;
+        return -1;
+    endfunction
+
+    function automatic string key_name(input int index);
+        case (index)
+            0: return "corner";
+            1: return "vdd";
+            2: return "temp";
+            3: return "dco_period_fine0_ps";
+            4: return "dco_period_fine127_ps";
+            5: return "dco_supply_slope";
+            6: return "dco_temp_slope";
+            7: return "dco_start_cycles";
+            8: return "divider_delay_ps";
+            9: return "refbuf_delay_ps";
+            10: return "tdc_thresholds_ps";
+            11: return "tdc_early_ps";
+            12: return "retime_delay_ps";
+            13: return "outdrv_delay_ps";
+            14: return "fit_fmin_hz";
+            default: return "fit_fmax_hz";
+        endcase
+    endfunction
+
+    function automatic int key_width(input int index);
+        if (index == 3 || index == 4) return BANDS;
+        if (index == 10) return STAGES;
+        return 1;
+    endfunction
+
+    function automatic bit is_space(input byte character);
+        return character == 8'h20 || character == 8'h09 || character == 8'h0a || character == 8'h0d;
+    endfunction
+
+    function automatic bit is_digit(input byte character);
+        return character >= 8'h30 && character <= 8'h39;
+    endfunction
+
+    // plain decimal or exponent notation; atoreal alone would take "1.5x" as 1.5
+    function automatic bit is_number(input string text);
+        int position;
+        int digits;
+
+        position = 0;
+        digits = 0;
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            position++;
+        while (position < text.len() && is_digit(text[position])) begin
+            position++;
+            digits++;
+        end
+        if (position < text.len() && text[position] == ".") begin
+            position++;
+            while (position < text.len() && is_digit(text[position])) begin
+                position++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+            position++;
+            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+                position++;
+            digits = 0;
+            while (position < text.len() && is_digit(text[position])) begin
+                position++;
+                digits++;
+            end
+            if (digits == 0)
+                return 1'b0;
+        end
+        return position == text.len();
+    endfunction
+
+    function automatic bit is_word(input string text);
+        for (int position = 0; position < text.len(); position++)
+            if (!(is_digit(text[position]) || (text[position] >= "a" && text[position] <= "z")
+                  || (text[position] >= "A" && text[position] <= "Z") || text[position] == "_"))
+                return 1'b0;
+        return text.len() > 0;
+    endfunction
+
+    task automatic store(input int index, input int position, input real value);
+        case (index)
+            1: vdd_fit = value;
+            2: temp_fit = value;
+            3: dco_period_fine0_ps[position] = value;
+            4: dco_period_fine127_ps[position] = value;
+            5: dco_supply_slope = value;
+            6: dco_temp_slope = value;
+            7: dco_start_cycles = value;
+            8: divider_delay_ps = value;
+            9: refbuf_delay_ps = value;
+            10: tdc_thresholds_ps[position] = value;
+            11: tdc_early_ps = value;
+            12: retime_delay_ps = value;
+            13: outdrv_delay_ps = value;
+            14: fit_fmin_hz = value;
+            default: fit_fmax_hz = value;
+        endcase
+    endtask
+
+    task automatic check_values();
+        for (int band = 0; band < BANDS; band++) begin
+            if (!(dco_period_fine0_ps[band] > 0.0))
+                $fatal(1, "model parameters %s: dco_period_fine0_ps of band %0d is not positive", params_path, band);
+            if (!(dco_period_fine127_ps[band] > dco_period_fine0_ps[band]))
+                $fatal(1, "model parameters %s: band %0d is not slower at fine 127 than at fine 0", params_path, band);
+        end
+        for (int stage = 1; stage < STAGES; stage++)
+            if (tdc_thresholds_ps[stage] < tdc_thresholds_ps[stage - 1])
+                $fatal(1, "model parameters %s: tdc_thresholds_ps are not ascending at stage %0d", params_path, stage);
+        if (!(tdc_thresholds_ps[STAGES - 1] > tdc_thresholds_ps[0]))
+            $fatal(1, "model parameters %s: tdc_thresholds_ps span no time", params_path);
+        if (dco_start_cycles < 0.0 || divider_delay_ps < 0.0 || refbuf_delay_ps < 0.0
+            || retime_delay_ps < 0.0 || outdrv_delay_ps < 0.0)
+            $fatal(1, "model parameters %s: a delay or dco_start_cycles is negative", params_path);
+        if (!(fit_fmin_hz > 0.0 && fit_fmax_hz > fit_fmin_hz))
+            $fatal(1, "model parameters %s: fit_fmin_hz and fit_fmax_hz give no range", params_path);
+    endtask
+
+    // reads +model_params=PATH once; every key is required exactly once
+    task automatic load_model_params();
+        string line;
+        string key;
+        string word;
+        string words [MAX_WORDS];
+        bit    seen [KEYS];
+        int    file;
+        int    line_number;
+        int    count;
+        int    index;
+        int    position;
+        int    start;
+        int    length;
+
+        if (loaded)
+            return;
+        if (!$value$plusargs("model_params=%s", params_path))
+            $fatal(1, "model parameters: no +model_params=PATH given");
+        file = $fopen(params_path, "r");
+        if (file == 0)
+            $fatal(1, "model parameters: can't open %s", params_path);
+        for (int k = 0; k < KEYS; k++)
+            seen[k] = 1'b0;
+        line_number = 0;
+
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number++;
+
+            // split into words up to a comment
+            count = 0;
+            position = 0;
+            length = line.len();
+            for (int k = 0; k < length; k++)
+                if (line[k] == "#") begin
+                    length = k;
+                    break;
+                end
+            while (position < length) begin
+                while (position < length && is_space(line[position]))
+                    position++;
+                if (position >= length)
+                    break;
+                start = position;
+                while (position < length && !is_space(line[position]))
+                    position++;
+                if (count == MAX_WORDS)
+                    $fatal(1, "model parameters %s:%0d: too many values", params_path, line_number);
+                words[count] = line.substr(start, position - 1);
+                count++;
+            end
+            if (count == 0)
+                continue;
+
+            key = words[0];
+            index = key_index(key);
+            if (index < 0)
+                $fatal(1, "model parameters %s:%0d: unknown key %s", params_path, line_number, key);
+            if (seen[index])
+                $fatal(1, "model parameters %s:%0d: repeated key %s", params_path, line_number, key);
+            seen[index] = 1'b1;
+            if (count - 1 != key_width(index))
+                $fatal(1, "model parameters %s:%0d: %s takes %0d values, found %0d", params_path, line_number,
+                       key, key_width(index), count - 1);
+
+            if (index == 0) begin
+                if (!is_word(words[1]))
+                    $fatal(1, "model parameters %s:%0d: garbled corner %s", params_path, line_number, words[1]);
+                corner = words[1];
+            end else begin
+                // a method call on an element of a string array crashes Icarus 13, so each word is copied
+                for (int k = 1; k < count; k++) begin
+                    word = words[k];
+                    if (!is_number(word))
+                        $fatal(1, "model parameters %s:%0d: garbled value %s of %s", params_path, line_number,
+                               word, key);
+                    store(index, k - 1, word.atoreal());
+                end
+            end
+        end
+        $fclose(file);
+
+        for (int k = 0; k < KEYS; k++)
+            if (!seen[k])
+                $fatal(1, "model parameters %s: missing key %s", params_path, key_name(k));
+        check_values();
+        loaded = 1'b1;
+    endtask
+
+    function automatic real dco_period_ps(input int band, input int fine, input real vdd, input real temp);
+        real period;
+
+        period = dco_period_fine0_ps[band]
+                 + (dco_period_fine127_ps[band] - dco_period_fine0_ps[band]) * real'(fine) / 127.0;
+        return period * (1.0 + dco_supply_slope * (vdd - vdd_fit) + dco_temp_slope * (temp - temp_fit));
+    endfunction
+
+endpackage

@@ -1,0 +1,105 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BLOCKS = [
+    "model_params_pkg.sv", "refbuf_model.sv", "tdc_model.sv", "retime_model.sv",
+    "dco_model.sv", "divider_model.sv", "outdrv_model.sv", "ref_source.sv",
+]
+BENCH = ROOT / "tests" / "model" / "tb_models.sv"
+PARAMS = ROOT / "tests" / "cases" / "model_params_test.txt"
+
+
+def require(tool):
+    if shutil.which(tool) is None:
+        pytest.fail(f"{tool} is missing")
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    require("iverilog")
+    require("vvp")
+    path = tmp_path_factory.mktemp("model") / "tb_models.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-s", "tb_models", "-o", str(path),
+         *[str(ROOT / "model" / name) for name in BLOCKS], str(BENCH)],
+        capture_output=True, text=True, timeout=120,
+    )
+    if build.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{build.stdout}{build.stderr}")
+    return path
+
+
+def run(image, *arguments):
+    result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def passed(output):
+    lines = output.splitlines()
+    return "PASS" in lines and "FAIL" not in lines and not any(line.startswith("FAIL ") for line in lines)
+
+
+def test_known_answers(image):
+    code, output = run(image, f"+model_params={PARAMS}")
+    assert code == 0, output
+    assert passed(output), output
+    assert " 0 failures" in output, output
+
+
+def edited(text, key, line):
+    """The test file with the line of key replaced (None drops it, a list adds lines after it)."""
+    lines = []
+    for old in text.splitlines():
+        if old.split("#")[0].split()[:1] == [key]:
+            if line is None:
+                continue
+            if isinstance(line, list):
+                lines.append(old)
+                lines.extend(line)
+                continue
+            old = line
+        lines.append(old)
+    return "\n".join(lines) + "\n"
+
+
+THRESHOLDS = "-56.5 -48.5 -40.5 -32.5 -24.5 -16.5 -8.5 -0.5 7.5 15.5 23.5 31.5 39.5 47.5 55.5 63.5"
+
+BROKEN = {
+    "missing": ("dco_temp_slope", None, "missing key dco_temp_slope"),
+    "repeated": ("vdd", ["vdd 0.70"], "repeated key vdd"),
+    "unknown": ("vdd", ["dco_gain_hz 4.1e6"], "unknown key dco_gain_hz"),
+    "garbled": ("refbuf_delay_ps", "refbuf_delay_ps 25x", "garbled value 25x"),
+    "empty": ("outdrv_delay_ps", "outdrv_delay_ps", "outdrv_delay_ps takes 1 values, found 0"),
+    "short": ("tdc_thresholds_ps", "tdc_thresholds_ps " + THRESHOLDS.rsplit(" ", 1)[0],
+              "tdc_thresholds_ps takes 16 values, found 15"),
+    "descending": ("tdc_thresholds_ps", "tdc_thresholds_ps " + THRESHOLDS.replace("7.5 15.5", "15.5 7.5"),
+                   "not ascending"),
+    "band": ("dco_period_fine127_ps", "dco_period_fine127_ps" + " 90.0" * 32, "not slower at fine 127"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN))
+def test_broken_parameter_file_is_fatal(image, tmp_path, case):
+    key, line, message = BROKEN[case]
+    path = tmp_path / "params.txt"
+    path.write_text(edited(PARAMS.read_text(), key, line))
+    code, output = run(image, f"+model_params={path}")
+    assert code != 0, output
+    assert not passed(output), output
+    assert message in output, output
+
+
+def test_missing_parameter_file_is_fatal(image, tmp_path):
+    code, output = run(image, f"+model_params={tmp_path / 'absent.txt'}")
+    assert code != 0, output
+    assert "can't open" in output, output
+
+
+def test_missing_plusarg_is_fatal(image):
+    code, output = run(image)
+    assert code != 0, output
+    assert "no +model_params=PATH" in output, output

@@ -1,8 +1,224 @@
-# Loop logic
+# Logic
 
-The loop logic of the first loop decodes the TDC word and runs the PI filter once per reference cycle, in the ref_clk domain. It is synthesisable SystemVerilog in rtl/ with three modules: tdc_decode, pi_filter and the top, loop_logic. The loop starts from presets given by the bench. The sequencer, band search and loop-gain trim are not yet part of it.
+The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl/. It enables the DCO, finds the band by counting divider edges against the reference, presets the integrator from the counts, pulls the loop in, measures the loop gain g and the band step H, sets the PI gains from g, and then tracks, declares lock, hops the band as supply and temperature drift, and restarts on loss of lock. Every register except the divider-edge counter is clocked by ref_clk and reset asynchronously by rst_n.
 
-## Ports of loop_logic
+| Module | File | Function |
+|---|---|---|
+| akita_logic | rtl/akita_logic.sv | sequencer, preset and gain arithmetic, band register, band hop |
+| tdc_decode | rtl/tdc_decode.sv | TDC word to the signed code e |
+| phase_detector | rtl/phase_detector.sv | reference edge counter, slip detection, extended detector |
+| edge_counter | rtl/edge_counter.sv | Gray-coded div_clk edge counter and its synchroniser |
+| band_search | rtl/band_search.sv | successive approximation of the band and the two final counts |
+| divider | rtl/divider.sv | sequential restoring divider, one quotient bit a cycle |
+| loop_trim | rtl/loop_trim.sv | open-loop ramp pairs that measure g |
+| band_step_meter | rtl/band_step_meter.sv | band-step readings that measure H |
+| lock_detect | rtl/lock_detect.sv | lock and loss-of-lock conditions |
+| pi_filter | rtl/pi_filter.sv | PI filter and the fine and integrator registers |
+| loop_logic | rtl/loop_logic.sv | top of the first loop, kept for its co-simulation shim |
+
+## Ports of akita_logic
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock |
+| div_clk | in | 1 | divider output, clocks the edge counter only |
+| rst_n | in | 1 | asynchronous reset, active low |
+| word | in | 17 | word[15:0] = therm[15:0], word[16] = early, from the retiming flops (falling edge of ref_clk) |
+| ratio_p, ratio_s | in | 3, 2 | divider counts, N = 4P + S |
+| band_override | in | 1 | skip the band search and use band_value |
+| band_value | in | 5 | band used with band_override |
+| integrator_override | in | 1 | preset the integrator from integrator_value instead of the counts |
+| integrator_value | in | 23 | UQ7.16 fine code |
+| gain_override | in | 1 | skip the trim and track with kp_value and ki_value |
+| kp_value | in | 12 | UQ2.10 |
+| ki_value | in | 12 | UQ0.16 |
+| lock_lost_clear | in | 1 | clears lock_lost at the next edge |
+| band | out | 5 | DCO coarse band, higher is slower |
+| fine | out | 7 | DCO fine code, higher is slower |
+| dco_en | out | 1 | DCO enable, high runs |
+| p, s | out | 3, 2 | divider counts |
+| state | out | 4 | sequencer state, see below |
+| locked | out | 1 | lock declared |
+| lock_lost | out | 1 | sticky, set when lock is lost |
+| error_code | out | 3 | see below |
+| code | out | 5 | signed TDC code e consumed at the last edge on which the loop ran |
+| early | out | 1 | early bit of the same word |
+| integrator | out | 23 | UQ7.16 |
+| kp, ki | out | 12, 12 | gains in use, UQ2.10 and UQ0.16 |
+| trim_g | out | 12 | measured g, UQ1.11, 0 until measured |
+| band_step | out | 8 | H in whole fine codes, 72 until measured |
+
+## Operation
+
+### Sequence from reset
+
+| Cycles (ref_clk) | State | Action |
+|---|---|---|
+| 1 | IDLE | check N, take p and s, raise dco_en at band 16 and fine 64 |
+| 16 | START | DCO start-up |
+| 605 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each |
+| 25 | PRESET | divider computes the integrator preset |
+| 23 to 315 (mean 87) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
+| 106 to 268 (mean 126) | TRIM | ramp pairs that measure g, the loop closed between pairs |
+| 17 | GAIN | divider computes 1/g, then Kp and Ki |
+| 23 to 103 (mean 37) | STEP | coarse and fine readings of H |
+| 33 | TRACK | trimmed gains, lock after 32 codes within ±2 |
+| | LOCK | tracking with band hops |
+
+The cycle ranges are those of the 60 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions). Lock came 877 to 1143 cycles after reset (3.51 to 4.57 µs), with a mean of 948 cycles (3.79 µs).
+
+### Band search
+
+The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples.
+
+The search starts at band 16 and decides one bit a step, from bit 4 down. A count of 64 or more over 64 cycles (DCO too fast, or exact) keeps the bit, so a tie goes to the slower half. The result r and r + 1 (30 and 31 when r is 31) are then counted over 128 cycles each, and the band whose count is nearer 128 is kept, the slower one on a tie. Band 0 counting below 128 ends in error 2 and band 31 counting above 128 in error 3.
+
+### Integrator preset
+
+With c the 128-cycle count of the kept band and c_fast, c_slow the counts of the pair, the preset is
+
+    I = 64 + H·(c - 128)/(c_fast - c_slow)
+
+with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. H is band_step (72 before it is measured). The quotient is taken to 16 fraction bits.
+
+### Pull-in and the extended detector
+
+The phase detector counts reference edges and compares the count with the synchronised divider count. Their difference is held as a baseline when pull-in starts. While the difference equals the baseline the extended error is the TDC code. When the divider has gained cycles the error is +8, and when it has lost cycles it is -8, whatever the TDC reads, so the error never changes sign while cycles slip and the loop must wind the slipped cycles back. Pull-in uses Kp = 1.0 and Ki = 0.061 (codes 1024 and 4000), which are stable for g up to 0.7. Pull-in ends after 16 consecutive errors within ±2, and after 1000 cycles without that the band search restarts.
+
+### Trim of g
+
+The trim opens the loop with the integrator held and sets fine = round(I) + D for 8 cycles and round(I) - D for 8 more, then closes the loop. The 17 codes consumed from the cycle after the first step to the cycle after the last form two ramps that share their middle sample. Each ramp's slope is taken by least squares (weights -4 to +4, sum of squares 60), so a pair gives A = 120·g·D. A pair starts only after 3 consecutive codes within ±1, and its first ramp runs against the drift of the last pair. A pair in which any word is saturated is dropped and D is lowered by one. The first pair uses D = 1 and sets D for the rest from its A, aiming at 0.6 codes a cycle (D = 1 for A above 36, up to 8 for A of 9 or less). The trim ends after 5 usable pairs or 10 attempts, and
+
+    1/g = 120·ΣD / ΣA
+
+is computed to 12 fraction bits. The gains are Kp = round(1024·0.165/g) and Ki = round(65536·0.0025/g), each limited to 4095, and trim_g = round(2048·g) follows from a second division. No usable pair, or ΣA ≤ 0, ends in error 4. In the 24 trim cases at g from 0.11 to 0.67 with integrator fractions of 0, 0.25, 0.5 and 0.75, and the 36 cases of the ratio sweep, trim_g was within -5.3% and +7.4% of the model's g.
+
+### Measurement of H
+
+Both readings step the band by one and fine by 64 codes the other way, upwards (band + 1, fine - 64) when fine is 64 or more and downwards otherwise (band 31 always steps down and band 0 up). The coarse reading holds the step for one cycle and gives H1 = 64 ∓ Δe/g from the change of e over that cycle. The fine reading alternates the 64-code step with a cycle at the own band and fine moved by H1 - 64, for 4 such pairs, then repeats 8 cycles with neither. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
+
+    H = H1 ∓ ((Δe1 - Δe2)/4)/g
+
+where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward), so the 64-code step moves e across zero. A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 60 lock cases H was within 2 codes of the model's band step.
+
+### Lock, loss of lock and band hop
+
+Lock is declared after 32 consecutive consumed codes within ±2 in TRACK. In TRACK and LOCK, 4 saturated words in a row or any slip is a fault. A fault in lock sets lock_lost, which stays set until lock_lost_clear is high at an edge (a fault in the same edge wins). After a fault the integrator returns to 64 and the band search restarts at band 16 with the DCO running.
+
+When fine is above 111 at an edge in TRACK or LOCK, the band rises by one and fine and the integrator drop by H in that edge. Below 16 the band falls by one and both rise by H. Band 31 and band 0 do not hop.
+
+### Overrides
+
+With band_override and integrator_override both high, the top behaves as the first loop's logic did. At the first rising edge after reset it loads band_value and integrator_value (fine = rounded integrator), takes p and s and raises dco_en. The next edge is skipped, because its word was sampled while the DCO was stopped. From the edge after that the PI filter runs on the bare TDC code, with kp_value and ki_value when gain_override is high, and after a trim when it is low. The H measurement and the band hop are not run. Faults clear locked and set lock_lost but do not restart anything, so the bench keeps its presets. div_clk should still be connected, since without divider edges every cycle reads as a slip.
+
+With band_override alone, the search is skipped and pull-in starts at band_value and fine 64 after the 16 start-up cycles, and the H measurement and band hop are not run. With integrator_override alone, the search runs and the integrator is loaded from integrator_value. With gain_override alone, the trim is skipped, 1/g is taken from kp_value (1/g = kp_value/(1024·0.165)) for the H measurement, and the loop tracks with kp_value and ki_value.
+
+## State encoding
+
+| state | Name |
+|---|---|
+| 0 | IDLE |
+| 1 | START |
+| 2 | SEARCH |
+| 3 | PRESET |
+| 4 | PULLIN |
+| 5 | TRIM |
+| 6 | GAIN |
+| 7 | STEP |
+| 8 | TRACK |
+| 9 | LOCK |
+| 15 | ERROR |
+
+## Error codes
+
+An error stops the sequencer and lowers dco_en until reset, and locked stays low.
+
+| error_code | Cause |
+|---|---|
+| 0 | none |
+| 1 | ratio invalid (P outside 4..6, or N = 4P + S outside 16..24) |
+| 2 | band 0 still slower than the ratio (final count below 128) |
+| 3 | band 31 still faster than the ratio (final count above 128) |
+| 4 | trim found no usable ramp pair, or a slope of the wrong sign |
+| 5 | measured H outside 33..111 |
+
+## Formats
+
+| Quantity | Format | Notes |
+|---|---|---|
+| e, code | signed 5 bits, -8..+8 | ones - 8, saturated with the sign of early |
+| integrator, integrator_value | UQ7.16 | fine codes |
+| kp, kp_value | UQ2.10 | 0 to 3.999 |
+| ki, ki_value | UQ0.16 | 0 to 0.0625 |
+| 1/g (internal) | UQ4.12 | 16 bits |
+| trim_g | UQ1.11 | TDC codes per reference cycle per fine code |
+| band_step | unsigned 8 bits | H in fine codes |
+| edge counts | unsigned 10 bits, modulo 1024 | |
+
+## Decoder and filter
+
+### Decoder
+
+The code is e = ones - 8, where ones is the number of set bits of therm. Counting ones makes the code independent of the bit order, so a bubble at the edge of the thermometer (two neighbouring stages swapped) leaves the code unchanged, and a single lost or extra bit moves it by one. When the line is full or empty (16 or 0 ones) the count gives no sign, and the code saturates at +8 if early is high and at -8 if it is low. A positive code means the divider edge came early, so the DCO is fast.
+
+### PI filter
+
+At every edge on which the loop runs, the filter computes
+
+    fine = clamp(round(I + S + Kp·e), 0, 127)
+    I    = clamp(I + S + Ki·e, 0, 127)
+
+where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). While the integrator is held (trim and band-step ramps) the filter sets fine = clamp(round(I + S), 0, 127) and leaves I unchanged. A positive e therefore raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
+
+| Quantity | Format | Resolution | Value at g = 0.25 |
+|---|---|---|---|
+| kp | UQ2.10 | 1/1024 (0.33% at Kp = 0.3) | 676 (0.6602) |
+| ki | UQ0.16 | 1/65536 (0.3% at Ki = 0.005) | 655 (0.009995) |
+| integrator | UQ7.16 | 1/65536 fine code | preset from the counts or integrator_value |
+
+The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the codes are round(1024·Kp) and round(65536·Ki).
+
+## Reset values
+
+| Register | Value |
+|---|---|
+| state | 0 (IDLE) |
+| band | 16 |
+| fine | 64 |
+| integrator | 64.0 |
+| dco_en | 0 |
+| p, s | 5, 0 |
+| locked, lock_lost, error_code | 0 |
+| code, early | 0 |
+| kp, ki (in IDLE) | 1024, 4000 (acquisition gains) |
+| trim_g | 0 |
+| band_step | 72 |
+| edge counters and synchroniser | 0 |
+
+The div_clk counter is reset asynchronously by rst_n. Reset is released while dco_en is low, so div_clk is quiet then.
+
+## Verification of akita_logic
+
+The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
+
+| Command | What it runs | Result |
+|---|---|---|
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 433 checks pass |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 449 checks pass |
+| make logic-lint | verilator --lint-only -Wall | no warnings |
+| make logic-synth | yosys read_slang and synth -top akita_logic | 7629 generic cells, no problems reported |
+
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods, and a TDC that compares each reference edge with the nearest divider edge in steps of one LSB (8 ps), with the word delivered on the falling edge. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, and keep the target fine within 64 ± 52. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO over 4 band hops with lock held (peak |e| of 3 after the first hop), and a reset in mid-search.
+
+tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped and lock declared after 16 quiet codes.
+
+Not run: the fitted block models, the transistor loop through the cosim shim of akita_logic, a gate-level simulation, and the DCO start-up lag and TDC nonlinearity, which the unit-test model leaves out. The worst lock time of 4.57 µs (g = 0.11, outside the design range, and N = 23 to 24 at the slow end) leaves less margin to 5 µs than the planned 4.0 µs total.
+
+## First-loop top (loop_logic)
+
+rtl/loop_logic.sv is the top of the first loop. Its co-simulation shim, benches/cosim/loop_logic_cosim.sv, still uses it. It shares tdc_decode and pi_filter with akita_logic and ties the filter's hold and shift inputs low.
+
+### Ports of loop_logic
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -24,34 +240,13 @@ The loop logic of the first loop decodes the TDC word and runs the PI filter onc
 | early | out | 1 | early bit consumed at the last tracking edge |
 | integrator | out | 23 | integrator state after the last edge |
 
-## Operation
+### Operation of loop_logic
 
 After reset the logic is idle with the DCO stopped. At the first rising edge of ref_clk with preset_load high it loads band, p, s and the integrator from the presets, sets fine to the rounded integrator and raises dco_en. The next edge is skipped, because the word it sees was sampled while the DCO was still stopped. From the edge after that the filter runs at every rising edge.
 
 The TDC samples at a rising edge of the reference, and the retiming flops capture the word half a period later, on the falling edge. The decoder and the filter are combinational between the retiming flops and the fine register, so fine changes on the next rising edge. The loop latency is one reference cycle.
 
-### Decoder
-
-The code is e = ones - 8, where ones is the number of set bits of therm. Counting ones makes the code independent of the bit order, so a bubble at the edge of the thermometer (two neighbouring stages swapped) leaves the code unchanged, and a single lost or extra bit moves it by one. When the line is full or empty (16 or 0 ones) the count gives no sign, and the code saturates at +8 if early is high and at -8 if it is low. A positive code means the divider edge came early, so the DCO is fast.
-
-### PI filter
-
-At every tracking edge the filter computes
-
-    fine = clamp(round(I + Kp·e), 0, 127)
-    I    = clamp(I + Ki·e, 0, 127)
-
-where fine uses the integrator value from before the edge. A positive e therefore raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
-
-| Quantity | Format | Resolution | Value at g = 0.25 |
-|---|---|---|---|
-| kp | UQ2.10 | 1/1024 (0.33% at Kp = 0.3) | 676 (0.6602) |
-| ki | UQ0.16 | 1/65536 (0.3% at Ki = 0.005) | 655 (0.009995) |
-| integrator | UQ7.16 | 1/65536 fine code | preset from the bench |
-
-The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the codes are round(1024·Kp) and round(65536·Ki).
-
-### Reset values
+#### Reset values of loop_logic
 
 | Register | Value |
 |---|---|
@@ -62,7 +257,7 @@ The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the 
 | p, s | 5, 0 (N = 20) |
 | status, code, early | 0 |
 
-## Co-simulation in ngspice
+### Co-simulation in ngspice
 
 The logic runs in ngspice through the d_cosim code model with Icarus Verilog (simulation="ivlng"). The shim benches/cosim/loop_logic_cosim.sv wraps loop_logic with one input vector and one output vector, reads the presets from loop_logic.cfg at time zero and writes loop_logic.trace. `make cosim` compiles it into build/cosim/loop_logic_cosim.vvp. ngspice must run in a folder that holds loop_logic.cfg and the compiled image (a link to build/cosim/loop_logic_cosim.vvp is enough), since both are found by relative path.
 
@@ -99,7 +294,7 @@ d_cosim hands over the most significant bit of each Verilog port first. The shim
 
 Because d_cosim sets the inputs before the Verilog processes start, a reset edge at time zero can be missed. The shim therefore asserts the logic's reset from 1 ps to 2 ps whatever rst_n does, and keeps it asserted while rst_n is low or the configuration is bad. The outputs are known from 1 ps on. A deck should still start with rst_n low and release it before the first rising edge of ref_clk that is meant to load the presets.
 
-### Configuration file
+#### Configuration file
 
 loop_logic.cfg holds one `key value` pair a line. Lines that start with `#` and blank lines are ignored. Every key must appear, and an unknown key, a missing key or a value out of range stops the logic: it stays in reset with dco_en low, and the trace holds a single line `# error: ...`.
 
@@ -121,7 +316,7 @@ For example:
     p 5
     s 0
 
-### Trace file
+#### Trace file
 
 loop_logic.trace starts with two comment lines, the stored codes and the column names:
 
@@ -141,9 +336,9 @@ Each following line is one tracking edge, with five fields separated by single s
 
 The integrator printed with ten decimals gives the exact stored value as round(65536·value). The integrator that set fine on a line is the one on the line before (the preset for the first line). The edge skipped after the preset load has no line, so the first line belongs to the third rising edge after reset is released.
 
-## Verification
+### Verification of loop_logic
 
-### Icarus testbench
+#### Icarus testbench
 
 tests/logic/tb_loop_logic.sv checks the logic alone against a model computed in the testbench and reports `tb_loop_logic: N checks, M failures` followed by PASS or FAIL. `make logic-test` runs it, and tests/test_logic_bench.py runs it from pytest and fails when iverilog is missing or the testbench does not pass. The pytest wrapper also plants six bugs in copies of the RTL (proportional sign, doubled integral gain, saturation sign, enable dropped after the load, no skipped edge, unknown reset value of fine) and requires the testbench to fail on each.
 
@@ -158,7 +353,7 @@ tests/logic/tb_loop_logic.sv checks the logic alone against a model computed in 
 
 All 433 checks pass.
 
-### Closed loop on behavioural blocks
+#### Closed loop on behavioural blocks
 
 tests/behavioural/loop_behavioural.sp closes the loop on XSPICE models, with the logic in d_cosim. These blocks are test material and not part of the product.
 
