@@ -85,6 +85,7 @@ module akita_logic (
     logic [11:0]       ki_trim;
 
     logic [WIDTH-1:0]  div_count;
+    logic [WIDTH-1:0]  rise_count;
     logic signed [4:0] code_now;
     logic signed [4:0] loop_error;
     logic              saturated;
@@ -144,25 +145,27 @@ module akita_logic (
     assign ratio_ok = ratio_p == 3'd4 || ratio_p == 3'd5 || (ratio_p == 3'd6 && ratio_s == 2'd0);
 
     edge_counter #(.WIDTH(WIDTH)) counter (
-        .div_clk (div_clk),
-        .ref_clk (ref_clk),
-        .rst_n   (rst_n),
-        .count   (div_count)
+        .div_clk    (div_clk),
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .count      (div_count),
+        .rise_count (rise_count)
     );
 
     // with both presets the loop runs on the bare tdc code, as the first loop did
     phase_detector #(.WIDTH(WIDTH)) detector (
-        .ref_clk   (ref_clk),
-        .rst_n     (rst_n),
-        .therm     (word[15:0]),
-        .early     (word[16]),
-        .div_count (div_count),
-        .rebase    (rebase),
-        .extend    (!presets),
-        .code      (code_now),
-        .error     (loop_error),
-        .saturated (saturated),
-        .slip      (slip)
+        .ref_clk    (ref_clk),
+        .rst_n      (rst_n),
+        .therm      (word[15:0]),
+        .early      (word[16]),
+        .div_count  (div_count),
+        .rise_count (rise_count),
+        .rebase     (rebase),
+        .extend     (!presets),
+        .code       (code_now),
+        .error      (loop_error),
+        .saturated  (saturated),
+        .slip       (slip)
     );
 
     band_search #(.WIDTH(WIDTH)) search (

@@ -6,7 +6,8 @@ module edge_counter #(
     input  logic             div_clk,
     input  logic             ref_clk,
     input  logic             rst_n,
-    output logic [WIDTH-1:0] count
+    output logic [WIDTH-1:0] count,
+    output logic [WIDTH-1:0] rise_count
 );
 
     logic [WIDTH-1:0] binary;
@@ -14,6 +15,8 @@ module edge_counter #(
     logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] sampled;
     logic [WIDTH-1:0] captured;
+    logic [WIDTH-1:0] rise_sampled;
+    logic [WIDTH-1:0] rise_captured;
 
     // div_clk domain, one bit changes per edge
     assign binary_next = binary + 1'b1;
@@ -40,6 +43,17 @@ module edge_counter #(
         end
     end
 
+    // a second chain on the rising edge, one half period before the falling chain samples
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rise_sampled <= '0;
+            rise_captured <= '0;
+        end else begin
+            rise_sampled <= gray;
+            rise_captured <= rise_sampled;
+        end
+    end
+
     function automatic logic [WIDTH-1:0] binary_of(input logic [WIDTH-1:0] gray_value);
         logic [WIDTH-1:0] value;
         value = gray_value;
@@ -49,5 +63,6 @@ module edge_counter #(
     endfunction
 
     assign count = binary_of(captured);
+    assign rise_count = binary_of(rise_captured);
 
 endmodule

@@ -121,8 +121,15 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
          "assign result = 11'(coarse) + (up ? correction : -correction);"),
         ("band_search.sv", "too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);", "too_slow <= 1'b0;"),
         ("lock_detect.sv", "if (quiet != 6'(SETTLED - 1))", "if (quiet != 6'(SETTLED - 17))"),
+        ("phase_detector.sv", "else if (extend && therm == 16'h0000 && !was_window)",
+         "else if (1'b0 && therm == 16'h0000 && !was_window)"),
+        ("phase_detector.sv", "error = late ? -5'sd8 : 5'sd8;", "error = late ? 5'sd8 : -5'sd8;"),
+        ("phase_detector.sv", "else if (extend && reversed)", "else if (1'b0 && reversed)"),
+        ("edge_counter.sv", "assign rise_count = binary_of(rise_captured);", "assign rise_count = binary_of(rise_sampled);"),
+        ("phase_detector.sv", "assign offset = ref_count - div_count;", "assign offset = ref_count - rise_count;"),
     ],
-    ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early"],
+    ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early",
+         "half-ignored", "half-sign", "pulse-end-read-as-code", "rise-count-a-cycle-early", "slip-on-rising-edge"],
 )
 def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
     code, output = run_bench("tb_akita_sequence", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)

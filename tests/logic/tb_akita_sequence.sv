@@ -48,8 +48,12 @@ module tb_akita_sequence;
     real start_ps = 0.0;
     int  ratio = 20;
 
-    real last_rise = -1.0e9;
-    real previous_rise = -1.0e9;
+    real rises [4];
+    real falls [4];
+    int  pulses = 0;
+    real word_phase = 0.0;
+    int  wrong_sign = 0;
+    int  spent [16];
     real ref_rise = 0.0;
     int  cycles = 0;
     int  checks = 0;
@@ -58,55 +62,78 @@ module tb_akita_sequence;
 
     always #2 ref_clk = ~ref_clk;
 
+    initial
+        for (int k = 0; k < 4; k++) begin
+            rises[k] = -1.0e9;
+            falls[k] = -1.0e9;
+        end
+
     always @(posedge ref_clk) begin
         ref_rise = $realtime;
         cycles++;
     end
 
-    // dco and divider, div_clk rises every ratio dco periods
+    // dco and divider, div_clk high for one prescaler period (5 dco periods with s nonzero, else 4) as the divider makes it
     initial begin
         int count;
+        int width;
         forever begin
             div_clk = 1'b0;
             count = 0;
+            width = 0;
             wait (dco_en === 1'b1);
             #(start_ps / 1000.0);
             while (dco_en === 1'b1) begin
                 #((base_ps + band_ps * band + fine_ps * fine + drift_ps) / 1000.0);
                 count++;
+                if (width > 0) begin
+                    width--;
+                    if (width == 0) begin
+                        div_clk = 1'b0;
+                        falls[pulses % 4] = $realtime;
+                    end
+                end
                 if (count == ratio) begin
                     count = 0;
                     div_clk = 1'b1;
-                    previous_rise = last_rise;
-                    last_rise = $realtime;
-                end else if (count == ratio / 2) begin
-                    div_clk = 1'b0;
+                    width = ratio_s == 2'd0 ? 4 : 5;
+                    rises[(pulses + 1) % 4] = $realtime;
+                    falls[(pulses + 1) % 4] = 1.0e9;
+                    pulses++;
                 end
             end
         end
     end
 
-    // tdc against the nearest divider edge, word retimed on the falling edge
+    function automatic bit div_level(input real at);
+        for (int k = 0; k < 4; k++)
+            if (rises[k] <= at && at < falls[k])
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // every tdc tap and the early flop sample the div_clk level a threshold before the reference edge, as the
+    // cell's line does, so a pulse that has ended reads as an empty line; the word is retimed on the falling edge
     always @(negedge ref_clk) begin
-        real dt;
-        real nearest;
-        int  ones;
-        nearest = (last_rise - ref_rise > -(ref_rise - previous_rise) && last_rise <= ref_rise + 2.0)
-                ? last_rise : previous_rise;
-        if ($abs(ref_rise - previous_rise) < $abs(ref_rise - last_rise))
-            nearest = previous_rise;
-        else
-            nearest = last_rise;
-        dt = (ref_rise - nearest) * 1000.0;
-        if (dt > 2000.0 || dt < -2000.0) begin
-            word <= 17'h0;
-        end else begin
-            ones = $rtoi($floor(dt / lsb_ps + 8.5));
-            if (ones < 0)
-                ones = 0;
-            if (ones > 16)
-                ones = 16;
-            word <= {dt > 0.0, 16'((32'd1 << ones) - 1)};
+        logic [15:0] taps;
+        for (int k = 0; k < 16; k++)
+            taps[k] = div_level(ref_rise - (k - 7.5) * lsb_ps / 1000.0);
+        word <= {div_level(ref_rise), taps};
+        word_phase = 1.0e9;
+        for (int k = 0; k < 4; k++)
+            if ($abs(ref_rise - rises[k]) < $abs(word_phase))
+                word_phase = ref_rise - rises[k];
+    end
+
+    // in pull-in, without a slipped cycle, the detector takes the sign of the divider's phase wherever it lies
+    always @(posedge ref_clk) begin
+        spent[dut.state]++;
+        if (dut.state == 4'd4 && !dut.slip && $abs(word_phase) > 0.1 && $abs(word_phase) < 1.9
+            && (dut.loop_error > 0) != (word_phase > 0.0)) begin
+            wrong_sign++;
+            if (wrong_sign <= 3)
+                $display("pull-in error %0d with the divider %.3f ns early at %.1f ns", dut.loop_error, word_phase,
+                         $realtime);
         end
     end
 
@@ -157,6 +184,9 @@ module tb_akita_sequence;
         ratio = 4 * p_value + s_value;
         start_ps = phase_ps;
         drift_ps = 0.0;
+        wrong_sign = 0;
+        for (int k = 0; k < 16; k++)
+            spent[k] = 0;
         #10;
         @(negedge ref_clk);
         cycles = 0;
@@ -198,6 +228,9 @@ module tb_akita_sequence;
         check($abs(step_error) <= 2.0, $sformatf("%s: H read %0d for %.2f", name, band_step, true_step()));
         check($abs(kp_read / 0.165 - 1.0) <= 0.09 && $abs(ki_read / 0.0025 - 1.0) <= 0.09,
               $sformatf("%s: g.Kp %.4f g.Ki %.5f", name, kp_read, ki_read));
+        $display("%s: cycles by state %0d %0d %0d %0d %0d %0d %0d %0d %0d", name, spent[0], spent[1], spent[2], spent[3],
+                 spent[4], spent[5], spent[6], spent[7], spent[8]);
+        check(wrong_sign == 0, $sformatf("%s: %0d pull-in errors against the phase", name, wrong_sign));
         check($abs(target_fine(band) - 64.0) <= 52.0, $sformatf("%s: band %0d leaves fine %.1f", name, band, target_fine(band)));
     endtask
 

@@ -7,7 +7,7 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | akita_logic | rtl/akita_logic.sv | sequencer, preset and gain arithmetic, band register, band hop |
 | tdc_decode | rtl/tdc_decode.sv | TDC word to the signed code e |
 | phase_detector | rtl/phase_detector.sv | reference edge counter, slip detection, extended detector |
-| edge_counter | rtl/edge_counter.sv | Gray-coded div_clk edge counter and its synchroniser |
+| edge_counter | rtl/edge_counter.sv | Gray-coded div_clk edge counter and its two synchronisers |
 | band_search | rtl/band_search.sv | successive approximation of the band and the two final counts |
 | divider | rtl/divider.sv | sequential restoring divider, one quotient bit a cycle |
 | loop_trim | rtl/loop_trim.sv | open-loop ramp pairs that measure g |
@@ -59,17 +59,17 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | 605 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each |
 | 25 | PRESET | divider computes the integrator preset |
 | 23 to 315 (mean 87) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
-| 106 to 268 (mean 126) | TRIM | ramp pairs that measure g, the loop closed between pairs |
+| 106 to 268 (mean 128) | TRIM | ramp pairs that measure g, the loop closed between pairs |
 | 17 | GAIN | divider computes 1/g, then Kp and Ki |
 | 23 to 103 (mean 37) | STEP | coarse and fine readings of H |
-| 33 | TRACK | trimmed gains, lock after 32 codes within ±2 |
+| 32 to 36 | TRACK | trimmed gains, lock after 32 codes within ±2 |
 | | LOCK | tracking with band hops |
 
 The cycle ranges are those of the 60 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions). Lock came 877 to 1143 cycles after reset (3.51 to 4.57 µs), with a mean of 948 cycles (3.79 µs).
 
 ### Band search
 
-The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples.
+The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples. A second pair of flops on the rising edge of ref_clk gives the count at the reference edge itself, which only the extended detector uses.
 
 The search starts at band 16 and decides one bit a step, from bit 4 down. A count of 64 or more over 64 cycles (DCO too fast, or exact) keeps the bit, so a tie goes to the slower half. The result r and r + 1 (30 and 31 when r is 31) are then counted over 128 cycles each, and the band whose count is nearer 128 is kept, the slower one on a tie. Band 0 counting below 128 ends in error 2 and band 31 counting above 128 in error 3.
 
@@ -83,7 +83,19 @@ with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. H is band_st
 
 ### Pull-in and the extended detector
 
-The phase detector counts reference edges and compares the count with the synchronised divider count. Their difference is held as a baseline when pull-in starts. While the difference equals the baseline the extended error is the TDC code. When the divider has gained cycles the error is +8, and when it has lost cycles it is -8, whatever the TDC reads, so the error never changes sign while cycles slip and the loop must wind the slipped cycles back. Pull-in uses Kp = 1.0 and Ki = 0.061 (codes 1024 and 4000), which are stable for g up to 0.7. Pull-in ends after 16 consecutive errors within ±2, and after 1000 cycles without that the band search restarts.
+The phase detector counts reference edges and compares the count with the falling-edge divider count. Their difference is held as a baseline when pull-in starts. When the divider has gained cycles the extended error is +8, and when it has lost cycles it is -8, whatever the TDC reads, so the error never changes sign while cycles slip and the loop must wind the slipped cycles back. Only this falling-edge difference declares a slip, so a divider edge near the reference edge never does.
+
+While the difference equals the baseline the divider edge lies within half a period of its reference edge, and the TDC line reads it only within its 16 thresholds. Because div_clk is high for one prescaler period (about 800 ps at 5 GHz) and the taps and the early flop sample its level, an empty line comes both from a late divider and from one that is early by more than the pulse width, and early reads 0 in both cases. The detector therefore takes the side from the counts. The falling-edge count less the rising-edge count of the same reference cycle is the number of divider edges in the half period after the reference edge, so it is 1 when the divider is late and 0 when it is early. Both counts come through their synchronisers two cycles after their samples, one cycle behind the word.
+
+| Word (no slip) | Extended error |
+|---|---|
+| ones from stage 0 up, 1 to 15 of them | the TDC code |
+| full line | +8 |
+| ones at the top of the line only (therm[0] low, therm[15] high) | +8, since the falling edge of the divider pulse is in the line |
+| empty line after a word with 1 to 15 ones from stage 0 up | -8, since the phase has just left the line on the late side |
+| empty line otherwise | -8 when the half-period count is 1, else +8 |
+
+With this, the error has the sign of the unwrapped phase everywhere in the cycle, and the only sign change is at the TDC's zero. With the bare TDC code the phase could rest half a period away, where the empty line with early low gave -8 and the falling-edge count gave +8 just beyond it. Pull-in uses Kp = 1.0 and Ki = 0.061 (codes 1024 and 4000), which are stable for g up to 0.7. Pull-in ends after 16 consecutive errors within ±2, and after 1000 cycles without that the band search restarts. The extended error is also used in TRIM, GAIN, STEP, TRACK and LOCK, but not with both presets, where the loop runs on the bare code.
 
 ### Trim of g
 
@@ -204,15 +216,26 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | Command | What it runs | Result |
 |---|---|---|
 | make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 433 checks pass |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 449 checks pass |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 512 checks pass |
 | make logic-lint | verilator --lint-only -Wall | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_logic | 7629 generic cells, no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_logic | 7730 generic cells, no problems reported |
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods, and a TDC that compares each reference edge with the nearest divider edge in steps of one LSB (8 ps), with the word delivered on the falling edge. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, and keep the target fine within 64 ± 52. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO over 4 band hops with lock held (peak |e| of 3 after the first hop), and a reset in mid-search.
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO over 4 band hops with lock held (peak |e| of 3 after the first hop), and a reset in mid-search.
 
-tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped and lock declared after 16 quiet codes.
+tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, and slips taken from the rising-edge count. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
-Not run: the fitted block models, the transistor loop through the cosim shim of akita_logic, a gate-level simulation, and the DCO start-up lag and TDC nonlinearity, which the unit-test model leaves out. The worst lock time of 4.57 µs (g = 0.11, outside the design range, and N = 23 to 24 at the slow end) leaves less margin to 5 µs than the planned 4.0 µs total.
+### Fitted block models
+
+`python3 benches/model_bench.py --corner tt --params tests/cases/model_fit_tt.txt` runs the model top with the block models fitted at tt. Before the change to the detector, pull-in held the phase about half a period away, with the code at -8 for 1000 cycles, and the band search restarted without lock. With it, and the same command with tests/cases/model_params_test.txt, the figures are:
+
+| Parameters | band | band_step | trim_g | lock_time_us | bandwidth_mhz | peaking_db |
+|---|---|---|---|---|---|---|
+| model_fit_tt.txt | 8 | 68 | 0.4648 | 3.638 | 11.185 | 0.565 |
+| model_params_test.txt | 9 | 52 | 0.5000 | 3.754 | 10.127 | 0.674 |
+
+At tt the fit gives g = N·(fine slope)/LSB = 20 × 0.1635 ps / 6.955 ps = 0.470 at band 8, so trim_g is 1.1% low. The band step measured downwards from band 8 (fine below 64) is 68.3 codes in the fit.
+
+Not run: the other corners of the fitted models, the transistor loop through the cosim shim of akita_logic, a gate-level simulation, and the DCO start-up lag and TDC nonlinearity, which the unit-test model leaves out. The worst lock time of 4.57 µs (g = 0.11, outside the design range, and N = 23 to 24 at the slow end) leaves less margin to 5 µs than the planned 4.0 µs total.
 
 ## First-loop top (loop_logic)
 
