@@ -1,0 +1,151 @@
+"""The DCO and TDC law of a model parameter file, and the variants of a fit that the logic bench needs."""
+
+from measure.errors import MeasurementError
+from model.params import format_params, parse_params, tdc_lsb_ps
+
+F_REF = 250e6
+T_REF_PS = 1e12 / F_REF
+BANDS = 32
+STAGES = 16
+
+def rounded(fit, comments=()):
+    """The fit as it reads back from its file, so every figure is taken from what the model sees."""
+    return parse_params(format_params(fit, comments).splitlines())
+
+
+def period_ps(fit, band, fine):
+    """DCO period at the fit's own supply and temperature; linear in fine between the two tables."""
+    low = fit["dco_period_fine0_ps"][band]
+    high = fit["dco_period_fine127_ps"][band]
+    return low + (high - low) * fine / 127.0
+
+
+def fine_slope_ps(fit, band):
+    return (fit["dco_period_fine127_ps"][band] - fit["dco_period_fine0_ps"][band]) / 127.0
+
+
+def code_centre_ps(fit, code):
+    """dt at the middle of the thermometer bin that reads code (ones = 8 + code), for |code| <= 7."""
+    thresholds = fit["tdc_thresholds_ps"]
+    ones = 8 + code
+    if not 1 <= ones <= STAGES - 1:
+        raise MeasurementError(f"code {code} has no bin between two thresholds")
+    return 0.5 * (thresholds[ones - 1] + thresholds[ones])
+
+
+def g_codes(fit, band, ratio):
+    """TDC codes per reference cycle per fine code: the fine slope over the period, times T_ref, over the LSB."""
+    return fine_slope_ps(fit, band) * ratio / tdc_lsb_ps(fit)
+
+
+def target_period_ps(ratio, reference_ps=T_REF_PS):
+    return reference_ps / ratio
+
+
+def fine_for_period(fit, band, target_ps):
+    """Fractional fine code that gives target_ps in band, unclipped."""
+    return (target_ps - fit["dco_period_fine0_ps"][band]) / fine_slope_ps(fit, band)
+
+
+def band_distances(fit, ratio):
+    """Relative frequency error |f(band, 64) - f_target| / f_target of every band."""
+    target = target_period_ps(ratio)
+    return [abs(target / period_ps(fit, band, 64) - 1.0) for band in range(BANDS)]
+
+
+def nearest_band(fit, ratio):
+    distances = band_distances(fit, ratio)
+    return min(range(BANDS), key=lambda band: distances[band])
+
+
+def lock_band(fit, ratio):
+    """Band whose fine range holds the target nearest fine 64."""
+    target = target_period_ps(ratio)
+    best = None
+    for band in range(BANDS):
+        code = fine_for_period(fit, band, target)
+        if 0.0 <= code <= 127.0 and (best is None or abs(code - 64) < abs(best[1] - 64)):
+            best = (band, code)
+    if best is None:
+        raise MeasurementError(f"no band reaches N = {ratio}")
+    return best
+
+
+def frequency_range(fit):
+    """Slowest and fastest frequency of the tables, Hz."""
+    slowest = max(fit["dco_period_fine127_ps"])
+    fastest = min(fit["dco_period_fine0_ps"])
+    return 1e12 / slowest, 1e12 / fastest
+
+
+def _with_tables(fit, fine0, fine127, corner):
+    """A copy with new tables; the fitted range keeps its margins around the tables."""
+    old_low, old_high = frequency_range(fit)
+    new = dict(fit)
+    new["corner"] = corner
+    new["dco_period_fine0_ps"] = list(fine0)
+    new["dco_period_fine127_ps"] = list(fine127)
+    low, high = frequency_range(new)
+    new["fit_fmin_hz"] = fit["fit_fmin_hz"] * low / old_low
+    new["fit_fmax_hz"] = fit["fit_fmax_hz"] * high / old_high
+    return rounded(new)
+
+
+def with_g(fit, ratio, band, pivot, g_wanted):
+    """The fine slope of every band scaled about fine code pivot, so that g at band and ratio is g_wanted.
+
+    Each band keeps its period at the pivot code, so the target stays at the same fractional code of band.
+    """
+    scale = g_wanted / g_codes(fit, band, ratio)
+    fine0 = []
+    fine127 = []
+    for index in range(BANDS):
+        middle = period_ps(fit, index, pivot)
+        slope = fine_slope_ps(fit, index) * scale
+        fine0.append(middle - pivot * slope)
+        fine127.append(middle + (127.0 - pivot) * slope)
+    if min(fine0) <= 0.0:
+        raise MeasurementError(f"g = {g_wanted} leaves a period at or below zero")
+    return _with_tables(fit, fine0, fine127, f"{fit['corner']}_g{g_wanted:.4f}".replace(".", "p"))
+
+
+def with_scaled_periods(fit, factor, label):
+    """Every period multiplied by factor: above 1 the whole DCO is slower."""
+    fine0 = [period * factor for period in fit["dco_period_fine0_ps"]]
+    fine127 = [period * factor for period in fit["dco_period_fine127_ps"]]
+    return _with_tables(fit, fine0, fine127, label)
+
+
+def relative_period(fit, vdd, temp):
+    """Period factor of the model at vdd and temp against the fit's own point."""
+    return 1.0 + fit["dco_supply_slope"] * (vdd - fit["vdd"]) + fit["dco_temp_slope"] * (temp - fit["temp"])
+
+
+def hops_on_the_way(fit, ratio, band, relative_from, relative_to, margin=16, steps=2000):
+    """Band hops that an ideal loop makes while the period factor moves between two values.
+
+    The loop keeps the target period, so fine follows it; a hop steps the band by one when fine
+    comes within margin codes of either end.
+    """
+    target = target_period_ps(ratio)
+    hops = 0
+    for step in range(steps + 1):
+        relative = relative_from + (relative_to - relative_from) * step / steps
+        while True:
+            code = (target / relative - fit["dco_period_fine0_ps"][band] * 1.0) / fine_slope_ps(fit, band)
+            if code > 127 - margin and band < BANDS - 1:
+                band += 1
+            elif code < margin and band > 0:
+                band -= 1
+            else:
+                break
+            hops += 1
+    return hops, band
+
+
+def codes_at(fit, dt_ps):
+    """TDC code at dt: ones less 8, a full or empty line signed by the early flop."""
+    ones = sum(1 for threshold in fit["tdc_thresholds_ps"] if threshold < dt_ps)
+    if ones in (0, STAGES):
+        return 8 if dt_ps > fit["tdc_early_ps"] else -8
+    return ones - 8

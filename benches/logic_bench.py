@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""Logic bench: the product logic in closed loop around the block models, and the reset test."""
+
+import argparse
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from logic import fits, records, transfer  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
+from model.params import format_params, read_params  # noqa: E402
+
+FIT_CORNERS = ["ss", "tt", "ff"]
+RATIOS = range(16, 25)
+PHASES = range(8)
+
+G_VALUES = [0.12, 0.25, 0.5, 0.27, 0.61]
+G_OFFSETS = [0.9, 1.0, 1.1]
+G_FRACTIONS = [0.0, 0.25, 0.5, 0.75]
+G_RATIO = 20
+
+# divider edge offsets from the reference edge in mean TDC LSB, and how closely the bench holds them
+HOLD_OFFSETS = range(-3, 4)
+HOLD_TOLERANCE_PS = 0.5
+
+# supply and temperature ranges of the specification
+VDD_RANGE = (0.665, 0.735)
+TEMP_RANGE = (-40.0, 125.0)
+
+# drift ratio of each fit: the largest g at ss, the longest travel in fine codes at ff
+DRIFT_RATIO = {"ss": 24, "tt": 20, "ff": 16}
+
+# ramp speed as the steady phase error it leaves in the type-2 loop (rate = error x Ki, Ki = 0.0025/g),
+# fast between hops and slow within HOP_ZONE_CODES of the next one, so each hop starts settled
+DRIFT_FAST_ERROR = 4.0
+DRIFT_SLOW_ERROR = 0.25
+HOP_ZONE_CODES = 2.0
+KI_PER_INVERSE_G = 0.0025
+
+# a fit with its whole range this far below N = 24 or above N = 16
+UNREACHABLE_MARGIN = 0.1
+
+BAD_RATIOS = [(6, 1), (3, 3), (7, 0)]
+
+# error codes of the logic (Logic, Error codes)
+ERROR_BAD_RATIO = 1
+ERROR_TOO_SLOW = 2
+ERROR_TOO_FAST = 3
+
+BENCH_SOURCES = [ROOT / "benches" / "logic" / "logic_bench.sv"]
+RESET_SOURCES = [ROOT / "benches" / "logic" / "reset_test.sv"]
+RUN_TIMEOUT_S = 1800
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def model_sources():
+    package = ROOT / "model" / "model_params_pkg.sv"
+    others = sorted(path for path in (ROOT / "model").glob("*.sv") if path != package)
+    if not package.exists() or not others:
+        raise BenchError("model sources are missing")
+    return [package] + others
+
+
+def rtl_sources():
+    sources = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "loop_logic.sv")
+    if not any(path.name == "akita_logic.sv" for path in sources):
+        raise BenchError("rtl/akita_logic.sv is missing")
+    return sources
+
+
+def require_tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is missing")
+
+
+def compile_image(top, sources, image):
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(path) for path in sources]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or not image.exists():
+        raise BenchError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
+
+
+# cases
+
+def lock_cases(label, fit):
+    cases = []
+    for ratio in RATIOS:
+        for phase in PHASES:
+            name = f"lock_{label}_n{ratio}_p{phase}"
+            cases.append(records.Case(name, "lock", f"lock {name} {ratio} {phase}", fit=fit, ratio=ratio))
+    return cases
+
+
+def loop_cases(label, fit):
+    """Cases that share one parameter file with the lock sweep: offsets, slips, loss, resets and drift."""
+    ratio = 20
+    centre = fits.code_centre_ps(fit, 0)
+    cases = []
+    lsb = fits.tdc_lsb_ps(fit)
+    for offset in HOLD_OFFSETS:
+        name = f"hold_{label}_{offset:+d}lsb".replace("+", "p").replace("-", "m")
+        target = offset * lsb
+        low = fits.codes_at(fit, target - HOLD_TOLERANCE_PS)
+        high = fits.codes_at(fit, target + HOLD_TOLERANCE_PS)
+        line = f"hold {name} {ratio} {target:.4f} {centre:.4f} {low} {high}"
+        cases.append(records.Case(name, "hold", line))
+    for direction, word in ((1, "gained"), (-1, "lost")):
+        name = f"slip_{label}_{word}"
+        cases.append(records.Case(name, "slip", f"slip {name} {ratio} {direction} {centre:.4f}"))
+    name = f"loss_{label}"
+    cases.append(records.Case(name, "loss", f"loss {name} {ratio}"))
+    for in_lock, word in ((0, "search"), (1, "lock")):
+        name = f"reset_{label}_{word}"
+        cases.append(records.Case(name, "relock", f"relock {name} {ratio} {in_lock}", fit=fit, ratio=ratio))
+    cases.append(drift_case(label, fit))
+    return cases
+
+
+def drift_legs(fit, ratio):
+    """Legs from the fit's own point to the supply and temperature extreme nearer it, then to the other."""
+    corners = [(vdd, temp) for vdd in VDD_RANGE for temp in TEMP_RANGE]
+    slowest = max(corners, key=lambda point: fits.relative_period(fit, *point))
+    fastest = min(corners, key=lambda point: fits.relative_period(fit, *point))
+    here = fits.relative_period(fit, fit["vdd"], fit["temp"])
+    near, far = (slowest, fastest)
+    if abs(fits.relative_period(fit, *fastest) - here) < abs(fits.relative_period(fit, *slowest) - here):
+        near, far = fastest, slowest
+
+    band, _ = fits.lock_band(fit, ratio)
+    g = fits.g_codes(fit, band, ratio)
+    rate = DRIFT_FAST_ERROR * KI_PER_INVERSE_G / g
+    codes_per_relative = fits.target_period_ps(ratio) / fits.fine_slope_ps(fit, band)
+    legs = []
+    previous = here
+    for point in (near, far):
+        relative = fits.relative_period(fit, *point)
+        travel = abs(relative - previous) * codes_per_relative
+        if travel < 1.0:
+            continue
+        cycles = max(1, math.ceil(travel / rate))
+        # a slower DCO needs less load, so fine falls towards the lower hop
+        toward = -1 if relative > previous else 1
+        # a leg where an ideal loop hops must show at least one hop
+        hops, band = fits.hops_on_the_way(fit, ratio, band, previous, relative)
+        legs.append((point[0], point[1], cycles, toward, min(hops, 1)))
+        previous = relative
+    return legs
+
+
+def drift_case(label, fit):
+    ratio = DRIFT_RATIO[label]
+    legs = drift_legs(fit, ratio)
+    name = f"drift_{label}_n{ratio}"
+    text = " ".join(f"{vdd:.4f} {temp:.2f} {cycles} {toward} {hops}" for vdd, temp, cycles, toward, hops in legs)
+    line = f"drift {name} {ratio} {len(legs)} {DRIFT_SLOW_ERROR / DRIFT_FAST_ERROR:.6f} {HOP_ZONE_CODES:g} {text}"
+    return records.Case(name, "drift", line)
+
+
+def trim_runs(fit):
+    """One parameter file for each forced g, with the target's fraction preset at several points of a code."""
+    band, pivot = fits.lock_band(fit, G_RATIO)
+    runs = []
+    for g_value in G_VALUES:
+        for offset in G_OFFSETS:
+            wanted = g_value * offset
+            variant = fits.with_g(fit, G_RATIO, band, pivot, wanted)
+            label = f"g{wanted:.4f}".replace(".", "p")
+            cases = []
+            for fraction in G_FRACTIONS:
+                code = round(pivot) + fraction
+                period = G_RATIO * fits.period_ps(variant, band, code)
+                preset = round(code * 65536)
+                name = f"trim_{label}_f{round(100 * fraction):02d}"
+                line = f"trim {name} {G_RATIO} {band} {preset} {period:.6f}"
+                cases.append(records.Case(name, "trim", line, g_true=fits.g_codes(variant, band, G_RATIO)))
+            runs.append((label, variant, cases))
+    return runs
+
+
+def error_runs(fit):
+    """A DCO whose whole range is below N = 24, one whose whole range is above N = 16, and ratios out of range."""
+    low, high = fits.frequency_range(fit)
+    slow = fits.with_scaled_periods(fit, high / (24 * fits.F_REF * (1 - UNREACHABLE_MARGIN)), "unreachable_slow")
+    fast = fits.with_scaled_periods(fit, low / (16 * fits.F_REF * (1 + UNREACHABLE_MARGIN)), "unreachable_fast")
+    slow_cases = [records.Case("error_too_slow_n24", "error", f"error error_too_slow_n24 6 0 {ERROR_TOO_SLOW}")]
+    fast_cases = [records.Case("error_too_fast_n16", "error", f"error error_too_fast_n16 4 0 {ERROR_TOO_FAST}")]
+    for p_value, s_value in BAD_RATIOS:
+        name = f"error_ratio_p{p_value}_s{s_value}"
+        fast_cases.append(records.Case(name, "error", f"error {name} {p_value} {s_value} {ERROR_BAD_RATIO}"))
+    return [("unreachable_slow", slow, slow_cases), ("unreachable_fast", fast, fast_cases)]
+
+
+# runs
+
+def run_vvp(arguments, folder, timeout):
+    """vvp with its output in folder/run.log; returns the output and the CPU seconds of the process."""
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["vvp", "-n", *arguments], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        stopped = []
+        timer = threading.Timer(timeout, lambda: stopped.append(True) or process.kill())
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text()
+    if stopped:
+        raise BenchError(f"vvp in {folder} was stopped after {timeout} s")
+    if process.returncode != 0:
+        raise BenchError(f"vvp ended with code {process.returncode} in {folder}:\n{text[-3000:]}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_simulation(image, work, label, fit, cases, comment):
+    folder = work / label
+    folder.mkdir(parents=True, exist_ok=True)
+    params = folder / "model_params.txt"
+    params.write_text(format_params(fit, [comment]))
+    case_file = folder / "cases.txt"
+    case_file.write_text("".join(case.line + "\n" for case in cases))
+    text, cpu = run_vvp([str(image), f"+model_params={params}", f"+cases={case_file}"], folder, RUN_TIMEOUT_S)
+    try:
+        parsed = records.parse_run(text, cases)
+    except records.RecordError as error:
+        raise BenchError(f"run {label}: {error}") from None
+    return label, parsed, cpu
+
+
+def run_reset_test(image, work):
+    folder = work / "reset_test"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, cpu = run_vvp([str(image)], folder, 600)
+    return parse_reset_test(text), cpu
+
+
+def parse_reset_test(text):
+    """The unknown output count of the reset test's summary line, which must appear exactly once."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("reset_test output_bits "):
+            words = line.split()
+            if (len(words) != 7 or words[3] != "checks" or words[5] != "unknown_outputs"
+                    or not all(word.isdigit() for word in (words[2], words[4], words[6]))):
+                raise BenchError(f"garbled reset test line: {line!r}")
+            bits, checks, unknown = int(words[2]), int(words[4]), int(words[6])
+            if bits != 100 or checks < 1 or unknown > bits:
+                raise BenchError(f"reset test line out of range: {line!r}")
+            found.append(unknown)
+    if len(found) != 1:
+        raise BenchError(f"reset test printed {len(found)} summary lines")
+    return found[0]
+
+
+def summary(outcomes, unknown_outputs):
+    """Failures and cases, the reset test counted as one case that fails on any unknown output bit."""
+    failures = sum(not outcome.passed for outcome in outcomes) + (1 if unknown_outputs != 0 else 0)
+    return failures, len(outcomes) + 1
+
+
+def case_line(outcome):
+    values = outcome.values
+    keys = {
+        "lock": ["lock_us", "band", "nearest", "fine", "peak_e"],
+        "relock": ["lock_us", "band", "nearest", "fine"],
+        "trim": ["g_true", "g_read", "g_error_pct", "kp", "ki", "bandwidth_mhz", "peaking_db"],
+        "hold": ["target_ps", "dt_low_ps", "dt_high_ps", "code_low", "code_high", "lock_lost"],
+        "slip": ["direction", "declared_after", "saturated"],
+        "loss": ["lost_after", "relock_us", "sticky", "cleared"],
+        "error": ["p", "s", "state", "error_code", "expected", "error_us", "locked_cycles"],
+        "drift": ["hops", "worst_hop_e", "unlocked", "short_legs", "cycles"],
+    }[outcome.kind]
+    parts = [f"case {outcome.name} {outcome.kind} {'pass' if outcome.passed else 'FAIL'}"]
+    for key in keys:
+        if key in values:
+            value = values[key]
+            parts.append(f"{key} {value:g}" if isinstance(value, float) and not value.is_integer()
+                         else f"{key} {int(value) if float(value).is_integer() else value}")
+    if outcome.notes:
+        parts.append("(" + "; ".join(outcome.notes) + ")")
+    return " ".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fits", type=pathlib.Path, default=ROOT / "tests" / "cases",
+                        help="folder of model_fit_ss.txt, model_fit_tt.txt and model_fit_ff.txt")
+    parser.add_argument("--work", type=pathlib.Path, default=None, help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--jobs", type=int, default=2)
+    arguments = parser.parse_args(argv)
+
+    started = time.time()
+    try:
+        require_tools()
+        work = arguments.work or pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+        work.mkdir(parents=True, exist_ok=True)
+        fit_set = {}
+        for label in FIT_CORNERS:
+            path = arguments.fits / f"model_fit_{label}.txt"
+            if not path.exists():
+                raise BenchError(f"{path} is missing")
+            fit_set[label] = read_params(path)
+
+        bench_image = work / "logic_bench.vvp"
+        reset_image = work / "reset_test.vvp"
+        compile_image("logic_bench", model_sources() + rtl_sources() + BENCH_SOURCES, bench_image)
+        compile_image("reset_test", rtl_sources() + RESET_SOURCES, reset_image)
+
+        jobs = []
+        for label, fit in fit_set.items():
+            source = f"fit {label} from {arguments.fits / f'model_fit_{label}.txt'}"
+            jobs.append((label, fit, lock_cases(label, fit) + loop_cases(label, fit), source))
+        for label, variant, cases in trim_runs(fit_set["tt"]):
+            jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
+        for label, variant, cases in error_runs(fit_set["tt"]):
+            jobs.append((label, variant, cases, "fit tt with every period scaled out of reach"))
+
+        # longest runs first, so the pool ends together
+        jobs.sort(key=lambda job: -len(job[2]))
+        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            futures = [pool.submit(run_simulation, bench_image, work, *job) for job in jobs]
+            unknown_outputs, reset_cpu = run_reset_test(reset_image, work)
+            finished = [future.result() for future in futures]
+    except (BenchError, MeasurementError, records.RecordError, OSError, subprocess.SubprocessError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    parsed = {label: result for label, result, _ in finished}
+    outcomes = []
+    lock_times = []
+    hop_peaks = []
+    for label, fit, cases, _ in sorted(jobs, key=lambda job: job[0]):
+        results, hops = parsed[label]
+        for case in cases:
+            kind, passed, values = results[case.name]
+            try:
+                outcome = records.judge(case, passed, values, transfer.closed_loop)
+            except records.RecordError as error:
+                print(f"logic: {error}", file=sys.stderr)
+                return 1
+            outcomes.append(outcome)
+            if case.kind in ("lock", "relock") and values["lock_us"] >= 0:
+                lock_times.append(values["lock_us"])
+            for hop in hops.get(case.name, []):
+                hop_peaks.append(hop["peak_e"])
+                print(f"hop {case.name} leg {int(hop['leg'])} band {int(hop['from'])} to {int(hop['to'])} "
+                      f"at {hop['at_us']:.3f} us peak e {int(hop['peak_e'])} H {int(hop['step'])}")
+
+    for outcome in outcomes:
+        print(case_line(outcome))
+    for label, _, cpu in sorted(finished):
+        print(f"run {label} cpu {cpu:.1f} s")
+
+    failures, cases = summary(outcomes, unknown_outputs)
+    trims = [outcome.values for outcome in outcomes
+             if outcome.kind == "trim" and math.isfinite(outcome.values["bandwidth_mhz"])]
+    if lock_times:
+        print(f"lock_time_worst_us = {records.worst(lock_times):.3f}")
+    if trims:
+        print(f"trim_g_error_worst_pct = {records.worst([t['g_error_pct'] for t in trims]):.2f}")
+        print(f"trim_bandwidth_min_mhz = {min(t['bandwidth_mhz'] for t in trims):.3f}")
+        print(f"trim_bandwidth_max_mhz = {max(t['bandwidth_mhz'] for t in trims):.3f}")
+        print(f"trim_peaking_max_db = {max(t['peaking_db'] for t in trims):.3f}")
+    if hop_peaks:
+        print(f"hop_e_worst = {int(records.worst(hop_peaks))}")
+    print(f"bench_wall_s = {time.time() - started:.1f}")
+    print(f"bench_cpu_s = {reset_cpu + sum(cpu for _, _, cpu in finished):.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

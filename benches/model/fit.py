@@ -1,0 +1,288 @@
+"""Block figures from the waveforms of the model bench's runs, and the fit they give."""
+
+import numpy as np
+
+from measure.edges import crossings, falling_edges, rising_edges
+from measure.errors import MeasurementError
+
+BANDS = 32
+FINE_MAX = 127
+THRESHOLDS = 16
+FULL_SWING = (0.1, 0.9)
+
+
+def steady_period(edges, start, min_span, min_periods):
+    """Mean period over whole periods from the first edge at or after start.
+
+    The window is the shortest that holds both min_span seconds and min_periods periods.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < min_periods + 1:
+        raise MeasurementError(f"{edges.size} edges after {start * 1e9:.3f} ns, "
+                               f"{min_periods + 1} needed")
+    last = min_periods
+    while last < edges.size - 1 and edges[last] - edges[0] < min_span:
+        last += 1
+    if edges[last] - edges[0] < min_span:
+        raise MeasurementError(f"edges span {(edges[-1] - edges[0]) * 1e9:.3f} ns, "
+                               f"{min_span * 1e9:.3f} ns needed")
+    periods = np.diff(edges[:last + 1])
+    if periods.min() < 0.8 * periods.mean() or periods.max() > 1.25 * periods.mean():
+        raise MeasurementError(f"periods from {periods.min() * 1e12:.2f} to "
+                               f"{periods.max() * 1e12:.2f} ps in one window")
+    return (edges[last] - edges[0]) / last
+
+
+def start_cycles(time, value, enable_crossing, vdd, period):
+    """Periods from the enable crossing to the first full-swing rising edge after it.
+
+    A full-swing edge rises from below 10% of the supply to above 90% of it.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if period <= 0:
+        raise MeasurementError(f"period {period} is not positive")
+    after = time >= enable_crossing
+    low_level, high_level = FULL_SWING[0] * vdd, FULL_SWING[1] * vdd
+    t, v = time[after], value[after]
+    below = np.flatnonzero(v < low_level)
+    if below.size == 0:
+        raise MeasurementError("the output never falls below 10% of the supply after the enable")
+    index = below[0]
+    above = np.flatnonzero(v[index:] > high_level)
+    if above.size == 0:
+        raise MeasurementError("the output never swings to 90% of the supply after the enable")
+    rises = rising_edges(t[index:index + above[0] + 1], v[index:index + above[0] + 1], vdd / 2)
+    if rises.size == 0:
+        raise MeasurementError("no mid-supply crossing on the first full-swing edge")
+    return (rises[-1] - enable_crossing) / period
+
+
+def first_crossing(time, value, level, after=0.0, direction="rising"):
+    found = crossings(time, value, level, direction)
+    found = found[found >= after]
+    if found.size == 0:
+        raise MeasurementError(f"no {direction} crossing of {level:.3g} V after {after * 1e9:.3f} ns")
+    return found[0]
+
+
+def paired_delays(causes, effects, limit):
+    """Delay from each cause to the first effect after it, within limit; every cause needs one."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0:
+        raise MeasurementError("no edges to measure a delay from")
+    delays = []
+    for cause in causes:
+        later = effects[effects > cause]
+        if later.size == 0 or later[0] - cause > limit:
+            raise MeasurementError(f"no output edge within {limit * 1e12:.1f} ps of the input edge "
+                                   f"at {cause * 1e9:.4f} ns")
+        delays.append(later[0] - cause)
+    return np.array(delays)
+
+
+def buffer_delay(time, source, load, vdd, start, stop, limit):
+    """Mean of the rising and falling delays of a non-inverting stage over [start, stop)."""
+    result = []
+    for direction in ("rising", "falling"):
+        causes = crossings(time, source, vdd / 2, direction)
+        causes = causes[(causes >= start) & (causes < stop)]
+        effects = crossings(time, load, vdd / 2, direction)
+        result.append(paired_delays(causes, effects, limit).mean())
+    return 0.5 * (result[0] + result[1]), result[0], result[1]
+
+
+def relative_slope(values, periods):
+    """Least-squares slope of period against value, over the period at the middle value."""
+    values = np.asarray(values, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if values.size < 2 or values.size != periods.size:
+        raise MeasurementError("a slope needs two or more points of value and period")
+    if np.ptp(values) <= 0:
+        raise MeasurementError("the points of a slope must differ in value")
+    if np.any(periods <= 0):
+        raise MeasurementError("a period is not positive")
+    slope = np.polyfit(values, periods, 1)[0]
+    middle = np.interp(np.median(values), np.sort(values), periods[np.argsort(values)])
+    return slope / middle
+
+
+def band_periods(table):
+    """Periods at fine 0 and 127 for every band, from a mapping (band, fine) -> period."""
+    fine0, fine127 = [], []
+    for band in range(BANDS):
+        for fine, column in ((0, fine0), (FINE_MAX, fine127)):
+            if (band, fine) not in table:
+                raise MeasurementError(f"no period at band {band} fine {fine}")
+            column.append(table[(band, fine)])
+    fine0, fine127 = np.array(fine0), np.array(fine127)
+    if np.any(fine127 <= fine0):
+        band = int(np.flatnonzero(fine127 <= fine0)[0])
+        raise MeasurementError(f"band {band}: fine 127 is not slower than fine 0")
+    if np.any(np.diff(fine0) <= 0) or np.any(np.diff(fine127) <= 0):
+        raise MeasurementError("a higher band is not slower")
+    return fine0, fine127
+
+
+def nearest_band(fine0, fine127, target_hz, fine=64):
+    """Band whose period at the given fine code, linear between the ends, is nearest the target."""
+    periods = fine0 + (fine127 - fine0) * fine / FINE_MAX
+    errors = np.abs(1.0 / periods - target_hz)
+    return int(np.argmin(errors))
+
+
+# tdc
+
+def cycle_samples(time, vectors, vdd, reference_edges, period):
+    """dt at the TDC ports, ones in therm and the early bit of every cycle.
+
+    reference_edges are the source crossings; each cycle's word is read just before the
+    next reference source edge, when the next capture has not begun.
+    """
+    half = vdd / 2
+    ref_clk = rising_edges(time, vectors["ref_clk"], half)
+    start = rising_edges(time, vectors["start"], half)
+    samples = []
+    for edge in reference_edges:
+        clock = ref_clk[(ref_clk >= edge) & (ref_clk < edge + period / 2)]
+        if clock.size != 1:
+            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
+        nearby = start[np.abs(start - clock[0]) < period / 2]
+        if nearby.size != 1:
+            raise MeasurementError(f"{nearby.size} start edges near ref_clk at {clock[0] * 1e9:.3f} ns")
+        read = edge + period
+        if read > time[-1]:
+            raise MeasurementError(f"the run ends before the word of the cycle at {edge * 1e9:.3f} ns")
+        word = [int(np.interp(read, time, vectors[f"therm{k}"]) > half) for k in range(THRESHOLDS)]
+        ones = sum(word)
+        if word != [1] * ones + [0] * (THRESHOLDS - ones):
+            raise MeasurementError(f"therm reads {''.join(map(str, word))} (therm0 first) in the cycle at "
+                                   f"{edge * 1e9:.3f} ns, not a thermometer code")
+        early = int(np.interp(read, time, vectors["early"]) > half)
+        samples.append((clock[0] - nearby[0], ones, early))
+    return samples
+
+
+def threshold_bracket(samples):
+    """(lo, hi): the highest dt that fails test and the lowest that passes it."""
+    failing = [dt for dt, passed in samples if not passed]
+    passing = [dt for dt, passed in samples if passed]
+    if not failing or not passing:
+        raise MeasurementError("the sweep does not reach both sides of a threshold")
+    return max(failing), min(passing)
+
+
+def thresholds(samples, resolution, overlap=0.5e-12):
+    """TDC thresholds and the early threshold from (dt, ones, early) samples.
+
+    Each threshold is the middle of its bracket, which must be narrower than resolution. A
+    bracket may overlap by up to overlap seconds, as a flop near its threshold can resolve
+    either way; a wider overlap means a code that is not monotonic in dt.
+    """
+    if not samples:
+        raise MeasurementError("no TDC samples")
+    result = []
+    tests = [(f"threshold {k}", [(dt, ones >= k) for dt, ones, _ in samples])
+             for k in range(1, THRESHOLDS + 1)]
+    tests.append(("early", [(dt, early == 1) for dt, _, early in samples]))
+    for name, test in tests:
+        lo, hi = threshold_bracket(test)
+        if hi - lo > resolution:
+            raise MeasurementError(f"{name}: bracket {lo * 1e12:.2f} to {hi * 1e12:.2f} ps is "
+                                   f"wider than {resolution * 1e12:.2f} ps")
+        if lo - hi > overlap:
+            raise MeasurementError(f"{name}: the code is not monotonic between "
+                                   f"{hi * 1e12:.2f} and {lo * 1e12:.2f} ps")
+        result.append(0.5 * (lo + hi))
+    levels = np.array(result[:THRESHOLDS])
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the thresholds do not ascend")
+    return levels, result[THRESHOLDS]
+
+
+def refine_targets(samples, resolution):
+    """dt values that halve every threshold bracket still wider than resolution."""
+    targets = set()
+    tests = [[(dt, ones >= k) for dt, ones, _ in samples] for k in range(1, THRESHOLDS + 1)]
+    tests.append([(dt, early == 1) for dt, _, early in samples])
+    for test in tests:
+        lo, hi = threshold_bracket(test)
+        if hi - lo > resolution:
+            targets.add(round(0.5 * (lo + hi), 15))
+    return sorted(targets)
+
+
+def retime_delay(time, vectors, vdd, start):
+    """Mean delay from a falling ref_clk edge to each q edge after start that follows it."""
+    half = vdd / 2
+    clock = falling_edges(time, vectors["ref_clk"], half)
+    delays = []
+    for k in range(17):
+        q = vectors[f"q{k}"]
+        edges = np.sort(np.concatenate([rising_edges(time, q, half), falling_edges(time, q, half)]))
+        for edge in edges[edges > start]:
+            before = clock[clock < edge]
+            if before.size:
+                delays.append(edge - before[-1])
+    if not delays:
+        raise MeasurementError("no retime output changed")
+    delays = np.array(delays)
+    if delays.max() > 3 * np.median(delays):
+        raise MeasurementError(f"retime delays from {delays.min() * 1e12:.1f} to "
+                               f"{delays.max() * 1e12:.1f} ps: an output moved without its clock")
+    return delays.mean()
+
+
+# divider
+
+def _last_before(edges, times):
+    result = []
+    for time in times:
+        before = edges[edges < time]
+        if before.size == 0:
+            raise MeasurementError("a div_clk edge comes before any input edge")
+        result.append(time - before[-1])
+    return float(np.mean(result))
+
+
+def divider_delay(runs, ratio, tolerance=3e-12):
+    """Delay from the rising input edge that ends a count to div_clk, at the first run's period.
+
+    runs holds (period, rising_inputs, falling_inputs, div_edges) at two or more input periods.
+    The count may end on either input edge. The gate delay from the causal edge is the one
+    that all runs agree on, the time from the last edge of that kind before div_clk plus a
+    whole number of periods. Returns (delay from the rising edge, causal edge, gate delay).
+    """
+    if len(runs) < 2:
+        raise MeasurementError("the divider delay needs runs at two input periods")
+    for period, rising, falling, outputs in runs:
+        outputs = np.asarray(outputs, dtype=float)
+        if outputs.size < 2:
+            raise MeasurementError(f"{outputs.size} div_clk edges at a {period * 1e12:.1f} ps input")
+        spans = np.diff(outputs) / period
+        if np.any(np.abs(spans - ratio) > 0.25):
+            raise MeasurementError(f"div_clk periods of {', '.join(f'{s:.2f}' for s in spans)} input "
+                                   f"periods, {ratio} expected")
+
+    best = None
+    for kind, column in (("rising", 1), ("falling", 2)):
+        residuals = [(run[0], _last_before(np.asarray(run[column], dtype=float), run[3]))
+                     for run in runs]
+        candidates = [[residual + j * period for j in range(4)] for period, residual in residuals]
+        for delay in candidates[0]:
+            spread = max(min(abs(delay - other) for other in run) for run in candidates[1:])
+            if best is None or spread < best[0]:
+                best = (spread, kind, delay)
+    spread, kind, gate = best
+    if spread > tolerance:
+        raise MeasurementError(f"the divider delays at the input periods disagree by "
+                               f"{spread * 1e12:.1f} ps at best")
+    if kind == "rising":
+        return gate, kind, gate
+    period, rising, _, outputs = runs[0]
+    delay = _last_before(np.asarray(rising, dtype=float), outputs)
+    while delay < gate:
+        delay += period
+    return delay, kind, gate

@@ -1,0 +1,91 @@
+"""The model parameter file: one "key value [value ...]" line each, '#' starting a comment."""
+
+import math
+
+from measure.errors import MeasurementError
+
+# key, number of values, format
+KEYS = [
+    ("corner", 1, None),
+    ("vdd", 1, "{:.4f}"),
+    ("temp", 1, "{:g}"),
+    ("dco_period_fine0_ps", 32, "{:.3f}"),
+    ("dco_period_fine127_ps", 32, "{:.3f}"),
+    ("dco_supply_slope", 1, "{:.5f}"),
+    ("dco_temp_slope", 1, "{:.4e}"),
+    ("dco_start_cycles", 1, "{:.3f}"),
+    ("divider_delay_ps", 1, "{:.2f}"),
+    ("refbuf_delay_ps", 1, "{:.2f}"),
+    ("tdc_thresholds_ps", 16, "{:.2f}"),
+    ("tdc_early_ps", 1, "{:.2f}"),
+    ("retime_delay_ps", 1, "{:.2f}"),
+    ("outdrv_delay_ps", 1, "{:.2f}"),
+    ("fit_fmin_hz", 1, "{:.6e}"),
+    ("fit_fmax_hz", 1, "{:.6e}"),
+]
+COUNTS = {key: count for key, count, _ in KEYS}
+
+
+def format_params(values, comments=()):
+    lines = [f"# {comment}" for comment in comments]
+    for key, count, form in KEYS:
+        if key not in values:
+            raise MeasurementError(f"model parameter {key} is missing")
+        value = values[key]
+        items = [value] if count == 1 else list(value)
+        if len(items) != count:
+            raise MeasurementError(f"model parameter {key} has {len(items)} values, {count} expected")
+        if form is None:
+            text = [str(item) for item in items]
+            if any(not item or any(c.isspace() or c == "#" for c in item) for item in text):
+                raise MeasurementError(f"model parameter {key} is not one word")
+        else:
+            if not all(math.isfinite(float(item)) for item in items):
+                raise MeasurementError(f"model parameter {key} is not finite")
+            text = [form.format(float(item)) for item in items]
+        lines.append(" ".join([key, *text]))
+    unknown = sorted(set(values) - set(COUNTS))
+    if unknown:
+        raise MeasurementError(f"unknown model parameters: {', '.join(unknown)}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_params(lines, source="model parameters"):
+    """Every key exactly once with its count of values; numbers as floats, corner as a word."""
+    found = {}
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{source}:{number}"
+        key, items = fields[0], fields[1:]
+        if key not in COUNTS:
+            raise MeasurementError(f"{where}: unknown key {key}")
+        if key in found:
+            raise MeasurementError(f"{where}: {key} repeated")
+        if len(items) != COUNTS[key]:
+            raise MeasurementError(f"{where}: {key} has {len(items)} values, {COUNTS[key]} expected")
+        if key == "corner":
+            found[key] = items[0]
+            continue
+        try:
+            numbers = [float(item) for item in items]
+        except ValueError:
+            raise MeasurementError(f"{where}: {key} holds a value that is not a number") from None
+        if not all(math.isfinite(item) for item in numbers):
+            raise MeasurementError(f"{where}: {key} holds a value that is not finite")
+        found[key] = numbers[0] if COUNTS[key] == 1 else numbers
+    missing = [key for key, _, _ in KEYS if key not in found]
+    if missing:
+        raise MeasurementError(f"{source}: {', '.join(missing)} missing")
+    return found
+
+
+def read_params(path):
+    with open(path) as handle:
+        return parse_params(handle, source=str(path))
+
+
+def tdc_lsb_ps(params):
+    levels = params["tdc_thresholds_ps"]
+    return (levels[-1] - levels[0]) / (len(levels) - 1)

@@ -1,0 +1,387 @@
+#!/usr/bin/env python3
+"""Block runs at one corner, the fit of the real-number models, and the model top from reset.
+
+Run by signoff as the command bench "model", or by hand with the environment that signoff
+sets, or with --corner, which builds the header and netlist from the locked limits and
+build/netlist.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_bench  # noqa: E402
+from measure.edges import falling_edges, rising_edges  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
+from measure.wrdata import read_wrdata  # noqa: E402
+from model import analysis, decks, fit, params  # noqa: E402
+
+TARGET_HZ = 5.0e9
+N_RATIO = 20
+
+# dco runs: the period is read from 2 ns after the enable, when the ring has settled
+ENABLE_CROSSING_GUESS = 170e-12
+DCO_SETTLE = 2.0e-9
+DCO_WINDOW = 1.0e-9
+DCO_PERIODS = 3
+DCO_MAX_STEP = 4e-12
+SUPPLY_STEPS = (-0.03, 0.0, 0.03)
+TEMP_STEP = 20.0
+TEMP_RANGE = (-40.0, 125.0)
+
+# divider runs at 5.0 and 5.9 GHz, N = 16; the edge that ends a count is told apart by the two
+DIVIDER_PERIODS = (200e-12, 170e-12)
+DIVIDER_P, DIVIDER_S = 4, 0
+DIVIDER_OUTPUTS = 3.8
+DIVIDER_MAX_STEP = 4e-12
+
+# tdc sweep: a coarse pass, then passes that halve every bracket
+# start falls well after the TDC flops have sampled, since a falling edge that enters the
+# line before the capture clears the first taps and reads as a lower code
+TDC_PERIOD = 320e-12
+TDC_REF_HIGH = 180e-12
+TDC_START_FALL = 190e-12
+TDC_FIRST = 300e-12
+TDC_WARMUP = 1
+TDC_COARSE = (-102e-12, 84e-12, 6e-12)
+TDC_RESOLUTION = 0.8e-12
+TDC_PASSES = 3
+TDC_MAX_STEP = 2e-12
+
+# transfer tones as reference cycles a modulation period (f_ref / fm). The reference also
+# carries a uniform dither of +-1 TDC LSB from a fixed seed, because without it the TDC and
+# fine-code quantization fall into patterns locked to the tone and move |H| by 1 to 2 dB
+TONES = (250, 200, 167, 125, 83, 63, 50, 36, 31, 28, 25, 23, 21, 19, 17, 15, 13, 12, 11, 10, 8)
+AMPLITUDE_LSB = 3.0
+DITHER_LSB = 1.0
+SEED = 1
+SETTLE_CYCLES = 300
+MEASURE_CYCLES = 1000
+LOCK_TIMEOUT_US = 10.0
+
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, vdd, temp, corner):
+        self.header = pathlib.Path(header).resolve()
+        self.netlist = pathlib.Path(netlist).resolve()
+        self.folder = pathlib.Path(folder).resolve()
+        self.vdd = vdd
+        self.temp = temp
+        self.corner = corner
+        self.cpu = {}
+
+    def run(self, part, name, deck_text, stop):
+        folder = self.folder / part
+        folder.mkdir(parents=True, exist_ok=True)
+        loop_bench.write_spiceinit(folder)
+        result = loop_bench.run_ngspice(deck_text, folder, name, stop)
+        self.cpu[part] = self.cpu.get(part, 0.0) + result["cpu_s"]
+        return folder
+
+    # dco
+
+    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None):
+        """Waveforms of one DCO run; the window holds at least DCO_PERIODS periods of guess."""
+        name = name or f"band{band}_fine{fine}"
+        # the window starts at the first edge after the settling time and ends on a whole period
+        span = max(DCO_WINDOW, DCO_PERIODS * guess * 1.1)
+        stop = ENABLE_CROSSING_GUESS + DCO_SETTLE + span + 2.2 * guess + 50e-12
+        step = min(DCO_MAX_STEP, guess / 50)
+        text = decks.dco_deck(self.header, self.netlist, band, fine, stop, step, f"{name}.txt",
+                              supply_scale, temp)
+        folder = self.run("dco", name, text, stop)
+        return read_wrdata(folder / f"{name}.txt")
+
+    def dco_period(self, waves, supply):
+        enable = fit.first_crossing(waves.time, waves["v(en)"], supply / 2)
+        edges = rising_edges(waves.time, waves["v(clk)"], supply / 2)
+        return fit.steady_period(edges, enable + DCO_SETTLE, DCO_WINDOW, DCO_PERIODS), enable
+
+    def measure_dco(self):
+        table = {}
+        guess = {0: 100e-12, fit.FINE_MAX: 110e-12}
+        for band in range(fit.BANDS):
+            for fine in (0, fit.FINE_MAX):
+                waves = self.dco_point(band, fine, guess[fine])
+                table[(band, fine)], _ = self.dco_period(waves, self.vdd)
+                guess[fine] = table[(band, fine)]
+        fine0, fine127 = fit.band_periods(table)
+        band = fit.nearest_band(fine0, fine127, TARGET_HZ)
+        middle = fine0[band] + (fine127[band] - fine0[band]) * 64 / fit.FINE_MAX
+        result = {"dco_period_fine0_ps": fine0 * 1e12, "dco_period_fine127_ps": fine127 * 1e12,
+                  "fit_fmin_hz": 1.0 / fine127[-1], "fit_fmax_hz": 1.0 / fine0[0]}
+
+        # supply slope, start-up and output driver at the band nearest the target, fine 64
+        supplies, periods = [], []
+        for step in SUPPLY_STEPS:
+            supply = self.vdd * (1 + step)
+            name = f"band{band}_fine64_supply{step:+.2f}"
+            waves = self.dco_point(band, 64, middle, 1 + step, name=name)
+            period, enable = self.dco_period(waves, supply)
+            supplies.append(supply)
+            periods.append(period)
+            if step == 0.0:
+                nominal = period
+                result["dco_start_cycles"] = fit.start_cycles(waves.time, waves["v(div)"], enable,
+                                                              supply, period)
+                start = enable + DCO_SETTLE
+                delay, rise, fall = fit.buffer_delay(waves.time, waves["v(clk)"], waves["v(clk_out)"],
+                                                     supply, start, start + DCO_WINDOW, 0.8 * period)
+                result["outdrv_delay_ps"] = delay * 1e12
+                print(f"outdrv_rise_delay_ps = {rise * 1e12:.2f}")
+                print(f"outdrv_fall_delay_ps = {fall * 1e12:.2f}")
+        result["dco_supply_slope"] = fit.relative_slope(supplies, periods)
+
+        # temperature slope, the other point 20 degC away inside the range
+        other = self.temp + TEMP_STEP if self.temp + TEMP_STEP <= TEMP_RANGE[1] else self.temp - TEMP_STEP
+        waves = self.dco_point(band, 64, middle, temp=other, name=f"band{band}_fine64_temp{other:g}")
+        hot, _ = self.dco_period(waves, self.vdd)
+        result["dco_temp_slope"] = fit.relative_slope([self.temp, other], [nominal, hot])
+
+        print(f"dco_band_5ghz = {band}")
+        print(f"dco_f64_ghz = {1e-9 / nominal:.4f}")
+        print(f"dco_lsb_mhz = {(1 / fine0[band] - 1 / fine127[band]) / fit.FINE_MAX / 1e6:.3f}")
+        return result
+
+    # divider
+
+    def measure_divider(self):
+        ratio = 4 * DIVIDER_P + DIVIDER_S
+        levels = loop_bench.spice_levels()
+        runs = []
+        for period in DIVIDER_PERIODS:
+            name = f"divider_{period * 1e12:.0f}ps"
+            stop = (DIVIDER_OUTPUTS + 0.5) * ratio * period
+            text = decks.divider_deck(self.header, self.netlist, levels, period, DIVIDER_P, DIVIDER_S,
+                                      stop, DIVIDER_MAX_STEP, f"{name}.txt")
+            folder = self.run("divider", name, text, stop)
+            waves = read_wrdata(folder / f"{name}.txt")
+            rising = rising_edges(waves.time, waves["v(in)"], self.vdd / 2)
+            falling = falling_edges(waves.time, waves["v(in)"], self.vdd / 2)
+            outputs = rising_edges(waves.time, waves["v(div_clk)"], self.vdd / 2)
+            # the counters have loaded once by the second output period
+            outputs = outputs[outputs > 1.5 * ratio * period]
+            runs.append((period, rising, falling, outputs))
+        delay, kind, gate = fit.divider_delay(runs, ratio)
+        print(f"divider: a count ends on a {kind} input edge")
+        print(f"divider_gate_delay_ps = {gate * 1e12:.2f}")
+        return {"divider_delay_ps": delay * 1e12}
+
+    # tdc
+
+    def tdc_pass(self, name, offsets):
+        """One sweep: in cycle n the start source edge leads the reference source edge by offsets[n]."""
+        levels = loop_bench.spice_levels()
+        offsets = [0.0] * TDC_WARMUP + list(offsets)
+        reference = [TDC_FIRST + n * TDC_PERIOD for n in range(len(offsets))]
+        start = [ref - offset for ref, offset in zip(reference, offsets)]
+        start_high = [max(offset + TDC_START_FALL, 40e-12) for offset in offsets]
+        stop = reference[-1] + TDC_PERIOD + 20e-12
+        text = decks.tdc_deck(self.header, self.netlist, levels, reference, start, TDC_REF_HIGH,
+                              start_high, stop, TDC_MAX_STEP, f"{name}.txt")
+        folder = self.run("tdc", name, text, stop)
+        waves = read_wrdata(folder / f"{name}.txt")
+        vectors = {name[2:-1]: waves[name] for name in waves.names}
+        samples = fit.cycle_samples(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD)
+        with open(folder / "samples.txt", "a") as log:
+            for offset, (dt, ones, early) in zip(offsets[TDC_WARMUP:], samples):
+                log.write(f"{name} {offset * 1e12:.3f} {dt * 1e12:.3f} {ones} {early}\n")
+        return waves, vectors, reference, samples, offsets[TDC_WARMUP:]
+
+    def measure_tdc(self):
+        low, high, step = TDC_COARSE
+        offsets = list(np.arange(low, high + step / 2, step))
+        waves, vectors, reference, samples, used = self.tdc_pass("coarse", offsets)
+        refbuf = fit.paired_delays(rising_edges(waves.time, vectors["ref_in"], self.vdd / 2),
+                                   rising_edges(waves.time, vectors["ref_clk"], self.vdd / 2),
+                                   TDC_PERIOD / 2)
+        retime = fit.retime_delay(waves.time, vectors, self.vdd, reference[TDC_WARMUP])
+
+        # each further pass aims at the middle of every bracket still too wide; the source
+        # offset for a port dt is interpolated from the runs so far, because the start
+        # driver's delay moves by a few tenths of a ps over the sweep
+        for number in range(1, TDC_PASSES + 1):
+            targets = fit.refine_targets(samples, TDC_RESOLUTION)
+            if not targets:
+                break
+            order = np.argsort([dt for dt, _, _ in samples])
+            reached = np.array([samples[k][0] for k in order])
+            sources = np.array([used[k] for k in order])
+            offsets = list(np.interp(targets, reached, sources))
+            _, _, _, more, more_used = self.tdc_pass(f"fine{number}", offsets)
+            samples += more
+            used += more_used
+        levels, early = fit.thresholds(samples, TDC_RESOLUTION)
+        print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
+        print(f"tdc_samples = {len(samples)}")
+        return {"tdc_thresholds_ps": levels * 1e12, "tdc_early_ps": early * 1e12,
+                "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_delay_ps": retime * 1e12}
+
+    def measure(self):
+        values = {"corner": self.corner, "vdd": self.vdd, "temp": self.temp}
+        for part, method in (("dco", self.measure_dco), ("divider", self.measure_divider),
+                             ("tdc", self.measure_tdc)):
+            wall = time.time()
+            values.update(method())
+            print(f"{part}_cpu_s = {self.cpu.get(part, 0.0):.1f}")
+            print(f"{part}_wall_s = {time.time() - wall:.1f}")
+            sys.stdout.flush()
+        return values
+
+
+# model top in Icarus
+
+def model_sources():
+    package = ROOT / "model" / "model_params_pkg.sv"
+    models = sorted(path for path in (ROOT / "model").glob("*.sv") if path != package)
+    logic = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "loop_logic.sv")
+    sources = [package, *models, *logic, ROOT / "benches" / "model" / "model_tb.sv"]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing or not (ROOT / "model" / "akita_model_top.sv").is_file():
+        raise RuntimeError(f"model sources missing: {', '.join(missing) or 'model/akita_model_top.sv'}")
+    return sources
+
+
+def run_model(folder, params_path, values, amplitude_lsb=AMPLITUDE_LSB, dither_lsb=DITHER_LSB,
+              tones=TONES, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "model_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image),
+                               *map(str, model_sources())], capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{compiled.stderr[-2000:]}")
+
+    lsb = params.tdc_lsb_ps(values)
+    amplitude = amplitude_lsb * lsb
+    tones = ",".join(f"{tone}:{round(amplitude * 1000)}" for tone in tones)
+    trace, transfer = folder / "trace.txt", folder / "transfer.txt"
+    command = ["vvp", "-n", str(image), f"+model_params={params_path}", f"+trace={trace}",
+               f"+transfer={transfer}", f"+tones={tones}", f"+dither_ps={dither_lsb * lsb:.4f}",
+               f"+seed={SEED}", f"+vdd={values['vdd']}", f"+temp={values['temp']}",
+               f"+timeout_us={LOCK_TIMEOUT_US}", f"+settle={settle}", f"+measure={measure}"]
+    before = os.times()
+    result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    after = os.times()
+    log = result.stdout + result.stderr
+    (folder / "model_tb.log").write_text(log)
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return result.returncode, log, trace, transfer, amplitude, cpu
+
+
+def report_model(returncode, log, trace, transfer):
+    """Prints the figures of the model run and returns what went wrong in it."""
+    problems = []
+    if returncode != 0:
+        problems.append(f"vvp exit code {returncode}")
+    fired = [line for line in log.splitlines() if line.startswith(("ERROR", "FATAL", "Error"))]
+    status = analysis.parse_status(log)
+    if status["model_errors"] or fired:
+        problems.append(f"{status['model_errors']} model errors and {len(fired)} error lines in the log")
+    if status["lock_lost"]:
+        problems.append("lock_lost is set at the end of the run")
+    print(f"band = {status['band']}")
+    print(f"band_step = {status['band_step']}")
+    print(f"trim_g = {status['trim_g']:.4f}")
+    print(f"kp = {status['kp']:.4f}")
+    print(f"ki = {status['ki']:.5f}")
+
+    release, records = analysis.read_trace(trace)
+    print(f"lock_time_us = {analysis.lock_time_us(release, records):.3f}")
+    sys.stdout.flush()
+    points = analysis.responses(analysis.read_transfer(transfer))
+    for frequency, response in points:
+        print(f"transfer at {frequency / 1e6:.3f} MHz: {20 * math.log10(abs(response)):.3f} dB, "
+              f"{math.degrees(math.atan2(response.imag, response.real)):.2f} deg")
+    first, last, peaking = analysis.bandwidth_peaking(points)
+    print(f"bandwidth_last_mhz = {last / 1e6:.3f}")
+    print(f"bandwidth_mhz = {first / 1e6:.3f}")
+    print(f"peaking_db = {peaking:.3f}")
+    return problems
+
+
+def environment(args):
+    if args.corner:
+        if not args.out:
+            raise RuntimeError("--corner needs --out")
+        folder = args.out
+        header, netlist, vdd = loop_bench.corner_environment(args.corner, folder)
+        temp = corner_temp(args.corner)
+        return header, netlist, folder, vdd, temp, args.corner
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
+                float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+    except KeyError as missing:
+        raise RuntimeError(f"environment variable {missing} is not set") from None
+
+
+def corner_temp(corner):
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
+    for entry in limits["corner"]:
+        if entry["name"] == corner:
+            return float(entry["temp"])
+    raise RuntimeError(f"corner {corner} is not in the limits")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="build the header and netlist of this corner instead of signoff's")
+    parser.add_argument("--out", type=pathlib.Path, help="run folder with --corner")
+    parser.add_argument("--fit-only", action="store_true", help="stop after writing the fit")
+    parser.add_argument("--params", type=pathlib.Path,
+                        help="run the model top with this parameter file instead of measuring")
+    parser.add_argument("--amplitude-lsb", type=float, default=AMPLITUDE_LSB)
+    parser.add_argument("--dither-lsb", type=float, default=DITHER_LSB)
+    args = parser.parse_args(argv)
+
+    header, netlist, folder, vdd, temp, corner = environment(args)
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "model_params.txt"
+
+    if args.params:
+        values = params.read_params(args.params)
+        params_path = args.params.resolve()
+    else:
+        bench = Bench(header, netlist, folder, vdd, temp, corner)
+        values = bench.measure()
+        comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}"]
+        params_path.write_text(params.format_params(values, comment))
+        print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
+        for key in ("dco_supply_slope", "dco_temp_slope", "dco_start_cycles", "divider_delay_ps",
+                    "refbuf_delay_ps", "tdc_early_ps", "retime_delay_ps", "outdrv_delay_ps"):
+            print(f"{key} = {values[key]:.5g}")
+    if args.fit_only:
+        return 0
+
+    wall = time.time()
+    returncode, log, trace, transfer, amplitude, cpu = run_model(folder / "icarus", params_path, values,
+                                                                args.amplitude_lsb, args.dither_lsb)
+    print(f"model_cpu_s = {cpu:.1f}")
+    print(f"model_wall_s = {time.time() - wall:.1f}")
+    print(f"amplitude_ps = {amplitude:.3f}")
+    problems = report_model(returncode, log, trace, transfer)
+    for problem in problems:
+        print(f"model: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, MeasurementError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

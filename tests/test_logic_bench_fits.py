@@ -1,0 +1,139 @@
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_bench  # noqa: E402
+from logic import fits  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
+
+# band b at 100 + 10 b ps at fine 0 and 0.2 ps a code slower, an 8 ps TDC with 8 ones at dt = 0
+FIT = {
+    "corner": "tt",
+    "vdd": 0.7,
+    "temp": 25.0,
+    "dco_period_fine0_ps": [100.0 + 10 * band for band in range(32)],
+    "dco_period_fine127_ps": [125.4 + 10 * band for band in range(32)],
+    "dco_supply_slope": -1.8,
+    "dco_temp_slope": 3e-4,
+    "dco_start_cycles": 2.0,
+    "divider_delay_ps": 40.0,
+    "refbuf_delay_ps": 20.0,
+    "tdc_thresholds_ps": [(k - 7.5) * 8.0 for k in range(16)],
+    "tdc_early_ps": 0.0,
+    "retime_delay_ps": 30.0,
+    "outdrv_delay_ps": 25.0,
+    "fit_fmin_hz": 2.0e9,
+    "fit_fmax_hz": 11.0e9,
+}
+
+
+def test_g_known_answer():
+    # 0.2 ps a code at 200 ps is 0.1% a code, 4 ps a reference cycle, half an 8 ps LSB
+    assert fits.g_codes(FIT, 9, 20) == pytest.approx(0.5)
+    assert fits.g_codes(FIT, 9, 16) == pytest.approx(0.4)
+
+
+def test_code_centres_are_signed():
+    assert fits.code_centre_ps(FIT, 0) == pytest.approx(0.0)
+    assert fits.code_centre_ps(FIT, 3) == pytest.approx(24.0)
+    assert fits.code_centre_ps(FIT, -3) == pytest.approx(-24.0)
+    with pytest.raises(MeasurementError):
+        fits.code_centre_ps(FIT, 8)
+
+
+def test_nearest_and_lock_band():
+    # 200 ps: band 9 at fine 64 is 202.8 ps, band 8 is 192.8 ps; band 10 reaches it at fine 0
+    assert fits.nearest_band(FIT, 20) == 9
+    band, code = fits.lock_band(FIT, 20)
+    assert (band, code) == (9, pytest.approx(50.0))
+
+
+@pytest.mark.parametrize("wanted", [0.108, 0.25, 0.671])
+def test_forced_g_keeps_the_target_code(wanted):
+    variant = fits.with_g(FIT, 20, 9, 50.0, wanted)
+    assert fits.g_codes(variant, 9, 20) == pytest.approx(wanted, rel=1e-3)
+    assert fits.period_ps(variant, 9, 50.0) == pytest.approx(200.0, abs=2e-3)
+    low, high = fits.frequency_range(variant)
+    assert variant["fit_fmin_hz"] < low and variant["fit_fmax_hz"] > high
+
+
+def test_scaled_periods_leave_the_ratio_out_of_reach():
+    runs = logic_bench.error_runs(FIT)
+    slow = dict((label, variant) for label, variant, _ in runs)["unreachable_slow"]
+    fast = dict((label, variant) for label, variant, _ in runs)["unreachable_fast"]
+    assert fits.frequency_range(slow)[1] < 24 * fits.F_REF
+    assert fits.frequency_range(fast)[0] > 16 * fits.F_REF
+    assert fits.frequency_range(fast)[0] < 18 * fits.F_REF
+
+
+def test_hops_follow_the_drift_direction():
+    # 10% slower needs about 100 codes less fine from code 50, so the loop hops to faster bands
+    hops, band = fits.hops_on_the_way(FIT, 20, 9, 1.0, 1.1)
+    assert hops >= 1 and band < 9
+    hops, band = fits.hops_on_the_way(FIT, 20, 9, 1.0, 0.9)
+    assert hops >= 1 and band > 9
+    assert fits.hops_on_the_way(FIT, 20, 9, 1.0, 1.0) == (0, 9)
+
+
+def test_drift_covers_both_ends_of_supply_and_temperature():
+    legs = logic_bench.drift_legs(FIT, 20)
+    ends = [(vdd, temp) for vdd, temp, _, _, _ in legs]
+    assert set(ends) == {(0.735, -40.0), (0.665, 125.0)}
+    # from tt the faster end is nearer; there the DCO is fast, so fine rises towards the upper hop
+    assert ends[0] == (0.735, -40.0)
+    assert [toward for _, _, _, toward, _ in legs] == [1, -1]
+    assert all(cycles > 1000 for _, _, cycles, _, _ in legs)
+
+
+def test_drift_ramp_leaves_the_steady_error_asked_for():
+    # rate in fine codes a cycle over Ki = 0.0025/g is the steady phase error of the type-2 loop
+    legs = logic_bench.drift_legs(FIT, 20)
+    vdd, temp, cycles, _, _ = legs[-1]
+    previous = legs[0][:2]
+    travel = abs(fits.relative_period(FIT, vdd, temp) - fits.relative_period(FIT, *previous)) * 200.0 / 0.2
+    error = travel / cycles / (0.0025 / 0.5)
+    assert error == pytest.approx(logic_bench.DRIFT_FAST_ERROR, rel=0.01)
+
+
+def test_trim_presets_span_a_code():
+    runs = logic_bench.trim_runs(FIT)
+    assert len(runs) == 15
+    label, variant, cases = runs[0]
+    presets = [int(case.line.split()[4]) / 65536 for case in cases]
+    assert presets == [50.0, 50.25, 50.5, 50.75]
+    for case in cases:
+        period = float(case.line.split()[5])
+        code = int(case.line.split()[4]) / 65536
+        assert period / 20 == pytest.approx(fits.period_ps(variant, 9, code), abs=1e-5)
+    wanted = sorted(round(case.g_true, 3) for _, _, group in runs for case in group[:1])
+    assert wanted[0] == pytest.approx(0.108, abs=1e-3)
+    assert wanted[-1] == pytest.approx(0.671, abs=1e-3)
+
+
+def test_case_count():
+    cases = logic_bench.lock_cases("tt", FIT) + logic_bench.loop_cases("tt", FIT)
+    assert len(logic_bench.lock_cases("tt", FIT)) == 72
+    assert len({case.name for case in cases}) == len(cases)
+    assert math.isclose(len(cases), 72 + 7 + 2 + 1 + 2 + 1)
+
+
+def test_codes_at_count_thresholds_below_dt():
+    assert fits.codes_at(FIT, 0.0) == 0
+    assert fits.codes_at(FIT, 5.0) == 1
+    assert fits.codes_at(FIT, -5.0) == -1
+    assert fits.codes_at(FIT, 100.0) == 8
+    assert fits.codes_at(FIT, -100.0) == -8
+
+
+def test_hold_offsets_are_whole_lsb_around_the_reference_edge():
+    holds = [case for case in logic_bench.loop_cases("tt", FIT) if case.kind == "hold"]
+    targets = [float(case.line.split()[3]) for case in holds]
+    assert targets == pytest.approx([-24.0, -16.0, -8.0, 0.0, 8.0, 16.0, 24.0])
+    # 0.5 ps either side of dt = 0 crosses no threshold of this TDC, so one code is expected there
+    middle = holds[3].line.split()
+    assert middle[5:] == ["0", "0"]

@@ -1,0 +1,100 @@
+import os
+import pathlib
+import shutil
+import stat
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic_bench  # noqa: E402
+from logic.records import Outcome  # noqa: E402
+
+SUMMARY = "reset_test output_bits 100 checks 49 unknown_outputs 0"
+
+
+def test_reset_test_line_known_answer():
+    assert logic_bench.parse_reset_test(f"something\n{SUMMARY}\n") == 0
+    assert logic_bench.parse_reset_test(SUMMARY.replace("outputs 0", "outputs 7")) == 7
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SUMMARY.replace("outputs 0", "outputs x"),
+    SUMMARY.replace("outputs 0", "outputs 101"),
+    SUMMARY.replace(" checks 49", ""),
+    f"{SUMMARY}\n{SUMMARY}",
+])
+def test_missing_or_garbled_reset_test_line_fails(text):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_reset_test(text)
+
+
+def outcome(passed):
+    return Outcome("case", "lock", passed, {})
+
+
+def test_failures_count_cases_and_unknown_outputs():
+    assert logic_bench.summary([outcome(True), outcome(True)], 0) == (0, 3)
+    assert logic_bench.summary([outcome(False), outcome(True)], 0) == (1, 3)
+    assert logic_bench.summary([outcome(False), outcome(True)], 5) == (2, 3)
+
+
+def test_missing_simulator_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None if tool == "iverilog" else "/bin/true")
+    assert logic_bench.main(["--work", str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert "iverilog is missing" in output.err
+    assert "failures =" not in output.out
+
+
+def test_missing_fit_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: "/bin/true")
+    assert logic_bench.main(["--fits", str(tmp_path), "--work", str(tmp_path)]) == 1
+    assert "model_fit_ss.txt is missing" in capsys.readouterr().err
+
+
+def fake_vvp(folder, body):
+    script = folder / "bin" / "vvp"
+    script.parent.mkdir()
+    script.write_text(f"#!/bin/sh\n{body}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return f"{script.parent}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_crashed_run_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_vvp(tmp_path, "echo 'begin a'; exit 3"))
+    with pytest.raises(logic_bench.BenchError, match="code 3"):
+        logic_bench.run_vvp(["image"], tmp_path, 60)
+
+
+def test_hung_run_is_stopped(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", fake_vvp(tmp_path, "exec sleep 30"))
+    with pytest.raises(logic_bench.BenchError, match="stopped after 1 s"):
+        logic_bench.run_vvp(["image"], tmp_path, 1)
+
+
+def test_reset_test_counts_an_unknown_reset_value(tmp_path):
+    """A copy of the logic whose fine register resets to unknown gives 7 unknown output bits."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "pi_filter.sv":
+            assert "fine <= 7'd64;" in text
+            text = text.replace("fine <= 7'd64;", "fine <= 7'bx;")
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "reset_test.vvp"
+    logic_bench.compile_image("reset_test", sources + logic_bench.RESET_SOURCES, image)
+    unknown, _ = logic_bench.run_reset_test(image, tmp_path)
+    assert unknown == 7
+
+    clean = tmp_path / "clean.vvp"
+    logic_bench.compile_image("reset_test", logic_bench.rtl_sources() + logic_bench.RESET_SOURCES, clean)
+    assert logic_bench.run_reset_test(clean, tmp_path / "clean")[0] == 0

@@ -1,0 +1,78 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure.errors import MeasurementError  # noqa: E402
+from model import params  # noqa: E402
+
+
+def fitted():
+    return {
+        "corner": "tt", "vdd": 0.7, "temp": 25.0,
+        "dco_period_fine0_ps": 96.0 * 1.06 ** np.arange(32),
+        "dco_period_fine127_ps": 103.0 * 1.06 ** np.arange(32),
+        "dco_supply_slope": -1.31, "dco_temp_slope": 6.7e-4, "dco_start_cycles": 2.4,
+        "divider_delay_ps": 167.2, "refbuf_delay_ps": 24.9,
+        "tdc_thresholds_ps": list(np.arange(1, 17) * 6.9 - 51.0), "tdc_early_ps": -0.6,
+        "retime_delay_ps": 31.0, "outdrv_delay_ps": 28.0,
+        "fit_fmin_hz": 2.2e9, "fit_fmax_hz": 10.4e9,
+    }
+
+
+def test_written_file_reads_back():
+    text = params.format_params(fitted(), ["fitted at tt"])
+    assert text.startswith("# fitted at tt\n")
+    values = params.parse_params(text.splitlines())
+    assert values["corner"] == "tt"
+    assert values["dco_period_fine127_ps"][31] == pytest.approx(103.0 * 1.06 ** 31, abs=1e-3)
+    assert values["tdc_thresholds_ps"][0] == pytest.approx(-44.1)
+    assert params.tdc_lsb_ps(values) == pytest.approx(6.9)
+    assert values["fit_fmax_hz"] == pytest.approx(10.4e9)
+
+
+def test_every_key_is_written_in_order():
+    lines = [line.split()[0] for line in params.format_params(fitted()).splitlines()]
+    assert lines == [key for key, _, _ in params.KEYS]
+
+
+def test_the_models_test_file_reads():
+    values = params.read_params(ROOT / "tests" / "cases" / "model_params_test.txt")
+    assert params.tdc_lsb_ps(values) == pytest.approx(8.0)
+
+
+def test_writer_refuses_missing_short_or_unknown_values():
+    values = fitted()
+    del values["retime_delay_ps"]
+    with pytest.raises(MeasurementError):
+        params.format_params(values)
+    values = fitted()
+    values["tdc_thresholds_ps"] = values["tdc_thresholds_ps"][:15]
+    with pytest.raises(MeasurementError):
+        params.format_params(values)
+    values = fitted()
+    values["dco_gain"] = 1.0
+    with pytest.raises(MeasurementError):
+        params.format_params(values)
+    values = fitted()
+    values["outdrv_delay_ps"] = float("nan")
+    with pytest.raises(MeasurementError):
+        params.format_params(values)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("tdc_early_ps")],
+    lambda lines: lines + ["vdd 0.7"],
+    lambda lines: lines + ["dco_gain 3"],
+    lambda lines: [line.replace("retime_delay_ps 31.00", "retime_delay_ps 31.O0") for line in lines],
+    lambda lines: [line.rsplit(" ", 1)[0] if line.startswith("tdc_thresholds_ps") else line for line in lines],
+    lambda lines: [],
+])
+def test_reader_refuses_a_garbled_file(change):
+    lines = params.format_params(fitted()).splitlines()
+    with pytest.raises(MeasurementError):
+        params.parse_params(change(lines))

@@ -1,0 +1,78 @@
+# Logic bench
+
+The logic bench closes the loop of the product logic (akita_logic) around the real-number block models of the model top, in Icarus Verilog, and judges each case itself. benches/logic_bench.py builds two images, runs them and prints the figures:
+
+| Image | Top | Sources |
+|---|---|---|
+| logic_bench.vvp | logic_bench (benches/logic/logic_bench.sv) | model/*.sv, rtl/*.sv except the first loop's loop_logic.sv |
+| reset_test.vvp | reset_test (benches/logic/reset_test.sv) | rtl/*.sv except loop_logic.sv |
+
+The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt and ff are inputs of the bench.
+
+| Parameter file | Made from | Cases |
+|---|---|---|
+| ss, tt, ff | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
+| g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
+| unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
+| unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16, ratios out of range |
+
+## Reference
+
+The bench drives ref_in itself. By default it is a 250 MHz clock. A case can delay one edge (a phase step), insert one extra rising edge halfway between two edges (the reference gains a cycle) or leave one out (it loses a cycle). In follow mode each rising edge is placed so that the TDC sees a chosen dt = t(ref_clk) - t(div_clk). The edge is placed from the last divider edge, the ratio and the DCO period of the band and fine code just set, which the bench takes from the model's own period function, less the measured delay of refbuf. dt holds within 0.2 ps of its target (the offsets of the run below), so no switch in the product is needed.
+
+## Cases
+
+Every case ends in one result line, and every case counts once in logic.cases. A case fails when any of its checks fails, and the reset test counts as one more case. A model error (a code, ratio or frequency that the block can't take, or with the TDC range check on, a dt outside the line) fails the case in which it occurs.
+
+| Case | Count | Stimulus | Passes when |
+|---|---|---|---|
+| lock | 216 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt and ff fits | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
+| trim | 60 | band and integrator preset (band_override, integrator_override), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
+| hold | 21 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
+| slip | 6 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
+| loss | 3 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared by one cycle of lock_lost_clear, then held 32 cycles as above |
+| relock | 6 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
+| drift | 3 | after lock (N = 24 at ss, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
+| error | 5 | the two unreachable fits, and P, S of 6, 1 (N = 25), 3, 3 and 7, 0 | state ERROR with error code 2 (too slow), 3 (too fast) or 1 (bad ratio) within 6 µs and for 64 cycles after, locked never high |
+| reset test | 1 | akita_logic alone, every register unknown, reset asserted with both clocks stopped, then 8 clocks in reset and 40 clocks after release with a known word | no output bit is X or Z at any of the 49 checks |
+
+The nearest band is the band whose frequency at fine 64, from the fit's tables, is nearest the target. The final comparison of the band search counts two bands over 128 cycles, and each count is within one of its true value, so a band whose distance from the target exceeds the nearest band's by less than 2/128 of the target is accepted too. The case line prints both bands.
+
+g is the fine slope over the period, times the reference period, over the mean TDC LSB of the thresholds: g = N·(T127 - T0)/127/LSB. A forced g scales the fine slope of every band about the target's fine code in the band that holds it nearest fine 64, so the preset band and code stay those of the target, and the fit's range is widened with its margins. The reference period of each trim case is N times the period at the preset code, so the preset is the exact fractional code of the target. The bandwidth and peaking come from the closed-loop response H = L/(1 + L) with L = g·(Kp + Ki/(1 - 1/z))/(z(z - 1)), evaluated at 600 offsets from 0.1 to 120 MHz and read by the model bench's bandwidth and peaking function. This loop gives 10.0 MHz and 0.62 dB for g·Kp = 0.165 and g·Ki = 0.0025, and 20.8 MHz for the first loop's gains, as the model bench measures.
+
+A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop, where the rate is in fine codes a cycle. The drift ramp runs at a rate that leaves 4 codes between hops, and at 1/16 of it (0.25 codes) while the integrator is within 2 codes of the hop it is moving towards, so that every hop starts from a settled loop and its peak e is the hop's own. The slow part lasts over 1500 cycles a hop, many times the loop's settling time. Real drift is far slower still.
+
+## Figures
+
+The three fits have not yet been run together, since only tests/cases/model_fit_tt.txt is committed (made by `make fits` at commit bf25c56 with local changes). The figures below come from one run of `python3 benches/logic_bench.py --fits DIR` in which DIR held that tt fit and stand-in files for ss and ff, on the logic and models of commit b377de6. Only the cases that the tt fit drives are given: the tt lock sweep, offsets, slips, loss and resets, the tt drift, every trim case and every error case.
+
+| Figure (tt fit) | Value |
+|---|---|
+| lock cases passed | 72 of 72 |
+| worst lock time | 3.89 µs (N = 16, start phase 4) |
+| band at lock | the nearest band in every case |
+| offsets -3 to +3 LSB (dt from -20.9 to +20.9 ps, codes -5 to +1) | no slip declared, dt within 0.18 ps of its target |
+| slips, reference gained and lost a cycle | declared after 3 and 2 cycles |
+| loss of lock | declared after 4 cycles, relocked in 3.50 µs, sticky bit read and cleared |
+| resets in search and in lock | relocked in 3.80 and 3.79 µs |
+| drift | 6 hops with the measured H of 68, peaks of +8, +4, -4, -8, -2 and -8 codes, lock lost after the sixth (failed) |
+| trim, g read against the true g | -9.0% to +9.4%, 2 of 60 outside ±8% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 8.84 to 11.40 MHz, at most 0.67 dB |
+| trim cases locked | 0 of 60 (failed) |
+| error cases | 5 of 5 |
+| unknown_outputs | 0 |
+| CPU of the whole run | 177 s, 95 s of it in the runs of tt-based files, with the 60 trim cases running to their 6 µs limit |
+
+### Failing cases
+
+The trim cases preset band and integrator, and the logic then runs without the extended detector. Its slip detector takes the baseline of the count difference in START, before the first divider edge, so the difference stays one off, a slip is seen every cycle and locked never rises. Every trim case stays in TRACK with e near 0 and fails for want of lock.
+
+The tt drift fails at its hops. The logic measures H once, 68 codes at band 8, but the fitted band step varies from band to band (65.5 codes from band 8 to 9, 67.2 from 9 to 10, 68.2 from 7 to 8, 65.2 from 6 to 7), so the hops between bands 8 and 9 and from 7 to 6 are off by 2.5 and 2.8 codes and saturate e, as 5.4·g·ΔH = 6.3 to 7.1 codes at g = 0.47 predicts, and the loop loses lock after the hop from 7 to 6.
+
+## Fault
+
+tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). On the run setting above the bench gave 250 failures against 62 without the patch. The offsets at the tt fit with the divider edge after the reference edge (-3 to 0 LSB) declare a slip, while +1 to +3 LSB hold, and 20 of the 72 tt lock cases fail.
+
+## Tests
+
+tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement: known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the drift rate, and a reset test of a logic whose fine register resets to unknown (7 unknown bits). `make logic-bench-test` runs them.

@@ -1,0 +1,88 @@
+# Model bench
+
+The model bench (`benches/model_bench.py`, the command bench `model`) measures every analog block at its corner with short ngspice runs, fits the real-number models of model/ to those runs, and then runs the model top with the product logic in Icarus. The model starts from reset at N = 20 (5.0 GHz) with no overrides, so the lock time includes the band search, pull-in, trim and H measurement. After lock the reference phase is modulated at a series of offsets, and the closed-loop transfer gives the bandwidth and peaking. Every figure comes from a simulation of this corner, and nothing is carried over from another bench or corner.
+
+Each block run is a deck of its own, written by the script into a folder under $SIGNOFF_DIR. It includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the SPICE levels in design/, so the corner's models, temperature and the parameters cscale, rscale and wscale all reach the cells. Every run is a trapezoidal transient from zero with `uic`, one ngspice thread, and ends with the end-of-run check of the loop bench (`finished_steps`), since the kit can abort with exit code 0. Waveforms are read back with wrdata, and the figures are taken in Python by benches/model/fit.py.
+
+## Block runs
+
+| Parameter | Run | Source and load | Measurement |
+|---|---|---|---|
+| dco_period_fine0_ps, dco_period_fine127_ps | 64 runs, every band at fine 0 and 127 | codes through 1 kΩ and 10 fF, enable with a 20 ps edge; clk into outdrv and the lane (200 fF × cscale, 1 fF × wscale), div into presc45 dividing by 4 | mean period of clk over whole periods in a window of at least 1 ns and 3 periods that starts 2 ns after en crosses mid-supply |
+| dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
+| dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
+| dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
+| outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
+| divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
+| tdc_thresholds_ps, tdc_early_ps | dt sweep in three or four runs | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
+| refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
+| retime_delay_ps | the first TDC run | as above | mean delay from each falling ref_clk crossing to every q crossing that follows it |
+| fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
+
+The band nearest 5.0 GHz is the one whose period at fine 64, linear between fine 0 and 127, is nearest 200 ps. The time step is at most 4 ps and at most a fiftieth of the period, as in the dco bench. The settling time of 2 ns was chosen from a 12 ns run at tt (band 8, fine 64), in which the period read from 2 ns after the enable is within 0.03% of the period read later, while a window starting at 1 ns reads 0.1% long.
+
+The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
+
+The TDC sweep sets one start-to-reference offset per 320 ps cycle and measures dt = t(ref_clk) - t(start) at the TDC ports in every cycle. The word is read from therm and early just before the next reference edge and must be a thermometer code. The first run steps the source offset by 6 ps from -102 to +84 ps. Every later run puts one cycle in the middle of each bracket that is still wider than 0.8 ps, with the source offset interpolated from the dt reached so far, because the start driver's delay moves by a few tenths of a ps over the sweep. Each threshold is the middle of its final bracket, so it is known to ±0.4 ps. The start edge falls 190 ps after the reference source edge, well after the TDC flops have sampled, because a falling edge that enters the line before the capture clears the first taps and reads as a lower code.
+
+## Parameter file
+
+The fit is written to model_params.txt in the run folder, in the format of the parameter file described in Block models (Parameter file), with a comment line that names the corner and the run folder. The writer refuses a missing, extra or non-finite value, and the reader (benches/model/params.py) refuses a missing, repeated, unknown or garbled key.
+
+`make fits` runs the block measurements alone (`--fit-only --corner X`, header and netlist from the locked limits and build/netlist) at ss, tt and ff, and writes tests/cases/model_fit_ss.txt, model_fit_tt.txt and model_fit_ff.txt for the logic bench. The first line of each file names the target, the run folder and the commit.
+
+## Model runs
+
+benches/model/model_tb.sv instantiates akita_model_top with P = 5, S = 0, every override low, and the corner's vdd and temperature. Reset is released at 20.3 ns. The testbench writes one line a reference cycle to trace.txt (time of the ref_clk edge, state, band, fine, code, integrator, locked, lock_lost), and the run fails if locked has not risen within 10 µs. The TDC range assertion is armed 200 cycles after lock.
+
+The reference edges are then moved by A sin(2πk/M) plus a uniform dither of ±1 TDC LSB from a fixed seed, with k the reference cycle and M = f_ref/fm an integer. Twenty-one offsets are run in turn, from 1.0 to 31.25 MHz (M = 250, 200, 167, 125, 83, 63, 50, 36, 31, 28, 25, 23, 21, 19, 17, 15, 13, 12, 11, 10, 8), each for 300 settling cycles and then at least 1000 cycles of whole modulation periods. A is 3 measured TDC LSB (the mean step of the fitted thresholds). For every cycle the testbench records the rising edges of ref_clk and div_clk. Python fits an offset, a linear drift and a sinusoid at fm to each record over the measured cycles, and H is the ratio of the divider's complex amplitude to the reference's. The dither is needed because without it the TDC and fine-code quantization fall into patterns locked to the tone, and |H| then moves by 1 to 2 dB from one offset to the next. Without dither the tt fit gave 7.8 MHz, and 2.5 LSB with dither gave 8.0 to 9.7 MHz over four seeds at 400 measured cycles, against 9.3 to 10.0 MHz at 3 LSB and 1000 cycles.
+
+bandwidth_mhz is the first offset at which |H| falls below -3 dB, interpolated in dB over log frequency between the two neighbouring offsets, and bandwidth_last_mhz the last such crossing (the two differ only when quantization makes |H| cross -3 dB more than once). peaking_db is the largest |H| over the offsets in dB, or 0 when none is above 0 dB. The calculation fails on a missing or repeated cycle, a divider edge more than 1 ns from its reference edge (a slip), an applied modulation that is not found in the record, |H| below -3 dB at the lowest offset or above it at the highest, and a response at the lowest offset whose real part is not positive, which would mean a swapped sign.
+
+The bench fails when a simulation fails, when vvp exits non-zero, when any model assertion fired (model_errors or an error line in the log), or when lock_lost is set at the end of the run.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| lock_time_us | time from reset release to the ref_clk edge at which locked rises |
+| bandwidth_mhz | -3 dB frequency of the closed-loop transfer after trim |
+| peaking_db | largest closed-loop gain after trim |
+| bandwidth_last_mhz | last -3 dB crossing |
+| band, band_step | band in use at the end of the run and the measured H |
+| trim_g, kp, ki | trimmed g and the gains in use |
+| dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
+| *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s | time of each part |
+
+## Results at tt
+
+From `signoff sim` of the bench at tt (0.70 V, 25 °C), with the DCO netlist of design/dco.sch as it stood before the fine bank was last redrawn. The DCO figures of that run agree with the dco bench (band 8 at fine 64 gives 5.04 GHz, fine LSB 3.80 MHz) and the TDC LSB with the tdc bench (6.955 ps against 6.93 ps).
+
+| Figure | tt | Limit |
+|---|---|---|
+| lock_time_us | 3.414 | at most 5.0 |
+| bandwidth_mhz | 9.742 | 8 to 12 |
+| peaking_db | 0.496 | at most 1.5 |
+| band, band_step | 8, 73 | |
+| trim_g, kp, ki | 0.438, 0.376, 0.00571 | |
+| dco_supply_slope, dco_temp_slope | -1.893 /V, 7.24e-4 /°C | |
+| dco_start_cycles | 1.31 | |
+| divider_delay_ps, refbuf_delay_ps, retime_delay_ps, outdrv_delay_ps | 167.2, 24.8, 21.8, 32.2 | |
+| tdc LSB, early threshold | 6.955 ps, 2.03 ps | |
+
+The lock from reset of that run is plotted in doc/plots/model_lock_tt.png by benches/plot_model_lock.py from the run's trace.txt.
+
+| Part | CPU at tt |
+|---|---|
+| DCO runs (68) | 172 to 218 s |
+| divider runs (2) | 24 to 30 s |
+| TDC runs (4, 79 cycles) | 145 to 200 s |
+| Icarus, lock and 21 offsets (about 110 µs of model time) | 14 s |
+
+The CPU times are from three runs at tt on a shared machine. The ss, ff and ss_wire2 corners have not been run yet.
+
+A second run at tt, after the DCO had been redrawn (band 8 now spans 190.3 to 211.1 ps, so 5.0 GHz lies at fine 59.4), did not lock within 10 µs. The integrator was preset to 52, pull-in then held e at -8 for 1000 cycles while the DCO ran fast, and the search restarted. With the loop open at band 8 and fine held at 52 through the overrides, the model's e rises by about 3.5 codes a cycle, as a fast DCO must give, so the models read the right sign and the fault points to the saturated detector of the pull-in. The fit of the redrawn DCO from `make fits` is tests/cases/model_fit_tt.txt.
+
+## Tests
+
+tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime delay) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
