@@ -1,4 +1,4 @@
-dco tuning range, every band with the fine bank empty and full
+dco tuning range, every band with the fine bank empty and full, and the fine carries near 5 GHz
 
 * supplies ramp up before the enable edge
 Vdco vdco 0 pwl(0 0 40p {vdd})
@@ -216,8 +216,14 @@ if $failed = 0
   meas tran lane_up when v(clk_out)=$half rise=10
   meas tran lane_down when v(clk_out)=$half fall=10
   meas tran lane_next when v(clk_out)=$half rise=11
-  meas tran rise_time trig v(clk_out) val=$low rise=10 targ v(clk_out) val=$high rise=10
-  meas tran fall_time trig v(clk_out) val=$high fall=10 targ v(clk_out) val=$low fall=10
+  if lane_up > 0 and lane_down > 0
+    * edges are timed from 50 ps before the tenth crossings, since a start-up runt that
+    * crosses only the low level would pair the low and high levels of different edges
+    let rise_from = lane_up - 50p
+    let fall_from = lane_down - 50p
+    meas tran rise_time trig v(clk_out) val=$low td=$&rise_from rise=1 targ v(clk_out) val=$high td=$&rise_from rise=1
+    meas tran fall_time trig v(clk_out) val=$high td=$&fall_from fall=1 targ v(clk_out) val=$low td=$&fall_from fall=1
+  end
   if t4 < 0 or t20 <= t4 or lane_up < 0 or lane_down <= lane_up or lane_next <= lane_down or rise_time <= 0 or fall_time <= 0
     set failed = 1
   end
@@ -242,6 +248,66 @@ if $failed = 0
   echo "overlap_pct = $&overlap"
 else
   echo "dco: a run gave no clock, so no figures are printed"
+end
+
+* fine bank carries at the band nearest 5 GHz, and fine 64 of the next band for the band step
+* in fine codes. 32 periods after 15 of settling resolve a tenth of an LSB, and the runs keep
+* the preset finder's 4 ps step. A code whose window holds too few rises is rerun longer
+if $failed = 0
+  setplot const
+  let other = near + 1
+  if near = 31
+    let other = near - 1
+  end
+  echo "band fine freq_hz" > dco_fine_codes.txt
+  let period_guess = 1/(0.9*slow[near])
+  foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 -1
+    setplot const
+    set band = "$&near"
+    set fine = $code
+    if $code < 0
+      set band = "$&other"
+      set fine = 64
+    end
+    set found = 0
+    set tries = 0
+    while $tries < 2
+      reset
+      set k = 0
+      while $k < 5
+        let level = (floor($band/2^$k) - 2*floor($band/2^($k+1)))*$supply
+        alter @vband{$k}[pwl] = [ 0 0 40p $&level ]
+        let next = $k + 1
+        set k = "$&next"
+      end
+      set k = 0
+      while $k < 7
+        let level = (floor($fine/2^$k) - 2*floor($fine/2^($k+1)))*$supply
+        alter @vfine{$k}[pwl] = [ 0 0 40p $&level ]
+        let next = $k + 1
+        set k = "$&next"
+      end
+      let tstop = 160p + 52*period_guess*(1 + $tries)
+      tran 1p $&tstop 0 4p uic
+      let first = -1
+      let last = -1
+      meas tran first when v(clk)=$half rise=16
+      meas tran last when v(clk)=$half rise=48
+      if first > 0 and last > first
+        let freq = 32/(last - first)
+        echo "$band $fine $&freq" >> dco_fine_codes.txt
+        set found = 1
+        set tries = 2
+      else
+        let next = $tries + 1
+        set tries = "$&next"
+      end
+      destroy $curplot
+    end
+    if $found = 0
+      echo "dco: no clock at band $band fine $fine in the fine bank runs"
+    end
+  end
 end
 .endc
 .end

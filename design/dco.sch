@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {minimum input inverters, the codes are static between reference edges} 0 -200 0 0 0.2 0.2 {}
-T {second inverter turns the switches of all three ring nodes on for a high bit} 0 140 0 0 0.2 0.2 {}
-T {its fins follow the switch gate load, so every bit settles within about 100 ps} 0 170 0 0 0.2 0.2 {}
+T {second inverter turns the coarse switches on for a high bit, and for a fine bit drives the source and drain of its three loads} 0 140 0 0 0.2 0.2 {}
+T {coarse drivers follow their switch gate load. Fine drivers have 1 fin for each 66 load fins from fine2 up, so every fine net settles alike} 0 170 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -60 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=band0}
@@ -228,12 +228,12 @@ C {lab_pin.sym} 1620 60 0 0 {name=l168 lab=vss}
 C {wire_cap.sym} 1680 60 0 0 {name=Cw17 value=0.15f}
 C {lab_pin.sym} 1680 30 0 0 {name=l169 lab=fine3_b}
 C {lab_pin.sym} 1680 90 0 0 {name=l170 lab=vss}
-C {pfet.sym} 1600 240 0 0 {name=N35 nfin=1 l=20n}
+C {pfet.sym} 1600 240 0 0 {name=N35 nfin=2 l=20n}
 C {lab_pin.sym} 1620 210 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 1580 240 0 0 {name=l172 lab=fine3_b}
 C {lab_pin.sym} 1620 270 0 0 {name=l173 lab=fine3_on}
 C {lab_pin.sym} 1620 240 0 0 {name=l174 lab=vdd}
-C {nfet.sym} 1600 360 0 0 {name=N36 nfin=1 l=20n}
+C {nfet.sym} 1600 360 0 0 {name=N36 nfin=2 l=20n}
 C {lab_pin.sym} 1620 330 0 0 {name=l175 lab=fine3_on}
 C {lab_pin.sym} 1580 360 0 0 {name=l176 lab=fine3_b}
 C {lab_pin.sym} 1620 390 0 0 {name=l177 lab=vss}
@@ -254,12 +254,12 @@ C {lab_pin.sym} 1820 60 0 0 {name=l188 lab=vss}
 C {wire_cap.sym} 1880 60 0 0 {name=Cw19 value=0.15f}
 C {lab_pin.sym} 1880 30 0 0 {name=l189 lab=fine4_b}
 C {lab_pin.sym} 1880 90 0 0 {name=l190 lab=vss}
-C {pfet.sym} 1800 240 0 0 {name=N39 nfin=1 l=20n}
+C {pfet.sym} 1800 240 0 0 {name=N39 nfin=4 l=20n}
 C {lab_pin.sym} 1820 210 0 0 {name=l191 lab=vdd}
 C {lab_pin.sym} 1780 240 0 0 {name=l192 lab=fine4_b}
 C {lab_pin.sym} 1820 270 0 0 {name=l193 lab=fine4_on}
 C {lab_pin.sym} 1820 240 0 0 {name=l194 lab=vdd}
-C {nfet.sym} 1800 360 0 0 {name=N40 nfin=1 l=20n}
+C {nfet.sym} 1800 360 0 0 {name=N40 nfin=4 l=20n}
 C {lab_pin.sym} 1820 330 0 0 {name=l195 lab=fine4_on}
 C {lab_pin.sym} 1780 360 0 0 {name=l196 lab=fine4_b}
 C {lab_pin.sym} 1820 390 0 0 {name=l197 lab=vss}
@@ -267,12 +267,12 @@ C {lab_pin.sym} 1820 360 0 0 {name=l198 lab=vss}
 C {wire_cap.sym} 1880 360 0 0 {name=Cw20 value=0.15f}
 C {lab_pin.sym} 1880 330 0 0 {name=l199 lab=fine4_on}
 C {lab_pin.sym} 1880 390 0 0 {name=l200 lab=vss}
-C {pfet.sym} 2000 -60 0 0 {name=N41 nfin=1 l=20n}
+C {pfet.sym} 2000 -60 0 0 {name=N41 nfin=2 l=20n}
 C {lab_pin.sym} 2020 -90 0 0 {name=l201 lab=vdd}
 C {lab_pin.sym} 1980 -60 0 0 {name=l202 lab=fine5}
 C {lab_pin.sym} 2020 -30 0 0 {name=l203 lab=fine5_b}
 C {lab_pin.sym} 2020 -60 0 0 {name=l204 lab=vdd}
-C {nfet.sym} 2000 60 0 0 {name=N42 nfin=1 l=20n}
+C {nfet.sym} 2000 60 0 0 {name=N42 nfin=2 l=20n}
 C {lab_pin.sym} 2020 30 0 0 {name=l205 lab=fine5_b}
 C {lab_pin.sym} 1980 60 0 0 {name=l206 lab=fine5}
 C {lab_pin.sym} 2020 90 0 0 {name=l207 lab=vss}
@@ -280,12 +280,12 @@ C {lab_pin.sym} 2020 60 0 0 {name=l208 lab=vss}
 C {wire_cap.sym} 2080 60 0 0 {name=Cw21 value=0.15f}
 C {lab_pin.sym} 2080 30 0 0 {name=l209 lab=fine5_b}
 C {lab_pin.sym} 2080 90 0 0 {name=l210 lab=vss}
-C {pfet.sym} 2000 240 0 0 {name=N43 nfin=2 l=20n}
+C {pfet.sym} 2000 240 0 0 {name=N43 nfin=8 l=20n}
 C {lab_pin.sym} 2020 210 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 1980 240 0 0 {name=l212 lab=fine5_b}
 C {lab_pin.sym} 2020 270 0 0 {name=l213 lab=fine5_on}
 C {lab_pin.sym} 2020 240 0 0 {name=l214 lab=vdd}
-C {nfet.sym} 2000 360 0 0 {name=N44 nfin=2 l=20n}
+C {nfet.sym} 2000 360 0 0 {name=N44 nfin=8 l=20n}
 C {lab_pin.sym} 2020 330 0 0 {name=l215 lab=fine5_on}
 C {lab_pin.sym} 1980 360 0 0 {name=l216 lab=fine5_b}
 C {lab_pin.sym} 2020 390 0 0 {name=l217 lab=vss}
@@ -293,12 +293,12 @@ C {lab_pin.sym} 2020 360 0 0 {name=l218 lab=vss}
 C {wire_cap.sym} 2080 360 0 0 {name=Cw22 value=0.15f}
 C {lab_pin.sym} 2080 330 0 0 {name=l219 lab=fine5_on}
 C {lab_pin.sym} 2080 390 0 0 {name=l220 lab=vss}
-C {pfet.sym} 2200 -60 0 0 {name=N45 nfin=1 l=20n}
+C {pfet.sym} 2200 -60 0 0 {name=N45 nfin=4 l=20n}
 C {lab_pin.sym} 2220 -90 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 2180 -60 0 0 {name=l222 lab=fine6}
 C {lab_pin.sym} 2220 -30 0 0 {name=l223 lab=fine6_b}
 C {lab_pin.sym} 2220 -60 0 0 {name=l224 lab=vdd}
-C {nfet.sym} 2200 60 0 0 {name=N46 nfin=1 l=20n}
+C {nfet.sym} 2200 60 0 0 {name=N46 nfin=4 l=20n}
 C {lab_pin.sym} 2220 30 0 0 {name=l225 lab=fine6_b}
 C {lab_pin.sym} 2180 60 0 0 {name=l226 lab=fine6}
 C {lab_pin.sym} 2220 90 0 0 {name=l227 lab=vss}
@@ -306,12 +306,12 @@ C {lab_pin.sym} 2220 60 0 0 {name=l228 lab=vss}
 C {wire_cap.sym} 2280 60 0 0 {name=Cw23 value=0.15f}
 C {lab_pin.sym} 2280 30 0 0 {name=l229 lab=fine6_b}
 C {lab_pin.sym} 2280 90 0 0 {name=l230 lab=vss}
-C {pfet.sym} 2200 240 0 0 {name=N47 nfin=4 l=20n}
+C {pfet.sym} 2200 240 0 0 {name=N47 nfin=16 l=20n}
 C {lab_pin.sym} 2220 210 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 2180 240 0 0 {name=l232 lab=fine6_b}
 C {lab_pin.sym} 2220 270 0 0 {name=l233 lab=fine6_on}
 C {lab_pin.sym} 2220 240 0 0 {name=l234 lab=vdd}
-C {nfet.sym} 2200 360 0 0 {name=N48 nfin=4 l=20n}
+C {nfet.sym} 2200 360 0 0 {name=N48 nfin=16 l=20n}
 C {lab_pin.sym} 2220 330 0 0 {name=l235 lab=fine6_on}
 C {lab_pin.sym} 2180 360 0 0 {name=l236 lab=fine6_b}
 C {lab_pin.sym} 2220 390 0 0 {name=l237 lab=vss}
@@ -400,16 +400,16 @@ C {lab_pin.sym} 820 860 0 0 {name=l298 lab=vss}
 C {wire_cap.sym} 880 860 0 0 {name=Cw30 value=0.15f}
 C {lab_pin.sym} 880 830 0 0 {name=l299 lab=ring3}
 C {lab_pin.sym} 880 890 0 0 {name=l300 lab=vss}
-C {cap.sym} 2200 800 0 0 {name=Cfix1 value=33.6f}
+C {cap.sym} 2200 800 0 0 {name=Cfix1 value=27f}
 C {lab_pin.sym} 2200 770 0 0 {name=l301 lab=ring1}
 C {lab_pin.sym} 2200 830 0 0 {name=l302 lab=vss}
-C {cap.sym} 2400 800 0 0 {name=Cfix2 value=33.6f}
+C {cap.sym} 2400 800 0 0 {name=Cfix2 value=27f}
 C {lab_pin.sym} 2400 770 0 0 {name=l303 lab=ring2}
 C {lab_pin.sym} 2400 830 0 0 {name=l304 lab=vss}
-C {cap.sym} 2600 800 0 0 {name=Cfix3 value=33.6f}
+C {cap.sym} 2600 800 0 0 {name=Cfix3 value=27f}
 C {lab_pin.sym} 2600 770 0 0 {name=l305 lab=ring3}
 C {lab_pin.sym} 2600 830 0 0 {name=l306 lab=vss}
-T {fixed load puts band 0 near 9.8 GHz at tt, so the slow corner still reaches 6.6 GHz} 2200 600 0 0 0.2 0.2 {}
+T {fixed load of 27 fF puts band 0 about 10% above 6 GHz at ss_wire2 and band 31 about 12% below 4 GHz at ff} 2200 600 0 0 0.2 0.2 {}
 C {pfet.sym} 1100 740 0 0 {name=N61 nfin=5 l=20n}
 C {lab_pin.sym} 1120 710 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 1080 740 0 0 {name=l308 lab=ring2}
@@ -462,12 +462,12 @@ C {lab_pin.sym} 1820 860 0 0 {name=l344 lab=vss}
 C {wire_cap.sym} 1880 860 0 0 {name=Cw34 value=0.15f}
 C {lab_pin.sym} 1880 830 0 0 {name=l345 lab=div}
 C {lab_pin.sym} 1880 890 0 0 {name=l346 lab=vss}
-T {coarse unit 11.2 fF on 32 fins keeps the switch RC near 2 ps. Fine unit 0.194 fF on 2 fins} 0 1260 0 0 0.2 0.2 {}
-T {bit k has 2^k units of both capacitance and fins, so the switch junctions keep the binary weights at every corner} 0 1290 0 0 0.2 0.2 {}
-T {far plates carry no wire load. Each abuts its switch drain, and a fixed 0.15 fF would upset the weights} 0 1320 0 0 0.2 0.2 {}
-T {a resistor to vdd holds every off plate at vdd with its switch junction reverse biased. A floating plate kept the charge of its last switching, which moved the ring by two fine codes} 2400 1260 0 0 0.2 0.2 {}
-T {R times switch fins is 2 Mohm in the coarse bank and 8 Mohm in the fine bank, so both banks keep their binary weights} 2400 1290 0 0 0.2 0.2 {}
-T {R C is about 0.8 ns coarse and 1 ns fine, so a plate settles within 5 ns of a code change. Larger R left the plates unsettled in the preset window, smaller R loads the ring} 2400 1320 0 0 0.2 0.2 {}
+T {coarse unit 11.2 fF on 32 fins keeps the switch RC near 2 ps. Bit k has 2^k units of capacitance and fins} 0 1260 0 0 0.2 0.2 {}
+T {each coarse far plate carries its 0.15 fF wire load. One fixed load per plate widens the band steps at the carries of the band code, which the pads below the banks correct} 0 1290 0 0 0.2 0.2 {}
+T {fine bank: a pfet whose gate is the ring node and whose source and drain are the code bit. A high bit gives it a channel while the node is low, so it adds load. No far plate, no bias} 1000 1260 0 0 0.2 0.2 {}
+T {a resistor to vdd holds every off coarse plate at vdd with its switch junction reverse biased. A floating plate kept the charge of its last switching, which moved the ring by two fine codes} 2400 1260 0 0 0.2 0.2 {}
+T {R times switch fins is 2 Mohm, so the coarse bank keeps its binary weights} 2400 1290 0 0 0.2 0.2 {}
+T {R C is about 0.8 ns, so a plate settles within 5 ns of a code change. Larger R left the plates unsettled in the preset window, smaller R loads the ring} 2400 1320 0 0 0.2 0.2 {}
 C {cap.sym} 0 1400 0 0 {name=Cband0_1 value=11.2f}
 C {res.sym} 140 1460 0 0 {name=Rband0_1 value=62.5e3}
 C {lab_pin.sym} 140 1430 0 0 {name=l2000 lab=vdd}
@@ -523,83 +523,6 @@ C {lab_pin.sym} 880 1490 0 0 {name=l373 lab=ring1_band4}
 C {lab_pin.sym} 840 1520 0 0 {name=l374 lab=band4_on}
 C {lab_pin.sym} 880 1550 0 0 {name=l375 lab=vss}
 C {lab_pin.sym} 880 1520 0 0 {name=l376 lab=vss}
-C {cap.sym} 1000 1400 0 0 {name=Cfine0_1 value=0.194f}
-C {res.sym} 1140 1460 0 0 {name=Rfine0_1 value=4e6}
-C {lab_pin.sym} 1140 1430 0 0 {name=l2010 lab=vdd}
-C {lab_pin.sym} 1140 1490 0 0 {name=l2011 lab=ring1_fine0}
-C {lab_pin.sym} 1000 1370 0 0 {name=l377 lab=ring1}
-C {lab_pin.sym} 1000 1430 0 0 {name=l378 lab=ring1_fine0}
-C {nfet.sym} 1060 1520 0 0 {name=N74 nfin=2 l=20n}
-C {lab_pin.sym} 1080 1490 0 0 {name=l379 lab=ring1_fine0}
-C {lab_pin.sym} 1040 1520 0 0 {name=l380 lab=fine0_on}
-C {lab_pin.sym} 1080 1550 0 0 {name=l381 lab=vss}
-C {lab_pin.sym} 1080 1520 0 0 {name=l382 lab=vss}
-C {cap.sym} 1200 1400 0 0 {name=Cfine1_1 value=0.388f}
-C {res.sym} 1340 1460 0 0 {name=Rfine1_1 value=2e6}
-C {lab_pin.sym} 1340 1430 0 0 {name=l2012 lab=vdd}
-C {lab_pin.sym} 1340 1490 0 0 {name=l2013 lab=ring1_fine1}
-C {lab_pin.sym} 1200 1370 0 0 {name=l383 lab=ring1}
-C {lab_pin.sym} 1200 1430 0 0 {name=l384 lab=ring1_fine1}
-C {nfet.sym} 1260 1520 0 0 {name=N75 nfin=4 l=20n}
-C {lab_pin.sym} 1280 1490 0 0 {name=l385 lab=ring1_fine1}
-C {lab_pin.sym} 1240 1520 0 0 {name=l386 lab=fine1_on}
-C {lab_pin.sym} 1280 1550 0 0 {name=l387 lab=vss}
-C {lab_pin.sym} 1280 1520 0 0 {name=l388 lab=vss}
-C {cap.sym} 1400 1400 0 0 {name=Cfine2_1 value=0.776f}
-C {res.sym} 1540 1460 0 0 {name=Rfine2_1 value=1e6}
-C {lab_pin.sym} 1540 1430 0 0 {name=l2014 lab=vdd}
-C {lab_pin.sym} 1540 1490 0 0 {name=l2015 lab=ring1_fine2}
-C {lab_pin.sym} 1400 1370 0 0 {name=l389 lab=ring1}
-C {lab_pin.sym} 1400 1430 0 0 {name=l390 lab=ring1_fine2}
-C {nfet.sym} 1460 1520 0 0 {name=N76 nfin=8 l=20n}
-C {lab_pin.sym} 1480 1490 0 0 {name=l391 lab=ring1_fine2}
-C {lab_pin.sym} 1440 1520 0 0 {name=l392 lab=fine2_on}
-C {lab_pin.sym} 1480 1550 0 0 {name=l393 lab=vss}
-C {lab_pin.sym} 1480 1520 0 0 {name=l394 lab=vss}
-C {cap.sym} 1600 1400 0 0 {name=Cfine3_1 value=1.552f}
-C {res.sym} 1740 1460 0 0 {name=Rfine3_1 value=500e3}
-C {lab_pin.sym} 1740 1430 0 0 {name=l2016 lab=vdd}
-C {lab_pin.sym} 1740 1490 0 0 {name=l2017 lab=ring1_fine3}
-C {lab_pin.sym} 1600 1370 0 0 {name=l395 lab=ring1}
-C {lab_pin.sym} 1600 1430 0 0 {name=l396 lab=ring1_fine3}
-C {nfet.sym} 1660 1520 0 0 {name=N77 nfin=16 l=20n}
-C {lab_pin.sym} 1680 1490 0 0 {name=l397 lab=ring1_fine3}
-C {lab_pin.sym} 1640 1520 0 0 {name=l398 lab=fine3_on}
-C {lab_pin.sym} 1680 1550 0 0 {name=l399 lab=vss}
-C {lab_pin.sym} 1680 1520 0 0 {name=l400 lab=vss}
-C {cap.sym} 1800 1400 0 0 {name=Cfine4_1 value=3.104f}
-C {res.sym} 1940 1460 0 0 {name=Rfine4_1 value=250e3}
-C {lab_pin.sym} 1940 1430 0 0 {name=l2018 lab=vdd}
-C {lab_pin.sym} 1940 1490 0 0 {name=l2019 lab=ring1_fine4}
-C {lab_pin.sym} 1800 1370 0 0 {name=l401 lab=ring1}
-C {lab_pin.sym} 1800 1430 0 0 {name=l402 lab=ring1_fine4}
-C {nfet.sym} 1860 1520 0 0 {name=N78 nfin=32 l=20n}
-C {lab_pin.sym} 1880 1490 0 0 {name=l403 lab=ring1_fine4}
-C {lab_pin.sym} 1840 1520 0 0 {name=l404 lab=fine4_on}
-C {lab_pin.sym} 1880 1550 0 0 {name=l405 lab=vss}
-C {lab_pin.sym} 1880 1520 0 0 {name=l406 lab=vss}
-C {cap.sym} 2000 1400 0 0 {name=Cfine5_1 value=6.208f}
-C {res.sym} 2140 1460 0 0 {name=Rfine5_1 value=125e3}
-C {lab_pin.sym} 2140 1430 0 0 {name=l2020 lab=vdd}
-C {lab_pin.sym} 2140 1490 0 0 {name=l2021 lab=ring1_fine5}
-C {lab_pin.sym} 2000 1370 0 0 {name=l407 lab=ring1}
-C {lab_pin.sym} 2000 1430 0 0 {name=l408 lab=ring1_fine5}
-C {nfet.sym} 2060 1520 0 0 {name=N79 nfin=64 l=20n}
-C {lab_pin.sym} 2080 1490 0 0 {name=l409 lab=ring1_fine5}
-C {lab_pin.sym} 2040 1520 0 0 {name=l410 lab=fine5_on}
-C {lab_pin.sym} 2080 1550 0 0 {name=l411 lab=vss}
-C {lab_pin.sym} 2080 1520 0 0 {name=l412 lab=vss}
-C {cap.sym} 2200 1400 0 0 {name=Cfine6_1 value=12.416f}
-C {res.sym} 2340 1460 0 0 {name=Rfine6_1 value=62.5e3}
-C {lab_pin.sym} 2340 1430 0 0 {name=l2022 lab=vdd}
-C {lab_pin.sym} 2340 1490 0 0 {name=l2023 lab=ring1_fine6}
-C {lab_pin.sym} 2200 1370 0 0 {name=l413 lab=ring1}
-C {lab_pin.sym} 2200 1430 0 0 {name=l414 lab=ring1_fine6}
-C {nfet.sym} 2260 1520 0 0 {name=N80 nfin=128 l=20n}
-C {lab_pin.sym} 2280 1490 0 0 {name=l415 lab=ring1_fine6}
-C {lab_pin.sym} 2240 1520 0 0 {name=l416 lab=fine6_on}
-C {lab_pin.sym} 2280 1550 0 0 {name=l417 lab=vss}
-C {lab_pin.sym} 2280 1520 0 0 {name=l418 lab=vss}
 C {cap.sym} 0 1800 0 0 {name=Cband0_2 value=11.2f}
 C {res.sym} 140 1860 0 0 {name=Rband0_2 value=62.5e3}
 C {lab_pin.sym} 140 1830 0 0 {name=l2024 lab=vdd}
@@ -655,83 +578,6 @@ C {lab_pin.sym} 880 1890 0 0 {name=l445 lab=ring2_band4}
 C {lab_pin.sym} 840 1920 0 0 {name=l446 lab=band4_on}
 C {lab_pin.sym} 880 1950 0 0 {name=l447 lab=vss}
 C {lab_pin.sym} 880 1920 0 0 {name=l448 lab=vss}
-C {cap.sym} 1000 1800 0 0 {name=Cfine0_2 value=0.194f}
-C {res.sym} 1140 1860 0 0 {name=Rfine0_2 value=4e6}
-C {lab_pin.sym} 1140 1830 0 0 {name=l2034 lab=vdd}
-C {lab_pin.sym} 1140 1890 0 0 {name=l2035 lab=ring2_fine0}
-C {lab_pin.sym} 1000 1770 0 0 {name=l449 lab=ring2}
-C {lab_pin.sym} 1000 1830 0 0 {name=l450 lab=ring2_fine0}
-C {nfet.sym} 1060 1920 0 0 {name=N86 nfin=2 l=20n}
-C {lab_pin.sym} 1080 1890 0 0 {name=l451 lab=ring2_fine0}
-C {lab_pin.sym} 1040 1920 0 0 {name=l452 lab=fine0_on}
-C {lab_pin.sym} 1080 1950 0 0 {name=l453 lab=vss}
-C {lab_pin.sym} 1080 1920 0 0 {name=l454 lab=vss}
-C {cap.sym} 1200 1800 0 0 {name=Cfine1_2 value=0.388f}
-C {res.sym} 1340 1860 0 0 {name=Rfine1_2 value=2e6}
-C {lab_pin.sym} 1340 1830 0 0 {name=l2036 lab=vdd}
-C {lab_pin.sym} 1340 1890 0 0 {name=l2037 lab=ring2_fine1}
-C {lab_pin.sym} 1200 1770 0 0 {name=l455 lab=ring2}
-C {lab_pin.sym} 1200 1830 0 0 {name=l456 lab=ring2_fine1}
-C {nfet.sym} 1260 1920 0 0 {name=N87 nfin=4 l=20n}
-C {lab_pin.sym} 1280 1890 0 0 {name=l457 lab=ring2_fine1}
-C {lab_pin.sym} 1240 1920 0 0 {name=l458 lab=fine1_on}
-C {lab_pin.sym} 1280 1950 0 0 {name=l459 lab=vss}
-C {lab_pin.sym} 1280 1920 0 0 {name=l460 lab=vss}
-C {cap.sym} 1400 1800 0 0 {name=Cfine2_2 value=0.776f}
-C {res.sym} 1540 1860 0 0 {name=Rfine2_2 value=1e6}
-C {lab_pin.sym} 1540 1830 0 0 {name=l2038 lab=vdd}
-C {lab_pin.sym} 1540 1890 0 0 {name=l2039 lab=ring2_fine2}
-C {lab_pin.sym} 1400 1770 0 0 {name=l461 lab=ring2}
-C {lab_pin.sym} 1400 1830 0 0 {name=l462 lab=ring2_fine2}
-C {nfet.sym} 1460 1920 0 0 {name=N88 nfin=8 l=20n}
-C {lab_pin.sym} 1480 1890 0 0 {name=l463 lab=ring2_fine2}
-C {lab_pin.sym} 1440 1920 0 0 {name=l464 lab=fine2_on}
-C {lab_pin.sym} 1480 1950 0 0 {name=l465 lab=vss}
-C {lab_pin.sym} 1480 1920 0 0 {name=l466 lab=vss}
-C {cap.sym} 1600 1800 0 0 {name=Cfine3_2 value=1.552f}
-C {res.sym} 1740 1860 0 0 {name=Rfine3_2 value=500e3}
-C {lab_pin.sym} 1740 1830 0 0 {name=l2040 lab=vdd}
-C {lab_pin.sym} 1740 1890 0 0 {name=l2041 lab=ring2_fine3}
-C {lab_pin.sym} 1600 1770 0 0 {name=l467 lab=ring2}
-C {lab_pin.sym} 1600 1830 0 0 {name=l468 lab=ring2_fine3}
-C {nfet.sym} 1660 1920 0 0 {name=N89 nfin=16 l=20n}
-C {lab_pin.sym} 1680 1890 0 0 {name=l469 lab=ring2_fine3}
-C {lab_pin.sym} 1640 1920 0 0 {name=l470 lab=fine3_on}
-C {lab_pin.sym} 1680 1950 0 0 {name=l471 lab=vss}
-C {lab_pin.sym} 1680 1920 0 0 {name=l472 lab=vss}
-C {cap.sym} 1800 1800 0 0 {name=Cfine4_2 value=3.104f}
-C {res.sym} 1940 1860 0 0 {name=Rfine4_2 value=250e3}
-C {lab_pin.sym} 1940 1830 0 0 {name=l2042 lab=vdd}
-C {lab_pin.sym} 1940 1890 0 0 {name=l2043 lab=ring2_fine4}
-C {lab_pin.sym} 1800 1770 0 0 {name=l473 lab=ring2}
-C {lab_pin.sym} 1800 1830 0 0 {name=l474 lab=ring2_fine4}
-C {nfet.sym} 1860 1920 0 0 {name=N90 nfin=32 l=20n}
-C {lab_pin.sym} 1880 1890 0 0 {name=l475 lab=ring2_fine4}
-C {lab_pin.sym} 1840 1920 0 0 {name=l476 lab=fine4_on}
-C {lab_pin.sym} 1880 1950 0 0 {name=l477 lab=vss}
-C {lab_pin.sym} 1880 1920 0 0 {name=l478 lab=vss}
-C {cap.sym} 2000 1800 0 0 {name=Cfine5_2 value=6.208f}
-C {res.sym} 2140 1860 0 0 {name=Rfine5_2 value=125e3}
-C {lab_pin.sym} 2140 1830 0 0 {name=l2044 lab=vdd}
-C {lab_pin.sym} 2140 1890 0 0 {name=l2045 lab=ring2_fine5}
-C {lab_pin.sym} 2000 1770 0 0 {name=l479 lab=ring2}
-C {lab_pin.sym} 2000 1830 0 0 {name=l480 lab=ring2_fine5}
-C {nfet.sym} 2060 1920 0 0 {name=N91 nfin=64 l=20n}
-C {lab_pin.sym} 2080 1890 0 0 {name=l481 lab=ring2_fine5}
-C {lab_pin.sym} 2040 1920 0 0 {name=l482 lab=fine5_on}
-C {lab_pin.sym} 2080 1950 0 0 {name=l483 lab=vss}
-C {lab_pin.sym} 2080 1920 0 0 {name=l484 lab=vss}
-C {cap.sym} 2200 1800 0 0 {name=Cfine6_2 value=12.416f}
-C {res.sym} 2340 1860 0 0 {name=Rfine6_2 value=62.5e3}
-C {lab_pin.sym} 2340 1830 0 0 {name=l2046 lab=vdd}
-C {lab_pin.sym} 2340 1890 0 0 {name=l2047 lab=ring2_fine6}
-C {lab_pin.sym} 2200 1770 0 0 {name=l485 lab=ring2}
-C {lab_pin.sym} 2200 1830 0 0 {name=l486 lab=ring2_fine6}
-C {nfet.sym} 2260 1920 0 0 {name=N92 nfin=128 l=20n}
-C {lab_pin.sym} 2280 1890 0 0 {name=l487 lab=ring2_fine6}
-C {lab_pin.sym} 2240 1920 0 0 {name=l488 lab=fine6_on}
-C {lab_pin.sym} 2280 1950 0 0 {name=l489 lab=vss}
-C {lab_pin.sym} 2280 1920 0 0 {name=l490 lab=vss}
 C {cap.sym} 0 2200 0 0 {name=Cband0_3 value=11.2f}
 C {res.sym} 140 2260 0 0 {name=Rband0_3 value=62.5e3}
 C {lab_pin.sym} 140 2230 0 0 {name=l2048 lab=vdd}
@@ -787,83 +633,195 @@ C {lab_pin.sym} 880 2290 0 0 {name=l517 lab=ring3_band4}
 C {lab_pin.sym} 840 2320 0 0 {name=l518 lab=band4_on}
 C {lab_pin.sym} 880 2350 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 880 2320 0 0 {name=l520 lab=vss}
-C {cap.sym} 1000 2200 0 0 {name=Cfine0_3 value=0.194f}
-C {res.sym} 1140 2260 0 0 {name=Rfine0_3 value=4e6}
-C {lab_pin.sym} 1140 2230 0 0 {name=l2058 lab=vdd}
-C {lab_pin.sym} 1140 2290 0 0 {name=l2059 lab=ring3_fine0}
-C {lab_pin.sym} 1000 2170 0 0 {name=l521 lab=ring3}
-C {lab_pin.sym} 1000 2230 0 0 {name=l522 lab=ring3_fine0}
-C {nfet.sym} 1060 2320 0 0 {name=N98 nfin=2 l=20n}
-C {lab_pin.sym} 1080 2290 0 0 {name=l523 lab=ring3_fine0}
-C {lab_pin.sym} 1040 2320 0 0 {name=l524 lab=fine0_on}
-C {lab_pin.sym} 1080 2350 0 0 {name=l525 lab=vss}
-C {lab_pin.sym} 1080 2320 0 0 {name=l526 lab=vss}
-C {cap.sym} 1200 2200 0 0 {name=Cfine1_3 value=0.388f}
-C {res.sym} 1340 2260 0 0 {name=Rfine1_3 value=2e6}
-C {lab_pin.sym} 1340 2230 0 0 {name=l2060 lab=vdd}
-C {lab_pin.sym} 1340 2290 0 0 {name=l2061 lab=ring3_fine1}
-C {lab_pin.sym} 1200 2170 0 0 {name=l527 lab=ring3}
-C {lab_pin.sym} 1200 2230 0 0 {name=l528 lab=ring3_fine1}
-C {nfet.sym} 1260 2320 0 0 {name=N99 nfin=4 l=20n}
-C {lab_pin.sym} 1280 2290 0 0 {name=l529 lab=ring3_fine1}
-C {lab_pin.sym} 1240 2320 0 0 {name=l530 lab=fine1_on}
-C {lab_pin.sym} 1280 2350 0 0 {name=l531 lab=vss}
-C {lab_pin.sym} 1280 2320 0 0 {name=l532 lab=vss}
-C {cap.sym} 1400 2200 0 0 {name=Cfine2_3 value=0.776f}
-C {res.sym} 1540 2260 0 0 {name=Rfine2_3 value=1e6}
-C {lab_pin.sym} 1540 2230 0 0 {name=l2062 lab=vdd}
-C {lab_pin.sym} 1540 2290 0 0 {name=l2063 lab=ring3_fine2}
-C {lab_pin.sym} 1400 2170 0 0 {name=l533 lab=ring3}
-C {lab_pin.sym} 1400 2230 0 0 {name=l534 lab=ring3_fine2}
-C {nfet.sym} 1460 2320 0 0 {name=N100 nfin=8 l=20n}
-C {lab_pin.sym} 1480 2290 0 0 {name=l535 lab=ring3_fine2}
-C {lab_pin.sym} 1440 2320 0 0 {name=l536 lab=fine2_on}
-C {lab_pin.sym} 1480 2350 0 0 {name=l537 lab=vss}
-C {lab_pin.sym} 1480 2320 0 0 {name=l538 lab=vss}
-C {cap.sym} 1600 2200 0 0 {name=Cfine3_3 value=1.552f}
-C {res.sym} 1740 2260 0 0 {name=Rfine3_3 value=500e3}
-C {lab_pin.sym} 1740 2230 0 0 {name=l2064 lab=vdd}
-C {lab_pin.sym} 1740 2290 0 0 {name=l2065 lab=ring3_fine3}
-C {lab_pin.sym} 1600 2170 0 0 {name=l539 lab=ring3}
-C {lab_pin.sym} 1600 2230 0 0 {name=l540 lab=ring3_fine3}
-C {nfet.sym} 1660 2320 0 0 {name=N101 nfin=16 l=20n}
-C {lab_pin.sym} 1680 2290 0 0 {name=l541 lab=ring3_fine3}
-C {lab_pin.sym} 1640 2320 0 0 {name=l542 lab=fine3_on}
-C {lab_pin.sym} 1680 2350 0 0 {name=l543 lab=vss}
-C {lab_pin.sym} 1680 2320 0 0 {name=l544 lab=vss}
-C {cap.sym} 1800 2200 0 0 {name=Cfine4_3 value=3.104f}
-C {res.sym} 1940 2260 0 0 {name=Rfine4_3 value=250e3}
-C {lab_pin.sym} 1940 2230 0 0 {name=l2066 lab=vdd}
-C {lab_pin.sym} 1940 2290 0 0 {name=l2067 lab=ring3_fine4}
-C {lab_pin.sym} 1800 2170 0 0 {name=l545 lab=ring3}
-C {lab_pin.sym} 1800 2230 0 0 {name=l546 lab=ring3_fine4}
-C {nfet.sym} 1860 2320 0 0 {name=N102 nfin=32 l=20n}
-C {lab_pin.sym} 1880 2290 0 0 {name=l547 lab=ring3_fine4}
-C {lab_pin.sym} 1840 2320 0 0 {name=l548 lab=fine4_on}
-C {lab_pin.sym} 1880 2350 0 0 {name=l549 lab=vss}
-C {lab_pin.sym} 1880 2320 0 0 {name=l550 lab=vss}
-C {cap.sym} 2000 2200 0 0 {name=Cfine5_3 value=6.208f}
-C {res.sym} 2140 2260 0 0 {name=Rfine5_3 value=125e3}
-C {lab_pin.sym} 2140 2230 0 0 {name=l2068 lab=vdd}
-C {lab_pin.sym} 2140 2290 0 0 {name=l2069 lab=ring3_fine5}
-C {lab_pin.sym} 2000 2170 0 0 {name=l551 lab=ring3}
-C {lab_pin.sym} 2000 2230 0 0 {name=l552 lab=ring3_fine5}
-C {nfet.sym} 2060 2320 0 0 {name=N103 nfin=64 l=20n}
-C {lab_pin.sym} 2080 2290 0 0 {name=l553 lab=ring3_fine5}
-C {lab_pin.sym} 2040 2320 0 0 {name=l554 lab=fine5_on}
-C {lab_pin.sym} 2080 2350 0 0 {name=l555 lab=vss}
-C {lab_pin.sym} 2080 2320 0 0 {name=l556 lab=vss}
-C {cap.sym} 2200 2200 0 0 {name=Cfine6_3 value=12.416f}
-C {res.sym} 2340 2260 0 0 {name=Rfine6_3 value=62.5e3}
-C {lab_pin.sym} 2340 2230 0 0 {name=l2070 lab=vdd}
-C {lab_pin.sym} 2340 2290 0 0 {name=l2071 lab=ring3_fine6}
-C {lab_pin.sym} 2200 2170 0 0 {name=l557 lab=ring3}
-C {lab_pin.sym} 2200 2230 0 0 {name=l558 lab=ring3_fine6}
-C {nfet.sym} 2260 2320 0 0 {name=N104 nfin=128 l=20n}
-C {lab_pin.sym} 2280 2290 0 0 {name=l559 lab=ring3_fine6}
-C {lab_pin.sym} 2240 2320 0 0 {name=l560 lab=fine6_on}
-C {lab_pin.sym} 2280 2350 0 0 {name=l561 lab=vss}
-C {lab_pin.sym} 2280 2320 0 0 {name=l562 lab=vss}
+C {pfet.sym} 1000 1460 0 0 {name=N74 nfin=5 l=20n}
+C {lab_pin.sym} 1020 1430 0 0 {name=l3000 lab=fine0_on}
+C {lab_pin.sym} 1020 1490 0 0 {name=l3001 lab=fine0_on}
+C {lab_pin.sym} 980 1460 0 0 {name=l3002 lab=ring1}
+C {lab_pin.sym} 1020 1460 0 0 {name=l3003 lab=vdd}
+C {pfet.sym} 1200 1460 0 0 {name=N75 nfin=11 l=20n}
+C {lab_pin.sym} 1220 1430 0 0 {name=l3004 lab=fine1_on}
+C {lab_pin.sym} 1220 1490 0 0 {name=l3005 lab=fine1_on}
+C {lab_pin.sym} 1180 1460 0 0 {name=l3006 lab=ring1}
+C {lab_pin.sym} 1220 1460 0 0 {name=l3007 lab=vdd}
+C {pfet.sym} 1400 1460 0 0 {name=N76 nfin=22 l=20n}
+C {lab_pin.sym} 1420 1430 0 0 {name=l3008 lab=fine2_on}
+C {lab_pin.sym} 1420 1490 0 0 {name=l3009 lab=fine2_on}
+C {lab_pin.sym} 1380 1460 0 0 {name=l3010 lab=ring1}
+C {lab_pin.sym} 1420 1460 0 0 {name=l3011 lab=vdd}
+C {pfet.sym} 1600 1460 0 0 {name=N77 nfin=44 l=20n}
+C {lab_pin.sym} 1620 1430 0 0 {name=l3012 lab=fine3_on}
+C {lab_pin.sym} 1620 1490 0 0 {name=l3013 lab=fine3_on}
+C {lab_pin.sym} 1580 1460 0 0 {name=l3014 lab=ring1}
+C {lab_pin.sym} 1620 1460 0 0 {name=l3015 lab=vdd}
+C {pfet.sym} 1800 1460 0 0 {name=N78 nfin=88 l=20n}
+C {lab_pin.sym} 1820 1430 0 0 {name=l3016 lab=fine4_on}
+C {lab_pin.sym} 1820 1490 0 0 {name=l3017 lab=fine4_on}
+C {lab_pin.sym} 1780 1460 0 0 {name=l3018 lab=ring1}
+C {lab_pin.sym} 1820 1460 0 0 {name=l3019 lab=vdd}
+C {pfet.sym} 2000 1460 0 0 {name=N79 nfin=176 l=20n}
+C {lab_pin.sym} 2020 1430 0 0 {name=l3020 lab=fine5_on}
+C {lab_pin.sym} 2020 1490 0 0 {name=l3021 lab=fine5_on}
+C {lab_pin.sym} 1980 1460 0 0 {name=l3022 lab=ring1}
+C {lab_pin.sym} 2020 1460 0 0 {name=l3023 lab=vdd}
+C {pfet.sym} 2200 1460 0 0 {name=N80 nfin=352 l=20n}
+C {lab_pin.sym} 2220 1430 0 0 {name=l3024 lab=fine6_on}
+C {lab_pin.sym} 2220 1490 0 0 {name=l3025 lab=fine6_on}
+C {lab_pin.sym} 2180 1460 0 0 {name=l3026 lab=ring1}
+C {lab_pin.sym} 2220 1460 0 0 {name=l3027 lab=vdd}
+C {wire_cap.sym} 180 1580 0 0 {name=Cw40 value=0.15f}
+C {lab_pin.sym} 180 1550 0 0 {name=l3028 lab=ring1_band0}
+C {lab_pin.sym} 180 1610 0 0 {name=l3029 lab=vss}
+C {wire_cap.sym} 380 1580 0 0 {name=Cw41 value=0.15f}
+C {lab_pin.sym} 380 1550 0 0 {name=l3030 lab=ring1_band1}
+C {lab_pin.sym} 380 1610 0 0 {name=l3031 lab=vss}
+C {wire_cap.sym} 580 1580 0 0 {name=Cw42 value=0.15f}
+C {lab_pin.sym} 580 1550 0 0 {name=l3032 lab=ring1_band2}
+C {lab_pin.sym} 580 1610 0 0 {name=l3033 lab=vss}
+C {wire_cap.sym} 780 1580 0 0 {name=Cw43 value=0.15f}
+C {lab_pin.sym} 780 1550 0 0 {name=l3034 lab=ring1_band3}
+C {lab_pin.sym} 780 1610 0 0 {name=l3035 lab=vss}
+C {wire_cap.sym} 980 1580 0 0 {name=Cw44 value=0.15f}
+C {lab_pin.sym} 980 1550 0 0 {name=l3036 lab=ring1_band4}
+C {lab_pin.sym} 980 1610 0 0 {name=l3037 lab=vss}
+C {pfet.sym} 1000 1860 0 0 {name=N86 nfin=5 l=20n}
+C {lab_pin.sym} 1020 1830 0 0 {name=l3038 lab=fine0_on}
+C {lab_pin.sym} 1020 1890 0 0 {name=l3039 lab=fine0_on}
+C {lab_pin.sym} 980 1860 0 0 {name=l3040 lab=ring2}
+C {lab_pin.sym} 1020 1860 0 0 {name=l3041 lab=vdd}
+C {pfet.sym} 1200 1860 0 0 {name=N87 nfin=11 l=20n}
+C {lab_pin.sym} 1220 1830 0 0 {name=l3042 lab=fine1_on}
+C {lab_pin.sym} 1220 1890 0 0 {name=l3043 lab=fine1_on}
+C {lab_pin.sym} 1180 1860 0 0 {name=l3044 lab=ring2}
+C {lab_pin.sym} 1220 1860 0 0 {name=l3045 lab=vdd}
+C {pfet.sym} 1400 1860 0 0 {name=N88 nfin=22 l=20n}
+C {lab_pin.sym} 1420 1830 0 0 {name=l3046 lab=fine2_on}
+C {lab_pin.sym} 1420 1890 0 0 {name=l3047 lab=fine2_on}
+C {lab_pin.sym} 1380 1860 0 0 {name=l3048 lab=ring2}
+C {lab_pin.sym} 1420 1860 0 0 {name=l3049 lab=vdd}
+C {pfet.sym} 1600 1860 0 0 {name=N89 nfin=44 l=20n}
+C {lab_pin.sym} 1620 1830 0 0 {name=l3050 lab=fine3_on}
+C {lab_pin.sym} 1620 1890 0 0 {name=l3051 lab=fine3_on}
+C {lab_pin.sym} 1580 1860 0 0 {name=l3052 lab=ring2}
+C {lab_pin.sym} 1620 1860 0 0 {name=l3053 lab=vdd}
+C {pfet.sym} 1800 1860 0 0 {name=N90 nfin=88 l=20n}
+C {lab_pin.sym} 1820 1830 0 0 {name=l3054 lab=fine4_on}
+C {lab_pin.sym} 1820 1890 0 0 {name=l3055 lab=fine4_on}
+C {lab_pin.sym} 1780 1860 0 0 {name=l3056 lab=ring2}
+C {lab_pin.sym} 1820 1860 0 0 {name=l3057 lab=vdd}
+C {pfet.sym} 2000 1860 0 0 {name=N91 nfin=176 l=20n}
+C {lab_pin.sym} 2020 1830 0 0 {name=l3058 lab=fine5_on}
+C {lab_pin.sym} 2020 1890 0 0 {name=l3059 lab=fine5_on}
+C {lab_pin.sym} 1980 1860 0 0 {name=l3060 lab=ring2}
+C {lab_pin.sym} 2020 1860 0 0 {name=l3061 lab=vdd}
+C {pfet.sym} 2200 1860 0 0 {name=N92 nfin=352 l=20n}
+C {lab_pin.sym} 2220 1830 0 0 {name=l3062 lab=fine6_on}
+C {lab_pin.sym} 2220 1890 0 0 {name=l3063 lab=fine6_on}
+C {lab_pin.sym} 2180 1860 0 0 {name=l3064 lab=ring2}
+C {lab_pin.sym} 2220 1860 0 0 {name=l3065 lab=vdd}
+C {wire_cap.sym} 180 1980 0 0 {name=Cw45 value=0.15f}
+C {lab_pin.sym} 180 1950 0 0 {name=l3066 lab=ring2_band0}
+C {lab_pin.sym} 180 2010 0 0 {name=l3067 lab=vss}
+C {wire_cap.sym} 380 1980 0 0 {name=Cw46 value=0.15f}
+C {lab_pin.sym} 380 1950 0 0 {name=l3068 lab=ring2_band1}
+C {lab_pin.sym} 380 2010 0 0 {name=l3069 lab=vss}
+C {wire_cap.sym} 580 1980 0 0 {name=Cw47 value=0.15f}
+C {lab_pin.sym} 580 1950 0 0 {name=l3070 lab=ring2_band2}
+C {lab_pin.sym} 580 2010 0 0 {name=l3071 lab=vss}
+C {wire_cap.sym} 780 1980 0 0 {name=Cw48 value=0.15f}
+C {lab_pin.sym} 780 1950 0 0 {name=l3072 lab=ring2_band3}
+C {lab_pin.sym} 780 2010 0 0 {name=l3073 lab=vss}
+C {wire_cap.sym} 980 1980 0 0 {name=Cw49 value=0.15f}
+C {lab_pin.sym} 980 1950 0 0 {name=l3074 lab=ring2_band4}
+C {lab_pin.sym} 980 2010 0 0 {name=l3075 lab=vss}
+C {pfet.sym} 1000 2260 0 0 {name=N98 nfin=5 l=20n}
+C {lab_pin.sym} 1020 2230 0 0 {name=l3076 lab=fine0_on}
+C {lab_pin.sym} 1020 2290 0 0 {name=l3077 lab=fine0_on}
+C {lab_pin.sym} 980 2260 0 0 {name=l3078 lab=ring3}
+C {lab_pin.sym} 1020 2260 0 0 {name=l3079 lab=vdd}
+C {pfet.sym} 1200 2260 0 0 {name=N99 nfin=11 l=20n}
+C {lab_pin.sym} 1220 2230 0 0 {name=l3080 lab=fine1_on}
+C {lab_pin.sym} 1220 2290 0 0 {name=l3081 lab=fine1_on}
+C {lab_pin.sym} 1180 2260 0 0 {name=l3082 lab=ring3}
+C {lab_pin.sym} 1220 2260 0 0 {name=l3083 lab=vdd}
+C {pfet.sym} 1400 2260 0 0 {name=N100 nfin=22 l=20n}
+C {lab_pin.sym} 1420 2230 0 0 {name=l3084 lab=fine2_on}
+C {lab_pin.sym} 1420 2290 0 0 {name=l3085 lab=fine2_on}
+C {lab_pin.sym} 1380 2260 0 0 {name=l3086 lab=ring3}
+C {lab_pin.sym} 1420 2260 0 0 {name=l3087 lab=vdd}
+C {pfet.sym} 1600 2260 0 0 {name=N101 nfin=44 l=20n}
+C {lab_pin.sym} 1620 2230 0 0 {name=l3088 lab=fine3_on}
+C {lab_pin.sym} 1620 2290 0 0 {name=l3089 lab=fine3_on}
+C {lab_pin.sym} 1580 2260 0 0 {name=l3090 lab=ring3}
+C {lab_pin.sym} 1620 2260 0 0 {name=l3091 lab=vdd}
+C {pfet.sym} 1800 2260 0 0 {name=N102 nfin=88 l=20n}
+C {lab_pin.sym} 1820 2230 0 0 {name=l3092 lab=fine4_on}
+C {lab_pin.sym} 1820 2290 0 0 {name=l3093 lab=fine4_on}
+C {lab_pin.sym} 1780 2260 0 0 {name=l3094 lab=ring3}
+C {lab_pin.sym} 1820 2260 0 0 {name=l3095 lab=vdd}
+C {pfet.sym} 2000 2260 0 0 {name=N103 nfin=176 l=20n}
+C {lab_pin.sym} 2020 2230 0 0 {name=l3096 lab=fine5_on}
+C {lab_pin.sym} 2020 2290 0 0 {name=l3097 lab=fine5_on}
+C {lab_pin.sym} 1980 2260 0 0 {name=l3098 lab=ring3}
+C {lab_pin.sym} 2020 2260 0 0 {name=l3099 lab=vdd}
+C {pfet.sym} 2200 2260 0 0 {name=N104 nfin=352 l=20n}
+C {lab_pin.sym} 2220 2230 0 0 {name=l3100 lab=fine6_on}
+C {lab_pin.sym} 2220 2290 0 0 {name=l3101 lab=fine6_on}
+C {lab_pin.sym} 2180 2260 0 0 {name=l3102 lab=ring3}
+C {lab_pin.sym} 2220 2260 0 0 {name=l3103 lab=vdd}
+C {wire_cap.sym} 180 2380 0 0 {name=Cw50 value=0.15f}
+C {lab_pin.sym} 180 2350 0 0 {name=l3104 lab=ring3_band0}
+C {lab_pin.sym} 180 2410 0 0 {name=l3105 lab=vss}
+C {wire_cap.sym} 380 2380 0 0 {name=Cw51 value=0.15f}
+C {lab_pin.sym} 380 2350 0 0 {name=l3106 lab=ring3_band1}
+C {lab_pin.sym} 380 2410 0 0 {name=l3107 lab=vss}
+C {wire_cap.sym} 580 2380 0 0 {name=Cw52 value=0.15f}
+C {lab_pin.sym} 580 2350 0 0 {name=l3108 lab=ring3_band2}
+C {lab_pin.sym} 580 2410 0 0 {name=l3109 lab=vss}
+C {wire_cap.sym} 780 2380 0 0 {name=Cw53 value=0.15f}
+C {lab_pin.sym} 780 2350 0 0 {name=l3110 lab=ring3_band3}
+C {lab_pin.sym} 780 2410 0 0 {name=l3111 lab=vss}
+C {wire_cap.sym} 980 2380 0 0 {name=Cw54 value=0.15f}
+C {lab_pin.sym} 980 2350 0 0 {name=l3112 lab=ring3_band4}
+C {lab_pin.sym} 980 2410 0 0 {name=l3113 lab=vss}
+T {5.5 fins per code, so fine1 to fine6 have 11 times 2^(k-1) fins and the weights are binary by fin count. fine0 rounds down to 5 fins, a tenth of a code} 1000 1320 0 0 0.2 0.2 {}
+T {5.5 fins per code keeps the band step under 95 codes in the slowest bands at ss. With 5 fins it reached about 104 there and those bands overlapped by only 18%} 1000 1350 0 0 0.2 0.2 {}
+C {cap.sym} 340 1580 0 0 {name=Cpad1_1 value=0.15f}
+C {lab_pin.sym} 340 1550 0 0 {name=l3500 lab=ring1_band1}
+C {lab_pin.sym} 340 1610 0 0 {name=l3501 lab=vss}
+C {cap.sym} 540 1580 0 0 {name=Cpad2_1 value=0.45f}
+C {lab_pin.sym} 540 1550 0 0 {name=l3502 lab=ring1_band2}
+C {lab_pin.sym} 540 1610 0 0 {name=l3503 lab=vss}
+C {cap.sym} 740 1580 0 0 {name=Cpad3_1 value=1.05f}
+C {lab_pin.sym} 740 1550 0 0 {name=l3504 lab=ring1_band3}
+C {lab_pin.sym} 740 1610 0 0 {name=l3505 lab=vss}
+C {cap.sym} 940 1580 0 0 {name=Cpad4_1 value=2.25f}
+C {lab_pin.sym} 940 1550 0 0 {name=l3506 lab=ring1_band4}
+C {lab_pin.sym} 940 1610 0 0 {name=l3507 lab=vss}
+C {cap.sym} 340 1980 0 0 {name=Cpad1_2 value=0.15f}
+C {lab_pin.sym} 340 1950 0 0 {name=l3508 lab=ring2_band1}
+C {lab_pin.sym} 340 2010 0 0 {name=l3509 lab=vss}
+C {cap.sym} 540 1980 0 0 {name=Cpad2_2 value=0.45f}
+C {lab_pin.sym} 540 1950 0 0 {name=l3510 lab=ring2_band2}
+C {lab_pin.sym} 540 2010 0 0 {name=l3511 lab=vss}
+C {cap.sym} 740 1980 0 0 {name=Cpad3_2 value=1.05f}
+C {lab_pin.sym} 740 1950 0 0 {name=l3512 lab=ring2_band3}
+C {lab_pin.sym} 740 2010 0 0 {name=l3513 lab=vss}
+C {cap.sym} 940 1980 0 0 {name=Cpad4_2 value=2.25f}
+C {lab_pin.sym} 940 1950 0 0 {name=l3514 lab=ring2_band4}
+C {lab_pin.sym} 940 2010 0 0 {name=l3515 lab=vss}
+C {cap.sym} 340 2380 0 0 {name=Cpad1_3 value=0.15f}
+C {lab_pin.sym} 340 2350 0 0 {name=l3516 lab=ring3_band1}
+C {lab_pin.sym} 340 2410 0 0 {name=l3517 lab=vss}
+C {cap.sym} 540 2380 0 0 {name=Cpad2_3 value=0.45f}
+C {lab_pin.sym} 540 2350 0 0 {name=l3518 lab=ring3_band2}
+C {lab_pin.sym} 540 2410 0 0 {name=l3519 lab=vss}
+C {cap.sym} 740 2380 0 0 {name=Cpad3_3 value=1.05f}
+C {lab_pin.sym} 740 2350 0 0 {name=l3520 lab=ring3_band3}
+C {lab_pin.sym} 740 2410 0 0 {name=l3521 lab=vss}
+C {cap.sym} 940 2380 0 0 {name=Cpad4_3 value=2.25f}
+C {lab_pin.sym} 940 2350 0 0 {name=l3522 lab=ring3_band4}
+C {lab_pin.sym} 940 2410 0 0 {name=l3523 lab=vss}
+T {a pad of (2^k - 1) times 0.15 fF on the far plate of band k scales each plate's outside load with its bit, which one wire load per plate does not. It lifted the least overlap at ss_wire2, at band 15 to 16, from 23% to 27%} 0 2480 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=band0}
 C {ipin.sym} -400 -640 0 0 {name=p2 lab=band1}
 C {ipin.sym} -400 -680 0 0 {name=p3 lab=band2}

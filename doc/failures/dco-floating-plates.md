@@ -16,3 +16,5 @@ The preset finder at tt now gives band 9, fine 62.70 and a local gain of -4.10 M
 | ss | 7.01 | 1.33 | 43.4 | 3 | 5.95 | 0.99 |
 | ff | 15.48 | 3.66 | 40.7 | 21 | 2.19 | 2.85 |
 | ss_wire2 | 7.00 | 1.33 | 43.2 | 3 | 5.95 | 1.00 |
+
+The fine bank was later rebuilt as pfet loads whose gates are on the ring nodes, which have no far plate and need no resistor (DCO and output driver, Fine bank). The coarse bank keeps its resistors, and its far plates now carry their wire load.
