@@ -54,7 +54,7 @@ TDC_FIRST = 300e-12
 TDC_WARMUP = 1
 TDC_COARSE = (-102e-12, 84e-12, 6e-12)
 TDC_RESOLUTION = 0.8e-12
-TDC_PASSES = 3
+TDC_PASSES = 5
 TDC_MAX_STEP = 2e-12
 
 # transfer tones as reference cycles a modulation period (f_ref / fm). The reference also

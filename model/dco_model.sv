@@ -16,16 +16,29 @@ module dco_model (
 
     import model_params_pkg::*;
 
-    real period_ps;
-    bit  code_bad;
-    int  range_state;
+    real        period_ps;
+    bit         code_bad;
+    int         range_state;
+    logic [4:0] last_band;
+    logic [6:0] last_fine;
+    real        last_vdd;
+    real        last_temp;
 
-    // codes, supply and temperature are read again at every half period
+    // the period is worked out again only when a code, the supply or the temperature has moved
+    task automatic refresh_period();
+        if (band !== last_band || fine !== last_fine || vdd != last_vdd || temp != last_temp)
+            update_period();
+    endtask
+
     task automatic update_period();
         real candidate_ps;
         real frequency_hz;
         int  state;
 
+        last_band = band;
+        last_fine = fine;
+        last_vdd = vdd;
+        last_temp = temp;
         if ($isunknown(band) || $isunknown(fine)) begin
             if (!code_bad)
                 model_error($sformatf("dco: unknown code band %b fine %b at %0.3f ps, period held at %0.3f ps",
@@ -73,7 +86,7 @@ module dco_model (
             while (en === 1'b1) begin
                 clk = ~clk;
                 div = clk;
-                update_period();
+                refresh_period();
                 #(period_ps / 2.0);
             end
             clk = 1'b0;

@@ -43,6 +43,7 @@ module akita_logic (
     localparam logic [3:0] STEP = 4'd7;
     localparam logic [3:0] TRACK = 4'd8;
     localparam logic [3:0] LOCK = 4'd9;
+    localparam logic [3:0] HOP = 4'd10;
     localparam logic [3:0] ERROR = 4'd15;
 
     localparam logic [2:0] NO_ERROR = 3'd0;
@@ -91,6 +92,7 @@ module akita_logic (
     logic              saturated;
     logic              slip;
     logic              rebase;
+    logic              based;
 
     logic              search_start;
     logic              search_done;
@@ -132,6 +134,11 @@ module akita_logic (
     logic signed [8:0] shift;
     logic              hop_up;
     logic              hop_down;
+    logic              near_top;
+    logic              near_bottom;
+    logic              measure;
+    logic              measured;
+    logic [4:0]        measured_band;
 
     logic signed [WIDTH:0] excess;
     logic signed [WIDTH:0] spread;
@@ -210,7 +217,9 @@ module akita_logic (
         .clk         (ref_clk),
         .rst_n       (rst_n),
         .start       (meter_start),
-        .upward      (fine >= 7'd64 ? home != 5'd31 : home == 5'd0),
+        .upward      (fine >= 7'd64 ? band != 5'd31 : band == 5'd0),
+        .trial       (state == TRACK || state == LOCK ? band_step : 8'd64),
+        .direct      (state == TRACK || state == LOCK),
         .code        (code_now),
         .saturated   (saturated),
         .inverse     (inverse),
@@ -221,7 +230,7 @@ module akita_logic (
         .step        (meter_step)
     );
 
-    assign lock_enable = state == TRACK || state == LOCK;
+    assign lock_enable = state == TRACK || state == LOCK || state == HOP;
 
     lock_detect detect (
         .clk       (ref_clk),
@@ -229,7 +238,7 @@ module akita_logic (
         .enable    (lock_enable),
         .code      (code_now),
         .saturated (saturated),
-        .slip      (slip),
+        .slip      (slip && based),
         .locked    (locked),
         .fault     (fault)
     );
@@ -257,12 +266,14 @@ module akita_logic (
             numerator = 40'(band_step) * 40'(distance) << 16;
             denominator = (spread <= 0) ? 16'd1 : 16'(spread);
         end else if (state == TRIM) begin
-            numerator = 40'(slope_steps) * 40'd120 << 12;
+            // a pair gives 610 g per quarter code of step
+            numerator = 40'(slope_steps) * 40'd610 << 12;
             denominator = 16'(slope_sum);
             divide_bits = 5'd16;
         end else begin
-            numerator = 40'(slope_sum) << 11;
-            denominator = 16'(slope_steps) * 16'd120;
+            // halved on both sides to keep the denominator in 16 bits
+            numerator = 40'(slope_sum) << 10;
+            denominator = 16'(slope_steps) * 16'd305;
             divide_bits = 5'd12;
         end
     end
@@ -272,11 +283,16 @@ module akita_logic (
     assign ki_product = 32'(quotient[15:0]) * KI_PER_INVERSE + 32'd32768;
     assign inverse_product = 32'(kp_value) * INVERSE_PER_KP + 32'd32;
 
-    // band hop near either end of the fine range, fine and integrator moved by H in the same cycle
-    assign hop_up = !band_override && (state == TRACK || state == LOCK)
-                  && fine > 7'(127 - HOP_MARGIN) && band != 5'd31;
-    assign hop_down = !band_override && (state == TRACK || state == LOCK)
-                    && fine < 7'(HOP_MARGIN) && band != 5'd0;
+    // band hop near either end of the fine range, fine and integrator moved by H in the same cycle.
+    // The band steps differ by a few codes from one transition to the next, so each hop first measures
+    // the step of its own transition (named by its lower band) in HOP.
+    assign near_top = !band_override && (state == TRACK || state == LOCK)
+                    && fine > 7'(127 - HOP_MARGIN) && band != 5'd31;
+    assign near_bottom = !band_override && (state == TRACK || state == LOCK)
+                       && fine < 7'(HOP_MARGIN) && band != 5'd0;
+    assign hop_up = near_top && measured && measured_band == band;
+    assign hop_down = near_bottom && measured && measured_band == band - 1'b1;
+    assign measure = (near_top && !hop_up) || (near_bottom && !hop_down);
 
     always_comb begin
         hold = 1'b0;
@@ -286,7 +302,7 @@ module akita_logic (
                 hold = trim_hold;
                 shift = trim_shift;
             end
-            STEP: begin
+            STEP, HOP: begin
                 hold = meter_hold;
                 shift = meter_shift;
             end
@@ -300,7 +316,7 @@ module akita_logic (
 
     always_comb begin
         case (state)
-            STEP, TRACK, LOCK: begin
+            STEP, TRACK, LOCK, HOP: begin
                 kp = gain_override ? kp_value : kp_trim;
                 ki = gain_override ? ki_value : ki_trim;
             end
@@ -327,7 +343,7 @@ module akita_logic (
             end
             START:
                 if (timer == (presets ? 10'd0 : 10'(START_CYCLES - 1))) begin
-                    rebase = band_override;
+                    rebase = band_override && !presets;
                     trim_start = presets && !gain_override;
                     search_start = !band_override;
                 end
@@ -360,14 +376,21 @@ module akita_logic (
                     divide_start = 1'b1;
                     meter_start = !band_override;
                 end
-            TRACK, LOCK:
+            TRACK, LOCK, HOP:
                 if (fault && !presets) begin
                     load = 1'b1;
                     rebase = band_override;
                     search_start = !band_override;
+                end else if (measure) begin
+                    meter_start = 1'b1;
                 end
             default: ;
         endcase
+
+        // with both presets the count difference is taken once the first divider edge has come through
+        // the synchroniser, since before that it grows by one every cycle
+        if (presets && state != IDLE && !based && div_count != '0)
+            rebase = 1'b1;
     end
 
     // pull-in ends after a run of small errors, which the extended detector gives only without slipped cycles
@@ -375,7 +398,7 @@ module akita_logic (
                   && quiet == 5'(PULLIN_QUIET - 1);
 
     assign run = !load && (state == PULLIN || state == TRIM || state == GAIN || state == STEP
-                           || state == TRACK || state == LOCK);
+                           || state == TRACK || state == LOCK || state == HOP);
 
     pi_filter filter (
         .clk        (ref_clk),
@@ -410,8 +433,13 @@ module akita_logic (
             trim_g <= '0;
             g_pending <= 1'b0;
             band_step <= DEFAULT_STEP;
+            based <= 1'b0;
+            measured <= 1'b0;
+            measured_band <= '0;
         end else begin
             timer <= timer + 1'b1;
+            if (rebase)
+                based <= 1'b1;
 
             if (lock_lost_clear)
                 lock_lost <= 1'b0;
@@ -525,13 +553,34 @@ module akita_logic (
                     end
                 end
 
-                TRACK, LOCK: begin
-                    if (hop_up)
-                        band <= band + 1'b1;
-                    else if (hop_down)
-                        band <= band - 1'b1;
-                    state <= locked ? LOCK : TRACK;
+                TRACK, LOCK, HOP: begin
+                    if (state == HOP) begin
+                        band <= 5'(home + 5'(meter_band));
+                        if (meter_done) begin
+                            band <= home;
+                            if (meter_step >= STEP_MIN && meter_step <= STEP_MAX)
+                                band_step <= meter_step;
+                            measured <= 1'b1;
+                            state <= locked ? LOCK : TRACK;
+                        end
+                    end else if (measure) begin
+                        home <= band;
+                        measured <= 1'b0;
+                        measured_band <= near_top ? band : band - 1'b1;
+                        state <= HOP;
+                    end else begin
+                        // a measured step serves one hop
+                        if (hop_up) begin
+                            band <= band + 1'b1;
+                            measured <= 1'b0;
+                        end else if (hop_down) begin
+                            band <= band - 1'b1;
+                            measured <= 1'b0;
+                        end
+                        state <= locked ? LOCK : TRACK;
+                    end
                     if (fault) begin
+                        measured <= 1'b0;
                         if (locked)
                             lock_lost <= 1'b1;
                         if (!presets) begin

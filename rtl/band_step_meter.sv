@@ -2,13 +2,14 @@
 
 module band_step_meter #(
     parameter int PAIRS = 4,
-    parameter int ATTEMPTS = 4,
-    parameter int FIRST_SHIFT = 64
+    parameter int ATTEMPTS = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
     input  logic               upward,
+    input  logic [7:0]         trial,
+    input  logic               direct,
     input  logic signed [4:0]  code,
     input  logic               saturated,
     input  logic [15:0]        inverse,
@@ -53,18 +54,21 @@ module band_step_meter #(
     logic               begin_fine;
     logic [5:0]         offset;
     logic               odd;
+    logic signed [8:0]  opposite;
+    logic               straight;
+    logic signed [8:0]  reading;
 
     // each reading starts on the side of zero that its first step moves away from
     assign ready = !saturated && (up ? (code >= -5'sd1 && code <= 5'sd2) : (code >= -5'sd2 && code <= 5'sd1));
     assign begin_coarse = phase == WAIT_COARSE && ready;
     assign begin_fine = phase == WAIT_FINE && ready;
 
-    // coarse reading over one cycle, the residual slope is g (H - 64) with the sign of the band step
+    // coarse reading over one cycle, the residual slope is g (H - trial) with the sign of the band step
     assign change = 6'(code) - 6'(first);
     assign coarse_product = 24'(change) * $signed({8'd0, inverse});
-    assign coarse_next = 9'(FIRST_SHIFT) + (up ? -9'((coarse_product + 24'sd2048) >>> 12)
+    assign coarse_next = opposite + (up ? -9'((coarse_product + 24'sd2048) >>> 12)
                                                : 9'((coarse_product + 24'sd2048) >>> 12));
-    assign remainder = coarse - 9'(FIRST_SHIFT);
+    assign remainder = coarse - opposite;
 
     // the fine reading alternates the band step with the rest of the coarse H on fine, then repeats
     // the cycles without either to take out the drift of the held integrator
@@ -73,6 +77,11 @@ module band_step_meter #(
     assign correction = 11'((fine_product + (26'sd1 <<< (11 + PAIRS_LOG2))) >>> (12 + PAIRS_LOG2));
     assign result = 11'(coarse) + (up ? -correction : correction);
 
+    // near an end of the fine range (a hop) the band steps straight by the coarse H, which keeps e small;
+    // near the middle fine could not move that far, so the step stays at the trial value with the rest
+    // of the coarse H taken on fine at the own band
+    assign reading = straight ? coarse : opposite;
+
     assign offset = index + 1'b1;
     assign odd = offset[0];
 
@@ -80,18 +89,22 @@ module band_step_meter #(
         hold = 1'b0;
         shift = '0;
         band_offset = '0;
-        if (begin_coarse || begin_fine) begin
+        if (begin_coarse) begin
             hold = 1'b1;
             band_offset = up ? 2'sd1 : -2'sd1;
-            shift = up ? -9'sd64 : 9'sd64;
+            shift = up ? -opposite : opposite;
+        end else if (begin_fine) begin
+            hold = 1'b1;
+            band_offset = up ? 2'sd1 : -2'sd1;
+            shift = up ? -reading : reading;
         end else if (phase == COARSE && index == '0) begin
             hold = 1'b1;
         end else if (phase == FINE && offset < 6'(LAST)) begin
             hold = 1'b1;
             if (offset < 6'(2 * PAIRS) && !odd) begin
                 band_offset = up ? 2'sd1 : -2'sd1;
-                shift = up ? -9'sd64 : 9'sd64;
-            end else if (offset < 6'(2 * PAIRS)) begin
+                shift = up ? -reading : reading;
+            end else if (offset < 6'(2 * PAIRS) && !straight) begin
                 shift = up ? -remainder : remainder;
             end
         end
@@ -104,7 +117,9 @@ module band_step_meter #(
             up <= 1'b1;
             first <= '0;
             zigzag <= '0;
-            coarse <= 9'(FIRST_SHIFT);
+            coarse <= 9'd64;
+            opposite <= 9'd64;
+            straight <= 1'b0;
             good <= 1'b0;
             tries <= '0;
             clipped <= 1'b0;
@@ -115,6 +130,8 @@ module band_step_meter #(
             if (start) begin
                 phase <= WAIT_COARSE;
                 up <= upward;
+                opposite <= $signed({1'b0, trial});
+                straight <= direct;
                 good <= 1'b0;
                 tries <= '0;
             end else begin

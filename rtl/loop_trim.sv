@@ -1,9 +1,8 @@
 `timescale 1ns / 1ps
 
 module loop_trim #(
-    parameter int RAMP = 8,
-    parameter int PAIRS = 5,
-    parameter int ATTEMPTS = 10
+    parameter int PAIRS = 7,
+    parameter int ATTEMPTS = 12
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -17,7 +16,9 @@ module loop_trim #(
     output logic [7:0]         steps
 );
 
-    localparam int LAST = 2 * RAMP;
+    // a quarter, a half and a quarter of the pattern, 16 held cycles in all
+    localparam int QUARTER = 4;
+    localparam int LAST = 4 * QUARTER;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -28,78 +29,79 @@ module loop_trim #(
     phase_t             phase;
     logic [4:0]         index;
     logic               falling;
-    logic [3:0]         size;
+    logic [5:0]         size;
     logic [3:0]         good;
     logic [3:0]         tries;
     logic               clipped;
     logic signed [15:0] pair_sum;
     logic signed [15:0] pair_total;
-    logic signed [5:0]  weight;
     logic signed [5:0]  position;
+    logic signed [5:0]  triangle;
+    logic signed [10:0] weight;
     logic               begin_pair;
-    logic               falling_now;
-    logic [3:0]         size_next;
+    logic [5:0]         size_next;
     logic [1:0]         calm;
-    logic signed [4:0]  first;
-    logic signed [1:0]  trend;
+    logic [1:0]         cycle;
+    logic [7:0]         reach;
+    logic [7:0]         reach_next;
+    logic [8:0]         magnitude;
 
-    // least-squares weights of both ramps of the pair, the peak sample shared
+    // the phase follows a triangle of QUARTER steps either side of the start, so the slope is read over
+    // both halves of the line. The weights are 51 times the triangle plus 16 times the time from the
+    // middle, which is orthogonal to a steady drift: the integrator held between pairs is often a
+    // quarter code off, and with the bare triangle that drift read g 17% low.
     always_comb begin
         position = $signed({1'b0, index});
-        weight = '0;
-        if (index >= 5'(RAMP))
-            weight = weight + position - 6'sd3 * 6'(RAMP / 2);
-        if (index <= 5'(RAMP))
-            weight = weight - position + 6'(RAMP / 2);
-        if (!falling)
+        if (index <= 5'(QUARTER))
+            triangle = position;
+        else if (index <= 5'(3 * QUARTER))
+            triangle = 6'sd2 * 6'(QUARTER) - position;
+        else
+            triangle = position - 6'sd4 * 6'(QUARTER);
+        weight = 11'sd51 * 11'(triangle) + 11'sd16 * 11'(position - 6'sd2 * 6'(QUARTER));
+        if (falling)
             weight = -weight;
     end
 
     assign pair_total = pair_sum + 16'(weight) * 16'(code);
 
-    // a pair starts after a few cycles near zero phase, and its first ramp runs against the drift
-    // that the last pair showed, so the drift shortens the excursion rather than lengthening it
     assign begin_pair = phase == CLOSE && code >= -5'sd1 && code <= 5'sd1 && !saturated && calm == 2'd3;
-    assign falling_now = (trend == 2'sd0) ? code >= 0 : trend > 0;
+
+    // the step is in quarter codes, and each cycle of a quarter of the pattern takes its share in whole
+    // codes, so the 4 cycles of a quarter move fine by exactly size codes
+    assign cycle = begin_pair ? 2'd0 : 2'(index + 1'b1);
+    assign reach = 8'(cycle) * 8'(size);
+    assign reach_next = reach + 8'(size);
+    assign magnitude = 9'(reach_next >> 2) - 9'(reach >> 2);
 
     always_comb begin
         hold = 1'b0;
         shift = '0;
         if (begin_pair) begin
             hold = 1'b1;
-            shift = falling_now ? 9'(size) : -9'(size);
+            shift = falling ? magnitude : -magnitude;
         end else if (phase == RAMPS && index <= 5'(LAST - 2)) begin
             hold = 1'b1;
-            shift = ((index <= 5'(RAMP - 2)) == falling) ? 9'(size) : -9'(size);
+            shift = ((index >= 5'(QUARTER - 1) && index <= 5'(3 * QUARTER - 2)) == falling) ? -magnitude : magnitude;
         end
     end
 
-    // ramp size for a swing of about 0.6 codes a cycle, from the first pair at one code
+    // step for about 0.85 codes a cycle, 3.4/g quarter codes with g = A/2440 from the first pair at one
+    // code, or the largest step when that pair is lost in the quantisation. A step of one or half a code
+    // a cycle would put every sample at the same place in its bin.
     always_comb begin
-        if (pair_total > 16'sd36)
-            size_next = 4'd1;
-        else if (pair_total > 16'sd24)
-            size_next = 4'd2;
-        else if (pair_total > 16'sd18)
-            size_next = 4'd3;
-        else if (pair_total > 16'sd14)
-            size_next = 4'd4;
-        else if (pair_total > 16'sd12)
-            size_next = 4'd5;
-        else if (pair_total > 16'sd10)
-            size_next = 4'd6;
-        else if (pair_total > 16'sd9)
-            size_next = 4'd7;
-        else
-            size_next = 4'd8;
+        size_next = 6'd4;
+        for (int quarters = 5; quarters <= 32; quarters++)
+            if (pair_total <= 16'sd0 || int'(pair_total) * (2 * quarters - 1) <= 16592)
+                size_next = 6'(quarters);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= IDLE;
             index <= '0;
-            falling <= 1'b1;
-            size <= 4'd1;
+            falling <= 1'b0;
+            size <= 6'd4;
             good <= '0;
             tries <= '0;
             clipped <= 1'b0;
@@ -108,31 +110,26 @@ module loop_trim #(
             steps <= '0;
             done <= 1'b0;
             calm <= '0;
-            first <= '0;
-            trend <= '0;
         end else begin
             done <= 1'b0;
             if (phase == CLOSE)
                 calm <= (code >= -5'sd1 && code <= 5'sd1 && !saturated) ? ((calm == 2'd3) ? calm : calm + 1'b1) : '0;
             if (start) begin
                 phase <= CLOSE;
-                size <= 4'd1;
+                size <= 6'd4;
                 good <= '0;
                 tries <= '0;
-                trend <= '0;
+                falling <= 1'b0;
                 calm <= '0;
                 sum <= '0;
                 steps <= '0;
             end else if (begin_pair) begin
                 phase <= RAMPS;
                 index <= '0;
-                falling <= falling_now;
                 clipped <= 1'b0;
                 pair_sum <= '0;
             end else if (phase == RAMPS) begin
                 index <= index + 1'b1;
-                if (index == '0)
-                    first <= code;
                 pair_sum <= pair_total;
                 if (saturated)
                     clipped <= 1'b1;
@@ -140,19 +137,24 @@ module loop_trim #(
                     phase <= CLOSE;
                     calm <= '0;
                     tries <= tries + 1'b1;
-                    trend <= (code > first) ? 2'sd1 : (code < first) ? -2'sd1 : 2'sd0;
+
+                    // pairs alternate in sign, so the line's two halves and any drift weigh alike
+                    falling <= !falling;
 
                     // a pair that touched either end of the tdc is dropped
                     if (clipped || saturated) begin
-                        if (size > 4'd1)
-                            size <= size - 1'b1;
+                        if (size > 6'd4)
+                            size <= size - 6'd2;
                         if (tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
                             done <= 1'b1;
                         end
                     end else begin
-                        sum <= sum + pair_total;
-                        steps <= steps + 8'(size);
+                        // the first pair only sets the step
+                        if (good != '0) begin
+                            sum <= sum + pair_total;
+                            steps <= steps + 8'(size);
+                        end
                         good <= good + 1'b1;
                         if (good == '0)
                             size <= size_next;

@@ -26,6 +26,8 @@ module pi_filter (
     logic signed [25:0] rounded;
     logic signed [25:0] accumulated;
     logic signed [25:0] held;
+    logic [15:0]        residue;
+    logic [16:0]        residue_sum;
     logic [6:0]         fine_next;
     logic [6:0]         fine_held;
     logic [6:0]         preset_fine;
@@ -40,7 +42,12 @@ module pi_filter (
     assign sum = base + (26'(proportional) <<< (FRACTION - 10));
     assign rounded = (sum + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION;
     assign accumulated = base + 26'(step);
-    assign held = (base + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION;
+
+    // a held integrator's fraction is spread over the cycles by first-order error feedback, so the held
+    // loop drifts by at most one code of phase instead of the fraction every cycle. The first held
+    // cycle starts from half a code, which is the rounding of the free-running filter.
+    assign residue_sum = 17'(base[FRACTION-1:0]) + 17'(residue);
+    assign held = (base >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
     assign fine_next = (rounded < 0) ? 7'd0
                      : (rounded > 26'sd127) ? 7'd127
@@ -57,6 +64,15 @@ module pi_filter (
     // round half up, and the top code stays 127
     assign preset_fine = (preset >= INTEGRATOR_MAX) ? 7'd127
                        : 7'((preset + (23'd1 << (FRACTION - 1))) >> FRACTION);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            residue <= 16'h8000;
+        else if (run && hold && !load)
+            residue <= residue_sum[FRACTION-1:0];
+        else
+            residue <= 16'h8000;
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -102,8 +102,11 @@ def test_first_loop_bench_catches_planted_bug(tmp_path, name, old, new):
          "assign run = !load && (state == START || state == PULLIN"),
         ("akita_logic.sv", "kp = gain_override ? kp_value : kp_trim;", "kp = KP_ACQUIRE;"),
         ("akita_logic.sv", "p <= ratio_p;", "p <= 3'd5;"),
+        ("akita_logic.sv", "if (presets && state != IDLE && !based && div_count != '0)",
+         "if (presets && state != IDLE && !based)"),
     ],
-    ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored"],
+    ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored",
+                      "baseline-before-divider"],
 )
 def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
     code, output = run_bench("tb_akita_override", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)
@@ -116,7 +119,7 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("phase_detector.sv", "error = ahead ? 5'sd8 : -5'sd8;", "error = ahead ? -5'sd8 : 5'sd8;"),
         ("akita_logic.sv", "else if (hop_down)\n                    shift = $signed({1'b0, band_step});",
          "else if (hop_down)\n                    shift = -$signed({1'b0, band_step});"),
-        ("akita_logic.sv", "numerator = 40'(slope_steps) * 40'd120 << 12;", "numerator = 40'(slope_steps) * 40'd60 << 12;"),
+        ("akita_logic.sv", "numerator = 40'(slope_steps) * 40'd610 << 12;", "numerator = 40'(slope_steps) * 40'd305 << 12;"),
         ("band_step_meter.sv", "assign result = 11'(coarse) + (up ? -correction : correction);",
          "assign result = 11'(coarse) + (up ? correction : -correction);"),
         ("band_search.sv", "too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);", "too_slow <= 1'b0;"),
@@ -127,9 +130,15 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("phase_detector.sv", "else if (extend && reversed)", "else if (1'b0 && reversed)"),
         ("edge_counter.sv", "assign rise_count = binary_of(rise_captured);", "assign rise_count = binary_of(rise_sampled);"),
         ("phase_detector.sv", "assign offset = ref_count - div_count;", "assign offset = ref_count - rise_count;"),
+        ("akita_logic.sv", "assign hop_down = near_bottom && measured && measured_band == band - 1'b1;",
+         "assign hop_down = near_bottom;"),
+        ("akita_logic.sv", "measured_band <= near_top ? band : band - 1'b1;", "measured_band <= band;"),
+        ("loop_trim.sv", "11'sd16 * 11'(position", "11'sd0 * 11'(position"),
+        ("loop_trim.sv", "size_next = 6'd4;\n", "size_next = 6'd4;\n        if (1'b0)\n"),
     ],
     ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early",
-         "half-ignored", "half-sign", "pulse-end-read-as-code", "rise-count-a-cycle-early", "slip-on-rising-edge"],
+         "half-ignored", "half-sign", "pulse-end-read-as-code", "rise-count-a-cycle-early", "slip-on-rising-edge",
+         "hop-unmeasured", "hop-measured-transition", "trim-drift-weight", "trim-step-fixed"],
 )
 def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
     code, output = run_bench("tb_akita_sequence", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)

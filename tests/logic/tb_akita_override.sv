@@ -56,10 +56,22 @@ module tb_akita_override;
 
     always #2 ref_clk = ~ref_clk;
 
-    // divider edges 20 ps after the reference edges, so no cycle slips
-    initial begin
-        #0.02;
-        forever #2 div_clk = ~div_clk;
+    // a divider running at the reference rate, so no cycle slips, whose first edge comes 2.5 ns after the
+    // edge that follows dco_en, beyond the falling edge, as a slow start-up would place it; a reset stops
+    // it at once, since dco_en can be low for less than a period
+    always @(negedge rst_n)
+        disable divider;
+
+    always begin : divider
+        div_clk = 1'b0;
+        wait (dco_en === 1'b1);
+        @(posedge ref_clk);
+        #2.5;
+        while (dco_en === 1'b1) begin
+            div_clk = 1'b1;
+            #2 div_clk = 1'b0;
+            #2;
+        end
     end
 
     task automatic check(input bit ok, input string what);
@@ -251,6 +263,13 @@ module tb_akita_override;
         start_from(64.5 - 1.0 / 65536.0, 676, 655);
         #0.1;
         check(fine == 7'd64, $sformatf("preset just under 64.5 gives fine %0d", fine));
+
+        // lock after 32 quiet codes, with the slip baseline taken once the divider has started
+        start_from(64.0, 676, 655);
+        for (int n = 0; n < 64; n++)
+            held_edge(0);
+        #0.1;
+        check(locked && !lock_lost && state == 4'd9, $sformatf("lock with presets: locked %b state %0d", locked, state));
 
         // saturation at both ends with the largest gains
         start_from(120.0, 4095, 4095);

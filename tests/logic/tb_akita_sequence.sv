@@ -44,6 +44,8 @@ module tb_akita_sequence;
     real band_ps = 13.7;
     real fine_ps = 0.19;
     real drift_ps = 0.0;
+    real skew_ps = 0.0;
+    int  skew_below = 0;
     real lsb_ps = 8.0;
     real start_ps = 0.0;
     int  ratio = 20;
@@ -84,7 +86,7 @@ module tb_akita_sequence;
             wait (dco_en === 1'b1);
             #(start_ps / 1000.0);
             while (dco_en === 1'b1) begin
-                #((base_ps + band_ps * band + fine_ps * fine + drift_ps) / 1000.0);
+                #((base_ps + band_ps * band + fine_ps * fine + drift_ps + (band < skew_below ? skew_ps : 0.0)) / 1000.0);
                 count++;
                 if (width > 0) begin
                     width--;
@@ -184,6 +186,8 @@ module tb_akita_sequence;
         ratio = 4 * p_value + s_value;
         start_ps = phase_ps;
         drift_ps = 0.0;
+        skew_ps = 0.0;
+        skew_below = 0;
         wrong_sign = 0;
         for (int k = 0; k < 16; k++)
             spent[k] = 0;
@@ -305,18 +309,22 @@ module tb_akita_sequence;
         lock_lost_clear = 1'b0;
         check(!lock_lost && locked, "lock_lost_clear");
 
-        // slow drift of the dco across several band steps, lock held through every hop
+        // slow drift of the dco across several band steps, lock held through every hop. The bands below the
+        // present one are slowed by 4 fine codes, so the first hop's band step differs from the one measured
+        // after the trim.
         hops = 0;
         peak = 0;
         band_before = band;
-        for (int k = 0; k < 40000 && hops < 4; k++) begin
+        skew_below = band;
+        skew_ps = 4.0 * fine_ps;
+        for (int k = 0; k < 90000 && hops < 3; k++) begin
             @(posedge ref_clk);
-            drift_ps = drift_ps + 0.0015;
+            drift_ps = drift_ps + 0.0005;
             #0.1;
-            if (band != band_before) begin
+            // the band-step readings before each hop move the band too, in state HOP
+            if (band != band_before && (state == 4'd8 || state == 4'd9))
                 hops++;
-                band_before = band;
-            end
+            band_before = band;
             if (hops > 0 && (code > peak || -code > peak))
                 peak = code > 0 ? code : -code;
             if (!locked || lock_lost)

@@ -11,9 +11,9 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | band_search | rtl/band_search.sv | successive approximation of the band and the two final counts |
 | divider | rtl/divider.sv | sequential restoring divider, one quotient bit a cycle |
 | loop_trim | rtl/loop_trim.sv | open-loop ramp pairs that measure g |
-| band_step_meter | rtl/band_step_meter.sv | band-step readings that measure H |
+| band_step_meter | rtl/band_step_meter.sv | band-step readings that measure H, after the trim and before every hop |
 | lock_detect | rtl/lock_detect.sv | lock and loss-of-lock conditions |
-| pi_filter | rtl/pi_filter.sv | PI filter and the fine and integrator registers |
+| pi_filter | rtl/pi_filter.sv | PI filter, the fine and integrator registers, and the dither of a held integrator |
 | loop_logic | rtl/loop_logic.sv | top of the first loop, kept for its co-simulation shim |
 
 ## Ports of akita_logic
@@ -59,13 +59,14 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | 605 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each |
 | 25 | PRESET | divider computes the integrator preset |
 | 23 to 315 (mean 87) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
-| 106 to 268 (mean 128) | TRIM | ramp pairs that measure g, the loop closed between pairs |
+| 148 to 185 (mean 152) | TRIM | triangle pairs that measure g, the loop closed between pairs |
 | 17 | GAIN | divider computes 1/g, then Kp and Ki |
-| 23 to 103 (mean 37) | STEP | coarse and fine readings of H |
-| 32 to 36 | TRACK | trimmed gains, lock after 32 codes within ±2 |
+| 23 to 97 (mean 40) | STEP | coarse and fine readings of H |
+| 32 to 34 | TRACK | trimmed gains, lock after 32 codes within ±2 |
 | | LOCK | tracking with band hops |
+| 24 or more a hop | HOP | reading of the band step of the coming hop, locked held |
 
-The cycle ranges are those of the 60 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions). Lock came 877 to 1143 cycles after reset (3.51 to 4.57 µs), with a mean of 948 cycles (3.79 µs).
+The cycle ranges are those of the 60 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions). Lock came 899 to 1184 cycles after reset (3.60 to 4.74 µs), with a mean of 975 cycles (3.90 µs).
 
 ### Band search
 
@@ -99,11 +100,19 @@ With this, the error has the sign of the unwrapped phase everywhere in the cycle
 
 ### Trim of g
 
-The trim opens the loop with the integrator held and sets fine = round(I) + D for 8 cycles and round(I) - D for 8 more, then closes the loop. The 17 codes consumed from the cycle after the first step to the cycle after the last form two ramps that share their middle sample. Each ramp's slope is taken by least squares (weights -4 to +4, sum of squares 60), so a pair gives A = 120·g·D. A pair starts only after 3 consecutive codes within ±1, and its first ramp runs against the drift of the last pair. A pair in which any word is saturated is dropped and D is lowered by one. The first pair uses D = 1 and sets D for the rest from its A, aiming at 0.6 codes a cycle (D = 1 for A above 36, up to 8 for A of 9 or less). The trim ends after 5 usable pairs or 10 attempts, and
+The trim opens the loop with the integrator held and moves fine by a step D for 4 cycles, by -D for 8 and by D for 4 more, then closes the loop. The phase follows a triangle of 4·g·D codes either side of its start, so the slope is read over both halves of the TDC line. The 17 codes consumed from the cycle after the first step to the cycle after the last are weighted by
 
-    1/g = 120·ΣD / ΣA
+    w(k) = 51·f(k) + 16·(k - 8),    k = 0..16
 
-is computed to 12 fraction bits. The gains are Kp = round(1024·0.165/g) and Ki = round(65536·0.0025/g), each limited to 4095, and trim_g = round(2048·g) follows from a second division. No usable pair, or ΣA ≤ 0, ends in error 4. In the 24 trim cases at g from 0.11 to 0.67 with integrator fractions of 0, 0.25, 0.5 and 0.75, and the 36 cases of the ratio sweep, trim_g was within -5.3% and +7.4% of the model's g.
+where f is the triangle (0 to 4, down to -4, back to 0). The second term makes the weights orthogonal to a steady drift, since the integrator held after a short closed spell is often a quarter code off. The bare triangle read g 17% low at g = 0.5 for that reason. A pair gives A = 2440·g·D. The pairs alternate in sign.
+
+D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others, D = 0.85/g rounded to a quarter code (g = A/2440) and limited to 1..8, so the phase moves by about 0.85 codes a cycle. A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code. The trim ends after 7 usable pairs or 12 attempts, and
+
+    1/g = 610·ΣD / ΣA    (D in quarter codes)
+
+over the pairs after the first is computed to 12 fraction bits. The gains are Kp = round(1024·0.165/g) and Ki = round(65536·0.0025/g), each limited to 4095, and trim_g = round(2048·g) follows from a second division. No usable pair after the first, or ΣA ≤ 0, ends in error 4.
+
+In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.671 at integrator fractions of 0, 0.25, 0.5 and 0.75) read trim_g within -6.7% and +5.1% of the model's g. The largest errors are at g = 0.61 and 0.67 (-6.0% and -6.7%). In the 60 lock cases of tests/logic/tb_akita_sequence.sv, whose TDC has equal bins, trim_g was within -7.5% and +7.2%.
 
 ### Measurement of H
 
@@ -113,15 +122,21 @@ Both readings step the band by one and fine by 64 codes the other way, upwards (
 
 where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward), so the 64-code step moves e across zero. A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 60 lock cases H was within 2 codes of the model's band step.
 
+The band step differs from one transition to the next by a few codes (65.2 to 68.3 codes in the tt fit), so every hop reads the step of its own transition first, in HOP. The reading runs from the present fine code, in the direction of the hop. The coarse step moves fine by the last H instead of 64, and the fine reading steps the band with fine moved by the coarse H itself and holds the own band with fine unchanged between those steps. Fine stays within range because it is within 16 codes of the end it moves away from, and e moves by g times the error of the last H or of the coarse H, a code or two, instead of g·(H - 64). A reading outside 33..111 keeps the last H.
+
 ### Lock, loss of lock and band hop
 
 Lock is declared after 32 consecutive consumed codes within ±2 in TRACK. In TRACK and LOCK, 4 saturated words in a row or any slip is a fault. A fault in lock sets lock_lost, which stays set until lock_lost_clear is high at an edge (a fault in the same edge wins). After a fault the integrator returns to 64 and the band search restarts at band 16 with the DCO running.
 
 When fine is above 111 at an edge in TRACK or LOCK, the band rises by one and fine and the integrator drop by H in that edge. Below 16 the band falls by one and both rise by H. Band 31 and band 0 do not hop.
 
+Before each hop the sequencer goes to HOP and reads H for that transition, named by its faster band. The loop runs with the trimmed gains whenever the reading does not hold the integrator, and locked, the fault conditions and lock_lost act as in LOCK. The reading takes 24 reference cycles when e is inside its start window at once, and the integrator is held for 18 of them. The sequencer then returns to TRACK or LOCK, and the hop follows at the first edge at which fine is still in the zone. A reading serves one hop. The held cycles drift the phase by the loop's steady error under a frequency ramp times Kp·g each cycle, so a ramp that leaves a steady error above about 1.5 codes can saturate the reading and lose lock. The logic bench's drift leaves 0.25 codes, and tests/logic/tb_akita_sequence.sv about 0.55.
+
+In the tt drift case of the logic bench run below, the six hops used H of 66, 68, 67, 66, 68 and 65 codes against fitted steps of 65.5, 67.2, 67.2, 65.5, 68.2 and 65.2, and peaked e at +4, +4, -3, -3, -2 and -2.
+
 ### Overrides
 
-With band_override and integrator_override both high, the top behaves as the first loop's logic did. At the first rising edge after reset it loads band_value and integrator_value (fine = rounded integrator), takes p and s and raises dco_en. The next edge is skipped, because its word was sampled while the DCO was stopped. From the edge after that the PI filter runs on the bare TDC code, with kp_value and ki_value when gain_override is high, and after a trim when it is low. The H measurement and the band hop are not run. Faults clear locked and set lock_lost but do not restart anything, so the bench keeps its presets. div_clk should still be connected, since without divider edges every cycle reads as a slip.
+With band_override and integrator_override both high, the top behaves as the first loop's logic did. At the first rising edge after reset it loads band_value and integrator_value (fine = rounded integrator), takes p and s and raises dco_en. The next edge is skipped, because its word was sampled while the DCO was stopped. From the edge after that the PI filter runs on the bare TDC code, with kp_value and ki_value when gain_override is high, and after a trim when it is low. The H measurement and the band hop are not run. The slip detector takes its baseline at the first edge at which the divider count is nonzero, once the first divider edge has passed the synchroniser, and slips are ignored until then. Faults clear locked and set lock_lost but do not restart anything, so the bench keeps its presets. div_clk should still be connected, since without divider edges the TDC saturates and no lock is declared.
 
 With band_override alone, the search is skipped and pull-in starts at band_value and fine 64 after the 16 start-up cycles, and the H measurement and band hop are not run. With integrator_override alone, the search runs and the integrator is loaded from integrator_value. With gain_override alone, the trim is skipped, 1/g is taken from kp_value (1/g = kp_value/(1024·0.165)) for the H measurement, and the loop tracks with kp_value and ki_value.
 
@@ -139,6 +154,7 @@ With band_override alone, the search is skipped and pull-in starts at band_value
 | 7 | STEP |
 | 8 | TRACK |
 | 9 | LOCK |
+| 10 | HOP |
 | 15 | ERROR |
 
 ## Error codes
@@ -180,7 +196,7 @@ At every edge on which the loop runs, the filter computes
     fine = clamp(round(I + S + Kp·e), 0, 127)
     I    = clamp(I + S + Ki·e, 0, 127)
 
-where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). While the integrator is held (trim and band-step ramps) the filter sets fine = clamp(round(I + S), 0, 127) and leaves I unchanged. A positive e therefore raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
+where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). While the integrator is held (trim and band-step readings) the filter leaves I unchanged and sets fine = clamp(floor(I + S + r), 0, 127), where the residue r starts at one half and keeps the fraction of I + S + r from cycle to cycle. The first held cycle is therefore rounded as usual, and over the held cycles fine averages I + S, so the held fraction never drifts the phase by more than g codes. A positive e therefore raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
 
 | Quantity | Format | Resolution | Value at g = 0.25 |
 |---|---|---|---|
@@ -215,27 +231,42 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 433 checks pass |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 512 checks pass |
 | make logic-lint | verilator --lint-only -Wall | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_logic | 7730 generic cells, no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_logic | 12808 generic cells, no problems reported |
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO over 4 band hops with lock held (peak |e| of 3 after the first hop), and a reset in mid-search.
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
-tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, and slips taken from the rising-edge count. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, and the trim's step left at one code; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+
+### Logic bench
+
+`python3 benches/logic_bench.py --fits DIR` was run on the logic of this description, with DIR holding tests/cases/model_fit_tt.txt and copies of it relabelled ss and ff, since the ss and ff fits were not committed. The ss and ff cases therefore repeat the tt model at their own ratios.
+
+| Figure | Value |
+|---|---|
+| failures | 0 of 321 cases |
+| worst lock time | 4.056 µs (N = 16, start phase 4) |
+| trim, g read against the true g | -6.7% to +5.1% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.35 to 11.03 MHz, at most 0.65 dB |
+| hop peak e, tt drift (N = 20) | +4, +4, -3, -3, -2, -2 |
+| hop peak e, tt model at N = 24 and N = 16 | within ±5 |
+| CPU of the whole run | 100 s |
+
+With tests/faults/logic_count_rising_edge.patch applied to a copy, the same run gave 135 failures.
 
 ### Fitted block models
 
-`python3 benches/model_bench.py --corner tt --params tests/cases/model_fit_tt.txt` runs the model top with the block models fitted at tt. Before the change to the detector, pull-in held the phase about half a period away, with the code at -8 for 1000 cycles, and the band search restarted without lock. With it, and the same command with tests/cases/model_params_test.txt, the figures are:
+`python3 benches/model_bench.py --corner tt --out DIR --params tests/cases/model_fit_tt.txt` runs the model top with the block models fitted at tt. With the logic of this description it gave:
 
 | Parameters | band | band_step | trim_g | lock_time_us | bandwidth_mhz | peaking_db |
 |---|---|---|---|---|---|---|
-| model_fit_tt.txt | 8 | 68 | 0.4648 | 3.638 | 11.185 | 0.565 |
-| model_params_test.txt | 9 | 52 | 0.5000 | 3.754 | 10.127 | 0.674 |
+| model_fit_tt.txt | 8 | 69 | 0.4678 | 3.762 | 11.103 | 0.598 |
 
-At tt the fit gives g = N·(fine slope)/LSB = 20 × 0.1635 ps / 6.955 ps = 0.470 at band 8, so trim_g is 1.1% low. The band step measured downwards from band 8 (fine below 64) is 68.3 codes in the fit.
+At tt the fit gives g = N·(fine slope)/LSB = 20 × 0.1635 ps / 6.955 ps = 0.470 at band 8, so trim_g is 0.5% low. The band step measured downwards from band 8 (fine below 64) is 68.3 codes in the fit. The run with tests/cases/model_params_test.txt was not repeated.
 
-Not run: the other corners of the fitted models, the transistor loop through the cosim shim of akita_logic, a gate-level simulation, and the DCO start-up lag and TDC nonlinearity, which the unit-test model leaves out. The worst lock time of 4.57 µs (g = 0.11, outside the design range, and N = 23 to 24 at the slow end) leaves less margin to 5 µs than the planned 4.0 µs total.
+Not run: the fitted ss and ff models (not yet committed), the transistor loop through the cosim shim of akita_logic, and a gate-level simulation. The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 constant comparisons, which accounts for much of the growth of the synthesised logic.
 
 ## First-loop top (loop_logic)
 
