@@ -263,8 +263,10 @@ module akita_logic (
         denominator = '0;
         divide_bits = 5'd24;
         if (state == SEARCH) begin
+            // two counts added to the spread shrink the preset towards the middle, since each count is
+            // only good to one edge and the spread is often just 2 to 5 counts
             numerator = 40'(band_step) * 40'(distance) << 16;
-            denominator = (spread <= 0) ? 16'd1 : 16'(spread);
+            denominator = (spread <= 0) ? 16'd1 : 16'(spread) + 16'd2;
         end else if (state == TRIM) begin
             // a pair gives 610 g per quarter code of step
             numerator = 40'(slope_steps) * 40'd610 << 12;

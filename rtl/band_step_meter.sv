@@ -56,6 +56,8 @@ module band_step_meter #(
     logic               odd;
     logic signed [8:0]  opposite;
     logic               straight;
+    logic               own_first;
+    logic               own_first_next;
     logic signed [8:0]  reading;
 
     // each reading starts on the side of zero that its first step moves away from
@@ -82,8 +84,13 @@ module band_step_meter #(
     // of the coarse H taken on fine at the own band
     assign reading = straight ? coarse : opposite;
 
+    // near the middle each band cycle moves e by about g (H - 64) one way and each cycle at the own band
+    // brings it back, so the zigzag lies on one side of its start. A reading that starts on the side the
+    // band cycle moves towards takes the own-band cycle first, which keeps e off the end of the line.
+    assign own_first_next = !straight && (up ? code < 5'sd0 : code > 5'sd0);
+
     assign offset = index + 1'b1;
-    assign odd = offset[0];
+    assign odd = offset[0] ^ own_first;
 
     always_comb begin
         hold = 1'b0;
@@ -93,6 +100,9 @@ module band_step_meter #(
             hold = 1'b1;
             band_offset = up ? 2'sd1 : -2'sd1;
             shift = up ? -opposite : opposite;
+        end else if (begin_fine && own_first_next) begin
+            hold = 1'b1;
+            shift = up ? -remainder : remainder;
         end else if (begin_fine) begin
             hold = 1'b1;
             band_offset = up ? 2'sd1 : -2'sd1;
@@ -120,6 +130,7 @@ module band_step_meter #(
             coarse <= 9'd64;
             opposite <= 9'd64;
             straight <= 1'b0;
+            own_first <= 1'b0;
             good <= 1'b0;
             tries <= '0;
             clipped <= 1'b0;
@@ -153,6 +164,7 @@ module band_step_meter #(
                         if (begin_fine) begin
                             phase <= FINE;
                             index <= '0;
+                            own_first <= own_first_next;
                             clipped <= 1'b0;
                         end
                     FINE: begin

@@ -45,6 +45,10 @@ module loop_trim #(
     logic [7:0]         reach;
     logic [7:0]         reach_next;
     logic [8:0]         magnitude;
+    logic signed [15:0] probe;
+    logic signed [15:0] reading;
+    logic [15:0]        limit;
+    logic [5:0]         cut;
 
     // the phase follows a triangle of QUARTER steps either side of the start, so the slope is read over
     // both halves of the line. The weights are 51 times the triangle plus 16 times the time from the
@@ -86,14 +90,27 @@ module loop_trim #(
         end
     end
 
-    // step for about 0.85 codes a cycle, 3.4/g quarter codes with g = A/2440 from the first pair at one
-    // code, or the largest step when that pair is lost in the quantisation. A step of one or half a code
-    // a cycle would put every sample at the same place in its bin.
+    // step for about 0.9, 1.1 and 1.3 codes a cycle in turn, 3.6/g, 4.4/g and 5.2/g quarter codes with
+    // g = A/2440 from the first pair at one code, or the largest step when that pair is lost in the
+    // quantisation. The speed changes from pair to pair so that the samples fall at different places in
+    // the line's bins, whose widths alternate from stage to stage. A step of one or half a code a cycle
+    // would put every sample at the same place in its bin. Steps cut after clipped pairs stay cut.
+    assign reading = (good == '0) ? pair_total : probe;
+
+    always_comb begin
+        case (good % 4'd3)
+            4'd0: limit = 16'd17568;
+            4'd1: limit = 16'd21472;
+            default: limit = 16'd25376;
+        endcase
+    end
+
     always_comb begin
         size_next = 6'd4;
         for (int quarters = 5; quarters <= 32; quarters++)
-            if (pair_total <= 16'sd0 || int'(pair_total) * (2 * quarters - 1) <= 16592)
+            if (reading <= 16'sd0 || int'(reading) * (2 * quarters - 1) <= int'(limit))
                 size_next = 6'(quarters);
+        size_next = (size_next > cut + 6'd4) ? size_next - cut : 6'd4;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -104,6 +121,8 @@ module loop_trim #(
             size <= 6'd4;
             good <= '0;
             tries <= '0;
+            probe <= '0;
+            cut <= '0;
             clipped <= 1'b0;
             pair_sum <= '0;
             sum <= '0;
@@ -119,6 +138,8 @@ module loop_trim #(
                 size <= 6'd4;
                 good <= '0;
                 tries <= '0;
+                probe <= '0;
+                cut <= '0;
                 falling <= 1'b0;
                 calm <= '0;
                 sum <= '0;
@@ -143,8 +164,10 @@ module loop_trim #(
 
                     // a pair that touched either end of the tdc is dropped
                     if (clipped || saturated) begin
-                        if (size > 6'd4)
+                        if (size > 6'd4) begin
                             size <= size - 6'd2;
+                            cut <= cut + 6'd2;
+                        end
                         if (tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
                             done <= 1'b1;
@@ -157,7 +180,8 @@ module loop_trim #(
                         end
                         good <= good + 1'b1;
                         if (good == '0)
-                            size <= size_next;
+                            probe <= pair_total;
+                        size <= size_next;
                         if (good == 4'(PAIRS - 1) || tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
                             done <= 1'b1;

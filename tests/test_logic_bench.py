@@ -135,10 +135,13 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("akita_logic.sv", "measured_band <= near_top ? band : band - 1'b1;", "measured_band <= band;"),
         ("loop_trim.sv", "11'sd16 * 11'(position", "11'sd0 * 11'(position"),
         ("loop_trim.sv", "size_next = 6'd4;\n", "size_next = 6'd4;\n        if (1'b0)\n"),
+        ("loop_trim.sv", "probe <= pair_total;", "probe <= probe;"),
+        ("akita_logic.sv", "16'(spread) + 16'd2;", "16'(spread) - 16'd2;"),
     ],
     ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early",
          "half-ignored", "half-sign", "pulse-end-read-as-code", "rise-count-a-cycle-early", "slip-on-rising-edge",
-         "hop-unmeasured", "hop-measured-transition", "trim-drift-weight", "trim-step-fixed"],
+         "hop-unmeasured", "hop-measured-transition", "trim-drift-weight", "trim-step-fixed",
+         "trim-step-not-from-first-pair", "preset-offset-sign"],
 )
 def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
     code, output = run_bench("tb_akita_sequence", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)

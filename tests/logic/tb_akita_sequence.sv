@@ -56,6 +56,8 @@ module tb_akita_sequence;
     real word_phase = 0.0;
     int  wrong_sign = 0;
     int  spent [16];
+    real preset_error = 0.0;
+    bit  was_preset = 1'b0;
     real ref_rise = 0.0;
     int  cycles = 0;
     int  checks = 0;
@@ -130,6 +132,9 @@ module tb_akita_sequence;
     // in pull-in, without a slipped cycle, the detector takes the sign of the divider's phase wherever it lies
     always @(posedge ref_clk) begin
         spent[dut.state]++;
+        if (dut.state == 4'd4 && was_preset)
+            preset_error = integrator / 65536.0 - target_fine(band);
+        was_preset = dut.state == 4'd3;
         if (dut.state == 4'd4 && !dut.slip && $abs(word_phase) > 0.1 && $abs(word_phase) < 1.9
             && (dut.loop_error > 0) != (word_phase > 0.0)) begin
             wrong_sign++;
@@ -232,8 +237,9 @@ module tb_akita_sequence;
         check($abs(step_error) <= 2.0, $sformatf("%s: H read %0d for %.2f", name, band_step, true_step()));
         check($abs(kp_read / 0.165 - 1.0) <= 0.09 && $abs(ki_read / 0.0025 - 1.0) <= 0.09,
               $sformatf("%s: g.Kp %.4f g.Ki %.5f", name, kp_read, ki_read));
-        $display("%s: cycles by state %0d %0d %0d %0d %0d %0d %0d %0d %0d", name, spent[0], spent[1], spent[2], spent[3],
-                 spent[4], spent[5], spent[6], spent[7], spent[8]);
+        $display("%s: cycles by state %0d %0d %0d %0d %0d %0d %0d %0d %0d, preset error %.1f", name, spent[0], spent[1],
+                 spent[2], spent[3], spent[4], spent[5], spent[6], spent[7], spent[8], preset_error);
+        check($abs(preset_error) <= 13.0, $sformatf("%s: integrator preset %.1f codes from the target", name, preset_error));
         check(wrong_sign == 0, $sformatf("%s: %0d pull-in errors against the phase", name, wrong_sign));
         check($abs(target_fine(band) - 64.0) <= 52.0, $sformatf("%s: band %0d leaves fine %.1f", name, band, target_fine(band)));
     endtask

@@ -58,15 +58,17 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | 16 | START | DCO start-up |
 | 605 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each |
 | 25 | PRESET | divider computes the integrator preset |
-| 23 to 315 (mean 87) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
-| 148 to 185 (mean 152) | TRIM | triangle pairs that measure g, the loop closed between pairs |
+| 22 to 315 (mean 88) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
+| 148 to 179 (mean 152) | TRIM | triangle pairs that measure g, the loop closed between pairs |
 | 17 | GAIN | divider computes 1/g, then Kp and Ki |
-| 23 to 97 (mean 40) | STEP | coarse and fine readings of H |
+| 23 to 49 (mean 29) | STEP | coarse and fine readings of H |
 | 32 to 34 | TRACK | trimmed gains, lock after 32 codes within ±2 |
 | | LOCK | tracking with band hops |
 | 24 or more a hop | HOP | reading of the band step of the coming hop, locked held |
 
-The cycle ranges are those of the 60 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions). Lock came 899 to 1184 cycles after reset (3.60 to 4.74 µs), with a mean of 975 cycles (3.90 µs).
+The cycle ranges are those of the 63 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions), run with `make logic-sequence`. Lock came 902 to 1184 cycles after reset (3.61 to 4.74 µs), with a mean of 965 cycles (3.86 µs).
+
+Around the fitted block models the budget is set by the logic bench. In the run of the Logic bench section below, the 216 lock cases at the ss, tt and ff fits locked 3.583 to 4.641 µs after reset (896 to 1160 cycles), with a mean of 3.99 µs. The worst case was the ff fit at N = 24 with start phase 6, which leaves 0.36 µs of margin to 5 µs.
 
 ### Band search
 
@@ -78,9 +80,9 @@ The search starts at band 16 and decides one bit a step, from bit 4 down. A coun
 
 With c the 128-cycle count of the kept band and c_fast, c_slow the counts of the pair, the preset is
 
-    I = 64 + H·(c - 128)/(c_fast - c_slow)
+    I = 64 + H·(c - 128)/(c_fast - c_slow + 2)
 
-with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. H is band_step (72 before it is measured). The quotient is taken to 16 fraction bits.
+with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. Each count is good to one edge, and with the fitted DCO the spread c_fast - c_slow is often only 2 to 5 counts, so the 2 added to it pulls the preset towards 64 where the counts say little. In the logic bench this cut the worst preset error over the 216 lock cases from 34 to 16 codes. In tests/logic/tb_akita_sequence.sv, whose spread is about 9 counts, the preset lies within 11 codes of the target. H is band_step (72 before it is measured). The quotient is taken to 16 fraction bits.
 
 ### Pull-in and the extended detector
 
@@ -106,21 +108,21 @@ The trim opens the loop with the integrator held and moves fine by a step D for 
 
 where f is the triangle (0 to 4, down to -4, back to 0). The second term makes the weights orthogonal to a steady drift, since the integrator held after a short closed spell is often a quarter code off. The bare triangle read g 17% low at g = 0.5 for that reason. A pair gives A = 2440·g·D. The pairs alternate in sign.
 
-D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others, D = 0.85/g rounded to a quarter code (g = A/2440) and limited to 1..8, so the phase moves by about 0.85 codes a cycle. A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code. The trim ends after 7 usable pairs or 12 attempts, and
+D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others. From its g = A/2440 the later pairs take D = 0.9/g, 1.1/g and 1.3/g in turn, rounded to a quarter code and limited to 1..8, so the phase moves by about 0.9, 1.1 and 1.3 codes a cycle. The fitted TDC's bins alternate in width from stage to stage, and with one speed for every pair each pair sampled the same places in them, so the errors did not average out (-7.4% to +8.0% in the logic bench). A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code, and the cut also applies to every later pair. The trim ends after 7 usable pairs or 12 attempts, and
 
     1/g = 610·ΣD / ΣA    (D in quarter codes)
 
 over the pairs after the first is computed to 12 fraction bits. The gains are Kp = round(1024·0.165/g) and Ki = round(65536·0.0025/g), each limited to 4095, and trim_g = round(2048·g) follows from a second division. No usable pair after the first, or ΣA ≤ 0, ends in error 4.
 
-In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.671 at integrator fractions of 0, 0.25, 0.5 and 0.75) read trim_g within -6.7% and +5.1% of the model's g. The largest errors are at g = 0.61 and 0.67 (-6.0% and -6.7%). In the 60 lock cases of tests/logic/tb_akita_sequence.sv, whose TDC has equal bins, trim_g was within -7.5% and +7.2%.
+In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.671 at integrator fractions of 0, 0.25, 0.5 and 0.75) read trim_g within -4.67% and +4.16% of the model's g. In the 63 lock cases of tests/logic/tb_akita_sequence.sv, whose TDC has equal bins, trim_g was within -5.5% and +3.8%.
 
 ### Measurement of H
 
-Both readings step the band by one and fine by 64 codes the other way, upwards (band + 1, fine - 64) when fine is 64 or more and downwards otherwise (band 31 always steps down and band 0 up). The coarse reading holds the step for one cycle and gives H1 = 64 ∓ Δe/g from the change of e over that cycle. The fine reading alternates the 64-code step with a cycle at the own band and fine moved by H1 - 64, for 4 such pairs, then repeats 8 cycles with neither. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
+Both readings step the band by one and fine by 64 codes the other way, upwards (band + 1, fine - 64) when fine is 64 or more and downwards otherwise (band 31 always steps down and band 0 up). The coarse reading holds the step for one cycle and gives H1 = 64 ∓ Δe/g from the change of e over that cycle. The fine reading alternates the 64-code step with a cycle at the own band and fine moved by H1 - 64, for 4 such pairs, then repeats 8 cycles with neither. Each band cycle moves e by about g·(H - 64) away from its start and each own-band cycle brings it back, so a reading that starts on the side of zero the band cycle moves towards (e below 0 upwards, above 0 downwards) takes the own-band cycle first. Otherwise a reading from e = -1 at g = 0.59 and H = 74 saturated at every attempt and the coarse value was kept. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
 
     H = H1 ∓ ((Δe1 - Δe2)/4)/g
 
-where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward), so the 64-code step moves e across zero. A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 60 lock cases H was within 2 codes of the model's band step.
+where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward), so the 64-code step moves e across zero. A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 63 lock cases H was within 1.9 codes of the model's band step, and 2 of their 69 fine readings saturated and were repeated. The reading's own resolution is about 2/(4g) codes, because the residual comes from three TDC codes, so the 2-code check of that bench has little margin.
 
 The band step differs from one transition to the next by a few codes (65.2 to 68.3 codes in the tt fit), so every hop reads the step of its own transition first, in HOP. The reading runs from the present fine code, in the direction of the hop. The coarse step moves fine by the last H instead of 64, and the fine reading steps the band with fine moved by the coarse H itself and holds the own band with fine unchanged between those steps. Fine stays within range because it is within 16 codes of the end it moves away from, and e moves by g times the error of the last H or of the coarse H, a code or two, instead of g·(H - 64). A reading outside 33..111 keeps the last H.
 
@@ -232,41 +234,43 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | Command | What it runs | Result |
 |---|---|---|
 | make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 512 checks pass |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
 | make logic-lint | verilator --lint-only -Wall | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_logic | 12808 generic cells, no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_logic | 13358 generic cells, no problems reported |
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
-tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, and the trim's step left at one code; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the 2 added to the preset's count spread subtracted instead; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
 ### Logic bench
 
-`python3 benches/logic_bench.py --fits DIR` was run on the logic of this description, with DIR holding tests/cases/model_fit_tt.txt and copies of it relabelled ss and ff, since the ss and ff fits were not committed. The ss and ff cases therefore repeat the tt model at their own ratios.
+`python3 benches/logic_bench.py` was run on commit 71f1e3b with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt and _ff.txt.
 
 | Figure | Value |
 |---|---|
 | failures | 0 of 321 cases |
-| worst lock time | 4.056 µs (N = 16, start phase 4) |
-| trim, g read against the true g | -6.7% to +5.1% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 9.35 to 11.03 MHz, at most 0.65 dB |
-| hop peak e, tt drift (N = 20) | +4, +4, -3, -3, -2, -2 |
-| hop peak e, tt model at N = 24 and N = 16 | within ±5 |
-| CPU of the whole run | 100 s |
+| lock time, 216 lock cases | 3.583 to 4.641 µs, mean 3.99 µs, worst at the ff fit with N = 24 and start phase 6 |
+| trim, g read against the true g | -4.67% to +4.16% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.46 to 10.69 MHz, at most 0.64 dB |
+| drift, hops and worst peak e after a hop | ss (N = 24) 2 hops, +3; tt (N = 20) 8 hops, +5; ff (N = 16) 8 hops, -4 |
+| unknown outputs in the reset test | 0 |
+| CPU of the whole run | 100 s (62 s wall, 2 jobs) |
 
-With tests/faults/logic_count_rising_edge.patch applied to a copy, the same run gave 135 failures.
+With tests/faults/logic_count_rising_edge.patch applied to a copy of the same tree, the same run gave 175 failures of 321.
 
 ### Fitted block models
 
-`python3 benches/model_bench.py --corner tt --out DIR --params tests/cases/model_fit_tt.txt` runs the model top with the block models fitted at tt. With the logic of this description it gave:
+`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt` runs the model top with the block models fitted at corner X. With the logic of this description and the fits committed at 71f1e3b it gave:
 
 | Parameters | band | band_step | trim_g | lock_time_us | bandwidth_mhz | peaking_db |
 |---|---|---|---|---|---|---|
-| model_fit_tt.txt | 8 | 69 | 0.4678 | 3.762 | 11.103 | 0.598 |
+| model_fit_ss.txt | 2 | 81 | 0.4663 | 3.898 | 11.623 | 1.427 |
+| model_fit_tt.txt | 8 | 65 | 0.4717 | 3.734 | 10.892 | 0.437 |
+| model_fit_ff.txt | 20 | 49 | 0.5376 | 4.118 | 9.924 | 0.518 |
 
-At tt the fit gives g = N·(fine slope)/LSB = 20 × 0.1635 ps / 6.955 ps = 0.470 at band 8, so trim_g is 0.5% low. The band step measured downwards from band 8 (fine below 64) is 68.3 codes in the fit. The run with tests/cases/model_params_test.txt was not repeated.
+Every row meets a lock time of at most 5 µs, a bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking. The ss row has the least margin, 0.07 dB of peaking. The run with tests/cases/model_params_test.txt was not repeated.
 
-Not run: the fitted ss and ff models (not yet committed), the transistor loop through the cosim shim of akita_logic, and a gate-level simulation. The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 constant comparisons, which accounts for much of the growth of the synthesised logic.
+Not run: the transistor loop through the cosim shim of akita_logic, and a gate-level simulation. The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
 
 ## First-loop top (loop_logic)
 
