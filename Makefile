@@ -30,24 +30,9 @@ loop-tt: all
 clean:
 	rm -rf build
 
-LOGIC_RTL := rtl/tdc_decode.sv rtl/pi_filter.sv rtl/loop_logic.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: cosim logic-test behavioural
-
-cosim: build/cosim/loop_logic_cosim.vvp
-
-build/cosim/loop_logic_cosim.vvp: benches/cosim/loop_logic_cosim.sv $(LOGIC_RTL)
-	mkdir -p $(@D)
-	$(IVERILOG) -s loop_logic_cosim -o $@ $^
-
-build/logic/tb_loop_logic.vvp: tests/logic/tb_loop_logic.sv $(LOGIC_RTL)
-	mkdir -p $(@D)
-	$(IVERILOG) -s tb_loop_logic -o $@ $^
-
-logic-test: build/logic/tb_loop_logic.vvp
-	vvp -n $< | tee build/logic/tb_loop_logic.log
-	grep -qx PASS build/logic/tb_loop_logic.log
+.PHONY: behavioural
 
 behavioural: cosim
 	$(PYTHON) -m pytest -q -s tests/test_behavioural_loop.py

@@ -75,7 +75,7 @@ def model_sources():
 
 
 def rtl_sources():
-    sources = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "loop_logic.sv")
+    sources = sorted(path for path in (ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "akita_logic.sv" for path in sources):
         raise BenchError("rtl/akita_logic.sv is missing")
     return sources

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at one corner, from this corner's own presets.
+"""Closed loop on transistors at one corner, from this corner's own presets and gains.
 
 Run by signoff as the command bench "loop", or by hand with the environment that
-signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD).
+signoff sets (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD), or with
+--corner, which builds the header and netlist from the locked limits and build/netlist.
 """
 
 import argparse
@@ -10,17 +11,19 @@ import os
 import pathlib
 import re
 import subprocess
-import resource
 import sys
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_presets  # noqa: E402
+import tdc_lsb  # noqa: E402
 from measure.edges import mean_frequency, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
+from model.params import read_params, tdc_lsb_ps  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -28,21 +31,50 @@ N_RATIO = 20
 P_COUNT, S_COUNT = 5, 0
 TARGET_HZ = N_RATIO * F_REF
 
-# g in TDC codes per reference cycle per fine code at tt: 4.10 MHz per code (preset
-# finder at 5.0 GHz) over 5.0 GHz, times 4 ns, over the 6.93 ps LSB of the tdc bench.
-# No trim exists yet, so every corner runs with these gains
-LOOP_G = 4.10e6 / TARGET_HZ * T_REF / 6.93e-12
-KP = 0.165 / LOOP_G
-KI = 0.0025 / LOOP_G
+# the trim's targets for g·Kp and g·Ki
+GAIN_KP = 0.165
+GAIN_KI = 0.0025
 
-# 8 LSB of the 8 ps typical TDC step, divider edge early
-PHASE_ERROR = 64e-12
+# start with the divider edge early by 8 TDC steps of this corner
+PHASE_STEPS = 8
 FIRST_EDGE = 1e-9
 LOCK_CYCLES = 40
 EDGE = 50e-12
 MAX_STEP = 4e-12
 
+# the trim on behavioural blocks reports g 150 to 210 cycles after the presets load, and
+# begins its first ramp pair only once |e| <= 1, so its runs start at zero phase
+TRIM_CYCLES = 260
+TRIM_PHASE_STEPS = 0
+TRIM_G_TOLERANCE = 0.10
+
+# reset pulse after time zero, since d_cosim can miss an edge at time zero
+RESET_PWL = "pwl(0 {vdd} 20p {vdd} 40p 0 0.5n 0 0.52n {vdd})"
+
 LEVELS = ["tdc", "retime", "swallow", "divider", "analog_top"]
+COSIM_IMAGE = ROOT / "build" / "cosim" / "akita_logic_cosim.vvp"
+TRACE = "akita_logic.trace"
+STATUS = "akita_logic.status"
+
+# override inputs of akita_logic in the shim's port order, with their widths
+OVERRIDES = [("ratio_p", 3), ("ratio_s", 2), ("band_override", 1), ("band_value", 5),
+             ("integrator_override", 1), ("integrator_value", 23), ("gain_override", 1),
+             ("kp_value", 12), ("ki_value", 12), ("lock_lost_clear", 1)]
+WORD = [f"q{k}" for k in range(17)]
+CODES = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+OUTPUTS = CODES + ["dco_en", "p0", "p1", "p2", "s0", "s1"]
+
+# sequencer states of akita_logic
+STATE_TRIM = 5
+STATE_GAIN = 6
+STATE_TRACK = 8
+STATE_LOCK = 9
+STATE_ERROR = 15
+
+STATUS_FIELDS = ["time_ns", "state", "locked", "lock_lost", "error_code", "band", "kp", "ki",
+                 "trim_g", "band_step"]
+STATUS_WIDTHS = {"state": 4, "locked": 1, "lock_lost": 1, "error_code": 3, "band": 5, "kp": 12,
+                 "ki": 12, "trim_g": 12, "band_step": 8}
 
 
 def spice_levels():
@@ -68,66 +100,175 @@ def reference_source(vdd, second_edge, stop):
     return f"vref ref_src 0 pwl({text})"
 
 
-def deck(header, netlist, vdd, second_edge, stop, wrdata):
+# gains and overrides
+
+def loop_gains(slope_hz_per_code, lsb):
+    """g in TDC codes per reference cycle per fine code, and the Kp and Ki the trim would set."""
+    if slope_hz_per_code >= 0:
+        raise RuntimeError(f"DCO slope {slope_hz_per_code:.3g} Hz per code: a higher code must be slower")
+    if lsb <= 0:
+        raise RuntimeError(f"TDC step {lsb:.3g} s is not positive")
+    g = -slope_hz_per_code / TARGET_HZ * T_REF / lsb
+    return g, GAIN_KP / g, GAIN_KI / g
+
+
+def logic_settings(band, integrator, kp, ki, gain_override=True):
+    """Codes of every override input for a start from presets."""
+    settings = {
+        "ratio_p": P_COUNT,
+        "ratio_s": S_COUNT,
+        "band_override": 1,
+        "band_value": band,
+        "integrator_override": 1,
+        "integrator_value": round(integrator * 65536),
+        "gain_override": int(gain_override),
+        "kp_value": round(kp * 1024),
+        "ki_value": round(ki * 65536),
+        "lock_lost_clear": 0,
+    }
+    override_bits(settings)
+    return settings
+
+
+def override_bits(settings):
+    """(node, bit) of every override input in port order, bit 0 of a bus first."""
+    names = [name for name, _ in OVERRIDES]
+    if sorted(settings) != sorted(names):
+        missing = sorted(set(names) - set(settings))
+        unknown = sorted(set(settings) - set(names))
+        raise RuntimeError(f"override settings: missing {missing}, unknown {unknown}")
+    bits = []
+    for name, width in OVERRIDES:
+        value = settings[name]
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < (1 << width):
+            raise RuntimeError(f"override {name} = {value!r} does not fit {width} bits")
+        if width == 1:
+            bits.append((name, value))
+        else:
+            bits += [(f"{name}{k}", (value >> k) & 1) for k in range(width)]
+    return bits
+
+
+def override_nodes():
+    return [node for node, _ in override_bits({name: 0 for name, _ in OVERRIDES})]
+
+
+def override_sources(settings):
+    """One source a bit, at vdd or 0, for the bridged logic's analog inputs."""
+    return "\n".join(f"v{node} {node} 0 {'{vdd}' if bit else '0'}" for node, bit in override_bits(settings))
+
+
+def digital_overrides(settings, prefix="d_"):
+    """The override bits as digital nodes prefix + name, for a d_cosim instance without bridges."""
+    bits = override_bits(settings)
+    levels = " ".join("override_high" if bit else "override_low" for _, bit in bits)
+    nodes = " ".join(f"{prefix}{node}" for node, _ in bits)
+    return f"""voverride_high override_high 0 {{vdd}}
+voverride_low override_low 0 0
+aoverride [{levels}]
++ [{nodes}] override_bridge
+.model override_bridge adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12"""
+
+
+def cosim_instance(ref_clk, div_clk, rst_n, word, outputs, prefix="d_"):
+    """d_cosim instance of the logic on digital nodes, its overrides from digital_overrides."""
+    inputs = [ref_clk, div_clk, rst_n, *word] + [f"{prefix}{node}" for node in override_nodes()]
+    return f"""alogic [{" ".join(inputs)}]
++ [{" ".join(outputs)}] akita_logic
+.model akita_logic d_cosim simulation="ivlng" sim_args=["akita_logic_cosim.vvp"] delay=10e-12"""
+
+
+def write_spiceinit(folder):
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (pathlib.Path(folder) / ".spiceinit").write_text(
+        f"set num_threads=1\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
+
+
+def link_cosim(folder):
+    if not COSIM_IMAGE.is_file():
+        raise RuntimeError(f"{COSIM_IMAGE} is missing: run make cosim")
+    link = pathlib.Path(folder) / COSIM_IMAGE.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM_IMAGE)
+
+
+# decks and runs
+
+def control_block(stop, probes, wrdata, max_step=MAX_STEP):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 1p {stop:.6e} 0 {max_step:.3e} uic
+let steps = length(time)
+let last = time[steps - 1]
+echo "loop_steps = $&steps"
+echo "loop_end = $&last"
+wrdata {wrdata} {" ".join(probes)}
+rusage totiter
+.endc"""
+
+
+def deck(header, netlist, vdd, settings, second_edge, stop, wrdata):
     includes = "\n".join(f".include {path}" for path in spice_levels())
-    probes = "v(ref_clk) v(clk_out) v(div_clk) i(vsupply)"
+    probes = ["v(ref_clk)", "v(clk_out)", "v(div_clk)", "i(vsupply)"]
+    logic_nodes = " ".join(["ref_clk", "div_clk", "rst_n", *WORD, *override_nodes(), *OUTPUTS])
     return f"""akita-forward closed loop on transistors
 .include {header}
 .include {netlist}
 {includes}
-.include {ROOT}/benches/cosim/loop_logic_bridged.inc
+.include {ROOT}/benches/cosim/akita_logic_bridged.inc
 
 * supply ramped from zero: latches have no operating point at -40 C
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vreset reset 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
+
+vreset reset 0 {RESET_PWL}
 areset [reset] [rst_n_d] reset_bridge
 .model reset_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
 aresetout [rst_n_d] [rst_n] reset_out
 .model reset_out dac_bridge out_low=0 out_high={{vdd}} t_rise=20e-12 t_fall=20e-12
 
+* overrides
+{override_sources(settings)}
+
 * reference through a 50 ohm source with 50 ps edges
 {reference_source(vdd, second_edge, stop)}
 rref ref_src ref_in 50
 
-xlogic ref_clk rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dco_en p0 p1 p2 s0 s1
-+ loop_logic_bridged
+xlogic {logic_nodes}
++ akita_logic_bridged
 
-xtop ref_in band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ dco_en p0 p1 p2 s0 s1 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
+xtop ref_in {" ".join(CODES)}
++ dco_en p0 p1 p2 s0 s1 {" ".join(WORD)}
 + ref_clk div_clk clk_out vdd 0 analog_top
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
-let steps = length(time)
-let last = time[steps - 1]
-echo "loop_steps = $&steps"
-echo "loop_end = $&last"
-wrdata {wrdata} {probes}
-rusage totiter
-.endc
+{control_block(stop, probes, wrdata)}
 .end
 """
 
 
 def run_ngspice(deck_text, folder, name, stop):
+    """Runs one deck in folder; the CPU time is that of this ngspice process alone."""
+    folder = pathlib.Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck_text)
+    for stale in (TRACE, STATUS):
+        (folder / stale).unlink(missing_ok=True)
     wall = time.time()
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource_cpu_children()
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
+    if process.returncode != 0:
         tail = "\n".join(text.splitlines()[-30:])
-        raise RuntimeError(f"ngspice run {name} failed (exit {result.returncode}):\n{tail}")
+        raise RuntimeError(f"ngspice run {name} failed (exit {process.returncode}):\n{tail}")
     steps = finished_steps(text, stop, name)
     return {"cpu_s": cpu, "wall_s": time.time() - wall, "steps": steps, "log": log_path}
 
@@ -145,18 +286,6 @@ def finished_steps(log_text, stop, name="run"):
         raise RuntimeError(f"ngspice run {name} stopped at {float(end.group(1)) * 1e9:.3f} ns "
                            f"of {stop * 1e9:.3f} ns")
     return int(float(steps.group(1)))
-
-
-_cpu_seen = 0.0
-
-
-def resource_cpu_children():
-    global _cpu_seen
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = usage.ru_utime + usage.ru_stime
-    spent = total - _cpu_seen
-    _cpu_seen = total
-    return spent
 
 
 def count_devices(paths, top="analog_top"):
@@ -190,18 +319,19 @@ def count_devices(paths, top="analog_top"):
     return count(top)
 
 
-def write_config(folder, band, fine, kp=KP, ki=KI):
-    lines = [f"band {band}", f"integrator {fine:.6f}", f"kp {kp:.6f}",
-             f"ki {ki:.6f}", f"p {P_COUNT}", f"s {S_COUNT}"]
-    (folder / "loop_logic.cfg").write_text("\n".join(lines) + "\n")
-    vvp = folder / "loop_logic_cosim.vvp"
-    if vvp.exists() or vvp.is_symlink():
-        vvp.unlink()
-    source = ROOT / "build" / "cosim" / "loop_logic_cosim.vvp"
-    if not source.exists():
-        raise RuntimeError(f"{source} is missing: run make cosim")
-    vvp.symlink_to(source)
+def tdc_step(header, netlist, vdd, folder):
+    """This corner's TDC step in seconds, from one short run of the TDC alone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    levels = [ROOT / "design" / "tdc.spice"]
+    control = control_block(tdc_lsb.STOP, tdc_lsb.vectors(), "tdc.txt", max_step=1e-12)
+    run = run_ngspice(tdc_lsb.deck(header, netlist, levels, control), folder, "tdc", tdc_lsb.STOP)
+    waves = read_wrdata(folder / "tdc.txt")
+    return tdc_lsb.lsb_from_waves(waves, vdd), run
 
+
+# measurements of the bench's own runs
 
 def loop_frequency(wrdata_path, vdd, start):
     """Mean output frequency from start to the end of the run, over whole periods."""
@@ -227,48 +357,174 @@ def start_edges(wrdata_path, vdd):
     return rising_edges(waves.time, waves["v(div_clk)"], vdd / 2), reference[0] - source_crossing
 
 
+def parse_status(lines, source="status"):
+    """Records of the logic's status file, one a reference edge, as dicts of integers."""
+    records = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{source}:{number}"
+        if len(fields) != len(STATUS_FIELDS):
+            raise MeasurementError(f"{where}: {len(fields)} fields, expected {' '.join(STATUS_FIELDS)}")
+        try:
+            record = {"time_ns": float(fields[0])}
+            for name, text in zip(STATUS_FIELDS[1:], fields[1:]):
+                record[name] = int(text)
+        except ValueError:
+            raise MeasurementError(f"{where}: not a number in {line.strip()!r}") from None
+        for name, width in STATUS_WIDTHS.items():
+            if not 0 <= record[name] < (1 << width):
+                raise MeasurementError(f"{where}: {name} {record[name]} does not fit {width} bits")
+        if records and record["time_ns"] <= records[-1]["time_ns"]:
+            raise MeasurementError(f"{where}: time {record['time_ns']} ns does not follow "
+                                   f"{records[-1]['time_ns']} ns")
+        records.append(record)
+    if not records:
+        raise MeasurementError(f"{source}: no records")
+    return records
+
+
+def read_status(path):
+    path = pathlib.Path(path)
+    with path.open() as handle:
+        return parse_status(handle, source=str(path))
+
+
+# environment
+
+def corner_environment(corner, folder):
+    """Header and netlist of one corner outside signoff, from the limits and build/netlist."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = dco_presets.corner_header(corner, folder)
+    limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
+    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
+    bench = tomllib.loads((ROOT / "signoff" / "parts" / "loop.toml").read_text())["bench"][0]
+    parts = []
+    for cell in bench["cell"]:
+        path = ROOT / "build" / "netlist" / f"{cell}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing: run make netlists")
+        parts.append(path.read_text())
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join(parts))
+    return header, netlist, float(vdd)
+
+
+def trim_result(records):
+    """Figures of the trim from the status records of a run that started with gain_override low."""
+    failed = [record for record in records if record["state"] == STATE_ERROR]
+    if failed:
+        raise RuntimeError(f"the logic entered its error state at {failed[0]['time_ns']:.1f} ns "
+                           f"with error code {failed[0]['error_code']}")
+    trimming = [record for record in records if record["state"] in (STATE_TRIM, STATE_GAIN)]
+    reported = [record for record in records if record["trim_g"] != 0]
+    if not trimming:
+        raise RuntimeError("the logic never entered the trim")
+    if not reported:
+        raise RuntimeError(f"no g reported in {len(records)} reference edges, last state {records[-1]['state']}")
+    last = records[-1]
+    return {
+        "trim_g": last["trim_g"] / 2048,
+        "trim_kp": last["kp"] / 1024,
+        "trim_ki": last["ki"] / 65536,
+        "trim_band_step": last["band_step"],
+        "trim_cycles": len(trimming),
+        "trim_reported_ns": reported[0]["time_ns"],
+        "trim_final_state": last["state"],
+    }
+
+
+def model_g(params, band):
+    """g of the fitted models at one band and the target; their period is linear in the fine code."""
+    slope_ps = (params["dco_period_fine127_ps"][band] - params["dco_period_fine0_ps"][band]) / 127
+    lsb_ps = tdc_lsb_ps(params)
+    if slope_ps <= 0 or lsb_ps <= 0:
+        raise RuntimeError(f"model period slope {slope_ps:.3g} ps a code or TDC step {lsb_ps:.3g} ps "
+                           "is not positive")
+    return slope_ps * 1e-12 * TARGET_HZ * T_REF / (lsb_ps * 1e-12)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES)
+    parser.add_argument("--cycles", type=int, help=f"reference cycles of the closed loop (default "
+                        f"{LOCK_CYCLES}, or {TRIM_CYCLES} with --trim)")
+    parser.add_argument("--trim", action="store_true",
+                        help="let the logic trim its gains (gain_override low) and report its g")
+    parser.add_argument("--model-params", type=pathlib.Path,
+                        help="fitted model parameters whose g the trim is compared with")
+    parser.add_argument("--corner", help="build the header and netlist of this corner instead of signoff's")
+    parser.add_argument("--out", type=pathlib.Path, help="run folder with --corner")
     args = parser.parse_args(argv)
+    cycles = args.cycles or (TRIM_CYCLES if args.trim else LOCK_CYCLES)
 
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"loop: environment variable {missing} is not set", file=sys.stderr)
-        return 1
+    if args.corner:
+        if not args.out:
+            parser.error("--corner needs --out")
+        folder = args.out.resolve()
+        header, netlist, vdd = corner_environment(args.corner, folder)
+    else:
+        try:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            print(f"loop: environment variable {missing} is not set", file=sys.stderr)
+            return 1
+    params = None
+    if args.model_params:
+        params = read_params(args.model_params)
     folder.mkdir(parents=True, exist_ok=True)
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
-    resource_cpu_children()
+    write_spiceinit(folder)
+    link_cosim(folder)
+    wall = time.time()
+    cpu = 0.0
 
     # presets of this corner, first from the DCO with its loads alone
+    before = os.times()
     presets = dco_presets.find_presets(header, netlist, TARGET_HZ, folder / "presets")
-    preset_cpu = resource_cpu_children()
+    after = os.times()
+    cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
     band = presets["band"]
     slope = presets["gain_mhz_per_code"] * 1e6
     print(f"preset_band = {band}")
     print(f"preset_fine_dco = {presets['fine']:.4f}")
+    print(f"dco_gain_mhz_per_code = {presets['gain_mhz_per_code']:.4f}")
+
+    # gains the trim would set at this corner
+    lsb, tdc_run = tdc_step(header, netlist, vdd, folder / "tdc")
+    cpu += tdc_run["cpu_s"]
+    g, kp, ki = loop_gains(slope, lsb)
+    print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
+    print(f"tdc_cpu_s = {tdc_run['cpu_s']:.1f}")
+    print(f"loop_g = {g:.4f}")
+    print(f"kp = {kp:.5f}")
+    print(f"ki = {ki:.6f}")
 
     # then in the whole deck with the loop open: the breakpoints of the logic's bridges
     # restart the integration order, which moves the ring by about two codes at a 4 ps step
     code = int(round(presets["fine"]))
-    write_config(folder, band, code, kp=0.0, ki=0.0)
     open_stop = FIRST_EDGE + 4.25 * T_REF
-    opened = run_ngspice(deck(header, netlist, vdd, FIRST_EDGE + T_REF, open_stop, "open.txt"),
-                         folder, "open", open_stop)
+    opened = run_ngspice(deck(header, netlist, vdd, logic_settings(band, code, 0.0, 0.0),
+                              FIRST_EDGE + T_REF, open_stop, "open.txt"), folder, "open", open_stop)
+    cpu += opened["cpu_s"]
     frequency = loop_frequency(folder / "open.txt", vdd, FIRST_EDGE + 2 * T_REF)
     fine = corrected_fine(code, frequency, slope)
     print(f"open_frequency_ghz = {frequency / 1e9:.6f}")
-    write_config(folder, band, fine)
+    if args.trim:
+        settings = logic_settings(band, fine, 0.0, 0.0, gain_override=False)
+        phase = TRIM_PHASE_STEPS * lsb
+    else:
+        settings = logic_settings(band, fine, kp, ki)
+        phase = PHASE_STEPS * lsb
+        print(f"kp_code = {settings['kp_value']}")
+        print(f"ki_code = {settings['ki_value']}")
 
     # divider edges with the reference held after its first edge
     look = FIRST_EDGE + 4 * T_REF
-    first = run_ngspice(deck(header, netlist, vdd, None, look, "edges.txt"), folder, "edges", look)
+    first = run_ngspice(deck(header, netlist, vdd, settings, None, look, "edges.txt"), folder, "edges", look)
+    cpu += first["cpu_s"]
     edges, reference_delay = start_edges(folder / "edges.txt", vdd)
     late = [t for t in edges if t > FIRST_EDGE + 2.5 * T_REF]
     if len(late) < 1 or len(edges) < 3:
@@ -277,24 +533,42 @@ def main(argv=None):
     for period in periods:
         if abs(period - T_REF) > 0.05 * T_REF:
             raise RuntimeError(f"divider period {period * 1e9:.3f} ns before the loop closed")
-    second_edge = late[0] + PHASE_ERROR - reference_delay - EDGE / 2
+    second_edge = late[0] + phase - reference_delay - EDGE / 2
     print(f"reference_delay_ps = {reference_delay * 1e12:.1f}")
-    stop = second_edge + (args.cycles + 0.75) * T_REF
+    print(f"start_phase_ps = {phase * 1e12:.2f}")
+    stop = second_edge + (cycles + 0.75) * T_REF
 
     # closed loop
-    run = run_ngspice(deck(header, netlist, vdd, second_edge, stop, "loop.txt"), folder, "loop", stop)
+    run = run_ngspice(deck(header, netlist, vdd, settings, second_edge, stop, "loop.txt"), folder, "loop", stop)
+    cpu += run["cpu_s"]
     devices = count_devices([netlist] + spice_levels())
-    cpu = preset_cpu + opened["cpu_s"] + first["cpu_s"] + run["cpu_s"]
     print(f"devices = {devices}")
     print(f"steps = {run['steps']}")
     print(f"cpu_s = {run['cpu_s']:.1f}")
     print(f"us_per_device_step = {1e6 * run['cpu_s'] / (devices * run['steps']):.3f}")
     print(f"bench_cpu_s = {cpu:.1f}")
+    print(f"bench_wall_s = {time.time() - wall:.1f}")
     sys.stdout.flush()
+
+    if args.trim:
+        result = trim_result(read_status(folder / STATUS))
+        for name, value in result.items():
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        reference, source = g, "bench"
+        if params is not None:
+            reference, source = model_g(params, band), "model"
+            print(f"model_g = {reference:.4f}")
+        error = result["trim_g"] / reference - 1
+        print(f"trim_g_error_pct = {100 * error:.2f}")
+        if abs(error) > TRIM_G_TOLERANCE:
+            print(f"loop: trimmed g {result['trim_g']:.4f} is {100 * error:+.1f}% from the {source}'s "
+                  f"{reference:.4f}, beyond {100 * TRIM_G_TOLERANCE:.0f}%", file=sys.stderr)
+            return 1
+        return 0
 
     measure = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "measure"), "--wrdata", str(folder / "loop.txt"),
-         "--trace", str(folder / "loop_logic.trace"), "--n", str(N_RATIO), "--vdd", str(vdd),
+         "--trace", str(folder / TRACE), "--n", str(N_RATIO), "--vdd", str(vdd),
          "--preset-fine", f"{fine:.6f}"],
         capture_output=True, text=True)
     sys.stdout.write(measure.stdout)

@@ -244,7 +244,7 @@ class Bench:
 def model_sources():
     package = ROOT / "model" / "model_params_pkg.sv"
     models = sorted(path for path in (ROOT / "model").glob("*.sv") if path != package)
-    logic = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name != "loop_logic.sv")
+    logic = sorted(path for path in (ROOT / "rtl").glob("*.sv"))
     sources = [package, *models, *logic, ROOT / "benches" / "model" / "model_tb.sv"]
     missing = [str(path) for path in sources if not path.is_file()]
     if missing or not (ROOT / "model" / "akita_model_top.sv").is_file():

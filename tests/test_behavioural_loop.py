@@ -2,30 +2,41 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_bench  # noqa: E402
+
 DECKS = ROOT / "tests" / "behavioural"
-COSIM = ROOT / "build" / "cosim" / "loop_logic_cosim.vvp"
+COSIM = loop_bench.COSIM_IMAGE
 
 LOCK_CODE = 2
 JUDGED = 16
+# the load edge and the skipped edge come ahead of the first edge at which the filter runs
+LEAD_RECORDS = 2
 RECORDS = 120
 HALF_DCO_PERIOD_PS = 100.0
 LOCK_FINE = 64.4167
 LEAD_EDGES = (2, 26, 41, 106, 121)
+STOP_LINE = "tran 1p 487n 0 5p"
+BLOCKS_LINE = ".include behavioural_blocks.inc"
 
-CONFIG = """# behavioural loop, band 16 at 5.0 GHz
-band 16
-integrator {integrator}
-kp 0.66
-ki 0.010
-p 5
-s 0
-"""
+# the behavioural DCO gives 2.44 MHz a code above fine 64 and 2.6 below, so g is 0.244 to 0.26
+TRIM_G = 0.25
+TRIM_STOP_NS = 1400
+
+
+def settings(integrator, **changes):
+    """Overrides of the behavioural loop: band 16 at 5.0 GHz, the gains of g = 0.25."""
+    values = loop_bench.logic_settings(16, integrator, 0.66, 0.010)
+    values.update(changes)
+    return values
 
 
 @dataclass
@@ -34,6 +45,7 @@ class Run:
     fines: list
     leads: dict
     cpu_seconds: float
+    load_fine: int
 
 
 def require(tool):
@@ -53,8 +65,6 @@ def cosim():
 def read_trace(path):
     codes, fines = [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if line.startswith("# error"):
-            raise AssertionError(f"{path}:{number}: {line}")
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
@@ -67,12 +77,28 @@ def read_trace(path):
     return codes, fines
 
 
-def run_deck(deck, folder, cosim, config):
+def logic_include(overrides):
+    instance = loop_bench.cosim_instance("ref_clk", "div_clk", "rst_n", loop_bench.WORD, loop_bench.OUTPUTS)
+    return loop_bench.digital_overrides(overrides) + "\n" + instance + "\n"
+
+
+def run_deck(deck, folder, cosim, overrides, stop_ns=None):
+    """Runs a deck of tests/behavioural, or a copy of it that stops at stop_ns."""
     folder.mkdir()
-    (folder / "loop_logic.cfg").write_text(config)
-    (folder / "loop_logic_cosim.vvp").symlink_to(cosim)
+    if overrides is not None:
+        (folder / "akita_logic.inc").write_text(logic_include(overrides))
+    (folder / cosim.name).symlink_to(cosim)
+    path = DECKS / deck
+    records = RECORDS
+    if stop_ns is not None:
+        text = path.read_text()
+        assert STOP_LINE in text and BLOCKS_LINE in text
+        path = folder / deck
+        path.write_text(text.replace(STOP_LINE, f"tran 1p {stop_ns}n 0 5p")
+                        .replace(BLOCKS_LINE, f".include {DECKS / 'behavioural_blocks.inc'}"))
+        records = (stop_ns - 2) // 4 + 1 - LEAD_RECORDS
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", str(DECKS / deck)], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                             timeout=600)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -80,9 +106,11 @@ def run_deck(deck, folder, cosim, config):
     leads = {int(edge): float(value) for edge, value in re.findall(r"^lead_ps_(\d+) = (\S+)$", output, re.M)}
     if result.returncode != 0 or set(leads) != set(LEAD_EDGES):
         raise AssertionError(f"{deck} did not finish (exit {result.returncode}):\n{output[-3000:]}")
-    codes, fines = read_trace(folder / "loop_logic.trace")
+    codes, fines = read_trace(folder / loop_bench.TRACE)
+    if len(codes) != LEAD_RECORDS + records:
+        raise AssertionError(f"{len(codes)} records, {LEAD_RECORDS + records} expected")
     print(f"\n{deck} in {folder.name}: {cpu:.1f} s CPU, leads {leads}")
-    return Run(codes, fines, leads, cpu)
+    return Run(codes[LEAD_RECORDS:], fines[LEAD_RECORDS:], leads, cpu, fines[0])
 
 
 def locked(run, last):
@@ -101,8 +129,8 @@ def locked(run, last):
 
 
 def test_locks_from_8_lsb(cosim, tmp_path):
-    run = run_deck("loop_behavioural.sp", tmp_path / "lock", cosim, CONFIG.format(integrator=LOCK_FINE))
-    assert len(run.codes) == RECORDS
+    run = run_deck("loop_behavioural.sp", tmp_path / "lock", cosim, settings(LOCK_FINE))
+    assert run.load_fine == round(LOCK_FINE)
     assert run.codes[0] == 8
     assert 64.0 <= run.leads[2] < 72.0
     assert locked(run, 40), run.codes[:40]
@@ -112,44 +140,59 @@ def test_locks_from_8_lsb(cosim, tmp_path):
 
 @pytest.mark.parametrize("offset", [5, -5])
 def test_settles_from_offset_preset(cosim, tmp_path, offset):
-    config = CONFIG.format(integrator=LOCK_FINE + offset)
-    run = run_deck("loop_behavioural.sp", tmp_path / f"offset{offset:+d}", cosim, config)
+    run = run_deck("loop_behavioural.sp", tmp_path / f"offset{offset:+d}", cosim, settings(LOCK_FINE + offset))
     assert locked(run, RECORDS), run.codes
     # a preset above the lock code makes the DCO slow, so the codes stay negative while the integrator comes down
     assert all(code * offset <= 0 for code in run.codes[10:40])
 
 
 def test_inverted_sign_does_not_lock(cosim, tmp_path):
-    run = run_deck("loop_behavioural_inverted.sp", tmp_path / "inverted", cosim,
-                   CONFIG.format(integrator=LOCK_FINE))
+    run = run_deck("loop_behavioural_inverted.sp", tmp_path / "inverted", cosim, settings(LOCK_FINE))
     assert not locked(run, 40)
     assert not locked(run, RECORDS)
 
 
-def test_bad_config_stops_the_run(cosim, tmp_path):
-    config = CONFIG.format(integrator=LOCK_FINE).replace("ki 0.010\n", "")
-    with pytest.raises(AssertionError, match="missing keys"):
-        run_deck("loop_behavioural.sp", tmp_path / "bad", cosim, config)
+def test_missing_overrides_stop_the_run(cosim, tmp_path):
+    with pytest.raises(AssertionError, match="did not finish"):
+        run_deck("loop_behavioural.sp", tmp_path / "bad", cosim, None)
 
 
 def test_bridged_wiring_and_reset_values(cosim, tmp_path):
     folder = tmp_path / "wiring"
     folder.mkdir()
-    (folder / "loop_logic.cfg").write_text("band 1\nintegrator 64\nkp 1\nki 0\np 6\ns 1\n")
-    (folder / "loop_logic_cosim.vvp").symlink_to(cosim)
+    (folder / cosim.name).symlink_to(cosim)
     result = subprocess.run(["ngspice", "-b", str(DECKS / "cosim_wiring.sp")], cwd=folder, capture_output=True,
                             text=True, timeout=120)
     output = result.stdout + result.stderr
     codes = {when: [round(float(value), 3) for value in values.split()]
              for when, values in re.findall(r"^codes_(\S+) = (.+)$", output, re.M)}
     assert result.returncode == 0, output
-    # fine, band, p, s, dco_en: reset values, then the presets, then fine 64 + 3 after the held edge
+    # fine, band, p, s, dco_en: reset values, then the presets, then fine 64 + 3 after the skipped edge
     assert codes == {
         "1.5n": [64, 16, 5, 0, 0],
-        "5n": [64, 1, 6, 1, 1],
-        "9n": [64, 1, 6, 1, 1],
-        "19n": [67, 1, 6, 1, 1],
+        "5n": [64, 3, 4, 1, 1],
+        "9n": [64, 3, 4, 1, 1],
+        "19n": [67, 3, 4, 1, 1],
     }, output[-2000:]
-    trace = (folder / "loop_logic.trace").read_text().splitlines()
+    trace = (folder / loop_bench.TRACE).read_text().splitlines()
     records = [line.split() for line in trace if not line.startswith("#")]
-    assert [record[1:4] for record in records] == [["3", "0", "67"]] * 3
+    assert len(records) == 5
+    assert [record[3:5] for record in records[:2]] == [["64", "64.2500000000"]] * 2
+    assert [record[1:4] for record in records[2:]] == [["3", "0", "67"]] * 3
+    status = loop_bench.read_status(folder / loop_bench.STATUS)
+    assert [record["band"] for record in status] == [3] * 5
+    assert [record["state"] for record in status[1:]] == [loop_bench.STATE_TRACK] * 4
+    assert [(record["kp"], record["ki"]) for record in status[1:]] == [(1024, 0)] * 4
+
+
+def test_trim_on_behavioural_blocks(cosim, tmp_path):
+    run = run_deck("loop_behavioural.sp", tmp_path / "trim", cosim, settings(LOCK_FINE, gain_override=0),
+                   stop_ns=TRIM_STOP_NS)
+    status = loop_bench.read_status(tmp_path / "trim" / loop_bench.STATUS)
+    result = loop_bench.trim_result(status)
+    print(f"trim: {result}")
+    assert result["trim_g"] == pytest.approx(TRIM_G, rel=0.10)
+    assert result["trim_kp"] * result["trim_g"] == pytest.approx(0.165, rel=0.02)
+    assert result["trim_ki"] * result["trim_g"] == pytest.approx(0.0025, rel=0.02)
+    assert result["trim_final_state"] == loop_bench.STATE_LOCK
+    assert all(abs(code) <= LOCK_CODE for code in run.codes[-JUDGED:]), run.codes[-40:]

@@ -5,11 +5,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-FIRST_LOOP = ["tdc_decode.sv", "pi_filter.sv", "loop_logic.sv"]
 PRODUCT = ["tdc_decode.sv", "pi_filter.sv", "edge_counter.sv", "phase_detector.sv", "band_search.sv", "divider.sv",
            "loop_trim.sv", "band_step_meter.sv", "lock_detect.sv", "akita_logic.sv"]
 BENCHES = {
-    "tb_loop_logic": FIRST_LOOP,
     "tb_akita_override": PRODUCT,
     "tb_akita_sequence": PRODUCT,
 }
@@ -61,7 +59,7 @@ def test_bench_passes(tmp_path, top):
     assert passed(output), output
 
 
-@pytest.mark.parametrize("target", ["logic-test", "logic-override", "logic-sequence"])
+@pytest.mark.parametrize("target", ["logic-override", "logic-sequence"])
 def test_make_target_passes(target):
     require("iverilog")
     result = subprocess.run(["make", "-C", str(ROOT), target], capture_output=True, text=True, timeout=300)
@@ -76,20 +74,6 @@ SHARED_BUGS = [
     ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
 ]
 SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "unknown-reset"]
-
-
-@pytest.mark.parametrize(
-    "name, old, new",
-    SHARED_BUGS + [
-        ("loop_logic.sv", "end else if (status == START) begin\n            status <= TRACK;",
-         "end else if (status == START) begin\n            status <= TRACK;\n            dco_en <= 1'b0;"),
-        ("loop_logic.sv", "assign run = status == TRACK;", "assign run = status != IDLE;"),
-    ],
-    ids=SHARED_IDS + ["enable-dropped", "held-edge-missing"],
-)
-def test_first_loop_bench_catches_planted_bug(tmp_path, name, old, new):
-    code, output = run_bench("tb_loop_logic", mutant(tmp_path, FIRST_LOOP, name, old, new), tmp_path)
-    assert not passed(output), output
 
 
 @pytest.mark.parametrize(

@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -7,6 +8,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
+import tdc_lsb  # noqa: E402
+from measure.errors import MeasurementError  # noqa: E402
+from model.params import read_params  # noqa: E402
 
 
 def write(path, text):
@@ -152,3 +156,232 @@ def test_finished_steps_refuses_a_missing_line_or_an_error():
 def test_finished_steps_takes_the_six_digit_end_time():
     log = "loop_steps = 48334\nloop_end = 1.76612E-07\n"
     assert loop_bench.finished_steps(log, 1.766124e-07) == 48334
+
+
+def test_loop_gains_from_slope_and_tdc_step():
+    g, kp, ki = loop_bench.loop_gains(-4.10e6, 6.93e-12)
+    assert g == pytest.approx(0.4733, abs=1e-4)
+    assert kp == pytest.approx(0.165 / 0.4733, rel=1e-3)
+    assert ki == pytest.approx(0.0025 / 0.4733, rel=1e-3)
+    # a longer step means fewer codes a cycle
+    assert loop_bench.loop_gains(-4.10e6, 2 * 6.93e-12)[0] == pytest.approx(g / 2)
+
+
+def test_loop_gains_refuse_a_rising_slope_or_no_step():
+    with pytest.raises(RuntimeError, match="slower"):
+        loop_bench.loop_gains(4.10e6, 6.93e-12)
+    with pytest.raises(RuntimeError, match="not positive"):
+        loop_bench.loop_gains(-4.10e6, 0.0)
+
+
+def test_logic_settings_codes():
+    settings = loop_bench.logic_settings(16, 64.4167, 0.66, 0.010)
+    assert settings["integrator_value"] == 4221613
+    assert settings["kp_value"] == 676
+    assert settings["ki_value"] == 655
+    assert (settings["ratio_p"], settings["ratio_s"]) == (5, 0)
+    assert (settings["band_override"], settings["integrator_override"], settings["gain_override"]) == (1, 1, 1)
+    assert loop_bench.logic_settings(16, 64.0, 0.0, 0.0, gain_override=False)["gain_override"] == 0
+
+
+@pytest.mark.parametrize("band, integrator, kp, ki", [
+    (32, 64.0, 0.5, 0.01),
+    (-1, 64.0, 0.5, 0.01),
+    (16, 128.0, 0.5, 0.01),
+    (16, 64.0, 4.0, 0.01),
+    (16, 64.0, 0.5, 0.0625),
+])
+def test_logic_settings_refuse_codes_that_do_not_fit(band, integrator, kp, ki):
+    with pytest.raises(RuntimeError, match="does not fit"):
+        loop_bench.logic_settings(band, integrator, kp, ki)
+
+
+def test_override_bits_in_port_order_bit_zero_first():
+    settings = loop_bench.logic_settings(3, 64.25, 1.0, 0.0)
+    settings["ratio_p"], settings["ratio_s"] = 6, 1
+    bits = loop_bench.override_bits(settings)
+    assert len(bits) == 61
+    assert bits[:5] == [("ratio_p0", 0), ("ratio_p1", 1), ("ratio_p2", 1), ("ratio_s0", 1), ("ratio_s1", 0)]
+    assert bits[5] == ("band_override", 1)
+    assert bits[6:11] == [(f"band_value{k}", int(k < 2)) for k in range(5)]
+    integrator = dict(bits)
+    assert [k for k in range(23) if integrator[f"integrator_value{k}"]] == [14, 22]
+    assert [k for k in range(12) if integrator[f"kp_value{k}"]] == [10]
+    assert bits[-1] == ("lock_lost_clear", 0)
+
+
+def test_override_bits_refuse_missing_unknown_or_garbled_settings():
+    settings = loop_bench.logic_settings(3, 64.0, 1.0, 0.0)
+    missing = dict(settings)
+    del missing["ki_value"]
+    with pytest.raises(RuntimeError, match="missing"):
+        loop_bench.override_bits(missing)
+    with pytest.raises(RuntimeError, match="unknown"):
+        loop_bench.override_bits({**settings, "kd_value": 1})
+    with pytest.raises(RuntimeError, match="does not fit"):
+        loop_bench.override_bits({**settings, "ratio_s": 1.0})
+
+
+def test_override_sources_tie_each_bit():
+    lines = loop_bench.override_sources(loop_bench.logic_settings(1, 0.0, 0.0, 0.0)).splitlines()
+    assert len(lines) == 61
+    assert "vband_value0 band_value0 0 {vdd}" in lines
+    assert "vband_value1 band_value1 0 0" in lines
+
+
+def shim_ports():
+    text = (ROOT / "benches" / "cosim" / "akita_logic_cosim.sv").read_text()
+    ports = []
+    for direction, low, high, name in re.findall(
+            r"^\s*(input|output)\s+logic\s+(?:\[(\d+):(\d+)\]\s+)?(\w+)", text, re.M):
+        if low:
+            assert low == "0", f"{name} must ascend from bit 0"
+            ports += [f"{name}{k}" for k in range(int(high) + 1)]
+        else:
+            ports.append(name)
+    return ports
+
+
+def test_bridged_subcircuit_matches_the_shim_and_the_deck():
+    text = (ROOT / "benches" / "cosim" / "akita_logic_bridged.inc").read_text()
+    header = re.search(r"^\.subckt akita_logic_bridged (.*?)\n(?!\+)", text, re.S | re.M).group(1)
+    subcircuit_ports = header.replace("\n+", " ").split()
+    renamed = {f"q{k}": f"word{k}" for k in range(17)}
+    deck_order = ["ref_clk", "div_clk", "rst_n", *loop_bench.WORD, *loop_bench.override_nodes(),
+                  *loop_bench.OUTPUTS]
+    assert subcircuit_ports == deck_order
+    assert [renamed.get(port, port) for port in subcircuit_ports] == shim_ports()
+
+
+def test_loop_deck_ties_every_override_and_instantiates_the_logic():
+    settings = loop_bench.logic_settings(9, 62.88, 0.35, 0.0053)
+    text = loop_bench.deck("header.sp", "cells.spice", 0.7, settings, 13e-9, 30e-9, "loop.txt")
+    joined = text.replace("\n+", " ")
+    logic = re.search(r"^xlogic (.*) akita_logic_bridged$", joined, re.M).group(1).split()
+    assert logic == ["ref_clk", "div_clk", "rst_n", *loop_bench.WORD, *loop_bench.override_nodes(),
+                     *loop_bench.OUTPUTS]
+    for node, bit in loop_bench.override_bits(settings):
+        assert f"\nv{node} {node} 0 {'{vdd}' if bit else '0'}\n" in text
+    assert 'echo "loop_end = $&last"' in text
+
+
+def tap_table(rises, glitch=None):
+    """Waveforms of the even taps, each rising once at its time (never for None)."""
+    from measure.wrdata import parse_wrdata
+
+    lines = ["time " + " ".join(tdc_lsb.vectors())]
+    for k in range(0, 2000):
+        t = k * 0.5e-12
+        levels = []
+        for index, rise in enumerate(rises):
+            high = rise is not None and t >= rise
+            if index == glitch and 100e-12 <= t < 120e-12:
+                high = True
+            levels.append("0.7" if high else "0.0")
+        lines.append(f"{t:.6e} " + " ".join(levels))
+    return parse_wrdata(lines)
+
+
+def line_rises(step):
+    return [tdc_lsb.START + 20e-12 + step * tap for tap in tdc_lsb.TAPS]
+
+
+def test_tdc_step_from_the_taps():
+    assert tdc_lsb.lsb_from_waves(tap_table(line_rises(7e-12)), 0.7) == pytest.approx(7e-12, abs=0.05e-12)
+    assert tdc_lsb.lsb_from_waves(tap_table(line_rises(14e-12)), 0.7) == pytest.approx(14e-12, abs=0.05e-12)
+    # a glitch before the start edge is not the start edge
+    assert tdc_lsb.lsb_from_waves(tap_table(line_rises(7e-12), glitch=3), 0.7) == pytest.approx(
+        7e-12, abs=0.05e-12)
+
+
+def test_tdc_step_refuses_a_garbled_line():
+    from measure.wrdata import parse_wrdata
+
+    with pytest.raises(MeasurementError, match="in order"):
+        tdc_lsb.lsb_from_waves(tap_table(line_rises(7e-12)[::-1]), 0.7)
+    with pytest.raises(MeasurementError, match="0 times"):
+        tdc_lsb.lsb_from_waves(tap_table([None] * len(tdc_lsb.TAPS)), 0.7)
+    with pytest.raises(MeasurementError, match="outside"):
+        tdc_lsb.lsb_from_waves(tap_table(line_rises(40e-12)), 0.7)
+    with pytest.raises(MeasurementError, match="no vector"):
+        tdc_lsb.lsb_from_waves(parse_wrdata(["time v(xtdc.tap0)", "0 0", "1e-9 0.7"]), 0.7)
+
+
+STATUS_HEADER = "# time_ns state locked lock_lost error_code band kp ki trim_g band_step"
+
+
+def test_status_records():
+    records = loop_bench.parse_status([STATUS_HEADER, "2.0000 1 0 0 0 9 512 1966 0 72",
+                                       "6.0000 5 0 0 0 9 512 1966 0 72  # trim"])
+    assert len(records) == 2
+    assert records[1]["state"] == 5
+    assert records[1]["kp"] == 512
+    assert records[0]["time_ns"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("10.0 8 0 0 0 9 512 1966 0", "fields"),
+    ("10.0 8 0 0 0 9 512 1966 0 72 1", "fields"),
+    ("10.0 8 0 0 0 9 512 x 0 72", "not a number"),
+    ("10.0 8 0 0 0 9 512 1966 4096 72", "does not fit"),
+    ("10.0 16 0 0 0 9 512 1966 0 72", "does not fit"),
+    ("2.0 8 0 0 0 9 512 1966 0 72", "does not follow"),
+])
+def test_status_refuses_a_garbled_line(line, message):
+    with pytest.raises(MeasurementError, match=message):
+        loop_bench.parse_status(["2.0 1 0 0 0 9 512 1966 0 72", line])
+
+
+def test_status_without_records():
+    with pytest.raises(MeasurementError, match="no records"):
+        loop_bench.parse_status([STATUS_HEADER])
+
+
+def status_run(trim_cycles, reported_after, trim_g=967, kp=357, ki=346, error=False):
+    records = []
+    time_ns = 1.0
+    states = [1] + [5] * trim_cycles + [6] * 17 + [8] * 40
+    for index, state in enumerate(states):
+        if error and index == 5:
+            state = 15
+        done = index >= 1 + trim_cycles + reported_after
+        records.append({"time_ns": time_ns, "state": state, "locked": 0, "lock_lost": 0,
+                        "error_code": 4 if state == 15 else 0, "band": 9,
+                        "kp": kp if state == 8 else 512, "ki": ki if state == 8 else 1966,
+                        "trim_g": trim_g if done else 0, "band_step": 72})
+        time_ns += 4.0
+    return records
+
+
+def test_trim_result_reads_the_last_record():
+    result = loop_bench.trim_result(status_run(114, 30))
+    assert result["trim_g"] == pytest.approx(967 / 2048)
+    assert result["trim_kp"] == pytest.approx(357 / 1024)
+    assert result["trim_ki"] == pytest.approx(346 / 65536)
+    assert result["trim_cycles"] == 114 + 17
+    assert result["trim_band_step"] == 72
+
+
+def test_trim_result_fails_without_g_or_on_the_error_state():
+    with pytest.raises(RuntimeError, match="no g"):
+        loop_bench.trim_result(status_run(114, 100))
+    with pytest.raises(RuntimeError, match="error state"):
+        loop_bench.trim_result(status_run(114, 30, error=True))
+    with pytest.raises(RuntimeError, match="never entered"):
+        loop_bench.trim_result([dict(record, state=8) for record in status_run(0, 0)])
+
+
+def test_model_g_from_fitted_periods_and_thresholds():
+    params = read_params(ROOT / "tests" / "cases" / "model_params_test.txt")
+    # 0.2 ps a code over the 200 ps period, 4 ns a cycle, 8 ps a code
+    assert loop_bench.model_g(params, 10) == pytest.approx(0.2 / 200 * 4000 / 8, rel=1e-6)
+    # twice the slope at the band is twice the g
+    params["dco_period_fine127_ps"][10] = params["dco_period_fine0_ps"][10] + 50.8
+    assert loop_bench.model_g(params, 10) == pytest.approx(2 * 0.2 / 200 * 4000 / 8, rel=1e-6)
+
+
+def test_model_g_refuses_a_rising_frequency():
+    params = read_params(ROOT / "tests" / "cases" / "model_params_test.txt")
+    params["dco_period_fine127_ps"] = list(params["dco_period_fine0_ps"])
+    with pytest.raises(RuntimeError, match="not positive"):
+        loop_bench.model_g(params, 10)

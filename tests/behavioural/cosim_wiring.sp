@@ -1,17 +1,33 @@
-bit order of the bridged loop logic
+bit order of the bridged akita_logic
 .param vdd=0.7
 .csparam vdd_value={vdd}
-.include ../../benches/cosim/loop_logic_bridged.inc
+.include ../../benches/cosim/akita_logic_bridged.inc
 
 vhigh high 0 {vdd}
 vlow low 0 0
-vreset rst_n 0 pwl(0 0 1n 0 1.02n {vdd})
+* reset pulse after time zero, since d_cosim can miss an edge at time zero
+vreset rst_n 0 pwl(0 {vdd} 20p {vdd} 40p 0 1n 0 1.02n {vdd})
 vreference ref_clk 0 pulse(0 {vdd} 1.99n 20p 20p 1.98n 4n)
+vdivider div_clk 0 0
 
-* eleven ones with early low read e = +3, while the reversed order would read +2
-xlogic ref_clk rst_n high high high high high high high high high high high low low low low low low
-+ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dco_en p0 p1 p2 s0 s1
-+ loop_logic_bridged
+* word: eleven ones with early low read e = +3, while the reversed order would read +2
+* overrides, one line a port from ratio_p to lock_lost_clear, bit 0 first: P 4, S 1, band 3,
+* integrator 64.25, Kp 1.0, Ki 0, which the reversed order would read as P 1 (a bad ratio),
+* S 2, band 24, integrator 0.004 and Kp 0.002
+xlogic ref_clk div_clk rst_n
++ high high high high high high high high high high high low low low low low low
++ low low high
++ high low
++ high
++ high high low low low
++ high
++ low low low low low low low low low low low low low low high low low low low low low low high
++ high
++ low low low low low low low low low low high low
++ low low low low low low low low low low low low
++ low
++ band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ dco_en p0 p1 p2 s0 s1 akita_logic_bridged
 
 .control
 set num_threads=1

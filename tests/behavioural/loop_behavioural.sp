@@ -1,6 +1,6 @@
 closed loop on behavioural blocks with the logic in d_cosim
 * the initial dco phase puts the first sampled divider edge 8.4 LSB ahead of its reference edge
-.param vdd=0.7 dco_phase=283
+.param vdd=0.7 dco_phase=271
 .csparam vdd_half={vdd/2}
 .include behavioural_blocks.inc
 
@@ -9,15 +9,13 @@ areference_control 0 ref_clk reference
 .model reference d_osc cntl_array=[-1 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
-vreset reset 0 pwl(0 0 1n 0 1.02n {vdd})
+* reset pulse after time zero, since d_cosim can miss an edge at time zero
+vreset reset 0 pwl(0 {vdd} 20p {vdd} 40p 0 1n 0 1.02n {vdd})
 areset [reset] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
 
-* logic
-alogic [ref_clk rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16]
-+ [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dco_en p0 p1 p2 s0 s1]
-+ loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["loop_logic_cosim.vvp"] delay=10e-12
+* logic and its override inputs, written into the run folder by the test
+.include akita_logic.inc
 acode [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6]
 + [band0_a band1_a band2_a band3_a band4_a fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a]
 + code_bridge

@@ -1,6 +1,6 @@
 closed loop on behavioural blocks with the loop sign inverted at the logic input
 * the initial dco phase puts the first sampled divider edge 8.4 LSB ahead of its reference edge
-.param vdd=0.7 dco_phase=283
+.param vdd=0.7 dco_phase=271
 .csparam vdd_half={vdd/2}
 .include behavioural_blocks.inc
 
@@ -9,34 +9,33 @@ areference_control 0 ref_clk reference
 .model reference d_osc cntl_array=[-1 1] freq_array=[250e6 250e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
-vreset reset 0 pwl(0 0 1n 0 1.02n {vdd})
+* reset pulse after time zero, since d_cosim can miss an edge at time zero
+vreset reset 0 pwl(0 {vdd} 20p {vdd} 40p 0 1n 0 1.02n {vdd})
 areset [reset] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1e-12 fall_delay=1e-12
 
-* logic
 * every word bit inverted, so the filter sees -e
-ainvert0 q0 w0 word_inverter
-ainvert1 q1 w1 word_inverter
-ainvert2 q2 w2 word_inverter
-ainvert3 q3 w3 word_inverter
-ainvert4 q4 w4 word_inverter
-ainvert5 q5 w5 word_inverter
-ainvert6 q6 w6 word_inverter
-ainvert7 q7 w7 word_inverter
-ainvert8 q8 w8 word_inverter
-ainvert9 q9 w9 word_inverter
-ainvert10 q10 w10 word_inverter
-ainvert11 q11 w11 word_inverter
-ainvert12 q12 w12 word_inverter
-ainvert13 q13 w13 word_inverter
-ainvert14 q14 w14 word_inverter
-ainvert15 q15 w15 word_inverter
-ainvert16 q16 w16 word_inverter
+ainvert0 r0 q0 word_inverter
+ainvert1 r1 q1 word_inverter
+ainvert2 r2 q2 word_inverter
+ainvert3 r3 q3 word_inverter
+ainvert4 r4 q4 word_inverter
+ainvert5 r5 q5 word_inverter
+ainvert6 r6 q6 word_inverter
+ainvert7 r7 q7 word_inverter
+ainvert8 r8 q8 word_inverter
+ainvert9 r9 q9 word_inverter
+ainvert10 r10 q10 word_inverter
+ainvert11 r11 q11 word_inverter
+ainvert12 r12 q12 word_inverter
+ainvert13 r13 q13 word_inverter
+ainvert14 r14 q14 word_inverter
+ainvert15 r15 q15 word_inverter
+ainvert16 r16 q16 word_inverter
 .model word_inverter d_inverter rise_delay=1e-12 fall_delay=1e-12
-alogic [ref_clk rst_n w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16]
-+ [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dco_en p0 p1 p2 s0 s1]
-+ loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["loop_logic_cosim.vvp"] delay=10e-12
+
+* logic and its override inputs, written into the run folder by the test
+.include akita_logic.inc
 acode [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6]
 + [band0_a band1_a band2_a band3_a band4_a fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a]
 + code_bridge
@@ -50,7 +49,7 @@ xtdc div_clk ref_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 early btdc
 xretime therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11
 + therm12 therm13 therm14 therm15 early ref_clk
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 bretime
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 bretime
 
 * edges for the measurements
 aprobe [ref_clk div_clk] [ref_a div_a] probe_bridge

@@ -6,10 +6,7 @@ import concurrent.futures
 import json
 import os
 import pathlib
-import re
-import subprocess
 import sys
-import threading
 
 import numpy as np
 
@@ -17,6 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_presets  # noqa: E402
+import loop_bench  # noqa: E402
 from measure.edges import mean_frequency, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.loop import measure_loop  # noqa: E402
@@ -27,27 +25,22 @@ VDD = 0.7
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 N_RATIO = 20
-P_COUNT, S_COUNT = 5, 0
 TARGET_HZ = N_RATIO * F_REF
 
-# g for the 8 ps stage of the behavioural TDC and 4.10 MHz a fine code at tt
+# the 8 ps stage of the behavioural TDC
 TDC_LSB = 8e-12
-LOOP_G = 4.10e6 / TARGET_HZ * T_REF / TDC_LSB
-KP = 0.165 / LOOP_G
-KI = 0.0025 / LOOP_G
 
 PHASE_ERROR = 8 * TDC_LSB
 FIRST_EDGE = 1e-9
 CYCLES = 40
-MAX_STEP = 4e-12
-RUN_TIMEOUT_S = 3600
+# the load edge and the skipped edge have records too
+LEAD_RECORDS = 2
 
 # the reference feeds only XSPICE blocks, and a 1 ps edge puts its adc_bridge event on the pwl breakpoint
 REF_EDGE = 1e-12
 
 BEHAVIOURAL = ROOT / "tests" / "behavioural"
 NETLIST = ROOT / "build" / "netlist"
-COSIM = ROOT / "build" / "cosim" / "loop_logic_cosim.vvp"
 OUT = ROOT / "build" / "swap"
 
 DCO_CELLS = ["dco", "outdrv"]
@@ -60,10 +53,10 @@ STEPS = {
     "b": "transistor dco and divider, behavioural tdc and retime",
 }
 
-WORD = " ".join(f"q{k}" for k in range(17))
+WORD = " ".join(loop_bench.WORD)
 THERM = " ".join(f"therm{k}" for k in range(16))
-CODES = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
-OUTPUTS = CODES + ["dco_en", "p0", "p1", "p2", "s0", "s1"]
+CODES = loop_bench.CODES
+OUTPUTS = loop_bench.OUTPUTS
 
 
 class SwapError(RuntimeError):
@@ -110,15 +103,16 @@ def includes(step):
     return "\n".join(f".include {path}" for path in paths)
 
 
-def deck(step, header, second_edge, stop, waves):
-    logic_out = " ".join(f"d_{name}" for name in OUTPUTS)
+def deck(step, header, settings, second_edge, stop, waves):
+    logic_out = [f"d_{name}" for name in OUTPUTS]
+    probes = ["v(ref_clk)", "v(clk_out)", "v(div_clk)", "i(vsupply)"]
     return f"""akita-forward swap step {step}, {STEPS[step]}
 .include {header}
 {includes(step)}
 
 * supply ramped from zero because the latches have no operating point at cold
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
-vreset reset 0 pwl(0 0 0.5n 0 0.52n {{vdd}})
+vreset reset 0 {loop_bench.RESET_PWL}
 areset [reset] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
 
@@ -128,11 +122,9 @@ aref [ref_clk] [ref_d] ref_in
 .model ref_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12
 
 * logic
-alogic [ref_d rst_n {WORD}]
-+ [{logic_out}]
-+ loop_logic
-.model loop_logic d_cosim simulation="ivlng" sim_args=["loop_logic_cosim.vvp"] delay=10e-12
-aout [{logic_out}]
+{loop_bench.digital_overrides(settings)}
+{loop_bench.cosim_instance("ref_d", "div_clk_d", "rst_n", loop_bench.WORD, logic_out)}
+aout [{" ".join(logic_out)}]
 + [{" ".join(OUTPUTS)}] logic_out
 .model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
@@ -150,62 +142,25 @@ xtdc div_clk_d ref_d {THERM} early btdc
 xretime {THERM} early ref_d {WORD} bretime
 
 .options method=trap
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic
-let steps = length(time)
-echo "swap_steps = $&steps"
-wrdata {waves} v(ref_clk) v(clk_out) v(div_clk) i(vsupply)
-.endc
+{loop_bench.control_block(stop, probes, waves)}
 .end
 """
 
 
-def prepare(folder, presets):
+def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
-    config = [f"band {presets['band']}", f"integrator {presets['fine']:.6f}", f"kp {KP:.6f}", f"ki {KI:.6f}",
-              f"p {P_COUNT}", f"s {S_COUNT}"]
-    (folder / "loop_logic.cfg").write_text("\n".join(config) + "\n")
-    if not COSIM.is_file():
-        raise SwapError(f"{COSIM} is missing, run make cosim")
-    link = folder / "loop_logic_cosim.vvp"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(COSIM)
+    loop_bench.write_spiceinit(folder)
+    loop_bench.link_cosim(folder)
 
 
-def run_ngspice(text, folder, name):
-    """Runs one deck and returns its time steps and the CPU seconds of that ngspice process alone."""
-    (folder / f"{name}.sp").write_text(text)
-    for stale in (f"{name}.txt", "loop_logic.trace"):
-        (folder / stale).unlink(missing_ok=True)
-
-    # wait4 reads the usage of this child only, since the other step's ngspice runs at the same time
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        timer = threading.Timer(RUN_TIMEOUT_S, process.kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-
-    log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if process.returncode != 0 or "swap_steps =" not in log_text:
-        tail = "\n".join(log_text.splitlines()[-20:])
-        raise SwapError(f"{folder.name}/{name} did not finish (exit {process.returncode}):\n{tail}")
-    if re.search(r"^\s*error", log_text, re.M | re.I):
-        raise SwapError(f"{folder.name}/{name} reported an error, see {folder / name}.log")
-    steps = int(float(re.search(r"swap_steps = (\S+)", log_text).group(1)))
-    return steps, cpu
+def run_ngspice(text, folder, name, stop):
+    """Time steps and CPU seconds of one run, which counts only when its transient reached stop."""
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    try:
+        run = loop_bench.run_ngspice(text, folder, name, stop)
+    except RuntimeError as error:
+        raise SwapError(f"{folder.name}: {error}") from None
+    return run["steps"], run["cpu_s"]
 
 
 def second_reference_edge(waves):
@@ -226,9 +181,9 @@ def second_reference_edge(waves):
 
 def judge(folder, preset_fine, cycles):
     waves = read_wrdata(folder / "loop.txt")
-    trace = read_trace(folder / "loop_logic.trace")
-    if len(trace) != cycles:
-        raise SwapError(f"trace holds {len(trace)} records, {cycles} expected")
+    trace = read_trace(folder / loop_bench.TRACE)
+    if len(trace) != cycles + LEAD_RECORDS:
+        raise SwapError(f"trace holds {len(trace)} records, {cycles + LEAD_RECORDS} expected")
     figures, verdict = measure_loop(waves, trace, n=N_RATIO, vdd=VDD, preset_fine=preset_fine)
 
     # divider lead on each judged reference edge, positive when the divider edge is early
@@ -240,7 +195,7 @@ def judge(folder, preset_fine, cycles):
     return {
         "locked": verdict.locked and bool(np.all(np.abs(leads) < dco_period)),
         "worst_code": verdict.worst_code,
-        "first_code": int(trace.code[0]),
+        "first_code": int(trace.code[LEAD_RECORDS]),
         "judged_codes": [int(code) for code in trace.last(16).code],
         "output_cycles": verdict.output_cycles,
         "expected_cycles": verdict.expected_cycles,
@@ -251,20 +206,22 @@ def judge(folder, preset_fine, cycles):
     }
 
 
-def run_step(step, header, presets, cycles):
+def run_step(step, header, presets, settings, cycles):
     folder = OUT / (step if cycles == CYCLES else f"{step}_{cycles}")
-    prepare(folder, presets)
+    prepare(folder)
 
     # free run with the reference held after the edge that loads the presets
     look = FIRST_EDGE + 4 * T_REF
-    probe_steps, probe_cpu = run_ngspice(deck(step, header, None, look, "probe.txt"), folder, "probe")
+    probe_steps, probe_cpu = run_ngspice(deck(step, header, settings, None, look, "probe.txt"), folder, "probe",
+                                         look)
     probe = read_wrdata(folder / "probe.txt")
     second_edge = second_reference_edge(probe)
     output = rising_edges(probe.time, probe["v(clk_out)"], VDD / 2)
     free_running = mean_frequency(output, start=FIRST_EDGE + 2 * T_REF)
     stop = second_edge + (cycles + 0.75) * T_REF
 
-    loop_steps, loop_cpu = run_ngspice(deck(step, header, second_edge, stop, "loop.txt"), folder, "loop")
+    loop_steps, loop_cpu = run_ngspice(deck(step, header, settings, second_edge, stop, "loop.txt"), folder,
+                                       "loop", stop)
     result = judge(folder, presets["fine"], cycles)
     result.update(step=step, cycles=cycles, probe_cpu_s=probe_cpu, loop_cpu_s=loop_cpu, steps=loop_steps,
                   free_running_hz=free_running)
@@ -322,12 +279,14 @@ def main(argv=None):
     presets = json.loads(args.presets.read_text()) if args.presets else presets_at_tt(header, OUT)
     print(f"presets: band {presets['band']}, fine {presets['fine']:.4f}, "
           f"{presets['gain_mhz_per_code']:.3f} MHz a code")
-    print(f"gains: g = {LOOP_G:.4f}, kp = {KP:.6f}, ki = {KI:.6f}")
+    g, kp, ki = loop_bench.loop_gains(presets["gain_mhz_per_code"] * 1e6, TDC_LSB)
+    settings = loop_bench.logic_settings(presets["band"], presets["fine"], kp, ki)
+    print(f"gains: g = {g:.4f}, kp = {kp:.6f}, ki = {ki:.6f}")
     sys.stdout.flush()
 
     # two ngspice processes at most, one a step
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {step: pool.submit(run_step, step, header, presets, args.cycles) for step in steps}
+        futures = {step: pool.submit(run_step, step, header, presets, settings, args.cycles) for step in steps}
     failed = False
     for step in steps:
         try:
@@ -344,6 +303,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SwapError, MeasurementError, dco_presets.PresetError, OSError) as error:
+    except (SwapError, MeasurementError, RuntimeError, OSError) as error:
         print(f"run_swap: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,8 +4,8 @@ The logic bench closes the loop of the product logic (akita_logic) around the re
 
 | Image | Top | Sources |
 |---|---|---|
-| logic_bench.vvp | logic_bench (benches/logic/logic_bench.sv) | model/*.sv, rtl/*.sv except the first loop's loop_logic.sv |
-| reset_test.vvp | reset_test (benches/logic/reset_test.sv) | rtl/*.sv except loop_logic.sv |
+| logic_bench.vvp | logic_bench (benches/logic/logic_bench.sv) | model/*.sv, rtl/*.sv |
+| reset_test.vvp | reset_test (benches/logic/reset_test.sv) | rtl/*.sv |
 
 The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt and ff are inputs of the bench.
 
