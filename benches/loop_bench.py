@@ -42,7 +42,7 @@ LOCK_CYCLES = 40
 EDGE = 50e-12
 MAX_STEP = 4e-12
 
-# the trim on behavioural blocks reports g 150 to 210 cycles after the presets load, and
+# the trim on behavioural blocks reports g about 210 cycles after the presets load, and
 # begins its first ramp pair only once |e| <= 1, so its runs start at zero phase
 TRIM_CYCLES = 260
 TRIM_PHASE_STEPS = 0

@@ -23,7 +23,7 @@ make netlists cosim
 python3 tests/behavioural/swap/run_swap.py
 ```
 
-The runner finds the presets, runs steps A and B side by side (one ngspice process each), and prints the figures below. `--step a` or `--step b` runs one step. `--presets FILE` takes the dco_presets.json of an earlier preset finder run at tt instead of a new search, and `--cycles` sets the length of the closed loop. Each step runs in build/swap/a or build/swap/b, which holds the decks, logs, waveforms and loop_logic.trace. The runner exits non-zero when a run does not finish or a step does not lock.
+The runner finds the presets, runs steps A and B side by side (one ngspice process each), and prints the figures below. `--step a` or `--step b` runs one step. `--presets FILE` takes the dco_presets.json of an earlier preset finder run at tt instead of a new search, and `--cycles` sets the length of the closed loop. Each step runs in build/swap/a or build/swap/b, which holds the decks, logs, waveforms and akita_logic.trace. The runner exits non-zero when a run does not finish or a step does not lock.
 
 ## Results
 
@@ -63,4 +63,4 @@ After these runs the DCO's banks were given bias resistors on their far plates, 
 | Supply power, DCO and lane (and divider in B) | 2.31 mW | 2.33 mW |
 | CPU time, closed loop and probe | 96.4 s and 8.7 s | 300.0 s and 27.1 s |
 
-Both steps lock, so with the transistor DCO and divider the loop behaves as it did on behavioural blocks. Step C, the full transistor loop, is the loop bench (doc/loop.md).
+Both steps lock, so with the transistor DCO and divider the loop behaves as it did on behavioural blocks. Step C, the full transistor loop, is the loop bench ("Closed loop on transistors").

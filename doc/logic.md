@@ -269,7 +269,7 @@ With tests/faults/logic_count_rising_edge.patch applied to a copy of the same tr
 
 Every row meets a lock time of at most 5 µs, a bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking. The ss row has the least margin, 0.07 dB of peaking. The run with tests/cases/model_params_test.txt was not repeated.
 
-Not run: the transistor loop through the cosim shim of akita_logic, and a gate-level simulation. The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
+Not run: a gate-level simulation. The transistor loop runs akita_logic through the cosim shim with its overrides ("Closed loop on transistors"). The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
 
 ## Co-simulation
 

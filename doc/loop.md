@@ -1,47 +1,133 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop_bench.py`, the command bench `loop`) closes the loop at 5.0 GHz (N = 20, P = 5, S = 0) with every analog block as transistors and the logic running in ngspice through d_cosim. The deck instantiates `analog_top` (design/analog_top.spice), which contains refbuf, tdc, retime, dco, divider and outdrv with the clock lane, and the bridged logic of benches/cosim. The reference comes from a PWL source with 50 ps edges through 50 Ω. The supply is ramped from zero over 50 ps and the run starts with `uic`, because the latches have no operating point at -40 °C. The maximum step is 4 ps with trapezoidal integration.
+The loop bench (`benches/loop_bench.py`, the command bench `loop`) closes the loop at 5.0 GHz (N = 20, P = 5, S = 0) with every analog block as transistors and the product logic, akita_logic, running in ngspice through d_cosim. The deck instantiates `analog_top` (design/analog_top.spice), which contains refbuf, tdc, retime, dco, divider and outdrv with the clock lane, and the bridged logic of benches/cosim. The reference comes from a PWL source with 50 ps edges through 50 Ω. The supply is ramped from zero over 50 ps and the run starts with `uic`, because the latches have no operating point at -40 °C. The maximum step is 4 ps with trapezoidal integration.
+
+## Logic in the deck
+
+The shim benches/cosim/akita_logic_cosim.sv wraps akita_logic and only adapts its ports. It reads no file and drives nothing of its own into the top. d_cosim hands over the most significant bit of each Verilog port first, so the shim declares every bus in ascending order ([0:16], [0:22] and so on), which puts bit 0 first, as in the netlist. `make cosim` compiles the shim and the RTL into build/cosim/akita_logic_cosim.vvp, and ngspice finds it in the folder that it runs in (a link is enough).
+
+benches/cosim/akita_logic_bridged.inc holds the subcircuit `akita_logic_bridged`, which puts an adc_bridge on every input (threshold vdd/2, 1 ps) and a dac_bridge on every output (20 ps edges), so every output drives the next block's own input inverter. The output delay of the d_cosim model (10 ps) stands for the clock-to-output time of the logic's flops. Its ports, in this order:
+
+| Ports | Width | Driven by |
+|---|---|---|
+| ref_clk, div_clk, rst_n | 1 each | refbuf, the divider, the deck's reset source |
+| q0 to q16 | 17 | the retiming flops (word[16] is early) |
+| ratio_p0 to ratio_p2, ratio_s0, ratio_s1 | 3, 2 | override sources |
+| band_override, band_value0 to band_value4 | 1, 5 | override sources |
+| integrator_override, integrator_value0 to integrator_value22 | 1, 23 | override sources |
+| gain_override, kp_value0 to kp_value11, ki_value0 to ki_value11 | 1, 12, 12 | override sources |
+| lock_lost_clear | 1 | override source |
+| band0 to band4, fine0 to fine6, dco_en, p0 to p2, s0, s1 | 18 | outputs to the DCO and the divider |
+
+The loop bench presets the logic through its override inputs, as bring-up would. Every override bit is a node of its own, tied by a voltage source to vdd or to 0 (for example `vkp_value3 kp_value3 0 {vdd}`), and the deck writes them from the values below. The top then loads band and integrator at the first rising edge of ref_clk after reset, skips the next edge, whose word was sampled while the DCO was stopped, and runs its PI filter from the edge after that.
+
+| Override | Loop bench | Trim run |
+|---|---|---|
+| ratio_p, ratio_s | 5, 0 | 5, 0 |
+| band_override, band_value | 1, preset band | 1, preset band |
+| integrator_override, integrator_value | 1, round(65536 × preset fine) | 1, round(65536 × preset fine) |
+| gain_override | 1 | 0 |
+| kp_value, ki_value | round(1024 Kp), round(65536 Ki) | 0, 0 (unused) |
+| lock_lost_clear | 0 | 0 |
+
+The reset source stays high for 20 ps, falls to low and is released at 0.52 ns, before the first reference edge at 1 ns. d_cosim sets its inputs before the Verilog processes start, so a reset that is low from time zero would give the top no falling edge.
+
+The shim writes two files in the run folder, one record for every rising edge of ref_clk while rst_n is high, each from the top's own status outputs 1 ps after the edge. akita_logic.trace holds `time_ns e early fine integrator`, the format that benches/measure reads (e is the code consumed at the edge, integrator in fine codes with ten decimals, written as x when any bit is unknown). akita_logic.status holds `time_ns state locked lock_lost error_code band kp ki trim_g band_step` as integers (kp in 1/1024, ki in 1/65536, trim_g in 1/2048). The first two records of a run from presets belong to the load edge and the skipped edge.
 
 ## Presets
 
 The bench finds its own presets at the corner that it is given, in three steps.
 
-1. The preset finder (`benches/dco_presets.py`) runs the DCO with its real loads alone, picks the band whose fine 64 lies nearest 5.0 GHz and interpolates the fractional fine code between neighbouring codes.
-2. The whole deck is run with the loop open (Kp = Ki = 0) at the rounded code, with the reference running, and the output frequency is measured over about 45 cycles. The preset is moved by the DCO's local slope to the code that gives 5.0 GHz in the whole deck. Before the DCO's banks were biased this moved the tt preset from 87.78 to 85.91 (the failure note on the loop presets gives the cause).
-3. The whole deck is run with the reference held after its first edge, which loads the presets and starts the DCO. The third divider edge after that sets the time of the next reference edge, 64 ps (8 LSB of the 8 ps typical TDC step) after the divider edge at the TDC pins, so the divider starts early by 8 LSB.
+1. The preset finder (`benches/dco_presets.py`) runs the DCO with its real loads alone, picks the band whose fine 64 lies nearest 5.0 GHz and interpolates the fractional fine code between neighbouring codes. Its local slope at 5.0 GHz, in Hz per fine code, is the DCO gain of the corner.
+2. The whole deck is run with the loop open (Kp = Ki = 0) at the rounded code, with the reference running, and the output frequency is measured over about 45 cycles. The preset is moved by the DCO's local slope to the code that gives 5.0 GHz in the whole deck.
+3. The whole deck is run with the reference held after its first edge, which loads the presets and starts the DCO. The third divider edge after that sets the time of the next reference edge, 8 TDC steps of this corner after the divider edge at the TDC pins, so the divider starts early by 8 LSB.
 
-The closed loop then runs for 40 reference cycles from that edge. The logic skips the first word after the DCO starts, because that word was sampled while the DCO was stopped.
+The closed loop then runs for 40 reference cycles from that edge.
 
 ## Gains
 
-No trim exists yet, so every corner runs with gains set from g measured at tt: 4.10 MHz per fine code from the preset finder at 5.0 GHz and a TDC LSB of 6.93 ps from the tdc bench (run build/sim_tdc_tt) give g = 0.473 TDC codes per reference cycle per fine code. Kp = 0.165/g = 0.349 and Ki = 0.0025/g = 0.00528, which the logic rounds to 357/1024 and 346/65536. At the other corners g differs (the fine LSB is 5.95 MHz at ss and 2.19 MHz at ff, the TDC LSB 9.33 ps and 5.20 ps), so the bandwidth there is not the trimmed 10 MHz.
+The gains are those that the trim would set at the corner, from the corner's own DCO gain and TDC step:
+
+    g = |df/dfine| / 5.0 GHz × 4 ns / LSB,   Kp = 0.165 / g,   Ki = 0.0025 / g
+
+where g is in TDC codes per reference cycle per fine code. The TDC step comes from one short run of the TDC alone (benches/tdc_lsb.py, about 3 s of CPU). The divider input rises once through 50 Ω with the reference held low, and the step is the delay from tap 0 to tap 14 over 14 stages. Both taps carry the rising edge, so the rising and falling delays of a stage count equally. Hand runs of this deck at tt, ss and ff, made once while the bench was written, gave 6.75, 9.22 and 5.10 ps, against 6.93, 9.33 and 5.20 ps from the threshold sweep of the tdc bench in the first loop. The bench prints the DCO gain, the TDC step, g, Kp and Ki and their codes.
 
 ## Judgement
 
-`benches/measure` reads the run's wrdata table and the logic's trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
+`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
+
+## Trim on transistors
+
+`make trim-tt` runs the same deck at tt from the same presets with gain_override low (`benches/loop_bench.py --trim --corner tt --out build/trim_tt`), so that the product logic trims its gains on the transistors. It builds the header from the locked limits and the netlist from build/netlist, since it runs outside signoff. The run starts at zero phase, because the trim begins its first ramp pair only once |e| ≤ 1, and lasts 260 reference cycles. On the behavioural blocks the logic reports g about 210 cycles after the load. With band_override high the logic skips the measurement of the band step H, so band_step keeps its default. The bench reads trim_g, kp, ki and band_step from the last status record and prints the trimmed g against the g of the fitted models at the preset band (`MODEL_PARAMS=FILE`, a model parameter file of tt), or against its own g from the preset finder and the TDC run when no file is given. It exits non-zero when they differ by more than 10%.
+
+## Closed loop on behavioural blocks
+
+tests/behavioural/loop_behavioural.sp closes the loop on XSPICE models with akita_logic in d_cosim, and tests/test_behavioural_loop.py writes its override inputs, runs it and judges the trace. These blocks are test material and not part of the product.
+
+| Block | Model |
+|---|---|
+| reference | d_osc at 250 MHz, rising edges at 2 ns + k·4 ns |
+| DCO | d_osc driven by the sum fine + 64·band of the dac_bridge outputs, 5.1674 GHz at band 16 and fine 0, 5.001 GHz at fine 64, 4.8474 GHz at fine 127, so 5.0 GHz falls at fine 64.4167 with 2.4 MHz a code above fine 64, gated by dco_en |
+| divider | d_fdiv by 20, whose output also feeds the logic's div_clk |
+| TDC | 16 buffers of 8 ps on div_clk, a replica of 8 buffers on the reference, 16 sampling flops and an early flop |
+| retiming | 17 flops on the falling edge of the reference |
+
+The test writes akita_logic.inc into the run folder, with the d_cosim instance and one adc_bridge that ties each override bit to vdd or 0 (`cosim_instance` and `digital_overrides` of the loop bench), and the deck includes it from there. The overrides are band 16, the integrator preset, Kp = 0.66 and Ki = 0.010 (g = 0.25), P = 5 and S = 0. The DCO's initial phase (271°) places the first divider edge 67.6 ps (8.4 LSB) ahead of its reference edge. With 283°, the phase of the first loop, the product top's deck put it at 71.9 ps, so the phase was moved. Each run lasts 122 reference edges: the load edge, the skipped edge and 120 edges at which the filter runs. Locked means every code of the 16 judged records within ±2, and the divider edge within half a DCO period (100 ps) of its own reference edge at the first and last judged edge, so exactly 15·N DCO cycles lie between them. A copy of the deck, loop_behavioural_inverted.sp, inverts every word bit ahead of the logic, so the filter sees -e.
+
+| Case | Judged records | Codes judged | Divider lead at the judged ends | Result |
+|---|---|---|---|---|
+| preset 64.4167, 8 LSB start | 25 to 40 | -1 to 0 | -1.4 ps, 1.0 ps | locked, mean fine 64.44 |
+| preset 69.4167 (+5 codes) | 105 to 120 | -2 to -1 | -8.6 ps, -8.1 ps | locked |
+| preset 59.4167 (-5 codes) | 105 to 120 | 1 to 2 | 16.1 ps, 14.6 ps | locked |
+| inverted sign, preset 64.4167 | 25 to 40 | -8 throughout | 360 ps, 600 ps | not locked, cycles slip |
+| gain_override low, preset 64.4167, 1400 ns | last 16 of 348 | -1 to 1 | not measured | trimmed g 0.2485 (509/2048), Kp 0.663, Ki 0.0100, logic in lock |
+
+The trim case holds the logic in its trim and gain states for 195 edges and reports g at 838 ns, 209 edges after the load. The DCO's slope gives g = 0.244 above fine 64 and 0.260 below it, and the test requires the trimmed g within 10% of 0.25 and g·Kp and g·Ki within 2% of 0.165 and 0.0025. The test also requires a run without akita_logic.inc to fail. Each run of 120 cycles with a 5 ps largest step took 3.1 to 3.4 s of CPU time (user plus system) on the shared machine, and the trim case 10.1 s. The figures in this section come from one run of each case with akita_logic of commit 991340e.
+
+tests/behavioural/cosim_wiring.sp checks the bridged subcircuit with analog sources. Each port group carries a value that reads otherwise in the reversed bit order: a word of eleven ones with early low (e = +3, reversed +2), P = 4 (reversed 1, a bad ratio), S = 1 (reversed 2), band 3 (reversed 24), integrator 64.25 (reversed 0.004) and Kp = 1.0 (reversed 0.002). The deck reads the reset values at 1.5 ns, the presets after the load, and fine = 64 + 3 after the skipped edge, and the test reads both trace files. tests/test_loop_bench.py checks that the bridged subcircuit, the shim's port list and the loop deck's instance name the same ports in the same order.
 
 ## Cost
 
-The first closed-loop run at tt (881 FinFETs, before the wire loads between leaf cells were counted once) took 24.8 µs of CPU per device and time step, 200 s for 9,160 steps over 32 ns. The analog top now contains 875 FinFETs.
+The loop deck holds 875 FinFETs. The two closed-loop runs at tt took 24.2 and 26.6 µs of CPU per FinFET and time step, 1,127 and 1,240 s for about 44 reference periods, so a reference cycle costs 26 to 28 s. The trim runs went at 29 to 34 s a cycle while the machine was shared.
 
 ## Results
 
-These runs of benches/loop_bench.py were made at each corner with the environment that signoff gives a command bench, on the netlists of this release.
+The run below is `signoff sim signoff/akita.toml loop --corner tt`, made with the DCO of commit 2a1af6d (fine bank of PMOS loads, design/dco.sch with md5sum a096dccde7ea4f091803a7db03aac540) and akita_logic as it stood in the work tree on top of commit b377de6. An earlier run of the same bench on an intermediate DCO schematic (md5sum 34a1c14c97fa50912e3e541313413fe5) also locked (band 8, preset 75.73, settled 75.50, spur -52.6 dBc, 2.29 mW). The other corners were not run with this DCO and logic.
 
-| Figure | tt | ss | ff | ss_wire2 |
+| Figure | tt |
+|---|---|
+| band, fine preset of the DCO alone | 8, 87.13 |
+| DCO gain at 5.0 GHz (MHz per fine code) | -4.672 |
+| TDC step (ps) | 6.751 |
+| g, Kp (code), Ki (code) | 0.5536, 0.2980 (305), 0.004516 (296) |
+| open-loop frequency at the rounded preset (GHz) | 5.00128 |
+| corrected fine preset | 87.28 |
+| start phase, divider early (ps) | 54.0 |
+| first TDC code | +6 |
+| judged TDC codes | 0 to +1 |
+| locked | yes |
+| settled mean fine (offset from preset) | 87.25 (-0.02) |
+| reference spur (dBc) | -55.7 |
+| supply power of the analog blocks (mW) | 2.29 |
+| closed-loop steps | 53,339 |
+| CPU of the closed-loop run (s) | 1,240 |
+| CPU per FinFET and step (µs) | 26.6 |
+| CPU of the TDC run (s) | 3.1 |
+| CPU of the whole bench (s) | 1,582 |
+
+The first code is +6 rather than +8 because the TDC reads about 2 LSB less than the time difference at its pins (its zero offset). In the judged window fine moves between 87 and 88, and that dither sets the spur, which is an estimate from 16 cycles of edges of a noiseless run and no estimate of random jitter. The power excludes the logic, which runs in d_cosim, and the reference source.
+
+With the first DCO and the first loop logic (gains from tt at every corner), the same bench gave lock at all four corners, with spurs of -80.4, -54.3, -93.2 and -48.3 dBc and powers of 2.34, 1.66, 3.57 and 1.66 mW at tt, ss, ff and ss_wire2.
+
+### Trim on transistors
+
+Two trim runs were made at tt. Neither reached its stop time, and the trimmed g below was read from akita_logic.status of the first one with the bench's own reader.
+
+| Run | DCO schematic (md5sum), logic | Preset | Trim | Result |
 |---|---|---|---|---|
-| band, fine preset of the DCO alone | 9, 62.70 | 2, 94.34 | 21, 46.60 | 2, 93.48 |
-| open-loop frequency at the rounded preset (GHz) | 4.99949 | 5.00330 | 4.99959 | 5.00414 |
-| corrected fine preset | 62.88 | 94.50 | 46.81 | 93.63 |
-| first TDC code | +8 | +5 | +8 | +4 |
-| judged TDC codes | -1 to 0 | -1 to 0 | -1 to 0 | -1 to 0 |
-| locked | yes | yes | yes | yes |
-| settled mean fine (offset from preset) | 63.00 (+0.12) | 94.38 (-0.13) | 47.00 (+0.19) | 93.69 (+0.06) |
-| reference spur (dBc) | -80.4 | -54.3 | -93.2 | -48.3 |
-| supply power of the analog blocks (mW) | 2.34 | 1.66 | 3.57 | 1.66 |
-| closed-loop steps | 53,428 | 48,334 | 59,641 | 48,399 |
-| CPU of the closed-loop run (s) | 1,138 | 945 | 1,312 | 939 |
-| CPU per FinFET and step (µs) | 24.3 | 22.4 | 25.1 | 22.2 |
-| CPU of the whole bench (s) | 1,398 | 1,178 | 1,614 | 1,168 |
+| build/trim_tt, `make trim-tt` with 200 cycles | 34a1c14c97fa50912e3e541313413fe5, work tree on top of bf25c56 | band 8, fine 75.73, 3.750 MHz a code | 133 edges in the trim and gain states, g reported at 598 ns, 146 cycles after the loop closed | trim_g 0.3979 (815/2048), Kp 0.4141 (424), Ki 0.006271 (411), band_step 72 (not measured) |
+| build/trim_tt_final, `--cycles 170` | a096dccde7ea4f091803a7db03aac540 (commit 2a1af6d), commit 71f1e3b | band 8, fine 87.28, 4.672 MHz a code | still ramping at 386 ns | stopped by hand |
 
-The first code at ss and ss_wire2 is below 8 because 64 ps is fewer than 8 of their longer LSBs. The power excludes the logic, which runs in d_cosim, and the reference source. The spur is the estimate from 16 cycles of edges of a noiseless run, and it is no estimate of random jitter.
+The first run's trimmed g is 10.4% below the bench's own g of 0.4444 (3.750 MHz a code over 5.0 GHz, 6.751 ps TDC step), beyond the 10% that the trim must hold, so `make trim-tt` would have failed on it. Its g·Kp and g·Ki are 0.1648 and 0.00250, as the logic intends. A model parameter file fitted at tt by the model bench in the same session (its DCO schematic not recorded) gives 0.4277 at band 8, from which the trimmed g is 7.0% below, and the same file's mean threshold spacing (6.955 ps) with the preset finder's slope gives 0.4314 (7.8% below). Why the trim reads g 7 to 10% low on transistors was not examined. The ramps moved fine between 74 and 82, across the carry from 79 to 80, and e up to +7. The logic's locked bit stayed low for the 62 cycles of tracking after the trim, while e stayed at -1 and 0, and the logic's later commits change the slip baseline that lock detection uses. The ngspice process of this run was ended by a signal from outside the bench at 801 ns of 817 ns, after the trim had finished, so the bench itself printed no trim figures.
+
+The second run used the committed DCO and logic. Its trim, whose ramps cancel the drift, takes about 210 reference cycles on the behavioural blocks (g reported at 838 ns), so 170 cycles could not finish it, and the run was stopped after 94 cycles with the logic still in its trim state. `make trim-tt` now runs 260 cycles, about 2 hours of CPU, and was not run again. For this DCO the tt fit of the model bench (tests/cases/model_fit_tt.txt) gives g = 0.4712 at band 8, against the bench's 0.5536 from the local slope at fine 87 (4.672 MHz a code) and the 6.751 ps step. The fit's period is linear in the fine code, so its slope is the mean over the whole bank, 0.164 ps a code against 0.187 ps a code near fine 87, and its mean threshold spacing is 6.955 ps. The trim on transistors with this DCO will therefore be compared with a model g about 15% below the bench's.
