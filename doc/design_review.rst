@@ -16,12 +16,12 @@ The architecture was reviewed against the specification and the locked limits be
      - Kp = 1.0 and Ki = 0.045 at g = 0.25 with one cycle of latency close the loop at 20.8 MHz with 1.3 dB of peaking, so the bandwidth row fails at every corner.
      - high
      - g·Kp = 0.165 and g·Ki = 0.0025, giving 10.0 MHz and 0.6 dB. The trim must hold g within ±10%.
-     - The model's transfer calculation test (old gains near 21 MHz, new near 10 MHz) and the model bench with g forced to 0.12, 0.25 and 0.5 and offset by ±10%. Both come with the block models, which are pending. The first loop already uses the new gains.
+     - The test of the model bench's transfer calculation (old gains 20.8 MHz and 1.3 dB, new gains 10.0 MHz and 0.62 dB), and the logic bench's trim cases with g forced to 0.12, 0.25, 0.5, 0.27 and 0.61, each ±10%, whose trimmed gains must give 8 to 12 MHz and at most 1.5 dB. The model bench measures bandwidth and peaking after trim at every corner.
    * - R2
      - With 16-cycle windows one count is 6.25% of frequency. At N = 18 the search keeps the slower half on a count of 16 in 29% of start phases, the fine code pins and pull-in never ends.
      - high
      - 64-cycle windows with ties to the slower half, then 128-cycle counts of the chosen band and the next slower band, keeping the nearer one.
-     - A logic bench case sweeping N = 16 to 24 with 8 start phases on slow, typical and fast DCO fits. It comes with the band search, which is pending.
+     - The logic bench's lock sweep: N = 16 to 24 at 8 start phases on the ss, tt and ff fits (216 cases), each of which must choose the nearest band, lock with fine within 64 ± 52 and lock within 5 µs.
    * - R3
      - A settled loop dithering by one TDC code reads 175 to 262 ppm against a 100 ppm frequency test over 16 cycles, so a locked loop is judged unlocked.
      - high
@@ -31,7 +31,7 @@ The architecture was reviewed against the specification and the locked limits be
      - A step of one fine code moves the phase by a quarter of a TDC code per cycle, so two correct models 0.3 ps apart differ by 33 to 57% rms and the agreement row fails by chance.
      - high
      - The model starts from the transistor run's own state and uses the measured TDC thresholds. The gated frequency step is one TDC code of drift per reference cycle, made by changing the reference period. The one-fine-code comparison is printed and gates nothing.
-     - The agreement measurement's test (g 5% off passes, g doubled fails) and the agree bench at start phases of 0.1, 0.25 and 0.45 LSB. Both come with the agree bench, which is pending.
+     - The agreement measurement's test (g 5% off passes, g doubled fails) and the agree bench at start phases of 0.1, 0.25 and 0.45 LSB. Both come with the agree bench, which is not built yet and stands in the pending list.
    * - R5
      - The integral path has a time constant of 66 reference cycles. A preset off by 2 codes leaves about 3 LSB of phase after 32 cycles, so the lock rows fail on a working loop.
      - high
@@ -46,12 +46,12 @@ The architecture was reviewed against the specification and the locked limits be
      - TDC quantization at the slow corner's 12 ps LSB and fine-code rounding were each budgeted too low, so the jitter sum was 2.9 ps rather than 2.5 ps. The row still holds.
      - medium
      - TDC term at 12 ps, fine-code rounding at 1.2 ps, sum 2.7 ps.
-     - A known-answer test of the noise script, a white quantizer through a first-order loop against the analytic result. It comes with the noise budget, which is pending.
+     - A known-answer test of the noise script, a white quantizer through a first-order loop against the analytic result. It comes with the noise budget, which is not built yet and stands in the pending list.
    * - S1
      - A loop locked at 0.735 V with fine near 13 has about 32 MHz (0.6%) of range left for a slowing DCO. A supply fall of about 7 mV uses it up, the TDC saturates and the band search restarts under a live link. Every row holds supply and temperature constant, so none catches it. The DCO alone was run at ff in band 20 (the band that holds 5.0 GHz there) at fine 0, 13 and 64 and at 0.735, 0.728 and 0.700 V. A fall of 7 mV slows it by 64 MHz, about 28 fine codes of 2.3 MHz, and 35 mV slows it by 323 MHz (6.4%), against a fine span of about 145 MHz. The case holds, with a margin of about 3 mV rather than 7.
      - high
-     - In lock, when fine nears either end, the band steps by one and fine moves by 64 codes the other way in the same cycle. A model case ramps supply and temperature over their ranges.
-     - A model case ramping supply and temperature over their whole ranges with lock held throughout. It comes with lock detection and the block models, which are pending.
+     - In lock, when fine comes within 16 codes of either end, the band steps by one and fine moves the other way by the band step of that very transition, read just before the hop, in the same cycle. The coarse bank's steps differ by up to 3 codes between transitions, so one H for every hop saturated e.
+     - The logic bench's drift cases on the ss, tt and ff fits, which ramp supply and temperature over their whole ranges with lock held throughout and print every hop's peak e.
    * - T1
      - In lock the divider edge sits within a few ps of the reference edge, so the synchronised Gray count of div_clk changes at the very ref_clk edge that samples it and reads one low whenever e goes negative. A band hop with H one code off gives e = -3.3 at g = 0.61, a slip is declared and the band search restarts under a live link.
      - high

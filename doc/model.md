@@ -135,4 +135,4 @@ tests/model/tb_models.sv checks each model alone against known answers: the DCO 
 
 tests/model/tb_model_top.sv closes the loop through akita_logic with the band, integrator and gain overrides (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
 
-The models have not been fitted to any corner here, and no comparison with a transistor run has been made. They leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.
+The model bench fits the models at each corner ("Model bench"), and tests/cases holds its fits of ss, tt and ff for the logic bench. No step response of the model has been compared with a transistor run yet. The DCO's period is linear in fine between the fitted ends of each band, while the transistor bank of PMOS loads is not: at tt the loop bench's preset finder measured 0.187 ps a code near fine 87 of band 8, against the fit's mean of 0.164 ps a code, so the model's g there is about 15% low (0.471 against 0.554, "Closed loop on transistors"). The trim measures g in the loop, so the trimmed bandwidth does not depend on it, but the fine law must be fitted before the model is compared with the transistors step for step. The models leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.
