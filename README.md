@@ -7,46 +7,51 @@ Akita-forward is an all-digital PLL that generates the forwarded clock of a die-
  ref_in ─► refbuf ─ ref_clk ─┬──────────────► tdc.stop        logic (SystemVerilog, ref_clk domain)
                              └─► retime.clk (falling edge)     ┌──────────────────────────────────┐
  tdc.therm[15:0], tdc.early ─► retime ─ word[16:0] ──────────► │ decode ─► PI filter ─► fine[6:0] │
-                                                                │ (band search, trim, lock detect) │
-            ┌───────────────── band[4:0], fine[6:0], dco_en ◄── │ presets ─► band[4:0], p, s       │
+                                                                │ band search, trim, lock detect   │
+            ┌───────────────── band[4:0], fine[6:0], dco_en ◄── │ sequencer ─► band[4:0], p, s     │
             ▼                                                   └──────────────────────────────────┘
-          dco ─ clk ─► outdrv ─► clk_out (clock lane, 200 fF)
+          dco ─ clk ─► outdrv ─► clk_out (clock lane, 200 fF)           ▲ div_clk (edge counter)
             └── div ─► presc45 (2/3 cell + TSPC ÷2) ─► swallow (P, S) ─ div_clk ─► tdc.start
 ```
 
-This release closes the loop at transistor level from presets. The sequencer, band search, loop-gain trim, lock detection, register block, block models, noise budget and bring-up code are not built yet, and stand in the pending list.
+The logic is one synthesisable SystemVerilog top, akita_logic. From reset it starts the DCO, searches the band by counting divider edges against the reference, presets the integrator from the last two counts, pulls in on an extended phase detector, trims the loop gain from fine-code ramps (Kp = 0.165/g, Ki = 0.0025/g), measures the band step H in fine codes, and locks. In lock it detects loss of lock (4 saturated cycles in a row or a cycle slip) with a sticky bit and a restart, and hops the band by the band step of that very transition when fine comes within 16 codes of an end, so lock holds over the whole supply and temperature range. Override inputs for the ratio, band, integrator and gains serve the transistor benches. Every analog block also has a real-number SystemVerilog model, fitted to its own transistor runs at each corner by the model bench, and the logic bench closes the loop around these models.
+
+The register block, the bring-up code, the noise budget, the duty and agreement benches and the logic's OpenROAD flow are not built yet, and stand in the pending list.
 
 Results
 -------
 
-All figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled).
+Every figure in the table comes from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit 991340e (verdict SIGNOFF OPEN, 19 of 29 rows met, every other row in signoff/pending). The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner.
 
-| Row | Limit | tt | ss | ff | ss_wire2 | Run |
+| Row | Limit | tt | ss | ff | ss_wire2 | Source, bench |
 |---|---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 | ≥ 6.0 GHz | 10.40 | 7.01 | 15.48 | 7.00 | dco bench |
-| Lowest frequency, band 31 fine 127 | ≤ 4.0 GHz | 2.18 | 1.33 | 3.66 | 1.33 | dco bench |
-| Least overlap of adjacent bands | ≥ 20% | 41.9 | 43.4 | 40.7 | 43.2 | dco bench |
-| Prescaler ÷4 and ÷5, highest input | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | divider bench (end of its grid) |
-| Prescaler ÷4 and ÷5, lowest input | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | divider bench (end of its grid) |
-| Ratios 16 to 24 miscounted | 0 | 0 | 0 | 0 | 0 | divider bench |
-| Prescaler ÷4 over ÷5 power at 6 GHz (stretch) | ≤ 0.60 | 0.739 | 0.746 | 0.735 | 0.758 | divider bench, not met |
-| Lock at 5.0 GHz on transistors | locked | yes | yes | yes | yes | loop bench |
-| Reference spur | ≤ -35 dBc | -80.4 | -54.3 | -93.2 | -48.3 | loop bench |
-| Loop power at 5.0 GHz | ≤ 32 mW | 2.34 | | | | loop bench |
-| Duty cycle, 3σ of mismatch | 45 to 55% | not built | | | | duty bench |
-| Lock time, bandwidth, peaking, jitter | | not built | | | | model bench |
-| Model against transistors | ≤ 20% | not built | | | | agree bench |
+| Highest frequency, band 0 fine 0 (GHz) | ≥ 6.0 | 9.70 | 6.65 | 14.17 | 6.60 | schematic, dco |
+| Lowest frequency, band 31 fine 127 (GHz) | ≤ 4.0 | 2.16 | 1.34 | 3.53 | 1.34 | schematic, dco |
+| Least overlap of adjacent bands (%) | ≥ 20 | 44.3 | 26.9 | 60.8 | 26.7 | schematic, dco |
+| Fine bank's worst DNL at the band nearest 5.0 GHz (LSB) | | 0.29 | 0.29 | 0.20 | 0.27 | schematic, dco |
+| Prescaler ÷4 and ÷5, highest input (GHz) | ≥ 7.8 | 11 | 11 | 11 | 11 | schematic, divider (end of its grid) |
+| Prescaler ÷4 and ÷5, lowest input (GHz) | ≤ 3.5 | 1.5 | 1.5 | 1.5 | 1.5 | schematic, divider (end of its grid) |
+| Ratios 16 to 24 miscounted | 0 | 0 | 0 | 0 | 0 | schematic, divider |
+| Prescaler ÷4 over ÷5 power at 6 GHz (stretch, not met) | ≤ 0.60 | 0.739 | 0.746 | 0.735 | 0.758 | schematic, divider |
+| Lock at 5.0 GHz on transistors | locked | yes | yes | yes | yes | schematic, loop |
+| Reference spur (dBc) | ≤ -35 | -55.7 | -109.0 | -71.1 | -90.4 | schematic, loop |
+| Loop power at 5.0 GHz (mW) | ≤ 32 | 2.29 | | | | schematic, loop |
+| Lock from reset, band search and trim included (µs) | ≤ 5.0 | 3.73 | 3.90 | 4.12 | 3.98 | model, model |
+| Bandwidth after trim (MHz) | 8 to 12 | 10.87 | 11.53 | 10.41 | 11.29 | model, model |
+| Peaking after trim (dB) | ≤ 1.5 | 0.45 | 1.13 | 0.36 | 0.73 | model, model |
+| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 321, 0 | | | | model, logic (no corner) |
+| Duty cycle, jitter, agreement of model and transistors, flow, bring-up | | not built | | | | |
 
-Every figure in the table comes from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of this release (verdict SIGNOFF OPEN, 12 of 29 rows met, every other row in signoff/pending). The loop's power excludes the logic, which runs in d_cosim. Each locked run settled within one fine code of its preset (offsets of +0.12, -0.13, +0.19 and +0.06 codes at tt, ss, ff and ss_wire2). doc/dco.md, doc/divider.md, doc/frontend.md and doc/loop.md give the figures of each block, and doc/plots holds the DCO tuning curves and the lock transient at tt.
+The loop's power counts the analog blocks alone, since the logic runs in d_cosim. Every locked run settled within 0.12 fine codes of its preset. The logic bench runs 321 cases around the models fitted at ss, tt and ff (committed in tests/cases): every ratio at 8 start phases, forced loop gains, slips and held offsets, loss of lock, resets, unreachable ratios, and supply and temperature ramps through the band hops. Its worst lock time is 4.64 µs, at the ff fit. doc/plots holds the DCO tuning curves, the transistor lock transient at tt and the model's lock from reset at tt, each made from that run except the tuning curves, which come from the dco bench at tt in the DCO's own page ("DCO and output driver").
 
-The first closed-loop run at tt took 24.8 µs of CPU per FinFET and time step. The loop bench's analog top holds 875 FinFETs, and a whole bench at one corner takes 20 to 27 CPU-minutes (presets, an open-loop run, a start run and 40 closed-loop reference cycles of about 50,000 steps). That .ci/run took 1,566 s of wall time on 8 cores, of which the sign-off's rows took 1,551 s, with the four loop benches running side by side.
+The loop bench's analog top holds 875 FinFETs, and a whole bench at one corner took 1,178 to 1,665 s of CPU, at 22 to 25 µs per FinFET and time step. The model bench took 6 to 8 CPU-minutes a corner and the logic bench 2. That .ci/run took 2,478 s of wall time on 8 cores, 527 s of it in the short tests.
 
 Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
 Getting started
 ---------------
 
-The project needs the machine's EDA tools on PATH (ngspice with its XSPICE code models and the Icarus bridge for d_cosim, xschem, Icarus Verilog), the ASAP7 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which is installed on the machine and not part of this repository. On a fresh machine:
+The project needs the machine's EDA tools on PATH (ngspice with its XSPICE code models and the Icarus bridge for d_cosim, xschem, Icarus Verilog, Verilator), the ASAP7 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which is installed on the machine and not part of this repository. On a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -73,8 +78,10 @@ Layout of the repository
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and symbols, SPICE levels above them (tdc, retime, swallow, divider, analog_top) |
-| rtl/ | SystemVerilog logic |
-| benches/ | ngspice decks and the scripts of command benches, the d_cosim shim, measurements |
+| rtl/ | SystemVerilog logic, one product top (akita_logic) |
+| model/ | real-number SystemVerilog models of the analog blocks and the model top |
+| benches/ | ngspice decks and the scripts of command benches (dco, divider, tdc, loop, model, logic), the d_cosim shim, measurements |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| tests/ | short tests; tests/behavioural holds the loop closed on behavioural blocks |
+| tests/ | short tests; tests/cases holds the committed model fits, tests/faults the planted bugs, tests/behavioural the loop closed on behavioural blocks |
+| mk/ | make fragments of the logic, the models and the benches |
 | doc/ | design review table, design notes, failure notes, plots |

@@ -44,34 +44,29 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The three fits have not yet been run together, since only tests/cases/model_fit_tt.txt is committed (made by `make fits` at commit bf25c56 with local changes). The figures below come from one run of `python3 benches/logic_bench.py --fits DIR` in which DIR held that tt fit and stand-in files for ss and ff, on the logic and models of commit b377de6. Only the cases that the tt fit drives are given: the tt lock sweep, offsets, slips, loss and resets, the tt drift, every trim case and every error case.
+The figures below come from the logic bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e, with the committed fits of ss, tt and ff (made by `make fits` on the DCO of commit 2a1af6d). Every case passed.
 
-| Figure (tt fit) | Value |
+| Figure | Value |
 |---|---|
-| lock cases passed | 72 of 72 |
-| worst lock time | 3.89 µs (N = 16, start phase 4) |
-| band at lock | the nearest band in every case |
-| offsets -3 to +3 LSB (dt from -20.9 to +20.9 ps, codes -5 to +1) | no slip declared, dt within 0.18 ps of its target |
-| slips, reference gained and lost a cycle | declared after 3 and 2 cycles |
-| loss of lock | declared after 4 cycles, relocked in 3.50 µs, sticky bit read and cleared |
-| resets in search and in lock | relocked in 3.80 and 3.79 µs |
-| drift | 6 hops with the measured H of 68, peaks of +8, +4, -4, -8, -2 and -8 codes, lock lost after the sixth (failed) |
-| trim, g read against the true g | -9.0% to +9.4%, 2 of 60 outside ±8% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 8.84 to 11.40 MHz, at most 0.67 dB |
-| trim cases locked | 0 of 60 (failed) |
-| error cases | 5 of 5 |
-| unknown_outputs | 0 |
-| CPU of the whole run | 177 s, 95 s of it in the runs of tt-based files, with the 60 trim cases running to their 6 µs limit |
+| failures, cases, unknown_outputs | 0, 321, 0 |
+| lock sweep, lock time from reset (ss, tt, ff) | 3.67 to 4.33 µs, 3.58 to 4.01 µs, 3.84 to 4.64 µs |
+| lock sweep, band at lock | the nearest band, or one accepted by the two-count rule, in every case |
+| trim, g read against the true g | within ±4.67% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.46 to 10.69 MHz, at most 0.64 dB |
+| offsets -3 to +3 LSB at the tt fit (dt from -20.9 to +20.9 ps) | no slip declared, dt within 0.18 ps of its target |
+| slips, reference gained and lost a cycle | declared after 3 and 2 cycles at every fit |
+| loss of lock | declared after 4 cycles, relocked in 3.91 to 4.12 µs, sticky bit read and cleared |
+| resets in search and in lock | relocked in 3.69 to 4.11 µs |
+| drift, hops and the worst peak e after a hop (ss, tt, ff) | 2 hops and +3, 8 hops and +5, 8 hops and -4 |
+| band step used by each hop (ss, tt, ff) | 83, 65 to 67, 44 to 46 codes |
+| error cases | 5 of 5, the unreachable ratios ending in ERROR with codes 2 and 3 after 2.49 µs |
+| CPU of the whole bench | 117 s (73 s of wall time) |
 
-### Failing cases
-
-The trim cases preset band and integrator, and the logic then runs without the extended detector. Its slip detector takes the baseline of the count difference in START, before the first divider edge, so the difference stays one off, a slip is seen every cycle and locked never rises. Every trim case stays in TRACK with e near 0 and fails for want of lock.
-
-The tt drift fails at its hops. The logic measures H once, 68 codes at band 8, but the fitted band step varies from band to band (65.5 codes from band 8 to 9, 67.2 from 9 to 10, 68.2 from 7 to 8, 65.2 from 6 to 7), so the hops between bands 8 and 9 and from 7 to 6 are off by 2.5 and 2.8 codes and saturate e, as 5.4·g·ΔH = 6.3 to 7.1 codes at g = 0.47 predicts, and the loop loses lock after the hop from 7 to 6.
+The worst lock time, 4.64 µs at the ff fit, leaves less margin to the 5 µs of the lock_time row than the 4.0 µs that the plan budgets. The slow ff cases spend their extra cycles in the reading of H at the high g of N = 23 and 24, and in the settling that follows it.
 
 ## Fault
 
-tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). On the run setting above the bench gave 250 failures against 62 without the patch. The offsets at the tt fit with the divider edge after the reference edge (-3 to 0 LSB) declare a slip, while +1 to +3 LSB hold, and 20 of the 72 tt lock cases fail.
+tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of this release, 175 of the 321 cases failed.
 
 ## Tests
 

@@ -92,7 +92,23 @@ The loop deck holds 875 FinFETs. The two closed-loop runs at tt took 24.2 and 26
 
 ## Results
 
-The run below is `signoff sim signoff/akita.toml loop --corner tt`, made with the DCO of commit 2a1af6d (fine bank of PMOS loads, design/dco.sch with md5sum a096dccde7ea4f091803a7db03aac540) and akita_logic as it stood in the work tree on top of commit b377de6. An earlier run of the same bench on an intermediate DCO schematic (md5sum 34a1c14c97fa50912e3e541313413fe5) also locked (band 8, preset 75.73, settled 75.50, spur -52.6 dBc, 2.29 mW). The other corners were not run with this DCO and logic.
+The loop bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e locked at every corner. g is 0.165/Kp.
+
+| Figure | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| band, fine preset of the DCO alone | 8, 87.13 | 2, 81.80 | 19, 85.37 | 2, 76.93 |
+| TDC step of the bench's own run (ps) | 6.751 | 9.223 | 5.097 | 11.464 |
+| g, Kp, Ki | 0.554, 0.2980, 0.004516 | 0.484, 0.3410, 0.005166 | 0.600, 0.2749, 0.004165 | 0.318, 0.5192, 0.007867 |
+| corrected fine preset, settled mean fine | 87.27, 87.25 | 81.94, 82.00 | 85.53, 85.50 | 77.12, 77.00 |
+| locked | yes | yes | yes | yes |
+| reference spur (dBc) | -55.7 | -109.0 | -71.1 | -90.4 |
+| supply power of the analog blocks (mW) | 2.29 | 1.63 | 3.49 | 1.64 |
+| closed-loop steps, CPU per FinFET and step (µs) | 53,339, 25.4 | 48,360, 22.7 | 60,459, 25.4 | 48,408, 22.2 |
+| CPU of the whole bench (s) | 1,470 | 1,207 | 1,665 | 1,178 |
+
+doc/plots/lock_tt.png shows the tt run of that sign-off, made by benches/plot_lock.py from its trace and waveforms.
+
+The run below, made before that sign-off run, is `signoff sim signoff/akita.toml loop --corner tt`, made with the DCO of commit 2a1af6d (fine bank of PMOS loads, design/dco.sch with md5sum a096dccde7ea4f091803a7db03aac540) and akita_logic as it stood in the work tree on top of commit b377de6. An earlier run of the same bench on an intermediate DCO schematic (md5sum 34a1c14c97fa50912e3e541313413fe5) also locked (band 8, preset 75.73, settled 75.50, spur -52.6 dBc, 2.29 mW).
 
 | Figure | tt |
 |---|---|

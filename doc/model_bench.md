@@ -54,34 +54,26 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
 | *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s | time of each part |
 
-## Results at tt
+## Results
 
-From `signoff sim` of the bench at tt (0.70 V, 25 °C), with the DCO netlist of design/dco.sch as it stood before the fine bank was last redrawn. The DCO figures of that run agree with the dco bench (band 8 at fine 64 gives 5.04 GHz, fine LSB 3.80 MHz) and the TDC LSB with the tdc bench (6.955 ps against 6.93 ps).
+The figures below come from the model bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e. Every figure is the model's, fitted to that corner's block runs in the same bench.
 
-| Figure | tt | Limit |
-|---|---|---|
-| lock_time_us | 3.414 | at most 5.0 |
-| bandwidth_mhz | 9.742 | 8 to 12 |
-| peaking_db | 0.496 | at most 1.5 |
-| band, band_step | 8, 73 | |
-| trim_g, kp, ki | 0.438, 0.376, 0.00571 | |
-| dco_supply_slope, dco_temp_slope | -1.893 /V, 7.24e-4 /°C | |
-| dco_start_cycles | 1.31 | |
-| divider_delay_ps, refbuf_delay_ps, retime_delay_ps, outdrv_delay_ps | 167.2, 24.8, 21.8, 32.2 | |
-| tdc LSB, early threshold | 6.955 ps, 2.03 ps | |
+| Figure | tt | ss | ff | ss_wire2 | Limit |
+|---|---|---|---|---|---|
+| lock_time_us | 3.734 | 3.898 | 4.118 | 3.978 | at most 5.0 |
+| bandwidth_mhz | 10.871 | 11.528 | 10.410 | 11.285 | 8 to 12 |
+| peaking_db | 0.446 | 1.129 | 0.359 | 0.726 | at most 1.5 |
+| band, band_step (codes) | 8, 65 | 2, 81 | 20, 49 | 2, 80 | |
+| trim_g, kp, ki | 0.4717, 0.3496, 0.00529 | 0.4663, 0.3535, 0.00536 | 0.5376, 0.3066, 0.00464 | 0.4688, 0.3516, 0.00533 | |
+| dco_supply_slope (/V), dco_temp_slope (/°C) | -1.885, 7.29e-4 | -1.906, 3.32e-4 | -1.715, 1.10e-3 | -1.903, 3.38e-4 | |
+| dco_start_cycles | 1.32 | 1.43 | 1.24 | 1.45 | |
+| divider, refbuf, retime, outdrv delay (ps) | 167.2, 24.8, 21.8, 32.0 | 189.7, 31.5, 29.1, 44.7 | 151.8, 19.9, 16.7, 24.2 | 211.9, 34.9, 38.5, 45.6 | |
+| TDC mean LSB, early threshold (ps) | 6.955, 2.03 | 8.083, 3.72 | 5.264, 0.86 | 9.576, 7.50 | |
+| CPU of the block runs, of Icarus (s) | 356, 31 | 345, 33 | 402, 35 | 352, 35 | |
 
-The lock from reset of that run is plotted in doc/plots/model_lock_tt.png by benches/plot_model_lock.py from the run's trace.txt.
+The trimmed g of the model is the g of the fitted DCO, whose period is linear in fine between the ends of each band. The transistor bank is steeper than that mean near the top of its range, so at tt the loop bench's own g (0.554, from the local slope at fine 87) is higher than the model's ("Block models", the last section). The ss corner shows the highest bandwidth and peaking. Its trim reads g 8% below the g of the fit's mean fine slope and mean TDC LSB (0.466 against 0.507), which raises the gains by as much. The TDC's bins are uneven at ss (5.2 to 10.5 ps), so the g that the loop sees depends on where in the line it sits. This was not analysed further.
 
-| Part | CPU at tt |
-|---|---|
-| DCO runs (68) | 172 to 218 s |
-| divider runs (2) | 24 to 30 s |
-| TDC runs (4, 79 cycles) | 145 to 200 s |
-| Icarus, lock and 21 offsets (about 110 µs of model time) | 14 s |
-
-The CPU times are from three runs at tt on a shared machine. The ss, ff and ss_wire2 corners have not been run yet.
-
-A second run at tt, after the DCO had been redrawn (band 8 now spans 190.3 to 211.1 ps, so 5.0 GHz lies at fine 59.4), did not lock within 10 µs. The integrator was preset to 52, pull-in then held e at -8 for 1000 cycles while the DCO ran fast, and the search restarted. With the loop open at band 8 and fine held at 52 through the overrides, the model's e rises by about 3.5 codes a cycle, as a fast DCO must give, so the models read the right sign and the fault points to the saturated detector of the pull-in. The fit of the redrawn DCO from `make fits` is tests/cases/model_fit_tt.txt.
+The lock from reset of the tt run is plotted in doc/plots/model_lock_tt.png, made by benches/plot_model_lock.py from that run's trace.txt.
 
 ## Tests
 
