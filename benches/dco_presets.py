@@ -275,14 +275,18 @@ def default_osdi():
     return f"{kit}/asap7/models/osdi/bsimcmg.osdi"
 
 
-def corner_header(corner, folder):
-    """Header of models, temperature and parameters for one corner of the locked limits."""
+def corner_entry(corner):
+    """The [[corner]] table of one corner of the locked limits."""
     limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
     for entry in limits.get("corner", []):
         if entry["name"] == corner:
-            break
-    else:
-        raise PresetError(f"corner {corner} is not in the limits")
+            return entry
+    raise PresetError(f"corner {corner} is not in the limits")
+
+
+def corner_header(corner, folder):
+    """Header of models, temperature and parameters for one corner of the locked limits."""
+    entry = corner_entry(corner)
     kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     params = " ".join(f"{k}={v}" for k, v in entry.get("params", {}).items())
     text = (f".include {kit}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm\n"

@@ -397,8 +397,7 @@ def corner_environment(corner, folder):
     """Header and netlist of one corner outside signoff, from the limits and build/netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     header = dco_presets.corner_header(corner, folder)
-    limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
-    vdd = next(entry["vdd"] for entry in limits["corner"] if entry["name"] == corner)
+    vdd = dco_presets.corner_entry(corner)["vdd"]
     bench = tomllib.loads((ROOT / "signoff" / "parts" / "loop.toml").read_text())["bench"][0]
     parts = []
     for cell in bench["cell"]:

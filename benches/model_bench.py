@@ -317,7 +317,7 @@ def environment(args):
             raise RuntimeError("--corner needs --out")
         folder = args.out
         header, netlist, vdd = loop_bench.corner_environment(args.corner, folder)
-        temp = corner_temp(args.corner)
+        temp = float(loop_bench.dco_presets.corner_entry(args.corner)["temp"])
         return header, netlist, folder, vdd, temp, args.corner
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -325,15 +325,6 @@ def environment(args):
                 float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
     except KeyError as missing:
         raise RuntimeError(f"environment variable {missing} is not set") from None
-
-
-def corner_temp(corner):
-    import tomllib
-    limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
-    for entry in limits["corner"]:
-        if entry["name"] == corner:
-            return float(entry["temp"])
-    raise RuntimeError(f"corner {corner} is not in the limits")
 
 
 def main(argv=None):
