@@ -42,6 +42,10 @@ LOCK_CYCLES = 40
 EDGE = 50e-12
 MAX_STEP = 4e-12
 
+# matrix solver of the loop decks. ngspice refuses .noise under KLU, so this option must
+# never reach a noise deck
+SOLVER = "klu"
+
 # the trim on behavioural blocks reports g about 210 cycles after the presets load, and
 # begins its first ramp pair only once |e| <= 1, so its runs start at zero phase
 TRIM_CYCLES = 260
@@ -88,14 +92,23 @@ def spice_levels():
 
 def reference_source(vdd, second_edge, stop):
     """PWL reference: one edge that starts the logic, then a 250 MHz clock from second_edge."""
-    half = T_REF / 2
-    points = [(0.0, 0.0), (FIRST_EDGE, 0.0), (FIRST_EDGE + EDGE, vdd),
-              (FIRST_EDGE + half, vdd), (FIRST_EDGE + half + EDGE, 0.0)]
+    edges = [FIRST_EDGE]
     if second_edge is not None:
         edge = second_edge
         while edge < stop:
-            points += [(edge, 0.0), (edge + EDGE, vdd), (edge + half, vdd), (edge + half + EDGE, 0.0)]
+            edges.append(edge)
             edge += T_REF
+    return reference_pwl(edges, vdd)
+
+
+def reference_pwl(edges, vdd):
+    """PWL reference whose rising edges start at the given times, high for half a reference period."""
+    half = T_REF / 2
+    if any(b - a <= half + EDGE for a, b in zip(edges, edges[1:])):
+        raise RuntimeError("reference edges closer than half a period")
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + half, vdd), (edge + half + EDGE, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
     return f"vref ref_src 0 pwl({text})"
 
@@ -211,7 +224,9 @@ rusage totiter
 .endc"""
 
 
-def deck(header, netlist, vdd, settings, second_edge, stop, wrdata):
+def deck(header, netlist, vdd, settings, second_edge, stop, wrdata, reference=None):
+    """Whole loop on transistors; reference, when given, is the source line in place of the clock
+    that starts at second_edge."""
     includes = "\n".join(f".include {path}" for path in spice_levels())
     probes = ["v(ref_clk)", "v(clk_out)", "v(div_clk)", "i(vsupply)"]
     logic_nodes = " ".join(["ref_clk", "div_clk", "rst_n", *WORD, *override_nodes(), *OUTPUTS])
@@ -234,7 +249,7 @@ aresetout [rst_n_d] [rst_n] reset_out
 {override_sources(settings)}
 
 * reference through a 50 ohm source with 50 ps edges
-{reference_source(vdd, second_edge, stop)}
+{reference or reference_source(vdd, second_edge, stop)}
 rref ref_src ref_in 50
 
 xlogic {logic_nodes}
@@ -244,7 +259,7 @@ xtop ref_in {" ".join(CODES)}
 + dco_en p0 p1 p2 s0 s1 {" ".join(WORD)}
 + ref_clk div_clk clk_out vdd 0 analog_top
 
-.options method=trap
+.options method=trap {SOLVER}
 {control_block(stop, probes, wrdata)}
 .end
 """
@@ -434,14 +449,83 @@ def trim_result(records):
     }
 
 
-def model_g(params, band):
-    """g of the fitted models at one band and the target; their period is linear in the fine code."""
-    slope_ps = (params["dco_period_fine127_ps"][band] - params["dco_period_fine0_ps"][band]) / 127
+def model_g(params, band, span=8):
+    """g of the fitted models at one band, from their fine law's slope over span codes either side
+    of the code nearest the target."""
+    from model.params import dco_period_ps
+
+    periods = [dco_period_ps(params, band, fine) for fine in range(128)]
+    code = min(range(128), key=lambda fine: abs(periods[fine] - 1e12 / TARGET_HZ))
+    low, high = max(code - span, 0), min(code + span, 127)
+    slope_ps = (periods[high] - periods[low]) / (high - low)
     lsb_ps = tdc_lsb_ps(params)
     if slope_ps <= 0 or lsb_ps <= 0:
         raise RuntimeError(f"model period slope {slope_ps:.3g} ps a code or TDC step {lsb_ps:.3g} ps "
                            "is not positive")
     return slope_ps * 1e-12 * TARGET_HZ * T_REF / (lsb_ps * 1e-12)
+
+
+def prepare(header, netlist, vdd, folder, phase_steps, trim=False):
+    """Presets, gains and the second reference edge for a start phase_steps TDC steps from lock."""
+    cpu = 0.0
+
+    # presets of this corner, first from the DCO with its loads alone
+    before = os.times()
+    presets = dco_presets.find_presets(header, netlist, TARGET_HZ, folder / "presets")
+    after = os.times()
+    cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    band = presets["band"]
+    slope = presets["gain_mhz_per_code"] * 1e6
+    print(f"preset_band = {band}")
+    print(f"preset_fine_dco = {presets['fine']:.4f}")
+    print(f"dco_gain_mhz_per_code = {presets['gain_mhz_per_code']:.4f}")
+
+    # gains the trim would set at this corner
+    lsb, tdc_run = tdc_step(header, netlist, vdd, folder / "tdc")
+    cpu += tdc_run["cpu_s"]
+    g, kp, ki = loop_gains(slope, lsb)
+    print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
+    print(f"tdc_cpu_s = {tdc_run['cpu_s']:.1f}")
+    print(f"loop_g = {g:.4f}")
+    print(f"kp = {kp:.5f}")
+    print(f"ki = {ki:.6f}")
+
+    # then in the whole deck with the loop open: the breakpoints of the logic's bridges
+    # restart the integration order, which moves the ring by about two codes at a 4 ps step
+    code = int(round(presets["fine"]))
+    open_stop = FIRST_EDGE + 4.25 * T_REF
+    opened = run_ngspice(deck(header, netlist, vdd, logic_settings(band, code, 0.0, 0.0),
+                              FIRST_EDGE + T_REF, open_stop, "open.txt"), folder, "open", open_stop)
+    cpu += opened["cpu_s"]
+    frequency = loop_frequency(folder / "open.txt", vdd, FIRST_EDGE + 2 * T_REF)
+    fine = corrected_fine(code, frequency, slope)
+    print(f"open_frequency_ghz = {frequency / 1e9:.6f}")
+    if trim:
+        settings = logic_settings(band, fine, 0.0, 0.0, gain_override=False)
+    else:
+        settings = logic_settings(band, fine, kp, ki)
+        print(f"kp_code = {settings['kp_value']}")
+        print(f"ki_code = {settings['ki_value']}")
+    phase = phase_steps * lsb
+
+    # divider edges with the reference held after its first edge
+    look = FIRST_EDGE + 4 * T_REF
+    first = run_ngspice(deck(header, netlist, vdd, settings, None, look, "edges.txt"), folder, "edges", look)
+    cpu += first["cpu_s"]
+    edges, reference_delay = start_edges(folder / "edges.txt", vdd)
+    late = [t for t in edges if t > FIRST_EDGE + 2.5 * T_REF]
+    if len(late) < 1 or len(edges) < 3:
+        raise RuntimeError(f"divider gave {len(edges)} edges in {look * 1e9:.1f} ns")
+    periods = [b - a for a, b in zip(edges[-3:], edges[-2:])]
+    for period in periods:
+        if abs(period - T_REF) > 0.05 * T_REF:
+            raise RuntimeError(f"divider period {period * 1e9:.3f} ns before the loop closed")
+    second_edge = late[0] + phase - reference_delay - EDGE / 2
+    print(f"reference_delay_ps = {reference_delay * 1e12:.1f}")
+    print(f"start_phase_ps = {phase * 1e12:.2f}")
+    return {"band": band, "slope_hz_per_code": slope, "lsb": lsb, "g": g, "kp": kp, "ki": ki, "fine": fine,
+            "settings": settings, "second_edge": second_edge, "reference_delay": reference_delay,
+            "phase": phase, "cpu_s": cpu}
 
 
 def main(argv=None):
@@ -480,61 +564,11 @@ def main(argv=None):
     wall = time.time()
     cpu = 0.0
 
-    # presets of this corner, first from the DCO with its loads alone
-    before = os.times()
-    presets = dco_presets.find_presets(header, netlist, TARGET_HZ, folder / "presets")
-    after = os.times()
-    cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    band = presets["band"]
-    slope = presets["gain_mhz_per_code"] * 1e6
-    print(f"preset_band = {band}")
-    print(f"preset_fine_dco = {presets['fine']:.4f}")
-    print(f"dco_gain_mhz_per_code = {presets['gain_mhz_per_code']:.4f}")
-
-    # gains the trim would set at this corner
-    lsb, tdc_run = tdc_step(header, netlist, vdd, folder / "tdc")
-    cpu += tdc_run["cpu_s"]
-    g, kp, ki = loop_gains(slope, lsb)
-    print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
-    print(f"tdc_cpu_s = {tdc_run['cpu_s']:.1f}")
-    print(f"loop_g = {g:.4f}")
-    print(f"kp = {kp:.5f}")
-    print(f"ki = {ki:.6f}")
-
-    # then in the whole deck with the loop open: the breakpoints of the logic's bridges
-    # restart the integration order, which moves the ring by about two codes at a 4 ps step
-    code = int(round(presets["fine"]))
-    open_stop = FIRST_EDGE + 4.25 * T_REF
-    opened = run_ngspice(deck(header, netlist, vdd, logic_settings(band, code, 0.0, 0.0),
-                              FIRST_EDGE + T_REF, open_stop, "open.txt"), folder, "open", open_stop)
-    cpu += opened["cpu_s"]
-    frequency = loop_frequency(folder / "open.txt", vdd, FIRST_EDGE + 2 * T_REF)
-    fine = corrected_fine(code, frequency, slope)
-    print(f"open_frequency_ghz = {frequency / 1e9:.6f}")
-    if args.trim:
-        settings = logic_settings(band, fine, 0.0, 0.0, gain_override=False)
-        phase = TRIM_PHASE_STEPS * lsb
-    else:
-        settings = logic_settings(band, fine, kp, ki)
-        phase = PHASE_STEPS * lsb
-        print(f"kp_code = {settings['kp_value']}")
-        print(f"ki_code = {settings['ki_value']}")
-
-    # divider edges with the reference held after its first edge
-    look = FIRST_EDGE + 4 * T_REF
-    first = run_ngspice(deck(header, netlist, vdd, settings, None, look, "edges.txt"), folder, "edges", look)
-    cpu += first["cpu_s"]
-    edges, reference_delay = start_edges(folder / "edges.txt", vdd)
-    late = [t for t in edges if t > FIRST_EDGE + 2.5 * T_REF]
-    if len(late) < 1 or len(edges) < 3:
-        raise RuntimeError(f"divider gave {len(edges)} edges in {look * 1e9:.1f} ns")
-    periods = [b - a for a, b in zip(edges[-3:], edges[-2:])]
-    for period in periods:
-        if abs(period - T_REF) > 0.05 * T_REF:
-            raise RuntimeError(f"divider period {period * 1e9:.3f} ns before the loop closed")
-    second_edge = late[0] + phase - reference_delay - EDGE / 2
-    print(f"reference_delay_ps = {reference_delay * 1e12:.1f}")
-    print(f"start_phase_ps = {phase * 1e12:.2f}")
+    start = prepare(header, netlist, vdd, folder, TRIM_PHASE_STEPS if args.trim else PHASE_STEPS,
+                    trim=args.trim)
+    cpu += start["cpu_s"]
+    band, g, fine, settings = start["band"], start["g"], start["fine"], start["settings"]
+    second_edge = start["second_edge"]
     stop = second_edge + (cycles + 0.75) * T_REF
 
     # closed loop

@@ -23,7 +23,8 @@ import loop_bench  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import analysis, decks, fit, params  # noqa: E402
+from model import agree, analysis, decks, fit, params  # noqa: E402
+from noise import bench as noise_bench  # noqa: E402
 
 TARGET_HZ = 5.0e9
 N_RATIO = 20
@@ -37,6 +38,12 @@ DCO_MAX_STEP = 4e-12
 SUPPLY_STEPS = (-0.03, 0.0, 0.03)
 TEMP_STEP = 20.0
 TEMP_RANGE = (-40.0, 125.0)
+
+# fine law: the band nearest the target at fine 0, at each single bit and at 127, in longer
+# windows, since the lowest bit moves the period by less than 0.2 ps
+FINE_SHAPE_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
+FINE_SHAPE_WINDOW = 4.0e-9
+FINE_SLOPE_SPAN = 4
 
 # divider runs at 5.0 and 5.9 GHz, N = 16; the edge that ends a count is told apart by the two
 DIVIDER_PERIODS = (200e-12, 170e-12)
@@ -56,6 +63,7 @@ TDC_COARSE = (-102e-12, 84e-12, 6e-12)
 TDC_RESOLUTION = 0.8e-12
 TDC_PASSES = 5
 TDC_MAX_STEP = 2e-12
+RETIME_LATENCY = {"falling": 1, "rising": 2}
 
 # transfer tones as reference cycles a modulation period (f_ref / fm). The reference also
 # carries a uniform dither of +-1 TDC LSB from a fixed seed, because without it the TDC and
@@ -90,11 +98,11 @@ class Bench:
 
     # dco
 
-    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None):
+    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW):
         """Waveforms of one DCO run; the window holds at least DCO_PERIODS periods of guess."""
         name = name or f"band{band}_fine{fine}"
         # the window starts at the first edge after the settling time and ends on a whole period
-        span = max(DCO_WINDOW, DCO_PERIODS * guess * 1.1)
+        span = max(window, DCO_PERIODS * guess * 1.1)
         stop = ENABLE_CROSSING_GUESS + DCO_SETTLE + span + 2.2 * guess + 50e-12
         step = min(DCO_MAX_STEP, guess / 50)
         text = decks.dco_deck(self.header, self.netlist, band, fine, stop, step, f"{name}.txt",
@@ -106,6 +114,22 @@ class Bench:
         enable = fit.first_crossing(waves.time, waves["v(en)"], supply / 2)
         edges = rising_edges(waves.time, waves["v(clk)"], supply / 2)
         return fit.steady_period(edges, enable + DCO_SETTLE, DCO_WINDOW, DCO_PERIODS), enable
+
+    def measure_fine_law(self, band, guess):
+        """Shares of the fine bits and the bend of the period, from the band nearest the target."""
+        periods = {}
+        for fine in FINE_SHAPE_CODES:
+            waves = self.dco_point(band, fine, guess, name=f"band{band}_fine{fine}_long",
+                                   window=FINE_SHAPE_WINDOW)
+            enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
+            rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+            falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+            periods[fine] = fit.fitted_period(rising, falling, enable + DCO_SETTLE, FINE_SHAPE_WINDOW,
+                                              DCO_PERIODS)
+        weights, curvature = fit.fine_shape(periods)
+        print(f"dco_fine_weights = {' '.join(f'{weight:.4f}' for weight in weights)}")
+        print(f"dco_fine_curvature = {curvature:.5f}")
+        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature}
 
     def measure_dco(self):
         table = {}
@@ -120,6 +144,7 @@ class Bench:
         middle = fine0[band] + (fine127[band] - fine0[band]) * 64 / fit.FINE_MAX
         result = {"dco_period_fine0_ps": fine0 * 1e12, "dco_period_fine127_ps": fine127 * 1e12,
                   "fit_fmin_hz": 1.0 / fine127[-1], "fit_fmax_hz": 1.0 / fine0[0]}
+        result.update(self.measure_fine_law(band, middle))
 
         # supply slope, start-up and output driver at the band nearest the target, fine 64
         supplies, periods = [], []
@@ -151,7 +176,20 @@ class Bench:
         print(f"dco_band_5ghz = {band}")
         print(f"dco_f64_ghz = {1e-9 / nominal:.4f}")
         print(f"dco_lsb_mhz = {(1 / fine0[band] - 1 / fine127[band]) / fit.FINE_MAX / 1e6:.3f}")
+        self.report_fine_slope(result, band)
         return result
+
+    def report_fine_slope(self, result, band):
+        """The fitted law's slope over a few codes either side of the target, against its mean slope."""
+        periods = [params.dco_period_ps(result, band, fine) for fine in range(fit.FINE_MAX + 1)]
+        target = 1e12 / TARGET_HZ
+        code = int(np.argmin(np.abs(np.array(periods) - target)))
+        low = max(code - FINE_SLOPE_SPAN, 0)
+        high = min(code + FINE_SLOPE_SPAN, fit.FINE_MAX)
+        mean = (periods[-1] - periods[0]) / fit.FINE_MAX
+        print(f"dco_fine_5ghz = {code}")
+        print(f"dco_fine_slope_ps = {(periods[high] - periods[low]) / (high - low):.4f}")
+        print(f"dco_fine_mean_slope_ps = {mean:.4f}")
 
     # divider
 
@@ -205,7 +243,16 @@ class Bench:
         refbuf = fit.paired_delays(rising_edges(waves.time, vectors["ref_in"], self.vdd / 2),
                                    rising_edges(waves.time, vectors["ref_clk"], self.vdd / 2),
                                    TDC_PERIOD / 2)
-        retime = fit.retime_delay(waves.time, vectors, self.vdd, reference[TDC_WARMUP])
+        edge, retime = fit.retime_capture(waves.time, vectors, self.vdd, reference[TDC_WARMUP],
+                                          TDC_PERIOD / 4)
+        latency = fit.retime_latency(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
+                                     samples)
+        print(f"retime: the flops capture on the {edge} edge of ref_clk")
+        print(f"retime_latency_cycles = {latency}")
+        # the logic reads q at the rising edge, so a falling-edge capture is read one cycle on
+        if latency != RETIME_LATENCY[edge]:
+            raise MeasurementError(f"retime: {latency} cycles of latency from a capture on the {edge} edge, "
+                                   f"{RETIME_LATENCY[edge]} expected")
 
         # each further pass aims at the middle of every bracket still too wide; the source
         # offset for a port dt is interpolated from the runs so far, because the start
@@ -225,7 +272,8 @@ class Bench:
         print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
         print(f"tdc_samples = {len(samples)}")
         return {"tdc_thresholds_ps": levels * 1e12, "tdc_early_ps": early * 1e12,
-                "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_delay_ps": retime * 1e12}
+                "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_edge": edge,
+                "retime_delay_ps": retime * 1e12}
 
     def measure(self):
         values = {"corner": self.corner, "vdd": self.vdd, "temp": self.temp}
@@ -336,12 +384,31 @@ def main(argv=None):
                         help="run the model top with this parameter file instead of measuring")
     parser.add_argument("--amplitude-lsb", type=float, default=AMPLITUDE_LSB)
     parser.add_argument("--dither-lsb", type=float, default=DITHER_LSB)
+    parser.add_argument("--agree", action="store_true",
+                        help="the bench agree: go on to the whole transistor deck and compare its step "
+                        "responses with the model's")
+    parser.add_argument("--start-phase-lsb", type=float, default=0.0,
+                        help="with --agree, the phase of the transistor run's start in TDC steps")
     args = parser.parse_args(argv)
 
     header, netlist, folder, vdd, temp, corner = environment(args)
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params_path = folder / "model_params.txt"
+
+    if args.agree:
+        def fit_blocks():
+            bench = Bench(header, netlist, folder, vdd, temp, corner)
+            values = bench.measure()
+            comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}"]
+            params_path.write_text(params.format_params(values, comment))
+            print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
+            return values, params_path
+
+        sources = [path for path in model_sources() if path.name != "model_tb.sv"]
+        sources.append(ROOT / "benches" / "model" / "agree_tb.sv")
+        return agree.run_bench(header, netlist, folder, vdd, temp, corner, fit_blocks, sources,
+                               args.start_phase_lsb)
 
     if args.params:
         values = params.read_params(args.params)
@@ -365,6 +432,7 @@ def main(argv=None):
     print(f"model_wall_s = {time.time() - wall:.1f}")
     print(f"amplitude_ps = {amplitude:.3f}")
     problems = report_model(returncode, log, trace, transfer)
+    noise_bench.report(header, netlist, folder / "noise", vdd, values, log)
     for problem in problems:
         print(f"model: {problem}", file=sys.stderr)
     return 1 if problems else 0

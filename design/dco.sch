@@ -6,7 +6,7 @@ S {}
 E {}
 T {minimum input inverters, the codes are static between reference edges} 0 -200 0 0 0.2 0.2 {}
 T {second inverter turns the coarse switches on for a high bit, and for a fine bit drives the source and drain of its three loads} 0 140 0 0 0.2 0.2 {}
-T {coarse drivers follow their switch gate load. Fine drivers have 1 fin for each 66 load fins from fine2 up, so every fine net settles alike} 0 170 0 0 0.2 0.2 {}
+T {coarse drivers follow their switch gate load. Fine drivers have 1 fin for each 78 load fins from fine2 up, so every fine net settles alike} 0 170 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -60 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=band0}
@@ -400,16 +400,16 @@ C {lab_pin.sym} 820 860 0 0 {name=l298 lab=vss}
 C {wire_cap.sym} 880 860 0 0 {name=Cw30 value=0.15f}
 C {lab_pin.sym} 880 830 0 0 {name=l299 lab=ring3}
 C {lab_pin.sym} 880 890 0 0 {name=l300 lab=vss}
-C {cap.sym} 2200 800 0 0 {name=Cfix1 value=27f}
+C {cap.sym} 2200 800 0 0 {name=Cfix1 value=24.5f}
 C {lab_pin.sym} 2200 770 0 0 {name=l301 lab=ring1}
 C {lab_pin.sym} 2200 830 0 0 {name=l302 lab=vss}
-C {cap.sym} 2400 800 0 0 {name=Cfix2 value=27f}
+C {cap.sym} 2400 800 0 0 {name=Cfix2 value=24.5f}
 C {lab_pin.sym} 2400 770 0 0 {name=l303 lab=ring2}
 C {lab_pin.sym} 2400 830 0 0 {name=l304 lab=vss}
-C {cap.sym} 2600 800 0 0 {name=Cfix3 value=27f}
+C {cap.sym} 2600 800 0 0 {name=Cfix3 value=24.5f}
 C {lab_pin.sym} 2600 770 0 0 {name=l305 lab=ring3}
 C {lab_pin.sym} 2600 830 0 0 {name=l306 lab=vss}
-T {fixed load of 27 fF puts band 0 about 10% above 6 GHz at ss_wire2 and band 31 about 12% below 4 GHz at ff} 2200 600 0 0 0.2 0.2 {}
+T {fixed load of 24.5 fF puts band 0 about 10% above 6 GHz at ss_wire2 and band 31 about 13% below 4 GHz at ff} 2200 600 0 0 0.2 0.2 {}
 C {pfet.sym} 1100 740 0 0 {name=N61 nfin=5 l=20n}
 C {lab_pin.sym} 1120 710 0 0 {name=l307 lab=vdd}
 C {lab_pin.sym} 1080 740 0 0 {name=l308 lab=ring2}
@@ -633,37 +633,37 @@ C {lab_pin.sym} 880 2290 0 0 {name=l517 lab=ring3_band4}
 C {lab_pin.sym} 840 2320 0 0 {name=l518 lab=band4_on}
 C {lab_pin.sym} 880 2350 0 0 {name=l519 lab=vss}
 C {lab_pin.sym} 880 2320 0 0 {name=l520 lab=vss}
-C {pfet.sym} 1000 1460 0 0 {name=N74 nfin=5 l=20n}
+C {pfet.sym} 1000 1460 0 0 {name=N74 nfin=6 l=20n}
 C {lab_pin.sym} 1020 1430 0 0 {name=l3000 lab=fine0_on}
 C {lab_pin.sym} 1020 1490 0 0 {name=l3001 lab=fine0_on}
 C {lab_pin.sym} 980 1460 0 0 {name=l3002 lab=ring1}
 C {lab_pin.sym} 1020 1460 0 0 {name=l3003 lab=vdd}
-C {pfet.sym} 1200 1460 0 0 {name=N75 nfin=11 l=20n}
+C {pfet.sym} 1200 1460 0 0 {name=N75 nfin=13 l=20n}
 C {lab_pin.sym} 1220 1430 0 0 {name=l3004 lab=fine1_on}
 C {lab_pin.sym} 1220 1490 0 0 {name=l3005 lab=fine1_on}
 C {lab_pin.sym} 1180 1460 0 0 {name=l3006 lab=ring1}
 C {lab_pin.sym} 1220 1460 0 0 {name=l3007 lab=vdd}
-C {pfet.sym} 1400 1460 0 0 {name=N76 nfin=22 l=20n}
+C {pfet.sym} 1400 1460 0 0 {name=N76 nfin=26 l=20n}
 C {lab_pin.sym} 1420 1430 0 0 {name=l3008 lab=fine2_on}
 C {lab_pin.sym} 1420 1490 0 0 {name=l3009 lab=fine2_on}
 C {lab_pin.sym} 1380 1460 0 0 {name=l3010 lab=ring1}
 C {lab_pin.sym} 1420 1460 0 0 {name=l3011 lab=vdd}
-C {pfet.sym} 1600 1460 0 0 {name=N77 nfin=44 l=20n}
+C {pfet.sym} 1600 1460 0 0 {name=N77 nfin=52 l=20n}
 C {lab_pin.sym} 1620 1430 0 0 {name=l3012 lab=fine3_on}
 C {lab_pin.sym} 1620 1490 0 0 {name=l3013 lab=fine3_on}
 C {lab_pin.sym} 1580 1460 0 0 {name=l3014 lab=ring1}
 C {lab_pin.sym} 1620 1460 0 0 {name=l3015 lab=vdd}
-C {pfet.sym} 1800 1460 0 0 {name=N78 nfin=88 l=20n}
+C {pfet.sym} 1800 1460 0 0 {name=N78 nfin=104 l=20n}
 C {lab_pin.sym} 1820 1430 0 0 {name=l3016 lab=fine4_on}
 C {lab_pin.sym} 1820 1490 0 0 {name=l3017 lab=fine4_on}
 C {lab_pin.sym} 1780 1460 0 0 {name=l3018 lab=ring1}
 C {lab_pin.sym} 1820 1460 0 0 {name=l3019 lab=vdd}
-C {pfet.sym} 2000 1460 0 0 {name=N79 nfin=176 l=20n}
+C {pfet.sym} 2000 1460 0 0 {name=N79 nfin=208 l=20n}
 C {lab_pin.sym} 2020 1430 0 0 {name=l3020 lab=fine5_on}
 C {lab_pin.sym} 2020 1490 0 0 {name=l3021 lab=fine5_on}
 C {lab_pin.sym} 1980 1460 0 0 {name=l3022 lab=ring1}
 C {lab_pin.sym} 2020 1460 0 0 {name=l3023 lab=vdd}
-C {pfet.sym} 2200 1460 0 0 {name=N80 nfin=352 l=20n}
+C {pfet.sym} 2200 1460 0 0 {name=N80 nfin=416 l=20n}
 C {lab_pin.sym} 2220 1430 0 0 {name=l3024 lab=fine6_on}
 C {lab_pin.sym} 2220 1490 0 0 {name=l3025 lab=fine6_on}
 C {lab_pin.sym} 2180 1460 0 0 {name=l3026 lab=ring1}
@@ -683,37 +683,37 @@ C {lab_pin.sym} 780 1610 0 0 {name=l3035 lab=vss}
 C {wire_cap.sym} 980 1580 0 0 {name=Cw44 value=0.15f}
 C {lab_pin.sym} 980 1550 0 0 {name=l3036 lab=ring1_band4}
 C {lab_pin.sym} 980 1610 0 0 {name=l3037 lab=vss}
-C {pfet.sym} 1000 1860 0 0 {name=N86 nfin=5 l=20n}
+C {pfet.sym} 1000 1860 0 0 {name=N86 nfin=6 l=20n}
 C {lab_pin.sym} 1020 1830 0 0 {name=l3038 lab=fine0_on}
 C {lab_pin.sym} 1020 1890 0 0 {name=l3039 lab=fine0_on}
 C {lab_pin.sym} 980 1860 0 0 {name=l3040 lab=ring2}
 C {lab_pin.sym} 1020 1860 0 0 {name=l3041 lab=vdd}
-C {pfet.sym} 1200 1860 0 0 {name=N87 nfin=11 l=20n}
+C {pfet.sym} 1200 1860 0 0 {name=N87 nfin=13 l=20n}
 C {lab_pin.sym} 1220 1830 0 0 {name=l3042 lab=fine1_on}
 C {lab_pin.sym} 1220 1890 0 0 {name=l3043 lab=fine1_on}
 C {lab_pin.sym} 1180 1860 0 0 {name=l3044 lab=ring2}
 C {lab_pin.sym} 1220 1860 0 0 {name=l3045 lab=vdd}
-C {pfet.sym} 1400 1860 0 0 {name=N88 nfin=22 l=20n}
+C {pfet.sym} 1400 1860 0 0 {name=N88 nfin=26 l=20n}
 C {lab_pin.sym} 1420 1830 0 0 {name=l3046 lab=fine2_on}
 C {lab_pin.sym} 1420 1890 0 0 {name=l3047 lab=fine2_on}
 C {lab_pin.sym} 1380 1860 0 0 {name=l3048 lab=ring2}
 C {lab_pin.sym} 1420 1860 0 0 {name=l3049 lab=vdd}
-C {pfet.sym} 1600 1860 0 0 {name=N89 nfin=44 l=20n}
+C {pfet.sym} 1600 1860 0 0 {name=N89 nfin=52 l=20n}
 C {lab_pin.sym} 1620 1830 0 0 {name=l3050 lab=fine3_on}
 C {lab_pin.sym} 1620 1890 0 0 {name=l3051 lab=fine3_on}
 C {lab_pin.sym} 1580 1860 0 0 {name=l3052 lab=ring2}
 C {lab_pin.sym} 1620 1860 0 0 {name=l3053 lab=vdd}
-C {pfet.sym} 1800 1860 0 0 {name=N90 nfin=88 l=20n}
+C {pfet.sym} 1800 1860 0 0 {name=N90 nfin=104 l=20n}
 C {lab_pin.sym} 1820 1830 0 0 {name=l3054 lab=fine4_on}
 C {lab_pin.sym} 1820 1890 0 0 {name=l3055 lab=fine4_on}
 C {lab_pin.sym} 1780 1860 0 0 {name=l3056 lab=ring2}
 C {lab_pin.sym} 1820 1860 0 0 {name=l3057 lab=vdd}
-C {pfet.sym} 2000 1860 0 0 {name=N91 nfin=176 l=20n}
+C {pfet.sym} 2000 1860 0 0 {name=N91 nfin=208 l=20n}
 C {lab_pin.sym} 2020 1830 0 0 {name=l3058 lab=fine5_on}
 C {lab_pin.sym} 2020 1890 0 0 {name=l3059 lab=fine5_on}
 C {lab_pin.sym} 1980 1860 0 0 {name=l3060 lab=ring2}
 C {lab_pin.sym} 2020 1860 0 0 {name=l3061 lab=vdd}
-C {pfet.sym} 2200 1860 0 0 {name=N92 nfin=352 l=20n}
+C {pfet.sym} 2200 1860 0 0 {name=N92 nfin=416 l=20n}
 C {lab_pin.sym} 2220 1830 0 0 {name=l3062 lab=fine6_on}
 C {lab_pin.sym} 2220 1890 0 0 {name=l3063 lab=fine6_on}
 C {lab_pin.sym} 2180 1860 0 0 {name=l3064 lab=ring2}
@@ -733,37 +733,37 @@ C {lab_pin.sym} 780 2010 0 0 {name=l3073 lab=vss}
 C {wire_cap.sym} 980 1980 0 0 {name=Cw49 value=0.15f}
 C {lab_pin.sym} 980 1950 0 0 {name=l3074 lab=ring2_band4}
 C {lab_pin.sym} 980 2010 0 0 {name=l3075 lab=vss}
-C {pfet.sym} 1000 2260 0 0 {name=N98 nfin=5 l=20n}
+C {pfet.sym} 1000 2260 0 0 {name=N98 nfin=6 l=20n}
 C {lab_pin.sym} 1020 2230 0 0 {name=l3076 lab=fine0_on}
 C {lab_pin.sym} 1020 2290 0 0 {name=l3077 lab=fine0_on}
 C {lab_pin.sym} 980 2260 0 0 {name=l3078 lab=ring3}
 C {lab_pin.sym} 1020 2260 0 0 {name=l3079 lab=vdd}
-C {pfet.sym} 1200 2260 0 0 {name=N99 nfin=11 l=20n}
+C {pfet.sym} 1200 2260 0 0 {name=N99 nfin=13 l=20n}
 C {lab_pin.sym} 1220 2230 0 0 {name=l3080 lab=fine1_on}
 C {lab_pin.sym} 1220 2290 0 0 {name=l3081 lab=fine1_on}
 C {lab_pin.sym} 1180 2260 0 0 {name=l3082 lab=ring3}
 C {lab_pin.sym} 1220 2260 0 0 {name=l3083 lab=vdd}
-C {pfet.sym} 1400 2260 0 0 {name=N100 nfin=22 l=20n}
+C {pfet.sym} 1400 2260 0 0 {name=N100 nfin=26 l=20n}
 C {lab_pin.sym} 1420 2230 0 0 {name=l3084 lab=fine2_on}
 C {lab_pin.sym} 1420 2290 0 0 {name=l3085 lab=fine2_on}
 C {lab_pin.sym} 1380 2260 0 0 {name=l3086 lab=ring3}
 C {lab_pin.sym} 1420 2260 0 0 {name=l3087 lab=vdd}
-C {pfet.sym} 1600 2260 0 0 {name=N101 nfin=44 l=20n}
+C {pfet.sym} 1600 2260 0 0 {name=N101 nfin=52 l=20n}
 C {lab_pin.sym} 1620 2230 0 0 {name=l3088 lab=fine3_on}
 C {lab_pin.sym} 1620 2290 0 0 {name=l3089 lab=fine3_on}
 C {lab_pin.sym} 1580 2260 0 0 {name=l3090 lab=ring3}
 C {lab_pin.sym} 1620 2260 0 0 {name=l3091 lab=vdd}
-C {pfet.sym} 1800 2260 0 0 {name=N102 nfin=88 l=20n}
+C {pfet.sym} 1800 2260 0 0 {name=N102 nfin=104 l=20n}
 C {lab_pin.sym} 1820 2230 0 0 {name=l3092 lab=fine4_on}
 C {lab_pin.sym} 1820 2290 0 0 {name=l3093 lab=fine4_on}
 C {lab_pin.sym} 1780 2260 0 0 {name=l3094 lab=ring3}
 C {lab_pin.sym} 1820 2260 0 0 {name=l3095 lab=vdd}
-C {pfet.sym} 2000 2260 0 0 {name=N103 nfin=176 l=20n}
+C {pfet.sym} 2000 2260 0 0 {name=N103 nfin=208 l=20n}
 C {lab_pin.sym} 2020 2230 0 0 {name=l3096 lab=fine5_on}
 C {lab_pin.sym} 2020 2290 0 0 {name=l3097 lab=fine5_on}
 C {lab_pin.sym} 1980 2260 0 0 {name=l3098 lab=ring3}
 C {lab_pin.sym} 2020 2260 0 0 {name=l3099 lab=vdd}
-C {pfet.sym} 2200 2260 0 0 {name=N104 nfin=352 l=20n}
+C {pfet.sym} 2200 2260 0 0 {name=N104 nfin=416 l=20n}
 C {lab_pin.sym} 2220 2230 0 0 {name=l3100 lab=fine6_on}
 C {lab_pin.sym} 2220 2290 0 0 {name=l3101 lab=fine6_on}
 C {lab_pin.sym} 2180 2260 0 0 {name=l3102 lab=ring3}
@@ -783,8 +783,8 @@ C {lab_pin.sym} 780 2410 0 0 {name=l3111 lab=vss}
 C {wire_cap.sym} 980 2380 0 0 {name=Cw54 value=0.15f}
 C {lab_pin.sym} 980 2350 0 0 {name=l3112 lab=ring3_band4}
 C {lab_pin.sym} 980 2410 0 0 {name=l3113 lab=vss}
-T {5.5 fins per code, so fine1 to fine6 have 11 times 2^(k-1) fins and the weights are binary by fin count. fine0 rounds down to 5 fins, a tenth of a code} 1000 1320 0 0 0.2 0.2 {}
-T {5.5 fins per code keeps the band step under 95 codes in the slowest bands at ss. With 5 fins it reached about 104 there and those bands overlapped by only 18%} 1000 1350 0 0 0.2 0.2 {}
+T {6.5 fins per code, so fine1 to fine6 have 13 times 2^(k-1) fins and the weights are binary by fin count. fine0 rounds down to 6 fins, a thirteenth of a code short} 1000 1320 0 0 0.2 0.2 {}
+T {6.5 fins per code holds the overlap at ss and -40 C, where the higher threshold leaves the loads a channel over less of the swing. With 5.5 fins it fell to 13.7% there, and the band step at 5 GHz reached 95 codes} 1000 1350 0 0 0.2 0.2 {}
 C {cap.sym} 340 1580 0 0 {name=Cpad1_1 value=0.15f}
 C {lab_pin.sym} 340 1550 0 0 {name=l3500 lab=ring1_band1}
 C {lab_pin.sym} 340 1610 0 0 {name=l3501 lab=vss}

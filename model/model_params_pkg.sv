@@ -4,7 +4,8 @@ package model_params_pkg;
 
     localparam int BANDS = 32;
     localparam int STAGES = 16;
-    localparam int KEYS = 16;
+    localparam int FINE_BITS = 7;
+    localparam int KEYS = 19;
     localparam int MAX_WORDS = 40;
 
     string corner;
@@ -12,6 +13,8 @@ package model_params_pkg;
     real   temp_fit;
     real   dco_period_fine0_ps [BANDS];
     real   dco_period_fine127_ps [BANDS];
+    real   dco_fine_weights [FINE_BITS];
+    real   dco_fine_curvature;
     real   dco_supply_slope;
     real   dco_temp_slope;
     real   dco_start_cycles;
@@ -19,6 +22,7 @@ package model_params_pkg;
     real   refbuf_delay_ps;
     real   tdc_thresholds_ps [STAGES];
     real   tdc_early_ps;
+    bit    retime_rising;
     real   retime_delay_ps;
     real   outdrv_delay_ps;
     real   fit_fmin_hz;
@@ -51,6 +55,9 @@ package model_params_pkg;
         if (key == "outdrv_delay_ps") return 13;
         if (key == "fit_fmin_hz") return 14;
         if (key == "fit_fmax_hz") return 15;
+        if (key == "dco_fine_weights") return 16;
+        if (key == "dco_fine_curvature") return 17;
+        if (key == "retime_edge") return 18;
         return -1;
     endfunction
 
@@ -71,13 +78,17 @@ package model_params_pkg;
             12: return "retime_delay_ps";
             13: return "outdrv_delay_ps";
             14: return "fit_fmin_hz";
-            default: return "fit_fmax_hz";
+            15: return "fit_fmax_hz";
+            16: return "dco_fine_weights";
+            17: return "dco_fine_curvature";
+            default: return "retime_edge";
         endcase
     endfunction
 
     function automatic int key_width(input int index);
         if (index == 3 || index == 4) return BANDS;
         if (index == 10) return STAGES;
+        if (index == 16) return FINE_BITS;
         return 1;
     endfunction
 
@@ -150,17 +161,33 @@ package model_params_pkg;
             12: retime_delay_ps = value;
             13: outdrv_delay_ps = value;
             14: fit_fmin_hz = value;
-            default: fit_fmax_hz = value;
+            15: fit_fmax_hz = value;
+            16: dco_fine_weights[position] = value;
+            default: dco_fine_curvature = value;
         endcase
     endtask
 
     task automatic check_values();
+        real lower;
+
         for (int band = 0; band < BANDS; band++) begin
             if (!(dco_period_fine0_ps[band] > 0.0))
                 $fatal(1, "model parameters %s: dco_period_fine0_ps of band %0d is not positive", params_path, band);
             if (!(dco_period_fine127_ps[band] > dco_period_fine0_ps[band]))
                 $fatal(1, "model parameters %s: band %0d is not slower at fine 127 than at fine 0", params_path, band);
         end
+        lower = 0.0;
+        for (int bit_index = 0; bit_index < FINE_BITS; bit_index++) begin
+            if (!(dco_fine_weights[bit_index] > lower))
+                $fatal(1, "model parameters %s: dco_fine_weights of bit %0d is not above the bits below it", params_path,
+                       bit_index);
+            lower += dco_fine_weights[bit_index];
+        end
+        if (lower < 126.99 || lower > 127.01)
+            $fatal(1, "model parameters %s: dco_fine_weights add up to %0.4f, not 127", params_path, lower);
+        if (!(dco_fine_curvature > -0.1 && dco_fine_curvature < 0.1))
+            $fatal(1, "model parameters %s: dco_fine_curvature %0.4f is outside -0.1 to 0.1", params_path,
+                   dco_fine_curvature);
         for (int stage = 1; stage < STAGES; stage++)
             if (tdc_thresholds_ps[stage] < tdc_thresholds_ps[stage - 1])
                 $fatal(1, "model parameters %s: tdc_thresholds_ps are not ascending at stage %0d", params_path, stage);
@@ -245,6 +272,12 @@ package model_params_pkg;
                 if (!is_word(words[1]))
                     $fatal(1, "model parameters %s:%0d: garbled corner %s", params_path, line_number, words[1]);
                 corner = words[1];
+            end else if (index == 18) begin
+                word = words[1];
+                if (word != "falling" && word != "rising")
+                    $fatal(1, "model parameters %s:%0d: retime_edge is %s, not falling or rising", params_path,
+                           line_number, word);
+                retime_rising = word == "rising";
             end else begin
                 // a method call on an element of a string array crashes Icarus 13, so each word is copied
                 for (int k = 1; k < count; k++) begin
@@ -265,11 +298,22 @@ package model_params_pkg;
         loaded = 1'b1;
     endtask
 
+    // each fine bit switches in its own share of the bank's load, and the period bends a little with the load
     function automatic real dco_period_ps(input int band, input int fine, input real vdd, input real temp);
+        real share;
+        real total;
         real period;
 
-        period = dco_period_fine0_ps[band]
-                 + (dco_period_fine127_ps[band] - dco_period_fine0_ps[band]) * real'(fine) / 127.0;
+        share = 0.0;
+        total = 0.0;
+        for (int bit_index = 0; bit_index < FINE_BITS; bit_index++) begin
+            total += dco_fine_weights[bit_index];
+            if (fine[bit_index])
+                share += dco_fine_weights[bit_index];
+        end
+        share = share / total;
+        period = dco_period_fine0_ps[band] + (dco_period_fine127_ps[band] - dco_period_fine0_ps[band])
+                 * (share + dco_fine_curvature * share * (1.0 - share));
         return period * (1.0 + dco_supply_slope * (vdd - vdd_fit) + dco_temp_slope * (temp - temp_fit));
     endfunction
 

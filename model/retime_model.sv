@@ -19,10 +19,15 @@ module retime_model (
         load_model_params();
     end
 
-    always @(negedge clk) begin
-        if ($isunknown(clk) || $isunknown(d))
-            model_error($sformatf("retime: unknown clk or d (%b) at the capture at %0.3f ps", d, $realtime));
-        q <= #(retime_delay_ps) d;
+    // the flops capture on the edge that the block runs measured, falling in the design
+    always @(clk) begin
+        if ($isunknown(clk))
+            model_error($sformatf("retime: clk is unknown at %0.3f ps", $realtime));
+        else if (clk === retime_rising) begin
+            if ($isunknown(d))
+                model_error($sformatf("retime: unknown d (%b) at the capture at %0.3f ps", d, $realtime));
+            q <= #(retime_delay_ps) d;
+        end
     end
 
 endmodule

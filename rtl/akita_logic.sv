@@ -408,6 +408,7 @@ module akita_logic (
         .load       (load),
         .run        (run),
         .hold       (hold),
+        .dither     (state == TRACK || state == LOCK),
         .shift      (shift),
         .preset     (preset),
         .code       (loop_error),

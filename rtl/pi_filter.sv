@@ -6,6 +6,7 @@ module pi_filter (
     input  logic              load,
     input  logic              run,
     input  logic              hold,
+    input  logic              dither,
     input  logic signed [8:0] shift,
     input  logic [22:0]       preset,
     input  logic signed [4:0] code,
@@ -23,13 +24,14 @@ module pi_filter (
     logic signed [17:0] step;
     logic signed [25:0] base;
     logic signed [25:0] sum;
-    logic signed [25:0] rounded;
+    logic signed [25:0] target;
     logic signed [25:0] accumulated;
-    logic signed [25:0] held;
+    logic signed [25:0] dithered;
     logic [15:0]        residue;
+    logic [15:0]        residue_in;
     logic [16:0]        residue_sum;
+    logic               held_before;
     logic [6:0]         fine_next;
-    logic [6:0]         fine_held;
     logic [6:0]         preset_fine;
     logic [22:0]        integrator_next;
 
@@ -40,22 +42,22 @@ module pi_filter (
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
     assign sum = base + (26'(proportional) <<< (FRACTION - 10));
-    assign rounded = (sum + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION;
     assign accumulated = base + 26'(step);
 
-    // a held integrator's fraction is spread over the cycles by first-order error feedback, so the held
-    // loop drifts by at most one code of phase instead of the fraction every cycle. The first held
-    // cycle starts from half a code, which is the rounding of the free-running filter.
-    assign residue_sum = 17'(base[FRACTION-1:0]) + 17'(residue);
-    assign held = (base >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
+    // in lock the filter's fraction is spread over the cycles by first-order error feedback, so the mean
+    // fine code follows it. Plain rounding left a dead zone there: with Kp*e under half a code a phase
+    // error of two codes was removed by the integral path alone. A held loop (trim ramps, band step
+    // readings) spreads the integrator's fraction alone, from half a code in its first cycle. Outside
+    // lock and in the first cycle after a load the code is rounded, so calibration readings do not
+    // depend on a residue left before them.
+    assign target = hold ? base : sum;
+    assign residue_in = ((hold && !held_before) || (!hold && !dither)) ? 16'h8000 : residue;
+    assign residue_sum = 17'(target[FRACTION-1:0]) + 17'(residue_in);
+    assign dithered = (target >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
-    assign fine_next = (rounded < 0) ? 7'd0
-                     : (rounded > 26'sd127) ? 7'd127
-                     : 7'(rounded);
-
-    assign fine_held = (held < 0) ? 7'd0
-                     : (held > 26'sd127) ? 7'd127
-                     : 7'(held);
+    assign fine_next = (dithered < 0) ? 7'd0
+                     : (dithered > 26'sd127) ? 7'd127
+                     : 7'(dithered);
 
     assign integrator_next = (accumulated < 0) ? '0
                            : (accumulated > $signed({3'b000, INTEGRATOR_MAX})) ? INTEGRATOR_MAX
@@ -66,12 +68,16 @@ module pi_filter (
                        : 7'((preset + (23'd1 << (FRACTION - 1))) >> FRACTION);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             residue <= 16'h8000;
-        else if (run && hold && !load)
+            held_before <= 1'b0;
+        end else if (run && !load) begin
             residue <= residue_sum[FRACTION-1:0];
-        else
+            held_before <= hold;
+        end else begin
             residue <= 16'h8000;
+            held_before <= 1'b0;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -82,7 +88,7 @@ module pi_filter (
             fine <= preset_fine;
             integrator <= (preset > INTEGRATOR_MAX) ? INTEGRATOR_MAX : preset;
         end else if (run && hold) begin
-            fine <= fine_held;
+            fine <= fine_next;
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;

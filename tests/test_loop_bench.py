@@ -1,5 +1,6 @@
 import pathlib
 import re
+import subprocess
 import sys
 
 import pytest
@@ -263,6 +264,59 @@ def test_loop_deck_ties_every_override_and_instantiates_the_logic():
     for node, bit in loop_bench.override_bits(settings):
         assert f"\nv{node} {node} 0 {'{vdd}' if bit else '0'}\n" in text
     assert 'echo "loop_end = $&last"' in text
+
+
+def loop_options_line():
+    settings = loop_bench.logic_settings(9, 62.88, 0.35, 0.0053)
+    text = loop_bench.deck("header.sp", "cells.spice", 0.7, settings, 13e-9, 30e-9, "loop.txt")
+    lines = [line for line in text.splitlines() if line.lower().startswith(".option")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_loop_deck_selects_klu():
+    assert loop_options_line().split() == [".options", "method=trap", "klu"]
+
+
+def solver_used(tmp_path, options_line):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(f"""rc with the loop deck's options
+v1 in 0 pulse(0 0.7 0 20p 20p 200p 400p)
+r1 in out 1k
+c1 out 0 20f
+{options_line}
+.control
+set num_threads=1
+tran 1p 1n
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.findall(r"^Using (.+) as Direct Linear Solver", result.stdout, re.M)
+    assert len(found) == 1, result.stdout
+    return found[0]
+
+
+def test_ngspice_takes_klu_from_the_loop_options_line(tmp_path):
+    assert solver_used(tmp_path, loop_options_line()) == "KLU"
+    assert solver_used(tmp_path, ".options method=trap") == "SPARSE 1.3"
+
+
+KLU_OPTION = re.compile(r"""(?:^|["'])\s*\.?options?\s[^"'\n]*\bklu\b""", re.M | re.I)
+
+
+def test_klu_stays_out_of_shared_pieces_and_noise_decks():
+    assert KLU_OPTION.search(loop_options_line())
+    control = loop_bench.control_block(30e-9, ["v(clk_out)"], "loop.txt")
+    assert "klu" not in control.lower()
+    assert "klu" not in tdc_lsb.deck("header.sp", "cells.spice", [], control).lower()
+    for path in (ROOT / "benches").rglob("*.py"):
+        text = path.read_text()
+        if re.search(r"^\.noise\b|\bnoise\s+v\(", text, re.M | re.I):
+            assert not KLU_OPTION.search(text), path
+            assert not re.search(r"loop_bench\.SOLVER|import[^\n]*\bSOLVER\b", text), path
 
 
 def tap_table(rises, glitch=None):

@@ -236,21 +236,150 @@ def test_cycle_samples_refuse_a_missing_edge_or_a_bubble():
         fit.cycle_samples(time, bubble, VDD, reference, 250 * PS)
 
 
-def test_retime_delay_from_the_falling_clock():
-    period = 250 * PS
-    time = np.arange(0, 2e-9, 0.5 * PS)
-    clock = square(time, 100 * PS + np.arange(7) * period, period)
-    falls = 100 * PS + np.arange(7) * period + period / 2
+RETIME_PERIOD = 320 * PS
+RETIME_HIGH = 180 * PS
+RETIME_CLOCK = 25 * PS
+RETIME_DELAY = 22 * PS
+
+
+def retime_waves(capture, cycles=12, delay=RETIME_DELAY):
+    """ref_clk from reference source edges, and q taking each cycle's TDC word on one clock edge.
+
+    A falling capture hands the word of cycle n to q in cycle n, a rising one at the rising edge
+    of cycle n + 1.
+    """
+    time = np.arange(0, (cycles + 2) * RETIME_PERIOD, 0.5 * PS)
+    reference = 300 * PS + np.arange(cycles) * RETIME_PERIOD
+    rises = reference + RETIME_CLOCK
+    clock = np.zeros_like(time)
+    for rise in np.append(rises, rises[-1] + RETIME_PERIOD):
+        clock += VDD * (np.clip((time - rise) / (10 * PS) + 0.5, 0, 1)
+                        - np.clip((time - rise - RETIME_HIGH) / (10 * PS) + 0.5, 0, 1))
+    samples = [(0.0, (5 * n) % 17, n % 2) for n in range(cycles)]
+    loads = rises + (RETIME_HIGH if capture == "falling" else RETIME_PERIOD) + delay
     vectors = {"ref_clk": clock}
     for k in range(17):
-        toggles = [fall + 31 * PS for n, fall in enumerate(falls) if (n + k) % 2 == 0]
         level = np.zeros_like(time)
-        for n, t in enumerate(toggles):
-            level[time >= t] = VDD * ((n + 1) % 2)
+        for load, (_, ones, early) in zip(loads, samples):
+            bit = early if k == 16 else int(ones > k)
+            level[time >= load] = VDD * bit
         vectors[f"q{k}"] = level
-    assert fit.retime_delay(time, vectors, VDD, 0.0) == pytest.approx(31 * PS, abs=0.5 * PS)
-    vectors["q3"] = np.zeros_like(time)
-    vectors["q3"][time > 1.9e-9 - 5 * PS] = VDD
-    vectors["ref_clk"] = np.where(time > 1.6e-9, 0.0, clock)
+    return time, vectors, reference, samples
+
+
+@pytest.mark.parametrize("capture, latency", [("falling", 1), ("rising", 2)])
+def test_retime_edge_delay_and_latency(capture, latency):
+    time, vectors, reference, samples = retime_waves(capture)
+    edge, delay = fit.retime_capture(time, vectors, VDD, reference[0], RETIME_PERIOD / 4)
+    assert edge == capture
+    assert delay == pytest.approx(RETIME_DELAY, abs=0.5 * PS)
+    assert fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples) == latency
+
+
+def test_retime_capture_refuses_an_output_without_its_clock():
+    time, vectors, reference, _ = retime_waves("falling")
+    stopped = dict(vectors, ref_clk=np.where(time > 2.0e-9, 0.0, vectors["ref_clk"]))
     with pytest.raises(MeasurementError):
-        fit.retime_delay(time, vectors, VDD, 0.0)
+        fit.retime_capture(time, stopped, VDD, reference[0], RETIME_PERIOD / 4)
+    silent = dict(vectors, **{f"q{k}": np.zeros_like(time) for k in range(17)})
+    with pytest.raises(MeasurementError):
+        fit.retime_capture(time, silent, VDD, reference[0], RETIME_PERIOD / 4)
+
+
+def test_retime_capture_refuses_outputs_after_both_edges():
+    time, vectors, reference, _ = retime_waves("falling")
+    _, rising, _, _ = retime_waves("rising")
+    mixed = dict(vectors, q3=rising["q3"])
+    with pytest.raises(MeasurementError):
+        fit.retime_capture(time, mixed, VDD, reference[0], RETIME_PERIOD / 4)
+
+
+def test_retime_latency_refuses_missing_or_unreadable_words():
+    time, vectors, reference, samples = retime_waves("falling")
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples[:-1])
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, dict(vectors, q16=np.zeros_like(time)), VDD, reference, RETIME_PERIOD, samples)
+    same = [(0.0, 8, 1)] * len(samples)
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, same)
+    with pytest.raises(KeyError):
+        fit.retime_latency(time, {"ref_clk": vectors["ref_clk"]}, VDD, reference, RETIME_PERIOD, samples)
+
+
+# fine law
+
+FINS = np.array([5, 11, 22, 44, 88, 176, 352])
+
+
+def bent_periods(shares, curvature, low=185.0 * PS, span=20.7 * PS):
+    """Periods at fine 0, each single bit and 127 of a bank whose bits switch in the given shares."""
+    def period(share):
+        return low + span * (share + curvature * share * (1 - share))
+    periods = {0: period(0.0), 127: period(1.0)}
+    for bit, share in enumerate(shares):
+        periods[1 << bit] = period(share)
+    return periods
+
+
+@pytest.mark.parametrize("curvature", [0.012, -0.05, 0.0])
+def test_fine_shape_recovers_a_known_bent_law(curvature):
+    shares = FINS / FINS.sum()
+    weights, found = fit.fine_shape(bent_periods(shares, curvature))
+    assert found == pytest.approx(curvature, abs=1e-6)
+    assert np.allclose(weights, shares * 127, atol=1e-5)
+    assert weights[0] == pytest.approx(5 / 698 * 127, abs=1e-5)
+    assert np.sum(weights) == pytest.approx(127.0)
+
+
+def test_fine_shape_refuses_missing_or_bad_runs():
+    shares = FINS / FINS.sum()
+    periods = bent_periods(shares, 0.01)
+    del periods[8]
+    with pytest.raises(MeasurementError):
+        fit.fine_shape(periods)
+    periods = bent_periods(shares, 0.01)
+    periods[0], periods[127] = periods[127], periods[0]
+    with pytest.raises(MeasurementError):
+        fit.fine_shape(periods)
+    periods = bent_periods(shares, 0.01)
+    periods[4] = periods[0] - 0.01 * PS
+    with pytest.raises(MeasurementError):
+        fit.fine_shape(periods)
+
+
+def test_fine_shape_refuses_a_bank_that_is_not_monotonic():
+    fins = np.array([5, 11, 22, 30, 102, 176, 352])
+    with pytest.raises(MeasurementError):
+        fit.fine_shape(bent_periods(fins / fins.sum(), 0.01))
+
+
+def test_fine_shape_refuses_bits_that_do_not_add_up():
+    periods = bent_periods(FINS / FINS.sum(), 0.0)
+    periods[64] += 3 * PS
+    with pytest.raises(MeasurementError):
+        fit.fine_shape(periods)
+
+
+@pytest.mark.parametrize("high", [0.4, 0.6])
+def test_fitted_period_from_both_edges(high):
+    period = 200 * PS
+    rising = 100 * PS + np.arange(40) * period
+    falling = rising + high * period
+    # alternating edge errors of +-0.1 ps move the span of a 20-period window by 0.01 ps a period
+    wobble = 0.1 * PS * (-1) ** np.arange(40)
+    found = fit.fitted_period(rising + wobble, falling - wobble, 500 * PS, 4e-9, 3)
+    assert found == pytest.approx(period, abs=0.0015 * PS)
+    assert fit.fitted_period(rising * 1.01, falling * 1.01, 500 * PS, 4e-9, 3) == pytest.approx(1.01 * period)
+
+
+def test_fitted_period_refuses_short_or_broken_windows():
+    period = 200 * PS
+    rising = 100 * PS + np.arange(40) * period
+    falling = rising + period / 2
+    with pytest.raises(MeasurementError):
+        fit.fitted_period(rising[:3], falling, 0.0, 4e-9, 3)
+    with pytest.raises(MeasurementError):
+        fit.fitted_period(rising, falling[:2], 0.0, 4e-9, 3)
+    with pytest.raises(MeasurementError):
+        fit.fitted_period(np.delete(rising, 10), falling, 0.0, 4e-9, 3)

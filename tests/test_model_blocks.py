@@ -79,6 +79,14 @@ BROKEN = {
     "descending": ("tdc_thresholds_ps", "tdc_thresholds_ps " + THRESHOLDS.replace("7.5 15.5", "15.5 7.5"),
                    "not ascending"),
     "band": ("dco_period_fine127_ps", "dco_period_fine127_ps" + " 90.0" * 32, "not slower at fine 127"),
+    "weights_missing": ("dco_fine_weights", None, "missing key dco_fine_weights"),
+    "weights_short": ("dco_fine_weights", "dco_fine_weights 1 2 4 8 16 32", "dco_fine_weights takes 7 values, found 6"),
+    "weights_not_monotonic": ("dco_fine_weights", "dco_fine_weights 1 2 4 6 18 32 64",
+                              "dco_fine_weights of bit 3 is not above the bits below it"),
+    "weights_sum": ("dco_fine_weights", "dco_fine_weights 1 2 4 8 16 32 65", "add up to 128.0000, not 127"),
+    "curvature": ("dco_fine_curvature", "dco_fine_curvature 0.8", "outside -0.1 to 0.1"),
+    "retime_edge_missing": ("retime_edge", None, "missing key retime_edge"),
+    "retime_edge_garbled": ("retime_edge", "retime_edge both", "retime_edge is both, not falling or rising"),
 }
 
 

@@ -7,6 +7,7 @@ from measure.errors import MeasurementError
 
 BANDS = 32
 FINE_MAX = 127
+FINE_BITS = 7
 THRESHOLDS = 16
 FULL_SWING = (0.1, 0.9)
 
@@ -32,6 +33,28 @@ def steady_period(edges, start, min_span, min_periods):
         raise MeasurementError(f"periods from {periods.min() * 1e12:.2f} to "
                                f"{periods.max() * 1e12:.2f} ps in one window")
     return (edges[last] - edges[0]) / last
+
+
+def fitted_period(rising, falling, start, span, min_periods):
+    """Period from the rising and the falling edges in [start, start + span].
+
+    Each set of edges gets a least-squares line of time against edge number, and the period is
+    the mean of the two slopes. Every edge counts, so the result is steadier than the span
+    between the first and last edge.
+    """
+    slopes = []
+    for name, edges in (("rising", rising), ("falling", falling)):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[(edges >= start) & (edges <= start + span)]
+        if edges.size < min_periods + 1:
+            raise MeasurementError(f"{edges.size} {name} edges from {start * 1e9:.3f} ns in "
+                                   f"{span * 1e9:.3f} ns, {min_periods + 1} needed")
+        periods = np.diff(edges)
+        if periods.min() < 0.8 * periods.mean() or periods.max() > 1.25 * periods.mean():
+            raise MeasurementError(f"{name} periods from {periods.min() * 1e12:.2f} to "
+                                   f"{periods.max() * 1e12:.2f} ps in one window")
+        slopes.append(np.polyfit(np.arange(edges.size), edges, 1)[0])
+    return 0.5 * (slopes[0] + slopes[1])
 
 
 def start_cycles(time, value, enable_crossing, vdd, period):
@@ -126,6 +149,59 @@ def band_periods(table):
     return fine0, fine127
 
 
+def _load_share(reading, curvature):
+    """Load share x whose bent period share x + q x (1 - x) is reading."""
+    if abs(curvature) < 1e-12:
+        return reading
+    root = (1 + curvature) ** 2 - 4 * curvature * reading
+    return ((1 + curvature) - np.sqrt(root)) / (2 * curvature)
+
+
+def fine_shape(periods, curvature_limit=0.1):
+    """Fine law of one band from its periods at fine 0, at each single bit and at fine 127.
+
+    Each bit switches in its own load, and the period is T0 + (T127 - T0) (x + q x (1 - x)) in the
+    share x of the whole bank's load that is on. A single bit k reads q and its share a_k together,
+    so q is the bend at which the shares add up to the whole bank. Returns (weights, q), the
+    weights being the shares in codes (127 for the whole bank).
+    """
+    codes = [0, FINE_MAX] + [1 << bit for bit in range(FINE_BITS)]
+    missing = [code for code in codes if code not in periods]
+    if missing:
+        raise MeasurementError(f"no period at fine {', '.join(map(str, missing))}")
+    span = periods[FINE_MAX] - periods[0]
+    if span <= 0:
+        raise MeasurementError("fine 127 is not slower than fine 0")
+    readings = np.array([(periods[1 << bit] - periods[0]) / span for bit in range(FINE_BITS)])
+    if np.any(readings <= 0):
+        bit = int(np.flatnonzero(readings <= 0)[0])
+        raise MeasurementError(f"fine bit {bit} does not slow the ring")
+    if np.any(readings >= 1):
+        bit = int(np.flatnonzero(readings >= 1)[0])
+        raise MeasurementError(f"fine bit {bit} alone slows the ring as much as the whole bank")
+
+    def excess(curvature):
+        return float(np.sum(_load_share(readings, curvature))) - 1.0
+
+    low, high = -curvature_limit, curvature_limit
+    if excess(low) < 0 or excess(high) > 0:
+        raise MeasurementError(f"the single bits add up to {np.sum(readings):.4f} of the whole bank, "
+                               f"beyond a bend of {curvature_limit}")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    curvature = 0.5 * (low + high)
+    shares = _load_share(readings, curvature)
+    for bit in range(1, FINE_BITS):
+        if shares[bit] <= np.sum(shares[:bit]):
+            raise MeasurementError(f"fine bit {bit} weighs {shares[bit] * FINE_MAX:.3f} codes, no more than "
+                                   f"the bits below it: the bank is not monotonic")
+    return shares * FINE_MAX, curvature
+
+
 def nearest_band(fine0, fine127, target_hz, fine=64):
     """Band whose period at the given fine code, linear between the ends, is nearest the target."""
     periods = fine0 + (fine127 - fine0) * fine / FINE_MAX
@@ -214,25 +290,63 @@ def refine_targets(samples, resolution):
     return sorted(targets)
 
 
-def retime_delay(time, vectors, vdd, start):
-    """Mean delay from a falling ref_clk edge to each q edge after start that follows it."""
+def retime_capture(time, vectors, vdd, start, limit):
+    """The ref_clk edge that the retime flops capture on, and the mean delay from it to q.
+
+    Every q edge after start is paired with the last ref_clk crossing before it, of either
+    direction. All pairs must be of one direction and no longer than limit.
+    """
     half = vdd / 2
-    clock = falling_edges(time, vectors["ref_clk"], half)
-    delays = []
+    clock = [(edge, "rising") for edge in rising_edges(time, vectors["ref_clk"], half)]
+    clock += [(edge, "falling") for edge in falling_edges(time, vectors["ref_clk"], half)]
+    clock.sort()
+    times = np.array([edge for edge, _ in clock])
+    pairs = []
     for k in range(17):
         q = vectors[f"q{k}"]
         edges = np.sort(np.concatenate([rising_edges(time, q, half), falling_edges(time, q, half)]))
         for edge in edges[edges > start]:
-            before = clock[clock < edge]
-            if before.size:
-                delays.append(edge - before[-1])
-    if not delays:
+            index = np.searchsorted(times, edge) - 1
+            if index < 0:
+                raise MeasurementError(f"q{k} moved at {edge * 1e9:.4f} ns, before any ref_clk edge")
+            pairs.append((clock[index][1], edge - times[index]))
+    if not pairs:
         raise MeasurementError("no retime output changed")
-    delays = np.array(delays)
-    if delays.max() > 3 * np.median(delays):
-        raise MeasurementError(f"retime delays from {delays.min() * 1e12:.1f} to "
-                               f"{delays.max() * 1e12:.1f} ps: an output moved without its clock")
-    return delays.mean()
+    kinds = sorted({kind for kind, _ in pairs})
+    if len(kinds) != 1:
+        raise MeasurementError("retime outputs move after both edges of ref_clk")
+    delays = np.array([delay for _, delay in pairs])
+    if delays.max() > limit:
+        raise MeasurementError(f"a retime output moved {delays.max() * 1e12:.1f} ps after its clock edge, "
+                               f"beyond {limit * 1e12:.1f} ps: an output moved without its clock")
+    return kinds[0], delays.mean()
+
+
+def retime_latency(time, vectors, vdd, reference_edges, period, samples, longest=3):
+    """Reference cycles from the TDC word of a cycle to the rising ref_clk edge whose q first holds it.
+
+    samples holds (dt, ones, early) of each cycle, as cycle_samples gives them. The logic reads q
+    at each rising ref_clk crossing, so the value read there is the one that q holds at it.
+    """
+    half = vdd / 2
+    if len(samples) != len(reference_edges):
+        raise MeasurementError(f"{len(samples)} TDC words for {len(reference_edges)} cycles")
+    ref_clk = rising_edges(time, vectors["ref_clk"], half)
+    read = []
+    for edge in reference_edges:
+        clock = ref_clk[(ref_clk >= edge) & (ref_clk < edge + period / 2)]
+        if clock.size != 1:
+            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
+        read.append(tuple(int(np.interp(clock[0], time, vectors[f"q{k}"]) > half) for k in range(17)))
+    words = [tuple([1] * ones + [0] * (16 - ones) + [early]) for _, ones, early in samples]
+    if len(set(words)) < 2:
+        raise MeasurementError("every TDC word is the same, so no latency can be read")
+    found = [cycles for cycles in range(longest + 1)
+             if len(words) > cycles + 1 and all(read[n + cycles] == words[n] for n in range(len(words) - cycles))]
+    if len(found) != 1:
+        raise MeasurementError(f"the words read from q match the TDC words at "
+                               f"{', '.join(map(str, found)) or 'no'} cycles of latency")
+    return found[0]
 
 
 # divider

@@ -11,6 +11,8 @@ KEYS = [
     ("temp", 1, "{:g}"),
     ("dco_period_fine0_ps", 32, "{:.3f}"),
     ("dco_period_fine127_ps", 32, "{:.3f}"),
+    ("dco_fine_weights", 7, "{:.4f}"),
+    ("dco_fine_curvature", 1, "{:.5f}"),
     ("dco_supply_slope", 1, "{:.5f}"),
     ("dco_temp_slope", 1, "{:.4e}"),
     ("dco_start_cycles", 1, "{:.3f}"),
@@ -18,12 +20,19 @@ KEYS = [
     ("refbuf_delay_ps", 1, "{:.2f}"),
     ("tdc_thresholds_ps", 16, "{:.2f}"),
     ("tdc_early_ps", 1, "{:.2f}"),
+    ("retime_edge", 1, None),
     ("retime_delay_ps", 1, "{:.2f}"),
     ("outdrv_delay_ps", 1, "{:.2f}"),
     ("fit_fmin_hz", 1, "{:.6e}"),
     ("fit_fmax_hz", 1, "{:.6e}"),
 ]
 COUNTS = {key: count for key, count, _ in KEYS}
+
+# keys that hold a word, with the words allowed (None: any)
+WORDS = {"corner": None, "retime_edge": ("falling", "rising")}
+
+FINE_BITS = 7
+FINE_MAX = 127
 
 
 def format_params(values, comments=()):
@@ -39,6 +48,8 @@ def format_params(values, comments=()):
             text = [str(item) for item in items]
             if any(not item or any(c.isspace() or c == "#" for c in item) for item in text):
                 raise MeasurementError(f"model parameter {key} is not one word")
+            if WORDS[key] is not None and text[0] not in WORDS[key]:
+                raise MeasurementError(f"model parameter {key} is {text[0]}, not one of {', '.join(WORDS[key])}")
         else:
             if not all(math.isfinite(float(item)) for item in items):
                 raise MeasurementError(f"model parameter {key} is not finite")
@@ -51,7 +62,7 @@ def format_params(values, comments=()):
 
 
 def parse_params(lines, source="model parameters"):
-    """Every key exactly once with its count of values; numbers as floats, corner as a word."""
+    """Every key exactly once with its count of values; numbers as floats, the keys of WORDS as words."""
     found = {}
     for number, line in enumerate(lines, start=1):
         fields = line.split("#", 1)[0].split()
@@ -65,7 +76,9 @@ def parse_params(lines, source="model parameters"):
             raise MeasurementError(f"{where}: {key} repeated")
         if len(items) != COUNTS[key]:
             raise MeasurementError(f"{where}: {key} has {len(items)} values, {COUNTS[key]} expected")
-        if key == "corner":
+        if key in WORDS:
+            if WORDS[key] is not None and items[0] not in WORDS[key]:
+                raise MeasurementError(f"{where}: {key} is {items[0]}, not one of {', '.join(WORDS[key])}")
             found[key] = items[0]
             continue
         try:
@@ -89,3 +102,19 @@ def read_params(path):
 def tdc_lsb_ps(params):
     levels = params["tdc_thresholds_ps"]
     return (levels[-1] - levels[0]) / (len(levels) - 1)
+
+
+def fine_share(params, fine):
+    """Share of the whole fine bank's load that code fine switches in."""
+    if isinstance(fine, bool) or int(fine) != fine or not 0 <= fine <= FINE_MAX:
+        raise MeasurementError(f"fine code {fine} is not a whole code from 0 to {FINE_MAX}")
+    weights = params["dco_fine_weights"]
+    return sum(weight for bit, weight in enumerate(weights) if int(fine) >> bit & 1) / sum(weights)
+
+
+def dco_period_ps(params, band, fine):
+    """Period at the fit's own supply and temperature, the same law as the DCO model's."""
+    low = params["dco_period_fine0_ps"][band]
+    high = params["dco_period_fine127_ps"][band]
+    share = fine_share(params, fine)
+    return low + (high - low) * (share + params["dco_fine_curvature"] * share * (1.0 - share))

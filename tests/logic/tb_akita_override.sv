@@ -45,6 +45,7 @@ module tb_akita_override;
 
     real model_integrator;
     int  model_fine;
+    int  model_residue;
 
     akita_logic dut (.*);
 
@@ -123,10 +124,14 @@ module tb_akita_override;
         word = next_word;
     endtask
 
+    // the fraction of the sum is carried to the next cycle, first-order error feedback
     task automatic model_step(input int value);
-        real sum;
-        sum = model_integrator + (kp_value / 1024.0) * value;
-        model_fine = clamp(round_half_up(sum), 0, 127);
+        longint sum;
+        longint total;
+        sum = longint'($rtoi(model_integrator * 65536.0)) + longint'(kp_value) * value * 64;
+        total = (sum & 64'hffff) + model_residue;
+        model_fine = clamp(int'((sum >>> 16) + (total >>> 16)), 0, 127);
+        model_residue = int'(total & 64'hffff);
         model_integrator = model_integrator + (ki_value / 65536.0) * value;
         if (model_integrator < 0.0)
             model_integrator = 0.0;
@@ -166,6 +171,7 @@ module tb_akita_override;
         rst_n = 1'b1;
         @(posedge ref_clk);
         model_integrator = integrator_value / 65536.0;
+        model_residue = 32768;
     endtask
 
     task automatic held_edge(input int value);

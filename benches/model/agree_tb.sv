@@ -1,0 +1,195 @@
+`timescale 1ps / 1fs
+
+module agree_tb;
+
+    localparam real RELEASE_PS = 500.0;
+    localparam int  MAX_EDGES = 256;
+
+    logic              ref_in;
+    logic              rst_n;
+    logic              clk_out;
+    logic [4:0]        band;
+    logic [6:0]        fine;
+    logic              dco_en;
+    logic [2:0]        p;
+    logic [1:0]        s;
+    logic [3:0]        state;
+    logic              locked;
+    logic              lock_lost;
+    logic [2:0]        error_code;
+    logic signed [4:0] code;
+    logic              early;
+    logic [22:0]       integrator;
+    logic [11:0]       kp;
+    logic [11:0]       ki;
+    logic [11:0]       trim_g;
+    logic [7:0]        band_step;
+    logic              ref_clk;
+    logic              div_clk;
+    logic              dco_clk;
+    real               vdd;
+    real               temp;
+    real               ref_rise_ps;
+    real               div_rise_ps;
+    real               dco_rise_ps;
+    real               edge_offset_ps;
+    int                model_errors;
+
+    int                ratio_p;
+    int                ratio_s;
+    int                band_value;
+    int                integrator_value;
+    int                kp_value;
+    int                ki_value;
+    int                residue;
+
+    akita_model_top top (
+        .ref_in              (ref_in),
+        .rst_n               (rst_n),
+        .ratio_p             (3'(ratio_p)),
+        .ratio_s             (2'(ratio_s)),
+        .band_override       (1'b1),
+        .band_value          (5'(band_value)),
+        .integrator_override (1'b1),
+        .integrator_value    (23'(integrator_value)),
+        .gain_override       (1'b1),
+        .kp_value            (12'(kp_value)),
+        .ki_value            (12'(ki_value)),
+        .lock_lost_clear     (1'b0),
+        .vdd                 (vdd),
+        .temp                (temp),
+        .tdc_check_range     (1'b0),
+        .clk_out             (clk_out),
+        .band                (band),
+        .fine                (fine),
+        .dco_en              (dco_en),
+        .p                   (p),
+        .s                   (s),
+        .state               (state),
+        .locked              (locked),
+        .lock_lost           (lock_lost),
+        .error_code          (error_code),
+        .code                (code),
+        .early               (early),
+        .integrator          (integrator),
+        .kp                  (kp),
+        .ki                  (ki),
+        .trim_g              (trim_g),
+        .band_step           (band_step),
+        .ref_clk             (ref_clk),
+        .div_clk             (div_clk),
+        .dco_clk             (dco_clk),
+        .ref_rise_ps         (ref_rise_ps),
+        .div_rise_ps         (div_rise_ps),
+        .dco_rise_ps         (dco_rise_ps),
+        .edge_offset_ps      (edge_offset_ps),
+        .model_errors        (model_errors)
+    );
+
+    string   edges_path;
+    string   record_path;
+    real     high_ps;
+    real     stop_ps;
+    real     edges [MAX_EDGES];
+    int      edge_count;
+    int      record_file;
+
+    task automatic read_edges();
+        int  file;
+        int  found;
+        real value;
+        file = $fopen(edges_path, "r");
+        if (file == 0)
+            $fatal(1, "agree_tb: can't open %s", edges_path);
+        edge_count = 0;
+        while (!$feof(file)) begin
+            found = $fscanf(file, "%f\n", value);
+            if (found != 1)
+                $fatal(1, "agree_tb: can't read edge %0d of %s", edge_count + 1, edges_path);
+            if (edge_count == MAX_EDGES)
+                $fatal(1, "agree_tb: more than %0d edges in %s", MAX_EDGES, edges_path);
+            if (edge_count > 0 && value < edges[edge_count - 1] + high_ps)
+                $fatal(1, "agree_tb: edge %0d at %0.3f ps comes before the last one falls", edge_count + 1,
+                       value);
+            edges[edge_count] = value;
+            edge_count++;
+        end
+        $fclose(file);
+        if (edge_count == 0)
+            $fatal(1, "agree_tb: no edges in %s", edges_path);
+        if (edges[0] <= RELEASE_PS)
+            $fatal(1, "agree_tb: the first edge at %0.3f ps comes before the reset is released", edges[0]);
+    endtask
+
+    // reference source: rising edges at the listed times, high for high_ps
+    initial begin : reference
+        ref_in = 1'b0;
+        wait (edge_count > 0);
+        for (int k = 0; k < edge_count; k++) begin
+            #(edges[k] - $realtime);
+            ref_in = 1'b1;
+            #(high_ps);
+            ref_in = 1'b0;
+        end
+    end
+
+    always @(posedge ref_clk)
+        if (record_file != 0) begin : record_reference
+            realtime moment;
+            moment = $realtime;
+            #1.0;
+            $fwrite(record_file, "ref %0.4f %0d %0d %0d %0d\n", moment, state, code, fine, integrator);
+        end
+
+    always @(posedge div_clk)
+        if (record_file != 0)
+            $fwrite(record_file, "div %0.4f\n", $realtime);
+
+    // a preset loads no residue of the fine code's error feedback, so the run's own is set after the
+    // edge that leaves the start state and kept until the filter's first edge takes it
+    initial begin : residue_preset
+        wait (edge_count > 0);
+        repeat (2) @(posedge ref_clk);
+        #1.0;
+        force top.logic_top.filter.residue = 16'(residue);
+        #(high_ps);
+        release top.logic_top.filter.residue;
+    end
+
+    initial begin : run
+        if (!$value$plusargs("edges=%s", edges_path))
+            $fatal(1, "agree_tb: no +edges=PATH");
+        if (!$value$plusargs("record=%s", record_path))
+            $fatal(1, "agree_tb: no +record=PATH");
+        if (!$value$plusargs("high_ps=%f", high_ps))
+            $fatal(1, "agree_tb: no +high_ps=");
+        if (!$value$plusargs("stop_ps=%f", stop_ps))
+            $fatal(1, "agree_tb: no +stop_ps=");
+        if (!$value$plusargs("vdd=%f", vdd))
+            $fatal(1, "agree_tb: no +vdd=");
+        if (!$value$plusargs("temp=%f", temp))
+            $fatal(1, "agree_tb: no +temp=");
+        if (!$value$plusargs("ratio_p=%d", ratio_p) || !$value$plusargs("ratio_s=%d", ratio_s))
+            $fatal(1, "agree_tb: no +ratio_p= or +ratio_s=");
+        if (!$value$plusargs("band=%d", band_value) || !$value$plusargs("integrator=%d", integrator_value))
+            $fatal(1, "agree_tb: no +band= or +integrator=");
+        if (!$value$plusargs("kp=%d", kp_value) || !$value$plusargs("ki=%d", ki_value))
+            $fatal(1, "agree_tb: no +kp= or +ki=");
+        if (!$value$plusargs("residue=%d", residue))
+            $fatal(1, "agree_tb: no +residue=");
+        record_file = 0;
+        rst_n = 1'b0;
+        read_edges();
+        record_file = $fopen(record_path, "w");
+        if (record_file == 0)
+            $fatal(1, "agree_tb: can't open %s", record_path);
+        #(RELEASE_PS);
+        rst_n = 1'b1;
+        #(stop_ps - $realtime);
+        $fclose(record_file);
+        record_file = 0;
+        $display("agree_tb: model_errors %0d", model_errors);
+        $finish;
+    end
+
+endmodule

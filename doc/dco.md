@@ -50,3 +50,48 @@ The dco bench runs every band with the fine bank empty and full, with clk drivin
 | DCO and buffers at 5.0 GHz (mW) | 1.59 | 0.96 | 2.79 | 0.96 | |
 
 These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, with the design as described here. The end-point LSB of the carry runs is 4.26, 5.35, 3.46 and 5.30 MHz at tt, ss, ff and ss_wire2. With the TDC steps of the tdc bench (6.93, 9.33 and 5.20 ps at tt, ss and ff, the ss step for ss_wire2) this gives g of about 0.48, 0.45, 0.54 and 0.45 TDC codes per reference cycle per fine code. The power at tt was 1.64 mW before the fine bank was rebuilt, and part of the difference is the bias current that the fine bank no longer draws. The preset finder (`benches/dco_presets.py --corner tt`) gives band 8, fine 87.13 and a local gain of -4.67 MHz per fine code at tt. The tuning curves at tt are in doc/plots/dco_tuning.png, made by benches/plot_dco_tuning.py from the tt run of the bench.
+
+## Duty cycle
+
+The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs the 24 fixed seeds 1 to 24, the same at every corner.
+
+The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (145 devices) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
+
+Each run starts from zero with uic, enables the ring at 150 ps and integrates with trap at a maximum step of 2 ps. The duty is the time that clk_out spends above vdd/2 in each of the first five whole periods (rising edge to rising edge) after 4.5 ns, averaged over the five. The far plates of the coarse bank start at zero and settle through their bias resistors with a time constant of about 0.8 ns at tt and 1.3 ns at ss, so the duty moves by 1 to 2% over the first nanosecond and by less than 0.05% after 4.5 ns. A run without mismatch at tt gave 49.446% with 0.5 ps steps, 49.442% with 2 ps and 49.352% with 4 ps. A run fails if its transient stops early, if the duty of the last period of the window differs from the first by more than 0.1%, if a period differs from their median by more than 5%, or if the frequency is more than 2% from 5.0 GHz. The bench prints the mean and the sample standard deviation over the seeds, and the mean less and plus three sigma as duty_low_pct and duty_high_pct.
+
+### Mismatch check
+
+The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-fin pmos_lvt, with half the supply on the gate and the whole supply across the channel, are each simulated with and without delvtrand = 30 mV, and the bench fails unless both drain currents move by at least 10%. A positive delvtrand lowers the threshold magnitude in this kit. A hand run of the same devices at tt showed the nmos threshold fall from 0.287 to 0.257 V and the pmos threshold from -0.251 to -0.221 V, and with the whole supply on the gate the currents rose by 6.5% (nmos) and 6.8% (pmos). An unknown instance parameter is an ngspice error, which fails the run.
+
+| Drain current change at delvtrand = 30 mV (%) | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| nmos_lvt, 4 fins | 39.85 | 36.11 | 39.05 | 36.11 |
+| pmos_lvt, 4 fins | 40.43 | 30.21 | 47.25 | 30.21 |
+
+### Results
+
+| Figure | tt | ss | ff | ss_wire2 | Limit |
+|---|---|---|---|---|---|
+| band, fine code | 8, 87 | 2, 82 | 19, 85 | 2, 77 | |
+| mean frequency over the seeds (GHz) | 5.005 | 5.003 | 5.006 | 5.004 | |
+| mean duty (%) | 49.45 | 48.87 | 49.85 | 48.87 | |
+| sigma of the duty (%) | 1.085 | 1.227 | 0.996 | 1.242 | |
+| mean less three sigma (%) | 46.19 | 45.19 | 46.86 | 45.15 | at least 45 |
+| mean plus three sigma (%) | 52.71 | 52.55 | 52.84 | 52.60 | at most 55 |
+| bench CPU (s) | 211 | 204 | 204 | 194 | |
+
+The tt column comes from `signoff sim` of the duty bench at tt, with signoff/parts/duty.toml included in the configuration. The other columns come from `python3 benches/duty_bench.py --corner X --out DIR`, each corner in its own run, with the design as described here. Both limits hold at every corner, but the low bound clears 45% by only 0.19 points at ss and 0.15 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+
+### Contributors
+
+`python3 benches/duty_bench.py --corner tt --out DIR --sensitivity` runs the same deck without mismatch (49.446% at tt) and then once for each device, with a one-sigma delvtrand on that device alone. The root sum of squares of the 145 shifts is 0.96 points at tt, against the sigma of 1.085 from the seeds. The run took 1204 s of CPU, and signoff does not run it.
+
+| Devices at tt | Duty shift for one sigma (%) | Root sum of squares (%) |
+|---|---|---|
+| first inverter of the clk tap in dco (N61 and N62, 5 and 4 fins) | -0.575, +0.672 | 0.88 |
+| second inverter of the clk tap (N63 and N64, 10 and 8 fins) | +0.099, -0.116 | 0.15 |
+| ring stages (N53 to N60) | up to 0.14 each | 0.26 |
+| outdrv (N1 to N8) | 0.11 at the first stage, 0.03 at the last | 0.21 |
+| coarse and fine banks, code and enable drivers, div tap, presc45 | at most 0.004 each | 0.01 |
+
+The first inverter of the clk tap takes the slow ring waveform of ring2, so a threshold offset there moves its rising and falling crossings in opposite directions, and its 4 and 5 fins give the largest sigma of the path. A larger outdrv would remove at most its own 0.21 points in quadrature, which leaves the sigma near 1.06 points at tt. A run of the bench at ss on a copy of the netlists with both inverters of the clk tap at 20/16 p/n fins, and the div tap at 20/16 and 14/12 to load ring3 as ring2, gave a sigma of 0.64%, a mean of 48.96% and a low bound of 47.05% at band 2 and fine 74. That copy is not the design described here, and its tuning range was not run.

@@ -90,6 +90,22 @@ tests/behavioural/cosim_wiring.sp checks the bridged subcircuit with analog sour
 
 The loop deck holds 875 FinFETs. The two closed-loop runs at tt took 24.2 and 26.6 µs of CPU per FinFET and time step, 1,127 and 1,240 s for about 44 reference periods, so a reference cycle costs 26 to 28 s. The trim runs went at 29 to 34 s a cycle while the machine was shared.
 
+## Solver
+
+The three whole-deck runs of the bench (open loop, divider edges and closed loop) use ngspice's KLU solver (`SOLVER` in the bench, `.options method=trap klu`), and each of their logs reads "Using KLU as Direct Linear Solver". The preset finder and the TDC run keep Sparse 1.3, the default. ngspice 45 refuses a .noise analysis under KLU, so the option must never reach a noise deck. `python3 benches/loop_bench.py --corner tt --out DIR` and the same with `--corner ss` were run with KLU on top of commit 6dc099a, in parallel, and compared with the loop bench of the sign-off run of commit 991340e, whose decks differ only in the solver option and in the last bits of the integrator preset (the open-loop frequency moved by 1 kHz). Every TDC code, early bit and fine code of the traces at both corners is the same as with Sparse, and the figures below agree. The spur moves by 0.6 dB at tt with the solver alone, as the same deck run with Sparse gives -55.71 dBc again.
+
+| Figure | tt, Sparse | tt, KLU | ss, Sparse | ss, KLU |
+|---|---|---|---|---|
+| locked, judged TDC codes | yes, 0 to +1 | yes, 0 to +1 | yes, -1 to 0 | yes, -1 to 0 |
+| output edges in the judged window | 320 | 320 | 320 | 320 |
+| settled mean fine | 87.25 | 87.25 | 82.00 | 82.00 |
+| reference spur (dBc) | -55.71 | -55.09 | -109.05 | -110.68 |
+| supply power (mW) | 2.28868 | 2.28866 | 1.62797 | 1.62797 |
+| closed-loop steps | 53,339 | 53,330 | 48,360 | 48,360 |
+| closed-loop CPU (s), µs per FinFET and step | 1,186, 25.4 | 1,300, 27.9 | 960, 22.7 | 1,065, 25.2 |
+
+The KLU runs took more CPU than the sign-off's, but the machine was more loaded (the bench's wall time was 1.25 times its CPU time at tt, against 1.00 in the sign-off run), so the closed-loop deck of each KLU run was run again as two ngspice processes side by side, one with KLU and one with Sparse. At tt they took 1,276 s with KLU and 1,393 s with Sparse (8.4% less), and at ss 1,061 s and 1,084 s (2.1% less), with the same steps and iterations as before. The bench therefore keeps KLU.
+
 ## Results
 
 The loop bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e locked at every corner. g is 0.165/Kp.

@@ -42,7 +42,7 @@ The divider-to-reference edge time of a cycle is ref_rise_ps - div_rise_ps, read
 |---|---|---|
 | refbuf_model | ref_in, ref_clk, vdd, vss | ref_clk follows ref_in after refbuf_delay_ps, both edges |
 | tdc_model | start, stop, therm[15:0], early, vdd, vss, check_range | see TDC |
-| retime_model | d[16:0], clk, q[16:0], vdd, vss | captures d on the falling edge of clk, q changes retime_delay_ps later |
+| retime_model | d[16:0], clk, q[16:0], vdd, vss | captures d on the edge of clk named by retime_edge (falling in the design), q changes retime_delay_ps later |
 | dco_model | band[4:0], fine[6:0], en, clk, div, vdd, vss, temp | see DCO |
 | divider_model | in, p[2:0], s[1:0], div_clk, vdd, vss | presc45 and swallow together, see Divider |
 | outdrv_model | in, out, vdd, vss | out follows in after outdrv_delay_ps, both edges |
@@ -55,9 +55,13 @@ The TDC and retiming flops power up holding zero, a state that the cells can als
 
 The period at band b and fine code f is
 
-    T = (T0[b] + (T127[b] - T0[b]) · f / 127) · (1 + dco_supply_slope · (vdd - vdd_fit) + dco_temp_slope · (temp - temp_fit))
+    T = (T0[b] + (T127[b] - T0[b]) · (x + q · x · (1 - x))) · (1 + dco_supply_slope · (vdd - vdd_fit) + dco_temp_slope · (temp - temp_fit))
 
-where T0 and T127 are dco_period_fine0_ps and dco_period_fine127_ps. The ring's period follows its switched capacitance, which is linear in the code. The period is evaluated again at every half period, so a change of code, supply or temperature acts from the next half period.
+    x = (w0 · f0 + w1 · f1 + ... + w6 · f6) / (w0 + w1 + ... + w6)
+
+where T0 and T127 are dco_period_fine0_ps and dco_period_fine127_ps, f0 to f6 are the bits of f, w0 to w6 are dco_fine_weights and q is dco_fine_curvature. The ring's period follows its load. Each fine bit switches in its own pfet loads, so x is the share of the whole bank's load that is on, and the weights are measured, not taken as powers of two. In the design fine0 has 5 fins where a whole unit would have 5.5, so a step into an odd code is about 10% short of the mean step and a carry into fine1 or above about 10% long. At tt, band 8, the step from fine 86 to 87 is 0.146 ps, the carry from 87 to 88 is 0.181 ps and the mean is 0.163 ps (DCO runs of 4 ns windows, listed in the model bench document). The period also bends a little with the load, by q·x·(1 - x), and q is about 0.01, which puts the middle of the band 0.05 ps above the straight line between its ends. With binary weights and q = 0 the law is linear in f. The weights and q are fitted at the band nearest 5.0 GHz and used for every band, since the fin ratios of the bank are the same in every band.
+
+The period is evaluated again at every half period, so a change of code, supply or temperature acts from the next half period.
 
 When en rises, the first rising edge of clk comes dco_start_cycles periods later. When en is low at the end of a half period, clk and div go low (or stay low) and the ring stops. A rising edge that falls due after en has fallen is therefore never given, and no short pulse occurs. clk and div carry the same edges.
 
@@ -82,6 +86,8 @@ Plain text with one `key value [value ...]` line per key. `#` starts a comment, 
 | temp | 1 | °C | temperature of the fit |
 | dco_period_fine0_ps | 32 | ps | period at band 0 to 31, fine 0 |
 | dco_period_fine127_ps | 32 | ps | period at band 0 to 31, fine 127 |
+| dco_fine_weights | 7 | codes | load of fine0 to fine6 in mean codes, adding up to 127 |
+| dco_fine_curvature | 1 | | bend q of the period in the load share x |
 | dco_supply_slope | 1 | 1/V | relative period change per volt of supply |
 | dco_temp_slope | 1 | 1/°C | relative period change per degree |
 | dco_start_cycles | 1 | cycles | DCO cycles lost from en rising to the first full-swing edge |
@@ -89,11 +95,12 @@ Plain text with one `key value [value ...]` line per key. `#` starts a comment, 
 | refbuf_delay_ps | 1 | ps | ref_in to ref_clk |
 | tdc_thresholds_ps | 16 | ps | ascending thresholds of dt at the TDC pins |
 | tdc_early_ps | 1 | ps | early is 1 when dt is above this |
-| retime_delay_ps | 1 | ps | falling edge of clk to q |
+| retime_edge | 1 word | | edge of clk on which the retiming flops capture, falling or rising |
+| retime_delay_ps | 1 | ps | capturing edge of clk to q |
 | outdrv_delay_ps | 1 | ps | in to out |
 | fit_fmin_hz, fit_fmax_hz | 1 each | Hz | DCO frequency range covered by the fit |
 
-The reader also stops with $fatal when a period is not positive, a band is not slower at fine 127 than at fine 0, the thresholds descend or span no time, a delay or dco_start_cycles is negative, or fit_fmin_hz is not below fit_fmax_hz. The file is read once by model_params_pkg, whatever model asks first.
+The reader also stops with $fatal when a period is not positive, a band is not slower at fine 127 than at fine 0, a fine weight is not above the sum of the weights below it (a bank that is not monotonic), the weights do not add up to 127 within 0.01, q is outside -0.1 to 0.1, retime_edge is another word, the thresholds descend or span no time, a delay or dco_start_cycles is negative, or fit_fmin_hz is not below fit_fmax_hz. The file is read once by model_params_pkg, whatever model asks first.
 
 ## Assertions
 
@@ -104,7 +111,7 @@ Every assertion is an $error with a message that names the model, and it increme
 | refbuf | ref_in unknown after time 0 |
 | tdc | start or stop unknown, or start unknown inside the line at a stop edge |
 | tdc | while check_range is high: no start rising edge within thresholds[0] - LSB to thresholds[15] + LSB of a stop edge (a start edge too early, too late or missing) |
-| retime | clk or d unknown at a falling edge of clk |
+| retime | clk unknown, or d unknown at a capturing edge of clk |
 | dco | en unknown after time 0 |
 | dco | band or fine unknown at a half period (the period is held) |
 | dco | frequency below fit_fmin_hz or above fit_fmax_hz while running |
@@ -131,8 +138,10 @@ The delays of the models are read from the file at run time, so Verilator's ZERO
 
 tests/cases/model_params_test.txt is a made-up parameter set for the tests and not the fit of any corner. Band b runs at 100 + 10·b ps at fine 0 and 25.4 ps slower at fine 127, and the TDC thresholds are 8·(k - 7) - 0.5 ps, so dt = 0 reads 8 ones.
 
-tests/model/tb_models.sv checks each model alone against known answers: the DCO period at band 10 with fine 0, 64 and 127 (200.0, 212.8 and 225.4 ps), at 0.75 V (180.0 ps) and at 125 °C (210.0 ps), its start after 3 cycles, a code change that acts within one period and the stop; the divider at N = 16, 23 and 24 with its delay and both high times; the TDC at dt = 0, ±24 ps (±3 LSB), -3 ps and at both saturated ends; the delays of retime, refbuf and outdrv; and every assertion in the table, including the TDC range assertion disarmed. tests/test_model_blocks.py runs it and also checks that a missing, repeated, unknown, garbled, empty or short key, descending thresholds, a band that is faster at fine 127, a missing file and a missing plusarg each end the run with $fatal.
+tests/model/tb_models.sv checks each model alone against known answers, with binary fine weights and no bend: the DCO period at band 10 with fine 0, 64 and 127 (200.0, 212.8 and 225.4 ps), at 0.75 V (180.0 ps) and at 125 °C (210.0 ps), its start after 3 cycles, a code change that acts within one period and the stop; the divider at N = 16, 23 and 24 with its delay and both high times; the TDC at dt = 0, ±24 ps (±3 LSB), -3 ps and at both saturated ends; the delays of retime, refbuf and outdrv; and every assertion in the table, including the TDC range assertion disarmed. tests/test_model_blocks.py runs it and also checks that a missing, repeated, unknown, garbled, empty or short key, descending thresholds, a band that is faster at fine 127, fine weights that are missing, short, not monotonic or do not add up to 127, a bend outside ±0.1, a missing or garbled retime_edge, a missing file and a missing plusarg each end the run with $fatal.
+
+tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that loop_bench.model_g reads the slope of this law near 5.0 GHz.
 
 tests/model/tb_model_top.sv closes the loop through akita_logic with the band, integrator and gain overrides (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
 
-The model bench fits the models at each corner ("Model bench"), and tests/cases holds its fits of ss, tt and ff for the logic bench. No step response of the model has been compared with a transistor run yet. The DCO's period is linear in fine between the fitted ends of each band, while the transistor bank of PMOS loads is not: at tt the loop bench's preset finder measured 0.187 ps a code near fine 87 of band 8, against the fit's mean of 0.164 ps a code, so the model's g there is about 15% low (0.471 against 0.554, "Closed loop on transistors"). The trim measures g in the loop, so the trimmed bandwidth does not depend on it, but the fine law must be fitted before the model is compared with the transistors step for step. The models leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.
+The model bench fits the models at each corner ("Model bench"), and tests/cases holds its fits of ss, tt and ff for the logic bench. No step response of the model has been compared with a transistor run yet. The loop bench's preset finder measured 0.187 ps a code at fine 87 of band 8 at tt, against the mean of 0.164 ps a code ("Closed loop on transistors"). That slope is the single step from 87 to 88, a carry into fine3, which the fitted weights reproduce. Over 4 codes either side of the code that gives 5.0 GHz, the slope of the transistors and that of a straight line differ by less than 1% at tt, ss and ff (Model bench, Fine law). The models leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.

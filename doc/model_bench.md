@@ -9,6 +9,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | Parameter | Run | Source and load | Measurement |
 |---|---|---|---|
 | dco_period_fine0_ps, dco_period_fine127_ps | 64 runs, every band at fine 0 and 127 | codes through 1 kΩ and 10 fF, enable with a 20 ps edge; clk into outdrv and the lane (200 fF × cscale, 1 fF × wscale), div into presc45 dividing by 4 | mean period of clk over whole periods in a window of at least 1 ns and 3 periods that starts 2 ns after en crosses mid-supply |
+| dco_fine_weights, dco_fine_curvature | 9 runs of the band nearest 5.0 GHz, at fine 0, 1, 2, 4, 8, 16, 32, 64 and 127 | as above | period in a 4 ns window that starts 2 ns after en crosses mid-supply, the mean of the least-squares slopes of the rising and of the falling clk crossings against their number; then the fit below |
 | dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
 | dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
@@ -16,14 +17,35 @@ Each block run is a deck of its own, written by the script into a folder under $
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
 | tdc_thresholds_ps, tdc_early_ps | dt sweep in three or four runs | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
 | refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
-| retime_delay_ps | the first TDC run | as above | mean delay from each falling ref_clk crossing to every q crossing that follows it |
+| retime_edge, retime_delay_ps | the first TDC run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
 
 The band nearest 5.0 GHz is the one whose period at fine 64, linear between fine 0 and 127, is nearest 200 ps. The time step is at most 4 ps and at most a fiftieth of the period, as in the dco bench. The settling time of 2 ns was chosen from a 12 ns run at tt (band 8, fine 64), in which the period read from 2 ns after the enable is within 0.03% of the period read later, while a window starting at 1 ns reads 0.1% long.
 
+### Fine law
+
+Each fine bit switches in its own pfet loads, so the period of a band is T0 + (T127 - T0)·(x + q·x·(1 - x)) in the share x of the bank's load that is on (Block models, DCO). A single bit k reads y = (T(2^k) - T(0)) / (T(127) - T(0)) = a + q·a·(1 - a), where a is its share. The seven readings give seven shares for any q, and the fit takes the q at which the shares add up to one, found by bisection between -0.1 and 0.1. The weights are the shares times 127. The fit fails on a missing run, a bit that does not slow the ring or alone slows it as much as the whole bank, readings that need a bend beyond ±0.1, and a bank that is not monotonic (a share not above the sum of the shares below it). A bit of 0.15 ps needs its period to about 0.003 ps, so these runs take 4 ns windows and fit a line to every edge rather than take the span between the first and last. The nine runs add 60 ns of simulated time to the 250 ns of the other DCO runs. By that share they took about 49 s of the 252 s of DCO CPU in the tt run below, on a loaded machine.
+
+The law was checked against DCO runs made outside the bench with the bench's own deck and the period measurement of these runs, at the band nearest 5.0 GHz and nine codes from 8 below to 8 above the code that gives 5.0 GHz. The fits are those of `make fits`. The worst single step is the worst of the three steps next to that code, from the code below to two above.
+
+| Figure | tt, band 8 | ss, band 2 | ff, band 19 |
+|---|---|---|---|
+| fine code nearest 5.0 GHz | 87 | 82 | 85 |
+| dco_fine_weights | 0.914 2.000 4.000 8.013 16.040 32.004 64.030 | 0.904 2.001 3.994 8.008 16.020 32.026 64.047 | 0.925 2.001 4.019 8.018 16.018 32.013 64.005 |
+| dco_fine_curvature | 0.0106 | 0.0079 | 0.0104 |
+| worst single step, fitted law against the transistors | +2.5% | -1.3% | +2.4% |
+| worst single step, straight line against the transistors | +10.7% | +10.5% | +11.0% |
+| slope over 4 codes either side, fitted law against the transistors | +0.6% | +0.2% | +0.4% |
+
+The steps into odd codes are short and the carries long because fine0 has 5 fins where the other bits have 5.5 a code, and the weights of the tt fit lie within 0.03 codes of the fin shares (5, 11, 22, 44, 88, 176 and 352 of 698). The transistor periods of the check have about 1% of noise on a single step. The straight line already matches the slope over several codes within 1%, so the fitted law changes the single steps and leaves the trimmed g nearly as it was (loop_bench.model_g at band 8 of the tt fit gives 0.4706, and 0.4712 with binary weights and no bend).
+
+### Divider and TDC
+
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
 The TDC sweep sets one start-to-reference offset per 320 ps cycle and measures dt = t(ref_clk) - t(start) at the TDC ports in every cycle. The word is read from therm and early just before the next reference edge and must be a thermometer code. The first run steps the source offset by 6 ps from -102 to +84 ps. Every later run puts one cycle in the middle of each bracket that is still wider than 0.8 ps, with the source offset interpolated from the dt reached so far, because the start driver's delay moves by a few tenths of a ps over the sweep. Each threshold is the middle of its final bracket, so it is known to ±0.4 ps. The start edge falls 190 ps after the reference source edge, well after the TDC flops have sampled, because a falling edge that enters the line before the capture clears the first taps and reads as a lower code.
+
+The retiming flops are judged on the first TDC run. Every q crossing after the first swept cycle is paired with the last ref_clk crossing before it, of either direction. All of them must follow crossings of one direction, within a quarter of the 320 ps cycle, and that direction is retime_edge. The latency is also read from the words. The logic reads q at each rising ref_clk crossing, and the latency is the only shift L, from 0 to 3 cycles, for which the word read in cycle n + L is the TDC word of cycle n in every cycle of the run. A capture on the falling edge must give 1 cycle and one on the rising edge 2, and the bench fails otherwise. The retime model captures on the edge that the file names, so the model's logic sees the same latency.
 
 ## Parameter file
 
@@ -52,6 +74,9 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | band, band_step | band in use at the end of the run and the measured H |
 | trim_g, kp, ki | trimmed g and the gains in use |
 | dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
+| dco_fine_weights, dco_fine_curvature | the fitted fine law |
+| dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
+| retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
 | *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s | time of each part |
 
 ## Results
@@ -71,10 +96,43 @@ The figures below come from the model bench of the whole sign-off run that .ci/r
 | TDC mean LSB, early threshold (ps) | 6.955, 2.03 | 8.083, 3.72 | 5.264, 0.86 | 9.576, 7.50 | |
 | CPU of the block runs, of Icarus (s) | 356, 31 | 345, 33 | 402, 35 | 352, 35 | |
 
-The trimmed g of the model is the g of the fitted DCO, whose period is linear in fine between the ends of each band. The transistor bank is steeper than that mean near the top of its range, so at tt the loop bench's own g (0.554, from the local slope at fine 87) is higher than the model's ("Block models", the last section). The ss corner shows the highest bandwidth and peaking. Its trim reads g 8% below the g of the fit's mean fine slope and mean TDC LSB (0.466 against 0.507), which raises the gains by as much. The TDC's bins are uneven at ss (5.2 to 10.5 ps), so the g that the loop sees depends on where in the line it sits. This was not analysed further.
+These runs had a period linear in fine between the ends of each band. The loop bench's own g at tt (0.554) came from the preset finder's single step from fine 87 to 88, a carry into fine3, which is about 10% steeper than the mean ("Fine law" above). The ss corner shows the highest bandwidth and peaking. Its trim reads g 8% below the g of the fit's mean fine slope and mean TDC LSB (0.466 against 0.507), which raises the gains by as much. The TDC's bins are uneven at ss (5.2 to 10.5 ps), so the g that the loop sees depends on where in the line it sits. This was not analysed further.
 
 The lock from reset of the tt run is plotted in doc/plots/model_lock_tt.png, made by benches/plot_model_lock.py from that run's trace.txt.
 
+With the fitted fine law and the retime edge, the bench was run at tt alone, outside CI, on the working tree of commit 6dc099a (`python3 benches/model_bench.py --corner tt --out RUN`). ss, ff and ss_wire2 were not run as whole benches with this law. The model runs on the ss and ff fits of `make fits` (`--params`) are in the second table.
+
+| Figure at tt | CI run of 991340e, straight line | this run, fitted law |
+|---|---|---|
+| lock_time_us | 3.734 | 3.566 |
+| bandwidth_mhz | 10.871 | 9.797 |
+| peaking_db | 0.446 | 0.892 |
+| trim_g, kp, ki | 0.4717, 0.3496, 0.00529 | 0.4619, 0.3574, 0.00540 |
+| dco_cpu_s, block_cpu_s | 169.8, 356.1 | 252.4, 429.5 (machine loaded) |
+
+| Model run on the fit of `make fits` | ss | ff |
+|---|---|---|
+| lock_time_us | 3.922 | 4.374 |
+| bandwidth_mhz | 11.414 | 8.907 |
+| peaking_db | 0.734 | 0.737 |
+| trim_g | 0.4644 | 0.5479 |
+
+The bandwidth and peaking of the model depend on where the locked integrator sits between two fine codes, and they move by more than the fine law itself would explain (the failure note on the model's transfer and the fine fraction). The changes at tt and ff (10.41 MHz in CI, 8.91 MHz here) are of that kind, since the fitted law and the straight line give the same slope within 1% at the lock code.
+
+## Fault
+
+tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The [[fault]] entry in signoff/parts/model.toml expects the row bandwidth_high to fail. With the extra cycle the trim reads g about 20% low and its gains rise by as much. The latency also widens a loop of unchanged gains: a linear discrete-time calculation with g·Kp = 0.165 and g·Ki = 0.0025 gives 13.7 MHz and 0.71 dB with two cycles, against 10.0 MHz and 0.62 dB with one.
+
+| Figure | tt, design | tt, with the fault | ss, retime_edge rising |
+|---|---|---|---|
+| retime edge, retime_latency_cycles | falling, 1 | rising, 2 | rising (set in the file) |
+| trim_g | 0.4619 | 0.3579 | 0.3779 |
+| lock_time_us | 3.566 | 4.110 | 5.054 |
+| bandwidth_mhz | 9.797 | 19.419 | 19.641 |
+| peaking_db | 0.892 | 1.840 | 0.860 |
+
+The tt columns are whole bench runs, the second in a copy of the tree with the patch applied and `make netlists` run there. The ss column is the model alone on the ss fit of `make fits` with retime_edge changed to rising, not a run of the patched circuit. Peaking passes at ss, so the fault is aimed at bandwidth_high. The same change on the ff fit gives a model that never locks: the pull-in runs out its 1000 cycles, the band search starts again, and the bench stops at the 10 µs limit before the transfer, without a bandwidth figure. Why the pull-in fails there was not analysed. The catch therefore rests on the corners that print a figure (tt and ss of those run).
+
 ## Tests
 
-tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime delay) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
+tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, the period from both edges at two duty cycles, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime edge, delay and latency for a capture on either edge, and the fine law of a bank with a light fine0 at bends of 0.012, -0.05 and 0) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways, including retime_edge as a word, and the period of the fine law for binary weights and for a light fine0 with a bend. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
