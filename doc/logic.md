@@ -197,7 +197,11 @@ At every edge on which the loop runs, the filter computes
     fine = clamp(round(I + S + Kp·e), 0, 127)
     I    = clamp(I + S + Ki·e, 0, 127)
 
-where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). While the integrator is held (trim and band-step readings) the filter leaves I unchanged and sets fine = clamp(floor(I + S + r), 0, 127), where the residue r starts at one half and keeps the fraction of I + S + r from cycle to cycle. The first held cycle is therefore rounded as usual, and over the held cycles fine averages I + S, so the held fraction never drifts the phase by more than g codes. A positive e therefore raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
+where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). A positive e raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
+
+In lock (states TRACK and LOCK) the rounding is replaced by first-order error feedback: fine = clamp(floor(I + S + Kp·e + r), 0, 127), where the residue r keeps the fraction of the sum from cycle to cycle. Over the cycles fine then averages I + S + Kp·e. With plain rounding a target that lay on a whole code left a dead zone, in which a phase error of two codes gave Kp·e under half a code and was removed by the integral path alone, over about 66 cycles, and the phase could wander to three codes after lock was declared (the failure note on the lock hold at a whole fine code). The rounding error now reaches the DCO as (1 - z^-1) times a white error, a first-order high-pass, which the noise budget follows.
+
+While the integrator is held (trim and band-step readings) the filter leaves I unchanged and sets fine = clamp(floor(I + S + r), 0, 127), where r starts at one half in the first held cycle and then keeps the fraction of I + S + r. The first held cycle is therefore rounded, and over the held cycles fine averages I + S, so the held fraction never drifts the phase by more than g codes. Outside lock and outside a held reading r is reset to one half, so the code is rounded and a calibration reading does not depend on a residue left before it.
 
 | Quantity | Format | Resolution | Value at g = 0.25 |
 |---|---|---|---|

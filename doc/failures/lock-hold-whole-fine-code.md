@@ -6,4 +6,4 @@ A trace of the case (the bench's own image with a module that prints each refere
 
 The straight fine law does the same at other fractions of the same fit. The ss fit's N = 22 to 24 cases run with binary weights and no bend, and every period moved by 0.01 to 0.06 ps, failed 0, 0, 1, 6, 1 and 0 of the 24 cases, all at N = 23 with a peak of -3. The fitted law moved the ss lock point at N = 23 into that range, and a transistor loop can sit there as well.
 
-No fix was made here, and the case stays in the bench as a failure. It belongs to the logic's loop in lock: with the target on a whole fine code, a phase error of two codes is removed only by the integral path, at Kp/Ki = 66 cycles, and lock can be declared before it is. The uneven bins of the ss TDC (5.2 to 10.5 ps) may add to it. This was not analysed further.
+The cause is a dead zone of the rounded fine code: with a target on a whole code, a phase error of two codes was removed by the integral path alone, at Kp/Ki = 66 cycles, and lock could be declared before it was. The fix is in the PI filter: in lock (states TRACK and LOCK) the fine code carries the filter's fraction to the next cycle by first-order error feedback, so its mean follows the integrator plus Kp·e and the proportional path acts on any error. Outside lock, and in the first cycle of a held reading, the code is still rounded, so the trim and band-step readings are unchanged. With the fix the logic bench on the same fits gave failures 0 of 321 cases, unknown outputs 0 (a run of benches/logic_bench.py on the working tree). The rounding error now reaches the DCO high-passed, (1 - z^-1) e, which the noise budget's rounding term follows.
