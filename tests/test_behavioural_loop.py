@@ -178,7 +178,8 @@ def test_bridged_wiring_and_reset_values(cosim, tmp_path):
     records = [line.split() for line in trace if not line.startswith("#")]
     assert len(records) == 5
     assert [record[3:5] for record in records[:2]] == [["64", "64.2500000000"]] * 2
-    assert [record[1:4] for record in records[2:]] == [["3", "0", "67"]] * 3
+    # in lock the fine code carries the fraction of 64.25 + 3 from cycle to cycle: 67, 68, 67
+    assert [record[1:4] for record in records[2:]] == [["3", "0", "67"], ["3", "0", "68"], ["3", "0", "67"]]
     status = loop_bench.read_status(folder / loop_bench.STATUS)
     assert [record["band"] for record in status] == [3] * 5
     assert [record["state"] for record in status[1:]] == [loop_bench.STATE_TRACK] * 4

@@ -1,6 +1,6 @@
 # DCO and output driver
 
-The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND that holds the ring when en is low. Each ring node carries a fixed 27 fF load, a 5-bit binary coarse bank of switched capacitors and a 7-bit binary fine bank of pfet loads. The fixed load balances the range between the slow corner at band 0 and the fast corner at band 31. A higher code means more load and a lower frequency. The leaf cell dco contains 104 FinFETs and 15 bias resistors, and outdrv contains 8 FinFETs.
+The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND that holds the ring when en is low. Each ring node carries a fixed 24.5 fF load, a 5-bit binary coarse bank of switched capacitors and a 7-bit binary fine bank of pfet loads. The fixed load balances the range between the slow corner at band 0 and the fast corner at band 31. A higher code means more load and a lower frequency. The leaf cell dco contains 104 FinFETs and 15 bias resistors, and outdrv contains 8 FinFETs.
 
 ## Ports
 
@@ -20,13 +20,13 @@ Every cell also has vdd and vss. Each code bit and en passes the DCO's own two i
 
 A coarse unit is an 11.2 fF capacitor on the ring node whose far plate is switched to vss by a 32-fin NMOS. Bit k contains 2^k units of both capacitance and fins, and the junction areas of the kit's devices scale with fins, so the binary weights hold at every corner. The switch RC of about 2 ps keeps the coarse step nearly independent of frequency.
 
-Every far plate has a resistor to vdd, so an off plate sits at vdd with its switch junction reverse biased, and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. Without the resistors a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). The resistors of the on bits draw a DC current from vdd, which is part of the supply power below. Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF.
+Every far plate has a resistor to vdd, so an off plate sits at vdd with its switch junction reverse biased, and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. Without the resistors a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). The resistors of the on bits draw a DC current from vdd, which is part of the supply power below. Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
 
 ## Fine bank
 
 A fine load is a pfet whose gate is the ring node and whose source and drain are the code net of its bit, with its body at vdd. With the bit high, source and drain sit at vdd and the pfet has a channel whenever the node is below vdd less its threshold, so its gate capacitance loads the ring. With the bit low, source and drain sit at vss, the pfet never turns on, and only its overlap and fringe capacitance remain. There is no far plate and no bias current, and the code nets carry their own wire load on the driver's side.
 
-The weights are set by the fin count, 5.5 fins per code. fine1 to fine6 have 11 × 2^(k-1) fins (11 to 352), and fine0 rounds down to 5 fins, half a fin short. The size was set by the band step in fine codes at the slow corner (the failure note on the fine load sizing). The coarse capacitors scale with cscale while a MOS load does not, so the band step in fine codes H moves with the corner. At the band nearest 5 GHz it is 43 at ff, 62 at tt and 77 at ss. The tuning tables give 43 to 46 at ff, 65 to 69 at tt and 84 to 92 at ss and ss_wire2 over all bands, largest at the slow bands (estimates from the three-period table, which read a few codes high). A band hop moves fine by H, and H stays below the 95 codes that the hop allows. The fine span is therefore about 1.4 to 1.5 band steps at ss, 1.9 at tt and 2.9 at ff.
+The weights are set by the fin count, 6.5 fins per code. fine1 to fine6 have 13 × 2^(k-1) fins (13 to 416), and fine0 rounds down to 6 fins, half a fin short. The size was first set by the band step in fine codes at the slow corner (the failure note on the fine load sizing), at 5.5 fins a code, and then raised to 6.5 by the band overlap at ss and -40 °C, where the loads' higher threshold leaves them a channel over less of the swing (the failure note on the band overlap at slow and cold). The coarse capacitors scale with cscale while a MOS load does not, so the band step in fine codes H moves with the corner. At the band nearest 5 GHz it is 37 at ff, 53 at tt, 65 at ss and 81 at slow and cold. A band hop moves fine by H, and H stays below the 95 codes that the hop allows. The drivers of fine2 to fine6 keep their binary fin counts, one fin for each 78 load fins, and settle to 90% within 190 ps at tt and 280 ps at ss.
 
 The ring's period is linear in the fine code within 0.31 of a code at every corner, measured on the carry runs below. The worst DNL, about 0.3 LSB, falls at the carries into fine1 to fine3. About 0.1 LSB of it is the half fin missing from fine0, and most of the rest is the frequency step at the low codes, which is about 10% above the end-point LSB because the frequency falls as the inverse of the load.
 
@@ -40,16 +40,16 @@ The dco bench runs every band with the fine bank empty and full, with clk drivin
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
-| band 0, fine 0 (GHz) | 9.70 | 6.65 | 14.17 | 6.60 | at least 6.0 |
-| band 31, fine 127 (GHz) | 2.16 | 1.34 | 3.53 | 1.34 | at most 4.0 |
-| least band overlap (% of a band's fine span) | 44.3 | 26.9 | 60.8 | 26.7 | at least 20 |
-| band nearest 5.0 GHz at fine 64 | 8 | 2 | 20 | 2 | |
-| fine LSB near 5.0 GHz (MHz) | 4.23 | 5.27 | 3.45 | 5.20 | |
-| worst fine DNL at that band (LSB) | 0.29 | 0.29 | 0.20 | 0.27 | |
-| band step at that band (fine codes) | 62.0 | 76.6 | 43.4 | 75.8 | |
-| DCO and buffers at 5.0 GHz (mW) | 1.59 | 0.96 | 2.79 | 0.96 | |
+| band 0, fine 0 (GHz) | 9.67 | 6.67 | 14.04 | 6.62 | at least 6.0 |
+| band 31, fine 127 (GHz) | 2.15 | 1.33 | 3.48 | 1.33 | at most 4.0 |
+| least band overlap (% of a band's fine span) | 52.3 | 37.9 | 65.7 | 37.3 | at least 20 |
+| band nearest 5.0 GHz at fine 64 | 8 | 2 | 19 | 2 | |
+| fine LSB near 5.0 GHz (MHz) | 4.87 | 6.09 | 4.24 | 6.04 | |
+| worst fine DNL at that band (LSB) | 0.27 | 0.26 | 0.21 | 0.26 | |
+| band step at that band (fine codes) | 52.5 | 64.9 | 36.8 | 64.2 | |
+| DCO and buffers at 5.0 GHz (mW) | 1.59 | 0.96 | 2.76 | 0.96 | |
 
-These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, with the design as described here. The end-point LSB of the carry runs is 4.26, 5.35, 3.46 and 5.30 MHz at tt, ss, ff and ss_wire2. With the TDC steps of the tdc bench (6.93, 9.33 and 5.20 ps at tt, ss and ff, the ss step for ss_wire2) this gives g of about 0.48, 0.45, 0.54 and 0.45 TDC codes per reference cycle per fine code. The power at tt was 1.64 mW before the fine bank was rebuilt, and part of the difference is the bias current that the fine bank no longer draws. The preset finder (`benches/dco_presets.py --corner tt`) gives band 8, fine 87.13 and a local gain of -4.67 MHz per fine code at tt. The tuning curves at tt are in doc/plots/dco_tuning.png, made by benches/plot_dco_tuning.py from the tt run of the bench.
+These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, from a copy of the project at commit 6dc099a with the present schematic (6.5 fins a code, 24.5 fF). The preset finder, the g figures and the tuning curves in doc/plots/dco_tuning.png (made by benches/plot_dco_tuning.py from a tt run of the bench) are of the DCO with 5.5 fins a code and were not remade. The whole sign-off run gives the present figures at every corner (README, Results). The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
 
 ## Duty cycle
 
@@ -80,7 +80,7 @@ The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-
 | mean plus three sigma (%) | 52.71 | 52.55 | 52.84 | 52.60 | at most 55 |
 | bench CPU (s) | 211 | 204 | 204 | 194 | |
 
-The tt column comes from `signoff sim` of the duty bench at tt, with signoff/parts/duty.toml included in the configuration. The other columns come from `python3 benches/duty_bench.py --corner X --out DIR`, each corner in its own run, with the design as described here. Both limits hold at every corner, but the low bound clears 45% by only 0.19 points at ss and 0.15 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+The figures in this table are of the DCO with 5.5 fins a code, before the fine bank grew. The tt column comes from `signoff sim` of the duty bench at tt, with signoff/parts/duty.toml included in the configuration. The other columns come from `python3 benches/duty_bench.py --corner X --out DIR`, each corner in its own run, with the design as described here. Both limits hold at every corner, but the low bound clears 45% by only 0.19 points at ss and 0.15 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
 
 ### Contributors
 
@@ -95,3 +95,5 @@ The tt column comes from `signoff sim` of the duty bench at tt, with signoff/par
 | coarse and fine banks, code and enable drivers, div tap, presc45 | at most 0.004 each | 0.01 |
 
 The first inverter of the clk tap takes the slow ring waveform of ring2, so a threshold offset there moves its rising and falling crossings in opposite directions, and its 4 and 5 fins give the largest sigma of the path. A larger outdrv would remove at most its own 0.21 points in quadrature, which leaves the sigma near 1.06 points at tt. A run of the bench at ss on a copy of the netlists with both inverters of the clk tap at 20/16 p/n fins, and the div tap at 20/16 and 14/12 to load ring3 as ring2, gave a sigma of 0.64%, a mean of 48.96% and a low bound of 47.05% at band 2 and fine 74. That copy is not the design described here, and its tuning range was not run.
+
+The same widening was then tried on the present DCO, with `signoff sim` of the dco bench at each corner on a copy. It gave a low bound of 47.04% at ss and kept the range at tt, ss, ss_wire2 and slow and cold (band 0 at ss_wire2 6.55 GHz), but at ff 25 transients stopped with time steps too small and seven band and fine points gave no clock. Short runs of single points traced this to the widened second inverter of the div tap driving presc45. The widening was not kept, and the duty rows stand on the tap as described here, with the thin margin above.

@@ -59,7 +59,7 @@ The period at band b and fine code f is
 
     x = (w0 · f0 + w1 · f1 + ... + w6 · f6) / (w0 + w1 + ... + w6)
 
-where T0 and T127 are dco_period_fine0_ps and dco_period_fine127_ps, f0 to f6 are the bits of f, w0 to w6 are dco_fine_weights and q is dco_fine_curvature. The ring's period follows its load. Each fine bit switches in its own pfet loads, so x is the share of the whole bank's load that is on, and the weights are measured, not taken as powers of two. In the design fine0 has 5 fins where a whole unit would have 5.5, so a step into an odd code is about 10% short of the mean step and a carry into fine1 or above about 10% long. At tt, band 8, the step from fine 86 to 87 is 0.146 ps, the carry from 87 to 88 is 0.181 ps and the mean is 0.163 ps (DCO runs of 4 ns windows, listed in the model bench document). The period also bends a little with the load, by q·x·(1 - x), and q is about 0.01, which puts the middle of the band 0.05 ps above the straight line between its ends. With binary weights and q = 0 the law is linear in f. The weights and q are fitted at the band nearest 5.0 GHz and used for every band, since the fin ratios of the bank are the same in every band.
+where T0 and T127 are dco_period_fine0_ps and dco_period_fine127_ps, f0 to f6 are the bits of f, w0 to w6 are dco_fine_weights and q is dco_fine_curvature. The ring's period follows its load. Each fine bit switches in its own pfet loads, so x is the share of the whole bank's load that is on, and the weights are measured, not taken as powers of two. In the design fine0 has half a fin less than a whole unit (6 fins against 6.5 now, 5 against 5.5 when the law was fitted), so a step into an odd code is short of the mean step and a carry into fine1 or above long. At tt, band 8, with 5.5 fins a code, the step from fine 86 to 87 is 0.146 ps, the carry from 87 to 88 is 0.181 ps and the mean is 0.163 ps (DCO runs of 4 ns windows, listed in the model bench document). The period also bends a little with the load, by q·x·(1 - x), and q is about 0.01, which puts the middle of the band 0.05 ps above the straight line between its ends. With binary weights and q = 0 the law is linear in f. The weights and q are fitted at the band nearest 5.0 GHz and used for every band, since the fin ratios of the bank are the same in every band.
 
 The period is evaluated again at every half period, so a change of code, supply or temperature acts from the next half period.
 
