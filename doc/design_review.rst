@@ -31,7 +31,7 @@ The architecture was reviewed against the specification and the locked limits be
      - A step of one fine code moves the phase by a quarter of a TDC code per cycle, so two correct models 0.3 ps apart differ by 33 to 57% rms and the agreement row fails by chance.
      - high
      - The model starts from the transistor run's own state and uses the measured TDC thresholds. The gated frequency step is one TDC code of drift per reference cycle, made by changing the reference period. The one-fine-code comparison is printed and gates nothing.
-     - The agreement measurement's test (g 5% off passes, g doubled fails) and the agree bench at start phases of 0.1, 0.25 and 0.45 LSB. Both come with the agree bench, which is not built yet and stands in the pending list.
+     - The agreement measurement's test in tests/test_agree.py, on a quantised PI loop with one cycle of latency: g 5% off reads 5.2 to 7.1%, g doubled or halved 45 to 74%, a garbled record fails. The agree bench, whose model starts from the transistor run's integrator, fine code and error-feedback residue and from its edge time to 0.1 ps. The runs at start phases of 0.1, 0.25 and 0.45 LSB are not made yet and stand in the pending list.
    * - R5
      - The integral path has a time constant of 66 reference cycles. A preset off by 2 codes leaves about 3 LSB of phase after 32 cycles, so the lock rows fail on a working loop.
      - high
@@ -46,7 +46,7 @@ The architecture was reviewed against the specification and the locked limits be
      - TDC quantization at the slow corner's 12 ps LSB and fine-code rounding were each budgeted too low, so the jitter sum was 2.9 ps rather than 2.5 ps. The row still holds.
      - medium
      - TDC term at 12 ps, fine-code rounding at 1.2 ps, sum 2.7 ps.
-     - A known-answer test of the noise script, a white quantizer through a first-order loop against the analytic result. It comes with the noise budget, which is not built yet and stands in the pending list.
+     - The known-answer test of model/noise_budget.py in tests/test_noise_budget.py, a white quantizer through a first-order loop against its closed form, which a doubled LSB fails. The model bench prints the budget's terms at every corner.
    * - S1
      - A loop locked at 0.735 V with fine near 13 has about 32 MHz (0.6%) of range left for a slowing DCO. A supply fall of about 7 mV uses it up, the TDC saturates and the band search restarts under a live link. Every row holds supply and temperature constant, so none catches it. The DCO alone was run at ff in band 20 (the band that holds 5.0 GHz there) at fine 0, 13 and 64 and at 0.735, 0.728 and 0.700 V. A fall of 7 mV slows it by 64 MHz, about 28 fine codes of 2.3 MHz, and 35 mV slows it by 323 MHz (6.4%), against a fine span of about 145 MHz. The case holds, with a margin of about 3 mV rather than 7.
      - high
@@ -76,4 +76,4 @@ The architecture was reviewed against the specification and the locked limits be
      - The agreement bench's 56 compared cycles, presets and TDC run take 35 to 40 minutes a corner as one job, which sets the floor of CI's wall time.
      - medium
      - The agree bench finds its presets and TDC thresholds once, then runs the phase step and the frequency step as two transistor runs side by side, each in its own folder with one thread.
-     - The agree bench's wall time, printed by CI, and the wall time of the whole sign-off run in the README. The agree bench is not built yet and stands in the pending list.
+     - The agree bench runs three transistor runs side by side (phase step, frequency step and the printed one-fine-code step) after the block fit and the presets, which also run side by side. At tt it took 1,341 s of wall time and 3,408 s of CPU on a loaded machine (a run of commit 88a3463 outside CI). CI prints its time at every corner.

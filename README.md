@@ -16,7 +16,7 @@ Akita-forward is an all-digital PLL that generates the forwarded clock of a die-
 
 The logic is one synthesisable SystemVerilog top, akita_logic. From reset it starts the DCO, searches the band by counting divider edges against the reference, presets the integrator from the last two counts, pulls in on an extended phase detector, trims the loop gain from fine-code ramps (Kp = 0.165/g, Ki = 0.0025/g), measures the band step H in fine codes, and locks. In lock it detects loss of lock (4 saturated cycles in a row or a cycle slip) with a sticky bit and a restart, and hops the band by the band step of that very transition when fine comes within 16 codes of an end, so lock holds over the whole supply and temperature range. Override inputs for the ratio, band, integrator and gains serve the transistor benches. Every analog block also has a real-number SystemVerilog model, fitted to its own transistor runs at each corner by the model bench, and the logic bench closes the loop around these models.
 
-The register block, the bring-up code, the noise budget, the duty and agreement benches and the logic's OpenROAD flow are not built yet, and stand in the pending list.
+The noise budget, the duty bench and the agreement bench are built; the register block, the bring-up code and the logic's OpenROAD flow are not built yet, and stand in the pending list. A second configuration, signoff/akita_slow_cold.toml, holds the DCO's band overlap and band step at slow process and -40 °C, a crossing of the specification's ranges at which the fine bank was resized (doc/crossings.md). benches/margins.py turns the values of a whole sign-off run into a table of every row's margin at ss_wire2 beside ss.
 
 Results
 -------
@@ -45,6 +45,8 @@ Every figure in the table comes from the whole `signoff run signoff/akita.toml` 
 The loop's power counts the analog blocks alone, since the logic runs in d_cosim. Every locked run settled within 0.12 fine codes of its preset. The logic bench runs 321 cases around the models fitted at ss, tt and ff (committed in tests/cases): every ratio at 8 start phases, forced loop gains, slips and held offsets, loss of lock, resets, unreachable ratios, and supply and temperature ramps through the band hops. Its worst lock time is 4.64 µs, at the ff fit. doc/plots holds the DCO tuning curves, the transistor lock transient at tt and the model's lock from reset at tt, each made from that run except the tuning curves, which come from the dco bench at tt in the DCO's own page ("DCO and output driver").
 
 The loop bench's analog top holds 875 FinFETs, and a whole bench at one corner took 1,178 to 1,665 s of CPU, at 22 to 25 µs per FinFET and time step. The model bench took 6 to 8 CPU-minutes a corner and the logic bench 2. That .ci/run took 2,478 s of wall time on 8 cores, 527 s of it in the short tests.
+
+Since that run the DCO's fine bank grew to 6.5 fins a code and its fixed load fell to 24.5 fF, the PI filter carries the fine code's fraction by error feedback in lock, and the duty, noise and agreement parts and two circuit faults were added. The table above is therefore of the earlier design; the figures of the present design come from the whole sign-off run of .ci/run, and the table of margins at ss_wire2 beside ss is to be made from that run with benches/margins.py.
 
 Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 

@@ -27,3 +27,20 @@ Over the 28 reference cycles from the step on, the figure is
     error = rms(t_model - t_transistor) / rms(t_transistor - t_before)
 
 in percent, where t is the divider-to-reference edge time of a cycle and t_before the transistor's mean edge time from the start edge to the step. The measurement fails on a missing divider edge within half a period of a reference edge, a logic record more than 100 ps from its reference edge, an unknown integrator, too few cycles or a transistor response of zero. Its tests (tests/test_agree.py) include the test of review finding R4 on a quantised PI loop with one cycle of latency: a model with g 5% off reads 5.2 to 7.1%, one with g doubled or halved 45 to 74%, and a garbled record fails.
+
+## Runs made
+
+One run at tt of commit 88a3463, outside CI (`python3 benches/model_bench.py --agree --corner tt --out DIR`), on a loaded machine:
+
+| Figure | Value |
+|---|---|
+| phase step (8 TDC steps of 6.751 ps) | 54.0 ps |
+| rms transistor response, phase step | 22.45 ps |
+| agree.phase_step_error_pct | 14.69 |
+| rms transistor response, frequency step | 42.19 ps |
+| agree.frequency_step_error_pct | 14.02 |
+| fine_step_error_pct (printed, gates nothing) | 19.23 |
+| model start | the edge before the step in all three runs |
+| CPU, wall | 3,408 s, 1,341 s |
+
+The figures at ss, ff and ss_wire2 come only from the whole sign-off run. The runs at start phases of 0.1, 0.25 and 0.45 LSB (review finding R4) were started on an earlier revision and stopped when the PI filter changed. They are not made yet and stand in the pending list.

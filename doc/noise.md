@@ -81,3 +81,7 @@ The loop is linear in every term, so any limit cycle of the quantized loop is no
 ## Tests
 
 tests/test_noise_budget.py holds the known-answer test of review finding R7: a white quantizer through a first-order loop against its closed form, both for the band and for a simulated loop with a real quantizer, tight enough that a factor of 2 in the LSB fails. The rounding term and the PI loop's transfer are checked against a time-domain simulation of the loop with one cycle of latency, the white ISF weighting against a simulated diffusion, the stage variance against simulated charge noise, and the integration against spectra with closed forms. tests/test_noise_isf.py recovers a known sensitivity and its phase from synthetic edges with kicks, catches a flipped charge sign and a swapped edge family, and refuses missing or unsteady edges. tests/test_noise_stages.py covers the netlist flattening, the stage trace, the noise cells and the sums of the bench, each with garbled or missing inputs that must fail.
+
+## Fine-code rounding with error feedback
+
+After the runs above, the PI filter was changed so that in lock the fine code carries its fraction from cycle to cycle by first-order error feedback (Logic, PI filter). The rounding error then reaches the DCO as (1 - z^-1) times a white error, and the budget's rounding term passes that high-pass before the loop (model/noise_budget.py, rounding_transfer). tests/test_noise_budget.py holds it against a time-domain loop with the same error feedback, within 5%, and shows plain rounding more than twice as large in the band. The figures in the table above, in which rounding was the largest term, are of the earlier filter and the DCO with 5.5 fins a code. The whole sign-off run prints the present figures at every corner. The plot doc/plots/phase_noise_tt.png is of the earlier filter too and was not remade.
