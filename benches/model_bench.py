@@ -64,6 +64,10 @@ TDC_RESOLUTION = 0.8e-12
 TDC_PASSES = 5
 TDC_MAX_STEP = 2e-12
 RETIME_LATENCY = {"falling": 1, "rising": 2}
+# a TDC word that reached the retime flops less than this before their edge is left out of the
+# latency: at ss_wire2 in the CI run of d82678e the flops missed the words settled 4 to 8 ps before
+# the falling edge and one still moving at it, and took every word settled 14 ps or more before it
+RETIME_SETUP = 25e-12
 
 # transfer tones as reference cycles a modulation period (f_ref / fm). The reference also
 # carries a uniform dither of +-1 TDC LSB from a fixed seed, because without it the TDC and
@@ -245,9 +249,13 @@ class Bench:
                                    TDC_PERIOD / 2)
         edge, retime = fit.retime_capture(waves.time, vectors, self.vdd, reference[TDC_WARMUP],
                                           TDC_PERIOD / 4)
+        settled = fit.words_settled(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
+                                    samples, RETIME_SETUP)
         latency = fit.retime_latency(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
-                                     samples)
+                                     samples, settled=settled)
         print(f"retime: the flops capture on the {edge} edge of ref_clk")
+        print(f"retime: {len(settled) - sum(settled)} of {len(settled)} TDC words still moving at the "
+              f"falling ref_clk edge, left out of the latency")
         print(f"retime_latency_cycles = {latency}")
         # the logic reads q at the rising edge, so a falling-edge capture is read one cycle on
         if latency != RETIME_LATENCY[edge]:
@@ -346,8 +354,15 @@ def report_model(returncode, log, trace, transfer):
     print(f"ki = {status['ki']:.5f}")
 
     release, records = analysis.read_trace(trace)
-    print(f"lock_time_us = {analysis.lock_time_us(release, records):.3f}")
+    lock_time, locked = analysis.lock_time_bound_us(release, records)
+    print(f"lock_time_us = {lock_time:.3f}")
     sys.stdout.flush()
+    if not locked:
+        # the lock time row reads the bound, which fails it; the rows that need a locked loop
+        # get no figure, and signoff counts them as failed
+        print(f"model: no lock in the {lock_time:.3f} us run after the release; lock_time_us is a "
+              f"bound that the lock time exceeds; no transfer, bandwidth, peaking or jitter is measured")
+        return problems, False
     points = analysis.responses(analysis.read_transfer(transfer))
     for frequency, response in points:
         print(f"transfer at {frequency / 1e6:.3f} MHz: {20 * math.log10(abs(response)):.3f} dB, "
@@ -356,7 +371,7 @@ def report_model(returncode, log, trace, transfer):
     print(f"bandwidth_last_mhz = {last / 1e6:.3f}")
     print(f"bandwidth_mhz = {first / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
-    return problems
+    return problems, True
 
 
 def environment(args):
@@ -431,8 +446,9 @@ def main(argv=None):
     print(f"model_cpu_s = {cpu:.1f}")
     print(f"model_wall_s = {time.time() - wall:.1f}")
     print(f"amplitude_ps = {amplitude:.3f}")
-    problems = report_model(returncode, log, trace, transfer)
-    noise_bench.report(header, netlist, folder / "noise", vdd, values, log)
+    problems, locked = report_model(returncode, log, trace, transfer)
+    if locked:
+        noise_bench.report(header, netlist, folder / "noise", vdd, values, log)
     for problem in problems:
         print(f"model: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -307,6 +307,53 @@ def test_retime_latency_refuses_missing_or_unreadable_words():
         fit.retime_latency(time, {"ref_clk": vectors["ref_clk"]}, VDD, reference, RETIME_PERIOD, samples)
 
 
+def test_latency_leaves_out_a_word_still_moving_at_the_capture():
+    time, vectors, reference, samples = retime_waves("falling")
+    # cycle 4's word reaches q only a cycle late, as when a TDC flop resolves after the capture
+    late = 300 * PS + 4 * RETIME_PERIOD + RETIME_CLOCK + RETIME_HIGH + RETIME_DELAY
+    previous = samples[3]
+    for k in range(17):
+        bit = previous[2] if k == 16 else int(previous[1] > k)
+        vectors[f"q{k}"] = np.where((time >= late) & (time < late + RETIME_PERIOD), VDD * bit, vectors[f"q{k}"])
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples)
+    settled = [n != 4 for n in range(len(samples))]
+    assert fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples, settled=settled) == 1
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples, settled=settled[:-1])
+    with pytest.raises(MeasurementError):
+        fit.retime_latency(time, vectors, VDD, reference, RETIME_PERIOD, samples,
+                           settled=[n < 5 for n in range(len(samples))])
+
+
+def test_words_settled_flags_a_word_that_moves_after_the_falling_edge():
+    dts = [-30 * PS, 12.5 * PS, 41 * PS, -10 * PS]
+    time, vectors, reference = tdc_waves(dts)
+    samples = fit.cycle_samples(time, vectors, VDD, reference, 250 * PS)
+    assert fit.words_settled(time, vectors, VDD, reference, 250 * PS, samples, 25 * PS) == [True] * 4
+    # therm bits of cycle 2 resolve 130 ps after ref_clk, after its fall at 125 ps
+    slow = dict(vectors)
+    t2 = reference[2] + 25 * PS
+    for k in range(16):
+        level = vectors[f"therm{k}"].copy()
+        window = (time >= t2 + 80 * PS) & (time < t2 + 130 * PS)
+        level[window] = vectors[f"therm{k}"][np.searchsorted(time, t2)]
+        slow[f"therm{k}"] = level
+    assert fit.words_settled(time, slow, VDD, reference, 250 * PS, samples, 0.0) == [True, True, False, True]
+    late_early = dict(vectors, early=np.where((time >= t2) & (time < t2 + 130 * PS), 0.0, vectors["early"]))
+    assert fit.words_settled(time, late_early, VDD, reference, 250 * PS, samples, 0.0) == [True, True, False, True]
+    # a word settled 15 ps before the fall is kept with no setup time and left out with 25 ps
+    early_enough = dict(vectors, early=np.where((time >= t2) & (time < t2 + 110 * PS), 0.0, vectors["early"]))
+    assert fit.words_settled(time, early_enough, VDD, reference, 250 * PS, samples, 0.0) == [True] * 4
+    assert fit.words_settled(time, early_enough, VDD, reference, 250 * PS, samples, 25 * PS) == [
+        True, True, False, True]
+    with pytest.raises(MeasurementError):
+        fit.words_settled(time, vectors, VDD, reference, 250 * PS, samples[:-1], 25 * PS)
+    with pytest.raises(MeasurementError):
+        fit.words_settled(time, dict(vectors, ref_clk=np.zeros_like(time)), VDD, reference, 250 * PS, samples,
+                          25 * PS)
+
+
 # fine law
 
 FINS = np.array([5, 11, 22, 44, 88, 176, 352])

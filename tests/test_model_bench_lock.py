@@ -41,6 +41,17 @@ def test_no_lock_or_lock_before_release_fails():
         analysis.lock_time_us(release, records)
 
 
+def test_lock_time_bound_without_lock_is_the_run_after_release():
+    release, records = analysis.parse_trace(trace(lock_cycle=2000))
+    # the last cycle is at 3998.025 ns, 3977.725 ns after the release
+    assert analysis.lock_time_bound_us(release, records) == (pytest.approx(3.977725, abs=1e-6), False)
+    release, records = analysis.parse_trace(trace())
+    assert analysis.lock_time_bound_us(release, records) == (pytest.approx(3.581725, abs=1e-6), True)
+    release, records = analysis.parse_trace(trace(release_ns=100.0, lock_cycle=10))
+    with pytest.raises(MeasurementError):
+        analysis.lock_time_bound_us(release, records)
+
+
 @pytest.mark.parametrize("change", [
     lambda lines: lines[1:],
     lambda lines: lines + ["release 30.0"],

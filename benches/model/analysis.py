@@ -78,6 +78,17 @@ def lock_time_us(release_ns, records):
     raise MeasurementError(f"locked never rises in {len(after)} cycles after the release")
 
 
+def lock_time_bound_us(release_ns, records):
+    """(lock time, locked): the lock time, or, when locked never rises, the time from the release
+    to the last recorded cycle, which the lock time exceeds."""
+    try:
+        return lock_time_us(release_ns, records), True
+    except MeasurementError as error:
+        if not str(error).startswith("locked never rises"):
+            raise
+    return (records[-1]["time_ns"] - release_ns) / 1000.0, False
+
+
 # transfer
 
 def parse_transfer(lines, source="transfer"):

@@ -322,15 +322,56 @@ def retime_capture(time, vectors, vdd, start, limit):
     return kinds[0], delays.mean()
 
 
-def retime_latency(time, vectors, vdd, reference_edges, period, samples, longest=3):
-    """Reference cycles from the TDC word of a cycle to the rising ref_clk edge whose q first holds it.
+def words_settled(time, vectors, vdd, reference_edges, period, samples, setup):
+    """For each cycle, whether the TDC word holds its final value from setup before the falling ref_clk edge.
 
-    samples holds (dt, ones, early) of each cycle, as cycle_samples gives them. The logic reads q
-    at each rising ref_clk crossing, so the value read there is the one that q holds at it.
+    The retime flops capture on a ref_clk edge; the earliest one that can take a cycle's word is
+    the falling edge after the cycle's rising one, and a word must be there a setup time before
+    it. A TDC flop that resolves a start edge within a few ps of its threshold is slow, and in the
+    short cycles of the TDC bench (ref_clk high for about 180 ps) its word can still be moving then,
+    so what is captured in that cycle says nothing about latency. The product's reference is
+    high for 2 ns.
     """
     half = vdd / 2
     if len(samples) != len(reference_edges):
         raise MeasurementError(f"{len(samples)} TDC words for {len(reference_edges)} cycles")
+    rising = rising_edges(time, vectors["ref_clk"], half)
+    falling = falling_edges(time, vectors["ref_clk"], half)
+    settled = []
+    for edge, (_, ones, early) in zip(reference_edges, samples):
+        clock = rising[(rising >= edge) & (rising < edge + period / 2)]
+        if clock.size != 1:
+            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
+        fall = falling[(falling > clock[0]) & (falling < edge + period)]
+        if fall.size != 1:
+            raise MeasurementError(f"{fall.size} falling ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
+        final = [1] * ones + [0] * (THRESHOLDS - ones) + [early]
+        held = True
+        for moment in (fall[0] - setup, fall[0]):
+            word = [int(np.interp(moment, time, vectors[f"therm{k}"]) > half) for k in range(THRESHOLDS)]
+            word.append(int(np.interp(moment, time, vectors["early"]) > half))
+            held = held and word == final
+        settled.append(held)
+    return settled
+
+
+def retime_latency(time, vectors, vdd, reference_edges, period, samples, longest=3, settled=None):
+    """Reference cycles from the TDC word of a cycle to the rising ref_clk edge whose q first holds it.
+
+    samples holds (dt, ones, early) of each cycle, as cycle_samples gives them. The logic reads q
+    at each rising ref_clk crossing, so the value read there is the one that q holds at it.
+    settled, from words_settled, leaves out the cycles whose word was still moving at the
+    capture; at least half of the cycles must be left to compare.
+    """
+    half = vdd / 2
+    if len(samples) != len(reference_edges):
+        raise MeasurementError(f"{len(samples)} TDC words for {len(reference_edges)} cycles")
+    if settled is None:
+        settled = [True] * len(samples)
+    if len(settled) != len(samples):
+        raise MeasurementError(f"{len(settled)} settled flags for {len(samples)} TDC words")
+    if 2 * sum(settled) < len(samples):
+        raise MeasurementError(f"only {sum(settled)} of {len(samples)} TDC words settled before the capture")
     ref_clk = rising_edges(time, vectors["ref_clk"], half)
     read = []
     for edge in reference_edges:
@@ -339,10 +380,11 @@ def retime_latency(time, vectors, vdd, reference_edges, period, samples, longest
             raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
         read.append(tuple(int(np.interp(clock[0], time, vectors[f"q{k}"]) > half) for k in range(17)))
     words = [tuple([1] * ones + [0] * (16 - ones) + [early]) for _, ones, early in samples]
-    if len(set(words)) < 2:
-        raise MeasurementError("every TDC word is the same, so no latency can be read")
+    if len({word for word, kept in zip(words, settled) if kept}) < 2:
+        raise MeasurementError("every settled TDC word is the same, so no latency can be read")
     found = [cycles for cycles in range(longest + 1)
-             if len(words) > cycles + 1 and all(read[n + cycles] == words[n] for n in range(len(words) - cycles))]
+             if len(words) > cycles + 1 and all(read[n + cycles] == words[n]
+                                                for n in range(len(words) - cycles) if settled[n])]
     if len(found) != 1:
         raise MeasurementError(f"the words read from q match the TDC words at "
                                f"{', '.join(map(str, found)) or 'no'} cycles of latency")

@@ -121,7 +121,11 @@ The bandwidth and peaking of the model depend on where the locked integrator sit
 
 ## Fault
 
-tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The [[fault]] entry in signoff/parts/model.toml expects the row bandwidth_high to fail. With the extra cycle the trim reads g about 20% low and its gains rise by as much. The latency also widens a loop of unchanged gains: a linear discrete-time calculation with g·Kp = 0.165 and g·Ki = 0.0025 gives 13.7 MHz and 0.71 dB with two cycles, against 10.0 MHz and 0.62 dB with one.
+tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The bench measures the capture edge and the latency from the transistors (retime_edge, retime_latency_cycles) and the model follows them.
+
+The [[fault]] entry in signoff/parts/model.toml expects the row lock_time to fail. It first expected bandwidth_high, from the runs in the table below, made before the fine bank went to 6.5 fins a code and the fine code got its error feedback in lock. In the whole CI run of d82678e the patched model locked at none of the four corners: at tt the pull-in stays in a limit cycle, the fine code swinging between 69 and 74 and the phase error between -3 and +3 codes, until its 1000 cycles run out and the band search starts again (trace of that run, state 4 from 2.8 to 6.7 µs). An extra cycle of latency in a pull-in loop set for a fast acquisition leaves it too little phase margin. The bench then stopped at the lock time without any figure, and signoff counts a bench that exits with an error as a crash, not a catch. The bench now prints lock_time_us even without lock, as the span of the run after the release, a bound that the lock time exceeds (9.998 µs, against the row's 5 µs), and prints no bandwidth, peaking or jitter, whose rows then have no figure and fail. Runs of the model top alone (`benches/model_bench.py --params`) on the patched fits of that CI run at tt and ff printed lock_time_us = 9.998 and exited 0; on the clean tt fit it printed 4.098 µs, 10.553 MHz, 0.629 dB, 1.424 ps. The whole bench was not rerun on the patched circuit.
+
+Earlier runs (before the 6.5-fin fine bank and the error feedback):
 
 | Figure | tt, design | tt, with the fault | ss, retime_edge rising |
 |---|---|---|---|
@@ -131,7 +135,13 @@ tests/faults/retime_rising_edge.patch connects the two outputs of the retime clo
 | bandwidth_mhz | 9.797 | 19.419 | 19.641 |
 | peaking_db | 0.892 | 1.840 | 0.860 |
 
-The tt columns are whole bench runs, the second in a copy of the tree with the patch applied and `make netlists` run there. The ss column is the model alone on the ss fit of `make fits` with retime_edge changed to rising, not a run of the patched circuit. Peaking passes at ss, so the fault is aimed at bandwidth_high. The same change on the ff fit gives a model that never locks: the pull-in runs out its 1000 cycles, the band search starts again, and the bench stops at the 10 µs limit before the transfer, without a bandwidth figure. Why the pull-in fails there was not analysed. The catch therefore rests on the corners that print a figure (tt and ss of those run).
+The tt columns were whole bench runs, the second in a copy of the tree with the patch applied and `make netlists` run there. The ss column was the model alone on the ss fit of `make fits` with retime_edge changed to rising, not a run of the patched circuit.
+
+The model's clean tt figures differ between the whole bench in CI (bandwidth 10.608 MHz) and the model top alone on that run's parameter file (10.553 MHz); the cause was not looked for.
+
+## Words still moving at the capture
+
+The latency is read by comparing the words that q holds at each rising ref_clk edge with the TDC's words. In the TDC bench's short cycles (ref_clk high about 180 ps, against 2 ns in the product) a TDC flop that resolves a start edge within a few ps of its threshold can still be moving when the retime flops capture. At ss_wire2 in the CI run of d82678e the last therm bit of a cycle settled from 33 ps before to 15 ps after the falling ref_clk edge (52 to 70 ps before it at ss, 72 to 100 at tt, 109 to 121 at ff), the flops missed four words, and the bench stopped with no latency and no model figures at ss_wire2. The latency now leaves out every word that did not hold its final value from 25 ps before the falling edge (fit.words_settled, with tests), and at least half of the cycles must remain: 11 of 32 are left out at ss_wire2 and none at tt, ss and ff (the coarse runs of that CI run, read again). The model bench at ss_wire2 then ran whole (see the margins table in the README).
 
 ## Tests
 
