@@ -43,4 +43,21 @@ One run at tt of commit 88a3463, outside CI (`python3 benches/model_bench.py --a
 | model start | the edge before the step in all three runs |
 | CPU, wall | 3,408 s, 1,341 s |
 
-The figures at ss, ff and ss_wire2 come only from the whole sign-off run. The runs at start phases of 0.1, 0.25 and 0.45 LSB (review finding R4) were started on an earlier revision and stopped when the PI filter changed. They are not made yet and stand in the pending list.
+In the whole CI run of d82678e the bench gave phase 14.69%, 17.33% and 9.31% and frequency 14.02%, 18.17% and 9.53% at tt, ss and ff, and no figure at ss_wire2, where the block fit stopped on the retime latency (the failure note on the model bench at ss_wire2).
+
+One run at ss_wire2 of commit 295f562, outside CI (`python3 benches/model_bench.py --agree --corner ss_wire2 --out DIR`), with a whole CI run beside it on the machine:
+
+| Figure | Value |
+|---|---|
+| TDC step of the start routine (the line), of the block fit (thresholds) | 11.464 ps, 9.576 ps |
+| phase step (8 TDC steps of the line) | 91.7 ps |
+| rms transistor response, phase step | 36.83 ps |
+| agree.phase_step_error_pct | 22.86 (row: at most 20) |
+| rms transistor response, frequency step | 68.98 ps |
+| agree.frequency_step_error_pct | 39.74 (row: at most 20) |
+| fine_step_error_pct (printed, gates nothing) | 40.18 |
+| CPU, wall | 3,081 s, 1,439 s |
+
+Both rows are missed at ss_wire2 and stand in the pending list (first attempt). What was read: after the phase step the model's edge time recovers faster than the transistors' (cycles 4 to 8: model -53 to -10 ps, transistors -62 to -26 ps), so the model's loop gain there is the higher one. The TDC's thresholds from the block fit at ss_wire2 are not evenly spaced: about 12 ps a code below code 8 and about 6 ps above it (coarse sweep of the model bench), while the start routine's step from the line is 11.46 ps; at tt the two measures differ by 3% (6.75 and 6.96 ps). The TDC bench drives the line in 320 ps cycles, and at ss_wire2 its flops resolve late within them (the note on the retime latency), so the suspicion is that the bench's short cycles, not the TDC in the loop, give the narrow upper codes. This was not tested: the next attempt is a TDC bench with longer cycles, whose thresholds are then compared with the line's step at ss and ss_wire2.
+
+The runs at start phases of 0.1, 0.25 and 0.45 LSB (review finding R4) were started at tt on 295f562 and stopped after a few minutes to leave the machine to the whole CI run. They are not made yet and stand in the pending list.
