@@ -76,4 +76,4 @@ The architecture was reviewed against the specification and the locked limits be
      - The agreement bench's 56 compared cycles, presets and TDC run take 35 to 40 minutes a corner as one job, which sets the floor of CI's wall time.
      - medium
      - The agree bench finds its presets and TDC thresholds once, then runs the phase step and the frequency step as two transistor runs side by side, each in its own folder with one thread.
-     - The agree bench runs three transistor runs side by side (phase step, frequency step and the printed one-fine-code step) after the block fit and the presets, which also run side by side. At tt it took 1,341 s of wall time and 3,408 s of CPU on a loaded machine (a run of commit 88a3463 outside CI). CI prints its time at every corner.
+     - The agree bench runs three transistor runs side by side (phase step, frequency step and the printed one-fine-code step) after the block fit and the presets, which also run side by side. At tt it took 1,341 s of wall time and 3,408 s of CPU on a loaded machine (a run of commit 88a3463 outside CI). In the whole CI run of d82678e, with every corner's benches sharing 8 cores, it took 1,704, 1,555 and 1,999 s of wall time at tt, ss and ff (it stopped early at ss_wire2); a run at ss_wire2 of 295f562 outside CI took 1,439 s.
