@@ -21,32 +21,65 @@ The noise budget, the duty bench and the agreement bench are built; the register
 Results
 -------
 
-Every figure in the table comes from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit 991340e (verdict SIGNOFF OPEN, 19 of 29 rows met, every other row in signoff/pending). The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner.
+The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit 295f562 with shared/ beside it and an empty HOME, on 8 cores that also ran one agree bench outside CI for its first 25 minutes. That run ended SIGNOFF FAIL, for two reasons: its dco bench ran 416 s at tt against a time-out of 7 minutes (it had run 262 to 302 s in the CI run of d82678e; the time-out is now 10 minutes), and the agree rows, missed at ss_wire2, were put in signoff/pending only while it ran (signoff had read the list at its start). The three DCO rows below are therefore from the CI run of d82678e, whose DCO and dco bench are the same. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Source, bench |
 |---|---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 (GHz) | ≥ 6.0 | 9.70 | 6.65 | 14.17 | 6.60 | schematic, dco |
-| Lowest frequency, band 31 fine 127 (GHz) | ≤ 4.0 | 2.16 | 1.34 | 3.53 | 1.34 | schematic, dco |
-| Least overlap of adjacent bands (%) | ≥ 20 | 44.3 | 26.9 | 60.8 | 26.7 | schematic, dco |
-| Fine bank's worst DNL at the band nearest 5.0 GHz (LSB) | | 0.29 | 0.29 | 0.20 | 0.27 | schematic, dco |
+| Highest frequency, band 0 fine 0 (GHz) | ≥ 6.0 | 9.67 | 6.67 | 14.04 | 6.62 | schematic, dco |
+| Lowest frequency, band 31 fine 127 (GHz) | ≤ 4.0 | 2.15 | 1.33 | 3.48 | 1.33 | schematic, dco |
+| Least overlap of adjacent bands (%) | ≥ 20 | 52.3 | 37.9 | 65.7 | 37.3 | schematic, dco |
 | Prescaler ÷4 and ÷5, highest input (GHz) | ≥ 7.8 | 11 | 11 | 11 | 11 | schematic, divider (end of its grid) |
 | Prescaler ÷4 and ÷5, lowest input (GHz) | ≤ 3.5 | 1.5 | 1.5 | 1.5 | 1.5 | schematic, divider (end of its grid) |
 | Ratios 16 to 24 miscounted | 0 | 0 | 0 | 0 | 0 | schematic, divider |
 | Prescaler ÷4 over ÷5 power at 6 GHz (stretch, not met) | ≤ 0.60 | 0.739 | 0.746 | 0.735 | 0.758 | schematic, divider |
 | Lock at 5.0 GHz on transistors | locked | yes | yes | yes | yes | schematic, loop |
-| Reference spur (dBc) | ≤ -35 | -55.7 | -109.0 | -71.1 | -90.4 | schematic, loop |
-| Loop power at 5.0 GHz (mW) | ≤ 32 | 2.29 | | | | schematic, loop |
-| Lock from reset, band search and trim included (µs) | ≤ 5.0 | 3.73 | 3.90 | 4.12 | 3.98 | model, model |
-| Bandwidth after trim (MHz) | 8 to 12 | 10.87 | 11.53 | 10.41 | 11.29 | model, model |
-| Peaking after trim (dB) | ≤ 1.5 | 0.45 | 1.13 | 0.36 | 0.73 | model, model |
+| Reference spur (dBc) | ≤ -35 | -64.2 | -61.6 | -59.8 | -61.9 | schematic, loop |
+| Loop power at 5.0 GHz (mW) | ≤ 32 | 2.29 |  |  |  | schematic, loop |
+| Duty cycle, mean less 3σ (%) | ≥ 45 | 46.21 | 45.18 | 46.89 | 45.14 | schematic, duty |
+| Duty cycle, mean plus 3σ (%) | ≤ 55 | 52.72 | 52.55 | 52.86 | 52.60 | schematic, duty |
+| Lock from reset, band search and trim included (µs) | ≤ 5.0 | 4.10 | 3.91 | 4.60 | 3.77 | model, model |
+| Bandwidth after trim (MHz) | 8 to 12 | 10.61 | 9.15 | 9.95 | 10.36 | model, model |
+| Peaking after trim (dB) | ≤ 1.5 | 0.63 | 0.69 | 0.67 | 0.64 | model, model |
+| Jitter, 100 kHz to 100 MHz at 5.0 GHz, estimate (ps rms) | ≤ 5.0 (stretch ≤ 4.0) | 1.42 | 1.78 | 1.18 | 1.85 | model, model (noise budget) |
+| Model against transistors, phase step (%) | ≤ 20 | 14.7 | 17.3 | 9.3 | 22.9 (missed) | model and schematic, agree |
+| Model against transistors, frequency step (%) | ≤ 20 | 14.0 | 18.2 | 9.5 | 39.7 (missed) | model and schematic, agree |
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 321, 0 | | | | model, logic (no corner) |
-| Duty cycle, jitter, agreement of model and transistors, flow, bring-up | | not built | | | | |
+| Register block, bring-up code, logic flow | | not built | | | | |
 
-The loop's power counts the analog blocks alone, since the logic runs in d_cosim. Every locked run settled within 0.12 fine codes of its preset. The logic bench runs 321 cases around the models fitted at ss, tt and ff (committed in tests/cases): every ratio at 8 start phases, forced loop gains, slips and held offsets, loss of lock, resets, unreachable ratios, and supply and temperature ramps through the band hops. Its worst lock time is 4.64 µs, at the ff fit. doc/plots holds the DCO tuning curves, the transistor lock transient at tt and the model's lock from reset at tt, each made from that run except the tuning curves, which come from the dco bench at tt in the DCO's own page ("DCO and output driver").
+The loop's power counts the analog blocks alone, since the logic runs in d_cosim. The logic bench runs 321 cases around the models fitted at ss, tt and ff committed in tests/cases, which predate the 6.5-fin fine bank (pending row logic-bench-fits). The duty figures are the mean less and plus three sigma of 24 seeded mismatch draws (doc/dco.md); duty_low has 0.18 points of margin at ss. The agreement rows miss at ss_wire2 only; the first reading of the cause is in the agreement page ("Agreement bench", Runs made) and both rows stand in signoff/pending.
 
-The loop bench's analog top holds 875 FinFETs, and a whole bench at one corner took 1,178 to 1,665 s of CPU, at 22 to 25 µs per FinFET and time step. The model bench took 6 to 8 CPU-minutes a corner and the logic bench 2. That .ci/run took 2,478 s of wall time on 8 cores, 527 s of it in the short tests.
+### Margins with doubled wire loads
 
-Since that run the DCO's fine bank grew to 6.5 fins a code and its fixed load fell to 24.5 fF, the PI filter carries the fine code's fraction by error feedback in lock, and the duty, noise and agreement parts and two circuit faults were added. The table above is therefore of the earlier design; the figures of the present design come from the whole sign-off run of .ci/run, and the table of margins at ss_wire2 beside ss is to be made from that run with benches/margins.py.
+Figures of the whole sign-off run of .ci/run on a clean clone of 295f562. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+
+| Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
+|---|---|---|---|---|---|---|
+| prescaler_div4_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
+| prescaler_div5_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
+| prescaler_div4_low | at most 3.5 GHz | 1.5 | 2 | 1.5 | 2 |  |
+| prescaler_div5_low | at most 3.5 GHz | 1.5 | 2 | 1.5 | 2 |  |
+| divide_ratio | at most 0 | 0 | 0 | 0 | 0 |  |
+| prescaler_div4_power (stretch) | at most 0.6 | 0.7459 | -0.1459 | 0.7578 | -0.1578 |  |
+| lock | at least 1 | 1 | 0 | 1 | 0 |  |
+| reference_spur | at most -35 dBc | -61.63 | 26.63 | -61.86 | 26.86 |  |
+| duty_low | at least 45 % | 45.18 | 0.184 | 45.14 | 0.143 |  |
+| duty_high | at most 55 % | 52.55 | 2.449 | 52.6 | 2.404 |  |
+| lock_time | at most 5 us | 3.906 | 1.094 | 3.774 | 1.226 |  |
+| bandwidth_low | at least 8 MHz | 9.148 | 1.148 | 10.36 | 2.36 |  |
+| bandwidth_high | at most 12 MHz | 9.148 | 2.852 | 10.36 | 1.64 |  |
+| peaking | at most 1.5 dB | 0.686 | 0.814 | 0.639 | 0.861 |  |
+| jitter | at most 5 ps | 1.783 | 3.217 | 1.849 | 3.151 |  |
+| jitter_stretch (stretch) | at most 4 ps | 1.783 | 2.217 | 1.849 | 2.151 |  |
+| agree_phase_step | at most 20 % | 17.33 | 2.67 | 22.86 | -2.86 | * |
+| agree_frequency_step | at most 20 % | 18.17 | 1.83 | 39.74 | -19.74 | * |
+
+Not measured at both corners: range_low, range_high, band_overlap, lock_typical, power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases.
+
+The two marked rows are the agreement rows, which miss at ss_wire2 and are not yet mended (pending, with the reading above). Every other row keeps at ss_wire2 more than half of its margin at ss. range_low, range_high and band_overlap were not measured in that run (the dco time-out); in the run of d82678e their margins at ss and ss_wire2 were 2.668 and 2.668 GHz, 0.668 and 0.616 GHz, and 17.9 and 17.3 points.
+
+### Time
+
+Wall time of each bench in that run (signoff runs the corners and benches side by side on 8 cores): dco 407 to 416 s (262 to 302 s in the run of d82678e), duty 280 to 314 s, loop 1,490 to 2,328 s, model: block fit (DCO, divider, TDC) 422 to 472 s, model run 31 to 34 s and noise budget 78 to 114 s; agree 1,694 to 2,101 s; logic 71 s. The short tests took 563 s. The faults took 786 s (all three caught). The whole .ci/run of d82678e took 4,131 s of wall time.
 
 Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
