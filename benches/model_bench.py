@@ -254,8 +254,8 @@ class Bench:
         latency = fit.retime_latency(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
                                      samples, settled=settled)
         print(f"retime: the flops capture on the {edge} edge of ref_clk")
-        print(f"retime: {len(settled) - sum(settled)} of {len(settled)} TDC words still moving at the "
-              f"falling ref_clk edge, left out of the latency")
+        print(f"retime: {len(settled) - sum(settled)} of {len(settled)} TDC words not settled "
+              f"{RETIME_SETUP * 1e12:.0f} ps before the falling ref_clk edge, left out of the latency")
         print(f"retime_latency_cycles = {latency}")
         # the logic reads q at the rising edge, so a falling-edge capture is read one cycle on
         if latency != RETIME_LATENCY[edge]:
