@@ -50,6 +50,8 @@ The loop's power counts the analog blocks alone, since the logic runs in d_cosim
 
 ### Margins with doubled wire loads
 
+The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from that run's values.
+
 Figures of the whole sign-off run of .ci/run on a clean clone of 295f562. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
