@@ -65,8 +65,9 @@ def read_trace(path):
         return parse_trace(handle, source=str(path))
 
 
-def lock_time_us(release_ns, records):
-    """Time from reset release to the reference edge at which locked first reads 1."""
+def first_lock_us(release_ns, records):
+    """Time from reset release to the reference edge at which locked first reads 1, or None
+    when it never does."""
     after = [record for record in records if record["time_ns"] > release_ns]
     if not after:
         raise MeasurementError("no cycle after the reset release")
@@ -75,18 +76,25 @@ def lock_time_us(release_ns, records):
     for record in after:
         if record["locked"]:
             return (record["time_ns"] - release_ns) / 1000.0
-    raise MeasurementError(f"locked never rises in {len(after)} cycles after the release")
+    return None
+
+
+def lock_time_us(release_ns, records):
+    """Time from reset release to the reference edge at which locked first reads 1."""
+    lock_time = first_lock_us(release_ns, records)
+    if lock_time is None:
+        after = sum(record["time_ns"] > release_ns for record in records)
+        raise MeasurementError(f"locked never rises in {after} cycles after the release")
+    return lock_time
 
 
 def lock_time_bound_us(release_ns, records):
     """(lock time, locked): the lock time, or, when locked never rises, the time from the release
     to the last recorded cycle, which the lock time exceeds."""
-    try:
-        return lock_time_us(release_ns, records), True
-    except MeasurementError as error:
-        if not str(error).startswith("locked never rises"):
-            raise
-    return (records[-1]["time_ns"] - release_ns) / 1000.0, False
+    lock_time = first_lock_us(release_ns, records)
+    if lock_time is None:
+        return (records[-1]["time_ns"] - release_ns) / 1000.0, False
+    return lock_time, True
 
 
 # transfer

@@ -211,6 +211,20 @@ def nearest_band(fine0, fine127, target_hz, fine=64):
 
 # tdc
 
+def cycle_clock(ref_clk, edge, period):
+    """The one rising ref_clk crossing within half a period after the reference source edge."""
+    clock = ref_clk[(ref_clk >= edge) & (ref_clk < edge + period / 2)]
+    if clock.size != 1:
+        raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
+    return clock[0]
+
+
+def word_at(time, vectors, half, moment):
+    """The therm bits (therm0 first) and the early bit at one moment."""
+    therm = [int(np.interp(moment, time, vectors[f"therm{k}"]) > half) for k in range(THRESHOLDS)]
+    return therm, int(np.interp(moment, time, vectors["early"]) > half)
+
+
 def cycle_samples(time, vectors, vdd, reference_edges, period):
     """dt at the TDC ports, ones in therm and the early bit of every cycle.
 
@@ -222,22 +236,19 @@ def cycle_samples(time, vectors, vdd, reference_edges, period):
     start = rising_edges(time, vectors["start"], half)
     samples = []
     for edge in reference_edges:
-        clock = ref_clk[(ref_clk >= edge) & (ref_clk < edge + period / 2)]
-        if clock.size != 1:
-            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
-        nearby = start[np.abs(start - clock[0]) < period / 2]
+        clock = cycle_clock(ref_clk, edge, period)
+        nearby = start[np.abs(start - clock) < period / 2]
         if nearby.size != 1:
-            raise MeasurementError(f"{nearby.size} start edges near ref_clk at {clock[0] * 1e9:.3f} ns")
+            raise MeasurementError(f"{nearby.size} start edges near ref_clk at {clock * 1e9:.3f} ns")
         read = edge + period
         if read > time[-1]:
             raise MeasurementError(f"the run ends before the word of the cycle at {edge * 1e9:.3f} ns")
-        word = [int(np.interp(read, time, vectors[f"therm{k}"]) > half) for k in range(THRESHOLDS)]
+        word, early = word_at(time, vectors, half, read)
         ones = sum(word)
         if word != [1] * ones + [0] * (THRESHOLDS - ones):
             raise MeasurementError(f"therm reads {''.join(map(str, word))} (therm0 first) in the cycle at "
                                    f"{edge * 1e9:.3f} ns, not a thermometer code")
-        early = int(np.interp(read, time, vectors["early"]) > half)
-        samples.append((clock[0] - nearby[0], ones, early))
+        samples.append((clock - nearby[0], ones, early))
     return samples
 
 
@@ -339,19 +350,12 @@ def words_settled(time, vectors, vdd, reference_edges, period, samples, setup):
     falling = falling_edges(time, vectors["ref_clk"], half)
     settled = []
     for edge, (_, ones, early) in zip(reference_edges, samples):
-        clock = rising[(rising >= edge) & (rising < edge + period / 2)]
-        if clock.size != 1:
-            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
-        fall = falling[(falling > clock[0]) & (falling < edge + period)]
+        clock = cycle_clock(rising, edge, period)
+        fall = falling[(falling > clock) & (falling < edge + period)]
         if fall.size != 1:
             raise MeasurementError(f"{fall.size} falling ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
-        final = [1] * ones + [0] * (THRESHOLDS - ones) + [early]
-        held = True
-        for moment in (fall[0] - setup, fall[0]):
-            word = [int(np.interp(moment, time, vectors[f"therm{k}"]) > half) for k in range(THRESHOLDS)]
-            word.append(int(np.interp(moment, time, vectors["early"]) > half))
-            held = held and word == final
-        settled.append(held)
+        final = ([1] * ones + [0] * (THRESHOLDS - ones), early)
+        settled.append(all(word_at(time, vectors, half, moment) == final for moment in (fall[0] - setup, fall[0])))
     return settled
 
 
@@ -375,10 +379,8 @@ def retime_latency(time, vectors, vdd, reference_edges, period, samples, longest
     ref_clk = rising_edges(time, vectors["ref_clk"], half)
     read = []
     for edge in reference_edges:
-        clock = ref_clk[(ref_clk >= edge) & (ref_clk < edge + period / 2)]
-        if clock.size != 1:
-            raise MeasurementError(f"{clock.size} ref_clk edges in the cycle at {edge * 1e9:.3f} ns")
-        read.append(tuple(int(np.interp(clock[0], time, vectors[f"q{k}"]) > half) for k in range(17)))
+        clock = cycle_clock(ref_clk, edge, period)
+        read.append(tuple(int(np.interp(clock, time, vectors[f"q{k}"]) > half) for k in range(17)))
     words = [tuple([1] * ones + [0] * (16 - ones) + [early]) for _, ones, early in samples]
     if len({word for word, kept in zip(words, settled) if kept}) < 2:
         raise MeasurementError("every settled TDC word is the same, so no latency can be read")
