@@ -7,9 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PRODUCT = ["tdc_decode.sv", "pi_filter.sv", "edge_counter.sv", "phase_detector.sv", "band_search.sv", "divider.sv",
            "loop_trim.sv", "band_step_meter.sv", "lock_detect.sv", "akita_logic.sv"]
+TOP = PRODUCT + ["akita_regs.sv", "akita_top.sv"]
 BENCHES = {
     "tb_akita_override": PRODUCT,
     "tb_akita_sequence": PRODUCT,
+    "tb_akita_regs": TOP,
 }
 
 
@@ -59,7 +61,7 @@ def test_bench_passes(tmp_path, top):
     assert passed(output), output
 
 
-@pytest.mark.parametrize("target", ["logic-override", "logic-sequence"])
+@pytest.mark.parametrize("target", ["logic-override", "logic-sequence", "logic-regs"])
 def test_make_target_passes(target):
     require("iverilog")
     result = subprocess.run(["make", "-C", str(ROOT), target], capture_output=True, text=True, timeout=300)
@@ -129,4 +131,26 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
 )
 def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
     code, output = run_bench("tb_akita_sequence", mutant(tmp_path, PRODUCT, name, old, new), tmp_path)
+    assert not passed(output), output
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("pwdata[7:0] < 8'd16 || pwdata[7:0] > 8'd24", "pwdata[4:0] < 5'd16 || pwdata[4:0] > 5'd24"),
+        ("pwdata[7:0] < 8'd16 || pwdata[7:0] > 8'd24", "pwdata[7:0] < 8'd16 || pwdata[7:0] > 8'd25"),
+        ("assign mapped = address <= ID;", "assign mapped = 1'b1;"),
+        ("|| address == GAINS_USED || address == ID;", "|| address == GAINS_USED;"),
+        ("STATUS: if (pwdata[5]) clear_toggle <= !clear_toggle;", "STATUS: clear_toggle <= !clear_toggle;"),
+        ("assign core_rst_n = rst_n && !hold_sync[1];", "assign core_rst_n = rst_n;"),
+        ("hold_sync <= {hold_sync[0], hold};", "hold_sync <= {hold_sync[0], 1'b0};"),
+        ("assign ratio_p = 3'(ratio >> 2);", "assign ratio_p = 3'(ratio >> 3);"),
+        ("GAINS: {ki_value, kp_value} <= {pwdata[27:16], pwdata[11:0]};",
+         "GAINS: {kp_value, ki_value} <= {pwdata[27:16], pwdata[11:0]};"),
+    ],
+    ids=["ratio-wraps", "ratio-25-taken", "unmapped-answered", "id-writable", "clear-on-zero", "hold-ignored",
+         "hold-not-synchronised", "p-from-wrong-bits", "gains-swapped"],
+)
+def test_register_bench_catches_planted_bug(tmp_path, old, new):
+    code, output = run_bench("tb_akita_regs", mutant(tmp_path, TOP, "akita_regs.sv", old, new), tmp_path)
     assert not passed(output), output
