@@ -41,7 +41,11 @@ def read_table(path):
     return empty, full
 
 
-def plot(empty, full, out, corner):
+def title(corner, run):
+    return f"DCO tuning at {corner}, schematic\n{run}"
+
+
+def plot(empty, full, out, corner, run):
     bands = list(range(BANDS))
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
     for band in bands:
@@ -53,7 +57,7 @@ def plot(empty, full, out, corner):
     axes.axhspan(4.0, 6.0, color="0.85", zorder=0, label="4.0 to 6.0 GHz")
     axes.set_xlabel("band")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"DCO tuning: bench dco, corner {corner}, schematic", fontsize=9)
+    axes.set_title(title(corner, run), fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -68,13 +72,14 @@ def main(argv=None):
     parser.add_argument("--table", default=str(DEFAULT_TABLE))
     parser.add_argument("--out", default=str(DEFAULT_OUT))
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", required=True, help="the run that made the table, printed in the title")
     args = parser.parse_args(argv)
     try:
         empty, full = read_table(args.table)
     except (OSError, ValueError) as error:
         print(f"plot_dco_tuning: {error}", file=sys.stderr)
         return 1
-    plot(empty, full, args.out, args.corner)
+    plot(empty, full, args.out, args.corner, args.run)
     print(f"wrote {args.out}")
     return 0
 

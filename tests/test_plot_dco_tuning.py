@@ -26,16 +26,32 @@ def test_table_is_read_by_fine_code(tmp_path):
 
 def test_plot_is_written(tmp_path):
     out = tmp_path / "tuning.png"
-    assert plot_dco_tuning.main(["--table", str(table(tmp_path, full_rows())), "--out", str(out)]) == 0
+    assert plot_dco_tuning.main(["--run", "test run", "--table", str(table(tmp_path, full_rows())),
+                                 "--out", str(out)]) == 0
     assert out.stat().st_size > 1000
 
 
 @pytest.mark.parametrize("rows", [full_rows()[:-1], full_rows() + [(5, 64, 7.0)], [(0, 0, "x")]])
 def test_incomplete_or_garbled_table_fails(tmp_path, rows):
-    assert plot_dco_tuning.main(["--table", str(table(tmp_path, rows)),
+    assert plot_dco_tuning.main(["--run", "test run", "--table", str(table(tmp_path, rows)),
                                  "--out", str(tmp_path / "t.png")]) == 1
 
 
 def test_missing_table_fails(tmp_path):
-    assert plot_dco_tuning.main(["--table", str(tmp_path / "none.txt"),
+    assert plot_dco_tuning.main(["--run", "test run", "--table", str(tmp_path / "none.txt"),
                                  "--out", str(tmp_path / "t.png")]) == 1
+
+
+def test_run_is_in_the_title(tmp_path, monkeypatch):
+    figures = []
+    monkeypatch.setattr(plot_dco_tuning.plt, "close", figures.append)
+    assert plot_dco_tuning.main(["--run", "abc1234, signoff sim dco at ss", "--corner", "ss",
+                                 "--table", str(table(tmp_path, full_rows())),
+                                 "--out", str(tmp_path / "t.png")]) == 0
+    assert figures[0].axes[0].get_title() == "DCO tuning at ss, schematic\nabc1234, signoff sim dco at ss"
+
+
+def test_plot_without_a_run_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_dco_tuning.main(["--table", str(table(tmp_path, full_rows())),
+                              "--out", str(tmp_path / "t.png")])

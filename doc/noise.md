@@ -65,7 +65,7 @@ The estimate meets the specification's 5 ps and the 4 ps stretch at every corner
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of the tt run above.
+The table predates the DCO's 6.5-fin fine bank. On the present DCO, the CI run of commit 295f562 gave 1.42, 1.78, 1.18 and 1.85 ps at tt, ss, ff and ss_wire2 (README, Results). The plot comes from `python3 benches/model_bench.py --corner tt` on commit 1dd96f0, whose trim read g = 0.552 (Kp 0.299, Ki 0.00453). That run gave 0.61 ps from the DCO, 0.68 from the TDC, 1.09 from fine-code rounding, 0.05 from the reference buffer, 0.09 from the divider and 0.02 from the output, 1.42 ps in all. The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from that run's budget file.
 
 ## Left out
 
