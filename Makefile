@@ -7,7 +7,7 @@ LEAF_NET := $(patsubst design/%.sch,build/netlist/%.spice,$(LEAF_SCH))
 
 .PHONY: all netlists test loop-tt signoff clean
 
-all: netlists cosim
+all: netlists cosim bringup
 
 netlists: $(LEAF_NET)
 

@@ -50,16 +50,19 @@ KI_PER_INVERSE_G = 0.0025
 # a fit with its whole range this far below N = 24 or above N = 16
 UNREACHABLE_MARGIN = 0.1
 
+# P, S pairs whose N = 4P + S lies outside 16 to 24, which the register block refuses, and the N
+# written ahead of them, at which the loop must still run
 BAD_RATIOS = [(6, 1), (3, 3), (7, 0)]
+KEPT_RATIO = 18
 
 # error codes of the logic (Logic, Error codes)
-ERROR_BAD_RATIO = 1
 ERROR_TOO_SLOW = 2
 ERROR_TOO_FAST = 3
 
 BENCH_SOURCES = [ROOT / "benches" / "logic" / "logic_bench.sv"]
 RESET_SOURCES = [ROOT / "benches" / "logic" / "reset_test.sv"]
 RUN_TIMEOUT_S = 1800
+RESET_OUTPUT_BITS = 134
 
 
 class BenchError(RuntimeError):
@@ -192,16 +195,22 @@ def trim_runs(fit):
 
 
 def error_runs(fit):
-    """A DCO whose whole range is below N = 24, one whose whole range is above N = 16, and ratios out of range."""
+    """A DCO whose whole range is below N = 24 and one whose whole range is above N = 16."""
     low, high = fits.frequency_range(fit)
     slow = fits.with_scaled_periods(fit, high / (24 * fits.F_REF * (1 - UNREACHABLE_MARGIN)), "unreachable_slow")
     fast = fits.with_scaled_periods(fit, low / (16 * fits.F_REF * (1 + UNREACHABLE_MARGIN)), "unreachable_fast")
     slow_cases = [records.Case("error_too_slow_n24", "error", f"error error_too_slow_n24 6 0 {ERROR_TOO_SLOW}")]
     fast_cases = [records.Case("error_too_fast_n16", "error", f"error error_too_fast_n16 4 0 {ERROR_TOO_FAST}")]
-    for p_value, s_value in BAD_RATIOS:
-        name = f"error_ratio_p{p_value}_s{s_value}"
-        fast_cases.append(records.Case(name, "error", f"error {name} {p_value} {s_value} {ERROR_BAD_RATIO}"))
     return [("unreachable_slow", slow, slow_cases), ("unreachable_fast", fast, fast_cases)]
+
+
+def refused_cases():
+    """Ratio writes out of range, each after a good one."""
+    cases = []
+    for p_value, s_value in BAD_RATIOS:
+        name = f"refused_ratio_p{p_value}_s{s_value}"
+        cases.append(records.Case(name, "refused", f"refused {name} {KEPT_RATIO} {p_value} {s_value}"))
+    return cases
 
 
 # runs
@@ -259,7 +268,7 @@ def parse_reset_test(text):
                     or not all(word.isdigit() for word in (words[2], words[4], words[6]))):
                 raise BenchError(f"garbled reset test line: {line!r}")
             bits, checks, unknown = int(words[2]), int(words[4]), int(words[6])
-            if bits != 100 or checks < 1 or unknown > bits:
+            if bits != RESET_OUTPUT_BITS or checks < 1 or unknown > bits:
                 raise BenchError(f"reset test line out of range: {line!r}")
             found.append(unknown)
     if len(found) != 1:
@@ -283,6 +292,7 @@ def case_line(outcome):
         "slip": ["direction", "declared_after", "saturated"],
         "loss": ["lost_after", "relock_us", "sticky", "cleared"],
         "error": ["p", "s", "state", "error_code", "expected", "error_us", "locked_cycles"],
+        "refused": ["p", "s", "pslverr", "n_read", "n_used", "lock_us"],
         "drift": ["hops", "worst_hop_e", "unlocked", "short_legs", "cycles"],
     }[outcome.kind]
     parts = [f"case {outcome.name} {outcome.kind} {'pass' if outcome.passed else 'FAIL'}"]
@@ -329,6 +339,7 @@ def main(argv=None):
             jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
         for label, variant, cases in error_runs(fit_set["tt"]):
             jobs.append((label, variant, cases, "fit tt with every period scaled out of reach"))
+        jobs.append(("refused_ratio", fit_set["tt"], refused_cases(), "fit tt for the refused ratio writes"))
 
         # longest runs first, so the pool ends together
         jobs.sort(key=lambda job: -len(job[2]))

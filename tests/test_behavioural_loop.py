@@ -26,6 +26,7 @@ LOCK_FINE = 64.4167
 LEAD_EDGES = (2, 26, 41, 106, 121)
 STOP_LINE = "tran 1p 487n 0 5p"
 BLOCKS_LINE = ".include behavioural_blocks.inc"
+RESET_LINE = "vreset reset 0 pwl(0 {vdd} 20p {vdd} 40p 0 1n 0 1.02n {vdd})"
 
 # the behavioural DCO gives 2.44 MHz a code above fine 64 and 2.6 below, so g is 0.244 to 0.26
 TRIM_G = 0.25
@@ -155,6 +156,48 @@ def test_inverted_sign_does_not_lock(cosim, tmp_path):
 def test_missing_overrides_stop_the_run(cosim, tmp_path):
     with pytest.raises(AssertionError, match="did not finish"):
         run_deck("loop_behavioural.sp", tmp_path / "bad", cosim, None)
+
+
+def stopped_run(folder, cosim, overrides, title=None, reset=None):
+    """The first 40 ns of the lock deck, or of a copy with its own title line and reset pulse; returns
+    the ngspice output and the trace's lines."""
+    folder.mkdir()
+    (folder / "akita_logic.inc").write_text(logic_include(overrides))
+    (folder / cosim.name).symlink_to(cosim)
+    lines = (DECKS / "loop_behavioural.sp").read_text().splitlines()
+    text = "\n".join(lines[1:]) + "\n"
+    assert STOP_LINE in text and BLOCKS_LINE in text and RESET_LINE in text
+    text = (text.replace(STOP_LINE, "tran 1p 40n 0 5p")
+            .replace(BLOCKS_LINE, f".include {DECKS / 'behavioural_blocks.inc'}")
+            .replace(RESET_LINE, reset or RESET_LINE))
+    path = folder / "loop_behavioural.sp"
+    path.write_text(f"{title or lines[0]}\n{text}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=300)
+    return result.stdout + result.stderr, (folder / loop_bench.TRACE).read_text().splitlines()
+
+
+def test_presets_reach_the_logic_through_the_registers(cosim, tmp_path):
+    output, trace = stopped_run(tmp_path / "good", cosim, settings(LOCK_FINE))
+    assert "akita_logic_cosim" not in output, output[-2000:]
+    assert trace[1].split()[3:] == ["64", "64.4167022705"]
+    assert len(trace) == 11
+
+
+def test_refused_ratio_stops_the_run(cosim, tmp_path):
+    # P 7 and S 0 make N = 28, which the register block refuses
+    output, trace = stopped_run(tmp_path / "ratio", cosim, settings(LOCK_FINE, ratio_p=7))
+    assert "Error: akita_logic_cosim: register 0x04 refused 0x0000001c" in output, output[-2000:]
+    assert trace[1:] == ["error register 0x04 refused 0x0000001c"]
+    with pytest.raises(loop_bench.MeasurementError):
+        loop_bench.read_status(tmp_path / "ratio" / loop_bench.STATUS)
+
+
+def test_presets_after_the_reset_stop_the_run(cosim, tmp_path):
+    output, trace = stopped_run(tmp_path / "late", cosim, settings(LOCK_FINE),
+                                title="deliberate test bug: the reset pulse ends before the presets are written",
+                                reset="vreset reset 0 pwl(0 {vdd} 20p {vdd} 40p 0 0.1n 0 0.12n {vdd})")
+    assert "Error: akita_logic_cosim: rst_n rose before the presets were written" in output, output[-2000:]
+    assert trace[1:] == ["error rst_n rose before the presets were written"]
 
 
 def test_bridged_wiring_and_reset_values(cosim, tmp_path):

@@ -74,6 +74,19 @@ def test_scaled_periods_leave_the_ratio_out_of_reach():
     assert fits.frequency_range(fast)[0] < 18 * fits.F_REF
 
 
+def test_refused_ratios_lie_out_of_range_after_a_good_one():
+    cases = logic_bench.refused_cases()
+    assert len(cases) == len(logic_bench.BAD_RATIOS) == 3
+    assert [case.line for case in cases] == [
+        "refused refused_ratio_p6_s1 18 6 1",
+        "refused refused_ratio_p3_s3 18 3 3",
+        "refused refused_ratio_p7_s0 18 7 0",
+    ]
+    for p_value, s_value in logic_bench.BAD_RATIOS:
+        assert not 16 <= 4 * p_value + s_value <= 24
+    assert 16 <= logic_bench.KEPT_RATIO <= 24 and logic_bench.KEPT_RATIO != 20
+
+
 def test_hops_follow_the_drift_direction():
     # 10% slower needs about 100 codes less fine from code 50, so the loop hops to faster bands
     hops, band = fits.hops_on_the_way(FIT, 20, 9, 1.0, 1.1)

@@ -21,6 +21,9 @@ LOCK = ("result lock_tt_n20_p3 lock pass n 20 phase 3 lock_us 3.9120 band 9 fine
 TRIM = ("result trim_a trim pass n 20 band 9 preset 1769472 period_ps 3999.65 lock_us 1.2 trim_g 1024 kp 338 "
         "ki 328 fine 27 held 1 peak_e 1 model_errors 0")
 
+REFUSED = ("result refused_ratio_p7_s0 refused pass n 18 p 7 s 0 pslverr 1 n_read 18 n_used 18 lock_us 3.6220 "
+           "held 1 out_error 0 model_errors 0")
+
 
 def lock_case(name="lock_tt_n20_p3"):
     return Case(name, "lock", "", fit=FIT, ratio=20)
@@ -72,6 +75,31 @@ def test_repeated_or_wrong_kind_fails():
         records.parse_run(f"{LOCK}\n{LOCK}\nend 1 cases\n", [lock_case()])
     with pytest.raises(RecordError, match="expected relock"):
         records.parse_run(f"{LOCK}\nend 1 cases\n", [Case("lock_tt_n20_p3", "relock", "", fit=FIT, ratio=20)])
+
+
+def test_refused_ratio_line_known_values():
+    name, kind, passed, values = records.parse_result(REFUSED)
+    assert (name, kind, passed) == ("refused_ratio_p7_s0", "refused", True)
+    assert (values["p"], values["s"], values["pslverr"]) == (7, 0, 1)
+    assert (values["n"], values["n_read"], values["n_used"]) == (18, 18, 18)
+    assert values["lock_us"] == pytest.approx(3.622)
+    outcome = records.judge(Case(name, "refused", ""), passed, values)
+    assert outcome.passed
+
+
+@pytest.mark.parametrize("line", [
+    REFUSED.replace(" n_read 18", ""),
+    REFUSED.replace("pslverr 1", "pslverr x"),
+    REFUSED.replace(" refused pass", " refused maybe"),
+])
+def test_garbled_refused_ratio_line_fails(line):
+    with pytest.raises(RecordError):
+        records.parse_result(line)
+
+
+def test_failed_refused_ratio_case_counts():
+    name, kind, _, values = records.parse_result(REFUSED.replace(" pass ", " fail "))
+    assert not records.judge(Case(name, kind, ""), False, values).passed
 
 
 def test_garbled_hop_line_fails():

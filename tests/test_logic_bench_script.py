@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_bench  # noqa: E402
 from logic.records import Outcome  # noqa: E402
 
-SUMMARY = "reset_test output_bits 100 checks 49 unknown_outputs 0"
+SUMMARY = "reset_test output_bits 134 checks 64 unknown_outputs 0"
 
 
 def test_reset_test_line_known_answer():
@@ -23,8 +23,9 @@ def test_reset_test_line_known_answer():
 @pytest.mark.parametrize("text", [
     "",
     SUMMARY.replace("outputs 0", "outputs x"),
-    SUMMARY.replace("outputs 0", "outputs 101"),
-    SUMMARY.replace(" checks 49", ""),
+    SUMMARY.replace("outputs 0", "outputs 135"),
+    SUMMARY.replace("bits 134", "bits 100"),
+    SUMMARY.replace(" checks 64", ""),
     f"{SUMMARY}\n{SUMMARY}",
 ])
 def test_missing_or_garbled_reset_test_line_fails(text):
@@ -98,3 +99,51 @@ def test_reset_test_counts_an_unknown_reset_value(tmp_path):
     clean = tmp_path / "clean.vvp"
     logic_bench.compile_image("reset_test", logic_bench.rtl_sources() + logic_bench.RESET_SOURCES, clean)
     assert logic_bench.run_reset_test(clean, tmp_path / "clean")[0] == 0
+
+
+@pytest.mark.parametrize("old, new, count", [
+    ("ID: prdata = ID_VALUE;", "ID: prdata = 'x;", 32),
+    ("assign pready = 1'b1;", "assign pready = 1'bz;", 1),
+])
+def test_reset_test_counts_unknown_bus_outputs(tmp_path, old, new, count):
+    """Copies of the register block with a deliberate test bug in one bus output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "akita_regs.sv":
+            assert old in text
+            text = text.replace(old, new)
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "reset_test.vvp"
+    logic_bench.compile_image("reset_test", sources + logic_bench.RESET_SOURCES, image)
+    assert logic_bench.run_reset_test(image, tmp_path)[0] == count
+
+
+def test_refused_ratio_case_catches_a_register_block_that_takes_n_25(tmp_path):
+    """A copy of the register block with a deliberate test bug: N = 25 is taken."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "akita_regs.sv":
+            assert "pwdata[7:0] > 8'd24" in text
+            text = text.replace("pwdata[7:0] > 8'd24", "pwdata[7:0] > 8'd25")
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "logic_bench.vvp"
+    logic_bench.compile_image("logic_bench", logic_bench.model_sources() + sources + logic_bench.BENCH_SOURCES,
+                              image)
+    fit = logic_bench.read_params(ROOT / "tests" / "cases" / "model_fit_tt.txt")
+    _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, "refused", fit, logic_bench.refused_cases(),
+                                                    "fit tt")
+    passed = {name: result[1] for name, result in results.items()}
+    assert passed == {"refused_ratio_p6_s1": False, "refused_ratio_p3_s3": True, "refused_ratio_p7_s0": True}
+    assert results["refused_ratio_p6_s1"][2]["pslverr"] == 0

@@ -25,6 +25,17 @@ module akita_logic_cosim (
     localparam TRACE = "akita_logic.trace";
     localparam STATUS = "akita_logic.status";
 
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+    localparam logic [5:0] STATUS_REGISTER = 6'h14;
+
+    // the register block has no delays, so the host's bus clock has a 20 ps period, far above its
+    // 250 MHz rating, to finish the presets well inside the decks' reset pulse of about 480 ps
+    localparam real BUS_HALF_PS = 10.0;
+
     logic [16:0]       word_bits;
     logic [2:0]        ratio_p_bits;
     logic [1:0]        ratio_s_bits;
@@ -49,6 +60,22 @@ module akita_logic_cosim (
     logic [7:0]        band_step;
     integer            trace;
     integer            status;
+
+    logic              bus_clk;
+    logic              bus_rst_n;
+    logic              psel;
+    logic              penable;
+    logic              pwrite;
+    logic [5:0]        paddr;
+    logic [31:0]       pwdata;
+    logic [31:0]       prdata;
+    logic              pready;
+    logic              pslverr;
+    logic              loop_rst_n;
+    bit                reset_seen;
+    bit                presets_written;
+    bit                presets_checked;
+    bit                failed;
 
     // d_cosim hands over the first bit of every port first, so the ports ascend to match the netlist order
     for (genvar k = 0; k < 17; k++) begin : word_order
@@ -77,40 +104,93 @@ module akita_logic_cosim (
         assign fine[k] = fine_bits[k];
     end
 
-    akita_logic core (
-        .ref_clk             (ref_clk),
-        .div_clk             (div_clk),
-        .rst_n               (rst_n),
-        .word                (word_bits),
-        .ratio_p             (ratio_p_bits),
-        .ratio_s             (ratio_s_bits),
-        .band_override       (band_override),
-        .band_value          (band_value_bits),
-        .integrator_override (integrator_override),
-        .integrator_value    (integrator_value_bits),
-        .gain_override       (gain_override),
-        .kp_value            (kp_value_bits),
-        .ki_value            (ki_value_bits),
-        .lock_lost_clear     (lock_lost_clear),
-        .band                (band_bits),
-        .fine                (fine_bits),
-        .dco_en              (dco_en),
-        .p                   (p_bits),
-        .s                   (s_bits),
-        .state               (state),
-        .locked              (locked),
-        .lock_lost           (lock_lost),
-        .error_code          (error_code),
-        .code                (code),
-        .early               (early),
-        .integrator          (integrator),
-        .kp                  (kp),
-        .ki                  (ki),
-        .trim_g              (trim_g),
-        .band_step           (band_step)
+    // d_cosim sets every input to 0 before time zero, which the combinational loop reset of the product
+    // top would take as a reset at time zero. Passed through a process, rst_n leaves the logic unknown
+    // until the deck's own reset pulse, as it was with akita_logic alone
+    always @(rst_n)
+        loop_rst_n = rst_n;
+
+    akita_top top (
+        .ref_clk    (ref_clk),
+        .div_clk    (div_clk),
+        .rst_n      (loop_rst_n),
+        .word       (word_bits),
+        .bus_clk    (bus_clk),
+        .bus_rst_n  (bus_rst_n),
+        .psel       (psel),
+        .penable    (penable),
+        .pwrite     (pwrite),
+        .paddr      (paddr),
+        .pwdata     (pwdata),
+        .prdata     (prdata),
+        .pready     (pready),
+        .pslverr    (pslverr),
+        .band       (band_bits),
+        .fine       (fine_bits),
+        .dco_en     (dco_en),
+        .p          (p_bits),
+        .s          (s_bits),
+        .state      (state),
+        .locked     (locked),
+        .lock_lost  (lock_lost),
+        .error_code (error_code),
+        .code       (code),
+        .early      (early),
+        .integrator (integrator),
+        .kp         (kp),
+        .ki         (ki),
+        .trim_g     (trim_g),
+        .band_step  (band_step)
     );
 
+    // ngspice runs on after the Verilog side has finished, so a failure also goes into the log as an
+    // error line, which the loop bench rejects, and into both records, which no reader accepts
+    task automatic fail(input string message);
+        $display("Error: akita_logic_cosim: %s at %0.3f ns", message, $realtime / 1000.0);
+        $fdisplay(trace, "error %s", message);
+        $fdisplay(status, "error %s", message);
+        $fflush(trace);
+        $fflush(status);
+        failed = 1'b1;
+        $fatal(1, "akita_logic_cosim: %s", message);
+    endtask
+
+    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
+        paddr = address;
+        pwdata = data;
+        pwrite = 1'b1;
+        psel = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF_PS);
+        if (pslverr !== 1'b0)
+            fail($sformatf("register 0x%02h refused 0x%08h", address, data));
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
+
+    // the presets as bring-up writes them, with HOLD left low
+    task automatic write_presets();
+        bus_rst_n = 1'b1;
+        bus_write(RATIO, 32'(4 * ratio_p_bits + ratio_s_bits));
+        bus_write(BAND, 32'(band_value_bits));
+        bus_write(INTEGRATOR, 32'(integrator_value_bits));
+        bus_write(GAINS, {4'd0, ki_value_bits, 4'd0, kp_value_bits});
+        bus_write(CTRL, {28'd0, gain_override, integrator_override, band_override, 1'b0});
+    endtask
+
     initial begin
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
         trace = $fopen(TRACE, "w");
         status = $fopen(STATUS, "w");
         $fdisplay(trace, "# time_ns e early fine integrator");
@@ -119,11 +199,45 @@ module akita_logic_cosim (
         $fflush(status);
     end
 
+    // host: presets on every reset pulse, and one write-one-to-clear of LOCK_LOST a rising edge of
+    // lock_lost_clear out of reset
+    initial begin : host
+        forever begin
+            @(negedge rst_n or posedge lock_lost_clear);
+            if (rst_n !== 1'b1) begin
+                reset_seen = 1'b1;
+                presets_written = 1'b0;
+                write_presets();
+                presets_written = rst_n === 1'b0;
+            end else begin
+                bus_write(STATUS_REGISTER, 32'h20);
+            end
+        end
+    end
+
+    // the loop must leave reset with exactly the presets of the input bits
+    always @(posedge rst_n)
+        if (reset_seen && !failed) begin
+            if (!presets_written)
+                fail("rst_n rose before the presets were written");
+            else if (top.core.ratio_p !== ratio_p_bits || top.core.ratio_s !== ratio_s_bits
+                     || top.core.band_override !== band_override || top.core.band_value !== band_value_bits
+                     || top.core.integrator_override !== integrator_override
+                     || top.core.integrator_value !== integrator_value_bits
+                     || top.core.gain_override !== gain_override || top.core.kp_value !== kp_value_bits
+                     || top.core.ki_value !== ki_value_bits || top.regs.hold !== 1'b0)
+                fail("the loop left reset with presets other than its input bits");
+            else
+                presets_checked = 1'b1;
+        end
+
     // one record for every rising edge out of reset, written once the edge has settled
     always @(posedge ref_clk) begin
-        if (rst_n === 1'b1) begin
+        if (rst_n === 1'b1 && !failed) begin
             realtime edge_time;
             edge_time = $realtime;
+            if (!presets_checked)
+                fail("a reference edge came before a reset pulse had loaded the presets");
             #1;
             // a real conversion reads unknown bits as zero, so an unknown integrator is written as x
             if (^integrator === 1'bx)

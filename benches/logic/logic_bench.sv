@@ -24,6 +24,17 @@ module logic_bench;
     localparam int  ERROR_HOLD = 64;
     localparam int  HOP_WINDOW = 32;
 
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+    localparam logic [5:0] STATUS = 6'h14;
+
+    // the register block has no delays, so the bus clock runs far above its 250 MHz rating and a
+    // write ends long before the next reference edge
+    localparam real BUS_HALF_PS = 10.0;
+
     // outputs are read this long after each ref_clk edge, once the logic has updated
     localparam real SAMPLE_PS = 1.0;
 
@@ -33,16 +44,16 @@ module logic_bench;
 
     logic        ref_in;
     logic        rst_n;
-    logic [2:0]  ratio_p;
-    logic [1:0]  ratio_s;
-    logic        band_override;
-    logic [4:0]  band_value;
-    logic        integrator_override;
-    logic [22:0] integrator_value;
-    logic        gain_override;
-    logic [11:0] kp_value;
-    logic [11:0] ki_value;
-    logic        lock_lost_clear;
+    logic        bus_clk;
+    logic        bus_rst_n;
+    logic        psel;
+    logic        penable;
+    logic        pwrite;
+    logic [5:0]  paddr;
+    logic [31:0] pwdata;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
     real         vdd;
     real         temp;
     logic        tdc_check_range;
@@ -76,16 +87,16 @@ module logic_bench;
     akita_model_top dut (
         .ref_in              (ref_in),
         .rst_n               (rst_n),
-        .ratio_p             (ratio_p),
-        .ratio_s             (ratio_s),
-        .band_override       (band_override),
-        .band_value          (band_value),
-        .integrator_override (integrator_override),
-        .integrator_value    (integrator_value),
-        .gain_override       (gain_override),
-        .kp_value            (kp_value),
-        .ki_value            (ki_value),
-        .lock_lost_clear     (lock_lost_clear),
+        .bus_clk             (bus_clk),
+        .bus_rst_n           (bus_rst_n),
+        .psel                (psel),
+        .penable             (penable),
+        .pwrite              (pwrite),
+        .paddr               (paddr),
+        .pwdata              (pwdata),
+        .prdata              (prdata),
+        .pready              (pready),
+        .pslverr             (pslverr),
         .vdd                 (vdd),
         .temp                (temp),
         .tdc_check_range     (tdc_check_range),
@@ -204,6 +215,36 @@ module logic_bench;
             out_edges++;
     end
 
+    // register bus, the bench as the host
+
+    task automatic bus_access(input logic write, input logic [5:0] address, input logic [31:0] data,
+                              output logic [31:0] read_data, output logic error);
+        paddr = address;
+        pwdata = data;
+        pwrite = write;
+        psel = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF_PS);
+        read_data = prdata;
+        error = pslverr;
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
+
+    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
+        logic [31:0] ignored;
+        logic        error;
+
+        bus_access(1'b1, address, data, ignored, error);
+        if (error !== 1'b0)
+            $fatal(1, "logic_bench: register 0x%02h refused 0x%08h", address, data);
+    endtask
+
     // case state
 
     int    errors_at_start;
@@ -238,6 +279,7 @@ module logic_bench;
         $display("begin %s", name);
     endtask
 
+    // the overrides are cleared over the bus while the reference runs on
     task automatic park();
         rst_n = 1'b0;
         follow = 1'b0;
@@ -245,28 +287,23 @@ module logic_bench;
         drop_pending = 1'b0;
         pending_shift = 0.0;
         ref_period = REF_PERIOD_PS;
-        band_override = 1'b0;
-        band_value = '0;
-        integrator_override = 1'b0;
-        integrator_value = '0;
-        gain_override = 1'b0;
-        kp_value = '0;
-        ki_value = '0;
-        lock_lost_clear = 1'b0;
         vdd = vdd_fit;
         temp = temp_fit;
         tdc_check_range = 1'b0;
         running_locked = 1'b0;
-        repeat (4) @(negedge ref_in);
+        fork
+            begin
+                bus_write(CTRL, 32'd0);
+                bus_write(BAND, 32'd0);
+                bus_write(INTEGRATOR, 32'd0);
+                bus_write(GAINS, 32'd0);
+            end
+            repeat (4) @(negedge ref_in);
+        join
     endtask
 
     task automatic set_ratio(input int ratio);
-        ratio_p = 3'(ratio / 4);
-        ratio_s = 2'(ratio % 4);
-        if (ratio == 24) begin
-            ratio_p = 3'd6;
-            ratio_s = 2'd0;
-        end
+        bus_write(RATIO, 32'(ratio));
     endtask
 
     task automatic release_reset();
@@ -368,10 +405,9 @@ module logic_bench;
         park();
         set_ratio(ratio);
         ref_period = period;
-        band_override = 1'b1;
-        band_value = 5'(preset_band);
-        integrator_override = 1'b1;
-        integrator_value = 23'(preset);
+        bus_write(BAND, 32'(preset_band));
+        bus_write(INTEGRATOR, 32'(preset));
+        bus_write(CTRL, 32'b0110);
         release_reset();
         wait_lock(LOCK_WAIT, ok, lock_us);
         held = 1'b0;
@@ -511,11 +547,11 @@ module logic_bench;
         release_time = step_time;
         wait_lock(LOCK_WAIT, relocked, relock_us);
         sticky = relocked && lock_lost === 1'b1;
+
+        // the write of LOCK_LOST reaches the loop through two reference flops and an edge detector
         @(negedge ref_clk);
-        lock_lost_clear = 1'b1;
-        @(negedge ref_clk);
-        lock_lost_clear = 1'b0;
-        next_cycle();
+        bus_write(STATUS, 32'h20);
+        repeat (3) next_cycle();
         cleared = lock_lost === 1'b0;
         held = 1'b0;
         if (relocked && cleared)
@@ -580,8 +616,7 @@ module logic_bench;
 
         begin_case(name);
         park();
-        ratio_p = 3'(ratio_p_value);
-        ratio_s = 2'(ratio_s_value);
+        set_ratio(4 * ratio_p_value + ratio_s_value);
         release_reset();
         reached = 1'b0;
         locked_cycles = 0;
@@ -607,6 +642,42 @@ module logic_bench;
         $display("result %s error %s p %0d s %0d state %0d error_code %0d expected %0d error_us %0.4f locked_cycles %0d stayed %0d model_errors %0d",
                  name, verdict(ok), ratio_p_value, ratio_s_value, state, error_code, expected, error_us,
                  locked_cycles, stayed, case_errors());
+    endtask
+
+    // a RATIO write with N out of range is refused, so the loop runs at the N written before it
+    task automatic case_refused(input string name, input int ratio, input int ratio_p_value,
+                                input int ratio_s_value);
+        bit          ok;
+        bit          held;
+        logic        refused;
+        logic        read_error;
+        logic [31:0] ignored;
+        logic [31:0] readback;
+        real         lock_us;
+        int          used_ratio;
+        int          peak;
+        int          out_error;
+
+        begin_case(name);
+        park();
+        set_ratio(ratio);
+        bus_access(1'b1, RATIO, 32'(4 * ratio_p_value + ratio_s_value), ignored, refused);
+        bus_access(1'b0, RATIO, 32'd0, readback, read_error);
+        release_reset();
+        wait_lock(LOCK_WAIT, ok, lock_us);
+        used_ratio = 4 * int'(p) + int'(s);
+        held = 1'b0;
+        peak = 0;
+        out_error = 0;
+        if (ok)
+            hold_lock(HELD_CYCLES, held, peak, out_error);
+        running_locked = 1'b0;
+        ok = ok && refused === 1'b1 && read_error === 1'b0
+             && readback === {18'd0, 2'(ratio % 4), 1'b0, 3'(ratio / 4), 3'd0, 5'(ratio)} && used_ratio == ratio
+             && held && lock_us <= LOCK_LIMIT_US && case_errors() == 0;
+        $display("result %s refused %s n %0d p %0d s %0d pslverr %0d n_read %0d n_used %0d lock_us %0.4f held %0d out_error %0d model_errors %0d",
+                 name, verdict(ok), ratio, ratio_p_value, ratio_s_value, refused, readback[4:0], used_ratio, lock_us,
+                 held, out_error, case_errors());
     endtask
 
     // supply and temperature ramped in legs with the loop locked; every band hop is reported
@@ -770,8 +841,13 @@ module logic_bench;
             $fatal(1, "logic_bench: can't open %s", path);
 
         rst_n = 1'b0;
-        ratio_p = 3'd5;
-        ratio_s = 2'd0;
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
         vdd = vdd_fit;
         temp = temp_fit;
         ref_period = REF_PERIOD_PS;
@@ -781,6 +857,7 @@ module logic_bench;
         follow_dt_ps = 0.0;
         measured_dt_ps = 0.0;
         source_on = 1'b1;
+        #(BUS_HALF_PS) bus_rst_n = 1'b1;
         park();
 
         forever begin
@@ -812,6 +889,10 @@ module logic_bench;
                 found = $fscanf(file, " %d %d", ratio, value);
                 if (found != 2) $fatal(1, "logic_bench: garbled relock case %s", name);
                 case_reset(name, ratio, value);
+            end else if (kind == "refused") begin
+                found = $fscanf(file, " %d %d %d", ratio, value, second);
+                if (found != 3) $fatal(1, "logic_bench: garbled refused case %s", name);
+                case_refused(name, ratio, value, second);
             end else if (kind == "error") begin
                 found = $fscanf(file, " %d %d %d", value, second, third);
                 if (found != 3) $fatal(1, "logic_bench: garbled error case %s", name);

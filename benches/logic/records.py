@@ -27,6 +27,7 @@ KEYS = {
     "loss": ["n", "lost_after", "relock_us", "sticky", "cleared", "held", "model_errors"],
     "relock": ["n", "in_lock", "ready", "clean", "lock_us", "band", "fine", "held", "model_errors"],
     "error": ["p", "s", "state", "error_code", "expected", "error_us", "locked_cycles", "stayed", "model_errors"],
+    "refused": ["n", "p", "s", "pslverr", "n_read", "n_used", "lock_us", "held", "out_error", "model_errors"],
     "drift": ["n", "hops", "worst_hop_e", "short_legs", "long_hops", "unlocked", "cycles", "vdd", "temp",
               "model_errors"],
 }

@@ -2,22 +2,32 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 100;
+    localparam int OUTPUT_BITS = 134;
+
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+    localparam logic [5:0] ID = 6'h24;
+
+    // the register block has no delays, so the bus clock runs far above its 250 MHz rating
+    localparam real BUS_HALF = 0.25;
 
     logic              ref_clk;
     logic              div_clk;
     logic              rst_n;
     logic [16:0]       word;
-    logic [2:0]        ratio_p;
-    logic [1:0]        ratio_s;
-    logic              band_override;
-    logic [4:0]        band_value;
-    logic              integrator_override;
-    logic [22:0]       integrator_value;
-    logic              gain_override;
-    logic [11:0]       kp_value;
-    logic [11:0]       ki_value;
-    logic              lock_lost_clear;
+    logic              bus_clk;
+    logic              bus_rst_n;
+    logic              psel;
+    logic              penable;
+    logic              pwrite;
+    logic [5:0]        paddr;
+    logic [31:0]       pwdata;
+    logic [31:0]       prdata;
+    logic              pready;
+    logic              pslverr;
 
     logic [4:0]        band;
     logic [6:0]        fine;
@@ -36,37 +46,37 @@ module reset_test;
     logic [11:0]       trim_g;
     logic [7:0]        band_step;
 
-    akita_logic dut (
-        .ref_clk             (ref_clk),
-        .div_clk             (div_clk),
-        .rst_n               (rst_n),
-        .word                (word),
-        .ratio_p             (ratio_p),
-        .ratio_s             (ratio_s),
-        .band_override       (band_override),
-        .band_value          (band_value),
-        .integrator_override (integrator_override),
-        .integrator_value    (integrator_value),
-        .gain_override       (gain_override),
-        .kp_value            (kp_value),
-        .ki_value            (ki_value),
-        .lock_lost_clear     (lock_lost_clear),
-        .band                (band),
-        .fine                (fine),
-        .dco_en              (dco_en),
-        .p                   (p),
-        .s                   (s),
-        .state               (state),
-        .locked              (locked),
-        .lock_lost           (lock_lost),
-        .error_code          (error_code),
-        .code                (code),
-        .early               (early),
-        .integrator          (integrator),
-        .kp                  (kp),
-        .ki                  (ki),
-        .trim_g              (trim_g),
-        .band_step           (band_step)
+    akita_top dut (
+        .ref_clk    (ref_clk),
+        .div_clk    (div_clk),
+        .rst_n      (rst_n),
+        .word       (word),
+        .bus_clk    (bus_clk),
+        .bus_rst_n  (bus_rst_n),
+        .psel       (psel),
+        .penable    (penable),
+        .pwrite     (pwrite),
+        .paddr      (paddr),
+        .pwdata     (pwdata),
+        .prdata     (prdata),
+        .pready     (pready),
+        .pslverr    (pslverr),
+        .band       (band),
+        .fine       (fine),
+        .dco_en     (dco_en),
+        .p          (p),
+        .s          (s),
+        .state      (state),
+        .locked     (locked),
+        .lock_lost  (lock_lost),
+        .error_code (error_code),
+        .code       (code),
+        .early      (early),
+        .integrator (integrator),
+        .kp         (kp),
+        .ki         (ki),
+        .trim_g     (trim_g),
+        .band_step  (band_step)
     );
 
     // every output bit in one vector, in port order
@@ -74,8 +84,8 @@ module reset_test;
     bit   [OUTPUT_BITS-1:0] unknown;
     int                     checks;
 
-    assign outputs = {band, fine, dco_en, p, s, state, locked, lock_lost, error_code, code, early, integrator, kp,
-                      ki, trim_g, band_step};
+    assign outputs = {prdata, pready, pslverr, band, fine, dco_en, p, s, state, locked, lock_lost, error_code, code,
+                      early, integrator, kp, ki, trim_g, band_step};
 
     // bit by bit, since $isunknown misreads some concatenations in Icarus
     task automatic check(input string when);
@@ -92,6 +102,27 @@ module reset_test;
             $display("reset_test %s: %0d unknown output bits %b", when, count, outputs);
     endtask
 
+    // one transfer, checked in its access phase, while prdata and pslverr are driven
+    task automatic bus_access(input logic write, input logic [5:0] address, input logic [31:0] data,
+                              input string when);
+        paddr = address;
+        pwdata = data;
+        pwrite = write;
+        psel = 1'b1;
+        #(BUS_HALF) bus_clk = 1'b1;
+        #(BUS_HALF) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF);
+        check(when);
+        if (pslverr === 1'b1)
+            $fatal(1, "reset_test %s: register 0x%02h gave an error response", when, address);
+        bus_clk = 1'b1;
+        #(BUS_HALF) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
+
     function automatic int total();
         int count;
 
@@ -101,35 +132,44 @@ module reset_test;
         return count;
     endfunction
 
-    // the registers start unknown; reset is asserted with both clocks stopped
+    // the registers start unknown; both resets are asserted with every clock stopped, and the presets
+    // are written over the bus while the reference runs
     initial begin
         ref_clk = 1'b0;
         div_clk = 1'b0;
         rst_n = 1'b1;
         word = {1'b0, 16'h00ff};
-        ratio_p = 3'd5;
-        ratio_s = 2'd0;
-        band_override = 1'b0;
-        band_value = '0;
-        integrator_override = 1'b0;
-        integrator_value = '0;
-        gain_override = 1'b0;
-        kp_value = '0;
-        ki_value = '0;
-        lock_lost_clear = 1'b0;
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b1;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
         unknown = '0;
         checks = 0;
 
         #5;
         rst_n = 1'b0;
+        bus_rst_n = 1'b0;
         #1;
         check("reset asserted, clocks stopped");
 
-        repeat (8) begin
-            #2 ref_clk = 1'b1;
-            #2 ref_clk = 1'b0;
-            check("reset asserted, clocks running");
-        end
+        fork
+            repeat (8) begin
+                #2 ref_clk = 1'b1;
+                #2 ref_clk = 1'b0;
+                check("reset asserted, clocks running");
+            end
+            begin
+                #1 bus_rst_n = 1'b1;
+                bus_access(1'b1, RATIO, 32'd20, "preset write in reset");
+                bus_access(1'b1, BAND, 32'd0, "preset write in reset");
+                bus_access(1'b1, INTEGRATOR, 32'd0, "preset write in reset");
+                bus_access(1'b1, GAINS, 32'd0, "preset write in reset");
+                bus_access(1'b1, CTRL, 32'd0, "preset write in reset");
+            end
+        join
 
         #1 rst_n = 1'b1;
         fork
@@ -144,6 +184,9 @@ module reset_test;
                 #2 ref_clk = 1'b0;
             end
         join
+
+        for (logic [5:0] address = CTRL; address <= ID; address += 4)
+            bus_access(1'b0, address, 32'd0, "register read after reset");
 
         $display("reset_test output_bits %0d checks %0d unknown_outputs %0d", OUTPUT_BITS, checks, total());
         $finish;

@@ -5,8 +5,28 @@ module agree_tb;
     localparam real RELEASE_PS = 500.0;
     localparam int  MAX_EDGES = 256;
 
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+
+    // the register block has no delays, so the bus clock runs far above its 250 MHz rating to fit
+    // the presets into the short reset
+    localparam real BUS_HALF_PS = 10.0;
+
     logic              ref_in;
     logic              rst_n;
+    logic              bus_clk;
+    logic              bus_rst_n;
+    logic              psel;
+    logic              penable;
+    logic              pwrite;
+    logic [5:0]        paddr;
+    logic [31:0]       pwdata;
+    logic [31:0]       prdata;
+    logic              pready;
+    logic              pslverr;
     logic              clk_out;
     logic [4:0]        band;
     logic [6:0]        fine;
@@ -46,16 +66,16 @@ module agree_tb;
     akita_model_top top (
         .ref_in              (ref_in),
         .rst_n               (rst_n),
-        .ratio_p             (3'(ratio_p)),
-        .ratio_s             (2'(ratio_s)),
-        .band_override       (1'b1),
-        .band_value          (5'(band_value)),
-        .integrator_override (1'b1),
-        .integrator_value    (23'(integrator_value)),
-        .gain_override       (1'b1),
-        .kp_value            (12'(kp_value)),
-        .ki_value            (12'(ki_value)),
-        .lock_lost_clear     (1'b0),
+        .bus_clk             (bus_clk),
+        .bus_rst_n           (bus_rst_n),
+        .psel                (psel),
+        .penable             (penable),
+        .pwrite              (pwrite),
+        .paddr               (paddr),
+        .pwdata              (pwdata),
+        .prdata              (prdata),
+        .pready              (pready),
+        .pslverr             (pslverr),
         .vdd                 (vdd),
         .temp                (temp),
         .tdc_check_range     (1'b0),
@@ -93,6 +113,24 @@ module agree_tb;
     real     edges [MAX_EDGES];
     int      edge_count;
     int      record_file;
+
+    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
+        paddr = address;
+        pwdata = data;
+        pwrite = 1'b1;
+        psel = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF_PS);
+        if (pslverr !== 1'b0)
+            $fatal(1, "agree_tb: register 0x%02h refused 0x%08h", address, data);
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
 
     task automatic read_edges();
         int  file;
@@ -151,9 +189,9 @@ module agree_tb;
         wait (edge_count > 0);
         repeat (2) @(posedge ref_clk);
         #1.0;
-        force top.logic_top.filter.residue = 16'(residue);
+        force top.logic_top.core.filter.residue = 16'(residue);
         #(high_ps);
-        release top.logic_top.filter.residue;
+        release top.logic_top.core.filter.residue;
     end
 
     initial begin : run
@@ -179,12 +217,32 @@ module agree_tb;
             $fatal(1, "agree_tb: no +residue=");
         record_file = 0;
         rst_n = 1'b0;
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
         read_edges();
         record_file = $fopen(record_path, "w");
         if (record_file == 0)
             $fatal(1, "agree_tb: can't open %s", record_path);
-        #(RELEASE_PS);
-        rst_n = 1'b1;
+
+        // presets over the bus while in reset
+        fork
+            begin
+                #(BUS_HALF_PS) bus_rst_n = 1'b1;
+                bus_write(RATIO, 32'(4 * ratio_p + ratio_s));
+                bus_write(BAND, 32'(band_value));
+                bus_write(INTEGRATOR, 32'(integrator_value));
+                bus_write(GAINS, {4'd0, 12'(ki_value), 4'd0, 12'(kp_value)});
+                bus_write(CTRL, 32'b1110);
+                if (rst_n !== 1'b0)
+                    $fatal(1, "agree_tb: reset released before the presets were written");
+            end
+            #(RELEASE_PS) rst_n = 1'b1;
+        join
         #(stop_ps - $realtime);
         $fclose(record_file);
         record_file = 0;

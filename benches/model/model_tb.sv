@@ -8,8 +8,27 @@ module model_tb;
     localparam real RECORD_DELAY_PS = 1500.0;
     localparam int  MAX_TONES = 64;
 
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+
+    // the register block has no delays, so the bus clock runs far above its 250 MHz rating
+    localparam real BUS_HALF_PS = 10.0;
+
     logic              ref_in;
     logic              rst_n;
+    logic              bus_clk;
+    logic              bus_rst_n;
+    logic              psel;
+    logic              penable;
+    logic              pwrite;
+    logic [5:0]        paddr;
+    logic [31:0]       pwdata;
+    logic [31:0]       prdata;
+    logic              pready;
+    logic              pslverr;
     logic              check_range;
     logic              clk_out;
     logic [4:0]        band;
@@ -42,16 +61,16 @@ module model_tb;
     akita_model_top top (
         .ref_in              (ref_in),
         .rst_n               (rst_n),
-        .ratio_p             (3'd5),
-        .ratio_s             (2'd0),
-        .band_override       (1'b0),
-        .band_value          (5'd0),
-        .integrator_override (1'b0),
-        .integrator_value    (23'd0),
-        .gain_override       (1'b0),
-        .kp_value            (12'd0),
-        .ki_value            (12'd0),
-        .lock_lost_clear     (1'b0),
+        .bus_clk             (bus_clk),
+        .bus_rst_n           (bus_rst_n),
+        .psel                (psel),
+        .penable             (penable),
+        .pwrite              (pwrite),
+        .paddr               (paddr),
+        .pwdata              (pwdata),
+        .prdata              (prdata),
+        .pready              (pready),
+        .pslverr             (pslverr),
         .vdd                 (vdd),
         .temp                (temp),
         .tdc_check_range     (check_range),
@@ -114,6 +133,24 @@ module model_tb;
             periods = 2;
         return settle_cycles + periods * tones[index];
     endfunction
+
+    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
+        paddr = address;
+        pwdata = data;
+        pwrite = 1'b1;
+        psel = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF_PS);
+        if (pslverr !== 1'b0)
+            $fatal(1, "model_tb: register 0x%02h refused 0x%08h", address, data);
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
 
     // +tones=M:A,M:A,... with M reference cycles a modulation period and A the amplitude in fs
     task automatic parse_tones();
@@ -244,11 +281,29 @@ module model_tb;
             $fatal(1, "model_tb: can't open %s or %s", trace_path, transfer_path);
         check_range = 1'b0;
         rst_n = 1'b0;
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
         parse_tones();
 
-        // lock from reset
-        #(RELEASE_PS);
-        rst_n = 1'b1;
+        // lock from reset, with N = 20 and no overrides written over the bus while in reset
+        fork
+            begin
+                #(BUS_HALF_PS) bus_rst_n = 1'b1;
+                bus_write(RATIO, 32'd20);
+                bus_write(BAND, 32'd0);
+                bus_write(INTEGRATOR, 32'd0);
+                bus_write(GAINS, 32'd0);
+                bus_write(CTRL, 32'd0);
+                if (rst_n !== 1'b0)
+                    $fatal(1, "model_tb: reset released before the presets were written");
+            end
+            #(RELEASE_PS) rst_n = 1'b1;
+        join
         released = $realtime;
         $fwrite(trace_file, "release %0.3f\n", released / 1000.0);
         deadline = released + timeout_us * 1.0e6;

@@ -2,8 +2,25 @@
 
 module tb_model_top;
 
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] RATIO = 6'h04;
+    localparam logic [5:0] BAND = 6'h08;
+    localparam logic [5:0] INTEGRATOR = 6'h0c;
+    localparam logic [5:0] GAINS = 6'h10;
+    localparam real BUS_HALF_PS = 10.0;
+
     logic               ref_in;
     logic               rst_n;
+    logic               bus_clk;
+    logic               bus_rst_n;
+    logic               psel;
+    logic               penable;
+    logic               pwrite;
+    logic [5:0]         paddr;
+    logic [31:0]        pwdata;
+    logic [31:0]        prdata;
+    logic               pready;
+    logic               pslverr;
     logic               check_range;
     logic               clk_out;
     logic [4:0]         band;
@@ -44,20 +61,19 @@ module tb_model_top;
         .clk       (ref_in)
     );
 
-    // band 9 of the test fit reaches 200 ps at fine 50, and g = 0.5 gives Kp 0.33 and Ki 0.005
     akita_model_top top (
         .ref_in              (ref_in),
         .rst_n               (rst_n),
-        .ratio_p             (3'd5),
-        .ratio_s             (2'd0),
-        .band_override       (1'b1),
-        .band_value          (5'd9),
-        .integrator_override (1'b1),
-        .integrator_value    (23'd45 << 16),
-        .gain_override       (1'b1),
-        .kp_value            (12'd338),
-        .ki_value            (12'd328),
-        .lock_lost_clear     (1'b0),
+        .bus_clk             (bus_clk),
+        .bus_rst_n           (bus_rst_n),
+        .psel                (psel),
+        .penable             (penable),
+        .pwrite              (pwrite),
+        .paddr               (paddr),
+        .pwdata              (pwdata),
+        .prdata              (prdata),
+        .pready              (pready),
+        .pslverr             (pslverr),
         .vdd                 (vdd),
         .temp                (temp),
         .tdc_check_range     (check_range),
@@ -87,6 +103,24 @@ module tb_model_top;
         .edge_offset_ps      (edge_offset_ps),
         .model_errors        (model_errors)
     );
+
+    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
+        paddr = address;
+        pwdata = data;
+        pwrite = 1'b1;
+        psel = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        penable = 1'b1;
+        #(BUS_HALF_PS);
+        if (pslverr !== 1'b0)
+            $fatal(1, "tb_model_top: register 0x%02h refused 0x%08h", address, data);
+        bus_clk = 1'b1;
+        #(BUS_HALF_PS) bus_clk = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+    endtask
 
     task automatic check(input string name, input real got, input real low, input real high);
         checks++;
@@ -134,7 +168,28 @@ module tb_model_top;
         rst_n = 1'b0;
         check_range = 1'b0;
         output_rises = 0;
-        #10000.0 rst_n = 1'b1;
+        bus_clk = 1'b0;
+        bus_rst_n = 1'b0;
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        paddr = '0;
+        pwdata = '0;
+
+        // band 9 of the test fit reaches 200 ps at fine 50, and g = 0.5 gives Kp 0.33 and Ki 0.005
+        fork
+            begin
+                #(BUS_HALF_PS) bus_rst_n = 1'b1;
+                bus_write(RATIO, 32'd20);
+                bus_write(BAND, 32'd9);
+                bus_write(INTEGRATOR, 32'd45 << 16);
+                bus_write(GAINS, {4'd0, 12'd328, 4'd0, 12'd338});
+                bus_write(CTRL, 32'b1110);
+                if (rst_n !== 1'b0)
+                    $fatal(1, "tb_model_top: reset released before the presets were written");
+            end
+            #10000.0 rst_n = 1'b1;
+        join
 
         repeat (250) @(posedge ref_clk);
         check_range = 1'b1;

@@ -1,5 +1,129 @@
 # Loop bring-up
 
+## Bring-up code
+
+The bring-up code in sw/ is C11 and brings the loop from reset to lock through the register block (Logic, section Register block). It programs N, holds and releases the loop, leaves the band search, the trim of g and the measurement of H to the logic, waits for lock with a bounded count of reference cycles, and reads back the codes and gains. Every call returns one of the error codes below. The code uses no heap, no library beyond string.h and no hardware other than the platform interface, so the same source runs against the simulated register block and on a host CPU.
+
+| File | Contents |
+|---|---|
+| sw/akita_regs.h | register offsets, fields, sequencer states and the logic's error codes |
+| sw/akita_bringup.h | platform interface, loop record, error codes and the functions below |
+| sw/akita_bringup.c | the functions |
+
+### Platform interface
+
+| Member | Function |
+|---|---|
+| context | pointer passed back to every call |
+| read32(context, offset, value) | reads the 32-bit register at byte offset from the block's base, returns nonzero when the transfer ended with a bus error (pslverr) |
+| write32(context, offset, value) | writes a register, returns nonzero on a bus error |
+| wait_ref_cycles(context, cycles) | returns after at least that many reference cycles |
+
+The platform adds its own base address to the offset. The code never waits on anything but wait_ref_cycles, so its time-outs are counts of reference cycles.
+
+### Functions
+
+| Function | Action |
+|---|---|
+| akita_bringup(platform, N, loop) | the whole sequence below, from any state of the loop |
+| akita_wait_lock(platform, limit, loop) | polls STATUS until lock, a logic error or limit waited cycles |
+| akita_read_loop(platform, loop) | reads STATUS, CODES (twice alike), TRIM and GAINS_USED into loop |
+| akita_take_lock_lost(platform, was_lost) | reads the sticky LOCK_LOST bit and clears it when set |
+| akita_status_name(status) | short name of an error code, as the bench prints it |
+
+The loop record (struct akita_loop) holds N, state, error_code, locked, lock_lost, band, fine, H (band_step), trim_g, Kp, Ki and the reference cycles waited until lock or error was read.
+
+### Sequence
+
+1. N is checked against 16 to 24, and the pointers against NULL. Nothing is read or written before this check.
+2. ID must read 0x414B4631.
+3. CTRL is written with HOLD set. STATUS is read every 4 reference cycles until it shows IDLE, unlocked and no error, for at most 32 cycles, because HOLD reaches the loop two or three reference edges after the write and STATUS follows through its own flops.
+4. RATIO is written with N and read back. N, P = N/4 and S = N mod 4 must read as written.
+5. CTRL is written with 0, which releases the loop with every override off. The logic then searches the band, presets the integrator, pulls in, trims g, measures H and tracks (Logic, section Sequence from reset).
+6. STATUS is read every 8 reference cycles. A nonzero error_code ends the wait with the error of the table below, and locked ends it with success. After 1500 waited cycles (6 µs at 250 MHz, above the 5 µs lock time) the wait ends with a time-out.
+7. STATUS, CODES, TRIM and GAINS_USED are read into the loop record, on success and on a logic error alike. Fine moves every reference cycle in lock, so CODES is read until two reads in a row agree, at most 16 times.
+
+The time-out counts only the cycles that the code waits. Every poll also spends a bus transfer, which at a 100 MHz bus_clk is 20 ns (5 reference cycles), so in the testbench 1500 waited cycles last about 9.5 µs.
+
+After a loss of lock the logic searches the band again by itself, so software calls akita_wait_lock alone to wait for the relock. akita_take_lock_lost writes 1 to STATUS.LOCK_LOST when it reads it set, then reads STATUS every 4 reference cycles for at most 32 until the bit reads 0. The clear passes the ref_clk synchroniser and comes back through the status flops, about 10 reference cycles at 100 MHz.
+
+### Error codes
+
+| Value | Name | Cause |
+|---|---|---|
+| 0 | ok | locked, and the codes were read |
+| 1 | bad_argument | N outside 16 to 24, or a NULL platform, function or record; no register was accessed |
+| 2 | bus_error | a transfer ended with pslverr |
+| 3 | wrong_device | ID is not 0x414B4631, or RATIO reads back other than written |
+| 4 | hold_failed | STATUS did not show IDLE, unlocked and no error within 32 cycles of setting HOLD |
+| 5 | ratio_refused | logic error 1 (ratio invalid), which the bus can no longer cause |
+| 6 | range | logic error 2 or 3, no band reaches the ratio |
+| 7 | trim_failed | logic error 4 (no usable ramp pair) or 5 (H outside 33 to 111) |
+| 8 | logic_error | any other nonzero error_code |
+| 9 | timeout | neither lock nor a logic error within 1500 waited reference cycles |
+| 10 | unstable_read | CODES never read twice alike in 16 reads; the record holds the last read |
+| 11 | clear_failed | LOCK_LOST still set 32 cycles after the clear, because a fault keeps setting it |
+
+On every code other than bad_argument and bus_error the record holds what was read, so a range error shows the band at which the search stopped.
+
+## Bring-up testbench
+
+benches/bringup/bringup_tb.sv runs the bring-up code against akita_model_top, the product logic with the fitted block models, in Verilator. Verilator can't suspend inside a DPI import, so benches/bringup/bringup_dpi.c runs the code as a coroutine on its own 256 KiB stack (ucontext). Every platform call stores a request and switches back to the testbench, and the testbench calls the import bringup_step once per request. The call hands over the answer to the last request (prdata and pslverr) and returns the next one: a read, a write, a wait of n reference cycles, a reference phase jump (a testbench hook outside the platform interface) or the end. The code is ordinary sequential C, one request is outstanding at a time, and the run is deterministic.
+
+The reference is the model's ref_source at 250 MHz and bus_clk runs at 100 MHz, starting 1.3 ns after time zero. An APB transfer starts its setup phase at a falling edge of bus_clk and its access phase at the next one, and prdata and pslverr are sampled a quarter period before the rising edge that completes it. An unknown prdata or pslverr, or pready low, counts as a bus error.
+
+Each case starts from its own reset. rst_n and bus_rst_n are held low for 4 reference cycles, bus_rst_n is released, and rst_n rises at the next falling edge of ref_in, so the loop starts at N = 20 as it would on the chip. The code starts 8 cycles later. The testbench counts the transfers and the reference cycles of the case and cuts the code off after 12000 cycles (48 µs) or 4000 transfers, which the case reports as incomplete. Lock time is taken from the transfer that clears HOLD to the first reference edge with locked high. When the code has returned, the loop is watched for 64 cycles with the TDC model's range check on if it was locked, and every cycle must show locked, no LOCK_LOST and no error. Band, H, trim_g, Kp and Ki read by the code must equal the loop's outputs, and fine must lie within one code of the loop's fine over those cycles.
+
+The relock case lets the code lock, then asks for the disturbance, which moves every later reference edge by half a period (2 ns). The TDC saturates, and the logic declares loss of lock after 4 saturated words or a slip (Logic, section Lock, loss of lock and band hop).
+
+`make bringup` compiles sw/akita_bringup.c and the binding with gcc -std=c11 into build/bringup/libbringup.a and builds build/bringup/Vbringup_tb with verilator --binary --timing from the model and RTL file lists of the model makefile. Verilator 5.046 drops a store to a variable inside a loop that also calls a task or function (Verilator issue 7921, fixed in a later release), which gave a count of 0 for a counter of the testbench's case loop. The build therefore uses -fno-life. The binary is deleted before every build, because Verilator's own make does not relink it when only the library has changed.
+
+### Cases
+
+| Case | Fit | Pass condition |
+|---|---|---|
+| lock_n16, lock_n20, lock_n24 | tt | ok, lock within 5 µs of the release, lock held for 64 cycles, readback equal to the loop, LOCK_LOST reads 0 |
+| relock_n20 | tt | lock as above and LOCK_LOST reads 0, then after the phase jump LOCK_LOST read with locked low within 64 cycles, relock (akita_wait_lock ok) within 5 µs of the jump with LOCK_LOST still set, akita_take_lock_lost reads 1 and clears, STATUS then reads LOCK_LOST 0 and locked 1, lock held for 64 cycles |
+| argument_n15, argument_n25 | tt | bad_argument with no bus transfer and no platform call |
+| range_n24 | tt, every period scaled until the fastest frequency lies 10% below 24 × 250 MHz | range with logic error 2 read and left at the end, locked low at every cycle from the release on |
+
+The slow variant of the fit is made as the logic bench makes its unreachable fit (benches/logic/fits.py, with the logic bench's margin). Every case must also finish inside the cycle and transfer counts, with no model error and no bus error.
+
+### Running
+
+```
+make bringup
+python3 benches/bringup_bench.py
+```
+
+The bench runs make bringup itself (`--no-build` uses an existing binary and fails when it is missing), writes the parameter files and case lists into $SIGNOFF_DIR or `--work`, and runs the testbench once for the tt fit (six cases) and once for its slow variant. It prints one line per case, the worst lock or relock time, and `failures` and `cases`. A case without exactly one complete result line fails. A simulation that crashes, runs past 300 s or does not end with its own count of cases fails every case of its run and makes the bench exit non-zero. `python3 -m pytest tests/test_bringup_bench.py` checks the parsing and judgement on known result lines and on garbled ones, and builds benches/bringup/host_check.c with gcc against the bring-up code. That check runs every error code except logic_error against a register block kept in host memory.
+
+### Results
+
+`python3 benches/bringup_bench.py` was run on commit cea2538 with the model top's bus ports and every bring-up file uncommitted. It gave failures = 0 of 7 cases, in 12.7 s of wall time from a clean build (0.2 s of simulation).
+
+| Case | Result | Lock time | Band | Fine | H | trim_g | Kp, Ki | Transfers |
+|---|---|---|---|---|---|---|---|---|
+| lock_n16 | ok | 3.759 µs | 13 | 62 | 66 | 775 (0.378) | 446, 433 | 90 |
+| lock_n20 | ok | 3.693 µs | 8 | 87 | 65 | 954 (0.466) | 363, 352 | 87 |
+| lock_n24 | ok | 3.815 µs | 5 | 79 | 65 | 1188 (0.580) | 291, 282 | 90 |
+| relock_n20 | ok, relocked | 3.995 µs, relock 3.729 µs after the jump | 8 | 87 | 67 | 967 (0.472) | 358, 347 | 179 |
+| argument_n15 | bad_argument | | | | | | | 0 |
+| argument_n25 | bad_argument | | | | | | | 0 |
+| range_n24 | range, logic error 2 | never locked | 0 | 64 | | | | 62 |
+
+In the relock case LOCK_LOST rose 12.7 ns (3 reference cycles) after the phase jump. The relock read LOCK_LOST as 1, the clear read it as 1 and the next STATUS read gave LOCK_LOST 0 and locked 1. The relock measured H again (67 against 65 before the jump). The range case ended its search at band 0 and read error 2 after 400 waited cycles.
+
+Verilator and Icarus Verilog 13.0 agree on the model. The model top alone with the tt fit at N = 20 from reset, without bus transfers, locked 892 reference cycles (3.566 µs) after reset in both, at band 8, fine 87, trim_g 946, H 66, Kp 366 and Ki 354, with and without -fno-life.
+
+Two deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set).
+
+### Not run
+
+Only the tt fit and its slow variant were simulated. The fast variant (error 3), a trim failure (error 4 or 5), a bus error, a wrong ID, a failed hold, an unstable read and a stuck sticky bit were checked only against the register block in host memory, and logic_error not at all. No bus clock other than 100 MHz and no supply or temperature other than the fit's own were run. The code has not run against hardware. The bring-up bench has no planted fault in the sign-off configuration.
+
+## Swap steps on transistors
+
 The loop was first closed on behavioural blocks and then with every analog block as transistors. Between the two, the behavioural blocks are replaced by transistor blocks one group at a time at tt, to show where a lock problem enters. The decks and the runner are test material in tests/behavioural/swap and are not part of the product.
 
 | Step | Transistors | Behavioural | FinFETs |
@@ -8,7 +132,7 @@ The loop was first closed on behavioural blocks and then with every analog block
 | B | dco, outdrv with the clock lane, divider (P = 5, S = 0) | TDC, retime, reference | 303 |
 | C | every analog block | none | run by the loop bench |
 
-## Setup
+### Setup
 
 The logic runs in d_cosim. Its band, fine, dco_en, p and s outputs reach the transistor blocks through dac_bridges with 20 ps edges. In step A the div output of the DCO feeds the behavioural divider through an adc_bridge at vdd/2, and in step B div_clk of the transistor divider feeds the start input of the behavioural TDC the same way. The behavioural TDC has 8 ps stages. Every bridge delay is 1 ps. The reference is a PWL source with 1 ps edges into an adc_bridge, since it drives only XSPICE blocks.
 
@@ -16,7 +140,7 @@ The presets are those of the preset finder at tt: band 8 and fine 87.783, with 3
 
 The loop is locked when every TDC code of the last 16 cycles is within ±2 and no cycle slipped. A slip is excluded when the output gives exactly 16·N DCO cycles between the first and last judged reference edges and every judged divider edge lies within one DCO period (200 ps) of its reference edge.
 
-## Running
+### Running
 
 ```
 make netlists cosim
@@ -25,7 +149,7 @@ python3 tests/behavioural/swap/run_swap.py
 
 The runner finds the presets, runs steps A and B side by side (one ngspice process each), and prints the figures below. `--step a` or `--step b` runs one step. `--presets FILE` takes the dco_presets.json of an earlier preset finder run at tt instead of a new search, and `--cycles` sets the length of the closed loop. Each step runs in build/swap/a or build/swap/b, which holds the decks, logs, waveforms and akita_logic.trace. The runner exits non-zero when a run does not finish or a step does not lock.
 
-## Results
+### Results
 
 The runs were made with `--presets` on the result of a preset finder run into build/swap/presets.
 
@@ -43,11 +167,11 @@ The runs were made with `--presets` on the result of a preset finder run into bu
 
 Neither step slips a cycle, and both come within ±2 by the fifth cycle from a first code of +8 (A) or +7 (B). Both stay at -2 to -3 at the end of the run, because the DCO in the loop runs about 1.9 fine codes slower than the preset finder measured and the integral path has not removed that offset in 40 cycles. The offset comes from the code history, because the finder sets its codes during power-up while the loop loads them from the reset codes afterwards. That failure and the runs that showed it are described in the failure note on the DCO preset offset in the loop deck. Since the same history applies to the full transistor loop, the loop bench is expected to show the same offset. Step B adds nothing to it, so the transistor divider is not the cause.
 
-## Not run
+### Not run
 
 Step C, the full transistor loop, is run by the loop bench and was not rerun here. No corner other than tt was run, and no run longer than 40 cycles finished, so lock after the integrator has removed the offset is not shown.
 
-## Results after the DCO fix
+### Results after the DCO fix
 
 After these runs the DCO's banks were given bias resistors on their far plates, which removed the code history (the failure note on floating far plates). Steps A and B were then run again at tt with `python3 tests/behavioural/swap/run_swap.py`, with new presets from the preset finder (band 9, fine 62.70, -4.10 MHz a code) and g = 0.410 for the 8 ps behavioural TDC.
 

@@ -1,9 +1,11 @@
 # Logic
 
-The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl/. It enables the DCO, finds the band by counting divider edges against the reference, presets the integrator from the counts, pulls the loop in, measures the loop gain g and the band step H, sets the PI gains from g, and then tracks, declares lock, hops the band as supply and temperature drift, and restarts on loss of lock. Every register except the divider-edge counter is clocked by ref_clk and reset asynchronously by rst_n.
+The logic of the PLL is one synthesisable SystemVerilog top, akita_top, in rtl/. It holds the register block, akita_regs, and the loop's sequencer and filter, akita_logic. The loop enables the DCO, finds the band by counting divider edges against the reference, presets the integrator from the counts, pulls the loop in, measures the loop gain g and the band step H, sets the PI gains from g, and then tracks, declares lock, hops the band as supply and temperature drift, and restarts on loss of lock. Every register except the divider-edge counter is clocked by ref_clk and reset asynchronously by rst_n.
 
 | Module | File | Function |
 |---|---|---|
+| akita_top | rtl/akita_top.sv | product top, the register block and the loop |
+| akita_regs | rtl/akita_regs.sv | APB registers, their synchronisers and the loop's hold |
 | akita_logic | rtl/akita_logic.sv | sequencer, preset and gain arithmetic, band register, band hop |
 | tdc_decode | rtl/tdc_decode.sv | TDC word to the signed code e |
 | phase_detector | rtl/phase_detector.sv | reference edge counter, slip detection, extended detector |
@@ -14,6 +16,50 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_logic, in rtl
 | band_step_meter | rtl/band_step_meter.sv | band-step readings that measure H, after the trim and before every hop |
 | lock_detect | rtl/lock_detect.sv | lock and loss-of-lock conditions |
 | pi_filter | rtl/pi_filter.sv | PI filter, the fine and integrator registers, and the dither of a held integrator |
+
+## Register block
+
+Software reaches the loop through an APB3 slave in its own clock domain, bus_clk, reset by bus_rst_n. The configuration registers drive the override inputs of akita_logic, which the benches and bring-up use to preset the loop. They are quasi-static: software writes them while the loop is held (CTRL.HOLD) or while rst_n is low, and they pass into the ref_clk domain without synchronisers. A transfer takes no wait states (pready is always high).
+
+### Ports of akita_top
+
+akita_top has the ports of akita_logic below, except the override inputs and lock_lost_clear, which come from the register block, and adds the bus.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| bus_clk | in | 1 | register bus clock, up to 250 MHz, asynchronous to ref_clk |
+| bus_rst_n | in | 1 | asynchronous reset of the registers, active low |
+| psel, penable, pwrite | in | 1 each | APB3 select, enable and direction |
+| paddr | in | 6 | byte address, paddr[1:0] ignored |
+| pwdata | in | 32 | write data |
+| prdata | out | 32 | read data, 0 on an error response |
+| pready | out | 1 | always high |
+| pslverr | out | 1 | error response in the access phase |
+
+### Register map
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CTRL | read/write | [0] HOLD, [1] BAND_OVR, [2] INT_OVR, [3] GAIN_OVR | 0 |
+| 0x04 | RATIO | read/write | [7:0] N, 16 to 24. Reads also give [10:8] P = N/4 and [13:12] S = N mod 4 | 20 |
+| 0x08 | BAND | read/write | [4:0] band used with BAND_OVR | 16 |
+| 0x0C | INTEGRATOR | read/write | [22:0] integrator preset used with INT_OVR, UQ7.16 fine code | 0x400000 (64.0) |
+| 0x10 | GAINS | read/write | [11:0] Kp (UQ2.10), [27:16] Ki (UQ0.16), used with GAIN_OVR | 0 |
+| 0x14 | STATUS | read, [5] write 1 to clear | [3:0] state, [4] locked, [5] LOCK_LOST (sticky), [10:8] error_code | 0 |
+| 0x18 | CODES | read | [4:0] band, [14:8] fine, [23:16] H (band_step) | |
+| 0x1C | TRIM | read | [11:0] trim_g, UQ1.11, 0 until measured | |
+| 0x20 | GAINS_USED | read | [11:0] Kp in use, [27:16] Ki in use | |
+| 0x24 | ID | read | 0x414B4631 | 0x414B4631 |
+
+An access to an address above 0x24 gets pslverr, reads 0 and changes nothing. So does a write to CODES, TRIM, GAINS_USED or ID. A write of RATIO with N outside 16 to 24 (the whole low byte is compared, so 48 is not taken as 16) gets pslverr and leaves N as it was. Writes to STATUS bits other than 5 are ignored without an error, and a write of 0 to bit 5 does nothing. The core's own check of P and S (error 1) stays, but the bus can no longer reach it.
+
+### Clock domains
+
+HOLD passes two ref_clk flops that rst_n resets, and the loop's reset is rst_n and not the second flop. With HOLD low, as after reset, the loop leaves reset on the edge of rst_n itself, and setting HOLD holds it two or three reference edges later. A write of 1 to LOCK_LOST flips a toggle in the bus domain, which two ref_clk flops and an edge detector turn into the one-cycle lock_lost_clear of akita_logic. Every status bit read by the bus passes two bus_clk flops. A field read while it changes can mix old and new bits, so software reads a moving field, such as fine in lock, twice and keeps a value read twice alike.
+
+### Reset to lock from software
+
+Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, then releases HOLD. The sequencer then runs the band search, the integrator preset, pull-in, the trim and the H measurement of the sequence below, and STATUS.locked rises about 4 µs later. A bench that starts from presets writes RATIO, BAND, INTEGRATOR, GAINS and the override bits of CTRL while rst_n is low, and releases rst_n. The bring-up code and its error codes are described in "Loop bring-up", section Bring-up code.
 
 ## Ports of akita_logic
 
@@ -273,8 +319,8 @@ With tests/faults/logic_count_rising_edge.patch applied to a copy of the same tr
 
 Every row meets a lock time of at most 5 µs, a bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking. The ss row has the least margin, 0.07 dB of peaking. The run with tests/cases/model_params_test.txt was not repeated.
 
-Not run: a gate-level simulation. The transistor loop runs akita_logic through the cosim shim with its overrides ("Closed loop on transistors"). The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
+Not run: a gate-level simulation. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors"). The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
 
 ## Co-simulation
 
-The transistor benches run akita_logic in ngspice through d_cosim and preset it through its override inputs. The shim, its bridges and the trace it writes are described in "Closed loop on transistors", section Logic in the deck.
+The transistor benches run akita_top in ngspice through d_cosim. The shim is the host: it writes the presets into the register block over the bus during the reset pulse. A refused write, or a release of rst_n before the writes are done, stops the logic with an error line in the ngspice log and an error record in both of its files. The shim, its bridges and the trace it writes are described in "Closed loop on transistors", section Logic in the deck.

@@ -1,6 +1,6 @@
 # Logic bench
 
-The logic bench closes the loop of the product logic (akita_logic) around the real-number block models of the model top, in Icarus Verilog, and judges each case itself. benches/logic_bench.py builds two images, runs them and prints the figures:
+The logic bench closes the loop of the product logic (akita_top, the register block and akita_logic) around the real-number block models of the model top, in Icarus Verilog, and judges each case itself. The bench presets the loop through the register block, as bring-up does. It writes RATIO, BAND, INTEGRATOR, GAINS and CTRL over the APB bus, with its own bus clock, while rst_n is low, and then releases rst_n. benches/logic_bench.py builds two images, runs them and prints the figures:
 
 | Image | Top | Sources |
 |---|---|---|
@@ -14,7 +14,8 @@ The model top reads its parameters from the file named by +model_params, and the
 | ss, tt, ff | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
 | g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
 | unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
-| unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16, ratios out of range |
+| unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16 |
+| refused_ratio | tests/cases/model_fit_tt.txt, as committed | ratios out of range |
 
 ## Reference
 
@@ -27,14 +28,15 @@ Every case ends in one result line, and every case counts once in logic.cases. A
 | Case | Count | Stimulus | Passes when |
 |---|---|---|---|
 | lock | 216 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt and ff fits | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
-| trim | 60 | band and integrator preset (band_override, integrator_override), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
+| trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
 | hold | 21 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
 | slip | 6 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
-| loss | 3 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared by one cycle of lock_lost_clear, then held 32 cycles as above |
+| loss | 3 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
 | relock | 6 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
 | drift | 3 | after lock (N = 24 at ss, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
-| error | 5 | the two unreachable fits, and P, S of 6, 1 (N = 25), 3, 3 and 7, 0 | state ERROR with error code 2 (too slow), 3 (too fast) or 1 (bad ratio) within 6 µs and for 64 cycles after, locked never high |
-| reset test | 1 | akita_logic alone, every register unknown, reset asserted with both clocks stopped, then 8 clocks in reset and 40 clocks after release with a known word | no output bit is X or Z at any of the 49 checks |
+| error | 2 | the two unreachable fits | state ERROR with error code 2 (too slow) or 3 (too fast) within 6 µs and for 64 cycles after, locked never high |
+| refused | 3 | in reset, a RATIO write of N = 18, then one of P, S = 6, 1 (N = 25), 3, 3 (N = 15) or 7, 0 (N = 28) | the second write gets pslverr, RATIO reads back N = 18 (P = 4, S = 2), the divider runs at N = 18, and the loop locks within 5 µs and holds 32 cycles as in the lock case |
+| reset test | 1 | akita_top alone, every register unknown, both resets asserted with every clock stopped, then 8 clocks in reset while the presets are written over the bus, 40 clocks after release with a known word, and a read of every register | no output bit, prdata, pready and pslverr included, is X or Z at any of the 64 checks |
 
 The nearest band is the band whose frequency at fine 64, from the fit's tables, is nearest the target. The final comparison of the band search counts two bands over 128 cycles, and each count is within one of its true value, so a band whose distance from the target exceeds the nearest band's by less than 2/128 of the target is accepted too. The case line prints both bands.
 
@@ -70,4 +72,4 @@ tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider
 
 ## Tests
 
-tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement: known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the drift rate, and a reset test of a logic whose fine register resets to unknown (7 unknown bits). `make logic-bench-test` runs them.
+tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement: known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.

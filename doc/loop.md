@@ -4,7 +4,7 @@ The loop bench (`benches/loop_bench.py`, the command bench `loop`) closes the lo
 
 ## Logic in the deck
 
-The shim benches/cosim/akita_logic_cosim.sv wraps akita_logic and only adapts its ports. It reads no file and drives nothing of its own into the top. d_cosim hands over the most significant bit of each Verilog port first, so the shim declares every bus in ascending order ([0:16], [0:22] and so on), which puts bit 0 first, as in the netlist. `make cosim` compiles the shim and the RTL into build/cosim/akita_logic_cosim.vvp, and ngspice finds it in the folder that it runs in (a link is enough).
+The shim benches/cosim/akita_logic_cosim.sv wraps the product top akita_top and acts as its host. On the falling edge of rst_n it writes RATIO, BAND, INTEGRATOR, GAINS and CTRL from the override bits that the deck gives it, on a bus clock of its own with a 20 ps period (the RTL has no delays, so the period only orders the writes). The writes are done by about 0.23 ns, before rst_n rises. The shim stops with an error line in the log and error records in its two files on a refused write, or when rst_n rises before the writes are done or with override inputs of the core that differ from the deck's bits. A rising edge on lock_lost_clear becomes one write of 1 to STATUS bit 5. d_cosim hands over the most significant bit of each Verilog port first, so the shim declares every bus in ascending order ([0:16], [0:22] and so on), which puts bit 0 first, as in the netlist. `make cosim` compiles the shim and the RTL into build/cosim/akita_logic_cosim.vvp, and ngspice finds it in the folder that it runs in (a link is enough).
 
 benches/cosim/akita_logic_bridged.inc holds the subcircuit `akita_logic_bridged`, which puts an adc_bridge on every input (threshold vdd/2, 1 ps) and a dac_bridge on every output (20 ps edges), so every output drives the next block's own input inverter. The output delay of the d_cosim model (10 ps) stands for the clock-to-output time of the logic's flops. Its ports, in this order:
 
@@ -19,7 +19,7 @@ benches/cosim/akita_logic_bridged.inc holds the subcircuit `akita_logic_bridged`
 | lock_lost_clear | 1 | override source |
 | band0 to band4, fine0 to fine6, dco_en, p0 to p2, s0, s1 | 18 | outputs to the DCO and the divider |
 
-The loop bench presets the logic through its override inputs, as bring-up would. Every override bit is a node of its own, tied by a voltage source to vdd or to 0 (for example `vkp_value3 kp_value3 0 {vdd}`), and the deck writes them from the values below. The top then loads band and integrator at the first rising edge of ref_clk after reset, skips the next edge, whose word was sampled while the DCO was stopped, and runs its PI filter from the edge after that.
+The loop bench presets the logic through the register block, as bring-up would. Every override bit is a node of its own, tied by a voltage source to vdd or to 0 (for example `vkp_value3 kp_value3 0 {vdd}`), and the deck writes them from the values below. The shim writes them into the registers, and the top then loads band and integrator at the first rising edge of ref_clk after reset, skips the next edge, whose word was sampled while the DCO was stopped, and runs its PI filter from the edge after that.
 
 | Override | Loop bench | Trim run |
 |---|---|---|

@@ -1,6 +1,6 @@
 # Block models
 
-Every analog block has a real-number SystemVerilog model in model/ with the ports of its cell. The model top, akita_model_top, is the product logic akita_logic with these models wired as in the closed-loop deck: ref_in passes refbuf to ref_clk, ref_clk is the TDC's stop input and the retiming clock, the retimed word goes to the logic, the logic sets the DCO codes and the divider ratio, the DCO's div output feeds the divider, whose div_clk is the TDC's start input and the logic's edge counter clock, and the DCO's clk output drives outdrv to clk_out. Every model reads its parameters from one text file, fitted by the model bench at its corner, whose path is given by the plusarg `+model_params=PATH`.
+Every analog block has a real-number SystemVerilog model in model/ with the ports of its cell. The model top, akita_model_top, is the product logic akita_top with these models wired as in the closed-loop deck: ref_in passes refbuf to ref_clk, ref_clk is the TDC's stop input and the retiming clock, the retimed word goes to the logic, the logic sets the DCO codes and the divider ratio, the DCO's div output feeds the divider, whose div_clk is the TDC's start input and the logic's edge counter clock, and the DCO's clk output drives outdrv to clk_out. Every model reads its parameters from one text file, fitted by the model bench at its corner, whose path is given by the plusarg `+model_params=PATH`.
 
 The models use a timescale of 1 ps with a precision of 1 fs, so edge times are exact far below 0.1 ps. They run in Icarus Verilog 13 (`iverilog -g2012`) and build in Verilator 5.046 with `--timing`.
 
@@ -10,11 +10,9 @@ The models use a timescale of 1 ps with a precision of 1 fs, so edge times are e
 |---|---|---|---|
 | ref_in | in | 1 | reference at the refbuf input, a 250 MHz clock from the testbench |
 | rst_n | in | 1 | asynchronous reset of the logic, active low |
-| ratio_p, ratio_s | in | 3, 2 | P and S, N = 4P + S |
-| band_override, band_value | in | 1, 5 | as akita_logic |
-| integrator_override, integrator_value | in | 1, 23 | as akita_logic (UQ7.16) |
-| gain_override, kp_value, ki_value | in | 1, 12, 12 | as akita_logic (UQ2.10, UQ0.16) |
-| lock_lost_clear | in | 1 | as akita_logic |
+| bus_clk, bus_rst_n | in | 1, 1 | register bus clock and reset, as akita_top |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 6, 32 | APB3 requests, as akita_top |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB3 responses, as akita_top |
 | vdd | in | real | supply in V, given to every model |
 | temp | in | real | temperature in °C, given to the DCO model |
 | tdc_check_range | in | 1 | high arms the TDC range assertion (see Assertions) |
@@ -28,7 +26,7 @@ The models use a timescale of 1 ps with a precision of 1 fs, so edge times are e
 | edge_offset_ps | out | real | t(ref_clk rise) - t(div_clk rise) of the last reference cycle, in ps |
 | model_errors | out | int | number of model assertions so far |
 
-The logic ports are described in the logic document. The internal vss is 0.0.
+The logic ports and the registers are described in the logic document. A bench presets the loop by writing the registers while rst_n is low. The internal vss is 0.0.
 
 ## Driving the model top
 
@@ -142,6 +140,6 @@ tests/model/tb_models.sv checks each model alone against known answers, with bin
 
 tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that loop_bench.model_g reads the slope of this law near 5.0 GHz.
 
-tests/model/tb_model_top.sv closes the loop through akita_logic with the band, integrator and gain overrides (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
+tests/model/tb_model_top.sv closes the loop through akita_top, with the band, integrator and gain presets written into its registers (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
 
 The model bench fits the models at each corner ("Model bench"), and tests/cases holds its fits of ss, tt and ff for the logic bench. No step response of the model has been compared with a transistor run yet. The loop bench's preset finder measured 0.187 ps a code at fine 87 of band 8 at tt, against the mean of 0.164 ps a code ("Closed loop on transistors"). That slope is the single step from 87 to 88, a carry into fine3, which the fitted weights reproduce. Over 4 codes either side of the code that gives 5.0 GHz, the slope of the transistors and that of a straight line differ by less than 1% at tt, ss and ff (Model bench, Fine law). The models leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.

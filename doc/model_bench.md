@@ -55,7 +55,7 @@ The fit is written to model_params.txt in the run folder, in the format of the p
 
 ## Model runs
 
-benches/model/model_tb.sv instantiates akita_model_top with P = 5, S = 0, every override low, and the corner's vdd and temperature. Reset is released at 20.3 ns. The testbench writes one line a reference cycle to trace.txt (time of the ref_clk edge, state, band, fine, code, integrator, locked, lock_lost), and the run fails if locked has not risen within 10 µs. The TDC range assertion is armed 200 cycles after lock.
+benches/model/model_tb.sv instantiates akita_model_top with the corner's vdd and temperature, and presets the loop through the register block. It writes RATIO (N = 20) and clears BAND, INTEGRATOR, GAINS and CTRL (every override low) over the APB bus, with its own bus clock, while rst_n is low. Reset is released at 20.3 ns. The testbench writes one line a reference cycle to trace.txt (time of the ref_clk edge, state, band, fine, code, integrator, locked, lock_lost), and the run fails if locked has not risen within 10 µs. The TDC range assertion is armed 200 cycles after lock.
 
 The reference edges are then moved by A sin(2πk/M) plus a uniform dither of ±1 TDC LSB from a fixed seed, with k the reference cycle and M = f_ref/fm an integer. Twenty-one offsets are run in turn, from 1.0 to 31.25 MHz (M = 250, 200, 167, 125, 83, 63, 50, 36, 31, 28, 25, 23, 21, 19, 17, 15, 13, 12, 11, 10, 8), each for 300 settling cycles and then at least 4000 cycles of whole modulation periods. A is 3 measured TDC LSB (the mean step of the fitted thresholds). For every cycle the testbench records the rising edges of ref_clk and div_clk. Python fits an offset, a linear drift and a sinusoid at fm to each record over the measured cycles, and H is the ratio of the divider's complex amplitude to the reference's. The dither is needed because without it the TDC and fine-code quantization fall into patterns locked to the tone, and |H| then moves by 1 to 2 dB from one offset to the next. Without dither the tt fit gave 7.8 MHz, and 2.5 LSB with dither gave 8.0 to 9.7 MHz over four seeds at 400 measured cycles, against 9.3 to 10.0 MHz at 3 LSB and 1000 cycles. With the ss fit of the final logic, seeds 1 to 4 at 1000 cycles gave 11.45 to 11.62 MHz and 1.07 to 1.43 dB of peaking, and at 3000 cycles 11.40 to 11.79 MHz and 1.13 to 1.30 dB, so the bench measures 4000 cycles a tone.
 
