@@ -14,9 +14,9 @@ Akita-forward is an all-digital PLL that generates the forwarded clock of a die-
             └── div ─► presc45 (2/3 cell + TSPC ÷2) ─► swallow (P, S) ─ div_clk ─► tdc.start
 ```
 
-The logic is one synthesisable SystemVerilog top, akita_logic. From reset it starts the DCO, searches the band by counting divider edges against the reference, presets the integrator from the last two counts, pulls in on an extended phase detector, trims the loop gain from fine-code ramps (Kp = 0.165/g, Ki = 0.0025/g), measures the band step H in fine codes, and locks. In lock it detects loss of lock (4 saturated cycles in a row or a cycle slip) with a sticky bit and a restart, and hops the band by the band step of that very transition when fine comes within 16 codes of an end, so lock holds over the whole supply and temperature range. Override inputs for the ratio, band, integrator and gains serve the transistor benches. Every analog block also has a real-number SystemVerilog model, fitted to its own transistor runs at each corner by the model bench, and the logic bench closes the loop around these models.
+The logic is one synthesisable SystemVerilog top, akita_top, which holds an APB register block and the loop logic, akita_logic. From reset it starts the DCO, searches the band by counting divider edges against the reference, presets the integrator from the last two counts, pulls in on an extended phase detector, trims the loop gain from fine-code ramps (Kp = 0.165/g, Ki = 0.0025/g), measures the band step H in fine codes, and locks. In lock it detects loss of lock (4 saturated cycles in a row or a cycle slip) with a sticky bit and a restart, and hops the band by the band step of that very transition when fine comes within 16 codes of an end, so lock holds over the whole supply and temperature range. The register block holds the ratio, the band, integrator and gain presets, status and the sticky loss-of-lock bit, and every bench presets the loop through it, as bring-up would. C bring-up code, bound through DPI into Verilator, programs N and waits for lock against the model. Every analog block also has a real-number SystemVerilog model, fitted to its own transistor runs at each corner by the model bench, and the logic bench closes the loop around these models.
 
-The noise budget, the duty bench and the agreement bench are built; the register block, the bring-up code and the logic's OpenROAD flow are not built yet, and stand in the pending list. A second configuration, signoff/akita_slow_cold.toml, holds the DCO's band overlap and band step at slow process and -40 °C, a crossing of the specification's ranges at which the fine bank was resized (doc/crossings.md). benches/margins.py turns the values of a whole sign-off run into a table of every row's margin at ss_wire2 beside ss.
+The logic goes through the kit's stock OpenROAD flow by one script (flow/), and the datasheet (doc/datasheet.md) gathers the ports, registers, operation and every row's figures. A second configuration, signoff/akita_slow_cold.toml, holds the DCO's band overlap and band step at slow process and -40 °C, a crossing of the specification's ranges at which the fine bank was resized (doc/crossings.md). benches/margins.py turns the values of a whole sign-off run into a table of every row's margin at ss_wire2 beside ss.
 
 Results
 -------
@@ -115,10 +115,12 @@ Layout of the repository
 | Folder | Contents |
 |---|---|
 | design/ | xschem leaf cells and symbols, SPICE levels above them (tdc, retime, swallow, divider, analog_top) |
-| rtl/ | SystemVerilog logic, one product top (akita_logic) |
+| rtl/ | SystemVerilog logic, one product top (akita_top: register block akita_regs and loop akita_logic) |
+| sw/ | C bring-up code |
+| flow/ | OpenROAD flow script and constraints of the logic |
 | model/ | real-number SystemVerilog models of the analog blocks and the model top |
-| benches/ | ngspice decks and the scripts of command benches (dco, divider, tdc, loop, model, logic), the d_cosim shim, measurements |
+| benches/ | ngspice decks and the scripts of command benches (dco, divider, tdc, loop, duty, model, agree, logic, bringup, flow), the d_cosim shim, measurements |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | short tests; tests/cases holds the committed model fits, tests/faults the planted bugs, tests/behavioural the loop closed on behavioural blocks |
 | mk/ | make fragments of the logic, the models and the benches |
-| doc/ | design review table, design notes, failure notes, plots |
+| doc/ | datasheet, design review table, design notes, failure notes, plots |

@@ -284,12 +284,13 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 |---|---|---|
 | make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
-| make logic-lint | verilator --lint-only -Wall | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_logic | 13358 generic cells, no problems reported |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD, the sticky bit and its clear | 73 checks pass |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
+| make logic-synth | yosys read_slang and synth -top akita_top | 13906 generic cells, no problems reported (13358 for akita_logic alone) |
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
-tests/test_logic_bench.py runs the three testbenches and their make targets, and requires each bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the 2 added to the preset's count spread subtracted instead; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on nine planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored or never synchronised, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the 2 added to the preset's count spread subtracted instead; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
 ### Logic bench
 
