@@ -57,6 +57,9 @@ RESET_PWL = "pwl(0 {vdd} 20p {vdd} 40p 0 0.5n 0 0.52n {vdd})"
 
 LEVELS = ["tdc", "retime", "swallow", "divider", "analog_top"]
 COSIM_IMAGE = ROOT / "build" / "cosim" / "akita_logic_cosim.vvp"
+
+# the logic's power at 250 MHz from its flow, which the power row adds to the analog supply
+LOGIC_POWER = ROOT / "flow" / "logic_power.txt"
 TRACE = "akita_logic.trace"
 STATUS = "akita_logic.status"
 
@@ -602,7 +605,7 @@ def main(argv=None):
     measure = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "measure"), "--wrdata", str(folder / "loop.txt"),
          "--trace", str(folder / TRACE), "--n", str(N_RATIO), "--vdd", str(vdd),
-         "--preset-fine", f"{fine:.6f}"],
+         "--preset-fine", f"{fine:.6f}", "--logic-power", str(LOGIC_POWER)],
         capture_output=True, text=True)
     sys.stdout.write(measure.stdout)
     sys.stderr.write(measure.stderr)

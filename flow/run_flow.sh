@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# usage: flow/run_flow.sh RUN_FOLDER [ORFS targets]
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+run=${1:?usage: flow/run_flow.sh RUN_FOLDER [targets]}
+shift
+mkdir -p "$run"
+run=$(cd "$run" && pwd)
+
+rtl=$(make --no-print-directory -s -C "$root" -f mk/logic.mk -f - print-rtl <<'MAKE'
+print-rtl:
+	@echo $(LOGIC_TOP_RTL)
+MAKE
+)
+
+# abc hangs with a dumb terminal and a long TMPDIR
+if [ "${TERM:-dumb}" = dumb ]; then
+    export TERM=xterm
+fi
+export TMPDIR=/tmp
+
+export FLOW_ROOT=$root
+export FLOW_RTL=$rtl
+export NUM_CORES=${NUM_CORES:-$(nproc)}
+
+flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run")
+cd "$run"
+
+if [ $# -gt 0 ]; then
+    exec "${flow[@]}" "$@"
+fi
+
+"${flow[@]}" finish
+
+# both corners are timed again on the routed block, even if the flow was set to repair one
+"${flow[@]}" run RUN_SCRIPT="$root/flow/corner_report.tcl" RUN_LOG_NAME_STEM=6_corners \
+    CORNERS="slow fast" SLOW_LIB_FILES='$(WC_NLDM_LIB_FILES)' FAST_LIB_FILES='$(BC_NLDM_LIB_FILES)'
