@@ -1,0 +1,156 @@
+# Akita-forward datasheet
+
+Akita-forward is an all-digital PLL for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by an integer N from 16 to 24 and drives a 4.0 to 6.0 GHz clock onto a 200 fF clock lane. It is built in ASAP7 low-threshold FinFETs at 0.7 V ±5% and is specified from -40 to 125 °C. The analog blocks are transistor schematics on the kit's predictive models, and nothing analog is drawn. The logic is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
+
+A three-stage ring DCO with switched-capacitor coarse bands and a binary fine bank is divided by an E-TSPC divide-by-4/5 prescaler and P and S swallow counters. A signed 16-stage delay-line TDC compares the divider edge with the reference edge, and the logic closes a PI loop at the reference rate. From reset the logic finds the band, presets the integrator, pulls in, measures its own loop gain and band step, sets its gains from them and locks, without software. In lock it hops the band as supply and temperature drift, so lock holds over the whole supply and temperature range.
+
+## Block diagram
+
+```
+ ref_in ─► refbuf ─ ref_clk ─┬──────────────► tdc.stop        akita_top (SystemVerilog, ref_clk domain)
+                             └─► retime.clk (falling edge)     ┌──────────────────────────────────┐
+ tdc.therm[15:0], tdc.early ─► retime ─ word[16:0] ──────────► │ decode ─► PI filter ─► fine[6:0] │
+                                                                │ band search, trim, lock detect   │
+            ┌───────────────── band[4:0], fine[6:0], dco_en ◄── │ sequencer ─► band[4:0], p, s     │
+            ▼                                                   │ registers ◄──► APB (bus_clk)     │
+          dco ─ clk ─► outdrv ─► clk_out (clock lane, 200 fF)   └──────────────────────────────────┘
+            └── div ─► presc45 (2/3 cell + TSPC ÷2) ─► swallow (P, S) ─ div_clk ─► tdc.start, logic
+```
+
+| Block | Function | Described in |
+|---|---|---|
+| refbuf | squares the reference from a 50 Ω source | Reference buffer, TDC and retiming flops (Reference buffer) |
+| tdc | 16 delay stages, 16 sampling flops and an early arbiter, about 7 ps a stage at tt | Reference buffer, TDC and retiming flops (TDC) |
+| retime | captures the TDC word on the falling edge of ref_clk | Reference buffer, TDC and retiming flops (Retiming flops) |
+| dco | ring with 32 coarse bands and 128 fine codes, higher codes slower | DCO and output driver |
+| outdrv | tapered driver of the clock lane | DCO and output driver |
+| presc45, swallow | divide by N = 4P + S, P from 4 to 6, S from 0 to 3 | Feedback divider |
+| akita_top | register block and loop logic | Logic |
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_in | in | 1 | 250 MHz reference |
+| clk_out | out | 1 | output clock to the clock lane |
+| rst_n | in | 1 | asynchronous reset of the loop, active low |
+| bus_clk | in | 1 | register bus clock, up to 250 MHz |
+| bus_rst_n | in | 1 | asynchronous reset of the registers, active low |
+| psel, penable, pwrite, paddr[5:0], pwdata[31:0] | in | | APB3 requests |
+| prdata[31:0], pready, pslverr | out | | APB3 responses |
+| locked | out | 1 | lock declared |
+| lock_lost | out | 1 | sticky, set when lock is lost |
+| vdd, vss | supply | | 0.665 to 0.735 V |
+
+The logic also brings out its state, codes and gains (state, error_code, band, fine, code, early, integrator, kp, ki, trim_g, band_step) for test, as listed in the logic's port table (Logic, Ports of akita_logic). Between the blocks, band[4:0], fine[6:0], dco_en, p[2:0] and s[1:0] run from the logic to the analog blocks, and word[16:0], ref_clk and div_clk from the analog blocks to the logic.
+
+## Operating modes
+
+| Mode | Set by | Behaviour |
+|---|---|---|
+| Calibrating lock | reset, CTRL = 0 | band search, integrator preset, pull-in, trim of g and H, then lock and band hops |
+| Preset start | CTRL.BAND_OVR and INT_OVR, with BAND and INTEGRATOR | the loop starts at the given band and fine code, as the transistor benches start it; no band search, H measurement or hops |
+| Fixed gains | CTRL.GAIN_OVR with GAINS | the trim is skipped and the loop tracks with the given Kp and Ki |
+| Held | CTRL.HOLD | the loop is held in reset and the DCO stopped, so N can be changed |
+| Error | a ratio that no band reaches, a failed trim, a band step out of range | the DCO stops and STATUS.error_code says why, until reset or HOLD |
+
+Fractional division is not built. It stands in the pending list as later work.
+
+## Registers
+
+The register map, the bus's error responses and the clock-domain crossings are given in the logic's description (Logic, Register block). Every register is 32 bits at a word address from 0x00 to 0x24. An unmapped address, a write to a read-only register, and a ratio outside 16 to 24 get pslverr and change nothing.
+
+| Address | Name | Contents |
+|---|---|---|
+| 0x00 | CTRL | HOLD, BAND_OVR, INT_OVR, GAIN_OVR |
+| 0x04 | RATIO | N, and P and S read back |
+| 0x08 | BAND | band preset |
+| 0x0C | INTEGRATOR | integrator preset, UQ7.16 |
+| 0x10 | GAINS | Kp and Ki presets |
+| 0x14 | STATUS | state, locked, LOCK_LOST (write 1 to clear), error_code |
+| 0x18 | CODES | band, fine, band step H |
+| 0x1C | TRIM | trimmed g |
+| 0x20 | GAINS_USED | Kp and Ki in use |
+| 0x24 | ID | 0x414B4631 |
+
+## From reset to lock
+
+1. Release bus_rst_n and rst_n. With CTRL at its reset value the loop starts at once.
+2. To change N, set CTRL.HOLD, write RATIO, clear HOLD. A refused write of RATIO leaves the old N.
+3. The logic raises dco_en at band 16 and fine 64, waits 16 reference cycles, and searches the band in five steps of 68 cycles and two counts of 132 (2.4 µs).
+4. It presets the integrator from the last two counts, pulls in on its extended phase detector, measures g from fine-code ramps and H from band steps, and sets Kp = 0.165/g and Ki = 0.0025/g.
+5. STATUS.locked rises after 32 codes within ±2, 3.6 to 4.7 µs after reset in the logic bench.
+6. Loss of lock (4 saturated cycles in a row or a cycle slip) sets LOCK_LOST, which stays set until software writes 1 to it, and the logic searches again.
+
+The bring-up code in C does steps 2 to 5 with a bounded wait and returns an error code (Loop bring-up, Bring-up code).
+
+## Results
+
+Every row of the specification is in the table, at each corner at which it applies. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +15%), ff (0.735 V, -40 °C, passives -15%) and ss_wire2, the slow corner with every wire load doubled, which stands in for the analog layout. A margin is the distance inside the limit and is negative where the row is unmet. The least margin is taken over the corners at which the row applies, and the margin at ss_wire2 has its own column. Rows at tt alone are run once: the power row by the specification, and the logic, flow and bring-up rows because they have no transistor corner (the flow times its own slow and fast corners and gives the worse).
+
+| Row | Limit | tt | ss | ff | ss_wire2 | Least margin | Margin at ss_wire2 | Source |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 4 GHz | 2.15 | 1.33 | 3.48 | 1.33 | 0.52 | 2.67 | schematic |
+| range_high | ≥ 6 GHz | 9.67 | 6.67 | 14.04 | 6.62 | 0.62 | 0.62 | schematic |
+| band_overlap | ≥ 20 % | 52.3 | 37.9 | 65.7 | 37.3 | 17.3 | 17.3 | schematic |
+| prescaler_div4_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
+| prescaler_div5_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
+| prescaler_div4_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
+| prescaler_div5_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
+| divide_ratio | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| prescaler_div4_power (stretch) | ≤ 0.6 | 0.739 (unmet) | 0.746 (unmet) | 0.735 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
+| lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
+| lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
+| reference_spur | ≤ -35 dBc | -64.2 | -61.6 | -59.8 | -61.9 | 24.8 | 26.9 | schematic |
+| power | ≤ 32 mW | 3.39 |  |  |  | 28.61 |  | schematic |
+| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.14 | 0.14 | schematic |
+| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.14 | 2.4 | schematic |
+| lock_time | ≤ 5 us | 4.1 | 3.91 | 4.6 | 3.77 | 0.4 | 1.23 | model |
+| bandwidth_low | ≥ 8 MHz | 10.61 | 9.15 | 9.95 | 10.36 | 1.15 | 2.36 | model |
+| bandwidth_high | ≤ 12 MHz | 10.61 | 9.15 | 9.95 | 10.36 | 1.39 | 1.64 | model |
+| peaking | ≤ 1.5 dB | 0.63 | 0.69 | 0.67 | 0.64 | 0.81 | 0.86 | model |
+| jitter | ≤ 5 ps | 1.42 | 1.78 | 1.18 | 1.85 | 3.15 | 3.15 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.42 | 1.78 | 1.18 | 1.85 | 2.15 | 2.15 | model |
+| agree_phase_step | ≤ 20 % | 14.7 | 17.3 | 9.3 | 22.9 (unmet) | -2.9 | -2.9 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 14 | 18.2 | 9.5 | 39.7 (unmet) | -19.7 | -19.7 | model and schematic |
+| logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
+| logic_cases | ≥ 6 | 321 |  |  |  | 315 |  | model |
+| logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
+| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | -0.729 (unmet) |  |  |  | -0.729 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.02 |  |  |  | 0.02 |  | layout of the logic |
+| bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
+| bringup_cases | ≥ 4 | 7 |  |  |  | 3 |  | model |
+
+The figures come from these runs:
+
+| Rows | Run |
+|---|---|
+| range_low, range_high, band_overlap | .ci/run of commit d82678e on a clean clone, whose DCO and dco bench are those of this release |
+| prescaler, divide_ratio, lock, reference_spur, duty, lock_time, bandwidth, peaking, jitter, agree, logic | .ci/run of commit 295f562 on a clean clone. The logic bench was run again outside CI after the benches moved to the register block, with the same figures |
+| power | the analog supply of the loop bench at tt in the run of 295f562 (2.29 mW) and the logic's 1.10 mW at the fast corner of the flow run below, added as the loop bench now adds them |
+| flow | one flow run outside CI on the RTL of commit 6583aff (Logic flow, Timing) |
+| bringup | `signoff sim signoff/akita.toml bringup` on the tree of commit 557ec3e |
+
+The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
+
+### Unmet rows
+
+| Row | Best figure | Status |
+|---|---|---|
+| agree_phase_step | 22.9% at ss_wire2 (limit 20) | met at tt, ss and ff. At ss_wire2 the model's loop gain reads high, and the TDC's fitted thresholds differ from the line's own LSB. One attempt recorded (Agreement bench, Runs made) |
+| agree_frequency_step | 39.7% at ss_wire2 (limit 20) | as agree_phase_step |
+| flow_setup_slack | -0.729 ns at the slow corner | the TDC word's decode and the filter, trim and H-meter arithmetic behind it take about 2.7 ns against the 2 ns left after the falling edge. One attempt recorded (Logic flow, Timing) |
+| prescaler_div4_power (stretch) | 0.735 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
+
+Each unmet row stands in the pending list with its reason, so the release bars are not met yet.
+
+## Plots
+
+![DCO tuning at tt](plots/dco_tuning.png)
+
+![Lock from reset, model at tt](plots/model_lock_tt.png)
+
+![Phase noise by source at tt, estimate](plots/phase_noise_tt.png)
+
+![Routed logic](plots/logic_layout.png)
