@@ -25,8 +25,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
-# ps, as the asap7 Liberty
+# ps, as the asap7 Liberty. Repair aims past zero so that detailed routing and extraction
+# leave positive slack
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 50
 
 export OR_SEED = 7
