@@ -66,7 +66,7 @@ The figures come from the run `NUM_CORES=4 python3 benches/flow_bench.py --run R
 | hold slack (ns) | +0.039 | +0.020 |
 | total power at 250 MHz (mW) | 0.978 | 1.320 |
 
-The route had no violations after five passes of the detailed router (4,849 in the first), and the block has 20,627 cells. Of the run's 1,711 s in the flow's steps, detailed routing took 900 s (3,361 s of CPU time on four threads), global routing with its pin access 277 s and synthesis 104 s, and the steps used 4,575 s of CPU time in all. The worst setup paths still start at word and end in the PI filter's integrator and fine code, so the setup margin at the slow corner is small (doc/failures/logic-setup-slow-corner.md).
+The route had no violations after five passes of the detailed router (4,849 in the first), and the block has 20,627 cells. Of the run's 1,711 s in the flow's steps, detailed routing took 900 s (3,361 s of CPU time on four threads), global routing with its pin access 277 s and synthesis 104 s, and the steps used 4,575 s of CPU time in all. The worst setup paths still start at word and end in the trim's step size (+0.077 ns), the PI filter's integrator and the band-step meter's step (about +0.11 ns), so the setup margin at the slow corner is small (doc/failures/logic-setup-slow-corner.md).
 
 ## Power
 
