@@ -24,7 +24,7 @@ $(BRINGUP_DIR)/libbringup.a: $(BRINGUP_OBJECTS)
 .SECONDEXPANSION:
 
 # -fno-life: Verilator 5.046 drops stores to a variable in a loop that also calls a task or
-# function (issue 7921, fixed after 5.046), and the testbench's case loops call suspending tasks.
+# function (a Verilator bug fixed after 5.046), and the testbench's case loops call suspending tasks.
 # The binary is removed first because Verilator's own make does not relink it when only the
 # library has changed.
 $(BRINGUP_DIR)/Vbringup_tb: $$(MODEL_SV) $$(MODEL_RTL) benches/bringup/bringup_tb.sv $(BRINGUP_DIR)/libbringup.a \

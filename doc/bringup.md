@@ -76,7 +76,7 @@ Each case starts from its own reset. rst_n and bus_rst_n are held low for 4 refe
 
 The relock case lets the code lock, then asks for the disturbance, which moves every later reference edge by half a period (2 ns). The TDC saturates, and the logic declares loss of lock after 4 saturated words or a slip (Logic, section Lock, loss of lock and band hop).
 
-`make bringup` compiles sw/akita_bringup.c and the binding with gcc -std=c11 into build/bringup/libbringup.a and builds build/bringup/Vbringup_tb with verilator --binary --timing from the model and RTL file lists of the model makefile. Verilator 5.046 drops a store to a variable inside a loop that also calls a task or function (Verilator issue 7921, fixed in a later release), which gave a count of 0 for a counter of the testbench's case loop. The build therefore uses -fno-life. The binary is deleted before every build, because Verilator's own make does not relink it when only the library has changed.
+`make bringup` compiles sw/akita_bringup.c and the binding with gcc -std=c11 into build/bringup/libbringup.a and builds build/bringup/Vbringup_tb with verilator --binary --timing from the model and RTL file lists of the model makefile. Verilator 5.046 drops a store to a variable inside a loop that also calls a task or function (a Verilator bug, fixed in a later release), which gave a count of 0 for a counter of the testbench's case loop. The build therefore uses -fno-life. The binary is deleted before every build, because Verilator's own make does not relink it when only the library has changed.
 
 ### Cases
 
