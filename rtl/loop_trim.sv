@@ -47,8 +47,13 @@ module loop_trim #(
     logic [8:0]         magnitude;
     logic signed [15:0] probe;
     logic signed [15:0] reading;
-    logic [15:0]        limit;
+    logic [14:0]        limit;
     logic [5:0]         cut;
+    logic               resize;
+    logic [11:0]        resize_reading;
+    logic [14:0]        resize_limit;
+    logic [5:0]         quotient;
+    logic [17:0]        remainder;
 
     // the phase follows a triangle of QUARTER steps either side of the start, so the slope is read over
     // both halves of the line. The weights are 51 times the triangle plus 16 times the time from the
@@ -99,17 +104,32 @@ module loop_trim #(
 
     always_comb begin
         case (good % 4'd3)
-            4'd0: limit = 16'd17568;
-            4'd1: limit = 16'd21472;
-            default: limit = 16'd25376;
+            4'd0: limit = 15'd17568;
+            4'd1: limit = 15'd21472;
+            default: limit = 15'd25376;
         endcase
     end
 
+    // the step is the largest quarters from 5 to 32 with reading (2 quarters - 1) <= limit, else 4. The
+    // test falls as quarters rises, so it is quarters = (Q + 1) / 2 for the quotient Q = limit / reading,
+    // which saturates at 63. The next pair starts no sooner than four cycles after this one ends (calm
+    // counts three), so the step is taken from registers a cycle after the pair, and one short division
+    // stands in for 28 products. Above 4095 no step passes (9 x 4096 is over every limit), so 12 bits of
+    // the reading are kept, 0 standing for a reading at or below zero, which passes every step.
     always_comb begin
-        size_next = 6'd4;
-        for (int quarters = 5; quarters <= 32; quarters++)
-            if (reading <= 16'sd0 || int'(reading) * (2 * quarters - 1) <= int'(limit))
-                size_next = 6'(quarters);
+        remainder = {3'd0, resize_limit};
+        quotient = '0;
+        for (int bit_index = 5; bit_index >= 0; bit_index--)
+            if (remainder >= (18'(resize_reading) << bit_index)) begin
+                remainder = remainder - (18'(resize_reading) << bit_index);
+                quotient[bit_index] = 1'b1;
+            end
+        if (resize_reading == '0 || {3'd0, resize_limit} >= (18'(resize_reading) << 6))
+            size_next = 6'd32;
+        else if (quotient < 6'd9)
+            size_next = 6'd4;
+        else
+            size_next = 6'((7'(quotient) + 7'd1) >> 1);
         size_next = (size_next > cut + 6'd4) ? size_next - cut : 6'd4;
     end
 
@@ -129,8 +149,14 @@ module loop_trim #(
             steps <= '0;
             done <= 1'b0;
             calm <= '0;
+            resize <= 1'b0;
+            resize_reading <= '0;
+            resize_limit <= '0;
         end else begin
             done <= 1'b0;
+            resize <= 1'b0;
+            if (resize)
+                size <= size_next;
             if (phase == CLOSE)
                 calm <= (code >= -5'sd1 && code <= 5'sd1 && !saturated) ? ((calm == 2'd3) ? calm : calm + 1'b1) : '0;
             if (start) begin
@@ -181,7 +207,9 @@ module loop_trim #(
                         good <= good + 1'b1;
                         if (good == '0)
                             probe <= pair_total;
-                        size <= size_next;
+                        resize <= 1'b1;
+                        resize_reading <= (reading <= 16'sd0) ? '0 : (reading > 16'sd4095) ? 12'd4095 : 12'(reading);
+                        resize_limit <= limit;
                         if (good == 4'(PAIRS - 1) || tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
                             done <= 1'b1;

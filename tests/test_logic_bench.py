@@ -120,7 +120,7 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
          "assign hop_down = near_bottom;"),
         ("akita_logic.sv", "measured_band <= near_top ? band : band - 1'b1;", "measured_band <= band;"),
         ("loop_trim.sv", "11'sd16 * 11'(position", "11'sd0 * 11'(position"),
-        ("loop_trim.sv", "size_next = 6'd4;\n", "size_next = 6'd4;\n        if (1'b0)\n"),
+        ("loop_trim.sv", "size <= size_next;", "size <= size;"),
         ("loop_trim.sv", "probe <= pair_total;", "probe <= probe;"),
         ("akita_logic.sv", "16'(spread) + 16'd2;", "16'(spread) - 16'd2;"),
     ],

@@ -153,7 +153,7 @@ The trim opens the loop with the integrator held and moves fine by a step D for 
 
 where f is the triangle (0 to 4, down to -4, back to 0). The second term makes the weights orthogonal to a steady drift, since the integrator held after a short closed spell is often a quarter code off. The bare triangle read g 17% low at g = 0.5 for that reason. A pair gives A = 2440·g·D. The pairs alternate in sign.
 
-D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others. From its g = A/2440 the later pairs take D = 0.9/g, 1.1/g and 1.3/g in turn, rounded to a quarter code and limited to 1..8, so the phase moves by about 0.9, 1.1 and 1.3 codes a cycle. The fitted TDC's bins alternate in width from stage to stage, and with one speed for every pair each pair sampled the same places in them, so the errors did not average out (-7.4% to +8.0% in the logic bench). A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code, and the cut also applies to every later pair. The trim ends after 7 usable pairs or 12 attempts, and
+D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others. From its g = A/2440 the later pairs take D = 0.9/g, 1.1/g and 1.3/g in turn, rounded to a quarter code and limited to 1..8, so the phase moves by about 0.9, 1.1 and 1.3 codes a cycle. The fitted TDC's bins alternate in width from stage to stage, and with one speed for every pair each pair sampled the same places in them, so the errors did not average out (-7.4% to +8.0% in the logic bench). A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. D is the largest step that meets its speed, so it is (Q + 1)/2 quarter codes for the quotient Q of the speed's limit by the pair's reading, which a six-bit restoring division gives in the cycle after the pair ends from registered inputs; the next pair starts no sooner than four cycles later. An earlier form tried all 28 steps with one product each in the pair's last cycle: 5,952 of the 13,906 cells of a generic Yosys synthesis of akita_top (1,619 now), and the worst setup path of the flow, from word. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code, and the cut also applies to every later pair. The trim ends after 7 usable pairs or 12 attempts, and
 
     1/g = 610·ΣD / ΣA    (D in quarter codes)
 
