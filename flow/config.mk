@@ -12,7 +12,9 @@ export SYNTH_HDL_FRONTEND = slang
 # abc maps adders to simple gates: the kit's full and half adder cells come in one weak size
 # only, and their carry chains missed the half period after word by over a nanosecond
 export ADDER_MAP_FILE =
-export ABC_AREA = 0
+# abc's area script: 10% fewer cells than its delay script and 25% less routing time, with
+# setup still met at the slow corner once the trim's step search left the path behind word
+export ABC_AREA = 1
 
 # synthesis maps at the slow corner, the rest of the flow times both
 export CORNER = WC

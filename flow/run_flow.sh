@@ -22,7 +22,9 @@ export TMPDIR=/tmp
 
 export FLOW_ROOT=$root
 export FLOW_RTL=$rtl
-export NUM_CORES=${NUM_CORES:-$(nproc)}
+# two threads unless told otherwise: a fixed count, so that a run on another machine repeats this
+# one's settings, and under signoff the flow shares the machine with the transistor benches
+export NUM_CORES=${NUM_CORES:-2}
 
 flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$run")
 cd "$run"
