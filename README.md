@@ -34,7 +34,7 @@ The figures come from the whole `signoff run signoff/akita.toml` that .ci/run ma
 | Prescaler ÷4 over ÷5 power at 6 GHz (stretch, not met) | ≤ 0.60 | 0.739 | 0.746 | 0.735 | 0.758 | schematic, divider |
 | Lock at 5.0 GHz on transistors | locked | yes | yes | yes | yes | schematic, loop |
 | Reference spur (dBc) | ≤ -35 | -64.2 | -61.6 | -59.8 | -61.9 | schematic, loop |
-| Loop power at 5.0 GHz, analog supply and logic (mW) | ≤ 32 | 3.61 (2.29 + 1.32) |  |  |  | schematic, loop, and the logic's flow |
+| Loop power at 5.0 GHz, analog supply and logic (mW) | ≤ 32 | 3.29 (2.29 + 1.00) |  |  |  | schematic, loop, and the logic's flow |
 | Duty cycle, mean less 3σ (%) | ≥ 45 | 46.21 | 45.18 | 46.89 | 45.14 | schematic, duty |
 | Duty cycle, mean plus 3σ (%) | ≤ 55 | 52.72 | 52.55 | 52.86 | 52.60 | schematic, duty |
 | Lock from reset, band search and trim included (µs) | ≤ 5.0 | 4.10 | 3.91 | 4.60 | 3.77 | model, model |
@@ -46,10 +46,10 @@ The figures come from the whole `signoff run signoff/akita.toml` that .ci/run ma
 | Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 321, 0 | | | | model, logic (no corner) |
 | Bring-up code failures, cases | 0, ≥ 4 | 0, 7 | | | | model, bringup (no corner) |
 | Logic flow: route violations | 0 | 0 | | | | layout of the logic, flow (no corner) |
-| Logic flow: setup slack, worst of slow and fast (ns) | ≥ 0 | 0.077 | | | | layout of the logic, flow |
+| Logic flow: setup slack, worst of slow and fast (ns) | ≥ 0 | 0.119 | | | | layout of the logic, flow |
 | Logic flow: hold slack, worst of slow and fast (ns) | ≥ 0 | 0.020 | | | | layout of the logic, flow |
 
-The loop bench measures the analog supply alone, since the logic runs in d_cosim, and adds the logic's power at 250 MHz from its flow (flow/logic_power.txt, written by the flow bench from a flow run of commit eb1d8c3 outside CI); the row's 3.61 mW adds that 1.32 mW to the 2.29 mW of the run of 295f562 (a whole run of 2f31765, stopped before its end, gave 2.289 mW analog). The bring-up figures come from `signoff sim signoff/akita.toml bringup` on commit 557ec3e and the flow's from that flow run (Logic flow, Results).
+The loop bench measures the analog supply alone, since the logic runs in d_cosim, and adds the logic's power at 250 MHz from its flow (flow/logic_power.txt, written by the flow bench from a flow run of commit c290e65 outside CI); the row's 3.29 mW adds that 1.00 mW to the 2.29 mW of the run of 295f562 (a whole run of 2f31765, stopped before its end, gave 2.289 mW analog). The bring-up figures come from `signoff sim signoff/akita.toml bringup` on commit 557ec3e and the flow's from that flow run (Logic flow, Results).
 
 ### Margins with doubled wire loads
 

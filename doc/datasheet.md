@@ -102,7 +102,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
 | reference_spur | ≤ -35 dBc | -64.2 | -61.6 | -59.8 | -61.9 | 24.8 | 26.9 | schematic |
-| power | ≤ 32 mW | 3.61 |  |  |  | 28.39 |  | schematic |
+| power | ≤ 32 mW | 3.29 |  |  |  | 28.71 |  | schematic |
 | duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.14 | 0.14 | schematic |
 | duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.14 | 2.4 | schematic |
 | lock_time | ≤ 5 us | 4.1 | 3.91 | 4.6 | 3.77 | 0.4 | 1.23 | model |
@@ -117,7 +117,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | logic_cases | ≥ 6 | 321 |  |  |  | 315 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.077 |  |  |  | 0.077 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.119 |  |  |  | 0.119 |  | layout of the logic |
 | flow_hold_slack | ≥ 0 ns | 0.02 |  |  |  | 0.02 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 7 |  |  |  | 3 |  | model |
@@ -128,8 +128,8 @@ The figures come from these runs:
 |---|---|
 | range_low, range_high, band_overlap | .ci/run of commit d82678e on a clean clone, whose DCO and dco bench are those of this release |
 | prescaler, divide_ratio, lock, reference_spur, duty, lock_time, bandwidth, peaking, jitter, agree, logic | .ci/run of commit 295f562 on a clean clone. The logic bench was run again outside CI after the benches moved to the register block, with the same figures |
-| power | the analog supply of the loop bench at tt in the run of 295f562 (2.29 mW) and the logic's 1.32 mW at the fast corner of the flow run below, added as the loop bench now adds them |
-| flow | one flow run outside CI on a copy of commit eb1d8c3 (Logic flow, Results) |
+| power | the analog supply of the loop bench at tt in the run of 295f562 (2.29 mW) and the logic's 1.00 mW at the fast corner of the flow run below, added as the loop bench now adds them |
+| flow | one flow run outside CI on a clone of commit c290e65 (Logic flow, Results) |
 | bringup | `signoff sim signoff/akita.toml bringup` on the tree of commit 557ec3e |
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.

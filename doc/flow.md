@@ -22,15 +22,15 @@ A flow that exits with an error, a missing report, a missing corner section, a p
 | ASAP7_USE_VT | LVT | the IP is specified in low-threshold devices |
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
 | ADDER_MAP_FILE | empty | see below |
-| ABC_AREA | 0 | abc maps for speed |
+| ABC_AREA | 1 | abc's area script: 10% fewer cells than its delay script and a quarter less routing time, with setup met at the slow corner |
 | CORNER | WC | synthesis maps at the slow corner |
 | CORNERS | slow fast (the kit's WC and BC NLDM Liberty) | repair and timing at both corners |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | |
 | SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 50 ps, 20 ps | repair aims past zero, so that detailed routing and extraction leave positive slack |
 | OR_SEED | 7 | |
-| NUM_CORES | from the environment, else the machine's core count | |
+| NUM_CORES | from the environment, else 2 | a fixed count, so that a run elsewhere repeats these settings; under signoff the flow shares the machine with the transistor benches |
 
-With the kit's adder map, Yosys builds every adder and comparator from the full- and half-adder cells FAx1 and HAxp5. Each comes in one weak size, so resizing can't speed up their carry chains, and the chain behind word missed setup at the slow corner by 0.73 ns after repair. With the adder map left empty, abc maps the arithmetic to ordinary gates, and the same RTL meets setup.
+With the kit's adder map, Yosys builds every adder and comparator from the full- and half-adder cells FAx1 and HAxp5. Each comes in one weak size, so resizing can't speed up their carry chains, and the chain behind word missed setup at the slow corner by 0.73 ns after repair. With the adder map left empty, abc maps the arithmetic to ordinary gates, and the same RTL met setup with abc's delay script. Once the trim's step search had left the path behind word (the failure note "Logic flow: CI ran out of time"), the area script met it as well.
 
 ## Constraints
 
@@ -58,15 +58,17 @@ OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_
 
 ## Results
 
-The figures come from the run `NUM_CORES=4 python3 benches/flow_bench.py --run RUN` on a copy of commit eb1d8c3, outside CI, which took 1,749 s of wall time beside a second flow run.
+The figures come from the run `python3 benches/flow_bench.py --run RUN` on a clone of commit c290e65 (two threads, the committed settings), outside CI, which took 1,355 s of wall time beside the fault run below.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | +0.077 | +0.581 |
-| hold slack (ns) | +0.039 | +0.020 |
-| total power at 250 MHz (mW) | 0.978 | 1.320 |
+| setup slack (ns) | +0.119 | +0.579 |
+| hold slack (ns) | +0.037 | +0.020 |
+| total power at 250 MHz (mW) | 0.713 | 1.000 |
 
-The route had no violations after five passes of the detailed router (4,849 in the first), and the block has 20,627 cells. Of the run's 1,711 s in the flow's steps, detailed routing took 900 s (3,361 s of CPU time on four threads), global routing with its pin access 277 s and synthesis 104 s, and the steps used 4,575 s of CPU time in all. The worst setup paths still start at word and end in the trim's step size (+0.077 ns), the PI filter's integrator and the band-step meter's step (about +0.11 ns), so the setup margin at the slow corner is small (doc/failures/logic-setup-slow-corner.md).
+The route had no violations after four passes of the detailed router (1,507 in the first), and the block has 12,003 cells (10,313 after synthesis, 773 of them flip-flops). The steps used 2,402 s of CPU time, of which detailed routing took 1,704 s (879 s of wall time) and global routing with its repair 341 s. A trial run of the same netlist on two threads beside two other flow runs used 1,763 s of CPU, detailed routing 1,309 s, so the CPU time of a run moves by about a quarter with the load beside it. That is three to four times the 10 minutes that "Akita-forward architecture" (Verification) gives the flow bench. The earlier netlist (20,627 cells) took 4,575 s, which CI could not fit (the failure note "Logic flow: CI ran out of time").
+
+The worst setup paths start at word and end in the PI filter's fine code (+0.119 ns at the slow corner) and the band-step meter's step (+0.126 ns); they were read with report_checks on the final database at the slow corner after the run, a step that the bench does not run.
 
 ## Power
 
@@ -76,8 +78,8 @@ logic_power_mw is OpenSTA's report_power at the fast corner (0.77 V, 25 °C), th
 
 The fault entry flow_hold_margin_sign (tests/faults/flow_hold_margin_sign.patch) writes the hold margin as -20 ps in flow/config.mk, a sign slip. Hold repair then stops 20 ps short of zero slack, and the paths that started between -20 ps and zero are left as they are. The row flow_hold_slack catches it.
 
-The patched copy of commit eb1d8c3, run beside the run above, ended with hold slack of -0.013 ns at the slow corner and -0.0002 ns at the fast one, with no route violations and setup met, so only flow_hold_slack fails.
+The patched clone of commit c290e65, run beside the run of Results, ended with hold slack of -0.0195 ns at the slow corner and +0.0006 ns at the fast one, with no route violations and setup met (+0.119 ns), so only flow_hold_slack fails.
 
 ## Plot
 
-doc/plots/logic_layout.png shows metals M1 to M7 of the routed block. It is generated by `$PYTHON_EXE benches/plot_logic_layout.py RUN --output doc/plots/logic_layout.png` (`make flow-plot` for build/flow) with KLayout from the final GDS of the run above, and the PNG names its generator in a text chunk.
+doc/plots/logic_layout.png shows metals M1 to M7 of the routed block. It is generated by `$PYTHON_EXE benches/plot_logic_layout.py RUN --output doc/plots/logic_layout.png` (`make flow-plot` for build/flow) with KLayout from the final GDS of the run of Results, and the PNG names its generator in a text chunk.
