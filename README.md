@@ -21,7 +21,7 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit 295f562 with shared/ beside it and an empty HOME, on 8 cores that also ran one agree bench outside CI for its first 25 minutes. That run ended SIGNOFF FAIL, for two reasons: its dco bench ran 416 s at tt against a time-out of 7 minutes (it had run 262 to 302 s in the CI run of d82678e; the time-out is now 10 minutes), and the agree rows, missed at ss_wire2, were put in signoff/pending only while it ran (signoff had read the list at its start). The three DCO rows below are therefore from the CI run of d82678e, whose DCO and dco bench are the same. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
+The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit d3c6823 with shared/ beside it and an empty HOME, on a machine of 8 cores with nothing else running. It ended SIGNOFF OPEN: every row was met except the two agreement rows at ss_wire2, which stand in signoff/pending. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Source, bench |
 |---|---|---|---|---|---|---|
@@ -49,16 +49,19 @@ The figures come from the whole `signoff run signoff/akita.toml` that .ci/run ma
 | Logic flow: setup slack, worst of slow and fast (ns) | ≥ 0 | 0.119 | | | | layout of the logic, flow |
 | Logic flow: hold slack, worst of slow and fast (ns) | ≥ 0 | 0.020 | | | | layout of the logic, flow |
 
-The loop bench measures the analog supply alone, since the logic runs in d_cosim, and adds the logic's power at 250 MHz from its flow (flow/logic_power.txt, written by the flow bench from a flow run of commit c290e65 outside CI); the row's 3.29 mW adds that 1.00 mW to the 2.29 mW of the run of 295f562 (a whole run of 2f31765, stopped before its end, gave 2.289 mW analog). The bring-up figures come from `signoff sim signoff/akita.toml bringup` on commit 557ec3e and the flow's from that flow run (Logic flow, Results).
+The loop bench measures the analog supply alone, since the logic runs in d_cosim, and adds the logic's power at 250 MHz from its flow (flow/logic_power.txt, written by the flow bench from a flow run of commit c290e65 outside CI, Logic flow, Results): the row's 3.29 mW is 2.29 mW of analog supply and 1.00 mW of logic. The flow bench in the same CI run gave the same slacks, violations and power as that flow run.
 
 ### Margins with doubled wire loads
 
 The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from that run's values.
 
-Figures of the whole sign-off run of .ci/run on a clean clone of 295f562. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+Figures of the whole .ci/run of commit d3c6823 on a clean clone. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
 |---|---|---|---|---|---|---|
+| range_low | at most 4 GHz | 1.332 | 2.668 | 1.332 | 2.668 |  |
+| range_high | at least 6 GHz | 6.668 | 0.6679 | 6.616 | 0.6163 |  |
+| band_overlap | at least 20 % | 37.87 | 17.87 | 37.3 | 17.3 |  |
 | prescaler_div4_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
 | prescaler_div5_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
 | prescaler_div4_low | at most 3.5 GHz | 1.5 | 2 | 1.5 | 2 |  |
@@ -78,13 +81,13 @@ Figures of the whole sign-off run of .ci/run on a clean clone of 295f562. A marg
 | agree_phase_step | at most 20 % | 17.33 | 2.67 | 22.86 | -2.86 | * |
 | agree_frequency_step | at most 20 % | 18.17 | 1.83 | 39.74 | -19.74 | * |
 
-Not measured at both corners: range_low, range_high, band_overlap, lock_typical, power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases.
+Not measured at both corners: lock_typical, power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases.
 
-The two marked rows are the agreement rows, which miss at ss_wire2 and are not yet mended (pending, with the reading above). Every other row keeps at ss_wire2 more than half of its margin at ss. range_low, range_high and band_overlap were not measured in that run (the dco time-out); in the run of d82678e their margins at ss and ss_wire2 were 2.668 and 2.668 GHz, 0.668 and 0.616 GHz, and 17.9 and 17.3 points.
+The two marked rows are the agreement rows, which miss at ss_wire2 and are not yet mended (pending, with the reading in Agreement bench, Runs made). Every other row keeps at ss_wire2 more than half of its margin at ss.
 
 ### Time
 
-Wall time of each bench in that run (signoff runs the corners and benches side by side on 8 cores): dco 407 to 416 s (262 to 302 s in the run of d82678e), duty 280 to 314 s, loop 1,490 to 2,328 s, model: block fit (DCO, divider, TDC) 422 to 472 s, model run 31 to 34 s and noise budget 78 to 114 s; agree 1,694 to 2,101 s; logic 71 s. The short tests took 563 s. The faults took 786 s (all three caught). The whole .ci/run of d82678e took 4,131 s of wall time.
+Wall time of each bench in that run (signoff runs the corners and benches side by side on 8 cores): divider 125 to 197 s, duty 207 to 218 s, loop 1,314 to 2,181 s, model: block fit (DCO 226 to 257 s, divider 25 to 30 s, TDC 151 to 168 s), model run 31 to 37 s and noise budget 86 to 111 s; agree 1,979 to 2,445 s; logic 65 s; flow 1,863 s on two threads; bring-up under a second. make all and the short tests took about 10 minutes (tests 583 s), the spec check 3,496 s and the faults 1,193 s (all four caught; the flow fault ran the whole flow again in 20 minutes). The whole .ci/run took 5,601 s of wall time.
 
 Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 

@@ -90,47 +90,39 @@ Every row of the specification is in the table, at each corner at which it appli
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Least margin | Margin at ss_wire2 | Source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 4 GHz | 2.15 | 1.33 | 3.48 | 1.33 | 0.52 | 2.67 | schematic |
-| range_high | ≥ 6 GHz | 9.67 | 6.67 | 14.04 | 6.62 | 0.62 | 0.62 | schematic |
-| band_overlap | ≥ 20 % | 52.3 | 37.9 | 65.7 | 37.3 | 17.3 | 17.3 | schematic |
+| range_low | ≤ 4 GHz | 2.145 | 1.332 | 3.477 | 1.332 | 0.5229 | 2.668 | schematic |
+| range_high | ≥ 6 GHz | 9.669 | 6.668 | 14.04 | 6.616 | 0.6163 | 0.6163 | schematic |
+| band_overlap | ≥ 20 % | 52.3 | 37.87 | 65.68 | 37.3 | 17.3 | 17.3 | schematic |
 | prescaler_div4_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div5_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div4_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | prescaler_div5_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | divide_ratio | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| prescaler_div4_power (stretch) | ≤ 0.6 | 0.739 (unmet) | 0.746 (unmet) | 0.735 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
+| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7386 (unmet) | 0.7459 (unmet) | 0.7347 (unmet) | 0.7578 (unmet) | -0.1578 | -0.1578 | schematic |
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
-| reference_spur | ≤ -35 dBc | -64.2 | -61.6 | -59.8 | -61.9 | 24.8 | 26.9 | schematic |
-| power | ≤ 32 mW | 3.29 |  |  |  | 28.71 |  | schematic |
-| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.14 | 0.14 | schematic |
-| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.14 | 2.4 | schematic |
-| lock_time | ≤ 5 us | 4.1 | 3.91 | 4.6 | 3.77 | 0.4 | 1.23 | model |
-| bandwidth_low | ≥ 8 MHz | 10.61 | 9.15 | 9.95 | 10.36 | 1.15 | 2.36 | model |
-| bandwidth_high | ≤ 12 MHz | 10.61 | 9.15 | 9.95 | 10.36 | 1.39 | 1.64 | model |
-| peaking | ≤ 1.5 dB | 0.63 | 0.69 | 0.67 | 0.64 | 0.81 | 0.86 | model |
-| jitter | ≤ 5 ps | 1.42 | 1.78 | 1.18 | 1.85 | 3.15 | 3.15 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.42 | 1.78 | 1.18 | 1.85 | 2.15 | 2.15 | model |
-| agree_phase_step | ≤ 20 % | 14.7 | 17.3 | 9.3 | 22.9 (unmet) | -2.9 | -2.9 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 14 | 18.2 | 9.5 | 39.7 (unmet) | -19.7 | -19.7 | model and schematic |
+| reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
+| power | ≤ 32 mW | 3.289 |  |  |  | 28.71 |  | schematic |
+| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
+| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
+| lock_time | ≤ 5 us | 4.098 | 3.906 | 4.598 | 3.774 | 0.402 | 1.226 | model |
+| bandwidth_low | ≥ 8 MHz | 10.61 | 9.148 | 9.949 | 10.36 | 1.148 | 2.36 | model |
+| bandwidth_high | ≤ 12 MHz | 10.61 | 9.148 | 9.949 | 10.36 | 1.392 | 1.64 | model |
+| peaking | ≤ 1.5 dB | 0.629 | 0.686 | 0.668 | 0.639 | 0.814 | 0.861 | model |
+| jitter | ≤ 5 ps | 1.424 | 1.783 | 1.177 | 1.849 | 3.151 | 3.151 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.424 | 1.783 | 1.177 | 1.849 | 2.151 | 2.151 | model |
+| agree_phase_step | ≤ 20 % | 14.69 | 17.33 | 9.31 | 22.86 (unmet) | -2.86 | -2.86 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 14.02 | 18.17 | 9.53 | 39.74 (unmet) | -19.74 | -19.74 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | logic_cases | ≥ 6 | 321 |  |  |  | 315 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.119 |  |  |  | 0.119 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.02 |  |  |  | 0.02 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1193 |  |  |  | 0.1193 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0196 |  |  |  | 0.0196 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 7 |  |  |  | 3 |  | model |
 
-The figures come from these runs:
-
-| Rows | Run |
-|---|---|
-| range_low, range_high, band_overlap | .ci/run of commit d82678e on a clean clone, whose DCO and dco bench are those of this release |
-| prescaler, divide_ratio, lock, reference_spur, duty, lock_time, bandwidth, peaking, jitter, agree, logic | .ci/run of commit 295f562 on a clean clone. The logic bench was run again outside CI after the benches moved to the register block, with the same figures |
-| power | the analog supply of the loop bench at tt in the run of 295f562 (2.29 mW) and the logic's 1.00 mW at the fast corner of the flow run below, added as the loop bench now adds them |
-| flow | one flow run outside CI on a clone of commit c290e65 (Logic flow, Results) |
-| bringup | `signoff sim signoff/akita.toml bringup` on the tree of commit 557ec3e |
+Every figure of the table comes from one run: the whole .ci/run of commit d3c6823 on a clean clone with an empty HOME, which took 5,601 s on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the loop bench's analog supply at tt (2.289 mW) plus the logic's 1.000 mW at the fast corner of the flow, which the loop bench reads from flow/logic_power.txt (written from the flow run of commit c290e65, Logic flow, Results); the flow bench of the same CI run gave the same slacks, route violations and power.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
@@ -138,9 +130,9 @@ The jitter is an estimate of the noise budget from simulated sensitivities and d
 
 | Row | Best figure | Status |
 |---|---|---|
-| agree_phase_step | 22.9% at ss_wire2 (limit 20) | met at tt, ss and ff. At ss_wire2 the model's loop gain reads high, and the TDC's fitted thresholds differ from the line's own LSB. One attempt recorded (Agreement bench, Runs made) |
-| agree_frequency_step | 39.7% at ss_wire2 (limit 20) | as agree_phase_step |
-| prescaler_div4_power (stretch) | 0.735 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
+| agree_phase_step | 22.86% at ss_wire2 (limit 20) | met at tt, ss and ff. At ss_wire2 the model's loop gain reads high, and the TDC's fitted thresholds differ from the line's own LSB. One attempt recorded (Agreement bench, Runs made) |
+| agree_frequency_step | 39.74% at ss_wire2 (limit 20) | as agree_phase_step |
+| prescaler_div4_power (stretch) | 0.7347 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
 
 Each unmet row except the stretch row stands in the pending list with its reason, so the release bars are not met yet.
 
