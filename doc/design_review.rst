@@ -77,3 +77,73 @@ The architecture was reviewed against the specification and the locked limits be
      - medium
      - The agree bench finds its presets and TDC thresholds once, then runs the phase step and the frequency step as two transistor runs side by side, each in its own folder with one thread.
      - The agree bench runs three transistor runs side by side (phase step, frequency step and the printed one-fine-code step) after the block fit and the presets, which also run side by side. At tt it took 1,341 s of wall time and 3,408 s of CPU on a loaded machine (a run of commit 88a3463 outside CI). In the whole CI run of d82678e, with every corner's benches sharing 8 cores, it took 1,704, 1,555 and 1,999 s of wall time at tt, ss and ff (it stopped early at ss_wire2); a run at ss_wire2 of 295f562 outside CI took 1,439 s.
+
+Review of the signed-off design
+-------------------------------
+
+After the register block, the bring-up code and the logic's flow were in, the design as built was read again, the leaf cells, decks and analog benches as a PLL designer reads them, and the logic, models, benches and bring-up code. The reading used a few short ngspice and Icarus runs and small discrete-time sketches. U10 comes from a loop bench run beside a whole sign-off run, and U11 from the logs of a whole sign-off run of bccbb97. Findings U2, U3, U4 and U8 belong to the DCO's revision, which is not built yet: their rows stand in the pending list and their tests are named here as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - U1
+     - The band search declared a ratio too slow when band 0 at fine 64 counted short, and too fast for band 31 at fine 64. At ss_wire2 band 0 runs 6.616 GHz at fine 0 and about 6.02 GHz at fine 64, so N = 24 sat within one count of error 2 while the range row showed 0.62 GHz of margin.
+     - high
+     - A ratio is declared out of reach only after the end band fails with fine at its own end (band 0 at fine 0, band 31 at fine 127).
+     - The logic bench with fits of all four corners on the present DCO, N = 16 and 24 from reset at each, and a fit whose band 0 at fine 64 is one count short of N = 24 while fine 0 reaches it, which must lock. A fit that can't reach N = 24 at fine 0 still returns error 2 (the bring-up case).
+   * - U2
+     - In lock the filter's first-order error feedback toggles two fine codes with period 1/α. A 4.67 MHz code step gives tones near -35 dBc at α·f_ref, which the reference-spur row, fitting f_ref alone, can't see. A noiseless tt loop run shows 1.63 ps rms of deterministic time error.
+     - high
+     - A 4-bit sub-LSB bank of single-fin loads with second-order error feedback and dither, and a row on the largest spur at any offset.
+     - Not built yet (the DCO revision): the model's phase spectrum in lock over 2048 cycles at 8 or more settled fractions at every corner (spur_any), one transistor run of 256 locked cycles at tt against the model, and the jitter figure with the deterministic time error added.
+   * - U3
+     - Off far plates of the coarse bank sit at vdd through their resistors and ride the ring's swing, so at ff, band 0, fine 0 every off switch sees 1.05 V from drain to gate and body.
+     - high
+     - Off plates near mid-supply, and no device above 0.81 V across any two terminals.
+     - Not built yet (the DCO revision): the dco and divider benches' peak voltage across any two terminals at every corner (dco_stress, divider_stress).
+   * - U4
+     - duty_low passes by 0.14 to 0.19 points at ss and ss_wire2 with 24 seeds, while the mean-less-3σ bound has a standard error of about 0.6 points.
+     - medium
+     - A wider clk tap with the ff failure of the last widening mended on the div side, and enough seeds that the bound's error is under a third of its margin.
+     - Not built yet (the DCO revision): the duty bench at every corner with the seed count and the bound's standard error printed.
+   * - U5
+     - The HOLD synchroniser reset to 0 with rst_n, so a pulse of rst_n with CTRL.HOLD set let the loop out of reset for one reference cycle (dco_en high, state START at 50 ns in an Icarus run).
+     - medium
+     - The core reset is asserted from HOLD directly and only its release is synchronised.
+     - The reset test's case that pulses rst_n with HOLD set and watches dco_en and the divider's ratio inputs on every ref_clk edge.
+   * - U6
+     - error_code and state change on one edge and cross into the bus domain bit by bit, so a poll could read TOO_FAST (3) as BAD_RATIO (1).
+     - medium
+     - The bring-up code acts on an error code only when two reads of STATUS agree.
+     - The bring-up case whose model changes status between the two halves of a read, which must return the later error.
+   * - U7
+     - The power row added 1.000 mW read from a file written by an earlier flow run at the fast library, so a change of the logic left the row unchanged.
+     - medium
+     - Two rows: the analog supply of the closed loop (at most 28 mW) and the routed logic at the typical library from the flow bench's own run (at most 4 mW).
+     - The flow bench's power figure parsed from its own report (tests with a known report and a missing or garbled one). The loop bench reads no file of another bench.
+   * - U8
+     - The DCO shares the 0.7 V rail with the logic. At about 9 GHz/V of pushing, 1 mV of ripple at 250 MHz gives about -35 dBc.
+     - high
+     - A supply port of its own for the DCO, its pushing measured at every corner and the allowed ripple stated. A regulator is later work.
+     - Not built yet (the DCO revision): the model bench's pushing at every corner and the datasheet's ripple for a spur under -40 dBc.
+   * - U9
+     - The product's calibration never ran on transistors, since every loop row starts from presets that the bench computes.
+     - low
+     - The product's trim is run on transistors at tt once to its end.
+     - make trim-tt, recorded in the loop page against the model's g at tt.
+   * - U10
+     - Benches stopped their own runs by the clock (300 s for a preset or noise run, 1,800 s for vvp, 900 s for a build), and a loop bench at ss_wire2 beside a whole sign-off run stopped with "band4_fine64_search timed out".
+     - medium
+     - Every inner run is bounded by count (time steps, cycles, retries), and signoff's minutes bound the bench.
+     - No seconds limit stays in the bench scripts; the whole sign-off run.
+   * - U11
+     - The model's TDC read narrow at the slow corners: the fitted LSB was 8.083 ps against the line's 9.223 ps at ss and 9.576 against 11.464 at ss_wire2, where 11 of 32 TDC words were still moving 25 ps before the retime capture. A narrow LSB makes the model's g read high.
+     - medium
+     - The thresholds are fitted from TDC runs whose cycles let every word settle, and the fit is held against the line's own delay at every corner.
+     - The agreement attempts at ss_wire2 recorded in the agreement page, with the fitted and line LSB printed side by side at every corner.
