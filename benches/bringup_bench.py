@@ -20,17 +20,16 @@ from measure.errors import MeasurementError  # noqa: E402
 from model.params import format_params, read_params  # noqa: E402
 
 BINARY = ROOT / "build" / "bringup" / "Vbringup_tb"
-BUILD_TIMEOUT_S = 900
-RUN_TIMEOUT_S = 300
 
 LOCK_LIMIT_US = 5.0
 ERROR_TOO_SLOW = 2
+ERROR_TOO_FAST = 3
 
 # keys every result line carries, from the testbench and from the code's own report
 BENCH_KEYS = ["ratio", "complete", "accesses", "bus_errors", "bad_offsets", "cycles", "lock_us", "lost_after_us",
               "relock_us", "locked_cycles", "was_locked", "held", "watched", "dut_band", "dut_fine_low",
               "dut_fine_high", "dut_band_step", "dut_trim_g", "dut_kp", "dut_ki", "dut_state", "dut_error",
-              "dut_lock_lost", "model_errors"]
+              "dut_lock_lost", "model_errors", "torn_reads", "mixed_errors"]
 LOOP_KEYS = ["status", "wait_cycles", "state", "error_code", "locked", "lock_lost", "band", "fine", "band_step",
              "trim_g", "kp", "ki"]
 CALL_KEYS = ["reads", "writes", "waits"]
@@ -41,6 +40,7 @@ PRINTED = {
     "relock": ["lock_us", "lost_after_us", "relock_us", "relock_band", "relock_band_step", "sticky",
                "after_lock_lost", "accesses"],
     "range": ["status", "error_code", "band", "locked_cycles", "accesses"],
+    "torn": ["status", "error_code", "band", "torn_reads", "mixed_errors", "accesses"],
     "argument": ["status", "accesses"],
 }
 
@@ -55,6 +55,7 @@ class Case:
     program: str
     ratio: int
     kind: str
+    error: int = 0
 
     @property
     def line(self):
@@ -77,10 +78,26 @@ def tt_cases():
     return cases
 
 
+def slow_cases():
+    return [Case("range_n24", "bringup", 24, "range", ERROR_TOO_SLOW)]
+
+
+# every STATUS read that differs from the last one is torn, so the error code first reads 1
+def fast_cases():
+    return [Case("range_n16", "bringup", 16, "range", ERROR_TOO_FAST),
+            Case("torn_range_n16", "torn", 16, "torn", ERROR_TOO_FAST)]
+
+
 def slow_fit(fit):
     """The tt fit with its whole range below N = 24, as the logic bench makes it."""
     _, high = fits.frequency_range(fit)
     return fits.with_scaled_periods(fit, high / (24 * fits.F_REF * (1 - UNREACHABLE_MARGIN)), "unreachable_slow")
+
+
+def fast_fit(fit):
+    """The tt fit with its whole range above N = 16, as the logic bench makes it."""
+    low, _ = fits.frequency_range(fit)
+    return fits.with_scaled_periods(fit, low / (16 * fits.F_REF * (1 + UNREACHABLE_MARGIN)), "unreachable_fast")
 
 
 # result lines
@@ -190,14 +207,18 @@ def judge(case, values):
     check(notes, values["complete"] == 1, "the code did not finish within the cycle or access count")
     check(notes, values["bad_offsets"] == 0, "offset outside the register block")
     check(notes, values["model_errors"] == 0, f"{values['model_errors']} model errors")
+    if case.kind == "torn":
+        check(notes, values["mixed_errors"] > 0, "no read returned a mixed error code")
+    else:
+        check(notes, values["torn_reads"] == 0, f"{values['torn_reads']} torn reads in an untorn case")
     if case.kind == "argument":
         check(notes, values["status"] == "bad_argument", f"status {values['status']}, not bad_argument")
         check(notes, values["accesses"] == 0, f"{values['accesses']} bus accesses")
         check(notes, values["reads"] + values["writes"] + values["waits"] == 0, "the code called the platform")
-    elif case.kind == "range":
+    elif case.kind in ("range", "torn"):
         check(notes, values["status"] == "range", f"status {values['status']}, not range")
-        check(notes, values["error_code"] == ERROR_TOO_SLOW, f"logic error {values['error_code']} read")
-        check(notes, values["dut_error"] == ERROR_TOO_SLOW, f"logic error {values['dut_error']} at the end")
+        check(notes, values["error_code"] == case.error, f"logic error {values['error_code']} read")
+        check(notes, values["dut_error"] == case.error, f"logic error {values['dut_error']} at the end")
         check(notes, values["locked"] == 0 and values["locked_cycles"] == 0 and values["lock_us"] < 0,
               "lock was claimed")
         check(notes, values["bus_errors"] == 0, f"{values['bus_errors']} bus errors")
@@ -268,25 +289,25 @@ def lock_times(outcomes):
 
 def build(skip):
     if not skip:
-        result = subprocess.run(["make", "-j2", "bringup"], cwd=ROOT, capture_output=True, text=True,
-                                timeout=BUILD_TIMEOUT_S)
+        result = subprocess.run(["make", "-j2", "bringup"], cwd=ROOT, capture_output=True, text=True)
         if result.returncode != 0:
             raise BenchError(f"make bringup failed:\n{(result.stdout + result.stderr)[-3000:]}")
     if not os.access(BINARY, os.X_OK):
         raise BenchError(f"{BINARY} is missing; run make bringup")
 
 
-def run_binary(folder, params, cases, timeout=RUN_TIMEOUT_S):
-    """The testbench's output, or the reason the run failed as a whole."""
+def run_binary(folder, params, cases):
+    """The testbench's output, or the reason the run failed as a whole.
+
+    The testbench bounds every case by its own counts of cycles and transfers; signoff's minutes
+    bound the bench.
+    """
     case_file = folder / "cases.txt"
     case_file.write_text("".join(case.line + "\n" for case in cases))
     log = folder / "run.log"
     command = [str(BINARY), f"+model_params={params}", f"+cases={case_file}"]
-    try:
-        with open(log, "w") as output:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        return log.read_text(), f"stopped after {timeout} s"
+    with open(log, "w") as output:
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text()
     if result.returncode != 0:
         return text, f"ended with code {result.returncode}"
@@ -322,15 +343,19 @@ def main(argv=None):
             raise BenchError(f"{arguments.fit} is missing")
         fit = read_params(arguments.fit)
         slow = slow_fit(fit)
+        fast = fast_fit(fit)
         work = arguments.work or pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="bringup_"))
         work = work.resolve()
         work.mkdir(parents=True, exist_ok=True)
         build(arguments.no_build)
         outcomes, problem = run_cases(work, "tt", fit, f"fit tt from {arguments.fit}", tt_cases())
-        more, other = run_cases(work, "unreachable_slow", slow, "fit tt with every period scaled out of reach",
-                                [Case("range_n24", "bringup", 24, "range")])
-        outcomes += more
-        problems = [text for text in (problem, other) if text is not None]
+        problems = [problem]
+        for label, variant, cases in (("unreachable_slow", slow, slow_cases()),
+                                      ("unreachable_fast", fast, fast_cases())):
+            more, problem = run_cases(work, label, variant, f"fit tt with every period scaled to {label}", cases)
+            outcomes += more
+            problems.append(problem)
+        problems = [text for text in problems if text is not None]
     except (BenchError, MeasurementError, OSError, subprocess.SubprocessError) as error:
         print(f"bringup: {error}", file=sys.stderr)
         return 1

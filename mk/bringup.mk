@@ -27,10 +27,10 @@ $(BRINGUP_DIR)/libbringup.a: $(BRINGUP_OBJECTS)
 # function (a Verilator bug fixed after 5.046), and the testbench's case loops call suspending tasks.
 # The binary is removed first because Verilator's own make does not relink it when only the
 # library has changed.
-$(BRINGUP_DIR)/Vbringup_tb: $$(MODEL_SV) $$(MODEL_RTL) benches/bringup/bringup_tb.sv $(BRINGUP_DIR)/libbringup.a \
-  mk/bringup.mk
+$(BRINGUP_DIR)/Vbringup_tb: $$(MODEL_SV) $$(MODEL_RTL) benches/bringup/bringup_tb.sv rtl/akita_bus_host.svh \
+  $(BRINGUP_DIR)/libbringup.a mk/bringup.mk
 	rm -f $@
-	verilator --binary --timing -fno-life --build-jobs 2 --top-module bringup_tb -Mdir $(BRINGUP_DIR)/obj \
+	verilator --binary --timing -fno-life --build-jobs 2 --top-module bringup_tb -Irtl -Mdir $(BRINGUP_DIR)/obj \
 	  -o $(abspath $@) $(filter %.sv,$^) $(abspath $(BRINGUP_DIR)/libbringup.a) >$(BRINGUP_DIR)/verilator.log 2>&1 \
 	  || { tail -40 $(BRINGUP_DIR)/verilator.log; exit 1; }
 	test -x $@

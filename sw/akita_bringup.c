@@ -51,11 +51,47 @@ static void take_status(struct akita_loop *loop, uint32_t value)
     loop->error_code = AKITA_STATUS_ERROR(value);
 }
 
+/* STATUS and CODES cross into the bus domain bit by bit, so a read taken while a field changes can
+   mix old and new bits (TOO_FAST read as BAD_RATIO). value holds a read already made; the register
+   is read again until two reads in a row agree, at most AKITA_STABLE_READS reads in all. */
+static int confirm_register(const struct akita_platform *platform, uint32_t offset, uint32_t *value, bool *stable)
+{
+    uint32_t next;
+    unsigned reads;
+    int status;
+
+    *stable = false;
+    for (reads = 1; reads < AKITA_STABLE_READS && !*stable; reads++) {
+        status = read_register(platform, offset, &next);
+        if (status != AKITA_OK)
+            return status;
+        *stable = next == *value;
+        *value = next;
+    }
+    return AKITA_OK;
+}
+
+static int read_stable(const struct akita_platform *platform, uint32_t offset, uint32_t *value, bool *stable)
+{
+    int status;
+
+    status = read_register(platform, offset, value);
+    if (status != AKITA_OK)
+        return status;
+    return confirm_register(platform, offset, value, stable);
+}
+
+static bool held_idle(const struct akita_loop *loop)
+{
+    return loop->state == AKITA_STATE_IDLE && !loop->locked && loop->error_code == 0;
+}
+
 /* HOLD reaches the loop two or three reference edges after the write, and STATUS follows later */
 static int wait_hold(const struct akita_platform *platform, struct akita_loop *loop)
 {
     uint32_t value;
     uint32_t waited;
+    bool stable;
     int status;
 
     for (waited = 0; waited < AKITA_HOLD_WAIT_CYCLES; waited += AKITA_SETTLE_CYCLES) {
@@ -64,7 +100,15 @@ static int wait_hold(const struct akita_platform *platform, struct akita_loop *l
         if (status != AKITA_OK)
             return status;
         take_status(loop, value);
-        if (loop->state == AKITA_STATE_IDLE && !loop->locked && loop->error_code == 0)
+        if (!held_idle(loop))
+            continue;
+
+        /* a state change torn in the read can show IDLE early */
+        status = confirm_register(platform, AKITA_STATUS, &value, &stable);
+        if (status != AKITA_OK)
+            return status;
+        take_status(loop, value);
+        if (stable && held_idle(loop))
             return AKITA_OK;
     }
     return AKITA_HOLD_FAILED;
@@ -126,6 +170,7 @@ int akita_wait_lock(const struct akita_platform *platform, uint32_t limit_cycles
 {
     uint32_t value;
     uint32_t waited;
+    bool stable;
     int status;
 
     if (!platform_usable(platform) || loop == NULL)
@@ -137,8 +182,18 @@ int akita_wait_lock(const struct akita_platform *platform, uint32_t limit_cycles
             return status;
         take_status(loop, value);
         loop->wait_cycles = waited;
-        if (loop->error_code != 0)
-            return logic_error_status(loop->error_code);
+
+        /* an error code is acted on only when two reads agree */
+        if (loop->error_code != 0) {
+            status = confirm_register(platform, AKITA_STATUS, &value, &stable);
+            if (status != AKITA_OK)
+                return status;
+            take_status(loop, value);
+            if (!stable)
+                return AKITA_UNSTABLE_READ;
+            if (loop->error_code != 0)
+                return logic_error_status(loop->error_code);
+        }
         if (loop->locked)
             return AKITA_OK;
         if (waited >= limit_cycles)
@@ -151,31 +206,22 @@ int akita_read_loop(const struct akita_platform *platform, struct akita_loop *lo
 {
     uint32_t value;
     uint32_t codes;
-    unsigned reads;
+    bool status_stable;
     bool stable;
     int status;
 
     if (!platform_usable(platform) || loop == NULL)
         return AKITA_BAD_ARGUMENT;
 
-    status = read_register(platform, AKITA_STATUS, &value);
+    status = read_stable(platform, AKITA_STATUS, &value, &status_stable);
     if (status != AKITA_OK)
         return status;
     take_status(loop, value);
 
-    /* fine moves every reference cycle in lock, and its bits can pass the synchroniser in
-       different bus cycles, so a value is kept only when two reads in a row agree */
-    status = read_register(platform, AKITA_CODES, &codes);
+    /* fine moves every reference cycle in lock */
+    status = read_stable(platform, AKITA_CODES, &codes, &stable);
     if (status != AKITA_OK)
         return status;
-    stable = false;
-    for (reads = 1; reads < AKITA_STABLE_READS && !stable; reads++) {
-        status = read_register(platform, AKITA_CODES, &value);
-        if (status != AKITA_OK)
-            return status;
-        stable = value == codes;
-        codes = value;
-    }
     loop->band = AKITA_CODES_BAND(codes);
     loop->fine = AKITA_CODES_FINE(codes);
     loop->band_step = AKITA_CODES_BAND_STEP(codes);
@@ -191,7 +237,7 @@ int akita_read_loop(const struct akita_platform *platform, struct akita_loop *lo
     loop->kp = AKITA_GAINS_KP(value);
     loop->ki = AKITA_GAINS_KI(value);
 
-    return stable ? AKITA_OK : AKITA_UNSTABLE_READ;
+    return stable && status_stable ? AKITA_OK : AKITA_UNSTABLE_READ;
 }
 
 int akita_take_lock_lost(const struct akita_platform *platform, bool *was_lost)

@@ -19,12 +19,15 @@ module bringup_tb;
     localparam int REQUEST_DISTURB = 4;
     localparam int REQUEST_DONE = 5;
 
-    localparam int CTRL = 'h00;
     localparam int CTRL_HOLD = 1;
 
     localparam real REF_PERIOD_PS = 4000.0;
-    localparam real BUS_PERIOD_PS = 10000.0;
+    localparam real BUS_HALF_PS = 5000.0;
     localparam real BUS_START_PS = 1300.0;
+
+    // a torn STATUS read takes these bits from the new value and the rest from the last read
+    localparam logic [31:0] TEAR_NEW_BITS = 32'h0000_01ff;
+    localparam logic [31:0] ERROR_BITS = 32'h0000_0700;
 
     // a case that runs past either count is cut off and reported incomplete
     localparam int CASE_CYCLES = 12000;
@@ -77,6 +80,8 @@ module bringup_tb;
     real         dco_rise_ps;
     real         edge_offset_ps;
     int          model_errors;
+
+    `include "akita_bus_host.svh"
 
     akita_model_top dut (
         .ref_in          (ref_in),
@@ -137,9 +142,9 @@ module bringup_tb;
         #(BUS_START_PS);
         forever begin
             bus_clk = 1'b1;
-            #(BUS_PERIOD_PS / 2.0);
+            #(BUS_HALF_PS);
             bus_clk = 1'b0;
-            #(BUS_PERIOD_PS / 2.0);
+            #(BUS_HALF_PS);
         end
     end
 
@@ -152,6 +157,11 @@ module bringup_tb;
     int      bad_offsets;
     int      locked_cycles;
     int      errors_at_start;
+    bit      tear;
+    bit      status_seen;
+    int      last_status;
+    int      torn_reads;
+    int      mixed_errors;
     realtime release_time;
     realtime lock_time;
     realtime disturb_time;
@@ -179,41 +189,48 @@ module bringup_tb;
         return (later - earlier) * 1.0e-6;
     endfunction
 
-    // APB3: setup phase, access phase sampled before the edge that completes it
+    // one transfer of the code; an unknown prdata or pslverr, or pready low, is a bus error
     task automatic transfer(input bit write, input int offset, input int data, output int read_data,
                             output int error);
+        logic [31:0] word;
+        logic        refused;
+
         read_data = 0;
         error = 1;
         if (offset < 0 || offset > 63) begin
             bad_offsets++;
             return;
         end
-        @(negedge bus_clk);
-        psel = 1'b1;
-        penable = 1'b0;
-        pwrite = write;
-        paddr = 6'(offset);
-        pwdata = 32'(data);
-        @(negedge bus_clk);
-        penable = 1'b1;
-        #(BUS_PERIOD_PS / 4.0);
-        read_data = write ? 0 : int'(prdata);
-        error = pslverr === 1'b1 ? 1 : 0;
-        if (pready !== 1'b1 || $isunknown(pslverr) || (!write && $isunknown(prdata)))
-            error = 1;
-        @(posedge bus_clk);
-        #(SAMPLE_PS);
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
+        bus_transfer(write, 6'(offset), 32'(data), word, refused);
+        read_data = write ? 0 : int'(word);
+        error = refused === 1'b0 && pready === 1'b1 && (write || !$isunknown(word)) ? 0 : 1;
         accesses++;
         if (error != 0)
             bus_errors++;
-        if (write && offset == CTRL && (data & CTRL_HOLD) == 0 && error == 0) begin
+        if (tear && !write && offset == int'(STATUS) && error == 0)
+            read_data = torn_status(read_data);
+        if (write && offset == int'(CTRL) && (data & CTRL_HOLD) == 0 && error == 0) begin
             release_time = $realtime;
             lock_time = -1.0;
         end
     endtask
+
+    // a read whose value differs from the last STATUS read mixes the two, as if the high bits had
+    // not yet passed the synchroniser: error 0 to 3 reads as 1
+    function automatic int torn_status(input int value);
+        int torn;
+
+        torn = value;
+        if (status_seen && value != last_status) begin
+            torn = (value & TEAR_NEW_BITS) | (last_status & ~TEAR_NEW_BITS);
+            torn_reads++;
+            if ((torn & ERROR_BITS) != (value & ERROR_BITS) && (torn & ERROR_BITS) != (last_status & ERROR_BITS))
+                mixed_errors++;
+        end
+        status_seen = 1'b1;
+        last_status = value;
+        return torn;
+    endfunction
 
     task automatic wait_cycles(input int cycles);
         for (int k = 0; k < cycles && case_cycles <= CASE_CYCLES; k++)
@@ -239,7 +256,8 @@ module bringup_tb;
 
     // one program of the bring-up code from its own reset, then the loop watched for WATCH_CYCLES
 
-    task automatic run_case(input string name, input string kind, input int code_program, input int ratio);
+    task automatic run_case(input string name, input string kind, input int code_program, input int ratio,
+                            input bit torn);
         int    request;
         int    offset;
         int    data;
@@ -269,6 +287,11 @@ module bringup_tb;
         lost_time = -1.0;
         relock_time = -1.0;
         errors_at_start = model_errors;
+        tear = torn;
+        status_seen = 1'b0;
+        last_status = 0;
+        torn_reads = 0;
+        mixed_errors = 0;
         watching = 1'b1;
 
         if (bringup_begin(code_program, ratio) != 0)
@@ -322,13 +345,14 @@ module bringup_tb;
         end
         tdc_check_range = 1'b0;
         watching = 1'b0;
+        tear = 1'b0;
 
-        $display("result %s %s ratio %0d complete %0d accesses %0d bus_errors %0d bad_offsets %0d cycles %0d lock_us %0.4f lost_after_us %0.4f relock_us %0.4f locked_cycles %0d was_locked %0d held %0d watched %0d dut_band %0d dut_fine_low %0d dut_fine_high %0d dut_band_step %0d dut_trim_g %0d dut_kp %0d dut_ki %0d dut_state %0d dut_error %0d dut_lock_lost %0d model_errors %0d%s",
+        $display("result %s %s ratio %0d complete %0d accesses %0d bus_errors %0d bad_offsets %0d cycles %0d lock_us %0.4f lost_after_us %0.4f relock_us %0.4f locked_cycles %0d was_locked %0d held %0d watched %0d dut_band %0d dut_fine_low %0d dut_fine_high %0d dut_band_step %0d dut_trim_g %0d dut_kp %0d dut_ki %0d dut_state %0d dut_error %0d dut_lock_lost %0d model_errors %0d torn_reads %0d mixed_errors %0d%s",
                  name, kind, ratio, complete, accesses, bus_errors, bad_offsets, case_cycles,
                  microseconds(lock_time, release_time), microseconds(lost_time, disturb_time),
                  microseconds(relock_time, disturb_time), locked_cycles, was_locked, held, WATCH_CYCLES,
                  at_band, fine_low, fine_high, at_band_step, at_trim_g, at_kp, at_ki, state, error_code,
-                 lock_lost, model_errors - errors_at_start, report);
+                 lock_lost, model_errors - errors_at_start, torn_reads, mixed_errors, report);
     endtask
 
     // case list
@@ -354,6 +378,7 @@ module bringup_tb;
         ref_period = REF_PERIOD_PS;
         ref_phase = 0.0;
         watching = 1'b0;
+        tear = 1'b0;
         cases_run = 0;
 
         forever begin
@@ -362,9 +387,11 @@ module bringup_tb;
                 break;
             cases_run++;
             if (kind == "bringup")
-                run_case(name, kind, PROGRAM_BRINGUP, ratio);
+                run_case(name, kind, PROGRAM_BRINGUP, ratio, 1'b0);
+            else if (kind == "torn")
+                run_case(name, kind, PROGRAM_BRINGUP, ratio, 1'b1);
             else if (kind == "relock")
-                run_case(name, kind, PROGRAM_RELOCK, ratio);
+                run_case(name, kind, PROGRAM_RELOCK, ratio, 1'b0);
             else
                 $fatal(1, "bringup_tb: unknown case kind %s", kind);
         end

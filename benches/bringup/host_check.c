@@ -25,6 +25,12 @@ struct fake {
     bool clear_ignored;
     bool hold_ignored;
     bool codes_moving;
+    bool status_torn;
+    bool error_moving;
+    bool status_seen;
+    uint32_t last_status;
+    unsigned mixed_errors;
+    unsigned status_reads;
     unsigned codes_reads;
     int error_on_offset;
     unsigned accesses;
@@ -49,6 +55,24 @@ static uint32_t fake_status(const struct fake *fake)
     return value | 2u;
 }
 
+/* a read that differs from the last one takes bits 8:0 from the new value and the rest from the last
+   read, as the testbench tears it: error 0 to 3 reads as 1 */
+static uint32_t torn_status(struct fake *fake, uint32_t value)
+{
+    uint32_t torn;
+
+    torn = value;
+    if (fake->status_seen && value != fake->last_status) {
+        torn = (value & 0x1FFu) | (fake->last_status & ~0x1FFu);
+        if (AKITA_STATUS_ERROR(torn) != AKITA_STATUS_ERROR(value)
+            && AKITA_STATUS_ERROR(torn) != AKITA_STATUS_ERROR(fake->last_status))
+            fake->mixed_errors++;
+    }
+    fake->status_seen = true;
+    fake->last_status = value;
+    return torn;
+}
+
 static int fake_read32(void *context, uint32_t offset, uint32_t *value)
 {
     struct fake *fake = context;
@@ -65,7 +89,12 @@ static int fake_read32(void *context, uint32_t offset, uint32_t *value)
         *value = fake->ratio | (fake->ratio / 4) << 8 | (fake->ratio % 4) << 12;
         return 0;
     case AKITA_STATUS:
+        fake->status_reads++;
         *value = fake_status(fake);
+        if (fake->error_moving && (*value & 0x700u) != 0)
+            *value ^= (fake->status_reads % 2) << 9;
+        if (fake->status_torn)
+            *value = torn_status(fake, *value);
         return 0;
     case AKITA_CODES:
         fake->codes_reads++;
@@ -206,6 +235,25 @@ int main(void)
     fake.error_after = 600;
     status = bring_up(&fake, 16, &loop);
     expect("range_fast", status == AKITA_RANGE && !loop.locked && loop.error_code == 3);
+
+    fake = new_fake();
+    fake.error_code = AKITA_LOGIC_TOO_FAST;
+    fake.error_after = 600;
+    fake.status_torn = true;
+    status = bring_up(&fake, 16, &loop);
+    expect("torn_fast", status == AKITA_RANGE && loop.error_code == 3 && fake.mixed_errors > 0);
+
+    fake = new_fake();
+    fake.status_torn = true;
+    status = bring_up(&fake, 20, &loop);
+    expect("torn_lock", status == AKITA_OK && loop.locked && loop.state == AKITA_STATE_LOCK);
+
+    fake = new_fake();
+    fake.error_code = AKITA_LOGIC_TOO_FAST;
+    fake.error_after = 600;
+    fake.error_moving = true;
+    status = bring_up(&fake, 16, &loop);
+    expect("error_moving", status == AKITA_UNSTABLE_READ);
 
     fake = new_fake();
     fake.error_code = AKITA_LOGIC_TRIM;
