@@ -91,7 +91,8 @@ def require_tools():
 
 
 def compile_image(top, sources, image):
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", top] + [str(path) for path in sources]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", top]
+    command += [str(path) for path in sources]
     result = subprocess.run(command, capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not image.exists():
         raise BenchError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")

@@ -12,9 +12,9 @@ logic-override: build/logic/tb_akita_override.vvp
 	vvp -n $< | tee build/logic/tb_akita_override.log
 	grep -qx PASS build/logic/tb_akita_override.log
 
-build/logic/tb_akita_regs.vvp: tests/logic/tb_akita_regs.sv $(LOGIC_TOP_RTL)
+build/logic/tb_akita_regs.vvp: tests/logic/tb_akita_regs.sv $(LOGIC_TOP_RTL) rtl/akita_bus_host.svh
 	mkdir -p $(@D)
-	$(IVERILOG) -s tb_akita_regs -o $@ $^
+	$(IVERILOG) -Irtl -s tb_akita_regs -o $@ $(filter %.sv,$^)
 
 logic-regs: build/logic/tb_akita_regs.vvp
 	vvp -n $< | tee build/logic/tb_akita_regs.log

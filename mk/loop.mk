@@ -4,9 +4,9 @@ AKITA_RTL = $(wildcard rtl/*.sv)
 
 cosim: build/cosim/akita_logic_cosim.vvp
 
-build/cosim/akita_logic_cosim.vvp: benches/cosim/akita_logic_cosim.sv $(AKITA_RTL)
+build/cosim/akita_logic_cosim.vvp: benches/cosim/akita_logic_cosim.sv $(AKITA_RTL) rtl/akita_bus_host.svh
 	mkdir -p $(@D)
-	$(IVERILOG) -s akita_logic_cosim -o $@ $^
+	$(IVERILOG) -Irtl -s akita_logic_cosim -o $@ $(filter %.sv,$^)
 
 # one trim on transistors at tt from the loop bench's presets, compared with MODEL_PARAMS when given
 trim-tt: all

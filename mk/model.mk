@@ -25,9 +25,9 @@ build/model/tb_models.vvp: $(MODEL_BLOCKS) tests/model/tb_models.sv
 	mkdir -p $(@D)
 	$(MODEL_IVERILOG) -s tb_models -o $@ $^
 
-build/model/tb_model_top.vvp: $(MODEL_SV) $(MODEL_RTL) tests/model/tb_model_top.sv
+build/model/tb_model_top.vvp: $(MODEL_SV) $(MODEL_RTL) tests/model/tb_model_top.sv rtl/akita_bus_host.svh
 	mkdir -p $(@D)
-	$(MODEL_IVERILOG) -s tb_model_top -o $@ $^
+	$(MODEL_IVERILOG) -Irtl -s tb_model_top -o $@ $(filter %.sv,$^)
 
 model-test: build/model/tb_models.vvp build/model/tb_model_top.vvp
 	vvp -n build/model/tb_models.vvp +model_params=$(MODEL_TEST_PARAMS) | tee build/model/tb_models.log

@@ -26,7 +26,8 @@ def run_bench(top, sources, folder):
     image = folder / f"{top}.vvp"
     bench = ROOT / "tests" / "logic" / f"{top}.sv"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(bench), *map(str, sources)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", top, "-o", str(image), str(bench),
+         *map(str, sources)],
         capture_output=True, text=True, timeout=120,
     )
     if build.returncode != 0:

@@ -34,7 +34,8 @@ def test_icarus_closed_loop(tmp_path):
     require("vvp")
     image = tmp_path / "tb_model_top.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "tb_model_top", "-o", str(image), *sources(), str(BENCH)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-s", "tb_model_top", "-o", str(image), *sources(),
+         str(BENCH)],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stdout + build.stderr
@@ -48,8 +49,8 @@ def test_icarus_closed_loop(tmp_path):
 def test_verilator_closed_loop(tmp_path):
     require("verilator")
     build = subprocess.run(
-        ["verilator", "--binary", "--timing", "--top-module", "tb_model_top", "-Mdir", str(tmp_path),
-         "-o", "tb_model_top", *sources(), str(BENCH)],
+        ["verilator", "--binary", "--timing", "--top-module", "tb_model_top", f"-I{ROOT / 'rtl'}",
+         "-Mdir", str(tmp_path), "-o", "tb_model_top", *sources(), str(BENCH)],
         capture_output=True, text=True, timeout=900,
     )
     assert build.returncode == 0, build.stdout[-4000:] + build.stderr

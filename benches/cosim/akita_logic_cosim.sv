@@ -23,14 +23,7 @@ module akita_logic_cosim (
 );
 
     localparam TRACE = "akita_logic.trace";
-    localparam STATUS = "akita_logic.status";
-
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
-    localparam logic [5:0] STATUS_REGISTER = 6'h14;
+    localparam STATUS_FILE = "akita_logic.status";
 
     // the register block has no delays, so the host's bus clock has a 20 ps period, far above its
     // 250 MHz rating, to finish the presets well inside the decks' reset pulse of about 480 ps
@@ -155,32 +148,25 @@ module akita_logic_cosim (
         $fatal(1, "akita_logic_cosim: %s", message);
     endtask
 
-    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
-        paddr = address;
-        pwdata = data;
-        pwrite = 1'b1;
-        psel = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF_PS);
-        if (pslverr !== 1'b0)
+    `include "akita_bus_host.svh"
+
+    task automatic host_write(input logic [5:0] address, input logic [31:0] data);
+        logic [31:0] ignored;
+        logic        error;
+
+        bus_access(1'b1, address, data, ignored, error);
+        if (error !== 1'b0)
             fail($sformatf("register 0x%02h refused 0x%08h", address, data));
-        bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
     endtask
 
     // the presets as bring-up writes them, with HOLD left low
     task automatic write_presets();
         bus_rst_n = 1'b1;
-        bus_write(RATIO, 32'(4 * ratio_p_bits + ratio_s_bits));
-        bus_write(BAND, 32'(band_value_bits));
-        bus_write(INTEGRATOR, 32'(integrator_value_bits));
-        bus_write(GAINS, {4'd0, ki_value_bits, 4'd0, kp_value_bits});
-        bus_write(CTRL, {28'd0, gain_override, integrator_override, band_override, 1'b0});
+        host_write(RATIO, 32'(4 * ratio_p_bits + ratio_s_bits));
+        host_write(BAND, 32'(band_value_bits));
+        host_write(INTEGRATOR, 32'(integrator_value_bits));
+        host_write(GAINS, {4'd0, ki_value_bits, 4'd0, kp_value_bits});
+        host_write(CTRL, {28'd0, gain_override, integrator_override, band_override, 1'b0});
     endtask
 
     initial begin
@@ -192,7 +178,7 @@ module akita_logic_cosim (
         paddr = '0;
         pwdata = '0;
         trace = $fopen(TRACE, "w");
-        status = $fopen(STATUS, "w");
+        status = $fopen(STATUS_FILE, "w");
         $fdisplay(trace, "# time_ns e early fine integrator");
         $fdisplay(status, "# time_ns state locked lock_lost error_code band kp ki trim_g band_step");
         $fflush(trace);
@@ -210,7 +196,7 @@ module akita_logic_cosim (
                 write_presets();
                 presets_written = rst_n === 1'b0;
             end else begin
-                bus_write(STATUS_REGISTER, 32'h20);
+                host_write(STATUS, 32'h20);
             end
         end
     end

@@ -24,13 +24,6 @@ module logic_bench;
     localparam int  ERROR_HOLD = 64;
     localparam int  HOP_WINDOW = 32;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
-    localparam logic [5:0] STATUS = 6'h14;
-
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating and a
     // write ends long before the next reference edge
     localparam real BUS_HALF_PS = 10.0;
@@ -217,33 +210,7 @@ module logic_bench;
 
     // register bus, the bench as the host
 
-    task automatic bus_access(input logic write, input logic [5:0] address, input logic [31:0] data,
-                              output logic [31:0] read_data, output logic error);
-        paddr = address;
-        pwdata = data;
-        pwrite = write;
-        psel = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF_PS);
-        read_data = prdata;
-        error = pslverr;
-        bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
-
-    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
-        logic [31:0] ignored;
-        logic        error;
-
-        bus_access(1'b1, address, data, ignored, error);
-        if (error !== 1'b0)
-            $fatal(1, "logic_bench: register 0x%02h refused 0x%08h", address, data);
-    endtask
+    `include "akita_bus_host.svh"
 
     // case state
 

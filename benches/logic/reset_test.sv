@@ -4,15 +4,8 @@ module reset_test;
 
     localparam int OUTPUT_BITS = 134;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
-    localparam logic [5:0] ID = 6'h24;
-
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating
-    localparam real BUS_HALF = 0.25;
+    localparam real BUS_HALF_PS = 250.0;
 
     logic              ref_clk;
     logic              div_clk;
@@ -102,25 +95,16 @@ module reset_test;
             $display("reset_test %s: %0d unknown output bits %b", when, count, outputs);
     endtask
 
+    `include "akita_bus_host.svh"
+
     // one transfer, checked in its access phase, while prdata and pslverr are driven
-    task automatic bus_access(input logic write, input logic [5:0] address, input logic [31:0] data,
-                              input string when);
-        paddr = address;
-        pwdata = data;
-        pwrite = write;
-        psel = 1'b1;
-        #(BUS_HALF) bus_clk = 1'b1;
-        #(BUS_HALF) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF);
+    task automatic checked_access(input logic write, input logic [5:0] address, input logic [31:0] data,
+                                  input string when);
+        bus_begin(write, address, data);
         check(when);
         if (pslverr === 1'b1)
             $fatal(1, "reset_test %s: register 0x%02h gave an error response", when, address);
-        bus_clk = 1'b1;
-        #(BUS_HALF) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
+        bus_end();
     endtask
 
     function automatic int total();
@@ -163,11 +147,11 @@ module reset_test;
             end
             begin
                 #1 bus_rst_n = 1'b1;
-                bus_access(1'b1, RATIO, 32'd20, "preset write in reset");
-                bus_access(1'b1, BAND, 32'd0, "preset write in reset");
-                bus_access(1'b1, INTEGRATOR, 32'd0, "preset write in reset");
-                bus_access(1'b1, GAINS, 32'd0, "preset write in reset");
-                bus_access(1'b1, CTRL, 32'd0, "preset write in reset");
+                checked_access(1'b1, RATIO, 32'd20, "preset write in reset");
+                checked_access(1'b1, BAND, 32'd0, "preset write in reset");
+                checked_access(1'b1, INTEGRATOR, 32'd0, "preset write in reset");
+                checked_access(1'b1, GAINS, 32'd0, "preset write in reset");
+                checked_access(1'b1, CTRL, 32'd0, "preset write in reset");
             end
         join
 
@@ -186,7 +170,7 @@ module reset_test;
         join
 
         for (logic [5:0] address = CTRL; address <= ID; address += 4)
-            bus_access(1'b0, address, 32'd0, "register read after reset");
+            checked_access(1'b0, address, 32'd0, "register read after reset");
 
         $display("reset_test output_bits %0d checks %0d unknown_outputs %0d", OUTPUT_BITS, checks, total());
         $finish;

@@ -26,6 +26,7 @@ PROBE_CYCLES = 4.5
 FRACTION = 1 << 16
 HALF_CODE = 1 << 15
 FIRST_RUN = 2
+BUS_HOST_FOLDER = pathlib.Path(__file__).resolve().parents[2] / "rtl"
 
 STEPS = ("phase_step", "frequency_step", "fine_step")
 
@@ -138,8 +139,8 @@ def parse_record(lines, source="record"):
 def compile_model(sources, folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "agree_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "agree_tb", "-o", str(image), *map(str, sources)],
-                              capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(BUS_HOST_FOLDER), "-s", "agree_tb", "-o", str(image),
+                               *map(str, sources)], capture_output=True, text=True)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{compiled.stderr[-2000:]}")

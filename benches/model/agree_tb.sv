@@ -5,11 +5,6 @@ module agree_tb;
     localparam real RELEASE_PS = 500.0;
     localparam int  MAX_EDGES = 256;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
 
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating to fit
     // the presets into the short reset
@@ -114,23 +109,7 @@ module agree_tb;
     int      edge_count;
     int      record_file;
 
-    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
-        paddr = address;
-        pwdata = data;
-        pwrite = 1'b1;
-        psel = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF_PS);
-        if (pslverr !== 1'b0)
-            $fatal(1, "agree_tb: register 0x%02h refused 0x%08h", address, data);
-        bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+    `include "akita_bus_host.svh"
 
     task automatic read_edges();
         int  file;

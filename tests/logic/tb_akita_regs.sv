@@ -2,16 +2,7 @@
 
 module tb_akita_regs;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
-    localparam logic [5:0] STATUS = 6'h14;
-    localparam logic [5:0] CODES = 6'h18;
-    localparam logic [5:0] TRIM = 6'h1c;
-    localparam logic [5:0] GAINS_USED = 6'h20;
-    localparam logic [5:0] ID = 6'h24;
+    localparam real BUS_HALF_PS = 5000.0;
 
     logic              ref_clk = 1'b0;
     logic              div_clk = 1'b0;
@@ -50,7 +41,7 @@ module tb_akita_regs;
     akita_top dut (.*);
 
     always #2 ref_clk = ~ref_clk;
-    always #5 bus_clk = ~bus_clk;
+    always #(BUS_HALF_PS * 1ps) bus_clk = ~bus_clk;
 
     task automatic check(input string what, input logic [31:0] got, input logic [31:0] want);
         checks++;
@@ -60,34 +51,19 @@ module tb_akita_regs;
         end
     endtask
 
-    task automatic transfer(input logic write, input logic [5:0] address, input logic [31:0] data,
-                            output logic [31:0] read_data, output logic error);
-        @(posedge bus_clk);
-        psel <= 1'b1;
-        pwrite <= write;
-        paddr <= address;
-        pwdata <= data;
-        @(posedge bus_clk);
-        penable <= 1'b1;
-        @(negedge bus_clk);
-        read_data = prdata;
-        error = pslverr;
-        @(posedge bus_clk);
-        psel <= 1'b0;
-        penable <= 1'b0;
-    endtask
+    `include "akita_bus_host.svh"
 
     task automatic write_expect(input logic [5:0] address, input logic [31:0] data, input logic want_error);
         logic [31:0] unused;
         logic error;
-        transfer(1'b1, address, data, unused, error);
+        bus_transfer(1'b1, address, data, unused, error);
         check($sformatf("error of a write of %h to %h", data, address), 32'(error), 32'(want_error));
     endtask
 
     task automatic read_expect(input logic [5:0] address, input logic [31:0] want, input logic want_error);
         logic [31:0] data;
         logic error;
-        transfer(1'b0, address, '0, data, error);
+        bus_transfer(1'b0, address, '0, data, error);
         check($sformatf("read of %h", address), data, want);
         check($sformatf("error of a read of %h", address), 32'(error), 32'(want_error));
     endtask
@@ -160,7 +136,7 @@ module tb_akita_regs;
         begin
             logic [31:0] data;
             logic error;
-            transfer(1'b0, CODES, '0, data, error);
+            bus_transfer(1'b0, CODES, '0, data, error);
             check("band and H in CODES", data & 32'hffff_00ff, {8'd0, band_step, 8'd0, 8'd7});
             check("fine in CODES within a code of the core", 32'($signed({1'b0, data[14:8]}) - $signed({1'b0, fine}) + 1) <= 2, 1);
         end

@@ -2,11 +2,6 @@
 
 module tb_model_top;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
     localparam real BUS_HALF_PS = 10.0;
 
     logic               ref_in;
@@ -104,23 +99,7 @@ module tb_model_top;
         .model_errors        (model_errors)
     );
 
-    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
-        paddr = address;
-        pwdata = data;
-        pwrite = 1'b1;
-        psel = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF_PS);
-        if (pslverr !== 1'b0)
-            $fatal(1, "tb_model_top: register 0x%02h refused 0x%08h", address, data);
-        bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+    `include "akita_bus_host.svh"
 
     task automatic check(input string name, input real got, input real low, input real high);
         checks++;
