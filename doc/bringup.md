@@ -26,8 +26,8 @@ The platform adds its own base address to the offset. The code never waits on an
 | Function | Action |
 |---|---|
 | akita_bringup(platform, N, loop) | the whole sequence below, from any state of the loop |
-| akita_wait_lock(platform, limit, loop) | polls STATUS until lock, a logic error or limit waited cycles |
-| akita_read_loop(platform, loop) | reads STATUS, CODES (twice alike), TRIM and GAINS_USED into loop |
+| akita_wait_lock(platform, limit, loop) | polls STATUS until lock, a logic error read twice alike or limit waited cycles |
+| akita_read_loop(platform, loop) | reads STATUS and CODES (each twice alike), TRIM and GAINS_USED into loop |
 | akita_take_lock_lost(platform, was_lost) | reads the sticky LOCK_LOST bit and clears it when set |
 | akita_status_name(status) | short name of an error code, as the bench prints it |
 
@@ -37,11 +37,13 @@ The loop record (struct akita_loop) holds N, state, error_code, locked, lock_los
 
 1. N is checked against 16 to 24, and the pointers against NULL. Nothing is read or written before this check.
 2. ID must read 0x414B4631.
-3. CTRL is written with HOLD set. STATUS is read every 4 reference cycles until it shows IDLE, unlocked and no error, for at most 32 cycles, because HOLD reaches the loop two or three reference edges after the write and STATUS follows through its own flops.
+3. CTRL is written with HOLD set. STATUS is read every 4 reference cycles until two reads in a row show IDLE, unlocked and no error, for at most 32 cycles, because HOLD reaches the loop two or three reference edges after the write and STATUS follows through its own flops.
 4. RATIO is written with N and read back. N, P = N/4 and S = N mod 4 must read as written.
 5. CTRL is written with 0, which releases the loop with every override off. The logic then searches the band, presets the integrator, pulls in, trims g, measures H and tracks (Logic, section Sequence from reset).
-6. STATUS is read every 8 reference cycles. A nonzero error_code ends the wait with the error of the table below, and locked ends it with success. After 1500 waited cycles (6 µs at 250 MHz, above the 5 µs lock time) the wait ends with a time-out.
-7. STATUS, CODES, TRIM and GAINS_USED are read into the loop record, on success and on a logic error alike. Fine moves every reference cycle in lock, so CODES is read until two reads in a row agree, at most 16 times.
+6. STATUS is read every 8 reference cycles. A nonzero error_code is read again until two reads in a row agree, and the agreed error_code ends the wait with the error of the table below. Locked ends it with success. After 1500 waited cycles (6 µs at 250 MHz, above the 5 µs lock time) the wait ends with a time-out.
+7. STATUS, CODES, TRIM and GAINS_USED are read into the loop record, on success and on a logic error alike. Fine moves every reference cycle in lock, so CODES is read until two reads in a row agree, and STATUS likewise.
+
+Every bit of STATUS and CODES passes two bus_clk flops on its own (Logic, section Clock domains), so a read taken while a field changes can return some bits old and some new. error_code and state change on one reference edge, and a read of the change from no error to TOO_FAST (3) can return BAD_RATIO (1). The code therefore acts on a value of STATUS only when two reads in a row return it, at most 16 reads in all, as it does for CODES. The single bit locked needs no second read. A confirmation costs one transfer when the first read was whole and two when it was torn.
 
 The time-out counts only the cycles that the code waits. Every poll also spends a bus transfer, which at a 100 MHz bus_clk is 20 ns (5 reference cycles), so in the testbench 1500 waited cycles last about 9.5 µs.
 
@@ -61,7 +63,7 @@ After a loss of lock the logic searches the band again by itself, so software ca
 | 7 | trim_failed | logic error 4 (no usable ramp pair) or 5 (H outside 33 to 111) |
 | 8 | logic_error | any other nonzero error_code |
 | 9 | timeout | neither lock nor a logic error within 1500 waited reference cycles |
-| 10 | unstable_read | CODES never read twice alike in 16 reads; the record holds the last read |
+| 10 | unstable_read | STATUS with an error, or CODES, never read twice alike in 16 reads; the record holds the last read |
 | 11 | clear_failed | LOCK_LOST still set 32 cycles after the clear, because a fault keeps setting it |
 
 On every code other than bad_argument and bus_error the record holds what was read, so a range error shows the band at which the search stopped.
@@ -70,13 +72,17 @@ On every code other than bad_argument and bus_error the record holds what was re
 
 benches/bringup/bringup_tb.sv runs the bring-up code against akita_model_top, the product logic with the fitted block models, in Verilator. Verilator can't suspend inside a DPI import, so benches/bringup/bringup_dpi.c runs the code as a coroutine on its own 256 KiB stack (ucontext). Every platform call stores a request and switches back to the testbench, and the testbench calls the import bringup_step once per request. The call hands over the answer to the last request (prdata and pslverr) and returns the next one: a read, a write, a wait of n reference cycles, a reference phase jump (a testbench hook outside the platform interface) or the end. The code is ordinary sequential C, one request is outstanding at a time, and the run is deterministic.
 
-The reference is the model's ref_source at 250 MHz and bus_clk runs at 100 MHz, starting 1.3 ns after time zero. An APB transfer starts its setup phase at a falling edge of bus_clk and its access phase at the next one, and prdata and pslverr are sampled a quarter period before the rising edge that completes it. An unknown prdata or pslverr, or pready low, counts as a bus error.
+The reference is the model's ref_source at 250 MHz and bus_clk runs at 100 MHz, starting 1.3 ns after time zero. An APB transfer starts its setup phase at a falling edge of bus_clk and its access phase at the next one, and prdata and pslverr are sampled a quarter period before the rising edge that completes it. psel and penable fall 1 ps after that edge. An unknown prdata or pslverr counts as a bus error, and so does pready low when the transfer ends.
+
+The transfer is the task bus_transfer of rtl/akita_bus_host.svh, the include that every testbench of the register block uses as its APB host (see APB host include below).
 
 Each case starts from its own reset. rst_n and bus_rst_n are held low for 4 reference cycles, bus_rst_n is released, and rst_n rises at the next falling edge of ref_in, so the loop starts at N = 20 as it would on the chip. The code starts 8 cycles later. The testbench counts the transfers and the reference cycles of the case and cuts the code off after 12000 cycles (48 µs) or 4000 transfers, which the case reports as incomplete. Lock time is taken from the transfer that clears HOLD to the first reference edge with locked high. When the code has returned, the loop is watched for 64 cycles with the TDC model's range check on if it was locked, and every cycle must show locked, no LOCK_LOST and no error. Band, H, trim_g, Kp and Ki read by the code must equal the loop's outputs, and fine must lie within one code of the loop's fine over those cycles.
 
+In a torn case every read of STATUS whose value differs from the last read of STATUS returns bits 8 to 0 (state, locked, lock_lost and bit 0 of error_code) from the new value and the bits above from the last read, as if the upper bits had not yet passed their synchroniser. The next read, which returns the same value, is whole. A change of error_code from 0 to 3 therefore first reads as 1. The testbench counts the torn reads and the reads whose error_code is neither the old nor the new one (mixed errors).
+
 The relock case lets the code lock, then asks for the disturbance, which moves every later reference edge by half a period (2 ns). The TDC saturates, and the logic declares loss of lock after 4 saturated words or a slip (Logic, section Lock, loss of lock and band hop).
 
-`make bringup` compiles sw/akita_bringup.c and the binding with gcc -std=c11 into build/bringup/libbringup.a and builds build/bringup/Vbringup_tb with verilator --binary --timing from the model and RTL file lists of the model makefile. Verilator 5.046 drops a store to a variable inside a loop that also calls a task or function (a Verilator bug, fixed in a later release), which gave a count of 0 for a counter of the testbench's case loop. The build therefore uses -fno-life. The binary is deleted before every build, because Verilator's own make does not relink it when only the library has changed.
+`make bringup` compiles sw/akita_bringup.c and the binding with gcc -std=c11 into build/bringup/libbringup.a and builds build/bringup/Vbringup_tb with verilator --binary --timing -Irtl from the model and RTL file lists of the model makefile. Verilator 5.046 drops a store to a variable inside a loop that also calls a task or function (a Verilator bug, fixed in a later release), which gave a count of 0 for a counter of the testbench's case loop. The build therefore uses -fno-life. The binary is deleted before every build, because Verilator's own make does not relink it when only the library has changed.
 
 ### Cases
 
@@ -85,9 +91,11 @@ The relock case lets the code lock, then asks for the disturbance, which moves e
 | lock_n16, lock_n20, lock_n24 | tt | ok, lock within 5 µs of the release, lock held for 64 cycles, readback equal to the loop, LOCK_LOST reads 0 |
 | relock_n20 | tt | lock as above and LOCK_LOST reads 0, then after the phase jump LOCK_LOST read with locked low within 64 cycles, relock (akita_wait_lock ok) within 5 µs of the jump with LOCK_LOST still set, akita_take_lock_lost reads 1 and clears, STATUS then reads LOCK_LOST 0 and locked 1, lock held for 64 cycles |
 | argument_n15, argument_n25 | tt | bad_argument with no bus transfer and no platform call |
-| range_n24 | tt, every period scaled until the fastest frequency lies 10% below 24 × 250 MHz | range with logic error 2 read and left at the end, locked low at every cycle from the release on |
+| range_n24 | slow: tt, every period scaled until the fastest frequency lies 10% below 24 × 250 MHz | range with logic error 2 read and left at the end, locked low at every cycle from the release on |
+| range_n16 | fast: tt, every period scaled until the slowest frequency lies 10% above 16 × 250 MHz | as range_n24 with logic error 3 |
+| torn_range_n16 | fast | as range_n16 with torn STATUS reads, and at least one mixed error read |
 
-The slow variant of the fit is made as the logic bench makes its unreachable fit (benches/logic/fits.py, with the logic bench's margin). Every case must also finish inside the cycle and transfer counts, with no model error and no bus error.
+The slow and fast variants of the fit are made as the logic bench makes its unreachable fits (benches/logic/fits.py, with the logic bench's margin). Every case must also finish inside the cycle and transfer counts, with no model error and no bus error, and every case but the torn one with no torn read.
 
 ### Running
 
@@ -96,31 +104,65 @@ make bringup
 python3 benches/bringup_bench.py
 ```
 
-The bench runs make bringup itself (`--no-build` uses an existing binary and fails when it is missing), writes the parameter files and case lists into $SIGNOFF_DIR or `--work`, and runs the testbench once for the tt fit (six cases) and once for its slow variant. It prints one line per case, the worst lock or relock time, and `failures` and `cases`. A case without exactly one complete result line fails. A simulation that crashes, runs past 300 s or does not end with its own count of cases fails every case of its run and makes the bench exit non-zero. `python3 -m pytest tests/test_bringup_bench.py` checks the parsing and judgement on known result lines and on garbled ones, and builds benches/bringup/host_check.c with gcc against the bring-up code. That check runs every error code except logic_error against a register block kept in host memory.
+The bench runs make bringup itself (`--no-build` uses an existing binary and fails when it is missing), writes the parameter files and case lists into $SIGNOFF_DIR or `--work`, and runs the testbench once for the tt fit (six cases), once for its slow variant and once for its fast variant (two cases). It prints one line per case, the worst lock or relock time, and `failures` and `cases`. A case without exactly one complete result line fails. A simulation that crashes or does not end with its own count of cases fails every case of its run and makes the bench exit non-zero. The bench sets no limit of wall time on the build or the run. Each case is bounded by the testbench's counts of cycles and transfers, and the bench as a whole by signoff's minutes.
+
+`python3 -m pytest tests/test_bringup_bench.py` checks the parsing and judgement on known result lines and on garbled ones, that the build and run are called without a time limit, and builds benches/bringup/host_check.c with gcc against the bring-up code. That check runs every error code except logic_error against a register block kept in host memory, including a torn read of the change to TOO_FAST (tearing as in the testbench), a lock with every changed STATUS read torn, and an error_code that never reads twice alike. The same test applies tests/faults/bringup_torn_status.patch, a deliberate test bug that acts on the error code of a single read, to a copy of the code and requires exactly the torn check and the unstable check to fail.
 
 ### Results
 
-`python3 benches/bringup_bench.py` was run on commit cea2538 with the model top's bus ports and every bring-up file uncommitted. It gave failures = 0 of 7 cases, in 12.7 s of wall time from a clean build (0.2 s of simulation).
+`python3 benches/bringup_bench.py` was run on commit e9ec263 with SIGNOFF_DIR set, as signoff runs it, from a clean build. It gave failures = 0 of 9 cases, in 18.3 s of wall time including the build.
 
 | Case | Result | Lock time | Band | Fine | H | trim_g | Kp, Ki | Transfers |
 |---|---|---|---|---|---|---|---|---|
-| lock_n16 | ok | 3.759 µs | 13 | 62 | 66 | 775 (0.378) | 446, 433 | 90 |
-| lock_n20 | ok | 3.693 µs | 8 | 87 | 65 | 954 (0.466) | 363, 352 | 87 |
-| lock_n24 | ok | 3.815 µs | 5 | 79 | 65 | 1188 (0.580) | 291, 282 | 90 |
-| relock_n20 | ok, relocked | 3.995 µs, relock 3.729 µs after the jump | 8 | 87 | 67 | 967 (0.472) | 358, 347 | 179 |
+| lock_n16 | ok | 3.759 µs | 13 | 62 | 66 | 775 (0.378) | 446, 433 | 91 |
+| lock_n20 | ok | 3.693 µs | 8 | 87 | 65 | 954 (0.466) | 363, 352 | 89 |
+| lock_n24 | ok | 3.815 µs | 5 | 78 | 65 | 1188 (0.580) | 291, 282 | 95 |
+| relock_n20 | ok, relocked | 3.995 µs, relock 3.733 µs after the jump | 8 | 87 | 65 | 965 (0.471) | 358, 347 | 183 |
 | argument_n15 | bad_argument | | | | | | | 0 |
 | argument_n25 | bad_argument | | | | | | | 0 |
-| range_n24 | range, logic error 2 | never locked | 0 | 64 | | | | 62 |
+| range_n24 | range, logic error 2 | never locked | 0 | 64 | | | | 65 |
+| range_n16 | range, logic error 3 | never locked | 31 | 64 | | | | 65 |
+| torn_range_n16 | range, logic error 3 | never locked | 31 | 64 | | | | 66 |
 
-In the relock case LOCK_LOST rose 12.7 ns (3 reference cycles) after the phase jump. The relock read LOCK_LOST as 1, the clear read it as 1 and the next STATUS read gave LOCK_LOST 0 and locked 1. The relock measured H again (67 against 65 before the jump). The range case ended its search at band 0 and read error 2 after 400 waited cycles.
+In the relock case LOCK_LOST rose 12.7 ns (3 reference cycles) after the phase jump. The relock read LOCK_LOST as 1, the clear read it as 1 and the next STATUS read gave LOCK_LOST 0 and locked 1. The relock measured H again (65 against 66 before the jump). Each range case ended its search at its end band and read its error after 400 waited cycles. In torn_range_n16, 3 STATUS reads were torn, and one of them returned error_code 1 while the loop went from 0 to 3. The code read STATUS twice more, got 3 both times and returned range with one transfer more than range_n16.
 
-Verilator and Icarus Verilog 13.0 agree on the model. The model top alone with the tt fit at N = 20 from reset, without bus transfers, locked 892 reference cycles (3.566 µs) after reset in both, at band 8, fine 87, trim_g 946, H 66, Kp 366 and Ki 354, with and without -fno-life.
+The lock times of lock_n16 to lock_n24 are those of the first bring-up run (cea2538). The transfers differ from that run by 1 to 5. The hold and the record's STATUS now take a second read each, and the count of CODES reads until two agree depends on where the reads fall against the moves of fine, which also read 78 at N = 24 where that run read 79. The relock time moved from 3.729 to 3.733 µs.
 
-Two deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set).
+In that run of cea2538 Verilator and Icarus Verilog 13.0 also agreed on the model. The model top alone with the tt fit at N = 20 from reset, without bus transfers, locked 892 reference cycles (3.566 µs) after reset in both, at band 8, fine 87, trim_g 946, H 66, Kp 366 and Ki 354, with and without -fno-life.
+
+Deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set), both on cea2538. tests/faults/bringup_torn_status.patch, applied to a copy of e9ec263, failed torn_range_n16 alone (ratio_refused instead of range), with failures = 1 of 9.
+
+`python3 benches/logic_bench.py --work DIR --jobs 2`, with DIR an absolute folder, was run on e9ec263 after the testbenches took the include. It gave failures = 0 of 321 cases and unknown_outputs = 0, with 64 checks in the reset test, as in the logic bench's own results.
 
 ### Not run
 
-Only the tt fit and its slow variant were simulated. The fast variant (error 3), a trim failure (error 4 or 5), a bus error, a wrong ID, a failed hold, an unstable read and a stuck sticky bit were checked only against the register block in host memory, and logic_error not at all. No bus clock other than 100 MHz and no supply or temperature other than the fit's own were run. The code has not run against hardware. The bring-up bench has no planted fault in the sign-off configuration.
+A trim failure (error 4 or 5), a bus error, a wrong ID, a failed hold, an unstable read and a stuck sticky bit were checked only against the register block in host memory, and logic_error not at all. A torn read was simulated only in the form described above, on STATUS and in the range case. No bus clock other than 100 MHz and no supply or temperature other than the fit's own were run. The code has not run against hardware. The bring-up bench has no planted fault in the sign-off configuration, and tests/faults/bringup_torn_status.patch is applied by its short test only.
+
+## APB host include
+
+rtl/akita_bus_host.svh holds the byte offsets of the registers and the host side of an APB transfer for the testbenches. It is included inside the testbench module, which declares bus_clk, psel, penable, pwrite, paddr, pwdata, prdata and pslverr, and BUS_HALF_PS, half a bus_clk period in picoseconds. The delays are written as BUS_HALF_PS × 1ps, so the include works in a timescale of 1 ns or 1 ps as long as the precision is 1 ps or finer. tests/test_bus_host.py checks that its offsets equal those of the register block (rtl/akita_regs.sv) and of sw/akita_regs.h.
+
+| Task | Bus clock | Action |
+|---|---|---|
+| bus_begin(write, address, data) | made by the task | setup phase and the first half of the access phase, so prdata and pslverr can be read on return |
+| bus_end() | made by the task | the edge that completes the transfer, then psel, penable and pwrite low |
+| bus_access(write, address, data, read_data, error) | made by the task | one whole transfer, prdata and pslverr sampled in the access phase |
+| bus_write(address, data) | made by the task | a write that stops the simulation with $fatal when pslverr is not 0 |
+| bus_transfer(write, address, data, read_data, error) | free-running, made by the testbench | setup at a falling edge, access at the next, sample a quarter period before the completing rising edge |
+
+bus_clk stays low between transfers of the first four tasks, so a testbench can place a write between two reference edges. The register test (tests/logic/tb_akita_regs.sv) and the bring-up testbench need bus_clk running while they wait, since STATUS crosses only on its edges, and use bus_transfer.
+
+| Testbench | Tasks used | Compiled by |
+|---|---|---|
+| tests/model/tb_model_top.sv | bus_write | mk/model.mk, tests/test_model_top.py (Icarus and Verilator) |
+| tests/logic/tb_akita_regs.sv | bus_transfer | mk/logic.mk, tests/test_logic_bench.py |
+| benches/model/agree_tb.sv | bus_write | benches/model/agree.py |
+| benches/cosim/akita_logic_cosim.sv | bus_access, with the shim's own error records on a refused write | mk/loop.mk (`make cosim`, the image that d_cosim loads) |
+| benches/bringup/bringup_tb.sv | bus_transfer | mk/bringup.mk |
+| benches/logic/logic_bench.sv | bus_access, bus_write | benches/logic_bench.py |
+| benches/logic/reset_test.sv | bus_begin and bus_end, with the unknown-output check in the access phase | benches/logic_bench.py |
+
+Each compile line adds rtl to the include path (`-Irtl` from the top of the repository, or the absolute folder in the scripts). benches/model/model_tb.sv still has its own copy of the offsets and of bus_write, because the model bench's compile line (benches/model_bench.py) does not add rtl to the include path yet.
 
 ## Swap steps on transistors
 
