@@ -110,7 +110,7 @@ The bench runs make bringup itself (`--no-build` uses an existing binary and fai
 
 ### Results
 
-`python3 benches/bringup_bench.py` was run on commit e9ec263 with SIGNOFF_DIR set, as signoff runs it, from a clean build. It gave failures = 0 of 9 cases, in 18.3 s of wall time including the build.
+`python3 benches/bringup_bench.py` was run on commit 1bd9556 with SIGNOFF_DIR set, as signoff runs it, from a clean build. It gave failures = 0 of 9 cases, in 18.0 s of wall time including the build.
 
 | Case | Result | Lock time | Band | Fine | H | trim_g | Kp, Ki | Transfers |
 |---|---|---|---|---|---|---|---|---|
@@ -130,9 +130,9 @@ The lock times of lock_n16 to lock_n24 are those of the first bring-up run (cea2
 
 In that run of cea2538 Verilator and Icarus Verilog 13.0 also agreed on the model. The model top alone with the tt fit at N = 20 from reset, without bus transfers, locked 892 reference cycles (3.566 µs) after reset in both, at band 8, fine 87, trim_g 946, H 66, Kp 366 and Ki 354, with and without -fno-life.
 
-Deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set), both on cea2538. tests/faults/bringup_torn_status.patch, applied to a copy of e9ec263, failed torn_range_n16 alone (ratio_refused instead of range), with failures = 1 of 9.
+Deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set), both on cea2538. tests/faults/bringup_torn_status.patch, applied to a copy of 1bd9556, failed torn_range_n16 alone (ratio_refused instead of range), with failures = 1 of 9.
 
-`python3 benches/logic_bench.py --work DIR --jobs 2`, with DIR an absolute folder, was run on e9ec263 after the testbenches took the include. It gave failures = 0 of 321 cases and unknown_outputs = 0, with 64 checks in the reset test, as in the logic bench's own results.
+`python3 benches/logic_bench.py --work DIR --jobs 2`, with DIR an absolute folder, was run on 1bd9556 after the testbenches took the include. A relative DIR fails the reset test before any change of this release, because vvp runs in the reset test's own folder and is given the image by its relative path. It gave failures = 0 of 321 cases and unknown_outputs = 0, with 64 checks in the reset test, as in the logic bench's own results.
 
 ### Not run
 
