@@ -1,6 +1,5 @@
-// APB host for the testbenches, included inside the testbench module. The includer declares bus_clk,
-// psel, penable, pwrite, paddr, pwdata, prdata and pslverr, and BUS_HALF_PS, half a period of bus_clk
-// in picoseconds in any timescale whose precision is 1 ps or finer.
+// included inside a testbench module, which declares the bus signals and BUS_HALF_PS, half a bus_clk
+// period in ps; the delays need a time precision of 1 ps or finer
 
 // byte offsets, as akita_regs decodes them
 localparam logic [5:0] CTRL = 6'h00;

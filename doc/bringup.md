@@ -74,7 +74,7 @@ benches/bringup/bringup_tb.sv runs the bring-up code against akita_model_top, th
 
 The reference is the model's ref_source at 250 MHz and bus_clk runs at 100 MHz, starting 1.3 ns after time zero. An APB transfer starts its setup phase at a falling edge of bus_clk and its access phase at the next one, and prdata and pslverr are sampled a quarter period before the rising edge that completes it. psel and penable fall 1 ps after that edge. An unknown prdata or pslverr counts as a bus error, and so does pready low when the transfer ends.
 
-The transfer is the task bus_transfer of rtl/akita_bus_host.svh, the include that every testbench of the register block uses as its APB host (see APB host include below).
+The transfer is the task bus_transfer of rtl/akita_bus_host.svh, the include that the testbenches use as their APB host (section APB host include).
 
 Each case starts from its own reset. rst_n and bus_rst_n are held low for 4 reference cycles, bus_rst_n is released, and rst_n rises at the next falling edge of ref_in, so the loop starts at N = 20 as it would on the chip. The code starts 8 cycles later. The testbench counts the transfers and the reference cycles of the case and cuts the code off after 12000 cycles (48 µs) or 4000 transfers, which the case reports as incomplete. Lock time is taken from the transfer that clears HOLD to the first reference edge with locked high. When the code has returned, the loop is watched for 64 cycles with the TDC model's range check on if it was locked, and every cycle must show locked, no LOCK_LOST and no error. Band, H, trim_g, Kp and Ki read by the code must equal the loop's outputs, and fine must lie within one code of the loop's fine over those cycles.
 
