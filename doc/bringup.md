@@ -132,7 +132,7 @@ In that run of cea2538 Verilator and Icarus Verilog 13.0 also agreed on the mode
 
 Deliberate bugs were patched into copies of the tree, outside the repository. A lock wait that ignores the logic's error code failed range_n24 (timeout instead of range), and a clear that writes 0 to STATUS failed relock_n20 (clear_failed, LOCK_LOST still set), both on cea2538. tests/faults/bringup_torn_status.patch, applied to a copy of 1bd9556, failed torn_range_n16 alone (ratio_refused instead of range), with failures = 1 of 9.
 
-`python3 benches/logic_bench.py --work DIR --jobs 2`, with DIR an absolute folder, was run on 1bd9556 after the testbenches took the include. A relative DIR failed the reset test, because vvp runs in the reset test's own folder and is given the image by its relative path. It gave failures = 0 of 321 cases and unknown_outputs = 0, with 64 checks in the reset test, as in the logic bench's own results.
+`python3 benches/logic_bench.py --work DIR --jobs 2`, with DIR an absolute folder, was run on 1bd9556 after the testbenches took the include. It gave failures = 0 of 321 cases and unknown_outputs = 0, with 64 checks in the reset test, as in the logic bench's own results. A relative DIR failed the reset test, because vvp runs in the reset test's own folder and is given the image by its relative path.
 
 ### Not run
 
