@@ -51,19 +51,25 @@ DIVIDER_P, DIVIDER_S = 4, 0
 DIVIDER_OUTPUTS = 3.8
 DIVIDER_MAX_STEP = 4e-12
 
-# tdc sweep: a coarse pass, then passes that halve every bracket
-# start falls well after the TDC flops have sampled, since a falling edge that enters the
-# line before the capture clears the first taps and reads as a lower code
-TDC_PERIOD = 320e-12
-TDC_REF_HIGH = 180e-12
-TDC_START_FALL = 190e-12
+# tdc sweep: a coarse pass, then passes that halve every bracket, each from below and from above
+# the cycles are long enough for the line to recover from the falling start edge before the next
+# rising one (in 320 ps cycles it had not, and the upper codes read 16% narrow at ss_wire2), and for
+# every word to settle well before the retime capture. Runs are kept to 20 cycles: a run of 33
+# cycles of 1 ns stopped with a time step too small 21 ns in at ss_wire2
+TDC_PERIOD = 640e-12
+TDC_REF_HIGH = 320e-12
+TDC_START_FALL = 220e-12
 TDC_FIRST = 300e-12
-TDC_WARMUP = 1
-TDC_COARSE = (-102e-12, 84e-12, 6e-12)
+TDC_SIDES = ("below", "above")
+TDC_RUN_CYCLES = 20
+TDC_COARSE = (-126e-12, 132e-12, 6e-12)
 TDC_RESOLUTION = 0.8e-12
 TDC_PASSES = 5
 TDC_MAX_STEP = 2e-12
+TDC_LINE_TOLERANCE = 0.05
 RETIME_LATENCY = {"falling": 1, "rising": 2}
+REFBUF_LIMIT = 160e-12
+RETIME_LIMIT = 80e-12
 # a TDC word that reached the retime flops less than this before their edge is left out of the
 # latency: at ss_wire2 in the CI run of d82678e the flops missed the words settled 4 to 8 ps before
 # the falling edge and one still moving at it, and took every word settled 14 ps or more before it
@@ -221,10 +227,11 @@ class Bench:
 
     # tdc
 
-    def tdc_pass(self, name, offsets):
-        """One sweep: in cycle n the start source edge leads the reference source edge by offsets[n]."""
+    def tdc_run(self, name, offsets, warmup):
+        """One run: in cycle n the start source edge leads the reference source edge by offsets[n],
+        after a first cycle at the offset warmup."""
         levels = loop_bench.spice_levels()
-        offsets = [0.0] * TDC_WARMUP + list(offsets)
+        offsets = [warmup] + list(offsets)
         reference = [TDC_FIRST + n * TDC_PERIOD for n in range(len(offsets))]
         start = [ref - offset for ref, offset in zip(reference, offsets)]
         start_high = [max(offset + TDC_START_FALL, 40e-12) for offset in offsets]
@@ -234,25 +241,57 @@ class Bench:
         folder = self.run("tdc", name, text, stop)
         waves = read_wrdata(folder / f"{name}.txt")
         vectors = {name[2:-1]: waves[name] for name in waves.names}
-        samples = fit.cycle_samples(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD)
+        samples = fit.with_history(fit.cycle_samples(waves.time, vectors, self.vdd, reference, TDC_PERIOD))
         with open(folder / "samples.txt", "a") as log:
-            for offset, (dt, ones, early) in zip(offsets[TDC_WARMUP:], samples):
-                log.write(f"{name} {offset * 1e12:.3f} {dt * 1e12:.3f} {ones} {early}\n")
-        return waves, vectors, reference, samples, offsets[TDC_WARMUP:]
+            for offset, sample in zip(offsets[1:], samples):
+                log.write(f"{name} {offset * 1e12:.3f} {sample[0] * 1e12:.3f} {' '.join(map(str, sample[1:]))}\n")
+        return {"waves": waves, "vectors": vectors, "reference": reference[1:], "samples": samples,
+                "offsets": offsets[1:]}
+
+    def tdc_pass(self, name, offsets, side):
+        """One sweep in runs of at most TDC_RUN_CYCLES cycles.
+
+        From below, every run steps up from the lowest offset of the coarse sweep, so each cycle
+        follows a lower word; from above it steps down from the highest. The offsets are dealt
+        out to the runs in turn, so every run spans the whole sweep.
+        """
+        above = side == "above"
+        ordered = sorted(offsets, reverse=above)
+        warmup = TDC_COARSE[1] if above else TDC_COARSE[0]
+        return [self.tdc_run(f"{name}_{side}_{number}", chunk, warmup)
+                for number, chunk in enumerate(fit.deal(ordered, TDC_RUN_CYCLES))]
+
+    def check_retime(self, run):
+        """Refbuf delays, capture edge, retime delay and latency from one coarse run."""
+        waves, vectors, reference = run["waves"], run["vectors"], run["reference"]
+        samples = [sample[:3] for sample in run["samples"]]
+        refbuf = fit.paired_delays(rising_edges(waves.time, vectors["ref_in"], self.vdd / 2),
+                                   rising_edges(waves.time, vectors["ref_clk"], self.vdd / 2),
+                                   REFBUF_LIMIT)
+        edge, retime = fit.retime_capture(waves.time, vectors, self.vdd, reference[0], RETIME_LIMIT)
+        settled = fit.words_settled(waves.time, vectors, self.vdd, reference, TDC_PERIOD, samples,
+                                    RETIME_SETUP)
+        latency = fit.retime_latency(waves.time, vectors, self.vdd, reference, TDC_PERIOD, samples,
+                                     settled=settled)
+        return refbuf, edge, retime, settled, latency
 
     def measure_tdc(self):
         low, high, step = TDC_COARSE
-        offsets = list(np.arange(low, high + step / 2, step))
-        waves, vectors, reference, samples, used = self.tdc_pass("coarse", offsets)
-        refbuf = fit.paired_delays(rising_edges(waves.time, vectors["ref_in"], self.vdd / 2),
-                                   rising_edges(waves.time, vectors["ref_clk"], self.vdd / 2),
-                                   TDC_PERIOD / 2)
-        edge, retime = fit.retime_capture(waves.time, vectors, self.vdd, reference[TDC_WARMUP],
-                                          TDC_PERIOD / 4)
-        settled = fit.words_settled(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
-                                    samples, RETIME_SETUP)
-        latency = fit.retime_latency(waves.time, vectors, self.vdd, reference[TDC_WARMUP:], TDC_PERIOD,
-                                     samples, settled=settled)
+        coarse = np.arange(low, high + step / 2, step)
+        runs = {side: self.tdc_pass("coarse", coarse, side) for side in TDC_SIDES}
+        checks = [self.check_retime(run) for side in TDC_SIDES for run in runs[side]]
+        refbuf = np.concatenate([check[0] for check in checks])
+        edges = sorted({check[1] for check in checks})
+        if len(edges) != 1:
+            raise MeasurementError("retime: the coarse runs capture on different edges of ref_clk")
+        edge = edges[0]
+        retime = float(np.mean([check[2] for check in checks]))
+        settled = [flag for check in checks for flag in check[3]]
+        latencies = sorted({check[4] for check in checks})
+        if len(latencies) != 1:
+            raise MeasurementError(f"retime: the coarse runs give {', '.join(map(str, latencies))} cycles of "
+                                   f"latency")
+        latency = latencies[0]
         print(f"retime: the flops capture on the {edge} edge of ref_clk")
         print(f"retime: {len(settled) - sum(settled)} of {len(settled)} TDC words not settled "
               f"{RETIME_SETUP * 1e12:.0f} ps before the falling ref_clk edge, left out of the latency")
@@ -261,24 +300,48 @@ class Bench:
         if latency != RETIME_LATENCY[edge]:
             raise MeasurementError(f"retime: {latency} cycles of latency from a capture on the {edge} edge, "
                                    f"{RETIME_LATENCY[edge]} expected")
+        samples = [sample for side in TDC_SIDES for run in runs[side] for sample in run["samples"]]
+        used = [offset for side in TDC_SIDES for run in runs[side] for offset in run["offsets"]]
 
-        # each further pass aims at the middle of every bracket still too wide; the source
-        # offset for a port dt is interpolated from the runs so far, because the start
-        # driver's delay moves by a few tenths of a ps over the sweep
+        # each further pass aims at the middle of every bracket still too wide, on each side of
+        # the history; the source offset for a port dt is interpolated from the runs so far,
+        # because the start driver's delay moves by a few tenths of a ps over the sweep
         for number in range(1, TDC_PASSES + 1):
-            targets = fit.refine_targets(samples, TDC_RESOLUTION)
-            if not targets:
+            targets = {side: fit.refine_targets(samples, TDC_RESOLUTION, side) for side in TDC_SIDES}
+            if not any(targets.values()):
                 break
-            order = np.argsort([dt for dt, _, _ in samples])
+            order = np.argsort([sample[0] for sample in samples])
             reached = np.array([samples[k][0] for k in order])
             sources = np.array([used[k] for k in order])
-            offsets = list(np.interp(targets, reached, sources))
-            _, _, _, more, more_used = self.tdc_pass(f"fine{number}", offsets)
-            samples += more
-            used += more_used
-        levels, early = fit.thresholds(samples, TDC_RESOLUTION)
-        print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
+            for side in TDC_SIDES:
+                if not targets[side]:
+                    continue
+                for run in self.tdc_pass(f"fine{number}", np.interp(targets[side], reached, sources), side):
+                    samples += run["samples"]
+                    used += run["offsets"]
+
+        # the model's thresholds lie midway between the two sides
+        sides = {side: fit.thresholds(samples, TDC_RESOLUTION, side=side) for side in TDC_SIDES}
+        levels = 0.5 * (sides["below"][0] + sides["above"][0])
+        early = 0.5 * (sides["below"][1] + sides["above"][1])
+        if np.any(np.diff(levels) <= 0):
+            raise MeasurementError("the thresholds do not ascend")
+        hysteresis = sides["below"][0] - sides["above"][0]
         print(f"tdc_samples = {len(samples)}")
+        for side in TDC_SIDES:
+            print(f"tdc_thresholds_from_{side}_ps = {' '.join(f'{level * 1e12:.2f}' for level in sides[side][0])}")
+        print(f"tdc_hysteresis_mean_ps = {hysteresis.mean() * 1e12:.3f}")
+        print(f"tdc_hysteresis_range_ps = {hysteresis.min() * 1e12:.3f} {hysteresis.max() * 1e12:.3f}")
+        print(f"tdc_early_hysteresis_ps = {(sides['below'][1] - sides['above'][1]) * 1e12:.3f}")
+
+        # the line's own stage delay, from a run of the TDC alone
+        line, run = loop_bench.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
+        self.cpu["tdc"] += run["cpu_s"]
+        print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
+        print(f"tdc_line_lsb_ps = {line * 1e12:.3f}")
+        step, ratio = fit.line_check(levels, line, TDC_LINE_TOLERANCE)
+        print(f"tdc_inner_lsb_ps = {step * 1e12:.3f}")
+        print(f"tdc_inner_over_line = {ratio:.4f}")
         return {"tdc_thresholds_ps": levels * 1e12, "tdc_early_ps": early * 1e12,
                 "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_edge": edge,
                 "retime_delay_ps": retime * 1e12}

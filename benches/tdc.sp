@@ -1,8 +1,8 @@
 TDC threshold sweep, early flop and falling-edge retiming
 
 * cycle timing of the sweep, then of the real-rate check
-.param period=290p rise=110p high=80p fall_after=140p
-.param offset_first=-99p offset_step=2p offset_swing=0
+.param period=640p rise=200p high=320p fall_after=220p
+.param offset_first=-129p offset_step=3p offset_swing=0
 .param edge=50p
 
 Vdd vdd 0 pwl(0 0 50p {vdd})
@@ -15,8 +15,9 @@ Cref ref_clk 0 {0.15f*wscale}
 
 * start: rising edge offset_first + n*offset_step ahead of the reference in cycle n
 * (plus offset_swing in odd cycles), falling edge fall_after past the reference.
-* The falling edge is fixed so that the sweep cycles stay short, and the pulse is
-* built inverted and squared by a kit inverter behind 50 ohm.
+* The line must have recovered from the falling edge before the next rising one, or the
+* rising edge runs fast and the upper codes read narrow (by 16% at ss_wire2 in 320 ps cycles),
+* so the cycle is long. The pulse is built inverted and squared by a kit inverter behind 50 ohm.
 Bstart start_source 0 V = {vdd} - {vdd}
 + * max(0, min(1, (time - floor(time/{period})*{period} - {rise}
 +   + {offset_first} + floor(time/{period})*{offset_step}
@@ -59,9 +60,9 @@ set num_threads=1
 
 * sweep, one offset per cycle, code read just before the next capture
 let cycles = 87
-let period = 290e-12
-let rise = 110e-12
-tran 2p 25.4n 0 2p uic
+let period = 640e-12
+let rise = 200e-12
+tran 2p 55.9n 0 2p uic
 
 meas tran supply find v(vdd) at=1n
 let half = 0.5*v(vdd)
@@ -81,7 +82,7 @@ let flop_early = vector(cycles)
 let bubble_cycles = 0
 let n = 1
 while n < cycles
-  let offset[n] = -99 + 2*n
+  let offset[n] = -129 + 3*n
   let t_read = (n + 1)*period + rise
   meas tran ones_now find ones at=$&t_read
   meas tran bubbles_now find bubbles at=$&t_read
@@ -131,14 +132,14 @@ while n < cycles
   end
   let k = code[n-1] + 1
   while k <= code[n]
-    let threshold[k] = offset[n] - 1 + pin_shift
+    let threshold[k] = offset[n] - 1.5 + pin_shift
     let k = k + 1
   end
   let code_now = code[n]
   let seen[code_now] = 1
   if flop_early[n] ne flop_early[n-1]
     let early_changes = early_changes + 1
-    let early_flip = offset[n] - 1 + pin_shift
+    let early_flip = offset[n] - 1.5 + pin_shift
   end
   let n = n + 1
 end

@@ -273,6 +273,9 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
     if "error" in fitted:
         raise fitted["error"]
     values, params_path = fitted["values"], fitted["path"]
+    levels = values["tdc_thresholds_ps"]
+    print(f"tdc_step_fitted_ps = {(levels[-1] - levels[0]) / (len(levels) - 1):.3f}")
+    print(f"tdc_step_line_ps = {start['lsb'] * 1e12:.3f}")
 
     # steps: 8 LSB of phase, one LSB of period, and the period of one fine code
     lsb = start["lsb"]

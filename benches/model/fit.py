@@ -1,5 +1,7 @@
 """Block figures from the waveforms of the model bench's runs, and the fit they give."""
 
+import math
+
 import numpy as np
 
 from measure.edges import crossings, falling_edges, rising_edges
@@ -252,6 +254,35 @@ def cycle_samples(time, vectors, vdd, reference_edges, period):
     return samples
 
 
+def deal(values, size):
+    """values dealt in turn to the fewest lists of at most size, so that each spans the whole range."""
+    values = list(values)
+    if size < 1:
+        raise MeasurementError(f"runs of {size} cycles")
+    count = -(-len(values) // size)
+    return [values[k::count] for k in range(count)]
+
+
+def line_check(levels, line_lsb, tolerance):
+    """Mean step of the thresholds from the second to the last over the line's own stage delay, which
+    must lie within tolerance of 1.
+
+    The line's step comes from a run of the TDC alone, so a sweep that reads the codes narrow or
+    wide shows here. The first bin is left out: it reads 1.4 to 1.7 line steps at every corner.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.size != THRESHOLDS or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"{levels.size} thresholds to check against the line, {THRESHOLDS} needed")
+    if not (math.isfinite(line_lsb) and line_lsb > 0):
+        raise MeasurementError(f"line step {line_lsb} is not a positive number")
+    step = (levels[-1] - levels[1]) / (THRESHOLDS - 2)
+    ratio = step / line_lsb
+    if abs(ratio - 1) > tolerance:
+        raise MeasurementError(f"the thresholds' mean step from the second on is {ratio:.3f} of the line's "
+                               f"step, beyond {1 - tolerance:.3f} to {1 + tolerance:.3f}")
+    return step, ratio
+
+
 def threshold_bracket(samples):
     """(lo, hi): the highest dt that fails test and the lowest that passes it."""
     failing = [dt for dt, passed in samples if not passed]
@@ -261,8 +292,40 @@ def threshold_bracket(samples):
     return max(failing), min(passing)
 
 
-def thresholds(samples, resolution, overlap=0.5e-12):
-    """TDC thresholds and the early threshold from (dt, ones, early) samples.
+def with_history(samples):
+    """(dt, ones, early, ones before, early before) of every cycle after the first, from a run's
+    (dt, ones, early) samples in cycle order."""
+    return [(*sample[:3], before[1], before[2]) for before, sample in zip(samples, samples[1:])]
+
+
+def threshold_tests(samples, side=None):
+    """(name, [(dt, passed)]) of every threshold and of early.
+
+    With side "below" a threshold counts only the cycles whose previous word was under it (for
+    early, previous early 0), with "above" only those whose previous word was at or over it. A
+    TDC flop near its threshold leans toward its own previous output, so each threshold has one
+    value for each side. Samples need the history of with_history when a side is given.
+    """
+    if side not in (None, "below", "above"):
+        raise MeasurementError(f"no side {side!r} of the history")
+
+    def kept(sample, level):
+        return side is None or (sample[3] >= level) == (side == "above")
+
+    def kept_early(sample):
+        return side is None or (sample[4] == 1) == (side == "above")
+
+    tests = [(f"threshold {k}", [(sample[0], sample[1] >= k) for sample in samples if kept(sample, k)])
+             for k in range(1, THRESHOLDS + 1)]
+    tests.append(("early", [(sample[0], sample[2] == 1) for sample in samples if kept_early(sample)]))
+    if side is not None:
+        tests = [(f"{name} from {side}", test) for name, test in tests]
+    return tests
+
+
+def thresholds(samples, resolution, overlap=0.5e-12, side=None):
+    """TDC thresholds and the early threshold from (dt, ones, early) samples, or from one side of
+    their history (threshold_tests).
 
     Each threshold is the middle of its bracket, which must be narrower than resolution. A
     bracket may overlap by up to overlap seconds, as a flop near its threshold can resolve
@@ -271,10 +334,9 @@ def thresholds(samples, resolution, overlap=0.5e-12):
     if not samples:
         raise MeasurementError("no TDC samples")
     result = []
-    tests = [(f"threshold {k}", [(dt, ones >= k) for dt, ones, _ in samples])
-             for k in range(1, THRESHOLDS + 1)]
-    tests.append(("early", [(dt, early == 1) for dt, _, early in samples]))
-    for name, test in tests:
+    for name, test in threshold_tests(samples, side):
+        if not test:
+            raise MeasurementError(f"{name}: no samples")
         lo, hi = threshold_bracket(test)
         if hi - lo > resolution:
             raise MeasurementError(f"{name}: bracket {lo * 1e12:.2f} to {hi * 1e12:.2f} ps is "
@@ -289,12 +351,12 @@ def thresholds(samples, resolution, overlap=0.5e-12):
     return levels, result[THRESHOLDS]
 
 
-def refine_targets(samples, resolution):
+def refine_targets(samples, resolution, side=None):
     """dt values that halve every threshold bracket still wider than resolution."""
     targets = set()
-    tests = [[(dt, ones >= k) for dt, ones, _ in samples] for k in range(1, THRESHOLDS + 1)]
-    tests.append([(dt, early == 1) for dt, _, early in samples])
-    for test in tests:
+    for name, test in threshold_tests(samples, side):
+        if not test:
+            raise MeasurementError(f"{name}: no samples")
         lo, hi = threshold_bracket(test)
         if hi - lo > resolution:
             targets.add(round(0.5 * (lo + hi), 15))

@@ -60,7 +60,7 @@ The code e is the number of ones less 8, so equal edges at the start and stop pi
 
 These figures come from the tdc bench runs build/sim_tdc_tt, build/sim_tdc_ss and build/sim_tdc_ff, made after the wire loads between leaf cells were counted once (the failure note on wire loads counted twice). ss_wire2 was not run with this bench.
 
-Offsets are the stop pin crossing less the start pin crossing, both at half the supply, so a positive offset means that the start edge came first. A threshold is the offset at which the code first reaches k ones, to within the 2 ps step of the sweep. The hold margin is the time from the falling crossing of ref_clk to the first change of a retime input, and the setup margin the time from the last change to that crossing.
+Offsets are the stop pin crossing less the start pin crossing, both at half the supply, so a positive offset means that the start edge came first. A threshold is the offset at which the code first reaches k ones, to within the step of the sweep (2 ps in these runs, 3 ps since the sweep's cycles were lengthened). The hold margin is the time from the falling crossing of ref_clk to the first change of a retime input, and the setup margin the time from the last change to that crossing.
 
 Thresholds at tt, in ps at the pins:
 
@@ -72,11 +72,15 @@ Thresholds at tt, in ps at the pins:
 |---|---|---|---|---|---|---|---|---|
 | threshold | 15.4 | 21.4 | 27.4 | 35.4 | 41.4 | 49.4 | 55.4 | 63.4 |
 
+## History of the TDC flops
+
+A TDC flop whose tap is near its threshold at the sampling edge leans toward its own previous output. A start edge at a given offset can therefore read k - 1 ones after a word below k and k ones after a word at or above k. At ss_wire2 the two thresholds of a code lie 9.7 to 12.4 ps apart (11.0 on average, about one LSB of 11.5 ps), at tt 3.0 to 5.3 ps (4.2, about 0.6 LSB), and the early flop's 15.6 ps and 6.7 ps. These figures come from the model bench's TDC sweep run alone (its TDC part at tt and ss_wire2) on the working tree of the TDC sweep revision. The effect is not one of the short bench cycles: at ss_wire2 with 4 ns cycles and the reference high for 2 ns, a start edge 7.37 ps ahead of the reference read 7 ones twice in a row after a word of 0 ones, and 8 ones twice in a row after a word of 16. The loop in lock therefore sees a TDC with hysteresis. This is a design failure of the TDC flop that is not fixed yet (the failure note on the TDC flops' memory). The model bench measures every threshold from both sides and fits the middle.
+
 ## Testbench
 
 benches/tdc.sp drives ref_in from a 50 ohm source with 50 ps edges and start from a four-fin kit inverter behind 50 ohm, with 1 fF times wscale on start as on div_clk. The retiming flops are clocked by ref_clk as in the loop. It is run with `signoff sim signoff/akita.toml tdc --corner X`.
 
-The first run sweeps the source offset from -97 ps to +73 ps in 2 ps steps, one offset in each 290 ps cycle. The reference is high for 80 ps of each cycle, so the flop masters are open before the start edge reaches the first tap at every offset. The falling start edge is fixed 140 ps after the reference edge, which keeps the cycle short. The code, the bubbles and early are read just before the next capture, and each point is printed as a sweep line. The second run uses the full 4 ns period and 700 ps or longer start pulses, with codes 16, 0 and 16. It checks that the TDC still holds each word when the retiming flops capture it, that the logic would sample the same word at the rising edge and 100 ps later, and that q still holds it 1.9 ns into the high phase.
+The first run sweeps the source offset upward from -126 ps to +129 ps in 3 ps steps, one offset in each 640 ps cycle. The reference is high for 320 ps of each cycle, and the falling start edge is fixed 220 ps after the reference edge, so the line has recovered from it before the next rising start edge at every offset. In the earlier 290 ps cycles, with the start falling 140 ps after the reference, the next rising edge followed the falling one by as little as 77 ps, and the same kind of sweep in the model bench read the upper codes 16% narrow at ss_wire2. Every cycle follows a lower word, so the thresholds printed are those from below (see the TDC flops' history below). The code, the bubbles and early are read just before the next capture, and each point is printed as a sweep line. A threshold is the middle of the 3 ps step at which the code first reaches k ones. The second run uses the full 4 ns period and 700 ps or longer start pulses, with codes 16, 0 and 16. It checks that the TDC still holds each word when the retiming flops capture it, that the logic would sample the same word at the rising edge and 100 ps later, and that q still holds it 1.9 ns into the high phase.
 
 | Figure | Meaning |
 |---|---|
@@ -92,4 +96,4 @@ The first run sweeps the source offset from -97 ps to +73 ps in 2 ps steps, one 
 | retime_late_errors | words lost 1.9 ns into the high phase (2 checks) |
 | retime_setup_ps, retime_hold_ps | retime margins |
 
-The kit gives no operating point for the TDC at ff, so both runs start with `uic` and a 50 ps supply ramp, and the first sweep cycle is not read. The deck exits with an error when the sweep does not reach codes 0 and 16. A run takes about 3 CPU-minutes at each corner.
+The kit gives no operating point for the TDC at ff, so both runs start with `uic` and a 50 ps supply ramp, and the first sweep cycle is not read. The deck exits with an error when the sweep does not reach codes 0 and 16. With the 290 ps cycles a run took about 3 CPU-minutes at each corner.

@@ -15,7 +15,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
-| tdc_thresholds_ps, tdc_early_ps | dt sweep in three or four runs | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
+| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
 | refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
 | retime_edge, retime_delay_ps | the first TDC run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
@@ -43,9 +43,13 @@ The steps into odd codes are short and the carries long because fine0 has 5 fins
 
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
-The TDC sweep sets one start-to-reference offset per 320 ps cycle and measures dt = t(ref_clk) - t(start) at the TDC ports in every cycle. The word is read from therm and early just before the next reference edge and must be a thermometer code. The first run steps the source offset by 6 ps from -102 to +84 ps. Every later run puts one cycle in the middle of each bracket that is still wider than 0.8 ps, with the source offset interpolated from the dt reached so far, because the start driver's delay moves by a few tenths of a ps over the sweep. Each threshold is the middle of its final bracket, so it is known to ±0.4 ps. The start edge falls 190 ps after the reference source edge, well after the TDC flops have sampled, because a falling edge that enters the line before the capture clears the first taps and reads as a lower code.
+The TDC sweep sets one start-to-reference offset per 640 ps cycle and measures dt = t(ref_clk) - t(start) at the TDC ports in every cycle. The reference is high for 320 ps of each cycle and the start source falls 220 ps after the reference source edge, well after the TDC flops have sampled (a falling edge that enters the line before the capture clears the first taps and reads as a lower code). The line has then recovered by the next rising start edge at every offset of the sweep, and every word has settled long before the retime capture. The word is read from therm and early just before the next reference edge and must be a thermometer code.
 
-The retiming flops are judged on the first TDC run. Every q crossing after the first swept cycle is paired with the last ref_clk crossing before it, of either direction. All of them must follow crossings of one direction, within a quarter of the 320 ps cycle, and that direction is retime_edge. The latency is also read from the words. The logic reads q at each rising ref_clk crossing, and the latency is the only shift L, from 0 to 3 cycles, for which the word read in cycle n + L is the TDC word of cycle n in every cycle of the run. A capture on the falling edge must give 1 cycle and one on the rising edge 2, and the bench fails otherwise. The retime model captures on the edge that the file names, so the model's logic sees the same latency.
+A TDC flop near its threshold leans toward its own previous output (Reference buffer, TDC and retiming flops: History of the TDC flops), so every threshold is measured twice: from below, in cycles that follow a word under it, and from above, in cycles that follow a word at or over it. The coarse pass steps the source offset by 6 ps from -126 to +132 ps, once upward from a first cycle at the lowest offset and once downward from a first cycle at the highest. The offsets are dealt in turn to runs of at most 20 cycles, so each run spans the whole sweep. Every later pass puts one cycle in the middle of each bracket that is still wider than 0.8 ps, on each side, with the source offset interpolated from the dt reached so far, because the start driver's delay moves by a few tenths of a ps over the sweep. A sample counts for threshold k from below when the word before it had fewer than k ones, and from above otherwise (for early, by the early bit before it). Each side's threshold is the middle of its final bracket, so it is known to ±0.4 ps, and the model's threshold is the mean of the two sides.
+
+The fit is checked against the line's own stage delay, from the same deck of the TDC alone that the loop bench uses for its TDC step (a single start edge, the reference held low, tap 0 to tap 14). The mean step of the thresholds from the second to the last (tdc_inner_lsb_ps) must lie within 5% of it, and the bench fails otherwise. The first bin is left out because it reads 1.4 to 1.7 line steps wide at every corner. tdc_lsb_ps, the mean step over all 15 bins, is what the transfer's amplitude is scaled by.
+
+The retiming flops are judged on every run of the coarse pass. Every q crossing after the first cycle is paired with the last ref_clk crossing before it, of either direction. All of them must follow crossings of one direction, within 80 ps, and that direction is retime_edge. The latency is also read from the words. The logic reads q at each rising ref_clk crossing, and the latency is the only shift L, from 0 to 3 cycles, for which the word read in cycle n + L is the TDC word of cycle n in every cycle of the run, and every coarse run must give the same L. A capture on the falling edge must give 1 cycle and one on the rising edge 2, and the bench fails otherwise. The retime model captures on the edge that the file names, so the model's logic sees the same latency.
 
 ## Parameter file
 
