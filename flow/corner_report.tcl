@@ -1,4 +1,5 @@
-# the routed block at both kit corners, whatever corners the flow itself repaired
+# the routed block at both kit corners, whatever corners the flow itself repaired, and its power at
+# the kit's typical library
 source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
 set_propagated_clock [all_clocks]
@@ -11,15 +12,19 @@ close [open $path w]
 # every net toggles 0.1 times a ref_clk cycle. Propagated from the inputs instead, the densities add
 # up through the adder trees to hundreds of transitions a cycle. The setting must be made again
 # before each report_power, or every corner after the first reads zero.
-set density [expr {0.1 / [get_property [get_clocks ref_clk] period]}]
+set toggles_per_cycle 0.1
+set density [expr {$toggles_per_cycle / [get_property [get_clocks ref_clk] period]}]
 
-foreach corner {slow fast} {
+foreach corner {slow fast typical} {
   set report [open $path a]
   puts $report "\ncorner $corner"
-  foreach {check min_max} {setup -max hold -min} {
-    set slack [sta::worst_slack $min_max -corner $corner]
-    puts $report [format "%s_slack_ns %.4f" $check [expr {$slack / $ui_per_ns}]]
+  if { $corner != "typical" } {
+    foreach {check min_max} {setup -max hold -min} {
+      set slack [sta::worst_slack $min_max -corner $corner]
+      puts $report [format "%s_slack_ns %.4f" $check [expr {$slack / $ui_per_ns}]]
+    }
   }
+  puts $report "toggles_per_ref_cycle $toggles_per_cycle"
   close $report
   set_power_activity -global -density $density -duty 0.5
   report_power -corner $corner >> $path

@@ -35,6 +35,8 @@ fi
 
 "${flow[@]}" finish
 
-# both corners are timed again on the routed block, even if the flow was set to repair one
+# both corners are timed again on the routed block, even if the flow was set to repair one, and
+# the power is read at the typical library as well
 "${flow[@]}" run RUN_SCRIPT="$root/flow/corner_report.tcl" RUN_LOG_NAME_STEM=6_corners \
-    CORNERS="slow fast" SLOW_LIB_FILES='$(WC_NLDM_LIB_FILES)' FAST_LIB_FILES='$(BC_NLDM_LIB_FILES)'
+    CORNERS="slow fast typical" SLOW_LIB_FILES='$(WC_NLDM_LIB_FILES)' FAST_LIB_FILES='$(BC_NLDM_LIB_FILES)' \
+    TYPICAL_LIB_FILES='$(TC_NLDM_LIB_FILES)'

@@ -43,11 +43,10 @@ module band_step_meter #(
     logic signed [8:0]  coarse;
     logic signed [8:0]  remainder;
     logic signed [6:0]  residual;
-    logic signed [5:0]  change;
-    logic signed [23:0] coarse_product;
-    logic signed [8:0]  coarse_next;
-    logic signed [25:0] fine_product;
-    logic signed [10:0] correction;
+    logic signed [6:0]  factor;
+    logic signed [23:0] product;
+    logic signed [10:0] scaled;
+    logic signed [10:0] base;
     logic signed [10:0] result;
     logic               ready;
     logic               begin_coarse;
@@ -59,25 +58,58 @@ module band_step_meter #(
     logic               own_first;
     logic               own_first_next;
     logic signed [8:0]  reading;
+    logic signed [8:0]  magnitude;
+    logic               moves;
+
+    // radix-4 Booth product with an addend, the rows summed by ripple carries
+    function automatic logic signed [23:0] multiply(input logic signed [6:0] multiplier,
+                                                    input logic [15:0] multiplicand,
+                                                    input logic signed [23:0] addend);
+        logic [23:0] sum;
+        logic [7:0]  bits;
+        logic [2:0]  digit;
+        logic [17:0] row;
+        logic        negative;
+        logic        carry;
+        logic        term;
+        sum = addend;
+        bits = {multiplier, 1'b0};
+        for (int pair = 0; pair < 4; pair++) begin
+            digit = (pair == 3) ? {bits[7], bits[7:6]} : bits[2 * pair +: 3];
+            negative = digit[2] && !(digit[1] && digit[0]);
+            case (digit)
+                3'b001, 3'b010, 3'b101, 3'b110: row = 18'(multiplicand);
+                3'b011, 3'b100:                 row = 18'(multiplicand) << 1;
+                default:                        row = '0;
+            endcase
+            if (negative)
+                row = ~row;
+            carry = negative;
+            for (int position = 2 * pair; position < 24; position++) begin
+                term = (position - 2 * pair < 18) ? row[position - 2 * pair] : negative;
+                {carry, sum[position]} = {1'b0, sum[position]} + {1'b0, term} + {1'b0, carry};
+            end
+        end
+        return sum;
+    endfunction
 
     // each reading starts on the side of zero that its first step moves away from
     assign ready = !saturated && (up ? (code >= -5'sd1 && code <= 5'sd2) : (code >= -5'sd2 && code <= 5'sd1));
     assign begin_coarse = phase == WAIT_COARSE && ready;
     assign begin_fine = phase == WAIT_FINE && ready;
 
-    // coarse reading over one cycle, the residual slope is g (H - trial) with the sign of the band step
-    assign change = 6'(code) - 6'(first);
-    assign coarse_product = 24'(change) * $signed({8'd0, inverse});
-    assign coarse_next = opposite + (up ? -9'((coarse_product + 24'sd2048) >>> 12)
-                                               : 9'((coarse_product + 24'sd2048) >>> 12));
+    // coarse reading over one cycle, the residual slope is g (H - trial) with the sign of the band step.
+    // The fine reading alternates the band step with the rest of the coarse H on fine, then repeats the
+    // cycles without either to take out the drift of the held integrator.
     assign remainder = coarse - opposite;
-
-    // the fine reading alternates the band step with the rest of the coarse H on fine, then repeats
-    // the cycles without either to take out the drift of the held integrator
     assign residual = 7'(zigzag) - (7'(code) - 7'(first) - 7'(zigzag));
-    assign fine_product = 26'(residual) * $signed({10'd0, inverse});
-    assign correction = 11'((fine_product + (26'sd1 <<< (11 + PAIRS_LOG2))) >>> (12 + PAIRS_LOG2));
-    assign result = 11'(coarse) + (up ? -correction : correction);
+
+    // one product serves both readings: the coarse one in its second cycle, the fine one in its last
+    assign factor = (phase == FINE) ? residual : 7'(6'(code) - 6'(first));
+    assign product = multiply(factor, inverse, (phase == FINE) ? (24'sd1 <<< (11 + PAIRS_LOG2)) : 24'sd2048);
+    assign scaled = (phase == FINE) ? 11'(product >>> (12 + PAIRS_LOG2)) : 11'(product >>> 12);
+    assign base = (phase == FINE) ? 11'(coarse) : 11'(opposite);
+    assign result = base + (scaled ^ {11{up}}) + 11'(up);
 
     // near an end of the fine range (a hop) the band steps straight by the coarse H, which keeps e small;
     // near the middle fine could not move that far, so the step stays at the trial value with the rest
@@ -94,31 +126,34 @@ module band_step_meter #(
 
     always_comb begin
         hold = 1'b0;
-        shift = '0;
-        band_offset = '0;
+        moves = 1'b0;
+        magnitude = '0;
         if (begin_coarse) begin
             hold = 1'b1;
-            band_offset = up ? 2'sd1 : -2'sd1;
-            shift = up ? -opposite : opposite;
+            moves = 1'b1;
+            magnitude = opposite;
         end else if (begin_fine && own_first_next) begin
             hold = 1'b1;
-            shift = up ? -remainder : remainder;
+            magnitude = remainder;
         end else if (begin_fine) begin
             hold = 1'b1;
-            band_offset = up ? 2'sd1 : -2'sd1;
-            shift = up ? -reading : reading;
+            moves = 1'b1;
+            magnitude = reading;
         end else if (phase == COARSE && index == '0) begin
             hold = 1'b1;
         end else if (phase == FINE && offset < 6'(LAST)) begin
             hold = 1'b1;
             if (offset < 6'(2 * PAIRS) && !odd) begin
-                band_offset = up ? 2'sd1 : -2'sd1;
-                shift = up ? -reading : reading;
+                moves = 1'b1;
+                magnitude = reading;
             end else if (offset < 6'(2 * PAIRS) && !straight) begin
-                shift = up ? -remainder : remainder;
+                magnitude = remainder;
             end
         end
     end
+
+    assign shift = up ? -magnitude : magnitude;
+    assign band_offset = !moves ? 2'sd0 : up ? 2'sd1 : -2'sd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -156,7 +191,7 @@ module band_step_meter #(
                         index <= index + 1'b1;
                         first <= code;
                         if (index == 6'd1) begin
-                            coarse <= coarse_next;
+                            coarse <= 9'(result);
                             phase <= WAIT_FINE;
                         end
                     end
