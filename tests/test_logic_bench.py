@@ -15,6 +15,41 @@ BENCHES = {
 }
 
 
+# the trim's weights, and the bare triangle without the drift term (51 times the triangle alone)
+TRIM_WEIGHTS = """            5'd0:    weight = -9'sd128;
+            5'd1:    weight = -9'sd61;
+            5'd2:    weight = 9'sd6;
+            5'd3:    weight = 9'sd73;
+            5'd4:    weight = 9'sd140;
+            5'd5:    weight = 9'sd105;
+            5'd6:    weight = 9'sd70;
+            5'd7:    weight = 9'sd35;
+            5'd9:    weight = -9'sd35;
+            5'd10:   weight = -9'sd70;
+            5'd11:   weight = -9'sd105;
+            5'd12:   weight = -9'sd140;
+            5'd13:   weight = -9'sd73;
+            5'd14:   weight = -9'sd6;
+            5'd15:   weight = 9'sd61;
+            5'd16:   weight = 9'sd128;"""
+TRIM_WEIGHTS_WITHOUT_DRIFT = """            5'd0:    weight = 9'sd0;
+            5'd1:    weight = 9'sd51;
+            5'd2:    weight = 9'sd102;
+            5'd3:    weight = 9'sd153;
+            5'd4:    weight = 9'sd204;
+            5'd5:    weight = 9'sd153;
+            5'd6:    weight = 9'sd102;
+            5'd7:    weight = 9'sd51;
+            5'd9:    weight = -9'sd51;
+            5'd10:   weight = -9'sd102;
+            5'd11:   weight = -9'sd153;
+            5'd12:   weight = -9'sd204;
+            5'd13:   weight = -9'sd153;
+            5'd14:   weight = -9'sd102;
+            5'd15:   weight = -9'sd51;
+            5'd16:   weight = 9'sd0;"""
+
+
 def require(tool):
     if shutil.which(tool) is None:
         pytest.fail(f"{tool} is missing")
@@ -107,8 +142,8 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("akita_logic.sv", "else if (hop_down)\n                    shift = $signed({1'b0, band_step});",
          "else if (hop_down)\n                    shift = -$signed({1'b0, band_step});"),
         ("akita_logic.sv", "numerator = 40'(slope_steps) * 40'd610 << 12;", "numerator = 40'(slope_steps) * 40'd305 << 12;"),
-        ("band_step_meter.sv", "assign result = 11'(coarse) + (up ? -correction : correction);",
-         "assign result = 11'(coarse) + (up ? correction : -correction);"),
+        ("band_step_meter.sv", "assign result = base + (scaled ^ {11{up}}) + 11'(up);",
+         "assign result = base + (scaled ^ {11{up ^ (phase == FINE)}}) + 11'(up ^ (phase == FINE));"),
         ("band_search.sv", "too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);", "too_slow <= 1'b0;"),
         ("lock_detect.sv", "if (quiet != 6'(SETTLED - 1))", "if (quiet != 6'(SETTLED - 17))"),
         ("phase_detector.sv", "else if (extend && therm == 16'h0000 && !was_window)",
@@ -120,9 +155,9 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("akita_logic.sv", "assign hop_down = near_bottom && measured && measured_band == band - 1'b1;",
          "assign hop_down = near_bottom;"),
         ("akita_logic.sv", "measured_band <= near_top ? band : band - 1'b1;", "measured_band <= band;"),
-        ("loop_trim.sv", "11'sd16 * 11'(position", "11'sd0 * 11'(position"),
+        ("loop_trim.sv", TRIM_WEIGHTS, TRIM_WEIGHTS_WITHOUT_DRIFT),
         ("loop_trim.sv", "size <= size_next;", "size <= size;"),
-        ("loop_trim.sv", "probe <= pair_total;", "probe <= probe;"),
+        ("loop_trim.sv", "probe <= probe_next;", "probe <= probe;"),
         ("akita_logic.sv", "16'(spread) + 16'd2;", "16'(spread) - 16'd2;"),
     ],
     ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early",
