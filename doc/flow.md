@@ -1,6 +1,6 @@
 # Logic flow
 
-The product top akita_top goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) by one script, flow/run_flow.sh. The settings are in flow/config.mk and the constraints in flow/constraints.sdc. The script takes the RTL list LOGIC_TOP_RTL of mk/logic.mk, runs the flow to its final step in a run folder outside the sources, and then times the routed block again at both kit corners with flow/corner_report.tcl. That last step reads the final database with the parasitics that the flow extracted, and it times both corners even if the flow itself was set to repair only one.
+The product top akita_top goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform asap7) by one script, flow/run_flow.sh. The settings are in flow/config.mk and the constraints in flow/constraints.sdc. The script takes the RTL list LOGIC_TOP_RTL of mk/logic.mk, runs the flow to its final step in a run folder outside the sources, and then times the routed block again at both kit corners with flow/corner_report.tcl. That last step reads the final database with the parasitics that the flow extracted, times both corners even if the flow itself was set to repair only one, and reports the power at both corners and at the kit's typical library.
 
 The command bench `flow` (benches/flow_bench.py) runs the script in its own folder ($SIGNOFF_DIR/orfs under signoff, build/flow from `make flow`) and reads its figures from the flow's own reports:
 
@@ -9,11 +9,13 @@ The command bench `flow` (benches/flow_bench.py) runs the script in its own fold
 | route_violations | 5_route_drc.rpt, checked against the router's metrics (5_2_route.json) | violations left by the detailed router |
 | setup_slack_ns, hold_slack_ns | 6_corners.rpt | worst slack over the slow and fast corners |
 | setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns | 6_corners.rpt | the same at each corner |
-| logic_power_mw | 6_corners.rpt | total power at the fast corner (see Power) |
-| power_slow_mw, power_fast_mw | 6_corners.rpt | total power at each corner |
+| logic_power_mw | 6_corners.rpt | total power at the typical library (see Power) |
+| power_slow_mw, power_fast_mw, power_typical_mw | 6_corners.rpt | total power at each corner and at the typical library |
+| power_toggles_per_ref_cycle | 6_corners.rpt | the toggle rate of every net that the power figures assume |
 | cell_count | 6_report.json | standard cells after the flow, taps included and fillers not |
+| flow_cpu_s, flow_wall_s | the bench's own clock | user and system time of every process of the flow, and its wall time (not printed with --reports-only) |
 
-A flow that exits with an error, a missing report, a missing corner section, a power table without its total, or a line that cannot be read fails the bench. `python3 benches/flow_bench.py --run RUN --reports-only` judges a finished run again, and `--record` writes the logic power to flow/logic_power.txt for the loop bench's power row.
+A flow that exits with an error, a missing report, a missing corner section, a power table without its total or in other units, a missing or unequal toggle rate, or a line that cannot be read fails the bench. `python3 benches/flow_bench.py --run RUN --reports-only` judges a finished run again. The bench writes no file for other benches: the loop bench's power row is the analog supply alone.
 
 ## Settings
 
@@ -56,29 +58,65 @@ Times are in ps and loads in fF, as in the asap7 Liberty. The derate is 0.95 ear
 
 OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_false_path -hold is its equivalent. No other path crosses between the clocks, so no clock groups are set.
 
+## Logic size
+
+The logic size is the cell count of akita_top in the flow's synthesis report (synth_stat.txt in the run's reports, the cells of akita_top after abc's area mapping), before placement adds taps, buffers and repair cells. The flow run of Results gave 8,646 cells, 733 of them flip-flops, against 10,313 for commit c290e65. The size row's limit of 6,000 cells is not met.
+
+| Module | Commit ea97233 | Commit a6124c6 |
+|---|---|---|
+| divider | 1,419 | 1,239 |
+| band_step_meter | 1,998 | 1,365 |
+| loop_trim | 2,066 | 1,353 |
+| the rest of akita_top | 6,695 | 6,803 |
+| akita_top | 12,178 | 10,760 |
+
+The table counts each module in a synthesis of akita_top that keeps these modules apart (the flow's synthesis with SYNTH_HIERARCHICAL=1 and the modules in SYNTH_KEEP_MODULES), so a module's inputs that the sequencer drives with constants are not simplified, and the sums exceed the flattened counts. The rest of akita_top did not change between the two commits, so its two counts show how far abc's mapping moves by itself (about 100 cells). With the divider, the band-step meter and the trim all left as black boxes (SYNTH_BLACKBOXES), the flattened synthesis of the rest has 6,460 cells on its own, so the limit cannot be met by these three modules. The rest is mostly the PI filter (about 1,550 cells), the sequencer with the edge counter, phase detector and lock detector (about 3,900) and the register block (727).
+
+The three modules keep their ports and give the same outputs in every cycle:
+
+- The divider captures the 16-bit denominator at start and shifts the partial remainder left through the numerator's unused bits, in place of a 41-bit divisor shifted right. One subtraction gives both the quotient bit and the new remainder. bits runs from 1 to 24 (the sequencer uses 12, 16 and 24).
+- The band-step meter takes the coarse and the fine reading from one product, a radix-4 Booth product of the 7-bit reading and 1/g with the rounding constant as its addend, and one adder applies it to the trial or the coarse step. The three shifts are formed from one magnitude and one negation.
+- The trim reads its weights from a table of the 17 cycles of a pair. A pair accumulates on from the sum of the earlier pairs (from zero for the first), so one adder serves both. The first pair's reading is kept saturated to 12 bits, and the quotient that sets the step is taken two bits a cycle over the three cycles after the pair, since the next pair cannot start before the fourth. The share of the step in each cycle is a quarter of the step plus one from a small table of the step's two low bits.
+
+tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_trim_compare.sv run each module beside its earlier RTL (tests/logic/reference, the files of commit ea97233 with the module renamed) on the same seeded random inputs. Every input changes at every falling edge, every output is compared before each rising edge, and an asynchronous reset pulse comes about every 200,000 cycles.
+
+| Module | Inputs |
+|---|---|
+| divider | bits from 1 to 24, denominators over 16 bits with zero, small and near-full values, numerators below, at and just above the saturation limit and over all 40 bits |
+| band_step_meter | code over its whole range with spreads from ±1 to ±16, saturated in 1 of 64 or 1 of 8 cycles, 1/g over 16 bits with its low bits cleared now and then so that products land on their rounding ties, random trial, direction and straight step |
+| loop_trim | codes from a phase that integrates the held steps with a gain from -0.1 to 1.1, plus noise of up to ±16, saturated in 1 of 256 cycles |
+
+`make logic-compare` (3 million cycles a module, seed 7) on commit a6124c6 found no difference. The divider was started 150,348 times (44,975 of them saturated), the meter ended 8,601 readings (7,524 from a fine reading, 1,077 from the coarse one alone, 1,209 at step 0 and 214 at 255), and the trim ended 797 runs and chose 6,731 steps, every step from 4 to 32 quarter codes among them. tests/test_logic_compare.py reruns the three comparisons for 300,000, 40,000 and 200,000 cycles at seed 1, and requires a planted difference in a copy of each module (a remainder one too small, a rounding constant of 2047, one weight of 62 in place of 61) to fail. bits of 0 and of 25 to 31 are outside the divider's range and were not compared.
+
+The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DIR) on commits ea97233 and a6124c6 with the committed fits printed identical lines for all 321 cases, every hop and every summary figure. Only its CPU times differed (96.4 s and 118.0 s).
+
 ## Results
 
-The figures come from the run `python3 benches/flow_bench.py --run RUN` on a clone of commit c290e65 (two threads, the committed settings), outside CI, which took 1,355 s of wall time beside the fault run below.
+The figures come from the run `python3 benches/flow_bench.py --run build/flow` on commit a6124c6 (two threads, the committed settings), outside CI. That commit became 2e2f861 when it was moved onto the main line, which added no file that the flow reads. The run took 1,201 s of wall time beside the logic comparison runs and the logic bench.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | +0.119 | +0.579 |
-| hold slack (ns) | +0.037 | +0.020 |
-| total power at 250 MHz (mW) | 0.713 | 1.000 |
+| setup slack (ns) | +0.088 | +0.589 |
+| hold slack (ns) | +0.035 | +0.020 |
+| total power at 250 MHz (mW) | 0.640 | 0.905 |
 
-The route had no violations after four passes of the detailed router (1,507 in the first), and the block has 12,003 cells (10,313 after synthesis, 773 of them flip-flops). The steps used 2,402 s of CPU time, of which detailed routing took 1,704 s (879 s of wall time) and global routing with its repair 341 s. A trial run of the same netlist on two threads beside two other flow runs used 1,763 s of CPU, detailed routing 1,309 s, so the CPU time of a run moves by about a quarter with the load beside it. That is three to four times the 10 minutes that "Akita-forward architecture" (Verification) gives the flow bench. The earlier netlist (20,627 cells) took 4,575 s, which CI could not fit (the failure note "Logic flow: CI ran out of time").
+The route had no violations after six passes of the detailed router (1,691 after the first), and the block has 10,409 cells. At the typical library the logic takes 0.694 mW (see Power).
 
-The worst setup paths start at word and end in the PI filter's fine code (+0.119 ns at the slow corner) and the band-step meter's step (+0.126 ns); they were read with report_checks on the final database at the slow corner after the run, a step that the bench does not run.
+The flow used 1,797 s of CPU time (flow_cpu_s, user 1,663 s and system 134 s), twice the 15 minutes that "Akita-forward architecture" (Verification) gives the flow bench, which is not met. Detailed routing took 1,237 s of it: 117 s of pin access, 359 s for the first pass, 398 s for the second, 166 s for the third and 138 s for the last, which cleared one violation. Global routing took 281 s, of which pin access took 113 s and the timing repair with the 50 ps setup margin 69 s, the steps before it about 210 s and the steps after detailed routing about 70 s. The fault run below, on the same netlist beside a run of one thread, used 1,567 s, so the CPU time of a run moves by about 15% with the load beside it.
+
+Two trial runs of the same commit changed the CPU time by less than that spread, and their settings were not taken. With one thread (NUM_CORES=1) the run used 1,603 s (detailed routing 1,179 s) and 1,637 s of wall time, with the same slack, power and cells. With a utilisation of 55% and a placement density of 0.72 it used 1,780 s on two threads (1,011 s of wall time), with 10,212 cells, setup slack of +0.089 ns and hold slack of +0.021 ns.
+
+In the timing repair after global routing the worst setup endpoint was the PI filter's fine code (core.filter.fine[3]), and 31 endpoints stayed inside the 50 ps setup margin, none below zero. The paths of the final database were not read with report_checks.
 
 ## Power
 
-logic_power_mw is OpenSTA's report_power at the fast corner (0.77 V, 25 °C), the kit corner with the highest supply. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), and the clock nets run at their SDC rates, div_clk at 1 GHz. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW, so it is not used. The figure is an estimate. `--record` writes it to flow/logic_power.txt, and the loop bench adds it to the analog supply of its closed-loop run in the power row.
+logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NLDM_LIB_FILES) of the platform, TT at 0.70 V and 25 °C) on the routed block with its extracted parasitics. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), 25 million transitions a second, and the clock nets run at their SDC rates, div_clk at 1 GHz. The report states the rate in each corner's section, and the bench prints it as power_toggles_per_ref_cycle. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW on an earlier netlist, so it is not used. The figure is an estimate: 0.694 mW in the run of Results, of which the clock nets take 40%. The same report gives 0.640 mW with the slow library and 0.905 mW with the fast one (0.77 V).
 
 ## Fault
 
 The fault entry flow_hold_margin_sign (tests/faults/flow_hold_margin_sign.patch) writes the hold margin as -20 ps in flow/config.mk, a sign slip. Hold repair then stops 20 ps short of zero slack, and the paths that started between -20 ps and zero are left as they are. The row flow_hold_slack catches it.
 
-The patched clone of commit c290e65, run beside the run of Results, ended with hold slack of -0.0195 ns at the slow corner and +0.0006 ns at the fast one, with no route violations and setup met (+0.119 ns), so only flow_hold_slack fails.
+The patch applied to a clone of commit a6124c6, run by `python3 benches/flow_bench.py --run RUN` on two threads beside a trial run of one thread, ended with hold slack of -0.0160 ns at the slow corner and -0.0011 ns at the fast one, with no route violations and setup met (+0.087 ns), so only flow_hold_slack fails. That run used 1,567 s of CPU time.
 
 ## Plot
 
