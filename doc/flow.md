@@ -88,7 +88,7 @@ tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_tri
 
 `make logic-compare` (3 million cycles a module, seed 7) on commit a6124c6 found no difference. The divider was started 150,348 times (44,975 of them saturated), the meter ended 8,601 readings (7,524 from a fine reading, 1,077 from the coarse one alone, 1,209 at step 0 and 214 at 255), and the trim ended 797 runs and chose 6,731 steps, every step from 4 to 32 quarter codes among them. tests/test_logic_compare.py reruns the three comparisons for 300,000, 40,000 and 200,000 cycles at seed 1, and requires a planted difference in a copy of each module (a remainder one too small, a rounding constant of 2047, one weight of 62 in place of 61) to fail. bits of 0 and of 25 to 31 are outside the divider's range and were not compared.
 
-The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DIR) on commits ea97233 and a6124c6 with the committed fits printed identical lines for all 321 cases, every hop and every summary figure. Only its CPU times differed (96.4 s and 118.0 s).
+The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DIR) on commits ea97233 and a6124c6 with the committed fits printed identical lines for all 321 cases, every hop and every summary figure. Only its CPU times differed (96.4 s and 118.0 s). The bring-up bench (`python3 benches/bringup_bench.py`, Verilator) on commit 781a039 printed the same lines with these three modules and with their earlier RTL.
 
 ## Results
 
