@@ -8,9 +8,12 @@ import pathlib
 import re
 import subprocess
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
+
 BANDS = 32
 FINE_CODES = 128
 MIDDLE_FINE = 64
@@ -22,7 +25,6 @@ MAX_STEP = 4e-12
 SEARCH_RISES = (6, 14)
 PRECISE_RISES = (16, 48)
 START = 160e-12
-RUN_TIMEOUT_S = 300
 MAX_RUNS = 40
 
 PERIOD_LINE = re.compile(r"^dco_presets period = ([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -198,11 +200,9 @@ class Runner:
                                  rises))
             try:
                 result = subprocess.run([self.ngspice, "-b", path.name], cwd=self.folder,
-                                        capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+                                        capture_output=True, text=True)
             except FileNotFoundError as error:
                 raise PresetError(f"ngspice is missing: {error}") from error
-            except subprocess.TimeoutExpired as error:
-                raise PresetError(f"{name} timed out") from error
             (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
             if result.returncode != 0:
                 raise PresetError(f"{name}: ngspice exit code {result.returncode}")
@@ -224,7 +224,7 @@ class Runner:
 def find_presets(header, netlist, target_hz=TARGET_HZ, folder=".", osdi=None):
     """Band, fractional fine code and local gain for target_hz, from short DCO runs."""
     if osdi is None:
-        osdi = default_osdi()
+        osdi = spice.default_osdi()
     runner = Runner(header, netlist, folder, osdi)
 
     # band at fine 64, bisection on a falling curve
@@ -270,34 +270,6 @@ def find_presets(header, netlist, target_hz=TARGET_HZ, folder=".", osdi=None):
 
 # hand runs
 
-def default_osdi():
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return f"{kit}/asap7/models/osdi/bsimcmg.osdi"
-
-
-def corner_entry(corner):
-    """The [[corner]] table of one corner of the locked limits."""
-    limits = tomllib.loads((ROOT / "signoff" / "akita.limits.toml").read_text())
-    for entry in limits.get("corner", []):
-        if entry["name"] == corner:
-            return entry
-    raise PresetError(f"corner {corner} is not in the limits")
-
-
-def corner_header(corner, folder):
-    """Header of models, temperature and parameters for one corner of the locked limits."""
-    entry = corner_entry(corner)
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    params = " ".join(f"{k}={v}" for k, v in entry.get("params", {}).items())
-    text = (f".include {kit}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm\n"
-            f".temp {entry['temp']}\n"
-            f".param vdd={entry['vdd']} {params}\n")
-    path = pathlib.Path(folder) / f"header_{corner}.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
-
-
 def cell_netlist(folder):
     """The leaf netlists that the runs need, from build/netlist."""
     parts = []
@@ -324,12 +296,12 @@ def main(argv=None):
     folder = pathlib.Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        header = corner_header(args.corner, folder) if args.corner else args.header
+        header = spice.corner_header(args.corner, folder) if args.corner else args.header
         netlist = args.netlist or (cell_netlist(folder) if args.corner else None)
         if not header or not netlist:
             raise PresetError("give --corner, or --header and --netlist, or the signoff environment")
         result = find_presets(header, netlist, args.target_ghz * 1e9, folder)
-    except PresetError as error:
+    except RuntimeError as error:
         print(f"dco_presets: {error}", file=sys.stderr)
         return 1
     print(f"band = {result['band']}")

@@ -13,7 +13,6 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 import zlib
 
 import numpy as np
@@ -22,7 +21,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_presets  # noqa: E402
-from loop_bench import control_block, run_ngspice, write_spiceinit  # noqa: E402
+import spice  # noqa: E402
+from spice import control_block, run_ngspice, write_spiceinit  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -292,25 +292,6 @@ def sensitivity(netlist_text, header, folder, band, fine, vdd):
     return cpu
 
 
-# environment
-
-def corner_environment(corner, folder):
-    """Header, netlist and supply of one corner outside signoff."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = dco_presets.corner_header(corner, folder)
-    vdd = float(dco_presets.corner_entry(corner)["vdd"])
-    bench = tomllib.loads((ROOT / "signoff" / "parts" / "duty.toml").read_text())["bench"][0]
-    parts = []
-    for cell in bench["cell"]:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise DutyError(f"{path} is missing: run make netlists")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return header, netlist, vdd
-
-
 def check_cells(text):
     for cell in CELLS:
         if not re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE):
@@ -334,7 +315,7 @@ def main(argv=None):
         if not args.out:
             parser.error("--corner needs --out")
         folder = args.out.resolve()
-        header, netlist, vdd = corner_environment(args.corner, folder)
+        header, netlist, vdd = spice.corner_environment(args.corner, folder, "duty")
     else:
         try:
             header = os.environ["SIGNOFF_HEADER"]

@@ -13,17 +13,17 @@ import re
 import subprocess
 import sys
 import time
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_presets  # noqa: E402
+import spice  # noqa: E402
 import tdc_lsb  # noqa: E402
 from measure.edges import mean_frequency, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model.params import read_params, tdc_lsb_ps  # noqa: E402
+from spice import control_block, spice_levels, write_spiceinit  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -46,20 +46,11 @@ MAX_STEP = 4e-12
 # never reach a noise deck
 SOLVER = "klu"
 
-# the trim on behavioural blocks reports g about 210 cycles after the presets load, and
-# begins its first ramp pair only once |e| <= 1, so its runs start at zero phase
-TRIM_CYCLES = 260
-TRIM_PHASE_STEPS = 0
-TRIM_G_TOLERANCE = 0.10
-
 # reset pulse after time zero, since d_cosim can miss an edge at time zero
 RESET_PWL = "pwl(0 {vdd} 20p {vdd} 40p 0 0.5n 0 0.52n {vdd})"
 
-LEVELS = ["tdc", "retime", "swallow", "divider", "analog_top"]
 COSIM_IMAGE = ROOT / "build" / "cosim" / "akita_logic_cosim.vvp"
 
-# the logic's power at 250 MHz from its flow, which the power row adds to the analog supply
-LOGIC_POWER = ROOT / "flow" / "logic_power.txt"
 TRACE = "akita_logic.trace"
 STATUS = "akita_logic.status"
 
@@ -82,15 +73,6 @@ STATUS_FIELDS = ["time_ns", "state", "locked", "lock_lost", "error_code", "band"
                  "trim_g", "band_step"]
 STATUS_WIDTHS = {"state": 4, "locked": 1, "lock_lost": 1, "error_code": 3, "band": 5, "kp": 12,
                  "ki": 12, "trim_g": 12, "band_step": 8}
-
-
-def spice_levels():
-    paths = []
-    for name in LEVELS:
-        path = ROOT / "design" / f"{name}.spice"
-        if path.exists():
-            paths.append(path)
-    return paths
 
 
 def reference_source(vdd, second_edge, stop):
@@ -194,12 +176,6 @@ def cosim_instance(ref_clk, div_clk, rst_n, word, outputs, prefix="d_"):
 .model akita_logic d_cosim simulation="ivlng" sim_args=["akita_logic_cosim.vvp"] delay=10e-12"""
 
 
-def write_spiceinit(folder):
-    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
-    (pathlib.Path(folder) / ".spiceinit").write_text(
-        f"set num_threads=1\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
-
-
 def link_cosim(folder):
     if not COSIM_IMAGE.is_file():
         raise RuntimeError(f"{COSIM_IMAGE} is missing: run make cosim")
@@ -210,22 +186,6 @@ def link_cosim(folder):
 
 
 # decks and runs
-
-def control_block(stop, probes, wrdata, max_step=MAX_STEP):
-    return f""".control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-tran 1p {stop:.6e} 0 {max_step:.3e} uic
-let steps = length(time)
-let last = time[steps - 1]
-echo "loop_steps = $&steps"
-echo "loop_end = $&last"
-wrdata {wrdata} {" ".join(probes)}
-rusage totiter
-.endc"""
-
 
 def deck(header, netlist, vdd, settings, second_edge, stop, wrdata, reference=None):
     """Whole loop on transistors; reference, when given, is the source line in place of the clock
@@ -263,47 +223,17 @@ xtop ref_in {" ".join(CODES)}
 + ref_clk div_clk clk_out vdd 0 analog_top
 
 .options method=trap {SOLVER}
-{control_block(stop, probes, wrdata)}
+{control_block(stop, probes, wrdata, max_step=MAX_STEP)}
 .end
 """
 
 
 def run_ngspice(deck_text, folder, name, stop):
-    """Runs one deck in folder; the CPU time is that of this ngspice process alone."""
-    folder = pathlib.Path(folder)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck_text)
+    """One run of a deck with the logic in d_cosim. The logic's trace and status files of an
+    earlier run are removed first, so that a run that dies early leaves none behind."""
     for stale in (TRACE, STATUS):
-        (folder / stale).unlink(missing_ok=True)
-    wall = time.time()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        tail = "\n".join(text.splitlines()[-30:])
-        raise RuntimeError(f"ngspice run {name} failed (exit {process.returncode}):\n{tail}")
-    steps = finished_steps(text, stop, name)
-    return {"cpu_s": cpu, "wall_s": time.time() - wall, "steps": steps, "log": log_path}
-
-
-def finished_steps(log_text, stop, name="run"):
-    """Time steps of a run whose transient reached stop; the kit can abort with exit code 0."""
-    if re.search(r"^\s*(Error|error):", log_text, re.M):
-        raise RuntimeError(f"ngspice run {name} reported an error")
-    steps = re.search(r"^loop_steps = (\S+)\s*$", log_text, re.M)
-    end = re.search(r"^loop_end = (\S+)\s*$", log_text, re.M)
-    if not steps or not end:
-        raise RuntimeError(f"ngspice run {name} did not finish its transient")
-    # ngspice echoes the end time to six digits, so allow 2 ps below the stop time
-    if float(end.group(1)) < stop - 2e-12:
-        raise RuntimeError(f"ngspice run {name} stopped at {float(end.group(1)) * 1e9:.3f} ns "
-                           f"of {stop * 1e9:.3f} ns")
-    return int(float(steps.group(1)))
+        (pathlib.Path(folder) / stale).unlink(missing_ok=True)
+    return spice.run_ngspice(deck_text, folder, name, stop)
 
 
 def count_devices(paths, top="analog_top"):
@@ -335,18 +265,6 @@ def count_devices(paths, top="analog_top"):
         return total
 
     return count(top)
-
-
-def tdc_step(header, netlist, vdd, folder):
-    """This corner's TDC step in seconds, from one short run of the TDC alone."""
-    folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
-    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
-    levels = [ROOT / "design" / "tdc.spice"]
-    control = control_block(tdc_lsb.STOP, tdc_lsb.vectors(), "tdc.txt", max_step=1e-12)
-    run = run_ngspice(tdc_lsb.deck(header, netlist, levels, control), folder, "tdc", tdc_lsb.STOP)
-    waves = read_wrdata(folder / "tdc.txt")
-    return tdc_lsb.lsb_from_waves(waves, vdd), run
 
 
 # measurements of the bench's own runs
@@ -409,65 +327,6 @@ def read_status(path):
         return parse_status(handle, source=str(path))
 
 
-# environment
-
-def corner_environment(corner, folder):
-    """Header and netlist of one corner outside signoff, from the limits and build/netlist."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = dco_presets.corner_header(corner, folder)
-    vdd = dco_presets.corner_entry(corner)["vdd"]
-    bench = tomllib.loads((ROOT / "signoff" / "parts" / "loop.toml").read_text())["bench"][0]
-    parts = []
-    for cell in bench["cell"]:
-        path = ROOT / "build" / "netlist" / f"{cell}.spice"
-        if not path.is_file():
-            raise RuntimeError(f"{path} is missing: run make netlists")
-        parts.append(path.read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(parts))
-    return header, netlist, float(vdd)
-
-
-def trim_result(records):
-    """Figures of the trim from the status records of a run that started with gain_override low."""
-    failed = [record for record in records if record["state"] == STATE_ERROR]
-    if failed:
-        raise RuntimeError(f"the logic entered its error state at {failed[0]['time_ns']:.1f} ns "
-                           f"with error code {failed[0]['error_code']}")
-    trimming = [record for record in records if record["state"] in (STATE_TRIM, STATE_GAIN)]
-    reported = [record for record in records if record["trim_g"] != 0]
-    if not trimming:
-        raise RuntimeError("the logic never entered the trim")
-    if not reported:
-        raise RuntimeError(f"no g reported in {len(records)} reference edges, last state {records[-1]['state']}")
-    last = records[-1]
-    return {
-        "trim_g": last["trim_g"] / 2048,
-        "trim_kp": last["kp"] / 1024,
-        "trim_ki": last["ki"] / 65536,
-        "trim_band_step": last["band_step"],
-        "trim_cycles": len(trimming),
-        "trim_reported_ns": reported[0]["time_ns"],
-        "trim_final_state": last["state"],
-    }
-
-
-def model_g(params, band, span=8):
-    """g of the fitted models at one band, from their fine law's slope over span codes either side
-    of the code nearest the target."""
-    from model.params import dco_period_ps
-
-    periods = [dco_period_ps(params, band, fine) for fine in range(128)]
-    code = min(range(128), key=lambda fine: abs(periods[fine] - 1e12 / TARGET_HZ))
-    low, high = max(code - span, 0), min(code + span, 127)
-    slope_ps = (periods[high] - periods[low]) / (high - low)
-    lsb_ps = tdc_lsb_ps(params)
-    if slope_ps <= 0 or lsb_ps <= 0:
-        raise RuntimeError(f"model period slope {slope_ps:.3g} ps a code or TDC step {lsb_ps:.3g} ps "
-                           "is not positive")
-    return slope_ps * 1e-12 * TARGET_HZ * T_REF / (lsb_ps * 1e-12)
-
-
 def prepare(header, netlist, vdd, folder, phase_steps, trim=False):
     """Presets, gains and the second reference edge for a start phase_steps TDC steps from lock."""
     cpu = 0.0
@@ -484,7 +343,7 @@ def prepare(header, netlist, vdd, folder, phase_steps, trim=False):
     print(f"dco_gain_mhz_per_code = {presets['gain_mhz_per_code']:.4f}")
 
     # gains the trim would set at this corner
-    lsb, tdc_run = tdc_step(header, netlist, vdd, folder / "tdc")
+    lsb, tdc_run = tdc_lsb.tdc_step(header, netlist, vdd, folder / "tdc")
     cpu += tdc_run["cpu_s"]
     g, kp, ki = loop_gains(slope, lsb)
     print(f"tdc_lsb_ps = {lsb * 1e12:.3f}")
@@ -531,51 +390,37 @@ def prepare(header, netlist, vdd, folder, phase_steps, trim=False):
             "phase": phase, "cpu_s": cpu}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cycles", type=int, help=f"reference cycles of the closed loop (default "
-                        f"{LOCK_CYCLES}, or {TRIM_CYCLES} with --trim)")
-    parser.add_argument("--trim", action="store_true",
-                        help="let the logic trim its gains (gain_override low) and report its g")
-    parser.add_argument("--model-params", type=pathlib.Path,
-                        help="fitted model parameters whose g the trim is compared with")
-    parser.add_argument("--corner", help="build the header and netlist of this corner instead of signoff's")
-    parser.add_argument("--out", type=pathlib.Path, help="run folder with --corner")
-    args = parser.parse_args(argv)
-    cycles = args.cycles or (TRIM_CYCLES if args.trim else LOCK_CYCLES)
+def environment(corner=None, out=None):
+    """Header, netlist, run folder and supply, from signoff's environment or, with corner, from
+    the locked limits and build/netlist."""
+    if corner:
+        folder = out.resolve()
+        header, netlist, vdd = spice.corner_environment(corner, folder, "loop")
+        return header, netlist, folder, vdd
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                pathlib.Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise RuntimeError(f"environment variable {missing} is not set") from None
 
-    if args.corner:
-        if not args.out:
-            parser.error("--corner needs --out")
-        folder = args.out.resolve()
-        header, netlist, vdd = corner_environment(args.corner, folder)
-    else:
-        try:
-            header = os.environ["SIGNOFF_HEADER"]
-            netlist = os.environ["SIGNOFF_NETLIST"]
-            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            print(f"loop: environment variable {missing} is not set", file=sys.stderr)
-            return 1
-    params = None
-    if args.model_params:
-        params = read_params(args.model_params)
+
+def closed_loop(header, netlist, vdd, folder, cycles, phase_steps, trim=False):
+    """Presets, gains and the closed loop of cycles reference cycles; returns the start of
+    prepare and the run."""
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     link_cosim(folder)
     wall = time.time()
     cpu = 0.0
 
-    start = prepare(header, netlist, vdd, folder, TRIM_PHASE_STEPS if args.trim else PHASE_STEPS,
-                    trim=args.trim)
+    start = prepare(header, netlist, vdd, folder, phase_steps, trim=trim)
     cpu += start["cpu_s"]
-    band, g, fine, settings = start["band"], start["g"], start["fine"], start["settings"]
     second_edge = start["second_edge"]
     stop = second_edge + (cycles + 0.75) * T_REF
 
     # closed loop
-    run = run_ngspice(deck(header, netlist, vdd, settings, second_edge, stop, "loop.txt"), folder, "loop", stop)
+    run = run_ngspice(deck(header, netlist, vdd, start["settings"], second_edge, stop, "loop.txt"),
+                      folder, "loop", stop)
     cpu += run["cpu_s"]
     devices = count_devices([netlist] + spice_levels())
     print(f"devices = {devices}")
@@ -585,27 +430,26 @@ def main(argv=None):
     print(f"bench_cpu_s = {cpu:.1f}")
     print(f"bench_wall_s = {time.time() - wall:.1f}")
     sys.stdout.flush()
+    return start, run
 
-    if args.trim:
-        result = trim_result(read_status(folder / STATUS))
-        for name, value in result.items():
-            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-        reference, source = g, "bench"
-        if params is not None:
-            reference, source = model_g(params, band), "model"
-            print(f"model_g = {reference:.4f}")
-        error = result["trim_g"] / reference - 1
-        print(f"trim_g_error_pct = {100 * error:.2f}")
-        if abs(error) > TRIM_G_TOLERANCE:
-            print(f"loop: trimmed g {result['trim_g']:.4f} is {100 * error:+.1f}% from the {source}'s "
-                  f"{reference:.4f}, beyond {100 * TRIM_G_TOLERANCE:.0f}%", file=sys.stderr)
-            return 1
-        return 0
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, default=LOCK_CYCLES,
+                        help=f"reference cycles of the closed loop (default {LOCK_CYCLES})")
+    parser.add_argument("--corner", help="build the header and netlist of this corner instead of signoff's")
+    parser.add_argument("--out", type=pathlib.Path, help="run folder with --corner")
+    args = parser.parse_args(argv)
+    if args.corner and not args.out:
+        parser.error("--corner needs --out")
+
+    header, netlist, folder, vdd = environment(args.corner, args.out)
+    start, _ = closed_loop(header, netlist, vdd, folder, args.cycles, PHASE_STEPS)
 
     measure = subprocess.run(
         [sys.executable, str(ROOT / "benches" / "measure"), "--wrdata", str(folder / "loop.txt"),
          "--trace", str(folder / TRACE), "--n", str(N_RATIO), "--vdd", str(vdd),
-         "--preset-fine", f"{fine:.6f}", "--logic-power", str(LOGIC_POWER)],
+         "--preset-fine", f"{start['fine']:.6f}"],
         capture_output=True, text=True)
     sys.stdout.write(measure.stdout)
     sys.stderr.write(measure.stderr)

@@ -19,7 +19,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop_bench  # noqa: E402
+import spice  # noqa: E402
+import tdc_lsb  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -84,7 +85,7 @@ DITHER_LSB = 1.0
 SEED = 1
 SETTLE_CYCLES = 300
 MEASURE_CYCLES = 4000
-LOCK_TIMEOUT_US = 10.0
+LOCK_WINDOW_US = 10.0
 
 
 
@@ -101,8 +102,8 @@ class Bench:
     def run(self, part, name, deck_text, stop):
         folder = self.folder / part
         folder.mkdir(parents=True, exist_ok=True)
-        loop_bench.write_spiceinit(folder)
-        result = loop_bench.run_ngspice(deck_text, folder, name, stop)
+        spice.write_spiceinit(folder)
+        result = spice.run_ngspice(deck_text, folder, name, stop)
         self.cpu[part] = self.cpu.get(part, 0.0) + result["cpu_s"]
         return folder
 
@@ -205,7 +206,7 @@ class Bench:
 
     def measure_divider(self):
         ratio = 4 * DIVIDER_P + DIVIDER_S
-        levels = loop_bench.spice_levels()
+        levels = spice.spice_levels()
         runs = []
         for period in DIVIDER_PERIODS:
             name = f"divider_{period * 1e12:.0f}ps"
@@ -230,7 +231,7 @@ class Bench:
     def tdc_run(self, name, offsets, warmup):
         """One run: in cycle n the start source edge leads the reference source edge by offsets[n],
         after a first cycle at the offset warmup."""
-        levels = loop_bench.spice_levels()
+        levels = spice.spice_levels()
         offsets = [warmup] + list(offsets)
         reference = [TDC_FIRST + n * TDC_PERIOD for n in range(len(offsets))]
         start = [ref - offset for ref, offset in zip(reference, offsets)]
@@ -335,7 +336,7 @@ class Bench:
         print(f"tdc_early_hysteresis_ps = {(sides['below'][1] - sides['above'][1]) * 1e12:.3f}")
 
         # the line's own stage delay, from a run of the TDC alone
-        line, run = loop_bench.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
+        line, run = tdc_lsb.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
         self.cpu["tdc"] += run["cpu_s"]
         print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
         print(f"tdc_line_lsb_ps = {line * 1e12:.3f}")
@@ -389,7 +390,7 @@ def run_model(folder, params_path, values, amplitude_lsb=AMPLITUDE_LSB, dither_l
     command = ["vvp", "-n", str(image), f"+model_params={params_path}", f"+trace={trace}",
                f"+transfer={transfer}", f"+tones={tones}", f"+dither_ps={dither_lsb * lsb:.4f}",
                f"+seed={SEED}", f"+vdd={values['vdd']}", f"+temp={values['temp']}",
-               f"+timeout_us={LOCK_TIMEOUT_US}", f"+settle={settle}", f"+measure={measure}"]
+               f"+lock_window_us={LOCK_WINDOW_US}", f"+settle={settle}", f"+measure={measure}"]
     before = os.times()
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     after = os.times()
@@ -442,8 +443,8 @@ def environment(args):
         if not args.out:
             raise RuntimeError("--corner needs --out")
         folder = args.out
-        header, netlist, vdd = loop_bench.corner_environment(args.corner, folder)
-        temp = float(loop_bench.dco_presets.corner_entry(args.corner)["temp"])
+        header, netlist, vdd = spice.corner_environment(args.corner, folder, "model")
+        temp = float(spice.corner_entry(args.corner)["temp"])
         return header, netlist, folder, vdd, temp, args.corner
     try:
         return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],

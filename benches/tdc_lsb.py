@@ -1,9 +1,15 @@
 """TDC step of one corner from the delay of its line, in one short transient."""
 
+import pathlib
+
 import numpy as np
 
+import spice
 from measure.edges import rising_edges
 from measure.errors import MeasurementError
+from measure.wrdata import read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 # even taps carry the start edge rising, so tap 0 to tap 14 spans 14 stages with no
 # difference between the rising and falling delays of a stage
@@ -58,3 +64,15 @@ def lsb_from_waves(waves, vdd):
         raise MeasurementError(f"TDC step {lsb * 1e12:.2f} ps is outside "
                                f"{LSB_RANGE[0] * 1e12:g} to {LSB_RANGE[1] * 1e12:g} ps")
     return lsb
+
+
+def tdc_step(header, netlist, vdd, folder):
+    """This corner's TDC step in seconds, from one short run of the TDC alone."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.write_spiceinit(folder)
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    levels = [ROOT / "design" / "tdc.spice"]
+    control = spice.control_block(STOP, vectors(), "tdc.txt", max_step=1e-12)
+    run = spice.run_ngspice(deck(header, netlist, levels, control), folder, "tdc", STOP)
+    waves = read_wrdata(folder / "tdc.txt")
+    return lsb_from_waves(waves, vdd), run

@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
+import trim_bench  # noqa: E402
 
 DECKS = ROOT / "tests" / "behavioural"
-COSIM = loop_bench.COSIM_IMAGE
 
 LOCK_CODE = 2
 JUDGED = 16
@@ -55,12 +55,17 @@ def require(tool):
 
 
 @pytest.fixture(scope="module")
-def cosim():
+def cosim(tmp_path_factory):
+    # an image of this test process's own, since parallel workers would rebuild build/cosim together
     require("iverilog")
     require("ngspice")
-    result = subprocess.run(["make", "-C", str(ROOT), "cosim"], capture_output=True, text=True, timeout=300)
+    folder = tmp_path_factory.mktemp("cosim")
+    result = subprocess.run(["make", "-C", str(ROOT), "cosim", f"COSIM_DIR={folder}"], capture_output=True,
+                            text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    return COSIM
+    image = folder / loop_bench.COSIM_IMAGE.name
+    assert image.stat().st_size > 0
+    return image
 
 
 def read_trace(path):
@@ -233,7 +238,7 @@ def test_trim_on_behavioural_blocks(cosim, tmp_path):
     run = run_deck("loop_behavioural.sp", tmp_path / "trim", cosim, settings(LOCK_FINE, gain_override=0),
                    stop_ns=TRIM_STOP_NS)
     status = loop_bench.read_status(tmp_path / "trim" / loop_bench.STATUS)
-    result = loop_bench.trim_result(status)
+    result = trim_bench.trim_result(status)
     print(f"trim: {result}")
     assert result["trim_g"] == pytest.approx(TRIM_G, rel=0.10)
     assert result["trim_kp"] * result["trim_g"] == pytest.approx(0.165, rel=0.02)

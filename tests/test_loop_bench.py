@@ -9,9 +9,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_bench  # noqa: E402
+import spice  # noqa: E402
 import tdc_lsb  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
-from model.params import read_params  # noqa: E402
 
 
 def write(path, text):
@@ -134,29 +134,6 @@ def test_loop_frequency_over_whole_periods(tmp_path):
         lines.append(f"{t:.6e} {0.7 if phase < 0.5 else 0.0:.3f} 0")
     table.write_text("\n".join(lines) + "\n")
     assert loop_bench.loop_frequency(table, 0.7, 2e-9) == pytest.approx(5e9, rel=1e-4)
-
-
-def test_finished_steps_reads_a_whole_run():
-    log = "Total analysis time\nloop_steps = 52655\nloop_end = 1.705e-07\n"
-    assert loop_bench.finished_steps(log, 1.705e-07) == 52655
-
-
-def test_finished_steps_refuses_an_aborted_transient():
-    log = "loop_steps = 1200\nloop_end = 4.2e-09\n"
-    with pytest.raises(RuntimeError, match="stopped at 4.200 ns"):
-        loop_bench.finished_steps(log, 1.7e-07)
-
-
-def test_finished_steps_refuses_a_missing_line_or_an_error():
-    with pytest.raises(RuntimeError, match="did not finish"):
-        loop_bench.finished_steps("loop_steps = 10\n", 1e-9)
-    with pytest.raises(RuntimeError, match="reported an error"):
-        loop_bench.finished_steps("Error: timestep too small\nloop_steps = 10\nloop_end = 1e-9\n", 1e-9)
-
-
-def test_finished_steps_takes_the_six_digit_end_time():
-    log = "loop_steps = 48334\nloop_end = 1.76612E-07\n"
-    assert loop_bench.finished_steps(log, 1.766124e-07) == 48334
 
 
 def test_loop_gains_from_slope_and_tdc_step():
@@ -309,7 +286,7 @@ KLU_OPTION = re.compile(r"""(?:^|["'])\s*\.?options?\s[^"'\n]*\bklu\b""", re.M |
 
 def test_klu_stays_out_of_shared_pieces_and_noise_decks():
     assert KLU_OPTION.search(loop_options_line())
-    control = loop_bench.control_block(30e-9, ["v(clk_out)"], "loop.txt")
+    control = spice.control_block(30e-9, ["v(clk_out)"], "loop.txt")
     assert "klu" not in control.lower()
     assert "klu" not in tdc_lsb.deck("header.sp", "cells.spice", [], control).lower()
     for path in (ROOT / "benches").rglob("*.py"):
@@ -389,53 +366,3 @@ def test_status_refuses_a_garbled_line(line, message):
 def test_status_without_records():
     with pytest.raises(MeasurementError, match="no records"):
         loop_bench.parse_status([STATUS_HEADER])
-
-
-def status_run(trim_cycles, reported_after, trim_g=967, kp=357, ki=346, error=False):
-    records = []
-    time_ns = 1.0
-    states = [1] + [5] * trim_cycles + [6] * 17 + [8] * 40
-    for index, state in enumerate(states):
-        if error and index == 5:
-            state = 15
-        done = index >= 1 + trim_cycles + reported_after
-        records.append({"time_ns": time_ns, "state": state, "locked": 0, "lock_lost": 0,
-                        "error_code": 4 if state == 15 else 0, "band": 9,
-                        "kp": kp if state == 8 else 512, "ki": ki if state == 8 else 1966,
-                        "trim_g": trim_g if done else 0, "band_step": 72})
-        time_ns += 4.0
-    return records
-
-
-def test_trim_result_reads_the_last_record():
-    result = loop_bench.trim_result(status_run(114, 30))
-    assert result["trim_g"] == pytest.approx(967 / 2048)
-    assert result["trim_kp"] == pytest.approx(357 / 1024)
-    assert result["trim_ki"] == pytest.approx(346 / 65536)
-    assert result["trim_cycles"] == 114 + 17
-    assert result["trim_band_step"] == 72
-
-
-def test_trim_result_fails_without_g_or_on_the_error_state():
-    with pytest.raises(RuntimeError, match="no g"):
-        loop_bench.trim_result(status_run(114, 100))
-    with pytest.raises(RuntimeError, match="error state"):
-        loop_bench.trim_result(status_run(114, 30, error=True))
-    with pytest.raises(RuntimeError, match="never entered"):
-        loop_bench.trim_result([dict(record, state=8) for record in status_run(0, 0)])
-
-
-def test_model_g_from_fitted_periods_and_thresholds():
-    params = read_params(ROOT / "tests" / "cases" / "model_params_test.txt")
-    # 0.2 ps a code over the 200 ps period, 4 ns a cycle, 8 ps a code
-    assert loop_bench.model_g(params, 10) == pytest.approx(0.2 / 200 * 4000 / 8, rel=1e-6)
-    # twice the slope at the band is twice the g
-    params["dco_period_fine127_ps"][10] = params["dco_period_fine0_ps"][10] + 50.8
-    assert loop_bench.model_g(params, 10) == pytest.approx(2 * 0.2 / 200 * 4000 / 8, rel=1e-6)
-
-
-def test_model_g_refuses_a_rising_frequency():
-    params = read_params(ROOT / "tests" / "cases" / "model_params_test.txt")
-    params["dco_period_fine127_ps"] = list(params["dco_period_fine0_ps"])
-    with pytest.raises(RuntimeError, match="not positive"):
-        loop_bench.model_g(params, 10)

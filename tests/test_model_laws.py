@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop_bench  # noqa: E402
+import trim_bench  # noqa: E402
 from model.params import read_params  # noqa: E402
 
 SOURCES = [ROOT / "model" / name for name in ("model_params_pkg.sv", "dco_model.sv", "retime_model.sv")]
@@ -99,7 +99,7 @@ def test_retime_captures_on_the_given_edge(image, tmp_path, edge, wanted):
         assert time == pytest.approx(want, abs=1e-3)
 
 
-def test_loop_bench_model_g_reads_the_slope_near_the_target():
+def test_trim_bench_model_g_reads_the_slope_near_the_target():
     values = read_params(PARAMS)
     values["dco_fine_weights"] = CURVED_WEIGHTS
     values["dco_fine_curvature"] = CURVATURE
@@ -112,5 +112,5 @@ def test_loop_bench_model_g_reads_the_slope_near_the_target():
     code = min(range(128), key=lambda fine: abs(period(fine) - 200.0))
     assert code == 49
     slope = (period(57) - period(41)) / 16
-    assert loop_bench.model_g(values, 9) == pytest.approx(slope * 5.0e9 * 4e-9 / 8.0, rel=1e-6)
-    assert loop_bench.model_g(values, 9) != pytest.approx(0.2 * 5.0e9 * 4e-9 / 8.0, rel=1e-3)
+    assert trim_bench.model_g(values, 9) == pytest.approx(slope * 5.0e9 * 4e-9 / 8.0, rel=1e-6)
+    assert trim_bench.model_g(values, 9) != pytest.approx(0.2 * 5.0e9 * 4e-9 / 8.0, rel=1e-3)

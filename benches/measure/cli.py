@@ -11,7 +11,6 @@ from .loop import (
     SUPPLY_VECTOR,
     measure_loop,
     preset_missed,
-    read_logic_power,
 )
 from .trace import read_trace
 from .wrdata import read_wrdata
@@ -41,7 +40,6 @@ def build_parser():
     parser.add_argument("--ref-vector", default=REF_VECTOR)
     parser.add_argument("--out-vector", default=OUT_VECTOR)
     parser.add_argument("--supply-vector", default=SUPPLY_VECTOR)
-    parser.add_argument("--logic-power", help="file with the logic's power from its flow, added to power_mw")
     return parser
 
 
@@ -50,7 +48,6 @@ def main(argv=None):
     try:
         waves = read_wrdata(args.wrdata)
         trace = read_trace(args.trace)
-        logic_power = read_logic_power(args.logic_power) if args.logic_power else None
         figures, verdict = measure_loop(
             waves,
             trace,
@@ -62,7 +59,6 @@ def main(argv=None):
             ref_vector=args.ref_vector,
             out_vector=args.out_vector,
             supply_vector=args.supply_vector,
-            logic_power=logic_power,
         )
     except (OSError, MeasurementError) as error:
         print(f"measure: {error}", file=sys.stderr)

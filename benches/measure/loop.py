@@ -126,11 +126,10 @@ def measure_loop(
     ref_vector=REF_VECTOR,
     out_vector=OUT_VECTOR,
     supply_vector=SUPPLY_VECTOR,
-    logic_power=None,
 ):
     """Figures of one closed-loop run, keyed by their printed names.
 
-    With logic_power (mW, from the logic's flow) power_mw is the analog supply plus the logic.
+    power_mw is the analog supply of the closed loop alone, since the logic runs in d_cosim.
     """
     threshold = vdd / 2
     ref_edges = rising_edges(waves.time, waves[ref_vector], threshold)
@@ -149,46 +148,15 @@ def measure_loop(
     window_edges = edges_between(out_edges, start, stop)
     settled_fine = float(np.mean(judged.fine))
 
-    analog_power = supply_power_mw(waves.time, waves[supply_vector], vdd, start, stop)
     figures = {
         "locked": int(verdict.locked),
         "spur_dbc": spur_dbc(window_edges, f_ref),
-    }
-    if logic_power is None:
-        figures["power_mw"] = analog_power
-    else:
-        figures["analog_power_mw"] = analog_power
-        figures["logic_power_mw"] = float(logic_power)
-        figures["power_mw"] = analog_power + float(logic_power)
-    figures.update({
+        "power_mw": supply_power_mw(waves.time, waves[supply_vector], vdd, start, stop),
         "preset_fine": float(preset_fine),
         "settled_fine": settled_fine,
         "fine_offset_codes": settled_fine - float(preset_fine),
-    })
+    }
     return figures, verdict
-
-
-def read_logic_power(path):
-    """Logic power in mW from the file that the flow bench records, one 'logic_power_mw = X' line."""
-    values = []
-    with open(path) as file:
-        for number, line in enumerate(file, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            name, equals, value = text.partition("=")
-            if not equals or name.strip() != "logic_power_mw":
-                raise MeasurementError(f"{path}:{number}: unexpected line {text!r}")
-            try:
-                power = float(value)
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: {value.strip()!r} is not a number") from None
-            if not math.isfinite(power) or power < 0:
-                raise MeasurementError(f"{path}:{number}: logic power {power} mW is not a power")
-            values.append(power)
-    if len(values) != 1:
-        raise MeasurementError(f"{path}: {len(values)} logic_power_mw lines, one is needed")
-    return values[0]
 
 
 def preset_missed(figures, limit=FINE_OFFSET_LIMIT):

@@ -9,7 +9,7 @@ def bits(value, width):
 
 
 def control(stop, max_step, wrdata, vectors, start_step=1e-12):
-    """Transient with uic, the end-of-run echo that loop_bench.finished_steps reads, and wrdata."""
+    """Transient with uic, the end-of-run echo that spice.finished_steps reads, and wrdata."""
     probes = " ".join(f"v({name})" for name in vectors)
     return f""".options method=trap
 .control

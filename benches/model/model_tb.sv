@@ -107,7 +107,7 @@ module model_tb;
     string tone_text;
     real   dither_ps;
     int    seed;
-    real   timeout_us;
+    real   lock_window_us;
     int    settle_cycles;
     int    measure_cycles;
     int    after_lock_cycles;
@@ -267,8 +267,8 @@ module model_tb;
             $fatal(1, "model_tb: no +vdd=");
         if (!$value$plusargs("temp=%f", temp))
             $fatal(1, "model_tb: no +temp=");
-        if (!$value$plusargs("timeout_us=%f", timeout_us))
-            timeout_us = 10.0;
+        if (!$value$plusargs("lock_window_us=%f", lock_window_us))
+            lock_window_us = 10.0;
         if (!$value$plusargs("settle=%d", settle_cycles))
             settle_cycles = 300;
         if (!$value$plusargs("measure=%d", measure_cycles))
@@ -306,7 +306,7 @@ module model_tb;
         join
         released = $realtime;
         $fwrite(trace_file, "release %0.3f\n", released / 1000.0);
-        deadline = released + timeout_us * 1.0e6;
+        deadline = released + lock_window_us * 1.0e6;
         fork
             wait (locked === 1'b1);
             #(deadline - $realtime);
@@ -314,7 +314,7 @@ module model_tb;
         disable fork;
         if (locked !== 1'b1) begin
             $display("model_tb: no lock within %0.1f us of reset release, state %0d band %0d fine %0d",
-                     timeout_us, state, band, fine);
+                     lock_window_us, state, band, fine);
             finish_run();
         end
         $display("model_tb: locked at %0.3f ns", $realtime / 1000.0);

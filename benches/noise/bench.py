@@ -9,7 +9,7 @@ import time
 
 import numpy as np
 
-import loop_bench
+import spice
 from measure.errors import MeasurementError
 from measure.wrdata import read_wrdata
 from model import analysis, fit, params
@@ -52,7 +52,6 @@ REFERENCE_STEP = 1e-12
 
 # the longest delay of one stage from its trigger's crossing to its own
 STAGE_WINDOW = 150e-12
-NOISE_TIMEOUT_S = 300
 
 ESTIMATE = ("noise: every jitter figure is an estimate from simulated sensitivities (charge kicks, "
             "bias points of the cycle) and ngspice .noise densities, never the jitter of a noiseless run")
@@ -73,11 +72,7 @@ def run_noise_deck(text, folder, name):
     folder = pathlib.Path(folder)
     (folder / f"{name}.sp").write_text(text)
     before = os.times()
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=NOISE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice run {name} timed out") from None
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     after = os.times()
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -109,15 +104,15 @@ class NoiseBench:
         self.folder = pathlib.Path(folder).resolve()
         self.vdd = vdd
         self.cpu = 0.0
-        texts = [self.netlist.read_text()] + [path.read_text() for path in loop_bench.spice_levels()]
+        texts = [self.netlist.read_text()] + [path.read_text() for path in spice.spice_levels()]
         self.library = netlist.subcircuits("\n".join(texts))
         self.cells = []
 
     def transient(self, name, text, stop):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        loop_bench.write_spiceinit(folder)
-        result = loop_bench.run_ngspice(text, folder, name, stop)
+        spice.write_spiceinit(folder)
+        result = spice.run_ngspice(text, folder, name, stop)
         self.cpu += result["cpu_s"]
         waves = read_wrdata(folder / f"{name}.txt")
         return waves.time, voltages(waves)
@@ -253,7 +248,7 @@ class NoiseBench:
         ratio = 4 * DIVIDER_P + DIVIDER_S
         stop = DIVIDER_OUTPUTS * ratio * DIVIDER_PERIOD
         vectors = netlist.nodes_under(devices, passives, "xdut") + ["in", "div_clk"]
-        text = decks.divider_deck(self.header, self.netlist, loop_bench.spice_levels(), DIVIDER_PERIOD,
+        text = decks.divider_deck(self.header, self.netlist, spice.spice_levels(), DIVIDER_PERIOD,
                                   DIVIDER_P, DIVIDER_S, stop, DIVIDER_STEP, "divider.txt", vectors)
         times, vectors = self.transient("divider", text, stop)
         waves = stages.Waves(times, vectors, {"vdd": self.vdd, "vss": 0.0, "0": 0.0}, self.vdd / 2)
@@ -266,7 +261,7 @@ class NoiseBench:
         devices, passives = netlist.flatten(self.library, "refbuf", "xrefbuf", ["ref_in", "ref_clk", "vdd", "vss"])
         stop = REFERENCE_EDGES[-1] + REFERENCE_HIGH + 100e-12
         vectors = netlist.nodes_under(devices, passives, "xrefbuf") + ["ref_in", "ref_clk"]
-        text = decks.refbuf_deck(self.header, self.netlist, loop_bench.spice_levels(), list(REFERENCE_EDGES),
+        text = decks.refbuf_deck(self.header, self.netlist, spice.spice_levels(), list(REFERENCE_EDGES),
                                  REFERENCE_HIGH, START_HIGH, stop, REFERENCE_STEP, "refbuf.txt", vectors)
         times, vectors = self.transient("refbuf", text, stop)
         waves = stages.Waves(times, vectors, {"vdd": self.vdd, "vss": 0.0, "0": 0.0}, self.vdd / 2)
@@ -280,7 +275,7 @@ class NoiseBench:
     def densities(self):
         if re.search(r"\bklu\b", self.header.read_text(), re.I):
             raise RuntimeError(f"{self.header} selects KLU, which breaks .noise")
-        loop_bench.write_spiceinit(self.folder)
+        spice.write_spiceinit(self.folder)
         text, cpu = run_noise_deck(cells.deck(self.header, self.cells), self.folder, "cells")
         self.cpu += cpu
         return [(current, *cells.split(values)) for current, values in cells.parse(text, len(self.cells))]

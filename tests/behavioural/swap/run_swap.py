@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dco_presets  # noqa: E402
 import loop_bench  # noqa: E402
+import spice  # noqa: E402
 from measure.edges import mean_frequency, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.loop import measure_loop  # noqa: E402
@@ -142,14 +143,14 @@ xtdc div_clk_d ref_d {THERM} early btdc
 xretime {THERM} early ref_d {WORD} bretime
 
 .options method=trap
-{loop_bench.control_block(stop, probes, waves)}
+{spice.control_block(stop, probes, waves)}
 .end
 """
 
 
 def prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    loop_bench.write_spiceinit(folder)
+    spice.write_spiceinit(folder)
     loop_bench.link_cosim(folder)
 
 

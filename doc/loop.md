@@ -54,11 +54,11 @@ where g is in TDC codes per reference cycle per fine code. The TDC step comes fr
 
 ## Judgement
 
-`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
+`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. The power is that of the analog blocks alone, because the logic runs in d_cosim, and the bench reads no figure of another bench. The logic's own power is a row of the flow bench. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
 
 ## Trim on transistors
 
-`make trim-tt` runs the same deck at tt from the same presets with gain_override low (`benches/loop_bench.py --trim --corner tt --out build/trim_tt`), so that the product logic trims its gains on the transistors. It builds the header from the locked limits and the netlist from build/netlist, since it runs outside signoff. The run starts at zero phase, because the trim begins its first ramp pair only once |e| ≤ 1, and lasts 260 reference cycles. On the behavioural blocks the logic reports g about 210 cycles after the load. With band_override high the logic skips the measurement of the band step H, so band_step keeps its default. The bench reads trim_g, kp, ki and band_step from the last status record and prints the trimmed g against the g of the fitted models at the preset band (`MODEL_PARAMS=FILE`, a model parameter file of tt), or against its own g from the preset finder and the TDC run when no file is given. It exits non-zero when they differ by more than 10%.
+`make trim-tt` runs the same deck at tt from the same presets with gain_override low (`benches/trim_bench.py --corner tt --out build/trim_tt`), so that the product logic trims its gains on the transistors. It builds the header from the locked limits and the netlist from build/netlist, since it runs outside signoff. The run starts at zero phase, because the trim begins its first ramp pair only once |e| ≤ 1, and lasts 260 reference cycles. On the behavioural blocks the logic reports g about 210 cycles after the load. With band_override high the logic skips the measurement of the band step H, so band_step keeps its default. The bench reads trim_g, kp, ki and band_step from the last status record and prints the trimmed g against the g of the fitted models at the preset band (`MODEL_PARAMS=FILE`, a model parameter file of tt), or against its own g from the preset finder and the TDC run when no file is given. It exits non-zero when they differ by more than 10%.
 
 ## Closed loop on behavioural blocks
 

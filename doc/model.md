@@ -138,7 +138,7 @@ tests/cases/model_params_test.txt is a made-up parameter set for the tests and n
 
 tests/model/tb_models.sv checks each model alone against known answers, with binary fine weights and no bend: the DCO period at band 10 with fine 0, 64 and 127 (200.0, 212.8 and 225.4 ps), at 0.75 V (180.0 ps) and at 125 °C (210.0 ps), its start after 3 cycles, a code change that acts within one period and the stop; the divider at N = 16, 23 and 24 with its delay and both high times; the TDC at dt = 0, ±24 ps (±3 LSB), -3 ps and at both saturated ends; the delays of retime, refbuf and outdrv; and every assertion in the table, including the TDC range assertion disarmed. tests/test_model_blocks.py runs it and also checks that a missing, repeated, unknown, garbled, empty or short key, descending thresholds, a band that is faster at fine 127, fine weights that are missing, short, not monotonic or do not add up to 127, a bend outside ±0.1, a missing or garbled retime_edge, a missing file and a missing plusarg each end the run with $fatal.
 
-tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that loop_bench.model_g reads the slope of this law near 5.0 GHz.
+tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that trim_bench.model_g reads the slope of this law near 5.0 GHz.
 
 tests/model/tb_model_top.sv closes the loop through akita_top, with the band, integrator and gain presets written into its registers (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
 

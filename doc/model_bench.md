@@ -37,7 +37,7 @@ The law was checked against DCO runs made outside the bench with the bench's own
 | worst single step, straight line against the transistors | +10.7% | +10.5% | +11.0% |
 | slope over 4 codes either side, fitted law against the transistors | +0.6% | +0.2% | +0.4% |
 
-The steps into odd codes are short and the carries long because fine0 has 5 fins where the other bits have 5.5 a code, and the weights of the tt fit lie within 0.03 codes of the fin shares (5, 11, 22, 44, 88, 176 and 352 of 698). The transistor periods of the check have about 1% of noise on a single step. The straight line already matches the slope over several codes within 1%, so the fitted law changes the single steps and leaves the trimmed g nearly as it was (loop_bench.model_g at band 8 of the tt fit gives 0.4706, and 0.4712 with binary weights and no bend).
+The steps into odd codes are short and the carries long because fine0 has 5 fins where the other bits have 5.5 a code, and the weights of the tt fit lie within 0.03 codes of the fin shares (5, 11, 22, 44, 88, 176 and 352 of 698). The transistor periods of the check have about 1% of noise on a single step. The straight line already matches the slope over several codes within 1%, so the fitted law changes the single steps and leaves the trimmed g nearly as it was (trim_bench.model_g at band 8 of the tt fit gives 0.4706, and 0.4712 with binary weights and no bend).
 
 ### Divider and TDC
 
