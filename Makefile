@@ -18,8 +18,11 @@ build/netlist/%.spice: design/%.sch $(wildcard design/symbols/*.sym) | build/net
 build/netlist:
 	mkdir -p $@ $(HOME)/.xschem
 
+# short tests side by side, one worker a core unless TEST_JOBS says otherwise
+TEST_JOBS ?= auto
+
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) --dist worksteal tests
 
 signoff: all
 	signoff run signoff/akita.toml
