@@ -366,3 +366,12 @@ def test_status_refuses_a_garbled_line(line, message):
 def test_status_without_records():
     with pytest.raises(MeasurementError, match="no records"):
         loop_bench.parse_status([STATUS_HEADER])
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        loop_bench.main([])
+    with pytest.raises(SystemExit):
+        loop_bench.main(["--corner", "tt"])

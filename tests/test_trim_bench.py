@@ -58,3 +58,20 @@ def test_model_g_refuses_a_rising_frequency():
     params["dco_period_fine127_ps"] = list(params["dco_period_fine0_ps"])
     with pytest.raises(RuntimeError, match="not positive"):
         trim_bench.model_g(params, 10)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        trim_bench.main([])
+
+
+def test_missing_model_parameters_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(OSError):
+        trim_bench.main(["--model-params", str(tmp_path / "absent.txt")])
+    assert not (tmp_path / "run").exists()
