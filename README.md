@@ -89,6 +89,8 @@ The two marked rows are the agreement rows, which miss at ss_wire2 and are not y
 
 Wall time of each bench in that run (signoff runs the corners and benches side by side on 8 cores): divider 125 to 197 s, duty 207 to 218 s, loop 1,314 to 2,181 s, model: block fit (DCO 226 to 257 s, divider 25 to 30 s, TDC 151 to 168 s), model run 31 to 37 s and noise budget 86 to 111 s; agree 1,979 to 2,445 s; logic 65 s; flow 1,863 s on two threads; bring-up under a second. make all and the short tests took about 10 minutes (tests 583 s), the spec check 3,496 s and the faults 1,193 s (all four caught; the flow fault ran the whole flow again in 20 minutes). The whole .ci/run took 5,601 s of wall time.
 
+Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
+
 Rows not met, and parts not built, are listed in signoff/pending with their reasons.
 
 Getting started
