@@ -122,6 +122,8 @@ The loop bench of the whole sign-off run that .ci/run made on a clean clone of c
 | closed-loop steps, CPU per FinFET and step (µs) | 53,339, 25.4 | 48,360, 22.7 | 60,459, 25.4 | 48,408, 22.2 |
 | CPU of the whole bench (s) | 1,470 | 1,207 | 1,665 | 1,178 |
 
+`make loop-tt` at commit 40ed6fa, whose power is the analog supply alone, locked at tt from band 8 with the corrected fine preset at 71.76 and the settled mean fine at 71.88. It gave a reference spur of -64.15 dBc and 2.289 mW of supply power, in 53,461 closed-loop steps (954 s of CPU, 20.4 µs per FinFET and step) and 1,176 s of CPU for the whole bench, on the shared machine.
+
 doc/plots/lock_tt.png shows the tt run of that sign-off, made by benches/plot_lock.py from its trace and waveforms.
 
 The run below, made before that sign-off run, is `signoff sim signoff/akita.toml loop --corner tt`, made with the DCO of commit 2a1af6d (fine bank of PMOS loads, design/dco.sch with md5sum a096dccde7ea4f091803a7db03aac540) and akita_logic as it stood in the work tree on top of commit b377de6. An earlier run of the same bench on an intermediate DCO schematic (md5sum 34a1c14c97fa50912e3e541313413fe5) also locked (band 8, preset 75.73, settled 75.50, spur -52.6 dBc, 2.29 mW).
