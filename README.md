@@ -49,7 +49,7 @@ The figures come from the whole `signoff run signoff/akita.toml` that .ci/run ma
 | Logic flow: setup slack, worst of slow and fast (ns) | ≥ 0 | 0.119 | | | | layout of the logic, flow |
 | Logic flow: hold slack, worst of slow and fast (ns) | ≥ 0 | 0.020 | | | | layout of the logic, flow |
 
-In that run the loop bench added the logic's power at 250 MHz from a recorded flow run of commit c290e65 outside CI (Logic flow, Results), so the row's 3.29 mW is 2.29 mW of analog supply and 1.00 mW of logic. The loop bench now measures the analog supply alone (the row power, at most 28 mW), since the logic runs in d_cosim, and the logic's power is the flow bench's own row logic_power, which stands in signoff/pending. The flow bench in the same CI run gave the same slacks, violations and power as that flow run.
+In that run the loop bench added the logic's power at 250 MHz from a recorded flow run of commit c290e65 outside CI (Logic flow, Results), so the row's 3.29 mW is 2.29 mW of analog supply and 1.00 mW of logic. The loop bench now measures the analog supply alone (the row power, at most 28 mW), since the logic runs in d_cosim, and the logic's power is the flow bench's own row logic_power. The flow bench in the same CI run gave the same slacks, violations and power as that flow run.
 
 ### Margins with doubled wire loads
 
