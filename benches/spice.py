@@ -76,8 +76,9 @@ def finished_steps(log_text, stop, name="run"):
     end = re.search(r"^loop_end = (\S+)\s*$", log_text, re.M)
     if not steps or not end:
         raise RuntimeError(f"ngspice run {name} did not finish its transient")
-    # ngspice echoes the end time to six digits, so allow 2 ps below the stop time
-    if float(end.group(1)) < stop - 2e-12:
+    # ngspice echoes the end time to six significant digits, which past 1 us is 10 ps, so allow
+    # one unit of the sixth digit below the stop time
+    if float(end.group(1)) < stop - max(2e-12, 1e-5 * stop):
         raise RuntimeError(f"ngspice run {name} stopped at {float(end.group(1)) * 1e9:.3f} ns "
                            f"of {stop * 1e9:.3f} ns")
     return int(float(steps.group(1)))

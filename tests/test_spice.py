@@ -32,6 +32,13 @@ def test_finished_steps_takes_the_six_digit_end_time():
     assert spice.finished_steps(log, 1.766124e-07) == 48334
 
 
+def test_finished_steps_takes_the_six_digit_end_time_of_a_long_run():
+    log = "loop_steps = 312000\nloop_end = 1.05687E-06\n"
+    assert spice.finished_steps(log, 1.056874e-06) == 312000
+    with pytest.raises(RuntimeError, match="stopped at 1056.800 ns"):
+        spice.finished_steps("loop_steps = 312000\nloop_end = 1.0568E-06\n", 1.056874e-06)
+
+
 def test_corner_header_of_the_limits(tmp_path):
     text = spice.corner_header("ss_wire2", tmp_path).read_text()
     assert "7nm_SS.pm" in text
