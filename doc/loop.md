@@ -155,13 +155,18 @@ With the first DCO and the first loop logic (gains from tt at every corner), the
 
 ### Trim on transistors
 
-Two trim runs were made at tt. Neither reached its stop time, and the trimmed g below was read from akita_logic.status of the first one with the bench's own reader.
+Three trim runs were made at tt. The first two did not reach their stop time. The third ran all of its 260 cycles, and its figures below were read from its akita_logic.status with the bench's own reader (trim_result), since the bench itself stopped on its check of the transient's end time (Trim run refused for its end time, in the failure notes).
 
 | Run | DCO schematic (md5sum), logic | Preset | Trim | Result |
 |---|---|---|---|---|
 | build/trim_tt, `make trim-tt` with 200 cycles | 34a1c14c97fa50912e3e541313413fe5, work tree on top of bf25c56 | band 8, fine 75.73, 3.750 MHz a code | 133 edges in the trim and gain states, g reported at 598 ns, 146 cycles after the loop closed | trim_g 0.3979 (815/2048), Kp 0.4141 (424), Ki 0.006271 (411), band_step 72 (not measured) |
 | build/trim_tt_final, `--cycles 170` | a096dccde7ea4f091803a7db03aac540 (commit 2a1af6d), commit 71f1e3b | band 8, fine 87.28, 4.672 MHz a code | still ramping at 386 ns | stopped by hand |
+| build/trim_tt of a clone of bccbb97, `make trim-tt MODEL_PARAMS=tests/cases/model_fit_tt.txt`, 260 cycles | DCO and logic of bccbb97, with the preset finder's 300 s limit removed in the clone | band 8, fine 71.66, 5.077 MHz a code, bench g 0.6016 | 155 edges in the trim state and 17 in the gain state, g reported at 753.9 ns, then 89 cycles of tracking with e at 0 or +1 | trim_g 0.5239 (1073/2048), Kp 0.3145 (322), Ki 0.004761 (312), band_step 72 (not measured); the bench then stopped on its end-time check |
 
 The first run's trimmed g is 10.4% below the bench's own g of 0.4444 (3.750 MHz a code over 5.0 GHz, 6.751 ps TDC step), beyond the 10% that the trim must hold, so `make trim-tt` would have failed on it. Its g·Kp and g·Ki are 0.1648 and 0.00250, as the logic intends. A model parameter file fitted at tt by the model bench in the same session (its DCO schematic not recorded) gives 0.4277 at band 8, from which the trimmed g is 7.0% below, and the same file's mean threshold spacing (6.955 ps) with the preset finder's slope gives 0.4314 (7.8% below). Why the trim reads g 7 to 10% low on transistors was not examined. The ramps moved fine between 74 and 82, across the carry from 79 to 80, and e up to +7. The logic's locked bit stayed low for the 62 cycles of tracking after the trim, while e stayed at -1 and 0, and the logic's later commits change the slip baseline that lock detection uses. The ngspice process of this run was ended by a signal from outside the bench at 801 ns of 817 ns, after the trim had finished, so the bench itself printed no trim figures.
 
 The second run used the committed DCO and logic. Its trim, whose ramps cancel the drift, takes about 210 reference cycles on the behavioural blocks (g reported at 838 ns), so 170 cycles could not finish it, and the run was stopped after 94 cycles with the logic still in its trim state. `make trim-tt` now runs 260 cycles, about 2 hours of CPU, and was not run again. For this DCO the tt fit of the model bench (tests/cases/model_fit_tt.txt) gives g = 0.4712 at band 8, against the bench's 0.5536 from the local slope at fine 87 (4.672 MHz a code) and the 6.751 ps step. The fit's period is linear in the fine code, so its slope is the mean over the whole bank, 0.164 ps a code against 0.187 ps a code near fine 87, and its mean threshold spacing is 6.955 ps. The trim on transistors with this DCO will therefore be compared with a model g about 15% below the bench's.
+
+The third run used the DCO and logic of bccbb97 (DCO schematic 11ed4d794c87de0c79a97705c6e9e654) and took 5,489 s of user and 19 s of system CPU, 5,734 s of wall time, on a machine shared with other runs. The trimmed g of 0.5239 is 11.3% above the g of 0.4706 that the tt fit committed with bccbb97 gives at band 8, 5.8% below the 0.5561 of the tt fit made on the present DCO with the TDC fit from settled sweep cycles (tests/cases/model_fit_tt.txt of ab264b1), and 12.9% below the bench's own g of 0.6016 (5.077 MHz a code over 5.0 GHz with the 6.751 ps line step). Against the fit of the present DCO the trim holds g within the 10% that it must. Its g·Kp and g·Ki are 0.1648 and 0.00249, as the logic intends. Against the committed fit of bccbb97, which `make trim-tt` was given, the bench would have failed the run, since that fit's linear fine law gives the mean slope of the whole bank rather than the slope near fine 72.
+
+In the 89 cycles of tracking after the trim e stayed at 0 or +1, and the logic's locked bit never rose, as in the first run.
