@@ -1,4 +1,4 @@
-FIT_CORNERS := ss tt ff
+FIT_CORNERS := ss tt ff ss_wire2
 
 .PHONY: fits model-tt
 
