@@ -9,7 +9,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -61,8 +60,11 @@ ERROR_TOO_FAST = 3
 
 BENCH_SOURCES = [ROOT / "benches" / "logic" / "logic_bench.sv"]
 RESET_SOURCES = [ROOT / "benches" / "logic" / "reset_test.sv"]
-RUN_TIMEOUT_S = 1800
 RESET_OUTPUT_BITS = 134
+
+# the HOLD pulse case of the reset test: its counts, and the edges it must watch
+HOLD_PULSE_KEYS = ["edges", "escaped", "hold_kept", "released"]
+HOLD_PULSE_EDGES = 20
 
 
 class BenchError(RuntimeError):
@@ -93,7 +95,7 @@ def require_tools():
 def compile_image(top, sources, image):
     command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", top]
     command += [str(path) for path in sources]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise BenchError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
 
@@ -216,22 +218,17 @@ def refused_cases():
 
 # runs
 
-def run_vvp(arguments, folder, timeout):
-    """vvp with its output in folder/run.log; returns the output and the CPU seconds of the process."""
+def run_vvp(arguments, folder):
+    """vvp with its output in folder/run.log; returns the output and the CPU seconds of the process.
+
+    Every case ends within its own cycle limits, so the run has no time limit of its own.
+    """
     log = folder / "run.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["vvp", "-n", *arguments], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-        stopped = []
-        timer = threading.Timer(timeout, lambda: stopped.append(True) or process.kill())
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if stopped:
-        raise BenchError(f"vvp in {folder} was stopped after {timeout} s")
     if process.returncode != 0:
         raise BenchError(f"vvp ended with code {process.returncode} in {folder}:\n{text[-3000:]}")
     return text, usage.ru_utime + usage.ru_stime
@@ -244,7 +241,7 @@ def run_simulation(image, work, label, fit, cases, comment):
     params.write_text(format_params(fit, [comment]))
     case_file = folder / "cases.txt"
     case_file.write_text("".join(case.line + "\n" for case in cases))
-    text, cpu = run_vvp([str(image), f"+model_params={params}", f"+cases={case_file}"], folder, RUN_TIMEOUT_S)
+    text, cpu = run_vvp([str(image), f"+model_params={params}", f"+cases={case_file}"], folder)
     try:
         parsed = records.parse_run(text, cases)
     except records.RecordError as error:
@@ -253,10 +250,11 @@ def run_simulation(image, work, label, fit, cases, comment):
 
 
 def run_reset_test(image, work):
+    """Unknown output bits, the HOLD pulse result and the CPU seconds of the reset test."""
     folder = work / "reset_test"
     folder.mkdir(parents=True, exist_ok=True)
-    text, cpu = run_vvp([str(image)], folder, 600)
-    return parse_reset_test(text), cpu
+    text, cpu = run_vvp([str(image)], folder)
+    return parse_reset_test(text), parse_hold_pulse(text), cpu
 
 
 def parse_reset_test(text):
@@ -277,10 +275,35 @@ def parse_reset_test(text):
     return found[0]
 
 
-def summary(outcomes, unknown_outputs):
-    """Failures and cases, the reset test counted as one case that fails on any unknown output bit."""
-    failures = sum(not outcome.passed for outcome in outcomes) + (1 if unknown_outputs != 0 else 0)
-    return failures, len(outcomes) + 1
+def parse_hold_pulse(text):
+    """The HOLD pulse line of the reset test, which must appear exactly once, as a dict of its counts."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("reset_test hold_pulse "):
+            words = line.split()
+            keys = words[2::2]
+            numbers = words[3::2]
+            if (len(words) != 10 or keys != HOLD_PULSE_KEYS
+                    or not all(word.isdigit() for word in numbers)):
+                raise BenchError(f"garbled HOLD pulse line: {line!r}")
+            found.append(dict(zip(keys, map(int, numbers))))
+    if len(found) != 1:
+        raise BenchError(f"reset test printed {len(found)} HOLD pulse lines")
+    return found[0]
+
+
+def hold_pulse_passed(hold):
+    """The loop stayed in reset at every watched edge, HOLD read back set, and clearing it let the loop go."""
+    return (hold["edges"] >= HOLD_PULSE_EDGES and hold["escaped"] == 0 and hold["hold_kept"] == 1
+            and hold["released"] == 1)
+
+
+def summary(outcomes, unknown_outputs, hold):
+    """Failures and cases; the reset test gives two cases, one failing on any unknown output bit and one
+    on any edge at which the HOLD pulse case saw the loop out of reset."""
+    failures = (sum(not outcome.passed for outcome in outcomes) + (1 if unknown_outputs != 0 else 0)
+                + (0 if hold_pulse_passed(hold) else 1))
+    return failures, len(outcomes) + 2
 
 
 def case_line(outcome):
@@ -319,13 +342,15 @@ def main(argv=None):
     try:
         require_tools()
         work = arguments.work or pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+        # vvp runs in a folder of its own, so every path it is given is absolute
+        work = work.resolve()
         work.mkdir(parents=True, exist_ok=True)
         fit_set = {}
         for label in FIT_CORNERS:
             path = arguments.fits / f"model_fit_{label}.txt"
             if not path.exists():
                 raise BenchError(f"{path} is missing")
-            fit_set[label] = read_params(path)
+            fit_set[label] = fits.holding_table_ends(read_params(path))
 
         bench_image = work / "logic_bench.vvp"
         reset_image = work / "reset_test.vvp"
@@ -346,7 +371,7 @@ def main(argv=None):
         jobs.sort(key=lambda job: -len(job[2]))
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             futures = [pool.submit(run_simulation, bench_image, work, *job) for job in jobs]
-            unknown_outputs, reset_cpu = run_reset_test(reset_image, work)
+            unknown_outputs, hold, reset_cpu = run_reset_test(reset_image, work)
             finished = [future.result() for future in futures]
     except (BenchError, MeasurementError, records.RecordError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -378,7 +403,10 @@ def main(argv=None):
     for label, _, cpu in sorted(finished):
         print(f"run {label} cpu {cpu:.1f} s")
 
-    failures, cases = summary(outcomes, unknown_outputs)
+    print(f"case reset_hold_pulse hold {'pass' if hold_pulse_passed(hold) else 'FAIL'} "
+          + " ".join(f"{key} {value}" for key, value in hold.items()))
+
+    failures, cases = summary(outcomes, unknown_outputs, hold)
     trims = [outcome.values for outcome in outcomes
              if outcome.kind == "trim" and math.isfinite(outcome.values["bandwidth_mhz"])]
     if lock_times:

@@ -60,8 +60,9 @@ module akita_logic (
     localparam int HOP_MARGIN = 16;
     localparam logic [22:0] MIDDLE = 23'(64) << 16;
 
-    // band step assumed until it is measured, from the first dco's band overlaps
-    localparam logic [7:0] DEFAULT_STEP = 8'd72;
+    // band step from the search's counts until it is measured: H = spread·STEP_K/N, where STEP_K/N is
+    // the fine codes per count of a 128-cycle window, from a fine slope of STEP_K·T_ref/128 codes a ps
+    localparam int STEP_K = 180;
     localparam logic [7:0] STEP_MIN = 8'd33;
     localparam logic [7:0] STEP_MAX = 8'd111;
 
@@ -102,6 +103,10 @@ module akita_logic (
     logic              slower;
     logic [WIDTH-1:0]  fast_count;
     logic [WIDTH-1:0]  slow_count;
+    logic              end_start;
+    logic              end_top;
+    logic              at_end;
+    logic [WIDTH-1:0]  end_count;
 
     logic              divide_start;
     logic [39:0]       numerator;
@@ -137,12 +142,18 @@ module akita_logic (
     logic              near_top;
     logic              near_bottom;
     logic              measure;
+    logic              reading_fits;
     logic              measured;
     logic [4:0]        measured_band;
 
+    logic [WIDTH-1:0]      kept_count;
     logic signed [WIDTH:0] excess;
     logic signed [WIDTH:0] spread;
     logic [WIDTH-1:0]      distance;
+    logic signed [WIDTH:0] band_spread;
+    logic [11:0]           codes_per_count;
+    logic [WIDTH+11:0]     step_product;
+    logic [7:0]            step_estimate;
     logic [22:0]           preset_counts;
     logic [31:0]           kp_product;
     logic [31:0]           ki_product;
@@ -186,7 +197,11 @@ module akita_logic (
         .too_fast   (too_fast),
         .slower     (slower),
         .fast_count (fast_count),
-        .slow_count (slow_count)
+        .slow_count (slow_count),
+        .end_start  (end_start),
+        .end_top    (end_top),
+        .at_end     (at_end),
+        .end_count  (end_count)
     );
 
     divider #(.NUMERATOR(40), .DENOMINATOR(16), .QUOTIENT(24)) division (
@@ -243,12 +258,38 @@ module akita_logic (
         .fault     (fault)
     );
 
-    // integrator preset, 64 plus H times the target's fraction of the way to the slower band
-    assign spread = $signed({1'b0, fast_count}) - $signed({1'b0, slow_count});
-    assign excess = $signed({1'b0, slower ? slow_count : fast_count}) - (WIDTH + 1)'(128);
+    // integrator preset, 64 plus H times the target's fraction of the way to the slower band. At an end
+    // band reached only away from fine 64 the spread is that of the 64 codes to the end of the fine range.
+    assign kept_count = slower ? slow_count : fast_count;
+    assign spread = !at_end ? band_spread
+                  : end_top ? $signed({1'b0, kept_count}) - $signed({1'b0, end_count})
+                  : $signed({1'b0, end_count}) - $signed({1'b0, kept_count});
+    assign excess = $signed({1'b0, kept_count}) - (WIDTH + 1)'(128);
     assign distance = (spread <= 0) ? '0
                     : ((excess < 0 ? -excess : excess) > spread) ? WIDTH'(spread)
                     : WIDTH'(excess < 0 ? -excess : excess);
+
+    // fine codes per count in 4 fraction bits, a constant for each N
+    always_comb begin
+        case ({p, s})
+            5'd16: codes_per_count = 12'((16 * STEP_K + 8) / 16);
+            5'd17: codes_per_count = 12'((16 * STEP_K + 8) / 17);
+            5'd18: codes_per_count = 12'((16 * STEP_K + 9) / 18);
+            5'd19: codes_per_count = 12'((16 * STEP_K + 9) / 19);
+            5'd20: codes_per_count = 12'((16 * STEP_K + 10) / 20);
+            5'd21: codes_per_count = 12'((16 * STEP_K + 10) / 21);
+            5'd22: codes_per_count = 12'((16 * STEP_K + 11) / 22);
+            5'd23: codes_per_count = 12'((16 * STEP_K + 11) / 23);
+            default: codes_per_count = 12'((16 * STEP_K + 12) / 24);
+        endcase
+    end
+
+    assign band_spread = $signed({1'b0, fast_count}) - $signed({1'b0, slow_count});
+    assign step_product = (WIDTH + 12)'(band_spread <= 0 ? 0 : band_spread) * (WIDTH + 12)'(codes_per_count)
+                        + (WIDTH + 12)'(8);
+    assign step_estimate = (step_product >> 4 < (WIDTH + 12)'(STEP_MIN)) ? STEP_MIN
+                         : (step_product >> 4 > (WIDTH + 12)'(STEP_MAX)) ? STEP_MAX
+                         : 8'(step_product >> 4);
 
     always_comb begin
         if (excess >= 0)
@@ -265,8 +306,8 @@ module akita_logic (
         if (state == SEARCH) begin
             // two counts added to the spread shrink the preset towards the middle, since each count is
             // only good to one edge and the spread is often just 2 to 5 counts
-            numerator = 40'(band_step) * 40'(distance) << 16;
-            denominator = (spread <= 0) ? 16'd1 : 16'(spread) + 16'd2;
+            numerator = 40'(at_end ? 8'd64 : step_estimate) * 40'(distance) << 16;
+            denominator = (spread <= 0) ? 16'd1 : at_end ? 16'(spread) : 16'(spread) + 16'd2;
         end else if (state == TRIM) begin
             // a pair gives 610 g per quarter code of step
             numerator = 40'(slope_steps) * 40'd610 << 12;
@@ -295,6 +336,11 @@ module akita_logic (
     assign hop_up = near_top && measured && measured_band == band;
     assign hop_down = near_bottom && measured && measured_band == band - 1'b1;
     assign measure = (near_top && !hop_up) || (near_bottom && !hop_down);
+
+    // the reading after the trim steps fine by 64 codes away from the nearer end of its range, which an
+    // end band can't take with fine on its far side (band 0 below 64, band 31 from 64 up), so H stays
+    // the estimate from the counts there until a hop reads its own step
+    assign reading_fits = fine >= 7'd64 ? band != 5'd31 : band != 5'd0;
 
     always_comb begin
         hold = 1'b0;
@@ -350,7 +396,10 @@ module akita_logic (
                     search_start = !band_override;
                 end
             SEARCH:
-                if (search_done && !too_slow && !too_fast) begin
+                if (end_start) begin
+                    load = 1'b1;
+                    preset = end_top ? 23'(127) << 16 : '0;
+                end else if (search_done && !too_slow && !too_fast) begin
                     load = integrator_override;
                     preset = integrator_value;
                     rebase = integrator_override;
@@ -365,7 +414,7 @@ module akita_logic (
             PULLIN:
                 if (pulled) begin
                     trim_start = !gain_override;
-                    meter_start = gain_override && !band_override;
+                    meter_start = gain_override && !band_override && reading_fits;
                 end else if (timer == 10'(PULLIN_CYCLES)) begin
                     load = 1'b1;
                     rebase = band_override;
@@ -376,7 +425,7 @@ module akita_logic (
             GAIN:
                 if (divide_done) begin
                     divide_start = 1'b1;
-                    meter_start = !band_override;
+                    meter_start = !band_override && reading_fits;
                 end
             TRACK, LOCK, HOP:
                 if (fault && !presets) begin
@@ -435,7 +484,7 @@ module akita_logic (
             ki_trim <= KI_ACQUIRE;
             trim_g <= '0;
             g_pending <= 1'b0;
-            band_step <= DEFAULT_STEP;
+            band_step <= '0;
             based <= 1'b0;
             measured <= 1'b0;
             measured_band <= '0;
@@ -483,6 +532,7 @@ module akita_logic (
                     band <= search_band;
                     if (search_done) begin
                         timer <= '0;
+                        band_step <= step_estimate;
                         if (too_slow || too_fast) begin
                             state <= ERROR;
                             error_code <= too_slow ? TOO_SLOW : TOO_FAST;
@@ -510,7 +560,7 @@ module akita_logic (
                             state <= TRIM;
                         end else begin
                             inverse <= (inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6);
-                            state <= band_override ? TRACK : STEP;
+                            state <= (band_override || !reading_fits) ? TRACK : STEP;
                         end
                     end else if (timer == 10'(PULLIN_CYCLES)) begin
                         timer <= '0;
@@ -538,7 +588,7 @@ module akita_logic (
                         kp_trim <= (kp_product[31:28] != '0) ? 12'd4095 : 12'(kp_product >> 16);
                         ki_trim <= (ki_product[31:28] != '0) ? 12'd4095 : 12'(ki_product >> 16);
                         g_pending <= 1'b1;
-                        state <= band_override ? TRACK : STEP;
+                        state <= (band_override || !reading_fits) ? TRACK : STEP;
                     end
 
                 STEP: begin

@@ -16,14 +16,19 @@ module band_search #(
     output logic             too_fast,
     output logic             slower,
     output logic [WIDTH-1:0] fast_count,
-    output logic [WIDTH-1:0] slow_count
+    output logic [WIDTH-1:0] slow_count,
+    output logic             end_start,
+    output logic             end_top,
+    output logic             at_end,
+    output logic [WIDTH-1:0] end_count
 );
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         STEP,
         FAST,
-        SLOW
+        SLOW,
+        EDGE
     } phase_t;
 
     phase_t           phase;
@@ -38,6 +43,9 @@ module band_search #(
     logic [WIDTH-1:0] fast_distance;
     logic [WIDTH-1:0] slow_distance;
     logic [7:0]       window;
+    logic             finish;
+    logic             beyond_slow;
+    logic             beyond_fast;
 
     assign measured = count - first;
     assign window = (phase == STEP) ? 8'(SHORT) : 8'(LONG);
@@ -48,12 +56,22 @@ module band_search #(
     // a tie keeps the bit, which is the slower half
     assign kept = (measured >= WIDTH'(SHORT)) ? band : result;
 
+    // an end band that misses the ratio at fine 64 is counted again with fine at its own end
+    // (band 0 at fine 0, band 31 at fine 127) before the ratio is declared out of reach
+    assign finish = phase != IDLE && counting && timer == window - 1'b1;
+    assign beyond_slow = band == 5'd1 && fast_count < WIDTH'(LONG);
+    assign beyond_fast = band == 5'd31 && measured > WIDTH'(LONG);
+    assign end_start = !start && finish && phase == SLOW && (beyond_slow || beyond_fast);
+    assign end_top = band == 5'd31;
+
     // next band, registered here and by the top in the same edge
     always_comb begin
         band_next = band;
         if (start)
             band_next = 5'd16;
-        else if (phase != IDLE && counting && timer == window - 1'b1)
+        else if (end_start)
+            band_next = beyond_fast ? 5'd31 : 5'd0;
+        else if (finish)
             case (phase)
                 STEP:
                     if (bit_index == 3'd0)
@@ -62,8 +80,9 @@ module band_search #(
                         band_next = kept | (5'd1 << (bit_index - 1'b1));
                 FAST:
                     band_next = band + 1'b1;
-                default:
+                SLOW:
                     band_next = (slow_distance > fast_distance) ? band - 1'b1 : band;
+                default: ;
             endcase
     end
 
@@ -82,6 +101,8 @@ module band_search #(
             slower <= 1'b0;
             fast_count <= '0;
             slow_count <= '0;
+            at_end <= 1'b0;
+            end_count <= '0;
         end else begin
             done <= 1'b0;
             band <= band_next;
@@ -93,6 +114,7 @@ module band_search #(
                 bit_index <= 3'd4;
                 too_slow <= 1'b0;
                 too_fast <= 1'b0;
+                at_end <= 1'b0;
             end else if (phase != IDLE) begin
                 timer <= timer + 1'b1;
 
@@ -115,13 +137,24 @@ module band_search #(
                             fast_count <= measured;
                             phase <= SLOW;
                         end
-                        default: begin
+                        SLOW: begin
                             slow_count <= measured;
+                            if (end_start) begin
+                                phase <= EDGE;
+                                slower <= beyond_fast;
+                            end else begin
+                                phase <= IDLE;
+                                done <= 1'b1;
+                                slower <= slow_distance <= fast_distance;
+                            end
+                        end
+                        default: begin
+                            end_count <= measured;
                             phase <= IDLE;
                             done <= 1'b1;
+                            at_end <= 1'b1;
+                            too_slow <= band == 5'd0 && measured < WIDTH'(LONG);
                             too_fast <= band == 5'd31 && measured > WIDTH'(LONG);
-                            too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);
-                            slower <= slow_distance <= fast_distance;
                         end
                     endcase
                 end

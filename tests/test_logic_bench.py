@@ -109,7 +109,7 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("akita_logic.sv", "numerator = 40'(slope_steps) * 40'd610 << 12;", "numerator = 40'(slope_steps) * 40'd305 << 12;"),
         ("band_step_meter.sv", "assign result = 11'(coarse) + (up ? -correction : correction);",
          "assign result = 11'(coarse) + (up ? correction : -correction);"),
-        ("band_search.sv", "too_slow <= band == 5'd1 && fast_count < WIDTH'(LONG);", "too_slow <= 1'b0;"),
+        ("band_search.sv", "too_slow <= band == 5'd0 && measured < WIDTH'(LONG);", "too_slow <= 1'b0;"),
         ("lock_detect.sv", "if (quiet != 6'(SETTLED - 1))", "if (quiet != 6'(SETTLED - 17))"),
         ("phase_detector.sv", "else if (extend && therm == 16'h0000 && !was_window)",
          "else if (1'b0 && therm == 16'h0000 && !was_window)"),
@@ -143,14 +143,18 @@ def test_sequence_bench_catches_planted_bug(tmp_path, name, old, new):
         ("assign mapped = address <= ID;", "assign mapped = 1'b1;"),
         ("|| address == GAINS_USED || address == ID;", "|| address == GAINS_USED;"),
         ("STATUS: if (pwdata[5]) clear_toggle <= !clear_toggle;", "STATUS: clear_toggle <= !clear_toggle;"),
-        ("assign core_rst_n = rst_n && !hold_sync[1];", "assign core_rst_n = rst_n;"),
-        ("hold_sync <= {hold_sync[0], hold};", "hold_sync <= {hold_sync[0], 1'b0};"),
+        ("assign core_rst_n = rst_n && release_sync[1];", "assign core_rst_n = rst_n;"),
+        ("assign core_rst_n = rst_n && release_sync[1];", "assign core_rst_n = rst_n && hold_n;"),
+        ("always_ff @(posedge ref_clk or negedge hold_n) begin\n        if (!hold_n)\n            release_sync <= '0;\n"
+         "        else\n            release_sync <= {release_sync[0], 1'b1};",
+         "always_ff @(posedge ref_clk or negedge rst_n) begin\n        if (!rst_n)\n            release_sync <= '1;\n"
+         "        else\n            release_sync <= {release_sync[0], !hold};"),
         ("assign ratio_p = 3'(ratio >> 2);", "assign ratio_p = 3'(ratio >> 3);"),
         ("GAINS: {ki_value, kp_value} <= {pwdata[27:16], pwdata[11:0]};",
          "GAINS: {kp_value, ki_value} <= {pwdata[27:16], pwdata[11:0]};"),
     ],
     ids=["ratio-wraps", "ratio-25-taken", "unmapped-answered", "id-writable", "clear-on-zero", "hold-ignored",
-         "hold-not-synchronised", "p-from-wrong-bits", "gains-swapped"],
+         "hold-release-not-synchronised", "hold-let-go-by-rst-n", "p-from-wrong-bits", "gains-swapped"],
 )
 def test_register_bench_catches_planted_bug(tmp_path, old, new):
     code, output = run_bench("tb_akita_regs", mutant(tmp_path, TOP, "akita_regs.sv", old, new), tmp_path)

@@ -13,6 +13,8 @@ import logic_bench  # noqa: E402
 from logic.records import Outcome  # noqa: E402
 
 SUMMARY = "reset_test output_bits 134 checks 64 unknown_outputs 0"
+HOLD = "reset_test hold_pulse edges 22 escaped 0 hold_kept 1 released 1"
+HELD = {"edges": 22, "escaped": 0, "hold_kept": 1, "released": 1}
 
 
 def test_reset_test_line_known_answer():
@@ -33,14 +35,39 @@ def test_missing_or_garbled_reset_test_line_fails(text):
         logic_bench.parse_reset_test(text)
 
 
+def test_hold_pulse_line_known_answer():
+    assert logic_bench.parse_hold_pulse(f"{SUMMARY}\n{HOLD}\n") == HELD
+    assert logic_bench.hold_pulse_passed(HELD)
+
+
+@pytest.mark.parametrize("change", [
+    {"escaped": 1}, {"hold_kept": 0}, {"released": 0}, {"edges": 19},
+])
+def test_hold_pulse_fails_on_any_escape_or_a_short_watch(change):
+    assert not logic_bench.hold_pulse_passed({**HELD, **change})
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HOLD.replace("escaped 0", "escaped x"),
+    HOLD.replace("escaped 0", "escapes 0"),
+    HOLD.replace(" released 1", ""),
+    f"{HOLD}\n{HOLD}",
+])
+def test_missing_or_garbled_hold_pulse_line_fails(text):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_hold_pulse(text)
+
+
 def outcome(passed):
     return Outcome("case", "lock", passed, {})
 
 
-def test_failures_count_cases_and_unknown_outputs():
-    assert logic_bench.summary([outcome(True), outcome(True)], 0) == (0, 3)
-    assert logic_bench.summary([outcome(False), outcome(True)], 0) == (1, 3)
-    assert logic_bench.summary([outcome(False), outcome(True)], 5) == (2, 3)
+def test_failures_count_cases_unknown_outputs_and_the_hold_pulse():
+    assert logic_bench.summary([outcome(True), outcome(True)], 0, HELD) == (0, 4)
+    assert logic_bench.summary([outcome(False), outcome(True)], 0, HELD) == (1, 4)
+    assert logic_bench.summary([outcome(False), outcome(True)], 5, HELD) == (2, 4)
+    assert logic_bench.summary([outcome(True), outcome(True)], 0, {**HELD, "escaped": 2}) == (1, 4)
 
 
 def test_missing_simulator_fails(monkeypatch, tmp_path, capsys):
@@ -68,13 +95,13 @@ def fake_vvp(folder, body):
 def test_crashed_run_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", fake_vvp(tmp_path, "echo 'begin a'; exit 3"))
     with pytest.raises(logic_bench.BenchError, match="code 3"):
-        logic_bench.run_vvp(["image"], tmp_path, 60)
+        logic_bench.run_vvp(["image"], tmp_path)
 
 
-def test_hung_run_is_stopped(monkeypatch, tmp_path):
-    monkeypatch.setenv("PATH", fake_vvp(tmp_path, "exec sleep 30"))
-    with pytest.raises(logic_bench.BenchError, match="stopped after 1 s"):
-        logic_bench.run_vvp(["image"], tmp_path, 1)
+def test_runs_have_no_time_limit_of_their_own():
+    """Runs are bounded by the testbench's cycle limits, and signoff's minutes bound the bench."""
+    text = (ROOT / "benches" / "logic_bench.py").read_text()
+    assert "timeout" not in text and "Timer" not in text
 
 
 def test_reset_test_counts_an_unknown_reset_value(tmp_path):
@@ -93,7 +120,7 @@ def test_reset_test_counts_an_unknown_reset_value(tmp_path):
         sources.append(copy)
     image = tmp_path / "reset_test.vvp"
     logic_bench.compile_image("reset_test", sources + logic_bench.RESET_SOURCES, image)
-    unknown, _ = logic_bench.run_reset_test(image, tmp_path)
+    unknown, _, _ = logic_bench.run_reset_test(image, tmp_path)
     assert unknown == 7
 
     clean = tmp_path / "clean.vvp"
@@ -147,3 +174,41 @@ def test_refused_ratio_case_catches_a_register_block_that_takes_n_25(tmp_path):
     passed = {name: result[1] for name, result in results.items()}
     assert passed == {"refused_ratio_p6_s1": False, "refused_ratio_p3_s3": True, "refused_ratio_p7_s0": True}
     assert results["refused_ratio_p6_s1"][2]["pslverr"] == 0
+
+
+def test_hold_pulse_catches_a_hold_that_rst_n_lets_go(tmp_path):
+    """A copy of the register block with a deliberate test bug: the synchroniser of HOLD is reset by rst_n,
+    as it was before, so the loop leaves reset for a cycle after a pulse of rst_n."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    old = """    always_ff @(posedge ref_clk or negedge hold_n) begin
+        if (!hold_n)
+            release_sync <= '0;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end"""
+    new = """    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            release_sync <= '1;
+        else
+            release_sync <= {release_sync[0], !hold};
+    end"""
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "akita_regs.sv":
+            assert old in text
+            text = text.replace(old, new)
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "reset_test.vvp"
+    logic_bench.compile_image("reset_test", sources + logic_bench.RESET_SOURCES, image)
+    unknown, hold, _ = logic_bench.run_reset_test(image, tmp_path)
+    assert unknown == 0
+    assert hold["escaped"] > 0 and not logic_bench.hold_pulse_passed(hold)
+
+    clean = tmp_path / "clean.vvp"
+    logic_bench.compile_image("reset_test", logic_bench.rtl_sources() + logic_bench.RESET_SOURCES, clean)
+    assert logic_bench.hold_pulse_passed(logic_bench.run_reset_test(clean, tmp_path / "clean")[1])

@@ -78,6 +78,20 @@ def frequency_range(fit):
     return 1e12 / slowest, 1e12 / fastest
 
 
+def holding_table_ends(fit, margin=2e-5):
+    """The fit with its range widened, where needed, to hold the table ends as the model reads them.
+
+    The search now runs band 0 at fine 0 and band 31 at fine 127, and the rounding of the periods and of
+    the range in the file can put those measured points a few parts per million outside the range.
+    """
+    table = rounded(fit)
+    low, high = frequency_range(table)
+    new = dict(fit)
+    new["fit_fmin_hz"] = min(fit["fit_fmin_hz"], low * (1.0 - margin))
+    new["fit_fmax_hz"] = max(fit["fit_fmax_hz"], high * (1.0 + margin))
+    return rounded(new)
+
+
 def _with_tables(fit, fine0, fine127, corner):
     """A copy with new tables; the fitted range keeps its margins around the tables."""
     old_low, old_high = frequency_range(fit)
@@ -88,7 +102,7 @@ def _with_tables(fit, fine0, fine127, corner):
     low, high = frequency_range(new)
     new["fit_fmin_hz"] = fit["fit_fmin_hz"] * low / old_low
     new["fit_fmax_hz"] = fit["fit_fmax_hz"] * high / old_high
-    return rounded(new)
+    return holding_table_ends(rounded(new))
 
 
 def with_g(fit, ratio, band, pivot, g_wanted):

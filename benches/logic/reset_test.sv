@@ -116,6 +116,70 @@ module reset_test;
         return count;
     endfunction
 
+    // HOLD with pulses of rst_n
+
+    localparam logic [2:0] RESET_P = 3'd5;
+    localparam logic [1:0] RESET_S = 2'd0;
+    localparam int HELD_RATIO = 18;
+
+    int held_edges;
+    int escaped;
+    int hold_kept;
+    int released;
+
+    // one reference cycle; the loop's outputs are read 1 ns after the rising edge
+    task automatic held_cycle();
+        #1 ref_clk = 1'b1;
+        #1;
+        held_edges++;
+        if (dco_en !== 1'b0 || p !== RESET_P || s !== RESET_S || state !== 4'd0) begin
+            escaped++;
+            $display("reset_test hold_pulse: loop out of reset at %0t, dco_en %b p %0d s %0d state %0d", $time,
+                     dco_en, p, s, state);
+        end
+        #2 ref_clk = 1'b0;
+    endtask
+
+    // HOLD is a bus register that only bus_rst_n clears, so it stays set through every pulse of rst_n.
+    // The ratio written differs from the reset value of p and s, so one cycle out of reset shows on them.
+    task automatic hold_pulse();
+        logic [31:0] data;
+
+        bus_access(1'b1, RATIO, 32'(HELD_RATIO), "ratio write before hold");
+        bus_access(1'b1, CTRL, 32'd1, "hold set");
+        repeat (4) held_cycle();
+
+        // a pulse between two edges, then one across an edge
+        #0.5 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        repeat (8) held_cycle();
+        rst_n = 1'b0;
+        repeat (2) held_cycle();
+        #2.5 rst_n = 1'b1;
+        repeat (8) held_cycle();
+
+        paddr = CTRL;
+        pwrite = 1'b0;
+        psel = 1'b1;
+        penable = 1'b1;
+        #(BUS_HALF);
+        data = prdata;
+        psel = 1'b0;
+        penable = 1'b0;
+        hold_kept = data[0] === 1'b1;
+
+        // cleared, the loop leaves reset within three edges and takes the ratio written
+        bus_access(1'b1, CTRL, 32'd0, "hold cleared");
+        released = 0;
+        for (int k = 0; k < 3 && released == 0; k++) begin
+            #1 ref_clk = 1'b1;
+            #1;
+            if (dco_en === 1'b1 && p === 3'(HELD_RATIO / 4) && s === 2'(HELD_RATIO % 4))
+                released = 1;
+            #2 ref_clk = 1'b0;
+        end
+    endtask
+
     // the registers start unknown; both resets are asserted with every clock stopped, and the presets
     // are written over the bus while the reference runs
     initial begin
@@ -172,7 +236,11 @@ module reset_test;
         for (logic [5:0] address = CTRL; address <= ID; address += 4)
             checked_access(1'b0, address, 32'd0, "register read after reset");
 
+        hold_pulse();
+
         $display("reset_test output_bits %0d checks %0d unknown_outputs %0d", OUTPUT_BITS, checks, total());
+        $display("reset_test hold_pulse edges %0d escaped %0d hold_kept %0d released %0d", held_edges, escaped,
+                 hold_kept, released);
         $finish;
     end
 

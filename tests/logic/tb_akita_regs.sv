@@ -143,14 +143,32 @@ module tb_akita_regs;
         read_expect(GAINS_USED, {4'd0, ki, 4'd0, kp}, 1'b0);
         read_expect(TRIM, {20'd0, trim_g}, 1'b0);
 
-        // HOLD puts the loop back into reset two or three reference edges later
+        // HOLD puts the loop into reset at once
         write_expect(CTRL, 32'h0f, 1'b0);
-        repeat (3) @(posedge ref_clk);
         #0.1;
         check("core held", 32'(dut.core_rst_n), 32'd0);
         check("dco stopped while held", 32'(dco_en), 32'd0);
+
+        // a pulse of rst_n leaves HOLD set and the loop in reset
+        @(negedge ref_clk);
+        rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        repeat (4) begin
+            @(posedge ref_clk);
+            #0.1;
+            check("core held after a pulse of rst_n", 32'(dut.core_rst_n), 32'd0);
+            check("dco stopped after a pulse of rst_n", 32'(dco_en), 32'd0);
+        end
+        read_expect(CTRL, 32'h0f, 1'b0);
+
+        // the release waits two reference edges
         write_expect(CTRL, 32'h0e, 1'b0);
-        repeat (3) @(posedge ref_clk);
+        #0.1;
+        check("core held just after the release", 32'(dut.core_rst_n), 32'd0);
+        @(posedge ref_clk);
+        #0.1;
+        check("core held one edge after the release", 32'(dut.core_rst_n), 32'd0);
+        repeat (2) @(posedge ref_clk);
         #0.1;
         check("core released", 32'(dut.core_rst_n), 32'd1);
 
