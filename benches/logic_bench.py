@@ -19,7 +19,7 @@ from logic import fits, records, transfer  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from model.params import format_params, read_params  # noqa: E402
 
-FIT_CORNERS = ["ss", "tt", "ff"]
+FIT_CORNERS = ["ss", "tt", "ff", "ss_wire2"]
 RATIOS = range(16, 25)
 PHASES = range(8)
 
@@ -37,7 +37,7 @@ VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40.0, 125.0)
 
 # drift ratio of each fit: the largest g at ss, the longest travel in fine codes at ff
-DRIFT_RATIO = {"ss": 24, "tt": 20, "ff": 16}
+DRIFT_RATIO = {"ss": 24, "tt": 20, "ff": 16, "ss_wire2": 24}
 
 # ramp speed as the steady phase error it leaves in the type-2 loop (rate = error x Ki, Ki = 0.0025/g),
 # fast between hops and slow within HOP_ZONE_CODES of the next one, so each hop starts settled
@@ -48,6 +48,13 @@ KI_PER_INVERSE_G = 0.0025
 
 # a fit with its whole range this far below N = 24 or above N = 16
 UNREACHABLE_MARGIN = 0.1
+
+# fits whose end band misses the ratio at fine 64 by this many counts of the 128-cycle window, so it
+# reads one count short, while the end of its fine range reaches it; and fits whose end band misses it
+# by as much even at the end of the fine range. Each scales a real fit, the slow end at ss_wire2 and
+# the fast end at ff.
+EDGE_MISS_COUNTS = 1.25
+EDGE_SOURCES = {"slow": "ss_wire2", "fast": "ff"}
 
 # P, S pairs whose N = 4P + S lies outside 16 to 24, which the register block refuses, and the N
 # written ahead of them, at which the loop must still run
@@ -207,6 +214,33 @@ def error_runs(fit):
     return [("unreachable_slow", slow, slow_cases), ("unreachable_fast", fast, fast_cases)]
 
 
+def edge_runs(fit_set):
+    """Variants of real fits at the ends of the band range, N = 24 on band 0 and N = 16 on band 31."""
+    runs = []
+    for end, band, ratio, code_end, sign in (("slow", 0, 24, 0, -1), ("fast", 31, 16, 127, 1)):
+        source = EDGE_SOURCES[end]
+        fit = fit_set[source]
+        count = fits.WINDOW + sign * EDGE_MISS_COUNTS
+        reach = fits.with_count(fit, band, 64, ratio, count, f"{source}_{end}_edge")
+        label = f"edge_{end}"
+        cases = []
+        for phase in PHASES:
+            name = f"lock_{label}_n{ratio}_p{phase}"
+            cases.append(records.Case(name, "lock", f"lock {name} {ratio} {phase}", fit=reach, ratio=ratio))
+        runs.append((label, reach, cases, f"fit {source} with every period scaled so that band {band} at fine 64 "
+                     f"gives {count:g} edges in 128 cycles at N = {ratio}"))
+
+        short = fits.with_count(fit, band, code_end, ratio, count, f"{source}_{end}_short")
+        label = f"edge_{end}_short"
+        expected = ERROR_TOO_SLOW if end == "slow" else ERROR_TOO_FAST
+        name = f"error_{label}_n{ratio}"
+        line = f"error {name} {ratio // 4} {ratio % 4} {expected}"
+        runs.append((label, short, [records.Case(name, "error", line)],
+                     f"fit {source} with every period scaled so that band {band} at fine {code_end} gives {count:g} "
+                     f"edges in 128 cycles at N = {ratio}"))
+    return runs
+
+
 def refused_cases():
     """Ratio writes out of range, each after a good one."""
     cases = []
@@ -333,7 +367,7 @@ def case_line(outcome):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fits", type=pathlib.Path, default=ROOT / "tests" / "cases",
-                        help="folder of model_fit_ss.txt, model_fit_tt.txt and model_fit_ff.txt")
+                        help="folder of model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt")
     parser.add_argument("--work", type=pathlib.Path, default=None, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -365,6 +399,7 @@ def main(argv=None):
             jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
         for label, variant, cases in error_runs(fit_set["tt"]):
             jobs.append((label, variant, cases, "fit tt with every period scaled out of reach"))
+        jobs.extend(edge_runs(fit_set))
         jobs.append(("refused_ratio", fit_set["tt"], refused_cases(), "fit tt for the refused ratio writes"))
 
         # longest runs first, so the pool ends together

@@ -153,3 +153,41 @@ def test_hold_offsets_are_whole_lsb_around_the_reference_edge():
     # 0.5 ps either side of dt = 0 crosses no threshold of this TDC, so one code is expected there
     middle = holds[3].line.split()
     assert middle[5:] == ["0", "0"]
+
+
+def test_window_count_known_answer():
+    # band 9 at fine 64 is 200 ps plus 0.2 ps a code times the share of fine 64 (64/127): 1/20 of 4000 ps
+    # gives exactly 128 edges at N = 20 when the fine law is linear
+    period = 190.0 + 25.4 * 64 / 127
+    assert fits.window_count(FIT, 9, 64, 20) == pytest.approx(128 * 200.0 / period)
+    assert fits.window_count(FIT, 9, 0, 20) == pytest.approx(128 * 200.0 / 190.0)
+
+
+def test_edge_variants_miss_at_fine_64_and_reach_at_the_end():
+    fit_set = {"ss_wire2": fits.holding_table_ends(FIT), "ff": fits.holding_table_ends(FIT)}
+    runs = {label: (fit, cases) for label, fit, cases, _ in logic_bench.edge_runs(fit_set)}
+    assert sorted(runs) == ["edge_fast", "edge_fast_short", "edge_slow", "edge_slow_short"]
+
+    slow, cases = runs["edge_slow"]
+    assert fits.window_count(slow, 0, 64, 24) == pytest.approx(126.75, abs=0.01)
+    assert fits.window_count(slow, 0, 0, 24) > 129.0
+    assert [case.ratio for case in cases] == [24] * 8 and all(case.kind == "lock" for case in cases)
+    fast, cases = runs["edge_fast"]
+    assert fits.window_count(fast, 31, 64, 16) == pytest.approx(129.25, abs=0.01)
+    assert fits.window_count(fast, 31, 127, 16) < 127.0
+    assert [case.ratio for case in cases] == [16] * 8
+
+    short, cases = runs["edge_slow_short"]
+    assert fits.window_count(short, 0, 0, 24) == pytest.approx(126.75, abs=0.01)
+    assert cases[0].line.split()[2:] == ["6", "0", str(logic_bench.ERROR_TOO_SLOW)]
+    short, cases = runs["edge_fast_short"]
+    assert fits.window_count(short, 31, 127, 16) == pytest.approx(129.25, abs=0.01)
+    assert cases[0].line.split()[2:] == ["4", "0", str(logic_bench.ERROR_TOO_FAST)]
+
+
+def test_fit_range_holds_the_table_ends():
+    tight = dict(FIT, fit_fmin_hz=1e12 / 435.4 * (1 + 1e-6), fit_fmax_hz=1e12 / 100.0 * (1 - 1e-6))
+    held = fits.holding_table_ends(tight)
+    assert held["fit_fmax_hz"] > 1e12 / 100.0 and held["fit_fmin_hz"] < 1e12 / 435.4
+    wide = fits.holding_table_ends(FIT)
+    assert wide["fit_fmax_hz"] == pytest.approx(11.0e9) and wide["fit_fmin_hz"] == pytest.approx(2.0e9)

@@ -212,3 +212,33 @@ def test_hold_pulse_catches_a_hold_that_rst_n_lets_go(tmp_path):
     clean = tmp_path / "clean.vvp"
     logic_bench.compile_image("reset_test", logic_bench.rtl_sources() + logic_bench.RESET_SOURCES, clean)
     assert logic_bench.hold_pulse_passed(logic_bench.run_reset_test(clean, tmp_path / "clean")[1])
+
+
+def test_edge_case_catches_an_end_band_judged_at_fine_64(tmp_path):
+    """A copy of the band search with a deliberate test bug: band 0 is judged by its count at fine 64,
+    as before the end rule, so the fit one count short at fine 64 ends in error 2 instead of locking."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    old = "too_slow <= band == 5'd0 && measured < WIDTH'(LONG);"
+    new = "too_slow <= band == 5'd0 && fast_count < WIDTH'(LONG);"
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "band_search.sv":
+            assert old in text
+            text = text.replace(old, new)
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "logic_bench.vvp"
+    logic_bench.compile_image("logic_bench", logic_bench.model_sources() + sources + logic_bench.BENCH_SOURCES,
+                              image)
+    fit_set = {label: logic_bench.fits.holding_table_ends(
+                   logic_bench.read_params(ROOT / "tests" / "cases" / f"model_fit_{label}.txt"))
+               for label in logic_bench.FIT_CORNERS}
+    label, fit, cases, comment = logic_bench.edge_runs(fit_set)[0]
+    assert label == "edge_slow"
+    _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, label, fit, cases[:1], comment)
+    kind, passed, values = results[cases[0].name]
+    assert not passed and values["lock_us"] < 0

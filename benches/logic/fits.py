@@ -1,12 +1,13 @@
 """The DCO and TDC law of a model parameter file, and the variants of a fit that the logic bench needs."""
 
 from measure.errors import MeasurementError
-from model.params import format_params, parse_params, tdc_lsb_ps
+from model.params import dco_period_ps, format_params, parse_params, tdc_lsb_ps
 
 F_REF = 250e6
 T_REF_PS = 1e12 / F_REF
 BANDS = 32
 STAGES = 16
+WINDOW = 128
 
 def rounded(fit, comments=()):
     """The fit as it reads back from its file, so every figure is taken from what the model sees."""
@@ -128,6 +129,16 @@ def with_scaled_periods(fit, factor, label):
     fine0 = [period * factor for period in fit["dco_period_fine0_ps"]]
     fine127 = [period * factor for period in fit["dco_period_fine127_ps"]]
     return _with_tables(fit, fine0, fine127, label)
+
+
+def window_count(fit, band, fine, ratio):
+    """Divider edges in the search's 128-cycle window at a code, from the model's own fine law."""
+    return WINDOW * T_REF_PS / (ratio * dco_period_ps(fit, band, fine))
+
+
+def with_count(fit, band, fine, ratio, count, label):
+    """The fit with every period scaled so that band and fine give count edges in a 128-cycle window."""
+    return with_scaled_periods(fit, window_count(fit, band, fine, ratio) / count, label)
 
 
 def relative_period(fit, vdd, temp):
