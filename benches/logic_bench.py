@@ -433,6 +433,10 @@ def main(argv=None):
                 print(f"hop {case.name} leg {int(hop['leg'])} band {int(hop['from'])} to {int(hop['to'])} "
                       f"at {hop['at_us']:.3f} us peak e {int(hop['peak_e'])} H {int(hop['step'])}")
 
+    for label in FIT_CORNERS:
+        constants, steps = zip(*(fits.step_constant(fit_set[label], ratio) for ratio in RATIOS))
+        print(f"fit {label} step_constant {min(constants):.0f} to {max(constants):.0f} "
+              f"band_step {min(steps):.1f} to {max(steps):.1f}")
     for outcome in outcomes:
         print(case_line(outcome))
     for label, _, cpu in sorted(finished):

@@ -61,8 +61,12 @@ module akita_logic (
     localparam logic [22:0] MIDDLE = 23'(64) << 16;
 
     // band step from the search's counts until it is measured: H = spread·STEP_K/N, where STEP_K/N is
-    // the fine codes per count of a 128-cycle window, from a fine slope of STEP_K·T_ref/128 codes a ps
-    localparam int STEP_K = 180;
+    // the fine codes per count of a 128-cycle window for a fine code of 31.25/STEP_K ps (0.22 ps). The
+    // fits of the present DCO give 120 to 190 from ss to ff.
+    localparam int STEP_K = 140;
+
+    // 31.25/6.5 fine codes a count for g = 1, in 4 fraction bits
+    localparam int TRIAL_PER_COUNT = 77;
     localparam logic [7:0] STEP_MIN = 8'd33;
     localparam logic [7:0] STEP_MAX = 8'd111;
 
@@ -122,6 +126,10 @@ module akita_logic (
     logic signed [15:0] slope_sum;
     logic [7:0]        slope_steps;
 
+    logic [7:0]        trial;
+    logic [15:0]       inverse_now;
+    logic [5:0]        trial_spread;
+    logic [27:0]       trial_product;
     logic              meter_start;
     logic              meter_done;
     logic              meter_hold;
@@ -228,12 +236,26 @@ module akita_logic (
         .steps     (slope_steps)
     );
 
+    // The first reading steps fine by H from the band spread and 1/g, taken for a TDC LSB of 6.5 ps,
+    // within 33 (the least H taken) and 64, since fine at 64 can't step further. The estimate from the counts alone
+    // assumes a fine code of 0.22 ps, which makes the trial too short wherever the code is much
+    // finer, while the trial must lie within about 6/g codes of H or the reading saturates. A hop's
+    // reading steps by the last H.
+    assign inverse_now = (state == GAIN) ? quotient[15:0]
+                       : (state == PULLIN) ? ((inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6))
+                       : inverse;
+    assign trial_spread = (band_spread <= 0) ? 6'd0 : (band_spread > 63) ? 6'd63 : 6'(band_spread);
+    assign trial_product = 28'(trial_spread) * 28'(TRIAL_PER_COUNT) * 28'(inverse_now) + 28'(1 << 15);
+    assign trial = (state == TRACK || state == LOCK) ? band_step
+                 : (trial_product >> 16 < 28'(STEP_MIN)) ? STEP_MIN
+                 : (trial_product >> 16 < 28'(64)) ? 8'(trial_product >> 16) : 8'd64;
+
     band_step_meter meter (
         .clk         (ref_clk),
         .rst_n       (rst_n),
         .start       (meter_start),
         .upward      (fine >= 7'd64 ? band != 5'd31 : band == 5'd0),
-        .trial       (state == TRACK || state == LOCK ? band_step : 8'd64),
+        .trial       (trial),
         .direct      (state == TRACK || state == LOCK),
         .code        (code_now),
         .saturated   (saturated),
@@ -304,10 +326,8 @@ module akita_logic (
         denominator = '0;
         divide_bits = 5'd24;
         if (state == SEARCH) begin
-            // two counts added to the spread shrink the preset towards the middle, since each count is
-            // only good to one edge and the spread is often just 2 to 5 counts
             numerator = 40'(at_end ? 8'd64 : step_estimate) * 40'(distance) << 16;
-            denominator = (spread <= 0) ? 16'd1 : at_end ? 16'(spread) : 16'(spread) + 16'd2;
+            denominator = (spread <= 0) ? 16'd1 : 16'(spread);
         end else if (state == TRIM) begin
             // a pair gives 610 g per quarter code of step
             numerator = 40'(slope_steps) * 40'd610 << 12;

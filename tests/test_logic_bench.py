@@ -123,7 +123,7 @@ def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
         ("loop_trim.sv", "11'sd16 * 11'(position", "11'sd0 * 11'(position"),
         ("loop_trim.sv", "size <= size_next;", "size <= size;"),
         ("loop_trim.sv", "probe <= pair_total;", "probe <= probe;"),
-        ("akita_logic.sv", "16'(spread) + 16'd2;", "16'(spread) - 16'd2;"),
+        ("akita_logic.sv", "MIDDLE + 23'(quotient);", "MIDDLE - 23'(quotient);"),
     ],
     ids=["slip-sign", "hop-sign", "gain-halved", "band-step-sign", "no-band-error-dropped", "lock-too-early",
          "half-ignored", "half-sign", "pulse-end-read-as-code", "rise-count-a-cycle-early", "slip-on-rising-edge",

@@ -191,3 +191,14 @@ def test_fit_range_holds_the_table_ends():
     assert held["fit_fmax_hz"] > 1e12 / 100.0 and held["fit_fmin_hz"] < 1e12 / 435.4
     wide = fits.holding_table_ends(FIT)
     assert wide["fit_fmax_hz"] == pytest.approx(11.0e9) and wide["fit_fmin_hz"] == pytest.approx(2.0e9)
+
+
+def test_step_constant_known_answer():
+    # N = 20 is nearest band 9 at fine 64 (202.8 ps); its count falls from 134.74 at fine 0 (190 ps) to
+    # 118.85 at fine 127 (215.4 ps), 0.1251 a code, and band 10 at fine 64 (212.8 ps) counts 5.93 fewer
+    constant, step = fits.step_constant(FIT, 20)
+    per_code = (128 * 200 / 190.0 - 128 * 200 / 215.4) / 127
+    assert constant == pytest.approx(20 / per_code, rel=1e-6)
+    assert constant == pytest.approx(159.9, abs=0.1)
+    assert step == pytest.approx((128 * 200 / 202.8 - 128 * 200 / 212.8) / per_code, rel=1e-6)
+    assert step == pytest.approx(47.4, abs=0.1)

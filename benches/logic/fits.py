@@ -141,6 +141,21 @@ def with_count(fit, band, fine, ratio, count, label):
     return with_scaled_periods(fit, window_count(fit, band, fine, ratio) / count, label)
 
 
+def counts_per_code(fit, band, ratio):
+    """Mean change of the 128-cycle count for one fine code over the band's fine range."""
+    return (window_count(fit, band, 0, ratio) - window_count(fit, band, 127, ratio)) / 127.0
+
+
+def step_constant(fit, ratio):
+    """N times the fine codes per count at the band nearest the ratio at fine 64, the constant with which
+    the logic estimates the band step from its counts, and that band step in fine codes."""
+    target = target_period_ps(ratio)
+    band = min(range(BANDS - 1), key=lambda index: abs(dco_period_ps(fit, index, 64) - target))
+    per_code = counts_per_code(fit, band, ratio)
+    spread = window_count(fit, band, 64, ratio) - window_count(fit, band + 1, 64, ratio)
+    return ratio / per_code, spread / per_code
+
+
 def relative_period(fit, vdd, temp):
     """Period factor of the model at vdd and temp against the fit's own point."""
     return 1.0 + fit["dco_supply_slope"] * (vdd - fit["vdd"]) + fit["dco_temp_slope"] * (temp - fit["temp"])
