@@ -242,3 +242,32 @@ def test_edge_case_catches_an_end_band_judged_at_fine_64(tmp_path):
     _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, label, fit, cases[:1], comment)
     kind, passed, values = results[cases[0].name]
     assert not passed and values["lock_us"] < 0
+
+
+def test_ff_sweep_catches_a_first_reading_that_steps_by_64(tmp_path):
+    """A copy of the logic with a deliberate test bug: the first band-step reading steps fine by 64 codes,
+    as before, which at the ff fit (H of 36 to 38, g up to 0.77) leaves the reading saturated."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    old = ("    assign trial = (state == TRACK || state == LOCK) ? band_step\n"
+           "                 : (trial_product >> 16 < 28'(STEP_MIN)) ? STEP_MIN\n"
+           "                 : (trial_product >> 16 < 28'(64)) ? 8'(trial_product >> 16) : 8'd64;\n")
+    new = "    assign trial = (state == TRACK || state == LOCK) ? band_step : 8'd64;\n"
+    sources = []
+    for path in logic_bench.rtl_sources():
+        text = path.read_text()
+        if path.name == "akita_logic.sv":
+            assert old in text
+            text = text.replace(old, new)
+        copy = tmp_path / path.name
+        copy.write_text(text)
+        sources.append(copy)
+    image = tmp_path / "logic_bench.vvp"
+    logic_bench.compile_image("logic_bench", logic_bench.model_sources() + sources + logic_bench.BENCH_SOURCES,
+                              image)
+    fit = logic_bench.fits.holding_table_ends(logic_bench.read_params(ROOT / "tests" / "cases" / "model_fit_ff.txt"))
+    cases = [case for case in logic_bench.lock_cases("ff", fit) if case.ratio == 23]
+    _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, "ff", fit, cases, "fit ff")
+    failed = [name for name, (_, passed, _) in results.items() if not passed]
+    assert len(failed) >= 4, results
