@@ -55,7 +55,7 @@ An access to an address above 0x24 gets pslverr, reads 0 and changes nothing. So
 
 ### Clock domains
 
-HOLD passes two ref_clk flops that rst_n resets, and the loop's reset is rst_n and not the second flop. With HOLD low, as after reset, the loop leaves reset on the edge of rst_n itself, and setting HOLD holds it two or three reference edges later. A write of 1 to LOCK_LOST flips a toggle in the bus domain, which two ref_clk flops and an edge detector turn into the one-cycle lock_lost_clear of akita_logic. Every status bit read by the bus passes two bus_clk flops. A field read while it changes can mix old and new bits, so software reads a moving field, such as fine in lock, twice and keeps a value read twice alike.
+HOLD resets the loop asynchronously, in the same instant as it is written, and only its release is synchronised: two ref_clk flops, which HOLD and the bus reset clear, must both fill with ones before the loop's reset follows rst_n again. The loop therefore stays in reset for every cycle that HOLD is set, whatever rst_n does, and leaves it two or three reference edges after HOLD is cleared. HOLD is a bus register, cleared by bus_rst_n and not by rst_n, so a pulse of rst_n leaves it set. With HOLD low, as after reset, the loop leaves reset on the edge of rst_n itself. A write of 1 to LOCK_LOST flips a toggle in the bus domain, which two ref_clk flops and an edge detector turn into the one-cycle lock_lost_clear of akita_logic. Every status bit read by the bus passes two bus_clk flops. A field read while it changes can mix old and new bits, so software reads a moving field, such as fine in lock, twice and keeps a value read twice alike.
 
 ### Reset to lock from software
 
@@ -91,7 +91,7 @@ Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, t
 | integrator | out | 23 | UQ7.16 |
 | kp, ki | out | 12, 12 | gains in use, UQ2.10 and UQ0.16 |
 | trim_g | out | 12 | measured g, UQ1.11, 0 until measured |
-| band_step | out | 8 | H in whole fine codes, 72 until measured |
+| band_step | out | 8 | H in whole fine codes, 0 until the band search estimates it, then measured |
 
 ## Operation
 
@@ -101,7 +101,7 @@ Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, t
 |---|---|---|
 | 1 | IDLE | check N, take p and s, raise dco_en at band 16 and fine 64 |
 | 16 | START | DCO start-up |
-| 605 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each |
+| 605 or 737 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each, and at an end band that misses the ratio at fine 64 the same band with fine at its own end, 4 and 128 cycles |
 | 25 | PRESET | divider computes the integrator preset |
 | 22 to 315 (mean 88) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
 | 148 to 179 (mean 152) | TRIM | triangle pairs that measure g, the loop closed between pairs |
@@ -119,15 +119,26 @@ Around the fitted block models the budget is set by the logic bench. In the run 
 
 The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples. A second pair of flops on the rising edge of ref_clk gives the count at the reference edge itself, which only the extended detector uses.
 
-The search starts at band 16 and decides one bit a step, from bit 4 down. A count of 64 or more over 64 cycles (DCO too fast, or exact) keeps the bit, so a tie goes to the slower half. The result r and r + 1 (30 and 31 when r is 31) are then counted over 128 cycles each, and the band whose count is nearer 128 is kept, the slower one on a tie. Band 0 counting below 128 ends in error 2 and band 31 counting above 128 in error 3.
+The search starts at band 16 and decides one bit a step, from bit 4 down. A count of 64 or more over 64 cycles (DCO too fast, or exact) keeps the bit, so a tie goes to the slower half. The result r and r + 1 (30 and 31 when r is 31) are then counted over 128 cycles each, and the band whose count is nearer 128 is kept, the slower one on a tie.
+
+A ratio is declared out of reach only after the end band has failed with fine at its own end. When band 0 counts below 128 at fine 64, band 0 is counted once more over 128 cycles with fine at 0, and when band 31 counts above 128, band 31 is counted with fine at 127. A count that still misses ends in error 2 (band 0) or error 3 (band 31). Otherwise the end band is kept, and the preset is taken from its two counts (see below). Judging the end bands at fine 64 alone threw away the part of their range beyond fine 64, about a third of a band at the slow corners (the failure note on the end bands judged at fine 64).
 
 ### Integrator preset
 
 With c the 128-cycle count of the kept band and c_fast, c_slow the counts of the pair, the preset is
 
-    I = 64 + H·(c - 128)/(c_fast - c_slow + 2)
+    I = 64 + H'·(c - 128)/(c_fast - c_slow)
 
-with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. Each count is good to one edge, and with the fitted DCO the spread c_fast - c_slow is often only 2 to 5 counts, so the 2 added to it pulls the preset towards 64 where the counts say little. In the logic bench this cut the worst preset error over the 216 lock cases from 34 to 16 codes. In tests/logic/tb_akita_sequence.sv, whose spread is about 9 counts, the preset lies within 11 codes of the target. H is band_step (72 before it is measured). The quotient is taken to 16 fraction bits.
+with |c - 128| limited to c_fast - c_slow, and I clamped to 0..127. H' is the band step estimated from the same counts,
+
+    H' = 140·(c_fast - c_slow)/N
+
+limited to 33..111, so the preset moves fine by 140/N codes for each count of c away from 128. The factor is N times the fine codes per count of a 128-cycle window, which is 31.25 ps over the period step of one fine code. The fits of the present DCO give 119 to 141 at ss and ss_wire2, 153 to 167 at tt and 181 to 189 at ff (the step constant printed by the logic bench for each fit, over every N), and 140 keeps the preset error near that of one count of c at every corner. Each count is good to one edge, and a count of c is 5 to 10 fine codes, so the preset lies within about one count's worth of codes of the target. H' is the value of band_step from the end of the search until the band step is read. The constant 140 is a figure of the present DCO and must follow its fine law. The quotient is taken to 16 fraction bits.
+
+At an end band kept with fine at its own end, the two counts of that band at fine 64 (c) and at its end (c_end) set the preset instead:
+
+    I = 64 - 64·(128 - c)/(c_end - c)    (band 0, fine 0 reaching the ratio)
+    I = 64 + 64·(c - 128)/(c - c_end)    (band 31, fine 127 reaching it)
 
 ### Pull-in and the extended detector
 
@@ -163,13 +174,13 @@ In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.
 
 ### Measurement of H
 
-Both readings step the band by one and fine by 64 codes the other way, upwards (band + 1, fine - 64) when fine is 64 or more and downwards otherwise (band 31 always steps down and band 0 up). The coarse reading holds the step for one cycle and gives H1 = 64 ∓ Δe/g from the change of e over that cycle. The fine reading alternates the 64-code step with a cycle at the own band and fine moved by H1 - 64, for 4 such pairs, then repeats 8 cycles with neither. Each band cycle moves e by about g·(H - 64) away from its start and each own-band cycle brings it back, so a reading that starts on the side of zero the band cycle moves towards (e below 0 upwards, above 0 downwards) takes the own-band cycle first. Otherwise a reading from e = -1 at g = 0.59 and H = 74 saturated at every attempt and the coarse value was kept. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
+Both readings step the band by one and fine by a trial step the other way, upwards (band + 1, fine - trial) when fine is 64 or more and downwards otherwise. The first reading, after the trim, takes as its trial the band step from the search's spread and the trimmed g, H'' = 4.8·(c_fast - c_slow)/g (the band step in TDC codes a cycle, 31.25·(c_fast - c_slow)/LSB, for an LSB of 6.5 ps), limited to 33..64. A band cycle moves e by g·(H - trial), and a reading saturates once that passes about 6 codes, so the trial must lie within about 6/g codes of H. A fixed trial of 64 did so on the first DCO (H of 72 to 75), but with the present DCO H runs from 36 at ff to 67 at ss, and at ff with g up to 0.77 the readings saturated (the failure note on the band-step reading at ff). The first reading is skipped at an end band whose fine code lies on the side it can't step from (band 0 below 64, band 31 from 64 up), and H stays the estimate H' there until a hop reads its own step. The coarse reading holds the step for one cycle and gives H1 = trial ∓ Δe/g from the change of e over that cycle. The fine reading alternates the trial step with a cycle at the own band and fine moved by H1 - trial, for 4 such pairs, then repeats 8 cycles with neither. Each band cycle moves e by about g·(H - 64) away from its start and each own-band cycle brings it back, so a reading that starts on the side of zero the band cycle moves towards (e below 0 upwards, above 0 downwards) takes the own-band cycle first. Otherwise a reading from e = -1 at g = 0.59 and H = 74 saturated at every attempt and the coarse value was kept. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
 
     H = H1 ∓ ((Δe1 - Δe2)/4)/g
 
-where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward), so the 64-code step moves e across zero. A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 63 lock cases H was within 1.9 codes of the model's band step, and 2 of their 69 fine readings saturated and were repeated. The reading's own resolution is about 2/(4g) codes, because the residual comes from three TDC codes, so the 2-code check of that bench has little margin.
+where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward). A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 63 lock cases H was within 1.9 codes of the model's band step, and 2 of their 69 fine readings saturated and were repeated. The reading's own resolution is about 2/(4g) codes, because the residual comes from three TDC codes, so the 2-code check of that bench has little margin.
 
-The band step differs from one transition to the next by a few codes (65.2 to 68.3 codes in the tt fit), so every hop reads the step of its own transition first, in HOP. The reading runs from the present fine code, in the direction of the hop. The coarse step moves fine by the last H instead of 64, and the fine reading steps the band with fine moved by the coarse H itself and holds the own band with fine unchanged between those steps. Fine stays within range because it is within 16 codes of the end it moves away from, and e moves by g times the error of the last H or of the coarse H, a code or two, instead of g·(H - 64). A reading outside 33..111 keeps the last H.
+The band step differs from one transition to the next by a few codes (65.2 to 68.3 codes in the tt fit), so every hop reads the step of its own transition first, in HOP. The reading runs from the present fine code, in the direction of the hop. The coarse step moves fine by the last H instead of the trial, and the fine reading steps the band with fine moved by the coarse H itself and holds the own band with fine unchanged between those steps. Fine stays within range because it is within 16 codes of the end it moves away from, and e moves by g times the error of the last H or of the coarse H, a code or two, instead of g·(H - 64). A reading outside 33..111 keeps the last H.
 
 ### Lock, loss of lock and band hop
 
@@ -212,8 +223,8 @@ An error stops the sequencer and lowers dco_en until reset, and locked stays low
 |---|---|
 | 0 | none |
 | 1 | ratio invalid (P outside 4..6, or N = 4P + S outside 16..24) |
-| 2 | band 0 still slower than the ratio (final count below 128) |
-| 3 | band 31 still faster than the ratio (final count above 128) |
+| 2 | band 0 slower than the ratio even at fine 0 (its count at fine 0 below 128) |
+| 3 | band 31 faster than the ratio even at fine 127 (its count at fine 127 above 128) |
 | 4 | trim found no usable ramp pair, or a slope of the wrong sign |
 | 5 | measured H outside 33..111 |
 
@@ -271,7 +282,7 @@ The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the 
 | code, early | 0 |
 | kp, ki (in IDLE) | 1024, 4000 (acquisition gains) |
 | trim_g | 0 |
-| band_step | 72 |
+| band_step | 0 |
 | edge counters and synchroniser | 0 |
 
 The div_clk counter is reset asynchronously by rst_n. Reset is released while dco_en is low, so div_clk is quiet then.
@@ -284,13 +295,13 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 |---|---|---|
 | make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD, the sticky bit and its clear | 73 checks pass |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
 | make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
 | make logic-synth | yosys read_slang and synth -top akita_top | 13906 generic cells, no problems reported (13358 for akita_logic alone) |
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
-tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on nine planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored or never synchronised, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the 2 added to the preset's count spread subtracted instead; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on ten planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored, its release not synchronised, or its synchroniser reset by rst_n as it was before, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the preset's offset from 64 taken with the wrong sign; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
 ### Logic bench
 

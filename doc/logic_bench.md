@@ -7,14 +7,20 @@ The logic bench closes the loop of the product logic (akita_top, the register bl
 | logic_bench.vvp | logic_bench (benches/logic/logic_bench.sv) | model/*.sv, rtl/*.sv |
 | reset_test.vvp | reset_test (benches/logic/reset_test.sv) | rtl/*.sv |
 
-The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt and ff are inputs of the bench.
+The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. Every case ends within its own cycle limits, so neither a build nor a run has a time limit of its own, and signoff's minutes bound the bench. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt, ff and ss_wire2 are inputs of the bench.
+
+Before it writes a parameter file, the bench widens the fit's range of frequencies, where needed, so that it holds the fit's own table ends (band 0 at fine 0 and band 31 at fine 127) with 20 ppm to spare. The rounding of the file can otherwise put those measured points just outside the range, and the band search now runs them.
 
 | Parameter file | Made from | Cases |
 |---|---|---|
-| ss, tt, ff | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
+| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
 | g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
 | unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
 | unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16 |
+| edge_slow | the ss_wire2 fit with every period scaled so that band 0 at fine 64 gives 126.75 divider edges in 128 reference cycles at N = 24, one count short, while fine 0 gives about 139 | lock at N = 24 |
+| edge_slow_short | the ss_wire2 fit scaled so that band 0 at fine 0 gives 126.75 edges at N = 24 | error at N = 24 |
+| edge_fast | the ff fit scaled so that band 31 at fine 64 gives 129.25 edges at N = 16, one count over, while fine 127 reaches N = 16 | lock at N = 16 |
+| edge_fast_short | the ff fit scaled so that band 31 at fine 127 gives 129.25 edges at N = 16 | error at N = 16 |
 | refused_ratio | tests/cases/model_fit_tt.txt, as committed | ratios out of range |
 
 ## Reference
@@ -23,20 +29,23 @@ The bench drives ref_in itself. By default it is a 250 MHz clock. A case can del
 
 ## Cases
 
-Every case ends in one result line, and every case counts once in logic.cases. A case fails when any of its checks fails, and the reset test counts as one more case. A model error (a code, ratio or frequency that the block can't take, or with the TDC range check on, a dt outside the line) fails the case in which it occurs.
+Every case ends in one result line, and every case counts once in logic.cases. A case fails when any of its checks fails, and the reset test gives two more cases, the unknown outputs and the HOLD pulse. A model error (a code, ratio or frequency that the block can't take, or with the TDC range check on, a dt outside the line) fails the case in which it occurs.
 
 | Case | Count | Stimulus | Passes when |
 |---|---|---|---|
-| lock | 216 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt and ff fits | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
+| lock | 304 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt, ff and ss_wire2 fits, and N = 24 on edge_slow and N = 16 on edge_fast at the same 8 delays | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
 | trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
-| hold | 21 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
-| slip | 6 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
-| loss | 3 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
-| relock | 6 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
-| drift | 3 | after lock (N = 24 at ss, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
-| error | 2 | the two unreachable fits | state ERROR with error code 2 (too slow) or 3 (too fast) within 6 µs and for 64 cycles after, locked never high |
+| hold | 28 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
+| slip | 8 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
+| loss | 4 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
+| relock | 8 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
+| drift | 4 | after lock (N = 24 at ss and ss_wire2, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
+| error | 4 | the two unreachable fits and the two short edge fits | state ERROR with error code 2 (too slow) or 3 (too fast) within 6 µs and for 64 cycles after, locked never high |
 | refused | 3 | in reset, a RATIO write of N = 18, then one of P, S = 6, 1 (N = 25), 3, 3 (N = 15) or 7, 0 (N = 28) | the second write gets pslverr, RATIO reads back N = 18 (P = 4, S = 2), the divider runs at N = 18, and the loop locks within 5 µs and holds 32 cycles as in the lock case |
-| reset test | 1 | akita_top alone, every register unknown, both resets asserted with every clock stopped, then 8 clocks in reset while the presets are written over the bus, 40 clocks after release with a known word, and a read of every register | no output bit, prdata, pready and pslverr included, is X or Z at any of the 64 checks |
+| reset test | 1 | akita_top alone, every register unknown, both resets asserted with every clock stopped, then 8 clocks in reset while the presets are written over the bus, 40 clocks after release with a known word, and a read of every register | no output bit, prdata, pready and pslverr included, is X or Z at any check |
+| HOLD pulse | 1 | after the reset test, RATIO written to N = 18 and CTRL.HOLD set, 4 reference cycles, a pulse of rst_n between two edges and 8 cycles, rst_n low over 2 edges and 8 cycles after, then a read of CTRL, and HOLD cleared | at every one of the 22 watched edges dco_en is low, p and s hold their reset values 5 and 0 and state is IDLE; CTRL reads back with HOLD set; within 3 edges of the clear dco_en is high with p = 4 and s = 2 |
+
+HOLD is a bus register that only bus_rst_n clears, so a pulse of rst_n leaves it set, and the HOLD pulse case checks that the loop stays in reset on every reference edge of the pulses and after them, not that HOLD survives a bus reset. N = 18 differs from the reset values of p and s, so a single cycle out of reset shows on the divider's ratio inputs as well as on dco_en.
 
 The nearest band is the band whose frequency at fine 64, from the fit's tables, is nearest the target. The final comparison of the band search counts two bands over 128 cycles, and each count is within one of its true value, so a band whose distance from the target exceeds the nearest band's by less than 2/128 of the target is accepted too. The case line prints both bands.
 
