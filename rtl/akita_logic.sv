@@ -127,9 +127,8 @@ module akita_logic (
     logic [7:0]        slope_steps;
 
     logic [7:0]        trial;
-    logic [15:0]       inverse_now;
-    logic [5:0]        trial_spread;
-    logic [27:0]       trial_product;
+    logic [9:0]        inverse_now;
+    logic [22:0]       trial_product;
     logic              meter_start;
     logic              meter_done;
     logic              meter_hold;
@@ -159,8 +158,9 @@ module akita_logic (
     logic signed [WIDTH:0] spread;
     logic [WIDTH-1:0]      distance;
     logic signed [WIDTH:0] band_spread;
-    logic [11:0]           codes_per_count;
-    logic [WIDTH+11:0]     step_product;
+    logic [5:0]            spread_kept;
+    logic [7:0]            codes_per_count;
+    logic [13:0]           step_product;
     logic [7:0]            step_estimate;
     logic [22:0]           preset_counts;
     logic [31:0]           kp_product;
@@ -241,14 +241,14 @@ module akita_logic (
     // assumes a fine code of 0.22 ps, which makes the trial too short wherever the code is much
     // finer, while the trial must lie within about 6/g codes of H or the reading saturates. A hop's
     // reading steps by the last H.
-    assign inverse_now = (state == GAIN) ? quotient[15:0]
-                       : (state == PULLIN) ? ((inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6))
-                       : inverse;
-    assign trial_spread = (band_spread <= 0) ? 6'd0 : (band_spread > 63) ? 6'd63 : 6'(band_spread);
-    assign trial_product = 28'(trial_spread) * 28'(TRIAL_PER_COUNT) * 28'(inverse_now) + 28'(1 << 15);
+    // 1/g to 6 fraction bits is enough for a trial of whole codes
+    assign inverse_now = (state == GAIN) ? quotient[15:6]
+                       : (state == PULLIN) ? ((inverse_product[31:22] != '0) ? 10'h3ff : 10'(inverse_product >> 12))
+                       : inverse[15:6];
+    assign trial_product = 23'(13'(spread_kept) * 13'(TRIAL_PER_COUNT)) * 23'(inverse_now) + 23'(1 << 9);
     assign trial = (state == TRACK || state == LOCK) ? band_step
-                 : (trial_product >> 16 < 28'(STEP_MIN)) ? STEP_MIN
-                 : (trial_product >> 16 < 28'(64)) ? 8'(trial_product >> 16) : 8'd64;
+                 : (trial_product >> 10 < 23'(STEP_MIN)) ? STEP_MIN
+                 : (trial_product >> 10 < 23'(64)) ? 8'(trial_product >> 10) : 8'd64;
 
     band_step_meter meter (
         .clk         (ref_clk),
@@ -294,23 +294,23 @@ module akita_logic (
     // fine codes per count in 4 fraction bits, a constant for each N
     always_comb begin
         case ({p, s})
-            5'd16: codes_per_count = 12'((16 * STEP_K + 8) / 16);
-            5'd17: codes_per_count = 12'((16 * STEP_K + 8) / 17);
-            5'd18: codes_per_count = 12'((16 * STEP_K + 9) / 18);
-            5'd19: codes_per_count = 12'((16 * STEP_K + 9) / 19);
-            5'd20: codes_per_count = 12'((16 * STEP_K + 10) / 20);
-            5'd21: codes_per_count = 12'((16 * STEP_K + 10) / 21);
-            5'd22: codes_per_count = 12'((16 * STEP_K + 11) / 22);
-            5'd23: codes_per_count = 12'((16 * STEP_K + 11) / 23);
-            default: codes_per_count = 12'((16 * STEP_K + 12) / 24);
+            5'd16: codes_per_count = 8'((16 * STEP_K + 8) / 16);
+            5'd17: codes_per_count = 8'((16 * STEP_K + 8) / 17);
+            5'd18: codes_per_count = 8'((16 * STEP_K + 9) / 18);
+            5'd19: codes_per_count = 8'((16 * STEP_K + 9) / 19);
+            5'd20: codes_per_count = 8'((16 * STEP_K + 10) / 20);
+            5'd21: codes_per_count = 8'((16 * STEP_K + 10) / 21);
+            5'd22: codes_per_count = 8'((16 * STEP_K + 11) / 22);
+            5'd23: codes_per_count = 8'((16 * STEP_K + 11) / 23);
+            default: codes_per_count = 8'((16 * STEP_K + 12) / 24);
         endcase
     end
 
     assign band_spread = $signed({1'b0, fast_count}) - $signed({1'b0, slow_count});
-    assign step_product = (WIDTH + 12)'(band_spread <= 0 ? 0 : band_spread) * (WIDTH + 12)'(codes_per_count)
-                        + (WIDTH + 12)'(8);
-    assign step_estimate = (step_product >> 4 < (WIDTH + 12)'(STEP_MIN)) ? STEP_MIN
-                         : (step_product >> 4 > (WIDTH + 12)'(STEP_MAX)) ? STEP_MAX
+    assign spread_kept = (band_spread <= 0) ? 6'd0 : (band_spread > 63) ? 6'd63 : 6'(band_spread);
+    assign step_product = 14'(spread_kept) * 14'(codes_per_count) + 14'd8;
+    assign step_estimate = (step_product >> 4 < 14'(STEP_MIN)) ? STEP_MIN
+                         : (step_product >> 4 > 14'(STEP_MAX)) ? STEP_MAX
                          : 8'(step_product >> 4);
 
     always_comb begin

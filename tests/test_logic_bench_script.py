@@ -251,8 +251,8 @@ def test_ff_sweep_catches_a_first_reading_that_steps_by_64(tmp_path):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is missing")
     old = ("    assign trial = (state == TRACK || state == LOCK) ? band_step\n"
-           "                 : (trial_product >> 16 < 28'(STEP_MIN)) ? STEP_MIN\n"
-           "                 : (trial_product >> 16 < 28'(64)) ? 8'(trial_product >> 16) : 8'd64;\n")
+           "                 : (trial_product >> 10 < 23'(STEP_MIN)) ? STEP_MIN\n"
+           "                 : (trial_product >> 10 < 23'(64)) ? 8'(trial_product >> 10) : 8'd64;\n")
     new = "    assign trial = (state == TRACK || state == LOCK) ? band_step : 8'd64;\n"
     sources = []
     for path in logic_bench.rtl_sources():
