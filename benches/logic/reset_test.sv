@@ -144,9 +144,10 @@ module reset_test;
     // The ratio written differs from the reset value of p and s, so one cycle out of reset shows on them.
     task automatic hold_pulse();
         logic [31:0] data;
+        logic        error;
 
-        bus_access(1'b1, RATIO, 32'(HELD_RATIO), "ratio write before hold");
-        bus_access(1'b1, CTRL, 32'd1, "hold set");
+        checked_access(1'b1, RATIO, 32'(HELD_RATIO), "ratio write before hold");
+        checked_access(1'b1, CTRL, 32'd1, "hold set");
         repeat (4) held_cycle();
 
         // a pulse between two edges, then one across an edge
@@ -158,18 +159,11 @@ module reset_test;
         #2.5 rst_n = 1'b1;
         repeat (8) held_cycle();
 
-        paddr = CTRL;
-        pwrite = 1'b0;
-        psel = 1'b1;
-        penable = 1'b1;
-        #(BUS_HALF);
-        data = prdata;
-        psel = 1'b0;
-        penable = 1'b0;
-        hold_kept = data[0] === 1'b1;
+        bus_access(1'b0, CTRL, 32'd0, data, error);
+        hold_kept = data[0] === 1'b1 && error === 1'b0;
 
         // cleared, the loop leaves reset within three edges and takes the ratio written
-        bus_access(1'b1, CTRL, 32'd0, "hold cleared");
+        checked_access(1'b1, CTRL, 32'd0, "hold cleared");
         released = 0;
         for (int k = 0; k < 3 && released == 0; k++) begin
             #1 ref_clk = 1'b1;
