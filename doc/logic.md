@@ -113,7 +113,7 @@ Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, t
 
 The cycle ranges are those of the 63 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions), run with `make logic-sequence`. Lock came 902 to 1184 cycles after reset (3.61 to 4.74 µs), with a mean of 965 cycles (3.86 µs).
 
-Around the fitted block models the budget is set by the logic bench. In the run of the Logic bench section below, the 216 lock cases at the ss, tt and ff fits locked 3.583 to 4.641 µs after reset (896 to 1160 cycles), with a mean of 3.99 µs. The worst case was the ff fit at N = 24 with start phase 6, which leaves 0.36 µs of margin to 5 µs.
+Around the fitted block models the budget is set by the logic bench. In the run of the Logic bench section below, the 288 lock cases at the ss, tt, ff and ss_wire2 fits locked 3.551 to 4.114 µs after reset, with a mean of 3.80 µs, and the 16 cases at the band-end variants in 4.00 to 4.50 µs. The worst case was the edge_fast fit at N = 16 with start phase 3, which leaves 0.50 µs of margin to 5 µs.
 
 ### Band search
 
@@ -297,7 +297,7 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
 | make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
 | make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_top | 13906 generic cells, no problems reported (13358 for akita_logic alone) |
+| make logic-synth | yosys read_slang and synth -top akita_top | 10,711 generic cells, no problems reported |
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
@@ -305,33 +305,11 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 ### Logic bench
 
-`python3 benches/logic_bench.py` was run on commit 71f1e3b with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt and _ff.txt.
+`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 57b4a66 with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit ab264b1, before the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases, lock within 3.55 to 4.50 µs of reset, trim_g within -6.87% to +3.21% of the true g.
 
-| Figure | Value |
-|---|---|
-| failures | 0 of 321 cases |
-| lock time, 216 lock cases | 3.583 to 4.641 µs, mean 3.99 µs, worst at the ff fit with N = 24 and start phase 6 |
-| trim, g read against the true g | -4.67% to +4.16% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 9.46 to 10.69 MHz, at most 0.64 dB |
-| drift, hops and worst peak e after a hop | ss (N = 24) 2 hops, +3; tt (N = 20) 8 hops, +5; ff (N = 16) 8 hops, -4 |
-| unknown outputs in the reset test | 0 |
-| CPU of the whole run | 100 s (62 s wall, 2 jobs) |
+The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
-With tests/faults/logic_count_rising_edge.patch applied to a copy of the same tree, the same run gave 175 failures of 321.
-
-### Fitted block models
-
-`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt` runs the model top with the block models fitted at corner X. With the logic of this description and the fits committed at 71f1e3b it gave:
-
-| Parameters | band | band_step | trim_g | lock_time_us | bandwidth_mhz | peaking_db |
-|---|---|---|---|---|---|---|
-| model_fit_ss.txt | 2 | 81 | 0.4663 | 3.898 | 11.623 | 1.427 |
-| model_fit_tt.txt | 8 | 65 | 0.4717 | 3.734 | 10.892 | 0.437 |
-| model_fit_ff.txt | 20 | 49 | 0.5376 | 4.118 | 9.924 | 0.518 |
-
-Every row meets a lock time of at most 5 µs, a bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking. The ss row has the least margin, 0.07 dB of peaking. The run with tests/cases/model_params_test.txt was not repeated.
-
-Not run: a gate-level simulation. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors"). The worst lock time of 4.74 µs in the unit-test loop (g = 0.11, outside the design range) leaves less margin to 5 µs than the planned 4.0 µs total. The trim's step choice is a chain of 28 comparisons with one of three constants, which accounts for much of the growth of the synthesised logic.
+Not run: a gate-level simulation, and the flow of this logic. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 10,711 cells against 9,554 at commit ea97233; the end-band count, the band-step estimate and the first reading's trial account for the growth, and the trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
 
 ## Co-simulation
 

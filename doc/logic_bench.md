@@ -55,30 +55,32 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from the logic bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e, with the committed fits of ss, tt and ff (made by `make fits` on the DCO of commit 2a1af6d). Every case passed.
+The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 57b4a66, with the fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit ab264b1, before the TDC fit from settled sweep cycles. Every case passed.
 
 | Figure | Value |
 |---|---|
-| failures, cases, unknown_outputs | 0, 321, 0 |
-| lock sweep, lock time from reset (ss, tt, ff) | 3.67 to 4.33 µs, 3.58 to 4.01 µs, 3.84 to 4.64 µs |
+| failures, cases, unknown_outputs | 0, 425, 0 |
+| lock sweep, lock time from reset (ss, tt, ff, ss_wire2) | 3.63 to 4.11 µs, 3.55 to 4.11 µs, 3.62 to 4.07 µs, 3.60 to 4.10 µs |
 | lock sweep, band at lock | the nearest band, or one accepted by the two-count rule, in every case |
-| trim, g read against the true g | within ±4.67% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 9.46 to 10.69 MHz, at most 0.64 dB |
-| offsets -3 to +3 LSB at the tt fit (dt from -20.9 to +20.9 ps) | no slip declared, dt within 0.18 ps of its target |
-| slips, reference gained and lost a cycle | declared after 3 and 2 cycles at every fit |
-| loss of lock | declared after 4 cycles, relocked in 3.91 to 4.12 µs, sticky bit read and cleared |
-| resets in search and in lock | relocked in 3.69 to 4.11 µs |
-| drift, hops and the worst peak e after a hop (ss, tt, ff) | 2 hops and +3, 8 hops and +5, 8 hops and -4 |
-| band step used by each hop (ss, tt, ff) | 83, 65 to 67, 44 to 46 codes |
-| error cases | 5 of 5, the unreachable ratios ending in ERROR with codes 2 and 3 after 2.49 µs |
-| CPU of the whole bench | 117 s (73 s of wall time) |
+| edge_slow (band 0 at N = 24) and edge_fast (band 31 at N = 16), lock time | 4.00 to 4.50 µs |
+| worst lock time | 4.50 µs, the edge_fast fit at N = 16 with start phase 3 |
+| trim, g read against the true g | -6.87% to +3.21% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.55 to 10.98 MHz, at most 0.64 dB |
+| slips, reference gained and lost a cycle | declared at every fit |
+| loss of lock | declared after 4 cycles, relocked in 3.62 to 3.88 µs, sticky bit read and cleared |
+| resets in search and in lock | relocked in 3.71 to 3.94 µs |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and -2, 6 hops and -4, 8 hops and -4, 2 hops and +3 |
+| error cases | 4 of 4, ending in ERROR with codes 2 and 3 after 3.01 µs |
+| HOLD pulse | 22 edges watched, none out of reset, HOLD read back set, released on clearing |
+| step constant and band step of the fits over N = 16 to 24 (ss, tt, ff, ss_wire2) | 120 to 141 and 63.6 to 67.1 codes, 153 to 167 and 51.5 to 53.9 codes, 181 to 189 and 36.0 to 37.6 codes, 119 to 135 and 63.0 to 67.2 codes |
+| 120 s (120 s of wall time, 2 jobs) of the whole bench | 120 s (120 s of wall time, 2 jobs) |
 
-The worst lock time, 4.64 µs at the ff fit, leaves less margin to the 5 µs of the lock_time row than the 4.0 µs that the plan budgets. The slow ff cases spend their extra cycles in the reading of H at the high g of N = 23 and 24, and in the settling that follows it.
+The worst lock time leaves 0.50 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
 ## Fault
 
-tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of this release, 175 of the 321 cases failed.
+tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of commit 71f1e3b, 175 of the 321 cases failed. The patch was not run against the present logic with the bench alone; `git apply --check` shows that it still applies.
 
 ## Tests
 
-tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement: known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
+tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement and the cases added for the band ends and HOLD: the HOLD pulse line (known answer, an escaped edge, HOLD lost, no release, a short watch, garbled and missing lines), the register block of the earlier synchroniser failing the HOLD pulse case, the band search that judges band 0 at fine 64 failing the first edge_slow case, a first band-step reading of 64 codes failing at least 4 of the 8 ff cases at N = 23, the edge variants' counts, the fit range widened to its table ends, the step constant against a hand calculation, a bench with no time limit of its own, and as before known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
