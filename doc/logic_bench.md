@@ -77,6 +77,8 @@ The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2`
 
 The worst lock time leaves 0.50 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
+With the fits remade after the TDC fit from settled sweep cycles (commits f59bbc0 and 746d9c1), the same command on commit 746d9c1 gave 1 failure of 425 cases: the trim case at g forced to 0.108 with the integrator preset 0.75 code above the target read g 8.67% low (limit 8%), a miss of the trim that is listed here and not yet examined. Every other case passed, the worst lock time was 4.49 µs, and the bench took 133 s of CPU (67 s of wall time). The table above is of the earlier fits.
+
 ## Fault
 
 tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of commit 71f1e3b, 175 of the 321 cases failed. The patch was not run against the present logic with the bench alone; `git apply --check` shows that it still applies.
