@@ -9,7 +9,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -20,7 +19,7 @@ from logic import fits, records, transfer  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from model.params import format_params, read_params  # noqa: E402
 
-FIT_CORNERS = ["ss", "tt", "ff"]
+FIT_CORNERS = ["ss", "tt", "ff", "ss_wire2"]
 RATIOS = range(16, 25)
 PHASES = range(8)
 
@@ -38,7 +37,7 @@ VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40.0, 125.0)
 
 # drift ratio of each fit: the largest g at ss, the longest travel in fine codes at ff
-DRIFT_RATIO = {"ss": 24, "tt": 20, "ff": 16}
+DRIFT_RATIO = {"ss": 24, "tt": 20, "ff": 16, "ss_wire2": 24}
 
 # ramp speed as the steady phase error it leaves in the type-2 loop (rate = error x Ki, Ki = 0.0025/g),
 # fast between hops and slow within HOP_ZONE_CODES of the next one, so each hop starts settled
@@ -49,6 +48,13 @@ KI_PER_INVERSE_G = 0.0025
 
 # a fit with its whole range this far below N = 24 or above N = 16
 UNREACHABLE_MARGIN = 0.1
+
+# fits whose end band misses the ratio at fine 64 by this many counts of the 128-cycle window, so it
+# reads one count short, while the end of its fine range reaches it; and fits whose end band misses it
+# by as much even at the end of the fine range. Each scales a real fit, the slow end at ss_wire2 and
+# the fast end at ff.
+EDGE_MISS_COUNTS = 1.25
+EDGE_SOURCES = {"slow": "ss_wire2", "fast": "ff"}
 
 # P, S pairs whose N = 4P + S lies outside 16 to 24, which the register block refuses, and the N
 # written ahead of them, at which the loop must still run
@@ -61,8 +67,11 @@ ERROR_TOO_FAST = 3
 
 BENCH_SOURCES = [ROOT / "benches" / "logic" / "logic_bench.sv"]
 RESET_SOURCES = [ROOT / "benches" / "logic" / "reset_test.sv"]
-RUN_TIMEOUT_S = 1800
 RESET_OUTPUT_BITS = 134
+
+# the HOLD pulse case of the reset test: its counts, and the edges it must watch
+HOLD_PULSE_KEYS = ["edges", "escaped", "hold_kept", "released"]
+HOLD_PULSE_EDGES = 20
 
 
 class BenchError(RuntimeError):
@@ -93,7 +102,7 @@ def require_tools():
 def compile_image(top, sources, image):
     command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", top]
     command += [str(path) for path in sources]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not image.exists():
         raise BenchError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
 
@@ -205,6 +214,33 @@ def error_runs(fit):
     return [("unreachable_slow", slow, slow_cases), ("unreachable_fast", fast, fast_cases)]
 
 
+def edge_runs(fit_set):
+    """Variants of real fits at the ends of the band range, N = 24 on band 0 and N = 16 on band 31."""
+    runs = []
+    for end, band, ratio, code_end, sign in (("slow", 0, 24, 0, -1), ("fast", 31, 16, 127, 1)):
+        source = EDGE_SOURCES[end]
+        fit = fit_set[source]
+        count = fits.WINDOW + sign * EDGE_MISS_COUNTS
+        reach = fits.with_count(fit, band, 64, ratio, count, f"{source}_{end}_edge")
+        label = f"edge_{end}"
+        cases = []
+        for phase in PHASES:
+            name = f"lock_{label}_n{ratio}_p{phase}"
+            cases.append(records.Case(name, "lock", f"lock {name} {ratio} {phase}", fit=reach, ratio=ratio))
+        runs.append((label, reach, cases, f"fit {source} with every period scaled so that band {band} at fine 64 "
+                     f"gives {count:g} edges in 128 cycles at N = {ratio}"))
+
+        short = fits.with_count(fit, band, code_end, ratio, count, f"{source}_{end}_short")
+        label = f"edge_{end}_short"
+        expected = ERROR_TOO_SLOW if end == "slow" else ERROR_TOO_FAST
+        name = f"error_{label}_n{ratio}"
+        line = f"error {name} {ratio // 4} {ratio % 4} {expected}"
+        runs.append((label, short, [records.Case(name, "error", line)],
+                     f"fit {source} with every period scaled so that band {band} at fine {code_end} gives {count:g} "
+                     f"edges in 128 cycles at N = {ratio}"))
+    return runs
+
+
 def refused_cases():
     """Ratio writes out of range, each after a good one."""
     cases = []
@@ -216,22 +252,17 @@ def refused_cases():
 
 # runs
 
-def run_vvp(arguments, folder, timeout):
-    """vvp with its output in folder/run.log; returns the output and the CPU seconds of the process."""
+def run_vvp(arguments, folder):
+    """vvp with its output in folder/run.log; returns the output and the CPU seconds of the process.
+
+    Every case ends within its own cycle limits, so the run has no time limit of its own.
+    """
     log = folder / "run.log"
     with open(log, "w") as output:
         process = subprocess.Popen(["vvp", "-n", *arguments], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-        stopped = []
-        timer = threading.Timer(timeout, lambda: stopped.append(True) or process.kill())
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text()
-    if stopped:
-        raise BenchError(f"vvp in {folder} was stopped after {timeout} s")
     if process.returncode != 0:
         raise BenchError(f"vvp ended with code {process.returncode} in {folder}:\n{text[-3000:]}")
     return text, usage.ru_utime + usage.ru_stime
@@ -244,7 +275,7 @@ def run_simulation(image, work, label, fit, cases, comment):
     params.write_text(format_params(fit, [comment]))
     case_file = folder / "cases.txt"
     case_file.write_text("".join(case.line + "\n" for case in cases))
-    text, cpu = run_vvp([str(image), f"+model_params={params}", f"+cases={case_file}"], folder, RUN_TIMEOUT_S)
+    text, cpu = run_vvp([str(image), f"+model_params={params}", f"+cases={case_file}"], folder)
     try:
         parsed = records.parse_run(text, cases)
     except records.RecordError as error:
@@ -253,10 +284,11 @@ def run_simulation(image, work, label, fit, cases, comment):
 
 
 def run_reset_test(image, work):
+    """Unknown output bits, the HOLD pulse result and the CPU seconds of the reset test."""
     folder = work / "reset_test"
     folder.mkdir(parents=True, exist_ok=True)
-    text, cpu = run_vvp([str(image)], folder, 600)
-    return parse_reset_test(text), cpu
+    text, cpu = run_vvp([str(image)], folder)
+    return parse_reset_test(text), parse_hold_pulse(text), cpu
 
 
 def parse_reset_test(text):
@@ -277,10 +309,35 @@ def parse_reset_test(text):
     return found[0]
 
 
-def summary(outcomes, unknown_outputs):
-    """Failures and cases, the reset test counted as one case that fails on any unknown output bit."""
-    failures = sum(not outcome.passed for outcome in outcomes) + (1 if unknown_outputs != 0 else 0)
-    return failures, len(outcomes) + 1
+def parse_hold_pulse(text):
+    """The HOLD pulse line of the reset test, which must appear exactly once, as a dict of its counts."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("reset_test hold_pulse "):
+            words = line.split()
+            keys = words[2::2]
+            numbers = words[3::2]
+            if (len(words) != 10 or keys != HOLD_PULSE_KEYS
+                    or not all(word.isdigit() for word in numbers)):
+                raise BenchError(f"garbled HOLD pulse line: {line!r}")
+            found.append(dict(zip(keys, map(int, numbers))))
+    if len(found) != 1:
+        raise BenchError(f"reset test printed {len(found)} HOLD pulse lines")
+    return found[0]
+
+
+def hold_pulse_passed(hold):
+    """The loop stayed in reset at every watched edge, HOLD read back set, and clearing it let the loop go."""
+    return (hold["edges"] >= HOLD_PULSE_EDGES and hold["escaped"] == 0 and hold["hold_kept"] == 1
+            and hold["released"] == 1)
+
+
+def summary(outcomes, unknown_outputs, hold):
+    """Failures and cases; the reset test gives two cases, one failing on any unknown output bit and one
+    on any edge at which the HOLD pulse case saw the loop out of reset."""
+    failures = (sum(not outcome.passed for outcome in outcomes) + (1 if unknown_outputs != 0 else 0)
+                + (0 if hold_pulse_passed(hold) else 1))
+    return failures, len(outcomes) + 2
 
 
 def case_line(outcome):
@@ -310,7 +367,7 @@ def case_line(outcome):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fits", type=pathlib.Path, default=ROOT / "tests" / "cases",
-                        help="folder of model_fit_ss.txt, model_fit_tt.txt and model_fit_ff.txt")
+                        help="folder of model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt")
     parser.add_argument("--work", type=pathlib.Path, default=None, help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
@@ -319,13 +376,15 @@ def main(argv=None):
     try:
         require_tools()
         work = arguments.work or pathlib.Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_"))
+        # vvp runs in a folder of its own, so every path it is given is absolute
+        work = work.resolve()
         work.mkdir(parents=True, exist_ok=True)
         fit_set = {}
         for label in FIT_CORNERS:
             path = arguments.fits / f"model_fit_{label}.txt"
             if not path.exists():
                 raise BenchError(f"{path} is missing")
-            fit_set[label] = read_params(path)
+            fit_set[label] = fits.holding_table_ends(read_params(path))
 
         bench_image = work / "logic_bench.vvp"
         reset_image = work / "reset_test.vvp"
@@ -340,13 +399,14 @@ def main(argv=None):
             jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
         for label, variant, cases in error_runs(fit_set["tt"]):
             jobs.append((label, variant, cases, "fit tt with every period scaled out of reach"))
+        jobs.extend(edge_runs(fit_set))
         jobs.append(("refused_ratio", fit_set["tt"], refused_cases(), "fit tt for the refused ratio writes"))
 
         # longest runs first, so the pool ends together
         jobs.sort(key=lambda job: -len(job[2]))
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             futures = [pool.submit(run_simulation, bench_image, work, *job) for job in jobs]
-            unknown_outputs, reset_cpu = run_reset_test(reset_image, work)
+            unknown_outputs, hold, reset_cpu = run_reset_test(reset_image, work)
             finished = [future.result() for future in futures]
     except (BenchError, MeasurementError, records.RecordError, OSError, subprocess.SubprocessError) as error:
         print(f"logic: {error}", file=sys.stderr)
@@ -373,12 +433,19 @@ def main(argv=None):
                 print(f"hop {case.name} leg {int(hop['leg'])} band {int(hop['from'])} to {int(hop['to'])} "
                       f"at {hop['at_us']:.3f} us peak e {int(hop['peak_e'])} H {int(hop['step'])}")
 
+    for label in FIT_CORNERS:
+        constants, steps = zip(*(fits.step_constant(fit_set[label], ratio) for ratio in RATIOS))
+        print(f"fit {label} step_constant {min(constants):.0f} to {max(constants):.0f} "
+              f"band_step {min(steps):.1f} to {max(steps):.1f}")
     for outcome in outcomes:
         print(case_line(outcome))
     for label, _, cpu in sorted(finished):
         print(f"run {label} cpu {cpu:.1f} s")
 
-    failures, cases = summary(outcomes, unknown_outputs)
+    print(f"case reset_hold_pulse hold {'pass' if hold_pulse_passed(hold) else 'FAIL'} "
+          + " ".join(f"{key} {value}" for key, value in hold.items()))
+
+    failures, cases = summary(outcomes, unknown_outputs, hold)
     trims = [outcome.values for outcome in outcomes
              if outcome.kind == "trim" and math.isfinite(outcome.values["bandwidth_mhz"])]
     if lock_times:

@@ -1,12 +1,13 @@
 """The DCO and TDC law of a model parameter file, and the variants of a fit that the logic bench needs."""
 
 from measure.errors import MeasurementError
-from model.params import format_params, parse_params, tdc_lsb_ps
+from model.params import dco_period_ps, format_params, parse_params, tdc_lsb_ps
 
 F_REF = 250e6
 T_REF_PS = 1e12 / F_REF
 BANDS = 32
 STAGES = 16
+WINDOW = 128
 
 def rounded(fit, comments=()):
     """The fit as it reads back from its file, so every figure is taken from what the model sees."""
@@ -78,6 +79,20 @@ def frequency_range(fit):
     return 1e12 / slowest, 1e12 / fastest
 
 
+def holding_table_ends(fit, margin=2e-5):
+    """The fit with its range widened, where needed, to hold the table ends as the model reads them.
+
+    The search now runs band 0 at fine 0 and band 31 at fine 127, and the rounding of the periods and of
+    the range in the file can put those measured points a few parts per million outside the range.
+    """
+    table = rounded(fit)
+    low, high = frequency_range(table)
+    new = dict(fit)
+    new["fit_fmin_hz"] = min(fit["fit_fmin_hz"], low * (1.0 - margin))
+    new["fit_fmax_hz"] = max(fit["fit_fmax_hz"], high * (1.0 + margin))
+    return rounded(new)
+
+
 def _with_tables(fit, fine0, fine127, corner):
     """A copy with new tables; the fitted range keeps its margins around the tables."""
     old_low, old_high = frequency_range(fit)
@@ -88,7 +103,7 @@ def _with_tables(fit, fine0, fine127, corner):
     low, high = frequency_range(new)
     new["fit_fmin_hz"] = fit["fit_fmin_hz"] * low / old_low
     new["fit_fmax_hz"] = fit["fit_fmax_hz"] * high / old_high
-    return rounded(new)
+    return holding_table_ends(rounded(new))
 
 
 def with_g(fit, ratio, band, pivot, g_wanted):
@@ -114,6 +129,31 @@ def with_scaled_periods(fit, factor, label):
     fine0 = [period * factor for period in fit["dco_period_fine0_ps"]]
     fine127 = [period * factor for period in fit["dco_period_fine127_ps"]]
     return _with_tables(fit, fine0, fine127, label)
+
+
+def window_count(fit, band, fine, ratio):
+    """Divider edges in the search's 128-cycle window at a code, from the model's own fine law."""
+    return WINDOW * T_REF_PS / (ratio * dco_period_ps(fit, band, fine))
+
+
+def with_count(fit, band, fine, ratio, count, label):
+    """The fit with every period scaled so that band and fine give count edges in a 128-cycle window."""
+    return with_scaled_periods(fit, window_count(fit, band, fine, ratio) / count, label)
+
+
+def counts_per_code(fit, band, ratio):
+    """Mean change of the 128-cycle count for one fine code over the band's fine range."""
+    return (window_count(fit, band, 0, ratio) - window_count(fit, band, 127, ratio)) / 127.0
+
+
+def step_constant(fit, ratio):
+    """N times the fine codes per count at the band nearest the ratio at fine 64, the constant with which
+    the logic estimates the band step from its counts, and that band step in fine codes."""
+    target = target_period_ps(ratio)
+    band = min(range(BANDS - 1), key=lambda index: abs(dco_period_ps(fit, index, 64) - target))
+    per_code = counts_per_code(fit, band, ratio)
+    spread = window_count(fit, band, 64, ratio) - window_count(fit, band + 1, 64, ratio)
+    return ratio / per_code, spread / per_code
 
 
 def relative_period(fit, vdd, temp):

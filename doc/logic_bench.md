@@ -7,14 +7,20 @@ The logic bench closes the loop of the product logic (akita_top, the register bl
 | logic_bench.vvp | logic_bench (benches/logic/logic_bench.sv) | model/*.sv, rtl/*.sv |
 | reset_test.vvp | reset_test (benches/logic/reset_test.sv) | rtl/*.sv |
 
-The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt and ff are inputs of the bench.
+The model top reads its parameters from the file named by +model_params, and the bench reads its case list from +cases. Each parameter file gets one vvp process that runs all of its cases in turn, with a reset between cases. The processes run two at a time. Every case ends within its own cycle limits, so neither a build nor a run has a time limit of its own, and signoff's minutes bound the bench. The bench is run with `make logic-bench`, and signoff runs it as the bench logic once, with no corner, since the fits of ss, tt, ff and ss_wire2 are inputs of the bench.
+
+Before it writes a parameter file, the bench widens the fit's range of frequencies, where needed, so that it holds the fit's own table ends (band 0 at fine 0 and band 31 at fine 127) with 20 ppm to spare. The rounding of the file can otherwise put those measured points just outside the range, and the band search now runs them.
 
 | Parameter file | Made from | Cases |
 |---|---|---|
-| ss, tt, ff | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
+| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
 | g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
 | unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
 | unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16 |
+| edge_slow | the ss_wire2 fit with every period scaled so that band 0 at fine 64 gives 126.75 divider edges in 128 reference cycles at N = 24, one count short, while fine 0 gives about 139 | lock at N = 24 |
+| edge_slow_short | the ss_wire2 fit scaled so that band 0 at fine 0 gives 126.75 edges at N = 24 | error at N = 24 |
+| edge_fast | the ff fit scaled so that band 31 at fine 64 gives 129.25 edges at N = 16, one count over, while fine 127 reaches N = 16 | lock at N = 16 |
+| edge_fast_short | the ff fit scaled so that band 31 at fine 127 gives 129.25 edges at N = 16 | error at N = 16 |
 | refused_ratio | tests/cases/model_fit_tt.txt, as committed | ratios out of range |
 
 ## Reference
@@ -23,20 +29,23 @@ The bench drives ref_in itself. By default it is a 250 MHz clock. A case can del
 
 ## Cases
 
-Every case ends in one result line, and every case counts once in logic.cases. A case fails when any of its checks fails, and the reset test counts as one more case. A model error (a code, ratio or frequency that the block can't take, or with the TDC range check on, a dt outside the line) fails the case in which it occurs.
+Every case ends in one result line, and every case counts once in logic.cases. A case fails when any of its checks fails, and the reset test gives two more cases, the unknown outputs and the HOLD pulse. A model error (a code, ratio or frequency that the block can't take, or with the TDC range check on, a dt outside the line) fails the case in which it occurs.
 
 | Case | Count | Stimulus | Passes when |
 |---|---|---|---|
-| lock | 216 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt and ff fits | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
+| lock | 304 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt, ff and ss_wire2 fits, and N = 24 on edge_slow and N = 16 on edge_fast at the same 8 delays | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
 | trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
-| hold | 21 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
-| slip | 6 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
-| loss | 3 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
-| relock | 6 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
-| drift | 3 | after lock (N = 24 at ss, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
-| error | 2 | the two unreachable fits | state ERROR with error code 2 (too slow) or 3 (too fast) within 6 µs and for 64 cycles after, locked never high |
+| hold | 28 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
+| slip | 8 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
+| loss | 4 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
+| relock | 8 | reset asserted 1 µs after release (in the band search) or 32 cycles after lock, N = 20 | state IDLE, dco_en, locked, lock_lost and error_code low, band 16 and fine 64 while reset is asserted, then a lock as in the lock case |
+| drift | 4 | after lock (N = 24 at ss and ss_wire2, 20 at tt, 16 at ff), supply and temperature ramped in straight lines to the end of their ranges nearer the fit's own point and on to the other end (0.665 to 0.735 V, -40 to 125 °C) | locked high and lock_lost low throughout with the TDC range checked, every hop one band, at least one hop in every leg where an ideal loop hops, and the peak e in the 32 cycles after each hop within ±7 (the ramp stops at the first cycle out of lock) |
+| error | 4 | the two unreachable fits and the two short edge fits | state ERROR with error code 2 (too slow) or 3 (too fast) within 6 µs and for 64 cycles after, locked never high |
 | refused | 3 | in reset, a RATIO write of N = 18, then one of P, S = 6, 1 (N = 25), 3, 3 (N = 15) or 7, 0 (N = 28) | the second write gets pslverr, RATIO reads back N = 18 (P = 4, S = 2), the divider runs at N = 18, and the loop locks within 5 µs and holds 32 cycles as in the lock case |
-| reset test | 1 | akita_top alone, every register unknown, both resets asserted with every clock stopped, then 8 clocks in reset while the presets are written over the bus, 40 clocks after release with a known word, and a read of every register | no output bit, prdata, pready and pslverr included, is X or Z at any of the 64 checks |
+| reset test | 1 | akita_top alone, every register unknown, both resets asserted with every clock stopped, then 8 clocks in reset while the presets are written over the bus, 40 clocks after release with a known word, and a read of every register | no output bit, prdata, pready and pslverr included, is X or Z at any check |
+| HOLD pulse | 1 | after the reset test, RATIO written to N = 18 and CTRL.HOLD set, 4 reference cycles, a pulse of rst_n between two edges and 8 cycles, rst_n low over 2 edges and 8 cycles after, then a read of CTRL, and HOLD cleared | at every one of the 22 watched edges dco_en is low, p and s hold their reset values 5 and 0 and state is IDLE; CTRL reads back with HOLD set; within 3 edges of the clear dco_en is high with p = 4 and s = 2 |
+
+HOLD is a bus register that only bus_rst_n clears, so a pulse of rst_n leaves it set, and the HOLD pulse case checks that the loop stays in reset on every reference edge of the pulses and after them, not that HOLD survives a bus reset. N = 18 differs from the reset values of p and s, so a single cycle out of reset shows on the divider's ratio inputs as well as on dco_en.
 
 The nearest band is the band whose frequency at fine 64, from the fit's tables, is nearest the target. The final comparison of the band search counts two bands over 128 cycles, and each count is within one of its true value, so a band whose distance from the target exceeds the nearest band's by less than 2/128 of the target is accepted too. The case line prints both bands.
 
@@ -46,30 +55,34 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from the logic bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e, with the committed fits of ss, tt and ff (made by `make fits` on the DCO of commit 2a1af6d). Every case passed.
+The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 57b4a66, with the fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit ab264b1, before the TDC fit from settled sweep cycles. Every case passed.
 
 | Figure | Value |
 |---|---|
-| failures, cases, unknown_outputs | 0, 321, 0 |
-| lock sweep, lock time from reset (ss, tt, ff) | 3.67 to 4.33 µs, 3.58 to 4.01 µs, 3.84 to 4.64 µs |
+| failures, cases, unknown_outputs | 0, 425, 0 |
+| lock sweep, lock time from reset (ss, tt, ff, ss_wire2) | 3.63 to 4.11 µs, 3.55 to 4.11 µs, 3.62 to 4.07 µs, 3.60 to 4.10 µs |
 | lock sweep, band at lock | the nearest band, or one accepted by the two-count rule, in every case |
-| trim, g read against the true g | within ±4.67% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 9.46 to 10.69 MHz, at most 0.64 dB |
-| offsets -3 to +3 LSB at the tt fit (dt from -20.9 to +20.9 ps) | no slip declared, dt within 0.18 ps of its target |
-| slips, reference gained and lost a cycle | declared after 3 and 2 cycles at every fit |
-| loss of lock | declared after 4 cycles, relocked in 3.91 to 4.12 µs, sticky bit read and cleared |
-| resets in search and in lock | relocked in 3.69 to 4.11 µs |
-| drift, hops and the worst peak e after a hop (ss, tt, ff) | 2 hops and +3, 8 hops and +5, 8 hops and -4 |
-| band step used by each hop (ss, tt, ff) | 83, 65 to 67, 44 to 46 codes |
-| error cases | 5 of 5, the unreachable ratios ending in ERROR with codes 2 and 3 after 2.49 µs |
-| CPU of the whole bench | 117 s (73 s of wall time) |
+| edge_slow (band 0 at N = 24) and edge_fast (band 31 at N = 16), lock time | 4.00 to 4.50 µs |
+| worst lock time | 4.50 µs, the edge_fast fit at N = 16 with start phase 3 |
+| trim, g read against the true g | -6.87% to +3.21% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.55 to 10.98 MHz, at most 0.64 dB |
+| slips, reference gained and lost a cycle | declared at every fit |
+| loss of lock | declared after 4 cycles, relocked in 3.62 to 3.88 µs, sticky bit read and cleared |
+| resets in search and in lock | relocked in 3.71 to 3.94 µs |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and -2, 6 hops and -4, 8 hops and -4, 2 hops and +3 |
+| error cases | 4 of 4, ending in ERROR with codes 2 and 3 after 3.01 µs |
+| HOLD pulse | 22 edges watched, none out of reset, HOLD read back set, released on clearing |
+| step constant and band step of the fits over N = 16 to 24 (ss, tt, ff, ss_wire2) | 120 to 141 and 63.6 to 67.1 codes, 153 to 167 and 51.5 to 53.9 codes, 181 to 189 and 36.0 to 37.6 codes, 119 to 135 and 63.0 to 67.2 codes |
+| 120 s (120 s of wall time, 2 jobs) of the whole bench | 120 s (120 s of wall time, 2 jobs) |
 
-The worst lock time, 4.64 µs at the ff fit, leaves less margin to the 5 µs of the lock_time row than the 4.0 µs that the plan budgets. The slow ff cases spend their extra cycles in the reading of H at the high g of N = 23 and 24, and in the settling that follows it.
+The worst lock time leaves 0.50 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
+
+With the fits remade after the TDC fit from settled sweep cycles (commits f59bbc0 and 746d9c1), the same command on commit 746d9c1 gave 1 failure of 425 cases: the trim case at g forced to 0.108 with the integrator preset 0.75 code above the target read g 8.67% low (limit 8%), a miss of the trim that is listed here and not yet examined. Every other case passed, the worst lock time was 4.49 µs, and the bench took 133 s of CPU (67 s of wall time). The table above is of the earlier fits.
 
 ## Fault
 
-tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of this release, 175 of the 321 cases failed.
+tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider edge count to the rising edge of ref_clk, where the divider edge arrives in lock (finding T1 of the calibration plan's review). signoff's faults check of the same run applied it to a copy and the logic bench then failed. In an earlier run of the bench on a patched copy of the work tree, with the logic of commit 71f1e3b, 175 of the 321 cases failed. The patch was not run against the present logic with the bench alone; `git apply --check` shows that it still applies.
 
 ## Tests
 
-tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement: known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
+tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement and the cases added for the band ends and HOLD: the HOLD pulse line (known answer, an escaped edge, HOLD lost, no release, a short watch, garbled and missing lines), the register block of the earlier synchroniser failing the HOLD pulse case, the band search that judges band 0 at fine 64 failing the first edge_slow case, a first band-step reading of 64 codes failing at least 4 of the 8 ff cases at N = 23, the edge variants' counts, the fit range widened to its table ends, the step constant against a hand calculation, a bench with no time limit of its own, and as before known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
