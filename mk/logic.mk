@@ -2,7 +2,7 @@ LOGIC_TOP_RTL := rtl/tdc_decode.sv rtl/pi_filter.sv rtl/edge_counter.sv rtl/phas
 	rtl/divider.sv rtl/loop_trim.sv rtl/band_step_meter.sv rtl/lock_detect.sv rtl/akita_logic.sv \
 	rtl/akita_regs.sv rtl/akita_top.sv
 
-.PHONY: logic-override logic-sequence logic-regs logic-lint logic-synth
+.PHONY: logic-override logic-trim-lock logic-sequence logic-regs logic-lint logic-synth
 
 build/logic/tb_akita_override.vvp: tests/logic/tb_akita_override.sv $(LOGIC_TOP_RTL)
 	mkdir -p $(@D)
@@ -35,3 +35,11 @@ build/logic/tb_akita_sequence.vvp: tests/logic/tb_akita_sequence.sv $(LOGIC_TOP_
 logic-sequence: build/logic/tb_akita_sequence.vvp
 	vvp -n $< | tee build/logic/tb_akita_sequence.log
 	grep -qx PASS build/logic/tb_akita_sequence.log
+
+build/logic/tb_akita_trim_lock.vvp: tests/logic/tb_akita_trim_lock.sv $(LOGIC_TOP_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -s tb_akita_trim_lock -o $@ $^
+
+logic-trim-lock: build/logic/tb_akita_trim_lock.vvp
+	vvp -n $< | tee build/logic/tb_akita_trim_lock.log
+	grep -qx PASS build/logic/tb_akita_trim_lock.log
