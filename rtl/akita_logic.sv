@@ -452,6 +452,10 @@ module akita_logic (
                     load = 1'b1;
                     rebase = band_override;
                     search_start = !band_override;
+                end else if (fault) begin
+                    // with both presets a slip is reported once and the count difference taken afresh, since
+                    // a baseline caught while the counts settled would otherwise read as a slip at every edge
+                    rebase = 1'b1;
                 end else if (measure) begin
                     meter_start = 1'b1;
                 end

@@ -97,7 +97,7 @@ def test_bench_passes(tmp_path, top):
     assert passed(output), output
 
 
-@pytest.mark.parametrize("target", ["logic-override", "logic-sequence", "logic-regs"])
+@pytest.mark.parametrize("target", ["logic-override", "logic-sequence", "logic-regs", "logic-trim-lock"])
 def test_make_target_passes(target):
     require("iverilog")
     result = subprocess.run(["make", "-C", str(ROOT), target], capture_output=True, text=True, timeout=300)
