@@ -59,8 +59,17 @@ def test_missing_or_garbled_hold_pulse_line_fails(text):
         logic_bench.parse_hold_pulse(text)
 
 
-def outcome(passed):
-    return Outcome("case", "lock", passed, {})
+def outcome(passed, name="case"):
+    return Outcome(name, "lock", passed, {})
+
+
+def test_a_listed_miss_is_printed_and_not_counted():
+    listed = {"trim_low": "reads low"}
+    outcomes = [outcome(False, "trim_low"), outcome(True)]
+    assert logic_bench.summary(outcomes, 0, HELD, listed) == (0, 4)
+    assert logic_bench.listed_misses(outcomes, listed) == ["listed_miss trim_low missed: reads low"]
+    assert logic_bench.summary([outcome(False, "other"), outcome(False, "trim_low")], 0, HELD, listed) == (1, 4)
+    assert "passed" in logic_bench.listed_misses([outcome(True, "trim_low")], listed)[0]
 
 
 def test_failures_count_cases_unknown_outputs_and_the_hold_pulse():
