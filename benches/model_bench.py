@@ -441,7 +441,8 @@ def environment(args):
     if args.corner:
         if not args.out:
             raise RuntimeError("--corner needs --out")
-        folder = args.out
+        # the loop decks name the header as given, and ngspice runs in their own folders
+        folder = args.out.resolve()
         header, netlist, vdd = loop_bench.corner_environment(args.corner, folder)
         temp = float(loop_bench.dco_presets.corner_entry(args.corner)["temp"])
         return header, netlist, folder, vdd, temp, args.corner
