@@ -4,7 +4,7 @@ The agreement bench compares the fitted models with the transistors on the loop'
 
 ## Runs
 
-At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
+At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. Its TDC thresholds are each measured from below and from above and fitted midway, and their mean step is checked against the line's stage delay (Model bench, Divider and TDC). The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
 
 Three transistor runs of the whole loop deck then run side by side, each in its own folder with one ngspice thread and the product logic in d_cosim, preset through its overrides. Each starts from lock and holds the reference clock for 4 cycles after the second reference edge. From the next edge on, the reference source is changed:
 
@@ -14,7 +14,9 @@ Three transistor runs of the whole loop deck then run side by side, each in its 
 | frequency_step | every later period longer | one TDC step, so the phase drifts one code a cycle | agree.frequency_step_error_pct |
 | fine_step | every later period longer | N times the DCO's period change for one fine code | nothing, printed only |
 
-The TDC step is the one measured by the start routine. No switch in the product serves the test, since only the bench's source moves.
+The TDC step is the one measured by the start routine, from the line's stage delay. The bench prints it beside the mean step of the fitted thresholds (tdc_step_line_ps and tdc_step_fitted_ps). No switch in the product serves the test, since only the bench's source moves.
+
+Every transient run of the whole loop deck (the start routine's open-loop and edge runs and the three step runs) is written by the loop bench's deck and uses its solver, KLU (`.options method=trap klu`, SOLVER in benches/loop_bench.py). The decks of the block fit use ngspice's default sparse solver. The second attempt at ss_wire2 below shows it: its decks (phase_step/loop.sp and the two others) carry that option, and ngspice logged "Using KLU as Direct Linear Solver". The agree bench has used KLU since it was added in 88a3463, so every agree figure recorded below comes from KLU runs, and no run of the step decks without KLU was made to compare.
 
 ## Model from the run's own state
 
@@ -58,6 +60,35 @@ One run at ss_wire2 of commit 295f562, outside CI (`python3 benches/model_bench.
 | fine_step_error_pct (printed, gates nothing) | 40.18 |
 | CPU, wall | 3,081 s, 1,439 s |
 
-Both rows are missed at ss_wire2 and stand in the pending list (first attempt). What was read: after the phase step the model's edge time recovers faster than the transistors' (cycles 4 to 8: model -53 to -10 ps, transistors -62 to -26 ps), so the model's loop gain there is the higher one. The TDC's thresholds from the block fit at ss_wire2 are not evenly spaced: about 12 ps a code below code 8 and about 6 ps above it (coarse sweep of the model bench), while the start routine's step from the line is 11.46 ps; at tt the two measures differ by 3% (6.75 and 6.96 ps). The TDC bench drives the line in 320 ps cycles, and at ss_wire2 its flops resolve late within them (the note on the retime latency), so the suspicion is that the bench's short cycles, not the TDC in the loop, give the narrow upper codes. This was not tested: the next attempt is a TDC bench with longer cycles, whose thresholds are then compared with the line's step at ss and ss_wire2.
+Both rows were missed at ss_wire2 (first attempt). What was read: after the phase step the model's edge time recovers faster than the transistors' (cycles 4 to 8: model -53 to -10 ps, transistors -62 to -26 ps), so the model's loop gain there is the higher one. The TDC's thresholds from the block fit at ss_wire2 are not evenly spaced: about 12 ps a code below code 8 and about 6 ps above it (coarse sweep of the model bench), while the start routine's step from the line is 11.46 ps; at tt the two measures differ by 3% (6.75 and 6.96 ps). The TDC bench drives the line in 320 ps cycles, and at ss_wire2 its flops resolve late within them (the note on the retime latency), so the suspicion is that the bench's short cycles, not the TDC in the loop, give the narrow upper codes. This was not tested: the next attempt is a TDC bench with longer cycles, whose thresholds are then compared with the line's step at ss and ss_wire2.
+
+The second attempt at ss_wire2 ran on commit 3101077 with the fix of 543eb7b (`python3 benches/model_bench.py --agree --corner ss_wire2 --out DIR`), after the model bench's TDC sweep was given 640 ps cycles and every threshold was measured from below and from above (Model bench, Divider and TDC). Other helpers' runs shared the machine.
+
+| Figure | First attempt (295f562) | Second attempt (3101077) |
+|---|---|---|
+| TDC step of the fitted thresholds (all 15 bins), of the line | 9.576 ps, 11.464 ps | 11.578 ps, 11.464 ps |
+| mean fitted step from threshold 2 to 16 over the line's | | 1.0097 |
+| TDC hysteresis from below less from above, mean and range | not measured | 11.02 ps, 9.75 to 12.42 ps |
+| gains of the start routine (g, Kp, Ki) | | 0.4028, 0.40961, 0.006206 |
+| model start | | the edge before the step in all three runs, at -5.92 ps |
+| rms transistor response, phase step | 36.83 ps | 36.83 ps |
+| agree.phase_step_error_pct | 22.86 | 8.50 |
+| rms transistor response, frequency step | 68.98 ps | 68.98 ps |
+| agree.frequency_step_error_pct | 39.74 | 15.83 |
+| fine_step_error_pct (printed, gates nothing) | 40.18 | 26.72 |
+| CPU, wall | 3,081 s, 1,439 s | 2,626 s, 1,364 s |
+
+Both rows are met at ss_wire2 in the second attempt, so no third attempt was made. The transistor runs gave the same responses as in the first attempt, so the change is the model's alone. In the per-cycle records (phase_step.txt and frequency_step.txt of the run) the model now follows the phase step's recovery within 0.2 to 4.4 ps over cycles 0 to 16. After the frequency step the transistor loop settles 9 to 17 ps (about one LSB) further from zero than the model over cycles 12 to 24 (-81 to -84 ps against -66 to -73 ps). That is the size of the TDC flops' hysteresis at ss_wire2 (Reference buffer, TDC and retiming flops, History of the TDC flops), which the model does not have, and it is the largest term left in the frequency step's figure. The retime latency was one cycle in the fit, as in the loop.
+
+The fitted and line TDC steps at every corner, from the block fits of commit 3101077 (`--fit-only` at ss and ff, the model bench at tt, the agree bench above at ss_wire2), all on the same tree:
+
+| Corner | fitted step, 15 bins (ps) | fitted step from threshold 2 (ps) | line step (ps) | ratio | hysteresis, mean (ps) |
+|---|---|---|---|---|---|
+| tt | 6.855 | 6.835 | 6.751 | 1.0125 | 4.19 |
+| ss | 9.332 | 9.329 | 9.223 | 1.0115 | 6.47 |
+| ff | 5.193 | 5.163 | 5.097 | 1.0129 | 2.70 |
+| ss_wire2 | 11.578 | 11.574 | 11.464 | 1.0097 | 11.02 |
+
+The agree rows at tt, ss and ff were not rerun with the revised fit.
 
 The runs at start phases of 0.1, 0.25 and 0.45 LSB (review finding R4) were started at tt on 295f562 and stopped after a few minutes to leave the machine to the whole CI run. They are not made yet and stand in the pending list.

@@ -58,7 +58,7 @@ The code e is the number of ones less 8, so equal edges at the start and stop pi
 | retime hold margin (ps) | 2028 | 2039 | 2021 |
 | retime errors | 0 | 0 | 0 |
 
-These figures come from the tdc bench runs build/sim_tdc_tt, build/sim_tdc_ss and build/sim_tdc_ff, made after the wire loads between leaf cells were counted once (the failure note on wire loads counted twice). ss_wire2 was not run with this bench.
+These figures come from the tdc bench runs build/sim_tdc_tt, build/sim_tdc_ss and build/sim_tdc_ff, made after the wire loads between leaf cells were counted once (the failure note on wire loads counted twice), with the earlier 290 ps sweep cycles. With the 640 ps cycles of commit 3101077, the run at ss_wire2 (`signoff sim signoff/akita.toml tdc --corner ss_wire2`) gave lsb_ps 11.80 over all 15 bins and 11.57 ps from threshold 2 to 16 (the line's stage delay is 11.46 ps), a monotonic code with no missing codes, thresholds from -71.4 to +105.6 ps, early flipping at 6.6 ps, no retime errors, 1837 ps of setup and 2055 ps of hold margin, in 5.4 minutes of wall time on a loaded machine. tt, ss and ff were not rerun with the longer cycles.
 
 Offsets are the stop pin crossing less the start pin crossing, both at half the supply, so a positive offset means that the start edge came first. A threshold is the offset at which the code first reaches k ones, to within the step of the sweep (2 ps in these runs, 3 ps since the sweep's cycles were lengthened). The hold margin is the time from the falling crossing of ref_clk to the first change of a retime input, and the setup margin the time from the last change to that crossing.
 

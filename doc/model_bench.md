@@ -15,7 +15,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
-| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
+| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above; the line alone | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
 | refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
 | retime_edge, retime_delay_ps | the first TDC run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
@@ -78,6 +78,8 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | band, band_step | band in use at the end of the run and the measured H |
 | trim_g, kp, ki | trimmed g and the gains in use |
 | dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
+| tdc_line_lsb_ps, tdc_inner_lsb_ps, tdc_inner_over_line | the line's stage delay, the fitted mean step from threshold 2 to 16, and their ratio (within 5%) |
+| tdc_thresholds_from_below_ps, tdc_thresholds_from_above_ps, tdc_hysteresis_mean_ps, tdc_hysteresis_range_ps, tdc_early_hysteresis_ps | the thresholds of each side of the history and their difference |
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
@@ -122,6 +124,24 @@ With the fitted fine law and the retime edge, the bench was run at tt alone, out
 | trim_g | 0.4644 | 0.5479 |
 
 The bandwidth and peaking of the model depend on where the locked integrator sits between two fine codes, and they move by more than the fine law itself would explain (the failure note on the model's transfer and the fine fraction). The changes at tt and ff (10.41 MHz in CI, 8.91 MHz here) are of that kind, since the fitted law and the straight line give the same slope within 1% at the lock code.
+
+### With the TDC fit from both sides
+
+The model bench was run whole at tt and ss_wire2 on commit 3101077 with the fix of 543eb7b (`python3 benches/model_bench.py --corner C --out DIR`), with other helpers' runs on the machine. ss and ff were run as block fits only (`--fit-only`), and their TDC figures are in the agreement bench's page (Runs made).
+
+| Figure | tt | ss_wire2 | Limit |
+|---|---|---|---|
+| lock_time_us | 3.834 | 3.710 | at most 5.0 |
+| bandwidth_mhz | 10.752 | 10.013 | 8 to 12 |
+| peaking_db | 0.592 | 0.670 | at most 1.5 |
+| jitter_ps | 1.419 | 1.956 | at most 5 |
+| band, band_step (codes) | 8, 55 | 2, 70 | |
+| trim_g, kp, ki | 0.5449, 0.3027, 0.00459 | 0.4170, 0.3955, 0.00600 | |
+| tdc_lsb_ps, tdc_inner_lsb_ps, tdc_line_lsb_ps | 6.855, 6.835, 6.751 | 11.578, 11.574, 11.464 | inner step within 5% of the line's |
+| TDC hysteresis, mean and range (ps) | 4.19, 2.99 to 5.26 | 11.02, 9.75 to 12.42 | |
+| tdc_cpu_s, block_cpu_s, model_cpu_s | 516, 727, 29 | 503, 720, 29 | |
+
+The TDC part now takes about 500 CPU-seconds at every corner, against about 125 s for the 320 ps sweep, because its cycles are twice as long and every threshold is measured from both sides. The block fit as a whole went from about 350 to about 720 CPU-seconds a corner, in the model bench and in the agree bench alike.
 
 ## Fault
 
