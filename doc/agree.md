@@ -62,7 +62,7 @@ One run at ss_wire2 of commit 295f562, outside CI (`python3 benches/model_bench.
 
 Both rows were missed at ss_wire2 (first attempt). What was read: after the phase step the model's edge time recovers faster than the transistors' (cycles 4 to 8: model -53 to -10 ps, transistors -62 to -26 ps), so the model's loop gain there is the higher one. The TDC's thresholds from the block fit at ss_wire2 are not evenly spaced: about 12 ps a code below code 8 and about 6 ps above it (coarse sweep of the model bench), while the start routine's step from the line is 11.46 ps; at tt the two measures differ by 3% (6.75 and 6.96 ps). The TDC bench drives the line in 320 ps cycles, and at ss_wire2 its flops resolve late within them (the note on the retime latency), so the suspicion is that the bench's short cycles, not the TDC in the loop, give the narrow upper codes. This was not tested: the next attempt is a TDC bench with longer cycles, whose thresholds are then compared with the line's step at ss and ss_wire2.
 
-The second attempt at ss_wire2 ran on commit 3101077 with the fix of 543eb7b (`python3 benches/model_bench.py --agree --corner ss_wire2 --out DIR`), after the model bench's TDC sweep was given 640 ps cycles and every threshold was measured from below and from above (Model bench, Divider and TDC). Other helpers' runs shared the machine.
+The second attempt at ss_wire2 ran on commit 3101077 with the run-folder fix committed as b79d081 (`python3 benches/model_bench.py --agree --corner ss_wire2 --out DIR`), after the model bench's TDC sweep was given 640 ps cycles and every threshold was measured from below and from above (Model bench, Divider and TDC). Other helpers' runs shared the machine.
 
 | Figure | First attempt (295f562) | Second attempt (3101077) |
 |---|---|---|
@@ -93,7 +93,7 @@ The agree rows at tt, ss and ff were not rerun with the revised fit.
 
 The runs at start phases of 0.1, 0.25 and 0.45 LSB (review finding R4) were started at tt on 295f562 and stopped after a few minutes to leave the machine to a whole CI run.
 
-They were then made at tt on commit 543eb7b, the design and fit of the second attempt, outside CI, one at a time (`python3 benches/model_bench.py --agree --corner tt --start-phase-lsb P --out DIR`), with other helpers' runs on the machine:
+They were then made at tt on commit 3101077 with that run-folder fix (b79d081), the design and fit of the second attempt, outside CI, one at a time (`python3 benches/model_bench.py --agree --corner tt --start-phase-lsb P --out DIR`), with other helpers' runs on the machine:
 
 | Start phase (LSB) | start phase (ps) | model start | agree.phase_step_error_pct | agree.frequency_step_error_pct | fine_step_error_pct | CPU, wall (s) |
 |---|---|---|---|---|---|---|

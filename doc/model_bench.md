@@ -127,7 +127,7 @@ The bandwidth and peaking of the model depend on where the locked integrator sit
 
 ### With the TDC fit from both sides
 
-The model bench was run whole at tt and ss_wire2 on commit 3101077 with the fix of 543eb7b (`python3 benches/model_bench.py --corner C --out DIR`), with other helpers' runs on the machine. ss and ff were run as block fits only (`--fit-only`), and their TDC figures are in the agreement bench's page (Runs made).
+The model bench was run whole at tt and ss_wire2 on commit 3101077 with the run-folder fix committed as b79d081 (`python3 benches/model_bench.py --corner C --out DIR`), with other helpers' runs on the machine. ss and ff were run as block fits only (`--fit-only`), and their TDC figures are in the agreement bench's page (Runs made).
 
 | Figure | tt | ss_wire2 | Limit |
 |---|---|---|---|
@@ -149,7 +149,7 @@ tests/faults/retime_rising_edge.patch connects the two outputs of the retime clo
 
 The [[fault]] entry in signoff/parts/model.toml expects the row lock_time to fail. It first expected bandwidth_high, from the runs in the table below, made before the fine bank went to 6.5 fins a code and the fine code got its error feedback in lock. In the whole CI run of d82678e the patched model locked at none of the four corners: at tt the pull-in stays in a limit cycle, the fine code swinging between 69 and 74 and the phase error between -3 and +3 codes, until its 1000 cycles run out and the band search starts again (trace of that run, state 4 from 2.8 to 6.7 µs). An extra cycle of latency in a pull-in loop set for a fast acquisition leaves it too little phase margin. The bench then stopped at the lock time without any figure, and signoff counts a bench that exits with an error as a crash, not a catch. The bench now prints lock_time_us even without lock, as the span of the run after the release, a bound that the lock time exceeds (9.998 µs, against the row's 5 µs), and prints no bandwidth, peaking or jitter, whose rows then have no figure and fail. Runs of the model top alone (`benches/model_bench.py --params`) on the patched fits of that CI run at tt and ff printed lock_time_us = 9.998 and exited 0; on the clean tt fit it printed 4.098 µs, 10.553 MHz, 0.629 dB, 1.424 ps. The whole bench was not rerun on the patched circuit.
 
-With the TDC fit from both sides (commit 543eb7b), the whole bench run at tt in a clone of that commit with the patch applied and `make netlists` run there (`python3 benches/model_bench.py --corner tt --out DIR`) measured a capture on the rising edge and 2 cycles of latency, passed the TDC's line check (1.0125), and the model did not lock: lock_time_us = 9.998 (the bound), with no bandwidth, peaking or jitter, so lock_time fails there as the fault entry expects. Other corners were not run with the patch.
+With the TDC fit from both sides (commit 3101077 and the run-folder fix, b79d081), the whole bench run at tt in a clone of that tree with the patch applied and `make netlists` run there (`python3 benches/model_bench.py --corner tt --out DIR`) measured a capture on the rising edge and 2 cycles of latency, passed the TDC's line check (1.0125), and the model did not lock: lock_time_us = 9.998 (the bound), with no bandwidth, peaking or jitter, so lock_time fails there as the fault entry expects. Other corners were not run with the patch.
 
 Earlier runs (before the 6.5-fin fine bank and the error feedback):
 
