@@ -98,7 +98,7 @@ They were then made at tt on commit 3101077 with that run-folder fix (b79d081), 
 | Start phase (LSB) | start phase (ps) | model start | agree.phase_step_error_pct | agree.frequency_step_error_pct | fine_step_error_pct | CPU, wall (s) |
 |---|---|---|---|---|---|---|
 | 0.1 | 0.68 | edge before the step, -6.55 ps | 22.03 (row: at most 20) | 15.65 | 26.20 | 3,311, 1,546 |
-| 0.25 | | | | | | |
+| 0.25 | 1.69 | no figure | not measured | not measured | not measured | |
 | 0.45 | not run | | | | | |
 
-The fitted and line TDC steps of these runs were 6.855 and 6.751 ps, and the start routine's gains g 0.6016, Kp 0.27427, Ki 0.004156. At 0.1 LSB the phase step misses the row at tt. Its per-cycle record shows the model recovering faster than the transistors from cycle 2 on (cycle 4: model -36.7 ps, transistors -43.6 ps), and the transistor loop staying 4 to 10 ps further from zero over cycles 19 to 27 (-7 to -11 ps against -1.5 to -5 ps). The offset is of the size of the TDC flops' hysteresis at tt (4.2 ps on average), which the model does not have. The agreement of the phase step therefore depends on the start phase at tt as R4 foresaw, and a model of the TDC with the measured hysteresis of each threshold is the step that the record points to. The 0.45 LSB run was not made, since one agree run at a time left no room for it before the end of this work, and it stays in the pending list.
+The fitted and line TDC steps of these runs were 6.855 and 6.751 ps, and the start routine's gains g 0.6016, Kp 0.27427, Ki 0.004156. At 0.1 LSB the phase step misses the row at tt. Its per-cycle record shows the model recovering faster than the transistors from cycle 2 on (cycle 4: model -36.7 ps, transistors -43.6 ps), and the transistor loop staying 4 to 10 ps further from zero over cycles 19 to 27 (-7 to -11 ps against -1.5 to -5 ps). The offset is of the size of the TDC flops' hysteresis at tt (4.2 ps on average), which the model does not have. The agreement of the phase step therefore depends on the start phase at tt as R4 foresaw, and a model of the TDC with the measured hysteresis of each threshold is the step that the record points to. The 0.25 LSB run finished its block fit and its three transistor runs, but its model runs did not compile, because the working tree was rebased under the running bench and the testbench on disk then included the shared APB host that the running script did not yet name; the present tree compiles it. It gave no figure. The 0.45 LSB run was not made, since one agree run at a time left no room for it before the end of this work, and it stays in the pending list.
