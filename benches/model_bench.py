@@ -442,7 +442,8 @@ def environment(args):
     if args.corner:
         if not args.out:
             raise RuntimeError("--corner needs --out")
-        folder = args.out
+        # the loop decks name the header as given, and ngspice runs in their own folders
+        folder = args.out.resolve()
         header, netlist, vdd = spice.corner_environment(args.corner, folder, "model")
         temp = float(spice.corner_entry(args.corner)["temp"])
         return header, netlist, folder, vdd, temp, args.corner

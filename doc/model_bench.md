@@ -15,7 +15,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
-| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
+| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above; the line alone | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
 | refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
 | retime_edge, retime_delay_ps | the first TDC run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
@@ -78,6 +78,8 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | band, band_step | band in use at the end of the run and the measured H |
 | trim_g, kp, ki | trimmed g and the gains in use |
 | dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
+| tdc_line_lsb_ps, tdc_inner_lsb_ps, tdc_inner_over_line | the line's stage delay, the fitted mean step from threshold 2 to 16, and their ratio (within 5%) |
+| tdc_thresholds_from_below_ps, tdc_thresholds_from_above_ps, tdc_hysteresis_mean_ps, tdc_hysteresis_range_ps, tdc_early_hysteresis_ps | the thresholds of each side of the history and their difference |
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
@@ -123,11 +125,31 @@ With the fitted fine law and the retime edge, the bench was run at tt alone, out
 
 The bandwidth and peaking of the model depend on where the locked integrator sits between two fine codes, and they move by more than the fine law itself would explain (the failure note on the model's transfer and the fine fraction). The changes at tt and ff (10.41 MHz in CI, 8.91 MHz here) are of that kind, since the fitted law and the straight line give the same slope within 1% at the lock code.
 
+### With the TDC fit from both sides
+
+The model bench was run whole at tt and ss_wire2 on commit 3101077 with the run-folder fix committed as b79d081 (`python3 benches/model_bench.py --corner C --out DIR`), with other helpers' runs on the machine. ss and ff were run as block fits only (`--fit-only`), and their TDC figures are in the agreement bench's page (Runs made).
+
+| Figure | tt | ss_wire2 | Limit |
+|---|---|---|---|
+| lock_time_us | 3.834 | 3.710 | at most 5.0 |
+| bandwidth_mhz | 10.752 | 10.013 | 8 to 12 |
+| peaking_db | 0.592 | 0.670 | at most 1.5 |
+| jitter_ps | 1.419 | 1.956 | at most 5 |
+| band, band_step (codes) | 8, 55 | 2, 70 | |
+| trim_g, kp, ki | 0.5449, 0.3027, 0.00459 | 0.4170, 0.3955, 0.00600 | |
+| tdc_lsb_ps, tdc_inner_lsb_ps, tdc_line_lsb_ps | 6.855, 6.835, 6.751 | 11.578, 11.574, 11.464 | inner step within 5% of the line's |
+| TDC hysteresis, mean and range (ps) | 4.19, 2.99 to 5.26 | 11.02, 9.75 to 12.42 | |
+| tdc_cpu_s, block_cpu_s, model_cpu_s | 516, 727, 29 | 503, 720, 29 | |
+
+The TDC part now takes about 500 CPU-seconds at every corner, against about 125 s for the 320 ps sweep, because its cycles are twice as long and every threshold is measured from both sides. The block fit as a whole went from about 350 to about 720 CPU-seconds a corner, in the model bench and in the agree bench alike.
+
 ## Fault
 
 tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The bench measures the capture edge and the latency from the transistors (retime_edge, retime_latency_cycles) and the model follows them.
 
 The [[fault]] entry in signoff/parts/model.toml expects the row lock_time to fail. It first expected bandwidth_high, from the runs in the table below, made before the fine bank went to 6.5 fins a code and the fine code got its error feedback in lock. In the whole CI run of d82678e the patched model locked at none of the four corners: at tt the pull-in stays in a limit cycle, the fine code swinging between 69 and 74 and the phase error between -3 and +3 codes, until its 1000 cycles run out and the band search starts again (trace of that run, state 4 from 2.8 to 6.7 µs). An extra cycle of latency in a pull-in loop set for a fast acquisition leaves it too little phase margin. The bench then stopped at the lock time without any figure, and signoff counts a bench that exits with an error as a crash, not a catch. The bench now prints lock_time_us even without lock, as the span of the run after the release, a bound that the lock time exceeds (9.998 µs, against the row's 5 µs), and prints no bandwidth, peaking or jitter, whose rows then have no figure and fail. Runs of the model top alone (`benches/model_bench.py --params`) on the patched fits of that CI run at tt and ff printed lock_time_us = 9.998 and exited 0; on the clean tt fit it printed 4.098 µs, 10.553 MHz, 0.629 dB, 1.424 ps. The whole bench was not rerun on the patched circuit.
+
+With the TDC fit from both sides (commit 3101077 and the run-folder fix, b79d081), the whole bench run at tt in a clone of that tree with the patch applied and `make netlists` run there (`python3 benches/model_bench.py --corner tt --out DIR`) measured a capture on the rising edge and 2 cycles of latency, passed the TDC's line check (1.0125), and the model did not lock: lock_time_us = 9.998 (the bound), with no bandwidth, peaking or jitter, so lock_time fails there as the fault entry expects. Other corners were not run with the patch.
 
 Earlier runs (before the 6.5-fin fine bank and the error feedback):
 
