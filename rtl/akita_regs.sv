@@ -66,8 +66,7 @@ module akita_regs (
     logic        read_only;
     logic        ratio_bad;
 
-    logic        hold_n;
-    logic [1:0]  release_sync;
+    logic [1:0]  hold_sync;
     logic [2:0]  clear_sync;
 
     logic [STATUS_WIDTH-1:0] status_ref;
@@ -126,18 +125,16 @@ module akita_regs (
     assign ratio_s = ratio[1:0];
 
     // HOLD resets the loop at once, whatever rst_n does, and only its release is synchronised to
-    // ref_clk. The bus reset clears HOLD and holds the loop too, so the flops are never unknown.
-    // With HOLD low the loop leaves reset on the edge of rst_n itself.
-    assign hold_n = bus_rst_n && !hold;
-
-    always_ff @(posedge ref_clk or negedge hold_n) begin
-        if (!hold_n)
-            release_sync <= '0;
+    // ref_clk. The flops reset with rst_n, so with HOLD low the loop leaves reset on the edge of
+    // rst_n itself, as it would without the register block.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            hold_sync <= '0;
         else
-            release_sync <= {release_sync[0], 1'b1};
+            hold_sync <= {hold_sync[0], hold};
     end
 
-    assign core_rst_n = rst_n && release_sync[1];
+    assign core_rst_n = rst_n && !hold && !hold_sync[1];
 
     // write-one-to-clear of the sticky bit, as a toggle and one reference-cycle pulse
     always_ff @(posedge ref_clk or negedge rst_n) begin

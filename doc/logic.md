@@ -55,7 +55,7 @@ An access to an address above 0x24 gets pslverr, reads 0 and changes nothing. So
 
 ### Clock domains
 
-HOLD resets the loop asynchronously, in the same instant as it is written, and only its release is synchronised: two ref_clk flops, which HOLD and the bus reset clear, must both fill with ones before the loop's reset follows rst_n again. The loop therefore stays in reset for every cycle that HOLD is set, whatever rst_n does, and leaves it two or three reference edges after HOLD is cleared. HOLD is a bus register, cleared by bus_rst_n and not by rst_n, so a pulse of rst_n leaves it set. With HOLD low, as after reset, the loop leaves reset on the edge of rst_n itself. A write of 1 to LOCK_LOST flips a toggle in the bus domain, which two ref_clk flops and an edge detector turn into the one-cycle lock_lost_clear of akita_logic. Every status bit read by the bus passes two bus_clk flops. A field read while it changes can mix old and new bits, so software reads a moving field, such as fine in lock, twice and keeps a value read twice alike.
+HOLD resets the loop asynchronously, in the same instant as it is written, and only its release is synchronised: HOLD enters the loop's reset directly and also through two ref_clk flops, reset by rst_n, so the loop stays in reset for every cycle that HOLD is set, whatever rst_n does, and leaves it two or three reference edges after HOLD is cleared. HOLD is a bus register, cleared by bus_rst_n and not by rst_n, so a pulse of rst_n leaves it set. With HOLD low, as after reset, the loop leaves reset on the edge of rst_n itself. A write of 1 to LOCK_LOST flips a toggle in the bus domain, which two ref_clk flops and an edge detector turn into the one-cycle lock_lost_clear of akita_logic. Every status bit read by the bus passes two bus_clk flops. A field read while it changes can mix old and new bits, so software reads a moving field, such as fine in lock, twice and keeps a value read twice alike.
 
 ### Reset to lock from software
 
