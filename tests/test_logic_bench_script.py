@@ -191,18 +191,8 @@ def test_hold_pulse_catches_a_hold_that_rst_n_lets_go(tmp_path):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is missing")
-    old = """    always_ff @(posedge ref_clk or negedge hold_n) begin
-        if (!hold_n)
-            release_sync <= '0;
-        else
-            release_sync <= {release_sync[0], 1'b1};
-    end"""
-    new = """    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            release_sync <= '1;
-        else
-            release_sync <= {release_sync[0], !hold};
-    end"""
+    old = "assign core_rst_n = rst_n && !hold && !hold_sync[1];"
+    new = "assign core_rst_n = rst_n && !hold_sync[1];"
     sources = []
     for path in logic_bench.rtl_sources():
         text = path.read_text()
