@@ -115,8 +115,8 @@ After the register block, the bring-up code and the logic's flow were in, the de
    * - U5
      - The HOLD synchroniser reset to 0 with rst_n, so a pulse of rst_n with CTRL.HOLD set let the loop out of reset for one reference cycle (dco_en high, state START at 50 ns in an Icarus run).
      - medium
-     - The core reset is asserted from HOLD directly and only its release is synchronised.
-     - The reset test's case that pulses rst_n with HOLD set and watches dco_en and the divider's ratio inputs on every ref_clk edge.
+     - HOLD enters the loop's reset directly, and two ref_clk flops reset by rst_n delay only its release, so with HOLD low the loop still leaves reset on rst_n.
+     - The reset test's case that sets HOLD, pulses rst_n twice and checks dco_en, p, s and the state on every one of 22 ref_clk edges, then clears HOLD and sees the loop start. The register bench's planted bugs (HOLD ignored, release not synchronised, the earlier path through the flops alone) each fail it.
    * - U6
      - error_code and state change on one edge and cross into the bus domain bit by bit, so a poll could read TOO_FAST (3) as BAD_RATIO (1).
      - medium
@@ -136,14 +136,14 @@ After the register block, the bring-up code and the logic's flow were in, the de
      - The product's calibration never ran on transistors, since every loop row starts from presets that the bench computes.
      - low
      - The product's trim is run on transistors at tt once to its end.
-     - make trim-tt, recorded in the loop page against the model's g at tt.
+     - make trim-tt, run once at tt to its end and recorded in the loop page: trimmed g 0.5239, 5.8% below the tt fit of the present DCO and 11.3% above the fit committed with the logic it ran. The run also showed that the logic never declared lock after a trim from both presets, since the slip baseline was caught before the counts settled. A fault with both presets now takes the count difference afresh (testbench tests/logic/tb_akita_trim_lock.sv among the short tests).
    * - U10
      - Benches stopped their own runs by the clock (300 s for a preset or noise run, 1,800 s for vvp, 900 s for a build), and a loop bench at ss_wire2 beside a whole sign-off run stopped with "band4_fine64_search timed out".
      - medium
      - Every inner run is bounded by count (time steps, cycles, retries), and signoff's minutes bound the bench.
-     - No seconds limit stays in the bench scripts; the whole sign-off run.
+     - No seconds limit stays in the bench scripts (the preset finder, the noise runs, the logic and bring-up benches), and the model testbench's limit counts simulated time. The whole sign-off run of the closing CI.
    * - U11
      - The model's TDC read narrow at the slow corners: the fitted LSB was 8.083 ps against the line's 9.223 ps at ss and 9.576 against 11.464 at ss_wire2, where 11 of 32 TDC words were still moving 25 ps before the retime capture. A narrow LSB makes the model's g read high.
      - medium
      - The thresholds are fitted from TDC runs whose cycles let every word settle, and the fit is held against the line's own delay at every corner.
-     - The agreement attempts at ss_wire2 recorded in the agreement page, with the fitted and line LSB printed side by side at every corner.
+     - The block fit runs the line's own delay deck and fails when the fitted mean step is more than 5% from the line's; the agree bench prints both. With the settled sweep the fit reads 1.0 to 1.3% wide of the line at every corner, and the second attempt at ss_wire2 met both agreement rows (8.50 and 15.83%, agreement page, Runs made).
