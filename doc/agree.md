@@ -102,3 +102,16 @@ They were then made at tt on commit 3101077 with that run-folder fix (b79d081), 
 | 0.45 | not run | | | | | |
 
 The fitted and line TDC steps of these runs were 6.855 and 6.751 ps, and the start routine's gains g 0.6016, Kp 0.27427, Ki 0.004156. At 0.1 LSB the phase step misses the row at tt. Its per-cycle record shows the model recovering faster than the transistors from cycle 2 on (cycle 4: model -36.7 ps, transistors -43.6 ps), and the transistor loop staying 4 to 10 ps further from zero over cycles 19 to 27 (-7 to -11 ps against -1.5 to -5 ps). The offset is of the size of the TDC flops' hysteresis at tt (4.2 ps on average), which the model does not have. The agreement of the phase step therefore depends on the start phase at tt as R4 foresaw, and a model of the TDC with the measured hysteresis of each threshold is the step that the record points to. The 0.25 LSB run finished its block fit and its three transistor runs, but its model runs did not compile, because the working tree was rebased under the running bench and the testbench on disk then included the shared APB host that the running script did not yet name; the present tree compiles it. It gave no figure. The 0.45 LSB run was not made, since one agree run at a time left no room for it before the end of this work, and it stays in the pending list.
+
+### Whole CI run of 61d4c36
+
+The whole `.ci/run` of commit 61d4c36 on a clean clone, with the TDC fit from settled sweep cycles at every corner, gave these figures (phase step, frequency step, one-fine-code step, wall time):
+
+| Corner | Phase step (%) | Frequency step (%) | Fine step (%, gates nothing) | Wall (s) |
+|---|---|---|---|---|
+| tt | 20.94 (row: at most 20) | 18.30 | 23.80 | 2,201 |
+| ss | 10.11 | 12.72 | 16.53 | 2,054 |
+| ff | 13.61 | 12.74 | 17.22 | 2,360 |
+| ss_wire2 | 8.50 | 15.83 | 26.72 | 2,005 |
+
+The revised fit mends ss_wire2 and ss and improves ff, but the phase step at tt, 14.69% with the earlier fit, now misses the row by 0.94 points, as the run at a start phase of 0.1 LSB at tt did (22.03%). The fit gives the model the midpoint of each threshold's two values, while the transistor TDC's flops remember their previous word (3 to 5 ps at tt), so the transistor loop settles a few ps further from zero than the model after the step. This is the second recorded attempt on the agreement rows. The row stands in the pending list with this figure; the next attempt is a model TDC that carries both thresholds of each code.
