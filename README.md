@@ -21,6 +21,23 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
+### Run of commit 61d4c36
+
+The whole `.ci/run` of commit 61d4c36 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended its spec check with one row missed that was met before: agree_phase_step at tt, 20.94% against 20 (Agreement bench, Whole CI run of 61d4c36), now in signoff/pending. Every other row met before was met again, and the rows of the DCO revision and the fractional mode are not built yet (pending). Its figures by corner (tt, ss, ff, ss_wire2), from the schematic unless marked model:
+
+| Row | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| Lock on transistors | yes | yes | yes | yes |
+| Reference spur (dBc) | -64.15 | -61.63 | -59.77 | -61.86 |
+| Analog supply of the closed loop, row power at most 28 (mW) | 2.289 | 1.628 | 3.486 | 1.636 |
+| Duty cycle, mean less and plus 3σ (%) | 46.21, 52.72 | 45.18, 52.55 | 46.89, 52.86 | 45.14, 52.60 |
+| Lock from reset, model (µs) | 3.862 | 3.806 | 3.906 | 3.710 |
+| Bandwidth and peaking after trim, model (MHz, dB) | 10.50, 0.60 | 9.73, 0.69 | 9.59, 0.67 | 10.01, 0.67 |
+| Jitter estimate, model (ps rms) | 1.419 | 1.841 | 1.174 | 1.956 |
+| Agreement, phase and frequency step (%) | 20.94 (missed), 18.30 | 10.11, 12.72 | 13.61, 12.74 | 8.50, 15.83 |
+
+The logic bench gave 0 failures of 425 cases with one listed miss (trim_g0p1080_f75, in the pending list), the bring-up bench 0 failures of 9 cases, and the flow bench no route violations, setup slack 0.0934 ns and hold slack 0.0196 ns (worst of slow and fast) and a logic power of 0.764 mW at the typical library with every net toggling 0.1 times a reference cycle (row logic_power, at most 4 mW). The spec check took 4,150 s of wall time, longer than the 75 minutes aimed at for the whole run, mostly because the TDC fit from settled sweep cycles added about 6 CPU-minutes to every block fit of the model and agree benches. The table below is of the earlier run of d3c6823.
+
 The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit d3c6823 with shared/ beside it and an empty HOME, on a machine of 8 cores with nothing else running. It ended SIGNOFF OPEN: every row was met except the two agreement rows at ss_wire2, which stand in signoff/pending. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Source, bench |
