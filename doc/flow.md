@@ -114,9 +114,18 @@ logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NL
 
 ## Fault
 
-The fault entry flow_hold_margin_sign (tests/faults/flow_hold_margin_sign.patch) writes the hold margin as -20 ps in flow/config.mk, a sign slip. Hold repair then stops 20 ps short of zero slack, and the paths that started between -20 ps and zero are left as they are. The row flow_hold_slack catches it.
+The fault entry flow_hold_margin_sign (tests/faults/flow_hold_margin_sign.patch) writes the hold margin as -20 ps in flow/config.mk, a sign slip. Hold repair then stops 20 ps short of zero slack, and the paths that started between -20 ps and zero are left as they are.
 
-The patch applied to a clone of commit a6124c6, run by `python3 benches/flow_bench.py --run RUN` on two threads beside a trial run of one thread, ended with hold slack of -0.0160 ns at the slow corner and -0.0011 ns at the fast one, with no route violations and setup met (+0.087 ns), so only flow_hold_slack fails. That run used 1,567 s of CPU time.
+The entry runs a short bench of its own, `make cts-hold-check` (benches/cts_hold_check.py), since the row flow_hold_slack would run the whole flow again. The bench runs flow/run_flow.sh as far as the ORFS target cts on two threads in build/cts_hold, that is synthesis, floorplan, placement, clock tree synthesis and the timing repair after it, and reads the worst hold slack after CTS from the stage's metrics (cts__timing__hold__ws). The min-delay section of the stage's report (4_cts_final.rpt), which shows the worst path of each path group at the corner where it is worst, must give the same worst slack to 0.011 ps, and its hold violation count must be zero exactly when that slack is not negative. The report names only the corners of those paths, so a corner whose paths are all better at the other corner has no figure of its own. The check fails when the worst hold slack is negative.
+
+| Run | Worst hold slack after CTS (ps) | Worst path by corner (ps) | Wall, CPU (s) |
+|---|---|---|---|
+| `make cts-hold-check` on commit cf3199d | +20.24 | fast +20.24 | 245, 334 |
+| `python3 benches/cts_hold_check.py` in a copy of cf3199d with the patch applied | -19.54, 48 violations | slow -19.54, fast +16.99 | 262, 362 |
+
+The patched run printed "cts hold: the hold slack after CTS is negative, -19.54 ps (48 violations)" and exited 1. A run of `flow/run_flow.sh RUN cts` on the clean tree alone took 239 s of wall time and 317 s of CPU, with the same report. The clean tree's slack after CTS lies just above the 20 ps margin that the repair aims at. tests/test_cts_hold_check.py reads the reports and metrics of the patched run and of that clean run (tests/fixtures/cts_hold) and made-up reports with the worst path at either corner, and requires a missing or garbled report, a missing metric, a disagreement between the two and a violation count that contradicts the slack to fail.
+
+Before the short bench the entry expected the row flow_hold_slack to fail, so the whole flow ran again under the fault. The patch applied to a clone of commit a6124c6, run by `python3 benches/flow_bench.py --run RUN` on two threads beside a trial run of one thread, ended with hold slack of -0.0160 ns at the slow corner and -0.0011 ns at the fast one, with no route violations and setup met (+0.087 ns), so only flow_hold_slack failed. That run used 1,567 s of CPU time.
 
 ## Plot
 
