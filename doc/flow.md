@@ -123,7 +123,7 @@ The entry runs a short bench of its own, `make cts-hold-check` (benches/cts_hold
 | `make cts-hold-check` on commit cf3199d | +20.24 | fast +20.24 | 245, 334 |
 | `python3 benches/cts_hold_check.py` in a copy of cf3199d with the patch applied | -19.54, 48 violations | slow -19.54, fast +16.99 | 262, 362 |
 
-The patched run printed "cts hold: the hold slack after CTS is negative, -19.54 ps (48 violations)" and exited 1. A run of `flow/run_flow.sh RUN cts` on the clean tree alone took 239 s of wall time and 317 s of CPU, with the same report. The clean tree's slack after CTS lies just above the 20 ps margin that the repair aims at. tests/test_cts_hold_check.py reads the reports and metrics of the patched run and of that clean run (tests/fixtures/cts_hold) and made-up reports with the worst path at either corner, and requires a missing or garbled report, a missing metric, a disagreement between the two and a violation count that contradicts the slack to fail.
+The patched run printed "cts hold: the hold slack after CTS is negative, -19.54 ps (48 violations)" and exited 1. A run of `flow/run_flow.sh RUN cts` on the clean tree alone took 239 s of wall time and 317 s of CPU, with the same report. In `signoff run signoff/akita.toml --only faults -j 2` on commit c60c7da, the check passed on signoff's clean copy (231 s of wall time, 312 s of CPU) and failed on the patched one with the same line (240 s, 302 s). That signoff run then began a whole clean spec check for the two faults that expect rows of the specification, and was stopped there, so it gave no verdict. The clean tree's slack after CTS lies just above the 20 ps margin that the repair aims at. tests/test_cts_hold_check.py reads the reports and metrics of the patched run and of that clean run (tests/fixtures/cts_hold) and made-up reports with the worst path at either corner, and requires a missing or garbled report, a missing metric, a disagreement between the two and a violation count that contradicts the slack to fail.
 
 Before the short bench the entry expected the row flow_hold_slack to fail, so the whole flow ran again under the fault. The patch applied to a clone of commit a6124c6, run by `python3 benches/flow_bench.py --run RUN` on two threads beside a trial run of one thread, ended with hold slack of -0.0160 ns at the slow corner and -0.0011 ns at the fast one, with no route violations and setup met (+0.087 ns), so only flow_hold_slack failed. That run used 1,567 s of CPU time.
 

@@ -147,7 +147,7 @@ The TDC part now takes about 500 CPU-seconds at every corner, against about 125 
 
 tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The bench measures the capture edge and the latency from the transistors (retime_edge, retime_latency_cycles) and the model follows them.
 
-The [[fault]] entry in signoff/parts/model.toml runs a short bench of its own, `make retime-check` (benches/retime_check.py), rather than a row of the specification. It builds the tt header and netlist as `--corner tt` does, in build/retime_check, and runs one TDC deck of this bench (Bench.tdc_run): a warm-up cycle and 12 cycles of 640 ps whose source offsets lie near the middle of codes of the committed tt fit, from code 0 to code 16, so that the word changes every cycle. The capture edge, the words settled before the falling edge and the latency come from Bench.check_retime, as in the block fit. The check fails unless the flops capture on the falling edge of ref_clk with the latency that RETIME_LATENCY gives that edge (1 cycle), the falling edge lying half a reference period before the logic's rising edge ("Akita-forward architecture", Blocks). On the clean tree of commit cf3199d, `make retime-check` measured the falling edge, 21.80 ps from ref_clk to q and 1 cycle of latency, with no word left out, in 59 s of CPU and wall time (53 s in an earlier run of the same script on a less loaded machine). With the patch applied to a copy of that tree, `python3 benches/retime_check.py` measured the rising edge and 2 cycles, printed "retime: capture on the rising edge of ref_clk, the falling edge expected" and exited 1, in 51 s.
+The [[fault]] entry in signoff/parts/model.toml runs a short bench of its own, `make retime-check` (benches/retime_check.py), rather than a row of the specification. It builds the tt header and netlist as `--corner tt` does, in build/retime_check, and runs one TDC deck of this bench (Bench.tdc_run): a warm-up cycle and 12 cycles of 640 ps whose source offsets lie near the middle of codes of the committed tt fit, from code 0 to code 16, so that the word changes every cycle. The capture edge, the words settled before the falling edge and the latency come from Bench.check_retime, as in the block fit. The check fails unless the flops capture on the falling edge of ref_clk with the latency that RETIME_LATENCY gives that edge (1 cycle), the falling edge lying half a reference period before the logic's rising edge ("Akita-forward architecture", Blocks). On the clean tree of commit cf3199d, `make retime-check` measured the falling edge, 21.80 ps from ref_clk to q and 1 cycle of latency, with no word left out, in 59 s of CPU and wall time (53 s in an earlier run of the same script on a less loaded machine). With the patch applied to a copy of that tree, `python3 benches/retime_check.py` measured the rising edge and 2 cycles, printed "retime: capture on the rising edge of ref_clk, the falling edge expected" and exited 1, in 51 s. In `signoff run signoff/akita.toml --only faults -j 2` on commit c60c7da, the check passed on signoff's clean copy in 52 s and failed on the patched one with the same lines in 56 s. That signoff run was stopped in the whole clean spec check that it began next for the other faults, so it gave no verdict.
 
 Before that short bench the entry expected the row lock_time to fail, which ran the whole model bench again at the four corners (about 32 CPU-minutes in the CI run of bccbb97, "Akita-forward architecture", Verification), and first it expected bandwidth_high, from the runs in the table below, made before the fine bank went to 6.5 fins a code and the fine code got its error feedback in lock. In the whole CI run of d82678e the patched model locked at none of the four corners: at tt the pull-in stays in a limit cycle, the fine code swinging between 69 and 74 and the phase error between -3 and +3 codes, until its 1000 cycles run out and the band search starts again (trace of that run, state 4 from 2.8 to 6.7 µs). An extra cycle of latency in a pull-in loop set for a fast acquisition leaves it too little phase margin. The bench then stopped at the lock time without any figure, and signoff counts a bench that exits with an error as a crash, not a catch. The bench now prints lock_time_us even without lock, as the span of the run after the release, a bound that the lock time exceeds (9.998 µs, against the row's 5 µs), and prints no bandwidth, peaking or jitter, whose rows then have no figure and fail. Runs of the model top alone (`benches/model_bench.py --params`) on the patched fits of that CI run at tt and ff printed lock_time_us = 9.998 and exited 0; on the clean tt fit it printed 4.098 µs, 10.553 MHz, 0.629 dB, 1.424 ps. The whole bench was not rerun on the patched circuit.
 
