@@ -163,8 +163,13 @@ module akita_logic (
     logic [13:0]           step_product;
     logic [7:0]            step_estimate;
     logic [22:0]           preset_counts;
-    logic [31:0]           kp_product;
-    logic [31:0]           ki_product;
+    logic                  gain_begun;
+    logic [26:0]           kp_sum;
+    logic [26:0]           ki_sum;
+    logic [27:0]           kp_product;
+    logic [27:0]           ki_product;
+    logic [27:0]           kp_rounded;
+    logic [27:0]           ki_rounded;
     logic [31:0]           inverse_product;
 
     assign presets = band_override && integrator_override;
@@ -341,9 +346,13 @@ module akita_logic (
         end
     end
 
-    // gains follow 1/g as it leaves the divider
-    assign kp_product = 32'(quotient[15:0]) * KP_PER_INVERSE + 32'd32768;
-    assign ki_product = 32'(quotient[15:0]) * KI_PER_INVERSE + 32'd32768;
+    // Kp and Ki are built up from 1/g one quotient bit a cycle, as the divider shifts it in, so the
+    // sums hold the product of the bits so far. A quotient saturated at the start of GAIN (all ones)
+    // comes out in GAIN's first cycle, before any bit, and its gains round to the constants themselves.
+    assign kp_product = {kp_sum, 1'b0} + (quotient[0] ? 28'(KP_PER_INVERSE) : 28'd0);
+    assign ki_product = {ki_sum, 1'b0} + (quotient[0] ? 28'(KI_PER_INVERSE) : 28'd0);
+    assign kp_rounded = kp_product + 28'd32768;
+    assign ki_rounded = ki_product + 28'd32768;
     assign inverse_product = 32'(kp_value) * INVERSE_PER_KP + 32'd32;
 
     // band hop near either end of the fine range, fine and integrator moved by H in the same cycle.
@@ -509,11 +518,17 @@ module akita_logic (
             trim_g <= '0;
             g_pending <= 1'b0;
             band_step <= '0;
+            gain_begun <= 1'b0;
+            kp_sum <= '0;
+            ki_sum <= '0;
             based <= 1'b0;
             measured <= 1'b0;
             measured_band <= '0;
         end else begin
             timer <= timer + 1'b1;
+            gain_begun <= state == GAIN;
+            kp_sum <= (state == GAIN) ? 27'(kp_product) : '0;
+            ki_sum <= (state == GAIN) ? 27'(ki_product) : '0;
             if (rebase)
                 based <= 1'b1;
 
@@ -609,8 +624,9 @@ module akita_logic (
                 GAIN:
                     if (divide_done) begin
                         inverse <= quotient[15:0];
-                        kp_trim <= (kp_product[31:28] != '0) ? 12'd4095 : 12'(kp_product >> 16);
-                        ki_trim <= (ki_product[31:28] != '0) ? 12'd4095 : 12'(ki_product >> 16);
+                        // both products stay below 2^28, so the limit of 4095 never acts
+                        kp_trim <= gain_begun ? kp_rounded[27:16] : 12'(KP_PER_INVERSE);
+                        ki_trim <= gain_begun ? ki_rounded[27:16] : 12'(KI_PER_INVERSE);
                         g_pending <= 1'b1;
                         state <= (band_override || !reading_fits) ? TRACK : STEP;
                     end
