@@ -1,9 +1,10 @@
 .PHONY: logic-compare
 
-# the divider, band-step meter, trim and the whole loop against their earlier RTL over seeded random cycles
+# the divider, band-step meter, trim, register block and the whole loop against their earlier RTL over seeded
+# random cycles
 COMPARE_CYCLES ?= 3000000
 COMPARE_SEED ?= 7
-COMPARE_MODULES := divider band_step_meter loop_trim
+COMPARE_MODULES := divider band_step_meter loop_trim akita_regs
 
 # the whole loop runs about 3,000 cycles a second in Icarus
 LOOP_COMPARE_CYCLES ?= 1000000

@@ -168,9 +168,10 @@ module akita_logic (
     logic [26:0]           ki_sum;
     logic [27:0]           kp_product;
     logic [27:0]           ki_product;
-    logic [27:0]           kp_rounded;
-    logic [27:0]           ki_rounded;
+    logic [11:0]           kp_rounded;
+    logic [11:0]           ki_rounded;
     logic [31:0]           inverse_product;
+    logic [16:0]           steps_product;
 
     assign presets = band_override && integrator_override;
     assign ratio_ok = ratio_p == 3'd4 || ratio_p == 3'd5 || (ratio_p == 3'd6 && ratio_s == 2'd0);
@@ -325,7 +326,10 @@ module akita_logic (
             preset_counts = (quotient > 24'(MIDDLE)) ? '0 : MIDDLE - 23'(quotient);
     end
 
-    // the one divider serves the preset, 1/g and g in turn
+    // the one divider serves the preset, 1/g and g in turn, and one product of the step count serves
+    // the last two (610 is twice 305)
+    assign steps_product = 17'(slope_steps) * 17'd305;
+
     always_comb begin
         numerator = '0;
         denominator = '0;
@@ -335,13 +339,13 @@ module akita_logic (
             denominator = (spread <= 0) ? 16'd1 : 16'(spread);
         end else if (state == TRIM) begin
             // a pair gives 610 g per quarter code of step
-            numerator = 40'(slope_steps) * 40'd610 << 12;
+            numerator = 40'(steps_product) << 13;
             denominator = 16'(slope_sum);
             divide_bits = 5'd16;
         end else begin
             // halved on both sides to keep the denominator in 16 bits
             numerator = 40'(slope_sum) << 10;
-            denominator = 16'(slope_steps) * 16'd305;
+            denominator = 16'(steps_product);
             divide_bits = 5'd12;
         end
     end
@@ -351,8 +355,8 @@ module akita_logic (
     // comes out in GAIN's first cycle, before any bit, and its gains round to the constants themselves.
     assign kp_product = {kp_sum, 1'b0} + (quotient[0] ? 28'(KP_PER_INVERSE) : 28'd0);
     assign ki_product = {ki_sum, 1'b0} + (quotient[0] ? 28'(KI_PER_INVERSE) : 28'd0);
-    assign kp_rounded = kp_product + 28'd32768;
-    assign ki_rounded = ki_product + 28'd32768;
+    assign kp_rounded = 12'((kp_product + 28'd32768) >> 16);
+    assign ki_rounded = 12'((ki_product + 28'd32768) >> 16);
     assign inverse_product = 32'(kp_value) * INVERSE_PER_KP + 32'd32;
 
     // band hop near either end of the fine range, fine and integrator moved by H in the same cycle.
@@ -625,8 +629,8 @@ module akita_logic (
                     if (divide_done) begin
                         inverse <= quotient[15:0];
                         // both products stay below 2^28, so the limit of 4095 never acts
-                        kp_trim <= gain_begun ? kp_rounded[27:16] : 12'(KP_PER_INVERSE);
-                        ki_trim <= gain_begun ? ki_rounded[27:16] : 12'(KI_PER_INVERSE);
+                        kp_trim <= gain_begun ? kp_rounded : 12'(KP_PER_INVERSE);
+                        ki_trim <= gain_begun ? ki_rounded : 12'(KI_PER_INVERSE);
                         g_pending <= 1'b1;
                         state <= (band_override || !reading_fits) ? TRACK : STEP;
                     end

@@ -71,7 +71,7 @@ module akita_regs (
 
     logic [STATUS_WIDTH-1:0] status_ref;
     logic [STATUS_WIDTH-1:0] status_meta;
-    logic [STATUS_WIDTH-1:0] status_bus;
+    logic [STATUS_WIDTH-1:0] status_inverted;
     logic [3:0]  state_read;
     logic        locked_read;
     logic        lock_lost_read;
@@ -146,21 +146,22 @@ module akita_regs (
 
     assign lock_lost_clear = clear_sync[2] != clear_sync[1];
 
-    // status into the bus domain, two flops a bit
+    // status into the bus domain, two flops a bit. The second flop holds the bit inverted: the kit's
+    // flops have only an inverted output, so a flop that copies another needs an inverter otherwise.
     assign status_ref = {state, locked, lock_lost, error_code, band, fine, band_step, trim_g, kp, ki};
 
     always_ff @(posedge bus_clk or negedge bus_rst_n) begin
         if (!bus_rst_n) begin
             status_meta <= '0;
-            status_bus <= '0;
+            status_inverted <= '1;
         end else begin
             status_meta <= status_ref;
-            status_bus <= status_meta;
+            status_inverted <= ~status_meta;
         end
     end
 
     assign {state_read, locked_read, lock_lost_read, error_read, band_read, fine_read, band_step_read,
-            trim_g_read, kp_read, ki_read} = status_bus;
+            trim_g_read, kp_read, ki_read} = ~status_inverted;
 
     // read data
     always_comb begin

@@ -12,23 +12,24 @@ module edge_counter #(
 
     logic [WIDTH-1:0] binary;
     logic [WIDTH-1:0] binary_next;
-    logic [WIDTH-1:0] gray;
+    logic [WIDTH-1:0] gray_inverted;
     logic [WIDTH-1:0] sampled;
     logic [WIDTH-1:0] captured;
     logic [WIDTH-1:0] rise_sampled;
-    logic [WIDTH-1:0] rise_captured;
+    logic [WIDTH-1:0] rise_captured_inverted;
 
-    // div_clk domain, one bit changes per edge
+    // div_clk domain, one bit changes per edge. The Gray register and the second rising-edge flop hold
+    // their bits inverted, which spares the inverter the kit's inverted-output flops need between two flops.
     assign binary_next = binary + 1'b1;
 
     // reset is released while the dco is stopped, so div_clk is quiet then
     always_ff @(posedge div_clk or negedge rst_n) begin
         if (!rst_n) begin
             binary <= '0;
-            gray <= '0;
+            gray_inverted <= '1;
         end else begin
             binary <= binary_next;
-            gray <= binary_next ^ (binary_next >> 1);
+            gray_inverted <= ~(binary_next ^ (binary_next >> 1));
         end
     end
 
@@ -38,7 +39,7 @@ module edge_counter #(
             sampled <= '0;
             captured <= '0;
         end else begin
-            sampled <= gray;
+            sampled <= ~gray_inverted;
             captured <= sampled;
         end
     end
@@ -47,10 +48,10 @@ module edge_counter #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             rise_sampled <= '0;
-            rise_captured <= '0;
+            rise_captured_inverted <= '1;
         end else begin
-            rise_sampled <= gray;
-            rise_captured <= rise_sampled;
+            rise_sampled <= ~gray_inverted;
+            rise_captured_inverted <= ~rise_sampled;
         end
     end
 
@@ -63,6 +64,6 @@ module edge_counter #(
     endfunction
 
     assign count = binary_of(captured);
-    assign rise_count = binary_of(rise_captured);
+    assign rise_count = binary_of(~rise_captured_inverted);
 
 endmodule

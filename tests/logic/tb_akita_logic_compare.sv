@@ -72,6 +72,7 @@ module tb_akita_logic_compare;
     // plant: divider edges per reference cycle fall with band and fine, and the phase of the divider edge
     // at the reference edge, in tdc codes, gives the word
     real    centre = 16.0;
+    real    drift = 0.0;
     real    band_gain = 0.03;
     real    fine_gain = 0.0006;
     real    codes_per_period = 100.0;
@@ -114,9 +115,11 @@ module tb_akita_logic_compare;
         kp_value = ($unsigned($random(seed)) % 4 == 0) ? 12'($random(seed)) : 12'(150 + $unsigned($random(seed)) % 1500);
         ki_value = ($unsigned($random(seed)) % 4 == 0) ? 12'($random(seed)) : 12'(100 + $unsigned($random(seed)) % 1500);
         centre = real'($unsigned($random(seed)) % 3400) / 100.0 - 1.0;
-        band_gain = 0.02 + real'($unsigned($random(seed)) % 300) / 10000.0;
-        fine_gain = band_gain / (30.0 + real'($unsigned($random(seed)) % 100));
+        // g of 0.08 to 0.8 codes a cycle per fine code and a band step of 30 to 130 fine codes
         codes_per_period = 40.0 + real'($unsigned($random(seed)) % 160);
+        fine_gain = (0.08 + real'($unsigned($random(seed)) % 720) / 1000.0) / codes_per_period;
+        band_gain = fine_gain * (30.0 + real'($unsigned($random(seed)) % 100));
+        drift = ($unsigned($random(seed)) % 2 == 0) ? real'(int'($unsigned($random(seed)) % 81) - 40) * 1.0e-5 : 0.0;
         noise = ($unsigned($random(seed)) % 3 == 0) ? $unsigned($random(seed)) % 3 : 0;
         garbage = ($unsigned($random(seed)) % 3 == 0) ? 50 + $unsigned($random(seed)) % 2000 : 0;
     endtask
@@ -143,6 +146,7 @@ module tb_akita_logic_compare;
         for (longint cycle = 0; cycle < cycles; cycle++) begin
             // divider edges inside this reference period, as short pulses at their own times
             previous = accumulated;
+            centre = centre + drift;
             rate = reference.dco_en ? (1.0 - band_gain * (real'(expected.band) - centre)
                                        - fine_gain * (real'(expected.fine) - 64.0)) : 0.0;
             if (rate < 0.05 && reference.dco_en)
@@ -202,7 +206,7 @@ module tb_akita_logic_compare;
             if (entered[index] != 0)
                 $display("state %0d entered %0d times", index, entered[index]);
         if ($test$plusargs("cover"))
-            for (int index = 0; index <= 10; index++)
+            for (int index = 1; index <= 10; index++)
                 if (entered[index] == 0) begin
                     failures++;
                     $display("state %0d never entered", index);

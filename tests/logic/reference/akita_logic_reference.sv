@@ -1,4 +1,4 @@
-// akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier divider, trim and meter of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
+// akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier edge counter, divider, trim and meter of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
 `timescale 1ns / 1ps
 
 module akita_logic_reference (
@@ -171,7 +171,7 @@ module akita_logic_reference (
     assign presets = band_override && integrator_override;
     assign ratio_ok = ratio_p == 3'd4 || ratio_p == 3'd5 || (ratio_p == 3'd6 && ratio_s == 2'd0);
 
-    edge_counter #(.WIDTH(WIDTH)) counter (
+    edge_counter_reference #(.WIDTH(WIDTH)) counter (
         .div_clk    (div_clk),
         .ref_clk    (ref_clk),
         .rst_n      (rst_n),
