@@ -60,7 +60,47 @@ OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_
 
 ## Logic size
 
-The logic size is the cell count of akita_top in the flow's synthesis report (synth_stat.txt in the run's reports, the cells of akita_top after abc's area mapping), before placement adds taps, buffers and repair cells. The flow run of Results gave 8,646 cells, 733 of them flip-flops, against 10,313 for commit c290e65. The size row's limit of 6,000 cells is not met.
+The logic size is the cell count of akita_top in the flow's synthesis report (synth_stat.txt in the run's reports, the cells of akita_top after abc's area mapping), before placement adds taps, buffers and repair cells. The flow run of Results gave 9,245 cells, 800 of them flip-flops, against 10,095 cells and 745 flip-flops for the flow's synthesis of commit cf3199d. Commit a6124c6 had 8,646 cells, before the end bands counted at their own fine end, HOLD's direct reset and the band-step estimate from the counts were added. The size row's limit of 6,000 cells is not met.
+
+| Step | Commit | Cells |
+|---|---|---|
+| before this step | cf3199d | 10,095 |
+| Kp and Ki built up during the division of 1/g | 58fc394 | 9,435 |
+| one product of the step count, flops held inverted where one flop copies another | 848eb11 | 9,245 |
+
+The counts come from the flow's synthesis step alone (`flow/run_flow.sh RUN synth` on a copy of the RTL), which gives the same count as the whole run. abc's area mapping moves by about 100 cells with changes that leave the logic as it was: the rounding of Kp and Ki written as a 12-bit slice gives 9,245 cells, and written as a 28-bit sum of which 12 bits are used 9,323.
+
+Every module keeps its ports, and akita_top gives the same outputs in every cycle:
+
+- Kp and Ki are no longer two constant products of the 16-bit 1/g. Each is summed from the quotient bits as the divider shifts them in during GAIN (sum = 2·sum + bit·2703, and 2621 for Ki), and rounded when the division ends. A quotient saturated at the start ends in GAIN's first cycle and takes the gains of 0xffff, which round to 2703 and 2621. Neither product reaches 2^28, so the limit of 4095 never acted and is gone.
+- The two divisions after the trim take one product of the step count, 305·ΣD, as the denominator of g and, shifted once more, as the numerator of 1/g (610·ΣD).
+- Every asynchronous-reset flop of the kit (DFFASRHQNx1) has only an inverted output, so a flop that copies another flop needed an inverter between them. The second flop of the status synchroniser, the div_clk Gray register and the second flop of the rising-edge count chain now hold their bits inverted. The falling-edge chain keeps its form, since the fault entry logic_count_rising_edge patches those lines.
+
+To find what is left, each expression of commit cf3199d was replaced by zero in a copy and the copy synthesised. The drop is an upper bound of what a new form of it can save, because the logic behind it folds away as well.
+
+| Expression at commit cf3199d | Drop in cells |
+|---|---|
+| Kp and Ki as products of 1/g | 1,354 |
+| the PI filter's two products Kp·e and Ki·e with their adders | 1,083 |
+| the first reading's trial, (c_fast - c_slow)·77·1/g | 721 |
+| the preset's numerator, H'·distance | 627 |
+| the band-step estimate, spread times the constant of N | 604 |
+| 1/g from kp_value with the gain override | 268 |
+| the integrator preset from the quotient | 239 |
+
+Most of what is left is arithmetic that the sequencer needs within one cycle of an event. The trial is taken in the cycle that pull-in ends, from kp_value of that same cycle when the gains are overridden, and the preset's numerator and the band-step estimate in the cycle after the last count of the search. A trial built over several cycles would need kp_value to hold still, which the register block does not enforce, and the counts behind the other two exist only one cycle before they are used, so none of these became serial. The two sums added 55 flip-flops, and the status word, the configuration registers and their synchronisers, which the bus reads, leave few to remove.
+
+Forms that were tried and not taken, with the flattened count against the RTL they started from:
+
+| Trial | Cells | Against |
+|---|---|---|
+| radix-4 Booth products in the PI filter | 9,389 | 9,435 |
+| one multiplier shared by the trial and the preset's numerator | 9,541 | 9,435 |
+| the Kp and Ki sums kept in kp_trim and ki_trim with 15 low bits each | 9,334 | 9,235 |
+| the integrator and fine, or the divider's partial remainder, held inverted | 9,281 and 9,259 | 9,134 |
+| SYNTH_OPERATIONS_ARGS of -booth, of -booth -arith_tree, and of -nofsm, each of which drops the flow's Kogge-Stone carry map for Yosys's own | 10,379, 10,421 and 9,990 | 10,095 |
+
+The step before, at commit a6124c6, restructured the divider, the band-step meter and the trim.
 
 | Module | Commit ea97233 | Commit a6124c6 |
 |---|---|---|
@@ -70,7 +110,7 @@ The logic size is the cell count of akita_top in the flow's synthesis report (sy
 | the rest of akita_top | 6,695 | 6,803 |
 | akita_top | 12,178 | 10,760 |
 
-The table counts each module in a synthesis of akita_top that keeps these modules apart (the flow's synthesis with SYNTH_HIERARCHICAL=1 and the modules in SYNTH_KEEP_MODULES), so a module's inputs that the sequencer drives with constants are not simplified, and the sums exceed the flattened counts. The rest of akita_top did not change between the two commits, so its two counts show how far abc's mapping moves by itself (about 100 cells). With the divider, the band-step meter and the trim all left as black boxes (SYNTH_BLACKBOXES), the flattened synthesis of the rest has 6,460 cells on its own, so the limit cannot be met by these three modules. The rest is mostly the PI filter (about 1,550 cells), the sequencer with the edge counter, phase detector and lock detector (about 3,900) and the register block (727).
+The table counts each module in a synthesis of akita_top that keeps these modules apart (the flow's synthesis with SYNTH_HIERARCHICAL=1 and the modules in SYNTH_KEEP_MODULES), so a module's inputs that the sequencer drives with constants are not simplified, and the sums exceed the flattened counts. The rest of akita_top did not change between the two commits, so its two counts show how far abc's mapping moves by itself (about 100 cells). At that commit, with the divider, the band-step meter and the trim all left as black boxes (SYNTH_BLACKBOXES), the flattened synthesis of the rest had 6,460 cells on its own, so the limit cannot be met by these three modules. The rest was mostly the PI filter (about 1,550 cells), the sequencer with the edge counter, phase detector and lock detector (about 3,900) and the register block (727).
 
 The three modules keep their ports and give the same outputs in every cycle:
 
@@ -88,29 +128,37 @@ tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_tri
 
 `make logic-compare` (3 million cycles a module, seed 7) on commit a6124c6 found no difference. The divider was started 150,348 times (44,975 of them saturated), the meter ended 8,601 readings (7,524 from a fine reading, 1,077 from the coarse one alone, 1,209 at step 0 and 214 at 255), and the trim ended 797 runs and chose 6,731 steps, every step from 4 to 32 quarter codes among them. tests/test_logic_compare.py reruns the three comparisons for 300,000, 40,000 and 200,000 cycles at seed 1, and requires a planted difference in a copy of each module (a remainder one too small, a rounding constant of 2047, one weight of 62 in place of 61) to fail. bits of 0 and of 25 to 31 are outside the divider's range and were not compared.
 
+tests/logic/tb_akita_logic_compare.sv runs the whole of akita_logic beside its form of commit cf3199d, which uses the earlier edge counter, divider, trim and meter of tests/logic/reference. A plant closes the loop: divider edges per reference cycle fall linearly with band and fine around a random centre that may drift (so bands hop), g is 0.08 to 0.8 codes a cycle per fine code and the band step 30 to 130 fine codes, the word is the divider edge's phase at the reference edge in 40 to 200 codes a period, with noise of up to ±2 codes and random words in some runs, and the divider edges are pulses at their own times within the period. The configuration inputs change at random while rst_n is low, and while the loop runs in 1 of 20,000 cycles. lock_lost_clear is high in 1 of 64 cycles, and rst_n pulses in 1 of 4,000. tests/logic/tb_akita_regs_compare.sv runs akita_regs beside its form of commit cf3199d with bus_clk at 7 ns and ref_clk at 10 ns, APB transfers with random waits mostly inside the map, ratios near and inside 16 to 24, a status word that changes at random, and pulses of both resets. Every output is compared three times a reference cycle in the loop and twice a 0.5 ns step in the register block.
+
+`make logic-compare` runs both, the loop for 1,000,000 cycles (LOOP_COMPARE_CYCLES) and the register block for 3,000,000 steps of 0.5 ns. Those two runs, made alone with the same arguments at seed 7 on commit 848eb11, found no difference. The loop went through 262 resets and entered SEARCH 330 times, PRESET 210, PULLIN 303, TRIM 246, GAIN 173, STEP 229, TRACK 274, LOCK 64, HOP 31 and ERROR 10 times. The register block took 42,906 reads and 42,653 writes, 23,120 of them with an error response, and 1,425 writes of LOCK_LOST. The divider, meter and trim were not rerun there, since they did not change. tests/test_logic_compare.py reruns the loop for 30,000 cycles and the register block for 400,000 steps at seed 1, and requires a planted difference to fail each: Kp summed with Ki's constant, and the second status flop not inverted.
+
+The logic bench (`python3 benches/logic_bench.py --work DIR`) on commits cf3199d (one job) and 848eb11 (two jobs) printed identical lines for all 425 cases, with no failure and the one listed miss (trim_g0p1080_f75), and differed only in its times. The bring-up bench printed the same lines on both commits.
+
 The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DIR) on commits ea97233 and a6124c6 with the committed fits printed identical lines for all 321 cases, every hop and every summary figure. Only its CPU times differed (96.4 s and 118.0 s). The bring-up bench (`python3 benches/bringup_bench.py`, Verilator) on commit 781a039 printed the same lines with these three modules and with their earlier RTL.
 
 ## Results
 
-The figures come from the run `python3 benches/flow_bench.py --run build/flow` on commit a6124c6 (two threads, the committed settings), outside CI. That commit became 2e2f861 when it was moved onto the main line, which added no file that the flow reads. The run took 1,201 s of wall time beside the logic comparison runs and the logic bench.
+The figures come from the run `python3 benches/flow_bench.py --run /work/runs/flow_logic` on commit 848eb11 (two threads, the committed settings), outside CI. It took 1,277 s of wall time on a machine loaded to about 6 of its 8 cores.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | +0.088 | +0.589 |
-| hold slack (ns) | +0.035 | +0.020 |
-| total power at 250 MHz (mW) | 0.640 | 0.905 |
+| setup slack (ns) | +0.069 | +0.580 |
+| hold slack (ns) | +0.041 | +0.019 |
+| total power at 250 MHz (mW) | 0.697 | 0.987 |
 
-The route had no violations after six passes of the detailed router (1,691 after the first), and the block has 10,409 cells. At the typical library the logic takes 0.694 mW (see Power).
+The route had no violations after six passes of the detailed router (1,539 after the first), and the block has 11,197 cells. At the typical library the logic takes 0.757 mW (see Power).
 
-The flow used 1,797 s of CPU time (flow_cpu_s, user 1,663 s and system 134 s), twice the 15 minutes that "Akita-forward architecture" (Verification) gives the flow bench, which is not met. Detailed routing took 1,237 s of it: 117 s of pin access, 359 s for the first pass, 398 s for the second, 166 s for the third and 138 s for the last, which cleared one violation. Global routing took 281 s, of which pin access took 113 s and the timing repair with the 50 ps setup margin 69 s, the steps before it about 210 s and the steps after detailed routing about 70 s. The fault run below, on the same netlist beside a run of one thread, used 1,567 s, so the CPU time of a run moves by about 15% with the load beside it.
+The flow used 2,344 s of CPU time (flow_cpu_s), 2.6 times the 15 minutes that "Akita-forward architecture" (Verification) gives the flow bench, which is not met. Detailed routing took 1,538 s of it and global routing 410 s, of which pin access took 81 s of wall time and the timing repair with the 50 ps setup margin 78 s. A run of commit cf3199d on the same machine half an hour earlier, under a similar load (the synthesis of 10,095 cells in Logic size), took 1,904 s in detailed routing, 671 s in global routing and 2,941 s in its stages together, so the smaller logic took about a fifth less CPU time under the same load. The run of commit a6124c6 below used 1,797 s on a quieter machine, and the CPU time of one netlist moves by 15% or more with the load beside it.
+
+The earlier run of commit a6124c6 (`--run build/flow`, 8,646 cells after synthesis) gave setup slack of +0.088 ns and hold slack of +0.020 ns, 10,409 cells after the route and 0.694 mW at the typical library. Detailed routing took 1,237 s of its 1,797 s: 117 s of pin access, 359 s for the first pass, 398 s for the second, 166 s for the third and 138 s for the last. Global routing took 281 s.
 
 Two trial runs of the same commit changed the CPU time by less than that spread, and their settings were not taken. With one thread (NUM_CORES=1) the run used 1,603 s (detailed routing 1,179 s) and 1,637 s of wall time, with the same slack, power and cells. With a utilisation of 55% and a placement density of 0.72 it used 1,780 s on two threads (1,011 s of wall time), with 10,212 cells, setup slack of +0.089 ns and hold slack of +0.021 ns.
 
-In the timing repair after global routing the worst setup endpoint was the PI filter's fine code (core.filter.fine[3]), and 31 endpoints stayed inside the 50 ps setup margin, none below zero. The paths of the final database were not read with report_checks.
+In the timing repair of commit a6124c6 after global routing the worst setup endpoint was the PI filter's fine code (core.filter.fine[3]), and 31 endpoints stayed inside the 50 ps setup margin, none below zero. The paths of the final database of either run were not read with report_checks.
 
 ## Power
 
-logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NLDM_LIB_FILES) of the platform, TT at 0.70 V and 25 °C) on the routed block with its extracted parasitics. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), 25 million transitions a second, and the clock nets run at their SDC rates, div_clk at 1 GHz. The report states the rate in each corner's section, and the bench prints it as power_toggles_per_ref_cycle. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW on an earlier netlist, so it is not used. The figure is an estimate: 0.694 mW in the run of Results, of which the clock nets take 40%. The same report gives 0.640 mW with the slow library and 0.905 mW with the fast one (0.77 V).
+logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NLDM_LIB_FILES) of the platform, TT at 0.70 V and 25 °C) on the routed block with its extracted parasitics. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), 25 million transitions a second, and the clock nets run at their SDC rates, div_clk at 1 GHz. The report states the rate in each corner's section, and the bench prints it as power_toggles_per_ref_cycle. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW on an earlier netlist, so it is not used. The figure is an estimate: 0.757 mW in the run of Results, of which the clock nets take 40%. The same report gives 0.697 mW with the slow library and 0.987 mW with the fast one (0.77 V). The run of commit cf3199d named in Results gave 0.764 mW, and that of commit a6124c6 0.694 mW.
 
 ## Fault
 

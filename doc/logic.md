@@ -297,7 +297,8 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
 | make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
 | make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
-| make logic-synth | yosys read_slang and synth -top akita_top | 10,711 generic cells, no problems reported |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs ("Logic flow", section Logic size) | the loop and the register block found no difference on commit 848eb11; the divider, meter and trim were not rerun |
+| make logic-synth | yosys read_slang and synth -top akita_top | 8,728 generic cells on commit 848eb11, no problems reported |
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
@@ -309,7 +310,7 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
-Not run: a gate-level simulation, and the flow of this logic. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 10,711 cells against 9,554 at commit ea97233; the end-band count, the band-step estimate and the first reading's trial account for the growth, and the trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
+Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,728 cells on commit 848eb11 against 9,238 at commit cf3199d and 9,554 at commit ea97233. The trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
 
 ## Co-simulation
 

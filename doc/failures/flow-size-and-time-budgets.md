@@ -4,4 +4,4 @@ After the divider, the band-step meter and the trim were restructured, the flow 
 
 Cause: the three modules took about 2,200 of the 8,646 cells. The flow's synthesis of akita_top with all three as black boxes has 6,460 cells, so no form of these modules brings the logic under 6,000. abc's area mapping for the asap7 cells also counts its inverters: every asynchronous-reset flop (DFFASRHQNx1) has only an inverted output. The flow's time follows its cells: detailed routing took 1,237 s, mostly its first two passes over the whole block (757 s), and pin access ran twice (in global and in detailed routing, 113 s and 117 s).
 
-Fix: none yet. The cells left are in the PI filter, the sequencer with its counters and the register block (Logic flow, Logic size), which the size row still needs reduced. The flow's settings that were tried are in Logic flow, Results.
+Fix: in part. The band search at the range ends, HOLD's direct reset and the band-step estimate later raised the count to 10,095 (commit cf3199d). Kp and Ki summed from the quotient bits during the division, one product of the step count for both divisions after the trim, and flops held inverted where one flop copies another brought it to 9,245 at commit 848eb11, whose flow run used 2,344 s of CPU time on a loaded machine against 2,941 s for commit cf3199d (Logic flow, Results). Neither budget is met. Most of the rest is arithmetic that the sequencer needs within one cycle of an event, and the products and the forms that were tried are listed in Logic flow, Logic size. The flow's settings that were tried are in Logic flow, Results.
