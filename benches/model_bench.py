@@ -7,6 +7,7 @@ build/netlist.
 """
 
 import argparse
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -86,6 +87,10 @@ SEED = 1
 SETTLE_CYCLES = 300
 MEASURE_CYCLES = 4000
 LOCK_WINDOW_US = 10.0
+
+# the agree bench's block fit runs beside the loop's start routine, so two fit threads keep it
+# at three ngspice runs at a time
+FIT_WORKERS = 2
 
 
 
@@ -347,15 +352,26 @@ class Bench:
                 "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_edge": edge,
                 "retime_delay_ps": retime * 1e12}
 
-    def measure(self):
+    def timed(self, part, method):
+        wall = time.time()
+        result = method()
+        print(f"{part}_cpu_s = {self.cpu.get(part, 0.0):.1f}")
+        print(f"{part}_wall_s = {time.time() - wall:.1f}")
+        sys.stdout.flush()
+        return result
+
+    def measure(self, workers=1):
+        """The three parts in turn, or side by side on workers threads, each with its own run folder."""
         values = {"corner": self.corner, "vdd": self.vdd, "temp": self.temp}
-        for part, method in (("dco", self.measure_dco), ("divider", self.measure_divider),
-                             ("tdc", self.measure_tdc)):
-            wall = time.time()
-            values.update(method())
-            print(f"{part}_cpu_s = {self.cpu.get(part, 0.0):.1f}")
-            print(f"{part}_wall_s = {time.time() - wall:.1f}")
-            sys.stdout.flush()
+        parts = (("dco", self.measure_dco), ("divider", self.measure_divider), ("tdc", self.measure_tdc))
+        if workers == 1:
+            for part, method in parts:
+                values.update(self.timed(part, method))
+            return values
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            futures = [pool.submit(self.timed, part, method) for part, method in parts]
+            for future in futures:
+                values.update(future.result())
         return values
 
 
@@ -479,7 +495,7 @@ def main(argv=None):
     if args.agree:
         def fit_blocks():
             bench = Bench(header, netlist, folder, vdd, temp, corner)
-            values = bench.measure()
+            values = bench.measure(FIT_WORKERS)
             comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}"]
             params_path.write_text(params.format_params(values, comment))
             print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")

@@ -28,7 +28,7 @@ HALF_CODE = 1 << 15
 FIRST_RUN = 2
 BUS_HOST_FOLDER = pathlib.Path(__file__).resolve().parents[2] / "rtl"
 
-STEPS = ("phase_step", "frequency_step", "fine_step")
+STEPS = ("phase_step", "frequency_step")
 
 
 # measurements
@@ -278,15 +278,12 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
     print(f"tdc_step_fitted_ps = {(levels[-1] - levels[0]) / (len(levels) - 1):.3f}")
     print(f"tdc_step_line_ps = {start['lsb'] * 1e12:.3f}")
 
-    # steps: 8 LSB of phase, one LSB of period, and the period of one fine code
+    # steps: 8 LSB of phase and one LSB of period
     lsb = start["lsb"]
-    fine_period = loop_bench.N_RATIO * -start["slope_hz_per_code"] / loop_bench.TARGET_HZ ** 2
     steps = {"phase_step": (PHASE_STEP_LSB * lsb, 0.0),
-             "frequency_step": (0.0, FREQUENCY_STEP_LSB * lsb),
-             "fine_step": (0.0, fine_period)}
+             "frequency_step": (0.0, FREQUENCY_STEP_LSB * lsb)}
     print(f"phase_step_ps = {PHASE_STEP_LSB * lsb * 1e12:.3f}")
     print(f"frequency_step_ps = {FREQUENCY_STEP_LSB * lsb * 1e12:.3f}")
-    print(f"fine_step_ps = {fine_period * 1e12:.3f}")
 
     # the step falls on reference edge PRE_CYCLES + 1 of the run, counting the load edge as 0
     count = PRE_CYCLES + COMPARED_CYCLES + 1
