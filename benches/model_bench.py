@@ -88,8 +88,8 @@ SETTLE_CYCLES = 300
 MEASURE_CYCLES = 4000
 LOCK_WINDOW_US = 10.0
 
-# the agree bench's block fit runs beside the loop's start routine, so two fit threads keep it
-# at three ngspice runs at a time
+# the agree bench's block fit runs beside the loop's start routine and then beside the two step
+# runs, which wait until one fit part is left, so the bench has at most three ngspice runs at a time
 FIT_WORKERS = 2
 
 
@@ -360,16 +360,25 @@ class Bench:
         sys.stdout.flush()
         return result
 
-    def measure(self, workers=1):
-        """The three parts in turn, or side by side on workers threads, each with its own run folder."""
+    def measure(self, workers=1, narrowed=None):
+        """The three parts in turn, or side by side on workers threads, each with its own run folder.
+        narrowed, an Event, is set once at most one part is left to run."""
         values = {"corner": self.corner, "vdd": self.vdd, "temp": self.temp}
         parts = (("dco", self.measure_dco), ("divider", self.measure_divider), ("tdc", self.measure_tdc))
         if workers == 1:
+            if narrowed is not None:
+                narrowed.set()
             for part, method in parts:
                 values.update(self.timed(part, method))
             return values
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
             futures = [pool.submit(self.timed, part, method) for part, method in parts]
+            if narrowed is not None:
+                def finished(_):
+                    if sum(not future.done() for future in futures) <= 1:
+                        narrowed.set()
+                for future in futures:
+                    future.add_done_callback(finished)
             for future in futures:
                 values.update(future.result())
         return values
@@ -493,9 +502,9 @@ def main(argv=None):
     params_path = folder / "model_params.txt"
 
     if args.agree:
-        def fit_blocks():
+        def fit_blocks(narrowed):
             bench = Bench(header, netlist, folder, vdd, temp, corner)
-            values = bench.measure(FIT_WORKERS)
+            values = bench.measure(FIT_WORKERS, narrowed)
             comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}"]
             params_path.write_text(params.format_params(values, comment))
             print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")

@@ -75,3 +75,36 @@ def test_workers_bound_the_parts_running_at_once():
 def test_a_failing_part_fails_the_fit(workers, failing):
     with pytest.raises(MeasurementError, match=f"{failing} failed"):
         StubBench(DELAYS, failing).measure(workers)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_narrowed_is_set_once_one_part_is_left(workers):
+    bench = StubBench(DELAYS)
+    narrowed = threading.Event()
+    seen = {}
+
+    def watch():
+        narrowed.wait()
+        seen["running"] = bench.running
+        seen["at"] = time.monotonic()
+
+    watcher = threading.Thread(target=watch)
+    watcher.start()
+    begun = time.monotonic()
+    bench.measure(workers, narrowed)
+    watcher.join()
+    assert seen["running"] <= 1
+    if workers == 2:
+        # the divider and the TDC end after 0.07 s, the DCO after 0.2 s
+        assert 0.06 < seen["at"] - begun < 0.18
+
+
+def test_narrowed_is_not_set_while_two_parts_run():
+    bench = StubBench({"dco": 0.2, "divider": 0.2, "tdc": 0.05})
+    narrowed = threading.Event()
+    thread = threading.Thread(target=bench.measure, args=(2, narrowed))
+    thread.start()
+    time.sleep(0.1)
+    assert not narrowed.is_set()
+    thread.join()
+    assert narrowed.is_set()

@@ -251,17 +251,22 @@ def compare(name, transistor, model_run, step_index, kp):
 
 
 def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_phase_lsb=0.0):
-    """fit() returns the fitted values and the path of their file; it runs beside the presets."""
+    """fit(narrowed) returns the fitted values and the path of their file, and sets the Event narrowed
+    once it is down to one ngspice run at a time. It runs beside the start routine, and the step runs
+    start when both the routine is done and the fit has narrowed."""
     wall = time.time()
     before = os.times()
     folder = pathlib.Path(folder)
     fitted = {}
+    narrowed = threading.Event()
 
     def fit_thread():
         try:
-            fitted["values"], fitted["path"] = fit()
-        except Exception as error:  # reported once the presets are done
+            fitted["values"], fitted["path"] = fit(narrowed)
+        except Exception as error:  # raised on the main thread
             fitted["error"] = error
+        finally:
+            narrowed.set()
 
     worker = threading.Thread(target=fit_thread)
     worker.start()
@@ -270,13 +275,10 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
     loop_bench.write_spiceinit(start_folder)
     loop_bench.link_cosim(start_folder)
     start = loop_bench.prepare(header, netlist, vdd, start_folder, start_phase_lsb)
-    worker.join()
+    narrowed.wait()
     if "error" in fitted:
+        worker.join()
         raise fitted["error"]
-    values, params_path = fitted["values"], fitted["path"]
-    levels = values["tdc_thresholds_ps"]
-    print(f"tdc_step_fitted_ps = {(levels[-1] - levels[0]) / (len(levels) - 1):.3f}")
-    print(f"tdc_step_line_ps = {start['lsb'] * 1e12:.3f}")
 
     # steps: 8 LSB of phase and one LSB of period
     lsb = start["lsb"]
@@ -304,9 +306,16 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
         thread.start()
     for thread in threads:
         thread.join()
+    worker.join()
+    if "error" in fitted:
+        raise fitted["error"]
     for name in STEPS:
         if name in problems:
             raise problems[name]
+    values, params_path = fitted["values"], fitted["path"]
+    levels = values["tdc_thresholds_ps"]
+    print(f"tdc_step_fitted_ps = {(levels[-1] - levels[0]) / (len(levels) - 1):.3f}")
+    print(f"tdc_step_line_ps = {start['lsb'] * 1e12:.3f}")
 
     # the model from each run's own state
     settings = start["settings"]

@@ -4,19 +4,18 @@ The agreement bench compares the fitted models with the transistors on the loop'
 
 ## Runs
 
-At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. Its TDC thresholds are each measured from below and from above and fitted midway, and their mean step is checked against the line's stage delay (Model bench, Divider and TDC). The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
+At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. Its DCO part runs on one thread and its divider and TDC parts in turn on another, each in its own run folder with one ngspice thread. Its TDC thresholds are each measured from below and from above and fitted midway, and their mean step is checked against the line's stage delay (Model bench, Divider and TDC). The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
 
-Three transistor runs of the whole loop deck then run side by side, each in its own folder with one ngspice thread and the product logic in d_cosim, preset through its overrides. Each starts from lock and holds the reference clock for 4 cycles after the second reference edge. From the next edge on, the reference source is changed:
+Two transistor runs of the whole loop deck follow side by side. They start once the start routine is done and the block fit is down to its last part, which goes on beside them, so the bench never has more than three ngspice runs at a time. Neither the step runs nor the fit depend on the other, so the figures are those of a bench that runs them in turn. The step runs are each in its own folder with one ngspice thread and the product logic in d_cosim, preset through its overrides. Each starts from lock and holds the reference clock for 4 cycles after the second reference edge. From the next edge on, the reference source is changed:
 
 | Run | Change of the reference source | Size at the corner | Gates |
 |---|---|---|---|
 | phase_step | every later edge moved later | 8 TDC steps | agree.phase_step_error_pct |
 | frequency_step | every later period longer | one TDC step, so the phase drifts one code a cycle | agree.frequency_step_error_pct |
-| fine_step | every later period longer | N times the DCO's period change for one fine code | nothing, printed only |
 
-The TDC step is the one measured by the start routine, from the line's stage delay. The bench prints it beside the mean step of the fitted thresholds (tdc_step_line_ps and tdc_step_fitted_ps). No switch in the product serves the test, since only the bench's source moves.
+The TDC step is the one measured by the start routine, from the line's stage delay. The bench prints it beside the mean step of the fitted thresholds (tdc_step_line_ps and tdc_step_fitted_ps). No switch in the product serves the test, since only the bench's source moves. Up to commit cf3199d the bench made a third run, a step of the period by N times the DCO's period change for one fine code, which gated no row and took a third of the bench's CPU, so it was dropped. Its figure (fine_step_error_pct) stands in the older records below.
 
-Every transient run of the whole loop deck (the start routine's open-loop and edge runs and the three step runs) is written by the loop bench's deck and uses its solver, KLU (`.options method=trap klu`, SOLVER in benches/loop_bench.py). The decks of the block fit use ngspice's default sparse solver. The second attempt at ss_wire2 below shows it: its decks (phase_step/loop.sp and the two others) carry that option, and ngspice logged "Using KLU as Direct Linear Solver". The agree bench has used KLU since it was added in 88a3463, so every agree figure recorded below comes from KLU runs, and no run of the step decks without KLU was made to compare.
+Every transient run of the whole loop deck (the start routine's open-loop and edge runs and the step runs) is written by the loop bench's deck and uses its solver, KLU (`.options method=trap klu`, SOLVER in benches/loop_bench.py). The decks of the block fit use ngspice's default sparse solver. The second attempt at ss_wire2 below shows it: its decks (phase_step/loop.sp and the two others) carry that option, and ngspice logged "Using KLU as Direct Linear Solver". The agree bench has used KLU since it was added in 88a3463, so every agree figure recorded below comes from KLU runs, and no run of the step decks without KLU was made to compare.
 
 ## Model from the run's own state
 
