@@ -114,3 +114,28 @@ The whole `.ci/run` of commit 61d4c36 on a clean clone, with the TDC fit from se
 | ss_wire2 | 8.50 | 15.83 | 26.72 | 2,005 |
 
 The revised fit mends ss_wire2 and ss and improves ff, but the phase step at tt, 14.69% with the earlier fit, now misses the row by 0.94 points, as the run at a start phase of 0.1 LSB at tt did (22.03%). The fit gives the model the midpoint of each threshold's two values, while the transistor TDC's flops remember their previous word (3 to 5 ps at tt), so the transistor loop settles a few ps further from zero than the model after the step. This is the second recorded attempt on the agreement rows. The row stands in the pending list with this figure; the next attempt is a model TDC that carries both thresholds of each code.
+
+### Third attempt at tt: a TDC model with memory
+
+The third attempt gave the model's TDC both thresholds of each flop. A flop whose previous bit was 1 switches at its threshold from above, one whose previous bit was 0 at its threshold from below, and early in the same way. The fit wrote both sets into the parameter file. At tt the thresholds from below lie 2.99 to 5.26 ps above those from above (4.19 ps on average) and early's 6.71 ps, so the flops lean toward their previous bit as expected. This model is on the branch tdc-memory (commit 430e68f) and was not merged, for the reasons below.
+
+The bench was first run at tt as it stood, on commit cf3199d with the one-fine-code run still in (`python3 benches/model_bench.py --agree --corner tt --out DIR`). It gave the figures of the CI run of 61d4c36 again. The model side was then rerun alone against this run's transistor results, with the run's fit and the printed thresholds of each side, by a script outside the project.
+
+| Figure | Run on cf3199d | Model side again, midpoints | Model side again, with memory | Whole run with memory (430e68f) |
+|---|---|---|---|---|
+| agree.phase_step_error_pct | 20.94 (row: at most 20) | 20.93 | 22.12 | 22.12 |
+| agree.frequency_step_error_pct | 18.30 | 18.30 | 12.01 | 12.01 |
+| fine_step_error_pct (gates nothing) | 23.80 | | | not run |
+| rms transistor response, phase and frequency step | 22.45 ps, 42.19 ps | | | 22.45 ps, 42.19 ps |
+| model start | the edge before the step, -5.79 ps | | | the edge before the step, -5.79 ps |
+| CPU, wall | 5,193 s, 2,483 s | | | 3,580 s, 1,476 s |
+
+The whole run on 430e68f (`python3 benches/model_bench.py --agree --corner tt --out DIR`) gave the same figures as the model side rerun alone. The memory moves the model's phase-step response in 4 of the 28 cycles only, and the figure grows by 1.2 points, so the row is still missed at tt and the change was kept out of the product. It brings the frequency step's settled level about 4 ps closer to the transistors'. What the per-cycle records show instead is a difference in the DCO's frequency. Over cycles 0 to 4 after the phase step, before the loop's correction has taken hold, the model's divider edge moves ahead of the transistors' by 1.1 to 1.5 ps a cycle (2.5 ps at cycle 1, 6.6 ps at cycle 4), and in the cycle before the step, at fine code 72 in both, it drifts 1.88 ps where the transistors drift 0.76 ps (0.16 ps in the frequency run). At band 8 and fine 72 the fitted DCO model runs at 4.997643 GHz, while the start routine's open-loop run of the whole deck at the same codes gave 4.998772 GHz. The ring in the whole deck is thus 226 ppm faster than the model, which is 0.9 ps a reference cycle, or about 0.2 fine code.
+
+As a diagnosis, the model side was rerun once more with every fitted DCO period scaled by that ratio (4.997643/4.998772). It gave 10.35% for the phase step and 7.91% for the frequency step with the midpoint thresholds, and 11.60% and 5.18% with memory. The scaling is not in the bench and was tried on this one run only. The largest term at tt is therefore the model's DCO frequency at the start code, not the TDC's memory, and the next attempt is a model whose DCO is started at the whole deck's own frequency, from the start routine's open-loop run (failure note on the agreement at tt).
+
+The two transistor runs are the same up to the step edge, yet their divider edges of the step cycle lie 0.60 ps apart. In the frequency run the reference source's ramp at that edge starts 13 ps before the divider edge.
+
+### Cost of the bench
+
+Both runs above ran at tt with other helpers' runs on the machine. The run on cf3199d made three step runs after the block fit, which took 1,265 s in turn (DCO 271 s, divider 32 s, TDC 962 s), and its step runs took 3,585 s of CPU. The run on 430e68f has the present bench, with two step runs that started beside the fit's TDC part once the start routine was done. Its fit wrote the same parameter file as the run on cf3199d apart from the four keys of the TDC's memory, its step runs took 2,150 s of CPU, and the bench took 3,580 s of CPU and 1,476 s of wall time against 5,193 s and 2,483 s.
