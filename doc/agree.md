@@ -102,6 +102,18 @@ They were then made at tt on commit 3101077 with that run-folder fix (b79d081), 
 
 The fitted and line TDC steps of these runs were 6.855 and 6.751 ps, and the start routine's gains g 0.6016, Kp 0.27427, Ki 0.004156. At 0.1 LSB the phase step misses the row at tt. Its per-cycle record shows the model recovering faster than the transistors from cycle 2 on (cycle 4: model -36.7 ps, transistors -43.6 ps), and the transistor loop staying 4 to 10 ps further from zero over cycles 19 to 27 (-7 to -11 ps against -1.5 to -5 ps). The offset is of the size of the TDC flops' hysteresis at tt (4.2 ps on average), which the model does not have. The agreement of the phase step therefore depends on the start phase at tt as R4 foresaw, and a model of the TDC with the measured hysteresis of each threshold is the step that the record points to. The 0.25 LSB run finished its block fit and its three transistor runs, but its model runs did not compile, because the working tree was rebased under the running bench and the testbench on disk then included the shared APB host that the running script did not yet name; the present tree compiles it. It gave no figure. The 0.45 LSB run was not made, since one agree run at a time left no room for it before the end of this work, and it stays in the pending list.
 
+The runs at 0.25 and 0.45 LSB were then made at tt on commit 7c8425f, whose bench and models are those of the present tree, outside CI and one at a time (`python3 benches/model_bench.py --agree --corner tt --start-phase-lsb P --out DIR`), with other helpers' runs on the machine. The 0.1 LSB figures are those of the earlier tree of commit 3101077 above, which was not run again.
+
+| Start phase (LSB) | start phase (ps) | model start | agree.phase_step_error_pct | agree.frequency_step_error_pct | rms transistor response, phase and frequency step | CPU, wall (s) |
+|---|---|---|---|---|---|---|
+| 0 (run of cf3199d above) | 0 | edge before the step, -5.79 ps | 20.94 (row: at most 20) | 18.30 | 22.45 ps, 42.19 ps | 5,193, 2,483 (three step runs) |
+| 0.1 (3101077) | 0.68 | edge before the step, -6.55 ps | 22.03 (row: at most 20) | 15.65 | | 3,311, 1,546 |
+| 0.25 | 1.69 | two edges before the step, -4.28 ps | 20.49 (row: at most 20) | 16.18 | 23.54 ps, 43.06 ps | 3,518, 1,398 |
+| 0.45 | 3.04 | two edges before the step, -5.50 ps | 20.49 (row: at most 20) | 15.78 | 23.16 ps, 41.40 ps | 3,549, 1,460 |
+
+At every start phase the frequency step meets its row and the phase step misses it, by 0.5 to 2.0 points, so the miss at tt is not an accident of one start phase. The diagnostic rerun of the model side with the fitted DCO periods scaled to the whole deck's open-loop frequency (Third attempt at tt) gave 7.89% for the phase step and 7.50% for the frequency step on the 0.25 LSB run's transistor results, against 20.49% and 16.18% as fitted.
+
+
 ### Whole CI run of 61d4c36
 
 The whole `.ci/run` of commit 61d4c36 on a clean clone, with the TDC fit from settled sweep cycles at every corner, gave these figures (phase step, frequency step, one-fine-code step, wall time):
