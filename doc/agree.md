@@ -4,19 +4,18 @@ The agreement bench compares the fitted models with the transistors on the loop'
 
 ## Runs
 
-At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. Its TDC thresholds are each measured from below and from above and fitted midway, and their mean step is checked against the line's stage delay (Model bench, Divider and TDC). The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
+At the start two jobs run side by side. One is the model bench's block fit at the corner (DCO band law and fine law, TDC thresholds, delays and latency), written to model_params.txt. Its DCO part runs on one thread and its divider and TDC parts in turn on another, each in its own run folder with one ngspice thread. Its TDC thresholds are each measured from below and from above and fitted midway, and their mean step is checked against the line's stage delay (Model bench, Divider and TDC). The other is the loop bench's start routine (`loop_bench.prepare`): the presets for 5.0 GHz from DCO runs, the TDC step from a short run of the line, the gains that the trim would set from this corner's g (Kp = 0.165/g, Ki = 0.0025/g), one open-loop run of the whole deck that corrects the fine preset, and one run with the reference held after its first edge that places the second reference edge at the wanted start phase (zero unless `--start-phase-lsb` is given).
 
-Three transistor runs of the whole loop deck then run side by side, each in its own folder with one ngspice thread and the product logic in d_cosim, preset through its overrides. Each starts from lock and holds the reference clock for 4 cycles after the second reference edge. From the next edge on, the reference source is changed:
+Two transistor runs of the whole loop deck follow side by side. They start once the start routine is done and the block fit is down to its last part, which goes on beside them, so the bench never has more than three ngspice runs at a time. Neither the step runs nor the fit depend on the other, so the figures are those of a bench that runs them in turn. The step runs are each in its own folder with one ngspice thread and the product logic in d_cosim, preset through its overrides. Each starts from lock and holds the reference clock for 4 cycles after the second reference edge. From the next edge on, the reference source is changed:
 
 | Run | Change of the reference source | Size at the corner | Gates |
 |---|---|---|---|
 | phase_step | every later edge moved later | 8 TDC steps | agree.phase_step_error_pct |
 | frequency_step | every later period longer | one TDC step, so the phase drifts one code a cycle | agree.frequency_step_error_pct |
-| fine_step | every later period longer | N times the DCO's period change for one fine code | nothing, printed only |
 
-The TDC step is the one measured by the start routine, from the line's stage delay. The bench prints it beside the mean step of the fitted thresholds (tdc_step_line_ps and tdc_step_fitted_ps). No switch in the product serves the test, since only the bench's source moves.
+The TDC step is the one measured by the start routine, from the line's stage delay. The bench prints it beside the mean step of the fitted thresholds (tdc_step_line_ps and tdc_step_fitted_ps). No switch in the product serves the test, since only the bench's source moves. Up to commit cf3199d the bench made a third run, a step of the period by N times the DCO's period change for one fine code, which gated no row and took a third of the bench's CPU, so it was dropped. Its figure (fine_step_error_pct) stands in the older records below.
 
-Every transient run of the whole loop deck (the start routine's open-loop and edge runs and the three step runs) is written by the loop bench's deck and uses its solver, KLU (`.options method=trap klu`, SOLVER in benches/loop_bench.py). The decks of the block fit use ngspice's default sparse solver. The second attempt at ss_wire2 below shows it: its decks (phase_step/loop.sp and the two others) carry that option, and ngspice logged "Using KLU as Direct Linear Solver". The agree bench has used KLU since it was added in 88a3463, so every agree figure recorded below comes from KLU runs, and no run of the step decks without KLU was made to compare.
+Every transient run of the whole loop deck (the start routine's open-loop and edge runs and the step runs) is written by the loop bench's deck and uses its solver, KLU (`.options method=trap klu`, SOLVER in benches/loop_bench.py). The decks of the block fit use ngspice's default sparse solver. The second attempt at ss_wire2 below shows it: its decks (phase_step/loop.sp and the two others) carry that option, and ngspice logged "Using KLU as Direct Linear Solver". The agree bench has used KLU since it was added in 88a3463, so every agree figure recorded below comes from KLU runs, and no run of the step decks without KLU was made to compare.
 
 ## Model from the run's own state
 
@@ -103,6 +102,18 @@ They were then made at tt on commit 3101077 with that run-folder fix (b79d081), 
 
 The fitted and line TDC steps of these runs were 6.855 and 6.751 ps, and the start routine's gains g 0.6016, Kp 0.27427, Ki 0.004156. At 0.1 LSB the phase step misses the row at tt. Its per-cycle record shows the model recovering faster than the transistors from cycle 2 on (cycle 4: model -36.7 ps, transistors -43.6 ps), and the transistor loop staying 4 to 10 ps further from zero over cycles 19 to 27 (-7 to -11 ps against -1.5 to -5 ps). The offset is of the size of the TDC flops' hysteresis at tt (4.2 ps on average), which the model does not have. The agreement of the phase step therefore depends on the start phase at tt as R4 foresaw, and a model of the TDC with the measured hysteresis of each threshold is the step that the record points to. The 0.25 LSB run finished its block fit and its three transistor runs, but its model runs did not compile, because the working tree was rebased under the running bench and the testbench on disk then included the shared APB host that the running script did not yet name; the present tree compiles it. It gave no figure. The 0.45 LSB run was not made, since one agree run at a time left no room for it before the end of this work, and it stays in the pending list.
 
+The runs at 0.25 and 0.45 LSB were then made at tt on commit 7c8425f, whose bench and models are those of the present tree, outside CI and one at a time (`python3 benches/model_bench.py --agree --corner tt --start-phase-lsb P --out DIR`), with other helpers' runs on the machine. The 0.1 LSB figures are those of the earlier tree of commit 3101077 above, which was not run again.
+
+| Start phase (LSB) | start phase (ps) | model start | agree.phase_step_error_pct | agree.frequency_step_error_pct | rms transistor response, phase and frequency step | CPU, wall (s) |
+|---|---|---|---|---|---|---|
+| 0 (run of cf3199d above) | 0 | edge before the step, -5.79 ps | 20.94 (row: at most 20) | 18.30 | 22.45 ps, 42.19 ps | 5,193, 2,483 (three step runs) |
+| 0.1 (3101077) | 0.68 | edge before the step, -6.55 ps | 22.03 (row: at most 20) | 15.65 | | 3,311, 1,546 |
+| 0.25 | 1.69 | two edges before the step, -4.28 ps | 20.49 (row: at most 20) | 16.18 | 23.54 ps, 43.06 ps | 3,518, 1,398 |
+| 0.45 | 3.04 | two edges before the step, -5.50 ps | 20.49 (row: at most 20) | 15.78 | 23.16 ps, 41.40 ps | 3,549, 1,460 |
+
+At every start phase the frequency step meets its row and the phase step misses it, by 0.5 to 2.0 points, so the miss at tt is not an accident of one start phase. The diagnostic rerun of the model side with the fitted DCO periods scaled to the whole deck's open-loop frequency (Third attempt at tt) gave 7.89% for the phase step and 7.50% for the frequency step on the 0.25 LSB run's transistor results, against 20.49% and 16.18% as fitted.
+
+
 ### Whole CI run of 61d4c36
 
 The whole `.ci/run` of commit 61d4c36 on a clean clone, with the TDC fit from settled sweep cycles at every corner, gave these figures (phase step, frequency step, one-fine-code step, wall time):
@@ -115,3 +126,28 @@ The whole `.ci/run` of commit 61d4c36 on a clean clone, with the TDC fit from se
 | ss_wire2 | 8.50 | 15.83 | 26.72 | 2,005 |
 
 The revised fit mends ss_wire2 and ss and improves ff, but the phase step at tt, 14.69% with the earlier fit, now misses the row by 0.94 points, as the run at a start phase of 0.1 LSB at tt did (22.03%). The fit gives the model the midpoint of each threshold's two values, while the transistor TDC's flops remember their previous word (3 to 5 ps at tt), so the transistor loop settles a few ps further from zero than the model after the step. This is the second recorded attempt on the agreement rows. The row stands in the pending list with this figure; the next attempt is a model TDC that carries both thresholds of each code.
+
+### Third attempt at tt: a TDC model with memory
+
+The third attempt gave the model's TDC both thresholds of each flop. A flop whose previous bit was 1 switches at its threshold from above, one whose previous bit was 0 at its threshold from below, and early in the same way. The fit wrote both sets into the parameter file. At tt the thresholds from below lie 2.99 to 5.26 ps above those from above (4.19 ps on average) and early's 6.71 ps, so the flops lean toward their previous bit as expected. This model is on the branch tdc-memory (commit 430e68f) and was not merged, for the reasons below.
+
+The bench was first run at tt as it stood, on commit cf3199d with the one-fine-code run still in (`python3 benches/model_bench.py --agree --corner tt --out DIR`). It gave the figures of the CI run of 61d4c36 again. The model side was then rerun alone against this run's transistor results, with the run's fit and the printed thresholds of each side, by a script outside the project.
+
+| Figure | Run on cf3199d | Model side again, midpoints | Model side again, with memory | Whole run with memory (430e68f) |
+|---|---|---|---|---|
+| agree.phase_step_error_pct | 20.94 (row: at most 20) | 20.93 | 22.12 | 22.12 |
+| agree.frequency_step_error_pct | 18.30 | 18.30 | 12.01 | 12.01 |
+| fine_step_error_pct (gates nothing) | 23.80 | | | not run |
+| rms transistor response, phase and frequency step | 22.45 ps, 42.19 ps | | | 22.45 ps, 42.19 ps |
+| model start | the edge before the step, -5.79 ps | | | the edge before the step, -5.79 ps |
+| CPU, wall | 5,193 s, 2,483 s | | | 3,580 s, 1,476 s |
+
+The whole run on 430e68f (`python3 benches/model_bench.py --agree --corner tt --out DIR`) gave the same figures as the model side rerun alone. The memory moves the model's phase-step response in 4 of the 28 cycles only, and the figure grows by 1.2 points, so the row is still missed at tt and the change was kept out of the product. It brings the frequency step's settled level about 4 ps closer to the transistors'. What the per-cycle records show instead is a difference in the DCO's frequency. Over cycles 0 to 4 after the phase step, before the loop's correction has taken hold, the model's divider edge moves ahead of the transistors' by 1.1 to 1.5 ps a cycle (2.5 ps at cycle 1, 6.6 ps at cycle 4), and in the cycle before the step, at fine code 72 in both, it drifts 1.88 ps where the transistors drift 0.76 ps (0.16 ps in the frequency run). At band 8 and fine 72 the fitted DCO model runs at 4.997643 GHz, while the start routine's open-loop run of the whole deck at the same codes gave 4.998772 GHz. The ring in the whole deck is thus 226 ppm faster than the model, which is 0.9 ps a reference cycle, or about 0.2 fine code.
+
+As a diagnosis, the model side was rerun once more with every fitted DCO period scaled by that ratio (4.997643/4.998772). It gave 10.35% for the phase step and 7.91% for the frequency step with the midpoint thresholds, and 11.60% and 5.18% with memory. The scaling is not in the bench and was tried on this one run only. The largest term at tt is therefore the model's DCO frequency at the start code, not the TDC's memory, and the next attempt is a model whose DCO is started at the whole deck's own frequency, from the start routine's open-loop run (failure note on the agreement at tt).
+
+The two transistor runs are the same up to the step edge, yet their divider edges of the step cycle lie 0.60 ps apart. In the frequency run the reference source's ramp at that edge starts 13 ps before the divider edge.
+
+### Cost of the bench
+
+Both runs above ran at tt with other helpers' runs on the machine. The run on cf3199d made three step runs after the block fit, which took 1,265 s in turn (DCO 271 s, divider 32 s, TDC 962 s), and its step runs took 3,585 s of CPU. The run on 430e68f has the present bench, with two step runs that started beside the fit's TDC part once the start routine was done. Its fit wrote the same parameter file as the run on cf3199d apart from the four keys of the TDC's memory, its step runs took 2,150 s of CPU, and the bench took 3,580 s of CPU and 1,476 s of wall time against 5,193 s and 2,483 s.
