@@ -21,9 +21,9 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-### Run of commit 61d4c36
+### Run of commit 30fc301
 
-The whole `.ci/run` of commit 61d4c36 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended its spec check with one row missed that was met before: agree_phase_step at tt, 20.94% against 20 (Agreement bench, Whole CI run of 61d4c36), now in signoff/pending. Every other row met before was met again, and the rows of the DCO revision and the fractional mode are not built yet (pending). Its figures by corner (tt, ss, ff, ss_wire2), from the schematic unless marked model:
+The whole `.ci/run` of commit 30fc301 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF OPEN with exit code 0 in 4,877 s of wall time. Every row met in the CI run of 61d4c36 was met again with the same figure, since no transistor deck, fit or model changed; agree_phase_step at tt still misses (20.94% against 20, pending after three recorded attempts, Agreement bench), and the rows of the DCO revision and the fractional mode are not built yet (pending). Its figures by corner (tt, ss, ff, ss_wire2), from the schematic unless marked model:
 
 | Row | tt | ss | ff | ss_wire2 |
 |---|---|---|---|---|
@@ -36,7 +36,7 @@ The whole `.ci/run` of commit 61d4c36 on a clean clone (empty HOME, shared/ besi
 | Jitter estimate, model (ps rms) | 1.419 | 1.841 | 1.174 | 1.956 |
 | Agreement, phase and frequency step (%) | 20.94 (missed), 18.30 | 10.11, 12.72 | 13.61, 12.74 | 8.50, 15.83 |
 
-The logic bench gave 0 failures of 425 cases with one listed miss (trim_g0p1080_f75, in the pending list), the bring-up bench 0 failures of 9 cases, and the flow bench no route violations, setup slack 0.0934 ns and hold slack 0.0196 ns (worst of slow and fast) and a logic power of 0.764 mW at the typical library with every net toggling 0.1 times a reference cycle (row logic_power, at most 4 mW). The spec check took 4,150 s of wall time, longer than the 75 minutes aimed at for the whole run, mostly because the TDC fit from settled sweep cycles added about 6 CPU-minutes to every block fit of the model and agree benches. The table below is of the earlier run of d3c6823.
+The logic bench gave 0 failures of 425 cases with one listed miss (trim_g0p1080_f75, in the pending list), the bring-up bench 0 failures of 9 cases, and the flow bench of the smaller logic (9,245 cells after synthesis) no route violations, setup slack 0.0693 ns and hold slack 0.0194 ns (worst of slow and fast) and a logic power of 0.757 mW at the typical library with every net toggling 0.1 times a reference cycle (row logic_power, at most 4 mW). The four faults were caught in 505 s. The table below is of the earlier run of d3c6823.
 
 The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit d3c6823 with shared/ beside it and an empty HOME, on a machine of 8 cores with nothing else running. It ended SIGNOFF OPEN: every row was met except the two agreement rows at ss_wire2, which stand in signoff/pending. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
 
@@ -104,7 +104,25 @@ The two marked rows are the agreement rows, which miss at ss_wire2 and are not y
 
 ### Time
 
-Wall time of each bench in that run (signoff runs the corners and benches side by side on 8 cores): divider 125 to 197 s, duty 207 to 218 s, loop 1,314 to 2,181 s, model: block fit (DCO 226 to 257 s, divider 25 to 30 s, TDC 151 to 168 s), model run 31 to 37 s and noise budget 86 to 111 s; agree 1,979 to 2,445 s; logic 65 s; flow 1,863 s on two threads; bring-up under a second. make all and the short tests took about 10 minutes (tests 583 s), the spec check 3,496 s and the faults 1,193 s (all four caught; the flow fault ran the whole flow again in 20 minutes). The whole .ci/run took 5,601 s of wall time.
+Times of the whole `.ci/run` of commit 30fc301 on 8 cores with nothing else running, read from the benches' own printouts (bench_wall_s, flow_wall_s) and the run folders:
+
+| Step | Wall time (s) | Notes |
+|---|---|---|
+| make all and the short tests | 224 | 715 tests in 164 s, one pytest-xdist worker a core |
+| spec check | 4,187 | signoff runs the corners and benches side by side |
+| dco (deck), each corner | 326 to 362 | with the slow and cold configuration's own dco run (361 s) beside it |
+| divider (deck), each corner | 231 to 331 | |
+| loop, each corner | 1,441 to 2,375 | one thread |
+| model, each corner | 1,236 to 1,897 | block fit 995 to 1,051 s of CPU (TDC 776 to 808 s, DCO 272 to 316 s), model run 50 to 58 s, noise budget 85 to 104 s |
+| agree, each corner | 1,733 to 2,185 | 3,151 to 3,997 s of CPU, never more than three ngspice runs at once |
+| duty, each corner | 275 to 360 | |
+| flow | 1,396 | 2,162 s of CPU on two threads |
+| logic | 189 | |
+| bring-up | under 1 | |
+| faults | 505 | all four caught; the retime and flow faults on their own short benches (make retime-check, make cts-hold-check) |
+| whole .ci/run | 4,877 | 81 minutes, against 6,105 s for commit 61d4c36 |
+
+The spec check took as long as before because signoff started the agree benches last, about 2,200 s into the check, after the model bench of the same corner, whatever the order of the configuration's includes; the whole run is still 6 minutes over the 75 aimed at. The agree bench's CPU fell by about 30% and its wall by about 40% once the one-fine-code run, which gates no row, was dropped (Agreement bench, Cost).
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 

@@ -102,27 +102,36 @@ Every row of the specification is in the table, at each corner at which it appli
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
 | reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
-| power | ≤ 32 mW | 3.289 |  |  |  | 28.71 |  | schematic |
+| power | ≤ 28 mW | 2.289 |  |  |  | 25.71 |  | schematic |
+| logic_power | ≤ 4 mW | 0.757 |  |  |  | 3.243 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
 | duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
-| lock_time | ≤ 5 us | 4.098 | 3.906 | 4.598 | 3.774 | 0.402 | 1.226 | model |
-| bandwidth_low | ≥ 8 MHz | 10.61 | 9.148 | 9.949 | 10.36 | 1.148 | 2.36 | model |
-| bandwidth_high | ≤ 12 MHz | 10.61 | 9.148 | 9.949 | 10.36 | 1.392 | 1.64 | model |
-| peaking | ≤ 1.5 dB | 0.629 | 0.686 | 0.668 | 0.639 | 0.814 | 0.861 | model |
-| jitter | ≤ 5 ps | 1.424 | 1.783 | 1.177 | 1.849 | 3.151 | 3.151 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.424 | 1.783 | 1.177 | 1.849 | 2.151 | 2.151 | model |
-| agree_phase_step | ≤ 20 % | 14.69 | 17.33 | 9.31 | 22.86 (unmet) | -2.86 | -2.86 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 14.02 | 18.17 | 9.53 | 39.74 (unmet) | -19.74 | -19.74 | model and schematic |
+| dco_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
+| divider_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
+| lock_time | ≤ 5 us | 3.862 | 3.806 | 3.906 | 3.71 | 1.094 | 1.29 | model |
+| bandwidth_low | ≥ 8 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.594 | 2.013 | model |
+| bandwidth_high | ≤ 12 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.497 | 1.987 | model |
+| peaking | ≤ 1.5 dB | 0.599 | 0.693 | 0.666 | 0.67 | 0.807 | 0.83 | model |
+| jitter | ≤ 5 ps | 1.419 | 1.841 | 1.174 | 1.956 | 3.044 | 3.044 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.419 | 1.841 | 1.174 | 1.956 | 2.044 | 2.044 | model |
+| agree_phase_step | ≤ 20 % | 20.94 (unmet) | 10.11 | 13.61 | 8.5 | -0.94 | 11.5 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 18.3 | 12.72 | 12.74 | 15.83 | 1.7 | 4.17 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| logic_cases | ≥ 6 | 321 |  |  |  | 315 |  | model |
+| logic_cases | ≥ 6 | 425 |  |  |  | 419 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.1193 |  |  |  | 0.1193 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0196 |  |  |  | 0.0196 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.0693 |  |  |  | 0.0693 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0194 |  |  |  | 0.0194 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| bringup_cases | ≥ 4 | 7 |  |  |  | 3 |  | model |
+| bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
+| dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
+| frac_lock_typical | ≥ 1 | not measured |  |  |  |  |  | schematic |
+| frac_lock_time | ≤ 5 us | not measured | not measured | not measured | not measured |  |  | model |
+| frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
+| frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit d3c6823 on a clean clone with an empty HOME, which took 5,601 s on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the loop bench's analog supply at tt (2.289 mW) plus the logic's 1.000 mW at the fast corner of the flow, which the loop bench reads from flow/logic_power.txt (written from the flow run of commit c290e65, Logic flow, Results); the flow bench of the same CI run gave the same slacks, route violations and power.
+Every figure of the table comes from one run: the whole .ci/run of commit 30fc301 on a clean clone with an empty HOME, which took 4,877 s on a machine of 8 cores with nothing else running (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the analog supply of the closed loop on transistors at tt; the logic's power is the row logic_power, from the flow bench's own run of the routed logic at the kit's typical library with every net toggling 0.1 times a reference cycle. Together they draw 3.046 mW of the specification's 32 mW.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
@@ -130,8 +139,7 @@ The jitter is an estimate of the noise budget from simulated sensitivities and d
 
 | Row | Best figure | Status |
 |---|---|---|
-| agree_phase_step | 22.86% at ss_wire2 (limit 20) | met at tt, ss and ff. At ss_wire2 the model's loop gain reads high, and the TDC's fitted thresholds differ from the line's own LSB. One attempt recorded (Agreement bench, Runs made) |
-| agree_frequency_step | 39.74% at ss_wire2 (limit 20) | as agree_phase_step |
+| agree_phase_step | 20.94% at tt (limit 20) | met at ss, ff and ss_wire2 (10.11, 13.61, 8.50%). Missed at tt since the TDC fit from settled sweep cycles, which mended ss_wire2. Three attempts recorded (Agreement bench, Runs made); the cause found is the fitted DCO model's frequency at the start code, 226 ppm slow against the whole deck at tt, and the fix is not made yet |
 | prescaler_div4_power (stretch) | 0.7347 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
 
 Each unmet row except the stretch row stands in the pending list with its reason, so the release bars are not met yet.
