@@ -122,7 +122,7 @@ Times of the whole `.ci/run` of commit 30fc301 on 8 cores with nothing else runn
 | faults | 505 | all four caught; the retime and flow faults on their own short benches (make retime-check, make cts-hold-check) |
 | whole .ci/run | 4,877 | 81 minutes, against 6,105 s for commit 61d4c36 |
 
-The spec check took as long as before because signoff started the agree benches last, about 2,200 s into the check, after the model bench of the same corner, whatever the order of the configuration's includes; the whole run is still 6 minutes over the 75 aimed at. The agree bench's CPU fell by about 30% and its wall by about 40% once the one-fine-code run, which gates no row, was dropped (Agreement bench, Cost).
+The spec check took as long as before because signoff started the agree benches last, about 2,200 s into the check, after the model bench of the same corner, whatever the order of the configuration's includes; the whole run is still 6 minutes over the 75 aimed at. The agree bench's CPU fell by about 30% and its wall by about 40% once the one-fine-code run, which gates no row, was dropped (Agreement bench, Cost of the bench).
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 
