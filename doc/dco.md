@@ -72,15 +72,15 @@ The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
-| band, fine code | 8, 87 | 2, 82 | 19, 85 | 2, 77 | |
-| mean frequency over the seeds (GHz) | 5.005 | 5.003 | 5.006 | 5.004 | |
-| mean duty (%) | 49.45 | 48.87 | 49.85 | 48.87 | |
-| sigma of the duty (%) | 1.085 | 1.227 | 0.996 | 1.242 | |
-| mean less three sigma (%) | 46.19 | 45.19 | 46.86 | 45.15 | at least 45 |
-| mean plus three sigma (%) | 52.71 | 52.55 | 52.84 | 52.60 | at most 55 |
-| bench CPU (s) | 211 | 204 | 204 | 194 | |
+| band, fine code | 8, 72 | 2, 70 | 19, 68 | 2, 66 | |
+| mean frequency over the seeds (GHz) | 5.002 | 5.007 | 5.005 | 5.006 | |
+| mean duty (%) | 49.46 | 48.87 | 49.88 | 48.87 | |
+| sigma of the duty (%) | 1.085 | 1.228 | 0.995 | 1.242 | |
+| mean less three sigma (%) | 46.21 | 45.18 | 46.89 | 45.14 | at least 45 |
+| mean plus three sigma (%) | 52.72 | 52.55 | 52.86 | 52.60 | at most 55 |
+| bench CPU (s) | 243 | 260 | 259 | 257 | |
 
-The figures in this table are of the DCO with 5.5 fins a code, before the fine bank grew. The tt column comes from `signoff sim` of the duty bench at tt, with signoff/parts/duty.toml included in the configuration. The other columns come from `python3 benches/duty_bench.py --corner X --out DIR`, each corner in its own run, with the design as described here. Both limits hold at every corner, but the low bound clears 45% by only 0.19 points at ss and 0.15 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the present DCO. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
 
 ### Contributors
 

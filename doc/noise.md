@@ -45,27 +45,27 @@ The reference buffer, the divider and the buffers that leave the ring are digita
 
 ## Results
 
-The figures come from runs of `python3 benches/model_bench.py --corner C --out DIR` at each corner, outside CI, on the tree of the commit that adds this page. At ss_wire2 that run stopped in its retiming latency check, so the figures there come from the same command with `--params`, given the fit of the CI run of commit 991340e at ss_wire2 with the fine law that the stopped run had measured and the retiming capture on the falling edge. The noise runs themselves are made anew in every case. Every figure is the model bench's estimate at that corner.
+The figures come from the model bench at each corner in the whole CI run of commit 30fc301 (clean clone, 8 cores). Every figure is the model bench's estimate at that corner.
 
 | Figure | tt | ss | ff | ss_wire2 |
 |---|---|---|---|---|
 | jitter_dco_ps | 0.61 | 0.83 | 0.47 | 0.83 |
-| jitter_tdc_ps | 0.68 | 0.79 | 0.52 | 0.94 |
-| jitter_rounding_ps | 1.86 | 2.35 | 1.63 | 2.35 |
+| jitter_tdc_ps | 0.67 | 0.92 | 0.51 | 1.14 |
+| jitter_rounding_ps | 1.09 | 1.36 | 0.95 | 1.35 |
 | jitter_reference_ps | 0.05 | 0.07 | 0.03 | 0.07 |
 | jitter_divider_ps | 0.09 | 0.14 | 0.06 | 0.16 |
 | jitter_output_ps | 0.02 | 0.04 | 0.02 | 0.04 |
-| jitter_ps | 2.08 | 2.62 | 1.78 | 2.67 |
-| dco_flicker_corner_mhz | 1.50 | 0.80 | 2.32 | 0.80 |
-| dco_free_1mhz_dbc | -89.5 | -87.7 | -91.1 | -87.7 |
-| trim_g, kp, ki | 0.463, 0.356, 0.00540 | 0.478, 0.345, 0.00523 | 0.551, 0.299, 0.00453 | 0.498, 0.331, 0.00502 |
-| noise_cpu_s | 93 | 94 | 76 | 81 |
+| jitter_ps | 1.42 | 1.84 | 1.17 | 1.96 |
+| dco_flicker_corner_mhz | 1.49 | 0.79 | 2.31 | 0.80 |
+| dco_free_1mhz_dbc | -89.5 | -87.7 | -91.2 | -87.7 |
+| trim_g, kp, ki | 0.554, 0.298, 0.00452 | 0.521, 0.316, 0.00479 | 0.654, 0.252, 0.00381 | 0.417, 0.396, 0.00600 |
+| noise_cpu_s | 87 | 85 | 96 | 86 |
 
-The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 2.67 ps. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by 2.9 ps (ff) to 4.1 ps (ss) a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2 with its 9.6 ps LSB.
+The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 1.96 ps. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by a few ps a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2, where its LSB is widest.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The table predates the DCO's 6.5-fin fine bank. On the present DCO, the CI run of commit 295f562 gave 1.42, 1.78, 1.18 and 1.85 ps at tt, ss, ff and ss_wire2 (README, Results). The plot comes from `python3 benches/model_bench.py --corner tt` on commit 1dd96f0, whose trim read g = 0.552 (Kp 0.299, Ki 0.00453). That run gave 0.61 ps from the DCO, 0.68 from the TDC, 1.09 from fine-code rounding, 0.05 from the reference buffer, 0.09 from the divider and 0.02 from the output, 1.42 ps in all. The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from that run's budget file.
+The plot comes from `python3 benches/model_bench.py --corner tt` on commit 1dd96f0, whose trim read g = 0.552 (Kp 0.299, Ki 0.00453), against g = 0.554 (Kp 0.298, Ki 0.00452) at tt in the CI run of 30fc301. That run gave 0.61 ps from the DCO, 0.68 from the TDC, 1.09 from fine-code rounding, 0.05 from the reference buffer, 0.09 from the divider and 0.02 from the output, 1.42 ps in all, the same to 0.01 ps as the table's tt column. The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from that run's budget file.
 
 ## Left out
 
