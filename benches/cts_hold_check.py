@@ -7,38 +7,21 @@ import json
 import math
 import pathlib
 import re
-import resource
-import shutil
-import subprocess
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-FLOW_SCRIPT = ROOT / "flow" / "run_flow.sh"
+sys.path.insert(0, str(ROOT / "benches"))
 
-PLATFORM = "asap7"
-NICKNAME = "akita"
-VARIANT = "base"
+import flow_bench  # noqa: E402
+from flow_bench import NICKNAME, NUMBER, PLATFORM, VARIANT, FlowError  # noqa: E402
+from flow_bench import read_report as read_text  # noqa: E402
 
 METRIC = "cts__timing__hold__ws"
 MIN_PATHS = "cts final report_checks -path_delay min"
 VIOLATIONS = "cts final hold_violation_count"
 # the report prints slack to 0.01 ps, the metrics to 0.0001 ps
 AGREEMENT_PS = 0.011
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class FlowError(Exception):
-    pass
-
-
-def read_text(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise FlowError(f"missing report {path}")
-    return path.read_text()
-
 
 def report_sections(text):
     """Sections of an ORFS report by their title, the line between two ruled lines."""
@@ -141,25 +124,6 @@ def judge(report_text, metrics_text):
     return metric, corners, problems
 
 
-def children_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run_flow(run):
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    before = children_cpu_s()
-    with open(run / "flow.log", "w") as log:
-        result = subprocess.run(["bash", str(FLOW_SCRIPT), str(run), "cts"], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=ROOT)
-    if result.returncode != 0:
-        tail = (run / "flow.log").read_text().splitlines()[-20:]
-        raise FlowError(f"flow exited with {result.returncode}:\n" + "\n".join(tail))
-    return children_cpu_s() - before
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=ROOT / "build" / "cts_hold", help="run folder")
@@ -171,7 +135,7 @@ def main(argv=None):
     cpu = None
     try:
         if not args.reports_only:
-            cpu = run_flow(run)
+            cpu = flow_bench.run_flow(run, ("cts",))
         report = read_text(run / "reports" / PLATFORM / NICKNAME / VARIANT / "4_cts_final.rpt")
         metrics = read_text(run / "logs" / PLATFORM / NICKNAME / VARIANT / "4_1_cts.json")
         slack, corners, problems = judge(report, metrics)

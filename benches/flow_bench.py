@@ -181,15 +181,16 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_flow(run):
-    """Run the whole flow in run and return its CPU time (user and system of every process) in s."""
+def run_flow(run, targets=()):
+    """Run the whole flow, or only the given ORFS targets, in run and return its CPU time (user and
+    system of every process) in s."""
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
     before = children_cpu_s()
     with open(run / "flow.log", "w") as log:
-        result = subprocess.run(["bash", str(FLOW_SCRIPT), str(run)], stdout=log, stderr=subprocess.STDOUT,
-                                cwd=ROOT)
+        result = subprocess.run(["bash", str(FLOW_SCRIPT), str(run), *targets], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=ROOT)
     if result.returncode != 0:
         tail = (run / "flow.log").read_text().splitlines()[-20:]
         raise FlowError(f"flow exited with {result.returncode}:\n" + "\n".join(tail))
