@@ -402,7 +402,7 @@ def run_model(folder, params_path, values, amplitude_lsb=AMPLITUDE_LSB, dither_l
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "model_tb", "-o", str(image),
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "model_tb", "-o", str(image),
                                *map(str, model_sources())], capture_output=True, text=True)
     (folder / "iverilog.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:

@@ -8,12 +8,6 @@ module model_tb;
     localparam real RECORD_DELAY_PS = 1500.0;
     localparam int  MAX_TONES = 64;
 
-    localparam logic [5:0] CTRL = 6'h00;
-    localparam logic [5:0] RATIO = 6'h04;
-    localparam logic [5:0] BAND = 6'h08;
-    localparam logic [5:0] INTEGRATOR = 6'h0c;
-    localparam logic [5:0] GAINS = 6'h10;
-
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating
     localparam real BUS_HALF_PS = 10.0;
 
@@ -134,23 +128,7 @@ module model_tb;
         return settle_cycles + periods * tones[index];
     endfunction
 
-    task automatic bus_write(input logic [5:0] address, input logic [31:0] data);
-        paddr = address;
-        pwdata = data;
-        pwrite = 1'b1;
-        psel = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        penable = 1'b1;
-        #(BUS_HALF_PS);
-        if (pslverr !== 1'b0)
-            $fatal(1, "model_tb: register 0x%02h refused 0x%08h", address, data);
-        bus_clk = 1'b1;
-        #(BUS_HALF_PS) bus_clk = 1'b0;
-        psel = 1'b0;
-        penable = 1'b0;
-        pwrite = 1'b0;
-    endtask
+    `include "akita_bus_host.svh"
 
     // +tones=M:A,M:A,... with M reference cycles a modulation period and A the amplitude in fs
     task automatic parse_tones();

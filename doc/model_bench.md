@@ -87,24 +87,24 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 
 ## Results
 
-The figures below come from the model bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e. Every figure is the model's, fitted to that corner's block runs in the same bench.
+The figures below come from the model bench of the whole sign-off run that .ci/run made on a clean clone of commit 30fc301. Every figure is the model's, fitted to that corner's block runs in the same bench.
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
-| lock_time_us | 3.734 | 3.898 | 4.118 | 3.978 | at most 5.0 |
-| bandwidth_mhz | 10.871 | 11.528 | 10.410 | 11.285 | 8 to 12 |
-| peaking_db | 0.446 | 1.129 | 0.359 | 0.726 | at most 1.5 |
-| band, band_step (codes) | 8, 65 | 2, 81 | 20, 49 | 2, 80 | |
-| trim_g, kp, ki | 0.4717, 0.3496, 0.00529 | 0.4663, 0.3535, 0.00536 | 0.5376, 0.3066, 0.00464 | 0.4688, 0.3516, 0.00533 | |
-| dco_supply_slope (/V), dco_temp_slope (/°C) | -1.885, 7.29e-4 | -1.906, 3.32e-4 | -1.715, 1.10e-3 | -1.903, 3.38e-4 | |
-| dco_start_cycles | 1.32 | 1.43 | 1.24 | 1.45 | |
-| divider, refbuf, retime, outdrv delay (ps) | 167.2, 24.8, 21.8, 32.0 | 189.7, 31.5, 29.1, 44.7 | 151.8, 19.9, 16.7, 24.2 | 211.9, 34.9, 38.5, 45.6 | |
-| TDC mean LSB, early threshold (ps) | 6.955, 2.03 | 8.083, 3.72 | 5.264, 0.86 | 9.576, 7.50 | |
-| CPU of the block runs, of Icarus (s) | 356, 31 | 345, 33 | 402, 35 | 352, 35 | |
+| lock_time_us | 3.862 | 3.806 | 3.906 | 3.710 | at most 5.0 |
+| bandwidth_mhz | 10.503 | 9.726 | 9.594 | 10.013 | 8 to 12 |
+| peaking_db | 0.599 | 0.693 | 0.666 | 0.670 | at most 1.5 |
+| band, band_step (codes) | 8, 54 | 2, 70 | 19, 38 | 2, 70 |  |
+| trim_g, kp, ki | 0.5537, 0.2979, 0.00452 | 0.5210, 0.3164, 0.00479 | 0.6538, 0.2520, 0.00381 | 0.4170, 0.3955, 0.00600 |  |
+| dco_supply_slope (/V), dco_temp_slope (/°C) | -1.873, 7.37e-4 | -1.897, 3.42e-4 | -1.706, 1.10e-3 | -1.896, 3.40e-4 |  |
+| dco_start_cycles | 1.31 | 1.42 | 1.23 | 1.45 |  |
+| divider, refbuf, retime, outdrv delay (ps) | 167.2, 24.8, 21.9, 32.2 | 189.7, 31.5, 29.2, 44.7 | 151.8, 19.9, 16.7, 24.3 | 211.9, 34.9, 37.5, 45.6 |  |
+| tdc_lsb_ps, tdc_early_ps | 6.855, -1.32 | 9.332, -1.15 | 5.193, -1.33 | 11.578, -0.31 |  |
+| CPU of the block runs, of Icarus (s) | 1005, 50 | 995, 50 | 1051, 53 | 1078, 57 |  |
 
-These runs had a period linear in fine between the ends of each band. The loop bench's own g at tt (0.554) came from the preset finder's single step from fine 87 to 88, a carry into fine3, which is about 10% steeper than the mean ("Fine law" above). The ss corner shows the highest bandwidth and peaking. Its trim reads g 8% below the g of the fit's mean fine slope and mean TDC LSB (0.466 against 0.507), which raises the gains by as much. The TDC's bins are uneven at ss (5.2 to 10.5 ps), so the g that the loop sees depends on where in the line it sits. This was not analysed further.
+The TDC's LSB and early threshold are those of the fit from settled sweep cycles, which takes the midpoint of each threshold's two values (from below and from above). The block runs took 1,000 to 1,080 s of CPU at every corner, most of it the TDC's sweep.
 
-The lock from reset of the tt run is plotted in doc/plots/model_lock_tt.png, made by benches/plot_model_lock.py from that run's trace.txt.
+The lock from reset at tt is plotted in doc/plots/model_lock_tt.png, made by benches/plot_model_lock.py from the trace.txt of the model bench at tt in the whole CI run of commit 30fc301 (locked at 3.86 µs).
 
 With the fitted fine law and the retime edge, the bench was run at tt alone, outside CI, on the working tree of commit 6dc099a (`python3 benches/model_bench.py --corner tt --out RUN`). ss, ff and ss_wire2 were not run as whole benches with this law. The model runs on the ss and ff fits of `make fits` (`--params`) are in the second table.
 
