@@ -49,7 +49,7 @@ The dco bench runs every band with the fine bank empty and full, with clk drivin
 | band step at that band (fine codes) | 52.5 | 64.9 | 36.8 | 64.2 | |
 | DCO and buffers at 5.0 GHz (mW) | 1.59 | 0.96 | 2.76 | 0.96 | |
 
-These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, from a copy of the project at commit 6dc099a with the present schematic (6.5 fins a code, 24.5 fF). The preset finder and the g figures are of the DCO with 5.5 fins a code and were not remade. The tuning curves in doc/plots/dco_tuning.png are of the present DCO, made by benches/plot_dco_tuning.py from `signoff sim signoff/akita.toml dco --corner tt` on commit 1dd96f0, which gave the tt column above again (9.67 and 2.15 GHz, 52.3% overlap). The whole sign-off run gives the present figures at every corner (README, Results). The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
+These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, from a copy of the project at commit 6dc099a with the present schematic (6.5 fins a code, 24.5 fF). The preset finder and the g figures are of the DCO with 5.5 fins a code and were not remade. The tuning curves in doc/plots/dco_tuning.png are of the present DCO, made by benches/plot_dco_tuning.py from the dco bench's tuning table at tt in the whole CI run of commit 30fc301. The whole sign-off run gives the present figures at every corner (README, Results). The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
 
 ## Duty cycle
 

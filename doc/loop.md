@@ -108,23 +108,23 @@ The KLU runs took more CPU than the sign-off's, but the machine was more loaded 
 
 ## Results
 
-The loop bench of the whole sign-off run that .ci/run made on a clean clone of commit 991340e locked at every corner. g is 0.165/Kp.
+The loop bench of the whole sign-off run that .ci/run made on a clean clone of commit 30fc301 locked at every corner. g is 0.165/Kp.
 
 | Figure | tt | ss | ff | ss_wire2 |
 |---|---|---|---|---|
-| band, fine preset of the DCO alone | 8, 87.13 | 2, 81.80 | 19, 85.37 | 2, 76.93 |
+| band, fine preset of the DCO alone | 8, 71.66 | 2, 70.46 | 19, 68.06 | 2, 66.29 |
 | TDC step of the bench's own run (ps) | 6.751 | 9.223 | 5.097 | 11.464 |
-| g, Kp, Ki | 0.554, 0.2980, 0.004516 | 0.484, 0.3410, 0.005166 | 0.600, 0.2749, 0.004165 | 0.318, 0.5192, 0.007867 |
-| corrected fine preset, settled mean fine | 87.27, 87.25 | 81.94, 82.00 | 85.53, 85.50 | 77.12, 77.00 |
+| g, Kp, Ki | 0.602, 0.2743, 0.004156 | 0.488, 0.3382, 0.005124 | 0.612, 0.2697, 0.004087 | 0.403, 0.4096, 0.006206 |
+| corrected fine preset, settled mean fine | 71.76, 71.88 | 70.62, 70.62 | 68.22, 68.19 | 66.42, 66.25 |
 | locked | yes | yes | yes | yes |
-| reference spur (dBc) | -55.7 | -109.0 | -71.1 | -90.4 |
+| reference spur (dBc) | -64.2 | -61.6 | -59.8 | -61.9 |
 | supply power of the analog blocks (mW) | 2.29 | 1.63 | 3.49 | 1.64 |
-| closed-loop steps, CPU per FinFET and step (µs) | 53,339, 25.4 | 48,360, 22.7 | 60,459, 25.4 | 48,408, 22.2 |
-| CPU of the whole bench (s) | 1,470 | 1,207 | 1,665 | 1,178 |
+| closed-loop steps, CPU per FinFET and step (µs) | 53,461, 28.2 | 48,434, 24.9 | 60,482, 29.1 | 48,462, 24.3 |
+| CPU, wall of the whole bench (s) | 1,626, 1,858 | 1,340, 1,470 | 1,908, 2,375 | 1,323, 1,441 |
 
 `make loop-tt` at commit 40ed6fa, whose power is the analog supply alone, locked at tt from band 8 with the corrected fine preset at 71.76 and the settled mean fine at 71.88. It gave a reference spur of -64.15 dBc and 2.289 mW of supply power, in 53,461 closed-loop steps (954 s of CPU, 20.4 µs per FinFET and step) and 1,176 s of CPU for the whole bench, on the shared machine.
 
-doc/plots/lock_tt.png shows the tt run of that sign-off, made by benches/plot_lock.py from its trace and waveforms.
+doc/plots/lock_tt.png shows the loop bench's run at tt in the whole CI run of commit 30fc301, made by benches/plot_lock.py from its logic trace and waveforms.
 
 The run below, made before that sign-off run, is `signoff sim signoff/akita.toml loop --corner tt`, made with the DCO of commit 2a1af6d (fine bank of PMOS loads, design/dco.sch with md5sum a096dccde7ea4f091803a7db03aac540) and akita_logic as it stood in the work tree on top of commit b377de6. An earlier run of the same bench on an intermediate DCO schematic (md5sum 34a1c14c97fa50912e3e541313413fe5) also locked (band 8, preset 75.73, settled 75.50, spur -52.6 dBc, 2.29 mW).
 

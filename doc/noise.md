@@ -65,7 +65,7 @@ The estimate meets the specification's 5 ps and the 4 ps stretch at every corner
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot comes from `python3 benches/model_bench.py --corner tt` on commit 1dd96f0, whose trim read g = 0.552 (Kp 0.299, Ki 0.00453), against g = 0.554 (Kp 0.298, Ki 0.00452) at tt in the CI run of 30fc301. That run gave 0.61 ps from the DCO, 0.68 from the TDC, 1.09 from fine-code rounding, 0.05 from the reference buffer, 0.09 from the divider and 0.02 from the output, 1.42 ps in all, the same to 0.01 ps as the table's tt column. The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from that run's budget file.
+The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of the model bench at tt in the whole CI run of commit 30fc301, the run of the table's tt column.
 
 ## Left out
 
@@ -84,4 +84,4 @@ tests/test_noise_budget.py holds the known-answer test of review finding R7: a w
 
 ## Fine-code rounding with error feedback
 
-After the runs above, the PI filter was changed so that in lock the fine code carries its fraction from cycle to cycle by first-order error feedback (Logic, PI filter). The rounding error then reaches the DCO as (1 - z^-1) times a white error, and the budget's rounding term passes that high-pass before the loop (model/noise_budget.py, rounding_transfer). tests/test_noise_budget.py holds it against a time-domain loop with the same error feedback, within 5%, and shows plain rounding more than twice as large in the band. The figures in the table above, in which rounding was the largest term, are of the earlier filter and the DCO with 5.5 fins a code. The whole sign-off run prints the present figures at every corner. The plot doc/plots/phase_noise_tt.png is of the earlier filter too and was not remade.
+After the runs above, the PI filter was changed so that in lock the fine code carries its fraction from cycle to cycle by first-order error feedback (Logic, PI filter). The rounding error then reaches the DCO as (1 - z^-1) times a white error, and the budget's rounding term passes that high-pass before the loop (model/noise_budget.py, rounding_transfer). tests/test_noise_budget.py holds it against a time-domain loop with the same error feedback, within 5%, and shows plain rounding more than twice as large in the band. The table and the plot above are of this filter.
