@@ -10,6 +10,7 @@ import time
 import numpy as np
 
 import loop_bench
+import spice
 from measure.edges import rising_edges
 from measure.errors import MeasurementError
 from measure.trace import read_trace
@@ -199,7 +200,7 @@ def model_response(image, folder, name, params_path, values, preset, start_offse
 
 def transistor_run(header, netlist, vdd, folder, settings, edges, stop):
     folder.mkdir(parents=True, exist_ok=True)
-    loop_bench.write_spiceinit(folder)
+    spice.write_spiceinit(folder)
     loop_bench.link_cosim(folder)
     reference = loop_bench.reference_pwl([loop_bench.FIRST_EDGE, *edges], vdd)
     text = loop_bench.deck(header, netlist, vdd, settings, None, stop, "loop.txt", reference=reference)
@@ -272,7 +273,7 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
     worker.start()
     start_folder = folder / "start"
     start_folder.mkdir(parents=True, exist_ok=True)
-    loop_bench.write_spiceinit(start_folder)
+    spice.write_spiceinit(start_folder)
     loop_bench.link_cosim(start_folder)
     start = loop_bench.prepare(header, netlist, vdd, start_folder, start_phase_lsb)
     narrowed.wait()
