@@ -334,10 +334,7 @@ def hold_pulse_passed(hold):
 
 # cases that fail on the present design, kept in the run and printed as misses, each with its
 # entry in the pending list
-LISTED_MISSES = {
-    "trim_g0p1080_f75": "trim reads g 8.67% low (limit 8%) at g forced to 0.108 on the tt fit of the "
-                        "settled TDC sweep, far below the 0.27 to 0.77 of any corner",
-}
+LISTED_MISSES = {}
 
 
 def summary(outcomes, unknown_outputs, hold, listed=LISTED_MISSES):
