@@ -124,7 +124,7 @@ module akita_logic (
     logic              trim_hold;
     logic signed [8:0] trim_shift;
     logic signed [15:0] slope_sum;
-    logic [8:0]        slope_steps;
+    logic [7:0]        slope_steps;
 
     logic [7:0]        trial;
     logic [9:0]        inverse_now;
@@ -343,9 +343,9 @@ module akita_logic (
             denominator = 16'(slope_sum);
             divide_bits = 5'd16;
         end else begin
-            // quartered on both sides to keep the denominator in 16 bits, which drops at most half a count
-            numerator = 40'(slope_sum) << 9;
-            denominator = 16'(steps_product >> 1);
+            // halved on both sides to keep the denominator in 16 bits
+            numerator = 40'(slope_sum) << 10;
+            denominator = 16'(steps_product);
             divide_bits = 5'd12;
         end
     end

@@ -13,16 +13,15 @@ module loop_trim #(
     output logic               hold,
     output logic signed [8:0]  shift,
     output logic signed [15:0] sum,
-    output logic [8:0]         steps
+    output logic [7:0]         steps
 );
 
     // a quarter, a half and a quarter of the pattern, 16 held cycles in all
     localparam int QUARTER = 4;
     localparam int LAST = 4 * QUARTER;
 
-    // The largest step, 12 codes, still gives 1.3 codes a cycle at g = 0.108 and keeps fine in range
-    // for a held integrator from 12 to 115. A limit of 8 codes ran every pair at one speed at low g.
-    localparam logic [5:0] LARGEST = 6'd48;
+    // first reading at which the fastest speed takes the largest step, 32 quarters
+    localparam logic [11:0] LOWEST_READING = 12'd402;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -50,8 +49,7 @@ module loop_trim #(
     logic [11:0]        probe;
     logic [11:0]        probe_next;
     logic [5:0]         cut;
-    logic [13:0]        speed;
-    logic [13:0]        rounded;
+    logic [14:0]        limit;
     logic [1:0]         dividing;
     logic [11:0]        partial;
     logic [11:0]        partial_next;
@@ -148,37 +146,39 @@ module loop_trim #(
     end
 
     // step for about 0.9, 1.1 and 1.3 codes a cycle in turn, 3.6/g, 4.4/g and 5.2/g quarter codes with
-    // g = A/2440 from the first pair at one code, or 8 codes when that pair is lost in the quantisation.
-    // The speed changes from pair to pair so that the samples fall at different places in the line's
-    // bins, whose widths alternate from stage to stage. A step of one or half a code a cycle would put
-    // every sample at the same place in its bin. Steps cut after clipped pairs stay cut.
+    // g = A/2440 from the first pair at one code. The speed changes from pair to pair so that the samples
+    // fall at different places in the line's bins, whose widths alternate from stage to stage. A step of
+    // one or half a code a cycle would put every sample at the same place in its bin. Steps cut after
+    // clipped pairs stay cut.
     //
-    // The step is speed / probe rounded to whole quarters and kept within 4 and LARGEST, where probe is
-    // the first pair's reading and speed is 9760 times the codes a cycle. A reading above 4095 always
-    // gives 4 quarters, so 12 bits of it are kept, 0 standing for a reading at or below zero.
-    assign probe_next = (pair_total[15] || pair_total == '0) ? '0 : (pair_total[14:12] != '0) ? 12'd4095
-                                                                                            : 12'(pair_total);
+    // A reading below LOWEST_READING (g = 0.165) is raised to it, so at low g the three steps stay 22, 27
+    // and 32 quarters, in the ratio of the speeds. Limiting each step to 32 on its own ran every pair at
+    // one speed below g = 0.11, and the errors of the pairs no longer averaged out.
+    //
+    // The step is the largest quarters from 5 to 32 with probe (2 quarters - 1) <= limit, else 4. The test
+    // falls as quarters rises, so it is quarters = (Q + 1) / 2 for the quotient Q = limit / probe, which
+    // the raised reading keeps below 64. Above 4095 no step passes (9 x 4096 is over every limit), so 12
+    // bits of the reading are kept.
+    assign probe_next = (pair_total[15] || pair_total[14:0] < 15'(LOWEST_READING)) ? LOWEST_READING
+                      : (pair_total[14:12] != '0) ? 12'd4095 : 12'(pair_total);
 
-    // the speed of the next pair, good having counted the one that has just ended
+    // the limit of the pair that has just ended, good having counted it
     always_comb begin
         case (good)
-            4'd1, 4'd4, 4'd7: speed = 14'd8784;
-            4'd2, 4'd5:       speed = 14'd10736;
-            default:          speed = 14'd12688;
+            4'd1, 4'd4, 4'd7: limit = 15'd17568;
+            4'd2, 4'd5:       limit = 15'd21472;
+            default:          limit = 15'd25376;
         endcase
     end
 
-    // half the reading added first, so the quotient is rounded
-    assign rounded = speed + 14'(probe >> 1);
-
     // The next pair starts no sooner than four cycles after this one ends (calm counts three), so the
     // quotient is taken two bits a cycle over the three cycles after the pair, from registers.
-    assign dividend = (dividing == 2'd3) ? rounded[5:4] : (dividing == 2'd2) ? rounded[3:2] : rounded[1:0];
+    assign dividend = (dividing == 2'd3) ? limit[5:4] : (dividing == 2'd2) ? limit[3:2] : limit[1:0];
 
     always_comb begin
         logic [12:0] trial;
         logic [13:0] difference;
-        partial_next = (dividing == 2'd3) ? 12'(rounded >> 6) : partial;
+        partial_next = (dividing == 2'd3) ? 12'(limit >> 6) : partial;
         for (int step = 1; step >= 0; step--) begin
             trial = {partial_next, dividend[step]};
             difference = {1'b0, trial} - {2'b0, probe};
@@ -190,14 +190,10 @@ module loop_trim #(
     assign full_quotient = {quotient, pair_bits};
 
     always_comb begin
-        if (probe == '0)
-            size_next = 6'd32;
-        else if (12'(rounded >> 6) >= probe || full_quotient > LARGEST)
-            size_next = LARGEST;
-        else if (full_quotient < 6'd4)
+        if (full_quotient < 6'd9)
             size_next = 6'd4;
         else
-            size_next = full_quotient;
+            size_next = 6'((7'(full_quotient) + 7'd1) >> 1);
         size_next = (size_next > cut + 6'd4) ? size_next - cut : 6'd4;
     end
 
@@ -275,7 +271,7 @@ module loop_trim #(
                         // the first pair only sets the step
                         if (good != '0) begin
                             sum <= pair_total;
-                            steps <= steps + 9'(size);
+                            steps <= steps + 8'(size);
                         end else begin
                             probe <= probe_next;
                         end
