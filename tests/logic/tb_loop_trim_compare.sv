@@ -12,12 +12,12 @@ module tb_loop_trim_compare;
     logic               hold_reference;
     logic signed [8:0]  shift_reference;
     logic signed [15:0] sum_reference;
-    logic [8:0]         steps_reference;
+    logic [7:0]         steps_reference;
     logic               done;
     logic               hold;
     logic signed [8:0]  shift;
     logic signed [15:0] sum;
-    logic [8:0]         steps;
+    logic [7:0]         steps;
 
     loop_trim_reference reference (
         .clk(clk), .rst_n(rst_n), .start(start), .code(code), .saturated(saturated), .done(done_reference),
@@ -96,10 +96,10 @@ module tb_loop_trim_compare;
         end
         $display("%0d cycles, %0d starts, %0d trims ended, %0d steps chosen, seed %0d", cycles, starts, trims,
                  resizes, first_seed);
-        for (int quarters = 4; quarters <= 48; quarters++)
+        for (int quarters = 4; quarters <= 32; quarters++)
             $display("step %0d chosen %0d times", quarters, sizes[quarters]);
         if ($test$plusargs("cover"))
-            for (int quarters = 4; quarters <= 48; quarters++)
+            for (int quarters = 4; quarters <= 32; quarters++)
                 if (sizes[quarters] == 0) begin
                     failures++;
                     $display("step %0d never chosen", quarters);

@@ -1,5 +1,4 @@
 // akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier edge counter, divider, trim and meter of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
-// The trim's 9-bit step count and the quartered division of g of the later product are applied by hand.
 `timescale 1ns / 1ps
 
 module akita_logic_reference (
@@ -126,7 +125,7 @@ module akita_logic_reference (
     logic              trim_hold;
     logic signed [8:0] trim_shift;
     logic signed [15:0] slope_sum;
-    logic [8:0]        slope_steps;
+    logic [7:0]        slope_steps;
 
     logic [7:0]        trial;
     logic [9:0]        inverse_now;
@@ -336,9 +335,9 @@ module akita_logic_reference (
             denominator = 16'(slope_sum);
             divide_bits = 5'd16;
         end else begin
-            // quartered on both sides to keep the denominator in 16 bits
-            numerator = 40'(slope_sum) << 9;
-            denominator = 16'((17'(slope_steps) * 17'd305) >> 1);
+            // halved on both sides to keep the denominator in 16 bits
+            numerator = 40'(slope_sum) << 10;
+            denominator = 16'(slope_steps) * 16'd305;
             divide_bits = 5'd12;
         end
     end

@@ -1,6 +1,5 @@
-// loop_trim of commit ea97233, renamed loop_trim_reference, with the later step rule of the product (the rounded
-// quotient of the speed by the first reading, up to 12 codes, and a 9-bit step count) applied by hand: the
-// reference of tests/logic/tb_loop_trim_compare.sv
+// loop_trim of commit ea97233, renamed loop_trim_reference: the reference of tests/logic/tb_loop_trim_compare.sv
+// The first reading raised to 402 of the later product is applied by hand.
 `timescale 1ns / 1ps
 
 module loop_trim_reference #(
@@ -16,13 +15,12 @@ module loop_trim_reference #(
     output logic               hold,
     output logic signed [8:0]  shift,
     output logic signed [15:0] sum,
-    output logic [8:0]         steps
+    output logic [7:0]         steps
 );
 
     // a quarter, a half and a quarter of the pattern, 16 held cycles in all
     localparam int QUARTER = 4;
     localparam int LAST = 4 * QUARTER;
-    localparam logic [5:0] LARGEST = 6'd48;
 
     typedef enum logic [1:0] {
         IDLE,
@@ -55,7 +53,6 @@ module loop_trim_reference #(
     logic [5:0]         cut;
     logic               resize;
     logic [11:0]        resize_reading;
-    logic [11:0]        kept;
     logic [14:0]        resize_limit;
     logic [5:0]         quotient;
     logic [17:0]        remainder;
@@ -101,25 +98,26 @@ module loop_trim_reference #(
     end
 
     // step for about 0.9, 1.1 and 1.3 codes a cycle in turn, 3.6/g, 4.4/g and 5.2/g quarter codes with
-    // g = A/2440 from the first pair at one code, or 8 codes when that pair is lost in the
-    // quantisation. The speed changes from pair to pair so that the samples fall at different places in
-    // the line's bins, whose widths alternate from stage to stage. A step of one or half a code a cycle
-    // would put every sample at the same place in its bin. Steps cut after clipped pairs stay cut.
+    // g = A/2440 from the first pair at one code, with a reading below 402 raised to 402. The speed
+    // changes from pair to pair so that the samples fall at different places in the line's bins, whose
+    // widths alternate from stage to stage. A step of one or half a code a cycle would put every sample
+    // at the same place in its bin. Steps cut after clipped pairs stay cut.
     assign reading = (good == '0) ? pair_total : probe;
-    assign kept = (reading <= 16'sd0) ? '0 : (reading > 16'sd4095) ? 12'd4095 : 12'(reading);
 
     always_comb begin
         case (good % 4'd3)
-            4'd0: limit = 15'd8784;
-            4'd1: limit = 15'd10736;
-            default: limit = 15'd12688;
+            4'd0: limit = 15'd17568;
+            4'd1: limit = 15'd21472;
+            default: limit = 15'd25376;
         endcase
     end
 
-    // the step is (limit + reading / 2) / reading, the speed's limit over the reading rounded to whole
-    // quarters, kept within 4 and LARGEST. The next pair starts no sooner than four cycles after this one
-    // ends (calm counts three), so the step is taken from registers a cycle after the pair. 12 bits of the
-    // reading are kept, 0 standing for a reading at or below zero.
+    // the step is the largest quarters from 5 to 32 with reading (2 quarters - 1) <= limit, else 4. The
+    // test falls as quarters rises, so it is quarters = (Q + 1) / 2 for the quotient Q = limit / reading,
+    // which saturates at 63. The next pair starts no sooner than four cycles after this one ends (calm
+    // counts three), so the step is taken from registers a cycle after the pair, and one short division
+    // stands in for 28 products. Above 4095 no step passes (9 x 4096 is over every limit), so 12 bits of
+    // the reading are kept.
     always_comb begin
         remainder = {3'd0, resize_limit};
         quotient = '0;
@@ -128,14 +126,12 @@ module loop_trim_reference #(
                 remainder = remainder - (18'(resize_reading) << bit_index);
                 quotient[bit_index] = 1'b1;
             end
-        if (resize_reading == '0)
+        if (resize_reading == '0 || {3'd0, resize_limit} >= (18'(resize_reading) << 6))
             size_next = 6'd32;
-        else if ({3'd0, resize_limit} >= (18'(resize_reading) << 6) || quotient > LARGEST)
-            size_next = LARGEST;
-        else if (quotient < 6'd4)
+        else if (quotient < 6'd9)
             size_next = 6'd4;
         else
-            size_next = quotient;
+            size_next = 6'((7'(quotient) + 7'd1) >> 1);
         size_next = (size_next > cut + 6'd4) ? size_next - cut : 6'd4;
     end
 
@@ -208,14 +204,14 @@ module loop_trim_reference #(
                         // the first pair only sets the step
                         if (good != '0) begin
                             sum <= sum + pair_total;
-                            steps <= steps + 9'(size);
+                            steps <= steps + 8'(size);
                         end
                         good <= good + 1'b1;
                         if (good == '0)
                             probe <= pair_total;
                         resize <= 1'b1;
-                        resize_reading <= kept;
-                        resize_limit <= limit + 15'(kept >> 1);
+                        resize_reading <= (reading < 16'sd402) ? 12'd402 : (reading > 16'sd4095) ? 12'd4095 : 12'(reading);
+                        resize_limit <= limit;
                         if (good == 4'(PAIRS - 1) || tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
                             done <= 1'b1;
