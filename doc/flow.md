@@ -118,7 +118,7 @@ The three modules keep their ports and give the same outputs in every cycle:
 - The band-step meter takes the coarse and the fine reading from one product, a radix-4 Booth product of the 7-bit reading and 1/g with the rounding constant as its addend, and one adder applies it to the trial or the coarse step. The three shifts are formed from one magnitude and one negation.
 - The trim reads its weights from a table of the 17 cycles of a pair. A pair accumulates on from the sum of the earlier pairs (from zero for the first), so one adder serves both. The first pair's reading is kept saturated to 12 bits, and the quotient that sets the step is taken two bits a cycle over the three cycles after the pair, since the next pair cannot start before the fourth. The share of the step in each cycle is a quarter of the step plus one from a small table of the step's two low bits.
 
-tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_trim_compare.sv run each module beside its earlier RTL (tests/logic/reference, the files of commit ea97233 with the module renamed) on the same seeded random inputs. Every input changes at every falling edge, every output is compared before each rising edge, and an asynchronous reset pulse comes about every 200,000 cycles.
+tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_trim_compare.sv run each module beside its earlier RTL (tests/logic/reference, the files of commit ea97233 with the module renamed) on the same seeded random inputs. The trim's reference also carries by hand the raised first reading of the later trim (failure note on the trim pairs at one speed at low g). Every input changes at every falling edge, every output is compared before each rising edge, and an asynchronous reset pulse comes about every 200,000 cycles.
 
 | Module | Inputs |
 |---|---|

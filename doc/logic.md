@@ -103,17 +103,17 @@ Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, t
 | 16 | START | DCO start-up |
 | 605 or 737 | SEARCH | five steps of 4 settling and 64 counting cycles, then the chosen band and the next slower one, 4 and 128 cycles each, and at an end band that misses the ratio at fine 64 the same band with fine at its own end, 4 and 128 cycles |
 | 25 | PRESET | divider computes the integrator preset |
-| 22 to 315 (mean 88) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
-| 148 to 179 (mean 152) | TRIM | triangle pairs that measure g, the loop closed between pairs |
+| 22 to 315 (mean 87) | PULLIN | PI filter with acquisition gains on the extended detector until 16 codes in a row lie within ±2 |
+| 148 to 169 (mean 151) | TRIM | triangle pairs that measure g, the loop closed between pairs |
 | 17 | GAIN | divider computes 1/g, then Kp and Ki |
-| 23 to 49 (mean 29) | STEP | coarse and fine readings of H |
+| 23 to 72 (mean 29) | STEP | coarse and fine readings of H |
 | 32 to 34 | TRACK | trimmed gains, lock after 32 codes within ±2 |
 | | LOCK | tracking with band hops |
 | 24 or more a hop | HOP | reading of the band step of the coming hop, locked held |
 
-The cycle ranges are those of the 63 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions), run with `make logic-sequence`. Lock came 902 to 1184 cycles after reset (3.61 to 4.74 µs), with a mean of 965 cycles (3.86 µs).
+The cycle ranges are those of the 63 lock cases of tests/logic/tb_akita_sequence.sv (every N from 16 to 24 at 4 start phases, and g from 0.11 to 0.67 at 4 integrator fractions), run with `make logic-sequence` on commit 51bbe2b. Lock came 901 to 1183 cycles after reset (3.60 to 4.73 µs), with a mean of 964 cycles (3.86 µs).
 
-Around the fitted block models the budget is set by the logic bench. In the run of the Logic bench section below, the 288 lock cases at the ss, tt, ff and ss_wire2 fits locked 3.551 to 4.114 µs after reset, with a mean of 3.80 µs, and the 16 cases at the band-end variants in 4.00 to 4.50 µs. The worst case was the edge_fast fit at N = 16 with start phase 3, which leaves 0.50 µs of margin to 5 µs.
+Around the fitted block models the budget is set by the logic bench. In the run of the Logic bench section below, the 288 lock cases at the ss, tt, ff and ss_wire2 fits locked 3.551 to 4.044 µs after reset, with a mean of 3.77 µs, and the 16 cases at the band-end variants in 3.98 to 4.49 µs. The worst case was the edge_fast fit at N = 16 with start phase 3, which leaves 0.51 µs of margin to 5 µs.
 
 ### Band search
 
@@ -164,13 +164,13 @@ The trim opens the loop with the integrator held and moves fine by a step D for 
 
 where f is the triangle (0 to 4, down to -4, back to 0). The second term makes the weights orthogonal to a steady drift, since the integrator held after a short closed spell is often a quarter code off. The bare triangle read g 17% low at g = 0.5 for that reason. A pair gives A = 2440·g·D. The pairs alternate in sign.
 
-D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others. From its g = A/2440 the later pairs take D = 0.9/g, 1.1/g and 1.3/g in turn, rounded to a quarter code and limited to 1..8, so the phase moves by about 0.9, 1.1 and 1.3 codes a cycle. The fitted TDC's bins alternate in width from stage to stage, and with one speed for every pair each pair sampled the same places in them, so the errors did not average out (-7.4% to +8.0% in the logic bench). A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. When the first pair reads zero or less, D is 8. D is the largest step that meets its speed, so it is (Q + 1)/2 quarter codes for the quotient Q of the speed's limit by the pair's reading, which a six-bit restoring division gives in the cycle after the pair ends from registered inputs; the next pair starts no sooner than four cycles later. An earlier form tried all 28 steps with one product each in the pair's last cycle: 5,952 of the 13,906 cells of a generic Yosys synthesis of akita_top (1,619 now), and the worst setup path of the flow, from word. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code, and the cut also applies to every later pair. The trim ends after 7 usable pairs or 12 attempts, and
+D is in quarter codes. Each cycle of a quarter of the pattern takes its share of the step in whole codes, so the 4 cycles of a quarter move fine by exactly 4·D. The held integrator's own fraction is spread in the same way by the filter (see PI filter), so neither adds a drift. The first pair uses D = 1 and only sets the step for the others. From its g = A/2440 the later pairs take D = 0.9/g, 1.1/g and 1.3/g in turn, rounded to a quarter code and limited to 1..8, so the phase moves by about 0.9, 1.1 and 1.3 codes a cycle. The fitted TDC's bins alternate in width from stage to stage, and with one speed for every pair each pair sampled the same places in them, so the errors did not average out (-7.4% to +8.0% in the logic bench). A step of one or half a code a cycle is avoided, because it puts every sample at the same place in its TDC bin. The largest step can't give 1.3 codes a cycle below g = 0.165, so a first reading below A = 402, zero or less included, is taken as 402. Below that g the steps stay 5.5, 6.75 and 8 codes, and the three speeds keep their ratio (0.59, 0.73 and 0.86 codes a cycle at g = 0.108). Limiting each step on its own ran every pair at 8 codes below g = 0.11, and at g = 0.108 one logic bench case read g 8.7% low (the failure note on the trim pairs at one speed at low g). D is the largest step that meets its speed, so it is (Q + 1)/2 quarter codes for the quotient Q of the speed's limit by the first reading, which a six-bit restoring division gives over the three cycles after the pair ends, two bits a cycle from registered inputs. The next pair starts no sooner than four cycles after the pair ends. An earlier form tried all 28 steps with one product each in the pair's last cycle: 5,952 of the 13,906 cells of a generic Yosys synthesis of akita_top (1,619 now), and the worst setup path of the flow, from word. A pair starts only after 3 consecutive codes within ±1. A pair in which any word is saturated is dropped and D is lowered by half a code, and the cut also applies to every later pair. The trim ends after 7 usable pairs or 12 attempts, and
 
     1/g = 610·ΣD / ΣA    (D in quarter codes)
 
 over the pairs after the first is computed to 12 fraction bits. The gains are Kp = round(1024·0.165/g) and Ki = round(65536·0.0025/g), each limited to 4095, and trim_g = round(2048·g) follows from a second division. No usable pair after the first, or ΣA ≤ 0, ends in error 4.
 
-In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.671 at integrator fractions of 0, 0.25, 0.5 and 0.75) read trim_g within -4.67% and +4.16% of the model's g. In the 63 lock cases of tests/logic/tb_akita_sequence.sv, whose TDC has equal bins, trim_g was within -5.5% and +3.8%.
+In the logic bench run of the Logic bench section below, the 60 trim cases (g from 0.108 to 0.671 at integrator fractions of 0, 0.25, 0.5 and 0.75) read trim_g within -5.59% and +2.98% of the model's g. In the 63 lock cases of tests/logic/tb_akita_sequence.sv, whose TDC has equal bins, trim_g was within -5.5% and +4.9% on commit 51bbe2b.
 
 ### Measurement of H
 
@@ -293,12 +293,14 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
-| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs ("Logic flow", section Logic size) | the loop and the register block found no difference on commit 848eb11; the divider, meter and trim were not rerun |
-| make logic-synth | yosys read_slang and synth -top akita_top | 8,728 generic cells on commit 848eb11, no problems reported |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass on commit 51bbe2b |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 51bbe2b |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 51bbe2b |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 51bbe2b |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs ("Logic flow", section Logic size) | the divider, meter, trim, register block and loop found no difference on commit 51bbe2b, and the trim chose every step from 4 to 32 quarter codes |
+| make logic-synth | yosys read_slang and synth -top akita_top | 8,691 generic cells on commit 51bbe2b (8,728 on 5dde223 and on 848eb11), no problems reported |
+
+The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
 
@@ -306,11 +308,11 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 ### Logic bench
 
-`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 57b4a66 with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit ab264b1, before the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases, lock within 3.55 to 4.50 µs of reset, trim_g within -6.87% to +3.21% of the true g.
+`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g.
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
-Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,728 cells on commit 848eb11 against 9,238 at commit cf3199d and 9,554 at commit ea97233. The trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
+Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,691 cells on commit 51bbe2b and 8,728 on commit 848eb11 against 9,238 at commit cf3199d and 9,554 at commit ea97233. The trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
 
 ## Co-simulation
 

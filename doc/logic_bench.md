@@ -55,29 +55,29 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 57b4a66, with the fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit ab264b1, before the TDC fit from settled sweep cycles. Every case passed.
+The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 51bbe2b, with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Every case passed, and the bench lists no miss.
 
 | Figure | Value |
 |---|---|
 | failures, cases, unknown_outputs | 0, 425, 0 |
-| lock sweep, lock time from reset (ss, tt, ff, ss_wire2) | 3.63 to 4.11 µs, 3.55 to 4.11 µs, 3.62 to 4.07 µs, 3.60 to 4.10 µs |
+| lock sweep, lock time from reset (ss, tt, ff, ss_wire2) | 3.60 to 3.92 µs, 3.55 to 4.00 µs, 3.62 to 4.04 µs, 3.56 to 3.93 µs |
 | lock sweep, band at lock | the nearest band, or one accepted by the two-count rule, in every case |
-| edge_slow (band 0 at N = 24) and edge_fast (band 31 at N = 16), lock time | 4.00 to 4.50 µs |
-| worst lock time | 4.50 µs, the edge_fast fit at N = 16 with start phase 3 |
-| trim, g read against the true g | -6.87% to +3.21% |
-| trim, bandwidth and peaking from the trimmed gains and the true g | 9.55 to 10.98 MHz, at most 0.64 dB |
+| edge_slow (band 0 at N = 24) and edge_fast (band 31 at N = 16), lock time | 3.98 to 4.49 µs |
+| worst lock time | 4.49 µs, the edge_fast fit at N = 16 with start phase 3 |
+| trim, g read against the true g | -5.59% to +2.98% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.61 to 10.84 MHz, at most 0.64 dB |
 | slips, reference gained and lost a cycle | declared at every fit |
-| loss of lock | declared after 4 cycles, relocked in 3.62 to 3.88 µs, sticky bit read and cleared |
-| resets in search and in lock | relocked in 3.71 to 3.94 µs |
-| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and -2, 6 hops and -4, 8 hops and -4, 2 hops and +3 |
+| loss of lock | declared after 4 cycles, relocked in 3.59 to 3.99 µs, sticky bit read and cleared |
+| resets in search and in lock | relocked in 3.69 to 3.86 µs |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +4, 6 hops and -4, 8 hops and -3, 2 hops and +6 |
 | error cases | 4 of 4, ending in ERROR with codes 2 and 3 after 3.01 µs |
 | HOLD pulse | 22 edges watched, none out of reset, HOLD read back set, released on clearing |
 | step constant and band step of the fits over N = 16 to 24 (ss, tt, ff, ss_wire2) | 120 to 141 and 63.6 to 67.1 codes, 153 to 167 and 51.5 to 53.9 codes, 181 to 189 and 36.0 to 37.6 codes, 119 to 135 and 63.0 to 67.2 codes |
-| 120 s (120 s of wall time, 2 jobs) of the whole bench | 120 s (120 s of wall time, 2 jobs) |
+| CPU time of the whole bench | 161 s (81 s of wall time, 2 jobs) |
 
-The worst lock time leaves 0.50 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
+The worst lock time leaves 0.51 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
-With the fits remade after the TDC fit from settled sweep cycles (commits f59bbc0 and 746d9c1), the same command on commit 746d9c1 gave 1 failure of 425 cases: the trim case at g forced to 0.108 with the integrator preset 0.75 code above the target read g 8.67% low (limit 8%), a miss of the trim that is listed here and not yet examined. Every other case passed, the worst lock time was 4.49 µs, and the bench took 133 s of CPU (67 s of wall time). The table above is of the earlier fits.
+On the same fits, the logic of commit 746d9c1 and of commit 5dde223 read g 8.67% low in the trim case at g forced to 0.108 with the integrator preset 0.75 code above the target (limit 8%), where all six later pairs ran at the largest step of 8 codes. The trim now raises a low first reading so that the three speeds keep their ratio (failure note on the trim pairs at one speed at low g), and the case reads -4.15%. Against the run of commit 5dde223, only trim cases printed different lines: the 12 at g of 0.108 to 0.132, and 3 at g of 0.225 and 0.243 whose first pair read below 402.
 
 ## Fault
 
