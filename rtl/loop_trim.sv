@@ -20,6 +20,9 @@ module loop_trim #(
     localparam int QUARTER = 4;
     localparam int LAST = 4 * QUARTER;
 
+    // first reading at which the fastest speed takes the largest step, 32 quarters
+    localparam logic [11:0] LOWEST_READING = 12'd402;
+
     typedef enum logic [1:0] {
         IDLE,
         CLOSE,
@@ -143,18 +146,21 @@ module loop_trim #(
     end
 
     // step for about 0.9, 1.1 and 1.3 codes a cycle in turn, 3.6/g, 4.4/g and 5.2/g quarter codes with
-    // g = A/2440 from the first pair at one code, or the largest step when that pair is lost in the
-    // quantisation. The speed changes from pair to pair so that the samples fall at different places in
-    // the line's bins, whose widths alternate from stage to stage. A step of one or half a code a cycle
-    // would put every sample at the same place in its bin. Steps cut after clipped pairs stay cut.
+    // g = A/2440 from the first pair at one code. The speed changes from pair to pair so that the samples
+    // fall at different places in the line's bins, whose widths alternate from stage to stage. A step of
+    // one or half a code a cycle would put every sample at the same place in its bin. Steps cut after
+    // clipped pairs stay cut.
     //
-    // The step is the largest quarters from 5 to 32 with probe (2 quarters - 1) <= limit, else 4, where
-    // probe is the first pair's reading. The test falls as quarters rises, so it is quarters = (Q + 1) / 2
-    // for the quotient Q = limit / probe, which saturates at 63. Above 4095 no step passes (9 x 4096 is
-    // over every limit), so 12 bits of the reading are kept, 0 standing for a reading at or below zero,
-    // which passes every step.
-    assign probe_next = (pair_total[15] || pair_total == '0) ? '0 : (pair_total[14:12] != '0) ? 12'd4095
-                                                                                            : 12'(pair_total);
+    // A reading below LOWEST_READING (g = 0.165) is raised to it, so at low g the three steps stay 22, 27
+    // and 32 quarters, in the ratio of the speeds. Limiting each step to 32 on its own ran every pair at
+    // one speed below g = 0.11, and the errors of the pairs no longer averaged out.
+    //
+    // The step is the largest quarters from 5 to 32 with probe (2 quarters - 1) <= limit, else 4. The test
+    // falls as quarters rises, so it is quarters = (Q + 1) / 2 for the quotient Q = limit / probe, which
+    // the raised reading keeps below 64. Above 4095 no step passes (9 x 4096 is over every limit), so 12
+    // bits of the reading are kept.
+    assign probe_next = (pair_total[15] || pair_total[14:0] < 15'(LOWEST_READING)) ? LOWEST_READING
+                      : (pair_total[14:12] != '0) ? 12'd4095 : 12'(pair_total);
 
     // the limit of the pair that has just ended, good having counted it
     always_comb begin
@@ -184,9 +190,7 @@ module loop_trim #(
     assign full_quotient = {quotient, pair_bits};
 
     always_comb begin
-        if (probe == '0 || 12'(limit >> 6) >= probe)
-            size_next = 6'd32;
-        else if (full_quotient < 6'd9)
+        if (full_quotient < 6'd9)
             size_next = 6'd4;
         else
             size_next = 6'((7'(full_quotient) + 7'd1) >> 1);

@@ -1,4 +1,5 @@
 // loop_trim of commit ea97233, renamed loop_trim_reference: the reference of tests/logic/tb_loop_trim_compare.sv
+// The first reading raised to 402 of the later product is applied by hand.
 `timescale 1ns / 1ps
 
 module loop_trim_reference #(
@@ -97,10 +98,10 @@ module loop_trim_reference #(
     end
 
     // step for about 0.9, 1.1 and 1.3 codes a cycle in turn, 3.6/g, 4.4/g and 5.2/g quarter codes with
-    // g = A/2440 from the first pair at one code, or the largest step when that pair is lost in the
-    // quantisation. The speed changes from pair to pair so that the samples fall at different places in
-    // the line's bins, whose widths alternate from stage to stage. A step of one or half a code a cycle
-    // would put every sample at the same place in its bin. Steps cut after clipped pairs stay cut.
+    // g = A/2440 from the first pair at one code, with a reading below 402 raised to 402. The speed
+    // changes from pair to pair so that the samples fall at different places in the line's bins, whose
+    // widths alternate from stage to stage. A step of one or half a code a cycle would put every sample
+    // at the same place in its bin. Steps cut after clipped pairs stay cut.
     assign reading = (good == '0) ? pair_total : probe;
 
     always_comb begin
@@ -116,7 +117,7 @@ module loop_trim_reference #(
     // which saturates at 63. The next pair starts no sooner than four cycles after this one ends (calm
     // counts three), so the step is taken from registers a cycle after the pair, and one short division
     // stands in for 28 products. Above 4095 no step passes (9 x 4096 is over every limit), so 12 bits of
-    // the reading are kept, 0 standing for a reading at or below zero, which passes every step.
+    // the reading are kept.
     always_comb begin
         remainder = {3'd0, resize_limit};
         quotient = '0;
@@ -209,7 +210,7 @@ module loop_trim_reference #(
                         if (good == '0)
                             probe <= pair_total;
                         resize <= 1'b1;
-                        resize_reading <= (reading <= 16'sd0) ? '0 : (reading > 16'sd4095) ? 12'd4095 : 12'(reading);
+                        resize_reading <= (reading < 16'sd402) ? 12'd402 : (reading > 16'sd4095) ? 12'd4095 : 12'(reading);
                         resize_limit <= limit;
                         if (good == 4'(PAIRS - 1) || tries == 4'(ATTEMPTS - 1)) begin
                             phase <= IDLE;
