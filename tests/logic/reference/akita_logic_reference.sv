@@ -1,4 +1,4 @@
-// akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier edge counter, divider, trim and meter of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
+// akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier edge counter, divider, trim and meter, and the phase detector, band search and PI filter of commit 5dde223, all of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
 `timescale 1ns / 1ps
 
 module akita_logic_reference (
@@ -180,7 +180,7 @@ module akita_logic_reference (
     );
 
     // with both presets the loop runs on the bare tdc code, as the first loop did
-    phase_detector #(.WIDTH(WIDTH)) detector (
+    phase_detector_reference #(.WIDTH(WIDTH)) detector (
         .ref_clk    (ref_clk),
         .rst_n      (rst_n),
         .therm      (word[15:0]),
@@ -195,7 +195,7 @@ module akita_logic_reference (
         .slip       (slip)
     );
 
-    band_search #(.WIDTH(WIDTH)) search (
+    band_search_reference #(.WIDTH(WIDTH)) search (
         .clk        (ref_clk),
         .rst_n      (rst_n),
         .start      (search_start),
@@ -476,7 +476,7 @@ module akita_logic_reference (
     assign run = !load && (state == PULLIN || state == TRIM || state == GAIN || state == STEP
                            || state == TRACK || state == LOCK || state == HOP);
 
-    pi_filter filter (
+    pi_filter_reference filter (
         .clk        (ref_clk),
         .rst_n      (rst_n),
         .load       (load),
