@@ -1,4 +1,4 @@
-// akita_logic of commit cf3199d, renamed akita_logic_reference, with the earlier edge counter, divider, trim and meter, and the phase detector, band search and PI filter of commit 5dde223, all of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
+// akita_logic of commit cf3199d, renamed akita_logic_reference, with kp_value taken in the first cycle of pull-in, the earlier edge counter, divider, trim and meter, and the phase detector, band search and PI filter of commit 5dde223, all of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
 `timescale 1ns / 1ps
 
 module akita_logic_reference (
@@ -243,9 +243,7 @@ module akita_logic_reference (
     // finer, while the trial must lie within about 6/g codes of H or the reading saturates. A hop's
     // reading steps by the last H.
     // 1/g to 6 fraction bits is enough for a trial of whole codes
-    assign inverse_now = (state == GAIN) ? quotient[15:6]
-                       : (state == PULLIN) ? ((inverse_product[31:22] != '0) ? 10'h3ff : 10'(inverse_product >> 12))
-                       : inverse[15:6];
+    assign inverse_now = (state == GAIN) ? quotient[15:6] : inverse[15:6];
     assign trial_product = 23'(13'(spread_kept) * 13'(TRIAL_PER_COUNT)) * 23'(inverse_now) + 23'(1 << 9);
     assign trial = (state == TRACK || state == LOCK) ? band_step
                  : (trial_product >> 10 < 23'(STEP_MIN)) ? STEP_MIN
@@ -578,13 +576,15 @@ module akita_logic_reference (
 
                 PULLIN: begin
                     quiet <= (loop_error >= -5'sd2 && loop_error <= 5'sd2) ? quiet + 1'b1 : '0;
+                    // kp_value is taken in the first cycle of pull-in, as in the product RTL since the serial trial
+                    if (timer == '0)
+                        inverse <= (inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6);
                     if (pulled) begin
                         timer <= '0;
                         home <= band;
                         if (!gain_override) begin
                             state <= TRIM;
                         end else begin
-                            inverse <= (inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6);
                             state <= (band_override || !reading_fits) ? TRACK : STEP;
                         end
                     end else if (timer == 10'(PULLIN_CYCLES)) begin
