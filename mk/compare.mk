@@ -1,7 +1,7 @@
 .PHONY: logic-compare
 
 # the divider, band-step meter, trim, register block and the whole loop against their earlier RTL over seeded
-# random cycles
+# random cycles, and the serial trial against its parallel form for every spread and 1/g
 COMPARE_CYCLES ?= 3000000
 COMPARE_SEED ?= 7
 COMPARE_MODULES := divider band_step_meter loop_trim akita_regs
@@ -20,7 +20,12 @@ build/compare/tb_akita_logic_compare.vvp: tests/logic/tb_akita_logic_compare.sv 
 	mkdir -p $(@D)
 	$(IVERILOG) -s tb_akita_logic_compare -o $@ $^
 
-logic-compare: $(foreach module,$(COMPARE_MODULES) akita_logic,build/compare/tb_$(module)_compare.vvp)
+build/compare/tb_akita_trial.vvp: tests/logic/tb_akita_trial.sv $(LOOP_COMPARE_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -s tb_akita_trial -o $@ $^
+
+logic-compare: $(foreach module,$(COMPARE_MODULES) akita_logic,build/compare/tb_$(module)_compare.vvp) \
+		build/compare/tb_akita_trial.vvp
 	for module in $(COMPARE_MODULES); do \
 	  vvp -n build/compare/tb_$${module}_compare.vvp +cycles=$(COMPARE_CYCLES) +seed=$(COMPARE_SEED) +cover \
 	    | tee build/compare/$${module}.log; \
@@ -29,3 +34,5 @@ logic-compare: $(foreach module,$(COMPARE_MODULES) akita_logic,build/compare/tb_
 	vvp -n build/compare/tb_akita_logic_compare.vvp +cycles=$(LOOP_COMPARE_CYCLES) +seed=$(COMPARE_SEED) +cover \
 	  | tee build/compare/akita_logic.log
 	grep -qx PASS build/compare/akita_logic.log
+	vvp -n build/compare/tb_akita_trial.vvp +seed=$(COMPARE_SEED) | tee build/compare/akita_trial.log
+	grep -qx PASS build/compare/akita_trial.log

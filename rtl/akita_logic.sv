@@ -127,7 +127,11 @@ module akita_logic (
     logic [7:0]        slope_steps;
 
     logic [7:0]        trial;
-    logic [9:0]        inverse_now;
+    logic [12:0]       trial_per_bit;
+    logic              trial_bit;
+    logic [17:0]       trial_next;
+    logic [15:0]       trial_sum;
+    logic              trial_big;
     logic [22:0]       trial_product;
     logic              meter_start;
     logic              meter_done;
@@ -247,11 +251,17 @@ module akita_logic (
     // assumes a fine code of 0.22 ps, which makes the trial too short wherever the code is much
     // finer, while the trial must lie within about 6/g codes of H or the reading saturates. A hop's
     // reading steps by the last H.
-    // 1/g to 6 fraction bits is enough for a trial of whole codes
-    assign inverse_now = (state == GAIN) ? quotient[15:6]
-                       : (state == PULLIN) ? ((inverse_product[31:22] != '0) ? 10'h3ff : 10'(inverse_product >> 12))
-                       : inverse[15:6];
-    assign trial_product = 23'(13'(spread_kept) * 13'(TRIAL_PER_COUNT)) * 23'(inverse_now) + 23'(1 << 9);
+    // 1/g to 6 fraction bits is enough for a trial of whole codes. The product is summed from the top ten
+    // bits of 1/g in cycles 1 to 10 of GAIN, as the divider shifts them in, and of pull-in, from the 1/g that
+    // pull-in takes from kp_value in its first cycle. Neither state ends sooner, except GAIN with a saturated
+    // quotient, whose trial is 64 for every spread but zero. A sum past 16 bits gives 64 whatever follows,
+    // so it stands in as 64 whole codes.
+    assign trial_per_bit = 13'(spread_kept) * 13'(TRIAL_PER_COUNT);
+    assign trial_bit = (state == GAIN) ? quotient[0] : inverse[4'(5'd16 - 5'(timer))];
+    assign trial_next = ((timer == 10'd1) ? 18'd0 : {1'b0, trial_sum, 1'b0}) + (trial_bit ? 18'(trial_per_bit) : 18'd0);
+    assign trial_product = (state == GAIN && timer == '0) ? ((spread_kept == '0) ? 23'd0 : 23'(64) << 10)
+                         : trial_big ? 23'(64) << 10
+                         : 23'(trial_sum) + 23'(1 << 9);
     assign trial = (state == TRACK || state == LOCK) ? band_step
                  : (trial_product >> 10 < 23'(STEP_MIN)) ? STEP_MIN
                  : (trial_product >> 10 < 23'(64)) ? 8'(trial_product >> 10) : 8'd64;
@@ -523,6 +533,8 @@ module akita_logic (
             g_pending <= 1'b0;
             band_step <= '0;
             gain_begun <= 1'b0;
+            trial_sum <= '0;
+            trial_big <= 1'b0;
             kp_sum <= '0;
             ki_sum <= '0;
             based <= 1'b0;
@@ -531,6 +543,10 @@ module akita_logic (
         end else begin
             timer <= timer + 1'b1;
             gain_begun <= state == GAIN;
+            if ((state == PULLIN || state == GAIN) && timer >= 10'd1 && timer <= 10'd10) begin
+                trial_sum <= 16'(trial_next);
+                trial_big <= (timer != 10'd1 && trial_big) || trial_next[17:16] != '0;
+            end
             kp_sum <= (state == GAIN) ? 27'(kp_product) : '0;
             ki_sum <= (state == GAIN) ? 27'(ki_product) : '0;
             if (rebase)
@@ -596,13 +612,15 @@ module akita_logic (
 
                 PULLIN: begin
                     quiet <= (loop_error >= -5'sd2 && loop_error <= 5'sd2) ? quiet + 1'b1 : '0;
+                    // kp_value is taken in the first cycle, so a bus write later in pull-in is not seen
+                    if (timer == '0)
+                        inverse <= (inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6);
                     if (pulled) begin
                         timer <= '0;
                         home <= band;
                         if (!gain_override) begin
                             state <= TRIM;
                         end else begin
-                            inverse <= (inverse_product[31:22] != '0) ? 16'hffff : 16'(inverse_product >> 6);
                             state <= (band_override || !reading_fits) ? TRACK : STEP;
                         end
                     end else if (timer == 10'(PULLIN_CYCLES)) begin
@@ -616,6 +634,7 @@ module akita_logic (
                 TRIM:
                     if (trim_done) begin
                         home <= band;
+                        timer <= '0;
                         if (slope_steps == '0 || slope_sum <= 0) begin
                             state <= ERROR;
                             error_code <= NO_SLOPE;

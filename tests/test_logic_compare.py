@@ -79,3 +79,40 @@ def test_planted_difference_fails(tmp_path, module):
     _, output = run_compare(tmp_path, module, candidate_files(module, candidate), cycles)
     assert not passed(output), output
     assert "FAIL" in output.splitlines()
+
+
+# the serial trial against its parallel form, every seventh 1/g in the short run, and a sum that loses its top
+# carry must fail
+TRIAL_PLANT = ("akita_logic.sv", "trial_next[17:16] != '0", "trial_next[16]")
+
+
+def run_trial(folder, candidates, stride):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    image = folder / "tb_akita_trial.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-s", "tb_akita_trial", "-o", str(image), str(LOGIC / "tb_akita_trial.sv")]
+        + [str(path) for path in candidates],
+        capture_output=True, text=True, timeout=120,
+    )
+    if build.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+stride={stride}"], capture_output=True, text=True, timeout=300)
+    return run.returncode, run.stdout + run.stderr
+
+
+def test_trial_matches_parallel_form(tmp_path):
+    code, output = run_trial(tmp_path, candidate_files("akita_logic"), 7)
+    assert code == 0 and passed(output), output
+    assert "9472 checks" in output
+
+
+def test_trial_plant_fails(tmp_path):
+    name, old, new = TRIAL_PLANT
+    text = (ROOT / "rtl" / name).read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in {name}"
+    candidate = tmp_path / name
+    candidate.write_text(text.replace(old, new))
+    _, output = run_trial(tmp_path, candidate_files("akita_logic", candidate), 7)
+    assert not passed(output), output
