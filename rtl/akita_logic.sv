@@ -164,7 +164,8 @@ module akita_logic (
     logic signed [WIDTH:0] band_spread;
     logic [5:0]            spread_kept;
     logic [7:0]            codes_per_count;
-    logic [13:0]           step_product;
+    logic [4:0]            spread_short;
+    logic [11:0]           step_product;
     logic [7:0]            step_estimate;
     logic [22:0]           preset_counts;
     logic                  gain_begun;
@@ -324,9 +325,11 @@ module akita_logic (
 
     assign band_spread = $signed({1'b0, fast_count}) - $signed({1'b0, slow_count});
     assign spread_kept = (band_spread <= 0) ? 6'd0 : (band_spread > 63) ? 6'd63 : 6'(band_spread);
-    assign step_product = 14'(spread_kept) * 14'(codes_per_count) + 14'd8;
-    assign step_estimate = (step_product >> 4 < 14'(STEP_MIN)) ? STEP_MIN
-                         : (step_product >> 4 > 14'(STEP_MAX)) ? STEP_MAX
+    // every N takes STEP_MAX from a spread of 20 up (20 times 93/16 is over 111)
+    assign spread_short = (spread_kept > 6'd20) ? 5'd20 : 5'(spread_kept);
+    assign step_product = 12'(spread_short) * 12'(codes_per_count) + 12'd8;
+    assign step_estimate = (step_product >> 4 < 12'(STEP_MIN)) ? STEP_MIN
+                         : (step_product >> 4 > 12'(STEP_MAX)) ? STEP_MAX
                          : 8'(step_product >> 4);
 
     always_comb begin

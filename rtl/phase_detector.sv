@@ -18,11 +18,8 @@ module phase_detector #(
 );
 
     logic [WIDTH-1:0] ref_count;
-    logic [WIDTH-1:0] baseline;
     logic [WIDTH-1:0] offset;
-    logic [WIDTH-1:0] lag;
     logic             ahead;
-    logic [WIDTH-1:0] half;
     logic             late;
     logic             reversed;
     logic             window;
@@ -36,15 +33,14 @@ module phase_detector #(
 
     assign saturated = therm == 16'h0000 || therm == 16'hffff;
 
-    // reference edges less divider edges, constant while no cycle slips
+    // reference edges less divider edges, zero while no cycle slips. The reference edges are counted from the
+    // baseline, so a rebase sets the count to the divider count of the next edge.
     assign offset = ref_count - div_count;
-    assign lag = offset - baseline;
-    assign slip = lag != '0;
-    assign ahead = lag[WIDTH-1];
+    assign slip = offset != '0;
+    assign ahead = offset[WIDTH-1];
 
-    // divider edges between a reference edge and the falling edge after it, so the divider is late
-    assign half = div_count - rise_count;
-    assign late = half != '0;
+    // a divider edge between a reference edge and the falling edge after it, so the divider is late
+    assign late = div_count != rise_count;
 
     // ones at the top of the line only are the falling edge of the divider pulse, a pulse width after its rising edge
     assign reversed = !therm[0] && therm[15];
@@ -66,13 +62,10 @@ module phase_detector #(
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             ref_count <= '0;
-            baseline <= '0;
             was_window <= 1'b0;
         end else begin
-            ref_count <= ref_count + 1'b1;
+            ref_count <= (rebase ? div_count : ref_count) + 1'b1;
             was_window <= window;
-            if (rebase)
-                baseline <= offset;
         end
     end
 

@@ -153,9 +153,9 @@ module tb_akita_trim_lock;
     // what the flops take at the edge, read before they update
     always @(posedge ref_clk) begin
         if (trace)
-            $display("%8.3f state %0d e %0d fine %0d offset %0d baseline %0d slip %b based %b fault %b quiet %0d locked %b",
-                     $realtime, state, dut.code_now, fine, $signed(dut.detector.offset),
-                     $signed(dut.detector.baseline), dut.slip, dut.based, dut.fault, dut.detect.quiet, locked);
+            $display("%8.3f state %0d e %0d fine %0d offset %0d slip %b based %b fault %b quiet %0d locked %b",
+                     $realtime, state, dut.code_now, fine, $signed(dut.detector.offset), dut.slip, dut.based,
+                     dut.fault, dut.detect.quiet, locked);
         if (state == TRACK || state == LOCK) begin
             tracked++;
             if (dut.slip && dut.based)
