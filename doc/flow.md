@@ -60,17 +60,108 @@ OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_
 
 ## Logic size
 
-The logic size is the cell count of akita_top in the flow's synthesis report (synth_stat.txt in the run's reports, the cells of akita_top after abc's area mapping), before placement adds taps, buffers and repair cells. The flow run of Results gave 9,245 cells, 800 of them flip-flops, against 10,095 cells and 745 flip-flops for the flow's synthesis of commit cf3199d. Commit a6124c6 had 8,646 cells, before the end bands counted at their own fine end, HOLD's direct reset and the band-step estimate from the counts were added. The size row's limit of 6,000 cells is not met.
+The logic size is the cell count of akita_top in the flow's synthesis report (synth_stat.txt in the run's reports, the cells of akita_top after abc's area mapping), before placement adds taps, buffers and repair cells. The flow run of Results gave 8,712 cells, 807 of them flip-flops, against 9,245 cells and 800 flip-flops at commit 5dde223 and 10,095 cells and 745 flip-flops at commit cf3199d. The size row's limit of 6,000 cells is not met after three attempts.
 
-| Step | Commit | Cells |
+| Attempt | Step | Commit | Cells |
+|---|---|---|---|
+| first | divider, band-step meter and trim restructured | a6124c6 | 8,646 |
+| | end bands counted at their own fine end, HOLD's direct reset, band-step estimate from the counts | cf3199d | 10,095 |
+| second | Kp and Ki built up during the division of 1/g | 58fc394 | 9,435 |
+| second | one product of the step count, flops held inverted where one flop copies another | 848eb11 | 9,245 |
+| third | the first reading's trial summed over ten cycles | 45ceaac | 8,724 |
+| third | one reference counter in the phase detector, the band-step estimate's spread limited to 20 | 185bb7b | 8,712 |
+
+The counts come from the flow's synthesis step alone (`flow/run_flow.sh RUN synth` on a copy of the RTL), which gives the same count as the whole run. The count does not change when signals are renamed, but abc's area mapping moves by up to about 350 cells with changes that leave the logic as it was or make it strictly smaller. H' written as 7 bits in the preset's product alone gave 9,075 cells against 8,722, and the three changes weighed for the third attempt's second step gave 8,712 to 8,996 cells depending on which of them were taken together. A single figure is therefore good to a few hundred cells, and a change is judged by its logic as well as by its count.
+
+### Where the cells are
+
+The table counts each module at commits 5dde223 and 185bb7b in a synthesis of akita_top that keeps every module apart (the flow's synthesis with SYNTH_HIERARCHICAL=1 and every module in SYNTH_KEEP_MODULES, by its elaborated name such as pi_filter$akita_top.core.filter). Each count excludes the module's submodules. Inputs that the sequencer drives with constants are not simplified in this form, so the sum exceeds the flattened count, and modules whose RTL did not change moved by up to 90 cells between the two runs.
+
+| Module | Commit 5dde223 | Commit 185bb7b |
 |---|---|---|
-| before this step | cf3199d | 10,095 |
-| Kp and Ki built up during the division of 1/g | 58fc394 | 9,435 |
-| one product of the step count, flops held inverted where one flop copies another | 848eb11 | 9,245 |
+| akita_logic, its own logic (sequencer, preset, trial and gain arithmetic, band register) | 4,643 | 3,435 |
+| pi_filter | 1,631 | 1,631 |
+| loop_trim | 1,352 | 1,302 |
+| band_step_meter | 1,329 | 1,324 |
+| divider | 1,239 | 1,239 |
+| akita_regs | 646 | 645 |
+| band_search | 612 | 637 |
+| phase_detector | 278 | 178 |
+| edge_counter | 209 | 209 |
+| tdc_decode | 109 | 109 |
+| lock_detect | 75 | 75 |
+| akita_top | 12,123 | 10,784 |
 
-The counts come from the flow's synthesis step alone (`flow/run_flow.sh RUN synth` on a copy of the RTL), which gives the same count as the whole run. abc's area mapping moves by about 100 cells with changes that leave the logic as it was: the rounding of Kp and Ki written as a 12-bit slice gives 9,245 cells, and written as a 28-bit sum of which 12 bits are used 9,323.
+To rank what is left, each expression of commit 5dde223 was replaced in a copy by one of its inputs (the trial's product by 1/g itself, the numerator by the distance, a product of two values by their sum), and the copy went through the flow's synthesis. The drop is an upper bound of what a new form can save, since the logic behind the removed input folds away as well, and it carries the mapping's spread.
 
-Every module keeps its ports, and akita_top gives the same outputs in every cycle:
+| Expression at commit 5dde223 | Cells | Drop |
+|---|---|---|
+| none | 9,245 | |
+| the first reading's trial, (c_fast - c_slow)·77·1/g | 8,597 | 648 |
+| the band-step estimate, spread times the constant of N | 8,630 | 615 |
+| the PI filter's Kp·e | 8,821 | 424 |
+| the preset's numerator, H'·distance | 8,822 | 423 |
+| the Kp and Ki sums | 8,887 | 358 |
+| the PI filter's Ki·e | 9,071 | 174 |
+| 1/g from kp_value, kp_value·1552 | 9,314 | none |
+
+At commit 185bb7b the same replacement of the band-step estimate's product gives 8,034 cells (a drop of 678) and of the preset's numerator 8,174 (538). Of the 807 flip-flops, 130 are the status synchroniser of the register block and 62 its configuration registers, 60 the edge counter and its two synchronisers, 53 the Kp and Ki sums and 17 the trial's sum.
+
+### Third attempt
+
+akita_logic gives the same outputs in every cycle as at commit 5dde223, except for one capture: the 1/g that the gain override derives from kp_value is taken in the first cycle of pull-in, where it was taken in the cycle that pull-in ended. A bus write of GAINS during pull-in with GAIN_OVR set therefore reaches kp and ki at once, as before, but not the 1/g of the H measurement and its trial ("Logic", section Overrides).
+
+- The trial, H'' = 4.8·(c_fast - c_slow)/g, was a parallel product of the 6-bit spread, 77 and the top ten bits of 1/g. It is now summed over ten cycles, sum = 2·sum + bit·77·spread, MSB first, in a 16-bit register with a flag that stays set once the sum passes 16 bits (the trial is then 64 whatever follows). In GAIN the bits come from the quotient as the divider shifts them in, in cycles 1 to 10, and the reading starts at the division's end in cycle 17. In pull-in they come from the inverse register, written from kp_value in pull-in's first cycle, in cycles 1 to 10, and pull-in cannot end before cycle 16 since it needs 16 quiet codes. A quotient saturated at GAIN's start ends GAIN in its first cycle with 1/g of all ones, whose trial is 64 for every spread but zero (33). The timer, which only START and PULLIN read, is cleared when the trim ends so that it counts GAIN's cycles. The sum replaced 648 cells at most and added 17 flip-flops, and the step gave 8,724 cells against 9,245.
+- The phase detector held a count of reference edges and a baseline taken at the rebase, and subtracted both from the divider count. It now counts reference edges from the baseline in one register, which a rebase sets to the divider count plus one, so one subtraction gives the lag and 10 flip-flops are gone. A late divider was found from the difference of the falling-edge and rising-edge counts being nonzero, and is now found from the two counts being unequal.
+- The band-step estimate is clamp((spread·k_N + 8)/16, 33, 111) with k_N from 93 to 140 in 4 fraction bits. Every N gives 111 from a spread of 20 up (20·93/16 is over 111), so the spread is limited to 20 before the product, which becomes 5 by 8 bits.
+
+The preset's numerator and the band-step estimate stay parallel. The band search captures the slower band's count at the edge that raises done, band_step takes the estimate at the next edge, and the divider starts at that same edge, so their inputs exist exactly one cycle before use, as the second attempt found. A serial form would move band_step and PRESET's length, which the ports show. The preset's quotient never reaches 2^23 (H' is at most 111 and the distance at most the spread), so a division of 23 bits started one cycle later would end at the same edge and give the numerator's product two cycles, enough for two halves of the product but not a serial form. That was not tried. The Kp and Ki sums were already serial.
+
+Forms that were tried in this attempt and not taken, with the flattened count against the RTL they started from:
+
+| Trial | Cells | Against |
+|---|---|---|
+| Kp·e and Ki·e from the code's magnitude in three rows (rows 2 and 3 never overlap, since the code lies within ±8) and the sign as an inversion with a carry in | 8,359 | 8,805 |
+| the same with a 12 by 4 bit product of the magnitude, on the trial's first form | 8,707 | 8,722 |
+| the residue added in the same sum as the proportional term | 8,589 | 8,359 |
+| the band search's timer of 7 bits (its longest window is 128) | 8,805 | 8,712 |
+| the band-step estimate as a table of N and the limited spread, built at elaboration | 8,494 | 8,359 |
+| the divider's quotient shifted into the bottom of its work word, below the numerator bits still to come | 8,567 | 8,359 |
+
+The magnitude rows took the PI filter from 1,631 to 1,279 cells in the hierarchical synthesis, the largest single cut found here, but tests/test_logic_bench.py plants its sign and gain bugs by replacing the two product lines of pi_filter.sv, so the form needs those plants rewritten first and was left out. The divider's work word already loses its constant-zero bits in synthesis, so sharing it with the quotient saved only 8 flip-flops, and the quotient held the whole result only from done onwards.
+
+tests/logic/tb_akita_logic_compare.sv compared every step with its reference loop (below), which now takes kp_value in the first cycle of pull-in as the product does, in a commit of its own, and uses its own copies of the phase detector, band search and PI filter of commit 5dde223, so a change to those modules is compared as well. The trial, about 614·H/(codes a period) in the plant, takes values between its limits of 33 and 64 only for H/(codes a period) from about 0.054 to 0.104, which the loop comparison's plant (H of at least 30 and at most 200 codes a period) never reaches. In a run of 300,000 cycles at seed 5, all 88 readings started from pull-in or GAIN had a trial of 33 or 64. tests/logic/tb_akita_trial.sv therefore forces the state, timer, spread and 1/g of akita_logic and checks the serial trial against the parallel form for all 64 spreads and 1,024 values of 1/g, half in pull-in and half in GAIN, and for the saturated quotient at every spread, 65,600 checks. It passed on commit 45ceaac, and a copy with the sum's top carry dropped failed 678 of the 65,600 checks. `make logic-compare` runs it in full, and tests/test_logic_compare.py runs every seventh 1/g (9,472 checks) and requires the same planted difference to fail.
+
+| Run | Commit | Result |
+|---|---|---|
+| loop comparison, 300,000 cycles at seeds 3 and 5, and at seeds 31 and 32 after the trial kept its clamp lines | 45ceaac | no difference |
+| loop comparison, 1,000,000 cycles at seed 7 | 185bb7b | no difference, 262 resets and every state entered as often as on commit 848eb11 |
+| loop comparison with a planted difference in a copy of the phase detector (a rebase that sets the reference count without the extra one) | 185bb7b | 38,382 differences in 30,000 cycles at seed 1 |
+| `make logic-compare` (3 million cycles a module, the register block 3 million steps, the loop 1 million cycles, seed 7) | 185bb7b | no difference, with the same counts of divisions, readings, trims, bus transfers and states as on commits a6124c6 and 848eb11, and the trial check passed |
+| logic bench, two jobs | 5dde223 (one job) and 185bb7b | identical lines for all 425 cases apart from CPU times, no failure and the one listed miss trim_g0p1080_f75 |
+| bring-up bench | 5dde223 and 185bb7b | identical lines apart from the wall time |
+| `make test` (TEST_JOBS=3) | 185bb7b | 717 passed, 1 expected failure |
+
+The trial keeps the three lines of its clamp on trial_product, which now stands for the sum plus the rounding constant, because the ff sweep test of tests/test_logic_bench_script.py plants its bug by replacing those lines. `make test` was not run on commit 45ceaac itself, only the loop comparisons above, the trial check, that ff sweep test, and the override, sequence and register benches on an earlier form of the step that differed in the clamp alone.
+
+### What remains
+
+At 8,712 cells the logic is 2,712 cells over the limit. By the hierarchical counts of commit 185bb7b and the replacements above, the rest is spread over arithmetic that works on the code or the counts of the same or the previous cycle:
+
+| Part | Cells | Why it stays |
+|---|---|---|
+| PI filter | 1,631 (hierarchical) | two products of the code and three 26-bit sums in every cycle, from a word that arrives half a period before the edge; the magnitude rows would take about 350 once the test plants allow them |
+| trim and band-step meter | 1,302 and 1,324 (hierarchical) | weighted sums and a product of the code of the same cycle; the trim is in other hands |
+| divider | 1,239 (hierarchical) | three divisions of 24, 16 and 12 bits in their cycles, with a 16-bit denominator |
+| band-step estimate and the preset's numerator | up to 678 and 538 | inputs one cycle before use |
+| register block | 645 (hierarchical) | 192 flip-flops of configuration and status that the bus reads |
+| Kp and Ki sums | up to 358 (at 5dde223) | already serial, 53 flip-flops |
+
+Taking the whole of the two one-cycle products and the magnitude rows off 8,712 would still leave about 7,100 cells. The limit of 6,000 therefore needs a change that the ports show: one multiplier and adder shared by the divider, the estimate, the numerator, the trial and the gains over more cycles, which lengthens PRESET, GAIN and the first reading, or a narrower status word that the bus reads.
+
+### Second attempt
+
+The second attempt kept every module's ports, and akita_top gave the same outputs in every cycle:
 
 - Kp and Ki are no longer two constant products of the 16-bit 1/g. Each is summed from the quotient bits as the divider shifts them in during GAIN (sum = 2·sum + bit·2703, and 2621 for Ki), and rounded when the division ends. A quotient saturated at the start ends in GAIN's first cycle and takes the gains of 0xffff, which round to 2703 and 2621. Neither product reaches 2^28, so the limit of 4095 never acted and is gone.
 - The two divisions after the trim take one product of the step count, 305·ΣD, as the denominator of g and, shifted once more, as the numerator of 1/g (610·ΣD).
@@ -100,7 +191,15 @@ Forms that were tried and not taken, with the flattened count against the RTL th
 | the integrator and fine, or the divider's partial remainder, held inverted | 9,281 and 9,259 | 9,134 |
 | SYNTH_OPERATIONS_ARGS of -booth, of -booth -arith_tree, and of -nofsm, each of which drops the flow's Kogge-Stone carry map for Yosys's own | 10,379, 10,421 and 9,990 | 10,095 |
 
-The step before, at commit a6124c6, restructured the divider, the band-step meter and the trim.
+tests/logic/tb_akita_logic_compare.sv runs the whole of akita_logic beside its form of commit cf3199d (tests/logic/reference), which uses the earlier edge counter, divider, trim and meter and the phase detector, band search and PI filter of commit 5dde223, and which since the third attempt takes kp_value in the first cycle of pull-in. A plant closes the loop: divider edges per reference cycle fall linearly with band and fine around a random centre that may drift (so bands hop), g is 0.08 to 0.8 codes a cycle per fine code and the band step 30 to 130 fine codes, the word is the divider edge's phase at the reference edge in 40 to 200 codes a period, with noise of up to ±2 codes and random words in some runs, and the divider edges are pulses at their own times within the period. The configuration inputs change at random while rst_n is low, and while the loop runs in 1 of 20,000 cycles. lock_lost_clear is high in 1 of 64 cycles, and rst_n pulses in 1 of 4,000. tests/logic/tb_akita_regs_compare.sv runs akita_regs beside its form of commit cf3199d with bus_clk at 7 ns and ref_clk at 10 ns, APB transfers with random waits mostly inside the map, ratios near and inside 16 to 24, a status word that changes at random, and pulses of both resets. Every output is compared three times a reference cycle in the loop and twice a 0.5 ns step in the register block.
+
+`make logic-compare` runs both, the loop for 1,000,000 cycles (LOOP_COMPARE_CYCLES) and the register block for 3,000,000 steps of 0.5 ns. Those two runs, made alone with the same arguments at seed 7 on commit 848eb11, found no difference. The loop went through 262 resets and entered SEARCH 330 times, PRESET 210, PULLIN 303, TRIM 246, GAIN 173, STEP 229, TRACK 274, LOCK 64, HOP 31 and ERROR 10 times. The register block took 42,906 reads and 42,653 writes, 23,120 of them with an error response, and 1,425 writes of LOCK_LOST. The divider, meter and trim were not rerun there, since they did not change. tests/test_logic_compare.py reruns the loop for 30,000 cycles and the register block for 400,000 steps at seed 1, and requires a planted difference to fail each: Kp summed with Ki's constant, and the second status flop not inverted.
+
+The logic bench (`python3 benches/logic_bench.py --work DIR`) on commits cf3199d (one job) and 848eb11 (two jobs) printed identical lines for all 425 cases, with no failure and the one listed miss (trim_g0p1080_f75), and differed only in its times. The bring-up bench printed the same lines on both commits.
+
+### First attempt
+
+The first attempt, at commit a6124c6, restructured the divider, the band-step meter and the trim.
 
 | Module | Commit ea97233 | Commit a6124c6 |
 |---|---|---|
@@ -128,27 +227,23 @@ tests/logic/tb_divider_compare.sv, tb_band_step_meter_compare.sv and tb_loop_tri
 
 `make logic-compare` (3 million cycles a module, seed 7) on commit a6124c6 found no difference. The divider was started 150,348 times (44,975 of them saturated), the meter ended 8,601 readings (7,524 from a fine reading, 1,077 from the coarse one alone, 1,209 at step 0 and 214 at 255), and the trim ended 797 runs and chose 6,731 steps, every step from 4 to 32 quarter codes among them. tests/test_logic_compare.py reruns the three comparisons for 300,000, 40,000 and 200,000 cycles at seed 1, and requires a planted difference in a copy of each module (a remainder one too small, a rounding constant of 2047, one weight of 62 in place of 61) to fail. bits of 0 and of 25 to 31 are outside the divider's range and were not compared.
 
-tests/logic/tb_akita_logic_compare.sv runs the whole of akita_logic beside its form of commit cf3199d, which uses the earlier edge counter, divider, trim and meter of tests/logic/reference. A plant closes the loop: divider edges per reference cycle fall linearly with band and fine around a random centre that may drift (so bands hop), g is 0.08 to 0.8 codes a cycle per fine code and the band step 30 to 130 fine codes, the word is the divider edge's phase at the reference edge in 40 to 200 codes a period, with noise of up to ±2 codes and random words in some runs, and the divider edges are pulses at their own times within the period. The configuration inputs change at random while rst_n is low, and while the loop runs in 1 of 20,000 cycles. lock_lost_clear is high in 1 of 64 cycles, and rst_n pulses in 1 of 4,000. tests/logic/tb_akita_regs_compare.sv runs akita_regs beside its form of commit cf3199d with bus_clk at 7 ns and ref_clk at 10 ns, APB transfers with random waits mostly inside the map, ratios near and inside 16 to 24, a status word that changes at random, and pulses of both resets. Every output is compared three times a reference cycle in the loop and twice a 0.5 ns step in the register block.
-
-`make logic-compare` runs both, the loop for 1,000,000 cycles (LOOP_COMPARE_CYCLES) and the register block for 3,000,000 steps of 0.5 ns. Those two runs, made alone with the same arguments at seed 7 on commit 848eb11, found no difference. The loop went through 262 resets and entered SEARCH 330 times, PRESET 210, PULLIN 303, TRIM 246, GAIN 173, STEP 229, TRACK 274, LOCK 64, HOP 31 and ERROR 10 times. The register block took 42,906 reads and 42,653 writes, 23,120 of them with an error response, and 1,425 writes of LOCK_LOST. The divider, meter and trim were not rerun there, since they did not change. tests/test_logic_compare.py reruns the loop for 30,000 cycles and the register block for 400,000 steps at seed 1, and requires a planted difference to fail each: Kp summed with Ki's constant, and the second status flop not inverted.
-
-The logic bench (`python3 benches/logic_bench.py --work DIR`) on commits cf3199d (one job) and 848eb11 (two jobs) printed identical lines for all 425 cases, with no failure and the one listed miss (trim_g0p1080_f75), and differed only in its times. The bring-up bench printed the same lines on both commits.
-
 The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DIR) on commits ea97233 and a6124c6 with the committed fits printed identical lines for all 321 cases, every hop and every summary figure. Only its CPU times differed (96.4 s and 118.0 s). The bring-up bench (`python3 benches/bringup_bench.py`, Verilator) on commit 781a039 printed the same lines with these three modules and with their earlier RTL.
 
 ## Results
 
-The figures come from the run `python3 benches/flow_bench.py --run /work/runs/flow_logic` on commit 848eb11 (two threads, the committed settings), outside CI. It took 1,277 s of wall time on a machine loaded to about 6 of its 8 cores.
+The figures come from the run `python3 benches/flow_bench.py --run /work/runs/flow_size` on commit 185bb7b (two threads, the committed settings), outside CI. It took 995 s of wall time on a machine with a load average of about 2.5 of its 8 cores.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| setup slack (ns) | +0.069 | +0.580 |
-| hold slack (ns) | +0.041 | +0.019 |
-| total power at 250 MHz (mW) | 0.697 | 0.987 |
+| setup slack (ns) | +0.124 | +0.595 |
+| hold slack (ns) | +0.040 | +0.020 |
+| total power at 250 MHz (mW) | 0.682 | 0.972 |
 
-The route had no violations after six passes of the detailed router (1,539 after the first), and the block has 11,197 cells. At the typical library the logic takes 0.757 mW (see Power).
+The route had no violations, and the block has 10,557 cells (8,712 after synthesis, see Logic size). At the typical library the logic takes 0.745 mW (see Power).
 
-The flow used 2,344 s of CPU time (flow_cpu_s), 2.6 times the 15 minutes that "Akita-forward architecture" (Verification) gives the flow bench, which is not met. Detailed routing took 1,538 s of it and global routing 410 s, of which pin access took 81 s of wall time and the timing repair with the 50 ps setup margin 78 s. A run of commit cf3199d on the same machine half an hour earlier, under a similar load (the synthesis of 10,095 cells in Logic size), took 1,904 s in detailed routing, 671 s in global routing and 2,941 s in its stages together, so the smaller logic took about a fifth less CPU time under the same load. The run of commit a6124c6 below used 1,797 s on a quieter machine, and the CPU time of one netlist moves by 15% or more with the load beside it.
+The flow used 1,805 s of CPU time (flow_cpu_s), twice the 15 minutes that "Akita-forward architecture" (Verification) gives the flow bench, which is not met. Detailed routing took 1,278 s of user time and global routing 202 s. That is 23% less than the run of commit 848eb11 below, made on a busier machine, so only part of it comes from the smaller logic.
+
+The run before it, `--run /work/runs/flow_logic` on commit 848eb11 (9,245 cells after synthesis), took 1,277 s of wall time on a machine loaded to about 6 of its 8 cores. It gave setup slack of +0.069 ns (slow) and +0.580 ns (fast), hold slack of +0.041 ns and +0.019 ns, 0.757 mW at the typical library and 11,197 cells after a route with no violations after six passes of the detailed router (1,539 after the first). It used 2,344 s of CPU time. Detailed routing took 1,538 s of it and global routing 410 s, of which pin access took 81 s of wall time and the timing repair with the 50 ps setup margin 78 s. A run of commit cf3199d on the same machine half an hour earlier, under a similar load (the synthesis of 10,095 cells in Logic size), took 1,904 s in detailed routing, 671 s in global routing and 2,941 s in its stages together, so the smaller logic took about a fifth less CPU time under the same load. The run of commit a6124c6 below used 1,797 s on a quieter machine, and the CPU time of one netlist moves by 15% or more with the load beside it.
 
 The earlier run of commit a6124c6 (`--run build/flow`, 8,646 cells after synthesis) gave setup slack of +0.088 ns and hold slack of +0.020 ns, 10,409 cells after the route and 0.694 mW at the typical library. Detailed routing took 1,237 s of its 1,797 s: 117 s of pin access, 359 s for the first pass, 398 s for the second, 166 s for the third and 138 s for the last. Global routing took 281 s.
 
@@ -158,7 +253,7 @@ In the timing repair of commit a6124c6 after global routing the worst setup endp
 
 ## Power
 
-logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NLDM_LIB_FILES) of the platform, TT at 0.70 V and 25 °C) on the routed block with its extracted parasitics. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), 25 million transitions a second, and the clock nets run at their SDC rates, div_clk at 1 GHz. The report states the rate in each corner's section, and the bench prints it as power_toggles_per_ref_cycle. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW on an earlier netlist, so it is not used. The figure is an estimate: 0.757 mW in the run of Results, of which the clock nets take 40%. The same report gives 0.697 mW with the slow library and 0.987 mW with the fast one (0.77 V). The run of commit cf3199d named in Results gave 0.764 mW, and that of commit a6124c6 0.694 mW.
+logic_power_mw is OpenSTA's report_power with the kit's typical library ($(TC_NLDM_LIB_FILES) of the platform, TT at 0.70 V and 25 °C) on the routed block with its extracted parasitics. Every net toggles 0.1 times a ref_clk cycle (set_power_activity -global), 25 million transitions a second, and the clock nets run at their SDC rates, div_clk at 1 GHz. The report states the rate in each corner's section, and the bench prints it as power_toggles_per_ref_cycle. Activity propagated from the inputs, OpenSTA's default, adds up through the adder trees to hundreds of transitions a cycle on some nets and gave 411 mW on an earlier netlist, so it is not used. The figure is an estimate: 0.745 mW in the run of Results. The same report gives 0.682 mW with the slow library and 0.972 mW with the fast one (0.77 V). The run of commit 848eb11 gave 0.757 mW, of which the clock nets took 40%, the run of commit cf3199d named in Results 0.764 mW, and that of commit a6124c6 0.694 mW.
 
 ## Fault
 
@@ -177,4 +272,4 @@ Before the short bench the entry expected the row flow_hold_slack to fail, so th
 
 ## Plot
 
-doc/plots/logic_layout.png shows metals M1 to M7 of the routed block. It is generated by `$PYTHON_EXE benches/plot_logic_layout.py RUN --output doc/plots/logic_layout.png` (`make flow-plot` for build/flow) with KLayout from the final GDS of the run of Results, and the PNG names its generator in a text chunk.
+doc/plots/logic_layout.png shows metals M1 to M7 of the routed block. It is generated by `$PYTHON_EXE benches/plot_logic_layout.py RUN --output doc/plots/logic_layout.png` (`make flow-plot` for build/flow) with KLayout from the final GDS of a run, and the PNG names its generator in a text chunk. The committed plot is of the run of commit 848eb11 named in Results, and was not made again from the run of commit 185bb7b.

@@ -174,7 +174,7 @@ In the logic bench run of the table below, the 60 trim cases (g from 0.108 to 0.
 
 ### Measurement of H
 
-Both readings step the band by one and fine by a trial step the other way, upwards (band + 1, fine - trial) when fine is 64 or more and downwards otherwise. The first reading, after the trim, takes as its trial the band step from the search's spread and the trimmed g, H'' = 4.8·(c_fast - c_slow)/g (the band step in TDC codes a cycle, 31.25·(c_fast - c_slow)/LSB, for an LSB of 6.5 ps), limited to 33..64. A band cycle moves e by g·(H - trial), and a reading saturates once that passes about 6 codes, so the trial must lie within about 6/g codes of H. A fixed trial of 64 did so on the first DCO (H of 72 to 75), but with the present DCO H runs from 36 at ff to 67 at ss, and at ff with g up to 0.77 the readings saturated (the failure note on the band-step reading at ff). The first reading is skipped at an end band whose fine code lies on the side it can't step from (band 0 below 64, band 31 from 64 up), and H stays the estimate H' there until a hop reads its own step. The coarse reading holds the step for one cycle and gives H1 = trial ∓ Δe/g from the change of e over that cycle. The fine reading alternates the trial step with a cycle at the own band and fine moved by H1 - trial, for 4 such pairs, then repeats 8 cycles with neither. Each band cycle moves e by about g·(H - 64) away from its start and each own-band cycle brings it back, so a reading that starts on the side of zero the band cycle moves towards (e below 0 upwards, above 0 downwards) takes the own-band cycle first. Otherwise a reading from e = -1 at g = 0.59 and H = 74 saturated at every attempt and the coarse value was kept. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
+Both readings step the band by one and fine by a trial step the other way, upwards (band + 1, fine - trial) when fine is 64 or more and downwards otherwise. The first reading, after the trim, takes as its trial the band step from the search's spread and the trimmed g, H'' = 4.8·(c_fast - c_slow)/g (the band step in TDC codes a cycle, 31.25·(c_fast - c_slow)/LSB, for an LSB of 6.5 ps), limited to 33..64. The product is summed from the top ten bits of 1/g over ten cycles, in GAIN as the divider produces them and in pull-in from the 1/g of the gain override. A band cycle moves e by g·(H - trial), and a reading saturates once that passes about 6 codes, so the trial must lie within about 6/g codes of H. A fixed trial of 64 did so on the first DCO (H of 72 to 75), but with the present DCO H runs from 36 at ff to 67 at ss, and at ff with g up to 0.77 the readings saturated (the failure note on the band-step reading at ff). The first reading is skipped at an end band whose fine code lies on the side it can't step from (band 0 below 64, band 31 from 64 up), and H stays the estimate H' there until a hop reads its own step. The coarse reading holds the step for one cycle and gives H1 = trial ∓ Δe/g from the change of e over that cycle. The fine reading alternates the trial step with a cycle at the own band and fine moved by H1 - trial, for 4 such pairs, then repeats 8 cycles with neither. Each band cycle moves e by about g·(H - 64) away from its start and each own-band cycle brings it back, so a reading that starts on the side of zero the band cycle moves towards (e below 0 upwards, above 0 downwards) takes the own-band cycle first. Otherwise a reading from e = -1 at g = 0.59 and H = 74 saturated at every attempt and the coarse value was kept. The first part drifts the phase by 4·g·(H1 - H) plus the integrator's drift, the second by the drift alone, so
 
     H = H1 ∓ ((Δe1 - Δe2)/4)/g
 
@@ -196,7 +196,7 @@ In the tt drift case of the logic bench run below, the six hops used H of 66, 68
 
 With band_override and integrator_override both high, the top behaves as the first loop's logic did. At the first rising edge after reset it loads band_value and integrator_value (fine = rounded integrator), takes p and s and raises dco_en. The next edge is skipped, because its word was sampled while the DCO was stopped. From the edge after that the PI filter runs on the bare TDC code, with kp_value and ki_value when gain_override is high, and after a trim when it is low. The H measurement and the band hop are not run. The slip detector takes its baseline at the first edge at which the divider count is nonzero, once the first divider edge has passed the synchroniser, and slips are ignored until then. Faults clear locked and set lock_lost but do not restart anything, so the bench keeps its presets. div_clk should still be connected, since without divider edges the TDC saturates and no lock is declared.
 
-With band_override alone, the search is skipped and pull-in starts at band_value and fine 64 after the 16 start-up cycles, and the H measurement and band hop are not run. With integrator_override alone, the search runs and the integrator is loaded from integrator_value. With gain_override alone, the trim is skipped, 1/g is taken from kp_value (1/g = kp_value/(1024·0.165)) for the H measurement, and the loop tracks with kp_value and ki_value.
+With band_override alone, the search is skipped and pull-in starts at band_value and fine 64 after the 16 start-up cycles, and the H measurement and band hop are not run. With integrator_override alone, the search runs and the integrator is loaded from integrator_value. With gain_override alone, the trim is skipped, 1/g is taken from kp_value (1/g = kp_value/(1024·0.165)) for the H measurement, and the loop tracks with kp_value and ki_value. The 1/g is taken in the first cycle of pull-in, so a write of GAINS later in pull-in changes the gains in use at once but not the H measurement's 1/g and trial.
 
 ## State encoding
 
@@ -297,7 +297,7 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
 | make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
 | make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
-| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs ("Logic flow", section Logic size) | the loop and the register block found no difference on commit 848eb11; the divider, meter and trim were not rerun |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commit 185bb7b (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
 | make logic-synth | yosys read_slang and synth -top akita_top | 8,728 generic cells on commit 848eb11, no problems reported |
 
 The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
@@ -310,7 +310,7 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
-Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,728 cells on commit 848eb11 against 9,238 at commit cf3199d and 9,554 at commit ea97233. The trial's product lies between the divider's quotient and the band-step meter, a path the flow has not timed. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
+Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,030 cells on commit 185bb7b against 8,728 on commits 848eb11 and 5dde223, 9,238 at commit cf3199d and 9,554 at commit ea97233. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
 
 ## Co-simulation
 
