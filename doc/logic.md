@@ -293,12 +293,12 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings |
-| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commit 185bb7b (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
-| make logic-synth | yosys read_slang and synth -top akita_top | 8,728 generic cells on commit 848eb11, no problems reported |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass on commit 506fe50 |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 506fe50 |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 506fe50 |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 506fe50 |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
+| make logic-synth | yosys read_slang and synth -top akita_top | 8,048 generic cells on commit 506fe50 (8,030 on 185bb7b, 8,691 on 51bbe2b, 8,728 on 848eb11), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 
@@ -308,7 +308,7 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 ### Logic bench
 
-`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b with the RTL of this description, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g.
+`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g.
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
