@@ -21,58 +21,62 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-### Run of commit 30fc301
+### Run of commit 919dec0
 
-The whole `.ci/run` of commit 30fc301 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF OPEN with exit code 0 in 4,877 s of wall time. Every row met in the CI run of 61d4c36 was met again with the same figure, since no transistor deck, fit or model changed; agree_phase_step at tt still misses (20.94% against 20, pending after three recorded attempts, Agreement bench), and the rows of the DCO revision and the fractional mode are not built yet (pending). Its figures by corner (tt, ss, ff, ss_wire2), from the schematic unless marked model:
+The whole `.ci/run` of commit 919dec0 on a clean clone (empty HOME, shared/ beside it, 8 cores) ended SIGNOFF OPEN with exit code 0 in 4,781 s of wall time. The spec check passed 29 of its 38 items: agree_phase_step misses at tt (20.94% against 20, pending after three recorded attempts, Agreement bench), and the eight rows of the DCO revision and the fractional mode are not built yet (pending). The four faults were caught in 522 s, and the slow and cold configuration gave SIGNOFF PASS beside it. Every transistor and model figure is the same as in the CI run of commit 30fc301, since no deck, fit or model changed and the trim's change acts only below g = 0.165. The logic bench gave 0 failures of 425 cases with no listed miss, and the flow bench, on logic of 8,773 cells after synthesis, the slack and power of the table.
 
-| Row | tt | ss | ff | ss_wire2 |
-|---|---|---|---|---|
-| Lock on transistors | yes | yes | yes | yes |
-| Reference spur (dBc) | -64.15 | -61.63 | -59.77 | -61.86 |
-| Analog supply of the closed loop, row power at most 28 (mW) | 2.289 | 1.628 | 3.486 | 1.636 |
-| Duty cycle, mean less and plus 3σ (%) | 46.21, 52.72 | 45.18, 52.55 | 46.89, 52.86 | 45.14, 52.60 |
-| Lock from reset, model (µs) | 3.862 | 3.806 | 3.906 | 3.710 |
-| Bandwidth and peaking after trim, model (MHz, dB) | 10.50, 0.60 | 9.73, 0.69 | 9.59, 0.67 | 10.01, 0.67 |
-| Jitter estimate, model (ps rms) | 1.419 | 1.841 | 1.174 | 1.956 |
-| Agreement, phase and frequency step (%) | 20.94 (missed), 18.30 | 10.11, 12.72 | 13.61, 12.74 | 8.50, 15.83 |
+The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 
-The logic bench gave 0 failures of 425 cases with one listed miss (trim_g0p1080_f75, in the pending list), the bring-up bench 0 failures of 9 cases, and the flow bench of the smaller logic (9,245 cells after synthesis) no route violations, setup slack 0.0693 ns and hold slack 0.0194 ns (worst of slow and fast) and a logic power of 0.757 mW at the typical library with every net toggling 0.1 times a reference cycle (row logic_power, at most 4 mW). The four faults were caught in 505 s. The table below is of the earlier run of d3c6823.
+| Row | Limit | tt | ss | ff | ss_wire2 | Least margin | Margin at ss_wire2 | Source |
+|---|---|---|---|---|---|---|---|---|
+| range_low | ≤ 4 GHz | 2.145 | 1.332 | 3.477 | 1.332 | 0.5229 | 2.668 | schematic |
+| range_high | ≥ 6 GHz | 9.669 | 6.668 | 14.04 | 6.616 | 0.6163 | 0.6163 | schematic |
+| band_overlap | ≥ 20 % | 52.3 | 37.87 | 65.68 | 37.3 | 17.3 | 17.3 | schematic |
+| prescaler_div4_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
+| prescaler_div5_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
+| prescaler_div4_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
+| prescaler_div5_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
+| divide_ratio | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7386 (unmet) | 0.7459 (unmet) | 0.7347 (unmet) | 0.7578 (unmet) | -0.1578 | -0.1578 | schematic |
+| lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
+| lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
+| reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
+| power | ≤ 28 mW | 2.289 |  |  |  | 25.71 |  | schematic |
+| logic_power | ≤ 4 mW | 0.739 |  |  |  | 3.261 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
+| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
+| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
+| dco_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
+| divider_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
+| lock_time | ≤ 5 us | 3.862 | 3.806 | 3.906 | 3.71 | 1.094 | 1.29 | model |
+| bandwidth_low | ≥ 8 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.594 | 2.013 | model |
+| bandwidth_high | ≤ 12 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.497 | 1.987 | model |
+| peaking | ≤ 1.5 dB | 0.599 | 0.693 | 0.666 | 0.67 | 0.807 | 0.83 | model |
+| jitter | ≤ 5 ps | 1.419 | 1.841 | 1.174 | 1.956 | 3.044 | 3.044 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.419 | 1.841 | 1.174 | 1.956 | 2.044 | 2.044 | model |
+| agree_phase_step | ≤ 20 % | 20.94 (unmet) | 10.11 | 13.61 | 8.5 | -0.94 | 11.5 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 18.3 | 12.72 | 12.74 | 15.83 | 1.7 | 4.17 | model and schematic |
+| logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
+| logic_cases | ≥ 6 | 425 |  |  |  | 419 |  | model |
+| logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
+| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1087 |  |  |  | 0.1087 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0212 |  |  |  | 0.0212 |  | layout of the logic |
+| bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
+| bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
+| dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
+| frac_lock_typical | ≥ 1 | not measured |  |  |  |  |  | schematic |
+| frac_lock_time | ≤ 5 us | not measured | not measured | not measured | not measured |  |  | model |
+| frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
+| frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-The figures come from the whole `signoff run signoff/akita.toml` that .ci/run made on a clean clone of commit d3c6823 with shared/ beside it and an empty HOME, on a machine of 8 cores with nothing else running. It ended SIGNOFF OPEN: every row was met except the two agreement rows at ss_wire2, which stand in signoff/pending. The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement.
-
-| Row | Limit | tt | ss | ff | ss_wire2 | Source, bench |
-|---|---|---|---|---|---|---|
-| Highest frequency, band 0 fine 0 (GHz) | ≥ 6.0 | 9.67 | 6.67 | 14.04 | 6.62 | schematic, dco |
-| Lowest frequency, band 31 fine 127 (GHz) | ≤ 4.0 | 2.15 | 1.33 | 3.48 | 1.33 | schematic, dco |
-| Least overlap of adjacent bands (%) | ≥ 20 | 52.3 | 37.9 | 65.7 | 37.3 | schematic, dco |
-| Prescaler ÷4 and ÷5, highest input (GHz) | ≥ 7.8 | 11 | 11 | 11 | 11 | schematic, divider (end of its grid) |
-| Prescaler ÷4 and ÷5, lowest input (GHz) | ≤ 3.5 | 1.5 | 1.5 | 1.5 | 1.5 | schematic, divider (end of its grid) |
-| Ratios 16 to 24 miscounted | 0 | 0 | 0 | 0 | 0 | schematic, divider |
-| Prescaler ÷4 over ÷5 power at 6 GHz (stretch, not met) | ≤ 0.60 | 0.739 | 0.746 | 0.735 | 0.758 | schematic, divider |
-| Lock at 5.0 GHz on transistors | locked | yes | yes | yes | yes | schematic, loop |
-| Reference spur (dBc) | ≤ -35 | -64.2 | -61.6 | -59.8 | -61.9 | schematic, loop |
-| Loop power at 5.0 GHz, analog supply and logic (mW) | ≤ 32 | 3.29 (2.29 + 1.00) |  |  |  | schematic, loop, and the logic's flow |
-| Duty cycle, mean less 3σ (%) | ≥ 45 | 46.21 | 45.18 | 46.89 | 45.14 | schematic, duty |
-| Duty cycle, mean plus 3σ (%) | ≤ 55 | 52.72 | 52.55 | 52.86 | 52.60 | schematic, duty |
-| Lock from reset, band search and trim included (µs) | ≤ 5.0 | 4.10 | 3.91 | 4.60 | 3.77 | model, model |
-| Bandwidth after trim (MHz) | 8 to 12 | 10.61 | 9.15 | 9.95 | 10.36 | model, model |
-| Peaking after trim (dB) | ≤ 1.5 | 0.63 | 0.69 | 0.67 | 0.64 | model, model |
-| Jitter, 100 kHz to 100 MHz at 5.0 GHz, estimate (ps rms) | ≤ 5.0 (stretch ≤ 4.0) | 1.42 | 1.78 | 1.18 | 1.85 | model, model (noise budget) |
-| Model against transistors, phase step (%) | ≤ 20 | 14.7 | 17.3 | 9.3 | 22.9 (missed) | model and schematic, agree |
-| Model against transistors, frequency step (%) | ≤ 20 | 14.0 | 18.2 | 9.5 | 39.7 (missed) | model and schematic, agree |
-| Logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 321, 0 | | | | model, logic (no corner) |
-| Bring-up code failures, cases | 0, ≥ 4 | 0, 7 | | | | model, bringup (no corner) |
-| Logic flow: route violations | 0 | 0 | | | | layout of the logic, flow (no corner) |
-| Logic flow: setup slack, worst of slow and fast (ns) | ≥ 0 | 0.119 | | | | layout of the logic, flow |
-| Logic flow: hold slack, worst of slow and fast (ns) | ≥ 0 | 0.020 | | | | layout of the logic, flow |
-
-In that run the loop bench added the logic's power at 250 MHz from a recorded flow run of commit c290e65 outside CI (Logic flow, Results), so the row's 3.29 mW is 2.29 mW of analog supply and 1.00 mW of logic. The loop bench now measures the analog supply alone (the row power, at most 28 mW), since the logic runs in d_cosim, and the logic's power is the flow bench's own row logic_power. The flow bench in the same CI run gave the same slacks, violations and power as that flow run.
+The power row is the analog supply of the closed loop on transistors at tt, and logic_power is the routed logic's power at the kit's typical library with every net toggling 0.1 times a reference cycle, from the flow bench's own run. Together they draw 3.03 mW of the specification's 32 mW.
 
 ### Margins with doubled wire loads
 
-The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from that run's values.
+The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from the values of the same run.
 
-Figures of the whole .ci/run of commit d3c6823 on a clean clone. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+Figures of the whole .ci/run of commit 919dec0 on a clean clone. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
 |---|---|---|---|---|---|---|
@@ -89,40 +93,40 @@ Figures of the whole .ci/run of commit d3c6823 on a clean clone. A margin is the
 | reference_spur | at most -35 dBc | -61.63 | 26.63 | -61.86 | 26.86 |  |
 | duty_low | at least 45 % | 45.18 | 0.184 | 45.14 | 0.143 |  |
 | duty_high | at most 55 % | 52.55 | 2.449 | 52.6 | 2.404 |  |
-| lock_time | at most 5 us | 3.906 | 1.094 | 3.774 | 1.226 |  |
-| bandwidth_low | at least 8 MHz | 9.148 | 1.148 | 10.36 | 2.36 |  |
-| bandwidth_high | at most 12 MHz | 9.148 | 2.852 | 10.36 | 1.64 |  |
-| peaking | at most 1.5 dB | 0.686 | 0.814 | 0.639 | 0.861 |  |
-| jitter | at most 5 ps | 1.783 | 3.217 | 1.849 | 3.151 |  |
-| jitter_stretch (stretch) | at most 4 ps | 1.783 | 2.217 | 1.849 | 2.151 |  |
-| agree_phase_step | at most 20 % | 17.33 | 2.67 | 22.86 | -2.86 | * |
-| agree_frequency_step | at most 20 % | 18.17 | 1.83 | 39.74 | -19.74 | * |
+| lock_time | at most 5 us | 3.806 | 1.194 | 3.71 | 1.29 |  |
+| bandwidth_low | at least 8 MHz | 9.726 | 1.726 | 10.01 | 2.013 |  |
+| bandwidth_high | at most 12 MHz | 9.726 | 2.274 | 10.01 | 1.987 |  |
+| peaking | at most 1.5 dB | 0.693 | 0.807 | 0.67 | 0.83 |  |
+| jitter | at most 5 ps | 1.841 | 3.159 | 1.956 | 3.044 |  |
+| jitter_stretch (stretch) | at most 4 ps | 1.841 | 2.159 | 1.956 | 2.044 |  |
+| agree_phase_step | at most 20 % | 10.11 | 9.89 | 8.5 | 11.5 |  |
+| agree_frequency_step | at most 20 % | 12.72 | 7.28 | 15.83 | 4.17 |  |
 
-Not measured at both corners: lock_typical, power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases.
+Not measured at both corners: lock_typical, power, logic_power, spur_any, dco_stress, divider_stress, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases, dtc_range, frac_lock_typical, frac_lock_time, frac_spur, frac_jitter.
 
-The two marked rows are the agreement rows, which miss at ss_wire2 and are not yet mended (pending, with the reading in Agreement bench, Runs made). Every other row keeps at ss_wire2 more than half of its margin at ss.
+Every row keeps at ss_wire2 more than half of its margin at ss.
 
 ### Time
 
-Times of the whole `.ci/run` of commit 30fc301 on 8 cores with nothing else running, read from the benches' own printouts (bench_wall_s, flow_wall_s) and the run folders:
+Times of the whole `.ci/run` of commit 919dec0 on 8 cores, read from the benches' own printouts (bench_wall_s, flow_wall_s) and the run folders. A few plots were drawn on the same machine during the run, a load of under one core for under a minute.
 
 | Step | Wall time (s) | Notes |
 |---|---|---|
-| make all and the short tests | 224 | 715 tests in 164 s, one pytest-xdist worker a core |
-| spec check | 4,187 | signoff runs the corners and benches side by side |
-| dco (deck), each corner | 326 to 362 | with the slow and cold configuration's own dco run (361 s) beside it |
-| divider (deck), each corner | 231 to 331 | |
-| loop, each corner | 1,441 to 2,375 | one thread |
-| model, each corner | 1,236 to 1,897 | block fit 995 to 1,051 s of CPU (TDC 776 to 808 s, DCO 272 to 316 s), model run 50 to 58 s, noise budget 85 to 104 s |
-| agree, each corner | 1,733 to 2,185 | 3,151 to 3,997 s of CPU, never more than three ngspice runs at once |
-| duty, each corner | 275 to 360 | |
-| flow | 1,396 | 2,162 s of CPU on two threads |
-| logic | 189 | |
+| make all and the short tests | about 165 | 717 tests in 146 s, one pytest-xdist worker a core |
+| spec check | 4,094 | signoff runs the corners and benches side by side |
+| dco (deck), each corner | 286 to 320 | |
+| divider (deck), each corner | 201 to 296 | |
+| loop, each corner | 1,342 to 2,242 | one thread |
+| model, each corner | 1,186 to 1,851 | block fit 942 to 1,061 s of CPU (TDC 684 to 794 s, DCO 217 to 260 s), model run 49 to 56 s, noise budget 93 to 116 s |
+| agree, each corner | 1,749 to 2,245 | 3,180 to 4,121 s of CPU, never more than three ngspice runs at once; started 1,796 to 2,091 s into the run |
+| duty, each corner | 265 to 349 | |
+| flow | 1,342 | 2,097 s of CPU on two threads |
+| logic | 201 | |
 | bring-up | under 1 | |
-| faults | 505 | all four caught; the retime and flow faults on their own short benches (make retime-check, make cts-hold-check) |
-| whole .ci/run | 4,877 | 81 minutes, against 6,105 s for commit 61d4c36 |
+| faults | 522 | all four caught; the retime and flow faults on their own short benches (make retime-check, make cts-hold-check) |
+| whole .ci/run | 4,781 | 80 minutes; 4,877 s for commit 30fc301 on the same machine, and 4,483 s in the project's CI for commit 5dde223 |
 
-The spec check took as long as before because signoff started the agree benches last, about 2,200 s into the check, after the model bench of the same corner, whatever the order of the configuration's includes; the whole run is still 6 minutes over the 75 aimed at. The agree bench's CPU fell by about 30% and its wall by about 40% once the one-fine-code run, which gates no row, was dropped (Agreement bench, Cost of the bench).
+The critical path is the agree bench of the last corner: signoff started the agree benches 1,796 to 2,091 s into the run, after the model benches, and the one at ff ended with the spec check. The whole run on this machine is 5 minutes over the 75 aimed at, while the project's CI ran commit 5dde223, whose benches are the same, in 4,483 s.
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 

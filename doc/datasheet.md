@@ -103,7 +103,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
 | reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
 | power | ≤ 28 mW | 2.289 |  |  |  | 25.71 |  | schematic |
-| logic_power | ≤ 4 mW | 0.757 |  |  |  | 3.243 |  | layout of the logic |
+| logic_power | ≤ 4 mW | 0.739 |  |  |  | 3.261 |  | layout of the logic |
 | spur_any | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
 | duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
@@ -121,8 +121,8 @@ Every row of the specification is in the table, at each corner at which it appli
 | logic_cases | ≥ 6 | 425 |  |  |  | 419 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.0693 |  |  |  | 0.0693 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0194 |  |  |  | 0.0194 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1087 |  |  |  | 0.1087 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0212 |  |  |  | 0.0212 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -131,7 +131,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit 30fc301 on a clean clone with an empty HOME, which took 4,877 s on a machine of 8 cores with nothing else running (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the analog supply of the closed loop on transistors at tt; the logic's power is the row logic_power, from the flow bench's own run of the routed logic at the kit's typical library with every net toggling 0.1 times a reference cycle. Together they draw 3.046 mW of the specification's 32 mW.
+Every figure of the table comes from one run: the whole .ci/run of commit 919dec0 on a clean clone with an empty HOME, which took 4,781 s on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the analog supply of the closed loop on transistors at tt; the logic's power is the row logic_power, from the flow bench's own run of the routed logic at the kit's typical library with every net toggling 0.1 times a reference cycle. Together they draw 3.028 mW of the specification's 32 mW.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
