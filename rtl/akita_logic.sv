@@ -17,6 +17,7 @@ module akita_logic (
     input  logic              lock_lost_clear,
     output logic [4:0]        band,
     output logic [6:0]        fine,
+    output logic [3:0]        fine_sub,
     output logic              dco_en,
     output logic [2:0]        p,
     output logic [1:0]        s,
@@ -507,13 +508,14 @@ module akita_logic (
         .load       (load),
         .run        (run),
         .hold       (hold),
-        .dither     (state == TRACK || state == LOCK),
+        .bank       (state == TRACK || state == LOCK || state == HOP),
         .shift      (shift),
         .preset     (preset),
         .code       (loop_error),
         .kp         (kp),
         .ki         (ki),
         .fine       (fine),
+        .fine_sub   (fine_sub),
         .integrator (integrator)
     );
 

@@ -35,6 +35,7 @@ module akita_regs (
     input  logic [2:0]  error_code,
     input  logic [4:0]  band,
     input  logic [6:0]  fine,
+    input  logic [3:0]  fine_sub,
     input  logic [7:0]  band_step,
     input  logic [11:0] trim_g,
     input  logic [11:0] kp,
@@ -53,7 +54,7 @@ module akita_regs (
     localparam logic [5:0] ID = 6'h24;
 
     localparam logic [31:0] ID_VALUE = 32'h414b_4631;
-    localparam int STATUS_WIDTH = 65;
+    localparam int STATUS_WIDTH = 69;
 
     logic        hold;
     logic [4:0]  ratio;
@@ -78,6 +79,7 @@ module akita_regs (
     logic [2:0]  error_read;
     logic [4:0]  band_read;
     logic [6:0]  fine_read;
+    logic [3:0]  fine_sub_read;
     logic [7:0]  band_step_read;
     logic [11:0] trim_g_read;
     logic [11:0] kp_read;
@@ -148,7 +150,7 @@ module akita_regs (
 
     // status into the bus domain, two flops a bit. The second flop holds the bit inverted: the kit's
     // flops have only an inverted output, so a flop that copies another needs an inverter otherwise.
-    assign status_ref = {state, locked, lock_lost, error_code, band, fine, band_step, trim_g, kp, ki};
+    assign status_ref = {state, locked, lock_lost, error_code, band, fine, fine_sub, band_step, trim_g, kp, ki};
 
     always_ff @(posedge bus_clk or negedge bus_rst_n) begin
         if (!bus_rst_n) begin
@@ -160,7 +162,7 @@ module akita_regs (
         end
     end
 
-    assign {state_read, locked_read, lock_lost_read, error_read, band_read, fine_read, band_step_read,
+    assign {state_read, locked_read, lock_lost_read, error_read, band_read, fine_read, fine_sub_read, band_step_read,
             trim_g_read, kp_read, ki_read} = ~status_inverted;
 
     // read data
@@ -174,7 +176,7 @@ module akita_regs (
                 INTEGRATOR: prdata[22:0] = integrator_value;
                 GAINS: prdata = {4'd0, ki_value, 4'd0, kp_value};
                 STATUS: prdata[10:0] = {error_read, 2'b00, lock_lost_read, locked_read, state_read};
-                CODES: prdata = {8'd0, band_step_read, 1'b0, fine_read, 3'd0, band_read};
+                CODES: prdata = {4'd0, fine_sub_read, band_step_read, 1'b0, fine_read, 3'd0, band_read};
                 TRIM: prdata[11:0] = trim_g_read;
                 GAINS_USED: prdata = {4'd0, ki_read, 4'd0, kp_read};
                 ID: prdata = ID_VALUE;

@@ -4,6 +4,7 @@ module tb_akita_override;
 
     localparam logic [3:0] START = 4'd1;
     localparam logic [3:0] TRACK = 4'd8;
+    localparam logic [3:0] LOCK = 4'd9;
 
     logic              ref_clk = 1'b0;
     logic              div_clk = 1'b0;
@@ -21,6 +22,7 @@ module tb_akita_override;
     logic              lock_lost_clear;
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -44,8 +46,7 @@ module tb_akita_override;
     int failures = 0;
 
     real model_integrator;
-    int  model_fine;
-    int  model_residue;
+    real model_target;
 
     akita_logic dut (.*);
 
@@ -124,14 +125,19 @@ module tb_akita_override;
         word = next_word;
     endtask
 
-    // the fraction of the sum is carried to the next cycle, first-order error feedback
+    // the code the DCO sees, fine and the sub-LSB bank of 6.5 units a code
+    function automatic real effective();
+        return fine + fine_sub / 6.5;
+    endfunction
+
+    // the filter's sum before the integrator moves. The bank's error feedback swings about 3 units round
+    // it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
     task automatic model_step(input int value);
-        longint sum;
-        longint total;
-        sum = longint'($rtoi(model_integrator * 65536.0)) + longint'(kp_value) * value * 64;
-        total = (sum & 64'hffff) + model_residue;
-        model_fine = clamp(int'((sum >>> 16) + (total >>> 16)), 0, 127);
-        model_residue = int'(total & 64'hffff);
+        model_target = model_integrator + (kp_value / 1024.0) * value;
+        if (model_target < 0.0)
+            model_target = 0.0;
+        if (model_target > 127.0 + 16.25 / 6.5)
+            model_target = 127.0 + 16.25 / 6.5;
         model_integrator = model_integrator + (ki_value / 65536.0) * value;
         if (model_integrator < 0.0)
             model_integrator = 0.0;
@@ -144,13 +150,46 @@ module tb_akita_override;
         @(posedge ref_clk);
         model_step(value);
         #0.1;
-        check(fine == model_fine,
-              $sformatf("%s: fine %0d, model %0d", what, fine, model_fine));
+        check($abs(effective() - model_target) <= 4.0 / 6.5,
+              $sformatf("%s: fine %0d sub %0d, model %.4f", what, fine, fine_sub, model_target));
         check(integrator == 23'($rtoi(model_integrator * 65536.0)),
               $sformatf("%s: integrator %0d, model %.7f", what, integrator, model_integrator));
         check(code == value, $sformatf("%s: code %0d, expected %0d", what, code, value));
-        check(dco_en && state == TRACK && kp == kp_value && ki == ki_value,
+        check(dco_en && (state == TRACK || state == LOCK) && kp == kp_value && ki == ki_value,
               $sformatf("%s: dco_en %b state %0d kp %0d ki %0d", what, dco_en, state, kp, ki));
+    endtask
+
+    // a still integrator at a fraction of a code: fine stays, the bank stays clear of its ends, and the
+    // mean code over 256 cycles is the integrator's within the feedback's end terms
+    task automatic settled(input real fraction);
+        real    total;
+        int     fine_first;
+        int     sub_low;
+        int     sub_high;
+        string  what;
+
+        what = $sformatf("settled at %.2f", fraction);
+        start_from(70.0 + fraction, 676, 0);
+        held_edge(0);
+        for (int n = 0; n < 4; n++)
+            tracked_cycle(0, what);
+        fine_first = fine;
+        total = 0.0;
+        sub_low = 15;
+        sub_high = 0;
+        for (int n = 0; n < 256; n++) begin
+            tracked_cycle(0, what);
+            check(fine == fine_first, $sformatf("%s: fine moved from %0d to %0d", what, fine_first, fine));
+            total += effective();
+            sub_low = fine_sub < sub_low ? fine_sub : sub_low;
+            sub_high = fine_sub > sub_high ? fine_sub : sub_high;
+        end
+        check($abs(total / 256.0 - (70.0 + fraction)) <= 0.005,
+              $sformatf("%s: mean code %.5f", what, total / 256.0));
+        check(sub_low >= 1 && sub_high <= 14 && sub_high > sub_low,
+              $sformatf("%s: bank from %0d to %0d", what, sub_low, sub_high));
+        $display("%s: fine %0d, bank %0d to %0d, mean code %.5f", what, fine_first, sub_low, sub_high,
+                 total / 256.0);
     endtask
 
     task automatic start_from(input real preset_value, input int kp_code, input int ki_code);
@@ -171,7 +210,6 @@ module tb_akita_override;
         rst_n = 1'b1;
         @(posedge ref_clk);
         model_integrator = integrator_value / 65536.0;
-        model_residue = 32768;
     endtask
 
     task automatic held_edge(input int value);
@@ -181,7 +219,7 @@ module tb_akita_override;
 
     initial begin
         real preset_value;
-        int  fine_before;
+        real code_before;
 
         // reset with every input unknown
         rst_n = 1'b1;
@@ -189,10 +227,10 @@ module tb_akita_override;
         {gain_override, kp_value, ki_value, lock_lost_clear} = 'x;
         #1 rst_n = 1'b0;
         #1;
-        check(known({band, fine, dco_en, p, s, state, locked, lock_lost, error_code, code, early, integrator,
-                     trim_g, band_step}),
+        check(known({band, fine, fine_sub, dco_en, p, s, state, locked, lock_lost, error_code, code, early,
+                     integrator, trim_g, band_step}),
               "an output is unknown in reset");
-        check(band == 5'd16 && fine == 7'd64 && dco_en == 1'b0 && p == 3'd5 && s == 2'd0,
+        check(band == 5'd16 && fine == 7'd64 && fine_sub == 4'd0 && dco_en == 1'b0 && p == 3'd5 && s == 2'd0,
               $sformatf("reset values band %0d fine %0d dco_en %b p %0d s %0d", band, fine, dco_en, p, s));
         check(state == 4'd0 && integrator == 23'(64 << 16) && error_code == 3'd0 && !locked && !lock_lost,
               "reset state or integrator");
@@ -238,7 +276,7 @@ module tb_akita_override;
         check(fine == 7'd64 && band == 5'd19 && p == 3'd4 && s == 2'd2, "preset outputs");
         held_edge(8);
         #0.1;
-        check(state == TRACK && fine == 7'd64 && integrator == 23'(64 * 65536 + 26614),
+        check(state == TRACK && fine == 7'd64 && fine_sub == 4'd0 && integrator == 23'(64 * 65536 + 26614),
               "the filter moved on the held edge");
 
         // step of e = +3, then -3, against the model
@@ -250,17 +288,25 @@ module tb_akita_override;
         // sign and latency: the word seen at an edge moves fine at that edge
         for (int n = 0; n < 4; n++)
             tracked_cycle(0, "settle");
-        fine_before = fine;
+        code_before = effective();
         present(word_for(5));
         @(posedge ref_clk);
         #0.1;
-        check(fine > fine_before, $sformatf("positive code did not raise fine (%0d to %0d)", fine_before, fine));
+        check(effective() > code_before + 2.0,
+              $sformatf("positive code did not raise the code (%.3f to %.3f)", code_before, effective()));
         model_step(5);
+        code_before = effective();
         present(word_for(-5));
         @(posedge ref_clk);
         #0.1;
-        check(fine < model_fine, $sformatf("negative code did not lower fine (%0d to %0d)", model_fine, fine));
+        check(effective() < code_before - 2.0,
+              $sformatf("negative code did not lower the code (%.3f to %.3f)", code_before, effective()));
         model_step(-5);
+
+        // the bank in lock at fractions near either end of a code and in the middle
+        settled(0.02);
+        settled(0.5);
+        settled(0.98);
 
         // rounding of a half code goes up
         start_from(64.5, 676, 655);
@@ -298,13 +344,15 @@ module tb_akita_override;
         present({1'b0, 16'hffff});
         @(posedge ref_clk);
         #0.1;
-        check(code == -5'sd8 && fine == 7'(64 - 5), $sformatf("full line, late edge: code %0d fine %0d", code, fine));
+        check(code == -5'sd8 && $abs(effective() - (64.0 - 8.0 * 676.0 / 1024.0)) <= 4.0 / 6.5,
+              $sformatf("full line, late edge: code %0d fine %0d sub %0d", code, fine, fine_sub));
 
         // a second reset mid-run
         present(word_for(4));
         #0.5 rst_n = 1'b0;
         #0.1;
-        check(known({band, fine, dco_en, state, integrator}) && dco_en == 1'b0 && fine == 7'd64,
+        check(known({band, fine, fine_sub, dco_en, state, integrator}) && dco_en == 1'b0 && fine == 7'd64
+              && fine_sub == 4'd0,
               "reset mid-run");
 
         $display("tb_akita_override: %0d checks, %0d failures", checks, failures);

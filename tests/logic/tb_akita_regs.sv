@@ -20,6 +20,7 @@ module tb_akita_regs;
     logic              pslverr;
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -132,13 +133,15 @@ module tb_akita_regs;
         check("dco_en on the first edge", 32'(dco_en), 32'd1);
         check("band from the preset", 32'(band), 32'd7);
         settle_status();
-        // fine moves every cycle while the loop tracks, so only band and H are compared
+        // fine and the bank move every cycle while the loop tracks, so only band and H are compared, and
+        // the code of fine and the bank read together within a code of the core's
         begin
             logic [31:0] data;
             logic error;
             bus_transfer(1'b0, CODES, '0, data, error);
-            check("band and H in CODES", data & 32'hffff_00ff, {8'd0, band_step, 8'd0, 8'd7});
-            check("fine in CODES within a code of the core", 32'($signed({1'b0, data[14:8]}) - $signed({1'b0, fine}) + 1) <= 2, 1);
+            check("band and H in CODES", data & 32'hf0ff_00ff, {8'd0, band_step, 8'd0, 8'd7});
+            check("fine and bank in CODES within a code of the core",
+                  32'($abs(data[14:8] + data[27:24] / 6.5 - (fine + fine_sub / 6.5)) <= 1.0), 1);
         end
         read_expect(GAINS_USED, {4'd0, ki, 4'd0, kp}, 1'b0);
         read_expect(TRIM, {20'd0, trim_g}, 1'b0);

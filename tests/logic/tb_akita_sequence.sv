@@ -22,6 +22,7 @@ module tb_akita_sequence;
     logic              lock_lost_clear = 1'b0;
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -88,7 +89,7 @@ module tb_akita_sequence;
             wait (dco_en === 1'b1);
             #(start_ps / 1000.0);
             while (dco_en === 1'b1) begin
-                #((base_ps + band_ps * band + fine_ps * fine + drift_ps + (band < skew_below ? skew_ps : 0.0)) / 1000.0);
+                #((base_ps + band_ps * band + fine_ps * (fine + fine_sub / 6.5) + drift_ps + (band < skew_below ? skew_ps : 0.0)) / 1000.0);
                 count++;
                 if (width > 0) begin
                     width--;

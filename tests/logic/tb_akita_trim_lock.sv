@@ -25,6 +25,7 @@ module tb_akita_trim_lock;
     logic              lock_lost_clear = 1'b0;
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -120,7 +121,7 @@ module tb_akita_trim_lock;
         count = 0;
         width = 0;
         while (dco_en === 1'b1) begin
-            #((base_ps + fine_ps * fine) / 1000.0);
+            #((base_ps + fine_ps * (fine + fine_sub / 6.5)) / 1000.0);
             count++;
             if (width > 0) begin
                 width--;
