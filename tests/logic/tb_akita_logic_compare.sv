@@ -20,6 +20,7 @@ module tb_akita_logic_compare;
     typedef struct packed {
         logic [4:0]        band;
         logic [6:0]        fine;
+        logic [3:0]        fine_sub;
         logic              dco_en;
         logic [2:0]        p;
         logic [1:0]        s;
@@ -44,7 +45,7 @@ module tb_akita_logic_compare;
         .band_override(band_override), .band_value(band_value), .integrator_override(integrator_override),
         .integrator_value(integrator_value), .gain_override(gain_override), .kp_value(kp_value),
         .ki_value(ki_value), .lock_lost_clear(lock_lost_clear),
-        .band(expected.band), .fine(expected.fine), .dco_en(expected.dco_en), .p(expected.p), .s(expected.s),
+        .band(expected.band), .fine(expected.fine), .fine_sub(expected.fine_sub), .dco_en(expected.dco_en), .p(expected.p), .s(expected.s),
         .state(expected.state), .locked(expected.locked), .lock_lost(expected.lock_lost),
         .error_code(expected.error_code), .code(expected.code), .early(expected.early),
         .integrator(expected.integrator), .kp(expected.kp), .ki(expected.ki), .trim_g(expected.trim_g),
@@ -55,7 +56,7 @@ module tb_akita_logic_compare;
         .band_override(band_override), .band_value(band_value), .integrator_override(integrator_override),
         .integrator_value(integrator_value), .gain_override(gain_override), .kp_value(kp_value),
         .ki_value(ki_value), .lock_lost_clear(lock_lost_clear),
-        .band(actual.band), .fine(actual.fine), .dco_en(actual.dco_en), .p(actual.p), .s(actual.s),
+        .band(actual.band), .fine(actual.fine), .fine_sub(actual.fine_sub), .dco_en(actual.dco_en), .p(actual.p), .s(actual.s),
         .state(actual.state), .locked(actual.locked), .lock_lost(actual.lock_lost),
         .error_code(actual.error_code), .code(actual.code), .early(actual.early),
         .integrator(actual.integrator), .kp(actual.kp), .ki(actual.ki), .trim_g(actual.trim_g),
@@ -148,7 +149,7 @@ module tb_akita_logic_compare;
             previous = accumulated;
             centre = centre + drift;
             rate = reference.dco_en ? (1.0 - band_gain * (real'(expected.band) - centre)
-                                       - fine_gain * (real'(expected.fine) - 64.0)) : 0.0;
+                                       - fine_gain * (real'(expected.fine) + real'(expected.fine_sub) / 6.5 - 64.0)) : 0.0;
             if (rate < 0.05 && reference.dco_en)
                 rate = 0.05;
             if (rate > 3.5)

@@ -17,6 +17,7 @@ module tb_akita_regs_compare;
     logic [2:0]  error_code = '0;
     logic [4:0]  band = '0;
     logic [6:0]  fine = '0;
+    logic [3:0]  fine_sub = '0;
     logic [7:0]  band_step = '0;
     logic [11:0] trim_g = '0;
     logic [11:0] kp = '0;
@@ -50,7 +51,7 @@ module tb_akita_regs_compare;
         .integrator_override(expected.integrator_override), .integrator_value(expected.integrator_value),
         .gain_override(expected.gain_override), .kp_value(expected.kp_value), .ki_value(expected.ki_value),
         .lock_lost_clear(expected.lock_lost_clear), .state(state), .locked(locked), .lock_lost(lock_lost),
-        .error_code(error_code), .band(band), .fine(fine), .band_step(band_step), .trim_g(trim_g), .kp(kp), .ki(ki));
+        .error_code(error_code), .band(band), .fine(fine), .fine_sub(fine_sub), .band_step(band_step), .trim_g(trim_g), .kp(kp), .ki(ki));
 
     akita_regs candidate (
         .bus_clk(bus_clk), .bus_rst_n(bus_rst_n), .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
@@ -60,7 +61,7 @@ module tb_akita_regs_compare;
         .integrator_override(actual.integrator_override), .integrator_value(actual.integrator_value),
         .gain_override(actual.gain_override), .kp_value(actual.kp_value), .ki_value(actual.ki_value),
         .lock_lost_clear(actual.lock_lost_clear), .state(state), .locked(locked), .lock_lost(lock_lost),
-        .error_code(error_code), .band(band), .fine(fine), .band_step(band_step), .trim_g(trim_g), .kp(kp), .ki(ki));
+        .error_code(error_code), .band(band), .fine(fine), .fine_sub(fine_sub), .band_step(band_step), .trim_g(trim_g), .kp(kp), .ki(ki));
 
     integer seed = 1;
     integer first_seed;
@@ -117,7 +118,7 @@ module tb_akita_regs_compare;
             // status changes at random reference cycles, and both resets pulse now and then
             if (step % 20 == 9) begin
                 if (($unsigned($random(seed)) % 4) == 0)
-                    {state, locked, lock_lost, error_code, band, fine, band_step, trim_g, kp, ki} = {$random(seed),
+                    {state, locked, lock_lost, error_code, band, fine, fine_sub, band_step, trim_g, kp, ki} = {$random(seed),
                                                                                                    $random(seed), $random(seed)};
                 rst_n = ($unsigned($random(seed)) % 3000) != 0;
             end

@@ -1,4 +1,4 @@
-// akita_logic of commit cf3199d, renamed akita_logic_reference, with kp_value taken in the first cycle of pull-in, the earlier edge counter, divider, trim and meter, and the phase detector, band search and PI filter of commit 5dde223, all of tests/logic/reference: the reference of tests/logic/tb_akita_logic_compare.sv
+// akita_logic of commit cf3199d, renamed akita_logic_reference, with kp_value taken in the first cycle of pull-in, the earlier edge counter, divider, trim and meter, and the phase detector, band search and PI filter of commit 5dde223, all of tests/logic/reference and the sub-LSB bank's port and drive of commit 816a145 added by hand: the reference of tests/logic/tb_akita_logic_compare.sv
 `timescale 1ns / 1ps
 
 module akita_logic_reference (
@@ -18,6 +18,7 @@ module akita_logic_reference (
     input  logic              lock_lost_clear,
     output logic [4:0]        band,
     output logic [6:0]        fine,
+    output logic [3:0]        fine_sub,
     output logic              dco_en,
     output logic [2:0]        p,
     output logic [1:0]        s,
@@ -480,13 +481,14 @@ module akita_logic_reference (
         .load       (load),
         .run        (run),
         .hold       (hold),
-        .dither     (state == TRACK || state == LOCK),
+        .bank       (state == TRACK || state == LOCK || state == HOP),
         .shift      (shift),
         .preset     (preset),
         .code       (loop_error),
         .kp         (kp),
         .ki         (ki),
         .fine       (fine),
+        .fine_sub   (fine_sub),
         .integrator (integrator)
     );
 

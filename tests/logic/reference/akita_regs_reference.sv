@@ -1,4 +1,4 @@
-// akita_regs of commit cf3199d, renamed akita_regs_reference: the reference of tests/logic/tb_akita_regs_compare.sv
+// akita_regs of commit cf3199d, renamed akita_regs_reference, with the sub-LSB bank's read-back in CODES of commit 816a145 added by hand: the reference of tests/logic/tb_akita_regs_compare.sv
 `timescale 1ns / 1ps
 
 module akita_regs_reference (
@@ -36,6 +36,7 @@ module akita_regs_reference (
     input  logic [2:0]  error_code,
     input  logic [4:0]  band,
     input  logic [6:0]  fine,
+    input  logic [3:0]  fine_sub,
     input  logic [7:0]  band_step,
     input  logic [11:0] trim_g,
     input  logic [11:0] kp,
@@ -54,7 +55,7 @@ module akita_regs_reference (
     localparam logic [5:0] ID = 6'h24;
 
     localparam logic [31:0] ID_VALUE = 32'h414b_4631;
-    localparam int STATUS_WIDTH = 65;
+    localparam int STATUS_WIDTH = 69;
 
     logic        hold;
     logic [4:0]  ratio;
@@ -79,6 +80,7 @@ module akita_regs_reference (
     logic [2:0]  error_read;
     logic [4:0]  band_read;
     logic [6:0]  fine_read;
+    logic [3:0]  fine_sub_read;
     logic [7:0]  band_step_read;
     logic [11:0] trim_g_read;
     logic [11:0] kp_read;
@@ -148,7 +150,7 @@ module akita_regs_reference (
     assign lock_lost_clear = clear_sync[2] != clear_sync[1];
 
     // status into the bus domain, two flops a bit
-    assign status_ref = {state, locked, lock_lost, error_code, band, fine, band_step, trim_g, kp, ki};
+    assign status_ref = {state, locked, lock_lost, error_code, band, fine, fine_sub, band_step, trim_g, kp, ki};
 
     always_ff @(posedge bus_clk or negedge bus_rst_n) begin
         if (!bus_rst_n) begin
@@ -160,7 +162,7 @@ module akita_regs_reference (
         end
     end
 
-    assign {state_read, locked_read, lock_lost_read, error_read, band_read, fine_read, band_step_read,
+    assign {state_read, locked_read, lock_lost_read, error_read, band_read, fine_read, fine_sub_read, band_step_read,
             trim_g_read, kp_read, ki_read} = status_bus;
 
     // read data
@@ -174,7 +176,7 @@ module akita_regs_reference (
                 INTEGRATOR: prdata[22:0] = integrator_value;
                 GAINS: prdata = {4'd0, ki_value, 4'd0, kp_value};
                 STATUS: prdata[10:0] = {error_read, 2'b00, lock_lost_read, locked_read, state_read};
-                CODES: prdata = {8'd0, band_step_read, 1'b0, fine_read, 3'd0, band_read};
+                CODES: prdata = {4'd0, fine_sub_read, band_step_read, 1'b0, fine_read, 3'd0, band_read};
                 TRIM: prdata[11:0] = trim_g_read;
                 GAINS_USED: prdata = {4'd0, ki_read, 4'd0, kp_read};
                 ID: prdata = ID_VALUE;

@@ -1,4 +1,4 @@
-// pi_filter of commit 5dde223, renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
+// pi_filter of commit 5dde223 with the sub-LSB bank's drive of commit 816a145 copied in by hand (the bank input, fine_sub, the window, error feedback and dither), renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
 `timescale 1ns / 1ps
 
 module pi_filter_reference (
@@ -7,19 +7,34 @@ module pi_filter_reference (
     input  logic              load,
     input  logic              run,
     input  logic              hold,
-    input  logic              dither,
+    input  logic              bank,
     input  logic signed [8:0] shift,
     input  logic [22:0]       preset,
     input  logic signed [4:0] code,
     input  logic [11:0]       kp,
     input  logic [11:0]       ki,
     output logic [6:0]        fine,
+    output logic [3:0]        fine_sub,
     output logic [22:0]       integrator
 );
 
     localparam int FRACTION = 16;
     localparam logic [22:0] INTEGRATOR_MAX = 23'(127) << FRACTION;
     localparam logic [22:0] INTEGRATOR_RESET = 23'(64) << FRACTION;
+
+    // sub-LSB units carry 11 fraction bits, a fine code is 13/2 units
+    localparam int UNIT_FRACTION = 11;
+    localparam int CODE_FRACTION = UNIT_FRACTION - 1;
+
+    // fine stays while the bank's target lies within 2.5 to 12.5 units (5/13 to 25/13 of a code)
+    localparam logic signed [25:0] WINDOW_LOW = 26'sd25206;
+    localparam logic signed [25:0] WINDOW_HIGH = 26'sd126031;
+
+    // 16.25 units, as far as the target is carried when fine sits at an end of its range
+    localparam logic signed [25:0] OFFSET_MAX = 26'sd163840;
+
+    localparam logic signed [13:0] ERROR_LIMIT = 14'sd1 <<< UNIT_FRACTION;
+    localparam logic [14:0] LFSR_SEED = 15'h4a5d;
 
     logic signed [17:0] proportional;
     logic signed [17:0] step;
@@ -36,6 +51,25 @@ module pi_filter_reference (
     logic [6:0]         preset_fine;
     logic [22:0]        integrator_next;
 
+    logic signed [25:0] reference;
+    logic signed [25:0] above_reference;
+    logic               keep;
+    logic signed [25:0] recentred;
+    logic signed [25:0] chosen;
+    logic [6:0]         bank_fine;
+    logic signed [25:0] offset;
+    logic [17:0]        offset_code;
+    logic [17:0]        offset_units;
+    logic signed [13:0] error_1;
+    logic signed [13:0] error_2;
+    logic signed [19:0] shaped;
+    logic signed [19:0] quantizer_in;
+    logic signed [19:0] level;
+    logic [3:0]         sub_next;
+    logic signed [19:0] error_full;
+    logic signed [13:0] error_next;
+    logic [14:0]        lfsr;
+
     // kp carries 10 fraction bits and ki 16, the integrator 16
     assign proportional = $signed({1'b0, kp}) * code;
     assign step = $signed({1'b0, ki}) * code;
@@ -44,19 +78,44 @@ module pi_filter_reference (
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
     assign sum = base + (26'(proportional) <<< (FRACTION - 10));
     assign accumulated = base + 26'(step);
-
-    // in lock the filter's fraction is spread over the cycles by first-order error feedback, so the mean
-    // fine code follows it. Plain rounding left a dead zone there: with Kp*e under half a code a phase
-    // error of two codes was removed by the integral path alone. A held loop (trim ramps, band step
-    // readings) spreads the integrator's fraction alone, from half a code in its first cycle. Outside
-    // lock and in the first cycle after a load the code is rounded, so calibration readings do not
-    // depend on a residue left before them.
     assign target = hold ? base : sum;
-    assign residue_in = ((hold && !held_before) || (!hold && !dither)) ? 16'h8000 : residue;
-    assign residue_sum = 17'(target[FRACTION-1:0]) + 17'(residue_in);
+
+    // without the bank the fraction is rounded, and a held loop (trim ramps, band-step readings) spreads
+    // the integrator's fraction by first-order feedback from half a code in its first held cycle
+    assign residue_in = (hold && !held_before) ? 16'h8000 : residue;
+    assign residue_sum = 17'(target[FRACTION-1:0]) + 17'(hold ? residue_in : 16'h8000);
     assign dithered = (target >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
-    assign fine_next = (dithered < 0) ? 7'd0
+    // bank: fine keeps its place, moved by the shift, while the target stays inside the window, and is
+    // otherwise set to round(target) - 1, which puts the target 3.25 to 9.75 units up the bank
+    assign reference = $signed({19'd0, fine}) + 26'(shift);
+    assign above_reference = target - (reference <<< FRACTION);
+    assign keep = above_reference >= WINDOW_LOW && above_reference <= WINDOW_HIGH;
+    assign recentred = ((target + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION) - 26'sd1;
+    assign chosen = keep ? reference : recentred;
+    assign bank_fine = (chosen < 0) ? 7'd0 : (chosen > 26'sd127) ? 7'd127 : 7'(chosen);
+
+    // target of the bank in units, 13/2 of its offset above fine
+    assign offset = target - ($signed({19'd0, bank_fine}) <<< FRACTION);
+    assign offset_code = (offset < 0) ? 18'd0
+                       : (offset > OFFSET_MAX) ? 18'(OFFSET_MAX >>> (FRACTION - CODE_FRACTION))
+                       : 18'(offset >>> (FRACTION - CODE_FRACTION));
+    assign offset_units = (offset_code << 3) + (offset_code << 2) + offset_code;
+
+    // second-order error feedback, so the bank's error reaches the DCO shaped by (1 - 1/z)^2. The one-bit
+    // dither of a quarter unit either way breaks up the patterns of a still target. The errors are
+    // limited to one unit, which only acts when the bank clips at an end.
+    assign shaped = $signed({2'b00, offset_units}) + 20'(error_1 <<< 1) - 20'(error_2);
+    assign quantizer_in = shaped + (lfsr[0] ? 20'sd1536 : 20'sd512);
+    assign level = quantizer_in >>> UNIT_FRACTION;
+    assign sub_next = (level < 0) ? 4'd0 : (level > 20'sd15) ? 4'd15 : 4'(level);
+    assign error_full = shaped - ($signed({16'd0, sub_next}) <<< UNIT_FRACTION);
+    assign error_next = (error_full > 20'(ERROR_LIMIT)) ? ERROR_LIMIT
+                      : (error_full < -20'(ERROR_LIMIT)) ? -ERROR_LIMIT
+                      : 14'(error_full);
+
+    assign fine_next = bank ? bank_fine
+                     : (dithered < 0) ? 7'd0
                      : (dithered > 26'sd127) ? 7'd127
                      : 7'(dithered);
 
@@ -78,6 +137,31 @@ module pi_filter_reference (
         end else begin
             residue <= 16'h8000;
             held_before <= 1'b0;
+        end
+    end
+
+    // x^15 + x^14 + 1, stepped on every cycle that drives the bank
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lfsr <= LFSR_SEED;
+        else if (run && !load && bank)
+            lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+    end
+
+    // outside the bank's states the bank sits at 0 with its errors cleared
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fine_sub <= '0;
+            error_1 <= '0;
+            error_2 <= '0;
+        end else if (run && !load && bank) begin
+            fine_sub <= sub_next;
+            error_1 <= error_next;
+            error_2 <= error_1;
+        end else if (load || run) begin
+            fine_sub <= '0;
+            error_1 <= '0;
+            error_2 <= '0;
         end
     end
 
