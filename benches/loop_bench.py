@@ -60,7 +60,8 @@ OVERRIDES = [("ratio_p", 3), ("ratio_s", 2), ("band_override", 1), ("band_value"
              ("kp_value", 12), ("ki_value", 12), ("lock_lost_clear", 1)]
 WORD = [f"q{k}" for k in range(17)]
 CODES = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
-OUTPUTS = CODES + ["dco_en", "p0", "p1", "p2", "s0", "s1"]
+SUB_CODES = [f"fine_sub{k}" for k in range(4)]
+OUTPUTS = CODES + SUB_CODES + ["dco_en", "p0", "p1", "p2", "s0", "s1"]
 
 # sequencer states of akita_logic
 STATE_TRIM = 5

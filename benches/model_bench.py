@@ -51,6 +51,7 @@ FINE_SLOPE_SPAN = 4
 DIVIDER_PERIODS = (200e-12, 170e-12)
 DIVIDER_P, DIVIDER_S = 4, 0
 DIVIDER_OUTPUTS = 3.8
+SUB_NOTE = "dco_sub_weights are nominal (1, 2, 4 and 8 units of 1/6.5 code), not measured"
 DIVIDER_MAX_STEP = 4e-12
 
 # tdc sweep: a coarse pass, then passes that halve every bracket, each from below and from above
@@ -145,7 +146,9 @@ class Bench:
         weights, curvature = fit.fine_shape(periods)
         print(f"dco_fine_weights = {' '.join(f'{weight:.4f}' for weight in weights)}")
         print(f"dco_fine_curvature = {curvature:.5f}")
-        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature}
+        # the sub-LSB bank is not measured here yet, so its weights are the designed ones
+        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature,
+                "dco_sub_weights": params.NOMINAL_SUB_WEIGHTS}
 
     def measure_dco(self):
         table = {}
@@ -505,7 +508,7 @@ def main(argv=None):
         def fit_blocks(narrowed):
             bench = Bench(header, netlist, folder, vdd, temp, corner)
             values = bench.measure(FIT_WORKERS, narrowed)
-            comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}"]
+            comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}", SUB_NOTE]
             params_path.write_text(params.format_params(values, comment))
             print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
             return values, params_path
@@ -521,7 +524,7 @@ def main(argv=None):
     else:
         bench = Bench(header, netlist, folder, vdd, temp, corner)
         values = bench.measure()
-        comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}"]
+        comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}", SUB_NOTE]
         params_path.write_text(params.format_params(values, comment))
         print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
         for key in ("dco_supply_slope", "dco_temp_slope", "dco_start_cycles", "divider_delay_ps",

@@ -22,6 +22,7 @@ module akita_model_top (
     output logic        clk_out,
     output logic [4:0]  band,
     output logic [6:0]  fine,
+    output logic [3:0]  fine_sub,
     output logic        dco_en,
     output logic [2:0]  p,
     output logic [1:0]  s,
@@ -100,6 +101,7 @@ module akita_model_top (
         .pslverr    (pslverr),
         .band       (band),
         .fine       (fine),
+        .fine_sub   (fine_sub),
         .dco_en     (dco_en),
         .p          (p),
         .s          (s),
@@ -119,6 +121,7 @@ module akita_model_top (
     dco_model dco (
         .band (band),
         .fine (fine),
+        .fine_sub (fine_sub),
         .en   (dco_en),
         .clk  (dco_clk),
         .div  (dco_div),

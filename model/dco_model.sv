@@ -6,6 +6,7 @@
 module dco_model (
     input  logic [4:0] band,
     input  logic [6:0] fine,
+    input  logic [3:0] fine_sub,
     input  logic       en,
     output logic       clk,
     output logic       div,
@@ -21,12 +22,13 @@ module dco_model (
     int         range_state;
     logic [4:0] last_band;
     logic [6:0] last_fine;
+    logic [3:0] last_sub;
     real        last_vdd;
     real        last_temp;
 
     // the period is worked out again only when a code, the supply or the temperature has moved
     task automatic refresh_period();
-        if (band !== last_band || fine !== last_fine || vdd != last_vdd || temp != last_temp)
+        if (band !== last_band || fine !== last_fine || fine_sub !== last_sub || vdd != last_vdd || temp != last_temp)
             update_period();
     endtask
 
@@ -37,26 +39,27 @@ module dco_model (
 
         last_band = band;
         last_fine = fine;
+        last_sub = fine_sub;
         last_vdd = vdd;
         last_temp = temp;
-        if ($isunknown(band) || $isunknown(fine)) begin
+        if ($isunknown(band) || $isunknown(fine) || $isunknown(fine_sub)) begin
             if (!code_bad)
-                model_error($sformatf("dco: unknown code band %b fine %b at %0.3f ps, period held at %0.3f ps",
-                                      band, fine, $realtime, period_ps));
+                model_error($sformatf("dco: unknown code band %b fine %b fine_sub %b at %0.3f ps, period held at %0.3f ps",
+                                      band, fine, fine_sub, $realtime, period_ps));
             code_bad = 1'b1;
             return;
         end
         code_bad = 1'b0;
 
-        candidate_ps = dco_period_ps(int'(band), int'(fine), vdd, temp);
+        candidate_ps = dco_period_ps(int'(band), int'(fine), int'(fine_sub), vdd, temp);
         frequency_hz = candidate_ps > 0.0 ? 1.0e12 / candidate_ps : 0.0;
         if (candidate_ps > 0.0)
             period_ps = candidate_ps;
         // reported once on leaving the fitted range at either end
         state = frequency_hz < fit_fmin_hz ? 1 : frequency_hz > fit_fmax_hz ? 2 : 0;
         if (state != 0 && state != range_state)
-            model_error($sformatf("dco: %0.4f GHz at band %0d fine %0d, vdd %0.4f V, %0.1f degC at %0.3f ps is outside the fit's %0.4f to %0.4f GHz",
-                                  frequency_hz * 1.0e-9, band, fine, vdd, temp, $realtime,
+            model_error($sformatf("dco: %0.4f GHz at band %0d fine %0d fine_sub %0d, vdd %0.4f V, %0.1f degC at %0.3f ps is outside the fit's %0.4f to %0.4f GHz",
+                                  frequency_hz * 1.0e-9, band, fine, fine_sub, vdd, temp, $realtime,
                                   fit_fmin_hz * 1.0e-9, fit_fmax_hz * 1.0e-9));
         range_state = state;
     endtask
@@ -78,7 +81,7 @@ module dco_model (
             wait (en === 1'b1);
             update_period();
             if (period_ps <= 0.0) begin
-                @(band or fine or en or vdd or temp);
+                @(band or fine or fine_sub or en or vdd or temp);
                 continue;
             end
             #(dco_start_cycles * period_ps);

@@ -5,7 +5,8 @@ package model_params_pkg;
     localparam int BANDS = 32;
     localparam int STAGES = 16;
     localparam int FINE_BITS = 7;
-    localparam int KEYS = 19;
+    localparam int SUB_BITS = 4;
+    localparam int KEYS = 20;
     localparam int MAX_WORDS = 40;
 
     string corner;
@@ -15,6 +16,7 @@ package model_params_pkg;
     real   dco_period_fine127_ps [BANDS];
     real   dco_fine_weights [FINE_BITS];
     real   dco_fine_curvature;
+    real   dco_sub_weights [SUB_BITS];
     real   dco_supply_slope;
     real   dco_temp_slope;
     real   dco_start_cycles;
@@ -58,6 +60,7 @@ package model_params_pkg;
         if (key == "dco_fine_weights") return 16;
         if (key == "dco_fine_curvature") return 17;
         if (key == "retime_edge") return 18;
+        if (key == "dco_sub_weights") return 19;
         return -1;
     endfunction
 
@@ -81,6 +84,7 @@ package model_params_pkg;
             15: return "fit_fmax_hz";
             16: return "dco_fine_weights";
             17: return "dco_fine_curvature";
+            19: return "dco_sub_weights";
             default: return "retime_edge";
         endcase
     endfunction
@@ -89,6 +93,7 @@ package model_params_pkg;
         if (index == 3 || index == 4) return BANDS;
         if (index == 10) return STAGES;
         if (index == 16) return FINE_BITS;
+        if (index == 19) return SUB_BITS;
         return 1;
     endfunction
 
@@ -163,6 +168,7 @@ package model_params_pkg;
             14: fit_fmin_hz = value;
             15: fit_fmax_hz = value;
             16: dco_fine_weights[position] = value;
+            19: dco_sub_weights[position] = value;
             default: dco_fine_curvature = value;
         endcase
     endtask
@@ -185,6 +191,15 @@ package model_params_pkg;
         end
         if (lower < 126.99 || lower > 127.01)
             $fatal(1, "model parameters %s: dco_fine_weights add up to %0.4f, not 127", params_path, lower);
+        lower = 0.0;
+        for (int bit_index = 0; bit_index < SUB_BITS; bit_index++) begin
+            if (!(dco_sub_weights[bit_index] > 0.0))
+                $fatal(1, "model parameters %s: dco_sub_weights of bit %0d is not positive", params_path, bit_index);
+            lower += dco_sub_weights[bit_index];
+        end
+        if (lower > 5.0)
+            $fatal(1, "model parameters %s: dco_sub_weights add up to %0.4f fine codes, more than 5", params_path,
+                   lower);
         if (!(dco_fine_curvature > -0.1 && dco_fine_curvature < 0.1))
             $fatal(1, "model parameters %s: dco_fine_curvature %0.4f is outside -0.1 to 0.1", params_path,
                    dco_fine_curvature);
@@ -298,8 +313,10 @@ package model_params_pkg;
         loaded = 1'b1;
     endtask
 
-    // each fine bit switches in its own share of the bank's load, and the period bends a little with the load
-    function automatic real dco_period_ps(input int band, input int fine, input real vdd, input real temp);
+    // each fine bit switches in its own share of the bank's load, the sub-LSB bits their weights in fine
+    // codes, and the period bends a little with the load
+    function automatic real dco_period_ps(input int band, input int fine, input int fine_sub, input real vdd,
+                                          input real temp);
         real share;
         real total;
         real period;
@@ -311,6 +328,9 @@ package model_params_pkg;
             if (fine[bit_index])
                 share += dco_fine_weights[bit_index];
         end
+        for (int bit_index = 0; bit_index < SUB_BITS; bit_index++)
+            if (fine_sub[bit_index])
+                share += dco_sub_weights[bit_index];
         share = share / total;
         period = dco_period_fine0_ps[band] + (dco_period_fine127_ps[band] - dco_period_fine0_ps[band])
                  * (share + dco_fine_curvature * share * (1.0 - share));

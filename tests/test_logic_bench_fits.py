@@ -20,6 +20,7 @@ FIT = {
     "dco_period_fine127_ps": [125.4 + 10 * band for band in range(32)],
     "dco_fine_weights": [1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0],
     "dco_fine_curvature": 0.0,
+    "dco_sub_weights": [1 / 6.5, 2 / 6.5, 4 / 6.5, 8 / 6.5],
     "dco_supply_slope": -1.8,
     "dco_temp_slope": 3e-4,
     "dco_start_cycles": 2.0,

@@ -17,6 +17,7 @@ def fitted():
         "dco_period_fine0_ps": 96.0 * 1.06 ** np.arange(32),
         "dco_period_fine127_ps": 103.0 * 1.06 ** np.arange(32),
         "dco_fine_weights": [0.92, 2.01, 3.98, 8.0, 16.05, 32.0, 64.04], "dco_fine_curvature": 0.012,
+        "dco_sub_weights": [0.15, 0.31, 0.62, 1.23],
         "dco_supply_slope": -1.31, "dco_temp_slope": 6.7e-4, "dco_start_cycles": 2.4,
         "divider_delay_ps": 167.2, "refbuf_delay_ps": 24.9,
         "tdc_thresholds_ps": list(np.arange(1, 17) * 6.9 - 51.0), "tdc_early_ps": -0.6,
@@ -123,3 +124,20 @@ def test_period_of_a_curved_law_with_a_light_lowest_bit():
 def test_law_refuses_a_code_outside_the_bank(fine):
     with pytest.raises(MeasurementError):
         params.dco_period_ps(law([1, 2, 4, 8, 16, 32, 64], 0.0), 5, fine)
+
+
+def test_sub_bits_add_their_weights_to_the_fine_code():
+    values = law([1, 2, 4, 8, 16, 32, 64], 0.0)
+    values["dco_sub_weights"] = [0.15, 0.3, 0.6, 1.2]
+    assert params.dco_period_ps(values, 5, 64, 0) == pytest.approx(200.0 + 0.2 * 64)
+    assert params.dco_period_ps(values, 5, 64, 1) == pytest.approx(200.0 + 0.2 * 64.15)
+    assert params.dco_period_ps(values, 5, 64, 8) == pytest.approx(200.0 + 0.2 * 65.2)
+    assert params.dco_period_ps(values, 5, 64, 15) == pytest.approx(200.0 + 0.2 * 66.25)
+
+
+@pytest.mark.parametrize("fine_sub", [-1, 16, 0.5, True])
+def test_law_refuses_a_sub_code_outside_the_bank(fine_sub):
+    values = law([1, 2, 4, 8, 16, 32, 64], 0.0)
+    values["dco_sub_weights"] = [0.15, 0.3, 0.6, 1.2]
+    with pytest.raises(MeasurementError):
+        params.dco_period_ps(values, 5, 64, fine_sub)

@@ -85,6 +85,11 @@ BROKEN = {
                               "dco_fine_weights of bit 3 is not above the bits below it"),
     "weights_sum": ("dco_fine_weights", "dco_fine_weights 1 2 4 8 16 32 65", "add up to 128.0000, not 127"),
     "curvature": ("dco_fine_curvature", "dco_fine_curvature 0.8", "outside -0.1 to 0.1"),
+    "sub_weights_missing": ("dco_sub_weights", None, "missing key dco_sub_weights"),
+    "sub_weights_short": ("dco_sub_weights", "dco_sub_weights 0.15 0.31 0.62", "dco_sub_weights takes 4 values, found 3"),
+    "sub_weights_negative": ("dco_sub_weights", "dco_sub_weights 0.15 -0.31 0.62 1.23",
+                             "dco_sub_weights of bit 1 is not positive"),
+    "sub_weights_sum": ("dco_sub_weights", "dco_sub_weights 0.5 1 2 4", "add up to 7.5000 fine codes"),
     "retime_edge_missing": ("retime_edge", None, "missing key retime_edge"),
     "retime_edge_garbled": ("retime_edge", "retime_edge both", "retime_edge is both, not falling or rising"),
 }

@@ -17,6 +17,7 @@ module akita_logic_cosim (
     input  logic        lock_lost_clear,
     output logic [0:4]  band,
     output logic [0:6]  fine,
+    output logic [0:3]  fine_sub,
     output logic        dco_en,
     output logic [0:2]  p,
     output logic [0:1]  s
@@ -38,6 +39,7 @@ module akita_logic_cosim (
     logic [11:0]       ki_value_bits;
     logic [4:0]        band_bits;
     logic [6:0]        fine_bits;
+    logic [3:0]        fine_sub_bits;
     logic [2:0]        p_bits;
     logic [1:0]        s_bits;
     logic [3:0]        state;
@@ -96,6 +98,9 @@ module akita_logic_cosim (
     for (genvar k = 0; k < 7; k++) begin : fine_order
         assign fine[k] = fine_bits[k];
     end
+    for (genvar k = 0; k < 4; k++) begin : fine_sub_order
+        assign fine_sub[k] = fine_sub_bits[k];
+    end
 
     // d_cosim sets every input to 0 before time zero, which the combinational loop reset of the product
     // top would take as a reset at time zero. Passed through a process, rst_n leaves the logic unknown
@@ -120,6 +125,7 @@ module akita_logic_cosim (
         .pslverr    (pslverr),
         .band       (band_bits),
         .fine       (fine_bits),
+        .fine_sub   (fine_sub_bits),
         .dco_en     (dco_en),
         .p          (p_bits),
         .s          (s_bits),

@@ -27,6 +27,7 @@ module model_tb;
     logic              clk_out;
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -71,6 +72,7 @@ module model_tb;
         .clk_out             (clk_out),
         .band                (band),
         .fine                (fine),
+        .fine_sub            (fine_sub),
         .dco_en              (dco_en),
         .p                   (p),
         .s                   (s),

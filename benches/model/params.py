@@ -13,6 +13,7 @@ KEYS = [
     ("dco_period_fine127_ps", 32, "{:.3f}"),
     ("dco_fine_weights", 7, "{:.4f}"),
     ("dco_fine_curvature", 1, "{:.5f}"),
+    ("dco_sub_weights", 4, "{:.4f}"),
     ("dco_supply_slope", 1, "{:.5f}"),
     ("dco_temp_slope", 1, "{:.4e}"),
     ("dco_start_cycles", 1, "{:.3f}"),
@@ -33,6 +34,11 @@ WORDS = {"corner": None, "retime_edge": ("falling", "rising")}
 
 FINE_BITS = 7
 FINE_MAX = 127
+SUB_BITS = 4
+SUB_MAX = 15
+
+# the sub-LSB bank's units as designed, 1/6.5 of a fine code each, bit 0 first
+NOMINAL_SUB_WEIGHTS = [1.0 / 6.5, 2.0 / 6.5, 4.0 / 6.5, 8.0 / 6.5]
 
 
 def format_params(values, comments=()):
@@ -104,17 +110,22 @@ def tdc_lsb_ps(params):
     return (levels[-1] - levels[0]) / (len(levels) - 1)
 
 
-def fine_share(params, fine):
-    """Share of the whole fine bank's load that code fine switches in."""
+def fine_share(params, fine, fine_sub=0):
+    """Share of the whole fine bank's load that code fine switches in, with the sub-LSB bank's bits
+    counted in fine codes."""
     if isinstance(fine, bool) or int(fine) != fine or not 0 <= fine <= FINE_MAX:
         raise MeasurementError(f"fine code {fine} is not a whole code from 0 to {FINE_MAX}")
+    if isinstance(fine_sub, bool) or int(fine_sub) != fine_sub or not 0 <= fine_sub <= SUB_MAX:
+        raise MeasurementError(f"sub-LSB code {fine_sub} is not a whole code from 0 to {SUB_MAX}")
     weights = params["dco_fine_weights"]
-    return sum(weight for bit, weight in enumerate(weights) if int(fine) >> bit & 1) / sum(weights)
+    code = sum(weight for bit, weight in enumerate(weights) if int(fine) >> bit & 1)
+    code += sum(weight for bit, weight in enumerate(params["dco_sub_weights"]) if int(fine_sub) >> bit & 1)
+    return code / sum(weights)
 
 
-def dco_period_ps(params, band, fine):
+def dco_period_ps(params, band, fine, fine_sub=0):
     """Period at the fit's own supply and temperature, the same law as the DCO model's."""
     low = params["dco_period_fine0_ps"][band]
     high = params["dco_period_fine127_ps"][band]
-    share = fine_share(params, fine)
+    share = fine_share(params, fine, fine_sub)
     return low + (high - low) * (share + params["dco_fine_curvature"] * share * (1.0 - share))

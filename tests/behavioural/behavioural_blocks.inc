@@ -1,8 +1,10 @@
-.subckt bdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 en clk
-+ vdd=0.7 phase=0
-* control is fine + 64 band, so one band step is 64 fine codes
-asum [fine0 fine1 fine2 fine3 fine4 fine5 fine6 band0 band1 band2 band3 band4] control weights
+.subckt bdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine_sub0 fine_sub1
++ fine_sub2 fine_sub3 en clk vdd=0.7 phase=0
+* control is fine + fine_sub/6.5 + 64 band, so one band step is 64 fine codes
+asum [fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine_sub0 fine_sub1 fine_sub2 fine_sub3 band0 band1 band2 band3
++ band4] control weights
 .model weights summer in_gain=[{1/vdd} {2/vdd} {4/vdd} {8/vdd} {16/vdd} {32/vdd} {64/vdd}
++ {1/6.5/vdd} {2/6.5/vdd} {4/6.5/vdd} {8/6.5/vdd}
 + {64/vdd} {128/vdd} {256/vdd} {512/vdd} {1024/vdd}] out_gain=1
 rcontrol control 0 1meg
 * band 16 crosses 5.0 GHz at fine 64.4167 with 2.6 MHz a code below fine 64 and 2.4 MHz above

@@ -16,14 +16,16 @@ areset [reset] [rst_n] reset_bridge
 
 * logic and its override inputs, written into the run folder by the test
 .include akita_logic.inc
-acode [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6]
-+ [band0_a band1_a band2_a band3_a band4_a fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a]
+acode [band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine_sub0 fine_sub1
++ fine_sub2 fine_sub3]
++ [band0_a band1_a band2_a band3_a band4_a fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a
++ fine_sub0_a fine_sub1_a fine_sub2_a fine_sub3_a]
 + code_bridge
 .model code_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20e-12 t_fall=20e-12
 
 * loop
 xdco band0_a band1_a band2_a band3_a band4_a fine0_a fine1_a fine2_a fine3_a fine4_a fine5_a fine6_a
-+ dco_en dco_clk bdco vdd={vdd} phase={dco_phase}
++ fine_sub0_a fine_sub1_a fine_sub2_a fine_sub3_a dco_en dco_clk bdco vdd={vdd} phase={dco_phase}
 xdivider dco_clk div_clk bdivider
 xtdc div_clk ref_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 early btdc

@@ -19,6 +19,7 @@ module tb_model_laws;
     dco_model dco (
         .band (band),
         .fine (fine),
+        .fine_sub (4'd0),
         .en   (en),
         .clk  (dco_clk),
         .div  (dco_div),

@@ -41,6 +41,7 @@ module tb_models;
     // dco
     logic [4:0] band;
     logic [6:0] fine;
+    logic [3:0] fine_sub;
     logic       en;
     logic       dco_clk;
     logic       dco_div;
@@ -48,6 +49,7 @@ module tb_models;
     dco_model dco (
         .band (band),
         .fine (fine),
+        .fine_sub (fine_sub),
         .en   (en),
         .clk  (dco_clk),
         .div  (dco_div),
@@ -73,6 +75,7 @@ module tb_models;
 
         band = 5'd10;
         fine = 7'd0;
+        fine_sub = 4'd0;
         en = 1'b0;
         #1000.0;
         check_bits("dco stopped while en is low", {31'd0, dco_clk}, 0);
@@ -91,6 +94,22 @@ module tb_models;
         fine = 7'd64;
         dco_period(period);
         check_real("dco band 10 fine 64 (ps)", period, 212.8, 0.001);
+        // sub-LSB bits of 1/6.5, 2/6.5, 4/6.5 and 8/6.5 of a code at 0.2 ps a code
+        fine_sub = 4'd1;
+        dco_period(period);
+        check_real("dco band 10 fine 64 sub 1 (ps)", period, 212.8 + 0.2 * 0.1538, 0.001);
+        fine_sub = 4'd8;
+        dco_period(period);
+        check_real("dco band 10 fine 64 sub 8 (ps)", period, 212.8 + 0.2 * 1.2308, 0.001);
+        fine_sub = 4'd15;
+        dco_period(period);
+        check_real("dco band 10 fine 64 sub 15 (ps)", period, 212.8 + 0.2 * 2.3077, 0.001);
+        errors_before = errors;
+        fine_sub = 4'bx000;
+        dco_period(period);
+        check_errors("dco unknown sub-LSB code asserts", errors_before, 1);
+        check_real("dco holds its period on an unknown sub-LSB code (ps)", period, 212.8 + 0.2 * 2.3077, 0.001);
+        fine_sub = 4'd0;
 
         fine = 7'd0;
         vdd = 0.75;
