@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from logic import fits, records, transfer  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
-from model.params import format_params, read_params  # noqa: E402
+from model.params import fine_share, format_params, read_params  # noqa: E402
 
 FIT_CORNERS = ["ss", "tt", "ff", "ss_wire2"]
 RATIOS = range(16, 25)
@@ -27,6 +27,9 @@ G_VALUES = [0.12, 0.25, 0.5, 0.27, 0.61]
 G_OFFSETS = [0.9, 1.0, 1.1]
 G_FRACTIONS = [0.0, 0.25, 0.5, 0.75]
 G_RATIO = 20
+
+# settled fractions of a fine code for the sub-LSB bank in lock, on the tt fit
+BANK_FRACTIONS = [0.02, 0.5, 0.98]
 
 # divider edge offsets from the reference edge in mean TDC LSB, and how closely the bench holds them
 HOLD_OFFSETS = range(-3, 4)
@@ -67,7 +70,7 @@ ERROR_TOO_FAST = 3
 
 BENCH_SOURCES = [ROOT / "benches" / "logic" / "logic_bench.sv"]
 RESET_SOURCES = [ROOT / "benches" / "logic" / "reset_test.sv"]
-RESET_OUTPUT_BITS = 134
+RESET_OUTPUT_BITS = 138
 
 # the HOLD pulse case of the reset test: its counts, and the edges it must watch
 HOLD_PULSE_KEYS = ["edges", "escaped", "hold_kept", "released"]
@@ -140,6 +143,31 @@ def loop_cases(label, fit):
         name = f"reset_{label}_{word}"
         cases.append(records.Case(name, "relock", f"relock {name} {ratio} {in_lock}", fit=fit, ratio=ratio))
     cases.append(drift_case(label, fit))
+    return cases
+
+
+def weighted_period_ps(fit, band, fine, above):
+    """Period of the model's law at fine, counted in its own bit weights, and above codes more."""
+    total = sum(fit["dco_fine_weights"])
+    share = (fine_share(fit, fine) * total + above) / total
+    low = fit["dco_period_fine0_ps"][band]
+    high = fit["dco_period_fine127_ps"][band]
+    return low + (high - low) * (share + fit["dco_fine_curvature"] * share * (1.0 - share))
+
+
+def bank_cases(label, fit):
+    """Lock from presets at a reference that settles the filter at a fraction of a code above a whole one.
+    In lock fine sits at round(code) - 1 and the bank, at its nominal weights, carries the rest, so the
+    reference is set from the model's own weight of that fine code."""
+    band, pivot = fits.lock_band(fit, G_RATIO)
+    cases = []
+    for fraction in BANK_FRACTIONS:
+        code = round(pivot) + fraction
+        fine = math.floor(code + 0.5) - 1
+        period = G_RATIO * weighted_period_ps(fit, band, fine, code - fine)
+        name = f"bank_{label}_f{round(100 * fraction):02d}"
+        line = f"bank {name} {G_RATIO} {band} {round(code * 65536)} {period:.6f}"
+        cases.append(records.Case(name, "bank", line))
     return cases
 
 
@@ -362,6 +390,8 @@ def case_line(outcome):
         "lock": ["lock_us", "band", "nearest", "fine", "peak_e"],
         "relock": ["lock_us", "band", "nearest", "fine"],
         "trim": ["g_true", "g_read", "g_error_pct", "kp", "ki", "bandwidth_mhz", "peaking_db"],
+        "bank": ["lock_us", "fine_low", "fine_changes", "sub_low", "sub_high", "error_peak", "fraction",
+                 "mean_error", "peak_e"],
         "hold": ["target_ps", "dt_low_ps", "dt_high_ps", "code_low", "code_high", "lock_lost"],
         "slip": ["direction", "declared_after", "saturated"],
         "loss": ["lost_after", "relock_us", "sticky", "cleared"],
@@ -410,7 +440,8 @@ def main(argv=None):
         jobs = []
         for label, fit in fit_set.items():
             source = f"fit {label} from {arguments.fits / f'model_fit_{label}.txt'}"
-            jobs.append((label, fit, lock_cases(label, fit) + loop_cases(label, fit), source))
+            extra = bank_cases(label, fit) if label == "tt" else []
+            jobs.append((label, fit, lock_cases(label, fit) + loop_cases(label, fit) + extra, source))
         for label, variant, cases in trim_runs(fit_set["tt"]):
             jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
         for label, variant, cases in error_runs(fit_set["tt"]):
@@ -470,6 +501,12 @@ def main(argv=None):
              if outcome.kind == "trim" and math.isfinite(outcome.values["bandwidth_mhz"])]
     if lock_times:
         print(f"lock_time_worst_us = {records.worst(lock_times):.3f}")
+    banks = [outcome.values for outcome in outcomes if outcome.kind == "bank" and "mean_error" in outcome.values]
+    if banks:
+        print(f"bank_mean_error_worst_codes = {records.worst([b['mean_error'] for b in banks]):.5f}")
+        print(f"bank_error_peak_units = {max(b['error_peak'] for b in banks):.4f}")
+        print(f"bank_sub_low = {min(int(b['sub_low']) for b in banks)}")
+        print(f"bank_sub_high = {max(int(b['sub_high']) for b in banks)}")
     if trims:
         print(f"trim_g_error_worst_pct = {records.worst([t['g_error_pct'] for t in trims]):.2f}")
         print(f"trim_bandwidth_min_mhz = {min(t['bandwidth_mhz'] for t in trims):.3f}")

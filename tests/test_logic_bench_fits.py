@@ -203,3 +203,30 @@ def test_step_constant_known_answer():
     assert constant == pytest.approx(159.9, abs=0.1)
     assert step == pytest.approx((128 * 200 / 202.8 - 128 * 200 / 212.8) / per_code, rel=1e-6)
     assert step == pytest.approx(47.4, abs=0.1)
+
+
+def bank_periods(fit):
+    return {case.name: float(case.line.split()[-1]) for case in logic_bench.bank_cases("tt", fit)}
+
+
+def test_bank_cases_set_the_reference_at_the_fraction_of_a_binary_code():
+    band, pivot = fits.lock_band(FIT, logic_bench.G_RATIO)
+    periods = bank_periods(FIT)
+    assert sorted(periods) == ["bank_tt_f02", "bank_tt_f50", "bank_tt_f98"]
+    for fraction in logic_bench.BANK_FRACTIONS:
+        code = round(pivot) + fraction
+        expected = logic_bench.G_RATIO * (FIT["dco_period_fine0_ps"][band] + 0.2 * code)
+        assert periods[f"bank_tt_f{round(100 * fraction):02d}"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_bank_cases_count_the_fine_code_below_in_its_own_weights():
+    # fine sits at round(code) - 1, which carries bit 0 at 0.9 of a code when that code is odd
+    band, pivot = fits.lock_band(FIT, logic_bench.G_RATIO)
+    light = dict(FIT, dco_fine_weights=[0.9, 2.0, 4.0, 8.0, 16.0, 32.0, 64.1])
+    below = {fraction: math.floor(round(pivot) + fraction + 0.5) - 1 for fraction in logic_bench.BANK_FRACTIONS}
+    periods = bank_periods(light)
+    for fraction, fine in below.items():
+        code = round(pivot) + fraction
+        shift = -0.1 if fine % 2 else 0.0
+        expected = logic_bench.G_RATIO * (FIT["dco_period_fine0_ps"][band] + 0.2 * (code + shift))
+        assert periods[f"bank_tt_f{round(100 * fraction):02d}"] == pytest.approx(expected, abs=1e-5)

@@ -179,3 +179,43 @@ def test_worst_takes_the_largest_magnitude_in_either_order():
     assert records.worst([2.0, 4.9, 4.1]) == 4.9
     assert records.worst([4.1, 4.9, 2.0]) == 4.9
     assert records.worst([]) is None
+
+
+BANK = ("result bank_tt_f02 bank pass n 20 band 9 preset 4195615 period_ps 3999.9 lock_us 1.3 fine_low 63 "
+        "fine_changes 0 sub_low 3 sub_high 10 error_peak 0.7490 mean_code 64.01840 filter_code 64.02100 held 1 "
+        "peak_e 1 model_errors 0")
+
+
+def bank_outcome(line):
+    name, kind, passed, values = records.parse_result(line)
+    return records.judge(Case(name, kind, ""), passed, values)
+
+
+def test_bank_line_known_values():
+    outcome = bank_outcome(BANK)
+    assert outcome.passed, outcome.notes
+    assert outcome.values["fraction"] == pytest.approx(0.021)
+    assert outcome.values["mean_error"] == pytest.approx(-0.0026)
+    assert outcome.values["sub_high"] == 10
+
+
+@pytest.mark.parametrize("mean_code", ["64.04200", "64.00000", "128.04200", "32.01050"])
+def test_bank_mean_code_off_the_filter_fails(mean_code):
+    outcome = bank_outcome(BANK.replace("mean_code 64.01840", f"mean_code {mean_code}"))
+    assert not outcome.passed
+    assert any("mean code" in note for note in outcome.notes)
+
+
+@pytest.mark.parametrize("line", [
+    BANK.replace(" error_peak 0.7490", ""),
+    BANK.replace("filter_code 64.02100", "filter_code x"),
+    BANK.replace("mean_code", "mean"),
+])
+def test_garbled_bank_line_fails(line):
+    with pytest.raises(RecordError):
+        records.parse_result(line)
+
+
+def test_failed_bank_simulation_check_counts():
+    outcome = bank_outcome(BANK.replace("bank pass", "bank fail"))
+    assert not outcome.passed

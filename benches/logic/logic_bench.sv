@@ -16,6 +16,11 @@ module logic_bench;
     localparam int  FINE_LOW = 64 - 52;
     localparam int  FINE_HIGH = 64 + 52;
     localparam int  HELD_CYCLES = 32;
+    localparam int  BANK_CYCLES = 512;
+    // one unit of the sub-LSB bank's error feedback in its own fraction bits, and the largest error
+    // left by the quantizer alone, three quarters of a unit with the dither
+    localparam int  BANK_UNIT = 2048;
+    localparam int  BANK_ERROR_FREE = 1536;
     localparam int  HOLD_CYCLES = 200;
     localparam int  HOLD_SETTLE = 4;
     localparam real DT_TOLERANCE_PS = 0.5;
@@ -54,6 +59,7 @@ module logic_bench;
     logic        clk_out;
     logic [4:0]  band;
     logic [6:0]  fine;
+    logic [3:0]  fine_sub;
     logic        dco_en;
     logic [2:0]  p;
     logic [1:0]  s;
@@ -96,6 +102,7 @@ module logic_bench;
         .clk_out             (clk_out),
         .band                (band),
         .fine                (fine),
+        .fine_sub            (fine_sub),
         .dco_en              (dco_en),
         .p                   (p),
         .s                   (s),
@@ -191,7 +198,7 @@ module logic_bench;
                 divider_edge = div_rise_ps;
                 measured_dt_ps = reference_edge - divider_edge;
                 follow_ratio = 4 * int'(p) + int'(s);
-                next_rise = divider_edge + follow_ratio * dco_period_ps(int'(band), int'(fine), vdd, temp)
+                next_rise = divider_edge + follow_ratio * dco_period_ps(int'(band), int'(fine), int'(fine_sub), vdd, temp)
                             + follow_dt_ps - buffer_delay;
             end
         end
@@ -386,6 +393,68 @@ module logic_bench;
         $display("result %s trim %s n %0d band %0d preset %0d period_ps %0.4f lock_us %0.4f trim_g %0d kp %0d ki %0d fine %0d held %0d peak_e %0d model_errors %0d",
                  name, verdict(ok), ratio, preset_band, preset, period, lock_us, trim_g, kp, ki, fine, held, peak,
                  case_errors());
+    endtask
+
+    // the sub-LSB bank in lock at a settled fraction of a code: from band and integrator presets with the
+    // gains trimmed, as the trim cases, then BANK_CYCLES locked cycles in which the bank must never clip
+    // (its feedback errors stay within what the quantizer alone leaves) and the mean code of fine and the
+    // bank must follow the filter
+    task automatic case_bank(input string name, input int ratio, input int preset_band, input int preset,
+                             input real period);
+        bit  ok;
+        bit  held;
+        real lock_us;
+        int  peak;
+        int  sub_low;
+        int  sub_high;
+        int  error_peak;
+        int  fine_changes;
+        int  last_fine;
+        int  fine_low;
+        real code_sum;
+        real filter_sum;
+
+        begin_case(name);
+        park();
+        set_ratio(ratio);
+        ref_period = period;
+        bus_write(BAND, 32'(preset_band));
+        bus_write(INTEGRATOR, 32'(preset));
+        bus_write(CTRL, 32'b0110);
+        release_reset();
+        wait_lock(LOCK_WAIT, ok, lock_us);
+        held = ok;
+        peak = 0;
+        sub_low = 15;
+        sub_high = 0;
+        error_peak = 0;
+        fine_changes = 0;
+        fine_low = 127;
+        code_sum = 0.0;
+        filter_sum = 0.0;
+        last_fine = fine;
+        for (int k = 0; k < BANK_CYCLES && ok; k++) begin
+            next_cycle();
+            if (locked !== 1'b1 || lock_lost !== 1'b0 || error_code !== 3'd0)
+                held = 1'b0;
+            if (magnitude(signed_code()) > magnitude(peak))
+                peak = signed_code();
+            if (int'(fine) != last_fine)
+                fine_changes++;
+            last_fine = fine;
+            fine_low = int'(fine) < fine_low ? int'(fine) : fine_low;
+            sub_low = int'(fine_sub) < sub_low ? int'(fine_sub) : sub_low;
+            sub_high = int'(fine_sub) > sub_high ? int'(fine_sub) : sub_high;
+            if (magnitude(int'(dut.logic_top.core.filter.error_1)) > error_peak)
+                error_peak = magnitude(int'(dut.logic_top.core.filter.error_1));
+            code_sum += fine + fine_sub / 6.5;
+            filter_sum += integrator / 65536.0 + (kp / 1024.0) * signed_code();
+        end
+        ok = ok && held && magnitude(peak) <= 2 && error_peak <= BANK_ERROR_FREE && case_errors() == 0;
+        $display("result %s bank %s n %0d band %0d preset %0d period_ps %0.4f lock_us %0.4f fine_low %0d fine_changes %0d sub_low %0d sub_high %0d error_peak %0.4f mean_code %0.5f filter_code %0.5f held %0d peak_e %0d model_errors %0d",
+                 name, verdict(ok), ratio, preset_band, preset, period, lock_us, fine_low, fine_changes, sub_low,
+                 sub_high, real'(error_peak) / BANK_UNIT, code_sum / BANK_CYCLES, filter_sum / BANK_CYCLES, held,
+                 peak, case_errors());
     endtask
 
     // lock from reset, then let the reference follow the divider at the middle of the code-0 bin
@@ -840,6 +909,10 @@ module logic_bench;
                 found = $fscanf(file, " %d %d %d %f", ratio, value, second, number);
                 if (found != 4) $fatal(1, "logic_bench: garbled trim case %s", name);
                 case_trim(name, ratio, value, second, number);
+            end else if (kind == "bank") begin
+                found = $fscanf(file, " %d %d %d %f", ratio, value, second, number);
+                if (found != 4) $fatal(1, "logic_bench: garbled bank case %s", name);
+                case_bank(name, ratio, value, second, number);
             end else if (kind == "hold") begin
                 found = $fscanf(file, " %d %f %f %d %d", ratio, number, other, value, second);
                 if (found != 5) $fatal(1, "logic_bench: garbled hold case %s", name);

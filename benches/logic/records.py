@@ -14,6 +14,10 @@ BANDWIDTH_MIN_MHZ = 8.0
 BANDWIDTH_MAX_MHZ = 12.0
 PEAKING_MAX_DB = 1.5
 
+# mean of fine and the sub-LSB bank (6.5 units a code) against the filter's value over the locked cycles
+# of a bank case, in fine codes
+BANK_MEAN_TOLERANCE = 0.02
+
 # each of the two 128-cycle counts of the final band comparison is within one count of its true value
 BAND_TOLERANCE = 2.0 / 128.0
 
@@ -21,6 +25,8 @@ KEYS = {
     "lock": ["n", "phase", "lock_us", "band", "fine", "held", "peak_e", "out_error", "model_errors"],
     "trim": ["n", "band", "preset", "period_ps", "lock_us", "trim_g", "kp", "ki", "fine", "held", "peak_e",
              "model_errors"],
+    "bank": ["n", "band", "preset", "period_ps", "lock_us", "fine_low", "fine_changes", "sub_low", "sub_high",
+             "error_peak", "mean_code", "filter_code", "held", "peak_e", "model_errors"],
     "hold": ["n", "target_ps", "dt_low_ps", "dt_high_ps", "code_low", "code_high", "unlocked", "left_lock",
              "lock_lost", "model_errors"],
     "slip": ["n", "direction", "ready", "declared_after", "saturated", "locked", "model_errors"],
@@ -188,6 +194,13 @@ def judge(case, passed, values, transfer=None):
                 notes.append(f"bandwidth {bandwidth / 1e6:.2f} MHz")
             if peaking > PEAKING_MAX_DB:
                 notes.append(f"peaking {peaking:.2f} dB")
+    if case.kind == "bank":
+        if values["lock_us"] < 0:
+            notes.append("no lock")
+        values["fraction"] = values["filter_code"] - math.floor(values["filter_code"])
+        values["mean_error"] = values["mean_code"] - values["filter_code"]
+        if abs(values["mean_error"]) > BANK_MEAN_TOLERANCE:
+            notes.append(f"mean code {values['mean_code']:.5f} against the filter's {values['filter_code']:.5f}")
     return Outcome(case.name, case.kind, passed and not notes, values, notes)
 
 

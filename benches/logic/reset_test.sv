@@ -2,7 +2,7 @@
 
 module reset_test;
 
-    localparam int OUTPUT_BITS = 134;
+    localparam int OUTPUT_BITS = 138;
 
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating
     localparam real BUS_HALF_PS = 250.0;
@@ -24,6 +24,7 @@ module reset_test;
 
     logic [4:0]        band;
     logic [6:0]        fine;
+    logic [3:0]        fine_sub;
     logic              dco_en;
     logic [2:0]        p;
     logic [1:0]        s;
@@ -56,6 +57,7 @@ module reset_test;
         .pslverr    (pslverr),
         .band       (band),
         .fine       (fine),
+        .fine_sub   (fine_sub),
         .dco_en     (dco_en),
         .p          (p),
         .s          (s),
@@ -77,7 +79,7 @@ module reset_test;
     bit   [OUTPUT_BITS-1:0] unknown;
     int                     checks;
 
-    assign outputs = {prdata, pready, pslverr, band, fine, dco_en, p, s, state, locked, lock_lost, error_code, code,
+    assign outputs = {prdata, pready, pslverr, band, fine, fine_sub, dco_en, p, s, state, locked, lock_lost, error_code, code,
                       early, integrator, kp, ki, trim_g, band_step};
 
     // bit by bit, since $isunknown misreads some concatenations in Icarus

@@ -38,7 +38,7 @@ let band = (v(band0) + 2*v(band1) + 4*v(band2) + 8*v(band3) + 16*v(band4)) / vdd
 let p = (v(p0) + 2*v(p1) + 4*v(p2)) / vdd_value
 let s = (v(s0) + 2*v(s1)) / vdd_value
 let enable = v(dco_en) / vdd_value
-foreach when 1.5n 5n 9n 19n
+foreach when 1.5n 5n 9n 11n 15n 19n
   let fine_at = -1
   let sub_at = -1
   let band_at = -1
