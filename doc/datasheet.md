@@ -42,7 +42,7 @@ A three-stage ring DCO with switched-capacitor coarse bands and a binary fine ba
 | lock_lost | out | 1 | sticky, set when lock is lost |
 | vdd, vss | supply | | 0.665 to 0.735 V |
 
-The logic also brings out its state, codes and gains (state, error_code, band, fine, code, early, integrator, kp, ki, trim_g, band_step) for test, as listed in the logic's port table (Logic, Ports of akita_logic). Between the blocks, band[4:0], fine[6:0], dco_en, p[2:0] and s[1:0] run from the logic to the analog blocks, and word[16:0], ref_clk and div_clk from the analog blocks to the logic.
+The logic also brings out its state, codes and gains (state, error_code, band, fine, fine_sub, code, early, integrator, kp, ki, trim_g, band_step) for test, as listed in the logic's port table (Logic, Ports of akita_logic). Between the blocks, band[4:0], fine[6:0], fine_sub[3:0], dco_en, p[2:0] and s[1:0] run from the logic to the analog blocks, and word[16:0], ref_clk and div_clk from the analog blocks to the logic.
 
 ## Operating modes
 
@@ -68,7 +68,7 @@ The register map, the bus's error responses and the clock-domain crossings are g
 | 0x0C | INTEGRATOR | integrator preset, UQ7.16 |
 | 0x10 | GAINS | Kp and Ki presets |
 | 0x14 | STATUS | state, locked, LOCK_LOST (write 1 to clear), error_code |
-| 0x18 | CODES | band, fine, band step H |
+| 0x18 | CODES | band, fine, band step H, sub-LSB code |
 | 0x1C | TRIM | trimmed g |
 | 0x20 | GAINS_USED | Kp and Ki in use |
 | 0x24 | ID | 0x414B4631 |

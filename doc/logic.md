@@ -15,7 +15,7 @@ The logic of the PLL is one synthesisable SystemVerilog top, akita_top, in rtl/.
 | loop_trim | rtl/loop_trim.sv | open-loop ramp pairs that measure g |
 | band_step_meter | rtl/band_step_meter.sv | band-step readings that measure H, after the trim and before every hop |
 | lock_detect | rtl/lock_detect.sv | lock and loss-of-lock conditions |
-| pi_filter | rtl/pi_filter.sv | PI filter, the fine and integrator registers, and the dither of a held integrator |
+| pi_filter | rtl/pi_filter.sv | PI filter, the fine, sub-LSB and integrator registers, the sub-LSB bank's error feedback and the dither of a held integrator |
 
 ## Register block
 
@@ -46,7 +46,7 @@ akita_top has the ports of akita_logic below, except the override inputs and loc
 | 0x0C | INTEGRATOR | read/write | [22:0] integrator preset used with INT_OVR, UQ7.16 fine code | 0x400000 (64.0) |
 | 0x10 | GAINS | read/write | [11:0] Kp (UQ2.10), [27:16] Ki (UQ0.16), used with GAIN_OVR | 0 |
 | 0x14 | STATUS | read, [5] write 1 to clear | [3:0] state, [4] locked, [5] LOCK_LOST (sticky), [10:8] error_code | 0 |
-| 0x18 | CODES | read | [4:0] band, [14:8] fine, [23:16] H (band_step) | |
+| 0x18 | CODES | read | [4:0] band, [14:8] fine, [23:16] H (band_step), [27:24] fine_sub | |
 | 0x1C | TRIM | read | [11:0] trim_g, UQ1.11, 0 until measured | |
 | 0x20 | GAINS_USED | read | [11:0] Kp in use, [27:16] Ki in use | |
 | 0x24 | ID | read | 0x414B4631 | 0x414B4631 |
@@ -80,6 +80,7 @@ Software holds the loop (HOLD = 1), writes RATIO and clears the override bits, t
 | lock_lost_clear | in | 1 | clears lock_lost at the next edge |
 | band | out | 5 | DCO coarse band, higher is slower |
 | fine | out | 7 | DCO fine code, higher is slower |
+| fine_sub | out | 4 | DCO sub-LSB code, 6.5 units a fine code, higher is slower, 0 outside TRACK, LOCK and HOP |
 | dco_en | out | 1 | DCO enable, high runs |
 | p, s | out | 3, 2 | divider counts |
 | state | out | 4 | sequencer state, see below |
@@ -256,9 +257,25 @@ At every edge on which the loop runs, the filter computes
 
 where fine uses the integrator value from before the edge and S is a whole number of codes (zero except at a band hop, where S = -H or +H, so fine and the integrator move together). A positive e raises fine, which loads the ring and slows it. Rounding is half up. Both clamps act on every edge, so the integrator cannot wind up beyond the fine range.
 
-In lock (states TRACK and LOCK) the rounding is replaced by first-order error feedback: fine = clamp(floor(I + S + Kp·e + r), 0, 127), where the residue r keeps the fraction of the sum from cycle to cycle. Over the cycles fine then averages I + S + Kp·e. With plain rounding a target that lay on a whole code left a dead zone, in which a phase error of two codes gave Kp·e under half a code and was removed by the integral path alone, over about 66 cycles, and the phase could wander to three codes after lock was declared (the failure note on the lock hold at a whole fine code). The rounding error now reaches the DCO as (1 - z^-1) times a white error, a first-order high-pass, which the noise budget follows.
+In TRACK, LOCK and HOP the rounding is replaced by the sub-LSB bank below, whose mean follows the target. With plain rounding a target that lay on a whole code left a dead zone, in which a phase error of two codes gave Kp·e under half a code and was removed by the integral path alone, over about 66 cycles, and the phase could wander to three codes after lock was declared (the failure note on the lock hold at a whole fine code).
 
-While the integrator is held (trim and band-step readings) the filter leaves I unchanged and sets fine = clamp(floor(I + S + r), 0, 127), where r starts at one half in the first held cycle and then keeps the fraction of I + S + r. The first held cycle is therefore rounded, and over the held cycles fine averages I + S, so the held fraction never drifts the phase by more than g codes. Outside lock and outside a held reading r is reset to one half, so the code is rounded and a calibration reading does not depend on a residue left before it.
+While the integrator is held outside those states (trim ramps and the first band-step reading) the filter leaves I unchanged and sets fine = clamp(floor(I + S + r), 0, 127), where r starts at one half in the first held cycle and then keeps the fraction of I + S + r. The first held cycle is therefore rounded, and over the held cycles fine averages I + S, so the held fraction never drifts the phase by more than g codes. In the other cycles outside TRACK, LOCK and HOP r is one half, so the code is rounded and a calibration reading does not depend on a residue left before it.
+
+### Sub-LSB bank
+
+In TRACK, LOCK and HOP the filter's fraction below the fine LSB drives the DCO's sub-LSB bank, fine_sub, of 4 bits. Its unit is one fin of load, 1/6.5 of a fine code by design, so the code the DCO sees is fine + fine_sub/6.5 and the bank spans 2.3 codes. The logic counts 13/2 units a code. In a held cycle of HOP the target is I + S, and otherwise I + S + Kp·e.
+
+Fine keeps its place, moved by S, as long as the target lies 5/13 to 25/13 of a code above it, which puts the bank's target t = 6.5·(target - fine) within 2.5 to 12.5 units, 2.5 units from either end of the bank. A target outside that window sets fine to round(target) - 1, which puts t within 3.25 to 9.75 units, and fine is clamped to 0..127. Because the window is judged against fine + S, a band hop or a band-step reading moves fine by exactly S and leaves the bank where it was. In lock, where Kp·e stays within a code or so, fine changes only after the integrator itself has moved by about a code.
+
+The bank's code comes from second-order error feedback of t,
+
+    w = t + 2·ε1 - ε2,    fine_sub = clamp(floor(w + 0.5 ± 0.25), 0, 15),    ε0 = w - fine_sub
+
+so the bank's error reaches the DCO shaped by (1 - 1/z)², and the mean of fine + fine_sub/6.5 follows the target. The ±0.25 is a one-bit dither from a 15-bit LFSR (x^15 + x^14 + 1), set to 0x4A5D by rst_n and stepped on every cycle that drives the bank, so a still target leaves no short pattern. The quantizer alone leaves |ε| ≤ 0.75 unit and a swing of about ±2.5 units about t, which the 2.5-unit margin holds. The stored errors are limited to ±1 unit, a limit that acts only when the bank clips at an end, so the state can't wind up. t is carried to 11 fraction bits of a unit, from the target's top 10 fraction bits of a code. The first-order feedback on fine alone that the filter had before toggled two fine codes in a pattern of period 1/α, with tones of about -35 dBc at α·f_ref ("Akita-forward architecture", Sub-LSB dither).
+
+Outside TRACK, LOCK and HOP the bank is held at 0 with both errors cleared, and fine means what it meant before the bank, so the band search, pull-in, the trim, GAIN and the first band-step reading (STEP) run as they did. A load (reset, fault, restart of the search) clears them too. On entering TRACK the first edge moves fine to round(target) - 1 and the bank to the rest, so the code the DCO sees does not jump. The LFSR keeps its state from one lock to the next until rst_n.
+
+fine_sub is registered on the same ref_clk edge as fine, from the word consumed at that edge, so both reach the DCO with the latency of fine alone.
 
 | Quantity | Format | Resolution | Value at g = 0.25 |
 |---|---|---|---|
@@ -275,6 +292,7 @@ The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the 
 | state | 0 (IDLE) |
 | band | 16 |
 | fine | 64 |
+| fine_sub | 0 |
 | integrator | 64.0 |
 | dco_en | 0 |
 | p, s | 5, 0 |
@@ -293,16 +311,16 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high | 434 checks pass on commit 506fe50 |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 506fe50 |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 506fe50 |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 506fe50 |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit 816a145 |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 816a145 |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 816a145 |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 816a145 |
 | make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
-| make logic-synth | yosys read_slang and synth -top akita_top | 8,048 generic cells on commit 506fe50 (8,030 on 185bb7b, 8,691 on 51bbe2b, 8,728 on 848eb11), no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_top | 8,782 generic cells on commit 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en.
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code, fine + fine_sub/6.5 (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en. Its tracking checks take the code fine + fine_sub/6.5 within 4/6.5 of a code of the filter's I + Kp·e at every edge, since the bank's error feedback swings about 3 units round it, and the integrator exactly. With a still integrator 0.02, 0.5 and 0.98 of a code above 70 it requires, over 256 cycles, that fine does not move, that the bank stays within 1 to 14 and moves, and that the mean code lies within 0.005 of the integrator (70.0198, 70.5000 and 70.9790 on commit 816a145).
 
 tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on ten planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored, its release not synchronised, or its synchroniser reset by rst_n as it was before, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the preset's offset from 64 taken with the wrong sign; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 

@@ -13,7 +13,7 @@ Before it writes a parameter file, the bench widens the fit's range of frequenci
 
 | Parameter file | Made from | Cases |
 |---|---|---|
-| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift |
+| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift, and on tt the sub-LSB bank |
 | g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
 | unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
 | unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16 |
@@ -35,6 +35,7 @@ Every case ends in one result line, and every case counts once in logic.cases. A
 |---|---|---|---|
 | lock | 304 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt, ff and ss_wire2 fits, and N = 24 on edge_slow and N = 16 on edge_fast at the same 8 delays | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
 | trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
+| bank | 3 | on the tt fit at N = 20, band and integrator preset as in the trim cases, gains trimmed, with the reference set so that the filter settles 0.02, 0.5 and 0.98 of a code above a whole code: fine at round(code) - 1 and the rest on the sub-LSB bank at its nominal weights, counted with the fit's own weight of that fine code | locked within 6 µs, then for 512 cycles locked high with \|e\| ≤ 2 and no model error, the bank's stored error never above 0.75 unit (the quantizer's own, so the bank never clipped and the limit never acted), and the mean of fine + fine_sub/6.5 within 0.02 code of the mean of the filter's I + Kp·e |
 | hold | 28 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
 | slip | 8 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
 | loss | 4 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
@@ -55,25 +56,20 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 51bbe2b, with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Every case passed, and the bench lists no miss.
+The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 6c5f8fd, with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles, and the nominal sub-LSB weights added to them by hand. Every case passed, and the bench lists no miss.
 
 | Figure | Value |
 |---|---|
-| failures, cases, unknown_outputs | 0, 425, 0 |
-| lock sweep, lock time from reset (ss, tt, ff, ss_wire2) | 3.60 to 3.92 µs, 3.55 to 4.00 µs, 3.62 to 4.04 µs, 3.56 to 3.93 µs |
-| lock sweep, band at lock | the nearest band, or one accepted by the two-count rule, in every case |
-| edge_slow (band 0 at N = 24) and edge_fast (band 31 at N = 16), lock time | 3.98 to 4.49 µs |
+| failures, cases, unknown_outputs | 0, 428, 0 |
 | worst lock time | 4.49 µs, the edge_fast fit at N = 16 with start phase 3 |
 | trim, g read against the true g | -5.59% to +2.98% |
 | trim, bandwidth and peaking from the trimmed gains and the true g | 9.61 to 10.84 MHz, at most 0.64 dB |
-| slips, reference gained and lost a cycle | declared at every fit |
-| loss of lock | declared after 4 cycles, relocked in 3.59 to 3.99 µs, sticky bit read and cleared |
-| resets in search and in lock | relocked in 3.69 to 3.86 µs |
-| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +4, 6 hops and -4, 8 hops and -3, 2 hops and +6 |
-| error cases | 4 of 4, ending in ERROR with codes 2 and 3 after 3.01 µs |
-| HOLD pulse | 22 edges watched, none out of reset, HOLD read back set, released on clearing |
-| step constant and band step of the fits over N = 16 to 24 (ss, tt, ff, ss_wire2) | 120 to 141 and 63.6 to 67.1 codes, 153 to 167 and 51.5 to 53.9 codes, 181 to 189 and 36.0 to 37.6 codes, 119 to 135 and 63.0 to 67.2 codes |
-| CPU time of the whole bench | 161 s (81 s of wall time, 2 jobs) |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +3, 6 hops and +2, 8 hops and -1, 2 hops and +3 |
+| sub-LSB bank at the three fractions: settled fraction of the filter, bank codes, fine moves | 0.023 with codes 4 to 10, 0.605 with 8 to 13, 0.982 with 4 to 9, fine never moved |
+| sub-LSB bank, largest stored error and worst mean code against the filter | 0.7495 unit, -0.00087 code |
+| CPU time of the whole bench | 217 s (133 s of wall time, 2 jobs, with other runs on the machine) |
+
+The filter settled at 0.605 of a code in the middle case, not 0.5, because fine stayed one code below the one the case assumed, where it had been set on entering TRACK, and the bank then also carries the difference between the fit's weight of that code and a whole code (the lowest fine bit weighs 0.907 in the tt fit). The three bank cases add about 3 s of CPU time to the tt run (52.0 s without them, 52.5 s with them, in two runs of the same logic). The worst lock time and the trim figures are the same as in the run of commit 51bbe2b, before the bank. The drift's peak e after a hop fell from +4, -4, -3 and +6 to +3, +2, -1 and +3. The lock times of each fit, the loss and the resets were not compared line by line with that run, and are left out of this table.
 
 The worst lock time leaves 0.51 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
