@@ -1,4 +1,4 @@
-dco tuning range, every band with the fine bank empty and full, and the fine carries near 5 GHz
+dco tuning range, every band with the fine bank empty and full, the fine carries and the sub-LSB bank near 5 GHz
 
 * supplies ramp up before the enable edge
 Vdco vdco 0 pwl(0 0 40p {vdd})
@@ -18,6 +18,10 @@ Vfine3 fine3_src 0 pwl(0 0 40p 0)
 Vfine4 fine4_src 0 pwl(0 0 40p 0)
 Vfine5 fine5_src 0 pwl(0 0 40p 0)
 Vfine6 fine6_src 0 pwl(0 0 40p 0)
+Vfine_sub0 fine_sub0_src 0 pwl(0 0 40p 0)
+Vfine_sub1 fine_sub1_src 0 pwl(0 0 40p 0)
+Vfine_sub2 fine_sub2_src 0 pwl(0 0 40p 0)
+Vfine_sub3 fine_sub3_src 0 pwl(0 0 40p 0)
 Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
@@ -30,6 +34,10 @@ Rfine3 fine3_src fine3 1k
 Rfine4 fine4_src fine4 1k
 Rfine5 fine5_src fine5 1k
 Rfine6 fine6_src fine6 1k
+Rfine_sub0 fine_sub0_src fine_sub0 1k
+Rfine_sub1 fine_sub1_src fine_sub1 1k
+Rfine_sub2 fine_sub2_src fine_sub2 1k
+Rfine_sub3 fine_sub3_src fine_sub3 1k
 Cband0 band0 vss 10f
 Cband1 band1 vss 10f
 Cband2 band2 vss 10f
@@ -42,13 +50,18 @@ Cfine3 fine3 vss 10f
 Cfine4 fine4 vss 10f
 Cfine5 fine5 vss 10f
 Cfine6 fine6 vss 10f
+Cfine_sub0 fine_sub0 vss 10f
+Cfine_sub1 fine_sub1 vss 10f
+Cfine_sub2 fine_sub2 vss 10f
+Cfine_sub3 fine_sub3 vss 10f
 
 * a 20 ps enable edge starts the ring from its stopped state
 Ven en_src 0 pwl(0 0 140p 0 160p {vdd})
 Ren en_src en 1k
 Cen en vss 10f
 
-xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 en clk div vdco vss dco
+xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco
 
 * clock lane
 xoutdrv clk clk_out vload vss outdrv
@@ -307,6 +320,53 @@ if $failed = 0
     if $found = 0
       echo "dco: no clock at band $band fine $fine in the fine bank runs"
     end
+  end
+end
+* sub-LSB bank at the band nearest 5 GHz and fine 64, each bit alone and the whole bank, and
+* fine 66 for the local fine LSB (fine1 is exactly two codes of fins). The unit is about 0.03 ps
+* of period, so dco_dnl.py fits a line to every edge of a 4 ns window after 2 ns of settling.
+* These runs take 2 ps steps, since at 4 ps the rising and falling edges of one run gave
+* periods up to 0.005 ps apart at ff
+if $failed = 0
+  set wr_singlescale
+  set wr_vecnames
+  option numdgt=12
+  echo "band fine fine_sub supply_v waveform" > dco_sub_codes.txt
+  foreach point 0 1 2 4 8 15 -1
+    setplot const
+    set band = "$&near"
+    set fine = 64
+    set sub = $point
+    if $point < 0
+      set fine = 66
+      set sub = 0
+    end
+    reset
+    set k = 0
+    while $k < 5
+      let level = (floor($band/2^$k) - 2*floor($band/2^($k+1)))*$supply
+      alter @vband{$k}[pwl] = [ 0 0 40p $&level ]
+      let next = $k + 1
+      set k = "$&next"
+    end
+    set k = 0
+    while $k < 7
+      let level = (floor($fine/2^$k) - 2*floor($fine/2^($k+1)))*$supply
+      alter @vfine{$k}[pwl] = [ 0 0 40p $&level ]
+      let next = $k + 1
+      set k = "$&next"
+    end
+    set k = 0
+    while $k < 4
+      let level = (floor($sub/2^$k) - 2*floor($sub/2^($k+1)))*$supply
+      alter @vfine_sub{$k}[pwl] = [ 0 0 40p $&level ]
+      let next = $k + 1
+      set k = "$&next"
+    end
+    tran 1p 6.3n 0 2p uic
+    wrdata dco_sub_{$fine}_{$sub}.txt v(clk)
+    echo "$band $fine $sub $supply dco_sub_{$fine}_{$sub}.txt" >> dco_sub_codes.txt
+    destroy $curplot
   end
 end
 .endc

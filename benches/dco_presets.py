@@ -116,7 +116,7 @@ def deck(header, netlist, band, fine, guess_hz, use_prescaler, rises=PRECISE_RIS
              "Vdco vdco 0 pwl(0 0 40p {vdd})",
              "Vload vload 0 pwl(0 0 40p {vdd})",
              "Vss vss 0 0"]
-    for name, value, width in (("band", band, 5), ("fine", fine, 7)):
+    for name, value, width in (("band", band, 5), ("fine", fine, 7), ("fine_sub", 0, 4)):
         for k, bit in enumerate(bits(value, width)):
             level = "{vdd}" if bit else "0"
             lines.append(f"V{name}{k} {name}{k}_src 0 pwl(0 0 40p {level})")
@@ -126,7 +126,7 @@ def deck(header, netlist, band, fine, guess_hz, use_prescaler, rises=PRECISE_RIS
               "Ren en_src en 1k",
               "Cen en vss 10f",
               "xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
-              " en clk div vdco vss dco",
+              " fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco",
               "xoutdrv clk clk_out vload vss outdrv",
               "Cout clk_out vss {1f*wscale}",
               "Clane clk_out vss {200f*cscale}"]

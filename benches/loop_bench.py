@@ -60,6 +60,7 @@ OVERRIDES = [("ratio_p", 3), ("ratio_s", 2), ("band_override", 1), ("band_value"
              ("kp_value", 12), ("ki_value", 12), ("lock_lost_clear", 1)]
 WORD = [f"q{k}" for k in range(17)]
 CODES = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)]
+SUB_CODES = [f"fine_sub{k}" for k in range(4)]
 OUTPUTS = CODES + ["dco_en", "p0", "p1", "p2", "s0", "s1"]
 
 # sequencer states of akita_logic
@@ -191,7 +192,7 @@ def deck(header, netlist, vdd, settings, second_edge, stop, wrdata, reference=No
     """Whole loop on transistors; reference, when given, is the source line in place of the clock
     that starts at second_edge."""
     includes = "\n".join(f".include {path}" for path in spice_levels())
-    probes = ["v(ref_clk)", "v(clk_out)", "v(div_clk)", "i(vsupply)"]
+    probes = ["v(ref_clk)", "v(clk_out)", "v(div_clk)", "i(vsupply)", "i(vsupply_dco)"]
     logic_nodes = " ".join(["ref_clk", "div_clk", "rst_n", *WORD, *override_nodes(), *OUTPUTS])
     return f"""akita-forward closed loop on transistors
 .include {header}
@@ -199,9 +200,12 @@ def deck(header, netlist, vdd, settings, second_edge, stop, wrdata, reference=No
 {includes}
 .include {ROOT}/benches/cosim/akita_logic_bridged.inc
 
-* supply ramped from zero: latches have no operating point at -40 C
+* supplies ramped from zero: latches have no operating point at -40 C
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
+vsupply_dco vdd_dco 0 pwl(0 0 50p {{vdd}})
 
+* sub-LSB bank held empty until the logic drives it
+{"".join(f"vfine_sub_tie{k} fine_sub{k} 0 0" + chr(10) for k in range(4))}
 vreset reset 0 {RESET_PWL}
 areset [reset] [rst_n_d] reset_bridge
 .model reset_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
@@ -218,9 +222,9 @@ rref ref_src ref_in 50
 xlogic {logic_nodes}
 + akita_logic_bridged
 
-xtop ref_in {" ".join(CODES)}
+xtop ref_in {" ".join(CODES)} {" ".join(SUB_CODES)}
 + dco_en p0 p1 p2 s0 s1 {" ".join(WORD)}
-+ ref_clk div_clk clk_out vdd 0 analog_top
++ ref_clk div_clk clk_out vdd vdd_dco 0 analog_top
 
 .options method=trap {SOLVER}
 {control_block(stop, probes, wrdata, max_step=MAX_STEP)}

@@ -67,6 +67,7 @@ def closed_loop_run(
     beta=0.0,
     drop_edge=None,
     current=-5e-3,
+    dco_current=0.0,
     vdd=VDD,
     out_high=None,
 ):
@@ -89,6 +90,7 @@ def closed_loop_run(
         "v(ref_clk)": (ref_times, ref_values),
         "v(clk_out)": (out_times, out_values),
         "i(vsupply)": (np.array([0.0, stop]), np.array([current, current])),
+        "i(vsupply_dco)": (np.array([0.0, stop]), np.array([dco_current, dco_current])),
     }
     time, vectors = table(stop, pieces)
     wrdata = folder / "run.txt"

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -188,6 +189,11 @@ def test_power_from_known_current(tmp_path):
     assert figures_of(wrdata, trace)[0]["power_mw"] == pytest.approx(3.5, rel=1e-9)
 
 
+def test_power_adds_the_dco_supply(tmp_path):
+    wrdata, trace, _, _ = closed_loop_run(tmp_path, n=N, codes=settled_codes(), current=-5e-3, dco_current=-2e-3)
+    assert figures_of(wrdata, trace)[0]["power_mw"] == pytest.approx(4.9, rel=1e-9)
+
+
 def test_power_sign():
     time = np.array([0.0, 10e-9])
     assert supply_power_mw(time, np.array([-5e-3, -5e-3]), VDD, 1e-9, 9e-9) == pytest.approx(3.5)
@@ -207,12 +213,13 @@ def test_power_window_outside_data():
         time_average(np.array([0.0, 1e-9]), np.array([1.0, 1.0]), 0.5e-9, 2e-9)
 
 
-def test_power_needs_the_supply_current(tmp_path, capsys):
+@pytest.mark.parametrize("vector", ["i(vsupply)", "i(vsupply_dco)"])
+def test_power_needs_both_supply_currents(tmp_path, capsys, vector):
     wrdata, trace, _, _ = closed_loop_run(tmp_path, n=N, codes=settled_codes())
     lines = wrdata.read_text().splitlines()
-    column = lines[0].split().index("i(vsupply)")
-    wrdata.write_text("\n".join(" ".join(line.split()[:column]) for line in lines) + "\n")
-    with pytest.raises(MeasurementError, match="vsupply"):
+    column = lines[0].split().index(vector)
+    wrdata.write_text("\n".join(" ".join(line.split()[:column] + line.split()[column + 1:]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match=re.escape(vector)):
         figures_of(wrdata, trace)
     assert cli(wrdata, trace) == EXIT_INPUT
     assert capsys.readouterr().out == ""

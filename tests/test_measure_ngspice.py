@@ -13,6 +13,8 @@ DECK = """\
 wrdata format and supply sign
 vsupply vdd 0 0.7
 rload vdd 0 140
+vsupply_dco vdd_dco 0 0.7
+rload_dco vdd_dco 0 350
 vref ref_clk 0 pulse(0 0.7 1n 20p 20p 1.98n 4n)
 vout clk_out 0 pulse(0 0.7 1.1n 10p 10p 90p 200p)
 .control
@@ -20,7 +22,7 @@ set num_threads=1
 tran 5p 70n
 set wr_singlescale
 set wr_vecnames
-wrdata run.txt v(ref_clk) v(clk_out) i(vsupply)
+wrdata run.txt v(ref_clk) v(clk_out) i(vsupply) i(vsupply_dco)
 echo "analysis finished"
 .endc
 .end
@@ -41,4 +43,4 @@ def test_ngspice_table_and_supply_sign(tmp_path, capsys):
     assert status == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["locked"] == "1"
-    assert float(figures["power_mw"]) == pytest.approx(0.7**2 / 140 * 1e3, rel=1e-3)
+    assert float(figures["power_mw"]) == pytest.approx(0.7**2 * (1 / 140 + 1 / 350) * 1e3, rel=1e-3)

@@ -8,7 +8,7 @@ from .loop import (
     JUDGED_CYCLES,
     OUT_VECTOR,
     REF_VECTOR,
-    SUPPLY_VECTOR,
+    SUPPLY_VECTORS,
     measure_loop,
     preset_missed,
 )
@@ -39,7 +39,8 @@ def build_parser():
     parser.add_argument("--cycles", type=int, default=JUDGED_CYCLES, help="judged reference cycles")
     parser.add_argument("--ref-vector", default=REF_VECTOR)
     parser.add_argument("--out-vector", default=OUT_VECTOR)
-    parser.add_argument("--supply-vector", default=SUPPLY_VECTOR)
+    parser.add_argument("--supply-vector", action="append", dest="supply_vectors",
+                        help="supply current, once for each supply (default: both of the deck)")
     return parser
 
 
@@ -58,7 +59,7 @@ def main(argv=None):
             cycles=args.cycles,
             ref_vector=args.ref_vector,
             out_vector=args.out_vector,
-            supply_vector=args.supply_vector,
+            supply_vectors=args.supply_vectors or SUPPLY_VECTORS,
         )
     except (OSError, MeasurementError) as error:
         print(f"measure: {error}", file=sys.stderr)

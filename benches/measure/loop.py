@@ -13,7 +13,8 @@ FINE_OFFSET_LIMIT = 1.0
 
 REF_VECTOR = "v(ref_clk)"
 OUT_VECTOR = "v(clk_out)"
-SUPPLY_VECTOR = "i(vsupply)"
+# the shared supply and the DCO's own
+SUPPLY_VECTORS = ("i(vsupply)", "i(vsupply_dco)")
 
 
 @dataclass
@@ -125,11 +126,12 @@ def measure_loop(
     cycles=JUDGED_CYCLES,
     ref_vector=REF_VECTOR,
     out_vector=OUT_VECTOR,
-    supply_vector=SUPPLY_VECTOR,
+    supply_vectors=SUPPLY_VECTORS,
 ):
     """Figures of one closed-loop run, keyed by their printed names.
 
-    power_mw is the analog supply of the closed loop alone, since the logic runs in d_cosim.
+    power_mw is the analog supply of the closed loop alone, the sum over supply_vectors, since
+    the logic runs in d_cosim.
     """
     threshold = vdd / 2
     ref_edges = rising_edges(waves.time, waves[ref_vector], threshold)
@@ -151,7 +153,7 @@ def measure_loop(
     figures = {
         "locked": int(verdict.locked),
         "spur_dbc": spur_dbc(window_edges, f_ref),
-        "power_mw": supply_power_mw(waves.time, waves[supply_vector], vdd, start, stop),
+        "power_mw": sum(supply_power_mw(waves.time, waves[vector], vdd, start, stop) for vector in supply_vectors),
         "preset_fine": float(preset_fine),
         "settled_fine": settled_fine,
         "fine_offset_codes": settled_fine - float(preset_fine),

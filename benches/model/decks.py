@@ -45,7 +45,7 @@ def code_sources(name, value, width):
     return "\n".join(lines)
 
 
-def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1.0, temp=None):
+def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1.0, temp=None, fine_sub=0):
     """DCO with its real loads (clk into outdrv and the lane, div into presc45 dividing by 4)."""
     title = f"model bench dco, band {band} fine {fine}, supply x{supply_scale:g}"
     if temp is not None:
@@ -62,11 +62,13 @@ Vload vload 0 pwl(0 0 40p {{supply}})
 Vss vss 0 0
 {code_sources("band", band, 5)}
 {code_sources("fine", fine, 7)}
+{code_sources("fine_sub", fine_sub, 4)}
 Ven en_src 0 pwl(0 0 140p 0 160p {{supply}})
 Ren en_src en 1k
 Cen en vss 10f
 
-xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 en clk div vdco vss dco
+xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco
 xoutdrv clk clk_out vload vss outdrv
 Cout clk_out vss {{1f*wscale}}
 Clane clk_out vss {{200f*cscale}}

@@ -124,7 +124,8 @@ class NoiseBench:
     # dco
 
     def dco(self, band, fine):
-        ports = [f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)] + ["en", "clk", "div", "vdco", "vss"]
+        ports = ([f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)] + [f"fine_sub{k}" for k in range(4)]
+                 + ["en", "clk", "div", "vdco", "vss"])
         devices, passives = netlist.flatten(self.library, "dco", "xdco", ports)
         driver, driver_passives = netlist.flatten(self.library, "outdrv", "xoutdrv", ["clk", "clk_out", "vload", "vss"])
         inner = netlist.nodes_under(devices, passives, "xdco")
