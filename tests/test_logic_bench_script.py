@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_bench  # noqa: E402
 from logic.records import Outcome  # noqa: E402
 
-SUMMARY = "reset_test output_bits 134 checks 64 unknown_outputs 0"
+SUMMARY = "reset_test output_bits 138 checks 64 unknown_outputs 0"
 HOLD = "reset_test hold_pulse edges 22 escaped 0 hold_kept 1 released 1"
 HELD = {"edges": 22, "escaped": 0, "hold_kept": 1, "released": 1}
 
@@ -25,8 +25,8 @@ def test_reset_test_line_known_answer():
 @pytest.mark.parametrize("text", [
     "",
     SUMMARY.replace("outputs 0", "outputs x"),
-    SUMMARY.replace("outputs 0", "outputs 135"),
-    SUMMARY.replace("bits 134", "bits 100"),
+    SUMMARY.replace("outputs 0", "outputs 139"),
+    SUMMARY.replace("bits 138", "bits 100"),
     SUMMARY.replace(" checks 64", ""),
     f"{SUMMARY}\n{SUMMARY}",
 ])
