@@ -64,10 +64,18 @@ Rmc mc vss 1k
 set num_threads=1
 save clk clk_out vdco vdco#branch
 
+* device stress of dco and outdrv over every run, planned from ngspice's own listings
+listing > stress_listing.txt
+listing e > stress_expanded.txt
+shell python3 $ROOT/benches/measure/stress.py plan --logical stress_listing.txt --expanded stress_expanded.txt --prefix stress --every-cell dco outdrv
+source stress_save.ctl
+source stress_setup.ctl
+
 * every run starts from zero with uic, because the prescaler's dynamic nodes leave
 * the operating point without a unique solution. Codes ramp with the supplies, since a
 * step at the first time point stalls the solver
 tran 1p 60p 0 1p uic
+source stress_peak.ctl
 meas tran supply_top find v(vdco) at=50p
 setplot const
 set supply = "$&tran1.supply_top"
@@ -114,6 +122,7 @@ while $band < 32
       end
       let tstop = 1n + 6/$guess
       tran 1p $&tstop 0 $&tmax uic
+      source stress_peak.ctl
       * the first crossing after td can be cut by it, so counting starts at the second
       let first = -1
       let last = -1
@@ -204,6 +213,7 @@ if $failed = 0
     set k = "$&next"
   end
   tran 1p 5n 0 2p uic
+  source stress_peak.ctl
   let t4 = -1
   let t20 = -1
   let lane_up = -1
@@ -289,6 +299,7 @@ if $failed = 0
       end
       let tstop = 160p + 52*period_guess*(1 + $tries)
       tran 1p $&tstop 0 4p uic
+      source stress_peak.ctl
       let first = -1
       let last = -1
       meas tran first when v(clk)=$half rise=16
@@ -309,5 +320,7 @@ if $failed = 0
     end
   end
 end
+
+source stress_write.ctl
 .endc
 .end

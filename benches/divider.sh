@@ -12,7 +12,7 @@ for part in prescaler ratio; do
     echo ".include \"$SIGNOFF_NETLIST\""
     echo ".include \"$root/design/swallow.spice\""
     echo ".include \"$root/design/divider.spice\""
-    tail -n +2 "$deck"
+    tail -n +2 "$deck" | sed "s|\$ROOT|$root|g"
   } > "$part.sp"
   ngspice -b "$part.sp" > "$part.log" 2>&1 || { echo "ngspice exited with an error on $part.sp" >&2; exit 1; }
 
@@ -32,3 +32,8 @@ for part in prescaler ratio; do
 
   grep -E "^(div[45]_(fmax|fmin)_ghz|div[45]_power_uw|div4_power_ratio|ratio_errors|div_clk_high_ps|div_clk_delay_ps_n[0-9]+|prescaler_points|ratios_run) = " "$part.log"
 done
+
+# peak device voltage over both decks' runs
+python3 "$root/benches/measure/stress.py" report --folder "$SIGNOFF_DIR" --prefix prescaler --prefix ratio \
+  presc45 swallow_dff swallow_inv1 swallow_inv2 swallow_inv4 swallow_nand2 swallow_nand3 swallow_aoi22 \
+  swallow_oai22 swallow_oai23 swallow_xdec

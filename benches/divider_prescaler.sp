@@ -30,6 +30,13 @@ Cld ld 0 {0.3f*wscale}
 
 .control
 set num_threads=1
+
+* device stress of the divider's cells over every run, planned from ngspice's own listings.
+* the deck saves every node, so the plan's saves are not sourced
+listing > prescaler_listing.txt
+listing e > prescaler_expanded.txt
+shell python3 $ROOT/benches/measure/stress.py plan --logical prescaler_listing.txt --expanded prescaler_expanded.txt --prefix prescaler presc45
+source prescaler_setup.ctl
 let fstep = 0.5
 let fstart = 3.5
 let fceiling = 11
@@ -75,6 +82,7 @@ foreach m 4 5
       let settle = pv * mm * 2
       let tstop = pv * mm * 7.5
       tran $&tstep $&tstop 0 $&tmax uic
+      source prescaler_peak.ctl
 
       * a run the kit aborted is tried once more with half the step, then fails the bench
       let tend = time[length(time) - 1]
@@ -82,6 +90,7 @@ foreach m 4 5
         let tmax = tmax / 2
         reset
         tran $&tstep $&tstop 0 $&tmax uic
+        source prescaler_peak.ctl
         let tend = time[length(time) - 1]
         if tend < tstop * 0.999
           let aborted = aborted + 1
@@ -179,6 +188,7 @@ if p4 > 0
 end
 echo "prescaler_points = $&points"
 echo "prescaler_aborted_runs = $&aborted"
+source prescaler_write.ctl
 echo "prescaler_sweep_done = 1"
 .endc
 .end

@@ -37,6 +37,13 @@ Cld ld 0 {0.15f*wscale}
 
 .control
 set num_threads=1
+
+* device stress of the divider's cells over every run, planned from ngspice's own listings.
+* the deck saves every node, so the plan's saves are not sourced
+listing > ratio_listing.txt
+listing e > ratio_expanded.txt
+shell python3 $ROOT/benches/measure/stress.py plan --logical ratio_listing.txt --expanded ratio_expanded.txt --prefix ratio --every-cell presc45 swallow_dff swallow_inv1 swallow_inv2 swallow_inv4 swallow_nand2 swallow_nand3 swallow_aoi22 swallow_oai22 swallow_oai23 swallow_xdec
+source ratio_setup.ctl
 let errors = 0
 let ratios = 0
 let aborted = 0
@@ -99,11 +106,13 @@ while n < 24.5
     let tmax = 6e-12
   end
   tran $&tstep $&tstop 0 $&tmax uic
+  source ratio_peak.ctl
   let tend = time[length(time) - 1]
   if tend < tstop * 0.999
     let tmax = tmax / 2
     reset
     tran $&tstep $&tstop 0 $&tmax uic
+    source ratio_peak.ctl
     let tend = time[length(time) - 1]
     if tend < tstop * 0.999
       let aborted = aborted + 1
@@ -166,6 +175,7 @@ end
 echo "ratio_errors = $&errors"
 echo "ratios_run = $&ratios"
 echo "ratio_aborted_runs = $&aborted"
+source ratio_write.ctl
 echo "ratio_sweep_done = 1"
 .endc
 .end

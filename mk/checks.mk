@@ -1,8 +1,11 @@
-.PHONY: retime-check cts-hold-check
+.PHONY: retime-check cts-hold-check dco-stress-check
 
-# short benches of the retime and flow faults
+# short benches of the retime, flow and dco stress faults
 retime-check: netlists
 	$(PYTHON) benches/retime_check.py --out build/retime_check
 
 cts-hold-check:
 	$(PYTHON) benches/cts_hold_check.py --run build/cts_hold
+
+dco-stress-check: netlists
+	$(PYTHON) benches/dco_stress_check.py --out build/dco_stress_check
