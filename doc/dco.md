@@ -51,6 +51,22 @@ The dco bench runs every band with the fine bank empty and full, with clk drivin
 
 These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, from a copy of the project at commit 6dc099a with the present schematic (6.5 fins a code, 24.5 fF). The preset finder and the g figures are of the DCO with 5.5 fins a code and were not remade. The tuning curves in doc/plots/dco_tuning.png are of the present DCO, made by benches/plot_dco_tuning.py from the dco bench's tuning table at tt in the whole CI run of commit 30fc301. The whole sign-off run gives the present figures at every corner (README, Results). The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
 
+## Device stress
+
+The dco and divider benches print the peak voltage across any two terminals (gate, drain, source and body) of any FinFET of their cells, over every run of the bench (stress_v, rows dco_stress and divider_stress, at most 0.81 V). The dco bench measures dco and outdrv, and the presc45 load on div is not counted.
+
+Before its first transient, each deck has ngspice write two listings of the circuit it has built, the logical one with the subcircuit definitions and the expanded one with every device under the name ngspice gives it. benches/measure/stress.py reads both, finds every FinFET inside an instance of a named cell, and writes three ngspice scripts: saves of the terminal nodes, the peak of the absolute difference of every distinct node pair over one transient (vecmax), and a record of the running peaks. The deck sources the peak script after every tran, so failed tries and the start from uic are included. The running peaks are kept in the const plot, which reset and destroy leave alone. After the deck the same program reads the listings and the record, takes the six terminal pairs of every device, and prints the worst with its device, pair and nets. A device added to a cell is therefore measured without an edit. The bench fails if a named cell has no devices, if a device pair has no peak in the record, if the record is cut short or garbled, or if a pair could not be evaluated in some run. Resistors and capacitors are not measured.
+
+| Figure | tt | ff | Limit |
+|---|---|---|---|
+| stress_v (V) | 1.004 | 1.052 | at most 0.81 |
+| device and pair | n.xdco.n70, drain to source | n.xdco.n72, drain to source | |
+| nets | xdco.ring1_band1 and vss | xdco.ring1_band3 and vss | |
+| runs measured | 82 | 81 | |
+| CPU time of the bench (s) | 295 | 265 | |
+
+These come from `signoff sim signoff/akita.toml dco --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met. The peak is on an off coarse switch, whose far plate sits at vdd through its resistor and rides the ring's swing above it, so the switch sees the plate's peak from drain to source, gate and body ("Design review", U3). At tt the same run without the stress scripts took 294 s of CPU, so the measurement adds about 2 s a corner, within the spread of the machine's load.
+
 ## Duty cycle
 
 The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs the 24 fixed seeds 1 to 24, the same at every corner.

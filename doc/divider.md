@@ -109,3 +109,24 @@ Every grid point from 1.5 to 11.0 GHz passes at every corner, so the prescaler r
 The prescaler draws about 2.8 times the power of the former ratio-free TSPC cell (17.3 µW against 6.2 µW at tt dividing by 4), mostly as short-circuit current in the ratioed stages. The gate charge of the clocked devices is drawn from the driver of in and is not part of the prescaler supply.
 
 The stretch goal on the power ratio is not met. In a run at tt and 6.0 GHz with a separate supply for each group of devices, the blocked first flop draws below 0.01 µW when dividing by 4. The second flop draws 14.5 µW dividing by 4 and 11.8 µW dividing by 5, because qb rises once in every 2 input cycles in the first case and twice in 5 in the second, and each rise costs about the same short-circuit charge. The first flop draws 8.9 µW when dividing by 5, since it switches once in 5 input cycles. A ratio of 0.60 would need the first flop to draw more than the rest of the prescaler together when dividing by 5.
+
+### Device stress
+
+Both decks measure the peak voltage across any two terminals of every FinFET of presc45 and the swallow's leaf cells over all of their runs, as the dco bench does ("DCO and output driver", Device stress). The prescaler sweep measures presc45 alone, the ratio runs every cell, and the bench prints the worst of both as stress_v. The devices of the input inverter, the mode-control inverters and the loads belong to the decks and are not counted.
+
+| Figure | tt | ff | Limit |
+|---|---|---|---|
+| stress_v (V) | 0.821 | 0.881 | at most 0.81 |
+| set by | swallow_nand3 N4 (xdut.xswallow.xtc1.n4), drain to source | the same | |
+| worst of the prescaler sweep (V) | 0.805, presc45 N2 drain to gate (qbn and s1a) | 0.877, presc45 N19 drain to source (c_x1 and s1c) | |
+| runs measured, prescaler and ratio decks | 40 and 10 | 49 and 15 | |
+| CPU time of the bench (s) | 222 | 305 | |
+
+These come from `signoff sim signoff/akita.toml divider --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met at either corner. At tt the same bench without the stress scripts took 211 s of CPU, so the measurement adds about 10 s a corner, and every other figure was the same to the last digit.
+
+The peak of the whole divider is set by the load-state NAND3 of the swallow (inputs c2b, c1b and c0), on N4, whose drain is tcb and whose source is the stack node m1 between it and N5. When c1b falls while c2b is still low, both devices turn off around m1, and the falling gate of N5 pulls m1 below vss by coupling while tcb stays at vdd. In the ratio deck at ff and N = 16, m1 falls to -0.144 V at 3.83 ns, in steady counting, and the pair reaches 0.881 V (a copy of the bench's ratio deck at ff that wrote these nodes for N = 16). The same node at tt and N = 16 reached 0.814 V with the deck's 6 ps time step and 0.826 V with 1 ps, so the bench's step reads the peak about 0.01 V low.
+
+The E-TSPC nodes of the prescaler set the peak of the prescaler sweep, and at ff they are above the limit as well. The worst is the stack node of the first stage of the second flop (c_x1) against s1c, 0.877 V dividing by 4 at a 2.0 GHz input, and the first flop's s1a against qbn and against its stack node a_x reaches 0.863 and 0.871 V. These peaks fall in steady operation, more than 0.5 ns after the start (a copy of the bench's prescaler deck at ff that printed the peaks of these pairs before and after 0.5 ns in every run).
+
+A run starts from uic with the supply already at vdd, and in the first 2 ps the flop outputs c1b and c2b of the swallow rise to about 0.83 V at ff before they settle. That start is not physical, and it sets no figure at present because the NAND3 peak is higher.
+
