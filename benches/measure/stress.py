@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Peak voltage across any two terminals of every FinFET of the named cells.
-
-A deck runs `plan` once before its first transient, on two listings that ngspice wrote of the
-very circuit it simulates (`listing` and `listing e`). The plan writes three ngspice scripts:
-the saves of every terminal node, the peaks of every node pair after one transient, and the
-record of the running maxima. `report` reads the listings and the records of one or more decks
-and prints the peak over every device and run.
-"""
+"""Peak voltage across any two terminals of every FinFET of the named cells, over every run of a deck."""
 
 import argparse
 import math
