@@ -59,7 +59,8 @@ source stress_write.ctl
 
 def dco_ports(netlist_text):
     """Ports of the dco subcircuit in order, and the code inputs among them held at 0."""
-    match = re.search(r"(?im)^\.subckt\s+dco\s+(.*)$", netlist_text)
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(r"(?im)^\.subckt\s+dco\s+(.*)$", joined)
     if not match:
         raise RuntimeError("no .subckt dco in the netlist")
     ports = match.group(1).split()
