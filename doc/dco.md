@@ -57,15 +57,28 @@ The dco and divider benches print the peak voltage across any two terminals (gat
 
 Before its first transient, each deck has ngspice write two listings of the circuit it has built, the logical one with the subcircuit definitions and the expanded one with every device under the name ngspice gives it. benches/measure/stress.py reads both, finds every FinFET inside an instance of a named cell, and writes three ngspice scripts: saves of the terminal nodes, the peak of the absolute difference of every distinct node pair over one transient (vecmax), and a record of the running peaks. The deck sources the peak script after every tran, so failed tries and the start from uic are included. The running peaks are kept in the const plot, which reset and destroy leave alone. After the deck the same program reads the listings and the record, takes the six terminal pairs of every device, and prints the worst with its device, pair and nets. A device added to a cell is therefore measured without an edit. The bench fails if a named cell has no devices, if a device pair has no peak in the record, if the record is cut short or garbled, or if a pair could not be evaluated in some run. Resistors and capacitors are not measured.
 
-| Figure | tt | ff | Limit |
-|---|---|---|---|
-| stress_v (V) | 1.004 | 1.052 | at most 0.81 |
-| device and pair | n.xdco.n70, drain to source | n.xdco.n72, drain to source | |
-| nets | xdco.ring1_band1 and vss | xdco.ring1_band3 and vss | |
-| runs measured | 82 | 81 | |
-| CPU time of the bench (s) | 295 | 265 | |
+| Figure | tt | ss | ff | ss_wire2 | Limit |
+|---|---|---|---|---|---|
+| stress_v (V) | 0.741 | 0.706 | 0.784 | 0.706 | at most 0.81 |
+| device and pair | N69, drain to gate | N69, drain to gate | N63, drain to source | N69, drain to gate | |
+| nets | ring1_band0 and band0_on | ring1_band0 and band0_on | clk and vdd (vdco in the deck) | ring1_band0 and band0_on | |
+| runs measured | 89 | 89 | 88 | 89 | |
+| CPU time of the bench (s) | 408 | 426 | 397 | 422 | |
 
-These come from `signoff sim signoff/akita.toml dco --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met. The peak is on an off coarse switch, whose far plate sits at vdd through its resistor and rides the ring's swing above it, so the switch sees the plate's peak from drain to source, gate and body ("Design review", U3). At tt the same run without the stress scripts took 294 s of CPU, so the measurement adds about 2 s a corner, within the spread of the machine's load.
+These come from `signoff sim signoff/akita.toml dco --corner X` at commit b244143, the DCO with its far plates at mid-supply, each corner in its own run on a machine loaded to 10 to 15 jobs on 8 cores, which inflates the CPU times. N69 is the band0 switch on ring1, and N63 is the PMOS of the second inverter of the clk tap. The row is met at every corner.
+
+Before the revision, with every off far plate held at vdd through its resistor, the same bench gave 1.004 V at tt (N70, the band1 switch on ring1, drain to source) and 1.052 V at ff (N72, the band3 switch), at commit 551499a, because an off plate rode the ring's swing above vdd ("Design review", U3). In those runs at tt the bench took 295 s of CPU with the stress scripts and 294 s without them, so the measurement adds about 2 s a corner, within the spread of the machine's load.
+
+### Stress fault
+
+The fault dco_far_plates_at_vdd (signoff/parts/dco.toml) applies tests/faults/dco_far_plates_at_vdd.patch, a deliberate test patch that ties the lower bias resistor of every coarse far plate to vdd, so the off plates sit at vdd through R as before the revision. It is caught by `make dco-stress-check`, which builds the netlists and runs benches/dco_stress_check.py: one 3 ns run at ff, band 0, fine 0 and fine_sub 0 with dco driving outdrv into the lane and presc45 on div, through the same stress scripts as the dco bench. It fails when the peak is above the dco_stress limit read from the locked limits, and it fails outright if the run stops short or the record is incomplete.
+
+| Run at commit b244143 | Wall time (s) | Lines printed |
+|---|---|---|
+| clean | 5.3 | dco stress: peak 0.7678 V on n.xdco.n47 (dco) drain to source, xdco.fine6_on and vdd_dco; dco stress check: PASS |
+| patched, in a fresh clone that also built the netlists | 7.4 | dco stress: peak 1.0490 V on n.xdco.n73 (dco) drain to source, xdco.ring1_band4 and vss; dco stress: 1.0490 V across a device, above the limit of 0.81 V; dco stress check: FAIL |
+
+Both runs took under 5 s of ngspice CPU. The fault's says text is "across a device, above the limit". The whole signoff faults check was not run here.
 
 ## Duty cycle
 
