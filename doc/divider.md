@@ -118,15 +118,15 @@ Both decks measure the peak voltage across any two terminals of every FinFET of 
 |---|---|---|---|
 | stress_v (V) | 0.821 | 0.881 | at most 0.81 |
 | set by | swallow_nand3 N4 (xdut.xswallow.xtc1.n4), drain to source | the same | |
-| worst of the prescaler sweep (V) | 0.805, presc45 N2 drain to gate (qbn and s1a) | 0.877, presc45 N19 drain to source (c_x1 and s1c) | |
+| worst of the prescaler sweep (V) | 0.805, presc45 N2 drain to gate (qbn and s1a) | 0.877, presc45 N19 drain to source (s1c and c_x1) | |
 | runs measured, prescaler and ratio decks | 40 and 10 | 49 and 15 | |
 | CPU time of the bench (s) | 222 | 305 | |
 
-These come from `signoff sim signoff/akita.toml divider --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met at either corner. At tt the same bench without the stress scripts took 211 s of CPU, so the measurement adds about 10 s a corner, and every other figure was the same to the last digit.
+These come from `signoff sim signoff/akita.toml divider --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met at either corner. At tt the bench at commit 4976f7a, without the stress scripts, took 211 s of CPU, so the measurement adds about 10 s a corner, and every other figure was the same to the last digit.
 
 The peak of the whole divider is set by the load-state NAND3 of the swallow (inputs c2b, c1b and c0), on N4, whose drain is tcb and whose source is the stack node m1 between it and N5. When c1b falls while c2b is still low, both devices turn off around m1, and the falling gate of N5 pulls m1 below vss by coupling while tcb stays at vdd. In the ratio deck at ff and N = 16, m1 falls to -0.144 V at 3.83 ns, in steady counting, and the pair reaches 0.881 V (a copy of the bench's ratio deck at ff that wrote these nodes for N = 16). The same node at tt and N = 16 reached 0.814 V with the deck's 6 ps time step and 0.826 V with 1 ps, so the bench's step reads the peak about 0.01 V low.
 
-The E-TSPC nodes of the prescaler set the peak of the prescaler sweep, and at ff they are above the limit as well. The worst is the stack node of the first stage of the second flop (c_x1) against s1c, 0.877 V dividing by 4 at a 2.0 GHz input, and the first flop's s1a against qbn and against its stack node a_x reaches 0.863 and 0.871 V. These peaks fall in steady operation, more than 0.5 ns after the start (a copy of the bench's prescaler deck at ff that printed the peaks of these pairs before and after 0.5 ns in every run).
+The dynamic nodes of the prescaler set the peak of the prescaler sweep, and at ff they are above the limit as well. The worst is N19 in the first stage of the TSPC divide-by-2, from its stack node c_x1 to s1c, 0.877 V dividing by 4 at a 2.0 GHz input. In the first E-TSPC flop, N2 reaches 0.871 V from s1a to its stack node a_x and 0.863 V from s1a to its gate qbn, and the same device sets the sweep's 0.805 V at tt. These peaks fall in steady operation, more than 0.5 ns after the start (a copy of the bench's prescaler deck at ff that printed the peaks of these pairs before and after 0.5 ns in every run).
 
 A run starts from uic with the supply already at vdd, and in the first 2 ps the flop outputs c1b and c2b of the swallow rise to about 0.83 V at ff before they settle. That start is not physical, and it sets no figure at present because the NAND3 peak is higher.
 
