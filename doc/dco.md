@@ -1,6 +1,6 @@
 # DCO and output driver
 
-The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND that holds the ring when en is low. Each ring node carries a fixed 24.5 fF load, a 5-bit binary coarse bank of switched capacitors and a 7-bit binary fine bank of pfet loads. The fixed load balances the range between the slow corner at band 0 and the fast corner at band 31. A higher code means more load and a lower frequency. The leaf cell dco contains 104 FinFETs and 15 bias resistors, and outdrv contains 8 FinFETs.
+The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND that holds the ring when en is low. Each ring node carries a fixed 24.5 fF load, a 5-bit binary coarse bank of switched capacitors, a 7-bit binary fine bank of pfet loads and a 4-bit sub-LSB bank of the same loads with one fin as its unit. The fixed load balances the range between the slow corner at band 0 and the fast corner at band 31. A higher code means more load and a lower frequency. The leaf cell dco contains 134 FinFETs and 30 bias resistors, and outdrv contains 8 FinFETs.
 
 ## Ports
 
@@ -8,19 +8,20 @@ The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND
 |---|---|---|---|
 | dco | band0 to band4 | in | coarse code, band4 is the MSB |
 | dco | fine0 to fine6 | in | fine code, fine6 is the MSB |
+| dco | fine_sub0 to fine_sub3 | in | sub-LSB code, fine_sub3 is the MSB |
 | dco | en | in | high runs the ring, low holds it |
 | dco | clk | out | ring output to outdrv, through an isolating buffer |
 | dco | div | out | ring output to the prescaler, through a second isolating buffer |
 | outdrv | in | in | clk of the DCO |
 | outdrv | out | out | clock lane (200 fF times cscale and the 1 fF times wscale output net, placed by analog_top) |
 
-Every cell also has vdd and vss. Each code bit and en passes the DCO's own two inverters. The second inverter of a coarse bit is sized to the switch gates that it drives, so a coarse bit settles within about 100 ps of a bridge edge. The second inverter of a fine bit drives the source and drain of that bit's three loads, and has one fin for each 66 load fins from fine2 up (1, 1, 1, 2, 4, 8 and 16 fins), so the code nets of the fine bits settle alike and keep the binary weights. A rising fine net also charges the channels that form as it rises, and after a 20 ps input edge fine3 to fine6 cross half the supply within 80 ps at tt and 110 ps at ss, and reach 90% within 180 and 250 ps (the preset finder's deck with every fine bit stepped at 3 ns).
+Every cell also has vdd and vss. In analog_top the dco takes its vdd from the port vdd_dco and every other block from vdd, so the ring's supply can be fed and filtered apart from the logic and the reference-rate blocks. Every deck feeds vdd_dco from a source of its own at the corner's supply, and the loop bench's power figure is the sum of both supplies. Each code bit and en passes the DCO's own two inverters. The second inverter of a coarse bit is sized to the switch gates that it drives, so a coarse bit settles within about 100 ps of a bridge edge. The second inverter of a fine bit drives the source and drain of that bit's three loads, and has one fin for each 66 load fins from fine2 up (1, 1, 1, 2, 4, 8 and 16 fins), so the code nets of the fine bits settle alike and keep the binary weights. A rising fine net also charges the channels that form as it rises, and after a 20 ps input edge fine3 to fine6 cross half the supply within 80 ps at tt and 110 ps at ss, and reach 90% within 180 and 250 ps (the preset finder's deck with every fine bit stepped at 3 ns).
 
 ## Coarse bank
 
 A coarse unit is an 11.2 fF capacitor on the ring node whose far plate is switched to vss by a 32-fin NMOS. Bit k contains 2^k units of both capacitance and fins, and the junction areas of the kit's devices scale with fins, so the binary weights hold at every corner. The switch RC of about 2 ps keeps the coarse step nearly independent of frequency.
 
-Every far plate has a resistor to vdd, so an off plate sits at vdd with its switch junction reverse biased, and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. Without the resistors a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). The resistors of the on bits draw a DC current from vdd, which is part of the supply power below. Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
+Every far plate has a resistor of 2R to vdd and another of 2R to vss, so an off plate sits at mid-supply through R and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. An off plate rides the ring's swing through its capacitor, about 0.84 of it, around its mid-supply level. At ff, band 0 and fine 0 the band0 plate of ring1 swings from 0.06 to 0.68 V, so the off switch never sees more than the supply from drain to gate or body, and its junction never comes near forward bias. With the plates biased at vdd the same plate swung from 0.43 to 1.05 V, and every off switch had 1.05 V from drain to gate for the life of the part. Without any resistor a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). An on bit draws vdd/2R through its upper resistor, half the current of the single resistor to vdd that it replaced, and that current is part of the supply power below. The lower reverse bias of the off switches raises their junction capacitance, which took part of the range's top end (band 0 at fine 0 fell from 9.67 to 9.40 GHz at tt, together with the wider taps below). Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
 
 ## Fine bank
 
@@ -30,32 +31,50 @@ The weights are set by the fin count, 6.5 fins per code. fine1 to fine6 have 13 
 
 The ring's period is linear in the fine code within 0.31 of a code at every corner, measured on the carry runs below. The worst DNL, about 0.3 LSB, falls at the carries into fine1 to fine3. About 0.1 LSB of it is the half fin missing from fine0, and most of the rest is the frequency step at the low codes, which is about 10% above the end-point LSB because the frequency falls as the inverse of the load.
 
+## Sub-LSB bank
+
+The sub-LSB bank lets the loop settle between two fine codes without toggling them (review finding U2). Each ring node carries four loads of the fine bank's kind, with 1, 2, 4 and 8 fins for fine_sub0 to fine_sub3, whose source and drain are the code net of their bit and whose body is at vdd. A fine code is 6.5 fins of load, so the unit of one fin is about 0.154 of a fine code and the whole bank spans 2.3 codes. The span leaves room for the second-order error feedback of the logic, whose dither swings about ±2.5 units around its target. Each bit has the fine bits' two inverters, with one fin in both. The largest sub net carries 24 load fins on its one-fin driver, against 78 a driver fin on the fine nets, so every sub net settles ahead of the fine nets. The logic's effective load code is fine + fine_sub/6.5.
+
+The bank's weights are binary by fin count. At ff the 4-fin bit reads 3.98 units and the 1-fin bit 1.05, which puts the worst DNL at the carry into fine_sub2 (about 0.1 unit). At tt and at the slow corners every bit is within 0.06 units of its weight.
+
+## Taps
+
+clk leaves ring2 through two inverters of 20/16 p/n fins and drives outdrv. div leaves ring3 through inverters of 5/4 and 7/6 fins and drives presc45. The first inverter of the clk tap takes the slow ring waveform, so its threshold offset set most of the lane's duty sigma when it had 5/4 fins (Duty cycle, Contributors). The div tap keeps its strength, because a wider second inverter on div stopped presc45 at ff. Instead a dummy inverter of 15/12 fins, whose output carries only its wire load, sits on ring3, so ring3 carries the same tap load as ring2.
+
 ## Output driver
 
 outdrv is a taper of four inverters (6/7, 20/23, 70/80 and 220/260 n/p fins) into the clock lane. The last stage's PMOS is a little wider so that rise and fall match on the 200 fF lane.
 
 ## Results
 
-The dco bench runs every band with the fine bank empty and full, with clk driving outdrv into the lane and div driving presc45. At the band nearest 5.0 GHz it then runs the fine codes at either side of each major carry (2^k - 1 and 2^k) and the end points, 32 periods each, and fine 64 of the next slower band. benches/dco_dnl.py takes the LSB as the end-point span over 127 and prints the worst absolute DNL over the seven carries (fine_dnl_lsb) and the band step at fine 64 in those LSBs (band_step_codes). The bench takes 4.5 to 5 minutes a corner.
+The dco bench runs every band with the fine bank empty and full, with clk driving outdrv into the lane and div driving presc45. At the band nearest 5.0 GHz it then runs the fine codes at either side of each major carry (2^k - 1 and 2^k) and the end points, 32 periods each, and fine 64 of the next slower band. benches/dco_dnl.py takes the LSB as the end-point span over 127 and prints the worst absolute DNL over the seven carries (fine_dnl_lsb) and the band step at fine 64 in those LSBs (band_step_codes). Every code bit of the sub-LSB bank is held at 0 in these runs.
+
+Last, at the same band and fine 64, the bench runs the sub-LSB bank at codes 0, 1, 2, 4, 8 and 15, and fine 66 at code 0. Each run lasts 6.3 ns at steps of at most 2 ps and writes v(clk). dco_dnl.py fits a least-squares line to the rising edges and another to the falling edges between 2.2 and 6.2 ns and takes the mean of the two slopes as the period. The unit is the period's span from code 0 to 15 over 15, and the fine LSB is half the step from fine 64 to fine 66, since fine1 holds exactly two codes of fins while fine0 is a thirteenth short. sub_unit_lsb is the unit in those LSBs. The step into bit k is that bit's step less the steps of the bits below it, and sub_dnl_lsb is the worst absolute DNL of the four, in units. That takes a code's period as the sum of its bits' steps, so the script fails unless the four steps add up to the span from 0 to 15 within a quarter of a unit. In the runs below the four steps add up to the span within 0.09 units (0.003 ps) at every corner. The runs take 2 ps steps because at 4 ps the figures moved by a few tenths of a unit (the failure note on the sub-LSB time step).
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
-| band 0, fine 0 (GHz) | 9.67 | 6.67 | 14.04 | 6.62 | at least 6.0 |
-| band 31, fine 127 (GHz) | 2.15 | 1.33 | 3.48 | 1.33 | at most 4.0 |
-| least band overlap (% of a band's fine span) | 52.3 | 37.9 | 65.7 | 37.3 | at least 20 |
+| band 0, fine 0 (GHz) | 9.40 | 6.50 | 13.62 | 6.45 | at least 6.0 |
+| band 31, fine 127 (GHz) | 2.14 | 1.33 | 3.46 | 1.33 | at most 4.0 |
+| least band overlap (% of a band's fine span) | 52.8 | 37.9 | 66.0 | 37.6 | at least 20 |
 | band nearest 5.0 GHz at fine 64 | 8 | 2 | 19 | 2 | |
-| fine LSB near 5.0 GHz (MHz) | 4.87 | 6.09 | 4.24 | 6.04 | |
-| worst fine DNL at that band (LSB) | 0.27 | 0.26 | 0.21 | 0.26 | |
-| band step at that band (fine codes) | 52.5 | 64.9 | 36.8 | 64.2 | |
-| DCO and buffers at 5.0 GHz (mW) | 1.59 | 0.96 | 2.76 | 0.96 | |
+| fine LSB near 5.0 GHz (MHz) | 4.77 | 5.94 | 4.16 | 5.86 | |
+| worst fine DNL at that band (LSB) | 0.24 | 0.27 | 0.26 | 0.26 | |
+| band step at that band (fine codes) | 52.4 | 64.8 | 36.4 | 64.2 | |
+| sub-LSB unit (fine LSB) | 0.1543 | 0.1539 | 0.1545 | 0.1542 | |
+| worst sub-LSB DNL (units) | 0.048 | 0.007 | 0.104 | 0.019 | |
+| DCO and buffers at 5.0 GHz (mW) | 1.64 | 1.06 | 2.58 | 1.07 | |
+| lane duty cycle without mismatch (%) | 49.6 | 49.0 | 50.0 | 49.0 | |
+| bench CPU (s) | 395 | 393 | 392 | 401 | |
 
-These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, from a copy of the project at commit 6dc099a with the present schematic (6.5 fins a code, 24.5 fF). The preset finder and the g figures are of the DCO with 5.5 fins a code and were not remade. The tuning curves in doc/plots/dco_tuning.png are of the present DCO, made by benches/plot_dco_tuning.py from the dco bench's tuning table at tt in the whole CI run of commit 30fc301. The whole sign-off run gives the present figures at every corner (README, Results). The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
+These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in its own run, on the schematic of commit 82b743e. The CPU is that of the whole command on a machine shared with other runs. The sub-LSB runs take about 66 s of it at each corner. The tuning curves in doc/plots/dco_tuning.png come from the tt run, made by `python3 benches/plot_dco_tuning.py --table TABLE --run "dco bench of commit 82b743e"`. The preset finder and the g figures of other pages are of earlier DCOs and were not remade here. The project's configuration signoff/akita_slow_cold.toml keeps the slow and cold case as two rows of its own, the band overlap (at least 20%) and the band step at the band nearest 5.0 GHz (at most 95 codes).
+
+Its run on commit 82b743e (`signoff sim signoff/akita_slow_cold.toml dco --corner slow_cold`) gave a least overlap of 26.6% and a band step of 79.6 codes, with band 0 at 7.25 GHz, band 31 at 1.50 GHz, a sub-LSB unit of 0.1535 LSB and a worst sub-LSB DNL of 0.015 units. The other crossings are in "Corner crossings", DCO.
 
 ## Duty cycle
 
 The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs the 24 fixed seeds 1 to 24, the same at every corner.
 
-The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (145 devices) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
+The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (175 devices) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
 
 Each run starts from zero with uic, enables the ring at 150 ps and integrates with trap at a maximum step of 2 ps. The duty is the time that clk_out spends above vdd/2 in each of the first five whole periods (rising edge to rising edge) after 4.5 ns, averaged over the five. The far plates of the coarse bank start at zero and settle through their bias resistors with a time constant of about 0.8 ns at tt and 1.3 ns at ss, so the duty moves by 1 to 2% over the first nanosecond and by less than 0.05% after 4.5 ns. A run without mismatch at tt gave 49.446% with 0.5 ps steps, 49.442% with 2 ps and 49.352% with 4 ps. A run fails if its transient stops early, if the duty of the last period of the window differs from the first by more than 0.1%, if a period differs from their median by more than 5%, or if the frequency is more than 2% from 5.0 GHz. The bench prints the mean and the sample standard deviation over the seeds, and the mean less and plus three sigma as duty_low_pct and duty_high_pct.
 
@@ -80,7 +99,7 @@ The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-
 | mean plus three sigma (%) | 52.72 | 52.55 | 52.86 | 52.60 | at most 55 |
 | bench CPU (s) | 243 | 260 | 259 | 257 | |
 
-The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the present DCO. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the DCO before its revision, whose clk tap had 5/4 and 10/8 p/n fins. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
 
 ### Contributors
 
@@ -96,4 +115,18 @@ The figures in this table come from the duty bench at each corner in the whole C
 
 The first inverter of the clk tap takes the slow ring waveform of ring2, so a threshold offset there moves its rising and falling crossings in opposite directions, and its 4 and 5 fins give the largest sigma of the path. A larger outdrv would remove at most its own 0.21 points in quadrature, which leaves the sigma near 1.06 points at tt. A run of the bench at ss on a copy of the netlists with both inverters of the clk tap at 20/16 p/n fins, and the div tap at 20/16 and 14/12 to load ring3 as ring2, gave a sigma of 0.64%, a mean of 48.96% and a low bound of 47.05% at band 2 and fine 74. That copy is not the design described here, and its tuning range was not run.
 
-The same widening was then tried on the present DCO, with `signoff sim` of the dco bench at each corner on a copy. It gave a low bound of 47.04% at ss and kept the range at tt, ss, ss_wire2 and slow and cold (band 0 at ss_wire2 6.55 GHz), but at ff 25 transients stopped with time steps too small and seven band and fine points gave no clock. Short runs of single points traced this to the widened second inverter of the div tap driving presc45. The widening was not kept, and the duty rows stand on the tap as described here, with the thin margin above.
+The same widening was then tried on the present DCO, with `signoff sim` of the dco bench at each corner on a copy. It gave a low bound of 47.04% at ss and kept the range at tt, ss, ss_wire2 and slow and cold (band 0 at ss_wire2 6.55 GHz), but at ff 25 transients stopped with time steps too small and seven band and fine points gave no clock. Short runs of single points traced this to the widened second inverter of the div tap driving presc45. That widening was not kept.
+
+The revised DCO widens the clk tap in the same way (20/16 fins in both inverters) but keeps the div tap at 5/4 and 7/6 fins, and loads ring3 with a 15/12 dummy inverter instead (Taps). Its dco bench at ff gave a clock at every band and fine point of the range with no time step too small, and the range holds at every corner (Results). The duty bench of the present project, run on it at the two corners where the margin was thin, gave the figures below.
+
+| Figure | ss | ss_wire2 | Limit |
+|---|---|---|---|
+| band, fine code | 2, 53 | 2, 49 | |
+| mean frequency over the seeds (GHz) | 5.005 | 5.004 | |
+| mean duty (%) | 48.98 | 49.01 | |
+| sigma of the duty (%) | 0.636 | 0.641 | |
+| mean less three sigma (%) | 47.08 | 47.09 | at least 45 |
+| mean plus three sigma (%) | 50.89 | 50.94 | at most 55 |
+| bench CPU (s) | 282 | 255 | |
+
+These come from `signoff sim signoff/akita.toml duty --corner X` on the schematic of commit 82b743e, with the 24 seeds of the bench. The duty bench was not run at tt or ff on the revised DCO. The low bound now clears 45% by 2.1 points at both corners. With ±15% of sampling error on a sigma of 0.64%, the bound carries about ±0.3 points, a seventh of its margin.

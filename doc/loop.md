@@ -54,7 +54,7 @@ where g is in TDC codes per reference cycle per fine code. The TDC step comes fr
 
 ## Judgement
 
-`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. The power is that of the analog blocks alone, because the logic runs in d_cosim, and the bench reads no figure of another bench. The logic's own power is a row of the flow bench. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
+`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it, the sum of the shared supply (vsupply) and the DCO's own (vsupply_dco, on the port vdd_dco of analog_top). Until the logic drives the sub-LSB bank, the deck holds fine_sub0 to fine_sub3 at 0 through the sources vfine_sub_tie0 to vfine_sub_tie3. The power is that of the analog blocks alone, because the logic runs in d_cosim, and the bench reads no figure of another bench. The logic's own power is a row of the flow bench. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
 
 ## Trim on transistors
 
