@@ -44,6 +44,27 @@ CPU time is that of the whole signoff sim command, children included.
 
 With the DCO as it was then, band_overlap was missed at slow_cold, the only row missed at a crossing, and the band step at the band nearest 5.0 GHz was beyond the 95 fine codes that the band hop of the logic allows (fine within 16 codes of an end moves by H the other way). Both were mended in the DCO, as described under Band overlap at slow and cold.
 
+### Revised DCO
+
+The dco bench was run again at every crossing on the revised DCO (sub-LSB bank, far plates at mid-supply, wider clk tap with a dummy load on ring3), on the schematic of commit 82b743e. The slow_cold column is the run of the slow and cold configuration, `signoff sim signoff/akita_slow_cold.toml dco --corner slow_cold`, whose corner has the same process, supply, temperature and passives as slow_cold here. The other three are `signoff sim benches/crossings/crossings.toml dco --corner CORNER`. Every row holds at every crossing, and the least overlap at slow_cold stays at 26.6%.
+
+| Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row |
+|---|---|---|---|---|---|
+| fmin_ghz (band 31, fine 127) | 1.498 | 2.705 | 1.723 | 2.692 | range_low, at most 4.0 |
+| fmax_ghz (band 0, fine 0) | 7.247 | 10.75 | 7.238 | 12.37 | range_high, at least 6.0 |
+| overlap_pct | 26.6 | 68.0 | 54.4 | 55.4 | band_overlap, at least 20 |
+| band_5ghz | 3 | 12 | 4 | 13 | |
+| lsb_mhz | 4.74 | 5.68 | 5.95 | 4.18 | |
+| band_step_codes | 79.6 | 33.8 | 48.5 | 49.1 | at most 95 for a band hop |
+| fine_dnl_lsb | 0.19 | 0.26 | 0.27 | 0.32 | |
+| sub_unit_lsb | 0.1535 | 0.1531 | 0.1539 | 0.1546 | |
+| sub_dnl_lsb (units) | 0.015 | 0.102 | 0.011 | 0.053 | |
+| power_mw | 1.14 | 1.73 | 1.13 | 2.45 | |
+| lane_duty_pct | 49.8 | 49.3 | 49.1 | 50.1 | |
+| CPU of the command (s) | 420 | 363 | 387 | 369 | |
+
+The runs shared the machine with other runs, so their CPU is higher than that of the first table. The divider, TDC and duty benches were not run again at the crossings for this revision.
+
 ## Divider
 
 | Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row |

@@ -21,13 +21,13 @@ Every cell also has vdd and vss. In analog_top the dco takes its vdd from the po
 
 A coarse unit is an 11.2 fF capacitor on the ring node whose far plate is switched to vss by a 32-fin NMOS. Bit k contains 2^k units of both capacitance and fins, and the junction areas of the kit's devices scale with fins, so the binary weights hold at every corner. The switch RC of about 2 ps keeps the coarse step nearly independent of frequency.
 
-Every far plate has a resistor of 2R to vdd and another of 2R to vss, so an off plate sits at mid-supply through R and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. An off plate rides the ring's swing through its capacitor, about 0.84 of it, around its mid-supply level. At ff, band 0 and fine 0 the band0 plate of ring1 swings from 0.06 to 0.68 V, so the off switch never sees more than the supply from drain to gate or body, and its junction never comes near forward bias. With the plates biased at vdd the same plate swung from 0.43 to 1.05 V, and every off switch had 1.05 V from drain to gate for the life of the part. Without any resistor a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). An on bit draws vdd/2R through its upper resistor, half the current of the single resistor to vdd that it replaced, and that current is part of the supply power below. The lower reverse bias of the off switches raises their junction capacitance, which took part of the range's top end (band 0 at fine 0 fell from 9.67 to 9.40 GHz at tt, together with the wider taps below). Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
+Every far plate has a resistor of 2R to vdd and another of 2R to vss, so an off plate sits at mid-supply through R and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. An off plate rides the ring's swing through its capacitor, about 0.85 of it, around its mid-supply level. At ff, band 0 and fine 0 the band0 plate of ring1 swings from 0.06 to 0.68 V after the first 1.5 ns (a 4 ns run of the dco bench's circuit at that point alone, at 2 ps steps, on the schematic of commit 82b743e), and the largest voltage across two terminals of any device of dco and outdrv in that run is 0.76 V (clk to vss, in its overshoot), so the off switch never sees more than the supply from drain to gate or body, and its junction never comes near forward bias. With the plates biased at vdd the same plate swung from 0.43 to 1.05 V (review finding U3), and every off switch had 1.05 V from drain to gate for the life of the part. Without any resistor a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). An on bit draws vdd/2R through its upper resistor, half the current of the single resistor to vdd that it replaced, and that current is part of the supply power below. The lower reverse bias of the off switches raises their junction capacitance, which took part of the range's top end (band 0 at fine 0 fell from 9.67 to 9.40 GHz at tt, together with the wider taps below). Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
 
 ## Fine bank
 
 A fine load is a pfet whose gate is the ring node and whose source and drain are the code net of its bit, with its body at vdd. With the bit high, source and drain sit at vdd and the pfet has a channel whenever the node is below vdd less its threshold, so its gate capacitance loads the ring. With the bit low, source and drain sit at vss, the pfet never turns on, and only its overlap and fringe capacitance remain. There is no far plate and no bias current, and the code nets carry their own wire load on the driver's side.
 
-The weights are set by the fin count, 6.5 fins per code. fine1 to fine6 have 13 × 2^(k-1) fins (13 to 416), and fine0 rounds down to 6 fins, half a fin short. The size was first set by the band step in fine codes at the slow corner (the failure note on the fine load sizing), at 5.5 fins a code, and then raised to 6.5 by the band overlap at ss and -40 °C, where the loads' higher threshold leaves them a channel over less of the swing (the failure note on the band overlap at slow and cold). The coarse capacitors scale with cscale while a MOS load does not, so the band step in fine codes H moves with the corner. At the band nearest 5 GHz it is 37 at ff, 53 at tt, 65 at ss and 81 at slow and cold. A band hop moves fine by H, and H stays below the 95 codes that the hop allows. The drivers of fine2 to fine6 keep their binary fin counts, one fin for each 78 load fins, and settle to 90% within 190 ps at tt and 280 ps at ss.
+The weights are set by the fin count, 6.5 fins per code. fine1 to fine6 have 13 × 2^(k-1) fins (13 to 416), and fine0 rounds down to 6 fins, half a fin short. The size was first set by the band step in fine codes at the slow corner (the failure note on the fine load sizing), at 5.5 fins a code, and then raised to 6.5 by the band overlap at ss and -40 °C, where the loads' higher threshold leaves them a channel over less of the swing (the failure note on the band overlap at slow and cold). The coarse capacitors scale with cscale while a MOS load does not, so the band step in fine codes H moves with the corner. At the band nearest 5 GHz it is 36 at ff, 52 at tt, 65 at ss and 80 at slow and cold. A band hop moves fine by H, and H stays below the 95 codes that the hop allows. The drivers of fine2 to fine6 keep their binary fin counts, one fin for each 78 load fins, and settle to 90% within 190 ps at tt and 280 ps at ss.
 
 The ring's period is linear in the fine code within 0.31 of a code at every corner, measured on the carry runs below. The worst DNL, about 0.3 LSB, falls at the carries into fine1 to fine3. About 0.1 LSB of it is the half fin missing from fine0, and most of the rest is the frequency step at the low codes, which is about 10% above the end-point LSB because the frequency falls as the inverse of the load.
 
@@ -49,7 +49,7 @@ outdrv is a taper of four inverters (6/7, 20/23, 70/80 and 220/260 n/p fins) int
 
 The dco bench runs every band with the fine bank empty and full, with clk driving outdrv into the lane and div driving presc45. At the band nearest 5.0 GHz it then runs the fine codes at either side of each major carry (2^k - 1 and 2^k) and the end points, 32 periods each, and fine 64 of the next slower band. benches/dco_dnl.py takes the LSB as the end-point span over 127 and prints the worst absolute DNL over the seven carries (fine_dnl_lsb) and the band step at fine 64 in those LSBs (band_step_codes). Every code bit of the sub-LSB bank is held at 0 in these runs.
 
-Last, at the same band and fine 64, the bench runs the sub-LSB bank at codes 0, 1, 2, 4, 8 and 15, and fine 66 at code 0. Each run lasts 6.3 ns at steps of at most 2 ps and writes v(clk). dco_dnl.py fits a least-squares line to the rising edges and another to the falling edges between 2.2 and 6.2 ns and takes the mean of the two slopes as the period. The unit is the period's span from code 0 to 15 over 15, and the fine LSB is half the step from fine 64 to fine 66, since fine1 holds exactly two codes of fins while fine0 is a thirteenth short. sub_unit_lsb is the unit in those LSBs. The step into bit k is that bit's step less the steps of the bits below it, and sub_dnl_lsb is the worst absolute DNL of the four, in units. That takes a code's period as the sum of its bits' steps, so the script fails unless the four steps add up to the span from 0 to 15 within a quarter of a unit. In the runs below the four steps add up to the span within 0.09 units (0.003 ps) at every corner. The runs take 2 ps steps because at 4 ps the figures moved by a few tenths of a unit (the failure note on the sub-LSB time step).
+Last, at the same band and fine 64, the bench runs the sub-LSB bank at codes 0, 1, 2, 4, 8 and 15, and fine 66 at code 0. Each run lasts 6.3 ns at steps of at most 2 ps and writes v(clk). dco_dnl.py fits a least-squares line to the rising edges and another to the falling edges between 2.2 and 6.2 ns and takes the mean of the two slopes as the period. The unit is the period's span from code 0 to 15 over 15, and the fine LSB is half the step from fine 64 to fine 66, since fine1 holds exactly two codes of fins while fine0 is a thirteenth short. sub_unit_lsb is the unit in those LSBs. The step into bit k is that bit's step less the steps of the bits below it, and sub_dnl_lsb is the worst absolute DNL of the four, in units. That takes a code's period as the sum of its bits' steps, so the script fails unless the four steps add up to the span from 0 to 15 within a quarter of a unit. In the runs below the four steps add up to the span within 0.09 units (0.003 ps) at every corner. The runs take 2 ps steps because at 4 ps the figures moved by up to two tenths of a unit (the failure note on the sub-LSB time step).
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
