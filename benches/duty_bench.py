@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 import zlib
 
 import numpy as np
@@ -29,8 +30,17 @@ from measure.wrdata import read_wrdata  # noqa: E402
 
 TARGET_HZ = 5.0e9
 FREQUENCY_TOLERANCE = 0.02
-SEEDS = tuple(range(1, 25))
 SIGMA_VT_ONE_FIN = 0.030
+
+# seeds 1 to 24 first, then blocks of 8 up to 64 until each bound's standard error is under
+# a third of its margin to the limit
+FIRST_SEEDS = 24
+SEED_BLOCK = 8
+MOST_SEEDS = 64
+SEEDS = tuple(range(1, MOST_SEEDS + 1))
+MARGIN_PER_ERROR = 3.0
+LOW_FIGURE = "duty.duty_low_pct"
+HIGH_FIGURE = "duty.duty_high_pct"
 
 # the far plates of the coarse bank start from zero and settle through their bias
 # resistors (time constant about 1.3 ns at ss), which moves the duty by up to 2% at
@@ -164,6 +174,85 @@ def duty_statistics(duties):
     sigma = float(values.std(ddof=1))
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
             "samples": int(values.size)}
+
+
+def bound_standard_error(sigma, samples):
+    """Standard error of mean - 3s (and of mean + 3s) of normal samples, with s for sigma.
+
+    The sample mean and sample sigma of normal samples are independent, with variances
+    sigma^2/n and about sigma^2/(2(n - 1)), so Var(mean - 3s) = sigma^2/n + 9 sigma^2/(2(n - 1)).
+    """
+    if not isinstance(samples, int) or samples < 2:
+        raise MeasurementError(f"{samples} samples: a standard error needs at least 2")
+    if not math.isfinite(sigma) or sigma < 0:
+        raise MeasurementError(f"sigma {sigma} is not a standard deviation")
+    return sigma * math.sqrt(1 / samples + 9 / (2 * (samples - 1)))
+
+
+def bound_check(result, low_limit, high_limit):
+    """Standard errors and margins of both bounds, and whether each error is under its margin
+    divided by MARGIN_PER_ERROR."""
+    error = bound_standard_error(result["sigma"], result["samples"])
+    check = {"low_error": error, "high_error": error,
+             "low_margin": result["low"] - low_limit, "high_margin": high_limit - result["high"]}
+    check["error"] = max(check["low_error"], check["high_error"])
+    check["holds"] = (check["low_error"] < check["low_margin"] / MARGIN_PER_ERROR
+                      and check["high_error"] < check["high_margin"] / MARGIN_PER_ERROR)
+    return check
+
+
+def next_seed_count(count, holds):
+    """Seeds to run next, or None when the rule holds or the most seeds have run."""
+    if count not in range(FIRST_SEEDS, MOST_SEEDS + 1, SEED_BLOCK) and count != MOST_SEEDS:
+        raise DutyError(f"{count} seeds is not a step of the seed schedule")
+    if holds or count >= MOST_SEEDS:
+        return None
+    return min(count + SEED_BLOCK, MOST_SEEDS)
+
+
+def duty_limits(path):
+    """Least and greatest duty in % of the rows judging duty_low_pct and duty_high_pct."""
+    try:
+        limits = tomllib.loads(pathlib.Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DutyError(f"the limits in {path} can't be read: {error}") from None
+    found = {}
+    for row in limits.get("spec", []):
+        for figure, key in ((LOW_FIGURE, "min"), (HIGH_FIGURE, "max")):
+            if row.get("figure") == figure:
+                if figure in found:
+                    raise DutyError(f"{path} has two rows on {figure}")
+                value = row.get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                        or not math.isfinite(value):
+                    raise DutyError(f"the row on {figure} in {path} has no numeric {key}")
+                found[figure] = float(value)
+    for figure in (LOW_FIGURE, HIGH_FIGURE):
+        if figure not in found:
+            raise DutyError(f"{path} has no row on {figure}")
+    if not found[LOW_FIGURE] < found[HIGH_FIGURE]:
+        raise DutyError(f"the duty limits in {path} leave no room between them")
+    return found[LOW_FIGURE], found[HIGH_FIGURE]
+
+
+def run_seeds(measure, low_limit, high_limit, first=FIRST_SEEDS, fixed=False):
+    """Duties of seeds 1, 2, ... from measure(seed), extended by the seed schedule unless
+    fixed; returns the statistics, the bound check and the duties."""
+    duties = []
+    count = first
+    while True:
+        for seed in SEEDS[len(duties):count]:
+            duties.append(measure(seed))
+        result = duty_statistics(duties)
+        check = bound_check(result, low_limit, high_limit)
+        print(f"{count} seeds: low {result['low']:.3f} % (margin {check['low_margin']:.3f}), "
+              f"high {result['high']:.3f} % (margin {check['high_margin']:.3f}), "
+              f"standard error {check['error']:.3f}: "
+              f"{'under' if check['holds'] else 'not under'} a third of each margin")
+        sys.stdout.flush()
+        count = None if fixed else next_seed_count(count, check["holds"])
+        if count is None:
+            return result, check, duties
 
 
 # decks
@@ -304,12 +393,14 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, help="run folder with --corner")
     parser.add_argument("--sensitivity", action="store_true",
                         help="in place of the seeds, shift one device at a time by one sigma")
-    parser.add_argument("--seeds", type=int, default=len(SEEDS),
-                        help=f"run only the first seeds of the fixed list (default all {len(SEEDS)})")
+    parser.add_argument("--seeds", type=int,
+                        help=f"run exactly the first seeds of the fixed list, from 2 to {MOST_SEEDS}, "
+                        f"in place of the schedule ({FIRST_SEEDS}, then blocks of {SEED_BLOCK} "
+                        f"up to {MOST_SEEDS})")
     args = parser.parse_args(argv)
-    if not 2 <= args.seeds <= len(SEEDS):
-        parser.error(f"--seeds must be from 2 to {len(SEEDS)}")
-    seeds = SEEDS[:args.seeds]
+    if args.seeds is not None and not 2 <= args.seeds <= MOST_SEEDS:
+        parser.error(f"--seeds must be from 2 to {MOST_SEEDS}")
+    low_limit, high_limit = duty_limits(ROOT / "signoff" / "akita.limits.toml")
 
     if args.corner:
         if not args.out:
@@ -356,26 +447,37 @@ def main(argv=None):
         return 0
 
     # one run a seed
-    duties = []
     frequencies = []
-    for seed in seeds:
+
+    def measure(seed):
+        nonlocal cpu
         drawn, draws = mismatch_netlist(netlist_text, seed)
         duty, frequency, run_cpu = run_duty(drawn, header, folder, band, fine, vdd, f"seed{seed}")
         cpu += run_cpu
-        duties.append(duty)
         frequencies.append(frequency)
         spread = max(abs(value) for _, value in draws.values())
         print(f"seed {seed}: duty {duty:.3f} %, {frequency / 1e9:.4f} GHz, {len(draws)} devices, "
               f"largest offset {spread * 1e3:.1f} mV, {run_cpu:.1f} s")
         sys.stdout.flush()
+        return duty
 
-    result = duty_statistics(duties)
+    if args.seeds is None:
+        result, check, _ = run_seeds(measure, low_limit, high_limit)
+    else:
+        result, check, _ = run_seeds(measure, low_limit, high_limit, first=args.seeds, fixed=True)
+
     print(f"duty_samples = {result['samples']}")
     print(f"duty_mean_pct = {result['mean']:.3f}")
     print(f"duty_sigma_pct = {result['sigma']:.3f}")
     print(f"duty_low_pct = {result['low']:.3f}")
     print(f"duty_high_pct = {result['high']:.3f}")
     print(f"duty_frequency_ghz = {np.mean(frequencies) / 1e9:.4f}")
+    print(f"seeds = {result['samples']}")
+    print(f"bound_se_pct = {check['error']:.3f}")
+    if not check["holds"]:
+        print(f"the bounds' standard error of {check['error']:.3f} points is not under a third of "
+              f"their margins ({check['low_margin']:.3f} low, {check['high_margin']:.3f} high) "
+              f"after {result['samples']} seeds")
     print(f"bench_cpu_s = {cpu:.1f}")
     print(f"bench_wall_s = {time.time() - wall:.1f}")
     return 0
