@@ -55,6 +55,187 @@ def test_statistics_refuse_bad_sets(values):
         duty_bench.duty_statistics(values)
 
 
+# bound error and seed schedule
+
+def test_bound_error_of_a_known_case():
+    # sqrt(1/10 + 9/18) = sqrt(0.6)
+    assert duty_bench.bound_standard_error(2.0, 10) == pytest.approx(2.0 * 0.7745967, rel=1e-6)
+    assert duty_bench.bound_standard_error(1.0, 24) == pytest.approx(0.48717, rel=1e-4)
+
+
+def test_bound_error_matches_repeated_sets():
+    # spread of mean - 3s over many normal sets of 24, against the estimate
+    rng = np.random.default_rng(11)
+    sets = rng.normal(50.0, 1.2, size=(20000, 24))
+    bounds = sets.mean(axis=1) - 3 * sets.std(axis=1, ddof=1)
+    expected = duty_bench.bound_standard_error(1.2, 24)
+    assert np.std(bounds) == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("sigma, samples", [(1.0, 1), (1.0, 0), (float("nan"), 24), (-1.0, 24),
+                                            (float("inf"), 24), (1.0, 24.0)])
+def test_bound_error_refuses_bad_input(sigma, samples):
+    with pytest.raises(MeasurementError):
+        duty_bench.bound_standard_error(sigma, samples)
+
+
+def statistics(mean, sigma, samples):
+    return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma,
+            "samples": samples}
+
+
+def test_wide_margins_hold():
+    # error 0.317 against margins 2.05 and 5.0
+    check = duty_bench.bound_check(statistics(49.0, 0.65, 24), 45.0, 55.0)
+    assert check["holds"]
+    assert check["error"] == pytest.approx(0.65 * 0.48717, rel=1e-4)
+    assert check["low_margin"] == pytest.approx(2.05)
+    assert check["high_margin"] == pytest.approx(4.05)
+
+
+def test_thin_low_margin_fails():
+    # error 0.60 against a low margin of 0.18
+    check = duty_bench.bound_check(statistics(48.87, 1.23, 24), 45.0, 55.0)
+    assert not check["holds"]
+    assert check["low_margin"] == pytest.approx(0.18)
+
+
+def test_thin_high_margin_fails():
+    # the mirror image: the high bound is the one near its limit
+    check = duty_bench.bound_check(statistics(51.13, 1.23, 24), 45.0, 55.0)
+    assert not check["holds"]
+    assert check["high_margin"] == pytest.approx(0.18)
+    assert check["low_margin"] > 2
+
+
+def test_missed_limit_fails():
+    check = duty_bench.bound_check(statistics(47.0, 1.0, 64), 45.0, 55.0)
+    assert check["low_margin"] < 0
+    assert not check["holds"]
+
+
+def test_rule_needs_more_than_three_errors_of_margin():
+    error = duty_bench.bound_standard_error(1.0, 24)
+    for scale, holds in ((1 - 1e-9, False), (1 + 1e-9, True)):
+        result = statistics(50.0, 1.0, 24)
+        result["low"] = 45.0 + 3 * error * scale
+        assert duty_bench.bound_check(result, 45.0, 55.0)["holds"] is holds
+        result = statistics(50.0, 1.0, 24)
+        result["high"] = 55.0 - 3 * error * scale
+        assert duty_bench.bound_check(result, 45.0, 55.0)["holds"] is holds
+
+
+def test_schedule_steps():
+    assert duty_bench.next_seed_count(24, False) == 32
+    assert duty_bench.next_seed_count(56, False) == 64
+    assert duty_bench.next_seed_count(64, False) is None
+    assert duty_bench.next_seed_count(24, True) is None
+    assert duty_bench.next_seed_count(40, True) is None
+
+
+@pytest.mark.parametrize("count", [0, 23, 25, 65, 100])
+def test_schedule_refuses_other_counts(count):
+    with pytest.raises(DutyError):
+        duty_bench.next_seed_count(count, False)
+
+
+def spread_measure(sigma, calls):
+    """Duty of each seed from a fixed normal draw of the given sigma, recording the seeds asked."""
+    draws = 50.0 + sigma * np.random.default_rng(5).standard_normal(duty_bench.MOST_SEEDS)
+
+    def measure(seed):
+        calls.append(seed)
+        return float(draws[seed - 1])
+    return measure
+
+
+def test_narrow_spread_stops_at_the_first_seeds(capsys):
+    calls = []
+    result, check, duties = duty_bench.run_seeds(spread_measure(0.3, calls), 45.0, 55.0)
+    assert calls == list(range(1, 25))
+    assert result["samples"] == 24 and len(duties) == 24
+    assert check["holds"]
+    assert capsys.readouterr().out.count(" seeds: ") == 1
+
+
+def test_wide_spread_runs_the_most_seeds(capsys):
+    calls = []
+    result, check, _ = duty_bench.run_seeds(spread_measure(1.5, calls), 45.0, 55.0)
+    assert calls == list(range(1, 65))
+    assert result["samples"] == 64
+    assert not check["holds"]
+    out = capsys.readouterr().out
+    assert [line.split()[0] for line in out.splitlines()] == ["24", "32", "40", "48", "56", "64"]
+    assert "not under a third" in out.splitlines()[-1]
+
+
+def test_schedule_stops_when_the_rule_first_holds():
+    # 49 and 51 for the first 24 seeds, then 50: s = sqrt(24/(n - 1)), and the rule holds
+    # against 46.5 and 53.5 from 40 seeds (46.76 needed) but not at 32 (46.25)
+    calls = []
+    duties = [49.0, 51.0] * 12 + [50.0] * 40
+    result, check, _ = duty_bench.run_seeds(lambda seed: calls.append(seed) or duties[seed - 1],
+                                            46.5, 53.5)
+    assert check["holds"]
+    assert calls == list(range(1, 41))
+    assert result["sigma"] == pytest.approx((24 / 39) ** 0.5)
+
+
+def test_fixed_count_does_not_extend():
+    calls = []
+    result, check, _ = duty_bench.run_seeds(spread_measure(1.5, calls), 45.0, 55.0, first=5, fixed=True)
+    assert calls == [1, 2, 3, 4, 5]
+    assert not check["holds"]
+
+
+def test_failed_seed_stops_the_schedule():
+    def measure(seed):
+        if seed == 30:
+            raise MeasurementError("no clock")
+        return 50.0 + 2.0 * (-1) ** seed
+    with pytest.raises(MeasurementError):
+        duty_bench.run_seeds(measure, 45.0, 55.0)
+
+
+# limits
+
+def test_limits_are_read_from_the_locked_file():
+    assert duty_bench.duty_limits(ROOT / "signoff" / "akita.limits.toml") == (45.0, 55.0)
+
+
+LOW_ROW = '[[spec]]\nname = "duty_low"\nfigure = "duty.duty_low_pct"\nmin = 45\n'
+HIGH_ROW = '[[spec]]\nname = "duty_high"\nfigure = "duty.duty_high_pct"\nmax = 55\n'
+
+
+def test_limits_of_a_written_file(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(HIGH_ROW + LOW_ROW.replace("45", "44.5"))
+    assert duty_bench.duty_limits(path) == (44.5, 55.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOW_ROW,
+    HIGH_ROW,
+    LOW_ROW + HIGH_ROW.replace("max", "min"),
+    LOW_ROW + HIGH_ROW.replace("55", '"55"'),
+    LOW_ROW + HIGH_ROW + LOW_ROW,
+    LOW_ROW.replace("45", "56") + HIGH_ROW,
+    LOW_ROW + HIGH_ROW.replace("= 55", "= "),
+    LOW_ROW + HIGH_ROW.replace("55", "nan"),
+])
+def test_limit_refusals(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(DutyError):
+        duty_bench.duty_limits(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(DutyError):
+        duty_bench.duty_limits(tmp_path / "none.toml")
+
+
 # seeding
 
 def test_draw_is_reproducible():
@@ -286,3 +467,48 @@ def test_missing_environment_fails():
                             capture_output=True, text=True, env=env, cwd=ROOT, timeout=60)
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def fake_bench(monkeypatch, tmp_path, sigma):
+    """main() with the device check, the preset search and each seed's run replaced by draws."""
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join(f".subckt {cell} a\nN1 a a 0 0 nmos_lvt l=20n nfin=2\n.ends\n"
+                               for cell in duty_bench.CELLS))
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n")
+    for key, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells),
+                       ("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_VDD", "0.7")):
+        monkeypatch.setenv(key, str(value))
+    draws = 50.0 + sigma * np.random.default_rng(5).standard_normal(duty_bench.MOST_SEEDS)
+    monkeypatch.setattr(duty_bench, "device_check", lambda header, folder: ({"nmos": 40.0, "pmos": 40.0}, 0.1))
+    monkeypatch.setattr(duty_bench.dco_presets, "find_presets",
+                        lambda header, netlist, target, folder: {"band": 2, "fine": 70.4})
+
+    def run_duty(text, header, folder, band, fine, vdd, name):
+        return float(draws[int(name.removeprefix("seed")) - 1]), 5.0e9, 1.0
+    monkeypatch.setattr(duty_bench, "run_duty", run_duty)
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_bench_prints_the_seed_figures(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, 0.3)
+    assert duty_bench.main([]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds"] == "24"
+    assert float(found["bound_se_pct"]) == pytest.approx(
+        duty_bench.bound_standard_error(float(found["duty_sigma_pct"]), 24), abs=2e-3)
+    assert "is not under a third" not in out
+
+
+def test_bench_says_when_the_rule_fails(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, 1.5)
+    assert duty_bench.main([]) == 0
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds"] == "64"
+    assert "duty_low_pct" in found and "duty_high_pct" in found
+    assert "is not under a third of their margins" in out
