@@ -53,11 +53,31 @@ These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in 
 
 ## Duty cycle
 
-The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs the 24 fixed seeds 1 to 24, the same at every corner.
+The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs fixed seeds, starting with seeds 1 to 24, the same at every corner (Seed count below).
 
 The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (145 devices) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
 
 Each run starts from zero with uic, enables the ring at 150 ps and integrates with trap at a maximum step of 2 ps. The duty is the time that clk_out spends above vdd/2 in each of the first five whole periods (rising edge to rising edge) after 4.5 ns, averaged over the five. The far plates of the coarse bank start at zero and settle through their bias resistors with a time constant of about 0.8 ns at tt and 1.3 ns at ss, so the duty moves by 1 to 2% over the first nanosecond and by less than 0.05% after 4.5 ns. A run without mismatch at tt gave 49.446% with 0.5 ps steps, 49.442% with 2 ps and 49.352% with 4 ps. A run fails if its transient stops early, if the duty of the last period of the window differs from the first by more than 0.1%, if a period differs from their median by more than 5%, or if the frequency is more than 2% from 5.0 GHz. The bench prints the mean and the sample standard deviation over the seeds, and the mean less and plus three sigma as duty_low_pct and duty_high_pct.
+
+### Seed count
+
+The rows judge the mean less and plus three sigma, and a bound estimated from a few dozen seeds has a sampling error of its own. The bench takes that error as the standard error of the mean less three sigma (the same for the mean plus three sigma) of normal samples, with the sample sigma s of n seeds in place of sigma:
+
+SE = s·√(1/n + 9/(2(n - 1)))
+
+It uses the independence of the sample mean (variance σ²/n) and the sample sigma (variance about σ²/(2(n - 1))) of normal samples. At 24 seeds SE is 0.487 s.
+
+The margin of a bound is its distance inside the limit, with the limits read from the rows duty_low and duty_high of the locked limits. The rule holds when each bound's SE is under a third of its margin. The bench runs seeds 1 to 24, checks the rule, and adds seeds in blocks of 8 (25 to 32, 33 to 40 and so on) until it holds or 64 seeds have run. The count depends only on the duties measured, so a corner gives the same count on every run. Each step prints its count, both bounds with their margins, SE and whether the rule holds. The bench prints the count as seeds and SE as bound_se_pct. When the rule still fails at 64 seeds, it says so in a plain line after the figures and exits normally, because duty_low and duty_high judge the bounds themselves. `--seeds N` runs exactly the first N seeds and skips the extension, for runs by hand.
+
+Stopping at the first count at which the rule holds favours sets whose bound happens to lie far from the limit. The bias is small next to the three errors of margin that the rule asks for.
+
+| Sigma of the duty (%) | 0.65 | 1.0 | 1.25 |
+|---|---|---|---|
+| SE at 24 seeds | 0.32 | 0.49 | 0.61 |
+| SE at 64 seeds | 0.20 | 0.30 | 0.38 |
+| Least margin for the rule at 24 / 64 seeds | 0.95 / 0.59 | 1.46 / 0.90 | 1.83 / 1.13 |
+
+Each seed costs about 7 s of CPU at ss, and the preset search and the device check about 66 s together. A corner at which the rule holds at 24 seeds costs what it did before, and one that runs all 64 seeds costs about 270 s more.
 
 ### Mismatch check
 
@@ -80,7 +100,17 @@ The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-
 | mean plus three sigma (%) | 52.72 | 52.55 | 52.86 | 52.60 | at most 55 |
 | bench CPU (s) | 243 | 260 | 259 | 257 | |
 
-The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the present DCO. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2. A sigma taken from 24 samples carries about ±15% of sampling error, which is ±0.5 points on the bound, so another set of seeds could miss it there. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the present DCO, with the 24 seeds that the bench then ran. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2, against a standard error of the bound of about 0.6 points. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+
+The seed schedule was run at ss on the same DCO with `python3 benches/duty_bench.py --corner ss --out DIR` on commit 680037e. Its first 24 seeds gave exactly the bound of the CI run. The rule failed at every step, and the bench ran all 64 seeds.
+
+| Seeds at ss | 24 | 32 | 40 | 48 | 56 | 64 |
+|---|---|---|---|---|---|---|
+| mean less three sigma (%) | 45.184 | 45.011 | 45.163 | 45.410 | 45.370 | 45.236 |
+| mean plus three sigma (%) | 52.551 | 52.466 | 52.282 | 52.106 | 51.956 | 51.997 |
+| standard error of the bounds (points) | 0.598 | 0.522 | 0.445 | 0.381 | 0.347 | 0.332 |
+
+At 64 seeds the mean was 48.617%, the sigma 1.127% and the mean frequency 5.0055 GHz, at band 2 and fine 70. duty_low holds by 0.236 points, under the 0.996 that the rule needs, so the bound is still inside its own sampling error at ss. No count of seeds that CI can afford would mend this, since the error falls only as one over the root of the count, and the low bound needs a smaller sigma (Contributors). The run took 527 s of CPU, against 260 s for 24 seeds. The other corners were not run with the schedule on this DCO.
 
 ### Contributors
 
