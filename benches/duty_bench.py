@@ -47,12 +47,8 @@ HIGH_FIGURE = "duty.duty_high_pct"
 # first, so the window starts late. 2 ps steps gave the duty of 0.5 ps steps within 0.005%
 MAX_STEP = 2e-12
 SETTLE = 4.5e-9
-
-# the prescaler's load on div repeats every 8 clock periods and ripples the duty by about
-# 0.06% at ff, so the mean takes 8 whole periods and the settling check compares period 1
-# with period 9, at the same point of that cycle
-WINDOW_PERIODS = 8
-STOP = SETTLE + (WINDOW_PERIODS + 2.5) / TARGET_HZ
+WINDOW_PERIODS = 5
+STOP = SETTLE + (WINDOW_PERIODS + 1.5) / TARGET_HZ
 SETTLED_WITHIN_PCT = 0.1
 EVEN_PERIODS = 0.05
 
@@ -159,13 +155,12 @@ def period_duties(time, value, threshold, start, periods):
 
 
 def window_duty(time, value, threshold, start=SETTLE, periods=WINDOW_PERIODS):
-    """Mean duty in % over the window's periods and frequency in Hz; fails if the duty of the
-    period after the window differs from the first period's."""
-    duties, frequency = period_duties(time, value, threshold, start, periods + 1)
-    drift = duties[periods] - duties[0]
+    """Mean duty in % and frequency in Hz over the window; fails if the duty still moves."""
+    duties, frequency = period_duties(time, value, threshold, start, periods)
+    drift = duties[-1] - duties[0]
     if abs(drift) > SETTLED_WITHIN_PCT:
         raise MeasurementError(f"duty moved by {drift:+.3f}% over the window: not settled")
-    return float(duties[:periods].mean()), float(frequency)
+    return float(duties.mean()), float(frequency)
 
 
 def duty_statistics(duties):

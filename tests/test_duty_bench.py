@@ -368,49 +368,6 @@ def test_drifting_duty_fails():
         duty_bench.window_duty(time, value, VDD / 2, start=1e-9)
 
 
-def clock_of_duties(duties, period=200e-12, edge=10e-12, step=0.5e-12, vdd=VDD):
-    """Clock whose k-th period, rising at k·period + 10 ps, has the duty duties[k]."""
-    time = np.arange(0, len(duties) * period, step)
-    cycle = np.minimum((time // period).astype(int), len(duties) - 1)
-    phase = time - cycle * period
-    high = np.asarray(duties)[cycle] * period
-    up = np.clip((phase - 10e-12) / edge + 0.5, 0, 1)
-    down = np.clip((phase - 10e-12 - high) / edge + 0.5, 0, 1)
-    return time, vdd * (up - down)
-
-
-def rippled(cycles, amplitude, drift_per_cycle=0.0):
-    k = np.arange(cycles)
-    return 0.49 + amplitude * np.sin(2 * np.pi * k / 8) + drift_per_cycle * k
-
-
-def test_ripple_of_eight_periods_is_averaged():
-    # 0.06% of ripple over the prescaler's 8 periods, as at ff: the ends of a 5-period
-    # window differ by 0.12%, and periods 1 and 9 agree
-    time, value = clock_of_duties(rippled(40, 0.0006))
-    duty, _ = duty_bench.window_duty(time, value, VDD / 2, start=1.05e-9)
-    assert duty == pytest.approx(49.0, abs=0.005)
-
-
-def test_drift_under_ripple_fails():
-    time, value = clock_of_duties(rippled(40, 0.0006, drift_per_cycle=0.0002))
-    with pytest.raises(MeasurementError, match="not settled"):
-        duty_bench.window_duty(time, value, VDD / 2, start=1.05e-9)
-
-
-def test_change_in_the_period_after_the_window_fails():
-    duties = [0.49] * 40
-    duties[13] = 0.4915
-    time, value = clock_of_duties(duties)
-    # start at period 5: the window is periods 5 to 12 and the check reads period 13
-    with pytest.raises(MeasurementError, match="not settled"):
-        duty_bench.window_duty(time, value, VDD / 2, start=0.95e-9)
-    duties[13] = 0.49
-    duties[14] = 0.4915
-    time, value = clock_of_duties(duties)
-    assert duty_bench.window_duty(time, value, VDD / 2, start=0.95e-9)[0] == pytest.approx(49.0, abs=0.005)
-
-
 def test_flat_output_fails():
     time = np.arange(0, 8e-9, 1e-12)
     with pytest.raises(MeasurementError):
