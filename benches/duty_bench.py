@@ -44,8 +44,10 @@ HIGH_FIGURE = "duty.duty_high_pct"
 
 # the far plates of the coarse bank start from zero and settle through their bias
 # resistors (time constant about 1.3 ns at ss), which moves the duty by up to 2% at
-# first, so the window starts late. 2 ps steps gave the duty of 0.5 ps steps within 0.005%
-MAX_STEP = 2e-12
+# first, so the window starts late. 2 ps steps beat with the period at ff and moved single
+# periods by up to 0.14%, enough to fail the settling check, and 1 ps steps kept them
+# within 0.006% of each other and the mean within 0.003% of a 0.25 ps run
+MAX_STEP = 1e-12
 SETTLE = 4.5e-9
 WINDOW_PERIODS = 5
 STOP = SETTLE + (WINDOW_PERIODS + 1.5) / TARGET_HZ
