@@ -55,9 +55,9 @@ These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in 
 
 The duty bench (benches/duty_bench.py, the command bench duty) measures the duty cycle of clk_out at 5.0 GHz over seeded threshold mismatch, untrimmed. Its deck is that of the preset finder, with dco driving outdrv into the lane (200 fF times cscale and the 1 fF output net times wscale) and presc45 on div, dividing by 4. The bench first finds the band and fine code for 5.0 GHz at the corner without mismatch, with the shared preset finder, and rounds the fine code to the nearest integer. It then runs fixed seeds, starting with seeds 1 to 24, the same at every corner (Seed count below).
 
-The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (145 devices) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
+The kit has no mismatch models, so for each seed the bench writes a copy of the netlist in which every FinFET of dco, outdrv and presc45 (175 devices since the DCO revision, 145 before) carries an instance parameter delvtrand. It is drawn from a normal distribution with a sigma of 30 mV/√nfin, from a generator keyed by the seed, the cell and the device name. A device therefore keeps its draw when the netlist is reordered, and a seed stands for the same die at every corner.
 
-Each run starts from zero with uic, enables the ring at 150 ps and integrates with trap at a maximum step of 2 ps. The duty is the time that clk_out spends above vdd/2 in each of the first five whole periods (rising edge to rising edge) after 4.5 ns, averaged over the five. The far plates of the coarse bank start at zero and settle through their bias resistors with a time constant of about 0.8 ns at tt and 1.3 ns at ss, so the duty moves by 1 to 2% over the first nanosecond and by less than 0.05% after 4.5 ns. A run without mismatch at tt gave 49.446% with 0.5 ps steps, 49.442% with 2 ps and 49.352% with 4 ps. A run fails if its transient stops early, if the duty of the last period of the window differs from the first by more than 0.1%, if a period differs from their median by more than 5%, or if the frequency is more than 2% from 5.0 GHz. The bench prints the mean and the sample standard deviation over the seeds, and the mean less and plus three sigma as duty_low_pct and duty_high_pct.
+Each run starts from zero with uic, enables the ring at 150 ps and integrates with trap at a maximum step of 1 ps. The duty is the time that clk_out spends above vdd/2 in each of the first five whole periods (rising edge to rising edge) after 4.5 ns, averaged over the five. The far plates of the coarse bank start at zero and settle through their bias resistors with a time constant of about 0.8 ns at tt and 1.3 ns at ss, so the duty moves by 1 to 2% over the first nanosecond and by less than 0.05% after 4.5 ns. A run without mismatch at tt gave 49.446% with 0.5 ps steps, 49.442% with 2 ps and 49.352% with 4 ps. At ff on the revised DCO, 2 ps steps beat with the clock period and moved the duty of single periods by up to 0.14%, which the settling check below read as drift, while 1 ps steps kept single periods within 0.006% and the mean within 0.003% of a run with 0.25 ps steps (the failure note on the duty settling check and the time step). A run fails if its transient stops early, if the duty of the last period of the window differs from the first by more than 0.1%, if a period differs from their median by more than 5%, or if the frequency is more than 2% from 5.0 GHz. The bench prints the mean and the sample standard deviation over the seeds, and the mean less and plus three sigma as duty_low_pct and duty_high_pct.
 
 ### Seed count
 
@@ -77,7 +77,7 @@ Stopping at the first count at which the rule holds favours sets whose bound hap
 | SE at 64 seeds | 0.20 | 0.30 | 0.38 |
 | Least margin for the rule at 24 / 64 seeds | 0.95 / 0.59 | 1.46 / 0.90 | 1.83 / 1.13 |
 
-Each seed costs about 7 s of CPU at ss, and the preset search and the device check about 66 s together. A corner at which the rule holds at 24 seeds costs what it did before, and one that runs all 64 seeds costs about 270 s more.
+A corner at which the rule holds at 24 seeds costs what 24 seeds cost before the schedule, and each further block of 8 seeds costs about 100 s of CPU at 1 ps steps.
 
 ### Mismatch check
 
@@ -92,17 +92,33 @@ The bench opens with a one-device check at its corner. A 4-fin nmos_lvt and a 4-
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
+| band, fine code | 8, 57 | 2, 53 | 19, 58 | 2, 49 | |
+| mean frequency over the seeds (GHz) | 5.006 | 5.006 | 5.005 | 5.005 | |
+| seeds run (seeds) | 24 | 24 | 24 | 24 | |
+| mean duty (%) | 49.62 | 48.98 | 50.03 | 49.01 | |
+| sigma of the duty (%) | 0.559 | 0.636 | 0.513 | 0.642 | |
+| mean less three sigma (%) | 47.95 | 47.07 | 48.49 | 47.09 | at least 45 |
+| mean plus three sigma (%) | 51.30 | 50.89 | 51.57 | 50.94 | at most 55 |
+| standard error of the bounds (bound_se_pct) | 0.272 | 0.310 | 0.250 | 0.313 | |
+| bench CPU (s) | 381 | 439 | 439 | 390 | |
+
+The figures come from `python3 benches/duty_bench.py --corner X --out DIR` at each corner on commit 274cd7d, the revised DCO with the clk tap at 20/16 fins, run two corners at a time on a machine shared with other runs. Both limits hold at every corner with margins of at least 2.07 points, and the rule holds at the first 24 seeds everywhere, so no corner ran more. The budget of 50 ± 4% with three sigma included ("Akita-forward architecture", Budgets) is met at every corner.
+
+The bench CPU is that of the bench's own ngspice runs on the loaded machine. The 1 ps step costs about 13 s a seed against 7 to 8 s with 2 ps, so a corner now takes 380 to 440 s against 243 to 260 s before. A corner that ran all 64 seeds would take about 1,000 s.
+
+### Before the DCO revision
+
+| Figure | tt | ss | ff | ss_wire2 | Limit |
+|---|---|---|---|---|---|
 | band, fine code | 8, 72 | 2, 70 | 19, 68 | 2, 66 | |
-| mean frequency over the seeds (GHz) | 5.002 | 5.007 | 5.005 | 5.006 | |
 | mean duty (%) | 49.46 | 48.87 | 49.88 | 48.87 | |
 | sigma of the duty (%) | 1.085 | 1.228 | 0.995 | 1.242 | |
 | mean less three sigma (%) | 46.21 | 45.18 | 46.89 | 45.14 | at least 45 |
 | mean plus three sigma (%) | 52.72 | 52.55 | 52.86 | 52.60 | at most 55 |
-| bench CPU (s) | 243 | 260 | 259 | 257 | |
 
-The figures in this table come from the duty bench at each corner in the whole CI run of commit 30fc301, on the present DCO, with the 24 seeds that the bench then ran. Both limits hold at every corner, but the low bound clears 45% by only 0.18 points at ss and 0.14 at ss_wire2, against a standard error of the bound of about 0.6 points. The budget of 50 ± 3% with three sigma included ("Akita-forward architecture", Budgets) is missed at every corner.
+These figures come from the duty bench at each corner in the whole CI run of commit 30fc301, with the clk tap at 5/4 fins, 24 seeds and 2 ps steps. The low bound cleared 45% by only 0.18 points at ss and 0.14 at ss_wire2, against a standard error of the bound of about 0.6 points.
 
-The seed schedule was run at ss on the same DCO with `python3 benches/duty_bench.py --corner ss --out DIR` on commit 680037e. Its first 24 seeds gave exactly the bound of the CI run. The rule failed at every step, and the bench ran all 64 seeds.
+The seed schedule was run at ss on that DCO with `python3 benches/duty_bench.py --corner ss --out DIR` on commit 680037e, still with 2 ps steps. Its first 24 seeds gave exactly the bound of the CI run. The rule failed at every step, and the bench ran all 64 seeds.
 
 | Seeds at ss | 24 | 32 | 40 | 48 | 56 | 64 |
 |---|---|---|---|---|---|---|
@@ -110,11 +126,11 @@ The seed schedule was run at ss on the same DCO with `python3 benches/duty_bench
 | mean plus three sigma (%) | 52.551 | 52.466 | 52.282 | 52.106 | 51.956 | 51.997 |
 | standard error of the bounds (points) | 0.598 | 0.522 | 0.445 | 0.381 | 0.347 | 0.332 |
 
-At 64 seeds the mean was 48.617%, the sigma 1.127% and the mean frequency 5.0055 GHz, at band 2 and fine 70. duty_low holds by 0.236 points, under the 0.996 that the rule needs, so the bound is still inside its own sampling error at ss. No count of seeds that CI can afford would mend this, since the error falls only as one over the root of the count, and the low bound needs a smaller sigma (Contributors). The run took 527 s of CPU, against 260 s for 24 seeds. The other corners were not run with the schedule on this DCO.
+At 64 seeds the mean was 48.617%, the sigma 1.127% and the mean frequency 5.0055 GHz, at band 2 and fine 70. duty_low held by 0.236 points, under the 0.996 that the rule needs. More seeds could not have mended this, since the error falls only as one over the root of the count, and the low bound needed the smaller sigma of the wider tap. The run took 527 s of CPU.
 
 ### Contributors
 
-`python3 benches/duty_bench.py --corner tt --out DIR --sensitivity` runs the same deck without mismatch (49.446% at tt) and then once for each device, with a one-sigma delvtrand on that device alone. The root sum of squares of the 145 shifts is 0.96 points at tt, against the sigma of 1.085 from the seeds. The run took 1204 s of CPU, and signoff does not run it.
+`python3 benches/duty_bench.py --corner tt --out DIR --sensitivity` runs the same deck without mismatch and then once for each device, with a one-sigma delvtrand on that device alone. It was run at tt before the DCO revision, with the clk tap at 5/4 fins and 2 ps steps. It gave 49.446% without mismatch, and the root sum of squares of the 145 shifts was 0.96 points against the sigma of 1.085 from the seeds. The run took 1204 s of CPU, and signoff does not run it. It was not repeated on the revised DCO.
 
 | Devices at tt | Duty shift for one sigma (%) | Root sum of squares (%) |
 |---|---|---|
@@ -124,6 +140,6 @@ At 64 seeds the mean was 48.617%, the sigma 1.127% and the mean frequency 5.0055
 | outdrv (N1 to N8) | 0.11 at the first stage, 0.03 at the last | 0.21 |
 | coarse and fine banks, code and enable drivers, div tap, presc45 | at most 0.004 each | 0.01 |
 
-The first inverter of the clk tap takes the slow ring waveform of ring2, so a threshold offset there moves its rising and falling crossings in opposite directions, and its 4 and 5 fins give the largest sigma of the path. A larger outdrv would remove at most its own 0.21 points in quadrature, which leaves the sigma near 1.06 points at tt. A run of the bench at ss on a copy of the netlists with both inverters of the clk tap at 20/16 p/n fins, and the div tap at 20/16 and 14/12 to load ring3 as ring2, gave a sigma of 0.64%, a mean of 48.96% and a low bound of 47.05% at band 2 and fine 74. That copy is not the design described here, and its tuning range was not run.
+The first inverter of the clk tap takes the slow ring waveform of ring2, so a threshold offset there moves its rising and falling crossings in opposite directions, and its 4 and 5 fins gave the largest sigma of the path. A larger outdrv would remove at most its own 0.21 points in quadrature, which leaves the sigma near 1.06 points at tt. A run of the bench at ss on a copy of the netlists with both inverters of the clk tap at 20/16 p/n fins, and the div tap at 20/16 and 14/12 to load ring3 as ring2, gave a sigma of 0.64%, a mean of 48.96% and a low bound of 47.05% at band 2 and fine 74. That copy is not the design described here, and its tuning range was not run.
 
-The same widening was then tried on the present DCO, with `signoff sim` of the dco bench at each corner on a copy. It gave a low bound of 47.04% at ss and kept the range at tt, ss, ss_wire2 and slow and cold (band 0 at ss_wire2 6.55 GHz), but at ff 25 transients stopped with time steps too small and seven band and fine points gave no clock. Short runs of single points traced this to the widened second inverter of the div tap driving presc45. The widening was not kept, and the duty rows stand on the tap as described here, with the thin margin above.
+The same widening was then tried on the DCO of that time, with `signoff sim` of the dco bench at each corner on a copy. It gave a low bound of 47.04% at ss, but at ff 25 transients stopped with time steps too small and seven band and fine points gave no clock, which short runs of single points traced to the widened second inverter of the div tap driving presc45. The DCO revision therefore widened both inverters of the clk tap to 20/16 fins, kept the div tap at 5/4 and 7/6, and put a 15/12 dummy load on ring3 to match the clk tap's load on ring2. The sigma fell to 0.51 to 0.64 points (Results).
