@@ -25,7 +25,7 @@ import tdc_lsb  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import agree, analysis, decks, fit, params  # noqa: E402
+from model import agree, analysis, decks, fit, params, spurs  # noqa: E402
 from noise import bench as noise_bench  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -397,6 +397,10 @@ def model_sources():
     return sources
 
 
+def spur_sources():
+    return [path for path in model_sources() if path.name != "model_tb.sv"] + [ROOT / "benches" / "model" / "spur_tb.sv"]
+
+
 def run_model(folder, params_path, values, amplitude_lsb=AMPLITUDE_LSB, dither_lsb=DITHER_LSB,
               tones=TONES, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
     folder = pathlib.Path(folder)
@@ -461,6 +465,27 @@ def report_model(returncode, log, trace, transfer):
     print(f"bandwidth_mhz = {first / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")
     return problems, True
+
+
+def report_spurs(folder, values, log):
+    """The model top from presets at every settled fraction; prints the figures and returns the
+    problems met and the rms time error of the worst fraction in s."""
+    image = spurs.compile_bench(folder, spur_sources(), ROOT / "rtl")
+    kp, ki = spurs.gain_codes(log)
+    results, problems = spurs.measure(image, folder, values, kp, ki)
+    for fraction, result in results.items():
+        print(f"spur at fraction {fraction:.2f}: {result['level_dbc']:.2f} dBc at {result['offset_hz'] / 1e6:.3f} MHz, "
+              f"settled fraction {result['settled']:.4f}, time error {result['rms_s'] * 1e12:.3f} ps rms, "
+              f"period scale {result['scale']:.6f}")
+    spur_fraction, rms_fraction = spurs.worst(results)
+    print(f"spur_any_fraction = {spur_fraction:.2f}")
+    print(f"spur_any_offset_mhz = {results[spur_fraction]['offset_hz'] / 1e6:.3f}")
+    print(f"spur_any_dbc = {results[spur_fraction]['level_dbc']:.2f}")
+    print(f"deterministic_fraction = {rms_fraction:.2f}")
+    print(f"deterministic_rms_ps = {results[rms_fraction]['rms_s'] * 1e12:.4f}")
+    print(f"spur_cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
+    sys.stdout.flush()
+    return problems, results[rms_fraction]["rms_s"]
 
 
 def environment(args):
@@ -538,7 +563,9 @@ def main(argv=None):
     print(f"amplitude_ps = {amplitude:.3f}")
     problems, locked = report_model(returncode, log, trace, transfer)
     if locked:
-        noise_bench.report(header, netlist, folder / "noise", vdd, values, log)
+        found, deterministic = report_spurs(folder / "spurs", values, log)
+        problems += found
+        noise_bench.report(header, netlist, folder / "noise", vdd, values, log, deterministic)
     for problem in problems:
         print(f"model: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -9,10 +9,10 @@ from measure.errors import MeasurementError
 
 F_REF = 250e6
 PAIR_LIMIT_PS = 1000.0
-STATUS_LINE = re.compile(r"^model_tb: gains trim_g (\d+) kp (\d+) ki (\d+) band_step (\d+)\s*$", re.M)
-BAND_LINE = re.compile(r"^model_tb: status band (\d+) fine (\d+) state (\d+) locked (\d+) "
+STATUS_LINE = re.compile(r"^(?:model|spur)_tb: gains trim_g (\d+) kp (\d+) ki (\d+) band_step (\d+)\s*$", re.M)
+BAND_LINE = re.compile(r"^(?:model|spur)_tb: status band (\d+) fine (\d+) state (\d+) locked (\d+) "
                        r"lock_lost (\d+) error_code (\d+)\s*$", re.M)
-ERRORS_LINE = re.compile(r"^model_tb: model_errors (\d+)\s*$", re.M)
+ERRORS_LINE = re.compile(r"^(?:model|spur)_tb: model_errors (\d+)\s*$", re.M)
 TRACE_FIELDS = ["time_ns", "state", "band", "fine", "code", "integrator", "locked", "lock_lost"]
 
 
