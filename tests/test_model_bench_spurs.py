@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+from measure import spur
 from measure.errors import MeasurementError
 from model import params, spurs
 
@@ -152,4 +153,4 @@ def test_spur_testbench_out_of_reach_fails(tmp_path, values):
     assert spurs.check_log(returncode, log)
     assert not spurs.settled_fraction(trace, 72, 256)[1]
     with pytest.raises(MeasurementError, match="no edges"):
-        spurs.read_phase_record(phase)
+        spur.read_phase_record(phase)
