@@ -21,10 +21,12 @@ POINTS = 4000
 TERMS = ("dco", "tdc", "rounding", "reference", "divider", "output")
 
 # inputs of the budget, in SI units; the *_variance figures are s^2 an edge and the
-# *_flicker figures the coefficient of 1/f in s^2
-INPUTS = ("f_osc", "dco_white", "dco_flicker", "tdc_lsb", "fine_step", "trim_g", "kp", "ki",
-          "reference_variance", "reference_flicker", "divider_variance", "divider_flicker",
-          "output_variance", "output_flicker")
+# *_flicker figures the coefficient of 1/f in s^2. sub_unit is the sub-LSB bank's unit in fine
+# codes and sub_dither the variance of its dither in units^2; deterministic is the rms time error
+# of the model in lock, in s, which is no noise and is added to the total alone
+INPUTS = ("f_osc", "dco_white", "dco_flicker", "tdc_lsb", "fine_step", "sub_unit", "sub_dither", "trim_g",
+          "kp", "ki", "reference_variance", "reference_flicker", "divider_variance", "divider_flicker",
+          "output_variance", "output_flicker", "deterministic")
 
 
 class BudgetError(ValueError):
@@ -59,9 +61,15 @@ def oscillator_transfer(gain):
 
 
 def rounding_transfer(f, gain):
-    """A fine code's rounding error to the output. In lock the filter carries its fraction to the
-    next cycle by first-order error feedback, so the error reaches the DCO as (1 - z^-1) e."""
-    return (1 - delay(f)) * fine_to_phase(f) * oscillator_transfer(gain)
+    """The sub-LSB bank's rounding error to the output. In lock the filter carries the remainder
+    below one unit by second-order error feedback, so the error reaches the DCO as (1 - z^-1)^2 e."""
+    return (1 - delay(f)) ** 2 * fine_to_phase(f) * oscillator_transfer(gain)
+
+
+def rounding_variance(fine_step, sub_unit, sub_dither):
+    """Variance of one cycle's rounding error as edge drift: a quantizer of one unit, fine_step
+    sub_unit of drift, and the dither that enters the feedback with it."""
+    return (fine_step * sub_unit) ** 2 * (1 / 12 + sub_dither)
 
 
 # sources
@@ -145,7 +153,7 @@ def check(inputs):
         value = inputs[name]
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
             raise BudgetError(f"budget input {name} = {value!r} is not a finite number >= 0")
-    for name in ("f_osc", "tdc_lsb", "fine_step", "trim_g", "kp", "ki"):
+    for name in ("f_osc", "tdc_lsb", "fine_step", "sub_unit", "trim_g", "kp", "ki"):
         if inputs[name] <= 0:
             raise BudgetError(f"budget input {name} must be positive")
 
@@ -168,7 +176,8 @@ def terms(inputs):
     return {
         "dco": (oscillator(inputs["dco_white"], inputs["dco_flicker"], inputs["f_osc"]), closed("oscillator")),
         "tdc": (quantization(inputs["tdc_lsb"]), closed("reference")),
-        "rounding": (edge_noise(inputs["fine_step"] ** 2 / 12, 0.0, F_REF), closed("fine")),
+        "rounding": (edge_noise(rounding_variance(inputs["fine_step"], inputs["sub_unit"], inputs["sub_dither"]),
+                                0.0, F_REF), closed("fine")),
         "reference": (edge_noise(inputs["reference_variance"], inputs["reference_flicker"], F_REF),
                       closed("reference")),
         "divider": (edge_noise(inputs["divider_variance"], inputs["divider_flicker"], F_REF),
@@ -178,9 +187,12 @@ def terms(inputs):
 
 
 def budget(inputs, band=BAND):
-    """rms jitter in s of every term and their root-sum-square as "total"."""
+    """rms jitter in s of every noise term, their root-sum-square as "noise", the model's
+    deterministic time error, and the root-sum-square of both as "total"."""
     result = {name: jitter(spectrum, transfer, band) for name, (spectrum, transfer) in terms(inputs).items()}
-    result["total"] = math.sqrt(sum(value ** 2 for value in result.values()))
+    result["noise"] = math.sqrt(sum(value ** 2 for value in result.values()))
+    result["deterministic"] = inputs["deterministic"]
+    result["total"] = math.hypot(result["noise"], result["deterministic"])
     return result
 
 
@@ -221,7 +233,7 @@ def main(argv=None):
     parser.add_argument("inputs", type=pathlib.Path, help="budget file written by the model bench")
     args = parser.parse_args(argv)
     result = budget(read_inputs(args.inputs))
-    for name in TERMS:
+    for name in (*TERMS, "noise", "deterministic"):
         print(f"jitter_{name}_ps = {result[name] * 1e12:.4f}")
     print(f"jitter_ps = {result['total'] * 1e12:.4f}")
     return 0

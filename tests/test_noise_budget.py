@@ -75,19 +75,28 @@ def test_r7_real_quantizer_matches_the_white_model():
 
 # the trimmed PI loop with one cycle of latency
 
-def pi_loop(g, kp, ki, cycles, reference, round_fine=False, lsb=LSB, feedback=False):
+def pi_loop(g, kp, ki, cycles, reference, round_fine=False, lsb=LSB, feedback=False, sub_unit=None,
+            order=2, seed=11):
     """Divider edge time of the loop of tests/test_transfer.py in seconds; fine[k] from e[k]
     moves the edge between edges k+1 and k+2. With round_fine the DCO gets the rounded code,
-    and with feedback as well the rounding error of one cycle is carried to the next."""
+    and with feedback as well the rounding error of one cycle is carried to the next. With
+    sub_unit the code is rounded to that unit in fine codes after a one-bit dither of half a
+    unit either way, and the error is fed back in the given order."""
     step = g * lsb
     divider = np.zeros(cycles + 1)
     integrator, previous, residue = 0.0, 0.0, 0.0
+    last, before = 0.0, 0.0
+    dither = np.random.default_rng(seed).choice((-0.5, 0.5), cycles)
     for k in range(cycles):
         error = (reference[k] - divider[k]) / lsb
         integrator += ki * error
         fine = integrator + kp * error
         applied = fine
-        if round_fine and feedback:
+        if sub_unit is not None:
+            wanted = fine - (2 * last - before if order == 2 else last)
+            applied = sub_unit * math.floor(wanted / sub_unit + dither[k] + 0.5)
+            before, last = last, applied - wanted
+        elif round_fine and feedback:
             applied = math.floor(fine + residue + 0.5)
             residue += fine - applied
         elif round_fine:
@@ -121,18 +130,42 @@ def test_plain_rounding_matches_the_time_domain_loop():
     assert in_band_rms(error, nb.BAND) == approx(expected, rel=0.03)
 
 
-def test_rounding_term_matches_the_loop_with_error_feedback():
+def test_first_order_feedback_on_whole_codes_matches_its_transfer():
     g, kp, ki, cycles = 0.4717, 0.3496, 0.00529, 1 << 17
     rng = np.random.default_rng(3)
     reference = rng.uniform(-2, 2, cycles) * LSB
     error = (pi_loop(g, kp, ki, cycles, reference, round_fine=True, feedback=True)
              - pi_loop(g, kp, ki, cycles, reference))
-    transfer = lambda f: nb.rounding_transfer(f, nb.loop_gain(f, g, kp, ki))  # noqa: E731
+    transfer = lambda f: (1 - nb.delay(f)) * nb.fine_to_phase(f) * nb.oscillator_transfer(  # noqa: E731
+        nb.loop_gain(f, g, kp, ki))
     expected = nb.jitter(nb.edge_noise((g * LSB) ** 2 / 12, 0.0, F_REF), transfer)
     assert in_band_rms(error, nb.BAND) == approx(expected, rel=0.05)
-    # plain rounding is several times larger in the band
-    plain = lambda f: nb.fine_to_phase(f) * nb.oscillator_transfer(nb.loop_gain(f, g, kp, ki))  # noqa: E731
-    assert nb.jitter(nb.edge_noise((g * LSB) ** 2 / 12, 0.0, F_REF), plain) > 2 * expected
+
+
+def test_rounding_term_matches_the_loop_with_the_sub_lsb_bank():
+    g, kp, ki, cycles, unit = 0.4717, 0.3496, 0.00529, 1 << 17, 1 / 6.5
+    rng = np.random.default_rng(3)
+    reference = rng.uniform(-2, 2, cycles) * LSB
+    error = (pi_loop(g, kp, ki, cycles, reference, sub_unit=unit)
+             - pi_loop(g, kp, ki, cycles, reference))
+    transfer = lambda f: nb.rounding_transfer(f, nb.loop_gain(f, g, kp, ki))  # noqa: E731
+    expected = nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 0.25), 0.0, F_REF), transfer)
+    assert in_band_rms(error, nb.BAND) == approx(expected, rel=0.08)
+    # the dither's share is seen: without it in the variance the term reads half
+    assert nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 0.0), 0.0, F_REF), transfer) < 0.6 * expected
+    # first-order feedback on the same unit would follow the other transfer
+    first = (pi_loop(g, kp, ki, cycles, reference, sub_unit=unit, order=1)
+             - pi_loop(g, kp, ki, cycles, reference))
+    assert in_band_rms(first, nb.BAND) != approx(in_band_rms(error, nb.BAND), rel=0.1)
+
+
+def test_sub_lsb_bank_shrinks_the_rounding_term():
+    whole = nb.budget(inputs(sub_unit=1.0, sub_dither=0.0))["rounding"]
+    bank = nb.budget(inputs(sub_dither=0.0))["rounding"]
+    dithered = nb.budget(inputs(sub_dither=0.25))["rounding"]
+    assert bank == approx(whole / 6.5, rel=1e-9)
+    # a dither of half a unit either way has three times the variance of the rounding
+    assert dithered == approx(2 * bank, rel=1e-9)
 
 
 def test_trimmed_gains_give_the_planned_bandwidth():
@@ -225,7 +258,8 @@ def test_integration_refuses_a_bad_band():
 
 def inputs(**changes):
     values = {"f_osc": 5.0e9, "dco_white": 3.5e4, "dco_flicker": 5.3e10, "tdc_lsb": 6.95e-12,
-              "fine_step": 3.28e-12, "trim_g": 0.4717, "kp": 0.3496, "ki": 0.00529,
+              "fine_step": 3.28e-12, "sub_unit": 1 / 6.5, "sub_dither": 0.25, "trim_g": 0.4717,
+              "kp": 0.3496, "ki": 0.00529, "deterministic": 0.4e-12,
               "reference_variance": 1.9e-26, "reference_flicker": 2e-30, "divider_variance": 7e-26,
               "divider_flicker": 8e-30, "output_variance": 1.4e-26, "output_flicker": 1.3e-30}
     values.update(changes)
@@ -234,12 +268,21 @@ def inputs(**changes):
 
 def test_budget_is_the_root_sum_square_of_its_terms():
     result = nb.budget(inputs())
-    assert set(result) == set(nb.TERMS) | {"total"}
-    assert result["total"] == approx(math.sqrt(sum(result[name] ** 2 for name in nb.TERMS)))
+    assert set(result) == set(nb.TERMS) | {"noise", "deterministic", "total"}
+    assert result["noise"] == approx(math.sqrt(sum(result[name] ** 2 for name in nb.TERMS)))
+    assert result["total"] == approx(math.sqrt(result["noise"] ** 2 + 0.4e-12 ** 2))
     assert all(result[name] > 0 for name in nb.TERMS)
 
 
-@pytest.mark.parametrize("name, term", [("tdc_lsb", "tdc"), ("fine_step", "rounding")])
+@pytest.mark.parametrize("deterministic", [0.0, 0.3e-12, 2e-12])
+def test_deterministic_error_adds_alone(deterministic):
+    noise = nb.budget(inputs(deterministic=0.0))["total"]
+    result = nb.budget(inputs(deterministic=deterministic))
+    assert result["deterministic"] == deterministic
+    assert result["total"] == approx(math.hypot(noise, deterministic))
+
+
+@pytest.mark.parametrize("name, term", [("tdc_lsb", "tdc"), ("fine_step", "rounding"), ("sub_unit", "rounding")])
 def test_a_doubled_step_doubles_its_term(name, term):
     base = nb.budget(inputs())[term]
     assert nb.budget(inputs(**{name: 2 * inputs()[name]}))[term] == approx(2 * base, rel=1e-9)
@@ -266,6 +309,8 @@ def test_budget_file_round_trip_and_refusals(tmp_path):
                 lines + ["kp 1.0"],
                 lines + ["unknown 1.0"],
                 [line.replace("ki 5", "ki -5") for line in lines],
+                [line for line in lines if not line.startswith("deterministic")],
+                [line.replace("sub_unit 1", "sub_unit -1") for line in lines],
                 []):
         with pytest.raises(nb.BudgetError):
             nb.parse_inputs(bad)
@@ -276,6 +321,6 @@ def test_main_prints_every_term(tmp_path, capsys):
     path.write_text(nb.format_inputs(inputs()))
     assert nb.main([str(path)]) == 0
     printed = capsys.readouterr().out
-    for name in nb.TERMS:
+    for name in (*nb.TERMS, "noise", "deterministic"):
         assert f"jitter_{name}_ps = " in printed
     assert "jitter_ps = " in printed

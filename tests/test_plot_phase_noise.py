@@ -11,6 +11,8 @@ dco_white 3.5e4
 dco_flicker 5.3e10
 tdc_lsb 6.95e-12
 fine_step 3.28e-12
+sub_unit 0.1538
+sub_dither 0.25
 trim_g 0.4717
 kp 0.3496
 ki 0.00529
@@ -20,6 +22,7 @@ divider_variance 7e-26
 divider_flicker 8e-30
 output_variance 1.4e-26
 output_flicker 1.3e-30
+deterministic 4e-13
 """
 
 

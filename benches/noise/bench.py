@@ -39,6 +39,9 @@ ISF_STEP = 1e-12
 HARMONICS = 4
 BIAS_PHASES = 24
 FINE_SLOPE_SPAN = 4
+SUB_CODES = 15
+# variance of the sub-LSB bank's dither in units^2, as it enters the error feedback of the PI filter
+SUB_DITHER_VARIANCE = 0.25
 
 DIVIDER_PERIOD = 200e-12
 DIVIDER_P, DIVIDER_S = 5, 0
@@ -311,9 +314,20 @@ def dco_sums(sources, results):
     return white, flicker, parts
 
 
-def report(header, netlist_path, folder, vdd, values, log):
-    """Runs the noise budget at this corner after the model run and prints its figures; a run or
-    a measurement that fails raises."""
+def sub_unit(values):
+    """Mean unit of the sub-LSB bank in fine codes, from its fitted span over its 15 steps."""
+    weights = values.get("dco_sub_weights")
+    if weights is None or len(weights) != 4:
+        raise MeasurementError("the fit holds no four dco_sub_weights")
+    if not all(weight > 0 for weight in weights):
+        raise MeasurementError(f"dco_sub_weights {weights} hold a bit that does not load the ring")
+    return sum(weights) / SUB_CODES
+
+
+def report(header, netlist_path, folder, vdd, values, log, deterministic):
+    """Runs the noise budget at this corner after the model run and prints its figures, with the
+    model's deterministic time error in lock (s rms) added alone; a run or a measurement that
+    fails raises."""
     wall = time.time()
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -338,7 +352,9 @@ def report(header, netlist_path, folder, vdd, values, log):
     dco_white, dco_flicker, parts = dco_sums(dco["sources"], results)
     inputs = {"f_osc": dco["f_osc"], "dco_white": dco_white, "dco_flicker": dco_flicker,
               "tdc_lsb": params.tdc_lsb_ps(values) * 1e-12, "fine_step": fine_step,
-              "trim_g": status["trim_g"], "kp": status["kp"], "ki": status["ki"]}
+              "sub_unit": sub_unit(values), "sub_dither": SUB_DITHER_VARIANCE,
+              "trim_g": status["trim_g"], "kp": status["kp"], "ki": status["ki"],
+              "deterministic": deterministic}
     for name, chain in chains.items():
         inputs[f"{name}_variance"], inputs[f"{name}_flicker"] = stage_sums(chain, results)
     comment = [f"noise budget inputs at corner {values.get('corner', '?')}, band {band} fine {fine}, "
@@ -363,7 +379,7 @@ def report(header, netlist_path, folder, vdd, values, log):
     print(f"dco_flicker_corner_mhz = {dco_flicker / dco_white / 1e6:.3f}")
     print(f"dco_free_1mhz_dbc = {float(noise_budget.phase_noise_dbc(oscillator(1e6), dco['f_osc'])):.2f}")
     print(f"dco_plates_left_out = {dco['plates_left_out']}")
-    for name in noise_budget.TERMS:
+    for name in (*noise_budget.TERMS, "noise", "deterministic"):
         print(f"jitter_{name}_ps = {result[name] * 1e12:.4f}")
     print(f"jitter_ps = {result['total'] * 1e12:.4f}")
     print(f"noise_cpu_s = {bench.cpu:.1f}")
