@@ -46,6 +46,13 @@ TEMP_RANGE = (-40.0, 125.0)
 FINE_SHAPE_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 FINE_SHAPE_WINDOW = 4.0e-9
 FINE_SLOPE_SPAN = 4
+SUB_BITS = 4
+
+# supply pushing: vdd_dco alone moved either way at the band and code nearest the target, the
+# codes and loads at vdd; the limit on the ripple is for a tone at the reference rate
+PUSHING_OFFSETS = (-0.01, 0.01)
+RIPPLE_HZ = 250e6
+RIPPLE_SPUR_DBC = -40.0
 
 # divider runs at 5.0 and 5.9 GHz, N = 16; the edge that ends a count is told apart by the two
 DIVIDER_PERIODS = (200e-12, 170e-12)
@@ -114,7 +121,8 @@ class Bench:
 
     # dco
 
-    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW):
+    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW, sub=0,
+                  dco_offset=0.0):
         """Waveforms of one DCO run; the window holds at least DCO_PERIODS periods of guess."""
         name = name or f"band{band}_fine{fine}"
         # the window starts at the first edge after the settling time and ends on a whole period
@@ -122,7 +130,7 @@ class Bench:
         stop = ENABLE_CROSSING_GUESS + DCO_SETTLE + span + 2.2 * guess + 50e-12
         step = min(DCO_MAX_STEP, guess / 50)
         text = decks.dco_deck(self.header, self.netlist, band, fine, stop, step, f"{name}.txt",
-                              supply_scale, temp)
+                              supply_scale, temp, sub, dco_offset)
         folder = self.run("dco", name, text, stop)
         return read_wrdata(folder / f"{name}.txt")
 
@@ -131,21 +139,47 @@ class Bench:
         edges = rising_edges(waves.time, waves["v(clk)"], supply / 2)
         return fit.steady_period(edges, enable + DCO_SETTLE, DCO_WINDOW, DCO_PERIODS), enable
 
+    def long_period(self, band, fine, guess, name, sub=0, dco_offset=0.0):
+        """Period from a line fit to every clk edge of a 4 ns window."""
+        waves = self.dco_point(band, fine, guess, name=name, window=FINE_SHAPE_WINDOW, sub=sub,
+                               dco_offset=dco_offset)
+        enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
+        rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+        falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+        return fit.fitted_period(rising, falling, enable + DCO_SETTLE, FINE_SHAPE_WINDOW, DCO_PERIODS)
+
     def measure_fine_law(self, band, guess):
-        """Shares of the fine bits and the bend of the period, from the band nearest the target."""
-        periods = {}
-        for fine in FINE_SHAPE_CODES:
-            waves = self.dco_point(band, fine, guess, name=f"band{band}_fine{fine}_long",
-                                   window=FINE_SHAPE_WINDOW)
-            enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
-            rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
-            falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
-            periods[fine] = fit.fitted_period(rising, falling, enable + DCO_SETTLE, FINE_SHAPE_WINDOW,
-                                              DCO_PERIODS)
+        """Shares of the fine bits, the bend of the period and the weights of the sub-LSB bits,
+        from the band nearest the target."""
+        periods = {fine: self.long_period(band, fine, guess, f"band{band}_fine{fine}_long")
+                   for fine in FINE_SHAPE_CODES}
         weights, curvature = fit.fine_shape(periods)
         print(f"dco_fine_weights = {' '.join(f'{weight:.4f}' for weight in weights)}")
         print(f"dco_fine_curvature = {curvature:.5f}")
-        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature}
+
+        # each sub-LSB bit alone at fine 0, read against the same fine 0 and 127 runs
+        sub_periods = {1 << bit: self.long_period(band, 0, guess, f"band{band}_fine0_sub{1 << bit}_long",
+                                                  sub=1 << bit)
+                       for bit in range(SUB_BITS)}
+        sub_weights = fit.sub_weights(periods, sub_periods, curvature, SUB_BITS)
+        print(f"dco_sub_weights = {' '.join(f'{weight:.4f}' for weight in sub_weights)}")
+        print(f"dco_sub_unit_codes = {sum(sub_weights) / ((1 << SUB_BITS) - 1):.4f}")
+        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature, "dco_sub_weights": sub_weights}
+
+    def measure_pushing(self, band, code, guess):
+        """Pushing of vdd_dco alone at the band and code nearest the target, and the ripple at the
+        reference rate whose tone reaches RIPPLE_SPUR_DBC."""
+        periods = [self.long_period(band, code, guess, f"band{band}_fine{code}_vdd_dco{offset * 1e3:+.0f}mV",
+                                    dco_offset=offset)
+                   for offset in PUSHING_OFFSETS]
+        slope = fit.pushing(PUSHING_OFFSETS, periods)
+        ripple = fit.ripple_for_spur(slope, RIPPLE_HZ, RIPPLE_SPUR_DBC)
+        print(f"dco_pushing_code = band {band} fine {code}, vdd_dco {self.vdd:.4f} V "
+              f"{' and '.join(f'{offset * 1e3:+.0f} mV' for offset in PUSHING_OFFSETS)}")
+        print(f"dco_pushing_mhz_per_mv = {slope / 1e9:.4f}")
+        print(f"dco_pushing_sign = {'positive, the DCO speeds up' if slope > 0 else 'negative, the DCO slows'} "
+              f"as vdd_dco rises")
+        print(f"ripple_for_40dbc_mv = {ripple * 1e3:.4f}")
 
     def measure_dco(self):
         table = {}
@@ -192,7 +226,8 @@ class Bench:
         print(f"dco_band_5ghz = {band}")
         print(f"dco_f64_ghz = {1e-9 / nominal:.4f}")
         print(f"dco_lsb_mhz = {(1 / fine0[band] - 1 / fine127[band]) / fit.FINE_MAX / 1e6:.3f}")
-        self.report_fine_slope(result, band)
+        code = self.report_fine_slope(result, band)
+        self.measure_pushing(band, code, 1.0 / TARGET_HZ)
         return result
 
     def report_fine_slope(self, result, band):
@@ -206,6 +241,7 @@ class Bench:
         print(f"dco_fine_5ghz = {code}")
         print(f"dco_fine_slope_ps = {(periods[high] - periods[low]) / (high - low):.4f}")
         print(f"dco_fine_mean_slope_ps = {mean:.4f}")
+        return code
 
     # divider
 

@@ -1,3 +1,4 @@
+import math
 import pathlib
 import sys
 
@@ -512,3 +513,81 @@ def test_fitted_period_refuses_short_or_broken_windows():
         fit.fitted_period(rising, falling[:2], 0.0, 4e-9, 3)
     with pytest.raises(MeasurementError):
         fit.fitted_period(np.delete(rising, 10), falling, 0.0, 4e-9, 3)
+
+
+# sub-LSB bank and supply pushing
+
+SUB_SHARES = np.array([1, 2, 4, 8]) / 6.5 / 127
+
+
+@pytest.mark.parametrize("curvature", [0.012, -0.05, 0.0])
+def test_sub_weights_recover_a_known_bank(curvature):
+    periods = bent_periods(FINS / FINS.sum(), curvature)
+    sub = {1 << bit: bent_periods([share], curvature)[1] for bit, share in enumerate(SUB_SHARES)}
+    weights = fit.sub_weights(periods, sub, curvature)
+    assert np.allclose(weights, [1 / 6.5, 2 / 6.5, 4 / 6.5, 8 / 6.5], atol=1e-6)
+
+
+def test_sub_weights_follow_the_bend():
+    periods = bent_periods(FINS / FINS.sum(), 0.05)
+    sub = {1 << bit: bent_periods([share], 0.05)[1] for bit, share in enumerate(SUB_SHARES)}
+    # read without the bend, the bits come out heavier by about the bend
+    straight = fit.sub_weights(periods, sub, 0.0)
+    assert straight[3] == pytest.approx(8 / 6.5 * 1.05, rel=2e-3)
+
+
+def test_sub_weights_refuse_a_missing_run_or_a_dead_bit():
+    periods = bent_periods(FINS / FINS.sum(), 0.01)
+    sub = {1 << bit: bent_periods([share], 0.01)[1] for bit, share in enumerate(SUB_SHARES)}
+    for gone in (1, 8):
+        partial = {code: period for code, period in sub.items() if code != gone}
+        with pytest.raises(MeasurementError, match="fine_sub"):
+            fit.sub_weights(periods, partial, 0.01)
+    without_fine = {code: period for code, period in periods.items() if code != 127}
+    with pytest.raises(MeasurementError):
+        fit.sub_weights(without_fine, sub, 0.01)
+    for bit in (0, 2):
+        dead = dict(sub)
+        dead[1 << bit] = periods[0]
+        with pytest.raises(MeasurementError, match=f"bit {bit} does not slow"):
+            fit.sub_weights(periods, dead, 0.01)
+    faster = dict(sub)
+    faster[4] = periods[0] - 0.05 * PS
+    with pytest.raises(MeasurementError):
+        fit.sub_weights(periods, faster, 0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pushing_of_a_known_ring(order):
+    # 9 GHz/V around 5.0 GHz
+    offsets = np.array([-0.01, 0.01])[::order]
+    periods = 1 / (5.0e9 + 9e9 * offsets)
+    assert fit.pushing(offsets, periods) == pytest.approx(9e9, rel=1e-9)
+
+
+def test_pushing_sign_follows_the_ring():
+    offsets = np.array([-0.01, 0.0, 0.01])
+    assert fit.pushing(offsets, 1 / (5.0e9 - 2e9 * offsets)) == pytest.approx(-2e9, rel=1e-9)
+
+
+def test_pushing_refuses_bad_runs():
+    for offsets, periods in (([0.01], [200 * PS]), ([0.01, 0.01], [199 * PS, 201 * PS]),
+                             ([-0.01, 0.01], [200 * PS]), ([-0.01, 0.01], [200 * PS, math.nan]),
+                             ([-0.01, 0.01], [200 * PS, -1.0])):
+        with pytest.raises(MeasurementError):
+            fit.pushing(offsets, periods)
+
+
+def test_ripple_for_forty_dbc():
+    # 9 GHz/V: A = 2 * 250 MHz * 0.01 / 9 GHz/V = 0.556 mV
+    assert fit.ripple_for_spur(9e9, 250e6, -40.0) == pytest.approx(0.5556e-3, rel=1e-3)
+    assert fit.ripple_for_spur(-9e9, 250e6, -40.0) == pytest.approx(0.5556e-3, rel=1e-3)
+    assert fit.ripple_for_spur(4.5e9, 250e6, -40.0) == pytest.approx(2 * 0.5556e-3, rel=1e-3)
+    assert fit.ripple_for_spur(9e9, 250e6, -34.0) == pytest.approx(2 * 0.5556e-3, rel=3e-3)
+
+
+def test_ripple_refuses_no_pushing():
+    with pytest.raises(MeasurementError):
+        fit.ripple_for_spur(0.0, 250e6, -40.0)
+    with pytest.raises(MeasurementError):
+        fit.ripple_for_spur(math.nan, 250e6, -40.0)

@@ -80,13 +80,13 @@ def pi_loop(g, kp, ki, cycles, reference, round_fine=False, lsb=LSB, feedback=Fa
     """Divider edge time of the loop of tests/test_transfer.py in seconds; fine[k] from e[k]
     moves the edge between edges k+1 and k+2. With round_fine the DCO gets the rounded code,
     and with feedback as well the rounding error of one cycle is carried to the next. With
-    sub_unit the code is rounded to that unit in fine codes after a one-bit dither of half a
-    unit either way, and the error is fed back in the given order."""
+    sub_unit the code is rounded to that unit in fine codes after a one-bit dither of a quarter
+    unit either way, as the PI filter does, and the error is fed back in the given order."""
     step = g * lsb
     divider = np.zeros(cycles + 1)
     integrator, previous, residue = 0.0, 0.0, 0.0
     last, before = 0.0, 0.0
-    dither = np.random.default_rng(seed).choice((-0.5, 0.5), cycles)
+    dither = np.random.default_rng(seed).choice((-0.25, 0.25), cycles)
     for k in range(cycles):
         error = (reference[k] - divider[k]) / lsb
         integrator += ki * error
@@ -149,10 +149,10 @@ def test_rounding_term_matches_the_loop_with_the_sub_lsb_bank():
     error = (pi_loop(g, kp, ki, cycles, reference, sub_unit=unit)
              - pi_loop(g, kp, ki, cycles, reference))
     transfer = lambda f: nb.rounding_transfer(f, nb.loop_gain(f, g, kp, ki))  # noqa: E731
-    expected = nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 0.25), 0.0, F_REF), transfer)
-    assert in_band_rms(error, nb.BAND) == approx(expected, rel=0.08)
-    # the dither's share is seen: without it in the variance the term reads half
-    assert nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 0.0), 0.0, F_REF), transfer) < 0.6 * expected
+    expected = nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 1 / 16), 0.0, F_REF), transfer)
+    assert in_band_rms(error, nb.BAND) == approx(expected, rel=0.05)
+    # the dither's share is seen: without it in the variance the term reads 0.76 of it
+    assert nb.jitter(nb.edge_noise(nb.rounding_variance(g * LSB, unit, 0.0), 0.0, F_REF), transfer) < 0.8 * expected
     # first-order feedback on the same unit would follow the other transfer
     first = (pi_loop(g, kp, ki, cycles, reference, sub_unit=unit, order=1)
              - pi_loop(g, kp, ki, cycles, reference))
@@ -258,7 +258,7 @@ def test_integration_refuses_a_bad_band():
 
 def inputs(**changes):
     values = {"f_osc": 5.0e9, "dco_white": 3.5e4, "dco_flicker": 5.3e10, "tdc_lsb": 6.95e-12,
-              "fine_step": 3.28e-12, "sub_unit": 1 / 6.5, "sub_dither": 0.25, "trim_g": 0.4717,
+              "fine_step": 3.28e-12, "sub_unit": 1 / 6.5, "sub_dither": 1 / 16, "trim_g": 0.4717,
               "kp": 0.3496, "ki": 0.00529, "deterministic": 0.4e-12,
               "reference_variance": 1.9e-26, "reference_flicker": 2e-30, "divider_variance": 7e-26,
               "divider_flicker": 8e-30, "output_variance": 1.4e-26, "output_flicker": 1.3e-30}

@@ -12,7 +12,7 @@ dco_flicker 5.3e10
 tdc_lsb 6.95e-12
 fine_step 3.28e-12
 sub_unit 0.1538
-sub_dither 0.25
+sub_dither 0.0625
 trim_g 0.4717
 kp 0.3496
 ki 0.00529

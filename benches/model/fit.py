@@ -204,6 +204,48 @@ def fine_shape(periods, curvature_limit=0.1):
     return shares * FINE_MAX, curvature
 
 
+def sub_weights(periods, sub_periods, curvature, bits=4):
+    """Weights in fine codes of the sub-LSB bank's bits, from the fine law's runs at fine 0 and
+    127 and a run of each sub bit alone at fine 0, read as a fine bit is read."""
+    missing = [code for code in (0, FINE_MAX) if code not in periods]
+    missing += [f"fine_sub {1 << bit}" for bit in range(bits) if (1 << bit) not in sub_periods]
+    if missing:
+        raise MeasurementError(f"no period at {', '.join(map(str, missing))}")
+    span = periods[FINE_MAX] - periods[0]
+    if span <= 0:
+        raise MeasurementError("fine 127 is not slower than fine 0")
+    readings = np.array([(sub_periods[1 << bit] - periods[0]) / span for bit in range(bits)])
+    if np.any(readings <= 0):
+        bit = int(np.flatnonzero(readings <= 0)[0])
+        raise MeasurementError(f"sub-LSB bit {bit} does not slow the ring")
+    if np.any(readings >= 1):
+        bit = int(np.flatnonzero(readings >= 1)[0])
+        raise MeasurementError(f"sub-LSB bit {bit} alone slows the ring as much as the whole fine bank")
+    return _load_share(readings, curvature) * FINE_MAX
+
+
+def pushing(offsets, periods):
+    """Frequency change of the DCO with its own supply in Hz/V, from runs at two or more supply
+    offsets; positive when the ring speeds up with its supply."""
+    offsets = np.asarray(offsets, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if offsets.size < 2 or offsets.size != periods.size or np.ptp(offsets) <= 0:
+        raise MeasurementError("supply pushing needs periods at two or more different supplies")
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise MeasurementError("supply pushing needs positive periods")
+    return float(np.polyfit(offsets, 1.0 / periods, 1)[0])
+
+
+def ripple_for_spur(pushing_hz_per_v, ripple_hz, spur_dbc):
+    """Peak supply ripple at ripple_hz whose narrowband FM gives sidebands of spur_dbc:
+    spur = 20 log10(K A / (2 f_ripple))."""
+    if not (math.isfinite(pushing_hz_per_v) and pushing_hz_per_v != 0):
+        raise MeasurementError(f"pushing of {pushing_hz_per_v} Hz/V gives no ripple limit")
+    if ripple_hz <= 0:
+        raise MeasurementError("the ripple frequency must be positive")
+    return 2 * ripple_hz * 10 ** (spur_dbc / 20) / abs(pushing_hz_per_v)
+
+
 def nearest_band(fine0, fine127, target_hz, fine=64):
     """Band whose period at the given fine code, linear between the ends, is nearest the target."""
     periods = fine0 + (fine127 - fine0) * fine / FINE_MAX

@@ -40,8 +40,9 @@ HARMONICS = 4
 BIAS_PHASES = 24
 FINE_SLOPE_SPAN = 4
 SUB_CODES = 15
-# variance of the sub-LSB bank's dither in units^2, as it enters the error feedback of the PI filter
-SUB_DITHER_VARIANCE = 0.25
+# the PI filter dithers the bank's quantizer by a quarter unit either way, and its fed-back error
+# carries the dither, so the error's variance is 1/12 + 1/16 units^2
+SUB_DITHER_VARIANCE = 1 / 16
 
 DIVIDER_PERIOD = 200e-12
 DIVIDER_P, DIVIDER_S = 5, 0
