@@ -10,7 +10,9 @@ Each block run is a deck of its own, written by the script into a folder under $
 |---|---|---|---|
 | dco_period_fine0_ps, dco_period_fine127_ps | 64 runs, every band at fine 0 and 127 | codes through 1 kΩ and 10 fF, enable with a 20 ps edge; clk into outdrv and the lane (200 fF × cscale, 1 fF × wscale), div into presc45 dividing by 4 | mean period of clk over whole periods in a window of at least 1 ns and 3 periods that starts 2 ns after en crosses mid-supply |
 | dco_fine_weights, dco_fine_curvature | 9 runs of the band nearest 5.0 GHz, at fine 0, 1, 2, 4, 8, 16, 32, 64 and 127 | as above | period in a 4 ns window that starts 2 ns after en crosses mid-supply, the mean of the least-squares slopes of the rising and of the falling clk crossings against their number; then the fit below |
+| dco_sub_weights | the band nearest 5.0 GHz at fine 0 with each sub-LSB bit alone (fine_sub 1, 2, 4 and 8) | as above | period in a 4 ns window from a line fit to every clk edge, read against the fine law's runs at fine 0 and 127 (see Sub-LSB bank) |
 | dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
+| (printed only) dco_pushing_mhz_per_mv, ripple_for_40dbc_mv | the band and fine code nearest 5.0 GHz, vdd_dco 10 mV below and above vdd | as above, with vdd_dco alone moved and the codes, enable and loads at vdd | slope of frequency against vdd_dco from 4 ns line-fitted periods (see Supply pushing) |
 | dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
@@ -38,6 +40,14 @@ The law was checked against DCO runs made outside the bench with the bench's own
 | slope over 4 codes either side, fitted law against the transistors | +0.6% | +0.2% | +0.4% |
 
 The steps into odd codes are short and the carries long because fine0 has 5 fins where the other bits have 5.5 a code, and the weights of the tt fit lie within 0.03 codes of the fin shares (5, 11, 22, 44, 88, 176 and 352 of 698). The transistor periods of the check have about 1% of noise on a single step. The straight line already matches the slope over several codes within 1%, so the fitted law changes the single steps and leaves the trimmed g nearly as it was (trim_bench.model_g at band 8 of the tt fit gives 0.4706, and 0.4712 with binary weights and no bend).
+
+### Sub-LSB bank
+
+Each bit of the sub-LSB bank is read the way a fine bit is. The run at fine 0 with one sub bit set gives y = (T(sub) - T(0)) / (T(127) - T(0)), and its load share a solves y = a + q·a·(1 - a) with the bend q of the fine law. The weight of the bit in fine codes is 127·a, which is what the DCO model adds to the fine code's own load. The four runs add 24 ns of simulated time. The fit fails on a missing run, and on a bit that does not slow the ring or alone slows it as much as the whole fine bank. `dco_sub_unit_codes` is the bank's span over its 15 steps. The bank's DNL is the dco bench's figure and is not judged here.
+
+### Supply pushing
+
+The DCO has a supply of its own (vdd_dco) in the analog top, so its pushing is measured with that supply alone moved. Two runs at the band and fine code nearest 5.0 GHz (the code of `dco_fine_5ghz`) set vdd_dco 10 mV below and above the corner's supply, while the code sources, the enable, outdrv and the prescaler stay at the corner's supply. `dco_pushing_mhz_per_mv` is the slope of frequency against vdd_dco, positive when the ring speeds up as its supply rises. A ripple of amplitude A at f_r outside the loop's bandwidth modulates the frequency by K·A and gives two sidebands of 20·log10(K·A / (2·f_r)) dBc, so `ripple_for_40dbc_mv` = 2·f_r·10^(-40/20) / |K| is the peak ripple at f_r = 250 MHz that keeps the tone at -40 dBc. These two figures are printed only and are not in the parameter file. The model's dco_supply_slope is still fitted from the runs with every supply scaled together, which is what the model's vdd input stands for.
 
 ### Divider and TDC
 
@@ -67,6 +77,14 @@ bandwidth_mhz is the first offset at which |H| falls below -3 dB, interpolated i
 
 The bench fails when a simulation fails, when vvp exits non-zero, when any model assertion fired (model_errors or an error line in the log), or when lock_lost is set at the end of the run.
 
+## Spurs at any offset
+
+After the run from reset, the model top is run again from presets at eight settled fractions of a fine code (0.02, 0.05, 0.1, 0.25, 0.5, 0.75, 0.95 and 0.98), each as its own vvp run of benches/model/spur_tb.sv compiled once. A fraction is set by offsetting the model DCO's frequency. Every period of the fit is scaled by one factor, so that the load the loop needs at 5.0 GHz lies at that fraction of the step from the fine code nearest 5.0 GHz (at the band nearest it) to the next code, in the fitted law. The testbench writes RATIO (N = 20), BAND (that band), GAINS (the Kp and Ki that the trim of the run from reset chose) and CTRL with BAND_OVR and GAIN_OVR while rst_n is low, and releases reset. The integrator is left to pull-in. A preset integrator sends the logic straight to tracking with the phase that the divider happens to start at, and the tracking gains did not pull that in within 1,000 cycles. The reference is a steady 250 MHz.
+
+Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 2,048 cycles. Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code.
+
+The divider edge is every N-th output edge delayed by the divider's fixed delay, so the divider edge less the reference edge samples the output's time error x once a reference cycle. benches/measure/spur.py takes the mean and linear drift out of x, windows the phase 2π·f_out·x with a five-term flat-top window and reads each bin as the level of a phase modulation tone, 20·log10(β/2) dBc. The window reads a tone anywhere between bins within 0.02 dB. `spur_any_dbc` is the largest bin from 100 kHz to 125 MHz over all fractions. 2,048 cycles are 8.2 µs, so a tone below about 0.4 MHz completes fewer than four periods in the record, and its level is read only to a few dB (from 10 dB low to 5 dB high at 100 to 150 kHz, depending on its phase). The deterministic time error of each fraction is the rms of x from 100 kHz to 100 MHz through a Hann window, and `deterministic_rms_ps` is the largest over the fractions. The noise budget adds it to its estimate.
+
 ## Figures
 
 | Figure | Meaning |
@@ -83,7 +101,11 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
-| *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s | time of each part |
+| dco_sub_weights, dco_sub_unit_codes | fitted weights of the sub-LSB bits in fine codes, and the bank's span over 15 |
+| dco_pushing_mhz_per_mv, dco_pushing_sign, ripple_for_40dbc_mv | pushing of vdd_dco alone at the band and code nearest 5.0 GHz, and the peak ripple at 250 MHz that gives a -40 dBc tone |
+| spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction |
+| deterministic_rms_ps, deterministic_fraction | largest rms time error of the model in lock from 100 kHz to 100 MHz over the fractions, and its fraction |
+| *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s, spur_cpu_s | time of each part |
 
 ## Results
 

@@ -1,8 +1,10 @@
 # Noise budget
 
-The noise budget estimates the rms jitter of the locked loop at 5.0 GHz, integrated from 100 kHz to 100 MHz, which the specification's jitter row limits to 5 ps (stretch 4 ps). ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated sensitivities and from device noise densities of ngspice .noise. It is never the jitter of a noiseless run. The model bench runs the budget at its corner after the model run and prints `jitter_ps` (the row model.jitter_ps) and one `jitter_TERM_ps` line for each term. The equations are in model/noise_budget.py and the simulations in benches/noise/.
+The noise budget estimates the rms jitter of the locked loop at 5.0 GHz, integrated from 100 kHz to 100 MHz, which the specification's jitter row limits to 5 ps (stretch 4 ps). ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate from simulated sensitivities and from device noise densities of ngspice .noise. It is never the jitter of a noiseless run. The model bench runs the budget at its corner after the model runs and prints `jitter_ps` (the row model.jitter_ps), one `jitter_TERM_ps` line for each term, `jitter_noise_ps` for the noise terms together and `jitter_deterministic_ps`. The equations are in model/noise_budget.py and the simulations in benches/noise/.
 
-Each term is a one-sided density of the output's time error, taken through the loop's transfer and integrated over the band. The terms are independent, so the total is their root-sum-square. The phase noise at 5.0 GHz is L(f) = (2π f_out)² S_x(f) / 2.
+Each noise term is a one-sided density of the output's time error, taken through the loop's transfer and integrated over the band. The terms are independent, so the noise is their root-sum-square. The phase noise at 5.0 GHz is L(f) = (2π f_out)² S_x(f) / 2.
+
+The loop's own tones are not noise. The model in lock at its worst settled fraction of a fine code shows a deterministic time error (Model bench, Spurs at any offset), and `jitter_ps` is the root-sum-square of the noise and that error, rms from 100 kHz to 100 MHz at the fraction where it is largest. Part of that error is the same sub-LSB rounding that the rounding term counts as noise, so the sum counts it twice and errs high.
 
 ## Loop
 
@@ -12,12 +14,14 @@ The loop is the discrete-time PI loop at the reference rate with one reference c
 |---|---|---|
 | dco | free-running phase noise (W + F/f) / (2πf)² of the DCO | 1 / (1 + L) |
 | tdc | Δ²/12 an edge at the reference rate, Δ the fit's TDC LSB | L / (1 + L) |
-| rounding | s²/12 an edge at the reference rate, s the drift of one fine code in a reference cycle | P / (1 + L) |
+| rounding | (s·u)²·(1/12 + 1/16) an edge at the reference rate, s the drift of one fine code in a reference cycle and u the sub-LSB unit in fine codes | (1 - z⁻¹)² P / (1 + L) |
 | reference | edge noise of the reference buffer's stages | L / (1 + L) |
 | divider | edge noise of the DCO's div buffer and the divider's stages | L / (1 + L) |
 | output | edge noise of the DCO's clk buffer and outdrv at every output edge | 1 |
 
-A white edge noise of variance σ² at rate f_e has the density 2σ²/f_e, and a flicker part adds K_x/f. The rounding step s is N times the slope of the fitted DCO period over four fine codes either side of the code nearest 200 ps, so the rounding error is white frequency noise of one fine LSB.
+A white edge noise of variance σ² at rate f_e has the density 2σ²/f_e, and a flicker part adds K_x/f. The rounding step s is N times the slope of the fitted DCO period over four fine codes either side of the code nearest 200 ps. In lock the PI filter drives the sub-LSB bank and carries the remainder below one unit by second-order error feedback, with a one-bit dither of a quarter unit either way ahead of the quantizer (Logic, PI filter). The fed-back error carries the dither, so its variance is 1/12 + 1/16 units², and it reaches the DCO shaped by (1 - z⁻¹)². u is the fitted bank's span over its 15 steps (dco_sub_weights).
+
+The second-order shaping moves the error to high offsets. The band runs to 100 MHz, 0.4 of the reference rate, where |1 - z⁻¹|² is 3.6, so in this band it leaves about 1.2 times the rms of first-order shaping on the same unit. What it removes are the low-offset tones that a slowly moving remainder makes, which spur_any judges. The unit of a sixth of a code is what shrinks the term.
 
 ## DCO
 
@@ -76,7 +80,7 @@ These sources are not in the budget:
 - the reference source itself, supply noise, and the mismatch of the ring,
 - the images of the sampled loop above half the reference rate.
 
-The loop is linear in every term, so any limit cycle of the quantized loop is not seen.
+The loop is linear in every noise term, so a limit cycle of the quantized loop is not among them. It is seen in the model's deterministic time error, which jitter_ps adds.
 
 ## Tests
 
@@ -84,4 +88,4 @@ tests/test_noise_budget.py holds the known-answer test of review finding R7: a w
 
 ## Fine-code rounding with error feedback
 
-After the runs above, the PI filter was changed so that in lock the fine code carries its fraction from cycle to cycle by first-order error feedback (Logic, PI filter). The rounding error then reaches the DCO as (1 - z^-1) times a white error, and the budget's rounding term passes that high-pass before the loop (model/noise_budget.py, rounding_transfer). tests/test_noise_budget.py holds it against a time-domain loop with the same error feedback, within 5%, and shows plain rounding more than twice as large in the band. The table and the plot above are of this filter.
+Before the sub-LSB bank, the PI filter carried the fine code's fraction from cycle to cycle by first-order error feedback on whole codes, and the rounding term was s²/12 an edge through (1 - z⁻¹)·P / (1 + L). The table above is of that filter, without the deterministic error. tests/test_noise_budget.py holds that transfer against a time-domain loop with the same feedback, within 5%, and the present term against a time-domain loop that rounds to a unit of 1/6.5 code after the quarter-unit dither and feeds the error back in second order, within 5%.
