@@ -37,9 +37,6 @@ FINE_MAX = 127
 SUB_BITS = 4
 SUB_MAX = 15
 
-# the sub-LSB bank's units as designed, 1/6.5 of a fine code each, bit 0 first
-NOMINAL_SUB_WEIGHTS = [1.0 / 6.5, 2.0 / 6.5, 4.0 / 6.5, 8.0 / 6.5]
-
 
 def format_params(values, comments=()):
     lines = [f"# {comment}" for comment in comments]
