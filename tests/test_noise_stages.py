@@ -222,7 +222,8 @@ def test_dco_sums_weight_each_source_by_its_isf():
 def params_values(weights=(1, 2, 4, 8, 16, 32, 64), curvature=0.0):
     fine0 = [180.0 + 10 * band for band in range(32)]
     return {"dco_period_fine0_ps": fine0, "dco_period_fine127_ps": [value + 20.0 for value in fine0],
-            "dco_fine_weights": list(weights), "dco_fine_curvature": curvature}
+            "dco_fine_weights": list(weights), "dco_fine_curvature": curvature,
+            "dco_sub_weights": [1 / 6.5, 2 / 6.5, 4 / 6.5, 8 / 6.5]}
 
 
 def test_operating_point_is_the_code_nearest_5ghz_and_its_local_slope():

@@ -20,6 +20,7 @@ module tb_model_top;
     logic               clk_out;
     logic [4:0]         band;
     logic [6:0]         fine;
+    logic [3:0]         fine_sub;
     logic               dco_en;
     logic [2:0]         p;
     logic [1:0]         s;
@@ -75,6 +76,7 @@ module tb_model_top;
         .clk_out             (clk_out),
         .band                (band),
         .fine                (fine),
+        .fine_sub            (fine_sub),
         .dco_en              (dco_en),
         .p                   (p),
         .s                   (s),
