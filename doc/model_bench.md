@@ -81,7 +81,7 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 
 After the run from reset, the model top is run again from presets at eight settled fractions of a fine code (0.02, 0.05, 0.1, 0.25, 0.5, 0.75, 0.95 and 0.98), each as its own vvp run of benches/model/spur_tb.sv compiled once. A fraction is set by offsetting the model DCO's frequency. Every period of the fit is scaled by one factor, so that the load the loop needs at 5.0 GHz lies at that fraction of the step from the fine code nearest 5.0 GHz (at the band nearest it) to the next code, in the fitted law. The testbench writes RATIO (N = 20), BAND (that band), GAINS (the Kp and Ki that the trim of the run from reset chose) and CTRL with BAND_OVR and GAIN_OVR while rst_n is low, and releases reset. The integrator is left to pull-in. A preset integrator sends the logic straight to tracking with the phase that the divider happens to start at, and the tracking gains did not pull that in within 1,000 cycles. The reference is a steady 250 MHz.
 
-Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 2,048 cycles. Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code.
+Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 2,048 cycles. Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code. It differs from the fraction of the load step wherever the fine code in use has a step other than one code of load (0.914 codes for fine0 and 1.099 for the carry from 71 to 72 at tt), because the sub-LSB bank makes up that difference, and the PI filter's hysteresis chooses which of two fine codes is in use.
 
 The divider edge is every N-th output edge delayed by the divider's fixed delay, so the divider edge less the reference edge samples the output's time error x once a reference cycle. benches/measure/spur.py takes the mean and linear drift out of x, windows the phase 2π·f_out·x with a five-term flat-top window and reads each bin as the level of a phase modulation tone, 20·log10(β/2) dBc. The window reads a tone anywhere between bins within 0.02 dB. `spur_any_dbc` is the largest bin from 100 kHz to 125 MHz over all fractions. 2,048 cycles are 8.2 µs, so a tone below about 0.4 MHz completes fewer than four periods in the record, and its level is read only to a few dB (from 10 dB low to 5 dB high at 100 to 150 kHz, depending on its phase). The deterministic time error of each fraction is the rms of x from 100 kHz to 100 MHz through a Hann window, and `deterministic_rms_ps` is the largest over the fractions. The noise budget adds it to its estimate.
 
@@ -196,3 +196,5 @@ The latency is read by comparing the words that q holds at each rising ref_clk e
 ## Tests
 
 tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, the period from both edges at two duty cycles, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime edge, delay and latency for a capture on either edge, and the fine law of a bank with a light fine0 at bends of 0.012, -0.05 and 0) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways, including retime_edge as a word, and the period of the fine law for binary weights and for a light fine0 with a bend. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
+
+tests/test_measure_spur.py checks the spur measurement with phase modulation of known level: tones on a bin and between bins within 0.5 dB, a factor of 2 in amplitude, the mean and drift left out, the lowest offset read within 0.5 dB (0.4 MHz) and a tone at 150 kHz found but read loosely, the larger of two tones in both orders, a tone outside the band left out, the rms in the band of a tone, of two tones and of white noise, and that a missing, short, garbled, non-finite or slipped record fails. tests/test_model_bench_spurs.py checks that the offset DCO needs the load of each fraction, the operating point, the gains read from the log, the worst fraction in both orders, the status and trace checks, one short spur run of the testbench at the fraction 0.5 and one out of reach, which must fail. tests/test_model_bench_fit.py also recovers known sub-LSB weights at three bends and the pushing of a known ring in both orders and both signs, with the ripple for -40 dBc, and refuses a missing run, a dead bit and unusable pushing runs.
