@@ -45,11 +45,11 @@ def code_sources(name, value, width):
     return "\n".join(lines)
 
 
-def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1.0, temp=None, sub=0,
+def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1.0, temp=None, fine_sub=0,
              dco_offset=0.0):
     """DCO with its real loads (clk into outdrv and the lane, div into presc45 dividing by 4).
     dco_offset moves the DCO's own supply (vdd_dco) alone, in volts."""
-    title = f"model bench dco, band {band} fine {fine} fine_sub {sub}, supply x{supply_scale:g}"
+    title = f"model bench dco, band {band} fine {fine} fine_sub {fine_sub}, supply x{supply_scale:g}"
     if dco_offset:
         title += f", vdd_dco {dco_offset * 1e3:+g} mV"
     if temp is not None:
@@ -68,7 +68,7 @@ Vload vload 0 pwl(0 0 40p {{supply}})
 Vss vss 0 0
 {code_sources("band", band, 5)}
 {code_sources("fine", fine, 7)}
-{code_sources("fine_sub", sub, 4)}
+{code_sources("fine_sub", fine_sub, 4)}
 Ven en_src 0 pwl(0 0 140p 0 160p {{supply}})
 Ren en_src en 1k
 Cen en vss 10f
