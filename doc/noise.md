@@ -65,11 +65,29 @@ The figures come from the model bench at each corner in the whole CI run of comm
 | trim_g, kp, ki | 0.554, 0.298, 0.00452 | 0.521, 0.316, 0.00479 | 0.654, 0.252, 0.00381 | 0.417, 0.396, 0.00600 |
 | noise_cpu_s | 87 | 85 | 96 | 86 |
 
-The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 1.96 ps. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by a few ps a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2, where its LSB is widest.
+The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 1.96 ps. These runs predate the sub-LSB bank and have no deterministic term. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by a few ps a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2, where its LSB is widest.
+
+### With the sub-LSB bank
+
+The whole model bench at tt on commit 6d63eb5 (`python3 benches/model_bench.py --corner tt --out DIR`) gave the figures below, with the fitted sub-LSB unit of 0.1535 fine codes. ss, ff and ss_wire2 were run as block fits only, and their budgets were not run.
+
+| Figure at tt | CI run of 30fc301 | run of 6d63eb5 |
+|---|---|---|
+| jitter_dco_ps | 0.61 | 0.61 |
+| jitter_tdc_ps | 0.67 | 0.67 |
+| jitter_rounding_ps | 1.09 | 0.26 |
+| jitter_reference_ps, jitter_divider_ps, jitter_output_ps | 0.05, 0.09, 0.02 | 0.05, 0.09, 0.01 |
+| jitter_noise_ps | 1.42 | 0.95 |
+| jitter_deterministic_ps (fraction) | not measured | 1.65 (0.75) |
+| jitter_ps | 1.42 | 1.91 |
+| trim_g, kp, ki | 0.554, 0.298, 0.00452 | 0.554, 0.298, 0.00452 |
+| noise_cpu_s | 87 | 82 |
+
+The bank takes the rounding term from 1.09 to 0.26 ps, and the noise from 1.42 to 0.95 ps. The model's deterministic time error in lock is now the largest part of the figure. It comes from a slow limit cycle inside the TDC's zero code (the failure note on the TDC's dead zone), and the figure of 1.91 ps still meets the specification's 5 ps and the 4 ps stretch.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of the model bench at tt in the whole CI run of commit 30fc301, the run of the table's tt column.
+The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of that run at tt. The plot of the CI run of 30fc301 was replaced.
 
 ## Left out
 

@@ -1,8 +1,16 @@
 # Spurs at any offset: a slow limit cycle inside the TDC's zero code
 
-With the sub-LSB bank in the logic, the model in lock still shows tones of -25 to -32 dBc at 0.12 to 1.1 MHz at six of the eight settled fractions, and 1.6 to 1.7 ps rms of deterministic time error. Only the fractions 0.02 and 0.5 reach -56 dBc and 0.25 ps. The row spur_any asks for -40 dBc.
+With the sub-LSB bank in the logic and the DCO, the model in lock still shows tones of -25 to -30 dBc at 0.12 to 0.37 MHz at seven of the eight settled fractions, and up to 1.65 ps rms of deterministic time error. The row spur_any asks for -40 dBc.
 
-The run was the spur part of the model bench (benches/model_bench.py report_spurs) on the committed tt fit, with the nominal sub-LSB weights that the fit then held, the gains Kp = 305/1024 and Ki = 296/65536 of the tt trim in the CI run of 30fc301, on commit 532d840, in 8.1 s of Icarus CPU.
+In the whole model bench at tt on commit 6d63eb5 (`python3 benches/model_bench.py --corner tt --out DIR`), with the fitted sub-LSB weights (a unit of 0.1535 fine codes):
+
+| Fraction of the load step | 0.02 | 0.05 | 0.1 | 0.25 | 0.5 | 0.75 | 0.95 | 0.98 |
+|---|---|---|---|---|---|---|---|---|
+| largest spur (dBc) | -49.8 | -27.7 | -29.7 | -25.6 | -28.9 | -26.3 | -25.7 | -25.5 |
+| at (MHz) | 0.49 | 0.12 | 0.37 | 0.12 | 0.12 | 0.12 | 0.12 | 0.12 |
+| time error, 100 kHz to 100 MHz (ps rms) | 0.28 | 1.56 | 1.35 | 1.58 | 1.18 | 1.65 | 1.57 | 1.61 |
+
+An earlier run of the spur part alone (benches/model_bench.py report_spurs) on the committed tt fit of the time, with the nominal sub-LSB weights, the gains Kp = 305/1024 and Ki = 296/65536 of the tt trim in the CI run of 30fc301, on commit 532d840 before the DCO revision was merged, gave the same picture:
 
 | Fraction of the load step | 0.02 | 0.05 | 0.1 | 0.25 | 0.5 | 0.75 | 0.95 | 0.98 |
 |---|---|---|---|---|---|---|---|---|
@@ -14,7 +22,7 @@ The same runs on the logic before the bank (first-order feedback on whole fine c
 
 ## Cause
 
-The TDC reads zero over a whole LSB (6.9 ps at tt) around zero phase error. With the bank the DCO's frequency can be set finer than the loop can see, so the phase drifts inside the zero code with no correction until it crosses a threshold. The code of ±1 that follows moves the integrator by Ki, which leaves a frequency error of Ki·g TDC LSB a cycle the other way, and the phase drifts back across the zero code. In the trace at the fraction 0.25 the code is 0 for 387 to 707 cycles between single codes of ±1, and the time error swings by about one LSB peak to peak. The cycle's rate, about f_ref·Ki·g/2, is 0.1 to 0.3 MHz. A longer settling of 6,000 cycles gave the same tones at 0.05, 0.25 and 0.75, so it is not a transient. The first-order feedback on whole codes moved the fine code every few cycles, which kept the phase crossing the thresholds. The model has no device noise, and neither does the transistor deck. At the fractions 0.02 and 0.5 the code was 0 in every one of the 2,048 recorded cycles, so there the integrator happened to settle close enough to the needed frequency that the phase did not reach a threshold within the record.
+The TDC reads zero over a whole LSB (6.9 ps at tt) around zero phase error. With the bank the DCO's frequency can be set finer than the loop can see, so the phase drifts inside the zero code with no correction until it crosses a threshold. The code of ±1 that follows moves the integrator by Ki, which leaves a frequency error of Ki·g TDC LSB a cycle the other way, and the phase drifts back across the zero code. In the trace of the earlier run at the fraction 0.25 the code is 0 for 387 to 707 cycles between single codes of ±1, and the time error swings by about one LSB peak to peak. The cycle's rate, about f_ref·Ki·g/2, is 0.1 to 0.3 MHz. A longer settling of 6,000 cycles gave the same tones at 0.05, 0.25 and 0.75, so it is not a transient. The first-order feedback on whole codes moved the fine code every few cycles, which kept the phase crossing the thresholds. The model has no device noise, and neither does the transistor deck. At the fractions 0.02 and 0.5 of the earlier run the code was 0 in every one of the 2,048 recorded cycles, so there the integrator happened to settle close enough to the needed frequency that the phase did not reach a threshold within the record.
 
 ## Fix, not made
 
