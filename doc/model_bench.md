@@ -165,6 +165,24 @@ The model bench was run whole at tt and ss_wire2 on commit 3101077 with the run-
 
 The TDC part now takes about 500 CPU-seconds at every corner, against about 125 s for the 320 ps sweep, because its cycles are twice as long and every threshold is measured from both sides. The block fit as a whole went from about 350 to about 720 CPU-seconds a corner, in the model bench and in the agree bench alike.
 
+### With the sub-LSB bank
+
+The bench was run whole at tt on commit 6d63eb5, the merge of the DCO revision and of the logic's sub-LSB drive (`python3 benches/model_bench.py --corner tt --out DIR`), and as block fits alone at ss, ff and ss_wire2 on the same commit (`--fit-only`), two at a time, with other helpers' runs on the machine. Those fits are the committed tests/cases/model_fit_*.txt. The spurs, transfer and budget were not run at ss, ff and ss_wire2.
+
+| Figure | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| band and fine code nearest 5.0 GHz | 8, 57 | 2, 53 | 19, 58 | 2, 49 |
+| dco_sub_weights (fine codes) | 0.1553 0.3092 0.6138 1.2245 | 0.1601 0.3099 0.6266 1.2403 | 0.1162 0.2541 0.5513 1.1939 | 0.1632 0.3714 0.6558 1.2579 |
+| dco_sub_unit_codes | 0.1535 | 0.1558 | 0.1410 | 0.1632 |
+| dco_pushing_mhz_per_mv (positive: faster with vdd_dco) | 9.344 | 9.464 | 8.505 | 9.494 |
+| ripple_for_40dbc_mv (peak, at 250 MHz) | 0.535 | 0.528 | 0.588 | 0.527 |
+| dco_supply_slope (/V), every supply scaled | -1.8675 | -1.8906 | -1.6963 | -1.8845 |
+| dco_cpu_s, block_cpu_s | 322.6, 987.6 | 321.6, 959.7 | 341.3, 1024.9 | 296.4, 953.5 |
+
+At tt the model locked in 3.626 µs with 10.314 MHz of bandwidth and 0.654 dB of peaking (trim_g 0.5537, kp 0.2979, ki 0.00452, band 8, band step 56). The spur runs gave spur_any_dbc = -25.45 dBc at 0.122 MHz (fraction 0.98), -25.5 to -29.7 dBc at every fraction but 0.02 (-49.8 dBc), and deterministic_rms_ps = 1.65 ps at the fraction 0.75, against the row's -40 dBc (the failure note on the TDC's dead zone). jitter_ps was 1.91 ps (Noise budget). The CPU of the model parts was 55.6 s for the run from reset, 8.1 s for the eight spur runs and 81.8 s for the budget, so the whole bench took 1,133 s of CPU at tt. The four sub-LSB runs and the two pushing runs hold 10.2% of the DCO runs' time steps, about 33 s of the 322.6 s of DCO CPU at tt, and the spur runs add 8 s, about 41 s a corner in all. The DCO runs of the revised cell took 322.6 s against 252 s on commit 6dc099a, which was measured on a loaded machine.
+
+Before the revision, the pushing runs were made once with Bench.measure_pushing on the DCO of commit 4976f7a and the committed fits of the time (band and code from those fits), in a copy of the tree whose dco deck had no sub-LSB bank: 9.289, 9.422, 8.482 and 9.445 MHz/mV at tt, ss, ff and ss_wire2 (0.538, 0.531, 0.590 and 0.529 mV of ripple for -40 dBc), which matches the revised cell within 0.6%.
+
 ## Fault
 
 tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The bench measures the capture edge and the latency from the transistors (retime_edge, retime_latency_cycles) and the model follows them.
