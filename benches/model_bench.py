@@ -25,7 +25,7 @@ import tdc_lsb  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
-from model import agree, analysis, decks, fit, params  # noqa: E402
+from model import agree, analysis, decks, fit, params, spurs  # noqa: E402
 from noise import bench as noise_bench  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -46,12 +46,18 @@ TEMP_RANGE = (-40.0, 125.0)
 FINE_SHAPE_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 127)
 FINE_SHAPE_WINDOW = 4.0e-9
 FINE_SLOPE_SPAN = 4
+SUB_BITS = 4
+
+# supply pushing: vdd_dco alone moved either way at the band and code nearest the target, the
+# codes and loads at vdd; the limit on the ripple is for a tone at the reference rate
+PUSHING_OFFSETS = (-0.01, 0.01)
+RIPPLE_HZ = 250e6
+RIPPLE_SPUR_DBC = -40.0
 
 # divider runs at 5.0 and 5.9 GHz, N = 16; the edge that ends a count is told apart by the two
 DIVIDER_PERIODS = (200e-12, 170e-12)
 DIVIDER_P, DIVIDER_S = 4, 0
 DIVIDER_OUTPUTS = 3.8
-SUB_NOTE = "dco_sub_weights are nominal (1, 2, 4 and 8 units of 1/6.5 code), not measured"
 DIVIDER_MAX_STEP = 4e-12
 
 # tdc sweep: a coarse pass, then passes that halve every bracket, each from below and from above
@@ -115,7 +121,8 @@ class Bench:
 
     # dco
 
-    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW):
+    def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW, sub=0,
+                  dco_offset=0.0):
         """Waveforms of one DCO run; the window holds at least DCO_PERIODS periods of guess."""
         name = name or f"band{band}_fine{fine}"
         # the window starts at the first edge after the settling time and ends on a whole period
@@ -123,7 +130,7 @@ class Bench:
         stop = ENABLE_CROSSING_GUESS + DCO_SETTLE + span + 2.2 * guess + 50e-12
         step = min(DCO_MAX_STEP, guess / 50)
         text = decks.dco_deck(self.header, self.netlist, band, fine, stop, step, f"{name}.txt",
-                              supply_scale, temp)
+                              supply_scale, temp, sub, dco_offset)
         folder = self.run("dco", name, text, stop)
         return read_wrdata(folder / f"{name}.txt")
 
@@ -132,23 +139,47 @@ class Bench:
         edges = rising_edges(waves.time, waves["v(clk)"], supply / 2)
         return fit.steady_period(edges, enable + DCO_SETTLE, DCO_WINDOW, DCO_PERIODS), enable
 
+    def long_period(self, band, fine, guess, name, sub=0, dco_offset=0.0):
+        """Period from a line fit to every clk edge of a 4 ns window."""
+        waves = self.dco_point(band, fine, guess, name=name, window=FINE_SHAPE_WINDOW, sub=sub,
+                               dco_offset=dco_offset)
+        enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
+        rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+        falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
+        return fit.fitted_period(rising, falling, enable + DCO_SETTLE, FINE_SHAPE_WINDOW, DCO_PERIODS)
+
     def measure_fine_law(self, band, guess):
-        """Shares of the fine bits and the bend of the period, from the band nearest the target."""
-        periods = {}
-        for fine in FINE_SHAPE_CODES:
-            waves = self.dco_point(band, fine, guess, name=f"band{band}_fine{fine}_long",
-                                   window=FINE_SHAPE_WINDOW)
-            enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
-            rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
-            falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
-            periods[fine] = fit.fitted_period(rising, falling, enable + DCO_SETTLE, FINE_SHAPE_WINDOW,
-                                              DCO_PERIODS)
+        """Shares of the fine bits, the bend of the period and the weights of the sub-LSB bits,
+        from the band nearest the target."""
+        periods = {fine: self.long_period(band, fine, guess, f"band{band}_fine{fine}_long")
+                   for fine in FINE_SHAPE_CODES}
         weights, curvature = fit.fine_shape(periods)
         print(f"dco_fine_weights = {' '.join(f'{weight:.4f}' for weight in weights)}")
         print(f"dco_fine_curvature = {curvature:.5f}")
-        # the sub-LSB bank is not measured here yet, so its weights are the designed ones
-        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature,
-                "dco_sub_weights": params.NOMINAL_SUB_WEIGHTS}
+
+        # each sub-LSB bit alone at fine 0, read against the same fine 0 and 127 runs
+        sub_periods = {1 << bit: self.long_period(band, 0, guess, f"band{band}_fine0_sub{1 << bit}_long",
+                                                  sub=1 << bit)
+                       for bit in range(SUB_BITS)}
+        sub_weights = fit.sub_weights(periods, sub_periods, curvature, SUB_BITS)
+        print(f"dco_sub_weights = {' '.join(f'{weight:.4f}' for weight in sub_weights)}")
+        print(f"dco_sub_unit_codes = {sum(sub_weights) / ((1 << SUB_BITS) - 1):.4f}")
+        return {"dco_fine_weights": weights, "dco_fine_curvature": curvature, "dco_sub_weights": sub_weights}
+
+    def measure_pushing(self, band, code, guess):
+        """Pushing of vdd_dco alone at the band and code nearest the target, and the ripple at the
+        reference rate whose tone reaches RIPPLE_SPUR_DBC."""
+        periods = [self.long_period(band, code, guess, f"band{band}_fine{code}_vdd_dco{offset * 1e3:+.0f}mV",
+                                    dco_offset=offset)
+                   for offset in PUSHING_OFFSETS]
+        slope = fit.pushing(PUSHING_OFFSETS, periods)
+        ripple = fit.ripple_for_spur(slope, RIPPLE_HZ, RIPPLE_SPUR_DBC)
+        print(f"dco_pushing_code = band {band} fine {code}, vdd_dco {self.vdd:.4f} V "
+              f"{' and '.join(f'{offset * 1e3:+.0f} mV' for offset in PUSHING_OFFSETS)}")
+        print(f"dco_pushing_mhz_per_mv = {slope / 1e9:.4f}")
+        print(f"dco_pushing_sign = {'positive, the DCO speeds up' if slope > 0 else 'negative, the DCO slows'} "
+              f"as vdd_dco rises")
+        print(f"ripple_for_40dbc_mv = {ripple * 1e3:.4f}")
 
     def measure_dco(self):
         table = {}
@@ -195,7 +226,8 @@ class Bench:
         print(f"dco_band_5ghz = {band}")
         print(f"dco_f64_ghz = {1e-9 / nominal:.4f}")
         print(f"dco_lsb_mhz = {(1 / fine0[band] - 1 / fine127[band]) / fit.FINE_MAX / 1e6:.3f}")
-        self.report_fine_slope(result, band)
+        code = self.report_fine_slope(result, band)
+        self.measure_pushing(band, code, 1.0 / TARGET_HZ)
         return result
 
     def report_fine_slope(self, result, band):
@@ -209,6 +241,7 @@ class Bench:
         print(f"dco_fine_5ghz = {code}")
         print(f"dco_fine_slope_ps = {(periods[high] - periods[low]) / (high - low):.4f}")
         print(f"dco_fine_mean_slope_ps = {mean:.4f}")
+        return code
 
     # divider
 
@@ -400,6 +433,10 @@ def model_sources():
     return sources
 
 
+def spur_sources():
+    return [path for path in model_sources() if path.name != "model_tb.sv"] + [ROOT / "benches" / "model" / "spur_tb.sv"]
+
+
 def run_model(folder, params_path, values, amplitude_lsb=AMPLITUDE_LSB, dither_lsb=DITHER_LSB,
               tones=TONES, settle=SETTLE_CYCLES, measure=MEASURE_CYCLES):
     folder = pathlib.Path(folder)
@@ -466,6 +503,27 @@ def report_model(returncode, log, trace, transfer):
     return problems, True
 
 
+def report_spurs(folder, values, log):
+    """The model top from presets at every settled fraction; prints the figures and returns the
+    problems met and the rms time error of the worst fraction in s."""
+    image = spurs.compile_bench(folder, spur_sources(), ROOT / "rtl")
+    kp, ki = spurs.gain_codes(log)
+    results, problems = spurs.measure(image, folder, values, kp, ki)
+    for fraction, result in results.items():
+        print(f"spur at fraction {fraction:.2f}: {result['level_dbc']:.2f} dBc at {result['offset_hz'] / 1e6:.3f} MHz, "
+              f"settled fraction {result['settled']:.4f}, time error {result['rms_s'] * 1e12:.3f} ps rms, "
+              f"period scale {result['scale']:.6f}")
+    spur_fraction, rms_fraction = spurs.worst(results)
+    print(f"spur_any_fraction = {spur_fraction:.2f}")
+    print(f"spur_any_offset_mhz = {results[spur_fraction]['offset_hz'] / 1e6:.3f}")
+    print(f"spur_any_dbc = {results[spur_fraction]['level_dbc']:.2f}")
+    print(f"deterministic_fraction = {rms_fraction:.2f}")
+    print(f"deterministic_rms_ps = {results[rms_fraction]['rms_s'] * 1e12:.4f}")
+    print(f"spur_cpu_s = {sum(result['cpu_s'] for result in results.values()):.1f}")
+    sys.stdout.flush()
+    return problems, results[rms_fraction]["rms_s"]
+
+
 def environment(args):
     if args.corner:
         if not args.out:
@@ -508,7 +566,7 @@ def main(argv=None):
         def fit_blocks(narrowed):
             bench = Bench(header, netlist, folder, vdd, temp, corner)
             values = bench.measure(FIT_WORKERS, narrowed)
-            comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}", SUB_NOTE]
+            comment = [f"fitted by benches/model_bench.py --agree at corner {corner} in {folder}"]
             params_path.write_text(params.format_params(values, comment))
             print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
             return values, params_path
@@ -524,7 +582,7 @@ def main(argv=None):
     else:
         bench = Bench(header, netlist, folder, vdd, temp, corner)
         values = bench.measure()
-        comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}", SUB_NOTE]
+        comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}"]
         params_path.write_text(params.format_params(values, comment))
         print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
         for key in ("dco_supply_slope", "dco_temp_slope", "dco_start_cycles", "divider_delay_ps",
@@ -541,7 +599,9 @@ def main(argv=None):
     print(f"amplitude_ps = {amplitude:.3f}")
     problems, locked = report_model(returncode, log, trace, transfer)
     if locked:
-        noise_bench.report(header, netlist, folder / "noise", vdd, values, log)
+        found, deterministic = report_spurs(folder / "spurs", values, log)
+        problems += found
+        noise_bench.report(header, netlist, folder / "noise", vdd, values, log, deterministic)
     for problem in problems:
         print(f"model: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -10,7 +10,9 @@ Each block run is a deck of its own, written by the script into a folder under $
 |---|---|---|---|
 | dco_period_fine0_ps, dco_period_fine127_ps | 64 runs, every band at fine 0 and 127 | codes through 1 kΩ and 10 fF, enable with a 20 ps edge; clk into outdrv and the lane (200 fF × cscale, 1 fF × wscale), div into presc45 dividing by 4 | mean period of clk over whole periods in a window of at least 1 ns and 3 periods that starts 2 ns after en crosses mid-supply |
 | dco_fine_weights, dco_fine_curvature | 9 runs of the band nearest 5.0 GHz, at fine 0, 1, 2, 4, 8, 16, 32, 64 and 127 | as above | period in a 4 ns window that starts 2 ns after en crosses mid-supply, the mean of the least-squares slopes of the rising and of the falling clk crossings against their number; then the fit below |
+| dco_sub_weights | the band nearest 5.0 GHz at fine 0 with each sub-LSB bit alone (fine_sub 1, 2, 4 and 8) | as above | period in a 4 ns window from a line fit to every clk edge, read against the fine law's runs at fine 0 and 127 (see Sub-LSB bank) |
 | dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
+| (printed only) dco_pushing_mhz_per_mv, ripple_for_40dbc_mv | the band and fine code nearest 5.0 GHz, vdd_dco 10 mV below and above vdd | as above, with vdd_dco alone moved and the codes, enable and loads at vdd | slope of frequency against vdd_dco from 4 ns line-fitted periods (see Supply pushing) |
 | dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
@@ -38,6 +40,14 @@ The law was checked against DCO runs made outside the bench with the bench's own
 | slope over 4 codes either side, fitted law against the transistors | +0.6% | +0.2% | +0.4% |
 
 The steps into odd codes are short and the carries long because fine0 has 5 fins where the other bits have 5.5 a code, and the weights of the tt fit lie within 0.03 codes of the fin shares (5, 11, 22, 44, 88, 176 and 352 of 698). The transistor periods of the check have about 1% of noise on a single step. The straight line already matches the slope over several codes within 1%, so the fitted law changes the single steps and leaves the trimmed g nearly as it was (trim_bench.model_g at band 8 of the tt fit gives 0.4706, and 0.4712 with binary weights and no bend).
+
+### Sub-LSB bank
+
+Each bit of the sub-LSB bank is read the way a fine bit is. The run at fine 0 with one sub bit set gives y = (T(sub) - T(0)) / (T(127) - T(0)), and its load share a solves y = a + q·a·(1 - a) with the bend q of the fine law. The weight of the bit in fine codes is 127·a, which is what the DCO model adds to the fine code's own load. The four runs add 24 ns of simulated time. The fit fails on a missing run, and on a bit that does not slow the ring or alone slows it as much as the whole fine bank. `dco_sub_unit_codes` is the bank's span over its 15 steps. The bank's DNL is the dco bench's figure and is not judged here.
+
+### Supply pushing
+
+The DCO has a supply of its own (vdd_dco) in the analog top, so its pushing is measured with that supply alone moved. Two runs at the band and fine code nearest 5.0 GHz (the code of `dco_fine_5ghz`) set vdd_dco 10 mV below and above the corner's supply, while the code sources, the enable, outdrv and the prescaler stay at the corner's supply. `dco_pushing_mhz_per_mv` is the slope of frequency against vdd_dco, positive when the ring speeds up as its supply rises. A ripple of amplitude A at f_r outside the loop's bandwidth modulates the frequency by K·A and gives two sidebands of 20·log10(K·A / (2·f_r)) dBc, so `ripple_for_40dbc_mv` = 2·f_r·10^(-40/20) / |K| is the peak ripple at f_r = 250 MHz that keeps the tone at -40 dBc. These two figures are printed only and are not in the parameter file. The model's dco_supply_slope is still fitted from the runs with every supply scaled together, which is what the model's vdd input stands for.
 
 ### Divider and TDC
 
@@ -67,6 +77,14 @@ bandwidth_mhz is the first offset at which |H| falls below -3 dB, interpolated i
 
 The bench fails when a simulation fails, when vvp exits non-zero, when any model assertion fired (model_errors or an error line in the log), or when lock_lost is set at the end of the run.
 
+## Spurs at any offset
+
+After the run from reset, the model top is run again from presets at eight settled fractions of a fine code (0.02, 0.05, 0.1, 0.25, 0.5, 0.75, 0.95 and 0.98), each as its own vvp run of benches/model/spur_tb.sv compiled once. A fraction is set by offsetting the model DCO's frequency. Every period of the fit is scaled by one factor, so that the load the loop needs at 5.0 GHz lies at that fraction of the step from the fine code nearest 5.0 GHz (at the band nearest it) to the next code, in the fitted law. The testbench writes RATIO (N = 20), BAND (that band), GAINS (the Kp and Ki that the trim of the run from reset chose) and CTRL with BAND_OVR and GAIN_OVR while rst_n is low, and releases reset. The integrator is left to pull-in. A preset integrator sends the logic straight to tracking with the phase that the divider happens to start at, and the tracking gains did not pull that in within 1,000 cycles. The reference is a steady 250 MHz.
+
+Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 2,048 cycles. Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code. It differs from the fraction of the load step wherever the fine code in use has a step other than one code of load (0.914 codes for fine0 and 1.099 for the carry from 71 to 72 at tt), because the sub-LSB bank makes up that difference, and the PI filter's hysteresis chooses which of two fine codes is in use.
+
+The divider edge is every N-th output edge delayed by the divider's fixed delay, so the divider edge less the reference edge samples the output's time error x once a reference cycle. benches/measure/spur.py takes the mean and linear drift out of x, windows the phase 2π·f_out·x with a five-term flat-top window and reads each bin as the level of a phase modulation tone, 20·log10(β/2) dBc. The window reads a tone anywhere between bins within 0.02 dB. `spur_any_dbc` is the largest bin from 100 kHz to 125 MHz over all fractions. 2,048 cycles are 8.2 µs, so a tone below about 0.4 MHz completes fewer than four periods in the record, and its level is read only to a few dB (from 10 dB low to 5 dB high at 100 to 150 kHz, depending on its phase). The deterministic time error of each fraction is the rms of x from 100 kHz to 100 MHz through a Hann window, and `deterministic_rms_ps` is the largest over the fractions. The noise budget adds it to its estimate.
+
 ## Figures
 
 | Figure | Meaning |
@@ -83,7 +101,11 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
-| *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s | time of each part |
+| dco_sub_weights, dco_sub_unit_codes | fitted weights of the sub-LSB bits in fine codes, and the bank's span over 15 |
+| dco_pushing_mhz_per_mv, dco_pushing_sign, ripple_for_40dbc_mv | pushing of vdd_dco alone at the band and code nearest 5.0 GHz, and the peak ripple at 250 MHz that gives a -40 dBc tone |
+| spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction |
+| deterministic_rms_ps, deterministic_fraction | largest rms time error of the model in lock from 100 kHz to 100 MHz over the fractions, and its fraction |
+| *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s, spur_cpu_s | time of each part |
 
 ## Results
 
@@ -143,6 +165,24 @@ The model bench was run whole at tt and ss_wire2 on commit 3101077 with the run-
 
 The TDC part now takes about 500 CPU-seconds at every corner, against about 125 s for the 320 ps sweep, because its cycles are twice as long and every threshold is measured from both sides. The block fit as a whole went from about 350 to about 720 CPU-seconds a corner, in the model bench and in the agree bench alike.
 
+### With the sub-LSB bank
+
+The bench was run whole at tt on commit 6d63eb5, the merge of the DCO revision and of the logic's sub-LSB drive (`python3 benches/model_bench.py --corner tt --out DIR`), and as block fits alone at ss, ff and ss_wire2 on the same commit (`--fit-only`), two at a time, with other helpers' runs on the machine. Those fits are the committed tests/cases/model_fit_*.txt. The spurs, transfer and budget were not run at ss, ff and ss_wire2.
+
+| Figure | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| band and fine code nearest 5.0 GHz | 8, 57 | 2, 53 | 19, 58 | 2, 49 |
+| dco_sub_weights (fine codes) | 0.1553 0.3092 0.6138 1.2245 | 0.1601 0.3099 0.6266 1.2403 | 0.1162 0.2541 0.5513 1.1939 | 0.1632 0.3714 0.6558 1.2579 |
+| dco_sub_unit_codes | 0.1535 | 0.1558 | 0.1410 | 0.1632 |
+| dco_pushing_mhz_per_mv (positive: faster with vdd_dco) | 9.344 | 9.464 | 8.505 | 9.494 |
+| ripple_for_40dbc_mv (peak, at 250 MHz) | 0.535 | 0.528 | 0.588 | 0.527 |
+| dco_supply_slope (/V), every supply scaled | -1.8675 | -1.8906 | -1.6963 | -1.8845 |
+| dco_cpu_s, block_cpu_s | 322.6, 987.6 | 321.6, 959.7 | 341.3, 1024.9 | 296.4, 953.5 |
+
+At tt the model locked in 3.626 µs with 10.314 MHz of bandwidth and 0.654 dB of peaking (trim_g 0.5537, kp 0.2979, ki 0.00452, band 8, band step 56). The spur runs gave spur_any_dbc = -25.45 dBc at 0.122 MHz (fraction 0.98), -25.5 to -29.7 dBc at every fraction but 0.02 (-49.8 dBc), and deterministic_rms_ps = 1.65 ps at the fraction 0.75, against the row's -40 dBc (the failure note on the TDC's dead zone). jitter_ps was 1.91 ps (Noise budget). The CPU of the model parts was 55.6 s for the run from reset, 8.1 s for the eight spur runs and 81.8 s for the budget, so the whole bench took 1,133 s of CPU at tt. The four sub-LSB runs and the two pushing runs hold 10.2% of the DCO runs' time steps, about 33 s of the 322.6 s of DCO CPU at tt, and the spur runs add 8 s, about 41 s a corner in all. The DCO runs of the revised cell took 322.6 s against 252 s on commit 6dc099a, which was measured on a loaded machine.
+
+Before the revision, the pushing runs were made once with Bench.measure_pushing on the DCO of commit 4976f7a and the committed fits of the time (band and code from those fits), in a copy of the tree whose dco deck had no sub-LSB bank: 9.289, 9.422, 8.482 and 9.445 MHz/mV at tt, ss, ff and ss_wire2 (0.538, 0.531, 0.590 and 0.529 mV of ripple for -40 dBc), which matches the revised cell within 0.6%.
+
 ## Fault
 
 tests/faults/retime_rising_edge.patch connects the two outputs of the retime clock buffer in design/retime.spice the wrong way round, so the retiming flops capture on the rising edge of ref_clk. The TDC has not yet updated at that edge, so the flops take the word of the cycle before, and the logic reads every word one reference cycle later. The bench measures the capture edge and the latency from the transistors (retime_edge, retime_latency_cycles) and the model follows them.
@@ -174,3 +214,5 @@ The latency is read by comparing the words that q holds at each rising ref_clk e
 ## Tests
 
 tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, the period from both edges at two duty cycles, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime edge, delay and latency for a capture on either edge, and the fine law of a bank with a light fine0 at bends of 0.012, -0.05 and 0) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways, including retime_edge as a word, and the period of the fine law for binary weights and for a light fine0 with a bend. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
+
+tests/test_measure_spur.py checks the spur measurement with phase modulation of known level: tones on a bin and between bins within 0.5 dB, a factor of 2 in amplitude, the mean and drift left out, the lowest offset read within 0.5 dB (0.4 MHz) and a tone at 150 kHz found but read loosely, the larger of two tones in both orders, a tone outside the band left out, the rms in the band of a tone, of two tones and of white noise, and that a missing, short, garbled, non-finite or slipped record fails. tests/test_model_bench_spurs.py checks that the offset DCO needs the load of each fraction, the operating point, the gains read from the log, the worst fraction in both orders, the status and trace checks, one short spur run of the testbench at the fraction 0.5 and one out of reach, which must fail. tests/test_model_bench_fit.py also recovers known sub-LSB weights at three bends and the pushing of a known ring in both orders and both signs, with the ripple for -40 dBc, and refuses a missing run, a dead bit and unusable pushing runs.

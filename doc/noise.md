@@ -1,8 +1,10 @@
 # Noise budget
 
-The noise budget estimates the rms jitter of the locked loop at 5.0 GHz, integrated from 100 kHz to 100 MHz, which the specification's jitter row limits to 5 ps (stretch 4 ps). ngspice has no periodic noise analysis and its devices are silent in a transient, so every figure here is an estimate from simulated sensitivities and from device noise densities of ngspice .noise. It is never the jitter of a noiseless run. The model bench runs the budget at its corner after the model run and prints `jitter_ps` (the row model.jitter_ps) and one `jitter_TERM_ps` line for each term. The equations are in model/noise_budget.py and the simulations in benches/noise/.
+The noise budget estimates the rms jitter of the locked loop at 5.0 GHz, integrated from 100 kHz to 100 MHz, which the specification's jitter row limits to 5 ps (stretch 4 ps). ngspice has no periodic noise analysis and its devices are silent in a transient, so every noise figure here is an estimate from simulated sensitivities and from device noise densities of ngspice .noise. It is never the jitter of a noiseless run. The model bench runs the budget at its corner after the model runs and prints `jitter_ps` (the row model.jitter_ps), one `jitter_TERM_ps` line for each term, `jitter_noise_ps` for the noise terms together and `jitter_deterministic_ps`. The equations are in model/noise_budget.py and the simulations in benches/noise/.
 
-Each term is a one-sided density of the output's time error, taken through the loop's transfer and integrated over the band. The terms are independent, so the total is their root-sum-square. The phase noise at 5.0 GHz is L(f) = (2π f_out)² S_x(f) / 2.
+Each noise term is a one-sided density of the output's time error, taken through the loop's transfer and integrated over the band. The terms are independent, so the noise is their root-sum-square. The phase noise at 5.0 GHz is L(f) = (2π f_out)² S_x(f) / 2.
+
+The loop's own tones are not noise. The model in lock at its worst settled fraction of a fine code shows a deterministic time error (Model bench, Spurs at any offset), and `jitter_ps` is the root-sum-square of the noise and that error, rms from 100 kHz to 100 MHz at the fraction where it is largest. Part of that error is the same sub-LSB rounding that the rounding term counts as noise, so the sum counts it twice and errs high.
 
 ## Loop
 
@@ -12,12 +14,14 @@ The loop is the discrete-time PI loop at the reference rate with one reference c
 |---|---|---|
 | dco | free-running phase noise (W + F/f) / (2πf)² of the DCO | 1 / (1 + L) |
 | tdc | Δ²/12 an edge at the reference rate, Δ the fit's TDC LSB | L / (1 + L) |
-| rounding | s²/12 an edge at the reference rate, s the drift of one fine code in a reference cycle | P / (1 + L) |
+| rounding | (s·u)²·(1/12 + 1/16) an edge at the reference rate, s the drift of one fine code in a reference cycle and u the sub-LSB unit in fine codes | (1 - z⁻¹)² P / (1 + L) |
 | reference | edge noise of the reference buffer's stages | L / (1 + L) |
 | divider | edge noise of the DCO's div buffer and the divider's stages | L / (1 + L) |
 | output | edge noise of the DCO's clk buffer and outdrv at every output edge | 1 |
 
-A white edge noise of variance σ² at rate f_e has the density 2σ²/f_e, and a flicker part adds K_x/f. The rounding step s is N times the slope of the fitted DCO period over four fine codes either side of the code nearest 200 ps, so the rounding error is white frequency noise of one fine LSB.
+A white edge noise of variance σ² at rate f_e has the density 2σ²/f_e, and a flicker part adds K_x/f. The rounding step s is N times the slope of the fitted DCO period over four fine codes either side of the code nearest 200 ps. In lock the PI filter drives the sub-LSB bank and carries the remainder below one unit by second-order error feedback, with a one-bit dither of a quarter unit either way ahead of the quantizer (Logic, PI filter). The fed-back error carries the dither, so its variance is 1/12 + 1/16 units², and it reaches the DCO shaped by (1 - z⁻¹)². u is the fitted bank's span over its 15 steps (dco_sub_weights).
+
+The second-order shaping moves the error to high offsets. The band runs to 100 MHz, 0.4 of the reference rate, where |1 - z⁻¹|² is 3.6, so in this band it leaves about 1.2 times the rms of first-order shaping on the same unit. What it removes are the low-offset tones that a slowly moving remainder makes, which spur_any judges. The unit of a sixth of a code is what shrinks the term.
 
 ## DCO
 
@@ -61,11 +65,29 @@ The figures come from the model bench at each corner in the whole CI run of comm
 | trim_g, kp, ki | 0.554, 0.298, 0.00452 | 0.521, 0.316, 0.00479 | 0.654, 0.252, 0.00381 | 0.417, 0.396, 0.00600 |
 | noise_cpu_s | 87 | 85 | 96 | 86 |
 
-The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 1.96 ps. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by a few ps a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2, where its LSB is widest.
+The estimate meets the specification's 5 ps and the 4 ps stretch at every corner, and the worst corner is ss_wire2 at 1.96 ps. These runs predate the sub-LSB bank and have no deterministic term. Fine-code rounding dominates everywhere, because one fine code drifts the output edge by a few ps a reference cycle and the loop passes that drift up to its bandwidth. The DCO and the TDC come next and are about equal, the TDC being largest at ss_wire2, where its LSB is widest.
+
+### With the sub-LSB bank
+
+The whole model bench at tt on commit 6d63eb5 (`python3 benches/model_bench.py --corner tt --out DIR`) gave the figures below, with the fitted sub-LSB unit of 0.1535 fine codes. ss, ff and ss_wire2 were run as block fits only, and their budgets were not run.
+
+| Figure at tt | CI run of 30fc301 | run of 6d63eb5 |
+|---|---|---|
+| jitter_dco_ps | 0.61 | 0.61 |
+| jitter_tdc_ps | 0.67 | 0.67 |
+| jitter_rounding_ps | 1.09 | 0.26 |
+| jitter_reference_ps, jitter_divider_ps, jitter_output_ps | 0.05, 0.09, 0.02 | 0.05, 0.09, 0.01 |
+| jitter_noise_ps | 1.42 | 0.95 |
+| jitter_deterministic_ps (fraction) | not measured | 1.65 (0.75) |
+| jitter_ps | 1.42 | 1.91 |
+| trim_g, kp, ki | 0.554, 0.298, 0.00452 | 0.554, 0.298, 0.00452 |
+| noise_cpu_s | 87 | 82 |
+
+The bank takes the rounding term from 1.09 to 0.26 ps, and the noise from 1.42 to 0.95 ps. The model's deterministic time error in lock is now the largest part of the figure. It comes from a slow limit cycle inside the TDC's zero code (the failure note on the TDC's dead zone), and the figure of 1.91 ps still meets the specification's 5 ps and the 4 ps stretch.
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of the model bench at tt in the whole CI run of commit 30fc301, the run of the table's tt column.
+The plot is made by `python3 benches/plot_phase_noise.py DIR/noise/noise_budget.txt --run "..."` from the budget file of that run at tt. The plot of the CI run of 30fc301 was replaced.
 
 ## Left out
 
@@ -76,7 +98,7 @@ These sources are not in the budget:
 - the reference source itself, supply noise, and the mismatch of the ring,
 - the images of the sampled loop above half the reference rate.
 
-The loop is linear in every term, so any limit cycle of the quantized loop is not seen.
+The loop is linear in every noise term, so a limit cycle of the quantized loop is not among them. It is seen in the model's deterministic time error, which jitter_ps adds.
 
 ## Tests
 
@@ -84,4 +106,4 @@ tests/test_noise_budget.py holds the known-answer test of review finding R7: a w
 
 ## Fine-code rounding with error feedback
 
-After the runs above, the PI filter was changed so that in lock the fine code carries its fraction from cycle to cycle by first-order error feedback (Logic, PI filter). The rounding error then reaches the DCO as (1 - z^-1) times a white error, and the budget's rounding term passes that high-pass before the loop (model/noise_budget.py, rounding_transfer). tests/test_noise_budget.py holds it against a time-domain loop with the same error feedback, within 5%, and shows plain rounding more than twice as large in the band. The table and the plot above are of this filter.
+Before the sub-LSB bank, the PI filter carried the fine code's fraction from cycle to cycle by first-order error feedback on whole codes, and the rounding term was s²/12 an edge through (1 - z⁻¹)·P / (1 + L). The table above is of that filter, without the deterministic error. tests/test_noise_budget.py holds that transfer against a time-domain loop with the same feedback, within 5%, and the present term against a time-domain loop that rounds to a unit of 1/6.5 code after the quarter-unit dither and feeds the error back in second order, within 5%.
