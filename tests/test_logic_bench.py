@@ -105,9 +105,10 @@ def test_make_target_passes(target):
 
 
 SHARED_BUGS = [
-    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * code;",
-     "assign proportional = -($signed({1'b0, kp}) * code);"),
-    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * code;", "assign step = $signed({1'b0, ki}) * code * 2;"),
+    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * error_half;",
+     "assign proportional = -($signed({1'b0, kp}) * error_half);"),
+    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * error_half;",
+     "assign step = $signed({1'b0, ki}) * error_half * 2;"),
     ("tdc_decode.sv", "code = early ? 5'sd8 : -5'sd8;", "code = 5'sd8;"),
     ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
 ]

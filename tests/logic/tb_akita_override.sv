@@ -130,15 +130,19 @@ module tb_akita_override;
         return fine + fine_sub / 6.5;
     endfunction
 
-    // the filter's sum before the integrator moves. The bank's error feedback swings about 3 units round
-    // it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
-    task automatic model_step(input int value);
-        model_target = model_integrator + (kp_value / 1024.0) * value;
+    // the filter's sum before the integrator moves, with the error moved half a code towards early's side
+    // as it is while the bank runs. The bank's error feedback swings about 3 units round it, and at either
+    // end of the fine range the bank can carry the sum 16.25 units past fine.
+    task automatic model_step(input int value, input bit early_bit);
+        real error;
+
+        error = value + (early_bit ? 0.5 : -0.5);
+        model_target = model_integrator + (kp_value / 1024.0) * error;
         if (model_target < 0.0)
             model_target = 0.0;
         if (model_target > 127.0 + 16.25 / 6.5)
             model_target = 127.0 + 16.25 / 6.5;
-        model_integrator = model_integrator + (ki_value / 65536.0) * value;
+        model_integrator = model_integrator + (ki_value / 65536.0) * error;
         if (model_integrator < 0.0)
             model_integrator = 0.0;
         if (model_integrator > 127.0)
@@ -146,9 +150,14 @@ module tb_akita_override;
     endtask
 
     task automatic tracked_cycle(input int value, input string what);
-        present(word_for(value));
+        tracked_word(value, value >= 0, what);
+    endtask
+
+    // a code inside the range with early either way, as code 0 reads on either side of early's threshold
+    task automatic tracked_word(input int value, input bit early_bit, input string what);
+        present(value > -8 && value < 8 ? {early_bit, thermometer(value + 8)} : word_for(value));
         @(posedge ref_clk);
-        model_step(value);
+        model_step(value, value > -8 && value < 8 ? early_bit : value >= 0);
         #0.1;
         check($abs(effective() - model_target) <= 4.0 / 6.5,
               $sformatf("%s: fine %0d sub %0d, model %.4f", what, fine, fine_sub, model_target));
@@ -172,13 +181,13 @@ module tb_akita_override;
         start_from(70.0 + fraction, 676, 0);
         held_edge(0);
         for (int n = 0; n < 4; n++)
-            tracked_cycle(0, what);
+            tracked_word(0, n % 2, what);
         fine_first = fine;
         total = 0.0;
         sub_low = 15;
         sub_high = 0;
         for (int n = 0; n < 256; n++) begin
-            tracked_cycle(0, what);
+            tracked_word(0, n % 2, what);
             check(fine == fine_first, $sformatf("%s: fine moved from %0d to %0d", what, fine_first, fine));
             total += effective();
             sub_low = fine_sub < sub_low ? fine_sub : sub_low;
@@ -294,14 +303,14 @@ module tb_akita_override;
         #0.1;
         check(effective() > code_before + 2.0,
               $sformatf("positive code did not raise the code (%.3f to %.3f)", code_before, effective()));
-        model_step(5);
+        model_step(5, 1'b1);
         code_before = effective();
         present(word_for(-5));
         @(posedge ref_clk);
         #0.1;
         check(effective() < code_before - 2.0,
               $sformatf("negative code did not lower the code (%.3f to %.3f)", code_before, effective()));
-        model_step(-5);
+        model_step(-5, 1'b0);
 
         // the bank in lock at fractions near either end of a code and in the middle
         settled(0.02);
@@ -344,7 +353,7 @@ module tb_akita_override;
         present({1'b0, 16'hffff});
         @(posedge ref_clk);
         #0.1;
-        check(code == -5'sd8 && $abs(effective() - (64.0 - 8.0 * 676.0 / 1024.0)) <= 4.0 / 6.5,
+        check(code == -5'sd8 && $abs(effective() - (64.0 - 8.5 * 676.0 / 1024.0)) <= 4.0 / 6.5,
               $sformatf("full line, late edge: code %0d fine %0d sub %0d", code, fine, fine_sub));
 
         // a second reset mid-run
