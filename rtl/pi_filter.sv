@@ -37,11 +37,12 @@ module pi_filter (
     localparam logic [14:0] LFSR_SEED = 15'h4a5d;
 
     logic signed [5:0]  error_half;
-    logic signed [18:0] proportional;
-    logic signed [18:0] step;
-    logic signed [26:0] accumulated_half;
-    logic               integrator_half;
-    logic               integrator_half_next;
+    logic signed [6:0]  error_quarter;
+    logic signed [19:0] proportional;
+    logic signed [19:0] step;
+    logic signed [27:0] accumulated_quarter;
+    logic [1:0]         integrator_quarter;
+    logic [1:0]         integrator_quarter_next;
     logic signed [25:0] base;
     logic signed [25:0] sum;
     logic signed [25:0] target;
@@ -74,21 +75,23 @@ module pi_filter (
     logic signed [13:0] error_next;
     logic [14:0]        lfsr;
 
-    // error in half codes. In the bank's states every code is moved half a code towards the side of early,
-    // so code 0 splits into -1/2 and +1/2 and the phase can't rest inside it with no correction.
-    // Wherever early's threshold lies, the only sign change is a step from -1/2 to +1/2.
+    // in the bank's states every code is moved half a code towards the side of early, so code 0 splits
+    // into -1/2 and +1/2 and the phase can't rest inside it with no correction. Wherever early's threshold
+    // lies, the only sign change is then a step from -1/2 to +1/2, and those two levels are halved to
+    // +-1/4, which halves the limit cycle that the step leaves in lock.
     assign error_half = bank ? (6'(code) <<< 1) + (early ? 6'sd1 : -6'sd1) : 6'(code) <<< 1;
+    assign error_quarter = (error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) : 7'(error_half) <<< 1;
 
-    // kp carries 10 fraction bits and ki 16, one more each in the products, and the integrator 16 with
-    // a 17th kept inside
-    assign proportional = $signed({1'b0, kp}) * error_half;
-    assign step = $signed({1'b0, ki}) * error_half;
+    // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with
+    // two more kept inside
+    assign proportional = $signed({1'b0, kp}) * error_quarter;
+    assign step = $signed({1'b0, ki}) * error_quarter;
 
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
-    assign sum = base + (26'(proportional) <<< (FRACTION - 11));
-    assign accumulated_half = $signed({base, integrator_half}) + 27'(step);
-    assign accumulated = accumulated_half >>> 1;
+    assign sum = base + (26'(proportional) <<< (FRACTION - 12));
+    assign accumulated_quarter = $signed({base, integrator_quarter}) + 28'(step);
+    assign accumulated = accumulated_quarter >>> 2;
     assign target = hold ? base : sum;
 
     // without the bank the fraction is rounded, and a held loop (trim ramps, band-step readings) spreads
@@ -133,7 +136,7 @@ module pi_filter (
     assign integrator_next = (accumulated < 0) ? '0
                            : (accumulated > $signed({3'b000, INTEGRATOR_MAX})) ? INTEGRATOR_MAX
                            : 23'(accumulated);
-    assign integrator_half_next = (accumulated < 0 || integrator_next == INTEGRATOR_MAX) ? 1'b0 : accumulated_half[0];
+    assign integrator_quarter_next = (accumulated < 0 || integrator_next == INTEGRATOR_MAX) ? 2'd0 : accumulated_quarter[1:0];
 
     // round half up, and the top code stays 127
     assign preset_fine = (preset >= INTEGRATOR_MAX) ? 7'd127
@@ -181,17 +184,17 @@ module pi_filter (
         if (!rst_n) begin
             fine <= 7'd64;
             integrator <= INTEGRATOR_RESET;
-            integrator_half <= 1'b0;
+            integrator_quarter <= 2'd0;
         end else if (load) begin
             fine <= preset_fine;
             integrator <= (preset > INTEGRATOR_MAX) ? INTEGRATOR_MAX : preset;
-            integrator_half <= 1'b0;
+            integrator_quarter <= 2'd0;
         end else if (run && hold) begin
             fine <= fine_next;
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;
-            integrator_half <= integrator_half_next;
+            integrator_quarter <= integrator_quarter_next;
         end
     end
 

@@ -105,10 +105,10 @@ def test_make_target_passes(target):
 
 
 SHARED_BUGS = [
-    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * error_half;",
-     "assign proportional = -($signed({1'b0, kp}) * error_half);"),
-    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * error_half;",
-     "assign step = $signed({1'b0, ki}) * error_half * 2;"),
+    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * error_quarter;",
+     "assign proportional = -($signed({1'b0, kp}) * error_quarter);"),
+    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * error_quarter;",
+     "assign step = $signed({1'b0, ki}) * error_quarter * 2;"),
     ("tdc_decode.sv", "code = early ? 5'sd8 : -5'sd8;", "code = 5'sd8;"),
     ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
 ]
@@ -125,6 +125,10 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
          "assign run = !load && (state == START || state == PULLIN"),
         ("akita_logic.sv", "kp = gain_override ? kp_value : kp_trim;", "kp = KP_ACQUIRE;"),
         ("akita_logic.sv", "p <= ratio_p;", "p <= 3'd5;"),
+        ("pi_filter.sv", "(early ? 6'sd1 : -6'sd1)", "(early ? -6'sd1 : 6'sd1)"),
+        ("pi_filter.sv", "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half)",
+         "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) <<< 1"),
+        ("pi_filter.sv", "assign error_half = bank ?", "assign error_half = 1'b0 ?"),
         pytest.param(
             "akita_logic.sv", "if (presets && state != IDLE && !based && div_count != '0)",
             "if (presets && state != IDLE && !based)",
@@ -133,6 +137,7 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
                                     "costs one slip and the override bench no longer sees it")),
     ],
     ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored",
+                      "early-side-swapped", "inner-levels-not-halved", "code-zero-unsplit",
                       "baseline-before-divider"],
 )
 def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):

@@ -131,12 +131,14 @@ module tb_akita_override;
     endfunction
 
     // the filter's sum before the integrator moves, with the error moved half a code towards early's side
-    // as it is while the bank runs. The bank's error feedback swings about 3 units round it, and at either
-    // end of the fine range the bank can carry the sum 16.25 units past fine.
+    // and the levels of +-1/2 halved, as while the bank runs. The bank's error feedback swings about 3 units
+    // round it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
     task automatic model_step(input int value, input bit early_bit);
         real error;
 
         error = value + (early_bit ? 0.5 : -0.5);
+        if (error == 0.5 || error == -0.5)
+            error = error / 2.0;
         model_target = model_integrator + (kp_value / 1024.0) * error;
         if (model_target < 0.0)
             model_target = 0.0;
@@ -293,6 +295,13 @@ module tb_akita_override;
             tracked_cycle(3, $sformatf("step +3 cycle %0d", n));
         for (int n = 0; n < 20; n++)
             tracked_cycle(-3, $sformatf("step -3 cycle %0d", n));
+
+        // codes next to 0 read on the far side of early's threshold, as in a line whose early flop sits
+        // outside code 0
+        for (int n = 0; n < 4; n++) begin
+            tracked_word(-1, 1'b1, $sformatf("code -1 with early high cycle %0d", n));
+            tracked_word(1, 1'b0, $sformatf("code +1 with early low cycle %0d", n));
+        end
 
         // sign and latency: the word seen at an edge moves fine at that edge
         for (int n = 0; n < 4; n++)
