@@ -512,7 +512,6 @@ module akita_logic (
         .shift      (shift),
         .preset     (preset),
         .code       (loop_error),
-        .early      (word[16]),
         .kp         (kp),
         .ki         (ki),
         .fine       (fine),

@@ -10,7 +10,6 @@ module pi_filter (
     input  logic signed [8:0] shift,
     input  logic [22:0]       preset,
     input  logic signed [4:0] code,
-    input  logic              early,
     input  logic [11:0]       kp,
     input  logic [11:0]       ki,
     output logic [6:0]        fine,
@@ -75,11 +74,10 @@ module pi_filter (
     logic signed [13:0] error_next;
     logic [14:0]        lfsr;
 
-    // in the bank's states every code is moved half a code towards the side of early, so code 0 splits
-    // into -1/2 and +1/2 and the phase can't rest inside it with no correction. Wherever early's threshold
-    // lies, the only sign change is then a step from -1/2 to +1/2, and those two levels are halved to
-    // +-1/4, which halves the limit cycle that the step leaves in lock.
-    assign error_half = bank ? (6'(code) <<< 1) + (early ? 6'sd1 : -6'sd1) : 6'(code) <<< 1;
+    // in the bank's states the error is the code plus half a code, so the phase settles on the threshold
+    // between codes -1 and 0 with a sign either side instead of drifting inside code 0. The two levels
+    // next to that threshold are halved to -1/4 and +1/4, which halves the limit cycle left in lock.
+    assign error_half = bank ? (6'(code) <<< 1) + 6'sd1 : 6'(code) <<< 1;
     assign error_quarter = (error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) : 7'(error_half) <<< 1;
 
     // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with

@@ -125,7 +125,7 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
          "assign run = !load && (state == START || state == PULLIN"),
         ("akita_logic.sv", "kp = gain_override ? kp_value : kp_trim;", "kp = KP_ACQUIRE;"),
         ("akita_logic.sv", "p <= ratio_p;", "p <= 3'd5;"),
-        ("pi_filter.sv", "(early ? 6'sd1 : -6'sd1)", "(early ? -6'sd1 : 6'sd1)"),
+        ("pi_filter.sv", "(6'(code) <<< 1) + 6'sd1 :", "(6'(code) <<< 1) - 6'sd1 :"),
         ("pi_filter.sv", "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half)",
          "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) <<< 1"),
         ("pi_filter.sv", "assign error_half = bank ?", "assign error_half = 1'b0 ?"),
@@ -137,7 +137,7 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
                                     "costs one slip and the override bench no longer sees it")),
     ],
     ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored",
-                      "early-side-swapped", "inner-levels-not-halved", "code-zero-unsplit",
+                      "offset-sign", "inner-levels-not-halved", "no-offset",
                       "baseline-before-divider"],
 )
 def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):

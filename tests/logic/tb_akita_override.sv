@@ -130,14 +130,14 @@ module tb_akita_override;
         return fine + fine_sub / 6.5;
     endfunction
 
-    // the filter's sum before the integrator moves, with the error moved half a code towards early's side
-    // and the levels of +-1/2 halved, as while the bank runs. The bank's error feedback swings about 3 units
+    // the filter's sum before the integrator moves, on the error of the bank's states: the code plus half
+    // a code, with the levels of -1/2 and +1/2 halved. The bank's error feedback swings about 3 units
     // round it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
-    task automatic model_step(input int value, input bit early_bit);
+    task automatic model_step(input int value);
         real error;
 
-        error = value + (early_bit ? 0.5 : -0.5);
-        if (error == 0.5 || error == -0.5)
+        error = value + 0.5;
+        if (value == 0 || value == -1)
             error = error / 2.0;
         model_target = model_integrator + (kp_value / 1024.0) * error;
         if (model_target < 0.0)
@@ -152,14 +152,9 @@ module tb_akita_override;
     endtask
 
     task automatic tracked_cycle(input int value, input string what);
-        tracked_word(value, value >= 0, what);
-    endtask
-
-    // a code inside the range with early either way, as code 0 reads on either side of early's threshold
-    task automatic tracked_word(input int value, input bit early_bit, input string what);
-        present(value > -8 && value < 8 ? {early_bit, thermometer(value + 8)} : word_for(value));
+        present(word_for(value));
         @(posedge ref_clk);
-        model_step(value, value > -8 && value < 8 ? early_bit : value >= 0);
+        model_step(value);
         #0.1;
         check($abs(effective() - model_target) <= 4.0 / 6.5,
               $sformatf("%s: fine %0d sub %0d, model %.4f", what, fine, fine_sub, model_target));
@@ -170,8 +165,9 @@ module tb_akita_override;
               $sformatf("%s: dco_en %b state %0d kp %0d ki %0d", what, dco_en, state, kp, ki));
     endtask
 
-    // a still integrator at a fraction of a code: fine stays, the bank stays clear of its ends, and the
-    // mean code over 256 cycles is the integrator's within the feedback's end terms
+    // a still integrator at a fraction of a code, with codes 0 and -1 in turn as in lock: fine stays, the
+    // bank stays clear of its ends, and the mean code over 256 cycles is the integrator's within the
+    // feedback's end terms
     task automatic settled(input real fraction);
         real    total;
         int     fine_first;
@@ -183,13 +179,13 @@ module tb_akita_override;
         start_from(70.0 + fraction, 676, 0);
         held_edge(0);
         for (int n = 0; n < 4; n++)
-            tracked_word(0, n % 2, what);
+            tracked_cycle(-(n % 2), what);
         fine_first = fine;
         total = 0.0;
         sub_low = 15;
         sub_high = 0;
         for (int n = 0; n < 256; n++) begin
-            tracked_word(0, n % 2, what);
+            tracked_cycle(-(n % 2), what);
             check(fine == fine_first, $sformatf("%s: fine moved from %0d to %0d", what, fine_first, fine));
             total += effective();
             sub_low = fine_sub < sub_low ? fine_sub : sub_low;
@@ -296,13 +292,6 @@ module tb_akita_override;
         for (int n = 0; n < 20; n++)
             tracked_cycle(-3, $sformatf("step -3 cycle %0d", n));
 
-        // codes next to 0 read on the far side of early's threshold, as in a line whose early flop sits
-        // outside code 0
-        for (int n = 0; n < 4; n++) begin
-            tracked_word(-1, 1'b1, $sformatf("code -1 with early high cycle %0d", n));
-            tracked_word(1, 1'b0, $sformatf("code +1 with early low cycle %0d", n));
-        end
-
         // sign and latency: the word seen at an edge moves fine at that edge
         for (int n = 0; n < 4; n++)
             tracked_cycle(0, "settle");
@@ -312,14 +301,14 @@ module tb_akita_override;
         #0.1;
         check(effective() > code_before + 2.0,
               $sformatf("positive code did not raise the code (%.3f to %.3f)", code_before, effective()));
-        model_step(5, 1'b1);
+        model_step(5);
         code_before = effective();
         present(word_for(-5));
         @(posedge ref_clk);
         #0.1;
         check(effective() < code_before - 2.0,
               $sformatf("negative code did not lower the code (%.3f to %.3f)", code_before, effective()));
-        model_step(-5, 1'b0);
+        model_step(-5);
 
         // the bank in lock at fractions near either end of a code and in the middle
         settled(0.02);
@@ -362,7 +351,7 @@ module tb_akita_override;
         present({1'b0, 16'hffff});
         @(posedge ref_clk);
         #0.1;
-        check(code == -5'sd8 && $abs(effective() - (64.0 - 8.5 * 676.0 / 1024.0)) <= 4.0 / 6.5,
+        check(code == -5'sd8 && $abs(effective() - (64.0 - 7.5 * 676.0 / 1024.0)) <= 4.0 / 6.5,
               $sformatf("full line, late edge: code %0d fine %0d sub %0d", code, fine, fine_sub));
 
         // a second reset mid-run
