@@ -1,4 +1,4 @@
-// pi_filter of commit 5dde223 with the sub-LSB bank's drive of commit 816a145 copied in by hand (the bank input, fine_sub, the window, error feedback and dither), renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
+// pi_filter of commit 5dde223 with the sub-LSB bank's drive of commit 816a145 (the bank input, fine_sub, the window, error feedback and dither) and the error offset by half a code in the bank's states (the half and quarter codes, the integrator's two inner bits) copied in by hand, renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
 `timescale 1ns / 1ps
 
 module pi_filter_reference (
@@ -36,8 +36,13 @@ module pi_filter_reference (
     localparam logic signed [13:0] ERROR_LIMIT = 14'sd1 <<< UNIT_FRACTION;
     localparam logic [14:0] LFSR_SEED = 15'h4a5d;
 
-    logic signed [17:0] proportional;
-    logic signed [17:0] step;
+    logic signed [5:0]  error_half;
+    logic signed [6:0]  error_quarter;
+    logic signed [19:0] proportional;
+    logic signed [19:0] step;
+    logic signed [27:0] accumulated_quarter;
+    logic [1:0]         integrator_quarter;
+    logic [1:0]         integrator_quarter_next;
     logic signed [25:0] base;
     logic signed [25:0] sum;
     logic signed [25:0] target;
@@ -70,14 +75,22 @@ module pi_filter_reference (
     logic signed [13:0] error_next;
     logic [14:0]        lfsr;
 
-    // kp carries 10 fraction bits and ki 16, the integrator 16
-    assign proportional = $signed({1'b0, kp}) * code;
-    assign step = $signed({1'b0, ki}) * code;
+    // in the bank's states the error is the code plus half a code, so the phase settles on the threshold
+    // between codes -1 and 0 with a sign either side instead of drifting inside code 0. The two levels
+    // next to that threshold are halved to -1/4 and +1/4, which halves the limit cycle left in lock.
+    assign error_half = bank ? (6'(code) <<< 1) + 6'sd1 : 6'(code) <<< 1;
+    assign error_quarter = (error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) : 7'(error_half) <<< 1;
+
+    // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with
+    // two more kept inside
+    assign proportional = $signed({1'b0, kp}) * error_quarter;
+    assign step = $signed({1'b0, ki}) * error_quarter;
 
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
-    assign sum = base + (26'(proportional) <<< (FRACTION - 10));
-    assign accumulated = base + 26'(step);
+    assign sum = base + (26'(proportional) <<< (FRACTION - 12));
+    assign accumulated_quarter = $signed({base, integrator_quarter}) + 28'(step);
+    assign accumulated = accumulated_quarter >>> 2;
     assign target = hold ? base : sum;
 
     // without the bank the fraction is rounded, and a held loop (trim ramps, band-step readings) spreads
@@ -122,6 +135,7 @@ module pi_filter_reference (
     assign integrator_next = (accumulated < 0) ? '0
                            : (accumulated > $signed({3'b000, INTEGRATOR_MAX})) ? INTEGRATOR_MAX
                            : 23'(accumulated);
+    assign integrator_quarter_next = (accumulated < 0 || integrator_next == INTEGRATOR_MAX) ? 2'd0 : accumulated_quarter[1:0];
 
     // round half up, and the top code stays 127
     assign preset_fine = (preset >= INTEGRATOR_MAX) ? 7'd127
@@ -169,14 +183,17 @@ module pi_filter_reference (
         if (!rst_n) begin
             fine <= 7'd64;
             integrator <= INTEGRATOR_RESET;
+            integrator_quarter <= 2'd0;
         end else if (load) begin
             fine <= preset_fine;
             integrator <= (preset > INTEGRATOR_MAX) ? INTEGRATOR_MAX : preset;
+            integrator_quarter <= 2'd0;
         end else if (run && hold) begin
             fine <= fine_next;
         end else if (run) begin
             fine <= fine_next;
             integrator <= integrator_next;
+            integrator_quarter <= integrator_quarter_next;
         end
     end
 
