@@ -89,7 +89,7 @@ module pi_filter (
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
     assign sum = base + (26'(proportional) <<< (FRACTION - 12));
     assign accumulated_quarter = $signed({base, integrator_quarter}) + 28'(step);
-    assign accumulated = accumulated_quarter >>> 2;
+    assign accumulated = 26'(accumulated_quarter >>> 2);
     assign target = hold ? base : sum;
 
     // without the bank the fraction is rounded, and a held loop (trim ramps, band-step readings) spreads
