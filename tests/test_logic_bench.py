@@ -105,10 +105,10 @@ def test_make_target_passes(target):
 
 
 SHARED_BUGS = [
-    ("pi_filter.sv", "assign proportional = $signed({1'b0, kp}) * error_quarter;",
-     "assign proportional = -($signed({1'b0, kp}) * error_quarter);"),
-    ("pi_filter.sv", "assign step = $signed({1'b0, ki}) * error_quarter;",
-     "assign step = $signed({1'b0, ki}) * error_quarter * 2;"),
+    ("pi_filter.sv", "assign proportional = (20'($signed({1'b0, kp}) * code) <<< 2) + 20'({1'b0, kp} * quarters);",
+     "assign proportional = -((20'($signed({1'b0, kp}) * code) <<< 2) + 20'({1'b0, kp} * quarters));"),
+    ("pi_filter.sv", "assign step = (20'($signed({1'b0, ki}) * code) <<< 2) + 20'({1'b0, ki} * quarters);",
+     "assign step = (20'($signed({1'b0, ki}) * code) <<< 3) + 20'({1'b0, ki} * quarters * 2);"),
     ("tdc_decode.sv", "code = early ? 5'sd8 : -5'sd8;", "code = 5'sd8;"),
     ("pi_filter.sv", "fine <= 7'd64;", "fine <= 7'bx;"),
 ]
@@ -125,10 +125,11 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
          "assign run = !load && (state == START || state == PULLIN"),
         ("akita_logic.sv", "kp = gain_override ? kp_value : kp_trim;", "kp = KP_ACQUIRE;"),
         ("akita_logic.sv", "p <= ratio_p;", "p <= 3'd5;"),
-        ("pi_filter.sv", "(6'(code) <<< 1) + 6'sd1 :", "(6'(code) <<< 1) - 6'sd1 :"),
-        ("pi_filter.sv", "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half)",
-         "(error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) <<< 1"),
-        ("pi_filter.sv", "assign error_half = bank ?", "assign error_half = 1'b0 ?"),
+        ("pi_filter.sv", "(code == 5'sd0) ? 2'd1 : (code == -5'sd1) ? 2'd3 : 2'd2;",
+         "(code == 5'sd0) ? 2'd3 : (code == -5'sd1) ? 2'd1 : 2'd2;"),
+        ("pi_filter.sv", "(code == 5'sd0) ? 2'd1 : (code == -5'sd1) ? 2'd3 : 2'd2;",
+         "(code == 5'sd0) ? 2'd2 : (code == -5'sd1) ? 2'd2 : 2'd2;"),
+        ("pi_filter.sv", "assign quarters = !bank ?", "assign quarters = 1'b1 ?"),
         pytest.param(
             "akita_logic.sv", "if (presets && state != IDLE && !based && div_count != '0)",
             "if (presets && state != IDLE && !based)",
@@ -137,7 +138,7 @@ SHARED_IDS = ["proportional-sign", "integral-gain-doubled", "saturation-sign", "
                                     "costs one slip and the override bench no longer sees it")),
     ],
     ids=SHARED_IDS + ["enable-dropped", "held-edge-missing", "override-gain-ignored", "ratio-ignored",
-                      "offset-sign", "inner-levels-not-halved", "no-offset",
+                      "inner-levels-swapped", "inner-levels-not-halved", "no-offset",
                       "baseline-before-divider"],
 )
 def test_product_override_bench_catches_planted_bug(tmp_path, name, old, new):
