@@ -36,8 +36,7 @@ module pi_filter_reference (
     localparam logic signed [13:0] ERROR_LIMIT = 14'sd1 <<< UNIT_FRACTION;
     localparam logic [14:0] LFSR_SEED = 15'h4a5d;
 
-    logic signed [5:0]  error_half;
-    logic signed [6:0]  error_quarter;
+    logic [1:0]         quarters;
     logic signed [19:0] proportional;
     logic signed [19:0] step;
     logic signed [27:0] accumulated_quarter;
@@ -78,13 +77,13 @@ module pi_filter_reference (
     // in the bank's states the error is the code plus half a code, so the phase settles on the threshold
     // between codes -1 and 0 with a sign either side instead of drifting inside code 0. The two levels
     // next to that threshold are halved to -1/4 and +1/4, which halves the limit cycle left in lock.
-    assign error_half = bank ? (6'(code) <<< 1) + 6'sd1 : 6'(code) <<< 1;
-    assign error_quarter = (error_half == 6'sd1 || error_half == -6'sd1) ? 7'(error_half) : 7'(error_half) <<< 1;
+    // quarters is the error less four times the code, in quarter codes.
+    assign quarters = !bank ? 2'd0 : (code == 5'sd0) ? 2'd1 : (code == -5'sd1) ? 2'd3 : 2'd2;
 
     // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with
     // two more kept inside
-    assign proportional = $signed({1'b0, kp}) * error_quarter;
-    assign step = $signed({1'b0, ki}) * error_quarter;
+    assign proportional = (20'($signed({1'b0, kp}) * code) <<< 2) + 20'({1'b0, kp} * quarters);
+    assign step = (20'($signed({1'b0, ki}) * code) <<< 2) + 20'({1'b0, ki} * quarters);
 
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
     assign base = $signed({3'b000, integrator}) + (26'(shift) <<< FRACTION);
