@@ -236,6 +236,13 @@ module logic_bench;
         return $signed(code);
     endfunction
 
+    // the filter's error in lock: the code plus half a code, with codes -1 and 0 at -1/4 and +1/4
+    function automatic real lock_error(input int value);
+        if (value == 0 || value == -1)
+            return (value + 0.5) / 2.0;
+        return value + 0.5;
+    endfunction
+
     function automatic int magnitude(input int value);
         return value < 0 ? -value : value;
     endfunction
@@ -448,7 +455,7 @@ module logic_bench;
             if (magnitude(int'(dut.logic_top.core.filter.error_1)) > error_peak)
                 error_peak = magnitude(int'(dut.logic_top.core.filter.error_1));
             code_sum += fine + fine_sub / 6.5;
-            filter_sum += integrator / 65536.0 + (kp / 1024.0) * signed_code();
+            filter_sum += integrator / 65536.0 + (kp / 1024.0) * lock_error(signed_code());
         end
         ok = ok && held && magnitude(peak) <= 2 && error_peak <= BANK_ERROR_FREE && case_errors() == 0;
         $display("result %s bank %s n %0d band %0d preset %0d period_ps %0.4f lock_us %0.4f fine_low %0d fine_changes %0d sub_low %0d sub_high %0d error_peak %0.4f mean_code %0.5f filter_code %0.5f held %0d peak_e %0d model_errors %0d",

@@ -134,7 +134,8 @@ module pi_filter_reference (
     assign integrator_next = (accumulated < 0) ? '0
                            : (accumulated > $signed({3'b000, INTEGRATOR_MAX})) ? INTEGRATOR_MAX
                            : 23'(accumulated);
-    assign integrator_quarter_next = (accumulated < 0 || integrator_next == INTEGRATOR_MAX) ? 2'd0 : accumulated_quarter[1:0];
+    assign integrator_quarter_next = (accumulated < 0 || integrator_next == INTEGRATOR_MAX) ? 2'd0
+                                   : accumulated_quarter[1:0];
 
     // round half up, and the top code stays 127
     assign preset_fine = (preset >= INTEGRATOR_MAX) ? 7'd127

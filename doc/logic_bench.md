@@ -35,7 +35,7 @@ Every case ends in one result line, and every case counts once in logic.cases. A
 |---|---|---|---|
 | lock | 304 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt, ff and ss_wire2 fits, and N = 24 on edge_slow and N = 16 on edge_fast at the same 8 delays | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
 | trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
-| bank | 3 | on the tt fit at N = 20, band and integrator preset as in the trim cases, gains trimmed, with the reference set so that the filter settles 0.02, 0.5 and 0.98 of a code above a whole code: fine at round(code) - 1 and the rest on the sub-LSB bank at its nominal weights, counted with the fit's own weight of that fine code | locked within 6 µs, then for 512 cycles locked high with \|e\| ≤ 2 and no model error, the bank's stored error never above 0.75 unit (the quantizer's own, so the bank never clipped and the limit never acted), and the mean of fine + fine_sub/6.5 within 0.02 code of the mean of the filter's I + Kp·e |
+| bank | 3 | on the tt fit at N = 20, band and integrator preset as in the trim cases, gains trimmed, with the reference set so that the filter settles 0.02, 0.5 and 0.98 of a code above a whole code: fine at round(code) - 1 and the rest on the sub-LSB bank at its nominal weights, counted with the fit's own weight of that fine code | locked within 6 µs, then for 512 cycles locked high with \|e\| ≤ 2 and no model error, the bank's stored error never above 0.75 unit (the quantizer's own, so the bank never clipped and the limit never acted), and the mean of fine + fine_sub/6.5 within 0.02 code of the mean of the filter's I + Kp·e', with e' the error of the filter in lock ("Logic", Error in TRACK, LOCK and HOP) |
 | hold | 28 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
 | slip | 8 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
 | loss | 4 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
