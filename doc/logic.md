@@ -274,11 +274,11 @@ In the states that drive the sub-LSB bank the filter takes e' in place of the co
 
 The TDC reads 0 over a whole LSB, and the bank sets the DCO finer than the TDC can see. With e' = e the phase drifted inside code 0 with no correction until it crossed a threshold, and the loop settled into a slow limit cycle of about one LSB peak to peak, with tones of -20 to -35 dBc at 0.1 to 2.4 MHz in the model. The added half code leaves e' a single sign change, at the threshold between codes -1 and 0, and the loop settles there with the code alternating between -1 and 0. This is half an LSB below the middle of code 0, where it settled before.
 
-Each proportional step at that threshold moves the phase by g·Kp·|e'| LSB in a cycle, and with the loop's latency the phase swings round the threshold in a cycle of 6 to 8 reference periods (30 to 50 MHz). With levels of ±1/2 this cycle gave -44.4 dBc at tt, and the levels are halved to ±1/4, which halves its amplitude. The steps either side of it are 1 1/4 codes and all others one code, so e' rises by three codes from code -2 to code +1 as e does, and an error of a few codes sees the gains that the trim set.
+Each proportional step at that threshold moves the phase by g·Kp·|e'| LSB in a cycle, and with the loop's latency the phase swings round the threshold in a cycle of 6 to 8 reference periods (30 to 50 MHz). With levels of ±1/2 this cycle gave -44.4 dBc at tt, and the levels are halved to ±1/4, which halves its amplitude. The model's spur runs then give -49.5 dBc at tt, -49.2 at ss, -49.9 at ff and -46.0 at ss_wire2 at the worst of their eight settled fractions, and at most 0.61 ps rms of deterministic time error (the failure note on spurs at any offset, second attempt, which gives the runs). The steps either side of it are 1 1/4 codes and all others one code, so e' rises by three codes from code -2 to code +1 as e does, and an error of a few codes sees the gains that the trim set.
 
 The early flop is not used here. In the fits of every corner its threshold lies 0.8 to 1.3 LSB below code 0 (-1.32 ps against 7.31 to 14.07 ps at tt), so early is high throughout code 0 and can't split it. A form that moved every code half a code towards early's side was built and measured. It puts a second step at early's threshold, which raised the model's bandwidth at tt to 12.16 MHz, above the 12 MHz limit.
 
-The products kp·e' and ki·e' carry two fraction bits more than kp and ki, and the integrator keeps two fraction bits below its 16 inside the filter, cleared by a load and at either clamp. The integrator port shows the upper 23 bits. The lock detector, the trim, the band-step readings, the band search and pull-in read the integer code, and outside these three states e' = e, so the calibration does not change.
+In quarter codes e' is 4·e plus a remainder of 0 to 3, so each product is the product with the code shifted by two bits plus kp or ki times that remainder. The products carry two fraction bits more than kp and ki, and the integrator keeps two fraction bits below its 16 inside the filter, cleared by a load and at either clamp. The integrator port shows the upper 23 bits. The lock detector, the trim, the band-step readings, the band search and pull-in read the integer code, and outside these three states e' = e, so the calibration does not change.
 
 ### Sub-LSB bank
 
@@ -330,22 +330,22 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit 816a145 |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 816a145 |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 816a145 |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 816a145 |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit bae81dc |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit bae81dc |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit bae81dc |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit bae81dc |
 | make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
-| make logic-synth | yosys read_slang and synth -top akita_top | 8,782 generic cells on commit 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_top | 8,993 generic cells on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code, fine + fine_sub/6.5 (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en. Its tracking checks take the code fine + fine_sub/6.5 within 4/6.5 of a code of the filter's I + Kp·e' at every edge, since the bank's error feedback swings about 3 units round it, and the integrator exactly. With a still integrator 0.02, 0.5 and 0.98 of a code above 70 and codes 0 and -1 in turn it requires, over 256 cycles, that fine does not move, that the bank stays within 1 to 14 and moves, and that the mean code lies within 0.005 of the integrator (70.0198, 70.5000 and 70.9790 on commit 816a145).
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code, fine + fine_sub/6.5 (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en. Its tracking checks take the code fine + fine_sub/6.5 within 4/6.5 of a code of the filter's I + Kp·e' at every edge, since the bank's error feedback swings about 3 units round it, and the integrator exactly. With a still integrator 0.02, 0.5 and 0.98 of a code above 70 and codes 0 and -1 in turn it requires, over 256 cycles, that fine does not move, that the bank stays within 1 to 14 and moves, and that the mean code lies within 0.005 of the integrator (70.0192, 70.5000 and 70.9796 on commit bae81dc).
 
-tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on ten planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored, its release not synchronised, or its synchroniser reset by rst_n as it was before, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored and the ratio ignored; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the preset's offset from 64 taken with the wrong sign; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
+tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on ten planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored, its release not synchronised, or its synchroniser reset by rst_n as it was before, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored, the ratio ignored, the levels of codes -1 and 0 swapped or left at ±1/2, and the half code left out of the error in lock; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the preset's offset from 64 taken with the wrong sign; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
 ### Logic bench
 
-`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g.
+`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g. With the half-code error in lock it was run on commit bae81dc, with 0 failures of 428 cases and no listed miss, the worst lock at 4.49 µs and trim_g within -5.59% to +2.98% of the true g ("Logic bench", section Figures).
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 

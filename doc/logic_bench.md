@@ -56,7 +56,7 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit 6c5f8fd, with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles, and the nominal sub-LSB weights added to them by hand. Every case passed, and the bench lists no miss.
+The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit bae81dc, with the filter's half-code error in lock ("Logic", Error in TRACK, LOCK and HOP), with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles, and the nominal sub-LSB weights added to them by hand. Every case passed, and the bench lists no miss.
 
 | Figure | Value |
 |---|---|
@@ -64,12 +64,12 @@ The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2`
 | worst lock time | 4.49 µs, the edge_fast fit at N = 16 with start phase 3 |
 | trim, g read against the true g | -5.59% to +2.98% |
 | trim, bandwidth and peaking from the trimmed gains and the true g | 9.61 to 10.84 MHz, at most 0.64 dB |
-| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +3, 6 hops and +2, 8 hops and -1, 2 hops and +3 |
-| sub-LSB bank at the three fractions: settled fraction of the filter, bank codes, fine moves | 0.023 with codes 4 to 10, 0.605 with 8 to 13, 0.982 with 4 to 9, fine never moved |
-| sub-LSB bank, largest stored error and worst mean code against the filter | 0.7495 unit, -0.00087 code |
-| CPU time of the whole bench | 217 s (133 s of wall time, 2 jobs, with other runs on the machine) |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +3, 6 hops and ±2, 8 hops and -3, 2 hops and +2 |
+| sub-LSB bank at the three fractions: settled fraction of the filter, bank codes, fine moves | 0.024 with codes 4 to 10, 0.605 with 8 to 13, 0.982 with 4 to 9, fine never moved |
+| sub-LSB bank, largest stored error and worst mean code against the filter | 0.7500 unit, -0.00073 code |
+| CPU time of the whole bench | 184 s (97 s of wall time, 2 jobs, with other runs on the machine) |
 
-The filter settled at 0.605 of a code in the middle case, not 0.5, because fine stayed one code below the one the case assumed, where it had been set on entering TRACK, and the bank then also carries the difference between the fit's weight of that code and a whole code (the lowest fine bit weighs 0.907 in the tt fit). The three bank cases add about 3 s of CPU time to the tt run (52.0 s without them, 52.5 s with them, in two runs of the same logic). The worst lock time and the trim figures are the same as in the run of commit 51bbe2b, before the bank. The drift's peak e after a hop fell from +4, -4, -3 and +6 to +3, +2, -1 and +3. The lock times of each fit, the loss and the resets were not compared line by line with that run, and are left out of this table.
+The filter settled at 0.605 of a code in the middle case, not 0.5, because fine stayed one code below the one the case assumed, where it had been set on entering TRACK, and the bank then also carries the difference between the fit's weight of that code and a whole code (the lowest fine bit weighs 0.907 in the tt fit). The three bank cases add about 3 s of CPU time to the tt run (52.0 s without them, 52.5 s with them, in two runs of the same logic). The worst lock time and the trim figures are the same as in the run of commit 51bbe2b, before the bank. The drift's peak e after a hop fell from +4, -4, -3 and +6 to +3, +2, -1 and +3 with the bank, and is +3, ±2, -3 and +2 with the half-code error in lock. The same run on commit 6c5f8fd, before that error, gave 0.023 and -0.00087 code in the bank cases and 0.7495 unit, and 217 s of CPU. The lock times of each fit, the loss and the resets were not compared line by line with that run, and are left out of this table.
 
 The worst lock time leaves 0.51 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
