@@ -274,7 +274,7 @@ In the states that drive the sub-LSB bank the filter takes e' in place of the co
 
 The TDC reads 0 over a whole LSB, and the bank sets the DCO finer than the TDC can see. With e' = e the phase drifted inside code 0 with no correction until it crossed a threshold, and the loop settled into a slow limit cycle of about one LSB peak to peak, with tones of -20 to -35 dBc at 0.1 to 2.4 MHz in the model. The added half code leaves e' a single sign change, at the threshold between codes -1 and 0, and the loop settles there with the code alternating between -1 and 0. This is half an LSB below the middle of code 0, where it settled before.
 
-Each proportional step at that threshold moves the phase by g·Kp·|e'| LSB in a cycle, and with the loop's latency the phase swings round the threshold in a cycle of 6 to 8 reference periods (30 to 50 MHz). With levels of ±1/2 this cycle gave -44.4 dBc at tt, and the levels are halved to ±1/4, which halves its amplitude. The model's spur runs then give -49.5 dBc at tt, -49.2 at ss, -49.9 at ff and -46.0 at ss_wire2 at the worst of their eight settled fractions, and at most 0.61 ps rms of deterministic time error (the failure note on spurs at any offset, second attempt, which gives the runs). The steps either side of it are 1 1/4 codes and all others one code, so e' rises by three codes from code -2 to code +1 as e does, and an error of a few codes sees the gains that the trim set.
+Each proportional step at that threshold moves the phase by g·Kp·|e'| LSB in a cycle, and with the loop's latency the phase swings round the threshold in a cycle of a few reference periods, with tones at 19 to 56 MHz in the model. With levels of ±1/2 this cycle gave -44.4 dBc at tt, and the levels are halved to ±1/4, which halves its amplitude. The model's spur runs then give -49.5 dBc at tt, -49.2 at ss, -49.9 at ff and -46.0 at ss_wire2 at the worst of their eight settled fractions, and at most 0.61 ps rms of deterministic time error (the failure note on spurs at any offset, second attempt, which gives the runs). The steps either side of it are 1 1/4 codes and all others one code, so e' rises by three codes from code -2 to code +1 as e does, and an error of a few codes sees the gains that the trim set.
 
 The early flop is not used here. In the fits of every corner its threshold lies 0.8 to 1.3 LSB below code 0 (-1.32 ps against 7.31 to 14.07 ps at tt), so early is high throughout code 0 and can't split it. A form that moved every code half a code towards early's side was built and measured. It puts a second step at early's threshold, which raised the model's bandwidth at tt to 12.16 MHz, above the 12 MHz limit.
 
