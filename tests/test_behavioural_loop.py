@@ -215,22 +215,23 @@ def test_bridged_wiring_and_reset_values(cosim, tmp_path):
     codes = {when: [round(float(value), 3) for value in values.split()]
              for when, values in re.findall(r"^codes_(\S+) = (.+)$", output, re.M)}
     assert result.returncode == 0, output
-    # fine, fine_sub, band, p, s, dco_en: reset values, then the presets, then 64.25 + 3 carried by fine 66 and
-    # the sub-LSB bank (8, 9 and 7 units of 1/6.5 code), whose bits a reversed order would read as 1, 9 and 14
+    # fine, fine_sub, band, p, s, dco_en: reset values, then the presets, then 64.25 + 3.5 (the code plus half
+    # a code in lock) carried by fine 67 and the sub-LSB bank (5, 5 and 4 units of 1/6.5 code), whose bits a
+    # reversed order would read as 10, 10 and 2
     assert codes == {
         "1.5n": [64, 0, 16, 5, 0, 0],
         "5n": [64, 0, 3, 4, 1, 1],
         "9n": [64, 0, 3, 4, 1, 1],
-        "11n": [66, 8, 3, 4, 1, 1],
-        "15n": [66, 9, 3, 4, 1, 1],
-        "19n": [66, 7, 3, 4, 1, 1],
+        "11n": [67, 5, 3, 4, 1, 1],
+        "15n": [67, 5, 3, 4, 1, 1],
+        "19n": [67, 4, 3, 4, 1, 1],
     }, output[-2000:]
     trace = (folder / loop_bench.TRACE).read_text().splitlines()
     records = [line.split() for line in trace if not line.startswith("#")]
     assert len(records) == 5
     assert [record[3:5] for record in records[:2]] == [["64", "64.2500000000"]] * 2
     # in lock fine sits one code under the rounded target and the bank carries the rest
-    assert [record[1:4] for record in records[2:]] == [["3", "0", "66"]] * 3
+    assert [record[1:4] for record in records[2:]] == [["3", "0", "67"]] * 3
     status = loop_bench.read_status(folder / loop_bench.STATUS)
     assert [record["band"] for record in status] == [3] * 5
     assert [record["state"] for record in status[1:]] == [loop_bench.STATE_TRACK] * 4

@@ -177,7 +177,8 @@ module tb_model_top;
         worst_code(100, worst);
         check("largest |code| in lock", worst, 0.0, 1.0);
         settled_offset(offset);
-        check("edge offset in lock (ps)", offset, -0.5, 7.5);
+        // the loop rests on the threshold between codes -1 and 0 (-0.5 ps), where its error changes sign
+        check("edge offset in lock (ps)", offset, -4.5, 3.5);
         check("band", band, 9.0, 9.0);
         check("fine", fine, 49.0, 51.0);
 

@@ -140,6 +140,6 @@ tests/model/tb_models.sv checks each model alone against known answers, with bin
 
 tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that trim_bench.model_g reads the slope of this law near 5.0 GHz.
 
-tests/model/tb_model_top.sv closes the loop through akita_top, with the band, integrator and gain presets written into its registers (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code and edge offset in lock, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
+tests/model/tb_model_top.sv closes the loop through akita_top, with the band, integrator and gain presets written into its registers (band 9, integrator 45.0, Kp 338/1024, Ki 328/65536, N = 20) and checks the code in lock and the edge offset within half an LSB of the threshold between codes -1 and 0, where the filter's error in lock changes sign, the 320 output edges in 16 reference cycles, the response to a 24 ps reference step (+3 one cycle after the stepped edge, settled again within 200 cycles), and that a 300 ps step with the TDC range assertion armed reaches model_errors. Verilator runs it with `+verilator+error+limit+100`. tests/test_model_top.py runs it in Icarus and in Verilator (`--binary --timing`) and checks `make model model-verilator`. The block bench passed in Icarus (51 checks) and the top bench in Icarus and Verilator (12 checks) when the models were added.
 
 The model bench fits the models at each corner ("Model bench"), and tests/cases holds its fits of ss, tt and ff for the logic bench. No step response of the model has been compared with a transistor run yet. The loop bench's preset finder measured 0.187 ps a code at fine 87 of band 8 at tt, against the mean of 0.164 ps a code ("Closed loop on transistors"). That slope is the single step from 87 to 88, a carry into fine3, which the fitted weights reproduce. Over 4 codes either side of the code that gives 5.0 GHz, the slope of the transistors and that of a straight line differ by less than 1% at tt, ss and ff (Model bench, Fine law). The models leave out noise, duty cycle, the TDC's metastability near its thresholds, setup and hold of the retiming flops, and the supply dependence of every delay but the DCO's period.
