@@ -130,15 +130,21 @@ module tb_akita_override;
         return fine + fine_sub / 6.5;
     endfunction
 
-    // the filter's sum before the integrator moves. The bank's error feedback swings about 3 units round
-    // it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
+    // the filter's sum before the integrator moves, on the error of the bank's states: the code plus half
+    // a code, with the levels of -1/2 and +1/2 halved. The bank's error feedback swings about 3 units
+    // round it, and at either end of the fine range the bank can carry the sum 16.25 units past fine.
     task automatic model_step(input int value);
-        model_target = model_integrator + (kp_value / 1024.0) * value;
+        real error;
+
+        error = value + 0.5;
+        if (value == 0 || value == -1)
+            error = error / 2.0;
+        model_target = model_integrator + (kp_value / 1024.0) * error;
         if (model_target < 0.0)
             model_target = 0.0;
         if (model_target > 127.0 + 16.25 / 6.5)
             model_target = 127.0 + 16.25 / 6.5;
-        model_integrator = model_integrator + (ki_value / 65536.0) * value;
+        model_integrator = model_integrator + (ki_value / 65536.0) * error;
         if (model_integrator < 0.0)
             model_integrator = 0.0;
         if (model_integrator > 127.0)
@@ -159,8 +165,9 @@ module tb_akita_override;
               $sformatf("%s: dco_en %b state %0d kp %0d ki %0d", what, dco_en, state, kp, ki));
     endtask
 
-    // a still integrator at a fraction of a code: fine stays, the bank stays clear of its ends, and the
-    // mean code over 256 cycles is the integrator's within the feedback's end terms
+    // a still integrator at a fraction of a code, with codes 0 and -1 in turn as in lock: fine stays, the
+    // bank stays clear of its ends, and the mean code over 256 cycles is the integrator's within the
+    // feedback's end terms
     task automatic settled(input real fraction);
         real    total;
         int     fine_first;
@@ -172,13 +179,13 @@ module tb_akita_override;
         start_from(70.0 + fraction, 676, 0);
         held_edge(0);
         for (int n = 0; n < 4; n++)
-            tracked_cycle(0, what);
+            tracked_cycle(-(n % 2), what);
         fine_first = fine;
         total = 0.0;
         sub_low = 15;
         sub_high = 0;
         for (int n = 0; n < 256; n++) begin
-            tracked_cycle(0, what);
+            tracked_cycle(-(n % 2), what);
             check(fine == fine_first, $sformatf("%s: fine moved from %0d to %0d", what, fine_first, fine));
             total += effective();
             sub_low = fine_sub < sub_low ? fine_sub : sub_low;
@@ -344,7 +351,7 @@ module tb_akita_override;
         present({1'b0, 16'hffff});
         @(posedge ref_clk);
         #0.1;
-        check(code == -5'sd8 && $abs(effective() - (64.0 - 8.0 * 676.0 / 1024.0)) <= 4.0 / 6.5,
+        check(code == -5'sd8 && $abs(effective() - (64.0 - 7.5 * 676.0 / 1024.0)) <= 4.0 / 6.5,
               $sformatf("full line, late edge: code %0d fine %0d sub %0d", code, fine, fine_sub));
 
         // a second reset mid-run
