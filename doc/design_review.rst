@@ -81,7 +81,7 @@ The architecture was reviewed against the specification and the locked limits be
 Review of the signed-off design
 -------------------------------
 
-After the register block, the bring-up code and the logic's flow were in, the design as built was read again, the leaf cells, decks and analog benches as a PLL designer reads them, and the logic, models, benches and bring-up code. The reading used a few short ngspice and Icarus runs and small discrete-time sketches. U10 comes from a loop bench run beside a whole sign-off run, and U11 from the logs of a whole sign-off run of bccbb97. Findings U2, U3, U4 and U8 belong to the DCO's revision, which is not built yet: their rows stand in the pending list and their tests are named here as planned.
+After the register block, the bring-up code and the logic's flow were in, the design as built was read again, the leaf cells, decks and analog benches as a PLL designer reads them, and the logic, models, benches and bring-up code. The reading used a few short ngspice and Icarus runs and small discrete-time sketches. U10 comes from a loop bench run beside a whole sign-off run, and U11 from the logs of a whole sign-off run of bccbb97. Findings U2, U3, U4 and U8 were fixed by the DCO's revision, whose tests are named below.
 
 .. list-table::
    :header-rows: 1
@@ -100,18 +100,18 @@ After the register block, the bring-up code and the logic's flow were in, the de
    * - U2
      - In lock the filter's first-order error feedback toggles two fine codes with period 1/α. A 4.67 MHz code step gives tones near -35 dBc at α·f_ref, which the reference-spur row, fitting f_ref alone, can't see. A noiseless tt loop run shows 1.63 ps rms of deterministic time error.
      - high
-     - A 4-bit sub-LSB bank of single-fin loads with second-order error feedback and dither, and a row on the largest spur at any offset.
-     - Not built yet (the DCO revision): the model's phase spectrum in lock over 2048 cycles at 8 or more settled fractions at every corner (spur_any), one transistor run of 256 locked cycles at tt against the model, and the jitter figure with the deterministic time error added.
+     - A 4-bit sub-LSB bank of single-fin loads with second-order error feedback and dither, and a row on the largest spur at any offset. In lock the filter takes the TDC code plus half a code, with codes -1 and 0 at a quarter, so the loop rests on a threshold rather than inside the zero code.
+     - The model bench's phase spectrum in lock over 2048 reference cycles at eight settled fractions (0.02, 0.05, 0.1, 0.25, 0.5, 0.75, 0.95 and 0.98) at every corner, as spur_any, and its deterministic time error added root-sum-square to the jitter figure. The spur measurement's tests (a known phase modulation, a tone between bins, two tones in both orders, a short or garbled record). The bank's own tests in the logic bench (settled fractions near 0.02, 0.5 and 0.98 with the bank within its ends and its state within its limit). One transistor run of 256 locked cycles at tt before and after the revision, held against the model at the same fraction (loop page). The bank alone left a slow limit cycle inside the TDC's zero code at -20 to -30 dBc, so in lock the filter now takes the code plus half a code (failure note on the TDC's dead zone).
    * - U3
      - Off far plates of the coarse bank sit at vdd through their resistors and ride the ring's swing, so at ff, band 0, fine 0 every off switch sees 1.05 V from drain to gate and body.
      - high
      - Off plates near mid-supply, and no device above 0.81 V across any two terminals.
-     - Not built yet (the DCO revision): the dco and divider benches' peak voltage across any two terminals at every corner (dco_stress, divider_stress).
+     - The dco and divider benches' peak voltage across any two terminals of every device of their cells over all their runs (dco_stress, divider_stress), with the measurement's tests (a known waveform pair, two devices in both orders, a device missing from the record and a garbled record, which fail). The circuit fault that returns the far plates' bias to vdd is caught by make dco-stress-check.
    * - U4
      - duty_low passes by 0.14 to 0.19 points at ss and ss_wire2 with 24 seeds, while the mean-less-3σ bound has a standard error of about 0.6 points.
      - medium
      - A wider clk tap with the ff failure of the last widening mended on the div side, and enough seeds that the bound's error is under a third of its margin.
-     - Not built yet (the DCO revision): the duty bench at every corner with the seed count and the bound's standard error printed.
+     - The duty bench at every corner with the clk tap at 20/16 fins and a dummy load on ring3, running seeds 1 to 24 and more in blocks of 8 up to 64 until each bound's standard error is under a third of its margin, and printing the seed count and the error. Its tests hold the error estimate against a known case and 20,000 normal sets.
    * - U5
      - The HOLD synchroniser reset to 0 with rst_n, so a pulse of rst_n with CTRL.HOLD set let the loop out of reset for one reference cycle (dco_en high, state START at 50 ns in an Icarus run).
      - medium
@@ -131,7 +131,7 @@ After the register block, the bring-up code and the logic's flow were in, the de
      - The DCO shares the 0.7 V rail with the logic. At about 9 GHz/V of pushing, 1 mV of ripple at 250 MHz gives about -35 dBc.
      - high
      - A supply port of its own for the DCO, its pushing measured at every corner and the allowed ripple stated. A regulator is later work.
-     - Not built yet (the DCO revision): the model bench's pushing at every corner and the datasheet's ripple for a spur under -40 dBc.
+     - The DCO's supply port vdd_dco in the analog top, fed by its own source in every deck. The model bench steps vdd_dco alone by ±10 mV and prints the pushing at 5.0 GHz and the ripple at 250 MHz that keeps the tone at -40 dBc at every corner, and the datasheet states both.
    * - U9
      - The product's calibration never ran on transistors, since every loop row starts from presets that the bench computes.
      - low
@@ -147,3 +147,43 @@ After the register block, the bring-up code and the logic's flow were in, the de
      - medium
      - The thresholds are fitted from TDC runs whose cycles let every word settle, and the fit is held against the line's own delay at every corner.
      - The block fit runs the line's own delay deck and fails when the fitted mean step is more than 5% from the line's; the agree bench prints both. With the settled sweep the fit reads 1.0 to 1.3% wide of the line at every corner, and the second attempt at ss_wire2 met both agreement rows (8.50 and 15.83%, agreement page, Runs made).
+
+Review of the sub-LSB and fractional plan
+-----------------------------------------
+
+The plan's additions for the sub-LSB dither and the fractional mode were read with the measured figures of the design and a short discrete-time model of the error feedback. V1 to V4 belong to the fractional mode, which is not built yet: its rows stand in the pending list and their tests are named here as planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - A DTC that delays the reference by K·r adds 0 then 121 ps at N = 16.5, against the TDC's 111 ps span, so every cycle saturates and the gain loop drives K to a rail.
+     - critical
+     - The DTC delays the reference by (1 - r)·T, code K·(1 - r), and K += μ·e·sign(r - ½) with e positive when the divider is early.
+     - Not built yet (fractional mode): logic-bench cases in which a flipped sign of the code or of the update fails.
+   * - V2
+     - A code launched from the logic's rising edge reaches the DTC inside its own delay, giving a runt or a second stop edge, and a residue one cycle late sets the code wrong by T·(α - c).
+     - high
+     - The code is loaded on the falling edge of the DTC's own output, the pipeline from carry to measured edge is stated, and the regressor is delayed to meet its own TDC code.
+     - Not built yet (fractional mode): a dtc bench that changes the code every cycle and counts exactly one output edge a cycle, and logic-bench cases at N = 20⅓.
+   * - V3
+     - K taken from tt leaves about 11 TDC codes of residual at ff, so pull-in, the trim and the lock test never pass, and at α = 1/16 the residue repeats with the trim's ramp.
+     - high
+     - K from the logic's reset value, the gain loop from the start of pull-in with a large step then a small one, frozen during the trim and the H reading.
+     - Not built yet (fractional mode): logic-bench cases with the DTC LSB at 0.75 and 1.35 of nominal at α = ⅓ and 1/16, and the model bench's fractional lock from reset.
+   * - V4
+     - A rounded DTC code makes a sawtooth of one LSB near an integer ratio, and stage mismatch gives 1 to 1.5 ps of nonlinearity, each about -35 dBc, which nothing measured.
+     - high
+     - The code's fraction by first-order error feedback, quantization and nonlinearity judged as tones by frac_spur, the dtc bench over seeded mismatch, and a piecewise-linear correction in the logic.
+     - Not built yet (fractional mode): frac_spur at every corner over near-integer ratios with the DTC of the worst seed.
+   * - V5
+     - Seven single-fin units cover 1.08 codes while the feedback with its dither swings about 4.5 units, so the bank clips for fractions below 0.3 or above 0.7, and an unlimited feedback state wound past 50 units at 0.02.
+     - medium
+     - A 4-bit bank (15 units, about 2.3 codes), fine moved with hysteresis so that the target stays at least 2.5 units from either end, and the feedback's stored error limited to one unit.
+     - spur_any over eight settled fractions including 0.02, 0.05, 0.95 and 0.98 at every corner, and the logic bench's bank cases at settled fractions near 0.02, 0.5 and 0.98 on the tt fit, in which the bank used codes 4 to 13 and its stored error stayed under 0.75 unit. The dco bench measures the unit (0.154 fine LSB at every corner) and its DNL.
