@@ -69,15 +69,16 @@ def cosim(tmp_path_factory):
 
 
 def read_trace(path):
+    """TDC codes and the load codes that the DCO sees, fine + fine_sub/6.5."""
     codes, fines = [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
-        if len(fields) != 5:
+        if len(fields) != 10:
             raise AssertionError(f"{path}:{number}: garbled record {line!r}")
         codes.append(int(fields[1]))
-        fines.append(int(fields[3]))
+        fines.append(int(fields[3]) + int(fields[4]) / 6.5)
     if not codes:
         raise AssertionError(f"{path}: no records")
     return codes, fines
@@ -184,7 +185,8 @@ def stopped_run(folder, cosim, overrides, title=None, reset=None):
 def test_presets_reach_the_logic_through_the_registers(cosim, tmp_path):
     output, trace = stopped_run(tmp_path / "good", cosim, settings(LOCK_FINE))
     assert "akita_logic_cosim" not in output, output[-2000:]
-    assert trace[1].split()[3:] == ["64", "64.4167022705"]
+    # the skipped edge: fine and the integrator as loaded, the bank and its state as reset
+    assert trace[1].split()[3:] == ["64", "0", "64.4167022705", "32768", "0", "0", "19037"]
     assert len(trace) == 11
 
 
@@ -228,7 +230,7 @@ def test_bridged_wiring_and_reset_values(cosim, tmp_path):
     trace = (folder / loop_bench.TRACE).read_text().splitlines()
     records = [line.split() for line in trace if not line.startswith("#")]
     assert len(records) == 5
-    assert [record[3:5] for record in records[:2]] == [["64", "64.2500000000"]] * 2
+    assert [record[3:6] for record in records[:2]] == [["64", "0", "64.2500000000"]] * 2
     # in lock fine sits one code under the rounded target and the bank carries the rest
     assert [record[1:4] for record in records[2:]] == [["3", "0", "66"]] * 3
     status = loop_bench.read_status(folder / loop_bench.STATUS)

@@ -77,7 +77,7 @@ def main(argv=None):
 
     if preset_missed(figures):
         print(
-            f"measure: bench failure, settled fine {figures['settled_fine']:.2f} is "
+            f"measure: bench failure, settled fine + fine_sub/6.5 {figures['settled_fine']:.2f} is "
             f"{figures['fine_offset_codes']:+.2f} codes from the preset "
             f"{figures['preset_fine']:.2f} (limit {FINE_OFFSET_LIMIT:g}), so the run is no test of lock",
             file=sys.stderr,

@@ -148,7 +148,9 @@ def measure_loop(
 
     verdict = lock_verdict(ref_edges, out_edges, judged.code, n, cycles)
     window_edges = edges_between(out_edges, start, stop)
-    settled_fine = float(np.mean(judged.fine))
+    # the bank keeps fine about a code under the filter's target, so the preset is judged against the
+    # code that the DCO sees
+    settled_fine = float(np.mean(judged.effective_fine()))
 
     figures = {
         "locked": int(verdict.locked),
@@ -156,6 +158,8 @@ def measure_loop(
         "power_mw": sum(supply_power_mw(waves.time, waves[vector], vdd, start, stop) for vector in supply_vectors),
         "preset_fine": float(preset_fine),
         "settled_fine": settled_fine,
+        "settled_fine_register": float(np.mean(judged.fine)),
+        "settled_fine_sub": float(np.mean(judged.fine_sub)),
         "fine_offset_codes": settled_fine - float(preset_fine),
     }
     return figures, verdict

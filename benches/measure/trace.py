@@ -8,6 +8,17 @@ from .errors import MeasurementError
 
 CODE_RANGE = (-8, 8)
 FINE_RANGE = (0, 127)
+FINE_SUB_RANGE = (0, 15)
+RESIDUE_RANGE = (0, 0xFFFF)
+LFSR_RANGE = (0, 0x7FFF)
+
+# the filter's stored errors of the sub-LSB bank are limited to one unit, 2^11 in their own LSBs
+BANK_ERROR_RANGE = (-(1 << 11), 1 << 11)
+
+# units of the sub-LSB bank in one fine code
+SUB_UNITS_PER_CODE = 6.5
+
+FIELDS = ("time_ns", "e", "early", "fine", "fine_sub", "integrator", "residue", "error_1", "error_2", "lfsr")
 
 
 @dataclass
@@ -18,7 +29,12 @@ class Trace:
     code: np.ndarray
     early: np.ndarray
     fine: np.ndarray
+    fine_sub: np.ndarray
     integrator: np.ndarray
+    residue: np.ndarray
+    error_1: np.ndarray
+    error_2: np.ndarray
+    lfsr: np.ndarray
 
     def __len__(self):
         return self.time_ns.size
@@ -28,28 +44,39 @@ class Trace:
             raise MeasurementError(f"trace holds {len(self)} cycles, {count} are judged")
         return Trace(*(field[-count:] for field in self._fields()))
 
+    def effective_fine(self):
+        """The load code that the DCO sees, fine + fine_sub / 6.5."""
+        return self.fine + self.fine_sub / SUB_UNITS_PER_CODE
+
     def _fields(self):
-        return (self.time_ns, self.code, self.early, self.fine, self.integrator)
+        return (self.time_ns, self.code, self.early, self.fine, self.fine_sub, self.integrator, self.residue,
+                self.error_1, self.error_2, self.lfsr)
 
 
 def parse_trace(lines, source="trace"):
-    """Parse lines of `time_ns e early fine integrator`; '#' starts a comment."""
+    """Parse lines of `time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr`;
+    '#' starts a comment."""
     records = []
     for number, line in enumerate(lines, start=1):
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
         where = f"{source}:{number}"
-        if len(fields) != 5:
-            raise MeasurementError(f"{where}: {len(fields)} fields, expected time_ns e early fine integrator")
+        if len(fields) != len(FIELDS):
+            raise MeasurementError(f"{where}: {len(fields)} fields, expected {' '.join(FIELDS)}")
         time_ns = _float(fields[0], "time_ns", where)
         code = _integer(fields[1], "e", where, CODE_RANGE)
         early = _integer(fields[2], "early", where, (0, 1))
         fine = _integer(fields[3], "fine", where, FINE_RANGE)
-        integrator = _float(fields[4], "integrator", where)
+        fine_sub = _integer(fields[4], "fine_sub", where, FINE_SUB_RANGE)
+        integrator = _float(fields[5], "integrator", where)
+        residue = _integer(fields[6], "residue", where, RESIDUE_RANGE)
+        error_1 = _integer(fields[7], "error_1", where, BANK_ERROR_RANGE)
+        error_2 = _integer(fields[8], "error_2", where, BANK_ERROR_RANGE)
+        lfsr = _integer(fields[9], "lfsr", where, LFSR_RANGE)
         if records and time_ns <= records[-1][0]:
             raise MeasurementError(f"{where}: time {time_ns} ns does not follow {records[-1][0]} ns")
-        records.append((time_ns, code, early, fine, integrator))
+        records.append((time_ns, code, early, fine, fine_sub, integrator, residue, error_1, error_2, lfsr))
 
     if not records:
         raise MeasurementError(f"{source}: no records")
@@ -59,7 +86,12 @@ def parse_trace(lines, source="trace"):
         code=np.array(columns[1], dtype=int),
         early=np.array(columns[2], dtype=int),
         fine=np.array(columns[3], dtype=int),
-        integrator=np.array(columns[4], dtype=float),
+        fine_sub=np.array(columns[4], dtype=int),
+        integrator=np.array(columns[5], dtype=float),
+        residue=np.array(columns[6], dtype=int),
+        error_1=np.array(columns[7], dtype=int),
+        error_2=np.array(columns[8], dtype=int),
+        lfsr=np.array(columns[9], dtype=int),
     )
 
 
