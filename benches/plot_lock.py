@@ -51,6 +51,8 @@ def plot_lock(trace, output, title, waves=None, vdd=None, f_ref=F_REF, cycles=JU
     axes[0].set_ylim(-8.5, 8.5)
 
     axes[1].step(cycle, trace.fine, where="post", color="tab:orange", label="fine")
+    axes[1].step(cycle, trace.effective_fine(), where="post", color="tab:purple", linewidth=0.8,
+                 label="fine + fine_sub/6.5")
     axes[1].plot(cycle, trace.integrator, color="tab:gray", linewidth=0.8, label="integrator")
     axes[1].set_ylabel("fine code")
     axes[1].legend(loc="best", fontsize="small")

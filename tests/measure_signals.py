@@ -49,13 +49,15 @@ def write_wrdata(path, time, vectors):
             handle.write("".join(f" {value: .8e}" for value in row) + " \n")
 
 
-def write_trace(path, times_ns, codes, fines, early=None, integrator=None):
+def write_trace(path, times_ns, codes, fines, early=None, integrator=None, fine_subs=None):
+    """The logic's trace; the filter's residue, bank errors and LFSR take fixed values."""
     with open(path, "w") as handle:
-        handle.write("# time_ns e early fine integrator\n")
+        handle.write("# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr\n")
         for index, (time_ns, code, fine) in enumerate(zip(times_ns, codes, fines)):
             flag = (1 if code > 0 else 0) if early is None else early[index]
-            value = fine if integrator is None else integrator[index]
-            handle.write(f"{time_ns:.4f} {code} {flag} {fine} {value:.4f}\n")
+            sub = 0 if fine_subs is None else fine_subs[index]
+            value = fine + sub / 6.5 if integrator is None else integrator[index]
+            handle.write(f"{time_ns:.4f} {code} {flag} {fine} {sub} {value:.4f} 32768 -512 256 19037\n")
 
 
 def closed_loop_run(
@@ -64,6 +66,7 @@ def closed_loop_run(
     cycles=24,
     codes=None,
     fines=None,
+    fine_subs=None,
     beta=0.0,
     drop_edge=None,
     current=-5e-3,
@@ -99,5 +102,5 @@ def closed_loop_run(
     codes = np.zeros(cycles, dtype=int) if codes is None else np.asarray(codes)
     fines = np.full(cycles, 64) if fines is None else np.asarray(fines)
     trace = folder / "trace.txt"
-    write_trace(trace, ref_rising[1:] * 1e9 + 0.05, codes, fines)
+    write_trace(trace, ref_rising[1:] * 1e9 + 0.05, codes, fines, fine_subs=fine_subs)
     return wrdata, trace, ref_rising, out_rising

@@ -58,40 +58,62 @@ def test_missing_files(tmp_path):
 
 def test_trace_with_comments():
     lines = [
-        "# time_ns e early fine integrator",
+        "# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr",
         "",
-        "5.05 3 1 64 64.25",
-        "9.05 -1 0 65 65.50  # after the step",
+        "5.05 3 1 64 0 64.25 32768 0 0 19037",
+        "9.05 -1 0 65 13 67.50 16384 -2048 2048 5947  # after the step",
     ]
     trace = parse_trace(lines)
     assert len(trace) == 2
     assert list(trace.code) == [3, -1]
     assert list(trace.early) == [1, 0]
     assert list(trace.fine) == [64, 65]
-    assert trace.integrator[1] == pytest.approx(65.5)
-    assert trace.last(1).time_ns[0] == pytest.approx(9.05)
+    assert list(trace.fine_sub) == [0, 13]
+    assert trace.integrator[1] == pytest.approx(67.5)
+    assert list(trace.residue) == [32768, 16384]
+    assert list(trace.error_1) == [0, -2048]
+    assert list(trace.error_2) == [0, 2048]
+    assert list(trace.lfsr) == [19037, 5947]
+    assert list(trace.effective_fine()) == pytest.approx([64.0, 67.0])
+    last = trace.last(1)
+    assert last.time_ns[0] == pytest.approx(9.05)
+    assert (last.fine_sub[0], last.error_1[0], last.lfsr[0]) == (13, -2048, 5947)
+
+
+GOOD = "5.05 0 0 64 0 64.0 32768 0 0 19037"
 
 
 @pytest.mark.parametrize(
     "line, message",
     [
-        ("9.05 1 1 64", "fields"),
-        ("9.05 1 1 64 64.0 7", "fields"),
-        ("9.05 one 1 64 64.0", "not an integer"),
-        ("9.05 1.5 1 64 64.0", "not an integer"),
-        ("9.05 9 1 64 64.0", "outside"),
-        ("9.05 -9 0 64 64.0", "outside"),
-        ("9.05 1 2 64 64.0", "outside"),
-        ("9.05 1 1 128 64.0", "outside"),
-        ("9.05 1 1 64 inf", "not finite"),
-        ("9.05ns 1 1 64 64.0", "not a number"),
-        ("5.05 1 1 64 64.0", "does not follow"),
+        # a record of the trace before the sub-LSB bank
+        ("9.05 1 1 64 64.0", "fields"),
+        ("9.05 1 1 64 3 64.0 32768 0 0", "fields"),
+        ("9.05 1 1 64 3 64.0 32768 0 0 19037 7", "fields"),
+        ("9.05 one 1 64 3 64.0 32768 0 0 19037", "not an integer"),
+        ("9.05 1.5 1 64 3 64.0 32768 0 0 19037", "not an integer"),
+        ("9.05 9 1 64 3 64.0 32768 0 0 19037", "outside"),
+        ("9.05 -9 0 64 3 64.0 32768 0 0 19037", "outside"),
+        ("9.05 1 2 64 3 64.0 32768 0 0 19037", "outside"),
+        ("9.05 1 1 128 3 64.0 32768 0 0 19037", "outside"),
+        ("9.05 1 1 64 16 64.0 32768 0 0 19037", "fine_sub 16 outside"),
+        ("9.05 1 1 64 -1 64.0 32768 0 0 19037", "fine_sub -1 outside"),
+        ("9.05 1 1 64 x 64.0 32768 0 0 19037", "fine_sub 'x' is not an integer"),
+        ("9.05 1 1 64 3 inf 32768 0 0 19037", "not finite"),
+        ("9.05 1 1 64 3 x 32768 0 0 19037", "integrator 'x' is not a number"),
+        ("9.05 1 1 64 3 64.0 65536 0 0 19037", "residue 65536 outside"),
+        ("9.05 1 1 64 3 64.0 32768 2049 0 19037", "error_1 2049 outside"),
+        ("9.05 1 1 64 3 64.0 32768 0 -2049 19037", "error_2 -2049 outside"),
+        ("9.05 1 1 64 3 64.0 32768 0 0 32768", "lfsr 32768 outside"),
+        ("9.05 1 1 64 3 64.0 32768 0 0 x", "lfsr 'x' is not an integer"),
+        ("9.05ns 1 1 64 3 64.0 32768 0 0 19037", "not a number"),
+        ("5.05 1 1 64 3 64.0 32768 0 0 19037", "does not follow"),
         ("locked", "fields"),
     ],
 )
 def test_trace_garbled_line(line, message):
     with pytest.raises(MeasurementError, match=message):
-        parse_trace(["5.05 0 0 64 64.0", line])
+        parse_trace([GOOD, line])
 
 
 def test_trace_without_records():
@@ -100,6 +122,6 @@ def test_trace_without_records():
 
 
 def test_trace_shorter_than_judged_window():
-    trace = parse_trace(["5.05 0 0 64 64.0", "9.05 0 0 64 64.0"])
+    trace = parse_trace([GOOD, "9.05 0 0 64 0 64.0 32768 0 0 5947"])
     with pytest.raises(MeasurementError, match="judged"):
         trace.last(16)

@@ -234,7 +234,7 @@ def test_cli_prints_figures(tmp_path, capsys):
     figures = printed(capsys.readouterr().out)
     assert list(figures) == [
         "locked", "spur_dbc", "power_mw",
-        "preset_fine", "settled_fine", "fine_offset_codes",
+        "preset_fine", "settled_fine", "settled_fine_register", "settled_fine_sub", "fine_offset_codes",
     ]
     assert figures["locked"] == 1
     assert figures["power_mw"] == pytest.approx(3.5)
@@ -252,6 +252,43 @@ def test_cli_preset_offset(tmp_path, capsys, preset, offset, status):
     assert figures["locked"] == 1
     assert figures["fine_offset_codes"] == pytest.approx(offset)
     assert ("bench failure" in output.err) == (status == EXIT_PRESET)
+
+
+# in lock fine sits a code under the filter's target and the bank carries the rest, 11 units on average here
+BANK_FINES = [70] * 8 + [63] * 16
+BANK_SUBS = [0] * 8 + [10, 12, 9, 13, 11, 11, 12, 10] * 2
+BANK_CODE = 63 + 11 / 6.5
+
+
+def test_settled_code_counts_the_bank(tmp_path, capsys):
+    wrdata, trace, _, _ = closed_loop_run(tmp_path, n=N, codes=settled_codes(), fines=BANK_FINES,
+                                          fine_subs=BANK_SUBS)
+    assert cli(wrdata, trace, preset_fine=64.7) == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["settled_fine"] == pytest.approx(BANK_CODE, abs=1e-5)
+    assert figures["settled_fine_register"] == pytest.approx(63.0)
+    assert figures["settled_fine_sub"] == pytest.approx(11.0)
+    assert figures["fine_offset_codes"] == pytest.approx(BANK_CODE - 64.7, abs=1e-5)
+    assert "bench failure" not in output.err
+
+
+@pytest.mark.parametrize("preset", [62.3, 66.7])
+def test_settled_code_with_the_bank_far_from_preset(tmp_path, capsys, preset):
+    wrdata, trace, _, _ = closed_loop_run(tmp_path, n=N, codes=settled_codes(), fines=BANK_FINES,
+                                          fine_subs=BANK_SUBS)
+    assert cli(wrdata, trace, preset_fine=preset) == EXIT_PRESET
+    assert "bench failure" in capsys.readouterr().err
+
+
+def test_full_bank_moves_the_code_past_the_limit(tmp_path, capsys):
+    # fine alone lies on the preset, but 15 units put the DCO 2.3 codes above it
+    wrdata, trace, _, _ = closed_loop_run(tmp_path, n=N, codes=settled_codes(), fines=[64] * 24,
+                                          fine_subs=[15] * 24)
+    assert cli(wrdata, trace, preset_fine=64.0) == EXIT_PRESET
+    output = capsys.readouterr()
+    assert printed(output.out)["fine_offset_codes"] == pytest.approx(15 / 6.5)
+    assert "bench failure" in output.err
 
 
 def test_cli_unlocked_keeps_exit_zero(tmp_path, capsys):
