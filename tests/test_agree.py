@@ -12,6 +12,8 @@ from measure.errors import MeasurementError  # noqa: E402
 from model import agree  # noqa: E402
 
 T = 4e-9
+# integrator, residue, error_1, error_2 and lfsr of a record just after the load
+STATE = "4194304 32768 0 0 19037"
 
 
 def loop_response(g, step_lsb=8.0, period_lsb=0.0, g_trim=0.47, cycles=40, step=6, start=0.3):
@@ -58,7 +60,7 @@ def test_same_model_agrees_exactly():
 
 def test_garbled_record_fails():
     with pytest.raises(MeasurementError):
-        agree.parse_record(["ref 1000.0 1 0 64 4194304", "div 1010.0", "ref 5000.0 8 x 64 4194304"])
+        agree.parse_record([f"ref 1000.0 1 0 64 0 {STATE}", "div 1010.0", f"ref 5000.0 8 x 64 0 {STATE}"])
 
 
 # the figure
@@ -123,36 +125,23 @@ def test_period_step_lengthens_every_later_period():
     assert periods == pytest.approx([T, T, T + 7e-12, T + 7e-12, T + 7e-12])
 
 
-def test_preset_fine_rounds_half_up():
-    assert agree.preset_fine(64 * 65536) == 64
-    assert agree.preset_fine(64 * 65536 + 32767) == 64
-    assert agree.preset_fine(64 * 65536 + 32768) == 65
-    assert agree.preset_fine(127 * 65536 + 40000) == 127
-
-
-def test_start_cycle_is_the_latest_that_its_integrator_reproduces():
-    fine = [64, 64, 65, 63, 64, 66]
-    integrator = [64 * 65536, 64 * 65536, 65 * 65536, 64 * 65536, 64 * 65536 + 100, 65 * 65536]
-    assert agree.start_cycle(fine, integrator, 5) == 4
-    assert agree.start_cycle(fine, integrator, 4) == 2
-    with pytest.raises(MeasurementError):
-        agree.start_cycle([64, 70], [64 * 65536, 64 * 65536], 2)
-
-
 def test_record_is_read():
-    reference, divider = agree.parse_record(["ref 1000.0 1 0 64 4194304", "div 990.5", "",
-                                             "ref 5000.0 8 -1 63 4190000", "div 4992.0"])
-    assert reference == [(1000.0, 1, 0, 64, 4194304), (5000.0, 8, -1, 63, 4190000)]
+    reference, divider = agree.parse_record([f"ref 1000.0 1 0 64 0 {STATE}", "div 990.5", "",
+                                             "ref 5000.0 8 -1 63 11 4190000 15360 -731 512 5307", "div 4992.0"])
+    assert reference == [(1000.0, 1, 0, 64, 0, 4194304, 32768, 0, 0, 19037),
+                         (5000.0, 8, -1, 63, 11, 4190000, 15360, -731, 512, 5307)]
     assert divider == [990.5, 4992.0]
 
 
 @pytest.mark.parametrize("lines", [
     [],
-    ["ref 1000.0 1 0 64 4194304"],
+    [f"ref 1000.0 1 0 64 0 {STATE}"],
     ["div 990.5"],
-    ["ref 1000.0 1 0 64 4194304", "div 990.5", "ref 900.0 1 0 64 4194304"],
-    ["ref 1000.0 1 0 64", "div 990.5"],
-    ["ref 1000.0 1 0 64 4194304", "dvi 990.5"],
+    [f"ref 1000.0 1 0 64 0 {STATE}", "div 990.5", f"ref 900.0 1 0 64 0 {STATE}"],
+    # a record without the bank's state, as the bench wrote it before the sub-LSB bank
+    ["ref 1000.0 1 0 64 4194304", "div 990.5"],
+    [f"ref 1000.0 1 0 64 0 {STATE} 7", "div 990.5"],
+    [f"ref 1000.0 1 0 64 0 {STATE}", "dvi 990.5"],
 ])
 def test_missing_or_garbled_record_fails(lines):
     with pytest.raises(MeasurementError):

@@ -69,7 +69,7 @@ def bench(monkeypatch, tmp_path):
         monkeypatch.setattr(agree, "transistor_run", runs.transistor_run)
         monkeypatch.setattr(agree, "compile_model", lambda sources, folder: folder / "agree_tb.vvp")
         monkeypatch.setattr(agree, "transistor_response", lambda folder, vdd: folder.name)
-        monkeypatch.setattr(agree, "compare", lambda name, transistor, model_run, step, kp: {
+        monkeypatch.setattr(agree, "compare", lambda name, transistor, model_run, step: {
             "error_pct": {"phase_step": 12.5, "frequency_step": 7.25}[transistor], "start_cycle": -1,
             "start_offset": -6.5e-12, "response_ps": 22.0, "table": [(-1, -6.5, -6.4)]})
 

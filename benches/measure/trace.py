@@ -44,6 +44,11 @@ class Trace:
             raise MeasurementError(f"trace holds {len(self)} cycles, {count} are judged")
         return Trace(*(field[-count:] for field in self._fields()))
 
+    def first(self, count):
+        if count > len(self):
+            raise MeasurementError(f"trace holds {len(self)} cycles, {count} are needed")
+        return Trace(*(field[:count] for field in self._fields()))
+
     def effective_fine(self):
         """The load code that the DCO sees, fine + fine_sub / 6.5."""
         return self.fine + self.fine_sub / SUB_UNITS_PER_CODE

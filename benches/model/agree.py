@@ -25,8 +25,6 @@ START_MATCH_PS = 0.1
 TRACE_MATCH_PS = 100.0
 PROBE_CYCLES = 4.5
 FRACTION = 1 << 16
-HALF_CODE = 1 << 15
-FIRST_RUN = 2
 BUS_HOST_FOLDER = pathlib.Path(__file__).resolve().parents[2] / "rtl"
 
 STEPS = ("phase_step", "frequency_step")
@@ -75,40 +73,35 @@ def stepped_edges(second_edge, count, step_index, phase_step=0.0, period_step=0.
     return edges
 
 
-def preset_fine(integrator):
-    """The fine code that the logic loads with an integrator preset (UQ7.16), rounded half up."""
-    if integrator >= 127 * FRACTION:
-        return 127
-    return (integrator + FRACTION // 2) >> 16
+def filter_state(trace, index):
+    """The filter's state after one reference edge of the logic's trace: the integrator (UQ7.16), fine,
+    the sub-LSB bank's code, errors and LFSR, and the residue of a held fraction."""
+    if not 0 <= index < len(trace):
+        raise MeasurementError(f"no logic record for reference edge {index} of {len(trace)}")
+    integrator = trace.integrator[index]
+    if not math.isfinite(integrator):
+        raise MeasurementError(f"the logic's integrator at reference edge {index} is unknown")
+    return {"integrator": int(round(integrator * FRACTION)), "fine": int(trace.fine[index]),
+            "fine_sub": int(trace.fine_sub[index]), "residue": int(trace.residue[index]),
+            "error_1": int(trace.error_1[index]), "error_2": int(trace.error_2[index]),
+            "lfsr": int(trace.lfsr[index])}
 
 
-def filter_residues(codes, fine, integrator, kp, first_run=FIRST_RUN):
-    """Residue of the fine code's error feedback after every reference edge, replayed from the logic's
-    records (code used at the edge, fine code and integrator after it) in the filter's own arithmetic.
-    The replay must give every recorded fine code, which also checks the records."""
-    residues = [HALF_CODE] * len(codes)
-    for index in range(first_run, len(codes)):
-        total = integrator[index - 1] + kp * codes[index] * (1 << 6)
-        carried = (total & 0xFFFF) + residues[index - 1]
-        residues[index] = carried & 0xFFFF
-        replayed = min(127, max(0, (total >> 16) + (carried >> 16)))
-        if replayed != fine[index]:
-            raise MeasurementError(f"the filter replayed at reference edge {index} gives fine {replayed}, "
-                                   f"the logic {fine[index]}")
-    return residues
+def start_cycle(step_index):
+    """The model starts at the reference edge before the step, from the whole state of the filter there.
+    Edge 1 is the run's own start, the first that the model can start from."""
+    if step_index < 2:
+        raise MeasurementError(f"the step at reference edge {step_index} leaves no edge to start from")
+    return step_index - 1
 
 
-def start_cycle(fine, integrator, step_index):
-    """Latest reference edge before the step whose fine code the integrator's own preset reproduces,
-    so that the model can start there from the integrator alone. Edge 1 is the run's own start."""
-    for index in range(step_index - 1, 0, -1):
-        if preset_fine(integrator[index]) == fine[index]:
-            return index
-    raise MeasurementError("no reference edge before the step carries the fine code of its integrator")
+RECORD_FIELDS = ("time_ps", "state", "code", "fine", "fine_sub", "integrator", "residue", "error_1", "error_2",
+                 "lfsr")
 
 
 def parse_record(lines, source="record"):
-    """Reference edges (time in ps, state, code, fine, integrator) and divider edges of the model run."""
+    """Reference edges (time in ps, state, code, fine, fine_sub, integrator and the rest of the filter's
+    state, as RECORD_FIELDS) and divider edges of the model run."""
     reference, divider = [], []
     for number, line in enumerate(lines, start=1):
         fields = line.split()
@@ -116,7 +109,7 @@ def parse_record(lines, source="record"):
             continue
         where = f"{source}:{number}"
         try:
-            if fields[0] == "ref" and len(fields) == 6:
+            if fields[0] == "ref" and len(fields) == 1 + len(RECORD_FIELDS):
                 record = (float(fields[1]), *(int(field) for field in fields[2:]))
                 if reference and record[0] <= reference[-1][0]:
                     raise MeasurementError(f"{where}: reference edge at {record[0]} ps out of order")
@@ -133,6 +126,13 @@ def parse_record(lines, source="record"):
     if not reference or not divider:
         raise MeasurementError(f"{source}: {len(reference)} reference and {len(divider)} divider edges")
     return reference, divider
+
+
+def record_state(record):
+    """The filter's state in one reference record of the model, keyed as filter_state's."""
+    values = dict(zip(RECORD_FIELDS, record))
+    return {name: values[name] for name in ("integrator", "fine", "fine_sub", "residue", "error_1", "error_2",
+                                            "lfsr")}
 
 
 # model runs
@@ -158,7 +158,8 @@ def run_model(image, folder, name, params_path, values, preset, edges_ps, stop_p
                f"+vdd={values['vdd']}", f"+temp={values['temp']}", f"+ratio_p={preset['ratio_p']}",
                f"+ratio_s={preset['ratio_s']}", f"+band={preset['band']}",
                f"+integrator={preset['integrator']}", f"+kp={preset['kp']}", f"+ki={preset['ki']}",
-               f"+residue={preset['residue']}"]
+               f"+fine={preset['fine']}", f"+fine_sub={preset['fine_sub']}", f"+residue={preset['residue']}",
+               f"+error_1={preset['error_1']}", f"+error_2={preset['error_2']}", f"+lfsr={preset['lfsr']}"]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -208,7 +209,7 @@ def transistor_run(header, netlist, vdd, folder, settings, edges, stop):
 
 
 def transistor_response(folder, vdd):
-    """Edge times, fine codes and integrators (UQ7.16) of every reference edge of one transistor run."""
+    """Edge times and the logic's records of every reference edge of one transistor run."""
     waves = read_wrdata(folder / "loop.txt")
     reference = rising_edges(waves.time, waves["v(ref_clk)"], vdd / 2)
     divider = rising_edges(waves.time, waves["v(div_clk)"], vdd / 2)
@@ -219,28 +220,27 @@ def transistor_response(folder, vdd):
     lag = np.abs(trace.time_ns[:count] * 1e-9 - reference[:count])
     if lag.max() > TRACE_MATCH_PS * 1e-12:
         raise MeasurementError(f"a logic record lies {lag.max() * 1e12:.0f} ps from its reference edge")
-    if np.any(np.isnan(trace.integrator[:count])):
-        raise MeasurementError("the logic's integrator is unknown")
     offsets = np.concatenate([[np.nan], edge_times(reference[1:count], divider)])
-    integrator = np.rint(trace.integrator[:count] * FRACTION).astype(int)
-    return offsets, trace.fine[:count].astype(int), integrator, trace.code[:count].astype(int)
+    return offsets, trace.first(count)
 
 
 # the bench
 
-def compare(name, transistor, model_run, step_index, kp):
-    """Figures of one step; transistor holds offsets, fine, integrator and code by reference edge."""
-    offsets, fine, integrator, codes = transistor
+def compare(name, transistor, model_run, step_index):
+    """Figures of one step; transistor holds the offsets and the logic's trace by reference edge."""
+    offsets, trace = transistor
     end = step_index + COMPARED_CYCLES
     if len(offsets) < end:
         raise MeasurementError(f"{name}: {len(offsets)} reference edges, {end} needed")
-    residues = filter_residues(codes, fine, integrator, kp)
-    first = start_cycle(fine, integrator, step_index)
-    model_offsets, records = model_run(first, offsets[first], integrator[first], residues[first],
-                                       end - first)
-    if records[1][3] != fine[first]:
-        raise MeasurementError(f"{name}: the model starts at fine {records[1][3]}, the transistors at "
-                               f"{fine[first]}")
+    first = start_cycle(step_index)
+    state = filter_state(trace, first)
+    model_offsets, records = model_run(first, offsets[first], state, end - first)
+    started = record_state(records[1])
+    if started != state:
+        differing = ", ".join(f"{key} {started[key]} against {state[key]}" for key in state
+                              if started[key] != state[key])
+        raise MeasurementError(f"{name}: the model starts from another filter state than the transistors "
+                               f"({differing})")
     baseline = float(np.mean(offsets[first:step_index]))
     measured = offsets[step_index:end]
     modelled = model_offsets[1 + step_index - first:1 + end - first]
@@ -328,15 +328,14 @@ def run_bench(header, netlist, folder, vdd, temp, corner, fit, sources, start_ph
     for name in STEPS:
         source_edges = [loop_bench.FIRST_EDGE, *runs[name]["edges"]]
 
-        def model_run(first, offset, integrator, residue, cycles, name=name, source_edges=source_edges):
+        def model_run(first, offset, state, cycles, name=name, source_edges=source_edges):
             intervals = [b - a for a, b in zip(source_edges[first:first + cycles],
                                                source_edges[first + 1:first + cycles])]
-            return model_response(image, model_folder, name, params_path, values,
-                                  dict(preset, integrator=int(integrator), residue=int(residue)), offset,
+            return model_response(image, model_folder, name, params_path, values, dict(preset, **state), offset,
                                   intervals)
 
         transistor = transistor_response(folder / name, vdd)
-        results[name] = compare(name, transistor, model_run, PRE_CYCLES + 1, preset["kp"])
+        results[name] = compare(name, transistor, model_run, PRE_CYCLES + 1)
 
     for name in STEPS:
         result = results[name]

@@ -57,7 +57,12 @@ module agree_tb;
     int                integrator_value;
     int                kp_value;
     int                ki_value;
+    int                start_fine;
+    int                start_fine_sub;
     int                residue;
+    int                error_1;
+    int                error_2;
+    int                lfsr;
 
     akita_model_top top (
         .ref_in              (ref_in),
@@ -157,22 +162,35 @@ module agree_tb;
             realtime moment;
             moment = $realtime;
             #1.0;
-            $fwrite(record_file, "ref %0.4f %0d %0d %0d %0d\n", moment, state, code, fine, integrator);
+            $fwrite(record_file, "ref %0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", moment, state, code, fine,
+                    fine_sub, integrator, top.logic_top.core.filter.residue, top.logic_top.core.filter.error_1,
+                    top.logic_top.core.filter.error_2, top.logic_top.core.filter.lfsr);
         end
 
     always @(posedge div_clk)
         if (record_file != 0)
             $fwrite(record_file, "div %0.4f\n", $realtime);
 
-    // a preset loads no residue of the fine code's error feedback, so the run's own is set after the
-    // edge that leaves the start state and kept until the filter's first edge takes it
-    initial begin : residue_preset
+    // a preset loads the integrator alone, so the rest of the filter's state (fine, the sub-LSB bank, its
+    // errors and LFSR, the residue) is set from the run's own record after the edge that leaves the start
+    // state, and held until the filter's first edge takes it. The hold blocks that edge's own update.
+    initial begin : state_preset
         wait (edge_count > 0);
         repeat (2) @(posedge ref_clk);
-        #1.0;
+        #0.5;
+        force top.logic_top.core.filter.fine = 7'(start_fine);
+        force top.logic_top.core.filter.fine_sub = 4'(start_fine_sub);
         force top.logic_top.core.filter.residue = 16'(residue);
+        force top.logic_top.core.filter.error_1 = 14'(error_1);
+        force top.logic_top.core.filter.error_2 = 14'(error_2);
+        force top.logic_top.core.filter.lfsr = 15'(lfsr);
         #(high_ps);
+        release top.logic_top.core.filter.fine;
+        release top.logic_top.core.filter.fine_sub;
         release top.logic_top.core.filter.residue;
+        release top.logic_top.core.filter.error_1;
+        release top.logic_top.core.filter.error_2;
+        release top.logic_top.core.filter.lfsr;
     end
 
     initial begin : run
@@ -194,8 +212,11 @@ module agree_tb;
             $fatal(1, "agree_tb: no +band= or +integrator=");
         if (!$value$plusargs("kp=%d", kp_value) || !$value$plusargs("ki=%d", ki_value))
             $fatal(1, "agree_tb: no +kp= or +ki=");
-        if (!$value$plusargs("residue=%d", residue))
-            $fatal(1, "agree_tb: no +residue=");
+        if (!$value$plusargs("fine=%d", start_fine) || !$value$plusargs("fine_sub=%d", start_fine_sub))
+            $fatal(1, "agree_tb: no +fine= or +fine_sub=");
+        if (!$value$plusargs("residue=%d", residue) || !$value$plusargs("error_1=%d", error_1)
+            || !$value$plusargs("error_2=%d", error_2) || !$value$plusargs("lfsr=%d", lfsr))
+            $fatal(1, "agree_tb: no +residue=, +error_1=, +error_2= or +lfsr=");
         record_file = 0;
         rst_n = 1'b0;
         bus_clk = 1'b0;
