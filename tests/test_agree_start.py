@@ -61,20 +61,58 @@ def test_record_state_keys_match_the_trace_state():
 
 # a model run restarted from its own record at one edge must go on exactly as the run itself
 
-@pytest.fixture(scope="module")
-def model(tmp_path_factory):
+TESTBENCH = ROOT / "benches" / "model" / "agree_tb.sv"
+
+
+def model_runner(folder, testbench=TESTBENCH):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog or vvp is missing")
-    folder = tmp_path_factory.mktemp("agree_start")
     sources = [path for path in model_bench.model_sources() if path.name != "model_tb.sv"]
-    sources.append(ROOT / "benches" / "model" / "agree_tb.sv")
-    image = agree.compile_model(sources, folder)
+    image = agree.compile_model([*sources, testbench], folder)
     values = params.read_params(FIT)
 
     def run(name, state, offset_ps, cycles):
         return agree.model_response(image, folder, name, FIT, values, dict(PRESET, **state), offset_ps * 1e-12,
                                     [agree.T_REF] * (cycles - 1))
     return run
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return model_runner(tmp_path_factory.mktemp("agree_start"))
+
+
+def restart_matches(model):
+    """Whether a restart from the record of edge RESTART takes that state and repeats the run from there."""
+    offsets, records = model("whole", LOADED, -20.0, CYCLES)
+    state = agree.record_state(records[RESTART])
+    again, repeated = model("restart", state, offsets[RESTART] * 1e12, CYCLES - RESTART + 1)
+    return (agree.record_state(repeated[1]) == state
+            and [record[1:] for record in repeated[2:]] == [record[1:] for record in records[RESTART + 1:]]
+            and np.max(np.abs(again[1:] - offsets[RESTART:])) < 0.2e-12)
+
+
+# each drops one part of the start, in a copy of the testbench
+PLANTED = {
+    "lfsr": ("        force top.logic_top.core.filter.lfsr = 15'(lfsr);\n", ""),
+    "fine": ("        force top.logic_top.core.filter.fine = 7'(start_fine);\n", ""),
+    "fine_sub": ("        force top.logic_top.core.filter.fine_sub = 4'(start_fine_sub);\n", ""),
+    "error_1": ("        force top.logic_top.core.filter.error_1 = 14'(error_1);\n", ""),
+    "error_2": ("        force top.logic_top.core.filter.error_2 = 14'(error_2);\n", ""),
+    # forced only after the filter's first edge
+    "late": ("        #0.5;\n        force", "        #(2 * high_ps + 1.0);\n        force"),
+}
+
+
+@pytest.mark.parametrize("bug", sorted(PLANTED))
+def test_planted_start_bug_is_caught(tmp_path, bug):
+    old, new = PLANTED[bug]
+    text = TESTBENCH.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "agree_tb.sv"
+    copy.write_text(f"// deliberate test bug: the start of agree_tb with its {bug} part dropped or late\n"
+                    + text.replace(old, new))
+    assert not restart_matches(model_runner(tmp_path, copy))
 
 
 def test_model_restarted_from_a_record_repeats_the_run(model):
@@ -91,6 +129,7 @@ def test_model_restarted_from_a_record_repeats_the_run(model):
     # from the filter's first edge on: state, code and the whole filter state
     assert [record[1:] for record in repeated[2:]] == [record[1:] for record in records[RESTART + 1:]]
     assert np.max(np.abs(again[1:] - offsets[RESTART:])) < 0.2e-12
+    assert restart_matches(model)
 
 
 def test_restart_without_the_bank_state_departs(model):

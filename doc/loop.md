@@ -17,7 +17,7 @@ benches/cosim/akita_logic_bridged.inc holds the subcircuit `akita_logic_bridged`
 | integrator_override, integrator_value0 to integrator_value22 | 1, 23 | override sources |
 | gain_override, kp_value0 to kp_value11, ki_value0 to ki_value11 | 1, 12, 12 | override sources |
 | lock_lost_clear | 1 | override source |
-| band0 to band4, fine0 to fine6, dco_en, p0 to p2, s0, s1 | 18 | outputs to the DCO and the divider |
+| band0 to band4, fine0 to fine6, fine_sub0 to fine_sub3, dco_en, p0 to p2, s0, s1 | 22 | outputs to the DCO and the divider |
 
 The loop bench presets the logic through the register block, as bring-up would. Every override bit is a node of its own, tied by a voltage source to vdd or to 0 (for example `vkp_value3 kp_value3 0 {vdd}`), and the deck writes them from the values below. The shim writes them into the registers, and the top then loads band and integrator at the first rising edge of ref_clk after reset, skips the next edge, whose word was sampled while the DCO was stopped, and runs its PI filter from the edge after that.
 
@@ -32,7 +32,19 @@ The loop bench presets the logic through the register block, as bring-up would. 
 
 The reset source stays high for 20 ps, falls to low and is released at 0.52 ns, before the first reference edge at 1 ns. d_cosim sets its inputs before the Verilog processes start, so a reset that is low from time zero would give the top no falling edge.
 
-The shim writes two files in the run folder, one record for every rising edge of ref_clk while rst_n is high, each from the top's own status outputs 1 ps after the edge. akita_logic.trace holds `time_ns e early fine integrator`, the format that benches/measure reads (e is the code consumed at the edge, integrator in fine codes with ten decimals, written as x when any bit is unknown). akita_logic.status holds `time_ns state locked lock_lost error_code band kp ki trim_g band_step` as integers (kp in 1/1024, ki in 1/65536, trim_g in 1/2048). The first two records of a run from presets belong to the load edge and the skipped edge.
+The shim writes two files in the run folder, one record for every rising edge of ref_clk while rst_n is high, each written 1 ps after the edge. akita_logic.trace holds the PI filter's whole state after the edge, in the format that benches/measure reads:
+
+| Column | Meaning |
+|---|---|
+| time_ns | time of the edge |
+| e, early | TDC code consumed at the edge and its early bit |
+| fine, fine_sub | fine code and sub-LSB bank code driven to the DCO |
+| integrator | in fine codes with ten decimals, written as x when any bit is unknown |
+| residue | fraction carried by a held integrator, in 1/65536 of a code (32768 outside held cycles) |
+| error_1, error_2 | the bank's stored errors, signed, in 1/2048 of a unit (limited to ±2048) |
+| lfsr | state of the bank's 15-bit dither LFSR, 19037 (0x4A5D) after rst_n |
+
+The last four columns are read from the filter's registers through the hierarchy. The reader refuses a record with any other number of fields, so a trace written before the bank (five fields) fails, and it refuses a value outside its register's range or an unknown one. akita_logic.status holds `time_ns state locked lock_lost error_code band kp ki trim_g band_step` as integers (kp in 1/1024, ki in 1/65536, trim_g in 1/2048). The first two records of a run from presets belong to the load edge and the skipped edge.
 
 ## Presets
 
@@ -54,7 +66,9 @@ where g is in TDC codes per reference cycle per fine code. The TDC step comes fr
 
 ## Judgement
 
-`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. The power is that of the analog blocks alone, because the logic runs in d_cosim, and the bench reads no figure of another bench. The logic's own power is a row of the flow bench. A run whose settled mean fine code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
+`benches/measure` reads the run's wrdata table and akita_logic.trace. The run is locked when every TDC code of the last 16 reference cycles is within ±2 and the lane gives exactly 16·N rising edges between the first and last of the last 17 reference edges. The spur is the phase modulation of the output edges at 250 MHz over the same window, and the power is the mean supply power over it. The power is the sum of the two analog supplies, vdd and the DCO's own vdd_dco (the currents of vsupply and vsupply_dco), so it covers the analog blocks alone, because the logic runs in d_cosim, and the bench reads no figure of another bench. The logic's own power is a row of the flow bench.
+
+A run whose settled code lies more than one code from the preset is a bench failure, not lock, and the bench then exits non-zero. The settled code is the mean over the judged cycles of the code that the DCO sees, fine + fine_sub/6.5, printed as settled_fine, because in TRACK and LOCK fine alone sits about one code under the filter's target and the sub-LSB bank carries the rest (Logic, section Sub-LSB bank). The means of fine and fine_sub alone are printed beside it (settled_fine_register and settled_fine_sub) and gate nothing. Before the bank the settled code was the mean of fine, and the figures of the older runs below are of that kind. tests/test_measure_loop.py checks the rule on a record with the bank (fine 63 with the bank at 11 units on average against a preset of 64.7 passes, the same record against 62.3 or 66.7 fails), on a full bank that moves a fine code lying on the preset 2.3 codes away (fails), and on the case of fine toggling between 64 and 65 against presets of 63 and 66 (fails) and 65.5 (passes). Every ngspice run counts only when its transient reached the stop time, because the kit's models can abort a run with exit code 0.
 
 ## Trim on transistors
 
