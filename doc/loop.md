@@ -167,6 +167,32 @@ The first code is +6 rather than +8 because the TDC reads about 2 LSB less than 
 
 With the first DCO and the first loop logic (gains from tt at every corner), the same bench gave lock at all four corners, with spurs of -80.4, -54.3, -93.2 and -48.3 dBc and powers of 2.34, 1.66, 3.57 and 1.66 mW at tt, ss, ff and ss_wire2.
 
+### Run with the sub-LSB bank
+
+The revised DCO (sub-LSB bank, a supply of its own) with the logic that drives the bank was run at tt on commit fdc31c6, outside CI, with other runs on the machine (`python3 benches/loop_bench.py --corner tt --out DIR`). It locked. The settled code is fine + fine_sub/6.5, and the power is that of vdd and vdd_dco together.
+
+| Figure | tt, commit fdc31c6 | tt, CI run of 30fc301 (before the bank) |
+|---|---|---|
+| band, fine preset of the DCO alone | 8, 57.00 | 8, 71.66 |
+| DCO gain at 5.0 GHz (MHz per fine code) | -4.429 | |
+| TDC step (ps) | 6.751 | 6.751 |
+| g, Kp (code), Ki (code) | 0.5248, 0.31438 (322), 0.004763 (312) | 0.602, 0.2743, 0.004156 |
+| open-loop frequency at the rounded preset (GHz) | 4.999977 | |
+| corrected fine preset | 56.99 | 71.76 |
+| start phase, divider early (ps) | 54.01 | |
+| first TDC code | +6 | |
+| judged TDC codes | -1 to 0 | |
+| locked | yes | yes |
+| settled code (offset from preset) | 57.000 (+0.005) | 71.88, fine alone |
+| fine, fine_sub in the judged cycles | 56 throughout, 4 to 8 (mean 6.5) | |
+| reference spur (dBc) | -74.7 | -64.2 |
+| power of vdd, vdd_dco, sum (mW) | 0.711, 1.637, 2.347 | 2.29, one supply |
+| FinFETs, closed-loop steps | 905, 53,368 | 875, 53,461 |
+| closed-loop CPU (s), µs per FinFET and step | 1,157, 23.9 | |
+| CPU, wall of the whole bench (s) | 1,446, 1,822 | 1,626, 1,858 |
+
+As the logic intends, fine sits one code under the settled code and the bank holds the rest, and the bank's code moves every cycle (4 to 8 units). The spur is an estimate from 16 cycles of a noiseless run, as above. The power is 0.06 mW (2.6%) above the run of 30fc301. The split between the supplies was read from the run's loop.txt with the measurement's own supply_power_mw over the judged window.
+
 ### Trim on transistors
 
 Three trim runs were made at tt. The first two did not reach their stop time. The third ran all of its 260 cycles, and its figures below were read from its akita_logic.status with the bench's own reader (trim_result), since the bench itself stopped on its check of the transient's end time (Trim run refused for its end time, in the failure notes).
