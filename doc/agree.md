@@ -152,6 +152,24 @@ As a diagnosis, the model side was rerun once more with every fitted DCO period 
 
 The two transistor runs are the same up to the step edge, yet their divider edges of the step cycle lie 0.60 ps apart. In the frequency run the reference source's ramp at that edge starts 13 ps before the divider edge.
 
+### Run with the sub-LSB bank
+
+The revised DCO (sub-LSB bank, a supply of its own) with the logic that drives the bank, and the model started from the filter's whole state, was run at tt on commit 4ec6682, outside CI, with another helper's loop run on the machine (`python3 benches/model_bench.py --agree --corner tt --out DIR`). The block fit used the nominal sub-LSB weights, since this bench does not refit them.
+
+| Figure | tt, 4ec6682 | tt, CI run of 61d4c36 (before the bank) |
+|---|---|---|
+| TDC step of the fitted thresholds, of the line (ps) | 6.855, 6.751 | 6.855, 6.751 |
+| gains of the start routine (g, Kp, Ki) | 0.5248, 0.31438, 0.004763 | 0.6016, 0.27427, 0.004156 |
+| model start | the edge before the step, -5.62 ps | the edge before the step, -5.79 ps |
+| filter state at the start edge (phase run) | fine 55, fine_sub 10, integrator 56.971 | |
+| rms transistor response, phase step | 21.77 ps | 22.45 ps |
+| agree.phase_step_error_pct | 5.05 | 20.94 (row: at most 20) |
+| rms transistor response, frequency step | 39.88 ps | 42.19 ps |
+| agree.frequency_step_error_pct | 9.19 | 18.30 |
+| CPU of the step runs, of the bench, wall (s) | 1,702, 2,949, 1,821 | |
+
+At the start edge fine lies two codes under the integrator rounded, so the start from a preset alone, as the bench made it before, would have found no edge to start from. In the per-cycle record of the phase step the model lies within 1.3 ps of the transistors over cycles 0 to 9. After the frequency step the transistors settle up to 5.6 ps further from zero than the model over cycles 25 to 27 (-45.7 against -40.1 ps at cycle 25), of the size of the TDC flops' memory at tt. Why the phase step's figure fell from 20.94% to 5.05% was not examined: the DCO, the logic, the fit and the start all changed together, and the model's frequency at the start code, the cause found in the third attempt, was not compared in this run. The other corners were not run.
+
 ### Cost of the bench
 
 Both runs above ran at tt with other helpers' runs on the machine. The run on cf3199d made three step runs after the block fit, which took 1,265 s in turn (DCO 271 s, divider 32 s, TDC 962 s), and its step runs took 3,585 s of CPU. The run on 430e68f has the present bench, with two step runs that started beside the fit's TDC part once the start routine was done. Its fit wrote the same parameter file as the run on cf3199d apart from the four keys of the TDC's memory, its step runs took 2,150 s of CPU, and the bench took 3,580 s of CPU and 1,476 s of wall time against 5,193 s and 2,483 s.
