@@ -19,7 +19,11 @@ Every transient run of the whole loop deck (the start routine's open-loop and ed
 
 ## Model from the run's own state
 
-For every run the bench reads the divider-to-reference edge time of each reference edge (rising ref_clk and div_clk at mid-supply, the divider edge nearest each reference edge) and the logic's record of that edge (fine code and integrator with its 16-bit fraction). The model starts at the latest edge before the step whose fine code equals the fine code that the integrator alone loads (rounded half up). There the logic holds exactly the integrator and fine code that an override preset loads, so the model top (benches/model/agree_tb.sv, with the fitted parameter file) is preset with that integrator, band and the same gains. A first model run holds the reference after its load edge and finds the model's divider edges. The second run places its next reference edge so that the model's divider edge lies at the transistor run's own edge time of the start edge, and from there repeats the transistor run's reference intervals, step included. The bench fails when the model's start edge is more than 0.1 ps from the transistor's or its fine code differs.
+For every run the bench reads the divider-to-reference edge time of each reference edge (rising ref_clk and div_clk at mid-supply, the divider edge nearest each reference edge) and the logic's trace record of that edge, which holds the PI filter's whole state after it: fine, fine_sub, the integrator with its 16-bit fraction, the residue of a held fraction, the sub-LSB bank's errors error_1 and error_2, and the bank's LFSR (Closed loop on transistors, Logic in the deck). The model starts at the edge before the step.
+
+A preset over the bus loads the integrator alone, and the load sets fine to the integrator rounded half up, the bank to 0 with both errors cleared and leaves the LFSR where rst_n put it. In lock fine sits about one code under the filter's target, with the bank carrying the rest, so no edge's state can be reached from a preset. The model top (benches/model/agree_tb.sv, with the fitted parameter file) is therefore preset with the integrator of the start edge, band and the same gains, and the rest of the state is forced from the record: 0.5 ps after the edge that leaves the start state, fine, fine_sub, residue, error_1, error_2 and lfsr of pi_filter are forced to the transistor run's values and held for half a reference period, across the filter's own update at that edge, then released, so the filter's first running edge starts from them. A first model run holds the reference after its load edge and finds the model's divider edges. The second run places its next reference edge so that the model's divider edge lies at the transistor run's own edge time of the start edge, and from there repeats the transistor run's reference intervals, step included. The model's record of every reference edge carries the same state, and the bench fails when the model's start edge is more than 0.1 ps from the transistor's or when any part of its state after the start edge differs from the transistor's record.
+
+Before the sub-LSB bank the model was started from the integrator alone, at the latest edge before the step whose fine code the integrator's preset reproduced, with the residue replayed from the records. tests/test_agree_start.py checks the start on the model itself: a model run at band 8 of the committed tt fit (tests/cases/model_fit_tt.txt), with the bank at work and fine one code under the rounded integrator at edge 14, is started again from its own record of that edge, and the restarted run must give every later record (state, code and the whole filter state) exactly and every divider edge within 0.2 ps. The same restart with the bank's errors cleared must depart from it. The test also plants six bugs in copies of agree_tb.sv, each force of fine, fine_sub, error_1, error_2 and lfsr dropped in turn and the forces made only after the filter's first edge, and requires the restart to depart in each.
 
 ## Figure
 
@@ -27,7 +31,7 @@ Over the 28 reference cycles from the step on, the figure is
 
     error = rms(t_model - t_transistor) / rms(t_transistor - t_before)
 
-in percent, where t is the divider-to-reference edge time of a cycle and t_before the transistor's mean edge time from the start edge to the step. The measurement fails on a missing divider edge within half a period of a reference edge, a logic record more than 100 ps from its reference edge, an unknown integrator, too few cycles or a transistor response of zero. Its tests (tests/test_agree.py) include the test of review finding R4 on a quantised PI loop with one cycle of latency: a model with g 5% off reads 5.2 to 7.1%, one with g doubled or halved 45 to 74%, and a garbled record fails.
+in percent, where t is the divider-to-reference edge time of a cycle and t_before the transistor's mean edge time from the start edge to the step. The measurement fails on a missing divider edge within half a period of a reference edge, a logic record more than 100 ps from its reference edge or without the bank's state, an unknown integrator, too few cycles or a transistor response of zero. Its tests (tests/test_agree.py) include the test of review finding R4 on a quantised PI loop with one cycle of latency: a model with g 5% off reads 5.2 to 7.1%, one with g doubled or halved 45 to 74%, and a garbled record fails.
 
 ## Runs made
 
@@ -147,6 +151,24 @@ The whole run on 430e68f (`python3 benches/model_bench.py --agree --corner tt --
 As a diagnosis, the model side was rerun once more with every fitted DCO period scaled by that ratio (4.997643/4.998772). It gave 10.35% for the phase step and 7.91% for the frequency step with the midpoint thresholds, and 11.60% and 5.18% with memory. The scaling is not in the bench and was tried on this one run only. The largest term at tt is therefore the model's DCO frequency at the start code, not the TDC's memory, and the next attempt is a model whose DCO is started at the whole deck's own frequency, from the start routine's open-loop run (failure note on the agreement at tt).
 
 The two transistor runs are the same up to the step edge, yet their divider edges of the step cycle lie 0.60 ps apart. In the frequency run the reference source's ramp at that edge starts 13 ps before the divider edge.
+
+### Run with the sub-LSB bank
+
+The revised DCO (sub-LSB bank, a supply of its own) with the logic that drives the bank, and the model started from the filter's whole state, was run at tt on commit 4ec6682, outside CI, with another helper's loop run on the machine (`python3 benches/model_bench.py --agree --corner tt --out DIR`). The block fit used the nominal sub-LSB weights, since this bench does not refit them.
+
+| Figure | tt, 4ec6682 | tt, CI run of 61d4c36 (before the bank) |
+|---|---|---|
+| TDC step of the fitted thresholds, of the line (ps) | 6.855, 6.751 | 6.855, 6.751 |
+| gains of the start routine (g, Kp, Ki) | 0.5248, 0.31438, 0.004763 | 0.6016, 0.27427, 0.004156 |
+| model start | the edge before the step, -5.62 ps | the edge before the step, -5.79 ps |
+| filter state at the start edge (phase run) | fine 55, fine_sub 10, integrator 56.971 | |
+| rms transistor response, phase step | 21.77 ps | 22.45 ps |
+| agree.phase_step_error_pct | 5.05 | 20.94 (row: at most 20) |
+| rms transistor response, frequency step | 39.88 ps | 42.19 ps |
+| agree.frequency_step_error_pct | 9.19 | 18.30 |
+| CPU of the step runs, of the bench, wall (s) | 1,702, 2,949, 1,821 | |
+
+At the start edge fine lies two codes under the integrator rounded, so the start from a preset alone, as the bench made it before, would have found no edge to start from. In the per-cycle record of the phase step the model lies within 1.3 ps of the transistors over cycles 0 to 9. After the frequency step the transistors settle up to 5.6 ps further from zero than the model over cycles 25 to 27 (-45.7 against -40.1 ps at cycle 25), of the size of the TDC flops' memory at tt. Why the phase step's figure fell from 20.94% to 5.05% was not examined: the DCO, the logic, the fit and the start all changed together, and the model's frequency at the start code, the cause found in the third attempt, was not compared in this run. The other corners were not run.
 
 ### Cost of the bench
 
