@@ -580,8 +580,10 @@ def main(argv=None):
         values = params.read_params(args.params)
         params_path = args.params.resolve()
     else:
+        # the TDC part runs beside the DCO and divider parts, as in the agree bench, since the agree
+        # bench of the same corner started only after this bench ended in the whole runs
         bench = Bench(header, netlist, folder, vdd, temp, corner)
-        values = bench.measure()
+        values = bench.measure(FIT_WORKERS)
         comment = [f"fitted by benches/model_bench.py at corner {corner} in {folder}"]
         params_path.write_text(params.format_params(values, comment))
         print(f"block_cpu_s = {sum(bench.cpu.values()):.1f}")
