@@ -18,11 +18,11 @@ T_REF_PS = agree.T_REF * 1e12
 CYCLES = 30
 RESTART = 14
 
-# band 8 of the tt fit, with the integrator above half a code, so that in lock fine sits under the code that
+# band 8 of the tt fit near 5.0 GHz, with the integrator above half a code, so that in lock fine sits under the code that
 # the integrator alone would load
 PRESET = {"ratio_p": 5, "ratio_s": 0, "band": 8, "kp": 281, "ki": 272}
-INTEGRATOR = round(71.9 * 65536)
-LOADED = {"integrator": INTEGRATOR, "fine": 72, "fine_sub": 0, "residue": 1 << 15, "error_1": 0, "error_2": 0,
+INTEGRATOR = round(57.4 * 65536)
+LOADED = {"integrator": INTEGRATOR, "fine": 57, "fine_sub": 0, "residue": 1 << 15, "error_1": 0, "error_2": 0,
           "lfsr": 0x4A5D}
 
 

@@ -266,7 +266,7 @@ def test_ff_sweep_catches_a_first_reading_that_steps_by_64(tmp_path):
     logic_bench.compile_image("logic_bench", logic_bench.model_sources() + sources + logic_bench.BENCH_SOURCES,
                               image)
     fit = logic_bench.fits.holding_table_ends(logic_bench.read_params(ROOT / "tests" / "cases" / "model_fit_ff.txt"))
-    cases = [case for case in logic_bench.lock_cases("ff", fit) if case.ratio == 23]
+    cases = [case for case in logic_bench.lock_cases("ff", fit) if case.ratio in (22, 23, 24)]
     _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, "ff", fit, cases, "fit ff")
     failed = [name for name, (_, passed, _) in results.items() if not passed]
     assert len(failed) >= 4, results
