@@ -101,8 +101,8 @@ C {lab_pin.sym} 1020 270 0 0 {name=l69 lab=l_x}
 C {lab_pin.sym} 980 300 0 0 {name=l70 lab=qb}
 C {lab_pin.sym} 1020 330 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l72 lab=vss}
-T {two fins, clocked at half the input rate} 1160 190 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 300 0 0 {name=N18 nfin=2 l=20n}
+T {N18 has one fin. t rises while qb is high and c_x1 floats, and a second fin coupled c_x1 0.08 V above vdd at ff} 1160 190 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 300 0 0 {name=N18 nfin=1 l=20n}
 C {lab_pin.sym} 1220 270 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l74 lab=t}
 C {lab_pin.sym} 1220 330 0 0 {name=l75 lab=c_x1}

@@ -12,7 +12,9 @@ xck1 clk clk_b vdd vss swallow_inv2
 xck2 clk_b ck vdd vss swallow_inv4
 
 * p counter, loads p at c = 1 and counts down
-xtc1 c2b c1b c0 tcb vdd vss swallow_nand3
+* c1b falls in 4 to 3 while c2b and c0 are low, so it drives the top device, whose
+* stack node is then still tied to tcb, and not the middle one, where both stack nodes float
+xtc1 c1b c2b c0 tcb vdd vss swallow_nand3
 xtc2 tcb tc vdd vss swallow_inv2
 xx1 c1 c0 c1b c0b nx1 vdd vss swallow_aoi22
 xx2 c2 c1 c0 c2b c1b c0b nx2 vdd vss swallow_xdec

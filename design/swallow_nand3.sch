@@ -19,13 +19,13 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=c}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=y}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
-T {stack of three, two fins each} 560 -110 0 0 0.2 0.2 {}
+T {stack of three. a falling gate couples the stack nodes below vss while they float, so the middle device has one fin and the outer two their junctions} 560 -110 0 0 0.2 0.2 {}
 C {nfet.sym} 600 0 0 0 {name=N4 nfin=2 l=20n}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=y}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=a}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=m1}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
-C {nfet.sym} 800 0 0 0 {name=N5 nfin=2 l=20n}
+C {nfet.sym} 800 0 0 0 {name=N5 nfin=1 l=20n}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=m1}
 C {lab_pin.sym} 780 0 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 820 30 0 0 {name=l19 lab=m2}
