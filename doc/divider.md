@@ -47,7 +47,7 @@ While en is low, qa stays low and the second flop toggles, so the cell divides b
 
 The early edge of qa reaches the stack of s1b in the low phase in which s1b evaluates. qa rises only when qb was high in the cycle before, and qb holds until the rising edge, so the qb device has already shut the stack. In runs of presc45 alone at 3.5, 6.0, 7.8 and 11 GHz, dividing by 4 and by 5 at tt, ss and ff, s1b stays below 0.08 vdd in every low phase in which qa rises. The early edge of qb is kept from s1a by the qbn latch. With a static inverter in its place, qbn fell late in the same low phase and s1a and s2a were left at intermediate levels at the rising edge.
 
-The divide-by-2 is a TSPC toggle flop clocked by qb with output t, and out is t inverted. Because qb rises in a low phase of in, out follows a falling edge of in, and so does div_clk. The mode gate gives enb = NAND(mc, t). t changes in a low phase too, but only in one in which qbn is high and the s1a stack is already off. The swallow counters change on the rising edge of out (t falling), and the 2/3 cycle that starts there divides by 2 whatever mc is. The next 2/3 cycle divides by 3 if mc is high. mc must therefore settle within 2 input cycles of the rising edge of out. When it is high, that output period lasts 5 input cycles.
+The divide-by-2 is a TSPC toggle flop clocked by qb with output t, and out is t inverted. Its first stage is a PMOS stack of N18 (gate t, at vdd) and N19 (gate qb). t rises while qb is high, so the stack node c_x1 floats as N18 turns off and is coupled above vdd. N18 therefore has one fin, which lowered that peak from 0.817 to 0.807 V (a copy of the bench's prescaler deck at ff, 2.0 GHz dividing by 4, with the step capped at 1 ps). Because qb rises in a low phase of in, out follows a falling edge of in, and so does div_clk. The mode gate gives enb = NAND(mc, t). t changes in a low phase too, but only in one in which qbn is high and the s1a stack is already off. The swallow counters change on the rising edge of out (t falling), and the 2/3 cycle that starts there divides by 2 whatever mc is. The next 2/3 cycle divides by 3 if mc is high. mc must therefore settle within 2 input cycles of the rising edge of out. When it is high, that output period lasts 5 input cycles.
 
 ## Swallow counters
 
@@ -76,6 +76,8 @@ The counters have no reset and are self-starting. Any P count reaches the load s
 | swallow_oai22 | load or decrement of each P bit | 8 | 3 |
 | swallow_oai23 | load or saturating decrement of each S bit | 10 | 2 |
 
+The load-state NAND3 takes c1b on its top device, next to tcb, c2b in the middle and c0 at the bottom. The PMOS devices have one fin, the outer NMOS devices two and the middle one a single fin. In the count from 4 to 3, c1b falls while c2b and c0 are still low. On the middle device it would turn off with both stack nodes floating, and its channel charge and overlap would couple them below vss while tcb is at vdd (0.88 V across the top device at ff before the change). On the top device it turns off a stack node that is still near tcb. c2b is a dynamic TSPC output and dips when ck rises, so its middle device has one fin against the two-fin outer devices, which halves its coupling into the stack nodes.
+
 ## Verification
 
 The bench divider is a command bench (benches/divider.sh) that runs two decks, so that the prescaler sweep does not simulate the swallow counters. Both feed the input from a 50 Ω pulse source with edges of a quarter period through a kit inverter of the size of the DCO div buffer (7 PMOS and 6 NMOS fins).
@@ -88,7 +90,7 @@ The kit can abort a transient with "Timestep too small". The time step is capped
 
 ## Results
 
-Measured with `signoff sim signoff/akita.toml divider --corner CORNER`.
+Measured with `signoff sim signoff/akita.toml divider --corner CORNER` at commit cdd8f37. The CPU time is the user time of that command.
 
 | Figure | tt | ss | ff | ss_wire2 | Limit |
 |---|---|---|---|---|---|
@@ -97,16 +99,17 @@ Measured with `signoff sim signoff/akita.toml divider --corner CORNER`.
 | div4_fmin_ghz | 1.5 | 1.5 | 1.5 | 1.5 | ≤ 3.5 |
 | div5_fmin_ghz | 1.5 | 1.5 | 1.5 | 1.5 | ≤ 3.5 |
 | ratio_errors | 0 | 0 | 0 | 0 | 0 |
-| div4_power_ratio | 0.739 | 0.746 | 0.735 | 0.758 | ≤ 0.60 (stretch) |
-| div4_power_uw | 17.26 | 11.69 | 26.15 | 12.68 | none |
-| div5_power_uw | 23.37 | 15.68 | 35.59 | 16.73 | none |
-| div_clk_high_ps | 803 | 806 | 802 | 808 | about 667 or more |
-| div_clk_delay_ps_n16 to n24 | 156.2 to 198.4 | 180.7 to 222.7 | 141.2 to 179.3 | 211.4 to 253.2 | none |
-| CPU time of the bench (s) | 154 | 145 | 205 | 136 | about 180 |
+| div4_power_ratio | 0.7377 | 0.7451 | 0.7340 | 0.7580 | ≤ 0.60 (stretch) |
+| div4_power_uw | 17.21 | 11.65 | 26.09 | 12.63 | none |
+| div5_power_uw | 23.32 | 15.63 | 35.55 | 16.66 | none |
+| div_clk_high_ps | 804 | 807 | 802 | 810 | about 667 or more |
+| div_clk_delay_ps_n16 to n24 | 191.1 to 149.7 | 213.4 to 171.5 | 174.7 to 133.8 | 235.4 to 193.4 | none |
+| stress_v (V) | 0.8146 | 0.7659 | 0.8699 | 0.7332 | ≤ 0.81 |
+| CPU time of the bench (s) | 171 | 182 | 269 | 192 | about 180 |
 
-Every grid point from 1.5 to 11.0 GHz passes at every corner, so the prescaler range is limited by the grid and not by the circuit. The delay is measured for each N at its own input frequency, from the rising input edge that precedes the rising edge of the prescaler output by less than one input period. The prescaler output follows a falling edge of in, so each figure contains half an input period (125 ps at N = 16, 83 ps at N = 24). Less that half period, the delay from the falling edge of in to the rising edge of div_clk is the same for every N within 1 ps at tt (73 ps), ss (97 ps) and ss_wire2 (128 ps), and within 5 ps at ff (54 to 59 ps). In a run of the whole divider at ss with a 7.8 GHz input and N = 23, mc settles 0.48 input cycles after the rising edge of the prescaler output, against the 2 cycles that the prescaler allows. The bench exceeds its CPU budget at ff.
+Every grid point from 1.5 to 11.0 GHz passes at every corner, so the prescaler range is limited by the grid and not by the circuit. The delay is measured for each N at its own input frequency, from the rising input edge that precedes the rising edge of the prescaler output by less than one input period. The prescaler output follows a falling edge of in, so each figure contains half an input period (125 ps at N = 16, 83 ps at N = 24). Less that half period, the delay from the falling edge of in to the rising edge of div_clk is 64.9 to 67.9 ps at tt, 87.7 to 88.8 ps at ss, 49.7 to 50.4 ps at ff and 109.2 to 110.4 ps at ss_wire2 over every N. In a run of the whole divider at ss with a 7.8 GHz input and N = 23, mc settles 0.48 input cycles after the rising edge of the prescaler output, against the 2 cycles that the prescaler allows. The bench exceeds its CPU budget at ff.
 
-The prescaler draws about 2.8 times the power of the former ratio-free TSPC cell (17.3 µW against 6.2 µW at tt dividing by 4), mostly as short-circuit current in the ratioed stages. The gate charge of the clocked devices is drawn from the driver of in and is not part of the prescaler supply.
+The prescaler draws about 2.8 times the power of the former ratio-free TSPC cell (17.2 µW against 6.2 µW at tt dividing by 4), mostly as short-circuit current in the ratioed stages. The gate charge of the clocked devices is drawn from the driver of in and is not part of the prescaler supply.
 
 The stretch goal on the power ratio is not met. In a run at tt and 6.0 GHz with a separate supply for each group of devices, the blocked first flop draws below 0.01 µW when dividing by 4. The second flop draws 14.5 µW dividing by 4 and 11.8 µW dividing by 5, because qb rises once in every 2 input cycles in the first case and twice in 5 in the second, and each rise costs about the same short-circuit charge. The first flop draws 8.9 µW when dividing by 5, since it switches once in 5 input cycles. A ratio of 0.60 would need the first flop to draw more than the rest of the prescaler together when dividing by 5.
 
@@ -114,19 +117,16 @@ The stretch goal on the power ratio is not met. In a run at tt and 6.0 GHz with 
 
 Both decks measure the peak voltage across any two terminals of every FinFET of presc45 and the swallow's leaf cells over all of their runs, as the dco bench does ("DCO and output driver", Device stress). The prescaler sweep measures presc45 alone, the ratio runs every cell, and the bench prints the worst of both as stress_v. The devices of the input inverter, the mode-control inverters and the loads belong to the decks and are not counted.
 
-| Figure | tt | ff | Limit |
-|---|---|---|---|
-| stress_v (V) | 0.821 | 0.881 | at most 0.81 |
-| set by | swallow_nand3 N4 (xdut.xswallow.xtc1.n4), drain to source | the same | |
-| worst of the prescaler sweep (V) | 0.805, presc45 N2 drain to gate (qbn and s1a) | 0.877, presc45 N19 drain to source (s1c and c_x1) | |
-| runs measured, prescaler and ratio decks | 40 and 10 | 49 and 15 | |
-| CPU time of the bench (s) | 222 | 305 | |
+| Figure | tt | ss | ff | ss_wire2 | Limit |
+|---|---|---|---|---|---|
+| stress_v before, commit b6ad65a (V) | 0.8212 | 0.7576 | 0.8811 | 0.7548 | at most 0.81 |
+| stress_v, commit cdd8f37 (V) | 0.8146 | 0.7659 | 0.8699 | 0.7332 | at most 0.81 |
+| set by, cdd8f37 | c1b to vss in the first 2 ps of a ratio run | c1b to vss in a ratio run | presc45 N19, c_x1 to s1c | presc45 N2, a_x to s1a | |
+| worst of the prescaler sweep, cdd8f37 (V) | 0.8056, presc45 N2 (a_x and s1a) | 0.7551, presc45 N2 | 0.8699, presc45 N19 | 0.7332, presc45 N2 | |
+| NAND3 N4, tcb to m1 (V) | 0.8212 before, 0.780 after | | 0.8811 before, 0.847 after | | |
 
-These come from `signoff sim signoff/akita.toml divider --corner X` at commit 551499a. ss and ss_wire2 were not run. The row is not met at either corner. At tt the bench at commit 4976f7a, without the stress scripts, took 211 s of CPU, so the measurement adds about 10 s a corner, and every other figure was the same to the last digit.
+The figures come from `signoff sim signoff/akita.toml divider --corner X` at the commits named. The row is met at ss and ss_wire2 and missed at tt and ff. The failure note on the divider devices above the stress limit gives the causes and the attempts, and the short runs behind them.
 
-The peak of the whole divider is set by the load-state NAND3 of the swallow (inputs c2b, c1b and c0), on N4, whose drain is tcb and whose source is the stack node m1 between it and N5. When c1b falls while c2b is still low, both devices turn off around m1, and the falling gate of N5 pulls m1 below vss by coupling while tcb stays at vdd. In the ratio deck at ff and N = 16, m1 falls to -0.144 V at 3.83 ns, in steady counting, and the pair reaches 0.881 V (a copy of the bench's ratio deck at ff that wrote these nodes for N = 16). The same node at tt and N = 16 reached 0.814 V with the deck's 6 ps time step and 0.826 V with 1 ps, so the bench's step reads the peak about 0.01 V low.
+At tt the ratio deck's start sets the figure. Each run starts from uic with c1b at vdd and the flops' precharge nodes at 0, and c1b is coupled above vdd within 2 ps. With c1b on the top device of the NAND3 the rising tcb adds to this, so that peak rose from 0.801 V to 0.815 V. Besides it, presc45 N2 (qbn and s1a) reaches 0.8136 V in the ratio runs at tt at both commits, so tt is not met by the NAND3 change alone.
 
-The dynamic nodes of the prescaler set the peak of the prescaler sweep, and at ff they are above the limit as well. The worst is N19 in the first stage of the TSPC divide-by-2, from its stack node c_x1 to s1c, 0.877 V dividing by 4 at a 2.0 GHz input. In the first E-TSPC flop, N2 reaches 0.871 V from s1a to its stack node a_x and 0.863 V from s1a to its gate qbn, and the same device sets the sweep's 0.805 V at tt. These peaks fall in steady operation, more than 0.5 ns after the start (a copy of the bench's prescaler deck at ff that printed the peaks of these pairs before and after 0.5 ns in every run).
-
-A run starts from uic with the supply already at vdd, and in the first 2 ps the flop outputs c1b and c2b of the swallow rise to about 0.83 V at ff before they settle. That start is not physical, and it sets no figure at present because the NAND3 peak is higher.
-
+At ff the dynamic nodes of presc45 are pushed 0.03 to 0.08 V past the rails by their own clocks. The bench's 6 ps step reads them about 0.06 V high (N19 at the 2.0 GHz point dividing by 4 gives 0.870 V with the bench's step and 0.807 V with 1 ps), but with 1 ps presc45 N2 still reaches 0.857 V in steady operation at 10.0 GHz dividing by 5.
