@@ -76,7 +76,7 @@ The counters have no reset and are self-starting. Any P count reaches the load s
 | swallow_oai22 | load or decrement of each P bit | 8 | 3 |
 | swallow_oai23 | load or saturating decrement of each S bit | 10 | 2 |
 
-The load-state NAND3 takes c1b on its top device, next to tcb, c2b in the middle and c0 at the bottom. The PMOS devices have one fin, the outer NMOS devices two and the middle one a single fin. In the count from 4 to 3, c1b falls while c2b and c0 are still low. On the middle device it would turn off with both stack nodes floating, and its channel charge and overlap would couple them below vss while tcb is at vdd (0.88 V across the top device at ff before the change). On the top device it turns off a stack node that is still near tcb. c2b is a dynamic TSPC output and dips when ck rises, so its middle device has one fin against the two-fin outer devices, which halves its coupling into the stack nodes.
+The load-state NAND3 takes c1b on its top device, next to tcb, c2b in the middle and c0 at the bottom. The PMOS devices have one fin, the outer NMOS devices two and the middle one a single fin. In the count from 4 to 3, c1b falls while c2b and c0 are still low. On the middle device it would turn off with both stack nodes floating, and its channel charge and overlap would couple them below vss while tcb is at vdd (0.88 V across the top device at ff before the change). On the top device it turns off a stack node that is still near tcb. c2b is a dynamic TSPC output and dips when ck rises, so its middle device has one fin against the two-fin outer devices, which halves its overlap with the stack nodes.
 
 ## Verification
 
