@@ -2,7 +2,7 @@
 
 Akita-forward is an all-digital PLL for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by an integer N from 16 to 24 and drives a 4.0 to 6.0 GHz clock onto a 200 fF clock lane. It is built in ASAP7 low-threshold FinFETs at 0.7 V ±5% and is specified from -40 to 125 °C. The analog blocks are transistor schematics on the kit's predictive models, and nothing analog is drawn. The logic is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
 
-A three-stage ring DCO with switched-capacitor coarse bands and a binary fine bank is divided by an E-TSPC divide-by-4/5 prescaler and P and S swallow counters. A signed 16-stage delay-line TDC compares the divider edge with the reference edge, and the logic closes a PI loop at the reference rate. From reset the logic finds the band, presets the integrator, pulls in, measures its own loop gain and band step, sets its gains from them and locks, without software. In lock it hops the band as supply and temperature drift, so lock holds over the whole supply and temperature range.
+A three-stage ring DCO with switched-capacitor coarse bands, a binary fine bank and a 4-bit sub-LSB bank, on a supply of its own, is divided by an E-TSPC divide-by-4/5 prescaler and P and S swallow counters. A signed 16-stage delay-line TDC compares the divider edge with the reference edge, and the logic closes a PI loop at the reference rate. From reset the logic finds the band, presets the integrator, pulls in, measures its own loop gain and band step, sets its gains from them and locks, without software. In lock it hops the band as supply and temperature drift, so lock holds over the whole supply and temperature range.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ A three-stage ring DCO with switched-capacitor coarse bands and a binary fine ba
                              └─► retime.clk (falling edge)     ┌──────────────────────────────────┐
  tdc.therm[15:0], tdc.early ─► retime ─ word[16:0] ──────────► │ decode ─► PI filter ─► fine[6:0] │
                                                                 │ band search, trim, lock detect   │
-            ┌───────────────── band[4:0], fine[6:0], dco_en ◄── │ sequencer ─► band[4:0], p, s     │
+            ┌───────────────── band, fine, fine_sub, dco_en ◄── │ sequencer ─► band[4:0], p, s     │
             ▼                                                   │ registers ◄──► APB (bus_clk)     │
           dco ─ clk ─► outdrv ─► clk_out (clock lane, 200 fF)   └──────────────────────────────────┘
             └── div ─► presc45 (2/3 cell + TSPC ÷2) ─► swallow (P, S) ─ div_clk ─► tdc.start, logic
@@ -22,7 +22,7 @@ A three-stage ring DCO with switched-capacitor coarse bands and a binary fine ba
 | refbuf | squares the reference from a 50 Ω source | Reference buffer, TDC and retiming flops (Reference buffer) |
 | tdc | 16 delay stages, 16 sampling flops and an early arbiter, about 7 ps a stage at tt | Reference buffer, TDC and retiming flops (TDC) |
 | retime | captures the TDC word on the falling edge of ref_clk | Reference buffer, TDC and retiming flops (Retiming flops) |
-| dco | ring with 32 coarse bands and 128 fine codes, higher codes slower | DCO and output driver |
+| dco | ring with 32 coarse bands, 128 fine codes and a 4-bit sub-LSB bank of about 0.15 of a fine code a unit, higher codes slower | DCO and output driver |
 | outdrv | tapered driver of the clock lane | DCO and output driver |
 | presc45, swallow | divide by N = 4P + S, P from 4 to 6, S from 0 to 3 | Feedback divider |
 | akita_top | register block and loop logic | Logic |
@@ -41,6 +41,7 @@ A three-stage ring DCO with switched-capacitor coarse bands and a binary fine ba
 | locked | out | 1 | lock declared |
 | lock_lost | out | 1 | sticky, set when lock is lost |
 | vdd, vss | supply | | 0.665 to 0.735 V |
+| vdd_dco | supply | | the DCO's own supply, 0.665 to 0.735 V (Supply of the DCO) |
 
 The logic also brings out its state, codes and gains (state, error_code, band, fine, fine_sub, code, early, integrator, kp, ki, trim_g, band_step) for test, as listed in the logic's port table (Logic, Ports of akita_logic). Between the blocks, band[4:0], fine[6:0], fine_sub[3:0], dco_en, p[2:0] and s[1:0] run from the logic to the analog blocks, and word[16:0], ref_clk and div_clk from the analog blocks to the logic.
 
