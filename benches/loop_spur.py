@@ -128,6 +128,21 @@ def spur_band(cycles):
     return 0.5 * F_REF / cycles, F_REF / 2
 
 
+def record_figures(errors, cycles=CYCLES):
+    """Largest spur and rms time error of the first cycles samples of a time error record."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasurementError(f"the time error record holds {errors.size} cycles, {cycles} needed")
+    errors = errors[:cycles]
+    offset, level = spur.largest_spur(errors, f_ref=F_REF, cycles=cycles, band=spur_band(cycles))
+    return {
+        "cycles": cycles,
+        "spur_dbc": level,
+        "spur_offset_mhz": offset / 1e6,
+        "rms_ps": spur.band_rms(errors, f_ref=F_REF, cycles=cycles, band=JITTER_BAND) * 1e12,
+    }
+
+
 def figures(errors, codes, integrators, cycles=CYCLES):
     """Figures of one settled record; fails unless every judged code is within the lock limit."""
     codes = np.asarray(codes, dtype=int)
@@ -136,13 +151,9 @@ def figures(errors, codes, integrators, cycles=CYCLES):
         raise MeasurementError(f"not locked: {outside.size} of {codes.size} judged cycles have a TDC code "
                                f"beyond ±{CODE_LIMIT} (first {codes[outside[0]]:+d} at judged cycle "
                                f"{outside[0]})")
-    offset, level = spur.largest_spur(errors, f_ref=F_REF, cycles=cycles, band=spur_band(cycles))
     target = float(np.mean(integrators))
     return {
-        "cycles": cycles,
-        "spur_dbc": level,
-        "spur_offset_mhz": offset / 1e6,
-        "rms_ps": spur.band_rms(errors, f_ref=F_REF, cycles=cycles, band=JITTER_BAND) * 1e12,
+        **record_figures(errors, cycles),
         "code_min": int(codes.min()),
         "code_max": int(codes.max()),
         "mean_target": target,
@@ -191,6 +202,58 @@ def measure_run(folder, cycles=CYCLES, vdd=None):
     return result
 
 
+def model_run(fit_path, kp, ki, fraction, folder, cycles=CYCLES, long_cycles=spur.CYCLES, steps=3):
+    """The model's spur testbench at the run's gains, with the settled fraction of a fine code brought
+    to fraction.
+
+    The testbench sets a fraction of the load step, which differs from the settled fraction wherever
+    the step of the fine code in use is not one code, so the load fraction is corrected by the
+    difference up to steps times. Returns the figures of the first cycles settled cycles of the long
+    record through record_figures, the testbench's own figures of both records and the load fraction.
+    """
+    import model_bench
+    from model import params, spurs
+
+    folder = pathlib.Path(folder)
+    values = params.read_params(fit_path)
+    sources = [path for path in model_bench.model_sources() if path.name != "model_tb.sv"]
+    image = spurs.compile_bench(folder, sources + [ROOT / "benches" / "model" / "spur_tb.sv"], ROOT / "rtl")
+
+    def run(load, count):
+        place = folder / f"load_{load:.4f}_cycles_{count}"
+        results, problems = spurs.measure(image, place, values, kp, ki, fractions=[load], cycles=count)
+        if problems:
+            raise MeasurementError("; ".join(problems))
+        return results[load], place / f"fraction_{load:.2f}" / "phase.txt"
+
+    load = fraction
+    short, _ = run(load, cycles)
+    for _ in range(steps):
+        if abs(short["settled"] - fraction) <= 0.005:
+            break
+        load = min(max(load + fraction - short["settled"], 0.001), 0.999)
+        short, _ = run(load, cycles)
+    long, phase = run(load, long_cycles)
+    first = record_figures(spur.read_phase_record(phase), cycles)
+    return {"load_fraction": load, "short": short, "long": long, "first": first}
+
+
+def model_rows(label, model, kp, ki, cycles=CYCLES):
+    rows = []
+    for name, figures_of, count in (("first", model["first"], cycles), ("short", model["short"], cycles),
+                                    ("long", model["long"], None)):
+        if name == "first":
+            level, offset, rms = figures_of["spur_dbc"], figures_of["spur_offset_mhz"], figures_of["rms_ps"]
+            what = f"first {cycles} of the long record"
+        else:
+            level, offset, rms = figures_of["level_dbc"], figures_of["offset_hz"] / 1e6, figures_of["rms_s"] * 1e12
+            what = f"testbench, {cycles if count else spur.CYCLES} cycles"
+        settled = model["long" if name == "first" else name]["settled"]
+        rows.append(f"| {label} | {what} | {kp}, {ki} | {model['load_fraction']:.4f}, {settled:.4f} | "
+                    f"{level:.1f} | {offset:.2f} | {rms:.3f} |")
+    return rows
+
+
 def table_row(label, result):
     return (f"| {label} | {result['reference_cycles']} | {result['kp_code']}, {result['ki_code']} | "
             f"{result['mean_target']:.4f} ({result['settled_fraction']:.3f}) | "
@@ -203,7 +266,10 @@ def main(argv=None):
     parser.add_argument("folder", help="folder of one loop bench run")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="judged reference cycles")
     parser.add_argument("--vdd", type=float, help="supply in V (default: the run's header)")
-    parser.add_argument("--label", default="transistors", help="first cell of the printed table row")
+    parser.add_argument("--label", default="transistors", help="first cell of the printed table rows")
+    parser.add_argument("--model-fit", help="model parameter file: also run the model's spur testbench at the "
+                                            "run's settled fraction and gains")
+    parser.add_argument("--model-out", help="folder of the model runs (needed with --model-fit)")
     args = parser.parse_args(argv)
     try:
         result = measure_run(args.folder, args.cycles, args.vdd)
@@ -220,6 +286,22 @@ def main(argv=None):
     print(f"spur_offset_mhz = {result['spur_offset_mhz']:.3f}")
     print(f"rms_ps = {result['rms_ps']:.4f}")
     print(f"row: {table_row(args.label, result)}")
+    if not args.model_fit:
+        return 0
+
+    if not args.model_out:
+        parser.error("--model-fit needs --model-out")
+    try:
+        model = model_run(args.model_fit, result["kp_code"], result["ki_code"], result["settled_fraction"],
+                          args.model_out, args.cycles)
+    except (OSError, RuntimeError, MeasurementError) as error:
+        print(f"loop_spur: model: {error}", file=sys.stderr)
+        return 1
+    print(f"model_load_fraction = {model['load_fraction']:.4f}")
+    print(f"model_band = {model['long']['band']}")
+    print(f"model_fine_code = {model['long']['code']}")
+    for row in model_rows(args.label, model, result["kp_code"], result["ki_code"], args.cycles):
+        print(f"model row: {row}")
     return 0
 
 

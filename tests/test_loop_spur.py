@@ -193,3 +193,24 @@ def test_printed_row(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "spur_band_mhz = 0.9766 to 125" in out
     assert "row: | before | 300 | 281, 272 | 71.8000 (0.800) | +0 to +0 | -45.0 | 36.13 |" in out
+
+
+# model side
+
+def test_record_figures_take_the_first_cycles():
+    errors = np.concatenate([tone(-42.0, 50 * BIN, 256), tone(-70.0, 90 * BIN, 256)])
+    result = loop_spur.record_figures(errors, 256)
+    assert result["spur_offset_mhz"] == pytest.approx(50 * BIN / 1e6)
+    assert result["spur_dbc"] == pytest.approx(-42.0, abs=0.5)
+    with pytest.raises(MeasurementError, match="256 needed"):
+        loop_spur.record_figures(errors[:255], 256)
+
+
+def test_model_run_settles_at_the_asked_fraction(tmp_path):
+    fit = Path(__file__).resolve().parent / "cases" / "model_fit_tt.txt"
+    model = loop_spur.model_run(fit, 322, 312, 0.16, tmp_path)
+    assert model["long"]["settled"] == pytest.approx(0.16, abs=0.005)
+    assert model["first"]["spur_dbc"] == pytest.approx(model["short"]["level_dbc"], abs=1e-9)
+    assert model["first"]["rms_ps"] == pytest.approx(model["short"]["rms_s"] * 1e12, rel=1e-9)
+    rows = loop_spur.model_rows("after", model, 322, 312)
+    assert len(rows) == 3 and all(row.startswith("| after | ") for row in rows)
