@@ -210,3 +210,60 @@ The second run used the committed DCO and logic. Its trim, whose ramps cancel th
 The third run used the DCO and logic of bccbb97 (DCO schematic 11ed4d794c87de0c79a97705c6e9e654) and took 5,489 s of user and 19 s of system CPU, 5,734 s of wall time, on a machine shared with other runs. The trimmed g of 0.5239 is 11.3% above the g of 0.4706 that the tt fit committed with bccbb97 gives at band 8, 5.8% below the 0.5561 of the tt fit made on the present DCO with the TDC fit from settled sweep cycles (tests/cases/model_fit_tt.txt of ab264b1), and 12.9% below the bench's own g of 0.6016 (5.077 MHz a code over 5.0 GHz with the 6.751 ps line step). Against the fit of the present DCO the trim holds g within the 10% that it must. Its g·Kp and g·Ki are 0.1648 and 0.00249, as the logic intends. Against the committed fit of bccbb97, which `make trim-tt` was given, the bench would have failed the run, since that fit's linear fine law gives the mean slope of the whole bank rather than the slope near fine 72.
 
 In the 89 cycles of tracking after the trim e stayed at 0 or +1, and the logic's locked bit never rose, as in the first run.
+
+## Spurs on transistors at tt
+
+The loop bench judges 16 cycles, too few for a spur at any offset, so two longer runs of the same bench were made at tt outside CI, one on the DCO and logic before the DCO revision and one after it, and compared with the model's spur testbench at the same settled fraction and gains. Both runs are noiseless, as is the model, so every figure below is a deterministic limit cycle.
+
+### Measurement
+
+`benches/loop_spur.py FOLDER` reads the folder of one loop bench run. It requires that the closed-loop transient reached the stop time of loop.sp, and that the trace ends at the last reference edge of loop.txt. The time error of each reference cycle is the rising edge of v(div_clk) nearest the rising edge of v(ref_clk), less that reference edge, both at vdd/2, as the spur testbench of the model records it. The code that measures the pair at reference edge k is retimed on its falling edge and consumed at edge k + 1, so the record is the last 256 reference edges whose next edge has a trace record, and each is judged by the code of that next record. The script fails when any of the 256 codes lies beyond ±2, when a divider edge lies more than 1 ns from its reference edge, or on a short, missing or unreadable input. It reads the trace of five fields written before the bank's columns as well as the present one.
+
+The largest spur and the rms time error come from benches/measure/spur.py, as in the model bench: mean and linear drift removed, flat-top window, 20·log10(β/2) dBc. With 256 cycles the bins are 0.98 MHz apart, so the spur band runs from the first bin, 0.98 MHz, to 125 MHz, and the time error band (100 kHz to 100 MHz through a Hann window) also starts at 0.98 MHz. A tone below about 1 MHz is not resolved, and the slow limit cycle of the model before the half-code error (0.12 to 0.37 MHz, "Model bench", Spurs at any offset) is mostly removed with the linear drift or read in the lowest bins. The settled fraction is the mean of the integrator column (the filter's target in fine codes) over the 256 judging records, less its whole part. The gains are the last status record's kp and ki codes.
+
+With `--model-fit FILE --model-out DIR` the script also runs the model's spur testbench (benches/model/spurs.py, compiled from the model sources of the tree that holds the script) at the run's gain codes. The testbench sets a fraction of the load step, and its settled fraction differs from that wherever the fine step in use is not one code, so the script corrects the load fraction by the difference, up to three times, until the settled fraction lies within 0.005 of the run's. It then records 256 and 2,048 cycles after 512 cycles of settling, and measures the first 256 settled cycles of the long record with the same function as the transistor record. That figure equals the testbench's own 256-cycle figure, since the model is deterministic. tests/test_loop_spur.py checks the script on synthetic runs.
+
+### Runs
+
+| Run | Commit | Command | Cycles | Band, corrected preset | g, Kp (code), Ki (code) | Closed-loop steps, CPU (s) |
+|---|---|---|---|---|---|---|
+| before | 4976f7a (DCO and logic before the revision) | `python3 benches/loop_bench.py --corner tt --out /work/runs/spur_before --cycles 290` | 290 | 8, 71.758 | 0.6016, 0.27427 (281), 0.004156 (272) | 355,486, 7,162 |
+| after | 0ed682a (sub-LSB bank, half-code error in lock) | `python3 benches/loop_bench.py --corner tt --out /work/runs/spur_after --cycles 280` | 280 | 8, 57.00 | 0.5248, 0.31438 (322), 0.004763 (312) | to be filled |
+
+The before run locked, with the bench's own figures of -55.3 dBc reference spur and 2.289 mW, and the whole bench took 7,444 s of CPU and 8,748 s of wall time on the shared machine.
+
+The model of before is the model of commit 4976f7a on its own tt fit. It was run from a scratch copy outside the project: `git worktree add /tmp/h_record_4976f7a 4976f7a`, then benches/model/spur_tb.sv, benches/model/spurs.py, benches/measure/spur.py and benches/loop_spur.py copied in from commit 2fa593d, the fine_sub declaration and port connection deleted from the copied spur_tb.sv (the old model top has no bank), and the three log patterns of benches/model/analysis.py widened from `model_tb:` to `(?:model|spur)_tb:`. In that copy:
+
+    python3 benches/loop_spur.py /work/runs/spur_before --label before --model-fit tests/cases/model_fit_tt.txt --model-out /tmp/h_record_runs/before_model
+
+The model of after is the present spur testbench on tests/cases/model_fit_tt.txt. When the after run has ended, run in this tree:
+
+    python3 benches/loop_spur.py /work/runs/spur_after --label after --model-fit tests/cases/model_fit_tt.txt --model-out /tmp/loop_spur_after
+
+and paste the printed `row:` line into the first table below and the `model row:` lines into the second.
+
+### Figures
+
+Transistors at tt, last 256 reference cycles:
+
+| Run | Reference edges | Kp, Ki codes | Mean target (fraction) | Judged codes | Largest spur (dBc) | at (MHz) | Time error (ps rms) |
+|---|---|---|---|---|---|---|---|
+| before (4976f7a) | 292 | 281, 272 | 71.8385 (0.838) | -1 to +0 | -28.7 | 2.93 | 2.135 |
+| after (0ed682a) | to be filled | 322, 312 | to be filled | to be filled | to be filled | to be filled | to be filled |
+
+Model at tt, same gains and settled fraction:
+
+| Run | Record | Kp, Ki codes | Load fraction, settled fraction | Largest spur (dBc) | at (MHz) | Time error (ps rms) |
+|---|---|---|---|---|---|---|
+| before (4976f7a) | first 256 of the long record | 281, 272 | 0.8385, 0.8389 | -35.4 | 41.02 | 0.928 |
+| before (4976f7a) | testbench, 256 cycles | 281, 272 | 0.8385, 0.8374 | -35.4 | 41.02 | 0.928 |
+| before (4976f7a) | testbench, 2048 cycles | 281, 272 | 0.8385, 0.8389 | -34.4 | 0.37 | 1.333 |
+| after (0ed682a) | to be filled | 322, 312 | to be filled | to be filled | to be filled | to be filled |
+
+The model of before settles at band 8 and fine code 72 (the target at 72.84), one code above the transistor run's 71.84, because its fit puts 5.0 GHz at another code. The fraction is the same, but the bits that switch between the two codes are not.
+
+### Before the revision
+
+On transistors the largest spur is 6.7 dB above the model's in the same 256-cycle measurement, and the time error is 2.3 times the model's (10.5 ps peak to peak against 4.4 ps). The two records share the fast part of the limit cycle. On transistors fine sits at 72 and drops to 71 for one cycle every 5 to 7 cycles, and the time error ramps by about 1 ps a cycle and steps back at each drop, which gives a tone near 42 MHz (-32.9 dBc at 42.97 MHz on transistors and -35.4 dBc at 41.02 MHz in the model, read from the same spectrum). The transistor record adds a slow wander that the model lacks. Its TDC codes stay at 0 for runs of 6 to over 100 cycles with groups of four or five codes of -1 between them, and its spectrum lies at -29 to -34 dBc from 0.98 to 6.8 MHz, where the model's lies at -50 to -70 dBc. The largest transistor bin (2.93 MHz, the third bin) is therefore the window's reading of that wander rather than a resolved tone, and 256 cycles cannot say at what rate it repeats. Both are far above the -40 dBc of spur_any, as the model bench found for the logic before the bank. The lowest bins of the two spectra were read by hand with spur_spectrum of benches/measure/spur.py from the same records, and are not printed by the script.
+
+The after part, and so the effect of the revision on transistors, was not measured when this section was written.
