@@ -85,6 +85,17 @@ The register map, the bus's error responses and the clock-domain crossings are g
 
 The bring-up code in C does steps 2 to 5 with a bounded wait and returns an error code (Loop bring-up, Bring-up code).
 
+## Supply of the DCO
+
+The ring, its banks and code drivers and its two output buffers sit on vdd_dco, a supply port of their own in the analog top, and every other block on vdd. Every bench feeds vdd_dco from its own source at the corner's supply. The DCO's pushing at the band and code nearest 5.0 GHz is the slope of its frequency when vdd_dco alone moves by ±10 mV, with the codes at the logic's supply. Ripple on vdd_dco at 250 MHz, far outside the loop's bandwidth, frequency-modulates the output, so a peak ripple A gives tones of 20·log10(K·A / (2 · 250 MHz)) dBc at ±250 MHz for a pushing of K. The table gives the ripple that keeps that tone at -40 dBc. A regulator for vdd_dco is later work, and a supply that meets the table is the user's.
+
+| Figure | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| pushing at 5.0 GHz (MHz per mV, the DCO faster as vdd_dco rises) | 9.344 | 9.464 | 8.505 | 9.494 |
+| peak ripple at 250 MHz for a -40 dBc tone (mV) | 0.535 | 0.528 | 0.588 | 0.527 |
+
+The figures are from the model bench at each corner in the whole .ci/run of commit 5e2b5be (dco_pushing_mhz_per_mv and ripple_for_40dbc_mv).
+
 ## Results
 
 Every row of the specification is in the table, at each corner at which it applies. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, passives +15%), ff (0.735 V, -40 °C, passives -15%) and ss_wire2, the slow corner with every wire load doubled, which stands in for the analog layout. A margin is the distance inside the limit and is negative where the row is unmet. The least margin is taken over the corners at which the row applies, and the margin at ss_wire2 has its own column. Rows at tt alone are run once: the power row by the specification, and the logic, flow and bring-up rows because they have no transistor corner (the flow times its own slow and fast corners and gives the worse).
