@@ -4,7 +4,7 @@
 # random cycles, and the serial trial against its parallel form for every spread and 1/g
 COMPARE_CYCLES ?= 3000000
 COMPARE_SEED ?= 7
-COMPARE_MODULES := divider band_step_meter loop_trim akita_regs
+COMPARE_MODULES := divider band_step_meter loop_trim akita_regs pi_filter
 
 # the whole loop runs about 3,000 cycles a second in Icarus
 LOOP_COMPARE_CYCLES ?= 1000000

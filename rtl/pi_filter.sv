@@ -37,6 +37,10 @@ module pi_filter (
 
     logic [1:0]         quarters;
     logic signed [19:0] proportional;
+    logic signed [19:0] kp_signed;
+    logic signed [19:0] kp_negative;
+    logic signed [19:0] kp_code;
+    logic signed [19:0] kp_quarters;
     logic signed [19:0] step;
     logic signed [27:0] accumulated_quarter;
     logic [1:0]         integrator_quarter;
@@ -55,17 +59,20 @@ module pi_filter (
     logic [22:0]        integrator_next;
 
     logic signed [25:0] reference;
+    logic signed [25:0] base_above;
     logic signed [25:0] above_reference;
+    logic signed [25:0] recentred_offset;
+    logic signed [25:0] top_offset;
+    logic signed [19:0] dither;
+    logic signed [19:0] feedback;
     logic               keep;
     logic signed [25:0] recentred;
     logic signed [25:0] chosen;
     logic [6:0]         bank_fine;
     logic signed [25:0] offset;
     logic [17:0]        offset_code;
-    logic [17:0]        offset_units;
     logic signed [13:0] error_1;
     logic signed [13:0] error_2;
-    logic signed [19:0] shaped;
     logic signed [19:0] quantizer_in;
     logic signed [19:0] level;
     logic [3:0]         sub_next;
@@ -79,9 +86,41 @@ module pi_filter (
     // quarters is the error less four times the code, in quarter codes.
     assign quarters = !bank ? 2'd0 : (code == 5'sd0) ? 2'd1 : (code == -5'sd1) ? 2'd3 : 2'd2;
 
+    // the code comes from word half a reference period before the edge, so kp's multiples of the codes
+    // -8 to 8 are formed from the registers and the code only selects one, in place of a multiplier on
+    // that path. Codes outside that range never leave the decoder and take the plain product.
+    assign kp_signed = $signed({8'd0, kp});
+    assign kp_negative = -kp_signed;
+    always_comb begin
+        case (code)
+            -5'sd8: kp_code = kp_negative <<< 3;
+            -5'sd7: kp_code = (kp_negative <<< 3) + kp_signed;
+            -5'sd6: kp_code = (kp_negative <<< 3) + (kp_signed <<< 1);
+            -5'sd5: kp_code = (kp_negative <<< 2) + kp_negative;
+            -5'sd4: kp_code = kp_negative <<< 2;
+            -5'sd3: kp_code = (kp_negative <<< 2) + kp_signed;
+            -5'sd2: kp_code = kp_negative <<< 1;
+            -5'sd1: kp_code = kp_negative;
+            5'sd0:  kp_code = '0;
+            5'sd1:  kp_code = kp_signed;
+            5'sd2:  kp_code = kp_signed <<< 1;
+            5'sd3:  kp_code = (kp_signed <<< 1) + kp_signed;
+            5'sd4:  kp_code = kp_signed <<< 2;
+            5'sd5:  kp_code = (kp_signed <<< 2) + kp_signed;
+            5'sd6:  kp_code = (kp_signed <<< 2) + (kp_signed <<< 1);
+            5'sd7:  kp_code = (kp_signed <<< 3) - kp_signed;
+            5'sd8:  kp_code = kp_signed <<< 3;
+            default: kp_code = 20'($signed({1'b0, kp}) * code);
+        endcase
+    end
+    assign kp_quarters = (quarters == 2'd0) ? 20'sd0
+                       : (quarters == 2'd1) ? kp_signed
+                       : (quarters == 2'd2) ? (kp_signed <<< 1)
+                       : (kp_signed <<< 1) + kp_signed;
+
     // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with
     // two more kept inside
-    assign proportional = (20'($signed({1'b0, kp}) * code) <<< 2) + 20'({1'b0, kp} * quarters);
+    assign proportional = (kp_code <<< 2) + kp_quarters;
     assign step = (20'($signed({1'b0, ki}) * code) <<< 2) + 20'({1'b0, ki} * quarters);
 
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)
@@ -98,29 +137,45 @@ module pi_filter (
     assign dithered = (target >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
     // bank: fine keeps its place, moved by the shift, while the target stays inside the window, and is
-    // otherwise set to round(target) - 1, which puts the target 3.25 to 9.75 units up the bank
+    // otherwise set to round(target) - 1, which puts the target 3.25 to 9.75 units up the bank. The code
+    // arrives half a reference period before the edge, so everything that does not depend on it is formed
+    // from the registers first, and the offset above the new fine code is picked from values formed side
+    // by side rather than by a subtraction after the choice.
     assign reference = $signed({19'd0, fine}) + 26'(shift);
-    assign above_reference = target - (reference <<< FRACTION);
+    assign base_above = base - (reference <<< FRACTION);
+    assign above_reference = hold ? base_above : base_above + (26'(proportional) <<< (FRACTION - 12));
     assign keep = above_reference >= WINDOW_LOW && above_reference <= WINDOW_HIGH;
     assign recentred = ((target + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION) - 26'sd1;
     assign chosen = keep ? reference : recentred;
     assign bank_fine = (chosen < 0) ? 7'd0 : (chosen > 26'sd127) ? 7'd127 : 7'(chosen);
 
+    // the offset of target above round(target) - 1 is its fraction, plus a code below one half
+    assign recentred_offset = $signed({9'd0, !target[FRACTION-1], target[FRACTION-1:0]});
+    assign top_offset = target - (26'sd127 <<< FRACTION);
+    assign offset = (chosen < 0) ? target
+                  : (chosen > 26'sd127) ? top_offset
+                  : keep ? above_reference
+                  : recentred_offset;
+
     // target of the bank in units, 13/2 of its offset above fine
-    assign offset = target - ($signed({19'd0, bank_fine}) <<< FRACTION);
     assign offset_code = (offset < 0) ? 18'd0
                        : (offset > OFFSET_MAX) ? 18'(OFFSET_MAX >>> (FRACTION - CODE_FRACTION))
                        : 18'(offset >>> (FRACTION - CODE_FRACTION));
-    assign offset_units = (offset_code << 3) + (offset_code << 2) + offset_code;
 
     // second-order error feedback, so the bank's error reaches the DCO shaped by (1 - 1/z)^2. The one-bit
     // dither of a quarter unit either way breaks up the patterns of a still target. The errors are
     // limited to one unit, which only acts when the bank clips at an end.
-    assign shaped = $signed({2'b00, offset_units}) + 20'(error_1 <<< 1) - 20'(error_2);
-    assign quantizer_in = shaped + (lfsr[0] ? 20'sd1536 : 20'sd512);
+    assign dither = lfsr[0] ? 20'sd1536 : 20'sd512;
+    assign feedback = 20'(error_1 <<< 1) - 20'(error_2) + dither;
+    assign quantizer_in = $signed({2'b00, offset_code} <<< 3) + $signed({2'b00, offset_code} <<< 2)
+                        + $signed({2'b00, offset_code}) + feedback;
     assign level = quantizer_in >>> UNIT_FRACTION;
     assign sub_next = (level < 0) ? 4'd0 : (level > 20'sd15) ? 4'd15 : 4'(level);
-    assign error_full = shaped - ($signed({16'd0, sub_next}) <<< UNIT_FRACTION);
+
+    // inside the bank the error is the quantizer's remainder less the dither
+    assign error_full = (level < 0) ? quantizer_in - dither
+                      : (level > 20'sd15) ? quantizer_in - dither - (20'sd15 <<< UNIT_FRACTION)
+                      : $signed({9'd0, quantizer_in[UNIT_FRACTION-1:0]}) - dither;
     assign error_next = (error_full > 20'(ERROR_LIMIT)) ? ERROR_LIMIT
                       : (error_full < -20'(ERROR_LIMIT)) ? -ERROR_LIMIT
                       : 14'(error_full);
