@@ -21,47 +21,47 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-### Run of commit 919dec0
+### Run of commit 5e2b5be
 
-The whole `.ci/run` of commit 919dec0 on a clean clone (empty HOME, shared/ beside it, 8 cores) ended SIGNOFF OPEN with exit code 0 in 4,781 s of wall time. The spec check passed 29 of its 38 items: agree_phase_step misses at tt (20.94% against 20, pending after three recorded attempts, Agreement bench), and the eight rows of the DCO revision and the fractional mode are not built yet (pending). The four faults were caught in 522 s, and the slow and cold configuration gave SIGNOFF PASS beside it. Every transistor and model figure is the same as in the CI run of commit 30fc301, since no deck, fit or model changed and the trim's change acts only below g = 0.165. The logic bench gave 0 failures of 425 cases with no listed miss, and the flow bench, on logic of 8,773 cells after synthesis, the slack and power of the table.
+The whole `.ci/run` of commit 5e2b5be on a clean clone (empty HOME, shared/ beside it, 8 cores, with one transistor loop run outside CI and, from its 85th minute, a few flow and simulation runs beside it) was not green. Its spec check took 5,028 s and passed 27 of its 38 items. agree_phase_step missed at ff (22.14% against 20, met at the other corners), the flow bench did not finish within its 75 minutes, so flow_violations, flow_setup_slack, flow_hold_slack and logic_power gave no figure (failure note on the bank's setup path), divider_stress missed at tt and ff (pending), and the five rows of the fractional mode are not built (pending). The first two were not in the pending list of that commit, and stand there now. Every other row, among them spur_any, dco_stress, the duty rows, lock at every corner and the jitter, was met.
 
 The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Least margin | Margin at ss_wire2 | Source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 4 GHz | 2.145 | 1.332 | 3.477 | 1.332 | 0.5229 | 2.668 | schematic |
-| range_high | ≥ 6 GHz | 9.669 | 6.668 | 14.04 | 6.616 | 0.6163 | 0.6163 | schematic |
-| band_overlap | ≥ 20 % | 52.3 | 37.87 | 65.68 | 37.3 | 17.3 | 17.3 | schematic |
+| range_low | ≤ 4 GHz | 2.138 | 1.328 | 3.463 | 1.328 | 0.5374 | 2.672 | schematic |
+| range_high | ≥ 6 GHz | 9.402 | 6.498 | 13.62 | 6.451 | 0.451 | 0.451 | schematic |
+| band_overlap | ≥ 20 % | 52.83 | 37.89 | 66.02 | 37.56 | 17.56 | 17.56 | schematic |
 | prescaler_div4_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div5_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div4_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | prescaler_div5_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | divide_ratio | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7386 (unmet) | 0.7459 (unmet) | 0.7347 (unmet) | 0.7578 (unmet) | -0.1578 | -0.1578 | schematic |
+| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7377 (unmet) | 0.7451 (unmet) | 0.734 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
-| reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
-| power | ≤ 28 mW | 2.289 |  |  |  | 25.71 |  | schematic |
-| logic_power | ≤ 4 mW | 0.739 |  |  |  | 3.261 |  | layout of the logic |
-| spur_any | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
-| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
-| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
-| dco_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
-| divider_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
-| lock_time | ≤ 5 us | 3.862 | 3.806 | 3.906 | 3.71 | 1.094 | 1.29 | model |
-| bandwidth_low | ≥ 8 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.594 | 2.013 | model |
-| bandwidth_high | ≤ 12 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.497 | 1.987 | model |
-| peaking | ≤ 1.5 dB | 0.599 | 0.693 | 0.666 | 0.67 | 0.807 | 0.83 | model |
-| jitter | ≤ 5 ps | 1.419 | 1.841 | 1.174 | 1.956 | 3.044 | 3.044 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.419 | 1.841 | 1.174 | 1.956 | 2.044 | 2.044 | model |
-| agree_phase_step | ≤ 20 % | 20.94 (unmet) | 10.11 | 13.61 | 8.5 | -0.94 | 11.5 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 18.3 | 12.72 | 12.74 | 15.83 | 1.7 | 4.17 | model and schematic |
+| reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
+| power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
+| logic_power | ≤ 4 mW | not measured |  |  |  |  |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -50.1 | -45.21 | -55.91 | -47.53 | 5.21 | 7.53 | model |
+| duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
+| duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
+| dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
+| divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
+| lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
+| bandwidth_low | ≥ 8 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.39 | 1.436 | model |
+| bandwidth_high | ≤ 12 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.475 | 2.564 | model |
+| peaking | ≤ 1.5 dB | 0.742 | 0.68 | 0.837 | 0.908 | 0.592 | 0.592 | model |
+| jitter | ≤ 5 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 3.374 | 3.374 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 2.374 | 2.374 | model |
+| agree_phase_step | ≤ 20 % | 9.32 | 7.51 | 22.14 (unmet) | 13.44 | -2.14 | 6.56 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 4.81 | 7.78 | 9.42 | 15 | 5 | 5 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| logic_cases | ≥ 6 | 425 |  |  |  | 419 |  | model |
+| logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
-| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.1087 |  |  |  | 0.1087 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0212 |  |  |  | 0.0212 |  | layout of the logic |
+| flow_violations | ≤ 0 | not measured |  |  |  |  |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -70,63 +70,58 @@ The transistor figures are from the schematic: the leaf cells' xschem netlists w
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-The power row is the analog supply of the closed loop on transistors at tt, and logic_power is the routed logic's power at the kit's typical library with every net toggling 0.1 times a reference cycle, from the flow bench's own run. Together they draw 3.03 mW of the specification's 32 mW.
+The power row is the analog supply of the closed loop on transistors at tt, the sum of vdd and the DCO's own vdd_dco. The flow bench gave no logic power in this run.
 
 ### Margins with doubled wire loads
 
 The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from the values of the same run.
 
-Figures of the whole .ci/run of commit 919dec0 on a clean clone. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+Figures of the whole .ci/run of commit 5e2b5be. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
 |---|---|---|---|---|---|---|
-| range_low | at most 4 GHz | 1.332 | 2.668 | 1.332 | 2.668 |  |
-| range_high | at least 6 GHz | 6.668 | 0.6679 | 6.616 | 0.6163 |  |
-| band_overlap | at least 20 % | 37.87 | 17.87 | 37.3 | 17.3 |  |
+| range_low | at most 4 GHz | 1.328 | 2.672 | 1.328 | 2.672 |  |
+| range_high | at least 6 GHz | 6.498 | 0.4978 | 6.451 | 0.451 |  |
+| band_overlap | at least 20 % | 37.89 | 17.89 | 37.56 | 17.56 |  |
 | prescaler_div4_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
 | prescaler_div5_high | at least 7.8 GHz | 11 | 3.2 | 11 | 3.2 |  |
 | prescaler_div4_low | at most 3.5 GHz | 1.5 | 2 | 1.5 | 2 |  |
 | prescaler_div5_low | at most 3.5 GHz | 1.5 | 2 | 1.5 | 2 |  |
 | divide_ratio | at most 0 | 0 | 0 | 0 | 0 |  |
-| prescaler_div4_power (stretch) | at most 0.6 | 0.7459 | -0.1459 | 0.7578 | -0.1578 |  |
+| prescaler_div4_power (stretch) | at most 0.6 | 0.7451 | -0.1451 | 0.758 | -0.158 |  |
 | lock | at least 1 | 1 | 0 | 1 | 0 |  |
-| reference_spur | at most -35 dBc | -61.63 | 26.63 | -61.86 | 26.86 |  |
-| duty_low | at least 45 % | 45.18 | 0.184 | 45.14 | 0.143 |  |
-| duty_high | at most 55 % | 52.55 | 2.449 | 52.6 | 2.404 |  |
-| lock_time | at most 5 us | 3.806 | 1.194 | 3.71 | 1.29 |  |
-| bandwidth_low | at least 8 MHz | 9.726 | 1.726 | 10.01 | 2.013 |  |
-| bandwidth_high | at most 12 MHz | 9.726 | 2.274 | 10.01 | 1.987 |  |
-| peaking | at most 1.5 dB | 0.693 | 0.807 | 0.67 | 0.83 |  |
-| jitter | at most 5 ps | 1.841 | 3.159 | 1.956 | 3.044 |  |
-| jitter_stretch (stretch) | at most 4 ps | 1.841 | 2.159 | 1.956 | 2.044 |  |
-| agree_phase_step | at most 20 % | 10.11 | 9.89 | 8.5 | 11.5 |  |
-| agree_frequency_step | at most 20 % | 12.72 | 7.28 | 15.83 | 4.17 |  |
+| reference_spur | at most -35 dBc | -61.66 | 26.66 | -58.42 | 23.42 |  |
+| spur_any | at most -40 dBc | -45.21 | 5.21 | -47.53 | 7.53 |  |
+| duty_low | at least 45 % | 47.07 | 2.074 | 47.09 | 2.086 |  |
+| duty_high | at most 55 % | 50.89 | 4.108 | 50.94 | 4.065 |  |
+| dco_stress | at most 0.81 V | 0.7061 | 0.1039 | 0.7059 | 0.1041 |  |
+| divider_stress | at most 0.81 V | 0.7659 | 0.0441 | 0.7332 | 0.0768 |  |
+| lock_time | at most 5 us | 3.81 | 1.19 | 3.618 | 1.382 |  |
+| bandwidth_low | at least 8 MHz | 10.53 | 2.525 | 9.436 | 1.436 |  |
+| bandwidth_high | at most 12 MHz | 10.53 | 1.475 | 9.436 | 2.564 |  |
+| peaking | at most 1.5 dB | 0.68 | 0.82 | 0.908 | 0.592 |  |
+| jitter | at most 5 ps | 1.411 | 3.589 | 1.626 | 3.374 |  |
+| jitter_stretch (stretch) | at most 4 ps | 1.411 | 2.589 | 1.626 | 2.374 |  |
+| agree_phase_step | at most 20 % | 7.51 | 12.49 | 13.44 | 6.56 |  |
+| agree_frequency_step | at most 20 % | 7.78 | 12.22 | 15 | 5 | * |
 
-Not measured at both corners: lock_typical, power, logic_power, spur_any, dco_stress, divider_stress, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases, dtc_range, frac_lock_typical, frac_lock_time, frac_spur, frac_jitter.
-
-Every row keeps at ss_wire2 more than half of its margin at ss.
+Not measured at both corners: lock_typical, power, logic_power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases, dtc_range, frac_lock_typical, frac_lock_time, frac_spur, frac_jitter.
 
 ### Time
 
-Times of the whole `.ci/run` of commit 919dec0 on 8 cores, read from the benches' own printouts (bench_wall_s, flow_wall_s) and the run folders. A few plots were drawn on the same machine during the run, a load of under one core for under a minute.
+Times of the whole `.ci/run` of commit 5e2b5be on 8 cores, read from the benches' own printouts (bench_wall_s and the model bench's parts), the start times of the benches' processes, and the run folders. A transistor loop run outside CI used one core throughout, and from the 85th minute of the spec check a few flow and simulation runs shared the machine.
 
 | Step | Wall time (s) | Notes |
 |---|---|---|
-| make all and the short tests | about 165 | 717 tests in 146 s, one pytest-xdist worker a core |
-| spec check | 4,094 | signoff runs the corners and benches side by side |
-| dco (deck), each corner | 286 to 320 | |
-| divider (deck), each corner | 201 to 296 | |
-| loop, each corner | 1,342 to 2,242 | one thread |
-| model, each corner | 1,186 to 1,851 | block fit 942 to 1,061 s of CPU (TDC 684 to 794 s, DCO 217 to 260 s), model run 49 to 56 s, noise budget 93 to 116 s |
-| agree, each corner | 1,749 to 2,245 | 3,180 to 4,121 s of CPU, never more than three ngspice runs at once; started 1,796 to 2,091 s into the run |
-| duty, each corner | 265 to 349 | |
-| flow | 1,342 | 2,097 s of CPU on two threads |
-| logic | 201 | |
-| bring-up | under 1 | |
-| faults | 522 | all four caught; the retime and flow faults on their own short benches (make retime-check, make cts-hold-check) |
-| whole .ci/run | 4,781 | 80 minutes; 4,877 s for commit 30fc301 on the same machine, and 4,483 s in the project's CI for commit 5dde223 |
+| make all and the short tests | about 180 | 943 tests in 158 s |
+| spec check | 5,028 | signoff started dco and divider, then the loop benches (4 minutes in), the flow and the model benches (9 minutes), the duty benches (28 minutes) and the agree benches (45 minutes in) |
+| loop, each corner | 1,723 to 2,883 | one thread |
+| model, each corner | not printed as a whole | block fit 969 to 1,136 s of CPU on two threads, model run 76 to 135 s, spur runs 13 to 15 s of CPU, noise budget 126 to 261 s |
+| agree, each corner | 1,889 to 2,689 | 3,204 to 4,327 s of CPU; the one at ff ended the spec check |
+| duty, each corner | 520 to 943 | 24 seeds at 1 ps steps |
+| flow | stopped at 4,500 | the bench's 75 minutes ran out in global and detailed routing after a setup repair of 1,183 s after CTS (failure note on the bank's setup path) |
 
-The critical path is the agree bench of the last corner: signoff started the agree benches 1,796 to 2,091 s into the run, after the model benches, and the one at ff ended with the spec check. The whole run on this machine is 5 minutes over the 75 aimed at, while the project's CI ran commit 5dde223, whose benches are the same, in 4,483 s.
+The critical path was the agree bench at ff, which started 45 minutes into the spec check because the eight slots were held by the loop, model and flow benches. The run is far over the 80 minutes of the issue, and the faults' flow check ran its CTS with the same long setup repair. The time is not won back.
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 

@@ -102,39 +102,39 @@ Every row of the specification is in the table, at each corner at which it appli
 
 | Row | Limit | tt | ss | ff | ss_wire2 | Least margin | Margin at ss_wire2 | Source |
 |---|---|---|---|---|---|---|---|---|
-| range_low | ≤ 4 GHz | 2.145 | 1.332 | 3.477 | 1.332 | 0.5229 | 2.668 | schematic |
-| range_high | ≥ 6 GHz | 9.669 | 6.668 | 14.04 | 6.616 | 0.6163 | 0.6163 | schematic |
-| band_overlap | ≥ 20 % | 52.3 | 37.87 | 65.68 | 37.3 | 17.3 | 17.3 | schematic |
+| range_low | ≤ 4 GHz | 2.138 | 1.328 | 3.463 | 1.328 | 0.5374 | 2.672 | schematic |
+| range_high | ≥ 6 GHz | 9.402 | 6.498 | 13.62 | 6.451 | 0.451 | 0.451 | schematic |
+| band_overlap | ≥ 20 % | 52.83 | 37.89 | 66.02 | 37.56 | 17.56 | 17.56 | schematic |
 | prescaler_div4_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div5_high | ≥ 7.8 GHz | 11 | 11 | 11 | 11 | 3.2 | 3.2 | schematic |
 | prescaler_div4_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | prescaler_div5_low | ≤ 3.5 GHz | 1.5 | 1.5 | 1.5 | 1.5 | 2 | 2 | schematic |
 | divide_ratio | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 | schematic |
-| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7386 (unmet) | 0.7459 (unmet) | 0.7347 (unmet) | 0.7578 (unmet) | -0.1578 | -0.1578 | schematic |
+| prescaler_div4_power (stretch) | ≤ 0.6 | 0.7377 (unmet) | 0.7451 (unmet) | 0.734 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
-| reference_spur | ≤ -35 dBc | -64.15 | -61.63 | -59.77 | -61.86 | 24.77 | 26.86 | schematic |
-| power | ≤ 28 mW | 2.289 |  |  |  | 25.71 |  | schematic |
-| logic_power | ≤ 4 mW | 0.739 |  |  |  | 3.261 |  | layout of the logic |
-| spur_any | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
-| duty_low | ≥ 45 % | 46.21 | 45.18 | 46.89 | 45.14 | 0.143 | 0.143 | schematic |
-| duty_high | ≤ 55 % | 52.72 | 52.55 | 52.86 | 52.6 | 2.136 | 2.404 | schematic |
-| dco_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
-| divider_stress | ≤ 0.81 V | not measured | not measured | not measured | not measured |  |  | schematic |
-| lock_time | ≤ 5 us | 3.862 | 3.806 | 3.906 | 3.71 | 1.094 | 1.29 | model |
-| bandwidth_low | ≥ 8 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.594 | 2.013 | model |
-| bandwidth_high | ≤ 12 MHz | 10.5 | 9.726 | 9.594 | 10.01 | 1.497 | 1.987 | model |
-| peaking | ≤ 1.5 dB | 0.599 | 0.693 | 0.666 | 0.67 | 0.807 | 0.83 | model |
-| jitter | ≤ 5 ps | 1.419 | 1.841 | 1.174 | 1.956 | 3.044 | 3.044 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.419 | 1.841 | 1.174 | 1.956 | 2.044 | 2.044 | model |
-| agree_phase_step | ≤ 20 % | 20.94 (unmet) | 10.11 | 13.61 | 8.5 | -0.94 | 11.5 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 18.3 | 12.72 | 12.74 | 15.83 | 1.7 | 4.17 | model and schematic |
+| reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
+| power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
+| logic_power | ≤ 4 mW | not measured |  |  |  |  |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -50.1 | -45.21 | -55.91 | -47.53 | 5.21 | 7.53 | model |
+| duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
+| duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
+| dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
+| divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
+| lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
+| bandwidth_low | ≥ 8 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.39 | 1.436 | model |
+| bandwidth_high | ≤ 12 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.475 | 2.564 | model |
+| peaking | ≤ 1.5 dB | 0.742 | 0.68 | 0.837 | 0.908 | 0.592 | 0.592 | model |
+| jitter | ≤ 5 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 3.374 | 3.374 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 2.374 | 2.374 | model |
+| agree_phase_step | ≤ 20 % | 9.32 | 7.51 | 22.14 (unmet) | 13.44 | -2.14 | 6.56 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 4.81 | 7.78 | 9.42 | 15 | 5 | 5 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| logic_cases | ≥ 6 | 425 |  |  |  | 419 |  | model |
+| logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
-| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.1087 |  |  |  | 0.1087 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0212 |  |  |  | 0.0212 |  | layout of the logic |
+| flow_violations | ≤ 0 | not measured |  |  |  |  |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -143,7 +143,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit 919dec0 on a clean clone with an empty HOME, which took 4,781 s on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). The power row is the analog supply of the closed loop on transistors at tt; the logic's power is the row logic_power, from the flow bench's own run of the routed logic at the kit's typical library with every net toggling 0.1 times a reference cycle. Together they draw 3.028 mW of the specification's 32 mW.
+Every figure of the table comes from one run: the whole .ci/run of commit 5e2b5be on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run was not green: the flow bench did not finish within its time, so the logic's rows have no figure (the logic's setup path, Unmet rows). The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
@@ -151,8 +151,10 @@ The jitter is an estimate of the noise budget from simulated sensitivities and d
 
 | Row | Best figure | Status |
 |---|---|---|
-| agree_phase_step | 20.94% at tt (limit 20) | met at ss, ff and ss_wire2 (10.11, 13.61, 8.50%). Missed at tt since the TDC fit from settled sweep cycles, which mended ss_wire2. Three attempts recorded (Agreement bench, Runs made); the cause found is the fitted DCO model's frequency at the start code, 226 ppm slow against the whole deck at tt, and the fix is not made yet |
-| prescaler_div4_power (stretch) | 0.7347 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
+| agree_phase_step | 22.14% at ff (limit 20) | met at tt, ss and ss_wire2 (9.32, 7.51, 13.44%); missed at ff since the DCO revision, cause not traced |
+| divider_stress | 0.8146 V at tt, 0.8699 V at ff (limit 0.81) | met at ss and ss_wire2; dynamic nodes of the prescaler pushed past the rails by their clocks, two attempts recorded (Feedback divider) |
+| flow_violations, flow_setup_slack, flow_hold_slack, logic_power | no figure | the filter's drive of the sub-LSB bank missed the half period after word by 779 ps after CTS, and the flow did not finish; a rewrite with the same function reaches -457 ps at the floorplan, not closed |
+| prescaler_div4_power (stretch) | 0.7340 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
 
 Each unmet row except the stretch row stands in the pending list with its reason, so the release bars are not met yet.
 
