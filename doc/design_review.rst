@@ -186,4 +186,4 @@ The plan's additions for the sub-LSB dither and the fractional mode were read wi
      - Seven single-fin units cover 1.08 codes while the feedback with its dither swings about 4.5 units, so the bank clips for fractions below 0.3 or above 0.7, and an unlimited feedback state wound past 50 units at 0.02.
      - medium
      - A 4-bit bank (15 units, about 2.3 codes), fine moved with hysteresis so that the target stays at least 2.5 units from either end, and the feedback's stored error limited to one unit.
-     - spur_any over eight settled fractions including 0.02, 0.05, 0.95 and 0.98 at every corner, and the logic bench's bank cases at settled fractions near 0.02, 0.5 and 0.98 on the tt fit, in which the bank used codes 4 to 13 and its stored error stayed under 0.75 unit. The dco bench measures the unit (0.154 fine LSB at every corner) and its DNL.
+     - spur_any over eight settled fractions including 0.02, 0.05, 0.95 and 0.98 at every corner, and the logic bench's bank cases at settled fractions near 0.02, 0.5 and 0.98 on the tt fit, in which the bank used codes 4 to 13 and its stored error stayed under 0.75 unit in the bench run of 6c5f8fd, before the half-code error. The dco bench measures the unit (0.154 fine LSB at every corner in the CI run of 5e2b5be) and its DNL (at most 0.104 unit).
