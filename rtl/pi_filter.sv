@@ -37,10 +37,6 @@ module pi_filter (
 
     logic [1:0]         quarters;
     logic signed [19:0] proportional;
-    logic signed [19:0] kp_signed;
-    logic signed [19:0] kp_negative;
-    logic signed [19:0] kp_code;
-    logic signed [19:0] kp_quarters;
     logic signed [19:0] step;
     logic signed [27:0] accumulated_quarter;
     logic [1:0]         integrator_quarter;
@@ -86,41 +82,9 @@ module pi_filter (
     // quarters is the error less four times the code, in quarter codes.
     assign quarters = !bank ? 2'd0 : (code == 5'sd0) ? 2'd1 : (code == -5'sd1) ? 2'd3 : 2'd2;
 
-    // the code comes from word half a reference period before the edge, so kp's multiples of the codes
-    // -8 to 8 are formed from the registers and the code only selects one, in place of a multiplier on
-    // that path. Codes outside that range never leave the decoder and take the plain product.
-    assign kp_signed = $signed({8'd0, kp});
-    assign kp_negative = -kp_signed;
-    always_comb begin
-        case (code)
-            -5'sd8: kp_code = kp_negative <<< 3;
-            -5'sd7: kp_code = (kp_negative <<< 3) + kp_signed;
-            -5'sd6: kp_code = (kp_negative <<< 3) + (kp_signed <<< 1);
-            -5'sd5: kp_code = (kp_negative <<< 2) + kp_negative;
-            -5'sd4: kp_code = kp_negative <<< 2;
-            -5'sd3: kp_code = (kp_negative <<< 2) + kp_signed;
-            -5'sd2: kp_code = kp_negative <<< 1;
-            -5'sd1: kp_code = kp_negative;
-            5'sd0:  kp_code = '0;
-            5'sd1:  kp_code = kp_signed;
-            5'sd2:  kp_code = kp_signed <<< 1;
-            5'sd3:  kp_code = (kp_signed <<< 1) + kp_signed;
-            5'sd4:  kp_code = kp_signed <<< 2;
-            5'sd5:  kp_code = (kp_signed <<< 2) + kp_signed;
-            5'sd6:  kp_code = (kp_signed <<< 2) + (kp_signed <<< 1);
-            5'sd7:  kp_code = (kp_signed <<< 3) - kp_signed;
-            5'sd8:  kp_code = kp_signed <<< 3;
-            default: kp_code = 20'($signed({1'b0, kp}) * code);
-        endcase
-    end
-    assign kp_quarters = (quarters == 2'd0) ? 20'sd0
-                       : (quarters == 2'd1) ? kp_signed
-                       : (quarters == 2'd2) ? (kp_signed <<< 1)
-                       : (kp_signed <<< 1) + kp_signed;
-
     // kp carries 10 fraction bits and ki 16, two more each in the products, and the integrator 16 with
     // two more kept inside
-    assign proportional = (kp_code <<< 2) + kp_quarters;
+    assign proportional = (20'($signed({1'b0, kp}) * code) <<< 2) + 20'({1'b0, kp} * quarters);
     assign step = (20'($signed({1'b0, ki}) * code) <<< 2) + 20'({1'b0, ki} * quarters);
 
     // shift moves fine and the integrator together by whole codes (band hop, trim ramps)

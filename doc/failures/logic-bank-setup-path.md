@@ -10,7 +10,6 @@ The filter was rewritten with the same function, checked by tests/logic/tb_pi_fi
 
 - everything that does not depend on the code is formed from the registers first (the target less the reference code, the feedback terms with their dither);
 - the offset above the new fine code is picked among values formed side by side (the offset above the kept code, the fraction of a recentred target, and the two ends), instead of a subtraction after the choice of fine;
-- the quantizer's error inside the bank is its remainder less the dither, with the two ends formed beside it;
-- kp's multiples of the codes -8 to 8 are formed from the registers, and the code selects one, in place of a multiplier on the path.
+- the quantizer's error inside the bank is its remainder less the dither, with the two ends formed beside it.
 
-Runs of the flow to its floorplan (`flow/run_flow.sh RUN floorplan`) gave a worst setup slack at the floorplan of -908 ps on commit 5e2b5be (the CI run's own report), -471 ps with the first three changes and -457 ps with all four (commit 6f6d591). abc's delay script (ABC_AREA 0) on the first three gave -343 ps. The worst path now starts at the edge counter's count captured on the falling edge of ref_clk and runs through the extended phase detector into the filter, so the phase detector is part of the half-period path too. The slack is not closed: the next attempt is to take the bank's quantizer out of the half-period path (the offset registered on the rising edge and the bank's code formed in the next half period, which the codes' output constraint allows) with the agree bench's model start following the moved state, or a shorter phase detector. No whole flow or CI run was made on the rewrite.
+Runs of the flow to its floorplan (`flow/run_flow.sh RUN floorplan`) gave a worst setup slack at the floorplan of -908 ps on commit 5e2b5be (the CI run's own report), -471 ps with these three changes. abc's delay script (ABC_AREA 0) with them gave -343 ps. A table of kp's multiples of the codes -8 to 8, selected by the code in place of the multiplier, gave -457 ps (commit 6f6d591) and was taken out again, since it added area for 14 ps. The worst path now starts at the edge counter's count captured on the falling edge of ref_clk and runs through the extended phase detector into the filter, so the phase detector is part of the half-period path too. The slack is not closed: the next attempt is to take the bank's quantizer out of the half-period path (the offset registered on the rising edge and the bank's code formed in the next half period, which the codes' output constraint allows) with the agree bench's model start following the moved state, or a shorter phase detector. No whole flow or CI run was made on the rewrite.
