@@ -23,7 +23,7 @@ Results
 
 ### Run of commit 5e2b5be
 
-The whole `.ci/run` of commit 5e2b5be on a clean clone (empty HOME, shared/ beside it, 8 cores, with one transistor loop run outside CI and, from its 85th minute, a few flow and simulation runs beside it) was not green. Its spec check took 5,028 s and passed 27 of its 38 items. agree_phase_step missed at ff (22.14% against 20, met at the other corners), the flow bench did not finish within its 75 minutes, so flow_violations, flow_setup_slack, flow_hold_slack and logic_power gave no figure (failure note on the bank's setup path), divider_stress missed at tt and ff (pending), and the five rows of the fractional mode are not built (pending). The first two were not in the pending list of that commit, and stand there now. Every other row, among them spur_any, dco_stress, the duty rows, lock at every corner and the jitter, was met.
+The whole `.ci/run` of commit 5e2b5be on a clean clone (empty HOME, shared/ beside it, 8 cores, with one transistor loop run outside CI and, from its 85th minute, a few flow and simulation runs beside it) was not green (SIGNOFF FAIL, exit code 1, 6,947 s). Its spec check took 5,028 s and passed 27 of its 38 items. agree_phase_step missed at ff (22.14% against 20, met at the other corners), the flow bench did not finish within its 75 minutes, so flow_violations, flow_setup_slack, flow_hold_slack and logic_power gave no figure (failure note on the bank's setup path), divider_stress missed at tt and ff (pending), and the five rows of the fractional mode are not built (pending). The first two were not in the pending list of that commit, and stand there now. Every other row, among them spur_any, dco_stress, the duty rows, lock at every corner and the jitter, was met.
 
 The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 
@@ -119,6 +119,8 @@ Times of the whole `.ci/run` of commit 5e2b5be on 8 cores, read from the benches
 | model, each corner | not printed as a whole | block fit 969 to 1,136 s of CPU on two threads, model run 76 to 135 s, spur runs 13 to 15 s of CPU, noise budget 126 to 261 s |
 | agree, each corner | 1,889 to 2,689 | 3,204 to 4,327 s of CPU; the one at ff ended the spec check |
 | duty, each corner | 520 to 943 | 24 seeds at 1 ps steps |
+| faults | 1,745 | all five caught, the new dco-stress-check among them; the flow's CTS check ran the same long setup repair |
+| whole .ci/run | 6,947 | 116 minutes, SIGNOFF FAIL, exit code 1; the slow and cold configuration gave SIGNOFF PASS |
 | flow | stopped at 4,500 | the bench's 75 minutes ran out in global and detailed routing after a setup repair of 1,183 s after CTS (failure note on the bank's setup path) |
 
 The critical path was the agree bench at ff, which started 45 minutes into the spec check because the eight slots were held by the loop, model and flow benches. The run is far over the 80 minutes of the issue, and the faults' flow check ran its CTS with the same long setup repair. The time is not won back.
