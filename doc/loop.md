@@ -249,7 +249,7 @@ Transistors at tt, last 256 reference cycles:
 | Run | Reference edges | Kp, Ki codes | Mean target (fraction) | Judged codes | Largest spur (dBc) | at (MHz) | Time error (ps rms) |
 |---|---|---|---|---|---|---|---|
 | before (4976f7a) | 292 | 281, 272 | 71.8385 (0.838) | -1 to +0 | -28.7 | 2.93 | 2.135 |
-| after (0ed682a) | to be filled | 322, 312 | to be filled | to be filled | to be filled | to be filled | to be filled |
+| after (0ed682a) | 282 | 322, 312 | 57.0059 (0.006) | -2 to +0 | -24.7 | 0.98 | 2.537 |
 
 Model at tt, same gains and settled fraction:
 
@@ -258,7 +258,8 @@ Model at tt, same gains and settled fraction:
 | before (4976f7a) | first 256 of the long record | 281, 272 | 0.8385, 0.8389 | -35.4 | 41.02 | 0.928 |
 | before (4976f7a) | testbench, 256 cycles | 281, 272 | 0.8385, 0.8374 | -35.4 | 41.02 | 0.928 |
 | before (4976f7a) | testbench, 2048 cycles | 281, 272 | 0.8385, 0.8389 | -34.4 | 0.37 | 1.333 |
-| after (0ed682a) | to be filled | 322, 312 | to be filled | to be filled | to be filled | to be filled |
+| after (0ed682a) | first 256 of the long record | 322, 312 | 0.0821, 0.0073 | -47.6 | 28.32 | 0.390 |
+| after (0ed682a) | testbench, 2048 cycles | 322, 312 | 0.0821, 0.0073 | -54.3 | 39.43 | 0.419 |
 
 The model of before settles at band 8 and fine code 72 (the target at 72.84), one code above the transistor run's 71.84, because its fit puts 5.0 GHz at another code. The fraction is the same, but the bits that switch between the two codes are not.
 
@@ -266,4 +267,4 @@ The model of before settles at band 8 and fine code 72 (the target at 72.84), on
 
 On transistors the largest spur is 6.7 dB above the model's in the same 256-cycle measurement, and the time error is 2.3 times the model's (10.5 ps peak to peak against 4.4 ps). The two records share the fast part of the limit cycle. On transistors fine sits at 72 and drops to 71 for one cycle every 5 to 7 cycles, and the time error ramps by about 1 ps a cycle and steps back at each drop, which gives a tone near 42 MHz (-32.9 dBc at 42.97 MHz on transistors and -35.4 dBc at 41.02 MHz in the model, read from the same spectrum). The transistor record adds a slow wander that the model lacks. Its TDC codes stay at 0 for runs of 6 to over 100 cycles with groups of four or five codes of -1 between them, and its spectrum lies at -29 to -34 dBc from 0.98 to 6.8 MHz, where the model's lies at -50 to -70 dBc. The largest transistor bin (2.93 MHz, the third bin) is therefore the window's reading of that wander rather than a resolved tone, and 256 cycles cannot say at what rate it repeats. Both are far above the -40 dBc of spur_any, as the model bench found for the logic before the bank. The lowest bins of the two spectra were read by hand with spur_spectrum of benches/measure/spur.py from the same records, and are not printed by the script.
 
-The after part, and so the effect of the revision on transistors, was not measured when this section was written.
+After the revision the transistor loop reads -24.7 dBc at the first bin (0.98 MHz) and 2.537 ps rms with codes -2 to 0, against -47.6 dBc and 0.390 ps in the model at the same fraction and gains, so on transistors the revision did not remove the low-offset wander: the model and the transistors now differ by 23 dB there, and the cause is not traced (the figures come from `python3 benches/loop_spur.py /work/runs/spur_after --label after --model-fit tests/cases/model_fit_tt.txt --model-out /tmp/loop_spur_after`, the transistor run of 0ed682a).
