@@ -1,6 +1,6 @@
-.PHONY: retime-check cts-hold-check dco-stress-check
+.PHONY: retime-check cts-hold-check dco-stress-check divider-ratio-check
 
-# short benches of the retime, flow and dco stress faults
+# short benches of the retime, flow, dco stress and divider faults
 retime-check: netlists
 	$(PYTHON) benches/retime_check.py --out build/retime_check
 
@@ -9,3 +9,6 @@ cts-hold-check:
 
 dco-stress-check: netlists
 	$(PYTHON) benches/dco_stress_check.py --out build/dco_stress_check
+
+divider-ratio-check: netlists
+	$(PYTHON) benches/divider_ratio_check.py --out build/divider_ratio_check

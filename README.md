@@ -163,7 +163,7 @@ Layout of the repository
 | sw/ | C bring-up code |
 | flow/ | OpenROAD flow script and constraints of the logic |
 | model/ | real-number SystemVerilog models of the analog blocks and the model top |
-| benches/ | ngspice decks and the scripts of command benches (dco, divider, tdc, loop, duty, model, agree, logic, bringup, flow), the short benches of two faults (retime_check, cts_hold_check), the ngspice runs and corner headers that they share (spice.py), the d_cosim shim, measurements |
+| benches/ | ngspice decks and the scripts of command benches (dco, divider, tdc, loop, duty, model, agree, logic, bringup, flow), the short benches of four faults (retime_check, cts_hold_check, dco_stress_check, divider_ratio_check), the ngspice runs and corner headers that they share (spice.py), the d_cosim shim, measurements |
 | signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
 | tests/ | short tests; tests/cases holds the committed model fits, tests/faults the planted bugs, tests/fixtures reports of earlier flow runs, tests/behavioural the loop closed on behavioural blocks |
 | mk/ | make fragments of the logic, the models and the benches |

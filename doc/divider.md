@@ -88,6 +88,8 @@ benches/divider_ratio.sp runs the whole divider for every N from 16 to 24 at an 
 
 The kit can abort a transient with "Timestep too small". The time step is capped at 6 ps, an aborted run is repeated once with half the step, and a second abort fails the bench.
 
+The planted fault of the divider (the S count's load inputs crossed) is judged on a short bench, `make divider-ratio-check`: benches/divider_ratio_check.py runs the same ratio deck at tt for N = 17 and 18 alone, one ratio of each S that the fault swaps, in 30 to 38 s, and fails when either miscounts.
+
 ## Results
 
 Measured with `signoff sim signoff/akita.toml divider --corner CORNER` at commit cdd8f37. The CPU time is the user time of that command.
