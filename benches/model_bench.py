@@ -157,11 +157,17 @@ class Bench:
         print(f"dco_fine_weights = {' '.join(f'{weight:.4f}' for weight in weights)}")
         print(f"dco_fine_curvature = {curvature:.5f}")
 
-        # each sub-LSB bit alone at fine 0, read against the same fine 0 and 127 runs
-        sub_periods = {1 << bit: self.long_period(band, 0, guess, f"band{band}_fine0_sub{1 << bit}_long",
-                                                  sub=1 << bit)
-                       for bit in range(SUB_BITS)}
-        sub_weights = fit.sub_weights(periods, sub_periods, curvature, SUB_BITS)
+        # each sub-LSB bit alone at the code nearest the target, where the loop holds the bank in lock.
+        # At ff the bits weigh up to a third more there than at fine 0
+        code = fit.nearest_code(periods, weights, curvature, 1.0 / TARGET_HZ)
+        base = periods[code] if code in periods else self.long_period(band, code, guess,
+                                                                      f"band{band}_fine{code}_long")
+        sub_periods = {0: base}
+        for bit in range(SUB_BITS):
+            sub_periods[1 << bit] = self.long_period(band, code, guess, f"band{band}_fine{code}_sub{1 << bit}_long",
+                                                     sub=1 << bit)
+        sub_weights = fit.sub_weights(periods, sub_periods, curvature, fit.code_share(weights, code), SUB_BITS)
+        print(f"dco_sub_code = band {band} fine {code}")
         print(f"dco_sub_weights = {' '.join(f'{weight:.4f}' for weight in sub_weights)}")
         print(f"dco_sub_unit_codes = {sum(sub_weights) / ((1 << SUB_BITS) - 1):.4f}")
         return {"dco_fine_weights": weights, "dco_fine_curvature": curvature, "dco_sub_weights": sub_weights}

@@ -520,41 +520,95 @@ def test_fitted_period_refuses_short_or_broken_windows():
 SUB_SHARES = np.array([1, 2, 4, 8]) / 6.5 / 127
 
 
+def bank_law(curvature, low=185.0 * PS, span=20.7 * PS):
+    return lambda share: low + span * (share + curvature * share * (1 - share))
+
+
+def sub_runs(curvature, base_code, scale=1.0):
+    """Periods of the base code with the bank off and with each sub bit alone."""
+    period = bank_law(curvature)
+    base = FINS[[bit for bit in range(7) if base_code >> bit & 1]].sum() / FINS.sum()
+    runs = {0: period(base)}
+    for bit, share in enumerate(SUB_SHARES):
+        runs[1 << bit] = period(base + scale * share)
+    return runs
+
+
 @pytest.mark.parametrize("curvature", [0.012, -0.05, 0.0])
-def test_sub_weights_recover_a_known_bank(curvature):
+@pytest.mark.parametrize("code", [0, 57, 100])
+def test_sub_weights_recover_a_known_bank(curvature, code):
     periods = bent_periods(FINS / FINS.sum(), curvature)
-    sub = {1 << bit: bent_periods([share], curvature)[1] for bit, share in enumerate(SUB_SHARES)}
-    weights = fit.sub_weights(periods, sub, curvature)
+    share = fit.code_share(FINS / FINS.sum() * 127, code)
+    weights = fit.sub_weights(periods, sub_runs(curvature, code), curvature, share)
     assert np.allclose(weights, [1 / 6.5, 2 / 6.5, 4 / 6.5, 8 / 6.5], atol=1e-6)
 
 
-def test_sub_weights_follow_the_bend():
+def test_sub_weights_scale_with_the_bank():
+    periods = bent_periods(FINS / FINS.sum(), 0.01)
+    share = fit.code_share(FINS / FINS.sum() * 127, 57)
+    double = fit.sub_weights(periods, sub_runs(0.01, 57, scale=2.0), 0.01, share)
+    assert np.allclose(double, [2 / 6.5, 4 / 6.5, 8 / 6.5, 16 / 6.5], atol=1e-6)
+
+
+def test_sub_weights_follow_the_bend_at_the_base():
     periods = bent_periods(FINS / FINS.sum(), 0.05)
-    sub = {1 << bit: bent_periods([share], 0.05)[1] for bit, share in enumerate(SUB_SHARES)}
-    # read without the bend, the bits come out heavier by about the bend
-    straight = fit.sub_weights(periods, sub, 0.0)
-    assert straight[3] == pytest.approx(8 / 6.5 * 1.05, rel=2e-3)
+    share = fit.code_share(FINS / FINS.sum() * 127, 20)
+    runs = sub_runs(0.05, 20)
+    # read as if at fine 0, the bits come out heavier by the bend's slope there over the base's
+    at_zero = fit.sub_weights(periods, runs, 0.05)
+    assert at_zero[3] == pytest.approx(8 / 6.5 * (1 + 0.05 * (1 - 2 * share)) / 1.05, rel=2e-3)
+    assert fit.sub_weights(periods, runs, 0.05, share)[3] == pytest.approx(8 / 6.5, rel=1e-6)
 
 
 def test_sub_weights_refuse_a_missing_run_or_a_dead_bit():
     periods = bent_periods(FINS / FINS.sum(), 0.01)
-    sub = {1 << bit: bent_periods([share], 0.01)[1] for bit, share in enumerate(SUB_SHARES)}
-    for gone in (1, 8):
+    share = fit.code_share(FINS / FINS.sum() * 127, 57)
+    sub = sub_runs(0.01, 57)
+    for gone in (0, 1, 8):
         partial = {code: period for code, period in sub.items() if code != gone}
-        with pytest.raises(MeasurementError, match="fine_sub"):
-            fit.sub_weights(periods, partial, 0.01)
+        with pytest.raises(MeasurementError, match=f"fine_sub {gone}"):
+            fit.sub_weights(periods, partial, 0.01, share)
     without_fine = {code: period for code, period in periods.items() if code != 127}
     with pytest.raises(MeasurementError):
-        fit.sub_weights(without_fine, sub, 0.01)
+        fit.sub_weights(without_fine, sub, 0.01, share)
     for bit in (0, 2):
         dead = dict(sub)
-        dead[1 << bit] = periods[0]
+        dead[1 << bit] = sub[0]
         with pytest.raises(MeasurementError, match=f"bit {bit} does not slow"):
-            fit.sub_weights(periods, dead, 0.01)
+            fit.sub_weights(periods, dead, 0.01, share)
     faster = dict(sub)
-    faster[4] = periods[0] - 0.05 * PS
+    faster[4] = sub[0] - 0.05 * PS
+    with pytest.raises(MeasurementError, match="bit 2 does not slow"):
+        fit.sub_weights(periods, faster, 0.01, share)
+    for bad in (-0.1, 1.0):
+        with pytest.raises(MeasurementError, match="base share"):
+            fit.sub_weights(periods, sub, 0.01, bad)
+
+
+def test_code_share_and_nearest_code():
+    weights = FINS / FINS.sum() * 127
+    assert fit.code_share(weights, 0) == 0.0
+    assert fit.code_share(weights, 127) == pytest.approx(1.0)
+    assert fit.code_share(weights, 57) == pytest.approx((5 + 44 + 88 + 176) / 698)
+    for bad in (-1, 128, 2.5, True):
+        with pytest.raises(MeasurementError):
+            fit.code_share(weights, bad)
     with pytest.raises(MeasurementError):
-        fit.sub_weights(periods, faster, 0.01)
+        fit.code_share(weights[:6], 3)
+
+    periods = bent_periods(FINS / FINS.sum(), 0.01)
+    period = bank_law(0.01)
+    for code in (0, 57, 58, 127):
+        target = period(fit.code_share(weights, code))
+        assert fit.nearest_code(periods, weights, 0.01, target) == code
+    # a target a third of the way from 57 to 58 rounds to 57, two thirds to 58
+    low, high = period(fit.code_share(weights, 57)), period(fit.code_share(weights, 58))
+    assert fit.nearest_code(periods, weights, 0.01, low + (high - low) / 3) == 57
+    assert fit.nearest_code(periods, weights, 0.01, low + 2 * (high - low) / 3) == 58
+    assert fit.nearest_code(periods, weights, 0.01, periods[0] - 5 * PS) == 0
+    assert fit.nearest_code(periods, weights, 0.01, periods[127] + 5 * PS) == 127
+    with pytest.raises(MeasurementError, match="fine 127"):
+        fit.nearest_code({0: periods[0]}, weights, 0.01, low)
 
 
 @pytest.mark.parametrize("order", [1, -1])

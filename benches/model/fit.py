@@ -204,24 +204,56 @@ def fine_shape(periods, curvature_limit=0.1):
     return shares * FINE_MAX, curvature
 
 
-def sub_weights(periods, sub_periods, curvature, bits=4):
-    """Weights in fine codes of the sub-LSB bank's bits, from the fine law's runs at fine 0 and
-    127 and a run of each sub bit alone at fine 0, read as a fine bit is read."""
+def code_share(weights, code):
+    """Share of the whole fine bank's load that a fine code switches in, from the fitted weights."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= FINE_MAX:
+        raise MeasurementError(f"fine code {code} is not a whole code from 0 to {FINE_MAX}")
+    weights = np.asarray(weights, dtype=float)
+    if weights.size != FINE_BITS:
+        raise MeasurementError(f"{weights.size} fine weights, {FINE_BITS} expected")
+    return float(sum(weight for bit, weight in enumerate(weights) if int(code) >> bit & 1) / np.sum(weights))
+
+
+def nearest_code(periods, weights, curvature, target_period):
+    """Fine code of one band whose period in the fitted law is nearest target_period."""
     missing = [code for code in (0, FINE_MAX) if code not in periods]
-    missing += [f"fine_sub {1 << bit}" for bit in range(bits) if (1 << bit) not in sub_periods]
+    if missing:
+        raise MeasurementError(f"no period at fine {', '.join(map(str, missing))}")
+    span = periods[FINE_MAX] - periods[0]
+    shares = np.array([code_share(weights, code) for code in range(FINE_MAX + 1)])
+    law = periods[0] + span * (shares + curvature * shares * (1 - shares))
+    return int(np.argmin(np.abs(law - target_period)))
+
+
+def sub_weights(periods, sub_periods, curvature, base_share=0.0, bits=4):
+    """Weights in fine codes of the sub-LSB bank's bits at one fine code, the base.
+
+    sub_periods holds the base code's period with the bank off (key 0) and with each sub bit alone.
+    A bit's reading y = (T(bit) - T(0)) / (T(127) - T(0)) from the fine law's runs moves the bent
+    share x + q x (1 - x) of the base, whose load share base_share comes from the fitted weights,
+    and the weight is the load share that this move takes, in codes.
+    """
+    missing = [code for code in (0, FINE_MAX) if code not in periods]
+    missing += [f"fine_sub {code}" for code in [0] + [1 << bit for bit in range(bits)] if code not in sub_periods]
     if missing:
         raise MeasurementError(f"no period at {', '.join(map(str, missing))}")
+    if not 0.0 <= base_share < 1.0:
+        raise MeasurementError(f"base share {base_share} is outside 0 to 1")
     span = periods[FINE_MAX] - periods[0]
     if span <= 0:
         raise MeasurementError("fine 127 is not slower than fine 0")
-    readings = np.array([(sub_periods[1 << bit] - periods[0]) / span for bit in range(bits)])
+    readings = np.array([(sub_periods[1 << bit] - sub_periods[0]) / span for bit in range(bits)])
     if np.any(readings <= 0):
         bit = int(np.flatnonzero(readings <= 0)[0])
         raise MeasurementError(f"sub-LSB bit {bit} does not slow the ring")
     if np.any(readings >= 1):
         bit = int(np.flatnonzero(readings >= 1)[0])
         raise MeasurementError(f"sub-LSB bit {bit} alone slows the ring as much as the whole fine bank")
-    return _load_share(readings, curvature) * FINE_MAX
+    bent = base_share + curvature * base_share * (1 - base_share)
+    if np.any(bent + readings >= 1):
+        bit = int(np.flatnonzero(bent + readings >= 1)[0])
+        raise MeasurementError(f"sub-LSB bit {bit} takes the base code beyond fine {FINE_MAX}")
+    return (_load_share(bent + readings, curvature) - base_share) * FINE_MAX
 
 
 def pushing(offsets, periods):
