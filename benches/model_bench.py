@@ -158,7 +158,7 @@ class Bench:
         print(f"dco_fine_curvature = {curvature:.5f}")
 
         # each sub-LSB bit alone at the code nearest the target, where the loop holds the bank in lock.
-        # At ff the bits weigh up to a third more there than at fine 0
+        # At ff the bits weigh up to 38% more there than at fine 0
         code = fit.nearest_code(periods, weights, curvature, 1.0 / TARGET_HZ)
         base = periods[code] if code in periods else self.long_period(band, code, guess,
                                                                       f"band{band}_fine{code}_long")
