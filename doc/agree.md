@@ -170,6 +170,46 @@ The revised DCO (sub-LSB bank, a supply of its own) with the logic that drives t
 
 At the start edge fine lies two codes under the integrator rounded, so the start from a preset alone, as the bench made it before, would have found no edge to start from. In the per-cycle record of the phase step the model lies within 1.3 ps of the transistors over cycles 0 to 9. After the frequency step the transistors settle up to 5.6 ps further from zero than the model over cycles 25 to 27 (-45.7 against -40.1 ps at cycle 25), of the size of the TDC flops' memory at tt. Why the phase step's figure fell from 20.94% to 5.05% was not examined: the DCO, the logic, the fit and the start all changed together, and the model's frequency at the start code, the cause found in the third attempt, was not compared in this run. The other corners were not run.
 
+### Sub-LSB weights at the lock code
+
+In the whole CI run of 5e2b5be, after the DCO revision, the phase step read tt 9.32%, ss 7.51%, ss_wire2 13.44% and ff 22.14%, and the frequency step 4.81 to 15.00%. The cause at ff was traced from that run's records alone (/work/records/agree_5e2b5be/ff), with scripts outside the project. In the per-cycle record of the phase step the model's divider edge lies 1.2 to 2.1 ps ahead of the transistors' over cycles 0 to 5, and the model's loop then settles 3.9 to 4.9 ps further from zero than the transistors' over cycles 18 to 27 (cycle 25: -5.17 ps against -0.43 ps). The frequency step shows an offset of the same sign, 2.4 to 4.2 ps from cycle 10 on.
+
+Neither the retime latency nor the dither parts the two. Both logic records take each TDC word one cycle after its edge, as the fit's latency of one cycle says, and the model's LFSR follows the transistors' record edge for edge. The DCO's frequency in lock does. Each divider interval of the transistor runs, set against the fitted model's period at the fine and sub-LSB codes in force in that cycle (32 cycles from 14 ns on), gives the figures below. At ff one fine code moves the divider edge 3.38 ps a reference cycle.
+
+| Figure at ff, CI run of 5e2b5be | phase step run | frequency step run |
+|---|---|---|
+| transistor interval less model interval at the same codes, mean | +0.54 ps (standard error 0.08) | +0.81 ps (0.07) |
+| the same with the sub-LSB weights read at fine 58 (table below) | +0.18 ps | +0.35 ps |
+| sub-LSB weights from a least-squares fit of both runs' intervals to the code bits | 0.18 0.30 0.59 1.25 (±0.03 to 0.05) | |
+| sub-LSB weights of the fit, read at fine 0 | 0.1162 0.2541 0.5513 1.1177 | |
+
+The model's DCO is thus about 0.2 fine codes fast in lock, and with kp at 0.224 fine codes a TDC code the proportional path holds that with about one TDC code of phase, which the integrator removes only over about kp/ki = 66 cycles. The DCO runs of the model bench's deck at band 19 and fine 58 put the sub-LSB bits 10 to 38% heavier there than at fine 0 (Model bench, Sub-LSB bank). The start frequency, the cause found at tt before the revision, is not the term at ff. The whole deck's open-loop run of the start routine at band 19 and fine 58 gave 5.000362 GHz against the model's 5.000488 GHz, 0.1 ps a reference cycle. At the other corners the offsets in lock do not follow the open-loop ones either (tt +0.30 ps open, +0.07 ps in lock, ss -0.06 and -0.51 ps, ss_wire2 -0.52 and -1.19 ps), so the model was not started at the open-loop frequency.
+
+The model bench now reads the sub bits at the fitted law's code nearest 200 ps (commit 6951909). Before the bench was run, the model side alone was rerun against the transistor results of the CI run with weights read that way from DCO runs outside the bench, at every corner.
+
+| Corner | phase step, CI run of 5e2b5be | phase step, weights at the lock code | frequency step, CI run | frequency step, weights at the lock code |
+|---|---|---|---|---|
+| tt | 9.32 | 11.36 | 4.81 | 5.18 |
+| ss | 7.51 | 5.36 | 7.78 | 5.93 |
+| ff | 22.14 (row: at most 20) | 9.01 | 9.42 | 3.42 |
+| ss_wire2 | 13.44 | 11.17 | 15.00 | 11.12 |
+
+The bench was then run at ff on commit 6951909, outside CI, with other helpers' runs on the machine (`python3 benches/model_bench.py --agree --corner ff --out DIR`).
+
+| Figure at ff | CI run of 5e2b5be | 6951909 |
+|---|---|---|
+| dco_sub_code, dco_sub_weights | (fine 0) 0.1162 0.2541 0.5513 1.1177 | band 19 fine 58, 0.1598 0.3080 0.6209 1.2282 |
+| TDC step of the fitted thresholds, of the line (ps) | 5.193, 5.097 | 5.193, 5.097 |
+| gains of the start routine (g, Kp, Ki) | 0.7382, 0.22352, 0.003387 | 0.7382, 0.22352, 0.003387 |
+| model start | the edge before the step, -1.13 ps | the edge before the step, -1.13 ps |
+| rms transistor response, phase and frequency step | 16.520 ps, 31.872 ps | 16.520 ps, 31.872 ps |
+| agree.phase_step_error_pct | 22.14 (row: at most 20) | 9.03 |
+| agree.frequency_step_error_pct | 9.42 | 3.41 |
+| CPU of the DCO part, of the block fit, of the step runs (s) | 467.4, 1,340.4, 2,504.0 | 470.8, 1,269.7, 2,993.7 |
+| CPU, wall of the bench (s) | 4,326.6, 2,688.7 | 4,685.2, 1,997.7 |
+
+The transistor runs gave the same responses as in the CI run, so the change is the model's alone. The model now lies within 0.8 ps of the transistors over cycles 0 to 8 of the phase step, and it settles 1.5 to 2.6 ps further from zero over cycles 18 to 27. That is about the TDC flops' memory at ff (2.70 ps on average), which the model does not have, and the rest of the DCO's offset in lock (0.18 ps a cycle above). The base run of the sub bits adds one run of the fine law's length to the DCO part, about 5 s of CPU a corner by the share of time steps that the model bench's page gives for these runs, which is within the spread of the DCO part's CPU on a loaded machine. The step runs' decks are those of the CI run, so their CPU differs with the machine's load only.
+
 ### Cost of the bench
 
 Both runs above ran at tt with other helpers' runs on the machine. The run on cf3199d made three step runs after the block fit, which took 1,265 s in turn (DCO 271 s, divider 32 s, TDC 962 s), and its step runs took 3,585 s of CPU. The run on 430e68f has the present bench, with two step runs that started beside the fit's TDC part once the start routine was done. Its fit wrote the same parameter file as the run on cf3199d apart from the four keys of the TDC's memory, its step runs took 2,150 s of CPU, and the bench took 3,580 s of CPU and 1,476 s of wall time against 5,193 s and 2,483 s.

@@ -10,7 +10,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 |---|---|---|---|
 | dco_period_fine0_ps, dco_period_fine127_ps | 64 runs, every band at fine 0 and 127 | codes through 1 kΩ and 10 fF, enable with a 20 ps edge; clk into outdrv and the lane (200 fF × cscale, 1 fF × wscale), div into presc45 dividing by 4 | mean period of clk over whole periods in a window of at least 1 ns and 3 periods that starts 2 ns after en crosses mid-supply |
 | dco_fine_weights, dco_fine_curvature | 9 runs of the band nearest 5.0 GHz, at fine 0, 1, 2, 4, 8, 16, 32, 64 and 127 | as above | period in a 4 ns window that starts 2 ns after en crosses mid-supply, the mean of the least-squares slopes of the rising and of the falling clk crossings against their number; then the fit below |
-| dco_sub_weights | the band nearest 5.0 GHz at fine 0 with each sub-LSB bit alone (fine_sub 1, 2, 4 and 8) | as above | period in a 4 ns window from a line fit to every clk edge, read against the fine law's runs at fine 0 and 127 (see Sub-LSB bank) |
+| dco_sub_weights | the band nearest 5.0 GHz at the fitted law's code nearest 200 ps, with the bank off and with each sub-LSB bit alone (fine_sub 1, 2, 4 and 8) | as above | period in a 4 ns window from a line fit to every clk edge, read against the fine law's runs at fine 0 and 127 (see Sub-LSB bank) |
 | dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
 | (printed only) dco_pushing_mhz_per_mv, ripple_for_40dbc_mv | the band and fine code nearest 5.0 GHz, vdd_dco 10 mV below and above vdd | as above, with vdd_dco alone moved and the codes, enable and loads at vdd | slope of frequency against vdd_dco from 4 ns line-fitted periods (see Supply pushing) |
 | dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
@@ -43,7 +43,16 @@ The steps into odd codes are short and the carries long because fine0 has 5 fins
 
 ### Sub-LSB bank
 
-Each bit of the sub-LSB bank is read the way a fine bit is. The run at fine 0 with one sub bit set gives y = (T(sub) - T(0)) / (T(127) - T(0)), and its load share a solves y = a + q·a·(1 - a) with the bend q of the fine law. The weight of the bit in fine codes is 127·a, which is what the DCO model adds to the fine code's own load. The four runs add 24 ns of simulated time. The fit fails on a missing run, and on a bit that does not slow the ring or alone slows it as much as the whole fine bank. `dco_sub_unit_codes` is the bank's span over its 15 steps. The bank's DNL is the dco bench's figure and is not judged here.
+Each bit of the sub-LSB bank is read at the fine code where the loop holds it in lock, the code of the fitted fine law whose period is nearest 200 ps on the band nearest 5.0 GHz (printed as dco_sub_code). That code's run with the bank off gives T(b), and a run with one sub bit set gives y = (T(sub) - T(b)) / (T(127) - T(0)). The code's own load share x_b comes from the fitted fine weights, and the bit's load share a solves x_b + a + q·(x_b + a)·(1 - x_b - a) = x_b + q·x_b·(1 - x_b) + y with the bend q of the fine law. The weight of the bit in fine codes is 127·a, which is what the DCO model adds to the fine code's own load. The five runs add 33 ns of simulated time, and the base run is left out when the code is one of the fine law's own codes. The fit fails on a missing run, a bit that does not slow the ring or alone slows it as much as the whole fine bank, and a bit that would take the code beyond fine 127. `dco_sub_unit_codes` is the bank's span over its 15 steps. The bank's DNL is the dco bench's figure and is not judged here.
+
+Before commit 6951909 the bits were read at fine 0. At ff they weigh more at the lock code than there, which put the model's DCO about 0.2 fine codes fast in lock (the failure note on the agreement at ff). DCO runs at every corner, made outside the bench with its deck (12 ns long) and its period measurement, on the header and cells kept from the whole CI run of 5e2b5be, gave these weights, read with this fit against that run's fine law:
+
+| Corner, band, code | at the lock code | at fine 0 (fit of the CI run of 5e2b5be) |
+|---|---|---|
+| tt, 8, 57 | 0.1746 0.3299 0.5807 1.2276 | 0.1554 0.3092 0.6138 1.2244 |
+| ss, 2, 53 | 0.1495 0.3210 0.6103 1.2264 | 0.1601 0.3099 0.6266 1.2403 |
+| ff, 19, 58 | 0.1598 0.3080 0.6209 1.2282 | 0.1162 0.2541 0.5513 1.1177 |
+| ss_wire2, 2, 49 | 0.1557 0.3142 0.5952 1.2256 | 0.1633 0.3715 0.6559 1.2579 |
 
 ### Supply pushing
 
@@ -101,6 +110,7 @@ The divider edge is every N-th output edge delayed by the divider's fixed delay,
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
+| dco_sub_code | band and fine code at which the sub-LSB bits are read |
 | dco_sub_weights, dco_sub_unit_codes | fitted weights of the sub-LSB bits in fine codes, and the bank's span over 15 |
 | dco_pushing_mhz_per_mv, dco_pushing_sign, ripple_for_40dbc_mv | pushing of vdd_dco alone at the band and code nearest 5.0 GHz, and the peak ripple at 250 MHz that gives a -40 dBc tone |
 | spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction |
