@@ -210,6 +210,22 @@ The bench was then run at ff on commit 6951909, outside CI, with other helpers' 
 
 The transistor runs gave the same responses as in the CI run, so the change is the model's alone. The model now lies within 0.8 ps of the transistors over cycles 0 to 8 of the phase step, and it settles 1.5 to 2.6 ps further from zero over cycles 18 to 27. That is about the TDC flops' memory at ff (2.70 ps on average), which the model does not have, and the rest of the DCO's offset in lock (0.18 ps a cycle above). The base run of the sub bits adds one run of the fine law's length to the DCO part, about 5 s of CPU a corner by the share of time steps that the model bench's page gives for these runs, which is within the spread of the DCO part's CPU on a loaded machine. The step runs' decks are those of the CI run, so their CPU differs with the machine's load only.
 
+The bench was run at tt as well, on commit 14c1f92, whose code is that of 6951909, outside CI with other helpers' runs on the machine (`python3 benches/model_bench.py --agree --corner tt --out DIR`). ss and ss_wire2 were not run with the fix, and their figures are those of the model side rerun above.
+
+| Figure at tt | CI run of 5e2b5be | 14c1f92 |
+|---|---|---|
+| dco_sub_code, dco_sub_weights | (fine 0) 0.1554 0.3092 0.6138 1.2244 | band 8 fine 57, 0.1746 0.3299 0.5807 1.2276 |
+| TDC step of the fitted thresholds, of the line (ps) | 6.855, 6.751 | 6.855, 6.751 |
+| gains of the start routine (g, Kp, Ki) | 0.5248, 0.31438, 0.004763 | 0.5248, 0.31438, 0.004763 |
+| model start | the edge before the step, -4.03 ps | the edge before the step, -4.03 ps |
+| rms transistor response, phase and frequency step | 20.584 ps, 34.383 ps | 20.584 ps, 34.383 ps |
+| agree.phase_step_error_pct | 9.32 | 11.36 |
+| agree.frequency_step_error_pct | 4.81 | 5.18 |
+| CPU of the DCO part, of the block fit, of the step runs (s) | 387.1, 1,281.7, 2,181.0 | 459.9, 1,389.2, 2,335.4 |
+| CPU, wall of the bench (s) | 3,836.5, 2,479.8 | 4,092.8, 1,638.1 |
+
+Both figures at tt match the rerun of the model side to the second decimal. The phase step's figure grows by 2 points there, because the model settles 0.4 to 0.7 ps further from zero than before over cycles 11 to 27 (1.6 to 3.1 ps from the transistors, against 1.1 to 2.4 ps), and the row is still met with 8.6 points to spare.
+
 ### Cost of the bench
 
 Both runs above ran at tt with other helpers' runs on the machine. The run on cf3199d made three step runs after the block fit, which took 1,265 s in turn (DCO 271 s, divider 32 s, TDC 962 s), and its step runs took 3,585 s of CPU. The run on 430e68f has the present bench, with two step runs that started beside the fit's TDC part once the start routine was done. Its fit wrote the same parameter file as the run on cf3199d apart from the four keys of the TDC's memory, its step runs took 2,150 s of CPU, and the bench took 3,580 s of CPU and 1,476 s of wall time against 5,193 s and 2,483 s.
