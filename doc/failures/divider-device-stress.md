@@ -50,3 +50,13 @@ Every change moved the peak to the next floating node of the same flop by a few 
 ## Status
 
 Not fixed. Two attempts are recorded, the second in short runs only, and the row divider_stress stays in the pending list. It is met at ss and ss_wire2 and missed at tt, where the start of the ratio runs and presc45 N2 are above the limit, and at ff. At ff the dynamic nodes of the E-TSPC and TSPC stages are pushed 0.03 to 0.08 V past the rails by their own clocks in steady operation, which leaves no margin against a limit 0.075 V above the supply, so sizing alone is unlikely to meet it. A prescaler whose nodes are never left floating while a neighbouring gate switches (static or current-mode latches) would be the third attempt. The bench's 6 ps step and its start state also need a decision, because they read the prescaler about 0.06 V high at ff and set the figure at tt.
+
+## Attempt 3, not merged
+
+A static prescaler was built and run outside the main line (commit 55162ac of a separate clone): presc45 from three master-slave flops with transmission-gate latches, swallow_dff the same flop with its own clock inverter, an off device on every stack node of the static gates (4 fins, 6 on the NAND2), and the step of both divider decks capped at 3 ps, which reads within 0.005 V of 1 ps runs where 6 ps read up to 0.025 V high. `signoff sim signoff/akita.toml divider --corner X` at that commit gave stress_v of 0.7572 V at tt, 0.7144 at ss, 0.8005 at ff and 0.6945 at ss_wire2, every ratio right at every corner, and a highest steady pair at ff of 0.787 V in 1 ps copies of the ratio deck. The ff figure is set by presc45's node t in the first 100 ps of the uic start, and a copy that ramps the supply in 200 ps and starts the clock at 400 ps peaked at 0.7876 V.
+
+It was not merged, for three reasons found in the same runs. The highest input dividing by 5 fell to 10.5 GHz at ss and 8.0 GHz at ss_wire2 against at least 7.8, most likely through the off devices on the prescaler's next-state gates (a version without them divided by 5 at 11 GHz at ss_wire2). The bench took 492 to 520 s of CPU a corner, 8.2 to 8.7 minutes of wall time against its 10, with the machine shared. And the larger divider (286 FinFETs against 191, and one more gate fin on the DCO's div output) was not run in the dco, duty, model, loop and agree benches that carry it. The next step is the same static prescaler with about 2-fin guards on its next-state gates (0.788 V at ff in a short run), then those benches and the CI time.
+
+## Status after attempt 3
+
+Three attempts are recorded. The row stays in the pending list with the figures of the CI run of the main line, until a static prescaler is merged with its speed margin and bench time.
