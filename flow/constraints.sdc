@@ -28,7 +28,7 @@ set_output_delay -clock bus_clk -max 1600 $apb_outputs
 set_output_delay -clock bus_clk -min 0 $apb_outputs
 
 # the codes must settle at the dco and divider within half a reference period (bank drivers take 280 ps at ss)
-set loop_outputs [get_ports {band[*] fine[*] dco_en p[*] s[*]}]
+set loop_outputs [get_ports {band[*] fine[*] fine_sub[*] dco_en p[*] s[*]}]
 set_output_delay -clock ref_clk -max 2000 $loop_outputs
 set_output_delay -clock ref_clk -min 0 $loop_outputs
 

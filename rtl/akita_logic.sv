@@ -92,7 +92,8 @@ module akita_logic (
     logic [11:0]       ki_trim;
 
     logic [WIDTH-1:0]  div_count;
-    logic [WIDTH-1:0]  rise_count;
+    logic [WIDTH-1:0]  div_gray;
+    logic [WIDTH-1:0]  rise_gray;
     logic signed [4:0] code_now;
     logic signed [4:0] loop_error;
     logic              saturated;
@@ -187,7 +188,8 @@ module akita_logic (
         .ref_clk    (ref_clk),
         .rst_n      (rst_n),
         .count      (div_count),
-        .rise_count (rise_count)
+        .count_gray (div_gray),
+        .rise_gray  (rise_gray)
     );
 
     // with both presets the loop runs on the bare tdc code, as the first loop did
@@ -197,7 +199,8 @@ module akita_logic (
         .therm      (word[15:0]),
         .early      (word[16]),
         .div_count  (div_count),
-        .rise_count (rise_count),
+        .div_gray   (div_gray),
+        .rise_gray  (rise_gray),
         .rebase     (rebase),
         .extend     (!presets),
         .code       (code_now),

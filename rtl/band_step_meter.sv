@@ -39,6 +39,7 @@ module band_step_meter #(
     logic [2:0]         tries;
     logic               clipped;
     logic signed [4:0]  first;
+    logic signed [4:0]  last_code;
     logic signed [5:0]  zigzag;
     logic signed [8:0]  coarse;
     logic signed [8:0]  remainder;
@@ -102,13 +103,15 @@ module band_step_meter #(
     // The fine reading alternates the band step with the rest of the coarse H on fine, then repeats the
     // cycles without either to take out the drift of the held integrator.
     assign remainder = coarse - opposite;
-    assign residual = 7'(zigzag) - (7'(code) - 7'(first) - 7'(zigzag));
+    assign residual = 7'(zigzag) - (7'(last_code) - 7'(first) - 7'(zigzag));
 
-    // one product serves both readings: the coarse one in its second cycle, the fine one in its last
-    assign factor = (phase == FINE) ? residual : 7'(6'(code) - 6'(first));
-    assign product = multiply(factor, inverse, (phase == FINE) ? (24'sd1 <<< (11 + PAIRS_LOG2)) : 24'sd2048);
-    assign scaled = (phase == FINE) ? 11'(product >>> (12 + PAIRS_LOG2)) : 11'(product >>> 12);
-    assign base = (phase == FINE) ? 11'(coarse) : 11'(opposite);
+    // One product serves both readings, the coarse one in its second cycle and the fine one in RESULT.
+    // The fine reading's last code is registered and its product taken a cycle later, which keeps the
+    // product out of the half period after word. The step still comes with done.
+    assign factor = (phase == RESULT) ? residual : 7'(6'(code) - 6'(first));
+    assign product = multiply(factor, inverse, (phase == RESULT) ? (24'sd1 <<< (11 + PAIRS_LOG2)) : 24'sd2048);
+    assign scaled = (phase == RESULT) ? 11'(product >>> (12 + PAIRS_LOG2)) : 11'(product >>> 12);
+    assign base = (phase == RESULT) ? 11'(coarse) : 11'(opposite);
     assign result = base + (scaled ^ {11{up}}) + 11'(up);
 
     // near an end of the fine range (a hop) the band steps straight by the coarse H, which keeps e small;
@@ -161,6 +164,7 @@ module band_step_meter #(
             index <= '0;
             up <= 1'b1;
             first <= '0;
+            last_code <= '0;
             zigzag <= '0;
             coarse <= 9'd64;
             opposite <= 9'd64;
@@ -216,7 +220,7 @@ module band_step_meter #(
                             if (!(clipped || saturated)) begin
                                 good <= 1'b1;
                                 phase <= RESULT;
-                                step <= (result < 11'sd0) ? 8'd0 : (result > 11'sd255) ? 8'd255 : 8'(result);
+                                last_code <= code;
                             end else if (tries == 3'(ATTEMPTS - 1)) begin
                                 phase <= RESULT;
                             end
@@ -226,6 +230,8 @@ module band_step_meter #(
                         // no clean fine reading leaves the coarse one
                         if (!good)
                             step <= 8'(coarse);
+                        else
+                            step <= (result < 11'sd0) ? 8'd0 : (result > 11'sd255) ? 8'd255 : 8'(result);
                         phase <= IDLE;
                         done <= 1'b1;
                     end

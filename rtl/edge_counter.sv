@@ -7,7 +7,8 @@ module edge_counter #(
     input  logic             ref_clk,
     input  logic             rst_n,
     output logic [WIDTH-1:0] count,
-    output logic [WIDTH-1:0] rise_count
+    output logic [WIDTH-1:0] count_gray,
+    output logic [WIDTH-1:0] rise_gray
 );
 
     logic [WIDTH-1:0] binary;
@@ -55,15 +56,20 @@ module edge_counter #(
         end
     end
 
+    // Each binary bit is the parity of the Gray bits above it. The falling-edge count reaches the filter
+    // within half a period, so the parities are formed as a prefix tree, log2(WIDTH) gates deep, rather
+    // than as a chain down from the top bit.
     function automatic logic [WIDTH-1:0] binary_of(input logic [WIDTH-1:0] gray_value);
         logic [WIDTH-1:0] value;
         value = gray_value;
-        for (int k = 1; k < WIDTH; k++)
-            value = value ^ (gray_value >> k);
+        for (int span = 1; span < WIDTH; span = span * 2)
+            value = value ^ (value >> span);
         return value;
     endfunction
 
+    // the detector compares the counts in Gray code, where equality needs no conversion
     assign count = binary_of(captured);
-    assign rise_count = binary_of(~rise_captured_inverted);
+    assign count_gray = captured;
+    assign rise_gray = ~rise_captured_inverted;
 
 endmodule

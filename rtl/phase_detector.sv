@@ -8,7 +8,8 @@ module phase_detector #(
     input  logic [15:0]       therm,
     input  logic              early,
     input  logic [WIDTH-1:0]  div_count,
-    input  logic [WIDTH-1:0]  rise_count,
+    input  logic [WIDTH-1:0]  div_gray,
+    input  logic [WIDTH-1:0]  rise_gray,
     input  logic              rebase,
     input  logic              extend,
     output logic signed [4:0] code,
@@ -18,6 +19,7 @@ module phase_detector #(
 );
 
     logic [WIDTH-1:0] ref_count;
+    logic [WIDTH-1:0] ref_gray;
     logic [WIDTH-1:0] offset;
     logic             ahead;
     logic             late;
@@ -34,13 +36,16 @@ module phase_detector #(
     assign saturated = therm == 16'h0000 || therm == 16'hffff;
 
     // reference edges less divider edges, zero while no cycle slips. The reference edges are counted from the
-    // baseline, so a rebase sets the count to the divider count of the next edge.
+    // baseline, so a rebase sets the count to the divider count of the next edge. The falling-edge count
+    // arrives within half a period of the filter's edge, so slip and late compare Gray codes, which skips
+    // the conversion, and only the sign takes the binary difference.
+    assign ref_gray = ref_count ^ (ref_count >> 1);
     assign offset = ref_count - div_count;
-    assign slip = offset != '0;
+    assign slip = ref_gray != div_gray;
     assign ahead = offset[WIDTH-1];
 
     // a divider edge between a reference edge and the falling edge after it, so the divider is late
-    assign late = div_count != rise_count;
+    assign late = div_gray != rise_gray;
 
     // ones at the top of the line only are the falling edge of the divider pulse, a pulse width after its rising edge
     assign reversed = !therm[0] && therm[15];

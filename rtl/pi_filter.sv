@@ -32,8 +32,15 @@ module pi_filter (
     // 16.25 units, as far as the target is carried when fine sits at an end of its range
     localparam logic signed [25:0] OFFSET_MAX = 26'sd163840;
 
+    localparam logic signed [19:0] OFFSET_CODE_MAX = 20'(OFFSET_MAX >>> (FRACTION - CODE_FRACTION));
+
     localparam logic signed [13:0] ERROR_LIMIT = 14'sd1 <<< UNIT_FRACTION;
     localparam logic [14:0] LFSR_SEED = 15'h4a5d;
+
+    // what the bank does in the cycle after an edge
+    localparam logic [1:0] BANK_CLEAR = 2'd0;
+    localparam logic [1:0] BANK_STEP = 2'd1;
+    localparam logic [1:0] BANK_KEEP = 2'd2;
 
     logic [1:0]         quarters;
     logic signed [19:0] proportional;
@@ -66,6 +73,9 @@ module pi_filter (
     logic signed [25:0] chosen;
     logic [6:0]         bank_fine;
     logic signed [25:0] offset;
+    logic signed [19:0] bank_offset;
+    logic [1:0]         bank_mode;
+    logic [3:0]         last_sub;
     logic [17:0]        offset_code;
     logic signed [13:0] error_1;
     logic signed [13:0] error_2;
@@ -121,11 +131,13 @@ module pi_filter (
                   : keep ? above_reference
                   : recentred_offset;
 
-    // target of the bank in units, 13/2 of its offset above fine
-    assign offset_code = (offset < 0) ? 18'd0
-                       : (offset > OFFSET_MAX) ? 18'(OFFSET_MAX >>> (FRACTION - CODE_FRACTION))
-                       : 18'(offset >>> (FRACTION - CODE_FRACTION));
+    // The bank's code is formed from the offset registered at the edge, in the half period after it, which
+    // takes the quantizer out of the path from word. Its errors and LFSR follow one edge later.
+    assign offset_code = (bank_offset < 0) ? 18'd0
+                       : (bank_offset > OFFSET_CODE_MAX) ? 18'(OFFSET_CODE_MAX)
+                       : 18'(bank_offset);
 
+    // target of the bank in units, 13/2 of its offset above fine
     // second-order error feedback, so the bank's error reaches the DCO shaped by (1 - 1/z)^2. The one-bit
     // dither of a quarter unit either way breaks up the patterns of a still target. The errors are
     // limited to one unit, which only acts when the bank clips at an end.
@@ -172,28 +184,41 @@ module pi_filter (
         end
     end
 
-    // x^15 + x^14 + 1, stepped on every cycle that drives the bank
+    // x^15 + x^14 + 1, stepped after every cycle that drives the bank
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             lfsr <= LFSR_SEED;
-        else if (run && !load && bank)
+        else if (bank_mode == BANK_STEP)
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
     end
 
     // outside the bank's states the bank sits at 0 with its errors cleared
+    assign fine_sub = (bank_mode == BANK_STEP) ? sub_next : (bank_mode == BANK_KEEP) ? last_sub : 4'd0;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fine_sub <= '0;
+            bank_offset <= '0;
+            bank_mode <= BANK_CLEAR;
+        end else begin
+            bank_offset <= (run && !load && bank) ? 20'(offset >>> (FRACTION - CODE_FRACTION)) : '0;
+            bank_mode <= (run && !load && bank) ? BANK_STEP : (load || run) ? BANK_CLEAR : BANK_KEEP;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_sub <= '0;
             error_1 <= '0;
             error_2 <= '0;
-        end else if (run && !load && bank) begin
-            fine_sub <= sub_next;
-            error_1 <= error_next;
-            error_2 <= error_1;
-        end else if (load || run) begin
-            fine_sub <= '0;
-            error_1 <= '0;
-            error_2 <= '0;
+        end else begin
+            last_sub <= fine_sub;
+            if (bank_mode == BANK_STEP) begin
+                error_1 <= error_next;
+                error_2 <= error_1;
+            end else if (bank_mode == BANK_CLEAR) begin
+                error_1 <= '0;
+                error_2 <= '0;
+            end
         end
     end
 
