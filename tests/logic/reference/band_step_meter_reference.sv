@@ -1,4 +1,5 @@
 // band_step_meter of commit ea97233, renamed band_step_meter_reference: the reference of tests/logic/tb_band_step_meter_compare.sv
+// The fine reading's step is set in RESULT from its registered last code, as in the product RTL, by hand.
 `timescale 1ns / 1ps
 
 module band_step_meter_reference #(
@@ -40,6 +41,7 @@ module band_step_meter_reference #(
     logic [2:0]         tries;
     logic               clipped;
     logic signed [4:0]  first;
+    logic signed [4:0]  last_code;
     logic signed [5:0]  zigzag;
     logic signed [8:0]  coarse;
     logic signed [8:0]  remainder;
@@ -75,7 +77,7 @@ module band_step_meter_reference #(
 
     // the fine reading alternates the band step with the rest of the coarse H on fine, then repeats
     // the cycles without either to take out the drift of the held integrator
-    assign residual = 7'(zigzag) - (7'(code) - 7'(first) - 7'(zigzag));
+    assign residual = 7'(zigzag) - (7'(last_code) - 7'(first) - 7'(zigzag));
     assign fine_product = 26'(residual) * $signed({10'd0, inverse});
     assign correction = 11'((fine_product + (26'sd1 <<< (11 + PAIRS_LOG2))) >>> (12 + PAIRS_LOG2));
     assign result = 11'(coarse) + (up ? -correction : correction);
@@ -127,6 +129,7 @@ module band_step_meter_reference #(
             index <= '0;
             up <= 1'b1;
             first <= '0;
+            last_code <= '0;
             zigzag <= '0;
             coarse <= 9'd64;
             opposite <= 9'd64;
@@ -182,7 +185,7 @@ module band_step_meter_reference #(
                             if (!(clipped || saturated)) begin
                                 good <= 1'b1;
                                 phase <= RESULT;
-                                step <= (result < 11'sd0) ? 8'd0 : (result > 11'sd255) ? 8'd255 : 8'(result);
+                                last_code <= code;
                             end else if (tries == 3'(ATTEMPTS - 1)) begin
                                 phase <= RESULT;
                             end
@@ -192,6 +195,8 @@ module band_step_meter_reference #(
                         // no clean fine reading leaves the coarse one
                         if (!good)
                             step <= 8'(coarse);
+                        else
+                            step <= (result < 11'sd0) ? 8'd0 : (result > 11'sd255) ? 8'd255 : 8'(result);
                         phase <= IDLE;
                         done <= 1'b1;
                     end
