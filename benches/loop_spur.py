@@ -42,7 +42,7 @@ OLD_FIELDS = ("time_ns", "e", "early", "fine", "integrator")
 
 def read_run_trace(lines, source="trace"):
     """(time_ns, code, integrator) arrays from a trace of five fields (written before the sub-LSB
-    bank's columns) or of the present ten."""
+    bank's columns) or of the present fifteen."""
     lines = list(lines)
     counts = {len(line.split("#", 1)[0].split()) for line in lines} - {0}
     if counts != {len(OLD_FIELDS)}:

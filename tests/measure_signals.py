@@ -50,14 +50,15 @@ def write_wrdata(path, time, vectors):
 
 
 def write_trace(path, times_ns, codes, fines, early=None, integrator=None, fine_subs=None):
-    """The logic's trace; the filter's residue, bank errors and LFSR take fixed values."""
+    """The logic's trace; the filter's residue, bank errors, LFSR and the rest of its state take fixed values."""
     with open(path, "w") as handle:
-        handle.write("# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr\n")
+        handle.write("# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr integrator_quarter "
+                     "held_before bank_offset bank_mode last_sub\n")
         for index, (time_ns, code, fine) in enumerate(zip(times_ns, codes, fines)):
             flag = (1 if code > 0 else 0) if early is None else early[index]
             sub = 0 if fine_subs is None else fine_subs[index]
             value = fine + sub / 6.5 if integrator is None else integrator[index]
-            handle.write(f"{time_ns:.4f} {code} {flag} {fine} {sub} {value:.4f} 32768 -512 256 19037\n")
+            handle.write(f"{time_ns:.4f} {code} {flag} {fine} {sub} {value:.4f} 32768 -512 256 19037 0 0 2048 1 {sub}\n")
 
 
 def closed_loop_run(

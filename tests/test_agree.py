@@ -12,8 +12,9 @@ from measure.errors import MeasurementError  # noqa: E402
 from model import agree  # noqa: E402
 
 T = 4e-9
-# integrator, residue, error_1, error_2 and lfsr of a record just after the load
-STATE = "4194304 32768 0 0 19037"
+# integrator, residue, error_1, error_2, lfsr, integrator_quarter, held_before, bank_offset, bank_mode and last_sub
+# of a record just after the load
+STATE = "4194304 32768 0 0 19037 0 0 0 0 0"
 
 
 def loop_response(g, step_lsb=8.0, period_lsb=0.0, g_trim=0.47, cycles=40, step=6, start=0.3):
@@ -127,9 +128,10 @@ def test_period_step_lengthens_every_later_period():
 
 def test_record_is_read():
     reference, divider = agree.parse_record([f"ref 1000.0 1 0 64 0 {STATE}", "div 990.5", "",
-                                             "ref 5000.0 8 -1 63 11 4190000 15360 -731 512 5307", "div 4992.0"])
-    assert reference == [(1000.0, 1, 0, 64, 0, 4194304, 32768, 0, 0, 19037),
-                         (5000.0, 8, -1, 63, 11, 4190000, 15360, -731, 512, 5307)]
+                                             "ref 5000.0 8 -1 63 11 4190000 15360 -731 512 5307 2 0 -640 1 10",
+                                             "div 4992.0"])
+    assert reference == [(1000.0, 1, 0, 64, 0, 4194304, 32768, 0, 0, 19037, 0, 0, 0, 0, 0),
+                         (5000.0, 8, -1, 63, 11, 4190000, 15360, -731, 512, 5307, 2, 0, -640, 1, 10)]
     assert divider == [990.5, 4992.0]
 
 
@@ -140,6 +142,8 @@ def test_record_is_read():
     [f"ref 1000.0 1 0 64 0 {STATE}", "div 990.5", f"ref 900.0 1 0 64 0 {STATE}"],
     # a record without the bank's state, as the bench wrote it before the sub-LSB bank
     ["ref 1000.0 1 0 64 4194304", "div 990.5"],
+    # a record without the bank's registered offset, as the bench wrote it before the offset was registered
+    ["ref 1000.0 1 0 64 0 4194304 32768 0 0 19037", "div 990.5"],
     [f"ref 1000.0 1 0 64 0 {STATE} 7", "div 990.5"],
     [f"ref 1000.0 1 0 64 0 {STATE}", "dvi 990.5"],
 ])

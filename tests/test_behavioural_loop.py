@@ -186,7 +186,10 @@ def test_presets_reach_the_logic_through_the_registers(cosim, tmp_path):
     output, trace = stopped_run(tmp_path / "good", cosim, settings(LOCK_FINE))
     assert "akita_logic_cosim" not in output, output[-2000:]
     # the skipped edge: fine and the integrator as loaded, the bank and its state as reset
-    assert trace[1].split()[3:] == ["64", "0", "64.4167022705", "32768", "0", "0", "19037"]
+    fields = trace[1].split()
+    assert fields[3:10] == ["64", "0", "64.4167022705", "32768", "0", "0", "19037"]
+    # integrator_quarter, held_before, the bank's offset, its mode (cleared by the load) and kept code
+    assert fields[10:] == ["0", "0", "0", "0", "0"]
     assert len(trace) == 11
 
 

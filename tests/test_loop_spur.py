@@ -65,7 +65,7 @@ def write_run(folder, errors, codes=None, integrators=None, lead_ps=-14.0, end_g
         if fields == 5:
             trace_lines.append(f"{edge * 1e9:.4f} {code} 1 {fine} {integrator:.10f}\n")
         else:
-            trace_lines.append(f"{edge * 1e9:.4f} {code} 1 {fine - 1} 7 {integrator:.10f} 32768 0 0 19037\n")
+            trace_lines.append(f"{edge * 1e9:.4f} {code} 1 {fine - 1} 7 {integrator:.10f} 32768 0 0 19037 0 0 2048 1 7\n")
         status_lines.append(f"{edge * 1e9:.4f} 9 1 0 0 8 281 272 0 0\n")
     (folder / "akita_logic.trace").write_text("".join(trace_lines))
     (folder / "akita_logic.status").write_text("".join(status_lines))
@@ -122,10 +122,10 @@ def test_settled_fraction_from_the_judged_integrator(tmp_path):
     assert result["settled_fraction"] == pytest.approx(0.8)
 
 
-def test_present_trace_of_ten_fields(tmp_path):
+def test_present_trace_of_fifteen_fields(tmp_path):
     integrators = 57.16 * np.ones(300)
     result = loop_spur.measure_run(write_run(tmp_path, tone(-45.0, 37 * BIN, 300), integrators=integrators,
-                                             fields=10))
+                                             fields=15))
     assert result["settled_fraction"] == pytest.approx(0.16)
     assert result["spur_dbc"] == pytest.approx(-45.0, abs=0.5)
 

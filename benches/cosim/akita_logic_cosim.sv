@@ -185,7 +185,8 @@ module akita_logic_cosim (
         pwdata = '0;
         trace = $fopen(TRACE, "w");
         status = $fopen(STATUS_FILE, "w");
-        $fdisplay(trace, "# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr");
+        $fdisplay(trace, "# time_ns e early fine fine_sub integrator residue error_1 error_2 lfsr ",
+                  "integrator_quarter held_before bank_offset bank_mode last_sub");
         $fdisplay(status, "# time_ns state locked lock_lost error_code band kp ki trim_g band_step");
         $fflush(trace);
         $fflush(status);
@@ -234,13 +235,17 @@ module akita_logic_cosim (
             // a real conversion reads unknown bits as zero, so an unknown integrator is written as x, and
             // the filter's other state goes out as %0d, which writes x for an unknown value
             if (^integrator === 1'bx)
-                $fdisplay(trace, "%.4f %0d %0d %0d %0d x %0d %0d %0d %0d", edge_time / 1000.0, code, early,
-                          fine_bits, fine_sub_bits, top.core.filter.residue, top.core.filter.error_1,
-                          top.core.filter.error_2, top.core.filter.lfsr);
+                $fdisplay(trace, "%.4f %0d %0d %0d %0d x %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_time / 1000.0,
+                          code, early, fine_bits, fine_sub_bits, top.core.filter.residue, top.core.filter.error_1,
+                          top.core.filter.error_2, top.core.filter.lfsr, top.core.filter.integrator_quarter,
+                          top.core.filter.held_before, top.core.filter.bank_offset, top.core.filter.bank_mode,
+                          top.core.filter.last_sub);
             else
-                $fdisplay(trace, "%.4f %0d %0d %0d %0d %.10f %0d %0d %0d %0d", edge_time / 1000.0, code, early,
-                          fine_bits, fine_sub_bits, integrator / 65536.0, top.core.filter.residue,
-                          top.core.filter.error_1, top.core.filter.error_2, top.core.filter.lfsr);
+                $fdisplay(trace, "%.4f %0d %0d %0d %0d %.10f %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_time / 1000.0,
+                          code, early, fine_bits, fine_sub_bits, integrator / 65536.0, top.core.filter.residue,
+                          top.core.filter.error_1, top.core.filter.error_2, top.core.filter.lfsr,
+                          top.core.filter.integrator_quarter, top.core.filter.held_before,
+                          top.core.filter.bank_offset, top.core.filter.bank_mode, top.core.filter.last_sub);
             $fdisplay(status, "%.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d", edge_time / 1000.0, state,
                       locked, lock_lost, error_code, band_bits, kp, ki, trim_g, band_step);
             $fflush(trace);

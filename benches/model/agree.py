@@ -73,18 +73,22 @@ def stepped_edges(second_edge, count, step_index, phase_step=0.0, period_step=0.
     return edges
 
 
+STATE_FIELDS = ("integrator", "integrator_quarter", "fine", "fine_sub", "residue", "held_before", "bank_offset",
+                "bank_mode", "last_sub", "error_1", "error_2", "lfsr")
+
+
 def filter_state(trace, index):
-    """The filter's state after one reference edge of the logic's trace: the integrator (UQ7.16), fine,
-    the sub-LSB bank's code, errors and LFSR, and the residue of a held fraction."""
+    """The filter's state after one reference edge of the logic's trace: every register of the filter (the
+    integrator in UQ7.16 with its two bits below, fine, the residue of a held fraction and whether the last
+    cycle was held, the bank's registered offset, mode, kept code, errors and LFSR) and the bank's code."""
     if not 0 <= index < len(trace):
         raise MeasurementError(f"no logic record for reference edge {index} of {len(trace)}")
     integrator = trace.integrator[index]
     if not math.isfinite(integrator):
         raise MeasurementError(f"the logic's integrator at reference edge {index} is unknown")
-    return {"integrator": int(round(integrator * FRACTION)), "fine": int(trace.fine[index]),
-            "fine_sub": int(trace.fine_sub[index]), "residue": int(trace.residue[index]),
-            "error_1": int(trace.error_1[index]), "error_2": int(trace.error_2[index]),
-            "lfsr": int(trace.lfsr[index])}
+    state = {name: int(getattr(trace, name)[index]) for name in STATE_FIELDS if name != "integrator"}
+    state["integrator"] = int(round(integrator * FRACTION))
+    return {name: state[name] for name in STATE_FIELDS}
 
 
 def start_cycle(step_index):
@@ -96,7 +100,7 @@ def start_cycle(step_index):
 
 
 RECORD_FIELDS = ("time_ps", "state", "code", "fine", "fine_sub", "integrator", "residue", "error_1", "error_2",
-                 "lfsr")
+                 "lfsr", "integrator_quarter", "held_before", "bank_offset", "bank_mode", "last_sub")
 
 
 def parse_record(lines, source="record"):
@@ -131,8 +135,7 @@ def parse_record(lines, source="record"):
 def record_state(record):
     """The filter's state in one reference record of the model, keyed as filter_state's."""
     values = dict(zip(RECORD_FIELDS, record))
-    return {name: values[name] for name in ("integrator", "fine", "fine_sub", "residue", "error_1", "error_2",
-                                            "lfsr")}
+    return {name: values[name] for name in STATE_FIELDS}
 
 
 # model runs
@@ -158,8 +161,7 @@ def run_model(image, folder, name, params_path, values, preset, edges_ps, stop_p
                f"+vdd={values['vdd']}", f"+temp={values['temp']}", f"+ratio_p={preset['ratio_p']}",
                f"+ratio_s={preset['ratio_s']}", f"+band={preset['band']}",
                f"+integrator={preset['integrator']}", f"+kp={preset['kp']}", f"+ki={preset['ki']}",
-               f"+fine={preset['fine']}", f"+fine_sub={preset['fine_sub']}", f"+residue={preset['residue']}",
-               f"+error_1={preset['error_1']}", f"+error_2={preset['error_2']}", f"+lfsr={preset['lfsr']}"]
+               *(f"+{name}={preset[name]}" for name in STATE_FIELDS if name not in ("integrator", "fine_sub"))]
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)

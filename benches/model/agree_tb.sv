@@ -58,8 +58,12 @@ module agree_tb;
     int                kp_value;
     int                ki_value;
     int                start_fine;
-    int                start_fine_sub;
+    int                integrator_quarter;
     int                residue;
+    int                held_before;
+    int                bank_offset;
+    int                bank_mode;
+    int                last_sub;
     int                error_1;
     int                error_2;
     int                lfsr;
@@ -162,32 +166,45 @@ module agree_tb;
             realtime moment;
             moment = $realtime;
             #1.0;
-            $fwrite(record_file, "ref %0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", moment, state, code, fine,
-                    fine_sub, integrator, top.logic_top.core.filter.residue, top.logic_top.core.filter.error_1,
-                    top.logic_top.core.filter.error_2, top.logic_top.core.filter.lfsr);
+            $fwrite(record_file, "ref %0.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d\n", moment, state,
+                    code, fine, fine_sub, integrator, top.logic_top.core.filter.residue,
+                    top.logic_top.core.filter.error_1, top.logic_top.core.filter.error_2,
+                    top.logic_top.core.filter.lfsr, top.logic_top.core.filter.integrator_quarter,
+                    top.logic_top.core.filter.held_before, top.logic_top.core.filter.bank_offset,
+                    top.logic_top.core.filter.bank_mode, top.logic_top.core.filter.last_sub);
         end
 
     always @(posedge div_clk)
         if (record_file != 0)
             $fwrite(record_file, "div %0.4f\n", $realtime);
 
-    // a preset loads the integrator alone, so the rest of the filter's state (fine, the sub-LSB bank, its
-    // errors and LFSR, the residue) is set from the run's own record after the edge that leaves the start
-    // state, and held until the filter's first edge takes it. The hold blocks that edge's own update.
+    // A preset loads the integrator alone, so every other register of the filter (the integrator's two
+    // bits below, fine, the residue and its held flag, the bank's registered offset, mode, kept code,
+    // errors and LFSR) is set from the run's own record after the edge that leaves the start state, and
+    // held until the filter's first edge takes it. The hold blocks that edge's own update. The bank's
+    // code follows from these registers.
     initial begin : state_preset
         wait (edge_count > 0);
         repeat (2) @(posedge ref_clk);
         #0.5;
+        force top.logic_top.core.filter.integrator_quarter = 2'(integrator_quarter);
         force top.logic_top.core.filter.fine = 7'(start_fine);
-        force top.logic_top.core.filter.fine_sub = 4'(start_fine_sub);
         force top.logic_top.core.filter.residue = 16'(residue);
+        force top.logic_top.core.filter.held_before = 1'(held_before);
+        force top.logic_top.core.filter.bank_offset = 20'(bank_offset);
+        force top.logic_top.core.filter.bank_mode = 2'(bank_mode);
+        force top.logic_top.core.filter.last_sub = 4'(last_sub);
         force top.logic_top.core.filter.error_1 = 14'(error_1);
         force top.logic_top.core.filter.error_2 = 14'(error_2);
         force top.logic_top.core.filter.lfsr = 15'(lfsr);
         #(high_ps);
+        release top.logic_top.core.filter.integrator_quarter;
         release top.logic_top.core.filter.fine;
-        release top.logic_top.core.filter.fine_sub;
         release top.logic_top.core.filter.residue;
+        release top.logic_top.core.filter.held_before;
+        release top.logic_top.core.filter.bank_offset;
+        release top.logic_top.core.filter.bank_mode;
+        release top.logic_top.core.filter.last_sub;
         release top.logic_top.core.filter.error_1;
         release top.logic_top.core.filter.error_2;
         release top.logic_top.core.filter.lfsr;
@@ -212,11 +229,16 @@ module agree_tb;
             $fatal(1, "agree_tb: no +band= or +integrator=");
         if (!$value$plusargs("kp=%d", kp_value) || !$value$plusargs("ki=%d", ki_value))
             $fatal(1, "agree_tb: no +kp= or +ki=");
-        if (!$value$plusargs("fine=%d", start_fine) || !$value$plusargs("fine_sub=%d", start_fine_sub))
-            $fatal(1, "agree_tb: no +fine= or +fine_sub=");
-        if (!$value$plusargs("residue=%d", residue) || !$value$plusargs("error_1=%d", error_1)
-            || !$value$plusargs("error_2=%d", error_2) || !$value$plusargs("lfsr=%d", lfsr))
-            $fatal(1, "agree_tb: no +residue=, +error_1=, +error_2= or +lfsr=");
+        if (!$value$plusargs("fine=%d", start_fine) || !$value$plusargs("integrator_quarter=%d", integrator_quarter))
+            $fatal(1, "agree_tb: no +fine= or +integrator_quarter=");
+        if (!$value$plusargs("residue=%d", residue) || !$value$plusargs("held_before=%d", held_before))
+            $fatal(1, "agree_tb: no +residue= or +held_before=");
+        if (!$value$plusargs("bank_offset=%d", bank_offset) || !$value$plusargs("bank_mode=%d", bank_mode)
+            || !$value$plusargs("last_sub=%d", last_sub))
+            $fatal(1, "agree_tb: no +bank_offset=, +bank_mode= or +last_sub=");
+        if (!$value$plusargs("error_1=%d", error_1) || !$value$plusargs("error_2=%d", error_2)
+            || !$value$plusargs("lfsr=%d", lfsr))
+            $fatal(1, "agree_tb: no +error_1=, +error_2= or +lfsr=");
         record_file = 0;
         rst_n = 1'b0;
         bus_clk = 1'b0;
