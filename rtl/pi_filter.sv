@@ -132,12 +132,12 @@ module pi_filter (
                   : recentred_offset;
 
     // The bank's code is formed from the offset registered at the edge, in the half period after it, which
-    // takes the quantizer out of the path from word. Its errors and LFSR follow one edge later.
+    // takes the quantizer out of the path from word. Its errors and LFSR follow one edge later. The bank's
+    // target in units is 13/2 of the offset.
     assign offset_code = (bank_offset < 0) ? 18'd0
                        : (bank_offset > OFFSET_CODE_MAX) ? 18'(OFFSET_CODE_MAX)
                        : 18'(bank_offset);
 
-    // target of the bank in units, 13/2 of its offset above fine
     // second-order error feedback, so the bank's error reaches the DCO shaped by (1 - 1/z)^2. The one-bit
     // dither of a quarter unit either way breaks up the patterns of a still target. The errors are
     // limited to one unit, which only acts when the bank clips at an end.
@@ -192,7 +192,7 @@ module pi_filter (
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
     end
 
-    // outside the bank's states the bank sits at 0 with its errors cleared
+    // driven, kept, or 0 with the errors cleared outside the bank's states
     assign fine_sub = (bank_mode == BANK_STEP) ? sub_next : (bank_mode == BANK_KEEP) ? last_sub : 4'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
