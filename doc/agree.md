@@ -19,11 +19,11 @@ Every transient run of the whole loop deck (the start routine's open-loop and ed
 
 ## Model from the run's own state
 
-For every run the bench reads the divider-to-reference edge time of each reference edge (rising ref_clk and div_clk at mid-supply, the divider edge nearest each reference edge) and the logic's trace record of that edge, which holds the PI filter's whole state after it: fine, fine_sub, the integrator with its 16-bit fraction, the residue of a held fraction, the sub-LSB bank's errors error_1 and error_2, and the bank's LFSR (Closed loop on transistors, Logic in the deck). The model starts at the edge before the step.
+For every run the bench reads the divider-to-reference edge time of each reference edge (rising ref_clk and div_clk at mid-supply, the divider edge nearest each reference edge) and the logic's trace record of that edge, which holds every register of the PI filter after it: fine, the integrator with its 16-bit fraction and the two bits below it, the residue of a held fraction and the held flag, the sub-LSB bank's registered offset, mode and kept code, its errors error_1 and error_2, and its LFSR, besides the bank's code fine_sub that follows from them (Closed loop on transistors, Logic in the deck). The model starts at the edge before the step.
 
-A preset over the bus loads the integrator alone, and the load sets fine to the integrator rounded half up, the bank to 0 with both errors cleared and leaves the LFSR where rst_n put it. In lock fine sits about one code under the filter's target, with the bank carrying the rest, so no edge's state can be reached from a preset. The model top (benches/model/agree_tb.sv, with the fitted parameter file) is therefore preset with the integrator of the start edge, band and the same gains, and the rest of the state is forced from the record: 0.5 ps after the edge that leaves the start state, fine, fine_sub, residue, error_1, error_2 and lfsr of pi_filter are forced to the transistor run's values and held for half a reference period, across the filter's own update at that edge, then released, so the filter's first running edge starts from them. A first model run holds the reference after its load edge and finds the model's divider edges. The second run places its next reference edge so that the model's divider edge lies at the transistor run's own edge time of the start edge, and from there repeats the transistor run's reference intervals, step included. The model's record of every reference edge carries the same state, and the bench fails when the model's start edge is more than 0.1 ps from the transistor's or when any part of its state after the start edge differs from the transistor's record.
+A preset over the bus loads the integrator alone, and the load sets fine to the integrator rounded half up, the bank to 0 with both errors cleared and leaves the LFSR where rst_n put it. In lock fine sits about one code under the filter's target, with the bank carrying the rest, so no edge's state can be reached from a preset. The model top (benches/model/agree_tb.sv, with the fitted parameter file) is therefore preset with the integrator of the start edge, band and the same gains, and the rest of the state is forced from the record: 0.5 ps after the edge that leaves the start state, integrator_quarter, fine, residue, held_before, bank_offset, bank_mode, last_sub, error_1, error_2 and lfsr of pi_filter are forced to the transistor run's values and held for half a reference period, across the filter's own update at that edge, then released, so the filter's first running edge starts from them. A first model run holds the reference after its load edge and finds the model's divider edges. The second run places its next reference edge so that the model's divider edge lies at the transistor run's own edge time of the start edge, and from there repeats the transistor run's reference intervals, step included. The model's record of every reference edge carries the same state, and the bench fails when the model's start edge is more than 0.1 ps from the transistor's or when any part of its state after the start edge differs from the transistor's record.
 
-Before the sub-LSB bank the model was started from the integrator alone, at the latest edge before the step whose fine code the integrator's preset reproduced, with the residue replayed from the records. tests/test_agree_start.py checks the start on the model itself: a model run at band 8 of the committed tt fit (tests/cases/model_fit_tt.txt), with the bank at work and fine one code under the rounded integrator at edge 14, is started again from its own record of that edge, and the restarted run must give every later record (state, code and the whole filter state) exactly and every divider edge within 0.2 ps. The same restart with the bank's errors cleared must depart from it. The test also plants six bugs in copies of agree_tb.sv, each force of fine, fine_sub, error_1, error_2 and lfsr dropped in turn and the forces made only after the filter's first edge, and requires the restart to depart in each.
+Before the sub-LSB bank the model was started from the integrator alone, at the latest edge before the step whose fine code the integrator's preset reproduced, with the residue replayed from the records. tests/test_agree_start.py checks the start on the model itself: a model run at band 8 of the committed tt fit (tests/cases/model_fit_tt.txt), with the bank at work and fine one code under the rounded integrator at edge 14, is started again from its own record of that edge, and the restarted run must give every later record (state, code and the whole filter state) exactly and every divider edge within 0.2 ps. The same restart with the bank's errors cleared must depart from it. The run uses ki = 273, an odd code, so that the integrator's two low bits move. The test also plants nine bugs in copies of agree_tb.sv, each force of fine, bank_offset, bank_mode, last_sub, integrator_quarter, error_1, error_2 and lfsr dropped in turn and the forces made only after the filter's first edge, and requires the restart to depart in each. A dropped force of held_before is not planted, since the flag is 0 at every edge of that run, held or not.
 
 ## Figure
 

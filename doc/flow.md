@@ -46,7 +46,7 @@ Times are in ps and loads in fF, as in the asap7 Liberty. The derate is 0.95 ear
 | word[16:0] | input delay 100 ps (min 20 ps) after the falling edge of ref_clk | the retiming flops launch the word on the falling edge, a clock-to-q after it |
 | psel, penable, pwrite, paddr, pwdata | input delay 1600 ps (min 20 ps) from bus_clk | the APB master keeps 40% of the period for its own logic |
 | prdata, pready, pslverr | output delay 1600 ps (min 0) to bus_clk | the master samples at the next bus_clk edge after its wires and setup |
-| band, fine, dco_en, p, s | output delay 2000 ps (min 0) to ref_clk | the codes must settle at the DCO and divider within half a period (the bank drivers take 280 ps at ss) |
+| band, fine, fine_sub, dco_en, p, s | output delay 2000 ps (min 0) to ref_clk | the codes must settle at the DCO and divider within half a period (the bank drivers take 280 ps at ss). fine_sub is formed after the edge ("Logic", section Timing after word) |
 | state, locked, lock_lost, error_code, code, early, integrator, kp, ki, trim_g, band_step | output delay 2000 ps (min 0) to ref_clk | observe outputs, read by ref_clk logic next to the block |
 | data inputs, resets | 20 ps input transition | |
 | outputs | 1 fF load | |

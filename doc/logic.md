@@ -118,7 +118,7 @@ Around the fitted block models the budget is set by the logic bench. In the run 
 
 ### Band search
 
-The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples. A second pair of flops on the rising edge of ref_clk gives the count at the reference edge itself, which only the extended detector uses.
+The edge counter is a 10-bit Gray counter clocked by div_clk. Two flops clocked on the falling edge of ref_clk synchronise it, so in lock the count is sampled 2 ns away from the divider edge, and the value is converted to binary in the reference domain. A count over a window is the difference of two samples. A second pair of flops on the rising edge of ref_clk gives the count at the reference edge itself, which only the extended detector uses, in Gray code.
 
 The search starts at band 16 and decides one bit a step, from bit 4 down. A count of 64 or more over 64 cycles (DCO too fast, or exact) keeps the bit, so a tie goes to the slower half. The result r and r + 1 (30 and 31 when r is 31) are then counted over 128 cycles each, and the band whose count is nearer 128 is kept, the slower one on a tie.
 
@@ -179,7 +179,7 @@ Both readings step the band by one and fine by a trial step the other way, upwar
 
     H = H1 ∓ ((Δe1 - Δe2)/4)/g
 
-where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward). A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. H outside 33..111 ends in error 5. In the 63 lock cases H was within 1.9 codes of the model's band step, and 2 of their 69 fine readings saturated and were repeated. The reading's own resolution is about 2/(4g) codes, because the residual comes from three TDC codes, so the 2-code check of that bench has little margin.
+where the upper sign belongs to the upward step. A reading starts only when e is within -1..2 (upward) or -2..1 (downward). A fine reading that saturates is dropped, and after 4 such attempts the coarse value is kept. The fine reading's last code is registered, and its product is taken in the cycle after it, in which done is set (see Timing after word). H outside 33..111 ends in error 5. In the 63 lock cases H was within 1.9 codes of the model's band step, and 2 of their 69 fine readings saturated and were repeated. The reading's own resolution is about 2/(4g) codes, because the residual comes from three TDC codes, so the 2-code check of that bench has little margin.
 
 The band step differs from one transition to the next by a few codes (65.2 to 68.3 codes in the tt fit), so every hop reads the step of its own transition first, in HOP. The reading runs from the present fine code, in the direction of the hop. The coarse step moves fine by the last H instead of the trial, and the fine reading steps the band with fine moved by the coarse H itself and holds the own band with fine unchanged between those steps. Fine stays within range because it is within 16 codes of the end it moves away from, and e moves by g times the error of the last H or of the coarse H, a code or two, instead of g·(H - 64). A reading outside 33..111 keeps the last H.
 
@@ -294,7 +294,7 @@ so the bank's error reaches the DCO shaped by (1 - 1/z)², and the mean of fine 
 
 Outside TRACK, LOCK and HOP the bank is held at 0 with both errors cleared, and fine means what it meant before the bank, so the band search, pull-in, the trim, GAIN and the first band-step reading (STEP) run as they did. A load (reset, fault, restart of the search) clears them too. On entering TRACK the first edge moves fine to round(target) - 1 and the bank to the rest, so the code the DCO sees does not jump. The LFSR keeps its state from one lock to the next until rst_n.
 
-fine_sub is registered on the same ref_clk edge as fine, from the word consumed at that edge, so both reach the DCO with the latency of fine alone.
+The bank's offset above the new fine code is registered on the same ref_clk edge as fine, from the word consumed at that edge, and fine_sub is formed from it in the half period after the edge (see Timing after word). Cycle by cycle fine_sub holds what a register at the edge would hold, so the logic's simulations see the latency of fine alone.
 
 | Quantity | Format | Resolution | Value at g = 0.25 |
 |---|---|---|---|
@@ -303,6 +303,26 @@ fine_sub is registered on the same ref_clk edge as fine, from the word consumed 
 | integrator | UQ7.16 | 1/65536 fine code | preset from the counts or integrator_value |
 
 The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the codes are round(1024·Kp) and round(65536·Ki).
+
+### Timing after word
+
+The retiming flops launch word on the falling edge of ref_clk, and the falling-edge count of the divider is captured on the same edge, so every path from either to a register of the loop must settle within the rest of that half period. These paths run through the TDC decode and the extended detector into the filter's products, its target, the window test, the choice of fine and the offset above it, and into the integrator, the trim and the band-step meter's coarse reading.
+
+Three parts are kept out of the half period. The bank's quantizer, its error feedback and its dither act on the offset registered at the edge, in the half period after it, and the stored errors and the LFSR are registered at the following edge. The detector compares the falling-edge count with its own reference count and with the rising-edge count in Gray code, since equality needs no conversion, and converts the count to binary only for the sign of a slip, as a prefix tree of exclusive-ors four gates deep. The band-step meter registers the fine reading's last code and takes its product in RESULT, the cycle in which done is set, so the step is written together with done as before.
+
+| Register | Width | Content |
+|---|---|---|
+| fine | 7 | fine code |
+| integrator | 23 | UQ7.16 |
+| integrator_quarter | 2 | the integrator's two bits below its 16 fraction bits |
+| residue, held_before | 16, 1 | fraction carried by a held integrator, and whether the last cycle was held |
+| bank_offset | 20 | offset of the target above fine in 1/1024 of a code, signed, 0 outside the bank's states |
+| bank_mode | 2 | what the bank does until the next edge: 0 cleared, 1 driven from bank_offset, 2 kept |
+| last_sub | 4 | the bank's code of the last cycle, driven while kept |
+| error_1, error_2 | 14, 14 | the bank's errors of the last two driven cycles, in 1/2048 of a unit |
+| lfsr | 15 | dither LFSR |
+
+fine_sub is therefore a combinational output. It settles after fine, and its bits can change more than once before they do. The codes' output constraint bounds it at 2 ns after the edge ("Logic flow", section Constraints). On the routed block of the flow bench's run of commit 46af71f (failure note on the bank's setup path), report_checks at the slow corner with the extracted parasitics gives 1.28 ns from the clock edge for fine_sub and 0.29 ns for fine. The later bank code is a delay in the bank alone, at most the 2 ns of the constraint, which at the loop's 10 MHz bandwidth is a phase lag of at most 360°·10 MHz·2 ns = 7.2° (4.6° at 1.28 ns), and it applies only to the part of a correction below a fine code that the bank carries. No simulation of the loop includes it, since the behavioural, model and transistor loops all see fine_sub change at the edge.
 
 ## Reset values
 
@@ -330,12 +350,12 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit bae81dc |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit bae81dc |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit bae81dc |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit bae81dc |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit 4d57245 (and on bae81dc) |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 4d57245 (and on bae81dc) |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 4d57245 (and on bae81dc) |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 4d57245 (and on bae81dc) |
 | make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
-| make logic-synth | yosys read_slang and synth -top akita_top | 8,993 generic cells on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
+| make logic-synth | yosys read_slang and synth -top akita_top | 9,142 generic cells on commit 4d57245 with the bank's offset registered and the Gray comparisons (9,087 on f1d0f7f before them), 8,993 on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 

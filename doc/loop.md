@@ -43,8 +43,13 @@ The shim writes two files in the run folder, one record for every rising edge of
 | residue | fraction carried by a held integrator, in 1/65536 of a code (32768 outside held cycles) |
 | error_1, error_2 | the bank's stored errors, signed, in 1/2048 of a unit (limited to ±2048) |
 | lfsr | state of the bank's 15-bit dither LFSR, 19037 (0x4A5D) after rst_n |
+| integrator_quarter | the integrator's two bits below its 16 fraction bits, 0 to 3 |
+| held_before | 1 when the last cycle held the integrator |
+| bank_offset | the bank's offset above fine registered at the edge, signed, in 1/1024 of a code, 0 outside the bank's states |
+| bank_mode | what the bank does until the next edge: 0 cleared, 1 driven from bank_offset, 2 kept |
+| last_sub | the bank's code of the last cycle, driven while kept |
 
-The last four columns are read from the filter's registers through the hierarchy. The reader refuses a record with any other number of fields, so a trace written before the bank (five fields) fails, and it refuses a value outside its register's range or an unknown one. akita_logic.status holds `time_ns state locked lock_lost error_code band kp ki trim_g band_step` as integers (kp in 1/1024, ki in 1/65536, trim_g in 1/2048). The first two records of a run from presets belong to the load edge and the skipped edge.
+The columns from residue on are read from the filter's registers through the hierarchy ("Logic", section Timing after word). The reader refuses a record with any other number of fields, so a trace written before the bank (five fields) or before the bank's offset was registered (ten fields) fails, and it refuses a value outside its register's range or an unknown one. akita_logic.status holds `time_ns state locked lock_lost error_code band kp ki trim_g band_step` as integers (kp in 1/1024, ki in 1/65536, trim_g in 1/2048). The first two records of a run from presets belong to the load edge and the skipped edge.
 
 ## Presets
 
