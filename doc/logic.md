@@ -354,7 +354,7 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 | make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 4d57245 (and on bae81dc) |
 | make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 4d57245 (and on bae81dc) |
 | make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 4d57245 (and on bae81dc) |
-| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commit 4d57245 against the references with the meter's step set in RESULT by hand, and on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
 | make logic-synth | yosys read_slang and synth -top akita_top | 9,142 generic cells on commit 4d57245 with the bank's offset registered and the Gray comparisons (9,087 on f1d0f7f before them), 8,993 on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
@@ -365,7 +365,7 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 ### Logic bench
 
-`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g. With the half-code error in lock it was run on commit bae81dc, with 0 failures of 428 cases and no listed miss, the worst lock at 4.49 µs and trim_g within -5.59% to +2.98% of the true g ("Logic bench", section Figures).
+`python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g. With the half-code error in lock it was run on commit bae81dc, with 0 failures of 428 cases and no listed miss, the worst lock at 4.49 µs and trim_g within -5.59% to +2.98% of the true g ("Logic bench", section Figures). `python3 benches/logic_bench.py --work RUN --jobs 1` on commit 4d57245, with the bank's offset registered, and on commit f1d0f7f before it gave the same run log for every case, apart from the path of the bench's source, with 0 failures of 428 cases, no listed miss, the worst lock at 4.435 µs and trim_g within -4.16% of the true g at worst. The fits had been made again since the run of bae81dc.
 
 The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
 
