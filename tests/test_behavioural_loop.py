@@ -75,7 +75,7 @@ def read_trace(path):
         fields = line.split("#", 1)[0].split()
         if not fields:
             continue
-        if len(fields) != 10:
+        if len(fields) != 15:
             raise AssertionError(f"{path}:{number}: garbled record {line!r}")
         codes.append(int(fields[1]))
         fines.append(int(fields[3]) + int(fields[4]) / 6.5)

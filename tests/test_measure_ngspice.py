@@ -37,7 +37,7 @@ def test_ngspice_table_and_supply_sign(tmp_path, capsys):
     assert result.returncode == 0 and "analysis finished" in result.stdout, result.stdout + result.stderr
 
     trace = tmp_path / "trace.txt"
-    trace.write_text("".join(f"{5.9 + 4 * k:.3f} {(-1) ** k} {1 - k % 2} 64 0 64.0 32768 0 0 19037\n"
+    trace.write_text("".join(f"{5.9 + 4 * k:.3f} {(-1) ** k} {1 - k % 2} 64 0 64.0 32768 0 0 19037 0 0 0 1 0\n"
                              for k in range(17)))
     status = main(["--wrdata", str(tmp_path / "run.txt"), "--trace", str(trace), "--n", "20",
                    "--vdd", "0.7", "--preset-fine", "64"])
