@@ -56,7 +56,7 @@ Times are in ps and loads in fF, as in the asap7 Liberty. The derate is 0.95 ear
 | HOLD and the clear toggle to regs.hold_sync[0] and regs.clear_sync[0], the status word to regs.status_meta | max delay 4000 ps without clock latency, no hold check | two-flop synchronisers, bounded by one period of the destination clock |
 | configuration registers (ratio, overrides, band, integrator and gain values) to ref_clk | false paths | software changes them only while the loop is held in reset |
 
-OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_false_path -hold is its equivalent. No other path crosses between the clocks, so no clock groups are set.
+OpenSTA has no -datapath_only, and set_max_delay -ignore_clock_latency with set_false_path -hold is its equivalent. No clock groups are set. One more path crosses and is still timed: the recovery check from regs.hold (bus_clk) through the loop's reset to the edge counter's div_clk flops. It sits within ±10 ps at the floorplan with ideal clocks and had +654 ps after CTS in a flow run of 46af71f. The reset is released only through hold_sync, so a false path would be justified, but none is set.
 
 ## Logic size
 
