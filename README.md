@@ -21,9 +21,9 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-### Run of commit 5e2b5be
+### Run of commit df851e3
 
-The whole `.ci/run` of commit 5e2b5be on a clean clone (empty HOME, shared/ beside it, 8 cores, with one transistor loop run outside CI and, from its 85th minute, a few flow and simulation runs beside it) was not green (SIGNOFF FAIL, exit code 1, 6,947 s). Its spec check took 5,028 s and passed 27 of its 38 items. agree_phase_step missed at ff (22.14% against 20, met at the other corners), the flow bench did not finish within its 75 minutes, so flow_violations, flow_setup_slack, flow_hold_slack and logic_power gave no figure (failure note on the bank's setup path), divider_stress missed at tt and ff (pending), and the five rows of the fractional mode are not built (pending). The first two were not in the pending list of that commit, and stand there now. Every other row, among them spur_any, dco_stress, the duty rows, lock at every corner and the jitter, was met.
+The whole `.ci/run` of commit df851e3 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF OPEN, exit code 0, in 5,365 s. Its spec check took 4,789 s and passed 32 of its 38 items; the six that failed are in the pending list: divider_stress, missed at tt (0.8146 V) and ff (0.8699 V), and the five rows of the fractional mode, not built. Every other row was met at every corner, among them the flow's rows (no violation, setup slack 0.1197 ns, hold slack 0.0207 ns), the logic's power, agree_phase_step (5.37 to 11.36%), spur_any, dco_stress, the duty rows, lock and the jitter. The slow and cold configuration gave SIGNOFF PASS beside it.
 
 The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 
@@ -42,26 +42,26 @@ The transistor figures are from the schematic: the leaf cells' xschem netlists w
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
 | reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
 | power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
-| logic_power | ≤ 4 mW | not measured |  |  |  |  |  | layout of the logic |
-| spur_any | ≤ -40 dBc | -50.1 | -45.21 | -55.91 | -47.53 | 5.21 | 7.53 | model |
+| logic_power | ≤ 4 mW | 0.826 |  |  |  | 3.174 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -50.35 | -51.41 | -50.31 | -44.93 | 4.93 | 4.93 | model |
 | duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
 | duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
 | dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
 | divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
 | lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
-| bandwidth_low | ≥ 8 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.39 | 1.436 | model |
-| bandwidth_high | ≤ 12 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.475 | 2.564 | model |
-| peaking | ≤ 1.5 dB | 0.742 | 0.68 | 0.837 | 0.908 | 0.592 | 0.592 | model |
-| jitter | ≤ 5 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 3.374 | 3.374 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 2.374 | 2.374 | model |
-| agree_phase_step | ≤ 20 % | 9.32 | 7.51 | 22.14 (unmet) | 13.44 | -2.14 | 6.56 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 4.81 | 7.78 | 9.42 | 15 | 5 | 5 | model and schematic |
+| bandwidth_low | ≥ 8 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.06 | 1.451 | model |
+| bandwidth_high | ≤ 12 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.512 | 2.549 | model |
+| peaking | ≤ 1.5 dB | 0.757 | 0.682 | 0.758 | 0.792 | 0.708 | 0.708 | model |
+| jitter | ≤ 5 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 3.402 | 3.402 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 2.402 | 2.402 | model |
+| agree_phase_step | ≤ 20 % | 11.36 | 5.37 | 9.03 | 11.17 | 8.64 | 8.83 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 5.18 | 5.93 | 3.41 | 11.12 | 8.88 | 8.88 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
-| flow_violations | ≤ 0 | not measured |  |  |  |  |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
+| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1197 |  |  |  | 0.1197 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -70,13 +70,13 @@ The transistor figures are from the schematic: the leaf cells' xschem netlists w
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-The power row is the analog supply of the closed loop on transistors at tt, the sum of vdd and the DCO's own vdd_dco. The flow bench gave no logic power in this run.
+The power row is the analog supply of the closed loop on transistors at tt, the sum of vdd and the DCO's own vdd_dco. logic_power is the routed logic at the typical library from the flow bench's own run.
 
 ### Margins with doubled wire loads
 
 The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from the values of the same run.
 
-Figures of the whole .ci/run of commit 5e2b5be. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+Figures of the whole .ci/run of commit df851e3. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
 |---|---|---|---|---|---|---|
@@ -91,39 +91,39 @@ Figures of the whole .ci/run of commit 5e2b5be. A margin is the distance inside 
 | prescaler_div4_power (stretch) | at most 0.6 | 0.7451 | -0.1451 | 0.758 | -0.158 |  |
 | lock | at least 1 | 1 | 0 | 1 | 0 |  |
 | reference_spur | at most -35 dBc | -61.66 | 26.66 | -58.42 | 23.42 |  |
-| spur_any | at most -40 dBc | -45.21 | 5.21 | -47.53 | 7.53 |  |
+| spur_any | at most -40 dBc | -51.41 | 11.41 | -44.93 | 4.93 | * |
 | duty_low | at least 45 % | 47.07 | 2.074 | 47.09 | 2.086 |  |
 | duty_high | at most 55 % | 50.89 | 4.108 | 50.94 | 4.065 |  |
 | dco_stress | at most 0.81 V | 0.7061 | 0.1039 | 0.7059 | 0.1041 |  |
 | divider_stress | at most 0.81 V | 0.7659 | 0.0441 | 0.7332 | 0.0768 |  |
 | lock_time | at most 5 us | 3.81 | 1.19 | 3.618 | 1.382 |  |
-| bandwidth_low | at least 8 MHz | 10.53 | 2.525 | 9.436 | 1.436 |  |
-| bandwidth_high | at most 12 MHz | 10.53 | 1.475 | 9.436 | 2.564 |  |
-| peaking | at most 1.5 dB | 0.68 | 0.82 | 0.908 | 0.592 |  |
-| jitter | at most 5 ps | 1.411 | 3.589 | 1.626 | 3.374 |  |
-| jitter_stretch (stretch) | at most 4 ps | 1.411 | 2.589 | 1.626 | 2.374 |  |
-| agree_phase_step | at most 20 % | 7.51 | 12.49 | 13.44 | 6.56 |  |
-| agree_frequency_step | at most 20 % | 7.78 | 12.22 | 15 | 5 | * |
+| bandwidth_low | at least 8 MHz | 10.49 | 2.488 | 9.451 | 1.451 |  |
+| bandwidth_high | at most 12 MHz | 10.49 | 1.512 | 9.451 | 2.549 |  |
+| peaking | at most 1.5 dB | 0.682 | 0.818 | 0.792 | 0.708 |  |
+| jitter | at most 5 ps | 1.404 | 3.596 | 1.598 | 3.402 |  |
+| jitter_stretch (stretch) | at most 4 ps | 1.404 | 2.596 | 1.598 | 2.402 |  |
+| agree_phase_step | at most 20 % | 5.37 | 14.63 | 11.17 | 8.83 |  |
+| agree_frequency_step | at most 20 % | 5.93 | 14.07 | 11.12 | 8.88 |  |
 
 Not measured at both corners: lock_typical, power, logic_power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases, dtc_range, frac_lock_typical, frac_lock_time, frac_spur, frac_jitter.
 
 ### Time
 
-Times of the whole `.ci/run` of commit 5e2b5be on 8 cores, read from the benches' own printouts (bench_wall_s and the model bench's parts), the start times of the benches' processes, and the run folders. A transistor loop run outside CI used one core throughout, and from the 85th minute of the spec check a few flow and simulation runs shared the machine.
+Times of the whole `.ci/run` of commit df851e3 on 8 cores with nothing else running, read from the benches' own printouts (bench_wall_s, bench_cpu_s and the model bench's parts) and the times of the run folders.
 
 | Step | Wall time (s) | Notes |
 |---|---|---|
-| make all and the short tests | about 180 | 943 tests in 158 s |
-| spec check | 5,028 | signoff started dco and divider, then the loop benches (4 minutes in), the flow and the model benches (9 minutes), the duty benches (28 minutes) and the agree benches (45 minutes in) |
-| loop, each corner | 1,723 to 2,883 | one thread |
-| model, each corner | not printed as a whole | block fit 969 to 1,136 s of CPU on two threads, model run 76 to 135 s, spur runs 13 to 15 s of CPU, noise budget 126 to 261 s |
-| agree, each corner | 1,889 to 2,689 | 3,204 to 4,327 s of CPU; the one at ff ended the spec check |
-| duty, each corner | 520 to 943 | 24 seeds at 1 ps steps |
-| faults | 1,745 | all five caught, the new dco-stress-check among them; the flow's CTS check ran the same long setup repair |
-| whole .ci/run | 6,947 | 116 minutes, SIGNOFF FAIL, exit code 1; the slow and cold configuration gave SIGNOFF PASS |
-| flow | stopped at 4,500 | the bench's 75 minutes ran out in global and detailed routing after a setup repair of 1,183 s after CTS (failure note on the bank's setup path) |
+| make all and the short tests | about 180 | 995 tests in 155 s |
+| spec check | 4,789 | the agree benches started about 39 minutes in, after the loop, flow, model and duty benches, and the one at ff ended the check |
+| loop, each corner | 1,838 to 2,882 | 1,467 to 2,065 s of CPU |
+| model, each corner | not printed as a whole | block fit 1,137 to 1,214 s of CPU on two threads, model run 67 to 122 s, noise budget 105 to 202 s |
+| agree, each corner | 1,909 to 2,471 | 3,505 to 4,581 s of CPU |
+| duty, each corner | 505 to 850 | 24 seeds at 1 ps steps, 444 to 512 s of CPU |
+| flow | 1,566 | 2,139 s of CPU; the setup repair after CTS is short again (failure note on the bank's setup path) |
+| faults | 398 | all five caught; the flow's CTS check 194 to 200 s on the clean and the patched tree, the divider's ratio check 31 to 32 s |
+| whole .ci/run | 5,365 | 89 minutes, SIGNOFF OPEN, exit code 0; the slow and cold configuration gave SIGNOFF PASS beside it in 559 s |
 
-The critical path was the agree bench at ff, which started 45 minutes into the spec check because the eight slots were held by the loop, model and flow benches. The run is far over the 80 minutes of the issue, and the faults' flow check ran its CTS with the same long setup repair. The time is not won back.
+The faults took 398 s against 1,745 s in the run of 5e2b5be, because the flow's CTS check no longer runs a long setup repair and the divider's fault moved onto its own short bench. The spec check did not shorten (4,789 s against 5,028): it is bound by the CPU of its benches, of which the largest are the agree benches (15,760 s of CPU over the four corners) and the loop benches (6,755 s). The run is 9 minutes over the 80 aimed at, and the time is not won back.
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 

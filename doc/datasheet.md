@@ -115,26 +115,26 @@ Every row of the specification is in the table, at each corner at which it appli
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
 | reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
 | power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
-| logic_power | ≤ 4 mW | not measured |  |  |  |  |  | layout of the logic |
-| spur_any | ≤ -40 dBc | -50.1 | -45.21 | -55.91 | -47.53 | 5.21 | 7.53 | model |
+| logic_power | ≤ 4 mW | 0.826 |  |  |  | 3.174 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -50.35 | -51.41 | -50.31 | -44.93 | 4.93 | 4.93 | model |
 | duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
 | duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
 | dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
 | divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
 | lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
-| bandwidth_low | ≥ 8 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.39 | 1.436 | model |
-| bandwidth_high | ≤ 12 MHz | 10.09 | 10.53 | 9.39 | 9.436 | 1.475 | 2.564 | model |
-| peaking | ≤ 1.5 dB | 0.742 | 0.68 | 0.837 | 0.908 | 0.592 | 0.592 | model |
-| jitter | ≤ 5 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 3.374 | 3.374 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.036 | 1.411 | 0.7956 | 1.626 | 2.374 | 2.374 | model |
-| agree_phase_step | ≤ 20 % | 9.32 | 7.51 | 22.14 (unmet) | 13.44 | -2.14 | 6.56 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 4.81 | 7.78 | 9.42 | 15 | 5 | 5 | model and schematic |
+| bandwidth_low | ≥ 8 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.06 | 1.451 | model |
+| bandwidth_high | ≤ 12 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.512 | 2.549 | model |
+| peaking | ≤ 1.5 dB | 0.757 | 0.682 | 0.758 | 0.792 | 0.708 | 0.708 | model |
+| jitter | ≤ 5 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 3.402 | 3.402 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 2.402 | 2.402 | model |
+| agree_phase_step | ≤ 20 % | 11.36 | 5.37 | 9.03 | 11.17 | 8.64 | 8.83 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 5.18 | 5.93 | 3.41 | 11.12 | 8.88 | 8.88 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
-| flow_violations | ≤ 0 | not measured |  |  |  |  |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | not measured |  |  |  |  |  | layout of the logic |
+| flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1197 |  |  |  | 0.1197 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -143,7 +143,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit 5e2b5be on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run was not green: the flow bench did not finish within its time, so the logic's rows have no figure (the logic's setup path, Unmet rows). The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together.
+Every figure of the table comes from one run: the whole .ci/run of commit df851e3 on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run ended SIGNOFF OPEN, with divider_stress and the fractional mode's rows in the pending list. The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together, and logic_power the routed logic at the typical library.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 

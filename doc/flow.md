@@ -233,6 +233,8 @@ The logic bench (`python3 benches/logic_bench.py --work DIR` with an absolute DI
 
 The flow bench in the whole CI run of commit 919dec0, which carries the third attempt and the trim's raised first reading, gave 8,773 cells after synthesis and 10,658 after the route, no route violations, setup slack of +0.109 ns (slow) and +0.591 ns (fast), hold slack of +0.041 ns and +0.021 ns, and 0.739 mW at the typical library (0.678 mW slow, 0.963 mW fast). It used 2,097 s of CPU and 1,342 s of wall time beside the rest of the sign-off, against 2,162 s in the CI run of commit 30fc301.
 
+The flow bench in the whole CI run of commit df851e3, which carries the sub-LSB bank's drive with its offset registered at the edge (failure note on the bank's setup path), gave 12,059 cells after the route, no route violations, setup slack of +0.1197 ns (slow) and +0.5946 ns (fast), hold slack of +0.0421 ns and +0.0207 ns, and 0.826 mW at the typical library (0.759 mW slow, 1.080 mW fast). It used 2,139 s of CPU and 1,566 s of wall time beside the rest of the sign-off.
+
 The figures come from the run `python3 benches/flow_bench.py --run /work/runs/flow_size` on commit 185bb7b (two threads, the committed settings), outside CI. It took 995 s of wall time on a machine with a load average of about 2.5 of its 8 cores.
 
 | Figure | Slow | Fast |
