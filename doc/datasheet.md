@@ -151,9 +151,7 @@ The jitter is an estimate of the noise budget from simulated sensitivities and d
 
 | Row | Best figure | Status |
 |---|---|---|
-| agree_phase_step | 22.14% at ff (limit 20) | met at tt, ss and ss_wire2 (9.32, 7.51, 13.44%); missed at ff since the DCO revision, cause not traced |
-| divider_stress | 0.8146 V at tt, 0.8699 V at ff (limit 0.81) | met at ss and ss_wire2; dynamic nodes of the prescaler pushed past the rails by their clocks, two attempts recorded (Feedback divider) |
-| flow_violations, flow_setup_slack, flow_hold_slack, logic_power | no figure | the filter's drive of the sub-LSB bank missed the half period after word by 779 ps after CTS, and the flow did not finish; a rewrite with the same function reaches -471 ps at the floorplan, not closed |
+| divider_stress | 0.8146 V at tt, 0.8699 V at ff (limit 0.81) | met at ss and ss_wire2; dynamic nodes of the prescaler pushed past the rails by their clocks; three attempts recorded, the third (a static prescaler) met it but cut the divide-by-5 speed margin at ss_wire2 and tripled the bench's time, and was not merged (Feedback divider) |
 | prescaler_div4_power (stretch) | 0.7340 at ff (limit 0.60) | the second flop of the 2/3 cell runs in both modes (Feedback divider, Results). A stretch row gates nothing |
 
 Each unmet row except the stretch row stands in the pending list with its reason, so the release bars are not met yet.
