@@ -212,6 +212,8 @@ The transistor runs gave the same responses as in the CI run, so the change is t
 
 The bench was run at tt as well, on commit 14c1f92, whose code is that of 6951909, outside CI with other helpers' runs on the machine (`python3 benches/model_bench.py --agree --corner tt --out DIR`). ss and ss_wire2 were not run with the fix, and their figures are those of the model side rerun above.
 
+The whole CI run of df851e3, which carries the fix and the logic's registered bank offset, gave the phase step at 11.36% (tt), 5.37% (ss), 9.03% (ff) and 11.17% (ss_wire2), and the frequency step at 5.18, 5.93, 3.41 and 11.12%, the figures of the runs above at every corner.
+
 | Figure at tt | CI run of 5e2b5be | 14c1f92 |
 |---|---|---|
 | dco_sub_code, dco_sub_weights | (fine 0) 0.1554 0.3092 0.6138 1.2244 | band 8 fine 57, 0.1746 0.3299 0.5807 1.2276 |
