@@ -63,7 +63,9 @@ The dco bench was run again at every crossing on the revised DCO (sub-LSB bank, 
 | lane_duty_pct | 49.8 | 49.3 | 49.1 | 50.1 | |
 | CPU of the command (s) | 420 | 363 | 387 | 369 | |
 
-The runs shared the machine with other runs, so their CPU is higher than that of the first table. The divider, TDC and duty benches were not run again at the crossings for this revision.
+The runs shared the machine with other runs, so their CPU is higher than that of the first table. The divider and TDC benches were not run again at the crossings for this revision, and the duty bench was (Duty cycle, Revised DCO).
+
+The dco bench was run once more at the four crossings on commit 9e56fc2 with `signoff sim benches/crossings/crossings.toml dco --corner CORNER`, all four at once beside the duty runs below. range_low, range_high and band_overlap gave the figures of the table above to its printed digits, and dco_stress read 0.7056 V (slow_cold), 0.7003 V (fast_hot_low), 0.6983 V (ss_passives_low) and 0.7848 V (ff_passives_high), each within the row's 0.81 V. The command took 414 to 483 s of CPU.
 
 ## Divider
 
@@ -109,6 +111,22 @@ The duty bench (benches/duty_bench.py, 24 seeds of threshold mismatch, untrimmed
 | preset band, fine | 4, 25 | 13, 52 | 4, 86 | 13, 82 | |
 
 Both rows are met. At ss_passives_low duty_low is 0.18% above its limit, the thinnest margin of any row at the crossings.
+
+### Revised DCO
+
+The duty bench was run again on the revised DCO (clk tap at 20/16 fins with a dummy load on ring3) and the revised bench (24 seeds at 1 ps steps, with the bound's standard error), on commit 9e56fc2 with `signoff sim benches/crossings/crossings.toml duty --corner CORNER`, the four crossings at once beside the dco runs above.
+
+| Figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high | Row |
+|---|---|---|---|---|---|
+| duty_low_pct | 47.79 | 47.49 | 47.14 | 48.53 | duty_low, at least 45 |
+| duty_high_pct | 51.24 | 51.15 | 51.01 | 51.64 | duty_high, at most 55 |
+| duty_mean_pct | 49.51 | 49.32 | 49.08 | 50.08 | |
+| duty_sigma_pct | 0.575 | 0.610 | 0.645 | 0.519 | |
+| seeds, bound_se_pct | 24, 0.280 | 24, 0.297 | 24, 0.314 | 24, 0.253 | |
+| preset band, fine | 3, 89 | 12, 65 | 4, 53 | 13, 57 | |
+| CPU of the command (s) | 489 | 457 | 465 | 481 | |
+
+Both rows are met at every crossing, the thinnest at ss_passives_low with 2.14 points above duty_low, against 0.18 before the revision, and the bound's standard error stays under a third of every margin.
 
 ## Band overlap at slow and cold
 
