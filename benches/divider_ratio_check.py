@@ -102,8 +102,7 @@ def main(argv=None):
     deck = folder / "ratio.sp"
     deck.write_text(deck_text(header, netlist))
     with open(folder / "ratio.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log = (folder / "ratio.log").read_text(errors="replace")
     if result.returncode != 0:
         raise CheckError(f"ngspice exited with {result.returncode}, see {folder / 'ratio.log'}")
