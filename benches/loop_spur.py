@@ -129,11 +129,18 @@ def spur_band(cycles):
 
 
 def record_figures(errors, cycles=CYCLES):
-    """Largest spur and rms time error of the first cycles samples of a time error record."""
+    """Largest spur and rms time error of the first cycles samples of a time error record, with their
+    fitted line taken out."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < cycles:
         raise MeasurementError(f"the time error record holds {errors.size} cycles, {cycles} needed")
-    errors = errors[:cycles]
+    if not np.all(np.isfinite(errors[:cycles])):
+        raise MeasurementError("the time error record holds a value that is not finite")
+
+    # 256 cycles put the band's first bin inside the flat-top's main lobe, where 1 ps of drift reads
+    # -52 dBc, so the drift is taken out here and not bounded as in the model's long record
+    index = np.arange(cycles)
+    errors = errors[:cycles] - np.polyval(np.polyfit(index, errors[:cycles], 1), index)
     offset, level = spur.largest_spur(errors, f_ref=F_REF, cycles=cycles, band=spur_band(cycles))
     return {
         "cycles": cycles,
@@ -208,8 +215,9 @@ def model_run(fit_path, kp, ki, fraction, folder, cycles=CYCLES, long_cycles=spu
 
     The testbench sets a fraction of the load step, which differs from the settled fraction wherever
     the step of the fine code in use is not one code, so the load fraction is corrected by the
-    difference up to steps times. Returns the figures of the first cycles settled cycles of the long
-    record through record_figures, the testbench's own figures of both records and the load fraction.
+    difference up to steps times. Returns the figures of the short record and of the first cycles
+    settled cycles of the long record through record_figures, the testbench's own figures of both
+    records and the load fraction.
     """
     import model_bench
     from model import params, spurs
@@ -227,12 +235,13 @@ def model_run(fit_path, kp, ki, fraction, folder, cycles=CYCLES, long_cycles=spu
         return results[load], place / f"fraction_{load:.2f}" / "phase.txt"
 
     load = fraction
-    short, _ = run(load, cycles)
+    short, phase = run(load, cycles)
     for _ in range(steps):
         if abs(short["settled"] - fraction) <= 0.005:
             break
         load = min(max(load + fraction - short["settled"], 0.001), 0.999)
-        short, _ = run(load, cycles)
+        short, phase = run(load, cycles)
+    short.update(record_figures(spur.read_phase_record(phase), cycles))
     long, phase = run(load, long_cycles)
     first = record_figures(spur.read_phase_record(phase), cycles)
     return {"load_fraction": load, "short": short, "long": long, "first": first}
@@ -240,14 +249,16 @@ def model_run(fit_path, kp, ki, fraction, folder, cycles=CYCLES, long_cycles=spu
 
 def model_rows(label, model, kp, ki, cycles=CYCLES):
     rows = []
-    for name, figures_of, count in (("first", model["first"], cycles), ("short", model["short"], cycles),
-                                    ("long", model["long"], None)):
+    for name, figures_of in (("first", model["first"]), ("short", model["short"]), ("long", model["long"])):
         if name == "first":
             level, offset, rms = figures_of["spur_dbc"], figures_of["spur_offset_mhz"], figures_of["rms_ps"]
             what = f"first {cycles} of the long record"
+        elif name == "short":
+            level, offset, rms = figures_of["spur_dbc"], figures_of["spur_offset_mhz"], figures_of["rms_ps"]
+            what = f"testbench, {cycles} cycles"
         else:
             level, offset, rms = figures_of["level_dbc"], figures_of["offset_hz"] / 1e6, figures_of["rms_s"] * 1e12
-            what = f"testbench, {cycles if count else spur.CYCLES} cycles"
+            what = f"testbench, {spur.CYCLES} cycles, mean alone taken out"
         settled = model["long" if name == "first" else name]["settled"]
         rows.append(f"| {label} | {what} | {kp}, {ki} | {model['load_fraction']:.4f}, {settled:.4f} | "
                     f"{level:.1f} | {offset:.2f} | {rms:.3f} |")

@@ -518,7 +518,7 @@ def report_spurs(folder, values, log):
     for fraction, result in results.items():
         print(f"spur at fraction {fraction:.2f}: {result['level_dbc']:.2f} dBc at {result['offset_hz'] / 1e6:.3f} MHz, "
               f"settled fraction {result['settled']:.4f}, time error {result['rms_s'] * 1e12:.3f} ps rms, "
-              f"period scale {result['scale']:.6f}")
+              f"drift {result['drift_s'] * 1e12:+.3f} ps, period scale {result['scale']:.6f}")
     spur_fraction, rms_fraction = spurs.worst(results)
     print(f"spur_any_fraction = {spur_fraction:.2f}")
     print(f"spur_any_offset_mhz = {results[spur_fraction]['offset_hz'] / 1e6:.3f}")

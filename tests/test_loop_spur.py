@@ -197,6 +197,13 @@ def test_printed_row(tmp_path, capsys):
 
 # model side
 
+def test_record_figures_take_the_drift_out():
+    # a drift far beyond the model record's bound, which this short record takes out
+    errors = tone(-45.0, 37 * BIN, 256) + 200e-12 * np.arange(256) / 255
+    result = loop_spur.record_figures(errors, 256)
+    assert result["spur_dbc"] == pytest.approx(-45.0, abs=0.5)
+
+
 def test_record_figures_take_the_first_cycles():
     errors = np.concatenate([tone(-42.0, 50 * BIN, 256), tone(-70.0, 90 * BIN, 256)])
     result = loop_spur.record_figures(errors, 256)
@@ -210,7 +217,9 @@ def test_model_run_settles_at_the_asked_fraction(tmp_path):
     fit = Path(__file__).resolve().parent / "cases" / "model_fit_tt.txt"
     model = loop_spur.model_run(fit, 322, 312, 0.16, tmp_path)
     assert model["long"]["settled"] == pytest.approx(0.16, abs=0.005)
-    assert model["first"]["spur_dbc"] == pytest.approx(model["short"]["level_dbc"], abs=1e-9)
-    assert model["first"]["rms_ps"] == pytest.approx(model["short"]["rms_s"] * 1e12, rel=1e-9)
+    # the model is deterministic, so the first cycles of the long record are the short record
+    assert model["first"]["spur_dbc"] == pytest.approx(model["short"]["spur_dbc"], abs=1e-9)
+    assert model["first"]["rms_ps"] == pytest.approx(model["short"]["rms_ps"], rel=1e-9)
+    assert model["long"]["level_dbc"] < -10.0 and abs(model["long"]["drift_s"]) < 25e-12
     rows = loop_spur.model_rows("after", model, 322, 312)
     assert len(rows) == 3 and all(row.startswith("| after | ") for row in rows)

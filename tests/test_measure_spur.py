@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from measure.errors import MeasurementError
-from measure.spur import (CYCLES, F_OUT, F_REF, band_rms, largest_spur, parse_phase_record,
-                          read_phase_record)
+from measure.spur import (CYCLES, DRIFT_LIMIT_PS, F_OUT, F_REF, band_rms, fitted_drift, largest_spur,
+                          parse_phase_record, read_phase_record, spur_spectrum)
 
 BIN = F_REF / CYCLES
 
@@ -18,6 +18,11 @@ def tone(level_dbc, offset_hz, phase=0.3, cycles=CYCLES):
     beta = 2 * 10 ** (level_dbc / 20)
     k = np.arange(cycles)
     return beta / (2 * math.pi * F_OUT) * np.sin(2 * math.pi * offset_hz * k / F_REF + phase)
+
+
+def drift(span_s, cycles=CYCLES):
+    """A line rising by span_s from the first sample to the last."""
+    return span_s * np.arange(cycles) / (cycles - 1)
 
 
 def record_lines(errors_s, first=100):
@@ -47,11 +52,56 @@ def test_factor_of_two_in_amplitude_is_seen():
     assert high - low == pytest.approx(6.02, abs=0.1)
 
 
-def test_drift_and_offset_do_not_count():
-    k = np.arange(CYCLES)
-    errors = tone(-60.0, 333.3 * BIN) + 3e-12 + 1e-15 * k
-    _, level = largest_spur(errors)
+def test_known_tone_reads_to_a_tenth_of_a_db():
+    offset, level = largest_spur(tone(-35.0, 1.25e6, phase=0.9))
+    assert abs(offset - 1.25e6) <= BIN
+    assert level == pytest.approx(-35.0, abs=0.1)
+
+
+def test_offset_does_not_count():
+    _, level = largest_spur(tone(-60.0, 333.3 * BIN) + 3e-12)
     assert level == pytest.approx(-60.0, abs=0.5)
+
+
+@pytest.mark.parametrize("offset_hz", [120e3, 300e3])
+@pytest.mark.parametrize("phase", [0.0, 0.8, 1.6, 2.4])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_low_offset_tone_on_a_drift_reads_within_a_db(offset_hz, phase, sign):
+    errors = tone(-35.0, offset_hz, phase=phase) + drift(sign * 0.9 * DRIFT_LIMIT_PS * 1e-12) + 4e-12
+    offset, level = largest_spur(errors)
+    assert abs(offset - offset_hz) <= BIN
+    assert level == pytest.approx(-35.0, abs=1.0)
+
+
+@pytest.mark.parametrize("phase", [0.0, 1.1, 2.2])
+def test_tone_at_the_band_edge_reads_within_a_db(phase):
+    _, level = largest_spur(tone(-35.0, 100e3, phase=phase))
+    assert level == pytest.approx(-35.0, abs=1.0)
+
+
+def test_drift_is_the_rise_of_the_fitted_line():
+    assert fitted_drift(drift(7e-12) + tone(-50.0, 333.3 * BIN)) == pytest.approx(7e-12, rel=0.01)
+    assert fitted_drift(-drift(7e-12)) == pytest.approx(-7e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_over_the_bound_fails(sign):
+    errors = tone(-50.0, 300e3) + drift(sign * 1.1 * DRIFT_LIMIT_PS * 1e-12)
+    with pytest.raises(MeasurementError, match="drifts"):
+        largest_spur(errors)
+    with pytest.raises(MeasurementError, match="drifts"):
+        band_rms(errors)
+
+
+def test_drift_at_the_bound_leaks_far_under_the_limit():
+    offsets, levels = spur_spectrum(drift(DRIFT_LIMIT_PS * 1e-12))
+    assert levels[offsets >= 100e3].max() < -100.0
+
+
+def test_drift_is_judged_over_the_last_cycles_alone():
+    errors = np.concatenate([drift(1e-9, 500), tone(-50.0, 300e3)])
+    _, level = largest_spur(errors)
+    assert level == pytest.approx(-50.0, abs=0.5)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.8, 1.6, 2.4])
@@ -59,13 +109,6 @@ def test_offset_of_400_khz_read_within_half_a_db(phase):
     offset, level = largest_spur(tone(-42.0, 400e3, phase=phase))
     assert abs(offset - 400e3) <= BIN
     assert level == pytest.approx(-42.0, abs=0.5)
-
-
-def test_offset_under_five_bins_is_found_but_read_loosely():
-    # 2048 cycles hold about one period of 150 kHz, so its level is known only to a few dB
-    offset, level = largest_spur(tone(-42.0, 150e3))
-    assert offset < 400e3
-    assert level == pytest.approx(-42.0, abs=6.0)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -87,10 +130,21 @@ def test_larger_tone_at_either_end_wins(levels):
     assert level == pytest.approx(max(levels), abs=0.5)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_larger_low_offset_tone_wins_in_both_orders(order):
+    tones = [(120e3, -36.0), (2.1e6, -38.0)]
+    if order:
+        tones.reverse()
+    errors = tone(tones[0][1], tones[0][0]) + tone(tones[1][1], tones[1][0], phase=1.7)
+    offset, level = largest_spur(errors)
+    assert abs(offset - 120e3) <= BIN
+    assert level == pytest.approx(-36.0, abs=0.5)
+
+
 def test_tone_outside_the_band_is_left_out():
-    errors = tone(-55.0, 100.2 * BIN) + tone(-35.0, 900.4 * BIN)
+    errors = tone(-55.0, 1.53e6) + tone(-35.0, 80e6)
     offset, level = largest_spur(errors, band=(100e3, 50e6))
-    assert abs(offset - 100.2 * BIN) <= BIN
+    assert abs(offset - 1.53e6) <= BIN
     assert level == pytest.approx(-55.0, abs=0.5)
 
 
@@ -111,9 +165,16 @@ def test_rms_of_a_tone():
 
 def test_rms_leaves_out_tones_outside_the_band():
     k = np.arange(CYCLES)
-    inside = 1e-12 * np.sin(2 * math.pi * 30.2 * BIN * k / F_REF)
-    outside = 3e-12 * np.sin(2 * math.pi * 1000.4 * BIN * k / F_REF)
+    inside = 1e-12 * np.sin(2 * math.pi * 3.69e6 * k / F_REF)
+    outside = 3e-12 * np.sin(2 * math.pi * 112.3e6 * k / F_REF)
     assert band_rms(inside + outside) == pytest.approx(1e-12 / math.sqrt(2), rel=0.03)
+
+
+@pytest.mark.parametrize("amplitude", [1e-12, 2e-12])
+def test_rms_of_a_low_offset_tone(amplitude):
+    k = np.arange(CYCLES)
+    errors = amplitude * np.sin(2 * math.pi * 300e3 * k / F_REF + 0.5)
+    assert band_rms(errors) == pytest.approx(amplitude / math.sqrt(2), rel=0.02)
 
 
 def test_rms_of_white_noise():
@@ -150,7 +211,7 @@ def test_missing_record_fails(tmp_path):
 
 def test_short_record_fails():
     errors = tone(-45.0, 91.5 * BIN)[:CYCLES - 1]
-    with pytest.raises(MeasurementError, match="2047 cycles"):
+    with pytest.raises(MeasurementError, match=f"{CYCLES - 1} cycles"):
         largest_spur(parse_phase_record(record_lines(errors)))
     with pytest.raises(MeasurementError):
         band_rms(errors)

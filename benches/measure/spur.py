@@ -3,6 +3,9 @@
 The output's time error x is read once a reference cycle (at the divider edge, every N-th output
 edge), so offsets up to half the reference rate are seen. A phase modulation of beta rad peak at
 one offset gives two sidebands of 20 log10(beta / 2) dBc each.
+
+Only the mean is taken out. A tone near the band's low end keeps its whole level that way, where a
+fitted line would take part of it away, and a record whose own drift is too large fails instead.
 """
 
 import math
@@ -13,12 +16,18 @@ from .errors import MeasurementError
 
 F_REF = 250e6
 F_OUT = 5.0e9
-CYCLES = 2048
+CYCLES = 16384
 SPUR_BAND = (100e3, 125e6)
 JITTER_BAND = (100e3, 100e6)
 PAIR_LIMIT_PS = 1000.0
 
-# five-term flat-top window: its peak reads a tone anywhere between two bins within 0.02 dB
+# A drift of 1 ps over 16,384 cycles leaks -129 dBc through the flat-top window into 106.8 kHz,
+# the band's first bin, and less above it. At this bound the leakage stays under -100 dBc, 60 dB
+# below the spur limit, and adds 0.02 ps to the rms through the Hann window.
+DRIFT_LIMIT_PS = 25.0
+
+# five-term flat-top window: its peak reads a tone anywhere between two bins within 0.02 dB, and
+# its main lobe ends 5 bins out (76 kHz at 16,384 cycles), so a tone from 100 kHz up is read whole
 FLAT_TOP = (0.21557895, 0.41663158, 0.277263158, 0.083578947, 0.006947368)
 
 
@@ -31,8 +40,15 @@ def hann(length):
     return 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(length) / length)
 
 
-def settled_record(time_error, cycles=CYCLES):
-    """The last cycles samples, with their mean and linear drift taken out."""
+def fitted_drift(values):
+    """Rise of the least-squares line over the record, from its first sample to its last."""
+    index = np.arange(len(values))
+    slope, _ = np.polyfit(index, values, 1)
+    return float(slope * (len(values) - 1))
+
+
+def settled_record(time_error, cycles=CYCLES, drift_limit=DRIFT_LIMIT_PS * 1e-12):
+    """The last cycles samples less their mean; fails when their fitted drift exceeds drift_limit."""
     values = np.asarray(time_error, dtype=float)
     if values.ndim != 1:
         raise MeasurementError("the time error record is not one sample a cycle")
@@ -41,9 +57,11 @@ def settled_record(time_error, cycles=CYCLES):
     if not np.all(np.isfinite(values)):
         raise MeasurementError("the time error record holds a value that is not finite")
     values = values[-cycles:]
-    index = np.arange(cycles)
-    slope, offset = np.polyfit(index, values, 1)
-    return values - (offset + slope * index)
+    drift = fitted_drift(values)
+    if abs(drift) > drift_limit:
+        raise MeasurementError(f"the time error drifts {drift * 1e12:.3f} ps over the {cycles}-cycle record, "
+                               f"beyond the {drift_limit * 1e12:g} ps that keeps its leakage out of the band")
+    return values - values.mean()
 
 
 def spur_spectrum(time_error, f_ref=F_REF, f_out=F_OUT, cycles=CYCLES):

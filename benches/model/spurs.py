@@ -145,7 +145,8 @@ def measure(image, folder, values, kp, ki, fractions=FRACTIONS, cycles=spur.CYCL
         offset, level = spur.largest_spur(errors, cycles=cycles)
         results[fraction] = {"band": band, "code": code, "scale": scale, "settled": settled,
                              "offset_hz": offset, "level_dbc": level,
-                             "rms_s": spur.band_rms(errors, cycles=cycles), "cpu_s": cpu}
+                             "rms_s": spur.band_rms(errors, cycles=cycles),
+                             "drift_s": spur.fitted_drift(errors[-cycles:]), "cpu_s": cpu}
         problems += [f"fraction {fraction}: {problem}" for problem in found]
     return results, problems
 
