@@ -224,9 +224,9 @@ The loop bench judges 16 cycles, too few for a spur at any offset, so two longer
 
 `benches/loop_spur.py FOLDER` reads the folder of one loop bench run. It requires that the closed-loop transient reached the stop time of loop.sp, and that the trace ends at the last reference edge of loop.txt. The time error of each reference cycle is the rising edge of v(div_clk) nearest the rising edge of v(ref_clk), less that reference edge, both at vdd/2, as the spur testbench of the model records it. The code that measures the pair at reference edge k is retimed on its falling edge and consumed at edge k + 1, so the record is the last 256 reference edges whose next edge has a trace record, and each is judged by the code of that next record. The script fails when any of the 256 codes lies beyond ±2, when a divider edge lies more than 1 ns from its reference edge, or on a short, missing or unreadable input. It reads the trace of five fields written before the bank's columns as well as the present one.
 
-The largest spur and the rms time error come from benches/measure/spur.py, as in the model bench: mean and linear drift removed, flat-top window, 20·log10(β/2) dBc. With 256 cycles the bins are 0.98 MHz apart, so the spur band runs from the first bin, 0.98 MHz, to 125 MHz, and the time error band (100 kHz to 100 MHz through a Hann window) also starts at 0.98 MHz. A tone below about 1 MHz is not resolved, and the slow limit cycle of the model before the half-code error (0.12 to 0.37 MHz, "Model bench", Spurs at any offset) is mostly removed with the linear drift or read in the lowest bins. The settled fraction is the mean of the integrator column (the filter's target in fine codes) over the 256 judging records, less its whole part. The gains are the last status record's kp and ki codes.
+The largest spur and the rms time error come from benches/measure/spur.py, as in the model bench (flat-top window, 20·log10(β/2) dBc), after the script has taken the fitted line out of the 256 cycles. The model bench's long record takes out the mean alone and bounds the drift, but at 256 cycles the band's first bin lies inside the window's main lobe, where 1 ps of drift over the record reads -52 dBc. With 256 cycles the bins are 0.98 MHz apart, so the spur band runs from the first bin, 0.98 MHz, to 125 MHz, and the time error band (100 kHz to 100 MHz through a Hann window) also starts at 0.98 MHz. A tone below about 1 MHz is not resolved, and the slow limit cycle of the model before the half-code error (0.12 to 0.37 MHz, "Model bench", Spurs at any offset) is mostly removed with the linear drift or read in the lowest bins. The settled fraction is the mean of the integrator column (the filter's target in fine codes) over the 256 judging records, less its whole part. The gains are the last status record's kp and ki codes.
 
-With `--model-fit FILE --model-out DIR` the script also runs the model's spur testbench (benches/model/spurs.py, compiled from the model sources of the tree that holds the script) at the run's gain codes. The testbench sets a fraction of the load step, and its settled fraction differs from that wherever the fine step in use is not one code, so the script corrects the load fraction by the difference, up to three times, until the settled fraction lies within 0.005 of the run's. It then records 256 and 2,048 cycles after 512 cycles of settling, and measures the first 256 settled cycles of the long record with the same function as the transistor record. That figure equals the testbench's own 256-cycle figure, since the model is deterministic. tests/test_loop_spur.py checks the script on synthetic runs.
+With `--model-fit FILE --model-out DIR` the script also runs the model's spur testbench (benches/model/spurs.py, compiled from the model sources of the tree that holds the script) at the run's gain codes. The testbench sets a fraction of the load step, and its settled fraction differs from that wherever the fine step in use is not one code, so the script corrects the load fraction by the difference, up to three times, until the settled fraction lies within 0.005 of the run's. It then records 256 and 16,384 cycles after 512 cycles of settling, and measures the 256-cycle record and the first 256 settled cycles of the long record with the same function as the transistor record. The two are equal, since the model is deterministic. The long record is also read as the model bench reads it (mean alone, 16,384 cycles). The model rows below were made before commit a5e0f32, when the long record was 2,048 cycles and the testbench's 256-cycle figure was its own. tests/test_loop_spur.py checks the script on synthetic runs.
 
 ### Runs
 

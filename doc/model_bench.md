@@ -90,9 +90,31 @@ The bench fails when a simulation fails, when vvp exits non-zero, when any model
 
 After the run from reset, the model top is run again from presets at eight settled fractions of a fine code (0.02, 0.05, 0.1, 0.25, 0.5, 0.75, 0.95 and 0.98), each as its own vvp run of benches/model/spur_tb.sv compiled once. A fraction is set by offsetting the model DCO's frequency. Every period of the fit is scaled by one factor, so that the load the loop needs at 5.0 GHz lies at that fraction of the step from the fine code nearest 5.0 GHz (at the band nearest it) to the next code, in the fitted law. The testbench writes RATIO (N = 20), BAND (that band), GAINS (the Kp and Ki that the trim of the run from reset chose) and CTRL with BAND_OVR and GAIN_OVR while rst_n is low, and releases reset. The integrator is left to pull-in. A preset integrator sends the logic straight to tracking with the phase that the divider happens to start at, and the tracking gains did not pull that in within 1,000 cycles. The reference is a steady 250 MHz.
 
-Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 2,048 cycles. Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code. It differs from the fraction of the load step wherever the fine code in use has a step other than one code of load (0.914 codes for fine0 and 1.099 for the carry from 71 to 72 at tt), because the sub-LSB bank makes up that difference, and the PI filter's hysteresis chooses which of two fine codes is in use.
+Once locked has risen (within 8 µs), the run settles for 512 reference cycles and then records the reference and divider edges of 16,384 cycles (65.5 µs). Every cycle of the record must be locked, and the run fails on a model error, an error line in the log, lock_lost, a slip (a divider edge more than 1 ns from its reference edge) or a missing cycle. The settled fraction printed for each run is the mean integrator over the record less the whole code. It differs from the fraction of the load step wherever the fine code in use has a step other than one code of load (0.914 codes for fine0 and 1.099 for the carry from 71 to 72 at tt), because the sub-LSB bank makes up that difference, and the PI filter's hysteresis chooses which of two fine codes is in use.
 
-The divider edge is every N-th output edge delayed by the divider's fixed delay, so the divider edge less the reference edge samples the output's time error x once a reference cycle. benches/measure/spur.py takes the mean and linear drift out of x, windows the phase 2π·f_out·x with a five-term flat-top window and reads each bin as the level of a phase modulation tone, 20·log10(β/2) dBc. The window reads a tone anywhere between bins within 0.02 dB. `spur_any_dbc` is the largest bin from 100 kHz to 125 MHz over all fractions. 2,048 cycles are 8.2 µs, so a tone below about 0.4 MHz completes fewer than four periods in the record, and its level is read only to a few dB (from 10 dB low to 5 dB high at 100 to 150 kHz, depending on its phase). The deterministic time error of each fraction is the rms of x from 100 kHz to 100 MHz through a Hann window, and `deterministic_rms_ps` is the largest over the fractions. The noise budget adds it to its estimate.
+The divider edge is every N-th output edge delayed by the divider's fixed delay, so the divider edge less the reference edge samples the output's time error x once a reference cycle. benches/measure/spur.py takes the mean alone out of x, windows the phase 2π·f_out·x with a five-term flat-top window and reads each bin as the level of a phase modulation tone, 20·log10(β/2) dBc. `spur_any_dbc` is the largest bin from 100 kHz to 125 MHz over all fractions. The bins are 15.26 kHz apart and the window's main lobe ends 5 bins out (76 kHz), so 100 kHz lies 6.55 bins from zero, outside it. A tone anywhere from 100 kHz up reads within 0.01 dB at any phase (checked from 100 to 400 kHz at seven phases), and a tone from about 80 to 100 kHz spills into the band's first bin and counts, which errs high. The deterministic time error of each fraction is the rms of x from 100 kHz to 100 MHz through a Hann window over the same record, and `deterministic_rms_ps` is the largest over the fractions. The noise budget adds it to its estimate.
+
+A drift left in the record leaks into the lowest bins, so the fitted line's rise over the record (printed for each fraction) must stay within 25 ps, and the run fails beyond that. Through the flat-top window a drift of 1 ps over 16,384 cycles reads -129 dBc at 106.8 kHz, the band's first bin, and less above it, so 25 ps stays under -100 dBc, 60 dB below the limit, and adds 0.02 ps to the rms through the Hann window. In lock the loop holds the mean frequency exactly, and the runs below drifted by 0.033 ps at most.
+
+Before commit a5e0f32 the record was 2,048 cycles (8.2 µs, 122 kHz bins) with the mean and the linear drift taken out. The main lobe then covered the whole range below 0.6 MHz, and a tone at 100 to 150 kHz read from 10 dB low to 5 dB high depending on its phase.
+
+### Runs of the spur part
+
+The spur part alone was run on the committed fits tests/cases/model_fit_tt.txt and model_fit_ss_wire2.txt, by a script outside the project that calls run_model, report_model and report_spurs of benches/model_bench.py, as the bench does after its block fit. The trim of the run from reset chose Kp = 305/1024 and Ki = 296/65536 at tt and 405/1024 and 393/65536 at ss_wire2. Before is commit 92bed08, after is commit a5e0f32. The two corners ran side by side on a machine loaded with other runs (load average 7 to 9 on 8 cores), so the CPU times are high by an unknown share.
+
+| Figure | tt before | tt after | ss_wire2 before | ss_wire2 after |
+|---|---|---|---|---|
+| spur_any_dbc (fraction, offset) | -48.41 (0.02, 34.91 MHz) | -52.75 (0.98, 28.95 MHz) | -47.13 (0.05, 30.76 MHz) | -55.20 (0.98, 29.34 MHz) |
+| largest spur from 100 kHz to 1 MHz, over the fractions | | -68.5 dBc (0.55 MHz) | | -65.5 dBc (0.98 MHz) |
+| deterministic_rms_ps (fraction) | 0.4154 (0.02) | 0.4133 (0.98) | 0.7255 (0.75) | 0.7172 (0.75) |
+| largest fitted drift over the record | | 0.021 ps | | 0.033 ps |
+| spur_cpu_s | 12.5 | 74.5 | 14.0 | 67.9 |
+
+Every fraction now reads -52.8 to -64.0 dBc at tt and -55.2 to -57.2 dBc at ss_wire2, all at 29 to 66 MHz, where the old record gave -48.4 to -56.2 and -47.1 to -49.9 dBc. The content there is the proportional step's limit cycle round the TDC threshold (the failure note on the TDC's dead zone), and it is spread over about a MHz rather than a line, so its level in one bin falls as the bins narrow, by up to 9 dB for eight times the cycles. Summed within 0.5 MHz of the largest bin, the same records give -48.5 dBc at tt and -49.8 dBc at ss_wire2 as one tone, against the old readings of -48.4 and -47.1 dBc. A line keeps its level at either length (Tests). spur_any therefore reads this spread component 4 to 8 dB lower than before, and its margin at 29 to 66 MHz is that much larger than a 122 kHz resolution would show.
+
+The deterministic time error fell by 0.5% at tt and 1.1% at ss_wire2. Its content lies well above 100 kHz at every fraction, so neither the longer record nor the mean alone changes it much, and the jitter figure moves by less than 0.01 ps.
+
+Each fraction's vvp run now covers about 17,000 reference cycles instead of about 2,670 (pull-in to lock in 108 to 118 cycles, 512 of settling and the record). The cost is the model's own events, 40 DCO edges a reference cycle through the DCO, divider and output driver models, and the logic. The testbench's trace and phase lines take 0.12% of the instructions (callgrind, 1,000 recorded cycles with and without the trace), the settling 3% of the cycles, and one compiled image serves every fraction. The spur part went from 12.5 to 74.5 CPU-seconds at tt, about 60 s more a corner.
 
 ## Figures
 
@@ -225,4 +247,4 @@ The latency is read by comparing the words that q holds at each rising ref_clk e
 
 tests/test_model_bench_fit.py checks each block measurement against synthetic waveforms with known answers (periods, the period from both edges at two duty cycles, start cycles, rise and fall delays in both orders, slopes, band tables, TDC thresholds from a refined sweep, the divider delay from either edge, the retime edge, delay and latency for a capture on either edge, and the fine law of a bank with a light fine0 at bends of 0.012, -0.05 and 0) and that a missing, garbled, swapped or non-monotonic input fails. tests/test_model_bench_params.py checks the parameter file both ways, including retime_edge as a word, and the period of the fine law for binary weights and for a light fine0 with a bend. tests/test_transfer.py simulates a linear PI loop with one cycle of latency and passes its record through the bench's own transfer calculation: g·Kp = 0.25 and g·Ki = 0.01125 give 20.8 MHz and 1.3 dB, g·Kp = 0.165 and g·Ki = 0.0025 give 10.0 MHz and 0.62 dB (review finding R1). It also checks a first-order response with a known corner, both crossings and the peaking in both orders, and that an inverted divider phase, swapped records, a missing cycle, a garbled line and a slip fail. tests/test_model_bench_lock.py checks the lock time and the status lines of the testbench log, and tests/test_model_bench_plot.py the plot.
 
-tests/test_measure_spur.py checks the spur measurement with phase modulation of known level: tones on a bin and between bins within 0.5 dB, a factor of 2 in amplitude, the mean and drift left out, the lowest offset read within 0.5 dB (0.4 MHz) and a tone at 150 kHz found but read loosely, the larger of two tones in both orders, a tone outside the band left out, the rms in the band of a tone, of two tones and of white noise, and that a missing, short, garbled, non-finite or slipped record fails. tests/test_model_bench_spurs.py checks that the offset DCO needs the load of each fraction, the operating point, the gains read from the log, the worst fraction in both orders, the status and trace checks, one short spur run of the testbench at the fraction 0.5 and one out of reach, which must fail. tests/test_model_bench_fit.py also recovers known sub-LSB weights at three bends and the pushing of a known ring in both orders and both signs, with the ripple for -40 dBc, and refuses a missing run, a dead bit and unusable pushing runs.
+tests/test_measure_spur.py checks the spur measurement with phase modulation of known level: tones on a bin and between bins within 0.5 dB, a known tone within 0.1 dB, a factor of 2 in amplitude, an offset left out, tones of -35 dBc at 120 and 300 kHz on a drift of 0.9 times the bound of either sign, read within 1 dB at four phases, a tone at 100 kHz within 1 dB, the drift's rise, a drift of 1.1 times the bound that fails in both signs, the leakage of a drift at the bound under -100 dBc, the larger of two tones in both orders (also a low-offset tone at 120 kHz against one at 2.1 MHz), a tone outside the band left out, the rms in the band of a tone, of a 300 kHz tone at two amplitudes, of two tones and of white noise, and that a missing, short, garbled, non-finite or slipped record fails. tests/test_model_bench_spurs.py checks that the offset DCO needs the load of each fraction, the operating point, the gains read from the log, the worst fraction in both orders, the status and trace checks, one short spur run of the testbench at the fraction 0.5 and one out of reach, which must fail. tests/test_model_bench_fit.py also recovers known sub-LSB weights at three bends and the pushing of a known ring in both orders and both signs, with the ripple for -40 dBc, and refuses a missing run, a dead bit and unusable pushing runs.

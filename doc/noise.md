@@ -4,7 +4,7 @@ The noise budget estimates the rms jitter of the locked loop at 5.0 GHz, integra
 
 Each noise term is a one-sided density of the output's time error, taken through the loop's transfer and integrated over the band. The terms are independent, so the noise is their root-sum-square. The phase noise at 5.0 GHz is L(f) = (2π f_out)² S_x(f) / 2.
 
-The loop's own tones are not noise. The model in lock at its worst settled fraction of a fine code shows a deterministic time error (Model bench, Spurs at any offset), and `jitter_ps` is the root-sum-square of the noise and that error, rms from 100 kHz to 100 MHz at the fraction where it is largest. Part of that error is the same sub-LSB rounding that the rounding term counts as noise, so the sum counts it twice and errs high.
+The loop's own tones are not noise. The model in lock at its worst settled fraction of a fine code shows a deterministic time error (Model bench, Spurs at any offset), and `jitter_ps` is the root-sum-square of the noise and that error, rms from 100 kHz to 100 MHz at the fraction where it is largest. It is read from the spur runs' records of 16,384 cycles with the mean alone taken out, which changed it by 1% or less against the earlier 2,048 cycles with the linear drift taken out (Model bench, Spurs at any offset). Part of that error is the same sub-LSB rounding that the rounding term counts as noise, so the sum counts it twice and errs high.
 
 ## Loop
 
