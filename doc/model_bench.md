@@ -114,6 +114,8 @@ Every fraction now reads -52.8 to -64.0 dBc at tt and -55.2 to -57.2 dBc at ss_w
 
 The deterministic time error fell by 0.5% at tt and 1.1% at ss_wire2. Its content lies well above 100 kHz at every fraction, so neither the longer record nor the mean alone changes it much, and the jitter figure moves by less than 0.01 ps.
 
+The whole bench at tt, `signoff sim signoff/akita.toml model --corner tt -j 2` on commit 9f03e1b (the measurement of a5e0f32 and its pages), gave spur_any_dbc = -57.74 dBc at 31.28 MHz (fraction 0.98), -57.7 to -62.7 dBc at every fraction, at most -67.2 dBc from 100 kHz to 1 MHz, and deterministic_rms_ps = 0.4227 (fraction 0.02), with drifts of 0.016 ps at most. Summed within 0.5 MHz of its largest bin, the worst fraction gives -52.7 dBc as one tone. The whole CI run of df851e3 gave -50.35 dBc at tt with the old record. The rest of the bench's figures at tt were those of that CI run: lock_time_us 3.622, bandwidth_mhz 9.957, peaking_db 0.757 and jitter_ps 1.0407 (noise 0.9510 ps, deterministic 0.4227 ps). The CPU was 1,216.2 s for the block fit, 59.3 s for the run from reset, 84.9 s for the spur part and 107.2 s for the budget, and the run took 24 minutes. signoff ended it with exit code 1 because the three rows of the fractional mode, which is not built, had no figure. ss, ff and ss_wire2 were not run as whole benches.
+
 Each fraction's vvp run now covers about 17,000 reference cycles instead of about 2,670 (pull-in to lock in 108 to 118 cycles, 512 of settling and the record). The cost is the model's own events, 40 DCO edges a reference cycle through the DCO, divider and output driver models, and the logic. The testbench's trace and phase lines take 0.12% of the instructions (callgrind, 1,000 recorded cycles with and without the trace), the settling 3% of the cycles, and one compiled image serves every fraction. The spur part went from 12.5 to 74.5 CPU-seconds at tt, about 60 s more a corner.
 
 ## Figures
@@ -135,7 +137,7 @@ Each fraction's vvp run now covers about 17,000 reference cycles instead of abou
 | dco_sub_code | band and fine code at which the sub-LSB bits are read |
 | dco_sub_weights, dco_sub_unit_codes | fitted weights of the sub-LSB bits in fine codes, and the bank's span over 15 |
 | dco_pushing_mhz_per_mv, dco_pushing_sign, ripple_for_40dbc_mv | pushing of vdd_dco alone at the band and code nearest 5.0 GHz, and the peak ripple at 250 MHz that gives a -40 dBc tone |
-| spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction |
+| spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction that also gives its fitted drift |
 | deterministic_rms_ps, deterministic_fraction | largest rms time error of the model in lock from 100 kHz to 100 MHz over the fractions, and its fraction |
 | *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s, spur_cpu_s | time of each part |
 
