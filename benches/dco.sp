@@ -4,6 +4,7 @@ dco tuning range, every band with the fine bank empty and full, the fine carries
 Vdco vdco 0 pwl(0 0 40p {vdd})
 Vload vload 0 pwl(0 0 40p {vdd})
 Vss vss 0 0
+Vss_dco vss_dco 0 0
 
 * code bits, 1 kohm and 10 fF of wire each, ramped with the supplies
 Vband0 band0_src 0 pwl(0 0 40p 0)
@@ -61,7 +62,7 @@ Ren en_src en 1k
 Cen en vss 10f
 
 xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco
++ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss_dco dco
 
 * clock lane
 xoutdrv clk clk_out vload vss outdrv

@@ -115,7 +115,8 @@ def deck(header, netlist, band, fine, guess_hz, use_prescaler, rises=PRECISE_RIS
              f".include {netlist}",
              "Vdco vdco 0 pwl(0 0 40p {vdd})",
              "Vload vload 0 pwl(0 0 40p {vdd})",
-             "Vss vss 0 0"]
+             "Vss vss 0 0",
+             "Vss_dco vss_dco 0 0"]
     for name, value, width in (("band", band, 5), ("fine", fine, 7), ("fine_sub", 0, 4)):
         for k, bit in enumerate(bits(value, width)):
             level = "{vdd}" if bit else "0"
@@ -126,7 +127,7 @@ def deck(header, netlist, band, fine, guess_hz, use_prescaler, rises=PRECISE_RIS
               "Ren en_src en 1k",
               "Cen en vss 10f",
               "xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
-              " fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco",
+              " fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss_dco dco",
               "xoutdrv clk clk_out vload vss outdrv",
               "Cout clk_out vss {1f*wscale}",
               "Clane clk_out vss {200f*cscale}"]

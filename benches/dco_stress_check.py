@@ -27,6 +27,7 @@ DECK = """dco stress check at {corner}, band 0, fine 0
 Vdco vdd_dco 0 pwl(0 0 40p {{vdd}})
 Vload vload 0 pwl(0 0 40p {{vdd}})
 Vss vss 0 0
+Vss_dco vss_dco 0 0
 Ven en 0 pwl(0 0 140p 0 160p {{vdd}})
 {codes}
 xdco {ports} dco
@@ -71,7 +72,7 @@ def dco_ports(netlist_text):
             nets.append(port)
         elif port == "vdd":
             nets.append("vdd_dco")
-        elif port in ("en", "clk", "div", "vss"):
+        elif port in ("en", "clk", "div", "vss", "vss_dco"):
             nets.append(port)
         else:
             raise RuntimeError(f"dco port {port} has no net in the stress check")

@@ -325,7 +325,8 @@ def duty_deck(header, netlist, band, fine, name):
              f".include {netlist}",
              "Vdco vdco 0 pwl(0 0 40p {vdd})",
              "Vload vload 0 pwl(0 0 40p {vdd})",
-             "Vss vss 0 0"]
+             "Vss vss 0 0",
+             "Vss_dco vss_dco 0 0"]
     for name, value, width in (("band", band, 5), ("fine", fine, 7), ("fine_sub", 0, 4)):
         for k, bit in enumerate(dco_presets.bits(value, width)):
             level = "{vdd}" if bit else "0"
@@ -336,7 +337,7 @@ def duty_deck(header, netlist, band, fine, name):
               "Ren en_src en 1k",
               "Cen en vss 10f",
               "xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6"
-              " fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco",
+              " fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss_dco dco",
               "",
               "* clock lane",
               "xoutdrv clk clk_out vload vss outdrv",

@@ -203,6 +203,7 @@ def deck(header, netlist, vdd, settings, second_edge, stop, wrdata, reference=No
 * supplies ramped from zero: latches have no operating point at -40 C
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vsupply_dco vdd_dco 0 pwl(0 0 50p {{vdd}})
+vreturn_dco vss_dco 0 0
 
 vreset reset 0 {RESET_PWL}
 areset [reset] [rst_n_d] reset_bridge
@@ -222,7 +223,7 @@ xlogic {logic_nodes}
 
 xtop ref_in {" ".join(CODES)} {" ".join(SUB_CODES)}
 + dco_en p0 p1 p2 s0 s1 {" ".join(WORD)}
-+ ref_clk div_clk clk_out vdd vdd_dco 0 analog_top
++ ref_clk div_clk clk_out vdd vdd_dco 0 vss_dco analog_top
 
 .options method=trap {SOLVER}
 {control_block(stop, probes, wrdata, max_step=MAX_STEP)}

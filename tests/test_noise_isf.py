@@ -126,7 +126,7 @@ N2 ring1 a vss vss nmos_lvt l=20n nfin=2
 
 def test_kicked_cell_adds_one_source_a_node():
     kicks = [(1e-9, "ring1", 1), (2e-9, "stack", -1), (3e-9, "ring1", -1)]
-    text = isf.kicked_cell(CELL, "dco", kicks, CHARGE)
+    text = isf.kicked_cell(CELL, "dco", kicks, CHARGE, "vss")
     assert text.startswith(".subckt dco_kicked a b vdd vss\n")
     assert text.rstrip().endswith(".ends")
     assert ".subckt other" not in text
@@ -136,4 +136,6 @@ def test_kicked_cell_adds_one_source_a_node():
     assert f"{1e-9 + isf.KICK_WIDTH / 2:.6e} {peak:.6e}" in sources[0]
     assert f"{3e-9 + isf.KICK_WIDTH / 2:.6e} {-peak:.6e}" in sources[0]
     with pytest.raises(MeasurementError):
-        isf.kicked_cell(CELL, "missing", kicks, CHARGE)
+        isf.kicked_cell(CELL, "missing", kicks, CHARGE, "vss")
+    with pytest.raises(MeasurementError, match="vss_dco"):
+        isf.kicked_cell(CELL, "dco", kicks, CHARGE, "vss_dco")

@@ -14,14 +14,14 @@ CONTRACT = {
     "refbuf": ["ref_in", "ref_clk", "vdd", "vss"],
     "tdc": ["start", "stop", *numbered("therm", 16), "early", "vdd", "vss"],
     "retime": [*numbered("d", 17), "clk", *numbered("q", 17), "vdd", "vss"],
-    "dco": [*numbered("band", 5), *numbered("fine", 7), *numbered("fine_sub", 4), "en", "clk", "div", "vdd", "vss"],
+    "dco": [*numbered("band", 5), *numbered("fine", 7), *numbered("fine_sub", 4), "en", "clk", "div", "vdd", "vss_dco"],
     "presc45": ["in", "mc", "out", "vdd", "vss"],
     "swallow": ["clk", "p0", "p1", "p2", "s0", "s1", "mc", "div_clk", "vdd", "vss"],
     "divider": ["in", "p0", "p1", "p2", "s0", "s1", "div_clk", "vdd", "vss"],
     "outdrv": ["in", "out", "vdd", "vss"],
     "analog_top": ["ref_in", *numbered("band", 5), *numbered("fine", 7), *numbered("fine_sub", 4), "dco_en",
                    *numbered("p", 3), *numbered("s", 2), *numbered("q", 17), "ref_clk", "div_clk", "clk_out",
-                   "vdd", "vdd_dco", "vss"],
+                   "vdd", "vdd_dco", "vss", "vss_dco"],
 }
 
 

@@ -194,10 +194,10 @@ def test_report_without_record_fails(tmp_path):
 def test_stress_check_connects_ports_by_name():
     import dco_stress_check
 
-    text = ".subckt dco band0 band1 fine0 fine_sub3 en clk\n+ div vdd vss\nN1 a b c d pmos_lvt\n.ends\n"
+    text = ".subckt dco band0 band1 fine0 fine_sub3 en clk\n+ div vdd vss_dco\nN1 a b c d pmos_lvt\n.ends\n"
     codes, nets = dco_stress_check.dco_ports(text)
     assert codes == ["band0", "band1", "fine0", "fine_sub3"]
-    assert nets == ["band0", "band1", "fine0", "fine_sub3", "en", "clk", "div", "vdd_dco", "vss"]
+    assert nets == ["band0", "band1", "fine0", "fine_sub3", "en", "clk", "div", "vdd_dco", "vss_dco"]
     with pytest.raises(RuntimeError, match="trim0"):
         dco_stress_check.dco_ports(".subckt dco band0 trim0 en clk div vdd vss\n.ends\n")
     with pytest.raises(RuntimeError):

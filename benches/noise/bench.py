@@ -129,7 +129,7 @@ class NoiseBench:
 
     def dco(self, band, fine):
         ports = ([f"band{k}" for k in range(5)] + [f"fine{k}" for k in range(7)] + [f"fine_sub{k}" for k in range(4)]
-                 + ["en", "clk", "div", "vdco", "vss"])
+                 + ["en", "clk", "div", "vdco", "vss_dco"])
         devices, passives = netlist.flatten(self.library, "dco", "xdco", ports)
         driver, driver_passives = netlist.flatten(self.library, "outdrv", "xoutdrv", ["clk", "clk_out", "vload", "vss"])
         inner = netlist.nodes_under(devices, passives, "xdco")
@@ -144,13 +144,13 @@ class NoiseBench:
         folder = self.folder / "dco"
         folder.mkdir(parents=True, exist_ok=True)
         cell_path = folder / "dco_kicked.spice"
-        cell_path.write_text(isf.kicked_cell(self.netlist.read_text(), "dco", kicks, KICK_CHARGE))
+        cell_path.write_text(isf.kicked_cell(self.netlist.read_text(), "dco", kicks, KICK_CHARGE, "vss_dco"))
         stop = kicks[-1][0] + (KICK_CYCLES + 0.5) * period
         saved = inner + netlist.nodes_under(driver, driver_passives, "xoutdrv") + ["clk", "div", "clk_out"]
         text = decks.kicked_dco_deck(self.header, self.netlist, cell_path, band, fine, stop, ISF_STEP,
                                      "dco.txt", saved)
         times, vectors = self.transient("dco", text, stop)
-        rails = {"vdco": self.vdd, "vload": self.vdd, "vss": 0.0, "0": 0.0}
+        rails = {"vdco": self.vdd, "vss_dco": 0.0, "vload": self.vdd, "vss": 0.0, "0": 0.0}
         waves = stages.Waves(times, vectors, rails, self.vdd / 2)
 
         # sensitivity of every kicked node, phase 0 at a rising edge of ring1

@@ -18,6 +18,7 @@ def kicked_dco_deck(header, netlist, kicked_cell, band, fine, stop, max_step, wr
 Vdco vdco 0 pwl(0 0 40p {{supply}})
 Vload vload 0 pwl(0 0 40p {{supply}})
 Vss vss 0 0
+Vss_dco vss_dco 0 0
 {decks.code_sources("band", band, 5)}
 {decks.code_sources("fine", fine, 7)}
 {decks.code_sources("fine_sub", 0, 4)}
@@ -26,7 +27,7 @@ Ren en_src en 1k
 Cen en vss 10f
 
 xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6
-+ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss dco_kicked
++ fine_sub0 fine_sub1 fine_sub2 fine_sub3 en clk div vdco vss_dco dco_kicked
 xoutdrv clk clk_out vload vss outdrv
 Cout clk_out vss {{1f*wscale}}
 Clane clk_out vss {{200f*cscale}}

@@ -40,16 +40,20 @@ def pwl(times, charge, width=KICK_WIDTH):
     return " ".join(points)
 
 
-def kicked_cell(text, cell, kicks, charge, width=KICK_WIDTH):
-    """The subcircuit of cell renamed cell_kicked, with one current source into each kicked node."""
+def kicked_cell(text, cell, kicks, charge, ground, width=KICK_WIDTH):
+    """The subcircuit of cell renamed cell_kicked, with one current source from its port ground
+    into each kicked node."""
     found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.S | re.M | re.I)
     if not found:
         raise MeasurementError(f"the netlist has no subcircuit {cell}")
     body = found.group(0)
+    ports = re.sub(r"\n\+", " ", body).splitlines()[0].split()[2:]
+    if ground not in ports:
+        raise MeasurementError(f"the subcircuit {cell} has no port {ground}")
     sources = []
     for node in sorted({node for _, node, _ in kicks}):
         times = [(time, sign) for time, kicked, sign in kicks if kicked == node]
-        sources.append(f"Ikick_{node} vss {node} pwl({pwl(times, charge, width)})")
+        sources.append(f"Ikick_{node} {ground} {node} pwl({pwl(times, charge, width)})")
     head, tail = body.rsplit("\n", 1)
     head = re.sub(rf"^\.subckt\s+{cell}\s", f".subckt {cell}_kicked ", head, count=1, flags=re.I)
     return "\n".join([head, *sources, tail]) + "\n"

@@ -114,6 +114,7 @@ def deck(step, header, settings, second_edge, stop, waves):
 * supply ramped from zero because the latches have no operating point at cold
 vsupply vdd 0 pwl(0 0 50p {{vdd}})
 vsupply_dco vdd_dco 0 pwl(0 0 50p {{vdd}})
+vreturn_dco vss_dco 0 0
 vreset reset 0 {loop_bench.RESET_PWL}
 areset [reset] [rst_n] reset_bridge
 .model reset_bridge adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
@@ -131,7 +132,7 @@ aout [{" ".join(logic_out)}]
 .model logic_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=20e-12 t_fall=20e-12
 
 * oscillator and clock lane
-xdco {" ".join(CODES)} 0 0 0 0 dco_en clk div vdd_dco 0 dco
+xdco {" ".join(CODES)} 0 0 0 0 dco_en clk div vdd_dco vss_dco dco
 xoutdrv clk clk_out vdd 0 outdrv
 cout clk_out 0 {{1f*wscale}}
 clane clk_out 0 {{200f*cscale}}
