@@ -48,9 +48,13 @@ FINE_SHAPE_WINDOW = 4.0e-9
 FINE_SLOPE_SPAN = 4
 SUB_BITS = 4
 
-# supply pushing: vdd_dco alone moved either way at the band and code nearest the target, the
-# codes and loads at vdd; the limit on the ripple is for a tone at the reference rate
+# supply pushing: vdd_dco alone, then vss_dco alone, moved either way at the band and code nearest
+# the target, the codes and loads on vdd and vss; the limit on the ripple is for a tone at the
+# reference rate
 PUSHING_OFFSETS = (-0.01, 0.01)
+# rail moved, its keyword in dco_point, and the names of its printed pushing and ripple
+PUSHING_RAILS = (("vdd_dco", "dco_offset", "dco_pushing", "ripple_for_40dbc"),
+                 ("vss_dco", "ground_offset", "dco_ground_pushing", "ground_ripple_for_40dbc"))
 RIPPLE_HZ = 250e6
 RIPPLE_SPUR_DBC = -40.0
 
@@ -122,7 +126,7 @@ class Bench:
     # dco
 
     def dco_point(self, band, fine, guess, supply_scale=1.0, temp=None, name=None, window=DCO_WINDOW, sub=0,
-                  dco_offset=0.0):
+                  dco_offset=0.0, ground_offset=0.0):
         """Waveforms of one DCO run; the window holds at least DCO_PERIODS periods of guess."""
         name = name or f"band{band}_fine{fine}"
         # the window starts at the first edge after the settling time and ends on a whole period
@@ -130,7 +134,7 @@ class Bench:
         stop = ENABLE_CROSSING_GUESS + DCO_SETTLE + span + 2.2 * guess + 50e-12
         step = min(DCO_MAX_STEP, guess / 50)
         text = decks.dco_deck(self.header, self.netlist, band, fine, stop, step, f"{name}.txt",
-                              supply_scale, temp, sub, dco_offset)
+                              supply_scale, temp, sub, dco_offset, ground_offset)
         folder = self.run("dco", name, text, stop)
         return read_wrdata(folder / f"{name}.txt")
 
@@ -139,10 +143,10 @@ class Bench:
         edges = rising_edges(waves.time, waves["v(clk)"], supply / 2)
         return fit.steady_period(edges, enable + DCO_SETTLE, DCO_WINDOW, DCO_PERIODS), enable
 
-    def long_period(self, band, fine, guess, name, sub=0, dco_offset=0.0):
+    def long_period(self, band, fine, guess, name, sub=0, dco_offset=0.0, ground_offset=0.0):
         """Period from a line fit to every clk edge of a 4 ns window."""
         waves = self.dco_point(band, fine, guess, name=name, window=FINE_SHAPE_WINDOW, sub=sub,
-                               dco_offset=dco_offset)
+                               dco_offset=dco_offset, ground_offset=ground_offset)
         enable = fit.first_crossing(waves.time, waves["v(en)"], self.vdd / 2)
         rising = rising_edges(waves.time, waves["v(clk)"], self.vdd / 2)
         falling = falling_edges(waves.time, waves["v(clk)"], self.vdd / 2)
@@ -173,19 +177,20 @@ class Bench:
         return {"dco_fine_weights": weights, "dco_fine_curvature": curvature, "dco_sub_weights": sub_weights}
 
     def measure_pushing(self, band, code, guess):
-        """Pushing of vdd_dco alone at the band and code nearest the target, and the ripple at the
-        reference rate whose tone reaches RIPPLE_SPUR_DBC."""
-        periods = [self.long_period(band, code, guess, f"band{band}_fine{code}_vdd_dco{offset * 1e3:+.0f}mV",
-                                    dco_offset=offset)
-                   for offset in PUSHING_OFFSETS]
-        slope = fit.pushing(PUSHING_OFFSETS, periods)
-        ripple = fit.ripple_for_spur(slope, RIPPLE_HZ, RIPPLE_SPUR_DBC)
-        print(f"dco_pushing_code = band {band} fine {code}, vdd_dco {self.vdd:.4f} V "
-              f"{' and '.join(f'{offset * 1e3:+.0f} mV' for offset in PUSHING_OFFSETS)}")
-        print(f"dco_pushing_mhz_per_mv = {slope / 1e9:.4f}")
-        print(f"dco_pushing_sign = {'positive, the DCO speeds up' if slope > 0 else 'negative, the DCO slows'} "
-              f"as vdd_dco rises")
-        print(f"ripple_for_40dbc_mv = {ripple * 1e3:.4f}")
+        """Pushing of vdd_dco alone and of vss_dco alone at the band and code nearest the target,
+        and for each the ripple at the reference rate whose tone reaches RIPPLE_SPUR_DBC."""
+        print(f"dco_pushing_code = band {band} fine {code}, vdd_dco {self.vdd:.4f} V and vss_dco 0 V, each "
+              f"{' and '.join(f'{offset * 1e3:+.0f} mV' for offset in PUSHING_OFFSETS)} alone")
+        for rail, keyword, pushing_name, ripple_name in PUSHING_RAILS:
+            periods = [self.long_period(band, code, guess, f"band{band}_fine{code}_{rail}{offset * 1e3:+.0f}mV",
+                                        **{keyword: offset})
+                       for offset in PUSHING_OFFSETS]
+            slope = fit.pushing(PUSHING_OFFSETS, periods)
+            ripple = fit.ripple_for_spur(slope, RIPPLE_HZ, RIPPLE_SPUR_DBC)
+            print(f"{pushing_name}_mhz_per_mv = {slope / 1e9:.4f}")
+            print(f"{pushing_name}_sign = {'positive, the DCO speeds up' if slope > 0 else 'negative, the DCO slows'} "
+                  f"as {rail} rises")
+            print(f"{ripple_name}_mv = {ripple * 1e3:.4f}")
 
     def measure_dco(self):
         table = {}

@@ -46,12 +46,15 @@ def code_sources(name, value, width):
 
 
 def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1.0, temp=None, fine_sub=0,
-             dco_offset=0.0):
+             dco_offset=0.0, ground_offset=0.0):
     """DCO with its real loads (clk into outdrv and the lane, div into presc45 dividing by 4).
-    dco_offset moves the DCO's own supply (vdd_dco) alone, in volts."""
+    dco_offset moves the DCO's own supply (vdd_dco) alone and ground_offset its own return
+    (vss_dco) alone, in volts."""
     title = f"model bench dco, band {band} fine {fine} fine_sub {fine_sub}, supply x{supply_scale:g}"
     if dco_offset:
         title += f", vdd_dco {dco_offset * 1e3:+g} mV"
+    if ground_offset:
+        title += f", vss_dco {ground_offset * 1e3:+g} mV"
     if temp is not None:
         title += f", {temp:g} C"
     # a .temp after the header's own one sets the temperature of this run
@@ -61,11 +64,12 @@ def dco_deck(header, netlist, band, fine, stop, max_step, wrdata, supply_scale=1
 {temperature}.param supply={{vdd*{supply_scale:.6g}}}
 .param dco_supply={{vdd*{supply_scale:.6g}{dco_offset:+.6g}}}
 
-* supplies and codes ramp together before the enable edge; the codes and loads stay at the
-* logic's supply when vdd_dco moves
+* supplies and codes ramp together before the enable edge; the codes and loads stay on the
+* logic's rails when vdd_dco or vss_dco moves
 Vdco vdco 0 pwl(0 0 40p {{dco_supply}})
 Vload vload 0 pwl(0 0 40p {{supply}})
 Vss vss 0 0
+Vss_dco vss_dco 0 {ground_offset:.6g}
 {code_sources("band", band, 5)}
 {code_sources("fine", fine, 7)}
 {code_sources("fine_sub", fine_sub, 4)}
@@ -74,7 +78,7 @@ Ren en_src en 1k
 Cen en vss 10f
 
 xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine_sub0 fine_sub1 fine_sub2
-+ fine_sub3 en clk div vdco vss dco
++ fine_sub3 en clk div vdco vss_dco dco
 xoutdrv clk clk_out vload vss outdrv
 Cout clk_out vss {{1f*wscale}}
 Clane clk_out vss {{200f*cscale}}

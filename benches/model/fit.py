@@ -257,12 +257,12 @@ def sub_weights(periods, sub_periods, curvature, base_share=0.0, bits=4):
 
 
 def pushing(offsets, periods):
-    """Frequency change of the DCO with its own supply in Hz/V, from runs at two or more supply
-    offsets; positive when the ring speeds up with its supply."""
+    """Frequency change of the DCO with one of its own rails (vdd_dco or vss_dco) in Hz/V, from
+    runs at two or more offsets of that rail; positive when the ring speeds up as the rail rises."""
     offsets = np.asarray(offsets, dtype=float)
     periods = np.asarray(periods, dtype=float)
     if offsets.size < 2 or offsets.size != periods.size or np.ptp(offsets) <= 0:
-        raise MeasurementError("supply pushing needs periods at two or more different supplies")
+        raise MeasurementError("supply pushing needs periods at two or more different offsets of the rail")
     if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise MeasurementError("supply pushing needs positive periods")
     return float(np.polyfit(offsets, 1.0 / periods, 1)[0])
