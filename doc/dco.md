@@ -15,13 +15,13 @@ The DCO is a three-stage ring of 80-fin inverting stages, one of which is a NAND
 | outdrv | in | in | clk of the DCO |
 | outdrv | out | out | clock lane (200 fF times cscale and the 1 fF times wscale output net, placed by analog_top) |
 
-Every cell also has vdd and vss. In analog_top the dco takes its vdd from the port vdd_dco and every other block from vdd, so the ring's supply can be fed and filtered apart from the logic and the reference-rate blocks. Every deck feeds vdd_dco from a source of its own at the corner's supply, and the loop bench's power figure is the sum of both supplies. Each code bit and en passes the DCO's own two inverters. The second inverter of a coarse bit is sized to the switch gates that it drives, so a coarse bit settles within about 100 ps of a bridge edge. The second inverter of a fine bit drives the source and drain of that bit's three loads, and has one fin for each 66 load fins from fine2 up (1, 1, 1, 2, 4, 8 and 16 fins), so the code nets of the fine bits settle alike and keep the binary weights. A rising fine net also charges the channels that form as it rises, and after a 20 ps input edge fine3 to fine6 cross half the supply within 80 ps at tt and 110 ps at ss, and reach 90% within 180 and 250 ps (the preset finder's deck with every fine bit stepped at 3 ns).
+Every cell also has vdd and vss, except dco, whose return port is vss_dco. In analog_top the dco takes its vdd from the port vdd_dco and its return from the port vss_dco, and every other block sits on vdd and vss, so the ring's supply and return can be fed and filtered apart from the logic and the reference-rate blocks (refbuf, the TDC, the retiming flops, the divider and outdrv with its lane). Everything in the cell returns to vss_dco: the ring and its fixed loads, the three banks, the lower bias resistors of the far plates, the code and enable drivers, both taps and the dummy. The ring runs on vdd_dco less vss_dco, so bounce on its return pushes it as ripple on its supply does ("Akita-forward datasheet", Supply and return of the DCO). Every deck feeds vdd_dco from a source of its own at the corner's supply and vss_dco from a 0 V source of its own, and the loop bench's power figure is the sum of both supplies. Each code bit and en passes the DCO's own two inverters. The second inverter of a coarse bit is sized to the switch gates that it drives, so a coarse bit settles within about 100 ps of a bridge edge. The second inverter of a fine bit drives the source and drain of that bit's three loads, and has one fin for each 66 load fins from fine2 up (1, 1, 1, 2, 4, 8 and 16 fins), so the code nets of the fine bits settle alike and keep the binary weights. A rising fine net also charges the channels that form as it rises, and after a 20 ps input edge fine3 to fine6 cross half the supply within 80 ps at tt and 110 ps at ss, and reach 90% within 180 and 250 ps (the preset finder's deck with every fine bit stepped at 3 ns).
 
 ## Coarse bank
 
-A coarse unit is an 11.2 fF capacitor on the ring node whose far plate is switched to vss by a 32-fin NMOS. Bit k contains 2^k units of both capacitance and fins, and the junction areas of the kit's devices scale with fins, so the binary weights hold at every corner. The switch RC of about 2 ps keeps the coarse step nearly independent of frequency.
+A coarse unit is an 11.2 fF capacitor on the ring node whose far plate is switched to vss_dco by a 32-fin NMOS. Bit k contains 2^k units of both capacitance and fins, and the junction areas of the kit's devices scale with fins, so the binary weights hold at every corner. The switch RC of about 2 ps keeps the coarse step nearly independent of frequency.
 
-Every far plate has a resistor of 2R to vdd and another of 2R to vss, so an off plate sits at mid-supply through R and an on plate is held at vss by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. An off plate rides the ring's swing through its capacitor, about 0.85 of it, around its mid-supply level. At ff, band 0 and fine 0 the band0 plate of ring1 swings from 0.06 to 0.68 V after the first 1.5 ns (a 4 ns run of the dco bench's circuit at that point alone, at 2 ps steps, on the schematic of commit 82b743e), and the largest voltage across two terminals of any device of dco and outdrv in that run is 0.76 V (clk to vss, in its overshoot), so the off switch never sees more than the supply from drain to gate or body, and its junction never comes near forward bias. With the plates biased at vdd the same plate swung from 0.43 to 1.05 V (review finding U3), and every off switch had 1.05 V from drain to gate for the life of the part. Without any resistor a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). An on bit draws vdd/2R through its upper resistor, half the current of the single resistor to vdd that it replaced, and that current is part of the supply power below. The lower reverse bias of the off switches raises their junction capacitance, which took part of the range's top end (band 0 at fine 0 fell from 9.67 to 9.40 GHz at tt, together with the wider taps below). Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
+Every far plate has a resistor of 2R to vdd (vdd_dco in analog_top) and another of 2R to vss_dco, so an off plate sits at mid-supply through R and an on plate is held at vss_dco by its switch. R times the switch fins is 2 MΩ, and a plate settles within 5 ns of a code change. An off plate rides the ring's swing through its capacitor, about 0.85 of it, around its mid-supply level. At ff, band 0 and fine 0 the band0 plate of ring1 swings from 0.06 to 0.68 V after the first 1.5 ns (a 4 ns run of the dco bench's circuit at that point alone, at 2 ps steps, on the schematic of commit 82b743e), and the largest voltage across two terminals of any device of dco and outdrv in that run is 0.76 V (clk to vss, in its overshoot), so the off switch never sees more than the supply from drain to gate or body, and its junction never comes near forward bias. With the plates biased at vdd the same plate swung from 0.43 to 1.05 V (review finding U3), and every off switch had 1.05 V from drain to gate for the life of the part. Without any resistor a floating plate kept the charge of its last switching and moved the ring by two fine codes (the failure note on floating far plates). An on bit draws vdd/2R through its upper resistor, half the current of the single resistor to vdd that it replaced, and that current is part of the supply power below. The lower reverse bias of the off switches raises their junction capacitance, which took part of the range's top end (band 0 at fine 0 fell from 9.67 to 9.40 GHz at tt, together with the wider taps below). Each far plate carries its 0.15 fF wire load (times wscale). A fixed load on every plate takes about the same capacitance from each bit's step, so the steps across the major carries of the band code grow (bands 7 to 8, 15 to 16 and 23 to 24). Without more, the least overlap at ss_wire2 was 23.3%, between bands 15 and 16, against about 29% for the neighbouring pairs. The far plate of band k therefore also carries a pad of (2^k - 1) × 0.15 fF (times cscale), so the load outside each switch scales with the bit. The weights are then exact wherever wscale equals cscale, and at ss_wire2 the pair at bands 15 and 16 rose to 27.1% on the preset finder's deck. The pads added about 3% to the load at band 0, which took band 0 at ss_wire2 down to 6.14 GHz, so the fixed load was cut from 33.6 to 27 fF, and to 24.5 fF when the fine bank grew to 6.5 fins a code.
 
 ## Fine bank
 
@@ -40,6 +40,8 @@ The bank's weights are binary by fin count. At ff the 4-fin bit reads 3.98 units
 ## Taps
 
 clk leaves ring2 through two inverters of 20/16 p/n fins and drives outdrv. div leaves ring3 through inverters of 5/4 and 7/6 fins and drives presc45. The first inverter of the clk tap takes the slow ring waveform, so its threshold offset set most of the lane's duty sigma when it had 5/4 fins (Duty cycle, Contributors). The div tap keeps its strength, because a wider second inverter on div stopped presc45 at ff. Instead a dummy inverter of 15/12 fins, whose output carries only its wire load, sits on ring3, so ring3 carries the same tap load as ring2.
+
+Both taps and the dummy return to vss_dco with the ring, although outdrv and presc45 sit on vss. The gates of the first tap inverters are part of the ring's load, and on vss their NMOS gate capacitance would couple the shared return's bounce into ring2 and ring3. The crossing from one return to the other is at clk and div instead, whose edges swing the whole supply. There an offset between the returns moves the edge that outdrv or presc45 sees by the offset over the edge's slew, a shift of the output's phase, while the ring's period depends only on vdd_dco less vss_dco.
 
 ## Output driver
 

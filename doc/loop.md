@@ -1,6 +1,6 @@
 # Closed loop on transistors
 
-The loop bench (`benches/loop_bench.py`, the command bench `loop`) closes the loop at 5.0 GHz (N = 20, P = 5, S = 0) with every analog block as transistors and the product logic, akita_logic, running in ngspice through d_cosim. The deck instantiates `analog_top` (design/analog_top.spice), which contains refbuf, tdc, retime, dco, divider and outdrv with the clock lane, and the bridged logic of benches/cosim. The reference comes from a PWL source with 50 ps edges through 50 Ω. The supply is ramped from zero over 50 ps and the run starts with `uic`, because the latches have no operating point at -40 °C. The maximum step is 4 ps with trapezoidal integration.
+The loop bench (`benches/loop_bench.py`, the command bench `loop`) closes the loop at 5.0 GHz (N = 20, P = 5, S = 0) with every analog block as transistors and the product logic, akita_logic, running in ngspice through d_cosim. The deck instantiates `analog_top` (design/analog_top.spice), which contains refbuf, tdc, retime, dco, divider and outdrv with the clock lane, and the bridged logic of benches/cosim. The reference comes from a PWL source with 50 ps edges through 50 Ω. The supplies vdd and vdd_dco are ramped from zero over 50 ps and the run starts with `uic`, because the latches have no operating point at -40 °C. vss is the deck's ground, and the DCO's own return vss_dco has a 0 V source of its own (vreturn_dco). The maximum step is 4 ps with trapezoidal integration.
 
 ## Logic in the deck
 

@@ -12,7 +12,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_fine_weights, dco_fine_curvature | 9 runs of the band nearest 5.0 GHz, at fine 0, 1, 2, 4, 8, 16, 32, 64 and 127 | as above | period in a 4 ns window that starts 2 ns after en crosses mid-supply, the mean of the least-squares slopes of the rising and of the falling clk crossings against their number; then the fit below |
 | dco_sub_weights | the band nearest 5.0 GHz at the fitted law's code nearest 200 ps, with the bank off and with each sub-LSB bit alone (fine_sub 1, 2, 4 and 8) | as above | period in a 4 ns window from a line fit to every clk edge, read against the fine law's runs at fine 0 and 127 (see Sub-LSB bank) |
 | dco_supply_slope | band nearest 5.0 GHz at fine 64, supply at 0.97, 1.00 and 1.03 times vdd | as above, with every supply and code level scaled | least-squares slope of period against supply, over the period at vdd |
-| (printed only) dco_pushing_mhz_per_mv, ripple_for_40dbc_mv | the band and fine code nearest 5.0 GHz, vdd_dco 10 mV below and above vdd | as above, with vdd_dco alone moved and the codes, enable and loads at vdd | slope of frequency against vdd_dco from 4 ns line-fitted periods (see Supply pushing) |
+| (printed only) dco_pushing_mhz_per_mv, ripple_for_40dbc_mv, dco_ground_pushing_mhz_per_mv, ground_ripple_for_40dbc_mv | the band and fine code nearest 5.0 GHz, vdd_dco 10 mV below and above vdd, then vss_dco 10 mV below and above 0 V | as above, with one of the DCO's rails alone moved and the codes, enable and loads on vdd and vss | slope of frequency against that rail from 4 ns line-fitted periods (see Supply pushing) |
 | dco_temp_slope | the same point at the corner's temperature and 20 °C above it (below it at 125 °C) | as above | (T2 - T1) / (T1 (t2 - t1)) |
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
@@ -56,7 +56,7 @@ Before commit 6951909 the bits were read at fine 0. At ff they weigh more at the
 
 ### Supply pushing
 
-The DCO has a supply of its own (vdd_dco) in the analog top, so its pushing is measured with that supply alone moved. Two runs at the band and fine code nearest 5.0 GHz (the code of `dco_fine_5ghz`) set vdd_dco 10 mV below and above the corner's supply, while the code sources, the enable, outdrv and the prescaler stay at the corner's supply. `dco_pushing_mhz_per_mv` is the slope of frequency against vdd_dco, positive when the ring speeds up as its supply rises. A ripple of amplitude A at f_r outside the loop's bandwidth modulates the frequency by K·A and gives two sidebands of 20·log10(K·A / (2·f_r)) dBc, so `ripple_for_40dbc_mv` = 2·f_r·10^(-40/20) / |K| is the peak ripple at f_r = 250 MHz that keeps the tone at -40 dBc. These two figures are printed only and are not in the parameter file. The model's dco_supply_slope is still fitted from the runs with every supply scaled together, which is what the model's vdd input stands for.
+The DCO has a supply and a return of its own (vdd_dco and vss_dco) in the analog top, so its pushing is measured with one of them alone moved. Two runs at the band and fine code nearest 5.0 GHz (the code of `dco_fine_5ghz`) set vdd_dco 10 mV below and above the corner's supply, and two more set vss_dco 10 mV below and above 0 V, while the code sources, the enable, outdrv and the prescaler stay on the corner's vdd and vss. `dco_pushing_mhz_per_mv` is the slope of frequency against vdd_dco and `dco_ground_pushing_mhz_per_mv` the slope against vss_dco, each positive when the ring speeds up as its rail rises, so the second is negative. A ripple of amplitude A at f_r outside the loop's bandwidth modulates the frequency by K·A and gives two sidebands of 20·log10(K·A / (2·f_r)) dBc, so `ripple_for_40dbc_mv` = 2·f_r·10^(-40/20) / |K| is the peak ripple on vdd_dco at f_r = 250 MHz that keeps the tone at -40 dBc, and `ground_ripple_for_40dbc_mv` the same on vss_dco. These figures are printed only and are not in the parameter file. tests/test_model_bench_pushing.py checks them on a ring law with unequal slopes on the two rails, that each run moves one rail alone, and that a missing run or a rail that moves nothing fails. The model's dco_supply_slope is still fitted from the runs with every supply scaled together, which is what the model's vdd input stands for.
 
 ### Divider and TDC
 
@@ -113,6 +113,7 @@ The divider edge is every N-th output edge delayed by the divider's fixed delay,
 | dco_sub_code | band and fine code at which the sub-LSB bits are read |
 | dco_sub_weights, dco_sub_unit_codes | fitted weights of the sub-LSB bits in fine codes, and the bank's span over 15 |
 | dco_pushing_mhz_per_mv, dco_pushing_sign, ripple_for_40dbc_mv | pushing of vdd_dco alone at the band and code nearest 5.0 GHz, and the peak ripple at 250 MHz that gives a -40 dBc tone |
+| dco_ground_pushing_mhz_per_mv, dco_ground_pushing_sign, ground_ripple_for_40dbc_mv | the same for vss_dco alone |
 | spur_any_dbc, spur_any_offset_mhz, spur_any_fraction | largest spur from 100 kHz to 125 MHz over the settled fractions, its offset and its fraction, with one line for each fraction |
 | deterministic_rms_ps, deterministic_fraction | largest rms time error of the model in lock from 100 kHz to 100 MHz over the fractions, and its fraction |
 | *_cpu_s, *_wall_s, block_cpu_s, model_cpu_s, spur_cpu_s | time of each part |
