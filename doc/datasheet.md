@@ -2,7 +2,7 @@
 
 Akita-forward is an all-digital PLL for the forwarded clock of a die-to-die link. It multiplies a 250 MHz reference by an integer N from 16 to 24 and drives a 4.0 to 6.0 GHz clock onto a 200 fF clock lane. It is built in ASAP7 low-threshold FinFETs at 0.7 V ±5% and is specified from -40 to 125 °C. The analog blocks are transistor schematics on the kit's predictive models, and nothing analog is drawn. The logic is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
 
-A three-stage ring DCO with switched-capacitor coarse bands, a binary fine bank and a 4-bit sub-LSB bank, on a supply of its own, is divided by an E-TSPC divide-by-4/5 prescaler and P and S swallow counters. A signed 16-stage delay-line TDC compares the divider edge with the reference edge, and the logic closes a PI loop at the reference rate. From reset the logic finds the band, presets the integrator, pulls in, measures its own loop gain and band step, sets its gains from them and locks, without software. In lock it hops the band as supply and temperature drift, so lock holds over the whole supply and temperature range.
+A three-stage ring DCO with switched-capacitor coarse bands, a binary fine bank and a 4-bit sub-LSB bank, on a supply and a return of its own, is divided by an E-TSPC divide-by-4/5 prescaler and P and S swallow counters. A signed 16-stage delay-line TDC compares the divider edge with the reference edge, and the logic closes a PI loop at the reference rate. From reset the logic finds the band, presets the integrator, pulls in, measures its own loop gain and band step, sets its gains from them and locks, without software. In lock it hops the band as supply and temperature drift, so lock holds over the whole supply and temperature range.
 
 ## Block diagram
 
@@ -41,7 +41,8 @@ A three-stage ring DCO with switched-capacitor coarse bands, a binary fine bank 
 | locked | out | 1 | lock declared |
 | lock_lost | out | 1 | sticky, set when lock is lost |
 | vdd, vss | supply | | 0.665 to 0.735 V |
-| vdd_dco | supply | | the DCO's own supply, 0.665 to 0.735 V (Supply of the DCO) |
+| vdd_dco | supply | | the DCO's own supply, 0.665 to 0.735 V (Supply and return of the DCO) |
+| vss_dco | supply | | the DCO's own return, at vss (Supply and return of the DCO) |
 
 The logic also brings out its state, codes and gains (state, error_code, band, fine, fine_sub, code, early, integrator, kp, ki, trim_g, band_step) for test, as listed in the logic's port table (Logic, Ports of akita_logic). Between the blocks, band[4:0], fine[6:0], fine_sub[3:0], dco_en, p[2:0] and s[1:0] run from the logic to the analog blocks, and word[16:0], ref_clk and div_clk from the analog blocks to the logic.
 
@@ -85,16 +86,18 @@ The register map, the bus's error responses and the clock-domain crossings are g
 
 The bring-up code in C does steps 2 to 5 with a bounded wait and returns an error code (Loop bring-up, Bring-up code).
 
-## Supply of the DCO
+## Supply and return of the DCO
 
-The ring, its banks and code drivers and its two output buffers sit on vdd_dco, a supply port of their own in the analog top, and every other block on vdd. Every bench feeds vdd_dco from its own source at the corner's supply. The DCO's pushing at the band and code nearest 5.0 GHz is the slope of its frequency when vdd_dco alone moves by ±10 mV, with the codes at the logic's supply. Ripple on vdd_dco at 250 MHz, far outside the loop's bandwidth, frequency-modulates the output, so a peak ripple A gives tones of 20·log10(K·A / (2 · 250 MHz)) dBc at ±250 MHz for a pushing of K. The table gives the ripple that keeps that tone at -40 dBc. A regulator for vdd_dco is later work, and a supply that meets the table is the user's.
+The ring, its banks, the bias dividers of its far plates, its code drivers and its two output buffers sit on vdd_dco and vss_dco, a supply and a return of their own in the analog top, and every other block on vdd and vss. Every bench feeds vdd_dco from its own source at the corner's supply and vss_dco from its own 0 V source. The ring runs on vdd_dco less vss_dco, so bounce on vss_dco pushes it as ripple on vdd_dco does, with the opposite sign. The DCO's pushing at the band and code nearest 5.0 GHz is the slope of its frequency when vdd_dco alone, or vss_dco alone, moves by ±10 mV, with the codes and loads on the logic's vdd and vss. Ripple on either rail at 250 MHz, far outside the loop's bandwidth, frequency-modulates the output, so a peak ripple A gives tones of 20·log10(|K|·A / (2 · 250 MHz)) dBc at ±250 MHz for a pushing of K. The table gives the peak ripple on each rail that keeps that tone at -40 dBc. The two pushings are equal and opposite within 0.2% at every corner, so ripple common to both rails cancels, and the limit applies to the ripple of vdd_dco less vss_dco. A regulator for vdd_dco is later work, and a supply and return that meet the table are the user's.
 
 | Figure | tt | ss | ff | ss_wire2 |
 |---|---|---|---|---|
-| pushing at 5.0 GHz (MHz per mV, the DCO faster as vdd_dco rises) | 9.344 | 9.464 | 8.505 | 9.494 |
-| peak ripple at 250 MHz for a -40 dBc tone (mV) | 0.535 | 0.528 | 0.588 | 0.527 |
+| pushing of vdd_dco at 5.0 GHz (MHz per mV, the DCO faster as vdd_dco rises) | 9.3440 | 9.4643 | 8.5045 | 9.4935 |
+| peak ripple on vdd_dco at 250 MHz for a -40 dBc tone (mV) | 0.5351 | 0.5283 | 0.5879 | 0.5267 |
+| pushing of vss_dco at 5.0 GHz (MHz per mV, the DCO slower as vss_dco rises) | -9.3445 | -9.4794 | -8.5080 | -9.4847 |
+| peak ripple on vss_dco at 250 MHz for a -40 dBc tone (mV) | 0.5351 | 0.5275 | 0.5877 | 0.5272 |
 
-The figures are from the model bench at each corner in the whole .ci/run of commit 5e2b5be (dco_pushing_mhz_per_mv and ripple_for_40dbc_mv).
+The figures are dco_pushing_mhz_per_mv, ripple_for_40dbc_mv, dco_ground_pushing_mhz_per_mv and ground_ripple_for_40dbc_mv from the DCO part of the model bench alone (Bench.measure_dco in benches/model_bench.py, which ends in the pushing runs), run outside CI at each corner on the code of commit 80d6000, with 355 to 397 s of CPU a corner. The vdd_dco figures equal those of the whole .ci/run of commit 5e2b5be within 0.0005 MHz per mV.
 
 ## Results
 

@@ -72,6 +72,8 @@ These come from `signoff sim signoff/akita.toml dco --corner X`, each corner in 
 
 Its run on commit 82b743e (`signoff sim signoff/akita_slow_cold.toml dco --corner slow_cold`) gave a least overlap of 26.6% and a band step of 79.6 codes, with band 0 at 7.25 GHz, band 31 at 1.50 GHz, a sub-LSB unit of 0.1535 LSB and a worst sub-LSB DNL of 0.015 units. The other crossings are in "Corner crossings", DCO.
 
+When the cell's return moved from vss to vss_dco, the dco bench was run at tt before and after (`signoff sim signoff/akita.toml dco --corner tt` on commits 92bed08 and 80d6000, 490 and 503 s of CPU). Every figure and row was the same, among them the range, the overlap, the band step, the power and stress_v (0.7413 V on N69), except sub_dnl_lsb, 0.0484 units before and 0.0485 after, and one period of the fine carry table in its sixth digit, which is the solver's rounding on a netlist with one more node. On the code of commit 80d6000 the duty bench at tt gave 47.946 and 51.298% (`signoff sim signoff/akita.toml duty --corner tt`, 24 seeds, 496 s of CPU), and the loop bench at tt locked with a reference spur of -59.30 dBc and 2.347 mW (`signoff sim signoff/akita.toml loop --corner tt`, 1,744 s of CPU), as in the whole CI run of df851e3. The noise budget's kicked DCO run at tt (NoiseBench.dco at band 8, fine 57) gave the same frequency, kicks, sources and plates left out on both commits.
+
 ## Device stress
 
 The dco and divider benches print the peak voltage across any two terminals (gate, drain, source and body) of any FinFET of their cells, over every run of the bench (stress_v, rows dco_stress and divider_stress, at most 0.81 V). The dco bench measures dco and outdrv, and the presc45 load on div is not counted.
