@@ -101,7 +101,7 @@ The fault dco_far_plates_at_vdd (signoff/parts/dco.toml) applies tests/faults/dc
 | clean | 5.3 | dco stress: peak 0.7678 V on n.xdco.n47 (dco) drain to source, xdco.fine6_on and vdd_dco; dco stress check: PASS |
 | patched, in a fresh clone that also built the netlists | 7.4 | dco stress: peak 1.0490 V on n.xdco.n73 (dco) drain to source, xdco.ring1_band4 and vss; dco stress: 1.0490 V across a device, above the limit of 0.81 V; dco stress check: FAIL |
 
-Both runs took under 5 s of ngspice CPU. The fault's says text is "across a device, above the limit". With the return on vss_dco the patch ties those resistors to vdd in place of vss_dco, and on commit e6ecf62 the check gave the same peaks, 0.7678 V and PASS on the clean tree and 1.0490 V on N73 (xdco.ring1_band4 and vss_dco) and FAIL on a patched clone. The whole signoff faults check was not run here.
+Both runs took under 5 s of ngspice CPU. The fault's says text is "across a device, above the limit". With the return on vss_dco the patch ties those resistors to vdd in place of vss_dco, and the check gave the same peaks, 0.7678 V and PASS on the clean tree of commit 97dbf60 and 1.0490 V on N73 (xdco.ring1_band4 and vss_dco) and FAIL on a patched clone of commit e6ecf62. The whole signoff faults check was not run here.
 
 ## Duty cycle
 
