@@ -25,9 +25,16 @@ module pi_filter (
     localparam int UNIT_FRACTION = 11;
     localparam int CODE_FRACTION = UNIT_FRACTION - 1;
 
-    // fine stays while the bank's target lies within 2.5 to 12.5 units (5/13 to 25/13 of a code)
+    // fine stays while the integrator lies 2.5 to 12.5 units above it (5/13 to 25/13 of a code)
     localparam logic signed [25:0] WINDOW_LOW = 26'sd25206;
     localparam logic signed [25:0] WINDOW_HIGH = 26'sd126031;
+
+    // the bank carries the target from -2 to 17 units above fine, clipped to its ends (-4/13 to 34/13 of a code)
+    localparam logic signed [25:0] SWING_LOW = -26'sd20165;
+    localparam logic signed [25:0] SWING_HIGH = 26'sd171402;
+
+    // 17/26 of a code, so that round(x - 15/13) = floor(x - 17/26)
+    localparam logic signed [25:0] CENTRE = 26'sd42850;
 
     // 16.25 units, as far as the target is carried when fine sits at an end of its range
     localparam logic signed [25:0] OFFSET_MAX = 26'sd163840;
@@ -63,14 +70,21 @@ module pi_filter (
 
     logic signed [25:0] reference;
     logic signed [25:0] base_above;
-    logic signed [25:0] above_reference;
+    logic               keep;
+    logic signed [25:0] base_lowered;
+    logic signed [25:0] settled;
+    logic signed [25:0] anchor;
+    logic [6:0]         anchor_fine;
+    logic signed [25:0] settled_offset;
+    logic signed [25:0] anchor_offset;
+    logic signed [25:0] carried;
+    logic               fits;
+    logic signed [25:0] target_lowered;
+    logic signed [25:0] recentred;
+    logic [6:0]         recentred_fine;
     logic signed [25:0] recentred_offset;
-    logic signed [25:0] top_offset;
     logic signed [19:0] dither;
     logic signed [19:0] feedback;
-    logic               keep;
-    logic signed [25:0] recentred;
-    logic signed [25:0] chosen;
     logic [6:0]         bank_fine;
     logic signed [25:0] offset;
     logic signed [19:0] bank_offset;
@@ -110,26 +124,40 @@ module pi_filter (
     assign residue_sum = 17'(target[FRACTION-1:0]) + 17'(hold ? residue_in : 16'h8000);
     assign dithered = (target >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
-    // bank: fine keeps its place, moved by the shift, while the target stays inside the window, and is
-    // otherwise set to round(target) - 1, which puts the target 3.25 to 9.75 units up the bank. The code
-    // arrives half a reference period before the edge, so everything that does not depend on it is formed
-    // from the registers first, and the offset above the new fine code is picked from values formed side
-    // by side rather than by a subtraction after the choice.
+    // bank: fine keeps its place, moved by the shift, while the integrator stays inside the window, and is
+    // otherwise set to round(integrator - 15/13), which puts the integrator 4.25 to 10.75 units up the
+    // bank, about its middle. The proportional term is left out of that choice, since a code of -2 or +1
+    // swings it by 3 to 4 units and every fine move lands on the fine bank's weight errors. The bank
+    // carries the proportional term on top, clipped at its ends when it leaves them by up to 2 units.
+    // Beyond that fine is recentred on the whole target, as a large error needs its proportional step.
     assign reference = $signed({19'd0, fine}) + 26'(shift);
     assign base_above = base - (reference <<< FRACTION);
-    assign above_reference = hold ? base_above : base_above + (26'(proportional) <<< (FRACTION - 12));
-    assign keep = above_reference >= WINDOW_LOW && above_reference <= WINDOW_HIGH;
-    assign recentred = ((target + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION) - 26'sd1;
-    assign chosen = keep ? reference : recentred;
-    assign bank_fine = (chosen < 0) ? 7'd0 : (chosen > 26'sd127) ? 7'd127 : 7'(chosen);
+    assign keep = base_above >= WINDOW_LOW && base_above <= WINDOW_HIGH;
+    assign base_lowered = base - CENTRE;
+    assign settled = base_lowered >>> FRACTION;
+    assign anchor = keep ? reference : settled;
+    assign anchor_fine = (anchor < 0) ? 7'd0 : (anchor > 26'sd127) ? 7'd127 : 7'(anchor);
 
-    // the offset of target above round(target) - 1 is its fraction, plus a code below one half
-    assign recentred_offset = $signed({9'd0, !target[FRACTION-1], target[FRACTION-1:0]});
-    assign top_offset = target - (26'sd127 <<< FRACTION);
-    assign offset = (chosen < 0) ? target
-                  : (chosen > 26'sd127) ? top_offset
-                  : keep ? above_reference
-                  : recentred_offset;
+    // The code arrives half a reference period before the edge, so the offsets above both candidates for
+    // fine are formed side by side, each from its own rounding, rather than by a subtraction after the
+    // choice. The offset of x above round(x - 15/13) is the fraction of x - 17/26, plus 17/26.
+    assign settled_offset = $signed({10'd0, base_lowered[FRACTION-1:0]}) + CENTRE;
+    assign anchor_offset = (anchor < 0) ? base
+                         : (anchor > 26'sd127) ? base - (26'sd127 <<< FRACTION)
+                         : keep ? base_above
+                         : settled_offset;
+    assign carried = hold ? anchor_offset : anchor_offset + (26'(proportional) <<< (FRACTION - 12));
+    assign fits = carried >= SWING_LOW && carried <= SWING_HIGH;
+
+    assign target_lowered = target - CENTRE;
+    assign recentred = target_lowered >>> FRACTION;
+    assign recentred_fine = (recentred < 0) ? 7'd0 : (recentred > 26'sd127) ? 7'd127 : 7'(recentred);
+    assign recentred_offset = (recentred < 0) ? target
+                            : (recentred > 26'sd127) ? target - (26'sd127 <<< FRACTION)
+                            : $signed({10'd0, target_lowered[FRACTION-1:0]}) + CENTRE;
+
+    assign bank_fine = fits ? anchor_fine : recentred_fine;
+    assign offset = fits ? carried : recentred_offset;
 
     // The bank's code is formed from the offset registered at the edge, in the half period after it, which
     // takes the quantizer out of the path from word. Its errors and LFSR follow one edge later. The bank's
