@@ -1,4 +1,4 @@
-// pi_filter of commit 5dde223 with the sub-LSB bank's drive of commit 816a145 (the bank input, fine_sub, the window, error feedback and dither) and the error offset by half a code in the bank's states (the half and quarter codes, the integrator's two inner bits) copied in by hand, renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
+// pi_filter of commit 5dde223 with the sub-LSB bank's drive of commit 816a145 (the bank input, fine_sub, the window, error feedback and dither) and the error offset by half a code in the bank's states (the half and quarter codes, the integrator's two inner bits) and fine chosen on the integrator alone with the proportional term clipped at the bank's ends (the window on the integrator, the centred recentring, the swing limits) copied in by hand, renamed pi_filter_reference: the loop reference of tests/logic/tb_akita_logic_compare.sv instantiates it
 `timescale 1ns / 1ps
 
 module pi_filter_reference (
@@ -32,6 +32,9 @@ module pi_filter_reference (
 
     // 16.25 units, as far as the target is carried when fine sits at an end of its range
     localparam logic signed [25:0] OFFSET_MAX = 26'sd163840;
+    localparam logic signed [25:0] SWING_LOW = -26'sd20165;
+    localparam logic signed [25:0] SWING_HIGH = 26'sd171402;
+    localparam logic signed [25:0] CENTRE = 26'sd42850;
 
     localparam logic signed [13:0] ERROR_LIMIT = 14'sd1 <<< UNIT_FRACTION;
     localparam logic [14:0] LFSR_SEED = 15'h4a5d;
@@ -58,8 +61,12 @@ module pi_filter_reference (
     logic signed [25:0] reference;
     logic signed [25:0] above_reference;
     logic               keep;
+    logic signed [25:0] anchor;
+    logic [6:0]         anchor_fine;
+    logic signed [25:0] carried;
+    logic               fits;
     logic signed [25:0] recentred;
-    logic signed [25:0] chosen;
+    logic [6:0]         recentred_fine;
     logic [6:0]         bank_fine;
     logic signed [25:0] offset;
     logic [17:0]        offset_code;
@@ -98,14 +105,19 @@ module pi_filter_reference (
     assign residue_sum = 17'(target[FRACTION-1:0]) + 17'(hold ? residue_in : 16'h8000);
     assign dithered = (target >>> FRACTION) + $signed({25'd0, residue_sum[FRACTION]});
 
-    // bank: fine keeps its place, moved by the shift, while the target stays inside the window, and is
-    // otherwise set to round(target) - 1, which puts the target 3.25 to 9.75 units up the bank
+    // bank: fine keeps its place, moved by the shift, while the integrator stays inside the window, and is
+    // otherwise set to round(integrator - 15/13). The target with its proportional term is carried from there
+    // while it lies within the swing limits, and beyond them fine is set to round(target - 15/13).
     assign reference = $signed({19'd0, fine}) + 26'(shift);
-    assign above_reference = target - (reference <<< FRACTION);
+    assign above_reference = base - (reference <<< FRACTION);
     assign keep = above_reference >= WINDOW_LOW && above_reference <= WINDOW_HIGH;
-    assign recentred = ((target + (26'sd1 <<< (FRACTION - 1))) >>> FRACTION) - 26'sd1;
-    assign chosen = keep ? reference : recentred;
-    assign bank_fine = (chosen < 0) ? 7'd0 : (chosen > 26'sd127) ? 7'd127 : 7'(chosen);
+    assign anchor = keep ? reference : ((base - CENTRE) >>> FRACTION);
+    assign anchor_fine = (anchor < 0) ? 7'd0 : (anchor > 26'sd127) ? 7'd127 : 7'(anchor);
+    assign carried = target - ($signed({19'd0, anchor_fine}) <<< FRACTION);
+    assign fits = carried >= SWING_LOW && carried <= SWING_HIGH;
+    assign recentred = (target - CENTRE) >>> FRACTION;
+    assign recentred_fine = (recentred < 0) ? 7'd0 : (recentred > 26'sd127) ? 7'd127 : 7'(recentred);
+    assign bank_fine = fits ? anchor_fine : recentred_fine;
 
     // target of the bank in units, 13/2 of its offset above fine
     assign offset = target - ($signed({19'd0, bank_fine}) <<< FRACTION);
