@@ -30,10 +30,18 @@ G_RATIO = 20
 
 # settled fractions of a fine code for the sub-LSB bank in lock, on the tt fit
 BANK_FRACTIONS = [0.02, 0.5, 0.98]
+# the filter recentres fine to round(target - 15/13), 7.5 units of the 6.5-unit code below the target
+BANK_CENTRE_CODES = 15 / 13
 
 # divider edge offsets from the reference edge in mean TDC LSB, and how closely the bench holds them
 HOLD_OFFSETS = range(-3, 4)
 HOLD_TOLERANCE_PS = 0.5
+
+# codes of -2 and +1 in turn through the filter's whole window on the ss_wire2 fit, from this many
+# 1/65536 of a code above the window's low edge, within a cycle limit
+SWING_FIT = "ss_wire2"
+SWING_INSIDE = 64
+SWING_CYCLES = 3000
 
 # supply and temperature ranges of the specification
 VDD_RANGE = (0.665, 0.735)
@@ -157,18 +165,23 @@ def weighted_period_ps(fit, band, fine, above):
 
 def bank_cases(label, fit):
     """Lock from presets at a reference that settles the filter at a fraction of a code above a whole one.
-    In lock fine sits at round(code) - 1 and the bank, at its nominal weights, carries the rest, so the
+    In lock fine sits at round(code - 15/13) and the bank, at its nominal weights, carries the rest, so the
     reference is set from the model's own weight of that fine code."""
     band, pivot = fits.lock_band(fit, G_RATIO)
     cases = []
     for fraction in BANK_FRACTIONS:
         code = round(pivot) + fraction
-        fine = math.floor(code + 0.5) - 1
+        fine = math.floor(code - BANK_CENTRE_CODES + 0.5)
         period = G_RATIO * weighted_period_ps(fit, band, fine, code - fine)
         name = f"bank_{label}_f{round(100 * fraction):02d}"
         line = f"bank {name} {G_RATIO} {band} {round(code * 65536)} {period:.6f}"
         cases.append(records.Case(name, "bank", line))
     return cases
+
+
+def swing_cases(label):
+    name = f"swing_{label}"
+    return [records.Case(name, "swing", f"swing {name} {G_RATIO} {SWING_INSIDE} {SWING_CYCLES}")]
 
 
 def drift_legs(fit, ratio):
@@ -398,6 +411,7 @@ def case_line(outcome):
         "error": ["p", "s", "state", "error_code", "expected", "error_us", "locked_cycles"],
         "refused": ["p", "s", "pslverr", "n_read", "n_used", "lock_us"],
         "drift": ["hops", "worst_hop_e", "unlocked", "short_legs", "cycles"],
+        "swing": ["kp", "ki", "cycles", "minus_two", "plus_one", "moves", "window_moves", "offset_low", "offset_high"],
     }[outcome.kind]
     parts = [f"case {outcome.name} {outcome.kind} {'pass' if outcome.passed else 'FAIL'}"]
     for key in keys:
@@ -441,6 +455,7 @@ def main(argv=None):
         for label, fit in fit_set.items():
             source = f"fit {label} from {arguments.fits / f'model_fit_{label}.txt'}"
             extra = bank_cases(label, fit) if label == "tt" else []
+            extra += swing_cases(label) if label == SWING_FIT else []
             jobs.append((label, fit, lock_cases(label, fit) + loop_cases(label, fit) + extra, source))
         for label, variant, cases in trim_runs(fit_set["tt"]):
             jobs.append((label, variant, cases, "fit tt with its fine slope scaled for a forced g"))
@@ -507,6 +522,11 @@ def main(argv=None):
         print(f"bank_error_peak_units = {max(b['error_peak'] for b in banks):.4f}")
         print(f"bank_sub_low = {min(int(b['sub_low']) for b in banks)}")
         print(f"bank_sub_high = {max(int(b['sub_high']) for b in banks)}")
+    for swing in (outcome.values for outcome in outcomes if outcome.kind == "swing"):
+        print(f"swing_kp = {int(swing['kp'])}")
+        print(f"swing_ki = {int(swing['ki'])}")
+        print(f"swing_window_moves = {int(swing['window_moves'])}")
+        print(f"swing_offset_units = {swing['offset_low']:.3f} to {swing['offset_high']:.3f}")
     if trims:
         print(f"trim_g_error_worst_pct = {records.worst([t['g_error_pct'] for t in trims]):.2f}")
         print(f"trim_bandwidth_min_mhz = {min(t['bandwidth_mhz'] for t in trims):.3f}")

@@ -219,3 +219,39 @@ def test_garbled_bank_line_fails(line):
 def test_failed_bank_simulation_check_counts():
     outcome = bank_outcome(BANK.replace("bank pass", "bank fail"))
     assert not outcome.passed
+
+
+SWING = ("result swing_ss_wire2 swing pass n 20 band 2 kp 427 ki 414 preset 3236534 cycles 1459 minus_two 648 "
+         "plus_one 810 moves 1 window_moves 0 offset_low 2.5063 offset_high 12.4843 model_errors 0")
+
+
+def swing_outcome(line):
+    name, kind, passed, values = records.parse_result(line)
+    return records.judge(Case(name, kind, ""), passed, values)
+
+
+def test_swing_line_known_values():
+    outcome = swing_outcome(SWING)
+    assert outcome.passed, outcome.notes
+    assert outcome.values["kp"] == 427 and outcome.values["window_moves"] == 0
+
+
+@pytest.mark.parametrize("change, note", [
+    ("window_moves 0", "window_moves 1"),
+    ("offset_low 2.5063", "offset_low 3.2500"),
+    ("offset_high 12.4843", "offset_high 9.7500"),
+    ("minus_two 648", "minus_two 0"),
+    ("plus_one 810", "plus_one 0"),
+])
+def test_swing_with_a_move_or_a_short_sweep_fails_even_if_the_simulation_passed(change, note):
+    outcome = swing_outcome(SWING.replace(change, note))
+    assert not outcome.passed and outcome.notes
+
+
+@pytest.mark.parametrize("line", [
+    SWING.replace(" window_moves 0", ""),
+    SWING.replace("offset_low 2.5063", "offset_low x"),
+])
+def test_garbled_swing_line_fails(line):
+    with pytest.raises(RecordError):
+        records.parse_result(line)

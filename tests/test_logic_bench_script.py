@@ -2,6 +2,7 @@ import os
 import pathlib
 import shutil
 import stat
+import subprocess
 import sys
 
 import pytest
@@ -10,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_bench  # noqa: E402
+from logic import records  # noqa: E402
 from logic.records import Outcome  # noqa: E402
 
 SUMMARY = "reset_test output_bits 138 checks 64 unknown_outputs 0"
@@ -270,3 +272,30 @@ def test_ff_sweep_catches_a_first_reading_that_steps_by_64(tmp_path):
     _, (results, _), _ = logic_bench.run_simulation(image, tmp_path, "ff", fit, cases, "fit ff")
     failed = [name for name, (_, passed, _) in results.items() if not passed]
     assert len(failed) >= 4, results
+
+
+def test_swing_case_catches_fine_moved_on_the_target(tmp_path):
+    """The swing case on the present filter, then on a copy with the deliberate test bug of
+    tests/faults/logic_fine_on_target.patch: fine kept or moved on the target with its proportional term."""
+    for tool in ("iverilog", "vvp", "patch"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is missing")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "logic_fine_on_target.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    fit = logic_bench.fits.holding_table_ends(
+        logic_bench.read_params(ROOT / "tests" / "cases" / f"model_fit_{logic_bench.SWING_FIT}.txt"))
+    cases = logic_bench.swing_cases(logic_bench.SWING_FIT)
+    outcomes = {}
+    for label, sources in (("clean", logic_bench.rtl_sources()), ("planted", sorted((copy / "rtl").glob("*.sv")))):
+        image = tmp_path / f"{label}.vvp"
+        logic_bench.compile_image("logic_bench", logic_bench.model_sources() + sources + logic_bench.BENCH_SOURCES,
+                                  image)
+        _, (results, _), _ = logic_bench.run_simulation(image, tmp_path / label, label, fit, cases, "fit ss_wire2")
+        kind, passed, values = results[cases[0].name]
+        outcomes[label] = records.judge(cases[0], passed, values)
+    assert outcomes["clean"].passed, outcomes["clean"].notes
+    assert outcomes["clean"].values["window_moves"] == 0
+    assert not outcomes["planted"].passed
+    assert outcomes["planted"].values["window_moves"] > 0

@@ -28,6 +28,12 @@ module logic_bench;
     localparam int  LOSS_WINDOW = 16;
     localparam int  ERROR_HOLD = 64;
     localparam int  HOP_WINDOW = 32;
+    // the filter's window on the integrator above fine, 2.5 to 12.5 units of the bank, and in its own
+    // fraction bits; the swing case must see the integrator within this much of both ends
+    localparam real WINDOW_LOW_UNITS = 2.5;
+    localparam real WINDOW_HIGH_UNITS = 12.5;
+    localparam int  WINDOW_LOW_CODE = 25206;
+    localparam real SWING_COVER_UNITS = 0.1;
 
     // the register block has no delays, so the bus clock runs far above its 250 MHz rating and a
     // write ends long before the next reference edge
@@ -462,6 +468,103 @@ module logic_bench;
                  name, verdict(ok), ratio, preset_band, preset, period, lock_us, fine_low, fine_changes, sub_low,
                  sub_high, real'(error_peak) / BANK_UNIT, code_sum / BANK_CYCLES, filter_sum / BANK_CYCLES, held,
                  peak, case_errors());
+    endtask
+
+    logic [16:0] forced_word;
+
+    // a thermometer word of the TDC for a code inside its line, early set from code 0 up
+    function automatic logic [16:0] word_for(input int value);
+        return {value >= 0 ? 1'b1 : 1'b0, 16'((32'd1 << (value + 8)) - 32'd1)};
+    endfunction
+
+    // fine in lock under codes of -2 and +1 in turn: the gains from the bench's own trim at the fit, then a
+    // restart from band, integrator and gain presets just inside the window's low edge, with the retimed word
+    // forced. Every ninth code is a second +1, so the integrator creeps up by 1.5 Ki a step through the whole
+    // window. A fine move at an edge whose integrator lies inside the window is counted.
+    task automatic case_swing(input string name, input int ratio, input int above_edge, input int cycles_limit);
+        bit  ok;
+        bit  trimmed;
+        real lock_us;
+        int  swing_band;
+        int  swing_kp;
+        int  swing_ki;
+        int  preset;
+        int  value;
+        int  cycle;
+        int  driven;
+        int  moves;
+        int  window_moves;
+        int  minus_two;
+        int  plus_one;
+        int  fine_before;
+        real integrator_before;
+        real offset;
+        real offset_low;
+        real offset_high;
+        bit  passed_top;
+
+        begin_case(name);
+        lock_from_reset(ratio, trimmed, lock_us);
+        swing_band = band;
+        swing_kp = kp;
+        swing_ki = ki;
+        preset = (int'(integrator + 23'd32768) >>> 16) * 65536 + WINDOW_LOW_CODE + above_edge;
+        running_locked = 1'b0;
+
+        park();
+        set_ratio(ratio);
+        bus_write(BAND, 32'(swing_band));
+        bus_write(INTEGRATOR, 32'(preset));
+        bus_write(GAINS, 32'(swing_kp) | (32'(swing_ki) << 16));
+        bus_write(CTRL, 32'b1110);
+        forced_word = word_for(-2);
+        force dut.retime.q = forced_word;
+        release_reset();
+
+        driven = 0;
+        moves = 0;
+        window_moves = 0;
+        minus_two = 0;
+        plus_one = 0;
+        offset_low = 99.0;
+        offset_high = -99.0;
+        passed_top = 1'b0;
+        for (cycle = 0; cycle < cycles_limit && trimmed && !passed_top; cycle++) begin
+            value = (driven % 9 % 2 == 1 || driven % 9 == 8) ? 1 : -2;
+            @(negedge ref_clk);
+            forced_word = word_for(value);
+            fine_before = fine;
+            integrator_before = integrator / 65536.0;
+            next_cycle();
+            if (state !== STATE_TRACK && state !== STATE_LOCK)
+                continue;
+            offset = 6.5 * (integrator_before - fine_before);
+            if (driven > 0 && signed_code() == value) begin
+                if (value == -2)
+                    minus_two++;
+                else
+                    plus_one++;
+            end
+            if (driven > 0 && int'(fine) != fine_before) begin
+                moves++;
+                if (offset >= WINDOW_LOW_UNITS && offset <= WINDOW_HIGH_UNITS)
+                    window_moves++;
+            end
+            if (offset >= WINDOW_LOW_UNITS && offset <= WINDOW_HIGH_UNITS) begin
+                offset_low = offset < offset_low ? offset : offset_low;
+                offset_high = offset > offset_high ? offset : offset_high;
+            end
+            passed_top = offset > WINDOW_HIGH_UNITS;
+            driven++;
+        end
+        release dut.retime.q;
+        running_locked = 1'b0;
+        ok = trimmed && window_moves == 0 && offset_low <= WINDOW_LOW_UNITS + SWING_COVER_UNITS
+             && offset_high >= WINDOW_HIGH_UNITS - SWING_COVER_UNITS && minus_two > 0 && plus_one > 0
+             && case_errors() == 0;
+        $display("result %s swing %s n %0d band %0d kp %0d ki %0d preset %0d cycles %0d minus_two %0d plus_one %0d moves %0d window_moves %0d offset_low %0.4f offset_high %0.4f model_errors %0d",
+                 name, verdict(ok), ratio, swing_band, swing_kp, swing_ki, preset, driven, minus_two, plus_one, moves,
+                 window_moves, offset_low, offset_high, case_errors());
     endtask
 
     // lock from reset, then let the reference follow the divider at the middle of the code-0 bin
@@ -920,6 +1023,10 @@ module logic_bench;
                 found = $fscanf(file, " %d %d %d %f", ratio, value, second, number);
                 if (found != 4) $fatal(1, "logic_bench: garbled bank case %s", name);
                 case_bank(name, ratio, value, second, number);
+            end else if (kind == "swing") begin
+                found = $fscanf(file, " %d %d %d", ratio, value, second);
+                if (found != 3) $fatal(1, "logic_bench: garbled swing case %s", name);
+                case_swing(name, ratio, value, second);
             end else if (kind == "hold") begin
                 found = $fscanf(file, " %d %f %f %d %d", ratio, number, other, value, second);
                 if (found != 5) $fatal(1, "logic_bench: garbled hold case %s", name);

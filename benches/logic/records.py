@@ -18,6 +18,10 @@ PEAKING_MAX_DB = 1.5
 # of a bank case, in fine codes
 BANK_MEAN_TOLERANCE = 0.02
 
+# the swing case must see the integrator this close to both ends of the window, 2.5 and 12.5 units
+SWING_WINDOW_UNITS = (2.5, 12.5)
+SWING_COVER_UNITS = 0.1
+
 # each of the two 128-cycle counts of the final band comparison is within one count of its true value
 BAND_TOLERANCE = 2.0 / 128.0
 
@@ -34,6 +38,8 @@ KEYS = {
     "relock": ["n", "in_lock", "ready", "clean", "lock_us", "band", "fine", "held", "model_errors"],
     "error": ["p", "s", "state", "error_code", "expected", "error_us", "locked_cycles", "stayed", "model_errors"],
     "refused": ["n", "p", "s", "pslverr", "n_read", "n_used", "lock_us", "held", "out_error", "model_errors"],
+    "swing": ["n", "band", "kp", "ki", "preset", "cycles", "minus_two", "plus_one", "moves", "window_moves",
+              "offset_low", "offset_high", "model_errors"],
     "drift": ["n", "hops", "worst_hop_e", "short_legs", "long_hops", "unlocked", "cycles", "vdd", "temp",
               "model_errors"],
 }
@@ -201,6 +207,14 @@ def judge(case, passed, values, transfer=None):
         values["mean_error"] = values["mean_code"] - values["filter_code"]
         if abs(values["mean_error"]) > BANK_MEAN_TOLERANCE:
             notes.append(f"mean code {values['mean_code']:.5f} against the filter's {values['filter_code']:.5f}")
+    if case.kind == "swing":
+        if values["window_moves"] != 0:
+            notes.append(f"fine moved {int(values['window_moves'])} times inside the window")
+        low, high = SWING_WINDOW_UNITS
+        if values["offset_low"] > low + SWING_COVER_UNITS or values["offset_high"] < high - SWING_COVER_UNITS:
+            notes.append(f"window covered from {values['offset_low']:g} to {values['offset_high']:g} units only")
+        if values["minus_two"] == 0 or values["plus_one"] == 0:
+            notes.append("codes -2 and +1 not both consumed")
     return Outcome(case.name, case.kind, passed and not notes, values, notes)
 
 
