@@ -526,7 +526,8 @@ def main(argv=None):
         print(f"swing_kp = {int(swing['kp'])}")
         print(f"swing_ki = {int(swing['ki'])}")
         print(f"swing_window_moves = {int(swing['window_moves'])}")
-        print(f"swing_offset_units = {swing['offset_low']:.3f} to {swing['offset_high']:.3f}")
+        print(f"swing_offset_low_units = {swing['offset_low']:.3f}")
+        print(f"swing_offset_high_units = {swing['offset_high']:.3f}")
     if trims:
         print(f"trim_g_error_worst_pct = {records.worst([t['g_error_pct'] for t in trims]):.2f}")
         print(f"trim_bandwidth_min_mhz = {min(t['bandwidth_mhz'] for t in trims):.3f}")
