@@ -18,11 +18,13 @@ T_REF_PS = agree.T_REF * 1e12
 CYCLES = 30
 RESTART = 14
 
-# band 8 of the tt fit near 5.0 GHz, with the integrator above half a code, so that in lock fine sits under the code that
-# the integrator alone would load. ki is odd, so the integrator's two bits below its 16 fraction bits move.
+# band 8 of the tt fit near 5.0 GHz, with the integrator just above half a code and below the loaded fine, so that the
+# first edge moves fine to round(integrator - 15/13), where the window keeps it while the integrator falls below half a
+# code. A start that loaded fine from the integrator would then keep the code above. ki is odd, so the integrator's two
+# bits below its 16 fraction bits move.
 PRESET = {"ratio_p": 5, "ratio_s": 0, "band": 8, "kp": 281, "ki": 273}
-INTEGRATOR = round(57.4 * 65536)
-LOADED = {"integrator": INTEGRATOR, "integrator_quarter": 0, "fine": 57, "fine_sub": 0, "residue": 1 << 15,
+INTEGRATOR = round(57.525 * 65536)
+LOADED = {"integrator": INTEGRATOR, "integrator_quarter": 0, "fine": 58, "fine_sub": 0, "residue": 1 << 15,
           "held_before": 0, "bank_offset": 0, "bank_mode": 0, "last_sub": 0, "error_1": 0, "error_2": 0,
           "lfsr": 0x4A5D}
 
@@ -133,6 +135,7 @@ def test_model_restarted_from_a_record_repeats_the_run(model):
     assert len({state["lfsr"] for state in states[RESTART - 6:RESTART + 1]}) > 1
     assert len({state["integrator_quarter"] for state in states[RESTART - 6:RESTART + 1]}) > 1
     assert states[RESTART]["fine"] != (states[RESTART]["integrator"] + (1 << 15)) >> 16
+    assert states[RESTART]["integrator_quarter"] != 0
 
     again, repeated = model("restart", states[RESTART], offsets[RESTART] * 1e12, CYCLES - RESTART + 1)
     assert agree.record_state(repeated[1]) == states[RESTART]

@@ -220,10 +220,10 @@ def test_bank_cases_set_the_reference_at_the_fraction_of_a_binary_code():
 
 
 def test_bank_cases_count_the_fine_code_below_in_its_own_weights():
-    # fine sits at round(code) - 1, which carries bit 0 at 0.9 of a code when that code is odd
+    # fine sits at round(code - 15/13), which carries bit 0 at 0.9 of a code when that code is odd
     band, pivot = fits.lock_band(FIT, logic_bench.G_RATIO)
     light = dict(FIT, dco_fine_weights=[0.9, 2.0, 4.0, 8.0, 16.0, 32.0, 64.1])
-    below = {fraction: math.floor(round(pivot) + fraction + 0.5) - 1 for fraction in logic_bench.BANK_FRACTIONS}
+    below = {fraction: math.floor(round(pivot) + fraction - 15 / 13 + 0.5) for fraction in logic_bench.BANK_FRACTIONS}
     periods = bank_periods(light)
     for fraction, fine in below.items():
         code = round(pivot) + fraction

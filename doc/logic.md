@@ -284,15 +284,23 @@ In quarter codes e' is 4·e plus a remainder of 0 to 3, so each product is the p
 
 In TRACK, LOCK and HOP the filter's fraction below the fine LSB drives the DCO's sub-LSB bank, fine_sub, of 4 bits. Its unit is one fin of load, 1/6.5 of a fine code by design, so the code the DCO sees is fine + fine_sub/6.5 and the bank spans 2.3 codes. The logic counts 13/2 units a code. In a held cycle of HOP the target is I + S, and otherwise I + S + Kp·e'.
 
-Fine keeps its place, moved by S, as long as the target lies 5/13 to 25/13 of a code above it, which puts the bank's target t = 6.5·(target - fine) within 2.5 to 12.5 units, 2.5 units from either end of the bank. A target outside that window sets fine to round(target) - 1, which puts t within 3.25 to 9.75 units, and fine is clamped to 0..127. Because the window is judged against fine + S, a band hop or a band-step reading moves fine by exactly S and leaves the bank where it was. In lock, where Kp·e' stays within a code or so, fine changes only after the integrator itself has moved by about a code.
+Fine keeps its place, moved by S, as long as the integrator I + S lies 5/13 to 25/13 of a code above it, 2.5 to 12.5 units of the bank. An integrator outside that window sets fine to round(I + S - 15/13), which puts the integrator 4.25 to 10.75 units up the bank, about the middle of its 15, and fine is clamped to 0..127. The bank's target t = 6.5·(target - fine) then carries the proportional term on top of the integrator. Because the window is judged against fine + S, a band hop or a band-step reading moves fine by exactly S and leaves the bank where it was. In lock fine moves only when the integrator itself has left the window, at least 1.75 units (0.27 code) from where the last move put it.
+
+#### Recentring on the integrator
+
+The proportional term is left out of the choice of fine. A code of -2 or +1 gives e' = -1.5 or +1.5, which is 1.5·Kp·6.5 units of the bank: 2.9 at tt and 3.8 at ss_wire2 with Kp = 0.165/g from the committed fits' true g (codes 300 and 404), and 4.07 at ss_wire2 with the Kp of 427 that the logic bench's own trim set in one run. When the window was judged on the target with that term, a move left the target as little as 0.75 unit from the window's edge, so one such code moved fine and the opposite code moved it back. Each move lands on the fine bank's weight errors (the lowest fine bit is 0.914 of a code), 0.4 to 0.5 MHz that the logic does not know, a phase transient of about 1.5 ps, and codes of -2 occur in lock on transistors ("Design review", Review of the DCO revision, W4). The integrator alone moves by Ki·e' a cycle, 0.06 unit for e' = 1.5 at ss_wire2, and the alternating codes cancel in it exactly.
+
+The bank can't give that swing room at every place of the integrator. Its 15 units would have to hold the 6.5 units over which a move spreads the integrator, the error feedback's swing of ±2.5 units and a proportional swing of ±4 units, 19.5 units in all. The swing is therefore clipped at the bank's ends. While t lies within -2 to 17 units (-4/13 to 34/13 of a code above fine), fine stays and the bank takes t, limited to 0 to 16.25 units before the quantizer, which clamps its code to 0..15 and its stored errors to ±1 unit. With the integrator 4.07 to 10.93 units up the bank, nearly the whole range a move leaves it in, a code of -2 or +1 at ss_wire2 keeps t inside the bank, and at the window's ends it loses at most 1.6 units (0.24 code) of its proportional step in that cycle. Beyond those limits fine is set to round(target - 15/13), as a large error needs its whole proportional step. At the ss_wire2 gains a code of +2 does so only with the integrator more than 10.2 units up the bank, and a code of -3 only with it less than 4.8 units up. The next edge judges the integrator against the new fine and moves fine again, to round(I + S - 15/13), unless the integrator lies in the window. The limits hold codes of -2 and +1 without a move for Kp up to (2 + 2.5)/(1.5·6.5) = 0.46 (code 472), that is for g down to 0.36. At a smaller g such a code can still move fine near the window's ends.
+
+The model bench at ss_wire2 on the committed fit (`python3 benches/model_bench.py --corner ss_wire2 --out RUN --params tests/cases/model_fit_ss_wire2.txt`, 187 s of CPU in the model, spur and noise parts of the new run and 202 s in the old) gave 10.01 MHz and 0.73 dB on commit d37d10c against 9.82 MHz and 0.87 dB on commit 92bed08 before it, with lock at 3.614 µs, spur_any at -47.13 dBc and 0.71 against 0.73 ps of deterministic time error in both. The model bench was not run at the other corners with this logic.
 
 The bank's code comes from second-order error feedback of t,
 
     w = t + 2·ε1 - ε2,    fine_sub = clamp(floor(w + 0.5 ± 0.25), 0, 15),    ε0 = w - fine_sub
 
-so the bank's error reaches the DCO shaped by (1 - 1/z)², and the mean of fine + fine_sub/6.5 follows the target. The ±0.25 is a one-bit dither from a 15-bit LFSR (x^15 + x^14 + 1), set to 0x4A5D by rst_n and stepped on every cycle that drives the bank, so a still target leaves no short pattern. The quantizer alone leaves |ε| ≤ 0.75 unit and a swing of about ±2.5 units about t, which the 2.5-unit margin holds. The stored errors are limited to ±1 unit, a limit that acts only when the bank clips at an end, so the state can't wind up. t is carried to 11 fraction bits of a unit, from the target's top 10 fraction bits of a code. The first-order feedback on fine alone that the filter had before toggled two fine codes in a pattern of period 1/α, with tones of about -35 dBc at α·f_ref ("Akita-forward architecture", Sub-LSB dither).
+so the bank's error reaches the DCO shaped by (1 - 1/z)², and the mean of fine + fine_sub/6.5 follows the target. The ±0.25 is a one-bit dither from a 15-bit LFSR (x^15 + x^14 + 1), set to 0x4A5D by rst_n and stepped on every cycle that drives the bank, so a still target leaves no short pattern. The quantizer alone leaves |ε| ≤ 0.75 unit and a swing of about ±2.5 units about t. In lock, with codes -1 and 0 (e' of ±1/4, at most 1.1 units at Kp = 0.66), a move leaves more than that room on either side. The stored errors are limited to ±1 unit, a limit that acts only when the bank clips at an end, so the state can't wind up. t is carried to 11 fraction bits of a unit, from the target's top 10 fraction bits of a code. The first-order feedback on fine alone that the filter had before toggled two fine codes in a pattern of period 1/α, with tones of about -35 dBc at α·f_ref ("Akita-forward architecture", Sub-LSB dither).
 
-Outside TRACK, LOCK and HOP the bank is held at 0 with both errors cleared, and fine means what it meant before the bank, so the band search, pull-in, the trim, GAIN and the first band-step reading (STEP) run as they did. A load (reset, fault, restart of the search) clears them too. On entering TRACK the first edge moves fine to round(target) - 1 and the bank to the rest, so the code the DCO sees does not jump. The LFSR keeps its state from one lock to the next until rst_n.
+Outside TRACK, LOCK and HOP the bank is held at 0 with both errors cleared, and fine means what it meant before the bank, so the band search, pull-in, the trim, GAIN and the first band-step reading (STEP) run as they did. A load (reset, fault, restart of the search) clears them too. On entering TRACK the first edge moves fine to round(I - 15/13), or to round(target - 15/13) when the proportional term leaves the limits, and the bank to the rest, so the code the DCO sees does not jump. The LFSR keeps its state from one lock to the next until rst_n.
 
 The bank's offset above the new fine code is registered on the same ref_clk edge as fine, from the word consumed at that edge, and fine_sub is formed from it in the half period after the edge (see Timing after word). Cycle by cycle fine_sub holds what a register at the edge would hold, so the logic's simulations see the latency of fine alone.
 
@@ -306,7 +314,7 @@ The gains follow from the measured g as Kp = 0.165/g and Ki = 0.0025/g, and the 
 
 ### Timing after word
 
-The retiming flops launch word on the falling edge of ref_clk, and the falling-edge count of the divider is captured on the same edge, so every path from either to a register of the loop must settle within the rest of that half period. These paths run through the TDC decode and the extended detector into the filter's products, its target, the window test, the choice of fine and the offset above it, and into the integrator, the trim and the band-step meter's coarse reading.
+The retiming flops launch word on the falling edge of ref_clk, and the falling-edge count of the divider is captured on the same edge, so every path from either to a register of the loop must settle within the rest of that half period. These paths run through the TDC decode and the extended detector into the filter's products, the offset above the fine code kept or set on the integrator, the swing limits, the choice of fine and the offset above it, and into the integrator, the trim and the band-step meter's coarse reading. The window test and the move on the integrator are formed from the registers alone.
 
 Three parts are kept out of the half period. The bank's quantizer, its error feedback and its dither act on the offset registered at the edge, in the half period after it, and the stored errors and the LFSR are registered at the following edge. The detector compares the falling-edge count with its own reference count and with the rising-edge count in Gray code, since equality needs no conversion, and converts the count to binary only for the sign of a slip, as a prefix tree of exclusive-ors four gates deep. The band-step meter registers the fine reading's last code and takes its product in RESULT, the cycle in which done is set, so the step is written together with done as before.
 
@@ -350,16 +358,17 @@ The following were run with Icarus Verilog 13.0, Verilator 5.046 and Yosys 0.69.
 
 | Command | What it runs | Result |
 |---|---|---|
-| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit 4d57245 (and on bae81dc) |
-| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit 4d57245 (and on bae81dc) |
-| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit 4d57245 (and on bae81dc) |
-| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit 4d57245 (and on bae81dc) |
-| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference on commit 4d57245 against the references with the meter's step set in RESULT by hand, and on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
-| make logic-synth | yosys read_slang and synth -top akita_top | 9,142 generic cells on commit 4d57245 with the bank's offset registered and the Gray comparisons (9,087 on f1d0f7f before them), 8,993 on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
+| make logic-override | tests/logic/tb_akita_override.sv, the first loop's testbench ported to akita_logic with every override high, and the sub-LSB bank at a still integrator 0.02, 0.5 and 0.98 of a code above 70 | 4,328 checks pass on commit d37d10c (and on 4d57245) |
+| make logic-sequence | tests/logic/tb_akita_sequence.sv, the top in a behavioural loop | 575 checks pass on commit d37d10c (and on 4d57245) |
+| make logic-regs | tests/logic/tb_akita_regs.sv, the register block in akita_top: reset values, presets reaching the core, refused ratios, error responses, HOLD with a pulse of rst_n and its synchronised release, the sticky bit and its clear | 85 checks pass on commit f25c7ea (and on 4d57245) |
+| make logic-lint | verilator --lint-only -Wall on akita_top | no warnings on commit d37d10c (and on 4d57245) |
+| make logic-compare | the restructured modules and the whole of akita_logic beside their earlier RTL on seeded random inputs, and the serial trial beside its parallel form ("Logic flow", section Logic size) | no difference in the PI filter (3,000,000 cycles) and the whole loop (1,000,000 cycles) on commit fd2022d, with fine chosen on the integrator alone copied into the reference filter by hand, and the divider's 3,000,000 cycles (the meter, trim and register block were not run again, their RTL and references unchanged); no difference on commit 4d57245 against the references with the meter's step set in RESULT by hand, and on commits 185bb7b and 506fe50 (see "Logic flow", section Logic size, for each module's run); the serial trial matches its parallel form in all 65,600 checks |
+| make logic-trim-lock | tests/logic/tb_akita_trim_lock.sv, the top from reset through the trim to lock, with the reference started as the loop deck starts it | passes on commit f25c7ea (trim_g 1062, Kp 326, Ki 316, lock at cycle 202) |
+| make logic-synth | yosys read_slang and synth -top akita_top | 9,296 generic cells on commit f25c7ea with fine chosen on the integrator alone, 9,142 on commit 4d57245 with the bank's offset registered and the Gray comparisons (9,087 on f1d0f7f before them), 8,993 on commit 5fbf7fb with the half-code error in lock (9,054 on f5515bd with the products taken on e' directly, 8,782 on 6d63eb5 before it), 8,782 on 816a145 with the sub-LSB bank (8,048 on 506fe50 before it, 8,030 on 185bb7b, 8,691 on 51bbe2b), no problems reported |
 
 The reference copy of the trim in tests/logic/reference carries the raised first reading by hand, so the comparison checks the trim's structure and not that change.
 
-The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code, fine + fine_sub/6.5 (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en. Its tracking checks take the code fine + fine_sub/6.5 within 4/6.5 of a code of the filter's I + Kp·e' at every edge, since the bank's error feedback swings about 3 units round it, and the integrator exactly. With a still integrator 0.02, 0.5 and 0.98 of a code above 70 and codes 0 and -1 in turn it requires, over 256 cycles, that fine does not move, that the bank stays within 1 to 14 and moves, and that the mean code lies within 0.005 of the integrator (70.0192, 70.5000 and 70.9796 on commit bae81dc).
+The behavioural loop of tb_akita_sequence.sv has a DCO whose period is a fixed part plus band and fine terms linear in the code, fine + fine_sub/6.5 (the ring's period follows its load), a divider of N DCO periods whose output is high for 4 DCO periods (5 when S is not 0), as the prescaler makes it, and a TDC whose 16 taps and early flop sample the div_clk level at thresholds of (k - 7.5) LSB and 0 before the reference edge (LSB 8 ps), with the word delivered on the falling edge. An ended pulse therefore reads as an empty line with early low, as in the cell. It is a unit-test model, not the fitted block models. Its cases are every N from 16 to 24 at 4 start phases with g from 0.38 to 0.62 and H from 72.5 to 77, and g of 0.11, 0.2, 0.27, 0.4, 0.61 and 0.67 at N = 20 with the target at fractions 0, 0.25, 0.5 and 0.75 of a fine code. Each must lock within 1250 cycles with no error, read g within ±8% and H within 2 codes, preset the integrator within 13 codes of the target fine code, give g·Kp and g·Ki within 9% of 0.165 and 0.0025, keep the target fine within 64 ± 52, and give no pull-in error whose sign differs from that of the divider's phase, at every cycle without a slip where the divider edge is 0.1 to 1.9 ns from its reference edge. The bench also checks that lock follows 32 quiet codes, an invalid ratio, a DCO too slow at band 0 and one too fast at band 31 (errors 1, 2 and 3 with no lock), a loss of lock from a 2 ps period step with its sticky bit, relock and clear, a slow drift of the DCO (0.0005 ps a cycle) over 3 band hops with the bands below the starting one slowed by 4 fine codes, so that the first hop's step differs from the one read after the trim, with lock held and |e| below 8 (peak |e| of 5 after the first hop), and a reset in mid-search. tb_akita_override.sv also requires lock after 64 quiet codes with its divider starting 2.5 ns after the edge that follows dco_en. Its tracking checks take the code fine + fine_sub/6.5 within 4/6.5 of a code of the filter's I + Kp·e' at every edge, since the bank's error feedback swings about 3 units round it, and the integrator exactly. With a still integrator 0.02, 0.5 and 0.98 of a code above 70 and codes 0 and -1 in turn it requires, over 256 cycles, that fine does not move, that the bank stays within 1 to 14 and moves, and that the mean code lies within 0.005 of the integrator (70.0192, 70.4994 and 70.9796 on commit d37d10c, with the bank at 4 to 10, 7 to 13 and 3 to 10).
 
 tests/test_logic_bench.py runs the four testbenches and their make targets. It requires the register bench to fail on ten planted bugs in copies of akita_regs (a ratio read from five bits, so that 48 wraps to 16, N = 25 accepted, unmapped addresses answered, ID writable, LOCK_LOST cleared by a write of 0, HOLD ignored, its release not synchronised, or its synchroniser reset by rst_n as it was before, P taken from the wrong bits, Kp and Ki swapped), and, each other bench to fail on planted bugs in copies of the RTL: for the first loop and the override path, the proportional sign, a doubled integral gain, the saturation sign, an unknown reset value of fine, a dropped enable and a missing skipped edge, and for the override path the override gains ignored, the ratio ignored, the levels of codes -1 and 0 swapped or left at ±1/2, and the half code left out of the error in lock; for the sequence, the slip detector's sign, the sign of the downward band hop, g read at twice its value, the sign of the H correction, the band-0 error dropped, lock declared after 16 quiet codes, the half-period count ignored or of the wrong sign, the top-of-line word read as a code, the rising-edge count taken a cycle early, slips taken from the rising-edge count, hops without a reading of their own step, a reading credited to the wrong transition, the trim's weights without their drift term, the trim's step left at one code, the later pairs' steps not taken from the first pair's reading, and the preset's offset from 64 taken with the wrong sign; and for the override path, the slip baseline taken before the first divider edge. A held integrator rounded instead of dithered passes the sequence bench, whose TDC bins are equal. With the earlier detector, which used the TDC code unless a cycle had slipped, the sequence bench fails 39 of 433 checks, and 15 cases give pull-in errors against the phase.
 
@@ -367,9 +376,13 @@ tests/test_logic_bench.py runs the four testbenches and their make targets. It r
 
 `python3 benches/logic_bench.py --work RUN --jobs 2` was run on commit 51bbe2b, and again on commit 506fe50 with the same figures, reading the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles. Its figures are in "Logic bench", section Figures: 0 failures of 425 cases and no listed miss, lock within 3.55 to 4.49 µs of reset, trim_g within -5.59% to +2.98% of the true g. With the half-code error in lock it was run on commit bae81dc, with 0 failures of 428 cases and no listed miss, the worst lock at 4.49 µs and trim_g within -5.59% to +2.98% of the true g ("Logic bench", section Figures). `python3 benches/logic_bench.py --work RUN --jobs 1` on commit 4d57245, with the bank's offset registered, and on commit f1d0f7f before it gave the same run log for every case, apart from the path of the bench's source, with 0 failures of 428 cases, no listed miss, the worst lock at 4.435 µs and trim_g within -4.16% of the true g at worst. The fits had been made again since the run of bae81dc.
 
-The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were not repeated with this logic or these fits. The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
+With fine chosen on the integrator alone, `signoff sim signoff/akita.toml logic` on commit b1878fd gave 0 failures of 429 cases, no listed miss and no unknown output, the worst lock at 4.435 µs, trim_g within -4.16% of the true g, and the swing case at the ss_wire2 fit with Kp 421 and Ki 408 from its own trim: no fine move inside the window over 1,477 cycles, with the integrator seen from 2.506 to 12.461 units above fine ("Logic bench", section Figures). The bench took 192 s of CPU and 125 s of wall time.
 
-Not run: a gate-level simulation. The flow's run of this logic is in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,030 cells on commit 185bb7b against 8,728 on commits 848eb11 and 5dde223, 9,238 at commit cf3199d and 9,554 at commit ea97233. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
+The model bench's own runs on the fits (`python3 benches/model_bench.py --corner X --out DIR --params tests/cases/model_fit_X.txt`, lock from reset at N = 20 with bandwidth and peaking) were repeated at ss_wire2 alone with this logic (section Recentring on the integrator). The last such runs, on the logic and fits of 71f1e3b, gave lock times of 3.734 to 4.118 µs, 9.9 to 11.6 MHz and at most 1.43 dB at ss, tt and ff.
+
+`signoff sim signoff/akita.toml flow` on commit d37d10c, with fine chosen on the integrator alone, routed with no violation and gave setup slack of +0.1207 ns at the slow corner and +0.587 ns at the fast one, hold slack of +0.0379 ns and +0.0188 ns, and 0.83 mW at the typical library (0.762 mW slow, 1.08 mW fast), against +0.1197 ns, +0.0207 ns and 0.826 mW in the CI run of commit df851e3. Its synthesis gave 10,467 cells (890 flip-flops) against 10,174 on commit 46af71f, and 12,411 cells after the route. The added cells are the second rounding and the swing limits, since the move on the integrator and the one on the target are both formed. The bench took 2,543 s of CPU and 2,078 s of wall time with two threads.
+
+Not run: a gate-level simulation. The flow's earlier runs of this logic are in "Logic flow", section Results. A generic Yosys synthesis of akita_top (`make logic-synth`) gives 8,030 cells on commit 185bb7b against 8,728 on commits 848eb11 and 5dde223, 9,238 at commit cf3199d and 9,554 at commit ea97233. The transistor loop runs akita_top through the cosim shim, which writes the presets into the register block ("Closed loop on transistors").
 
 ## Co-simulation
 

@@ -13,7 +13,7 @@ Before it writes a parameter file, the bench widens the fit's range of frequenci
 
 | Parameter file | Made from | Cases |
 |---|---|---|
-| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift, and on tt the sub-LSB bank |
+| ss, tt, ff, ss_wire2 | tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt, _ss_wire2.txt, as committed | lock sweep, offsets, slips, loss of lock, resets, drift, on tt the sub-LSB bank, and on ss_wire2 the swing of codes -2 and +1 |
 | g0p1080 to g0p6710 (15 files) | the tt fit with the fine slope of every band scaled | trim |
 | unreachable_slow | the tt fit with every period scaled so that the fastest band runs 10% below 6.0 GHz | error at N = 24 |
 | unreachable_fast | the tt fit with every period scaled so that the slowest band runs 10% above 4.0 GHz | error at N = 16 |
@@ -22,6 +22,8 @@ Before it writes a parameter file, the bench widens the fit's range of frequenci
 | edge_fast | the ff fit scaled so that band 31 at fine 64 gives 129.25 edges at N = 16, one count over, while fine 127 reaches N = 16 | lock at N = 16 |
 | edge_fast_short | the ff fit scaled so that band 31 at fine 127 gives 129.25 edges at N = 16 | error at N = 16 |
 | refused_ratio | tests/cases/model_fit_tt.txt, as committed | ratios out of range |
+
+The swing case checks the filter's choice of fine in lock ("Logic", section Recentring on the integrator). A code of -2 or +1 swings the filter's target by 1.5·Kp·6.5 units of the sub-LSB bank, about 4 units at the ss_wire2 fit, the largest Kp of the four fits, while the integrator moves by only 1.5·Ki a cycle and the two codes cancel in it. Any fine move while the integrator stays in the window therefore comes from the proportional term. The gains are those of the bench's own trim at the committed ss_wire2 fit (Kp 427 and Ki 414 in the run below, against 417 and 405 from the model bench's own fit in the CI run of commit df851e3 and 404 and 391 from the fit's true g), so the case runs at the larger swing. The word is forced at the retiming model's output on each falling edge of ref_clk, as the retiming flops deliver it, so the codes do not depend on the DCO or TDC models. With both presets the loop runs on the bare code, and the filter takes e' = e + 1/2 in TRACK and LOCK. The integrator offset is read before each edge from the integrator and fine ports, as the filter's own choice reads them.
 
 ## Reference
 
@@ -35,7 +37,8 @@ Every case ends in one result line, and every case counts once in logic.cases. A
 |---|---|---|---|
 | lock | 304 | reset, N from 16 to 24, the reference delayed by k/8 of a period (k = 0 to 7) four cycles after dco_en rises, on the ss, tt, ff and ss_wire2 fits, and N = 24 on edge_slow and N = 16 on edge_fast at the same 8 delays | locked within 5 µs of reset, the band at lock is the nearest band to N × 250 MHz at fine 64 (see below), fine at lock within 64 ± 52, then for 32 cycles locked stays high with \|e\| ≤ 2, no error, no lock_lost, no model error with the TDC range checked, and clk_out gives 32·N cycles within one |
 | trim | 60 | band and integrator preset (BAND, INTEGRATOR, and BAND_OVR and INT_OVR of CTRL), gains trimmed, for g forced to 0.12, 0.25, 0.5, 0.27 and 0.61 and each ±10%, with the integrator preset at 0, 0.25, 0.5 and 0.75 of a code above the nearest whole code of the target | locked within 6 µs and held as above, trim_g within ±8% of the true g, and with the trimmed Kp and Ki and the true g a closed-loop bandwidth of 8 to 12 MHz and at most 1.5 dB of peaking |
-| bank | 3 | on the tt fit at N = 20, band and integrator preset as in the trim cases, gains trimmed, with the reference set so that the filter settles 0.02, 0.5 and 0.98 of a code above a whole code: fine at round(code) - 1 and the rest on the sub-LSB bank at its nominal weights, counted with the fit's own weight of that fine code | locked within 6 µs, then for 512 cycles locked high with \|e\| ≤ 2 and no model error, the bank's stored error never above 0.75 unit (the quantizer's own, so the bank never clipped and the limit never acted), and the mean of fine + fine_sub/6.5 within 0.02 code of the mean of the filter's I + Kp·e', with e' the error of the filter in lock ("Logic", Error in TRACK, LOCK and HOP) |
+| bank | 3 | on the tt fit at N = 20, band and integrator preset as in the trim cases, gains trimmed, with the reference set so that the filter settles 0.02, 0.5 and 0.98 of a code above a whole code: fine at round(code - 15/13) and the rest on the sub-LSB bank at its nominal weights, counted with the fit's own weight of that fine code | locked within 6 µs, then for 512 cycles locked high with \|e\| ≤ 2 and no model error, the bank's stored error never above 0.75 unit (the quantizer's own, so the bank never clipped and the limit never acted), and the mean of fine + fine_sub/6.5 within 0.02 code of the mean of the filter's I + Kp·e', with e' the error of the filter in lock ("Logic", Error in TRACK, LOCK and HOP) |
+| swing | 1 | on the ss_wire2 fit at N = 20, a lock from reset for the gains of the bench's own trim, then a restart with the band of that lock, those gains and the integrator 64/65536 of a code above the low edge of the filter's window on a whole code (BAND, INTEGRATOR, GAINS and CTRL = 0b1110), with the retimed word forced to codes -2 and +1 in turn and every ninth code a second +1, so the integrator creeps up by 1.5·Ki each nine cycles, for up to 3000 cycles until it leaves the window's high edge | no fine move at any edge whose integrator lies 2.5 to 12.5 units above fine, the integrator seen within 0.1 unit of both edges of that window, both codes consumed, no model error |
 | hold | 28 | after lock at N = 20, follow mode at the middle of the code-0 bin, then the divider edge held at dt = k mean LSB from the reference edge for k from -3 to +3 in turn, 200 cycles each after 4 cycles of settling | dt within 0.5 ps of its target and e within the codes of the fit's thresholds 0.5 ps either side on every cycle, locked high and state LOCK throughout, lock_lost low, no model error with the TDC range checked |
 | slip | 8 | in follow mode at code 0, one extra reference edge (gained) or one missing edge (lost) | lock_lost rises within 16 cycles, locked falls, fewer than 4 saturated codes, so the slip detector declared it |
 | loss | 4 | after lock at N = 20, the reference delayed by half a period | lock_lost and not locked within 16 cycles, locked again within 5 µs of the step, lock_lost still set then, cleared three reference edges after a write of 1 to STATUS.LOCK_LOST, then held 32 cycles as above |
@@ -56,7 +59,26 @@ A frequency ramp leaves a steady phase error of rate/Ki codes in the type-2 loop
 
 ## Figures
 
-The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2` on commit bae81dc, with the filter's half-code error in lock ("Logic", Error in TRACK, LOCK and HOP), with the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt made by `make fits` on commit a0680c8, after the TDC fit from settled sweep cycles, and the nominal sub-LSB weights added to them by hand. Every case passed, and the bench lists no miss.
+The figures below come from `signoff sim signoff/akita.toml logic` on commit b1878fd, with fine chosen on the filter's integrator alone ("Logic", section Recentring on the integrator), on the committed fits tests/cases/model_fit_ss.txt, _tt.txt, _ff.txt and _ss_wire2.txt. Every case passed, and the bench lists no miss.
+
+| Figure | Value |
+|---|---|
+| failures, cases, unknown_outputs | 0, 429, 0 |
+| lock time from reset | 3.537 to 4.435 µs, the worst the edge_fast fit at N = 16 with start phase 2 |
+| trim, g read against the true g | -4.16% to +2.38% |
+| trim, bandwidth and peaking from the trimmed gains and the true g | 9.67 to 10.58 MHz, at most 0.64 dB |
+| drift, hops and the worst peak e after a hop (ss, tt, ff, ss_wire2) | 2 hops and +4, 6 hops and -4, 9 hops and -2, 2 hops and +4 |
+| sub-LSB bank at the three fractions: settled fraction of the filter, bank codes, fine moves | 0.016 with codes 4 to 9, 0.501 with 7 to 12, 0.987 with 4 to 9, fine never moved |
+| sub-LSB bank, largest stored error and worst mean code against the filter | 0.749 unit, -0.00033 code |
+| swing at the ss_wire2 fit: gains of the bench's trim, cycles, codes -2 and +1 consumed | Kp 421, Ki 408, 1,477 cycles, 656 and 820 |
+| swing: fine moves with the integrator inside the window, all fine moves, integrator seen | 0, 1 (the integrator leaving the window at its high edge), 2.506 to 12.461 units above fine |
+| CPU time of the whole bench | 192 s (125 s of wall time, 2 jobs) |
+
+The bank cases now settle within 0.016 code of the fraction they aim at, since the case sets the reference from the weight of the fine code round(code - 15/13) that the filter now keeps. The drift's peak e after a hop is larger than in the run of commit bae81dc below (+3, ±2 and +2 at ss, tt and ss_wire2). The drift cases run alone, each in a process of its own, on commit f25c7ea and on commit 92bed08 with this bench gave +3 and +4 at ss, -3 and -3 at tt and +3 and +3 at ss_wire2 (new, then old), so the difference comes from the state that the earlier cases of the same process leave, not from the filter. The limit is ±7.
+
+The swing case was also run alone on a copy of commit 92bed08, the filter that judged the window on its target with the proportional term, with this bench. There it failed, with 435 fine moves in 515 cycles with the integrator inside the window (Kp 427 and Ki 414 from its trim, 456 moves in all). tests/faults/logic_fine_on_target.patch brings back that decision alone into a copy of the present filter, where the case fails with 4 such moves, since a move now puts the integrator near the middle of the bank. tests/test_logic_bench_script.py runs the case on the present filter and on the patched copy.
+
+The figures of the earlier run, `python3 benches/logic_bench.py --work RUN --jobs 2` on commit bae81dc with the half-code error in lock, follow, on the fits made by `make fits` on commit a0680c8 with the nominal sub-LSB weights added by hand.
 
 | Figure | Value |
 |---|---|
@@ -69,7 +91,7 @@ The figures below come from `python3 benches/logic_bench.py --work RUN --jobs 2`
 | sub-LSB bank, largest stored error and worst mean code against the filter | 0.7500 unit, -0.00073 code |
 | CPU time of the whole bench | 184 s (97 s of wall time, 2 jobs, with other runs on the machine) |
 
-The filter settled at 0.605 of a code in the middle case, not 0.5, because fine stayed one code below the one the case assumed, where it had been set on entering TRACK, and the bank then also carries the difference between the fit's weight of that code and a whole code (the lowest fine bit weighs 0.907 in the tt fit). The three bank cases add about 3 s of CPU time to the tt run (52.0 s without them, 52.5 s with them, in two runs of the same logic). The worst lock time and the trim figures are the same as in the run of commit 51bbe2b, before the bank. The drift's peak e after a hop fell from +4, -4, -3 and +6 to +3, +2, -1 and +3 with the bank, and is +3, ±2, -3 and +2 with the half-code error in lock. The same run on commit 6c5f8fd, before that error, gave 0.023 and -0.00087 code in the bank cases and 0.7495 unit, and 217 s of CPU. The lock times of each fit, the loss and the resets were not compared line by line with that run, and are left out of this table.
+In that run the filter settled at 0.605 of a code in the middle case, not 0.5, because fine stayed one code below the one the case assumed, where it had been set on entering TRACK, and the bank then also carries the difference between the fit's weight of that code and a whole code (the lowest fine bit weighs 0.907 in the tt fit). The three bank cases add about 3 s of CPU time to the tt run (52.0 s without them, 52.5 s with them, in two runs of the same logic). The worst lock time and the trim figures are the same as in the run of commit 51bbe2b, before the bank. The drift's peak e after a hop fell from +4, -4, -3 and +6 to +3, +2, -1 and +3 with the bank, and is +3, ±2, -3 and +2 with the half-code error in lock. The same run on commit 6c5f8fd, before that error, gave 0.023 and -0.00087 code in the bank cases and 0.7495 unit, and 217 s of CPU. The lock times of each fit, the loss and the resets were not compared line by line with that run, and are left out of this table.
 
 The worst lock time leaves 0.51 µs of margin to the 5 µs of the lock_time row, less than the 1 µs that the plan's budget of 4.0 µs leaves. The edge cases spend 132 cycles more in the search, counting the end band at the end of its fine range.
 
@@ -81,4 +103,4 @@ tests/faults/logic_count_rising_edge.patch moves the synchroniser of the divider
 
 ## Tests
 
-tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement and the cases added for the band ends and HOLD: the HOLD pulse line (known answer, an escaped edge, HOLD lost, no release, a short watch, garbled and missing lines), the register block of the earlier synchroniser failing the HOLD pulse case, the band search that judges band 0 at fine 64 failing the first edge_slow case, a first band-step reading of 64 codes failing at least 4 of the 8 ff cases at N = 23, the edge variants' counts, the fit range widened to its table ends, the step constant against a hand calculation, a bench with no time limit of its own, and as before known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
+tests/test_logic_bench_records.py, test_logic_bench_fits.py, test_logic_bench_transfer.py and test_logic_bench_script.py test the measurement and the cases added for the band ends, HOLD and the swing: the swing line (known answer, a fine move inside the window, a sweep that misses either edge of the window or either code, garbled and missing fields, each failing even when the simulation passed), the swing case on the present filter and on the copy patched with tests/faults/logic_fine_on_target.patch, the HOLD pulse line (known answer, an escaped edge, HOLD lost, no release, a short watch, garbled and missing lines), the register block of the earlier synchroniser failing the HOLD pulse case, the band search that judges band 0 at fine 64 failing the first edge_slow case, a first band-step reading of 64 codes failing at least 4 of the 8 ff cases at N = 23, the edge variants' counts, the fit range widened to its table ends, the step constant against a hand calculation, a bench with no time limit of its own, and as before known result lines, missing, repeated, garbled and out-of-order lines and a run without its end line, the nearest-band and g judgements against a neighbour band and a g off by 8% or a factor of 2, the transfer against the 10 MHz and 21 MHz answers and an unstable loop, the forced-g and unreachable variants, the refused ratios, the drift rate, a reset test of a logic whose fine register resets to unknown (7 unknown bits), and reset tests of register blocks whose ID read or pready is unknown (32 and 1 unknown bits). `make logic-bench-test` runs them.
