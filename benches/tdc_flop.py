@@ -26,24 +26,27 @@ STEPS = 12
 
 
 def isolate_slave(netlist):
-    """Drives the slave pass gate of every flop from a copy of mb, so the slave puts no load
-    on the master (a diagnosis, never a design)."""
-    lines = netlist.splitlines()
-    inside = False
-    changed = 0
+    """Drives the slave pass gate of every flop from an ideal copy of its input node, so the
+    slave puts no load on the master (a diagnosis, never a design)."""
     out = []
-    for line in lines:
+    inside = False
+    sources = []
+    for line in netlist.splitlines():
         if line.startswith(".subckt tdc_flop "):
             inside = True
         elif inside and line.startswith(".ends"):
-            out.append("Ecopy mbx vss mb vss 1")
+            if len(sources) != 2 or sources[0] != sources[1]:
+                raise RuntimeError("tdc_flop has no slave gate of two devices from one node to s")
+            out.append(f"Ecopy {sources[0]}_copy vss {sources[0]} vss 1")
             inside = False
-        elif inside and re.match(r"N(9|10) s \S+ mb ", line):
-            line = re.sub(r"^(N(?:9|10) s \S+) mb ", r"\1 mbx ", line)
-            changed += 1
+        elif inside:
+            match = re.match(r"^(N\d+ s ckb?) (\w+) ", line)
+            if match and not match.group(2).startswith("g"):
+                sources.append(match.group(2))
+                line = f"{match.group(1)} {match.group(2)}_copy " + line[match.end():]
         out.append(line)
-    if changed != 2:
-        raise RuntimeError("tdc_flop has no slave gate N9, N10 from mb to s")
+    if not sources:
+        raise RuntimeError("netlist has no tdc_flop")
     return "\n".join(out) + "\n"
 
 
@@ -256,13 +259,19 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--folder")
     parser.add_argument("--isolate-slave", action="store_true")
+    parser.add_argument("--product-timing", action="store_true",
+                        help="4 ns cycles with the reference high for 2 ns")
     parser.add_argument("--netlists", help="folder of the cell netlists, build/netlist by default")
     args = parser.parse_args(argv)
+    if args.product_timing:
+        global PERIOD, HIGH, PULSE_AFTER
+        PERIOD, HIGH, PULSE_AFTER = 4e-9, 2e-9, 700e-12
     folder = args.folder or spice.ROOT / "build" / f"tdc_flop_{args.corner}"
     results, stage, cpu = bisect(args.corner, folder, args.isolate_slave, args.netlists)
     resolution = (BRACKET[1] - BRACKET[0]) / 2 ** STEPS * 1e12
     print(f"corner = {args.corner}")
     print(f"isolated_slave = {int(args.isolate_slave)}")
+    print(f"period_ns = {PERIOD * 1e9:.2f}")
     print(f"stage_ps = {stage:.3f}")
     print(f"resolution_ps = {resolution:.3f}")
     for name in SAMPLERS:

@@ -13,21 +13,26 @@ N4 mb m vss vss nmos_lvt l=20n nfin=1
 N9 s ck mb vss nmos_lvt l=20n nfin=1
 N10 s ckb mb vdd pmos_lvt l=20n nfin=1
 N11 q s vdd vdd pmos_lvt l=20n nfin=1
+N14 s ck g1 vdd pmos_lvt l=20n nfin=1
 .ends
 """
 
 
 def test_isolate_slave_feeds_the_slave_gate_from_a_copy_of_mb():
     text = tdc_flop.isolate_slave(OLD_FLOP)
-    assert "N9 s ck mbx vss" in text
-    assert "N10 s ckb mbx vdd" in text
-    assert "N4 mb m vss vss" in text
-    assert text.index("Ecopy mbx vss mb vss 1") < text.index(".ends")
+    assert "N9 s ck mb_copy vss" in text
+    assert "N10 s ckb mb_copy vdd" in text
+    assert "N4 mb m vss vss" in text and "N14 s ck g1 vdd" in text
+    assert text.index("Ecopy mb_copy vss mb vss 1") < text.index(".ends")
 
 
 def test_isolate_slave_refuses_a_flop_without_that_gate():
     with pytest.raises(RuntimeError, match="no slave gate"):
         tdc_flop.isolate_slave(OLD_FLOP.replace("ck mb vss", "ck mo vss"))
+    with pytest.raises(RuntimeError, match="no slave gate"):
+        tdc_flop.isolate_slave(OLD_FLOP.replace("N10 s ckb mb", "N10 x ckb mb"))
+    with pytest.raises(RuntimeError, match="no tdc_flop"):
+        tdc_flop.isolate_slave(OLD_FLOP.replace("tdc_flop", "retime_flop"))
 
 
 def test_passed_follows_the_edge_of_each_tap():
