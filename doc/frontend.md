@@ -1,6 +1,6 @@
 # Reference buffer, TDC and retiming flops
 
-The frontend squares the 250 MHz reference (refbuf), measures the time from the divider edge to the reference edge with a 16-stage delay-line TDC (tdc), and retimes the code on the falling edge of the reference for the logic (retime). The leaf cells are xschem schematics: refbuf, tdc_stage, tdc_inv, tdc_clkbuf, tdc_flop and retime_flop. The TDC and the retiming flops are SPICE levels (design/tdc.spice and design/retime.spice) of those cells. The reference buffer contains 8 FinFETs, the TDC 352 with its replica, and the retiming flops 212.
+The frontend squares the 250 MHz reference (refbuf), measures the time from the divider edge to the reference edge with a 16-stage delay-line TDC (tdc), and retimes the code on the falling edge of the reference for the logic (retime). The leaf cells are xschem schematics: refbuf, tdc_stage, tdc_inv, tdc_clkbuf, tdc_flop and retime_flop. The TDC and the retiming flops are SPICE levels (design/tdc.spice and design/retime.spice) of those cells. The reference buffer contains 8 FinFETs, the TDC 420 with its replica, and the retiming flops 212.
 
 ## Ports
 
@@ -32,7 +32,9 @@ The start edge passes an input stage and then 16 line stages (tdc_stage, 3 p fin
 
 The stop edge runs down an 8-stage replica and then into tdc_clkbuf, whose ck and ckb clock the 16 flops. The first seven replica stages are one-fin inverters. Without a sampler load they are as fast as a loaded line stage, and the last replica stage is a line stage because it drives the clock buffer. The clock buffer makes ckb through an always-on pass gate and ck through two inverters, so the two phases cross within about 1 ps at every corner. This matters because the master pass gate stops a falling tap when ckb falls and a rising tap when ck rises, and any skew alternates the code widths.
 
-tdc_flop is a transmission-gate master-slave flop with a clocked keeper in both latches, so the outputs are static from one capture to the next. The outputs change only at the next rising stop edge, 4 ns later, and no node relies on leakage while the word waits 2 ns for the retiming flops at 125 °C.
+tdc_flop is a transmission-gate master-slave flop of 20 one-fin devices with a keeper in both latches, so the outputs are static from one capture to the next. The outputs change only at the next rising stop edge, 4 ns later, and no node relies on leakage while the word waits 2 ns for the retiming flops at 125 °C. The master gate passes the tap to m while ck is low. m drives an inverter (mb), and the master's keeper is a further inverter from mb to kb with a pass gate from kb back to m that is closed while ck is high. The slave gate takes its input from mo, a buffer on mb, and its latch drives q through an output inverter.
+
+Two rules keep a sample from leaning toward the word before it. The slave opens onto mo at the very edge at which the master must resolve, while s still holds the previous word, so mo lies outside the loop of m, mb and kb. No node of the master keeper floats while the master is open, so none carries the level of the last capture onto m when the keeper closes. The tap sees the master gate, and through it m with the inverter's gate and the keeper gate's junctions, as in the earlier flop, so the line's stage delay is unchanged. The thresholds from below and from above agree within 0.3 ps at every corner (Testbench, flop thresholds after each word).
 
 early comes from a further tdc_flop that samples the start pin on the stop edge, clocked through two tdc_inv. It flips within the bin of code 7, a few picoseconds before the 7 to 8 threshold.
 
@@ -74,7 +76,9 @@ Thresholds at tt, in ps at the pins:
 
 ## History of the TDC flops
 
-A TDC flop whose tap is near its threshold at the sampling edge leans toward its own previous output. A start edge at a given offset can therefore read k - 1 ones after a word below k and k ones after a word at or above k. At ss_wire2 the two thresholds of a code lie 9.7 to 12.4 ps apart (11.0 on average, about one LSB of 11.5 ps), at tt 3.0 to 5.3 ps (4.2, about 0.6 LSB), and the early flop's 15.6 ps and 6.7 ps. These figures come from the model bench's TDC sweep run alone (its TDC part at tt and ss_wire2) on the working tree of the TDC sweep revision. The effect is not one of the short bench cycles: at ss_wire2 with 4 ns cycles and the reference high for 2 ns, a start edge 7.37 ps ahead of the reference read 7 ones twice in a row after a word of 0 ones, and 8 ones twice in a row after a word of 16. The loop in lock therefore sees a TDC with hysteresis. This is a design failure of the TDC flop that is not fixed yet (the failure note on the TDC flops' memory). The model bench measures every threshold from both sides and fits the middle.
+The first tdc_flop, a transmission-gate master-slave flop with clocked keepers, leaned toward its own previous output when its tap was near threshold at the sampling edge. A start edge at a given offset could therefore read k - 1 ones after a word below k and k ones after a word at or above k. At ss_wire2 the two thresholds of a code lay 9.7 to 12.4 ps apart (11.0 on average, about one LSB of 11.5 ps), at tt 3.0 to 5.3 ps (4.2, about 0.6 LSB), and the early flop's 15.6 ps and 6.7 ps. These figures come from the model bench's TDC sweep run alone (its TDC part at tt and ss_wire2) on the working tree of the TDC sweep revision. The effect was not one of the short bench cycles: at ss_wire2 with 4 ns cycles and the reference high for 2 ns, a start edge 7.37 ps ahead of the reference read 7 ones twice in a row after a word of 0 ones, and 8 ones twice in a row after a word of 16. The loop in lock therefore saw a TDC with hysteresis, and the model bench measures every threshold from both sides and fits the middle.
+
+The flop bench traced the memory to two paths into the master (the failure note on the TDC flops' memory). The slave gate opened onto mb while s still held the previous word, which gave about three quarters of the split at tt, and the clocked keeper's inner nodes floated while the master was open and kept the level of the last capture. The present flop feeds the slave from a buffer outside the master's loop and keeps the master with an always-driven inverter and a pass gate. Its split is under 0.02 LSB at every corner, and the line's stage delay and the early flop's threshold did not move (Testbench, flop thresholds after each word).
 
 ## Testbench
 
@@ -97,3 +101,30 @@ The first run sweeps the source offset upward from -126 ps to +129 ps in 3 ps st
 | retime_setup_ps, retime_hold_ps | retime margins |
 
 The kit gives no operating point for the TDC at ff, so both runs start with `uic` and a 50 ps supply ramp, and the first sweep cycle is not read. The deck exits with an error when the sweep does not reach codes 0 and 16. With the 290 ps cycles a run took about 3 CPU-minutes at each corner.
+
+### Flop thresholds after each word
+
+benches/tdc_flop.py measures the memory of one tdc_flop. Its deck holds three copies of the TDC's input: a start source behind 50 ohm and a four-fin kit inverter with 1 fF times wscale, the input stage, four line stages with their flops (the odd ones with their tdc_inv) and a fifth stage as the next tap's load, and an arbiter on the start pin with its two clock inverters. The reference passes refbuf, the eight-stage replica and tdc_clkbuf, whose ck and ckb carry 16 flops (the line flops and eight more), as in the TDC. The flops under test are those of tap 2 (rising), tap 3 (falling) and the arbiter, and each drives a retime_flop and the 0.15 fF therm load. It is run with `python3 benches/tdc_flop.py --corner X`, which builds the corner's header from the locked limits and reads the cells from build/netlist.
+
+Each run has four reference cycles of 1.5 ns (the reference high for 750 ps): no start edge, so every flop holds a word below its threshold, then the start edge at the tested offset, then a start edge 200 ps ahead, so every flop holds a word above, then the tested offset again. The start pulse falls 300 ps after the reference edge, and the line has recovered long before the next cycle. Each sampler's output is read 250 ps before the next reference edge and must lie within 20% of a rail. Two runs first check that -120 ps reads below and +120 ps above every threshold after both words, and 12 runs then bisect the six thresholds together to 0.06 ps. `--product-timing` uses 4 ns cycles with the reference high for 2 ns and the start pulse 700 ps long. `--isolate-slave` feeds every flop's slave gate from an ideal copy of its input node, a diagnosis that takes the slave's load off the master. The run fails if ngspice stops early, a reading is missing or lies between the rails, or the words before the tests are not those intended.
+
+| Figure | Meaning |
+|---|---|
+| stage_ps | line stage delay, half the time from tap 1 to tap 3 |
+| rise_below_ps, rise_above_ps | threshold of the tap 2 flop after a lower and after a higher word, as the offset of the start source ahead of the reference source |
+| fall_below_ps, fall_above_ps, early_below_ps, early_above_ps | the same for the tap 3 flop and the arbiter |
+| rise_split_ps, fall_split_ps, early_split_ps | threshold from below less threshold from above, positive when a sample leans toward the previous word |
+| split_lsb | larger split of the two line flops over stage_ps |
+
+The flop of commit de79192 gave, at 1.5 ns cycles:
+
+| Figure | tt | ss | ff | ss_wire2 |
+|---|---|---|---|---|
+| stage_ps | 6.81 | 9.28 | 5.17 | 11.52 |
+| rise_below_ps, rise_above_ps | -39.81, -39.76 | -54.17, -54.05 | -30.26, -30.26 | -66.36, -66.24 |
+| fall_below_ps, fall_above_ps | -32.84, -32.73 | -44.68, -44.56 | -24.93, -24.93 | -54.46, -54.29 |
+| early_below_ps, early_above_ps | -12.22, -11.98 | -16.44, -16.26 | -9.46, -9.40 | -13.86, -13.68 |
+| rise_split_ps, fall_split_ps, early_split_ps | -0.06, -0.12, -0.23 | -0.12, -0.12, -0.18 | 0.00, 0.00, -0.06 | -0.12, -0.18, -0.18 |
+| split_lsb | 0.017 | 0.013 | 0.000 | 0.015 |
+
+Each corner took 430 to 470 s of CPU. The earlier flop gave splits of 3.22, 4.22 and 7.03 ps at tt (0.62 LSB) with thresholds of -38.88 and -42.10 ps on the rising tap, -31.14 and -35.36 ps on the falling tap and -9.58 and -16.61 ps on the arbiter, so the new thresholds lie between the old pairs, within 1.0 ps of their middles.
