@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {master gate, open while ck is low; one fin each, so the load on the tap is that of the line's other samplers} -40 -200 0 0 0.2 0.2 {}
+T {master gate, open while ck is low; one fin each, so the load on the tap is that of the earlier flop} -40 -200 0 0 0.2 0.2 {}
 C {nfet.sym} 0 -60 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=m}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=ckb}
@@ -50,12 +50,12 @@ C {lab_pin.sym} 620 120 0 0 {name=l32 lab=vdd}
 T {master output buffer: the slave gate opens onto mo, outside the regenerating loop, so the word still on s can't pull a sample near threshold toward the previous bit} 760 -200 0 0 0.2 0.2 {}
 C {pfet.sym} 800 -60 0 0 {name=N9 nfin=1 l=20n}
 C {lab_pin.sym} 820 -90 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 780 -60 0 0 {name=l34 lab=mb}
+C {lab_pin.sym} 780 -60 0 0 {name=l34 lab=kb}
 C {lab_pin.sym} 820 -30 0 0 {name=l35 lab=mo}
 C {lab_pin.sym} 820 -60 0 0 {name=l36 lab=vdd}
 C {nfet.sym} 800 120 0 0 {name=N10 nfin=1 l=20n}
 C {lab_pin.sym} 820 90 0 0 {name=l37 lab=mo}
-C {lab_pin.sym} 780 120 0 0 {name=l38 lab=mb}
+C {lab_pin.sym} 780 120 0 0 {name=l38 lab=kb}
 C {lab_pin.sym} 820 150 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 820 120 0 0 {name=l40 lab=vss}
 T {slave gate, open while ck is high} 960 -200 0 0 0.2 0.2 {}
@@ -73,21 +73,21 @@ T {slave inverter and clocked keeper, on while ck is low, so q is static for the
 C {pfet.sym} 1200 -60 0 0 {name=N13 nfin=1 l=20n}
 C {lab_pin.sym} 1220 -90 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 1180 -60 0 0 {name=l50 lab=s}
-C {lab_pin.sym} 1220 -30 0 0 {name=l51 lab=sb}
+C {lab_pin.sym} 1220 -30 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 1220 -60 0 0 {name=l52 lab=vdd}
 C {nfet.sym} 1200 120 0 0 {name=N14 nfin=1 l=20n}
-C {lab_pin.sym} 1220 90 0 0 {name=l53 lab=sb}
+C {lab_pin.sym} 1220 90 0 0 {name=l53 lab=q}
 C {lab_pin.sym} 1180 120 0 0 {name=l54 lab=s}
 C {lab_pin.sym} 1220 150 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1220 120 0 0 {name=l56 lab=vss}
 C {pfet.sym} 1400 -60 0 0 {name=N15 nfin=1 l=20n}
 C {lab_pin.sym} 1420 -90 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 1380 -60 0 0 {name=l58 lab=sb}
+C {lab_pin.sym} 1380 -60 0 0 {name=l58 lab=q}
 C {lab_pin.sym} 1420 -30 0 0 {name=l59 lab=g1}
 C {lab_pin.sym} 1420 -60 0 0 {name=l60 lab=vdd}
 C {nfet.sym} 1400 120 0 0 {name=N18 nfin=1 l=20n}
 C {lab_pin.sym} 1420 90 0 0 {name=l61 lab=g2}
-C {lab_pin.sym} 1380 120 0 0 {name=l62 lab=sb}
+C {lab_pin.sym} 1380 120 0 0 {name=l62 lab=q}
 C {lab_pin.sym} 1420 150 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 120 0 0 {name=l64 lab=vss}
 C {pfet.sym} 1600 -60 0 0 {name=N16 nfin=1 l=20n}
@@ -100,44 +100,30 @@ C {lab_pin.sym} 1620 90 0 0 {name=l69 lab=s}
 C {lab_pin.sym} 1580 120 0 0 {name=l70 lab=ckb}
 C {lab_pin.sym} 1620 150 0 0 {name=l71 lab=g2}
 C {lab_pin.sym} 1620 120 0 0 {name=l72 lab=vss}
-T {output inverter, q follows d} 1760 -200 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 -60 0 0 {name=N19 nfin=1 l=20n}
-C {lab_pin.sym} 1820 -90 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 1780 -60 0 0 {name=l74 lab=sb}
-C {lab_pin.sym} 1820 -30 0 0 {name=l75 lab=q}
-C {lab_pin.sym} 1820 -60 0 0 {name=l76 lab=vdd}
-C {nfet.sym} 1800 120 0 0 {name=N20 nfin=1 l=20n}
-C {lab_pin.sym} 1820 90 0 0 {name=l77 lab=q}
-C {lab_pin.sym} 1780 120 0 0 {name=l78 lab=sb}
-C {lab_pin.sym} 1820 150 0 0 {name=l79 lab=vss}
-C {lab_pin.sym} 1820 120 0 0 {name=l80 lab=vss}
 C {wire_cap.sym} 0 400 0 0 {name=Cw1 value=0.15f}
-C {lab_pin.sym} 0 370 0 0 {name=l81 lab=m}
-C {lab_pin.sym} 0 430 0 0 {name=l82 lab=vss}
+C {lab_pin.sym} 0 370 0 0 {name=l73 lab=m}
+C {lab_pin.sym} 0 430 0 0 {name=l74 lab=vss}
 C {wire_cap.sym} 100 400 0 0 {name=Cw2 value=0.15f}
-C {lab_pin.sym} 100 370 0 0 {name=l83 lab=mb}
-C {lab_pin.sym} 100 430 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 100 370 0 0 {name=l75 lab=mb}
+C {lab_pin.sym} 100 430 0 0 {name=l76 lab=vss}
 C {wire_cap.sym} 200 400 0 0 {name=Cw3 value=0.15f}
-C {lab_pin.sym} 200 370 0 0 {name=l85 lab=kb}
-C {lab_pin.sym} 200 430 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 200 370 0 0 {name=l77 lab=kb}
+C {lab_pin.sym} 200 430 0 0 {name=l78 lab=vss}
 C {wire_cap.sym} 300 400 0 0 {name=Cw4 value=0.15f}
-C {lab_pin.sym} 300 370 0 0 {name=l87 lab=mo}
-C {lab_pin.sym} 300 430 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 300 370 0 0 {name=l79 lab=mo}
+C {lab_pin.sym} 300 430 0 0 {name=l80 lab=vss}
 C {wire_cap.sym} 400 400 0 0 {name=Cw5 value=0.15f}
-C {lab_pin.sym} 400 370 0 0 {name=l89 lab=s}
-C {lab_pin.sym} 400 430 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 400 370 0 0 {name=l81 lab=s}
+C {lab_pin.sym} 400 430 0 0 {name=l82 lab=vss}
 C {wire_cap.sym} 500 400 0 0 {name=Cw6 value=0.15f}
-C {lab_pin.sym} 500 370 0 0 {name=l91 lab=sb}
-C {lab_pin.sym} 500 430 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 500 370 0 0 {name=l83 lab=q}
+C {lab_pin.sym} 500 430 0 0 {name=l84 lab=vss}
 C {wire_cap.sym} 600 400 0 0 {name=Cw7 value=0.15f}
-C {lab_pin.sym} 600 370 0 0 {name=l93 lab=g1}
-C {lab_pin.sym} 600 430 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 600 370 0 0 {name=l85 lab=g1}
+C {lab_pin.sym} 600 430 0 0 {name=l86 lab=vss}
 C {wire_cap.sym} 700 400 0 0 {name=Cw8 value=0.15f}
-C {lab_pin.sym} 700 370 0 0 {name=l95 lab=g2}
-C {lab_pin.sym} 700 430 0 0 {name=l96 lab=vss}
-C {wire_cap.sym} 800 400 0 0 {name=Cw9 value=0.15f}
-C {lab_pin.sym} 800 370 0 0 {name=l97 lab=q}
-C {lab_pin.sym} 800 430 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 700 370 0 0 {name=l87 lab=g2}
+C {lab_pin.sym} 700 430 0 0 {name=l88 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=d}
 C {ipin.sym} -300 -340 0 0 {name=p2 lab=ck}
 C {ipin.sym} -300 -380 0 0 {name=p3 lab=ckb}
