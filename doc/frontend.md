@@ -1,6 +1,6 @@
 # Reference buffer, TDC and retiming flops
 
-The frontend squares the 250 MHz reference (refbuf), measures the time from the divider edge to the reference edge with a 16-stage delay-line TDC (tdc), and retimes the code on the falling edge of the reference for the logic (retime). The leaf cells are xschem schematics: refbuf, tdc_stage, tdc_inv, tdc_clkbuf, tdc_flop and retime_flop. The TDC and the retiming flops are SPICE levels (design/tdc.spice and design/retime.spice) of those cells. The reference buffer contains 8 FinFETs, the TDC 420 with its replica, and the retiming flops 212.
+The frontend squares the 250 MHz reference (refbuf), measures the time from the divider edge to the reference edge with a 16-stage delay-line TDC (tdc), and retimes the code on the falling edge of the reference for the logic (retime). The leaf cells are xschem schematics: refbuf, tdc_stage, tdc_inv, tdc_clkbuf, tdc_flop and retime_flop. The TDC and the retiming flops are SPICE levels (design/tdc.spice and design/retime.spice) of those cells. The reference buffer contains 8 FinFETs, the TDC 386 with its replica, and the retiming flops 212.
 
 ## Ports
 
@@ -32,11 +32,11 @@ The start edge passes an input stage and then 16 line stages (tdc_stage, 3 p fin
 
 The stop edge runs down an 8-stage replica and then into tdc_clkbuf, whose ck and ckb clock the 16 flops. The first seven replica stages are one-fin inverters. Without a sampler load they are as fast as a loaded line stage, and the last replica stage is a line stage because it drives the clock buffer. The clock buffer makes ckb through an always-on pass gate and ck through two inverters, so the two phases cross within about 1 ps at every corner. This matters because the master pass gate stops a falling tap when ckb falls and a rising tap when ck rises, and any skew alternates the code widths.
 
-tdc_flop is a transmission-gate master-slave flop of 20 one-fin devices with a keeper in both latches, so the outputs are static from one capture to the next. The outputs change only at the next rising stop edge, 4 ns later, and no node relies on leakage while the word waits 2 ns for the retiming flops at 125 °C. The master gate passes the tap to m while ck is low. m drives an inverter (mb), and the master's keeper is a further inverter from mb to kb with a pass gate from kb back to m that is closed while ck is high. The slave gate takes its input from mo, a buffer on mb, and its latch drives q through an output inverter.
+tdc_flop is a transmission-gate master-slave flop of 18 one-fin devices with a keeper in both latches, so the outputs are static from one capture to the next. The outputs change only at the next rising stop edge, 4 ns later, and no node relies on leakage while the word waits 2 ns for the retiming flops at 125 °C. The master gate passes the tap to m while ck is low. m drives an inverter (mb), and the master's keeper is a further inverter from mb to kb with a pass gate from kb back to m that is closed while ck is high. The slave gate takes its input from mo, an inverter on kb, and the slave drives q through its own inverter with a clocked keeper back to s.
 
-Two rules keep a sample from leaning toward the word before it. The slave opens onto mo at the very edge at which the master must resolve, while s still holds the previous word, so mo lies outside the loop of m, mb and kb. No node of the master keeper floats while the master is open, so none carries the level of the last capture onto m when the keeper closes. The tap sees the master gate, and through it m with the inverter's gate and the keeper gate's junctions, as in the earlier flop, so the line's stage delay is unchanged. The thresholds from below and from above agree within 0.3 ps at every corner (Testbench, flop thresholds after each word).
+Two rules keep a sample from leaning toward the word before it. The slave opens onto mo at the very edge at which the master must resolve, while s still holds the previous word, so mo lies outside the loop of m, mb and kb. No node of the master keeper floats while the master is open, so none carries the level of the last capture onto m when the keeper closes. The tap sees the master gate, and through it m with the inverter's gate and the keeper gate's junctions, as in the earlier flop, so the line's stage delay is unchanged. The thresholds from below and from above agree within 0.1 ps at every corner (Testbench, flop thresholds after each word).
 
-early comes from a further tdc_flop that samples the start pin on the stop edge, clocked through two tdc_inv. It flips within the bin of code 7, a few picoseconds before the 7 to 8 threshold.
+early comes from a further tdc_flop that samples the start pin on the stop edge, clocked through two tdc_inv. It flips about 9 ps (1.3 LSB) ahead of the 7 to 8 threshold in the tdc bench's sweep at tt, with the first flop and with the present one.
 
 The start pulse must stay high until the flops have sampled, which is about 100 ps after the stop edge at ss. The line recovers within about 200 ps of the falling start edge, far inside the 4 ns period.
 
@@ -62,6 +62,8 @@ The code e is the number of ones less 8, so equal edges at the start and stop pi
 
 These figures come from the tdc bench runs build/sim_tdc_tt, build/sim_tdc_ss and build/sim_tdc_ff, made after the wire loads between leaf cells were counted once (the failure note on wire loads counted twice), with the earlier 290 ps sweep cycles. With the 640 ps cycles of commit 3101077, the run at ss_wire2 (`signoff sim signoff/akita.toml tdc --corner ss_wire2`) gave lsb_ps 11.80 over all 15 bins and 11.57 ps from threshold 2 to 16 (the line's stage delay is 11.46 ps), a monotonic code with no missing codes, thresholds from -71.4 to +105.6 ps, early flipping at 6.6 ps, no retime errors, 1837 ps of setup and 2055 ps of hold margin, in 5.4 minutes of wall time on a loaded machine. tt, ss and ff were not rerun with the longer cycles.
 
+The present tdc_flop was checked with the tdc bench at tt (`signoff sim signoff/akita.toml tdc --corner tt`, commit 151cd41, about 7 minutes of wall time) beside a run of the first flop (commit 92bed08). The mean LSB stayed at 7.00 ps, the code stayed monotonic with no missing codes, and no retime error appeared. Threshold 8 moved from 9.89 to 6.89 ps and the early flip from 0.89 to -2.11 ps, one 3 ps sweep step each, because the sweep reads every threshold from below and the first flop's thresholds from below leaned toward the lower word. The retime setup margin was 1911.58 ps (1911.42 before) and the hold margin 2027.53 ps (2028.01 before), a change well inside the 4 ps time step of that run. ss, ff and ss_wire2 were not rerun with the tdc bench.
+
 Offsets are the stop pin crossing less the start pin crossing, both at half the supply, so a positive offset means that the start edge came first. A threshold is the offset at which the code first reaches k ones, to within the step of the sweep (2 ps in these runs, 3 ps since the sweep's cycles were lengthened). The hold margin is the time from the falling crossing of ref_clk to the first change of a retime input, and the setup margin the time from the last change to that crossing.
 
 Thresholds at tt, in ps at the pins:
@@ -78,7 +80,7 @@ Thresholds at tt, in ps at the pins:
 
 The first tdc_flop, a transmission-gate master-slave flop with clocked keepers, leaned toward its own previous output when its tap was near threshold at the sampling edge. A start edge at a given offset could therefore read k - 1 ones after a word below k and k ones after a word at or above k. At ss_wire2 the two thresholds of a code lay 9.7 to 12.4 ps apart (11.0 on average, about one LSB of 11.5 ps), at tt 3.0 to 5.3 ps (4.2, about 0.6 LSB), and the early flop's 15.6 ps and 6.7 ps. These figures come from the model bench's TDC sweep run alone (its TDC part at tt and ss_wire2) on the working tree of the TDC sweep revision. The effect was not one of the short bench cycles: at ss_wire2 with 4 ns cycles and the reference high for 2 ns, a start edge 7.37 ps ahead of the reference read 7 ones twice in a row after a word of 0 ones, and 8 ones twice in a row after a word of 16. The loop in lock therefore saw a TDC with hysteresis, and the model bench measures every threshold from both sides and fits the middle.
 
-The flop bench traced the memory to two paths into the master (the failure note on the TDC flops' memory). The slave gate opened onto mb while s still held the previous word, which gave about three quarters of the split at tt, and the clocked keeper's inner nodes floated while the master was open and kept the level of the last capture. The present flop feeds the slave from a buffer outside the master's loop and keeps the master with an always-driven inverter and a pass gate. Its split is under 0.02 LSB at every corner, and the line's stage delay and the early flop's threshold did not move (Testbench, flop thresholds after each word).
+The flop bench traced the memory to two paths into the master (the failure note on the TDC flops' memory). The slave gate opened onto mb while s still held the previous word, which gave about three quarters of the split at tt, and the clocked keeper's inner nodes floated while the master was open and kept the level of the last capture. The present flop feeds the slave from a buffer outside the master's loop and keeps the master with an always-driven inverter and a pass gate. A buffer on mb with an output inverter after the slave also removed the memory but cost 4.7 ps of retime setup margin, so the buffer takes kb instead. Its split is at most 0.011 LSB at every corner, the line's stage delay did not move, and the early flop's threshold lies between its two old ones (Testbench, flop thresholds after each word).
 
 ## Testbench
 
@@ -116,15 +118,15 @@ Each run has four reference cycles of 1.5 ns (the reference high for 750 ps): no
 | rise_split_ps, fall_split_ps, early_split_ps | threshold from below less threshold from above, positive when a sample leans toward the previous word |
 | split_lsb | larger split of the two line flops over stage_ps |
 
-The flop of commit de79192 gave, at 1.5 ns cycles:
+The flop of commit 151cd41 gave, at 1.5 ns cycles:
 
 | Figure | tt | ss | ff | ss_wire2 |
 |---|---|---|---|---|
 | stage_ps | 6.81 | 9.28 | 5.17 | 11.52 |
-| rise_below_ps, rise_above_ps | -39.81, -39.76 | -54.17, -54.05 | -30.26, -30.26 | -66.36, -66.24 |
-| fall_below_ps, fall_above_ps | -32.84, -32.73 | -44.68, -44.56 | -24.93, -24.93 | -54.46, -54.29 |
-| early_below_ps, early_above_ps | -12.22, -11.98 | -16.44, -16.26 | -9.46, -9.40 | -13.86, -13.68 |
-| rise_split_ps, fall_split_ps, early_split_ps | -0.06, -0.12, -0.23 | -0.12, -0.12, -0.18 | 0.00, 0.00, -0.06 | -0.12, -0.18, -0.18 |
-| split_lsb | 0.017 | 0.013 | 0.000 | 0.015 |
+| rise_below_ps, rise_above_ps | -40.28, -40.28 | -54.87, -54.81 | -30.67, -30.62 | -67.06, -67.00 |
+| fall_below_ps, fall_above_ps | -32.90, -32.90 | -44.91, -44.85 | -24.93, -24.93 | -54.76, -54.70 |
+| early_below_ps, early_above_ps | -12.74, -12.69 | -17.14, -17.08 | -9.81, -9.87 | -14.56, -14.50 |
+| rise_split_ps, fall_split_ps, early_split_ps | 0.00, 0.00, -0.06 | -0.06, -0.06, -0.06 | -0.06, 0.00, 0.06 | -0.06, -0.06, -0.06 |
+| split_lsb | 0.000 | 0.006 | 0.011 | 0.005 |
 
-Each corner took 430 to 470 s of CPU. The earlier flop gave splits of 3.22, 4.22 and 7.03 ps at tt (0.62 LSB) with thresholds of -38.88 and -42.10 ps on the rising tap, -31.14 and -35.36 ps on the falling tap and -9.58 and -16.61 ps on the arbiter, so the new thresholds lie between the old pairs, within 1.0 ps of their middles.
+Each corner took 337 to 420 s of CPU. With `--product-timing` at ss_wire2 (817 s of CPU) every threshold came within 0.001 ps of the 1.5 ns run. The first flop gave splits of 3.22, 4.22 and 7.03 ps at tt (0.62 LSB), with thresholds of -38.88 and -42.10 ps on the rising tap, -31.14 and -35.36 ps on the falling tap and -9.58 and -16.61 ps on the arbiter, and 9.26, 11.02 and 15.23 ps at ss_wire2 (0.96 LSB). The new thresholds lie between the old pairs, within 0.5 ps of their middles at tt.

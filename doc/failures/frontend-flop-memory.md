@@ -19,13 +19,14 @@ The target is a split of at most 0.1 LSB at every corner. Attempts 1 and 2 were 
 
 1. An inverter from m to a new node mo, which feeds the slave gate, so that s never reaches the master. Split 0.94, 1.29 and 2.52 ps (0.18 LSB of the 7.10 ps stage in that run), about the isolated slave's, so the keeper's part was left.
 2. As attempt 1, with the keeper's clock devices moved to the rails, so its inner nodes are reset every cycle. Split -0.18, -0.18 and -0.29 ps (0.02 LSB), but the line's stage grew from 6.81 to 7.64 ps. With the clock devices outside, the keeper's data devices hang f1 or f2 on m while the master tracks the tap, which loads every tap. Rejected for the LSB.
-3. The design now in tdc_flop: the master keeper is an inverter that always drives kb and a pass gate from kb to m closed while ck is high, so no node of the keeper floats, and the slave is fed through a buffer from mb (mo), outside the regenerating loop. The slave then needs an output inverter for q to follow d. The tap sees the same master gate and the same devices on m as before, and the line's stage stayed at 6.81 ps at tt.
+3. The master keeper as an inverter that always drives kb and a pass gate from kb to m closed while ck is high, so no node of the keeper floats, and the slave fed through a buffer on mb, outside the regenerating loop, with an output inverter after the slave latch for q to follow d. The tap sees the same master gate and the same devices on m as before, and the line's stage stayed at 6.81 ps at tt. The split was at most 0.23 ps at every corner (0.017 LSB at tt, 0.013 at ss, 0.000 at ff and 0.015 at ss_wire2, commit de79192), but the extra inverter from ck to q cut the retime setup margin of the tdc bench at tt from 1911.42 to 1906.74 ps.
+4. The design now in tdc_flop: the keeper of attempt 3, and the buffer on kb instead of mb. It gives mo the polarity of mb, so the slave and its output stage are those of the first flop, and the path from ck to q is as short as before.
 
 | Corner | rising tap (ps) | falling tap (ps) | arbiter (ps) | stage (ps) | worst split (LSB) |
 |---|---|---|---|---|---|
-| tt | -0.06 | -0.12 | -0.23 | 6.81 | 0.017 |
-| ss | -0.12 | -0.12 | -0.18 | 9.28 | 0.013 |
-| ff | 0.00 | 0.00 | -0.06 | 5.17 | 0.000 |
-| ss_wire2 | -0.12 | -0.18 | -0.18 | 11.52 | 0.015 |
+| tt | 0.00 | 0.00 | -0.06 | 6.81 | 0.000 |
+| ss | -0.06 | -0.06 | -0.06 | 9.28 | 0.006 |
+| ff | -0.06 | 0.00 | 0.06 | 5.17 | 0.011 |
+| ss_wire2 | -0.06 | -0.06 | -0.06 | 11.52 | 0.005 |
 
-These come from `python3 benches/tdc_flop.py --corner X` on the flop of commit de79192, 430 to 470 s of CPU at each corner. The bisection resolves 0.06 ps, so every split is within two steps of zero.
+These come from `python3 benches/tdc_flop.py --corner X` on the flop of commit 151cd41, 337 to 420 s of CPU at each corner. The bisection resolves 0.06 ps, so no split is more than one step from zero. At the product's timing (`--product-timing`, 4 ns cycles, reference high for 2 ns) at ss_wire2 every threshold came within 0.001 ps of the 1.5 ns run. The tdc bench at tt on this flop kept the LSB (7.00 ps), the monotonic code and the retime margins (setup 1911.58 ps against 1911.42, hold 2027.53 ps against 2028.01, within the run's 4 ps time step). The flop bench of commit 3ae2363 gave the first flop (the flop of that commit) splits of 9.26, 11.02 and 15.23 ps at ss_wire2 (0.96 LSB of 11.52 ps), in 377 s of CPU.
