@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {master gate, open while ck is low; one fin each, so the load on the tap is that of the earlier flop} -40 -200 0 0 0.2 0.2 {}
+T {master gate, open while ck is low; one fin each, since the load on the tap sets the LSB} -40 -200 0 0 0.2 0.2 {}
 C {nfet.sym} 0 -60 0 0 {name=N1 nfin=1 l=20n}
 C {lab_pin.sym} 20 -90 0 0 {name=l1 lab=m}
 C {lab_pin.sym} -20 -60 0 0 {name=l2 lab=ckb}

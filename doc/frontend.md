@@ -34,7 +34,7 @@ The stop edge runs down an 8-stage replica and then into tdc_clkbuf, whose ck an
 
 tdc_flop is a transmission-gate master-slave flop of 18 one-fin devices with a keeper in both latches, so the outputs are static from one capture to the next. The outputs change only at the next rising stop edge, 4 ns later, and no node relies on leakage while the word waits 2 ns for the retiming flops at 125 °C. The master gate passes the tap to m while ck is low. m drives an inverter (mb), and the master's keeper is a further inverter from mb to kb with a pass gate from kb back to m that is closed while ck is high. The slave gate takes its input from mo, an inverter on kb, and the slave drives q through its own inverter with a clocked keeper back to s.
 
-Two rules keep a sample from leaning toward the word before it. The slave opens onto mo at the very edge at which the master must resolve, while s still holds the previous word, so mo lies outside the loop of m, mb and kb. No node of the master keeper floats while the master is open, so none carries the level of the last capture onto m when the keeper closes. The tap sees the master gate, and through it m with the inverter's gate and the keeper gate's junctions, as in the earlier flop, so the line's stage delay is unchanged. The thresholds from below and from above agree within 0.1 ps at every corner (Testbench, flop thresholds after each word).
+Two rules keep a sample from leaning toward the word before it. The slave opens at the very edge at which the master must resolve, while s still holds the previous word, so its input mo lies outside the loop of m, mb and kb. No node of the master keeper floats while the master is open, so none carries the level of the last capture onto m when the keeper closes. The tap sees the master gate, and through it m with the inverter's gate and the keeper gate's junctions, as in the earlier flop, so the line's stage delay is unchanged. The thresholds from below and from above agree within 0.1 ps at every corner (Testbench, flop thresholds after each word).
 
 early comes from a further tdc_flop that samples the start pin on the stop edge, clocked through two tdc_inv. It flips about 9 ps (1.3 LSB) ahead of the 7 to 8 threshold in the tdc bench's sweep at tt, with the first flop and with the present one.
 
@@ -80,7 +80,7 @@ Thresholds at tt, in ps at the pins:
 
 The first tdc_flop, a transmission-gate master-slave flop with clocked keepers, leaned toward its own previous output when its tap was near threshold at the sampling edge. A start edge at a given offset could therefore read k - 1 ones after a word below k and k ones after a word at or above k. At ss_wire2 the two thresholds of a code lay 9.7 to 12.4 ps apart (11.0 on average, about one LSB of 11.5 ps), at tt 3.0 to 5.3 ps (4.2, about 0.6 LSB), and the early flop's 15.6 ps and 6.7 ps. These figures come from the model bench's TDC sweep run alone (its TDC part at tt and ss_wire2) on the working tree of the TDC sweep revision. The effect was not one of the short bench cycles: at ss_wire2 with 4 ns cycles and the reference high for 2 ns, a start edge 7.37 ps ahead of the reference read 7 ones twice in a row after a word of 0 ones, and 8 ones twice in a row after a word of 16. The loop in lock therefore saw a TDC with hysteresis, and the model bench measures every threshold from both sides and fits the middle.
 
-The flop bench traced the memory to two paths into the master (the failure note on the TDC flops' memory). The slave gate opened onto mb while s still held the previous word, which gave about three quarters of the split at tt, and the clocked keeper's inner nodes floated while the master was open and kept the level of the last capture. The present flop feeds the slave from a buffer outside the master's loop and keeps the master with an always-driven inverter and a pass gate. A buffer on mb with an output inverter after the slave also removed the memory but cost 4.7 ps of retime setup margin, so the buffer takes kb instead. Its split is at most 0.011 LSB at every corner, the line's stage delay did not move, and the early flop's threshold lies between its two old ones (Testbench, flop thresholds after each word).
+The flop bench traced the memory to two paths into the master (the failure note on the TDC flops' memory). The slave gate opened onto mb while s still held the previous word, which gave about three quarters of the split at tt, and the clocked keeper's inner nodes floated while the master was open and kept the level of the last capture. The present flop feeds the slave from a buffer outside the master's loop and keeps the master with an always-driven inverter and a pass gate. A buffer on mb with an output inverter after the slave also removed the memory but cost 4.7 ps of retime setup margin, so the buffer takes kb instead. The present flop's split is at most 0.011 LSB at every corner, the line's stage delay did not move, and the early flop's threshold lies between its two old ones (Testbench, flop thresholds after each word).
 
 ## Testbench
 
@@ -106,7 +106,7 @@ The kit gives no operating point for the TDC at ff, so both runs start with `uic
 
 ### Flop thresholds after each word
 
-benches/tdc_flop.py measures the memory of one tdc_flop. Its deck holds three copies of the TDC's input: a start source behind 50 ohm and a four-fin kit inverter with 1 fF times wscale, the input stage, four line stages with their flops (the odd ones with their tdc_inv) and a fifth stage as the next tap's load, and an arbiter on the start pin with its two clock inverters. The reference passes refbuf, the eight-stage replica and tdc_clkbuf, whose ck and ckb carry 16 flops (the line flops and eight more), as in the TDC. The flops under test are those of tap 2 (rising), tap 3 (falling) and the arbiter, and each drives a retime_flop and the 0.15 fF therm load. It is run with `python3 benches/tdc_flop.py --corner X`, which builds the corner's header from the locked limits and reads the cells from build/netlist.
+benches/tdc_flop.py measures the memory of one tdc_flop. Its deck holds three copies of the TDC's input: a start source behind 50 ohm and a four-fin kit inverter with 1 fF times wscale, the input stage, four line stages with their flops (the odd ones with their tdc_inv) and a fifth stage as the next tap's load, and an arbiter on the start pin with its two clock inverters. The reference passes refbuf, the eight-stage replica and tdc_clkbuf, whose ck and ckb carry 16 flops (the line flops and eight more), as in the TDC. The flops under test are those of tap 2 (rising), tap 3 (falling) and the arbiter, and each drives a retime_flop and the 0.15 fF therm load, the tap 3 flop through its tdc_inv. It is run with `python3 benches/tdc_flop.py --corner X`, which builds the corner's header from the locked limits and reads the cells from build/netlist.
 
 Each run has four reference cycles of 1.5 ns (the reference high for 750 ps): no start edge, so every flop holds a word below its threshold, then the start edge at the tested offset, then a start edge 200 ps ahead, so every flop holds a word above, then the tested offset again. The start pulse falls 300 ps after the reference edge, and the line has recovered long before the next cycle. Each sampler's output is read 250 ps before the next reference edge and must lie within 20% of a rail. Two runs first check that -120 ps reads below and +120 ps above every threshold after both words, and 12 runs then bisect the six thresholds together to 0.06 ps. `--product-timing` uses 4 ns cycles with the reference high for 2 ns and the start pulse 700 ps long. `--isolate-slave` feeds every flop's slave gate from an ideal copy of its input node, a diagnosis that takes the slave's load off the master. The run fails if ngspice stops early, a reading is missing or lies between the rails, or the words before the tests are not those intended.
 
