@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import tdc_lsb  # noqa: E402
+import tdc_stair  # noqa: E402
 from measure.edges import falling_edges, rising_edges  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.wrdata import read_wrdata  # noqa: E402
@@ -60,21 +61,18 @@ DIVIDER_P, DIVIDER_S = 4, 0
 DIVIDER_OUTPUTS = 3.8
 DIVIDER_MAX_STEP = 4e-12
 
-# tdc sweep: a coarse pass, then passes that halve every bracket, each from below and from above
-# the cycles are long enough for the line to recover from the falling start edge before the next
-# rising one (in 320 ps cycles it had not, and the upper codes read 16% narrow at ss_wire2), and for
-# every word to settle well before the retime capture. Runs are kept to 20 cycles: a run of 33
-# cycles of 1 ns stopped with a time step too small 21 ns in at ss_wire2
+# tdc: both thresholds of every flop from the staircases of tdc_stair, at 4 ns cycles. The retime
+# flops are checked in one short run of 640 ps cycles, long enough for the line to recover from
+# the falling start edge before the next rising one and for every word to settle well before the
+# retime capture
 TDC_PERIOD = 640e-12
 TDC_REF_HIGH = 320e-12
 TDC_START_FALL = 220e-12
 TDC_FIRST = 300e-12
-TDC_SIDES = ("below", "above")
-TDC_RUN_CYCLES = 20
-TDC_COARSE = (-126e-12, 132e-12, 6e-12)
-TDC_RESOLUTION = 0.8e-12
-TDC_PASSES = 5
+TDC_SIDES = tdc_stair.SIDES
+TDC_WARMUP = -126e-12
 TDC_MAX_STEP = 2e-12
+RETIME_CODES = (2, 10, 4, 13, 6, 15, 1, 11, 8, 14, 3, 9)
 TDC_LINE_TOLERANCE = 0.05
 RETIME_LATENCY = {"falling": 1, "rising": 2}
 REFBUF_LIMIT = 160e-12
@@ -296,19 +294,6 @@ class Bench:
         return {"waves": waves, "vectors": vectors, "reference": reference[1:], "samples": samples,
                 "offsets": offsets[1:]}
 
-    def tdc_pass(self, name, offsets, side):
-        """One sweep in runs of at most TDC_RUN_CYCLES cycles.
-
-        From below, every run steps up from the lowest offset of the coarse sweep, so each cycle
-        follows a lower word; from above it steps down from the highest. The offsets are dealt
-        out to the runs in turn, so every run spans the whole sweep.
-        """
-        above = side == "above"
-        ordered = sorted(offsets, reverse=above)
-        warmup = TDC_COARSE[1] if above else TDC_COARSE[0]
-        return [self.tdc_run(f"{name}_{side}_{number}", chunk, warmup)
-                for number, chunk in enumerate(fit.deal(ordered, TDC_RUN_CYCLES))]
-
     def check_retime(self, run):
         """Refbuf delays, capture edge, retime delay and latency from one coarse run."""
         waves, vectors, reference = run["waves"], run["vectors"], run["reference"]
@@ -324,22 +309,39 @@ class Bench:
         return refbuf, edge, retime, settled, latency
 
     def measure_tdc(self):
-        low, high, step = TDC_COARSE
-        coarse = np.arange(low, high + step / 2, step)
-        runs = {side: self.tdc_pass("coarse", coarse, side) for side in TDC_SIDES}
-        checks = [self.check_retime(run) for side in TDC_SIDES for run in runs[side]]
-        refbuf = np.concatenate([check[0] for check in checks])
-        edges = sorted({check[1] for check in checks})
-        if len(edges) != 1:
-            raise MeasurementError("retime: the coarse runs capture on different edges of ref_clk")
-        edge = edges[0]
-        retime = float(np.mean([check[2] for check in checks]))
-        settled = [flag for check in checks for flag in check[3]]
-        latencies = sorted({check[4] for check in checks})
-        if len(latencies) != 1:
-            raise MeasurementError(f"retime: the coarse runs give {', '.join(map(str, latencies))} cycles of "
-                                   f"latency")
-        latency = latencies[0]
+        # the line's own stage delay, from a run of the TDC alone, sizes the staircases
+        line, run = tdc_lsb.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
+        self.cpu["tdc"] = self.cpu.get("tdc", 0.0) + run["cpu_s"]
+        runner = tdc_stair.Runner(self.header, self.netlist, self.folder / "tdc_stair", self.vdd)
+        stair = tdc_stair.Staircase(runner, line)
+        try:
+            found = stair.measure()
+        finally:
+            self.cpu["tdc"] += runner.cpu
+        tdc_stair.write_record(self.folder / "tdc_thresholds.txt", found)
+        levels, early = found["middle"][:fit.THRESHOLDS], found["middle"][tdc_stair.EARLY]
+        print(f"tdc_stair_cycles = {stair.cycles}")
+        print(f"tdc_stair_retries = {runner.retries}")
+        for side in TDC_SIDES:
+            print(f"tdc_thresholds_from_{side}_ps = {' '.join(f'{level * 1e12:.2f}' for level in found[side][:16])}")
+        splits = found["split"][:fit.THRESHOLDS]
+        print(f"tdc_hysteresis_mean_ps = {splits.mean() * 1e12:.3f}")
+        print(f"tdc_hysteresis_range_ps = {splits.min() * 1e12:.3f} {splits.max() * 1e12:.3f}")
+        print(f"tdc_early_hysteresis_ps = {found['split'][tdc_stair.EARLY] * 1e12:.3f}")
+        print(f"tdc_hysteresis_lsb = {found['hysteresis_lsb']:.4f}")
+        print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
+        print(f"tdc_line_lsb_ps = {line * 1e12:.3f}")
+        step, ratio = fit.line_check(levels, line, TDC_LINE_TOLERANCE)
+        print(f"tdc_inner_lsb_ps = {step * 1e12:.3f}")
+        print(f"tdc_inner_over_line = {ratio:.4f}")
+
+        # retime flops in their own short run at the middle of codes that jump every cycle, so that
+        # every word settles and one latency alone matches
+        centres = 0.5 * (levels[:-1] + levels[1:])
+        targets = [centres[code - 1] for code in RETIME_CODES]
+        offsets = tdc_stair.sources_for(targets, stair.samples, stair.offsets)
+        checked = self.tdc_run("retime", offsets, TDC_WARMUP)
+        refbuf, edge, retime, settled, latency = self.check_retime(checked)
         print(f"retime: the flops capture on the {edge} edge of ref_clk")
         print(f"retime: {len(settled) - sum(settled)} of {len(settled)} TDC words not settled "
               f"{RETIME_SETUP * 1e12:.0f} ps before the falling ref_clk edge, left out of the latency")
@@ -348,49 +350,9 @@ class Bench:
         if latency != RETIME_LATENCY[edge]:
             raise MeasurementError(f"retime: {latency} cycles of latency from a capture on the {edge} edge, "
                                    f"{RETIME_LATENCY[edge]} expected")
-        samples = [sample for side in TDC_SIDES for run in runs[side] for sample in run["samples"]]
-        used = [offset for side in TDC_SIDES for run in runs[side] for offset in run["offsets"]]
-
-        # each further pass aims at the middle of every bracket still too wide, on each side of
-        # the history; the source offset for a port dt is interpolated from the runs so far,
-        # because the start driver's delay moves by a few tenths of a ps over the sweep
-        for number in range(1, TDC_PASSES + 1):
-            targets = {side: fit.refine_targets(samples, TDC_RESOLUTION, side) for side in TDC_SIDES}
-            if not any(targets.values()):
-                break
-            order = np.argsort([sample[0] for sample in samples])
-            reached = np.array([samples[k][0] for k in order])
-            sources = np.array([used[k] for k in order])
-            for side in TDC_SIDES:
-                if not targets[side]:
-                    continue
-                for run in self.tdc_pass(f"fine{number}", np.interp(targets[side], reached, sources), side):
-                    samples += run["samples"]
-                    used += run["offsets"]
-
-        # the model's thresholds lie midway between the two sides
-        sides = {side: fit.thresholds(samples, TDC_RESOLUTION, side=side) for side in TDC_SIDES}
-        levels = 0.5 * (sides["below"][0] + sides["above"][0])
-        early = 0.5 * (sides["below"][1] + sides["above"][1])
-        if np.any(np.diff(levels) <= 0):
-            raise MeasurementError("the thresholds do not ascend")
-        hysteresis = sides["below"][0] - sides["above"][0]
-        print(f"tdc_samples = {len(samples)}")
-        for side in TDC_SIDES:
-            print(f"tdc_thresholds_from_{side}_ps = {' '.join(f'{level * 1e12:.2f}' for level in sides[side][0])}")
-        print(f"tdc_hysteresis_mean_ps = {hysteresis.mean() * 1e12:.3f}")
-        print(f"tdc_hysteresis_range_ps = {hysteresis.min() * 1e12:.3f} {hysteresis.max() * 1e12:.3f}")
-        print(f"tdc_early_hysteresis_ps = {(sides['below'][1] - sides['above'][1]) * 1e12:.3f}")
-
-        # the line's own stage delay, from a run of the TDC alone
-        line, run = tdc_lsb.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
-        self.cpu["tdc"] += run["cpu_s"]
-        print(f"tdc_lsb_ps = {(levels[-1] - levels[0]) / 15 * 1e12:.3f}")
-        print(f"tdc_line_lsb_ps = {line * 1e12:.3f}")
-        step, ratio = fit.line_check(levels, line, TDC_LINE_TOLERANCE)
-        print(f"tdc_inner_lsb_ps = {step * 1e12:.3f}")
-        print(f"tdc_inner_over_line = {ratio:.4f}")
         return {"tdc_thresholds_ps": levels * 1e12, "tdc_early_ps": early * 1e12,
+                "tdc_splits_ps": found["split"][:fit.THRESHOLDS] * 1e12,
+                "tdc_early_split_ps": found["split"][tdc_stair.EARLY] * 1e12,
                 "refbuf_delay_ps": refbuf.mean() * 1e12, "retime_edge": edge,
                 "retime_delay_ps": retime * 1e12}
 

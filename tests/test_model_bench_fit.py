@@ -140,74 +140,10 @@ def tdc_samples(points):
     return [(dt, int(np.sum(TRUE_THRESHOLDS < dt)), int(dt > TRUE_EARLY)) for dt in points]
 
 
-def test_thresholds_from_a_refined_sweep():
-    samples = tdc_samples(np.arange(-90, 90, 6) * PS)
-    for _ in range(4):
-        targets = fit.refine_targets(samples, 0.8 * PS)
-        if not targets:
-            break
-        samples += tdc_samples(targets)
-    assert not fit.refine_targets(samples, 0.8 * PS)
-    levels, early = fit.thresholds(samples, 0.8 * PS)
-    assert np.allclose(levels, TRUE_THRESHOLDS, atol=0.4 * PS)
-    assert early == pytest.approx(TRUE_EARLY, abs=0.4 * PS)
-
-
-def test_thresholds_refuse_wide_brackets_and_short_sweeps():
-    with pytest.raises(MeasurementError):
-        fit.thresholds(tdc_samples(np.arange(-90, 90, 6) * PS), 0.8 * PS)
-    with pytest.raises(MeasurementError):
-        fit.thresholds(tdc_samples(np.arange(-20, 20, 0.5) * PS), 0.8 * PS)
-    with pytest.raises(MeasurementError):
-        fit.thresholds([], 0.8 * PS)
-
-
-def test_thresholds_refuse_a_code_that_falls_with_dt():
-    points = np.arange(-90, 90, 0.5) * PS
-    samples = [(dt, 16 - ones, early) for dt, ones, early in tdc_samples(points)]
-    with pytest.raises(MeasurementError):
-        fit.thresholds(samples, 0.8 * PS)
-
-
-LEAN = 2.0 * PS
-
-
-def leaning_samples(points, start):
-    """(dt, ones, early) of a TDC whose every threshold lies LEAN lower after a word at or over it,
-    swept through points in order from a first word of start ones."""
-    samples, before = [(0.0, start, int(start >= 8))], start
-    for dt in points:
-        shifted = TRUE_THRESHOLDS - LEAN * (np.arange(1, 17) <= before)
-        ones = int(np.sum(shifted < dt))
-        samples.append((dt, ones, int(dt > TRUE_EARLY)))
-        before = ones
-    return samples
-
-
-def test_thresholds_from_each_side_of_the_history():
-    up = fit.with_history(leaning_samples(np.arange(-80, 80, 0.25) * PS, 0))
-    down = fit.with_history(leaning_samples(np.arange(80, -80, -0.25) * PS, 16))
-    samples = up + down
-    below, _ = fit.thresholds(samples, 0.8 * PS, side="below")
-    above, _ = fit.thresholds(samples, 0.8 * PS, side="above")
-    assert np.allclose(below, TRUE_THRESHOLDS, atol=0.4 * PS)
-    assert np.allclose(above, TRUE_THRESHOLDS - LEAN, atol=0.4 * PS)
-    with pytest.raises(MeasurementError):
-        fit.thresholds(samples, 0.8 * PS)
-
-
 def test_with_history_carries_the_word_before():
     samples = [(0.0, 0, 0), (1.0, 3, 0), (2.0, 9, 1), (3.0, 5, 0)]
     assert fit.with_history(samples) == [(1.0, 3, 0, 0, 0), (2.0, 9, 1, 3, 0), (3.0, 5, 0, 9, 1)]
     assert fit.with_history(samples[:1]) == []
-
-
-def test_one_side_alone_does_not_reach_every_threshold():
-    up = fit.with_history(leaning_samples(np.arange(-80, 80, 0.25) * PS, 0))
-    with pytest.raises(MeasurementError):
-        fit.thresholds(up, 0.8 * PS, side="above")
-    with pytest.raises(MeasurementError):
-        fit.threshold_tests(up, side="sideways")
 
 
 # review finding U11: the thresholds' mean step against the line's stage delay
@@ -238,17 +174,6 @@ def test_line_check_refuses_missing_or_garbled_input():
     for line in (0.0, -7.1 * PS, float("nan")):
         with pytest.raises(MeasurementError):
             fit.line_check(TRUE_THRESHOLDS, line, 0.05)
-
-
-def test_deal_spreads_every_run_over_the_sweep():
-    runs = fit.deal(range(44), 16)
-    assert [len(run) for run in runs] == [15, 15, 14]
-    assert sorted(value for run in runs for value in run) == list(range(44))
-    assert all(run[0] < 3 and run[-1] > 40 for run in runs)
-    assert fit.deal(range(5), 16) == [[0, 1, 2, 3, 4]]
-    assert fit.deal([], 16) == []
-    with pytest.raises(MeasurementError):
-        fit.deal(range(5), 0)
 
 
 def divider_runs(delay, causal="rising", ratio=16, periods=(200 * PS, 250 * PS), skew=0.0):

@@ -328,15 +328,6 @@ def cycle_samples(time, vectors, vdd, reference_edges, period):
     return samples
 
 
-def deal(values, size):
-    """values dealt in turn to the fewest lists of at most size, so that each spans the whole range."""
-    values = list(values)
-    if size < 1:
-        raise MeasurementError(f"runs of {size} cycles")
-    count = -(-len(values) // size)
-    return [values[k::count] for k in range(count)]
-
-
 def line_check(levels, line_lsb, tolerance):
     """Mean step of the thresholds from the second to the last over the line's own stage delay, which
     must lie within tolerance of 1.
@@ -357,84 +348,10 @@ def line_check(levels, line_lsb, tolerance):
     return step, ratio
 
 
-def threshold_bracket(samples):
-    """(lo, hi): the highest dt that fails test and the lowest that passes it."""
-    failing = [dt for dt, passed in samples if not passed]
-    passing = [dt for dt, passed in samples if passed]
-    if not failing or not passing:
-        raise MeasurementError("the sweep does not reach both sides of a threshold")
-    return max(failing), min(passing)
-
-
 def with_history(samples):
     """(dt, ones, early, ones before, early before) of every cycle after the first, from a run's
     (dt, ones, early) samples in cycle order."""
     return [(*sample[:3], before[1], before[2]) for before, sample in zip(samples, samples[1:])]
-
-
-def threshold_tests(samples, side=None):
-    """(name, [(dt, passed)]) of every threshold and of early.
-
-    With side "below" a threshold counts only the cycles whose previous word was under it (for
-    early, previous early 0), with "above" only those whose previous word was at or over it. A
-    TDC flop near its threshold leans toward its own previous output, so each threshold has one
-    value for each side. Samples need the history of with_history when a side is given.
-    """
-    if side not in (None, "below", "above"):
-        raise MeasurementError(f"no side {side!r} of the history")
-
-    def kept(sample, level):
-        return side is None or (sample[3] >= level) == (side == "above")
-
-    def kept_early(sample):
-        return side is None or (sample[4] == 1) == (side == "above")
-
-    tests = [(f"threshold {k}", [(sample[0], sample[1] >= k) for sample in samples if kept(sample, k)])
-             for k in range(1, THRESHOLDS + 1)]
-    tests.append(("early", [(sample[0], sample[2] == 1) for sample in samples if kept_early(sample)]))
-    if side is not None:
-        tests = [(f"{name} from {side}", test) for name, test in tests]
-    return tests
-
-
-def thresholds(samples, resolution, overlap=0.5e-12, side=None):
-    """TDC thresholds and the early threshold from (dt, ones, early) samples, or from one side of
-    their history (threshold_tests).
-
-    Each threshold is the middle of its bracket, which must be narrower than resolution. A
-    bracket may overlap by up to overlap seconds, as a flop near its threshold can resolve
-    either way; a wider overlap means a code that is not monotonic in dt.
-    """
-    if not samples:
-        raise MeasurementError("no TDC samples")
-    result = []
-    for name, test in threshold_tests(samples, side):
-        if not test:
-            raise MeasurementError(f"{name}: no samples")
-        lo, hi = threshold_bracket(test)
-        if hi - lo > resolution:
-            raise MeasurementError(f"{name}: bracket {lo * 1e12:.2f} to {hi * 1e12:.2f} ps is "
-                                   f"wider than {resolution * 1e12:.2f} ps")
-        if lo - hi > overlap:
-            raise MeasurementError(f"{name}: the code is not monotonic between "
-                                   f"{hi * 1e12:.2f} and {lo * 1e12:.2f} ps")
-        result.append(0.5 * (lo + hi))
-    levels = np.array(result[:THRESHOLDS])
-    if np.any(np.diff(levels) <= 0):
-        raise MeasurementError("the thresholds do not ascend")
-    return levels, result[THRESHOLDS]
-
-
-def refine_targets(samples, resolution, side=None):
-    """dt values that halve every threshold bracket still wider than resolution."""
-    targets = set()
-    for name, test in threshold_tests(samples, side):
-        if not test:
-            raise MeasurementError(f"{name}: no samples")
-        lo, hi = threshold_bracket(test)
-        if hi - lo > resolution:
-            targets.add(round(0.5 * (lo + hi), 15))
-    return sorted(targets)
 
 
 def retime_capture(time, vectors, vdd, start, limit):
