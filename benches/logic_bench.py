@@ -130,8 +130,9 @@ def loop_cases(label, fit):
     for offset in HOLD_OFFSETS:
         name = f"hold_{label}_{offset:+d}lsb".replace("+", "p").replace("-", "m")
         target = offset * lsb
-        low = fits.codes_at(fit, target - HOLD_TOLERANCE_PS)
-        high = fits.codes_at(fit, target + HOLD_TOLERANCE_PS)
+        # the fewest ones come from every flop's threshold from below, the most from above
+        low = fits.codes_at(fit, target - HOLD_TOLERANCE_PS, "below")
+        high = fits.codes_at(fit, target + HOLD_TOLERANCE_PS, "above")
         line = f"hold {name} {ratio} {target:.4f} {centre:.4f} {low} {high}"
         cases.append(records.Case(name, "hold", line))
     for direction, word in ((1, "gained"), (-1, "lost")):

@@ -6,7 +6,7 @@ package model_params_pkg;
     localparam int STAGES = 16;
     localparam int FINE_BITS = 7;
     localparam int SUB_BITS = 4;
-    localparam int KEYS = 20;
+    localparam int KEYS = 22;
     localparam int MAX_WORDS = 40;
 
     string corner;
@@ -24,6 +24,8 @@ package model_params_pkg;
     real   refbuf_delay_ps;
     real   tdc_thresholds_ps [STAGES];
     real   tdc_early_ps;
+    real   tdc_splits_ps [STAGES];
+    real   tdc_early_split_ps;
     bit    retime_rising;
     real   retime_delay_ps;
     real   outdrv_delay_ps;
@@ -61,6 +63,8 @@ package model_params_pkg;
         if (key == "dco_fine_curvature") return 17;
         if (key == "retime_edge") return 18;
         if (key == "dco_sub_weights") return 19;
+        if (key == "tdc_splits_ps") return 20;
+        if (key == "tdc_early_split_ps") return 21;
         return -1;
     endfunction
 
@@ -85,13 +89,15 @@ package model_params_pkg;
             16: return "dco_fine_weights";
             17: return "dco_fine_curvature";
             19: return "dco_sub_weights";
+            20: return "tdc_splits_ps";
+            21: return "tdc_early_split_ps";
             default: return "retime_edge";
         endcase
     endfunction
 
     function automatic int key_width(input int index);
         if (index == 3 || index == 4) return BANDS;
-        if (index == 10) return STAGES;
+        if (index == 10 || index == 20) return STAGES;
         if (index == 16) return FINE_BITS;
         if (index == 19) return SUB_BITS;
         return 1;
@@ -169,6 +175,8 @@ package model_params_pkg;
             15: fit_fmax_hz = value;
             16: dco_fine_weights[position] = value;
             19: dco_sub_weights[position] = value;
+            20: tdc_splits_ps[position] = value;
+            21: tdc_early_split_ps = value;
             default: dco_fine_curvature = value;
         endcase
     endtask
@@ -208,6 +216,11 @@ package model_params_pkg;
                 $fatal(1, "model parameters %s: tdc_thresholds_ps are not ascending at stage %0d", params_path, stage);
         if (!(tdc_thresholds_ps[STAGES - 1] > tdc_thresholds_ps[0]))
             $fatal(1, "model parameters %s: tdc_thresholds_ps span no time", params_path);
+        for (int stage = 1; stage < STAGES; stage++)
+            if (tdc_threshold_ps(stage, 1'b0) < tdc_threshold_ps(stage - 1, 1'b0)
+                || tdc_threshold_ps(stage, 1'b1) < tdc_threshold_ps(stage - 1, 1'b1))
+                $fatal(1, "model parameters %s: tdc_splits_ps leave the thresholds of one side not ascending at stage %0d",
+                       params_path, stage);
         if (dco_start_cycles < 0.0 || divider_delay_ps < 0.0 || refbuf_delay_ps < 0.0
             || retime_delay_ps < 0.0 || outdrv_delay_ps < 0.0)
             $fatal(1, "model parameters %s: a delay or dco_start_cycles is negative", params_path);
@@ -312,6 +325,16 @@ package model_params_pkg;
         check_values();
         loaded = 1'b1;
     endtask
+
+    // a TDC flop switches at its threshold from below when its previous bit was 0 and from above when it
+    // was 1; the fit gives the middle of the two and their split
+    function automatic real tdc_threshold_ps(input int stage, input bit previous);
+        return tdc_thresholds_ps[stage] + (previous ? -0.5 : 0.5) * tdc_splits_ps[stage];
+    endfunction
+
+    function automatic real tdc_early_threshold_ps(input bit previous);
+        return tdc_early_ps + (previous ? -0.5 : 0.5) * tdc_early_split_ps;
+    endfunction
 
     // each fine bit switches in its own share of the bank's load, the sub-LSB bits their weights in fine
     // codes, and the period bends a little with the load

@@ -25,6 +25,8 @@ module tdc_model (
     real     highest_ps;
     real     view_ps;
     real     dt_ps;
+    logic [15:0] held;
+    logic    early_held;
 
     // start level just before time at, from the recorded edges
     function automatic logic level_before(input realtime at);
@@ -40,19 +42,26 @@ module tdc_model (
         return ~edge_level[edges % DEPTH];
     endfunction
 
-    // the line is readable one mean lsb beyond either end threshold
+    // the line is readable one mean lsb beyond either end threshold of either side
     initial begin
         therm = '0;
         early = 1'b0;
+        held = '0;
+        early_held = 1'b0;
         edges = 0;
         dt_ps = 0.0;
         load_model_params();
         lsb_ps = (tdc_thresholds_ps[STAGES - 1] - tdc_thresholds_ps[0]) / real'(STAGES - 1);
-        lowest_ps = tdc_thresholds_ps[0] - lsb_ps;
-        highest_ps = tdc_thresholds_ps[STAGES - 1] + lsb_ps;
+        lowest_ps = tdc_thresholds_ps[0] - 0.5 * (tdc_splits_ps[0] < 0.0 ? -tdc_splits_ps[0] : tdc_splits_ps[0])
+                    - lsb_ps;
+        highest_ps = tdc_thresholds_ps[STAGES - 1]
+                     + 0.5 * (tdc_splits_ps[STAGES - 1] < 0.0 ? -tdc_splits_ps[STAGES - 1] : tdc_splits_ps[STAGES - 1])
+                     + lsb_ps;
         view_ps = -lowest_ps;
-        if (-tdc_early_ps > view_ps)
-            view_ps = -tdc_early_ps;
+        if (-tdc_early_threshold_ps(1'b0) > view_ps)
+            view_ps = -tdc_early_threshold_ps(1'b0);
+        if (-tdc_early_threshold_ps(1'b1) > view_ps)
+            view_ps = -tdc_early_threshold_ps(1'b1);
         if (view_ps < 0.0)
             view_ps = 0.0;
     end
@@ -73,16 +82,21 @@ module tdc_model (
         logic      [15:0] taps;
         bit               found;
         int               slot;
+        logic             early_now;
 
         stop_time = $realtime;
         if ($isunknown(stop))
             model_error($sformatf("tdc: stop is unknown at %0.3f ps", stop_time));
         #(view_ps);
 
+        // each flop leans toward its own previous bit
         for (int k = 0; k < STAGES; k++)
-            taps[k] = level_before(stop_time - tdc_thresholds_ps[k]);
+            taps[k] = level_before(stop_time - tdc_threshold_ps(k, held[k]));
         therm <= taps;
-        early <= level_before(stop_time - tdc_early_ps);
+        early_now = level_before(stop_time - tdc_early_threshold_ps(early_held));
+        early <= early_now;
+        held = taps;
+        early_held = early_now;
 
         found = 1'b0;
         rise_time = 0.0;

@@ -28,6 +28,8 @@ FIT = {
     "refbuf_delay_ps": 20.0,
     "tdc_thresholds_ps": [(k - 7.5) * 8.0 for k in range(16)],
     "tdc_early_ps": 0.0,
+    "tdc_splits_ps": [0.0] * 16,
+    "tdc_early_split_ps": 0.0,
     "retime_edge": "falling",
     "retime_delay_ps": 30.0,
     "outdrv_delay_ps": 25.0,
@@ -230,3 +232,14 @@ def test_bank_cases_count_the_fine_code_below_in_its_own_weights():
         shift = -0.1 if fine % 2 else 0.0
         expected = logic_bench.G_RATIO * (FIT["dco_period_fine0_ps"][band] + 0.2 * (code + shift))
         assert periods[f"bank_tt_f{round(100 * fraction):02d}"] == pytest.approx(expected, abs=1e-5)
+
+
+def test_codes_at_take_the_side_of_each_threshold():
+    fit = dict(FIT, tdc_splits_ps=[4.0] * 16, tdc_early_split_ps=6.0)
+    # threshold 9 lies at +4 ps: +6 from below, +2 from above
+    assert fits.codes_at(fit, 5.0) == 1
+    assert fits.codes_at(fit, 5.0, "below") == 0
+    assert fits.codes_at(fit, 3.0, "above") == 1
+    assert fits.codes_at(fit, 3.0, "below") == 0
+    with pytest.raises(MeasurementError):
+        fits.codes_at(fit, 3.0, "sideways")

@@ -21,6 +21,7 @@ def fitted():
         "dco_supply_slope": -1.31, "dco_temp_slope": 6.7e-4, "dco_start_cycles": 2.4,
         "divider_delay_ps": 167.2, "refbuf_delay_ps": 24.9,
         "tdc_thresholds_ps": list(np.arange(1, 17) * 6.9 - 51.0), "tdc_early_ps": -0.6,
+        "tdc_splits_ps": list(4.2 + 0.1 * np.sin(np.arange(16))), "tdc_early_split_ps": 6.7,
         "retime_edge": "falling", "retime_delay_ps": 31.0, "outdrv_delay_ps": 28.0,
         "fit_fmin_hz": 2.2e9, "fit_fmax_hz": 10.4e9,
     }

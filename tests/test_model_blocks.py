@@ -116,3 +116,23 @@ def test_missing_plusarg_is_fatal(image):
     code, output = run(image)
     assert code != 0, output
     assert "no +model_params=PATH" in output, output
+
+
+def with_splits(tmp_path, split, early_split):
+    text = edited(PARAMS.read_text(), "tdc_splits_ps", "tdc_splits_ps " + " ".join([f"{split:g}"] * 16))
+    text = edited(text, "tdc_early_split_ps", f"tdc_early_split_ps {early_split:g}")
+    path = tmp_path / "params.txt"
+    path.write_text(text)
+    return path
+
+
+def test_tdc_leans_toward_its_previous_bit(image, tmp_path):
+    code, output = run(image, f"+model_params={with_splits(tmp_path, 4.0, 6.0)}", "+tdc_memory")
+    assert code == 0, output
+    assert passed(output), output
+
+
+@pytest.mark.parametrize("split, early_split", [(0.0, 0.0), (-4.0, -6.0), (8.0, 12.0)])
+def test_tdc_memory_check_catches_no_split_a_crossed_one_and_twice_it(image, tmp_path, split, early_split):
+    code, output = run(image, f"+model_params={with_splits(tmp_path, split, early_split)}", "+tdc_memory")
+    assert not passed(output), output

@@ -183,9 +183,21 @@ def hops_on_the_way(fit, ratio, band, relative_from, relative_to, margin=16, ste
     return hops, band
 
 
-def codes_at(fit, dt_ps):
-    """TDC code at dt: ones less 8, a full or empty line signed by the early flop."""
-    ones = sum(1 for threshold in fit["tdc_thresholds_ps"] if threshold < dt_ps)
+def tdc_thresholds(fit, side=None):
+    """Thresholds of the 16 flops and of early, from below (previous bit 0), from above (1) or their
+    midpoints (None)."""
+    if side not in (None, "below", "above"):
+        raise MeasurementError(f"no side {side!r} of a TDC threshold")
+    sign = {None: 0.0, "below": 0.5, "above": -0.5}[side]
+    flops = [middle + sign * split for middle, split in zip(fit["tdc_thresholds_ps"], fit["tdc_splits_ps"])]
+    return flops, fit["tdc_early_ps"] + sign * fit["tdc_early_split_ps"]
+
+
+def codes_at(fit, dt_ps, side=None):
+    """TDC code at dt: ones less 8, a full or empty line signed by the early flop. With side, every
+    flop switches at its threshold from that side."""
+    flops, early = tdc_thresholds(fit, side)
+    ones = sum(1 for threshold in flops if threshold < dt_ps)
     if ones in (0, STAGES):
-        return 8 if dt_ps > fit["tdc_early_ps"] else -8
+        return 8 if dt_ps > early else -8
     return ones - 8

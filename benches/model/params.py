@@ -21,6 +21,8 @@ KEYS = [
     ("refbuf_delay_ps", 1, "{:.2f}"),
     ("tdc_thresholds_ps", 16, "{:.2f}"),
     ("tdc_early_ps", 1, "{:.2f}"),
+    ("tdc_splits_ps", 16, "{:.2f}"),
+    ("tdc_early_split_ps", 1, "{:.2f}"),
     ("retime_edge", 1, None),
     ("retime_delay_ps", 1, "{:.2f}"),
     ("outdrv_delay_ps", 1, "{:.2f}"),

@@ -354,6 +354,32 @@ module tb_models;
         start = 1'b0;
     endtask
 
+    // with +tdc_memory and every split 4 ps (early 6 ps), dt = +1 ps lies between the two thresholds of
+    // flop 7 (from below +1.5, from above -2.5) and of early (+2.0 and -4.0)
+    task automatic test_tdc_memory();
+        start = 1'b0;
+        stop = 1'b0;
+        check_range = 1'b1;
+        #1000.0;
+
+        tdc_pair(-62.0);
+        tdc_pair(1.0);
+        check_bits("tdc dt = +1 ps after a word of no ones reads 7 ones", therm, 16'h007f);
+        check_bits("tdc dt = +1 ps after a word of no ones early", early, 0);
+        tdc_pair(1.0);
+        check_bits("tdc dt = +1 ps again reads 7 ones", therm, 16'h007f);
+        tdc_pair(70.0);
+        tdc_pair(1.0);
+        check_bits("tdc dt = +1 ps after a full word reads 8 ones", therm, 16'h00ff);
+        check_bits("tdc dt = +1 ps after a full word early", early, 1);
+        tdc_pair(-2.0);
+        check_bits("tdc dt = -2 ps after 8 ones reads 8 ones", therm, 16'h00ff);
+        check_bits("tdc dt = -2 ps after early early", early, 1);
+        tdc_pair(70.0);
+        tdc_pair(4.5);
+        check_bits("tdc dt = +4.5 ps after a full word reads 8 ones (flop 8 from above at +5.5 ps)", therm, 16'h00ff);
+    endtask
+
     // retime, refbuf and outdrv delays
     logic [16:0] d;
     logic        retime_clk;
@@ -436,7 +462,10 @@ module tb_models;
 
         test_dco();
         test_divider();
-        test_tdc();
+        if ($test$plusargs("tdc_memory"))
+            test_tdc_memory();
+        else
+            test_tdc();
         test_delays();
 
         $display("corner %s, %0d checks, %0d failures", corner, checks, failures);
