@@ -78,22 +78,41 @@ A TDC flop whose tap is near its threshold at the sampling edge leans toward its
 
 ## Testbench
 
-benches/tdc.sp drives ref_in from a 50 ohm source with 50 ps edges and start from a four-fin kit inverter behind 50 ohm, with 1 fF times wscale on start as on div_clk. The retiming flops are clocked by ref_clk as in the loop. It is run with `signoff sim signoff/akita.toml tdc --corner X`.
+The tdc bench is a command bench, benches/tdc_bench.py, run with `signoff sim signoff/akita.toml tdc --corner X` or by hand with `--corner X --out DIR`. It makes three kinds of run on the corner's header and cells: the TDC alone for the line's stage delay (benches/tdc_lsb.py, as in the loop bench), the staircases for both thresholds of every flop (benches/tdc_stair.py), and the full-rate retiming check (benches/tdc_retime.sp).
 
-The first run sweeps the source offset upward from -126 ps to +129 ps in 3 ps steps, one offset in each 640 ps cycle. The reference is high for 320 ps of each cycle, and the falling start edge is fixed 220 ps after the reference edge, so the line has recovered from it before the next rising start edge at every offset. In the earlier 290 ps cycles, with the start falling 140 ps after the reference, the next rising edge followed the falling one by as little as 77 ps, and the same kind of sweep in the model bench read the upper codes 16% narrow at ss_wire2. Every cycle follows a lower word, so the thresholds printed are those from below (see the TDC flops' history below). The code, the bubbles and early are read just before the next capture, and each point is printed as a sweep line. A threshold is the middle of the 3 ps step at which the code first reaches k ones. The second run uses the full 4 ns period and 700 ps or longer start pulses, with codes 16, 0 and 16. It checks that the TDC still holds each word when the retiming flops capture it, that the logic would sample the same word at the rising edge and 100 ps later, and that q still holds it 1.9 ns into the high phase.
+### Staircases
+
+Every staircase cycle is the product's: a 4 ns reference period with the reference high for 2 ns. The reference comes from a 50 ohm source with 50 ps edges through refbuf, which drives the TDC stop. start is driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF times wscale, with 20 ps source edges, and falls 900 ps after the reference edge. therm and early carry their 0.15 fF wire loads and no retiming flops, which are checked in their own run. dt is measured in every cycle at the TDC ports (ref_clk less start, both at mid-supply), and the word is read just before the next reference edge and must be a thermometer code.
+
+A flop whose tap is near its threshold leans toward its own previous bit (History of the TDC flops), and it remembers nothing else. A cycle at dt therefore tests the flop whose threshold lies near dt and presets all the others. An ascending chain of cycles tests each flop from below (bit 0 in the cycle before), a descending one from above (bit 1). Each sample is filed by the previous bit that the run itself shows.
+
+1. The coarse staircase steps the source offset by 0.6 line steps from -(9 steps + 25 ps) to 9 steps + 25 ps, upward and then downward, which brackets every threshold from both sides.
+2. Each further staircase puts one cycle in the middle of every bracket still wider than 0.04 line steps: the tests from below in ascending order, then those from above in descending order. A preset cycle at an end of the range is put in wherever the brackets leave the tested flop's previous bit in doubt.
+3. The source offset of a target dt is interpolated from the cycles so far. The port dt of one source offset also moves by up to 0.3 ps with the words before it, so each target's miss in one staircase corrects its source in the next. At most eight such staircases are run.
+
+A run holds at most 45 cycles, and a run after the first starts with a preset cycle. The runs start from an operating point with the supply up. The transient's step grows to 100 ps between edges with chgtol at 0.1 fC (the failure note on the staircase's time step). A threshold of each side is the middle of its final bracket. The bench fails on a bracket wider than 0.04 line steps, on one whose ends overlap by more than 0.5 ps (a code that is not monotonic), on thresholds of one side that do not ascend, and on a threshold from above that lies more than 0.1 LSB over its value from below (a record with its sides crossed). The thresholds of both sides are written to thresholds.txt in the run folder, one "side flop ps" line each.
+
+### Retiming
+
+benches/tdc_retime.sp is the full-rate run of the earlier deck bench: a 4 ns period and 700 ps or longer start pulses, with codes 16, 0 and 16, from a kit inverter behind 50 ohm. It checks that the TDC still holds each word when the retiming flops capture it, that the logic would sample the same word at the rising edge and 100 ps later, and that q still holds it 1.9 ns into the high phase. It starts with `uic` and a 50 ps supply ramp, since the retiming flops are included.
 
 | Figure | Meaning |
 |---|---|
-| lsb_ps | (threshold 16 less threshold 1) / 15 |
-| zero_offset_ps | threshold 8 at the pins |
-| zero_offset_input_ps | threshold 8 at ref_in and the start driver input |
-| monotonic | 1 when the code never falls along the sweep and no code has a bubble |
-| missing_codes | codes 1 to 15 that no sweep point reads |
-| early_flip_ps, early_changes | offset at which early changes, and how often it does |
-| refbuf_delay_ps | ref_in to ref_clk |
-| threshold1_ps to threshold16_ps | thresholds at the pins |
+| hysteresis_lsb | largest split (threshold from below less threshold from above) of the 16 flops and early, over lsb_ps |
+| lsb_ps | (threshold 16 less threshold 1) / 15, of the midpoints of the two sides |
+| line_lsb_ps | the line's stage delay from the run of the TDC alone |
+| threshold1_ps to threshold16_ps | thresholds from below at the ports |
+| thresholds_from_below_ps, thresholds_from_above_ps, splits_ps | every threshold of each side, and the splits (16 flops, then early) |
+| early_below_ps, early_above_ps, early_split_ps | early's thresholds and split |
+| zero_offset_ps | midpoint of threshold 8 at the ports |
+| monotonic, missing_codes | 1 and 0; the bench fails before it prints them otherwise |
+| refbuf_delay_ps | ref_in to ref_clk, from the retiming run |
 | retime_errors | words held, sampled or kept wrongly in the full-rate run (9 checks) |
 | retime_late_errors | words lost 1.9 ns into the high phase (2 checks) |
 | retime_setup_ps, retime_hold_ps | retime margins |
+| stair_cycles, stair_runs, stair_steps, stair_cpu_s, retime_cpu_s, bench_cpu_s, bench_wall_s | size and time of the runs |
 
-The kit gives no operating point for the TDC at ff, so both runs start with `uic` and a 50 ps supply ramp, and the first sweep cycle is not read. The deck exits with an error when the sweep does not reach codes 0 and 16. With the 290 ps cycles a run took about 3 CPU-minutes at each corner.
+At ss_wire2 (`python3 benches/tdc_bench.py --corner ss_wire2 --out DIR`, on the code of commit d2cbb33 less its last change to the schedule) the bench gave hysteresis_lsb = 1.336, early's split of 15.53 ps over a mean step of 11.618 ps, with the flops' splits from 9.13 to 12.01 ps. The staircases took 298 cycles in 9 runs, 80,296 time steps and 748 s of CPU, and the retiming run 23 s (0 errors, setup 1,837 ps, hold 2,055 ps). That is about six times the aim of 2 CPU-minutes a corner.
+
+The deck bench before it swept upward in 3 ps steps of 640 ps cycles and printed the thresholds from below only. Its zero_offset_input_ps, early_flip_ps and early_changes are no longer printed, its threshold figures are now those of the staircases, and its refbuf_delay_ps comes from the retiming run.
+

@@ -71,7 +71,9 @@ The divider counts rising edges of in. On the edge that ends a count, div_clk ri
 
 At every rising edge of stop, tap k of the model holds the level that start had thresholds[k] before the stop edge, as the delay line does, and early holds the level that start had tdc_early_ps before it. For one start edge at dt = t(stop rise) - t(start rise) this gives therm[k] = 1 for every threshold below dt (therm holds as many ones as thresholds below dt, from bit 0 up) and early = 1 when dt > tdc_early_ps. A start edge that comes after the stop edge is read in the same way. A line that is full or empty gives 16 or 0 ones, and a start pulse that ends inside the line's view gives the same broken thermometer code that the cell would give.
 
-therm and early change when the line's view closes, max(0, LSB - thresholds[0], -tdc_early_ps) after the stop edge, where LSB is (thresholds[15] - thresholds[0]) / 15. That is 64.5 ps in the test parameters and about 50 ps at tt, earlier than the cell's outputs (about 75 ps), and 2 ns before the retiming flops capture.
+Each TDC flop leans toward its own previous bit, as the cell's flops do (Reference buffer, TDC and retiming flops, History of the TDC flops). Tap k switches at its threshold from below, thresholds[k] + splits[k]/2, when its bit of the previous word was 0, and at its threshold from above, thresholds[k] - splits[k]/2, when it was 1. early does the same with tdc_early_ps and tdc_early_split_ps. A fit with every split 0 gives a TDC without memory.
+
+therm and early change when the line's view closes, max(0, LSB - thresholds[0] + |splits[0]|/2, -early threshold of either side) after the stop edge, where LSB is (thresholds[15] - thresholds[0]) / 15. That is 64.5 ps in the test parameters and about 50 ps at tt, earlier than the cell's outputs (about 75 ps), and 2 ns before the retiming flops capture.
 
 ## Parameter file
 
@@ -93,6 +95,8 @@ Plain text with one `key value [value ...]` line per key. `#` starts a comment, 
 | refbuf_delay_ps | 1 | ps | ref_in to ref_clk |
 | tdc_thresholds_ps | 16 | ps | ascending thresholds of dt at the TDC pins |
 | tdc_early_ps | 1 | ps | early is 1 when dt is above this |
+| tdc_splits_ps | 16 | ps | threshold from below less threshold from above, for each flop |
+| tdc_early_split_ps | 1 | ps | the same for early |
 | retime_edge | 1 word | | edge of clk on which the retiming flops capture, falling or rising |
 | retime_delay_ps | 1 | ps | capturing edge of clk to q |
 | outdrv_delay_ps | 1 | ps | in to out |
@@ -108,7 +112,7 @@ Every assertion is an $error with a message that names the model, and it increme
 |---|---|
 | refbuf | ref_in unknown after time 0 |
 | tdc | start or stop unknown, or start unknown inside the line at a stop edge |
-| tdc | while check_range is high: no start rising edge within thresholds[0] - LSB to thresholds[15] + LSB of a stop edge (a start edge too early, too late or missing) |
+| tdc | while check_range is high: no start rising edge within thresholds[0] - \|splits[0]\|/2 - LSB to thresholds[15] + \|splits[15]\|/2 + LSB of a stop edge (a start edge too early, too late or missing) |
 | retime | clk unknown, or d unknown at a capturing edge of clk |
 | dco | en unknown after time 0 |
 | dco | band or fine unknown at a half period (the period is held) |
@@ -136,7 +140,7 @@ The delays of the models are read from the file at run time, so Verilator's ZERO
 
 tests/cases/model_params_test.txt is a made-up parameter set for the tests and not the fit of any corner. Band b runs at 100 + 10·b ps at fine 0 and 25.4 ps slower at fine 127, and the TDC thresholds are 8·(k - 7) - 0.5 ps, so dt = 0 reads 8 ones.
 
-tests/model/tb_models.sv checks each model alone against known answers, with binary fine weights and no bend: the DCO period at band 10 with fine 0, 64 and 127 (200.0, 212.8 and 225.4 ps), at 0.75 V (180.0 ps) and at 125 °C (210.0 ps), its start after 3 cycles, a code change that acts within one period and the stop; the divider at N = 16, 23 and 24 with its delay and both high times; the TDC at dt = 0, ±24 ps (±3 LSB), -3 ps and at both saturated ends; the delays of retime, refbuf and outdrv; and every assertion in the table, including the TDC range assertion disarmed. tests/test_model_blocks.py runs it and also checks that a missing, repeated, unknown, garbled, empty or short key, descending thresholds, a band that is faster at fine 127, fine weights that are missing, short, not monotonic or do not add up to 127, a bend outside ±0.1, a missing or garbled retime_edge, a missing file and a missing plusarg each end the run with $fatal.
+tests/model/tb_models.sv checks each model alone against known answers, with binary fine weights and no bend: the DCO period at band 10 with fine 0, 64 and 127 (200.0, 212.8 and 225.4 ps), at 0.75 V (180.0 ps) and at 125 °C (210.0 ps), its start after 3 cycles, a code change that acts within one period and the stop; the divider at N = 16, 23 and 24 with its delay and both high times; the TDC at dt = 0, ±24 ps (±3 LSB), -3 ps and at both saturated ends, and with +tdc_memory and splits of 4 ps (early 6 ps) the code at +1, -2 and +4.5 ps after a low and a full word; the delays of retime, refbuf and outdrv; and every assertion in the table, including the TDC range assertion disarmed. tests/test_model_blocks.py runs it, checks that the memory checks fail with no split, with the splits crossed and with twice them, and checks that a missing, repeated, unknown, garbled, empty or short key, descending thresholds, a band that is faster at fine 127, fine weights that are missing, short, not monotonic or do not add up to 127, a bend outside ±0.1, a missing or garbled retime_edge, a missing file and a missing plusarg each end the run with $fatal.
 
 tests/model/tb_model_laws.sv runs the DCO and retime models alone, and tests/test_model_laws.py checks its output: the periods at band 10 and fine 0, 1, 63, 64, 86, 87, 88 and 127 for binary weights without bend (the straight line) and for weights 0.9, 2, 4, 8, 16, 32, 64.1 with q = 0.03 (217.782 ps at fine 88, and a carry from 87 to 88 steeper than the step from 86 to 87), and the retime capture on the falling edge (the word present at the falling edge, 30 ps later) and on the rising edge. It also checks that trim_bench.model_g reads the slope of this law near 5.0 GHz.
 

@@ -17,9 +17,9 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
-| tdc_thresholds_ps, tdc_early_ps | dt sweep in 640 ps cycles, runs of at most 20 cycles, each threshold from below and from above; the line alone | reference through 50 Ω with 50 ps edges into refbuf, which drives the TDC stop and the retiming clock; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early loaded by the retiming flops | see below |
-| refbuf_delay_ps | the first TDC run | as above | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
-| retime_edge, retime_delay_ps | the first TDC run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
+| tdc_thresholds_ps, tdc_early_ps, tdc_splits_ps, tdc_early_split_ps | staircases of 4 ns cycles, each threshold from below and from above (tdc_stair); the line alone | reference from a source with 50 ps edges into refbuf, which drives the TDC stop; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early with their wire loads | see below |
+| refbuf_delay_ps | the retime run | reference through 50 Ω into refbuf; therm and early loaded by the retiming flops | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
+| retime_edge, retime_delay_ps | the retime run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
 
 The band nearest 5.0 GHz is the one whose period at fine 64, linear between fine 0 and 127, is nearest 200 ps. The time step is at most 4 ps and at most a fiftieth of the period, as in the dco bench. The settling time of 2 ns was chosen from a 12 ns run at tt (band 8, fine 64), in which the period read from 2 ns after the enable is within 0.03% of the period read later, while a window starting at 1 ns reads 0.1% long.
@@ -62,13 +62,11 @@ The DCO has a supply of its own (vdd_dco) in the analog top, so its pushing is m
 
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
-The TDC sweep sets one start-to-reference offset per 640 ps cycle and measures dt = t(ref_clk) - t(start) at the TDC ports in every cycle. The reference is high for 320 ps of each cycle and the start source falls 220 ps after the reference source edge, well after the TDC flops have sampled (a falling edge that enters the line before the capture clears the first taps and reads as a lower code). The line has then recovered by the next rising start edge at every offset of the sweep, and every word has settled long before the retime capture. The word is read from therm and early just before the next reference edge and must be a thermometer code.
-
-A TDC flop near its threshold leans toward its own previous output (Reference buffer, TDC and retiming flops: History of the TDC flops), so every threshold is measured twice: from below, in cycles that follow a word under it, and from above, in cycles that follow a word at or over it. The coarse pass steps the source offset by 6 ps from -126 to +132 ps, once upward from a first cycle at the lowest offset and once downward from a first cycle at the highest. The offsets are dealt in turn to runs of at most 20 cycles, so each run spans the whole sweep. Every later pass puts one cycle in the middle of each bracket that is still wider than 0.8 ps, on each side, with the source offset interpolated from the dt reached so far, because the start driver's delay moves by a few tenths of a ps over the sweep. A sample counts for threshold k from below when the word before it had fewer than k ones, and from above otherwise (for early, by the early bit before it). Each side's threshold is the middle of its final bracket, so it is known to ±0.4 ps, and the model's threshold is the mean of the two sides.
+The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1) in cycles of 4 ns with the reference high for 2 ns, each side to within 0.04 line steps. The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
 
 The fit is checked against the line's own stage delay, from the same deck of the TDC alone that the loop bench uses for its TDC step (a single start edge, the reference held low, tap 0 to tap 14). The mean step of the thresholds from the second to the last (tdc_inner_lsb_ps) must lie within 5% of it, and the bench fails otherwise. The first bin is left out because it reads 1.4 to 1.7 line steps wide at every corner. tdc_lsb_ps, the mean step over all 15 bins, is what the transfer's amplitude is scaled by.
 
-The retiming flops are judged on every run of the coarse pass. Every q crossing after the first cycle is paired with the last ref_clk crossing before it, of either direction. All of them must follow crossings of one direction, within 80 ps, and that direction is retime_edge. The latency is also read from the words. The logic reads q at each rising ref_clk crossing, and the latency is the only shift L, from 0 to 3 cycles, for which the word read in cycle n + L is the TDC word of cycle n in every cycle of the run, and every coarse run must give the same L. A capture on the falling edge must give 1 cycle and one on the rising edge 2, and the bench fails otherwise. The retime model captures on the edge that the file names, so the model's logic sees the same latency.
+The retiming flops are judged on one run of their own (Bench.tdc_run): a warm-up cycle and 12 cycles of 640 ps whose source offsets lie in the middle of codes 2, 10, 4, 13, 6, 15, 1, 11, 8, 14, 3 and 9 of the staircases' midpoints, so that the word changes every cycle and every word settles before the capture. The reference is high for 320 ps of each cycle and the start source falls 220 ps after the reference source edge, and therm and early are loaded by the retiming flops. Every q crossing after the first cycle is paired with the last ref_clk crossing before it, of either direction. All of them must follow crossings of one direction, within 80 ps, and that direction is retime_edge. The latency is also read from the words. The logic reads q at each rising ref_clk crossing, and the latency is the only shift L, from 0 to 3 cycles, for which the word read in cycle n + L is the TDC word of cycle n in every settled cycle of the run. A capture on the falling edge must give 1 cycle and one on the rising edge 2, and the bench fails otherwise. The retime model captures on the edge that the file names, so the model's logic sees the same latency.
 
 ## Parameter file
 
@@ -106,7 +104,7 @@ The divider edge is every N-th output edge delayed by the divider's fixed delay,
 | trim_g, kp, ki | trimmed g and the gains in use |
 | dco_band_5ghz, dco_f64_ghz, dco_lsb_mhz, tdc_lsb_ps | checks of the fit against the dco and tdc benches |
 | tdc_line_lsb_ps, tdc_inner_lsb_ps, tdc_inner_over_line | the line's stage delay, the fitted mean step from threshold 2 to 16, and their ratio (within 5%) |
-| tdc_thresholds_from_below_ps, tdc_thresholds_from_above_ps, tdc_hysteresis_mean_ps, tdc_hysteresis_range_ps, tdc_early_hysteresis_ps | the thresholds of each side of the history and their difference |
+| tdc_thresholds_from_below_ps, tdc_thresholds_from_above_ps, tdc_hysteresis_mean_ps, tdc_hysteresis_range_ps, tdc_early_hysteresis_ps, tdc_hysteresis_lsb, tdc_stair_cycles | the thresholds of each side of the history, their difference, the largest difference over the mean step, and the staircases' cycles |
 | dco_fine_weights, dco_fine_curvature | the fitted fine law |
 | dco_fine_5ghz, dco_fine_slope_ps, dco_fine_mean_slope_ps | the fitted law's code nearest 5.0 GHz at the band nearest it, its slope over 4 codes either side and its mean slope |
 | retime_latency_cycles | reference cycles from a TDC word to the rising edge at which the logic reads it, with the capturing edge printed beside it |
@@ -174,6 +172,21 @@ The model bench was run whole at tt and ss_wire2 on commit 3101077 with the run-
 | tdc_cpu_s, block_cpu_s, model_cpu_s | 516, 727, 29 | 503, 720, 29 | |
 
 The TDC part now takes about 500 CPU-seconds at every corner, against about 125 s for the 320 ps sweep, because its cycles are twice as long and every threshold is measured from both sides. The block fit as a whole went from about 350 to about 720 CPU-seconds a corner, in the model bench and in the agree bench alike.
+
+### TDC fit from the staircases
+
+The TDC part now calls the tdc bench's staircases (benches/tdc_stair.py), so the thresholds that the model is fitted with are those of the tdc bench at the same corner. The table compares them with the earlier fit of the TDC part (640 ps cycles, 2 ps steps, brackets of 0.8 ps, the retiming flops on therm and ref_clk). The earlier figures are from the TDC part alone on commit 92bed08 (Bench.measure_tdc called by itself with the header and cells that `--corner` builds), the new ones from `python3 benches/tdc_bench.py --corner ss_wire2 --out DIR` on the code of commit d2cbb33 less its last change to the schedule (which drops a preset cycle that repeated the one before it), whose staircases are those of the model bench. Both ran with other helpers' runs on the machine.
+
+| ss_wire2 | Earlier fit (ps) | Staircases (ps) |
+|---|---|---|
+| thresholds from below | -67.55 -54.79 -44.28 -31.64 -21.31 -8.11 2.21 14.99 25.49 38.24 48.76 61.49 71.24 83.99 94.49 107.24 | -66.65 -53.76 -43.91 -30.71 -20.69 -7.42 3.29 15.80 26.05 39.48 49.40 62.23 72.52 85.68 95.44 108.68 |
+| thresholds from above | -77.30 -66.80 -54.04 -43.53 -31.64 -20.53 -8.12 2.98 15.75 26.24 38.24 49.50 61.49 71.99 84.74 95.24 | -76.20 -65.35 -53.11 -42.19 -30.29 -19.43 -6.62 4.59 16.68 27.76 39.95 50.87 63.14 73.88 86.32 97.00 |
+| split of the flops, mean and range | 11.02, 9.75 to 12.42 | 10.53, 9.13 to 12.01 |
+| early from below, from above, split | not printed, 15.62 split | 8.91, -6.62, 15.53 |
+| mean step (16 thresholds) | 11.578 | 11.618 |
+| cycles, CPU of the TDC's runs | 781 s | 298 cycles in 9 runs, 748 s, no run made again |
+
+The staircases read every threshold 0.4 to 1.7 ps higher from below and 0.9 to 1.9 ps higher from above than the earlier fit. The shift is nearly common to all thresholds, so the splits and the mean step agree within 0.5 ps and 0.04 ps, but it is larger than the brackets of either fit. The decks differ in the cycle length (4 ns against 640 ps), in the retiming flops, which the staircases leave off therm and ref_clk, and in the time step, and which of them moves the thresholds was not traced. The splits alternate between about 9.4 ps at odd thresholds and 11.6 ps at even ones, the line's rising and falling taps.
 
 ### With the sub-LSB bank
 
