@@ -175,7 +175,7 @@ The TDC part now takes about 500 CPU-seconds at every corner, against about 125 
 
 ### TDC fit from the staircases
 
-The TDC part now calls the tdc bench's staircases (benches/tdc_stair.py), so the thresholds that the model is fitted with are those of the tdc bench at the same corner. The table compares them with the earlier fit of the TDC part (640 ps cycles, 2 ps steps, brackets of 0.8 ps, the retiming flops on therm and ref_clk). The earlier figures are from the TDC part alone on commit 92bed08 (Bench.measure_tdc called by itself with the header and cells that `--corner` builds), the new ones from `python3 benches/tdc_bench.py --corner ss_wire2 --out DIR` on the code of commit d2cbb33 less its last change to the schedule (which drops a preset cycle that repeated the one before it), whose staircases are those of the model bench. Both ran with other helpers' runs on the machine.
+The TDC part now calls the tdc bench's staircases (benches/tdc_stair.py), so the thresholds that the model is fitted with are those of the tdc bench at the same corner. The table compares them with the earlier fit of the TDC part (640 ps cycles, 2 ps steps, brackets of 0.8 ps, the retiming flops on therm and ref_clk). The earlier figures are from the TDC part alone on commit 92bed08 (the tt run in a worktree of that commit) (Bench.measure_tdc called by itself with the header and cells that `--corner` builds), the new ones from `python3 benches/tdc_bench.py --corner C --out DIR` on the code of commit d2cbb33 less its last change to the schedule (which drops a preset cycle that repeated the one before it), whose staircases are those of the model bench. Both ran with other helpers' runs on the machine.
 
 | ss_wire2 | Earlier fit (ps) | Staircases (ps) |
 |---|---|---|
@@ -186,7 +186,16 @@ The TDC part now calls the tdc bench's staircases (benches/tdc_stair.py), so the
 | mean step (16 thresholds) | 11.578 | 11.618 |
 | cycles, CPU of the TDC's runs | 781 s | 298 cycles in 9 runs, 748 s, no run made again |
 
-The staircases read every threshold 0.4 to 1.7 ps higher from below and 0.9 to 1.9 ps higher from above than the earlier fit. The shift is nearly common to all thresholds, so the splits and the mean step agree within 0.5 ps and 0.04 ps, but it is larger than the brackets of either fit. The decks differ in the cycle length (4 ns against 640 ps), in the retiming flops, which the staircases leave off therm and ref_clk, and in the time step, and which of them moves the thresholds was not traced. The splits alternate between about 9.4 ps at odd thresholds and 11.6 ps at even ones, the line's rising and falling taps.
+| tt | Earlier fit (ps) | Staircases (ps) |
+|---|---|---|
+| thresholds from below | -39.26 -31.01 -25.77 -17.57 -11.68 -3.99 2.03 9.57 15.57 23.80 29.80 37.30 43.32 50.81 56.81 64.31 | -38.29 -30.67 -24.61 -17.06 -11.04 -3.10 2.70 10.33 16.48 24.06 30.06 37.74 43.59 51.36 57.17 65.03 |
+| thresholds from above | -42.26 -36.26 -28.76 -22.09 -15.32 -8.83 -1.73 5.05 12.57 18.57 26.06 32.04 39.56 45.56 53.06 59.81 | -41.78 -35.43 -28.15 -21.87 -14.62 -8.48 -0.79 5.78 12.71 19.22 26.31 32.91 40.00 46.57 53.66 60.41 |
+| split of the flops, mean and range | 4.19, 2.99 to 5.26 | 4.21, 3.50 to 5.38 |
+| early from below, from above, split | not printed, 6.71 split | 2.70, -3.95, 6.65 |
+| mean step (16 thresholds) | 6.855 (midpoints of the committed fit) | 6.850 |
+| cycles, CPU of the TDC's runs | 751 s | 310 cycles in 9 runs, 1,165 s, five runs made again at 10 ps |
+
+At tt every run but the first fine one stopped at 100 ps steps and was made again at 10 ps, which is why the tt staircases cost 1.6 times those of ss_wire2. The staircases read every threshold 0.4 to 1.7 ps higher from below and 0.9 to 1.9 ps higher from above than the earlier fit at ss_wire2, and 0.3 to 1.2 ps and 0.1 to 1.0 ps at tt. The shift is nearly common to all thresholds, so the splits and the mean step agree within 0.5 ps and 0.04 ps at ss_wire2 (0.02 ps in the mean split at tt), but it is larger than the brackets of either fit. The decks differ in the cycle length (4 ns against 640 ps), in the retiming flops, which the staircases leave off therm and ref_clk, and in the time step, and which of them moves the thresholds was not traced. The splits alternate between about 9.4 ps at odd thresholds and 11.6 ps at even ones, the line's rising and falling taps.
 
 ### With the sub-LSB bank
 
