@@ -1,11 +1,8 @@
 """Both thresholds of every TDC flop and of early, from staircases at the product's timing.
 
-A TDC flop leans toward its own previous bit, so each threshold has a value from below (its bit
-was 0 in the cycle before) and one from above (it was 1). A cycle at dt tests the flop whose
-threshold lies near dt and at the same time presets every other flop, so an ascending chain of
-cycles tests each flop from below and a descending one from above. A coarse staircase each way
-brackets every threshold, and each further run halves every bracket still too wide. Every
-sample is filed by the previous bit that the run itself shows, never by the plan.
+A flop remembers its own previous bit only, so a cycle at dt tests the flop whose threshold lies
+near dt and presets all the others: an ascending chain tests each flop from below, a descending
+one from above. Every sample is filed by the previous bit that the run shows, not by the plan.
 """
 
 import math

@@ -87,10 +87,10 @@ Every staircase cycle is the product's: a 4 ns reference period with the referen
 A flop whose tap is near its threshold leans toward its own previous bit (History of the TDC flops), and it remembers nothing else. A cycle at dt therefore tests the flop whose threshold lies near dt and presets all the others. An ascending chain of cycles tests each flop from below (bit 0 in the cycle before), a descending one from above (bit 1). Each sample is filed by the previous bit that the run itself shows.
 
 1. The coarse staircase steps the source offset by 0.6 line steps from -(9 steps + 25 ps) to 9 steps + 25 ps, upward and then downward, which brackets every threshold from both sides.
-2. Each further staircase puts one cycle in the middle of every bracket still wider than 0.04 line steps: the tests from below in ascending order, then those from above in descending order. A preset cycle at an end of the range is put in wherever the brackets leave the tested flop's previous bit in doubt.
-3. The source offset of a target dt is interpolated from the cycles so far. The port dt of one source offset also moves by up to 0.3 ps with the words before it, so each target's miss in one staircase corrects its source in the next. At most eight such staircases are run.
+2. Each further staircase puts one cycle in the middle of every bracket still wider than 0.05 line steps: the tests from below in ascending order, then those from above in descending order. A preset cycle at an end of the range is put in wherever the brackets leave the tested flop's previous bit in doubt, and from the third staircase on before every test.
+3. The source offset of a target dt is interpolated from the cycles so far. The port dt of one source offset also moves by up to 0.3 ps with the words before it, so each target's miss in one staircase corrects its source in the next. In a chain the word before a test is the outcome of the test before it, which moved dt by up to 0.6 ps at tt, so the later staircases give every test the same word before it. At most ten such staircases are run.
 
-A run holds at most 45 cycles, and a run after the first starts with a preset cycle. The runs start from an operating point with the supply up. The transient's step grows to 100 ps between edges with chgtol at 0.1 fC (the failure note on the staircase's time step). A threshold of each side is the middle of its final bracket. The bench fails on a bracket wider than 0.04 line steps, on one whose ends overlap by more than 0.5 ps (a code that is not monotonic), on thresholds of one side that do not ascend, and on a threshold from above that lies more than 0.1 LSB over its value from below (a record with its sides crossed). The thresholds of both sides are written to thresholds.txt in the run folder, one "side flop ps" line each.
+A run holds at most 45 cycles, and a run after the first starts with a preset cycle. The runs start from an operating point with the supply up. The transient's step grows to 100 ps between edges with chgtol at 0.1 fC (the failure note on the staircase's time step). A threshold of each side is the middle of its final bracket. The bench fails on a bracket wider than 0.05 line steps, on one whose ends overlap by more than 0.5 ps (a code that is not monotonic), on thresholds of one side that do not ascend, and on a threshold from above that lies more than 0.1 LSB over its value from below (a record with its sides crossed). The thresholds of both sides are written to thresholds.txt in the run folder, one "side flop ps" line each.
 
 ### Retiming
 

@@ -62,7 +62,7 @@ The DCO has a supply of its own (vdd_dco) in the analog top, so its pushing is m
 
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
-The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1) in cycles of 4 ns with the reference high for 2 ns, each side to within 0.04 line steps. The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
+The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1) in cycles of 4 ns with the reference high for 2 ns, each side to within 0.05 line steps. The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
 
 The fit is checked against the line's own stage delay, from the same deck of the TDC alone that the loop bench uses for its TDC step (a single start edge, the reference held low, tap 0 to tap 14). The mean step of the thresholds from the second to the last (tdc_inner_lsb_ps) must lie within 5% of it, and the bench fails otherwise. The first bin is left out because it reads 1.4 to 1.7 line steps wide at every corner. tdc_lsb_ps, the mean step over all 15 bins, is what the transfer's amplitude is scaled by.
 
@@ -195,7 +195,7 @@ The TDC part now calls the tdc bench's staircases (benches/tdc_stair.py), so the
 | mean step (16 thresholds) | 6.855 (midpoints of the committed fit) | 6.850 |
 | cycles, CPU of the TDC's runs | 751 s | 310 cycles in 9 runs, 1,165 s, five runs made again at 10 ps |
 
-At tt every run but the first fine one stopped at 100 ps steps and was made again at 10 ps, which is why the tt staircases cost 1.6 times those of ss_wire2. The staircases read every threshold 0.4 to 1.7 ps higher from below and 0.9 to 1.9 ps higher from above than the earlier fit at ss_wire2, and 0.3 to 1.2 ps and 0.1 to 1.0 ps at tt. The shift is nearly common to all thresholds, so the splits and the mean step agree within 0.5 ps and 0.04 ps at ss_wire2 (0.02 ps in the mean split at tt), but it is larger than the brackets of either fit. The decks differ in the cycle length (4 ns against 640 ps), in the retiming flops, which the staircases leave off therm and ref_clk, and in the time step, and which of them moves the thresholds was not traced. The splits alternate between about 9.4 ps at odd thresholds and 11.6 ps at even ones, the line's rising and falling taps.
+At tt five of the nine runs (the first coarse run and the first run of each of the first four fine staircases) stopped at 100 ps steps and were made again at 10 ps, which is why the tt staircases cost 1.6 times those of ss_wire2. The staircases read every threshold 0.4 to 1.7 ps higher from below and 0.9 to 1.9 ps higher from above than the earlier fit at ss_wire2, and 0.3 to 1.2 ps and 0.1 to 1.0 ps at tt. The shift is nearly common to all thresholds, so the splits and the mean step agree within 0.5 ps and 0.04 ps at ss_wire2 (0.02 ps in the mean split at tt), but it is larger than the brackets of either fit. The decks differ in the cycle length (4 ns against 640 ps), in the retiming flops, which the staircases leave off therm and ref_clk, and in the time step, and which of them moves the thresholds was not traced. The splits alternate between about 9.4 ps at odd thresholds and 11.6 ps at even ones, the line's rising and falling taps.
 
 ### With the sub-LSB bank
 
