@@ -112,7 +112,7 @@ benches/tdc_retime.sp is the full-rate run of the earlier deck bench: a 4 ns per
 | retime_setup_ps, retime_hold_ps | retime margins |
 | stair_cycles, stair_runs, stair_steps, stair_cpu_s, retime_cpu_s, bench_cpu_s, bench_wall_s | size and time of the runs |
 
-At ss_wire2 (`python3 benches/tdc_bench.py --corner ss_wire2 --out DIR`, on the code of commit d2cbb33 less its last change to the schedule) the bench gave hysteresis_lsb = 1.336, early's split of 15.53 ps over a mean step of 11.618 ps, with the flops' splits from 9.13 to 12.01 ps. The staircases took 298 cycles in 9 runs, 80,296 time steps and 748 s of CPU, and the retiming run 23 s (0 errors, setup 1,837 ps, hold 2,055 ps). At tt the bench gave hysteresis_lsb = 0.971, early's split of 6.65 ps over 6.850 ps, with the flops' splits from 3.50 to 5.38 ps, in 310 cycles and 1,165 s of CPU, because five of its nine runs stopped at 100 ps steps and were made again at 10 ps (the failure note on the staircase's time step); the whole bench took 1,199 s of CPU and 1,265 s of wall time. That is six to ten times the aim of 2 CPU-minutes a corner. The bench was not run at ss or ff.
+At ss_wire2 (`python3 benches/tdc_bench.py --corner ss_wire2 --out DIR`, on the code of commit d2cbb33 less its last change to the schedule) the bench gave hysteresis_lsb = 1.336, early's split of 15.53 ps over a mean step of 11.618 ps, with the flops' splits from 9.13 to 12.01 ps. The staircases took 298 cycles in 9 runs, 80,296 time steps and 748 s of CPU, and the retiming run 23 s (0 errors, setup 1,837 ps, hold 2,055 ps). At tt the bench gave hysteresis_lsb = 0.971, early's split of 6.65 ps over 6.850 ps, with the flops' splits from 3.50 to 5.38 ps, in 310 cycles and 1,165 s of CPU, because five of its nine runs stopped at 100 ps steps and were made again at 10 ps (the failure note on the staircase's time step); the whole bench took 1,199 s of CPU and 1,265 s of wall time. At ff it gave hysteresis_lsb = 0.890, early's split of 4.59 ps over 5.159 ps, with the flops' splits from 2.14 to 3.41 ps, in 324 cycles and 1,490 s of CPU, every one of its ten runs made again at 10 ps (1,525 s of CPU and 1,528 s of wall time for the bench). That is six to twelve times the aim of 2 CPU-minutes a corner. The bench was not run at ss.
 
 The deck bench before it swept upward in 3 ps steps of 640 ps cycles and printed the thresholds from below only. It took 310 s of CPU at tt (`signoff sim signoff/akita.toml tdc --corner tt` in a worktree of commit 92bed08, run once on a shared machine), and the model bench's TDC part 751 s at tt and 781 s at ss_wire2 (Model bench, TDC fit from the staircases). Its zero_offset_input_ps, early_flip_ps and early_changes are no longer printed, its threshold figures are now those of the staircases, and its refbuf_delay_ps comes from the retiming run.
 
