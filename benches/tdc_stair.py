@@ -67,12 +67,12 @@ def deck(header, netlist, levels, reference_edges, start_edges, stop, wrdata, ma
 Vsup vdd 0 {{vdd}}
 Vss vss 0 0
 
-* the sources drive the gates directly: behind 50 ohm the gate nodes' time constants are tens of fs,
-* and steps of tens of ps ring on them until the run stops with "timestep too small"
-Vref ref_in 0 pwl({decks.pwl_clock(reference_edges, REF_HIGH, "vdd")})
+Vref ref_source 0 pwl({decks.pwl_clock(reference_edges, REF_HIGH, "vdd")})
+Rref ref_source ref_in 50
 xrefbuf ref_in ref_clk vdd vss refbuf
 
-Vstart start_a 0 pwl({decks.pwl_clock(start_edges, start_high, "vdd", edge=decks.CODE_EDGE)})
+Vstart start_source 0 pwl({decks.pwl_clock(start_edges, start_high, "vdd", edge=decks.CODE_EDGE)})
+Rstart start_source start_a 50
 xstart_a start_a start_b vdd vss swallow_inv2
 xstart_b start_b start vdd vss swallow_inv4
 Cstart start vss {{1f*wscale}}

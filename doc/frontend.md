@@ -88,9 +88,9 @@ The tdc bench is a command bench, benches/tdc_bench.py, run with `signoff sim si
 
 ### Staircases
 
-Every staircase cycle is the product's: a 4 ns reference period with the reference high for 2 ns. The reference comes from a 50 ohm source with 50 ps edges through refbuf, which drives the TDC stop. start is driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF times wscale, with 20 ps source edges, and falls 900 ps after the reference edge. therm and early carry their 0.15 fF wire loads and no retiming flops, which are checked in their own run. dt is measured in every cycle at the TDC ports (ref_clk less start, both at mid-supply), and the word is read just before the next reference edge and must be a thermometer code.
+Every staircase cycle is the product's: a 4 ns reference period with the reference high for 2 ns. The reference comes from a 50 ohm source with 50 ps edges through refbuf, which drives the TDC stop. start is driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF times wscale, from a 50 ohm source with 20 ps edges, and falls 900 ps after the reference edge. therm and early carry their 0.15 fF wire loads and no retiming flops, which are checked in their own run. dt is measured in every cycle at the TDC ports (ref_clk less start, both at mid-supply), and the word is read just before the next reference edge and must be a thermometer code.
 
-A flop whose tap is near its threshold leans toward its own previous bit (History of the TDC flops), and it remembers nothing else. A cycle at dt therefore tests the flop whose threshold lies near dt and presets all the others. An ascending chain of cycles tests each flop from below (bit 0 in the cycle before), a descending one from above (bit 1). Each sample is filed by the previous bit that the run itself shows.
+A flop whose tap is near its threshold can lean toward its own previous bit (History of the TDC flops), and it remembers nothing else. A cycle at dt therefore tests the flop whose threshold lies near dt and presets all the others. An ascending chain of cycles tests each flop from below (bit 0 in the cycle before), a descending one from above (bit 1). Each sample is filed by the previous bit that the run itself shows.
 
 1. The coarse staircase steps the source offset by 0.6 line steps from -(9 steps + 25 ps) to 9 steps + 25 ps, upward and then downward, which brackets every threshold from both sides.
 2. Each further staircase puts one cycle in the middle of every bracket still wider than 0.05 line steps: the tests from below in ascending order, then those from above in descending order. A preset cycle at an end of the range is put in wherever the brackets leave the tested flop's previous bit in doubt, and from the third staircase on before every test.

@@ -7,3 +7,5 @@ Two causes were found. ngspice's default chgtol of 10 fC is more charge than any
 At ff the TDC has no operating point (failure note on the TDC's operating point), and a supply ramped with `uic` stopped the run 17 ps in. The staircases therefore start with `uic` and the supply already up. At ff that start stopped at the first reference edge until reltol was tightened to 3e-4, and a coarse run at ff still stopped 52 ns in, so a run that stops with "timestep too small" is made once more at a 10 ps maximum step. With that start and reltol, the tdc bench at tt made five of its nine staircase runs again at 10 ps (1,165 s of CPU), at ff all ten (1,490 s), and at ss_wire2 none (748 s). This stays open: the staircases cost six to twelve times the aim of 2 CPU-minutes a corner. The runs that showed all this were single decks of benches/tdc_stair.py at tt and ff, run by hand.
 
 The same deck at 2 ps, with a long run of 4 ns cycles, also stopped with "timestep too small" 20.2 ns in (as the model bench's TDC runs of 33 cycles had at 21 ns).
+
+Driving the gates directly broke the benches' rule that clocks and data come through a real source impedance, so both sources were put back behind 50 ohm. With the retry at 10 ps the runs then finish at every corner where they were tried. At tt and ff, where the 100 ps runs on directly driven gates had already fallen back to 10 ps, the 50 ohm deck made every run at 10 ps with no retry and gave the same thresholds within 0.03 ps and the same CPU (tt 1,205 s against 1,230 s, ff 1,393 s against 1,357 s, hysteresis_lsb 0.0283 against 0.0208 and 0.0087 against 0.0102). These were `python3 benches/tdc_bench.py --corner X --out DIR` runs on the flop of commit 151cd41, the 50 ohm deck with its maximum step set to 10 ps in a scratch copy.
