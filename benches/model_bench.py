@@ -317,7 +317,8 @@ class Bench:
         # the line's own stage delay, from a run of the TDC alone, sizes the staircases
         line, run = tdc_lsb.tdc_step(self.header, self.netlist, self.vdd, self.folder / "tdc_line")
         self.cpu["tdc"] = self.cpu.get("tdc", 0.0) + run["cpu_s"]
-        runner = tdc_stair.Runner(self.header, self.netlist, self.folder / "tdc_stair", self.vdd)
+        runner = tdc_stair.Runner(self.header, self.netlist, self.folder / "tdc_stair", self.vdd,
+                                  tdc_stair.FIT)
         stair = tdc_stair.Staircase(runner, line)
         try:
             found = stair.measure()

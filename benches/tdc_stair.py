@@ -5,6 +5,7 @@ near dt and presets all the others: an ascending chain tests each flop from belo
 one from above. Every sample is filed by the previous bit that the run shows, not by the plan.
 """
 
+import collections
 import math
 import os
 import pathlib
@@ -16,9 +17,14 @@ from measure.errors import MeasurementError
 from measure.wrdata import read_wrdata
 from model import decks, fit
 
-PERIOD = 4e-9
-REF_HIGH = 2e-9
-START_FALL = 900e-12
+Timing = collections.namedtuple("Timing", "period ref_high start_fall")
+# the product's cycle, for the split that the tdc bench judges
+PRODUCT = Timing(4e-9, 2e-9, 900e-12)
+# the model's fit needs the thresholds alone, and a flop without memory reads the same at 1.2 ns
+# cycles as at 4 ns, in about half the steps at tt and ff. The start pulse still outlasts the
+# sampling at ss_wire2 (about 100 ps after the stop edge, from up to 130 ps behind it), and the
+# line has recovered from its falling edge 500 ps before the earliest next rising one
+FIT = Timing(1.2e-9, 600e-12, 350e-12)
 FIRST = 300e-12
 SIDES = ("below", "above")
 FLOPS = fit.THRESHOLDS + 1
@@ -52,7 +58,7 @@ RUN_CYCLES = 45
 CROSSED_LSB = 0.1
 
 
-def deck(header, netlist, levels, reference_edges, start_edges, stop, wrdata, max_step=MAX_STEP):
+def deck(header, netlist, levels, reference_edges, start_edges, stop, wrdata, max_step=MAX_STEP, timing=PRODUCT):
     """refbuf into the TDC stop, start through the divider's last two inverters, with uic and the
     supply up from the start, since the TDC has no operating point at ff and a ramped supply
     stops the run with "timestep too small" 17 ps in. The retime flops are left out: they are checked in their own run.
@@ -60,14 +66,14 @@ def deck(header, netlist, levels, reference_edges, start_edges, stop, wrdata, ma
     therm = " ".join(f"therm{k}" for k in range(fit.THRESHOLDS))
     vectors = ["ref_clk", "start"] + [f"therm{k}" for k in range(fit.THRESHOLDS)] + ["early"]
     probes = " ".join(f"v({name})" for name in vectors)
-    start_high = [START_FALL + reference - start for reference, start in zip(reference_edges, start_edges)]
-    return f"""tdc staircase, {len(reference_edges)} cycles of {PERIOD * 1e9:g} ns
+    start_high = [timing.start_fall + reference - start for reference, start in zip(reference_edges, start_edges)]
+    return f"""tdc staircase, {len(reference_edges)} cycles of {timing.period * 1e9:g} ns
 {decks.includes(header, netlist, levels)}
 
 Vsup vdd 0 {{vdd}}
 Vss vss 0 0
 
-Vref ref_source 0 pwl({decks.pwl_clock(reference_edges, REF_HIGH, "vdd")})
+Vref ref_source 0 pwl({decks.pwl_clock(reference_edges, timing.ref_high, "vdd")})
 Rref ref_source ref_in 50
 xrefbuf ref_in ref_clk vdd vss refbuf
 
@@ -101,7 +107,8 @@ wrdata {wrdata} {probes}
 class Runner:
     """ngspice runs of the staircase decks in one folder, with their CPU time."""
 
-    def __init__(self, header, netlist, folder, vdd):
+    def __init__(self, header, netlist, folder, vdd, timing=PRODUCT):
+        self.timing = timing
         self.header = pathlib.Path(header).resolve()
         self.netlist = pathlib.Path(netlist).resolve()
         self.folder = pathlib.Path(folder).resolve()
@@ -115,14 +122,15 @@ class Runner:
         reference source edge by offsets[n]."""
         self.folder.mkdir(parents=True, exist_ok=True)
         spice.write_spiceinit(self.folder)
-        reference = [FIRST + n * PERIOD for n in range(len(offsets))]
+        period = self.timing.period
+        reference = [FIRST + n * period for n in range(len(offsets))]
         start = [edge - offset for edge, offset in zip(reference, offsets)]
-        stop = reference[-1] + PERIOD + 20e-12
+        stop = reference[-1] + period + 20e-12
         before = os.times()
         try:
             for max_step in (MAX_STEP, RETRY_STEP):
                 text = deck(self.header, self.netlist, spice.spice_levels(), reference, start, stop,
-                            f"{name}.txt", max_step)
+                            f"{name}.txt", max_step, self.timing)
                 try:
                     done = spice.run_ngspice(text, self.folder, name, stop)
                     break
@@ -138,7 +146,7 @@ class Runner:
         self.steps += done["steps"]
         waves = read_wrdata(self.folder / f"{name}.txt")
         vectors = {key[2:-1]: waves[key] for key in waves.names}
-        return fit.cycle_samples(waves.time, vectors, self.vdd, reference, PERIOD)
+        return fit.cycle_samples(waves.time, vectors, self.vdd, reference, period)
 
 
 def run(runner, name, offsets):

@@ -17,7 +17,7 @@ Each block run is a deck of its own, written by the script into a folder under $
 | dco_start_cycles | the nominal supply run | as above | time from en crossing mid-supply to the first rising edge of div that swings from below 10% to above 90% of the supply, in settled periods |
 | outdrv_delay_ps | the nominal supply run | clk from the DCO's buffer, lane load | mean of the rising and falling delays from clk to clk_out over the window |
 | divider_delay_ps | divider (presc45 and swallow) at N = 16 with 200 ps and 170 ps inputs | square source through 50 Ω and a kit inverter sized like the DCO's div buffer; div_clk loaded by the TDC's first two line stages and an arbiter flop | see below |
-| tdc_thresholds_ps, tdc_early_ps, tdc_splits_ps, tdc_early_split_ps | staircases of 4 ns cycles, each threshold from below and from above (tdc_stair); the line alone | reference from a source with 50 ps edges into refbuf, which drives the TDC stop; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early with their wire loads | see below |
+| tdc_thresholds_ps, tdc_early_ps, tdc_splits_ps, tdc_early_split_ps | staircases of 1.2 ns cycles, each threshold from below and from above (tdc_stair); the line alone | reference from a 50 ohm source with 50 ps edges into refbuf, which drives the TDC stop; start driven as div_clk is, through swallow_inv2 and swallow_inv4 with 1 fF × wscale; therm and early with their wire loads | see below |
 | refbuf_delay_ps | the retime run | reference through 50 Ω into refbuf; therm and early loaded by the retiming flops | mean delay from the ref_in pin crossing mid-supply to the rising ref_clk crossing |
 | retime_edge, retime_delay_ps | the retime run | as above | the direction of the ref_clk crossing that precedes every q crossing, and the mean delay from it |
 | fit_fmin_hz, fit_fmax_hz | the band runs | | 1/T at band 31 fine 127 and band 0 fine 0 |
@@ -62,7 +62,7 @@ The DCO has a supply and a return of its own (vdd_dco and vss_dco) in the analog
 
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
-The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1) in cycles of 4 ns with the reference high for 2 ns, each side to within 0.05 line steps. The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
+The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1), each side to within 0.05 line steps. The fit takes cycles of 1.2 ns with the reference high for 600 ps and the start source falling 350 ps after the reference source, where the tdc bench takes the product's 4 ns, because the fit needs the thresholds alone and the short cycles need about half the time steps at tt and ff. At ss_wire2 the two agreed within 0.38 ps on every threshold (at most two thirds of a bracket, 0.03 ps on average) with hysteresis_lsb 0.0249 against 0.0240, and the fit's staircases took 649 s of CPU against 788 s (the staircases alone, run outside CI on the working tree of 9886e7e with the flop of commit 151cd41). The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
 
 The fit is checked against the line's own stage delay, from the same deck of the TDC alone that the loop bench uses for its TDC step (a single start edge, the reference held low, tap 0 to tap 14). The mean step of the thresholds from the second to the last (tdc_inner_lsb_ps) must lie within 5% of it, and the bench fails otherwise. The first bin is left out because it reads 1.4 to 1.7 line steps wide at every corner. tdc_lsb_ps, the mean step over all 15 bins, is what the transfer's amplitude is scaled by.
 
