@@ -8,4 +8,4 @@ At ff the TDC has no operating point (failure note on the TDC's operating point)
 
 The same deck at 2 ps, with a long run of 4 ns cycles, also stopped with "timestep too small" 20.2 ns in (as the model bench's TDC runs of 33 cycles had at 21 ns).
 
-Driving the gates directly broke the benches' rule that clocks and data come through a real source impedance, so both sources were put back behind 50 ohm. With the retry at 10 ps the runs then finish at every corner where they were tried. At tt and ff, where the 100 ps runs on directly driven gates had already fallen back to 10 ps, the 50 ohm deck made every run at 10 ps with no retry and gave the same thresholds within 0.03 ps and the same CPU (tt 1,205 s against 1,230 s, ff 1,393 s against 1,357 s, hysteresis_lsb 0.0283 against 0.0208 and 0.0087 against 0.0102). These were `python3 benches/tdc_bench.py --corner X --out DIR` runs on the flop of commit 151cd41, the 50 ohm deck with its maximum step set to 10 ps in a scratch copy.
+Driving the gates directly broke the benches' rule that clocks and data come through a real source impedance, so both sources were put back behind 50 ohm. With the retry at 10 ps the runs then finished at every corner. At ss and ss_wire2 the 50 ohm deck at 100 ps needed no retry (hysteresis_lsb 0.0081 and 0.0249, 657 s and 691 s of staircase CPU, `python3 benches/tdc_bench.py --corner X --out DIR` on commit 67a84ee). At tt and ff, where the 100 ps runs on directly driven gates had already fallen back to 10 ps, the 50 ohm deck made every run at 10 ps with no retry and gave the same thresholds within 0.03 ps and the same CPU (tt 1,205 s against 1,230 s, ff 1,393 s against 1,357 s, hysteresis_lsb 0.0283 against 0.0208 and 0.0087 against 0.0102). These were `python3 benches/tdc_bench.py --corner X --out DIR` runs on the flop of commit 151cd41, the 50 ohm deck with its maximum step set to 10 ps in a scratch copy.
