@@ -206,24 +206,24 @@ After the sub-LSB bank, the stress rows, the duty statistics and the DCO's own s
      - The transistor loop at tt (loop bench of 0ed682a, last 256 of 280 cycles) wanders in lock by 2.54 ps rms with -24.7 dBc at its first bin and codes -2 to 0, against 0.39 ps and -47.6 dBc in the model at the same gains and fraction. Every TDC flop leans toward its previous bit, so each threshold splits by 3.0 to 5.3 ps at tt and about one LSB at ss_wire2, and the half-code error parks the loop on such a threshold, while the model's TDC carried the midpoint. With every threshold of the model's TDC split by 4.2 ps the largest spur rises to about -30 dBc and the time error to 1.53 ps; at ss_wire2 a split of 11 ps gives -21.6 to -22.3 dBc and 3.7 to 3.8 ps, and a transistor record there read -21.3 dBc and 4.06 ps.
      - critical
      - A TDC flop with no memory of the previous word, at most 0.1 LSB of split at every corner (row tdc_hysteresis), and a model TDC that carries both fitted thresholds of every flop and of early, so spur_any, the jitter's deterministic term and the agreement include what remains.
-     - The tdc bench's split from both sides at 4 ns cycles (tdc.hysteresis_lsb) with its short tests; transistor records of 256 locked cycles at tt and ss_wire2 against the model at the same gains and fraction (largest spur within 3 dB, time error within 25%).
+     - Row tdc_hysteresis: the tdc bench's staircases read every threshold of the 16 flops and early from both sides at 4 ns cycles (tests/test_tdc_stair.py: a known split read back, a record with a threshold missing, sides swapped). The flop's cause and cure were found with the single-flop bench, benches/tdc_flop.py (failure note on the TDC flops' memory). The redesigned flop gave 0.021, 0.0081, 0.010 and 0.025 LSB at tt, ss, ff and ss_wire2 in runs outside CI. Transistor records of 256 locked cycles at tt and ss_wire2 against the model at the same gains and fraction are on the loop page.
    * - W2
      - The model's spur record of 2048 cycles (122 kHz bins) through a flat-top window, with its mean and linear drift taken out, reads a tone at 100 to 150 kHz from 10 dB low to 5 dB high, so a -32 dBc tone at 120 kHz can read -42 dBc and pass. The limit cycle of the TDC's dead zone sat at 0.12 to 0.37 MHz.
      - high
      - At least 16,384 settled cycles at each fraction, the mean alone taken out, and a run whose fitted drift passes a stated bound fails.
-     - Short tests of the spur measurement: tones of -35 dBc at 120 and 300 kHz on a drift, each read within 1 dB, and a drift over the bound that fails.
+     - tests/test_measure_spur.py: tones of -35 dBc at 120 and 300 kHz on a drift, each read within 1 dB, and a drift over the bound of 25 ps that fails in either sign. The model bench records 16,384 settled cycles at each of its eight fractions.
    * - W3
      - The DCO has its own supply but shares vss with refbuf, the TDC, the retime flops, the divider and the output driver, and its plate dividers and code drivers return there too. Ground bounce pushes the ring as supply ripple does (9.3 MHz per mV at tt), and every deck had an ideal common vss.
      - medium
      - A vss_dco port to which the ring, its banks, the plate dividers and the code drivers return, fed from its own source in every deck, and its pushing measured.
-     - The model bench prints the pushing of vss_dco at every corner and the ground ripple that keeps its spur under -40 dBc; the datasheet states both ripples.
+     - The model bench prints dco_ground_pushing_mhz_per_mv and ground_ripple_for_40dbc_mv at every corner (-9.34 MHz per mV and 0.535 mV at tt), with tests/test_model_bench_pushing.py; tests/test_dco_return.py holds every deck to a source of its own on vss_dco. The datasheet states both ripples.
    * - W4
      - The keep-or-recentre decision of the PI filter used the target with its proportional term. A code of -2 or +1 gives 3.1 units at tt and 3.9 at ss_wire2, while a recentre can leave the target 0.75 unit from the window's edge, so one code moves fine and the opposite one moves it back, each move landing on the fine bank's weight errors (about 1.5 ps of phase).
      - medium
      - Fine moves on the integrator alone.
-     - A logic bench case at the ss_wire2 fit's gains with codes alternating -2 and +1 at every integrator offset in the window, which counts no fine move.
+     - The logic bench's swing case at the ss_wire2 fit (gains of its own trim, Kp 421 and Ki 408 codes), with codes -2 and +1 in turn while the integrator creeps through the window: no fine move. The same case gave 435 moves on the earlier filter, and tests/faults/logic_fine_on_target.patch brings that decision back into a copy for tests/test_logic_bench_script.py.
    * - W5
      - The whole CI run took 5,365 s on 8 cores in the run of df851e3, bound by CPU (agree benches 15,760 s, loop benches 6,755 s), and the TDC part of each block fit (862 to 920 s of CPU a corner) ran in both the model and the agree bench at every corner. The fractional mode adds about 4,000 s of CPU.
      - medium
-     - Both thresholds of every flop from one short staircase run in place of the halving passes, and the whole run at 75 minutes or less before the fractional mode.
-     - CI prints the CPU of the sign-off runs beside the wall time.
+     - Both thresholds of every flop from staircases, shared by the tdc bench and the block fits, and the whole run at 75 minutes or less before the fractional mode.
+     - CI prints the CPU of the sign-off runs beside the wall time. The model and agree benches fit both thresholds from staircases of 1.2 ns cycles (649 to 663 s of CPU a corner against 751 to 920 s), which is still far above the aim of 2 CPU-minutes (pending row tdc-staircase-cpu).
