@@ -273,3 +273,18 @@ The model of before settles at band 8 and fine code 72 (the target at 72.84), on
 On transistors the largest spur is 6.7 dB above the model's in the same 256-cycle measurement, and the time error is 2.3 times the model's (10.5 ps peak to peak against 4.4 ps). The two records share the fast part of the limit cycle. On transistors fine sits at 72 and drops to 71 for one cycle every 5 to 7 cycles, and the time error ramps by about 1 ps a cycle and steps back at each drop, which gives a tone near 42 MHz (-32.9 dBc at 42.97 MHz on transistors and -35.4 dBc at 41.02 MHz in the model, read from the same spectrum). The transistor record adds a slow wander that the model lacks. Its TDC codes stay at 0 for runs of 6 to over 100 cycles with groups of four or five codes of -1 between them, and its spectrum lies at -29 to -34 dBc from 0.98 to 6.8 MHz, where the model's lies at -50 to -70 dBc. The largest transistor bin (2.93 MHz, the third bin) is therefore the window's reading of that wander rather than a resolved tone, and 256 cycles cannot say at what rate it repeats. Both are far above the -40 dBc of spur_any, as the model bench found for the logic before the bank. The lowest bins of the two spectra were read by hand with spur_spectrum of benches/measure/spur.py from the same records, and are not printed by the script.
 
 After the revision the transistor loop reads -24.7 dBc at the first bin (0.98 MHz) and 2.537 ps rms with codes -2 to 0, against -47.6 dBc and 0.390 ps in the model at the same fraction and gains, so on transistors the revision did not remove the low-offset wander: the model and the transistors now differ by 23 dB there, and the cause is not traced (the figures come from `python3 benches/loop_spur.py /work/runs/spur_after --label after --model-fit tests/cases/model_fit_tt.txt --model-out /tmp/loop_spur_after`, the transistor run of 0ed682a).
+
+### After the TDC flop's redesign
+
+Two further runs of the same bench were made outside CI, one thread each, on a merge of the redesigned TDC flop of commit de79192 (its slave buffer taken from mb, the present flop of commit 151cd41 takes it from kb with the same split), the filter that moves fine on the integrator alone (commit d37d10c) and the DCO's own return (commit 97dbf60). Each ran 280 cycles:
+
+    python3 benches/loop_bench.py --corner ss_wire2 --out /work/runs/rec_ss_wire2 --cycles 280
+
+The models of the comparison are fits of the present tree at the same corner with both thresholds of every flop (`python3 benches/model_bench.py --corner ss_wire2 --out DIR --fit-only` on commit 9886e7e), given to `benches/loop_spur.py` with `--model-fit`.
+
+| Run | Judged cycles | Kp, Ki codes | Mean target (fraction) | Judged codes | Largest spur (dBc) | at (MHz) | Time error (ps rms) | Model at the same gains and fraction: spur (dBc), time error (ps rms) |
+|---|---|---|---|---|---|---|---|---|
+| ss_wire2, last 256 of 282 edges | 256 | 448, 434 | 49.0674 (0.067) | -2 to +0 | -22.1 | 0.98 | 2.380 | -43.2, 0.563 |
+| ss_wire2, last 160 of 282 edges | 160 | 448, 434 | 49.0342 (0.034) | -1 to +0 | -43.8 | 31.25 | 0.502 | -42.8, 0.561 |
+
+The ss_wire2 run locked (reference spur -79.1 dBc, 1.767 mW) in 310,624 closed-loop steps and 7,438 s of CPU. Its first 96 judged cycles are not yet the loop in lock. After the preset the code stays at -1, with a few cycles of -2, for about 115 cycles, while the integrator walks the phase back across the threshold between codes -1 and 0 under the half-code error, and only then does the code toggle between 0 and -1. That approach fills the first bin of the 256-cycle record (0.98 MHz) and doubles its rms. Over the last 160 cycles, which are all toggling, the transistor loop and the model agree within 1.0 dB on the largest spur and within 11% on the time error. The record with the earlier flop at ss_wire2 (commit 45c505c, -21.3 dBc and 4.06 ps rms over its last 256 cycles) had no settled part of this kind. A record of 256 settled cycles needs about 380 cycles, and was not run.
