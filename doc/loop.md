@@ -287,4 +287,4 @@ The models of the comparison are fits of the present tree at the same corner wit
 | ss_wire2, last 256 of 282 edges | 256 | 448, 434 | 49.0674 (0.067) | -2 to +0 | -22.1 | 0.98 | 2.380 | -43.2, 0.563 |
 | ss_wire2, last 160 of 282 edges | 160 | 448, 434 | 49.0342 (0.034) | -1 to +0 | -43.8 | 31.25 | 0.502 | -42.8, 0.561 |
 
-The ss_wire2 run locked (reference spur -79.1 dBc, 1.767 mW) in 310,624 closed-loop steps and 7,438 s of CPU. Its first 96 judged cycles are not yet the loop in lock. After the preset the code stays at -1, with a few cycles of -2, for about 115 cycles, while the integrator walks the phase back across the threshold between codes -1 and 0 under the half-code error, and only then does the code toggle between 0 and -1. That approach fills the first bin of the 256-cycle record (0.98 MHz) and doubles its rms. Over the last 160 cycles, which are all toggling, the transistor loop and the model agree within 1.0 dB on the largest spur and within 11% on the time error. The record with the earlier flop at ss_wire2 (commit 45c505c, -21.3 dBc and 4.06 ps rms over its last 256 cycles) had no settled part of this kind. A record of 256 settled cycles needs about 380 cycles, and was not run.
+The ss_wire2 run locked (reference spur -79.1 dBc, 1.767 mW) in 310,624 closed-loop steps and 7,438 s of CPU. Its first 96 judged cycles are not yet the loop in lock. After the preset the code stays at -1, with a few cycles of -2, for about 115 cycles, while the integrator walks the phase back across the threshold between codes -1 and 0 under the half-code error, and only then does the code toggle between 0 and -1. That approach fills the first bin of the 256-cycle record (0.98 MHz) and doubles its rms. Over the last 160 cycles, which are all toggling, the transistor loop and the model agree within 1.0 dB on the largest spur and within 11% on the time error. The record with the earlier flop at ss_wire2 (commit 45c505c) gave -21.3 dBc and 4.06 ps rms over its last 256 cycles; its codes were not read again here, so how much of it was the same approach is not known. A record of 256 settled cycles needs about 380 cycles, and was not run.
