@@ -279,12 +279,15 @@ After the revision the transistor loop reads -24.7 dBc at the first bin (0.98 MH
 Two further runs of the same bench were made outside CI, one thread each, on a merge of the redesigned TDC flop of commit de79192 (its slave buffer taken from mb, the present flop of commit 151cd41 takes it from kb with the same split), the filter that moves fine on the integrator alone (commit d37d10c) and the DCO's own return (commit 97dbf60). Each ran 280 cycles:
 
     python3 benches/loop_bench.py --corner ss_wire2 --out /work/runs/rec_ss_wire2 --cycles 280
+    python3 benches/loop_bench.py --corner tt --out /work/runs/rec_tt --cycles 280
 
-The models of the comparison are fits of the present tree at the same corner with both thresholds of every flop (`python3 benches/model_bench.py --corner ss_wire2 --out DIR --fit-only` on commit 9886e7e), given to `benches/loop_spur.py` with `--model-fit`.
+The models of the comparison are fits of the present tree at the same corner with both thresholds of every flop (`python3 benches/model_bench.py --corner ss_wire2 --out DIR --fit-only` and the whole bench at tt, on commit 9886e7e), given to `benches/loop_spur.py` with `--model-fit`, and with `--cycles 160` for the shorter records.
 
 | Run | Judged cycles | Kp, Ki codes | Mean target (fraction) | Judged codes | Largest spur (dBc) | at (MHz) | Time error (ps rms) | Model at the same gains and fraction: spur (dBc), time error (ps rms) |
 |---|---|---|---|---|---|---|---|---|
 | ss_wire2, last 256 of 282 edges | 256 | 448, 434 | 49.0674 (0.067) | -2 to +0 | -22.1 | 0.98 | 2.380 | -43.2, 0.563 |
 | ss_wire2, last 160 of 282 edges | 160 | 448, 434 | 49.0342 (0.034) | -1 to +0 | -43.8 | 31.25 | 0.502 | -42.8, 0.561 |
+| tt, last 256 of 282 edges | 256 | 322, 312 | 57.0044 (0.004) | -2 to +0 | -26.2 | 0.98 | 1.419 | -45.5, 0.438 |
+| tt, last 160 of 282 edges | 160 | 322, 312 | 56.9750 (0.975) | -1 to +0 | -43.5 | 17.19 | 0.484 | -48.8, 0.389 |
 
-The ss_wire2 run locked (reference spur -79.1 dBc, 1.767 mW) in 310,624 closed-loop steps and 7,438 s of CPU. Its first 96 judged cycles are not yet the loop in lock. After the preset the code stays at -1, with a few cycles of -2, for about 115 cycles, while the integrator walks the phase back across the threshold between codes -1 and 0 under the half-code error, and only then does the code toggle between 0 and -1. That approach fills the first bin of the 256-cycle record (0.98 MHz) and doubles its rms. Over the last 160 cycles, which are all toggling, the transistor loop and the model agree within 1.0 dB on the largest spur and within 11% on the time error. The record with the earlier flop at ss_wire2 (commit 45c505c) gave -21.3 dBc and 4.06 ps rms over its last 256 cycles; its codes were not read again here, so how much of it was the same approach is not known. A record of 256 settled cycles needs about 380 cycles, and was not run.
+The ss_wire2 run locked (reference spur -79.1 dBc, 1.767 mW) in 310,624 closed-loop steps and 7,438 s of CPU. Its first 96 judged cycles are not yet the loop in lock. After the preset the code stays at -1, with a few cycles of -2, for about 115 cycles, while the integrator walks the phase back across the threshold between codes -1 and 0 under the half-code error, and only then does the code toggle between 0 and -1. That approach fills the first bin of the 256-cycle record (0.98 MHz) and doubles its rms. Over the last 160 cycles, which are all toggling, the transistor loop and the model agree within 1.0 dB on the largest spur and within 11% on the time error. The record with the earlier flop at ss_wire2 (commit 45c505c) gave -21.3 dBc and 4.06 ps rms over its last 256 cycles; its codes were not read again here, so how much of it was the same approach is not known. The tt run locked (reference spur -78.8 dBc, 2.348 mW) in 343,124 closed-loop steps and 8,741 s of CPU, and shows the same approach, about 115 cycles at code -1 before the toggling starts. Over its last 160 cycles the transistor loop reads 5.3 dB above the model's largest spur and 24% above its time error, so the spur misses the 3 dB aimed at. The model's settled fraction there came to 0.895 against the run's 0.975, because the script's three corrections of the load fraction did not reach it, so the two are not at the same fraction and the difference was not traced further. A record of 256 settled cycles at each corner needs about 380 cycles, and was not run.
