@@ -21,9 +21,9 @@ The logic goes through the kit's stock OpenROAD flow by one script (flow/), and 
 Results
 -------
 
-### Run of commit df851e3
+### Run of commit a2b0653
 
-The whole `.ci/run` of commit df851e3 on a clean clone (empty HOME, shared/ beside it, 8 cores, nothing else running) ended SIGNOFF OPEN, exit code 0, in 5,365 s. Its spec check took 4,789 s and passed 32 of its 38 items; the six that failed are in the pending list: divider_stress, missed at tt (0.8146 V) and ff (0.8699 V), and the five rows of the fractional mode, not built. Every other row was met at every corner, among them the flow's rows (no violation, setup slack 0.1197 ns, hold slack 0.0207 ns), the logic's power, agree_phase_step (5.37 to 11.36%), spur_any, dco_stress, the duty rows, lock and the jitter. The slow and cold configuration gave SIGNOFF PASS beside it.
+The whole `.ci/run` of commit a2b0653 on a clean clone (empty HOME, shared/ beside it, 8 cores, with two closed-loop transistor runs of the loop page outside CI on two further threads the whole time) ended SIGNOFF FAIL, exit code 1, in 5,353 s. Its spec check took 4,883 s and passed 32 of its 39 items. Six of the seven that failed are in the pending list: divider_stress, missed at tt (0.8146 V) and ff (0.8699 V), and the five rows of the fractional mode, not built. The seventh is tdc_hysteresis, whose tdc bench at ff was stopped by its 35-minute time-out with 10 of its 11 staircase runs made; the bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2 in the same run, and it now has 70 minutes (commit after a2b0653). Every other row was met at every corner, among them agree_phase_step (4.27 to 12.93%), agree_frequency_step (2.29 to 5.77%), spur_any from the 16,384-cycle record (-50.32 dBc at worst, at ff), the jitter (0.81 to 1.56 ps) and the flow's rows. The faults were all caught, and the slow and cold configuration gave SIGNOFF PASS beside it.
 
 The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 
@@ -40,28 +40,29 @@ The transistor figures are from the schematic: the leaf cells' xschem netlists w
 | prescaler_div4_power (stretch) | ≤ 0.6 | 0.7377 (unmet) | 0.7451 (unmet) | 0.734 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
-| reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
-| power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
-| logic_power | ≤ 4 mW | 0.826 |  |  |  | 3.174 |  | layout of the logic |
-| spur_any | ≤ -40 dBc | -50.35 | -51.41 | -50.31 | -44.93 | 4.93 | 4.93 | model |
+| reference_spur | ≤ -35 dBc | -63.96 | -78.44 | -71.64 | -64.2 | 28.96 | 29.2 | schematic |
+| power | ≤ 28 mW | 2.348 |  |  |  | 25.65 |  | schematic |
+| logic_power | ≤ 4 mW | 0.83 |  |  |  | 3.17 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -59.53 | -60.43 | -50.32 | -52.89 | 10.32 | 12.89 | model |
 | duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
 | duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
 | dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
 | divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
-| lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
-| bandwidth_low | ≥ 8 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.06 | 1.451 | model |
-| bandwidth_high | ≤ 12 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.512 | 2.549 | model |
-| peaking | ≤ 1.5 dB | 0.757 | 0.682 | 0.758 | 0.792 | 0.708 | 0.708 | model |
-| jitter | ≤ 5 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 3.402 | 3.402 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 2.402 | 2.402 | model |
-| agree_phase_step | ≤ 20 % | 11.36 | 5.37 | 9.03 | 11.17 | 8.64 | 8.83 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 5.18 | 5.93 | 3.41 | 11.12 | 8.88 | 8.88 | model and schematic |
+| tdc_hysteresis | ≤ 0.1 LSB | not measured | not measured | not measured | not measured |  |  | schematic |
+| lock_time | ≤ 5 us | 3.602 | 3.834 | 3.738 | 3.622 | 1.166 | 1.378 | model |
+| bandwidth_low | ≥ 8 MHz | 9.42 | 9.498 | 10.15 | 9.2 | 1.2 | 1.2 | model |
+| bandwidth_high | ≤ 12 MHz | 9.42 | 9.498 | 10.15 | 9.2 | 1.848 | 2.8 | model |
+| peaking | ≤ 1.5 dB | 0.72 | 0.772 | 0.719 | 0.778 | 0.722 | 0.722 | model |
+| jitter | ≤ 5 ps | 1.04 | 1.381 | 0.8086 | 1.563 | 3.437 | 3.437 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.04 | 1.381 | 0.8086 | 1.563 | 2.437 | 2.437 | model |
+| agree_phase_step | ≤ 20 % | 4.27 | 10.33 | 6.87 | 12.93 | 7.07 | 7.07 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 2.47 | 5.77 | 2.29 | 4.76 | 14.23 | 15.24 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
+| logic_cases | ≥ 6 | 429 |  |  |  | 423 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.1197 |  |  |  | 0.1197 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1207 |  |  |  | 0.1207 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0188 |  |  |  | 0.0188 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -76,7 +77,7 @@ The power row is the analog supply of the closed loop on transistors at tt, the 
 
 The table below was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --run ...` from the values of the same run.
 
-Figures of the whole .ci/run of commit df851e3. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
+Figures of the whole .ci/run of commit a2b0653. A margin is the distance inside the limit; * marks a margin at ss_wire2 under half the margin at ss.
 
 | Row | Limit | ss | Margin at ss | ss_wire2 | Margin at ss_wire2 | |
 |---|---|---|---|---|---|---|
@@ -90,40 +91,40 @@ Figures of the whole .ci/run of commit df851e3. A margin is the distance inside 
 | divide_ratio | at most 0 | 0 | 0 | 0 | 0 |  |
 | prescaler_div4_power (stretch) | at most 0.6 | 0.7451 | -0.1451 | 0.758 | -0.158 |  |
 | lock | at least 1 | 1 | 0 | 1 | 0 |  |
-| reference_spur | at most -35 dBc | -61.66 | 26.66 | -58.42 | 23.42 |  |
-| spur_any | at most -40 dBc | -51.41 | 11.41 | -44.93 | 4.93 | * |
+| reference_spur | at most -35 dBc | -78.44 | 43.44 | -64.2 | 29.2 |  |
+| spur_any | at most -40 dBc | -60.43 | 20.43 | -52.89 | 12.89 |  |
 | duty_low | at least 45 % | 47.07 | 2.074 | 47.09 | 2.086 |  |
 | duty_high | at most 55 % | 50.89 | 4.108 | 50.94 | 4.065 |  |
 | dco_stress | at most 0.81 V | 0.7061 | 0.1039 | 0.7059 | 0.1041 |  |
 | divider_stress | at most 0.81 V | 0.7659 | 0.0441 | 0.7332 | 0.0768 |  |
-| lock_time | at most 5 us | 3.81 | 1.19 | 3.618 | 1.382 |  |
-| bandwidth_low | at least 8 MHz | 10.49 | 2.488 | 9.451 | 1.451 |  |
-| bandwidth_high | at most 12 MHz | 10.49 | 1.512 | 9.451 | 2.549 |  |
-| peaking | at most 1.5 dB | 0.682 | 0.818 | 0.792 | 0.708 |  |
-| jitter | at most 5 ps | 1.404 | 3.596 | 1.598 | 3.402 |  |
-| jitter_stretch (stretch) | at most 4 ps | 1.404 | 2.596 | 1.598 | 2.402 |  |
-| agree_phase_step | at most 20 % | 5.37 | 14.63 | 11.17 | 8.83 |  |
-| agree_frequency_step | at most 20 % | 5.93 | 14.07 | 11.12 | 8.88 |  |
+| lock_time | at most 5 us | 3.834 | 1.166 | 3.622 | 1.378 |  |
+| bandwidth_low | at least 8 MHz | 9.498 | 1.498 | 9.2 | 1.2 |  |
+| bandwidth_high | at most 12 MHz | 9.498 | 2.502 | 9.2 | 2.8 |  |
+| peaking | at most 1.5 dB | 0.772 | 0.728 | 0.778 | 0.722 |  |
+| jitter | at most 5 ps | 1.381 | 3.619 | 1.563 | 3.437 |  |
+| jitter_stretch (stretch) | at most 4 ps | 1.381 | 2.619 | 1.563 | 2.437 |  |
+| agree_phase_step | at most 20 % | 10.33 | 9.67 | 12.93 | 7.07 |  |
+| agree_frequency_step | at most 20 % | 5.77 | 14.23 | 4.76 | 15.24 |  |
 
 Not measured at both corners: lock_typical, power, logic_power, logic_failures, logic_cases, logic_unknown_outputs, flow_violations, flow_setup_slack, flow_hold_slack, bringup_failures, bringup_cases, dtc_range, frac_lock_typical, frac_lock_time, frac_spur, frac_jitter.
 
 ### Time
 
-Times of the whole `.ci/run` of commit df851e3 on 8 cores with nothing else running, read from the benches' own printouts (bench_wall_s, bench_cpu_s and the model bench's parts) and the times of the run folders.
+Times of the whole `.ci/run` of commit a2b0653 on 8 cores, with two loop bench runs of 280 cycles outside CI on two more threads throughout, read from the benches' own printouts (bench_wall_s, bench_cpu_s and the model bench's parts), the times of the run folders and the CPU line that .ci/run prints. CPU times under that load read high: the TDC fit's staircases at tt took 663 s of CPU alone and 951 to 1,241 s in the model and agree benches of this run.
 
 | Step | Wall time (s) | Notes |
 |---|---|---|
-| make all and the short tests | about 180 | 995 tests in 155 s |
-| spec check | 4,789 | the agree benches started about 39 minutes in, after the loop, flow, model and duty benches, and the one at ff ended the check |
-| loop, each corner | 1,838 to 2,882 | 1,467 to 2,065 s of CPU |
-| model, each corner | not printed as a whole | block fit 1,137 to 1,214 s of CPU on two threads, model run 67 to 122 s, noise budget 105 to 202 s |
-| agree, each corner | 1,909 to 2,471 | 3,505 to 4,581 s of CPU |
-| duty, each corner | 505 to 850 | 24 seeds at 1 ps steps, 444 to 512 s of CPU |
-| flow | 1,566 | 2,139 s of CPU; the setup repair after CTS is short again (failure note on the bank's setup path) |
-| faults | 398 | all five caught; the flow's CTS check 194 to 200 s on the clean and the patched tree, the divider's ratio check 31 to 32 s |
-| whole .ci/run | 5,365 | 89 minutes, SIGNOFF OPEN, exit code 0; the slow and cold configuration gave SIGNOFF PASS beside it in 559 s |
+| make all and the short tests | about 200 | 1,078 tests in 160 s |
+| spec check | 4,883 | the agree benches started about 45 minutes in, after their model benches |
+| loop, each corner | 1,621 to 2,242 | 1,148 to 1,669 s of CPU |
+| model, each corner | about 1,320 to 1,740 | block fit 1,213 to 1,599 s of CPU (the TDC's staircases 883 to 1,231 s), model run 53 to 57 s, spur record 70 to 78 s, noise budget 91 to 99 s |
+| agree, each corner | 1,466 to 2,126 | 2,675 to 3,791 s of CPU |
+| tdc, each corner | 1,102 to 1,403 at tt, ss and ss_wire2 | 663 to 740 s of CPU; stopped at 35 minutes at ff |
+| duty, each corner | 522 to 555 | 404 to 426 s of CPU |
+| faults | 290 | all five caught |
+| whole .ci/run | 5,353 | 89 minutes, SIGNOFF FAIL on the tdc bench's time-out at ff, exit code 1; 33,930 s of CPU in the sign-off runs and 34,818 s in all, as .ci/run printed them |
 
-The faults took 398 s against 1,745 s in the run of 5e2b5be, because the flow's CTS check no longer runs a long setup repair and the divider's fault moved onto its own short bench. The spec check did not shorten (4,789 s against 5,028): it is bound by the CPU of its benches, of which the largest are the agree benches (15,760 s of CPU over the four corners) and the loop benches (6,755 s). The run is 9 minutes over the 80 aimed at, and the time is not won back.
+The sign-off runs' 33,930 s of CPU on 8 cores are 71 minutes, so the 75 minutes aimed at needs the runs packed with no idle core and the records outside CI stopped. The run was not repeated on an unloaded machine.
 
 Since commit c971f2f `make test` runs the short tests side by side, one pytest-xdist worker a core (`TEST_JOBS` sets another count). On this machine, shared with other jobs at a load of 5 to 8 on its 8 cores, `python3 -m pytest -q -p no:xdist tests` took 537 s for 607 tests at commit ea97233, and `python3 -m pytest -q -n 2 --dist worksteal tests` took 229 s for 623 tests at commit a0107b0. One worker a core was not timed here.
 

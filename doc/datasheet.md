@@ -116,28 +116,29 @@ Every row of the specification is in the table, at each corner at which it appli
 | prescaler_div4_power (stretch) | ≤ 0.6 | 0.7377 (unmet) | 0.7451 (unmet) | 0.734 (unmet) | 0.758 (unmet) | -0.158 | -0.158 | schematic |
 | lock_typical | ≥ 1 | 1 |  |  |  | 0 |  | schematic |
 | lock | ≥ 1 | 1 | 1 | 1 | 1 | 0 | 0 | schematic |
-| reference_spur | ≤ -35 dBc | -59.3 | -61.66 | -80.49 | -58.42 | 23.42 | 23.42 | schematic |
-| power | ≤ 28 mW | 2.347 |  |  |  | 25.65 |  | schematic |
-| logic_power | ≤ 4 mW | 0.826 |  |  |  | 3.174 |  | layout of the logic |
-| spur_any | ≤ -40 dBc | -50.35 | -51.41 | -50.31 | -44.93 | 4.93 | 4.93 | model |
+| reference_spur | ≤ -35 dBc | -63.96 | -78.44 | -71.64 | -64.2 | 28.96 | 29.2 | schematic |
+| power | ≤ 28 mW | 2.348 |  |  |  | 25.65 |  | schematic |
+| logic_power | ≤ 4 mW | 0.83 |  |  |  | 3.17 |  | layout of the logic |
+| spur_any | ≤ -40 dBc | -59.53 | -60.43 | -50.32 | -52.89 | 10.32 | 12.89 | model |
 | duty_low | ≥ 45 % | 47.95 | 47.07 | 48.49 | 47.09 | 2.074 | 2.086 | schematic |
 | duty_high | ≤ 55 % | 51.3 | 50.89 | 51.57 | 50.94 | 3.426 | 4.065 | schematic |
 | dco_stress | ≤ 0.81 V | 0.7413 | 0.7061 | 0.784 | 0.7059 | 0.026 | 0.1041 | schematic |
 | divider_stress | ≤ 0.81 V | 0.8146 (unmet) | 0.7659 | 0.8699 (unmet) | 0.7332 | -0.0599 | 0.0768 | schematic |
-| lock_time | ≤ 5 us | 3.622 | 3.81 | 3.738 | 3.618 | 1.19 | 1.382 | model |
-| bandwidth_low | ≥ 8 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.06 | 1.451 | model |
-| bandwidth_high | ≤ 12 MHz | 9.957 | 10.49 | 9.06 | 9.451 | 1.512 | 2.549 | model |
-| peaking | ≤ 1.5 dB | 0.757 | 0.682 | 0.758 | 0.792 | 0.708 | 0.708 | model |
-| jitter | ≤ 5 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 3.402 | 3.402 | model |
-| jitter_stretch (stretch) | ≤ 4 ps | 1.041 | 1.404 | 0.8066 | 1.598 | 2.402 | 2.402 | model |
-| agree_phase_step | ≤ 20 % | 11.36 | 5.37 | 9.03 | 11.17 | 8.64 | 8.83 | model and schematic |
-| agree_frequency_step | ≤ 20 % | 5.18 | 5.93 | 3.41 | 11.12 | 8.88 | 8.88 | model and schematic |
+| tdc_hysteresis | ≤ 0.1 LSB | not measured | not measured | not measured | not measured |  |  | schematic |
+| lock_time | ≤ 5 us | 3.602 | 3.834 | 3.738 | 3.622 | 1.166 | 1.378 | model |
+| bandwidth_low | ≥ 8 MHz | 9.42 | 9.498 | 10.15 | 9.2 | 1.2 | 1.2 | model |
+| bandwidth_high | ≤ 12 MHz | 9.42 | 9.498 | 10.15 | 9.2 | 1.848 | 2.8 | model |
+| peaking | ≤ 1.5 dB | 0.72 | 0.772 | 0.719 | 0.778 | 0.722 | 0.722 | model |
+| jitter | ≤ 5 ps | 1.04 | 1.381 | 0.8086 | 1.563 | 3.437 | 3.437 | model |
+| jitter_stretch (stretch) | ≤ 4 ps | 1.04 | 1.381 | 0.8086 | 1.563 | 2.437 | 2.437 | model |
+| agree_phase_step | ≤ 20 % | 4.27 | 10.33 | 6.87 | 12.93 | 7.07 | 7.07 | model and schematic |
+| agree_frequency_step | ≤ 20 % | 2.47 | 5.77 | 2.29 | 4.76 | 14.23 | 15.24 | model and schematic |
 | logic_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
-| logic_cases | ≥ 6 | 428 |  |  |  | 422 |  | model |
+| logic_cases | ≥ 6 | 429 |  |  |  | 423 |  | model |
 | logic_unknown_outputs | ≤ 0 | 0 |  |  |  | 0 |  | logic RTL |
 | flow_violations | ≤ 0 | 0 |  |  |  | 0 |  | layout of the logic |
-| flow_setup_slack | ≥ 0 ns | 0.1197 |  |  |  | 0.1197 |  | layout of the logic |
-| flow_hold_slack | ≥ 0 ns | 0.0207 |  |  |  | 0.0207 |  | layout of the logic |
+| flow_setup_slack | ≥ 0 ns | 0.1207 |  |  |  | 0.1207 |  | layout of the logic |
+| flow_hold_slack | ≥ 0 ns | 0.0188 |  |  |  | 0.0188 |  | layout of the logic |
 | bringup_failures | ≤ 0 | 0 |  |  |  | 0 |  | model |
 | bringup_cases | ≥ 4 | 9 |  |  |  | 5 |  | model |
 | dtc_range | ≥ 275 ps | not measured | not measured | not measured | not measured |  |  | schematic |
@@ -146,7 +147,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit df851e3 on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run ended SIGNOFF OPEN, with divider_stress and the fractional mode's rows in the pending list. The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together, and logic_power the routed logic at the typical library.
+Every figure of the table comes from one run: the whole .ci/run of commit a2b0653 on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run ended SIGNOFF FAIL, with divider_stress and the fractional mode's rows in the pending list and the tdc bench stopped by its time-out at ff, so tdc_hysteresis has no figure in the table. The same run's tdc bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2, and separate runs of the bench outside CI read 0.0087 to 0.0102 LSB at ff (loop and frontend pages). The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together, and logic_power the routed logic at the typical library.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
