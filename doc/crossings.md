@@ -19,7 +19,7 @@ one bench and one corner at a time, at most two runs at once, one ngspice thread
 
 The divider and the TDC contain no designed resistor or capacitor, only wire loads scaled by wscale. Their figures at ss_passives_low are therefore those of ss, and at ff_passives_high those of ff, to the last printed digit (the divider bench of the CI run of commit 991340e, and the TDC table of "Reference buffer, TDC and retiming flops", Operation and timing). For those two blocks only slow_cold and fast_hot_low are new operating points.
 
-CPU time is that of the whole signoff sim command, children included.
+CPU time is that of the whole signoff sim command, children included. The TDC figures on this page are of the earlier tdc_flop and the earlier deck bench, and the tdc bench of staircases was not run at these corners on the redesigned flop.
 
 | Bench | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
