@@ -21,7 +21,7 @@ Timing = collections.namedtuple("Timing", "period ref_high start_fall")
 # the product's cycle, for the split that the tdc bench judges
 PRODUCT = Timing(4e-9, 2e-9, 900e-12)
 # the model's fit needs the thresholds alone, and a flop without memory reads the same at 1.2 ns
-# cycles as at 4 ns, in about half the steps at tt and ff. The start pulse still outlasts the
+# cycles as at 4 ns, in about half the steps at tt. The start pulse still outlasts the
 # sampling at ss_wire2 (about 100 ps after the stop edge, from up to 130 ps behind it), and the
 # line has recovered from its falling edge 500 ps before the earliest next rising one
 FIT = Timing(1.2e-9, 600e-12, 350e-12)

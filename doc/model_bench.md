@@ -62,7 +62,7 @@ The DCO has a supply and a return of its own (vdd_dco and vss_dco) in the analog
 
 The prescaler ends a count on a falling input edge, so the gate delay from that edge is constant while the delay from the preceding rising edge grows with the input period. The divider is run at two input periods, and the delay is taken from whichever edge (rising or falling, plus whole periods) gives the same gate delay in both runs within 3 ps. The parameter is the delay from the rising input edge at 5.0 GHz, because the divider model counts rising edges. At tt the gate delay from the falling edge is 67.8 ps and the delay from the rising edge 167.2 ps.
 
-The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1), each side to within 0.05 line steps. The fit takes cycles of 1.2 ns with the reference high for 600 ps and the start source falling 350 ps after the reference source, where the tdc bench takes the product's 4 ns, because the fit needs the thresholds alone and the short cycles need about half the time steps at tt and ff. At ss_wire2 the two agreed within 0.38 ps on every threshold (at most two thirds of a bracket, 0.03 ps on average) with hysteresis_lsb 0.0249 against 0.0240, and the fit's staircases took 649 s of CPU against 788 s (the staircases alone, run outside CI on the working tree of 9886e7e with the flop of commit 151cd41). The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
+The TDC's thresholds come from the tdc bench's own measurement, the staircases of benches/tdc_stair.py (Reference buffer, TDC and retiming flops, Testbench), called with this bench's header and cells in tdc_stair/ of the run folder. Every threshold of the 16 flops and of early is measured from below (the flop's previous bit 0) and from above (1), each side to within 0.05 line steps. The fit takes cycles of 1.2 ns with the reference high for 600 ps and the start source falling 350 ps after the reference source, where the tdc bench takes the product's 4 ns, because the fit needs the thresholds alone and the short cycles need about half the time steps at tt (ff was not measured alone). At ss_wire2 the two agreed within 0.38 ps on every threshold (at most two thirds of a bracket, 0.03 ps on average) with hysteresis_lsb 0.0249 against 0.0240, and the fit's staircases took 649 s of CPU against 788 s (the staircases alone, run outside CI on the working tree of 9886e7e with the flop of commit 151cd41). The fit file carries the midpoint of each threshold (tdc_thresholds_ps, tdc_early_ps) and the split between the two sides (tdc_splits_ps, tdc_early_split_ps), and the thresholds of both sides are written to tdc_thresholds.txt.
 
 The fit is checked against the line's own stage delay, from the same deck of the TDC alone that the loop bench uses for its TDC step (a single start edge, the reference held low, tap 0 to tap 14). The mean step of the thresholds from the second to the last (tdc_inner_lsb_ps) must lie within 5% of it, and the bench fails otherwise. The first bin is left out because it reads 1.4 to 1.7 line steps wide at every corner. tdc_lsb_ps, the mean step over all 15 bins, is what the transfer's amplitude is scaled by.
 
