@@ -23,7 +23,7 @@ Results
 
 ### Run of commit a2b0653
 
-The whole `.ci/run` of commit a2b0653 on a clean clone (empty HOME, shared/ beside it, 8 cores, with two closed-loop transistor runs of the loop page outside CI on two further threads the whole time) ended SIGNOFF FAIL, exit code 1, in 5,353 s. Its spec check took 4,883 s and passed 32 of its 39 items. Six of the seven that failed are in the pending list: divider_stress, missed at tt (0.8146 V) and ff (0.8699 V), and the five rows of the fractional mode, not built. The seventh is tdc_hysteresis, whose tdc bench at ff was stopped by its 35-minute time-out with 10 of its 11 staircase runs made; the bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2 in the same run, and it now has 70 minutes (commit after a2b0653). Every other row was met at every corner, among them agree_phase_step (4.27 to 12.93%), agree_frequency_step (2.29 to 5.77%), spur_any from the 16,384-cycle record (-50.32 dBc at worst, at ff), the jitter (0.81 to 1.56 ps) and the flow's rows. The faults were all caught, and the slow and cold configuration gave SIGNOFF PASS beside it.
+The whole `.ci/run` of commit a2b0653 on a clean clone (empty HOME, shared/ beside it, 8 cores, with two closed-loop transistor runs of the loop page outside CI on two further threads the whole time) ended SIGNOFF FAIL, exit code 1, in 5,353 s. Its spec check took 4,883 s and passed 32 of its 39 items. Six of the seven that failed are in the pending list: divider_stress, missed at tt (0.8146 V) and ff (0.8699 V), and the five rows of the fractional mode, not built. The seventh is tdc_hysteresis, whose tdc bench at ff was stopped by its 35-minute time-out with 10 of its 11 staircase runs made; the bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2 in the same run, and it now has 70 minutes (commit after a2b0653). `signoff sim signoff/akita.toml tdc --corner ff` on commit 0ec1733, alone on the machine, then met the row at 0.0091 LSB in 1,197 s of wall time. Every other row was met at every corner, among them agree_phase_step (4.27 to 12.93%), agree_frequency_step (2.29 to 5.77%), spur_any from the 16,384-cycle record (-50.32 dBc at worst, at ff), the jitter (0.81 to 1.56 ps) and the flow's rows. The faults were all caught, and the slow and cold configuration gave SIGNOFF PASS beside it.
 
 The transistor figures are from the schematic: the leaf cells' xschem netlists with junction areas and the estimated wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models at the four corners of the locked limits (tt 0.70 V 25 °C; ss 0.665 V 125 °C, passives +15%; ff 0.735 V -40 °C, passives -15%; ss_wire2, ss with every wire load doubled). The model figures come from the block models fitted in the same bench run at that corner. The jitter is an estimate of the noise budget (ISF kicks, .noise densities, TDC quantization and fine-code rounding through the trimmed closed loop), not a transient measurement. The table was made by `python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` from that run's values. A margin is the distance inside the limit and is negative where the row is unmet.
 

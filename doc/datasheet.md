@@ -147,7 +147,7 @@ Every row of the specification is in the table, at each corner at which it appli
 | frac_spur | ≤ -40 dBc | not measured | not measured | not measured | not measured |  |  | model |
 | frac_jitter | ≤ 5 ps | not measured | not measured | not measured | not measured |  |  | model |
 
-Every figure of the table comes from one run: the whole .ci/run of commit a2b0653 on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run ended SIGNOFF FAIL, with divider_stress and the fractional mode's rows in the pending list and the tdc bench stopped by its time-out at ff, so tdc_hysteresis has no figure in the table. The same run's tdc bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2, and separate runs of the bench outside CI read 0.0087 to 0.0102 LSB at ff (failure note on the staircase's time step). The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together, and logic_power the routed logic at the typical library.
+Every figure of the table comes from one run: the whole .ci/run of commit a2b0653 on a clean clone with an empty HOME on a machine of 8 cores (`python3 benches/margins.py build/signoff/akita/spec/values.csv --datasheet --run ...` made the table from its values). That run ended SIGNOFF FAIL, with divider_stress and the fractional mode's rows in the pending list and the tdc bench stopped by its time-out at ff, so tdc_hysteresis has no figure in the table. The same run's tdc bench read 0.0127, 0.0081 and 0.0249 LSB at tt, ss and ss_wire2, and `signoff sim signoff/akita.toml tdc --corner ff` on commit 0ec1733 read 0.0091 LSB at ff. The power row is the analog supply of the closed loop on transistors at tt, vdd and vdd_dco together, and logic_power the routed logic at the typical library.
 
 The jitter is an estimate of the noise budget from simulated sensitivities and device noise, not the jitter of a noiseless run. The bandwidth, peaking and lock time come from the fitted block models with the product logic, and the agreement rows compare those models with the transistor loop.
 
