@@ -65,7 +65,6 @@ def deck(header, netlist, levels, reference_edges, start_edges, stop, wrdata, ma
     dt is read at the TDC ports, so the sources' impedance does not enter it."""
     therm = " ".join(f"therm{k}" for k in range(fit.THRESHOLDS))
     vectors = ["ref_clk", "start"] + [f"therm{k}" for k in range(fit.THRESHOLDS)] + ["early"]
-    probes = " ".join(f"v({name})" for name in vectors)
     start_high = [timing.start_fall + reference - start for reference, start in zip(reference_edges, start_edges)]
     return f"""tdc staircase, {len(reference_edges)} cycles of {timing.period * 1e9:g} ns
 {decks.includes(header, netlist, levels)}
@@ -86,22 +85,8 @@ Cstart start vss {{1f*wscale}}
 xtdc start ref_clk {therm} early vdd vss tdc
 {" ".join(f"Cq{k} therm{k} vss {{0.15f*wscale}}" + chr(10) for k in range(fit.THRESHOLDS))}Cq_early early vss {{0.15f*wscale}}
 
-.options method=trap chgtol={CHARGE_TOLERANCE:g} reltol={RELATIVE_TOLERANCE:g}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-save {" ".join(vectors)}
-tran 1p {stop:.6e} 0 {max_step:.3e} uic
-let steps = length(time)
-let last = time[steps - 1]
-echo "loop_steps = $&steps"
-echo "loop_end = $&last"
-wrdata {wrdata} {probes}
-.endc
-.end
-"""
+{decks.control(stop, max_step, wrdata, vectors,
+                options=f"method=trap chgtol={CHARGE_TOLERANCE:g} reltol={RELATIVE_TOLERANCE:g}")}"""
 
 
 class Runner:

@@ -8,10 +8,10 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def control(stop, max_step, wrdata, vectors, start_step=1e-12):
+def control(stop, max_step, wrdata, vectors, start_step=1e-12, options="method=trap"):
     """Transient with uic, the end-of-run echo that spice.finished_steps reads, and wrdata."""
     probes = " ".join(f"v({name})" for name in vectors)
-    return f""".options method=trap
+    return f""".options {options}
 .control
 set num_threads=1
 set wr_singlescale
